@@ -1,0 +1,48 @@
+# ============================================================================
+# Makefile   elbrx build, benches and tests
+# ============================================================================
+PYTHON  := .venv/bin/python
+CORNER  ?= tt
+SIGNOFF := signoff
+
+.PHONY: all setup lane test channel return-loss squelch review-runs signoff clean
+
+all: lane
+
+# ----------------------------------------------------------------------------
+# Environment
+# ----------------------------------------------------------------------------
+setup: .venv/done
+
+.venv/done: requirements.txt
+	python3 -m venv .venv
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+lane: setup
+	$(SIGNOFF) sim signoff/elbrx.toml lane --corner $(CORNER)
+
+return-loss: setup
+	$(SIGNOFF) sim signoff/elbrx.toml return_loss --corner $(CORNER)
+
+squelch: setup
+	$(SIGNOFF) sim signoff/elbrx.toml squelch --corner $(CORNER)
+
+channel: setup
+	$(PYTHON) bench/make_channel.py
+
+signoff: setup
+	$(SIGNOFF) run signoff/elbrx.toml
+
+# ----------------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------------
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,273 @@
+# ============================================================================
+# slicer.py   slicer threshold, code and sampling-instant measurements
+# ============================================================================
+import numpy as np
+
+from elbrx import spice
+
+PERIOD_PS     = 125.0        # 8 GHz slicer clock
+EDGE_PS       = 28.0         # linear ramp with 17 ps from 20 to 80%
+FIRST_EDGE_PS = 100.0
+INPUT_CM      = 0.475        # middle of the cml_gain output range
+LOOK_PS       = 50.0         # decision read this long after clk crosses vdd/2
+CODE_MIN      = -256
+CODE_MAX      = 255
+DEFAULT_CODES = (-256, -192, -128, -64, -32, -16, -8, 0, 8, 16, 32, 64, 128, 192, 255)
+
+
+class SlicerError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Deck pieces
+# ----------------------------------------------------------------------------
+
+def code_pins(code):
+    """The nine code pins c0..c8 (two's complement, c8 the sign) as supply nets."""
+    if not isinstance(code, (int, np.integer)) or not CODE_MIN <= code <= CODE_MAX:
+        raise SlicerError(f"slicer code {code!r} is not an integer from {CODE_MIN} to {CODE_MAX}")
+    word = int(code) & 0x1FF
+    return " ".join("vdd" if (word >> bit) & 1 else "vss" for bit in range(9))
+
+
+def _pwl(times_ps, volts):
+    points = " ".join(f"{time:.3f}p {volt:.6f}" for time, volt in zip(times_ps, volts))
+    return f"pwl({points})"
+
+
+def _staircase(values, settle_ps=5.0):
+    """PWL points holding values[j] through the evaluation of clock cycle j.
+
+    Each value is taken up during the precharge before its rising edge, a
+    quarter period ahead, with a settle_ps ramp.
+    """
+    times, volts = [0.0], [values[0]]
+    for index, value in enumerate(values[1:], start=1):
+        start = FIRST_EDGE_PS + EDGE_PS / 2 + (index - 0.25) * PERIOD_PS
+        times += [start, start + settle_ps]
+        volts += [volts[-1], value]
+    return times, volts
+
+
+def _deck(corner, slicers, cycles, extra=""):
+    """One deck holding several slicers, each with its own code and input pair of sources.
+
+    slicers is a list of (code, inp PWL, inn PWL). Each slicer has its own 50 ohm
+    clock feed and input sources and is loaded by an sr_latch.
+    """
+    stop_ps = FIRST_EDGE_PS + (cycles + 0.5) * PERIOD_PS
+    pulse_width = PERIOD_PS / 2 - EDGE_PS
+    lines = ["* slicer measurement", spice.header(corner), spice.netlist(["slicer", "sr_latch"]),
+             "Vdd     vdd   0     {vdd}",
+             "Vss     vss   0     0",
+             "Ibias   vdd   ib    20u",
+             "Nbias   ib    ib    vss   vss  nmos_lvt  nfin=2",
+             f"Vclk    ck    0     pulse(0 {{vdd}} {FIRST_EDGE_PS}p {EDGE_PS}p {EDGE_PS}p {pulse_width}p {PERIOD_PS}p)"]
+    for index, (code, inp, inn) in enumerate(slicers):
+        lines += [f"Rck{index}    ck    clk{index}  50",
+                  f"Vp{index}     sp{index}  0  {inp}",
+                  f"Vn{index}     sn{index}  0  {inn}",
+                  f"Rp{index}     sp{index}  inp{index}  50",
+                  f"Rn{index}     sn{index}  inn{index}  50",
+                  f"Xs{index}     inp{index} inn{index} clk{index} {code_pins(code)} outp{index} outn{index} ib vdd vss slicer",
+                  f"Xl{index}     outp{index} outn{index} q{index} qb{index} vdd vss sr_latch"]
+    vectors = " ".join(f"v(clk{index}) v(outp{index}) v(outn{index})" for index in range(len(slicers)))
+    lines += [extra,
+              f".tran 1p {stop_ps:.1f}p",
+              ".control",
+              "set num_threads=1",
+              "run",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              f"wrdata decisions.txt {vectors}",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Waveform reading
+# ----------------------------------------------------------------------------
+
+def rising_edges(time, clock, vdd):
+    """Times at which clock crosses vdd/2 going up, by linear interpolation."""
+    half = vdd / 2
+    above = clock >= half
+    index = np.flatnonzero(~above[:-1] & above[1:])
+    return time[index] + (half - clock[index]) * (time[index + 1] - time[index]) / (clock[index + 1] - clock[index])
+
+
+def decisions(time, clock, outp, outn, vdd, look=LOOK_PS * 1e-12, margin=0.5):
+    """One decision per rising clock edge: 1 where outp is below outn (input above threshold).
+
+    A decision whose outputs are less than margin*vdd apart at the look
+    instant is reported as -1, which callers treat as unresolved.
+    """
+    edges = rising_edges(time, clock, vdd)
+    if edges.size == 0:
+        raise SlicerError("the slicer clock never rises")
+    at = edges + look
+    at = at[at <= time[-1]]
+    p = np.interp(at, time, outp)
+    n = np.interp(at, time, outn)
+    result = np.where(p < n, 1, 0)
+    result[np.abs(p - n) < margin * vdd] = -1
+    return edges[:at.size], result
+
+
+def flip_interval(points, decided):
+    """The narrowest pair of points known to hold the turn of the decisions from 0 to 1.
+
+    Decisions are 1 (high), 0 (low) or -1 (unresolved). The first must be 0
+    and the last 1. An unresolved decision, or a stretch where the decisions
+    disagree with the order of the points, widens the interval to cover it.
+    """
+    points, decided = np.asarray(points, dtype=float), np.asarray(decided)
+    if points.size != decided.size or points.size < 2:
+        raise SlicerError("points and decisions differ in length or are too few")
+    if decided[0] != 0 or decided[-1] != 1:
+        raise SlicerError(f"no flip between {points[0] * 1e3:.2f} and {points[-1] * 1e3:.2f} mV "
+                          f"(decisions {decided[0]} and {decided[-1]} at the ends)")
+    first_not_low = np.flatnonzero(decided != 0)[0]
+    last_not_high = np.flatnonzero(decided != 1)[-1]
+    return points[first_not_low - 1], points[last_not_high + 1]
+
+
+# ----------------------------------------------------------------------------
+# Threshold against code
+# ----------------------------------------------------------------------------
+
+def threshold_curve(folder, codes=DEFAULT_CODES, corner=None, span=0.6, points=12, resolution_mv=0.05):
+    """Threshold of the slicer in mV at its input (inp - inn) for each code.
+
+    All codes run side by side in one deck, one slicer each. Every run holds
+    `points` differential inputs, one per clock cycle, spread evenly over the
+    bracket that still holds the flip, starting from +-span volts, and the
+    bracket shrinks to the pair of inputs that straddle the flip. A decision
+    counts once its outputs are 0.1 vdd apart 50 ps after the clock edge. The
+    result is the middle of a bracket narrower than resolution_mv. A code
+    whose threshold lies outside +-span, or a band of unresolved decisions
+    that does not shrink, raises SlicerError.
+    """
+    codes = [int(code) for code in codes]
+    if not codes:
+        raise SlicerError("no codes given")
+    vdd = spice.corner(corner or spice.current_corner())["vdd"]
+    low = {code: -span for code in codes}
+    high = {code: span for code in codes}
+    run = 0
+    while max(high[code] - low[code] for code in codes) > resolution_mv * 1e-3:
+        if run >= 8:
+            raise SlicerError("threshold search did not narrow in 8 runs")
+        tried = {code: np.linspace(low[code], high[code], points + 2) for code in codes}
+        slicers = []
+        for code in codes:
+            values = np.concatenate([[tried[code][0]], tried[code]])
+            times, volts = _staircase(values)
+            volts = np.asarray(volts)
+            slicers.append((code, _pwl(times, INPUT_CM + volts / 2), _pwl(times, INPUT_CM - volts / 2)))
+        cycles = points + 3
+        spice.run(_deck(corner, slicers, cycles), folder, name=f"threshold{run}")
+        table = spice.read_table(f"{folder}/decisions.txt")
+        for index, code in enumerate(codes):
+            _, decided = decisions(table["time"], table[f"v(clk{index})"], table[f"v(outp{index})"],
+                                   table[f"v(outn{index})"], vdd, margin=0.1)
+            if decided.size < points + 3:
+                raise SlicerError(f"only {decided.size} decisions were read for code {code}")
+            try:
+                new_low, new_high = flip_interval(tried[code], decided[1:points + 3])
+            except SlicerError as error:
+                raise SlicerError(f"code {code}: {error}") from None
+            if new_high - new_low >= high[code] - low[code] > resolution_mv * 1e-3:
+                raise SlicerError(f"code {code}: decisions leave {1e3 * (new_high - new_low):.2f} mV unresolved")
+            low[code], high[code] = new_low, new_high
+        run += 1
+    return {code: 1e3 * (low[code] + high[code]) / 2 for code in codes}
+
+
+def _checked_curve(curve):
+    if not isinstance(curve, dict) or len(curve) < 2:
+        raise SlicerError("a threshold curve needs at least two codes")
+    try:
+        codes = np.array(sorted(int(code) for code in curve))
+        millivolts = np.array([float(curve[code]) for code in codes])
+    except (TypeError, ValueError, KeyError) as error:
+        raise SlicerError(f"garbled threshold curve: {error}") from None
+    if not np.all(np.isfinite(millivolts)):
+        raise SlicerError("threshold curve holds a value that is not finite")
+    if codes[0] < CODE_MIN or codes[-1] > CODE_MAX:
+        raise SlicerError(f"threshold curve has codes outside {CODE_MIN}..{CODE_MAX}")
+    if np.any(np.diff(millivolts) <= 0):
+        raise SlicerError("threshold curve does not rise with the code")
+    return codes, millivolts
+
+
+def code_for(millivolts, curve):
+    """The code whose threshold lies nearest to millivolts, interpolating the curve linearly.
+
+    A target outside the thresholds of the curve's end codes raises SlicerError.
+    """
+    codes, thresholds = _checked_curve(curve)
+    target = float(millivolts)
+    if not thresholds[0] <= target <= thresholds[-1]:
+        raise SlicerError(f"{target:.2f} mV lies outside the DAC range "
+                          f"{thresholds[0]:.2f} to {thresholds[-1]:.2f} mV")
+    every = np.arange(codes[0], codes[-1] + 1)
+    estimate = np.interp(every, codes, thresholds)
+    return int(every[np.argmin(np.abs(estimate - target))])
+
+
+def step_mv(curve):
+    """Mean DAC step in mV a code, the slope of a straight-line fit to the curve."""
+    codes, thresholds = _checked_curve(curve)
+    return float(np.polyfit(codes, thresholds, 1)[0])
+
+
+# ----------------------------------------------------------------------------
+# Sampling instant
+# ----------------------------------------------------------------------------
+
+def sample_delay_ps(folder, corner=None, swing=0.05, code=0, span_ps=(-30.0, 50.0), points=12, resolution_ps=0.1):
+    """Delay from clk crossing vdd/2 to the instant at which the slicer samples its input.
+
+    The input steps from -swing to +swing (differential) in 2 ps at a time
+    offset from the rising clock edge. A step that lands well before the
+    sampling instant is decided high and one that lands after it is decided
+    low. The offset is searched as in threshold_curve, with every trial a
+    separate slicer, and the sampling instant is where the decision turns.
+    The middle of the step is taken as its time.
+    """
+    vdd = spice.corner(corner or spice.current_corner())["vdd"]
+    low, high = span_ps
+    edge_ps = FIRST_EDGE_PS + 2 * PERIOD_PS + EDGE_PS / 2
+    run = 0
+    while high - low > resolution_ps:
+        if run >= 8:
+            raise SlicerError("sampling-instant search did not narrow in 8 runs")
+        offsets = np.linspace(low, high, points + 2)
+        slicers = []
+        for offset in offsets:
+            start = edge_ps + offset - 1.0
+            times = [0.0, start, start + 2.0]
+            volts = np.array([-swing, -swing, swing])
+            slicers.append((code, _pwl(times, INPUT_CM + volts / 2), _pwl(times, INPUT_CM - volts / 2)))
+        spice.run(_deck(corner, slicers, 3), folder, name=f"sample{run}")
+        table = spice.read_table(f"{folder}/decisions.txt")
+        decided, edges = [], []
+        for index in range(len(offsets)):
+            found, result = decisions(table["time"], table[f"v(clk{index})"], table[f"v(outp{index})"],
+                                      table[f"v(outn{index})"], vdd)
+            if result.size < 3:
+                raise SlicerError(f"only {result.size} decisions were read in the sampling run")
+            edges.append(found[2])
+            decided.append(result[2])
+        # a late step is decided low, so the decisions fall with the offset
+        decided = np.asarray(decided)
+        flipped = np.where(decided < 0, -1, 1 - decided)
+        before, after = flip_interval(offsets, flipped)
+        # the measured edge at the pin, not the source, is the reference
+        shift = float(np.mean(edges)) * 1e12 - edge_ps
+        low, high = before, after
+        run += 1
+    return (low + high) / 2 - shift

@@ -1,0 +1,121 @@
+# ============================================================================
+# spice.py   ngspice runs for the project's command benches
+# ============================================================================
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "elbrx.limits.toml"
+
+LEAF_CELLS = ["rx_term", "ctle", "cml_gain", "slicer", "sr_latch", "gray_dec",
+              "demux2", "div2", "clk_buf", "rst_sync", "squelch", "bias"]
+
+ERROR_LINE = re.compile(r"^\s*(Error|ERROR|Fatal|error:)|simulation\(s\) aborted|Timestep too small|"
+                        r"Unable to open|Too (few|many) parameters|Undefined parameter|no such vector")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Corners
+# ----------------------------------------------------------------------------
+
+def corner(name):
+    """The locked corner of this name, as a dict of vdd, temp, process and params."""
+    table = tomllib.loads(LIMITS.read_text())
+    for entry in table["corner"]:
+        if entry["name"] == name:
+            return entry
+    raise SimulationError(f"no corner named {name!r} in {LIMITS.name}")
+
+
+def current_corner():
+    return os.environ.get("SIGNOFF_CORNER", "tt")
+
+
+def header(name=None):
+    """Models, temperature and parameters: the sign-off header when run under signoff, else the locked corner."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        return f'.include "{os.environ["SIGNOFF_HEADER"]}"\n'
+    entry = corner(name or current_corner())
+    model = Path(os.environ["PDK_ROOT"]) / "asap7" / "models" / "ngspice" / f"7nm_{entry['process'].upper()}.pm"
+    lines = [f'.include "{model}"', f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in entry["params"].items()]
+    return "\n".join(lines) + "\n"
+
+
+def netlist(cells=None):
+    """The leaf cells: the sign-off netlist when run under signoff, else the project's own files."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n'
+    return "".join(f'.include "{ROOT / "netlist" / (cell + ".sp")}"\n' for cell in (cells or LEAF_CELLS))
+
+
+def level(*names):
+    """Hierarchy above the leaf cells, which signoff does not supply."""
+    return "".join(f'.include "{ROOT / "netlist" / (name + ".sp")}"\n' for name in names)
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def spiceinit_folder():
+    """A folder holding a .spiceinit that loads the kit's compact model, for runs outside signoff."""
+    if os.environ.get("SPICE_USERINIT_DIR"):
+        return os.environ["SPICE_USERINIT_DIR"]
+    folder = ROOT / "build" / "spiceinit"
+    folder.mkdir(parents=True, exist_ok=True)
+    osdi = Path(os.environ["PDK_ROOT"]) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n")
+    return str(folder)
+
+
+def run(deck, folder, name="run"):
+    """Run one deck in batch mode in its own folder; raise on any error line or a missing result."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=spiceinit_folder(), OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
+                          capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines() if ERROR_LINE.search(line)]
+    if done.returncode != 0 or bad:
+        raise SimulationError(f"ngspice failed on {path}: {bad[:3] or done.returncode}")
+    return log
+
+
+def measures(log):
+    """Every 'name = number' line of a log, lower-cased names."""
+    found = {}
+    for name, value in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)", log):
+        try:
+            found[name.lower()] = float(value)
+        except ValueError:
+            pass
+    return found
+
+
+def read_table(path):
+    """A wrdata file written with wr_singlescale and wr_vecnames: a dict of columns."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} was not written")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise SimulationError(f"{path} holds no data")
+    names = lines[0].split()
+    data = np.loadtxt(lines[1:], ndmin=2)
+    if data.shape[1] != len(names):
+        raise SimulationError(f"{path}: {data.shape[1]} columns under {len(names)} names")
+    return {name: data[:, column] for column, name in enumerate(names)}

@@ -1,0 +1,158 @@
+# ============================================================================
+# squelch_measure.py   burst edges, squelch delays and false flags
+# ============================================================================
+import numpy as np
+
+
+class SquelchMeasureError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Waveform primitives
+# ----------------------------------------------------------------------------
+
+def _check(time, *waves):
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2:
+        raise SquelchMeasureError("the time axis holds fewer than two samples")
+    if np.any(np.diff(time) <= 0):
+        raise SquelchMeasureError("the time axis is not strictly increasing")
+    checked = []
+    for wave in waves:
+        wave = np.asarray(wave, dtype=float)
+        if wave.shape != time.shape:
+            raise SquelchMeasureError(f"a waveform has {wave.size} samples against {time.size} times")
+        if not np.all(np.isfinite(wave)):
+            raise SquelchMeasureError("a waveform holds a value that is not finite")
+        checked.append(wave)
+    return time, checked
+
+
+def crossings(time, wave, level, rising=True):
+    """Times at which wave crosses level in one direction, interpolated linearly."""
+    time, (wave,) = _check(time, wave)
+    above = wave > level
+    if rising:
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def find_bursts(time, pins, level, gap):
+    """Start and end of every burst on the differential pin voltage.
+
+    A burst is a run of samples whose magnitude exceeds level, with no quiet
+    stretch longer than gap inside it. Start and end are the first and last
+    crossings of level.
+    """
+    time, (pins,) = _check(time, pins)
+    if level <= 0 or gap <= 0:
+        raise SquelchMeasureError("burst level and gap must be positive")
+    active = np.flatnonzero(np.abs(pins) > level)
+    if active.size == 0:
+        return []
+    breaks = np.flatnonzero(np.diff(time[active]) > gap)
+    firsts = np.concatenate(([active[0]], active[breaks + 1]))
+    lasts = np.concatenate((active[breaks], [active[-1]]))
+    bursts = []
+    for first, last in zip(firsts, lasts):
+        start, end = time[first], time[last]
+        if first > 0:
+            before = abs(pins[first - 1])
+            start = time[first - 1] + (level - before) / (abs(pins[first]) - before) * (time[first] - time[first - 1])
+        if last + 1 < time.size:
+            after = abs(pins[last + 1])
+            end = time[last] + (abs(pins[last]) - level) / (abs(pins[last]) - after) * (time[last + 1] - time[last])
+        bursts.append((float(start), float(end)))
+    return bursts
+
+
+def peak_to_peak(time, pins, start, end, margin):
+    """Peak-to-peak pin voltage inside a burst, ignoring margin at each end."""
+    time, (pins,) = _check(time, pins)
+    inside = (time > start + margin) & (time < end - margin)
+    if not inside.any():
+        raise SquelchMeasureError(f"the burst from {start * 1e9:.2f} ns is shorter than twice {margin * 1e9:.2f} ns")
+    return float(np.ptp(pins[inside]))
+
+
+def decisions(time, clock, out, threshold):
+    """Output state once per clock period, read half a period after each rising edge."""
+    time, (clock, out) = _check(time, clock, out)
+    edges = crossings(time, clock, threshold, rising=True)
+    if edges.size < 2:
+        raise SquelchMeasureError("the word clock shows fewer than two rising edges")
+    half = 0.5 * float(np.median(np.diff(edges)))
+    samples = edges + half
+    samples = samples[samples < time[-1]]
+    return samples, np.interp(samples, time, out) > threshold
+
+
+# ----------------------------------------------------------------------------
+# Squelch scoring
+# ----------------------------------------------------------------------------
+
+def score(time, pins, out, clock, vdd, amplitudes, should_assert, allowance, level, gap=1e-9, tolerance=0.1):
+    """Delays and flag counts of one burst run.
+
+    amplitudes holds the intended peak-to-peak pin voltage of each burst in
+    order and should_assert says which must be flagged. A burst that must be
+    flagged is missed unless out rises inside it and stays high to its end.
+    Word-clock decisions that read high are false flags unless they fall
+    between the start of a flagged burst and allowance after its end.
+    """
+    time, (pins, out, clock) = _check(time, pins, out, clock)
+    if len(amplitudes) != len(should_assert):
+        raise SquelchMeasureError("amplitudes and should_assert differ in length")
+    bursts = find_bursts(time, pins, level, gap)
+    if len(bursts) != len(amplitudes):
+        raise SquelchMeasureError(f"found {len(bursts)} bursts on the pins, expected {len(amplitudes)}")
+
+    measured = []
+    for (start, end), wanted in zip(bursts, amplitudes):
+        swing = peak_to_peak(time, pins, start, end, margin=min(2e-9, 0.25 * (end - start)))
+        if abs(swing - wanted) > tolerance * wanted:
+            raise SquelchMeasureError(f"burst at {start * 1e9:.2f} ns swings {swing * 1e3:.1f} mVppd, "
+                                      f"expected {wanted * 1e3:.1f}")
+        measured.append(swing)
+
+    half = 0.5 * vdd
+    rises = crossings(time, out, half, rising=True)
+    falls = crossings(time, out, half, rising=False)
+    missed, on_delays, off_delays, unreleased = 0, [], [], 0
+    busy = []
+    for number, ((start, end), flag) in enumerate(zip(bursts, should_assert)):
+        if not flag:
+            continue
+        busy.append((start, end + allowance))
+        following = bursts[number + 1][0] if number + 1 < len(bursts) else time[-1]
+        up = rises[(rises > start) & (rises < end)]
+        if up.size == 0:
+            missed += 1
+            continue
+        on_delays.append(float(up[0] - start))
+        if np.any((falls > up[0]) & (falls < end)):
+            missed += 1
+        down = falls[(falls > end) & (falls < following)]
+        if down.size == 0:
+            unreleased += 1
+        else:
+            off_delays.append(float(down[0] - end))
+
+    samples, high = decisions(time, clock, out, half)
+    quiet = np.ones(samples.size, dtype=bool)
+    for start, stop in busy:
+        quiet &= ~((samples >= start) & (samples <= stop))
+    return {
+        "bursts": bursts,
+        "swings": measured,
+        "missed": missed,
+        "false_flags": int(np.count_nonzero(high & quiet)),
+        "quiet_decisions": int(np.count_nonzero(quiet)),
+        "on_delays": on_delays,
+        "off_delays": off_delays,
+        "unreleased": unreleased,
+    }

@@ -1,0 +1,106 @@
+* ============================================================================
+* cml_gain.sp   CML gain stage with front-end offset trim
+* ============================================================================
+.subckt cml_gain inp inn outp outn t0 t1 t2 t3 t4 t5 cal ibias vdd vss os_in=0
+
+* ---- loads ----------------------------------------------------------------
+Rlp     vdd   outp  {176*res_scale}                  $ 0.21 V drop at 1.2 mA, 0.42 V full steer
+Rln     vdd   outn  {176*res_scale}
+
+* ---- gain pair ------------------------------------------------------------
+* The kit lowers the threshold for a positive delvtrand, so the inp device takes -os_in/2 and a
+* positive os_in moves the input-referred offset positive.
+Nip     outn  inp   sp    vss  nmos_lvt   nfin=300  delvtrand={-os_in/2}  $ lvt at 4 uA a fin keeps the sources low, leaving vds for the swing
+Nin     outp  inn   sn    vss  nmos_lvt   nfin=300  delvtrand={os_in/2}   $ as Nip
+Rs      sp    sn    {160*res_scale}                  $ gain of 1.34 at tt and 1.24 at ss
+
+* ---- split tails ----------------------------------------------------------
+Ntp     sp    gt    vss   vss  nmos_lvt   nfin=632   $ 1.2 mA at about 2 uA a fin
+Ntn     sn    gt    vss   vss  nmos_lvt   nfin=632   $ as Ntp
+
+* ---- common-mode servo ---------------------------------------------------
+* The tail gate, or the calibration sinks in calibration, is servoed so that a 1:16 replica half
+* circuit sits at 0.70 vdd. The load drop then tracks the resistor corner, which keeps the
+* full-steer swing near 0.42 V at every corner.
+Rcmp    inp   icm   {20k*res_scale}                  $ input common-mode sense, negligible load on the ctle
+Rcmn    inn   icm   {20k*res_scale}
+Rref1   vdd   vref  {10k*res_scale}                  $ 0.70 vdd, 0.49 V at tt
+Rref2   vref  vss   {23.3k*res_scale}
+Rrep    vdd   rep   {2816*res_scale}                 $ 16 times the load
+Nrin    rep   icm   rs    vss  nmos_lvt   nfin=19    $ 1/16 of the gain device
+Nrep    rs    go    vss   vss  nmos_lvt   nfin=40    $ 1/16 of a tail
+Nea     ea    rep   es    vss  nmos_lvt   nfin=4     $ error amplifier pair, 10 uA a side
+Neb     go    vref  es    vss  nmos_lvt   nfin=4     $ as Nea
+Nepa    ea    ea    vdd   vdd  pmos_lvt   nfin=2     $ mirror load
+Nepb    go    ea    vdd   vdd  pmos_lvt   nfin=2     $ as Nepa
+Netl    es    ibias vss   vss  nmos_lvt   nfin=2     $ 20 uA from the line
+Cgo     go    vss   {200f*cap_scale}                 $ dominant pole of the servo
+Ngton   go    calb  gt    vss  nmos_lvt   nfin=2     $ gate line only, no dc current
+Ngtoff  gt    cal   vss   vss  nmos_lvt   nfin=2     $ turns tails and trim off in calibration
+Cgt     gt    vss   {100f*cap_scale}                 $ holds the tail gates against source kick
+
+* ---- trim dac -------------------------------------------------------------
+* Sign-magnitude: t4..t0 set how many 24 uA units are drawn from one load, and t5 picks the load
+* (clear draws from outn and moves the output positive). Code 0 draws nothing, so the trim costs
+* no headroom until it is needed. The units sit on the servoed tail line, so the step follows
+* 0.3 vdd rather than the resistor corner, and calibration turns them off with the tails.
+Nu0     a0    gt    vss   vss  nmos_lvt   nfin=13    $ 1 unit, 13 fins set the step near 4.3 mV
+Nu1     a1    gt    vss   vss  nmos_lvt   nfin=26    $ 2 units
+Nu2     a2    gt    vss   vss  nmos_lvt   nfin=52    $ 4 units
+Nu3     a3    gt    vss   vss  nmos_lvt   nfin=104   $ 8 units
+Nu4     a4    gt    vss   vss  nmos_lvt   nfin=208   $ 16 units
+
+Nb0     m     t0    a0    vss  nmos_lvt   nfin=4     $ 6 uA a fin, small drop
+Nb1     m     t1    a1    vss  nmos_lvt   nfin=8     $ switch fins follow the unit count
+Nb2     m     t2    a2    vss  nmos_lvt   nfin=16    $ switch fins follow the unit count
+Nb3     m     t3    a3    vss  nmos_lvt   nfin=32    $ switch fins follow the unit count
+Nb4     m     t4    a4    vss  nmos_lvt   nfin=64    $ switch fins follow the unit count
+Nsgn    outn  t5b   m     vss  nmos_lvt   nfin=64    $ carries up to 31 units
+Nsgp    outp  t5    m     vss  nmos_lvt   nfin=64    $ as Nsgn
+Npt5    t5b   t5    vdd   vdd  pmos_lvt   nfin=1     $ minimum inverter
+Nnt5    t5b   t5    vss   vss  nmos_lvt   nfin=1     $ minimum
+
+* ---- calibration sinks ----------------------------------------------------
+* In calibration the tails and the trim are off and the servo moves to these sinks, so the slicers
+* are calibrated at their operating common mode.
+Ncinv   calb  cal   vss   vss  nmos_lvt   nfin=1     $ minimum inverter
+Npinv   calb  cal   vdd   vdd  pmos_lvt   nfin=2     $ 2 fins balance the minimum nmos
+Ngcon   go    cal   gc    vss  nmos_lvt   nfin=2     $ gate line only, no dc current
+Ngcoff  gc    calb  vss   vss  nmos_lvt   nfin=2     $ gate line only
+Cgc     gc    vss   {100f*cap_scale}
+Ncp     outp  gc    vss   vss  nmos_lvt   nfin=520   $ fewer fins than a tail for the larger vds at the output
+Ncn     outn  gc    vss   vss  nmos_lvt   nfin=520   $ as Ncp
+
+* ---- wire loads -----------------------------------------------------------
+Cwoutp  outp  vss   {60*0.2f*cap_scale*wire_scale}   $ 60 um along the eight slicers
+Cwoutn  outn  vss   {60*0.2f*cap_scale*wire_scale}
+Cwinp   inp   vss   {0.15f*cap_scale*wire_scale}
+Cwinn   inn   vss   {0.15f*cap_scale*wire_scale}
+Cwsp    sp    vss   {0.15f*cap_scale*wire_scale}
+Cwsn    sn    vss   {0.15f*cap_scale*wire_scale}
+Cwicm   icm   vss   {0.15f*cap_scale*wire_scale}
+Cwvref  vref  vss   {0.15f*cap_scale*wire_scale}
+Cwrep   rep   vss   {0.15f*cap_scale*wire_scale}
+Cwrs    rs    vss   {0.15f*cap_scale*wire_scale}
+Cwea    ea    vss   {0.15f*cap_scale*wire_scale}
+Cwes    es    vss   {0.15f*cap_scale*wire_scale}
+Cwgt    gt    vss   {0.15f*cap_scale*wire_scale}
+Cwgo    go    vss   {0.15f*cap_scale*wire_scale}
+Cwgc    gc    vss   {0.15f*cap_scale*wire_scale}
+Cwcal   cal   vss   {0.15f*cap_scale*wire_scale}
+Cwcalb  calb  vss   {0.15f*cap_scale*wire_scale}
+Cwibias ibias vss   {0.15f*cap_scale*wire_scale}
+Cwm     m     vss   {0.15f*cap_scale*wire_scale}
+Cwa0    a0    vss   {0.15f*cap_scale*wire_scale}
+Cwa1    a1    vss   {0.15f*cap_scale*wire_scale}
+Cwa2    a2    vss   {0.15f*cap_scale*wire_scale}
+Cwa3    a3    vss   {0.15f*cap_scale*wire_scale}
+Cwa4    a4    vss   {0.15f*cap_scale*wire_scale}
+Cwt0    t0    vss   {0.15f*cap_scale*wire_scale}
+Cwt1    t1    vss   {0.15f*cap_scale*wire_scale}
+Cwt2    t2    vss   {0.15f*cap_scale*wire_scale}
+Cwt3    t3    vss   {0.15f*cap_scale*wire_scale}
+Cwt4    t4    vss   {0.15f*cap_scale*wire_scale}
+Cwt5    t5    vss   {0.15f*cap_scale*wire_scale}
+Cwt5b   t5b   vss   {0.15f*cap_scale*wire_scale}
+.ends cml_gain

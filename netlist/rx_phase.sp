@@ -1,0 +1,57 @@
+* ============================================================================
+* rx_phase.sp   slicers, latches, decoder and deserialisers of one phase
+* ============================================================================
+.subckt rx_phase inp inn clk ck4 ck4b ck2 ck2b ibias
++ l0 l1 l2 l3 l4 l5 l6 l7 l8
++ m0 m1 m2 m3 m4 m5 m6 m7 m8
++ h0 h1 h2 h3 h4 h5 h6 h7 h8
++ e0 e1 e2 e3 e4 e5 e6 e7 e8
++ msb0 msb1 msb2 msb3 lsb0 lsb1 lsb2 lsb3 err0 err1 err2 err3
++ vdd vss
+
+* ----------------------------------------------------------------------------
+* Slicers
+* ----------------------------------------------------------------------------
+Xlow   inp inn clk l0 l1 l2 l3 l4 l5 l6 l7 l8 lowp lown ibias vdd vss slicer
+Xmid   inp inn clk m0 m1 m2 m3 m4 m5 m6 m7 m8 midp midn ibias vdd vss slicer
+Xhigh  inp inn clk h0 h1 h2 h3 h4 h5 h6 h7 h8 highp highn ibias vdd vss slicer
+Xerror inp inn clk e0 e1 e2 e3 e4 e5 e6 e7 e8 errp errn ibias vdd vss slicer
+
+* ----------------------------------------------------------------------------
+* Latches and Gray decoder
+* ----------------------------------------------------------------------------
+Xlatch_low   lowp  lown  dl  dlb  vdd vss sr_latch
+Xlatch_mid   midp  midn  dm  dmb  vdd vss sr_latch
+Xlatch_high  highp highn dh  dhb  vdd vss sr_latch
+Xlatch_error errp  errn  de  deb  vdd vss sr_latch
+Xgray        dl dm dh msb lsb vdd vss gray_dec
+
+* ----------------------------------------------------------------------------
+* Deserialisers
+* ----------------------------------------------------------------------------
+Xdeser_msb msb ck4 ck4b ck2 ck2b msb0 msb1 msb2 msb3 vdd vss deser4
+Xdeser_lsb lsb ck4 ck4b ck2 ck2b lsb0 lsb1 lsb2 lsb3 vdd vss deser4
+Xdeser_err de  ck4 ck4b ck2 ck2b err0 err1 err2 err3 vdd vss deser4
+
+* ----------------------------------------------------------------------------
+* Wire loads between blocks
+* ----------------------------------------------------------------------------
+Cwlowp  lowp  vss {0.15f*cap_scale*wire_scale}
+Cwlown  lown  vss {0.15f*cap_scale*wire_scale}
+Cwmidp  midp  vss {0.15f*cap_scale*wire_scale}
+Cwmidn  midn  vss {0.15f*cap_scale*wire_scale}
+Cwhighp highp vss {0.15f*cap_scale*wire_scale}
+Cwhighn highn vss {0.15f*cap_scale*wire_scale}
+Cwerrp  errp  vss {0.15f*cap_scale*wire_scale}
+Cwerrn  errn  vss {0.15f*cap_scale*wire_scale}
+Cwdl    dl    vss {5*0.2f*cap_scale*wire_scale}      $ 5 um, latch to decoder
+Cwdm    dm    vss {5*0.2f*cap_scale*wire_scale}
+Cwdh    dh    vss {5*0.2f*cap_scale*wire_scale}
+Cwdlb   dlb   vss {0.15f*cap_scale*wire_scale}
+Cwdmb   dmb   vss {0.15f*cap_scale*wire_scale}
+Cwdhb   dhb   vss {0.15f*cap_scale*wire_scale}
+Cwde    de    vss {10*0.2f*cap_scale*wire_scale}     $ 10 um, error latch to its deserialiser
+Cwdeb   deb   vss {0.15f*cap_scale*wire_scale}
+Cwmsb   msb   vss {10*0.2f*cap_scale*wire_scale}     $ 10 um, decoder to deserialiser
+Cwlsb   lsb   vss {10*0.2f*cap_scale*wire_scale}
+.ends rx_phase

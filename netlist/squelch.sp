@@ -1,0 +1,202 @@
+* ============================================================================
+* squelch.sp   square-law burst detector with chopped replica
+* ============================================================================
+.subckt squelch padp padn clkw chop c0 c1 c2 c3 c4 c5 ref0 ref1 cal out ibias
++ vdd vss os_rect=0 os_rep=0 os_cmp=0
+
+* ---- control inverters -----------------------------------------------------
+Npref0  ref0b    ref0     vdd      vdd  pmos_lvt   nfin=1   $ static control, minimum size
+Nref0   ref0b    ref0     vss      vss  nmos_lvt   nfin=1
+Npref1  ref1b    ref1     vdd      vdd  pmos_lvt   nfin=1
+Nref1   ref1b    ref1     vss      vss  nmos_lvt   nfin=1
+Npchb   chopb    chop     vdd      vdd  pmos_lvt   nfin=2   $ drives two chopper gates at 2 GHz
+Nchb    chopb    chop     vss      vss  nmos_lvt   nfin=2
+
+* ---- input switches --------------------------------------------------------
+* The pads reach the rectifier through series switches. During calibration the
+* rectifier gates sit on the local common-mode tap instead, so data on the line
+* cannot leak into the trim.
+Nppadp  gatep    cal      padp     vdd  pmos_slvt  nfin=2   $ small, so the pad sees under 1 fF
+Nppadn  gaten    cal      padn     vdd  pmos_slvt  nfin=2
+Ncmp    gatep    cal      common   vss  nmos_slvt  nfin=2   $ weak at 0.45 V but carries no current
+Ncmn    gaten    cal      common   vss  nmos_slvt  nfin=2
+
+* ---- reference ladder --------------------------------------------------------
+* Split 875:1575 as in rx_term, so common sits exactly on the pad centre tap at
+* every supply. Taps are 14, 18.5 and 24 mV either side of it at 0.7 V.
+Rtop    vdd      refhi3   {3955*res_scale}
+Rhi3    refhi3   refhi2   {96.25*res_scale}
+Rhi2    refhi2   refhi1   {78.75*res_scale}
+Rhi1    refhi1   common   {245*res_scale}
+Rlo1    common   reflo1   {245*res_scale}
+Rlo2    reflo1   reflo2   {78.75*res_scale}
+Rlo3    reflo2   reflo3   {96.25*res_scale}
+Rbot    reflo3   vss      {7455*res_scale}
+Ccom    common   vss      {200f*cap_scale}                     $ holds the tap through the chop edges
+
+* ---- reference select --------------------------------------------------------
+Nphia0  selhia   ref0     common   vdd  pmos_slvt  nfin=4   $ static select, carries chop charge only
+Nphia1  selhia   ref0b    refhi1   vdd  pmos_slvt  nfin=4
+Nphib0  selhib   ref0     refhi2   vdd  pmos_slvt  nfin=4
+Nphib1  selhib   ref0b    refhi3   vdd  pmos_slvt  nfin=4
+Nphis0  refp     ref1     selhia   vdd  pmos_slvt  nfin=4
+Nphis1  refp     ref1b    selhib   vdd  pmos_slvt  nfin=4
+Nploa0  seloa    ref0     common   vdd  pmos_slvt  nfin=4
+Nploa1  seloa    ref0b    reflo1   vdd  pmos_slvt  nfin=4
+Nplob0  selob    ref0     reflo2   vdd  pmos_slvt  nfin=4
+Nplob1  selob    ref0b    reflo3   vdd  pmos_slvt  nfin=4
+Nplos0  refn     ref1     seloa    vdd  pmos_slvt  nfin=4
+Nplos1  refn     ref1b    selob    vdd  pmos_slvt  nfin=4
+Crefp   refp     vss      {100f*cap_scale}                     $ absorbs the replica gate charge at each chop edge
+Crefn   refn     vss      {100f*cap_scale}
+
+* ---- chopper -----------------------------------------------------------------
+Npchpp  repp     chopb    refp     vdd  pmos_slvt  nfin=4   $ settles the replica gates within a few ps
+Npchnp  repp     chop     refn     vdd  pmos_slvt  nfin=4
+Npchnn  repn     chopb    refn     vdd  pmos_slvt  nfin=4
+Npchpn  repn     chop     refp     vdd  pmos_slvt  nfin=4
+
+* ---- rectifier and replica ---------------------------------------------------
+* Both pairs share one tail, so the split of its current between outm and outr
+* compares the mean square of the pad signal with that of the reference.
+* Positive os_rect and os_rep mean each pair balances with its p gate higher.
+Nrecp   outm     gatep    tail     vss  nmos_slvt  nfin=64  delvtrand={-os_rect/2}  $ 0.4 uA a fin, deep weak inversion for the steepest cosh law
+Nrecn   outm     gaten    tail     vss  nmos_slvt  nfin=64  delvtrand={os_rect/2}
+Nrepp   outr     repp     tail     vss  nmos_slvt  nfin=64  delvtrand={-os_rep/2}   $ matches the rectifier pair
+Nrepn   outr     repn     tail     vss  nmos_slvt  nfin=64  delvtrand={os_rep/2}
+Ntail   tail     ibias    vss      vss  nmos_lvt   nfin=10  $ 100 uA, 10 uA a fin off the bias line
+Rloadm  vdd      outm     {5k*res_scale}                       $ 250 mV drop at the 50 uA balance, less the trim
+Rloadr  vdd      outr     {5k*res_scale}
+Cfiltm  outm     vss      {320f*cap_scale}                     $ 1.6 ns with the load, well below the chop rate
+Cfiltr  outr     vss      {320f*cap_scale}
+
+* ---- trim current DAC --------------------------------------------------------
+* Offset binary: each bit steers its unit to outr when set and to outm when
+* clear, so a higher code lowers the threshold. The units source current into
+* the loads, which lifts the comparator common mode instead of lowering it.
+Ntref   fine     ibias    vss      vss  nmos_lvt   nfin=1   $ 10 uA into the unit diode
+Npfine  fine     fine     vdd      vdd  pmos_lvt   nfin=22  $ 22 fins set a unit of about 0.33 uA at the loads
+Npu0    t0       fine     vdd      vdd  pmos_lvt   nfin=1   $ bit weights by fin count
+Npu1    t1       fine     vdd      vdd  pmos_lvt   nfin=2
+Npu2    t2       fine     vdd      vdd  pmos_lvt   nfin=4
+Npu3    t3       fine     vdd      vdd  pmos_lvt   nfin=8
+Npu4    t4       fine     vdd      vdd  pmos_lvt   nfin=16
+Npu5    t5       fine     vdd      vdd  pmos_lvt   nfin=32
+Npcb0   c0b      c0       vdd      vdd  pmos_lvt   nfin=1   $ static code, minimum size
+Ncb0    c0b      c0       vss      vss  nmos_lvt   nfin=1
+Npcb1   c1b      c1       vdd      vdd  pmos_lvt   nfin=1
+Ncb1    c1b      c1       vss      vss  nmos_lvt   nfin=1
+Npcb2   c2b      c2       vdd      vdd  pmos_lvt   nfin=1
+Ncb2    c2b      c2       vss      vss  nmos_lvt   nfin=1
+Npcb3   c3b      c3       vdd      vdd  pmos_lvt   nfin=1
+Ncb3    c3b      c3       vss      vss  nmos_lvt   nfin=1
+Npcb4   c4b      c4       vdd      vdd  pmos_lvt   nfin=1
+Ncb4    c4b      c4       vss      vss  nmos_lvt   nfin=1
+Npcb5   c5b      c5       vdd      vdd  pmos_lvt   nfin=1
+Ncb5    c5b      c5       vss      vss  nmos_lvt   nfin=1
+Npsr0   outr     c0b      t0       vdd  pmos_slvt  nfin=1   $ steering pairs, a few mV across at the full unit
+Npsm0   outm     c0       t0       vdd  pmos_slvt  nfin=1
+Npsr1   outr     c1b      t1       vdd  pmos_slvt  nfin=1
+Npsm1   outm     c1       t1       vdd  pmos_slvt  nfin=1
+Npsr2   outr     c2b      t2       vdd  pmos_slvt  nfin=1
+Npsm2   outm     c2       t2       vdd  pmos_slvt  nfin=1
+Npsr3   outr     c3b      t3       vdd  pmos_slvt  nfin=2
+Npsm3   outm     c3       t3       vdd  pmos_slvt  nfin=2
+Npsr4   outr     c4b      t4       vdd  pmos_slvt  nfin=2
+Npsm4   outm     c4       t4       vdd  pmos_slvt  nfin=2
+Npsr5   outr     c5b      t5       vdd  pmos_slvt  nfin=4
+Npsm5   outm     c5       t5       vdd  pmos_slvt  nfin=4
+
+* ---- clocked comparator --------------------------------------------------------
+* Positive os_cmp raises the threshold.
+Nctail  ctail    clkw     vss      vss  nmos_lvt   nfin=4   $ evaluates on the rising word clock
+Ncinr   xr       outr     ctail    vss  nmos_slvt  nfin=4   delvtrand={-os_cmp/2}  $ small kick into the 320 fF filter nodes
+Ncinm   xm       outm     ctail    vss  nmos_slvt  nfin=4   delvtrand={os_cmp/2}
+Nclr    setb     resetb   xr       vss  nmos_lvt   nfin=2   $ regenerative pair
+Nclm    resetb   setb     xm       vss  nmos_lvt   nfin=2
+Npclr   setb     resetb   vdd      vdd  pmos_lvt   nfin=2
+Npclm   resetb   setb     vdd      vdd  pmos_lvt   nfin=2
+Nppsr   setb     clkw     vdd      vdd  pmos_lvt   nfin=1   $ precharge while the word clock is low
+Nppsm   resetb   clkw     vdd      vdd  pmos_lvt   nfin=1
+Nppxr   xr       clkw     vdd      vdd  pmos_lvt   nfin=1
+Nppxm   xm       clkw     vdd      vdd  pmos_lvt   nfin=1
+
+* ---- output latch ------------------------------------------------------------
+* Buffer both comparator outputs before the latch. A NAND latch on them directly
+* loads them by its own state and gave some 15 mV of hysteresis.
+Npsb    set      setb     vdd      vdd  pmos_lvt   nfin=1   $ same load on both comparator outputs
+Nsb     set      setb     vss      vss  nmos_lvt   nfin=1
+Nprb    reset    resetb   vdd      vdd  pmos_lvt   nfin=1
+Nrb     reset    resetb   vss      vss  nmos_lvt   nfin=1
+Npq1    qmid     set      vdd      vdd  pmos_lvt   nfin=2   $ NOR set-reset, holds through precharge
+Npq2    qb       out      qmid     vdd  pmos_lvt   nfin=2
+Nq1     qb       set      vss      vss  nmos_lvt   nfin=1
+Nq2     qb       out      vss      vss  nmos_lvt   nfin=1
+Npqb1   qbmid    reset    vdd      vdd  pmos_lvt   nfin=2
+Npqb2   out      qb       qbmid    vdd  pmos_lvt   nfin=2
+Nqb1    out      reset    vss      vss  nmos_lvt   nfin=1
+Nqb2    out      qb       vss      vss  nmos_lvt   nfin=1
+
+* ---- wire loads --------------------------------------------------------------
+Cwpadp  padp     vss      {30*0.2f*cap_scale*wire_scale}       $ 30 um tap from the pad
+Cwpadn  padn     vss      {30*0.2f*cap_scale*wire_scale}
+Cwclkw  clkw     vss      {50*0.2f*cap_scale*wire_scale}       $ 50 um from the dividers
+Cwchop  chop     vss      {50*0.2f*cap_scale*wire_scale}
+Cwout   out      vss      {50*0.2f*cap_scale*wire_scale}       $ 50 um to the logic
+Cwc0    c0       vss      {0.15f*cap_scale*wire_scale}
+Cwc1    c1       vss      {0.15f*cap_scale*wire_scale}
+Cwc2    c2       vss      {0.15f*cap_scale*wire_scale}
+Cwc3    c3       vss      {0.15f*cap_scale*wire_scale}
+Cwc4    c4       vss      {0.15f*cap_scale*wire_scale}
+Cwc5    c5       vss      {0.15f*cap_scale*wire_scale}
+Cwref0  ref0     vss      {0.15f*cap_scale*wire_scale}
+Cwref1  ref1     vss      {0.15f*cap_scale*wire_scale}
+Cwcal   cal      vss      {0.15f*cap_scale*wire_scale}
+Cwibias ibias    vss      {0.15f*cap_scale*wire_scale}
+Cwref0b ref0b    vss      {0.15f*cap_scale*wire_scale}
+Cwref1b ref1b    vss      {0.15f*cap_scale*wire_scale}
+Cwchopb chopb    vss      {0.15f*cap_scale*wire_scale}
+Cwgatep gatep    vss      {0.15f*cap_scale*wire_scale}
+Cwgaten gaten    vss      {0.15f*cap_scale*wire_scale}
+Cwcom   common   vss      {0.15f*cap_scale*wire_scale}
+Cwhi1   refhi1   vss      {0.15f*cap_scale*wire_scale}
+Cwhi2   refhi2   vss      {0.15f*cap_scale*wire_scale}
+Cwhi3   refhi3   vss      {0.15f*cap_scale*wire_scale}
+Cwlo1   reflo1   vss      {0.15f*cap_scale*wire_scale}
+Cwlo2   reflo2   vss      {0.15f*cap_scale*wire_scale}
+Cwlo3   reflo3   vss      {0.15f*cap_scale*wire_scale}
+Cwselha selhia   vss      {0.15f*cap_scale*wire_scale}
+Cwselhb selhib   vss      {0.15f*cap_scale*wire_scale}
+Cwsella seloa    vss      {0.15f*cap_scale*wire_scale}
+Cwsellb selob    vss      {0.15f*cap_scale*wire_scale}
+Cwrefp  refp     vss      {0.15f*cap_scale*wire_scale}
+Cwrefn  refn     vss      {0.15f*cap_scale*wire_scale}
+Cwrepp  repp     vss      {0.15f*cap_scale*wire_scale}
+Cwrepn  repn     vss      {0.15f*cap_scale*wire_scale}
+Cwtail  tail     vss      {0.15f*cap_scale*wire_scale}
+Cwoutm  outm     vss      {0.15f*cap_scale*wire_scale}
+Cwoutr  outr     vss      {0.15f*cap_scale*wire_scale}
+Cwfine  fine     vss      {0.15f*cap_scale*wire_scale}
+Cwc0b   c0b      vss      {0.15f*cap_scale*wire_scale}
+Cwc1b   c1b      vss      {0.15f*cap_scale*wire_scale}
+Cwc2b   c2b      vss      {0.15f*cap_scale*wire_scale}
+Cwc3b   c3b      vss      {0.15f*cap_scale*wire_scale}
+Cwc4b   c4b      vss      {0.15f*cap_scale*wire_scale}
+Cwc5b   c5b      vss      {0.15f*cap_scale*wire_scale}
+Cwt0    t0       vss      {0.15f*cap_scale*wire_scale}
+Cwt1    t1       vss      {0.15f*cap_scale*wire_scale}
+Cwt2    t2       vss      {0.15f*cap_scale*wire_scale}
+Cwt3    t3       vss      {0.15f*cap_scale*wire_scale}
+Cwt4    t4       vss      {0.15f*cap_scale*wire_scale}
+Cwt5    t5       vss      {0.15f*cap_scale*wire_scale}
+Cwctail ctail    vss      {0.15f*cap_scale*wire_scale}
+Cwxr    xr       vss      {0.15f*cap_scale*wire_scale}
+Cwxm    xm       vss      {0.15f*cap_scale*wire_scale}
+Cwsetb  setb     vss      {0.15f*cap_scale*wire_scale}
+Cwresb  resetb   vss      {0.15f*cap_scale*wire_scale}
+Cwqb    qb       vss      {0.15f*cap_scale*wire_scale}
+Cwset   set      vss      {0.15f*cap_scale*wire_scale}
+Cwreset reset    vss      {0.15f*cap_scale*wire_scale}
+Cwqmid  qmid     vss      {0.15f*cap_scale*wire_scale}
+Cwqbmid qbmid    vss      {0.15f*cap_scale*wire_scale}
+.ends squelch

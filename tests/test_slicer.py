@@ -1,0 +1,138 @@
+# ============================================================================
+# test_slicer.py   slicer measurement functions
+# ============================================================================
+import math
+import os
+import shutil
+
+import numpy as np
+import pytest
+
+from elbrx import slicer
+from elbrx.slicer import SlicerError
+
+CURVE = {-256: -512.0, -128: -256.0, 0: 0.0, 128: 256.0, 255: 510.0}
+
+
+# ---- code pins ---------------------------------------------------------------
+
+def test_code_pins_twos_complement():
+    assert slicer.code_pins(0) == " ".join(["vss"] * 9)
+    assert slicer.code_pins(-1) == " ".join(["vdd"] * 9)
+    assert slicer.code_pins(-256) == " ".join(["vss"] * 8 + ["vdd"])
+    assert slicer.code_pins(5).split()[:4] == ["vdd", "vss", "vdd", "vss"]
+
+
+@pytest.mark.parametrize("code", [256, -257, 1.5, "3"])
+def test_code_pins_rejects_bad_code(code):
+    with pytest.raises(SlicerError):
+        slicer.code_pins(code)
+
+
+# ---- code from a curve ---------------------------------------------------------
+
+def test_code_for_interpolates_both_signs():
+    assert slicer.code_for(100.0, CURVE) == 50
+    assert slicer.code_for(-100.0, CURVE) == -50
+    assert slicer.code_for(509.0, CURVE) == 254
+
+
+def test_code_for_rounds_to_nearest():
+    assert slicer.code_for(2.9, CURVE) == 1
+    assert slicer.code_for(3.1, CURVE) == 2
+
+
+@pytest.mark.parametrize("target", [600.0, -520.0])
+def test_code_for_out_of_range(target):
+    with pytest.raises(SlicerError, match="outside"):
+        slicer.code_for(target, CURVE)
+
+
+@pytest.mark.parametrize("curve", [
+    {0: 0.0},
+    {0: 0.0, 10: float("nan")},
+    {0: 5.0, 10: 1.0},
+    {"a": 1.0, 10: 2.0},
+    {0: 0.0, 300: 600.0},
+    [(0, 0.0), (10, 20.0)],
+])
+def test_code_for_garbled_curve(curve):
+    with pytest.raises(SlicerError):
+        slicer.code_for(10.0, curve)
+
+
+def test_step_is_the_fitted_slope():
+    assert slicer.step_mv(CURVE) == pytest.approx(2.0, rel=1e-3)
+
+
+# ---- decisions from waveforms --------------------------------------------------
+
+def _waves(first_high):
+    """Two clock cycles; outp falls in the cycles where first_high says so."""
+    time = np.arange(0, 300e-12, 0.5e-12)
+    clock = np.where((time % 125e-12) >= 50e-12, 0.7, 0.0)
+    outp = np.full_like(time, 0.7)
+    outn = np.full_like(time, 0.7)
+    for cycle, high in enumerate(first_high):
+        start = 50e-12 + cycle * 125e-12 + 20e-12
+        span = (time > start) & (time < start + 40e-12)
+        (outp if high else outn)[span] = 0.0
+    return time, clock, outp, outn
+
+
+def test_decisions_follow_the_falling_output():
+    _, high_low = slicer.decisions(*_waves([True, False]), vdd=0.7)
+    _, low_high = slicer.decisions(*_waves([False, True]), vdd=0.7)
+    assert high_low.tolist() == [1, 0]
+    assert low_high.tolist() == [0, 1]
+
+
+def test_decisions_unresolved_when_outputs_stay_together():
+    time, clock, outp, _ = _waves([False, False])
+    _, result = slicer.decisions(time, clock, outp, outp, vdd=0.7)
+    assert result.tolist() == [-1, -1]
+
+
+def test_rising_edges_interpolate():
+    time = np.array([0.0, 10e-12, 20e-12, 30e-12])
+    clock = np.array([0.0, 0.2, 0.6, 0.7])
+    assert slicer.rising_edges(time, clock, 0.7)[0] == pytest.approx(10e-12 + 0.15 / 0.4 * 10e-12)
+
+
+def test_decisions_without_clock_fail():
+    time, clock, outp, outn = _waves([True, True])
+    with pytest.raises(SlicerError):
+        slicer.decisions(time, np.zeros_like(clock), outp, outn, vdd=0.7)
+
+
+# ---- flip search ---------------------------------------------------------------
+
+def test_flip_interval_clean_turn():
+    points = [0.0, 1.0, 2.0, 3.0]
+    assert slicer.flip_interval(points, [0, 0, 1, 1]) == (1.0, 2.0)
+    assert slicer.flip_interval(points, [0, 1, 1, 1]) == (0.0, 1.0)
+
+
+def test_flip_interval_widens_over_doubt():
+    points = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
+    assert slicer.flip_interval(points, [0, 0, -1, 1, 1, 1]) == (1.0, 3.0)
+    assert slicer.flip_interval(points, [0, 0, 1, 0, 1, 1]) == (1.0, 4.0)
+
+
+@pytest.mark.parametrize("decided", [[0, 0, 0, 0], [1, 1, 1, 1], [1, 0, 0, 0], [0, 0, 1, -1]])
+def test_flip_interval_without_turn_fails(decided):
+    with pytest.raises(SlicerError):
+        slicer.flip_interval([0.0, 1.0, 2.0, 3.0], decided)
+
+
+# ---- on the simulator ------------------------------------------------------------
+
+needs_spice = pytest.mark.skipif(shutil.which("ngspice") is None or not os.environ.get("PDK_ROOT"),
+                                 reason="ngspice and the kit are needed")
+
+
+@needs_spice
+def test_threshold_rises_with_code(tmp_path):
+    curve = slicer.threshold_curve(tmp_path, codes=[0, 64], corner="tt", span=0.3, points=6, resolution_mv=5.0)
+    assert abs(curve[0]) < 30.0
+    assert 40.0 < curve[64] - curve[0] < 250.0
