@@ -3,6 +3,7 @@
 # ============================================================================
 import json
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -24,6 +25,8 @@ NOMINAL_MV  = 200.0        # outer level at the slicer inputs in the budget
 ERROR_LEVEL = 3            # the error slicer is parked on the top level
 LONGEST_DELAY = 2.6e-9     # launch to slicer input: channel 1.82 ns, pads and front end
 
+CURVE_CODES = (-192, -128, -64, -32, 0, 32, 64, 128, 192)
+
 PHASES = {"a": "0", "b": "180"}
 OUTPUTS = [f"{phase}_{name}{index}" for phase in PHASES for name in ("msb", "lsb", "err") for index in range(4)]
 
@@ -36,7 +39,70 @@ def code_nets(code):
     return slicer.code_pins(code).split()
 
 
-def lane_deck(transmitter_text, codes, clock_delay, stop, probes):
+def quiet_conditions(folder, transmitter_text, codes):
+    """Operating point of everything that has one, as initial conditions for the lane.
+
+    The whole slice has too many bistable nodes for ngspice's operating point,
+    so the lane starts from given conditions (uic). This deck holds the
+    transmitter, the channel, the front end with its bias and the eight
+    slicers with their clocks low, under the same instance names as the lane,
+    and its operating point sets those nodes. Clocks, latches, dividers and
+    the squelch start from zero and settle while the first symbols cross the
+    route.
+    """
+    slicers = []
+    for phase in PHASES:
+        slicers += [f"Xphase_{phase} slp sln islc"]
+        slicers += ["+ " + " ".join(code_nets(codes[name])) for name in ("l", "m", "h", "e")]
+        slicers += ["+ vdd vss slicers_only"]
+    deck = "\n".join([
+        "elbrx quiet lane",
+        spice.header(),
+        spice.netlist(),
+        f'.include "{ROOT / "bench" / "channel.sp"}"',
+        transmitter_text,
+        ".subckt front_only padp padn pk0 pk1 slp sln islc iref vdd vss",
+        "Xterm    padp padn inp inn vdd vss rx_term",
+        "Xctle    inp inn ctp ctn pk0 pk1 vss ictle vdd vss ctle",
+        "Xgain    ctp ctn slp sln vss vss vss vss vss vss vss icml vdd vss cml_gain",
+        "Xbias    iref ictle icml islc isq vdd vss bias",
+        "Nisq     isq isq vss vss nmos_lvt nfin=2",
+        ".ends front_only",
+        ".subckt slicers_only inp inn ibias",
+        "+ l0 l1 l2 l3 l4 l5 l6 l7 l8 m0 m1 m2 m3 m4 m5 m6 m7 m8",
+        "+ h0 h1 h2 h3 h4 h5 h6 h7 h8 e0 e1 e2 e3 e4 e5 e6 e7 e8 vdd vss",
+        "Xlow   inp inn vss l0 l1 l2 l3 l4 l5 l6 l7 l8 lowp lown ibias vdd vss slicer",
+        "Xmid   inp inn vss m0 m1 m2 m3 m4 m5 m6 m7 m8 midp midn ibias vdd vss slicer",
+        "Xhigh  inp inn vss h0 h1 h2 h3 h4 h5 h6 h7 h8 highp highn ibias vdd vss slicer",
+        "Xerror inp inn vss e0 e1 e2 e3 e4 e5 e6 e7 e8 errp errn ibias vdd vss slicer",
+        ".ends slicers_only",
+        f"Xchannel txp txn padp padn channel",
+        f"Xlane padp padn {' '.join(codes['peak'])} slp sln islc iref vdd vss front_only",
+        *slicers,
+        "Vdd vdd 0 {vdd}",
+        "Vss vss 0 0",
+        "Iref vdd iref 20u",
+        ".options klu",
+        ".control",
+        "op",
+        "wrnodev quiet.ic",
+        ".endc",
+        ".end",
+    ])
+    spice.run(deck, folder, name="quiet")
+    conditions, line = [], None
+    for name, value in re.findall(r"(?m)^\.ic v\(([^)]+)\) = (\S+)", (Path(folder) / "quiet.ic").read_text()):
+        if name.startswith(("tx", "xchannel.", "padp", "padn", "slp", "sln", "islc", "iref", "xphase_")) or \
+                name.startswith("xlane.") and not name.startswith(("xlane.isq", "xlane.nisq")):
+            conditions.append(f".ic v({name})={value}")
+        if name == "xchannel.bp":
+            line = float(value)
+    if line is None or len(conditions) < 100:
+        raise spice.SimulationError("the quiet operating point lacks the channel's or the slicers' nodes")
+    return "\n".join(conditions), line
+
+
+def lane_deck(transmitter_text, codes, clock_delay, stop, probes, conditions):
     """The corner's whole transistor deck: transmitter, channel, pins, slice and its loads."""
     controls = ["vss"] * 6 + list(codes["peak"]) + ["vss"] * 3 + ["vss"] * 6 + ["vdd", "vss"]
     phases = []
@@ -57,7 +123,8 @@ def lane_deck(transmitter_text, codes, clock_delay, stop, probes):
         f'.include "{ROOT / "bench" / "channel.sp"}"',
         f'.include "{ROOT / "bench" / "logic_input.sp"}"',
         transmitter_text,
-        "Xchannel txp txn padp padn channel",
+        f"Xchannel txp txn padp padn channel line_cm={conditions[1]:.6f}",
+        conditions[0],
         "Vdd vdd 0 {vdd}",
         "Vss vss 0 0",
         "Iref vdd iref 20u",
@@ -65,7 +132,7 @@ def lane_deck(transmitter_text, codes, clock_delay, stop, probes):
         f"Vck180 ck180_source 0 pulse(0 {{vdd}} {clock_delay + UI:.4e} 17p 17p {clock / 2 - 17e-12:.4e} {clock:.4e})",
         "Rck0 ck0_source ck0 50",
         "Rck180 ck180_source ck180 50",
-        "Vrst rst_source 0 pwl(0 0 100p 0 140p {vdd})",
+        "Vrst rst_source 0 pwl(0 0 600p 0 640p {vdd})",
         "Rrst rst_source rst_n 50",
         "Xlane padp padn ck0 ck180 rst_n iref",
         "+ " + " ".join(controls),
@@ -74,7 +141,7 @@ def lane_deck(transmitter_text, codes, clock_delay, stop, probes):
         *phases,
         loads,
         ".options method=gear reltol=1e-3 klu",
-        f".tran 1p {stop:.4e}",
+        f".tran 1p {stop:.4e} uic",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -156,7 +223,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "lane" / corner))
     folder.mkdir(parents=True, exist_ok=True)
     vdd = spice.corner(corner)["vdd"] if not os.environ.get("SIGNOFF_VDD") else float(os.environ["SIGNOFF_VDD"])
-    peak = ("vdd", "vss")
+    peak = ("vdd", "vdd")
 
     transmitter_text, sent = transmitter.far_end(lead=LEAD, trail=TRAIL, tp="txp", tn="txn")
     symbols = np.array([symbol.level for symbol in sent])
@@ -166,7 +233,7 @@ def main():
     probes = ["v(slp)", "v(sln)", "v(ck0)", "v(ck8_0)", "v(ck2g)", "i(vdd)"] + [f"v({net})" for net in OUTPUTS]
 
     # slicer threshold curve at this corner
-    curve = slicer.threshold_curve(folder / "slicer_curve")
+    curve = slicer.threshold_curve(folder / "slicer_curve", codes=CURVE_CODES, resolution_mv=1.0)
     sample = slicer.sample_delay_ps(folder / "slicer_sample") * 1e-12
     print(f"# DAC step {slicer.step_mv(curve):.3f} mV, slicer sampling {sample * 1e12:.1f} ps after clk")
 
@@ -175,7 +242,8 @@ def main():
     codes, _ = thresholds_to_codes(nominal, curve, peak)
     clock_delay = 200e-12
     first_stop = launch[first + FIRST_PASS] + LONGEST_DELAY
-    first_run = run_lane(folder, "first", transmitter_text, codes, clock_delay, first_stop, probes)
+    conditions = quiet_conditions(folder / "first", transmitter_text, codes)
+    first_run = run_lane(folder, "first", transmitter_text, codes, clock_delay, first_stop, probes, conditions)
     window = slice(first, first + FIRST_PASS)
     differential = first_run["v(slp)"] - first_run["v(sln)"]
     cursor = measure.alignment(first_run["time"], differential, symbols[window], launch[window], UI, longest=LONGEST_DELAY)
@@ -197,7 +265,8 @@ def main():
           f"CK0 first edge at {clock_delay * 1e12:.1f} ps")
 
     # second pass, the signed-off run
-    table = run_lane(folder, "lane", transmitter_text, codes, clock_delay, stop, probes)
+    conditions = quiet_conditions(folder / "lane", transmitter_text, codes)
+    table = run_lane(folder, "lane", transmitter_text, codes, clock_delay, stop, probes, conditions)
     differential = table["v(slp)"] - table["v(sln)"]
     result = measure.best_of(symbols, received_streams(table, vdd), first, CHECKED)
     final = measure.eye(table["time"], differential, symbols[window], launch[window], UI,
@@ -218,11 +287,9 @@ def main():
     print(f"energy_pj_bit = {power / 32e9 * 1e12:.4f}")
 
 
-def run_lane(folder, name, transmitter_text, codes, clock_delay, stop, probes):
-    spice.run(lane_deck(transmitter_text, codes, clock_delay, stop, probes), folder, name=name)
-    table = spice.read_table(folder / "lane.txt")
-    os.replace(folder / "lane.txt", folder / f"{name}.txt")
-    return table
+def run_lane(folder, name, transmitter_text, codes, clock_delay, stop, probes, conditions):
+    spice.run(lane_deck(transmitter_text, codes, clock_delay, stop, probes, conditions), folder / name, name=name)
+    return spice.read_table(folder / name / "lane.txt")
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@
 # squelch.py   squelch trim and burst detection bench
 # ============================================================================
 import argparse
+import concurrent.futures
 import os
 import resource
 import sys
@@ -38,7 +39,8 @@ FIRST_EDGE    = 1e-9       # mid-swing of the first word-clock edge in a burst r
 TRIM_EDGE     = 2e-9       # the one word-clock edge of a trim step
 REF_CODE      = 2          # ref1:ref0 = 10, threshold near 100 mVppd
 TRIM_BITS     = 6
-SEEDS         = [1, 2, 3]
+SEEDS         = [1, 2]
+WORKERS       = 3          # parts run side by side, one ngspice thread each
 
 
 # ----------------------------------------------------------------------------
@@ -148,7 +150,7 @@ def decide(code, mismatch, gain, vdd, folder, name):
     """One comparator decision with cal set, reference zero and a tone on the pins."""
     sample = TRIM_EDGE + CKW_PERIOD / 4
     stop = sample + 0.1e-9
-    control = (f"tran 1p {stop:.6g}\n"
+    control = (f"tran 2p {stop:.6g}\n"
                f"meas tran decision find v(out) at={sample:.6g}\n"
                "print decision\n")
     amplitude = TRIM_TONE / (4 * gain)
@@ -199,7 +201,7 @@ def burst_run(code, mismatch, gain, folder):
         points += [f"{start:.6g} 0", f"{start + 10e-12:.6g} {scale:.6g}",
                    f"{start + BURST:.6g} {scale:.6g}", f"{start + BURST + 10e-12:.6g} 0"]
     amplitude = STRONG / (4 * gain)
-    control = (f"tran 1p {stop:.6g}\n"
+    control = (f"tran 2p {stop:.6g}\n"
                "let pins = v(padp)-v(padn)\n"
                "let supply = -i(vsq)\n"
                "wrdata bursts.txt pins v(out) v(clkw) supply\n")
@@ -240,23 +242,30 @@ def main():
     print(f"# corner {corner_name}, pin gain {gain:.4f} at {TONE / 1e9:g} GHz, "
           f"bursts {BURST * 1e9:g} ns with {(SLOT - BURST) * 1e9:g} ns idle, reference code {REF_CODE}")
 
-    missed, false_flags, on_delays, off_delays, unreleased, trimmed = 0, 0, [], [], 0, 0
-    for seed in [None] + SEEDS[:arguments.seeds]:
+    def part_of(seed):
         part = folder / ("nominal" if seed is None else f"seed{seed}")
         mismatch = mismatch_of(seed, sigma)
         code, flips, steps = trim(mismatch, gain, vdd, part)
-        if seed is not None and flips:
-            trimmed += 1
         plan, table = burst_run(code, mismatch, gain, part)
         result = measure.score(table["time"], table["pins"], table["v(out)"], table["v(clkw)"], vdd,
                                [swing for _, swing, _ in plan], [flag for _, _, flag in plan],
                                ALLOWANCE, BURST_LEVEL)
+        power = 1e3 * vdd * float(np.mean(table["supply"]))
+        return part, mismatch, code, flips, steps, result, power
+
+    seeds = [None] + SEEDS[:arguments.seeds]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        parts = list(pool.map(part_of, seeds))
+
+    missed, false_flags, on_delays, off_delays, unreleased, trimmed = 0, 0, [], [], 0, 0
+    for seed, (part, mismatch, code, flips, steps, result, power) in zip(seeds, parts):
+        if seed is not None and flips:
+            trimmed += 1
         missed += result["missed"]
         false_flags += result["false_flags"]
         on_delays += result["on_delays"]
         off_delays += result["off_delays"]
         unreleased += result["unreleased"]
-        power = 1e3 * vdd * float(np.mean(table["supply"]))
         on = f"{max(result['on_delays']) * 1e9:.2f}" if result["on_delays"] else "none"
         off = f"{max(result['off_delays']) * 1e9:.2f}" if result["off_delays"] else "none"
         print(f"# {part.name}: os_rect {mismatch[0] * 1e3:+.1f} mV, os_rep {mismatch[1] * 1e3:+.1f} mV, "

@@ -45,4 +45,85 @@ Each note records a failure met while the slice was built, its cause and the fix
    A 256-unit branch on one side against up to 255 units on the other read code −1 above +0.4 V, because a few ps of clock-path delay outweighed 1 LSB of a 320 µA branch. The DAC went to sign-magnitude steering.
 
 2.6 Slow decision from DAC drain capacitance
-   The binary DAC put 38 fins of drain on each integrating node, about half of its capacitance, and the decision on 11 mV took 46 ps at tt against 35 ps at ss. See 2.7 for the rework.
+   The binary DAC put 38 fins of drain on each integrating node, about half of its capacitance, and the decision on 11 mV took 46 ps at tt against 35 ps at ss. The DAC was rebuilt as a static current-steering DAC (nine binary pmos sources steered by switch pairs into two diode loads) whose two currents set the gates of one clocked mirror device on each integrating node. Each node now carries 14 fins of drain, the slicer has 55 devices instead of 106, and the decision takes 18.4, 24.7 and 14.4 ps at tt, ss and ff.
+
+2.7 Gate lines kicked by the mirror drains
+   The 8-fin mirror drains swing the full supply every cycle and pulled the static gate lines down by about 0.25 V, so codes of ±128 hardly moved the threshold. A 50 fF capacitor holds each gate line.
+
+2.8 Steering switches starved the sources
+   Single-fin lvt switches into a gate line near 0.43 V had under 0.3 V of drive, and the upper bits lost current. The nmos switches are slvt with one fin per 16 units.
+
+2.9 Clock switch degenerated the mirror
+   A 2-fin switch in the mirror's source compressed the difference between the sides. It is 8 slvt fins, the same as the mirror.
+
+2.10 DAC range limited by the input pair (open)
+   The StrongARM pair's differential current saturates near ±300 mV at a 0.475 V common mode, and the DAC's constant common-mode current pushes the integrating nodes into triode early, so the threshold runs away beyond about ±190 codes. The usable range is about ±280 mV at tt against the ±320 mV that the plan asks for, and the step near code 0 is about 1.2 mV against 1.3 mV. The lane's thresholds (0, ±133 mV and the top level) lie inside the usable range. Degeneration resistors of 3 kohm and 600 ohm made it worse. Not yet tried: a higher input common mode, DAC current only on the evaluating side, or an auxiliary pair (a change to the architecture).
+
+3 Front end
+===========
+
+3.1 Tail headroom at ss
+   Tail mirrors at 10 µA a fin fell into triode at ss, because the pair's sources sit near 0.15 V with a 0.43 V input. The tails run at about 2 µA a fin on a gate line servoed from a 1:16 replica half circuit, which also makes the load drop track the resistor corner.
+
+3.2 cml_gain compression (open)
+   With input and output common modes both near 0.48 V, the on-side input device was left with about 30 mV of Vds at 250 mV of output, and compression was 18 to 25%. Lvt input devices and output common modes servoed to 0.68 vdd (ctle) and 0.70 vdd (cml_gain) bring it to 6.6% at tt, 11.7% at ss and 5.0% at ff, against the 5% of the plan. The limit is the 0.665 V supply once both common modes must be at least 0.45 V.
+
+3.3 PMOS trim DAC into the loads
+   It lost about 50 mV of Vsd at the top of the swing and added compression. It was removed.
+
+3.4 Trim step followed the degeneration
+   A trim steered in the tail scaled with the temperature-dependent degeneration (3.7 mV at ss, 5.0 mV at ff). The trim is a sign-magnitude DAC sinking from one load on the servoed tail line, and its step is 4.05 to 4.64 mV over the corners.
+
+3.5 Offset sign reversed
+   A positive ``delvtrand`` lowers the kit's threshold, so the first netlists gave ``os_in`` the wrong sign. The polarity test in ``tests/test_frontend.py`` caught it, and the inp device takes −os_in/2.
+
+3.6 Bias mirror accuracy
+   A 4-fin pmos mirror gave 17.6 µA at ss because of Vsd mismatch. It is 12 fins, which gives 19.4 to 21.4 µA.
+
+3.7 Calibration common mode
+   Fixed-current calibration sinks put the cml_gain output at 0.428 V at ss against 0.462 V in operation. In calibration the servo moves to the sinks, which holds the common mode within 6 mV.
+
+4 Clocks and deserialiser
+=========================
+
+4.1 Reset order flipped at ss
+   With rst from rst_sync (on CK0) driving the phase 0 dividers (on CK180) directly, the hand-off had half a period, and at ss phase 180 started 62 ps ahead of phase 0. The reset now reaches the phase 0 dividers through a falling-edge stage on CK180 and the phase 180 dividers through two CK0 stages, so every hand-off has a whole period. The lag is 62.6 to 62.7 ps at every corner.
+
+4.2 Divided clocks stop during reset
+   A purely synchronous reset cannot reset a divider whose clock has stopped, so the 2 GHz and word-clock dividers could restart in any phase. Reset now clears master and slave at once on assertion, and release stays synchronous.
+
+4.3 Second-stage race in the deserialiser
+   A 2 GHz clock made on ck4 rising edges moved together with the first stage's outputs. The 2 GHz divider is clocked from the 4 GHz complement, so its edges fall mid-window.
+
+4.4 First-stage sampling point early
+   With the sampling edge at the clock plus 101 ps, the setup margin was 22 ps against 91 ps of hold at tt. A clk_buf on each 4 GHz output moves the edges to 108, 122 and 146 ps after the buffered clock (ff, tt, ss), in the middle of the data window.
+
+5 Squelch
+=========
+
+5.1 Comparator hysteresis
+   With a NAND latch straight on the StrongARM outputs, each output was loaded according to the latch state, and the comparator flagged at −12 mV with a nonzero reference. Inverter buffers now drive a NOR latch, and decisions flip at about 0 mV.
+
+5.2 Lopsided trim DAC
+   Pmos units steered by an nmos switch into the 0.5 V load node gave −103 mV at code 0 and only +43 mV at code 63. Pmos steering pairs driven by each bit and its inverse give ±103 mV.
+
+5.3 Chopped reference too small
+   Replica gate charge at every chop edge, fed through single-fin selection switches, pulled the reference lines about 5 mV together, and slow replica transitions lost up to 40% more. The selection and chopper switches are 4 fins, 100 fF holds each reference line, and the ladder was retuned.
+
+5.4 Bench abort on stacked breakpoints
+   Burst edges placed on chop edges stacked three breakpoints, and ngspice stopped with "Timestep too small". Bursts start and end on tone zero crossings halfway between chop edges.
+
+6 Lane
+======
+
+6.1 ngspice misconnects a subcircuit of more than about 100 ports
+   With all 72 threshold-code pins on ``rx_lane`` (126 ports), ngspice 45 ran without a message but left the cell unpowered. A test subcircuit showed the fault between 96 and 100 ports. ``rx_lane`` now holds the front end, clocks and squelch (42 ports), and the two ``rx_phase`` instances sit beside it in the deck.
+
+6.2 Operating point of the whole slice does not converge
+   With eight StrongARM slicers, SR latches, static dividers and the fitted channel, ngspice's operating point failed with gmin stepping, source stepping and shunt resistors alike. The lane now starts its transient from given conditions (uic). A separate operating point of the transmitter, channel and termination gives the initial conditions of those nodes, and the slice powers up during the 1.8 ns that the first symbols take to cross the route. The chip reset is released at 600 ps, after rst_sync has seen CK0.
+
+6.3 The channel's lines forgot their level in a uic start
+   A lossless line starts empty in a uic transient, so the transmitter's common mode travelled the route again and dropped the pins to 0.12 V at 1.8 ns. The channel takes its lines' stored level as ``line_cm``, and the pins then hold 0.45 V within 0.6 mV.
+
+6.4 The fit's DC error pulled the pins
+   With the coupling capacitors at the transmit side, the fitted network's error at DC pulled the pins to 0.02 V. The capacitors sit at the receive pins, so the slice alone sets the pins' level. Two 1 Mohm resistors anchor the shared return of the delay lines, which otherwise floats at DC.

@@ -80,3 +80,28 @@ The plan was read against the specification by reviewers who had no part in it, 
      - high
      - The rectifier and comparator cross within 5.5 ns at ss, and each burst runs at four start phases.
      - ``bench/squelch.py`` at every corner.
+   * - R1
+     - One chip resets while its partner keeps sending PAM4. A 100 ohm shunt across loads of about 115 ohm leaves 30% of the signal, and a 64-decision majority then follows the data, not the offset, so trims can be off by more than 10 mV. The ctle shunt has the same fault across the terminated line.
+     - high
+     - In cml_gain, ``cal`` turns off the gain pair and feeds both loads equal currents from a matched pair of sinks, so the slicer inputs are equal whatever the line carries. The ctle shunt leaves 82 mV of 100 mV on an active line, so the front-end trim must come from the mean of the adapted levels when the line is active. That rule belongs to the logic.
+     - ``bench/frontend_ac.py`` (cal null with the pins driven ±0.8 V, 0.02 mV at tt). Training with data present from reset is not built yet.
+   * - R2
+     - After power-up with discharged 100 nF coupling capacitors, the tap divider (562 ohm Thevenin) charges them with a 112 µs time constant, so a 20 µs training runs with the pins near 0.07 V and stores a meaningless front-end trim.
+     - high
+     - The chip reset must be held for at least 1 ms after both ends' supplies and common modes are stable (about nine time constants). This is a requirement on the user, stated in the datasheet.
+     - Not built yet (a start-up case with discharged capacitors).
+   * - R3
+     - Squelch calibration steps that read 0, 1, 0, 0, 1, 0 give burst starts 408 ns apart, which spacing mode reports as a reset-class OOB sequence on an idle line.
+     - medium
+     - The OOB qualifier is held in reset while ``cal_sq`` is set and until the squelch has settled afterwards.
+     - Not built yet (a logic case that checks for no OOB report during calibration).
+   * - R4
+     - CKW is made from CK2G by a transistor divide-by-four and reaches the logic later than CK2G, so a CK2G flip-flop's output can be captured by the wrong CKW edge while a flow that treats the clocks as aligned reports positive hold slack.
+     - high
+     - CKW is constrained as a clock generated from CK2G, with the divider's simulated minimum and maximum delay at each corner, and the deserialiser's input delays come from the same simulations.
+     - Not built yet (the logic's flow).
+   * - R5
+     - The DAC current enters after the slicer's input pair, so the code for a voltage follows the pair's compression. A midpoint taken in codes between levels of 67 and 200 mV with 5% cubic compression lands 2.4 mV from the true midpoint, which breaks the 6 mV budget.
+     - high
+     - Thresholds are set from each slicer's simulated code-to-threshold curve at the corner, not from one step. The lane bench already interpolates the measured curve. The model must take the same curve, and the logic must correct the midpoint if the budget with a nonlinearity term does not close.
+     - Lane bench (threshold curve at each corner). The model part is not built yet.

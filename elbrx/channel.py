@@ -336,7 +336,7 @@ def fit_errors(vf, network):
 # Subcircuit
 # ----------------------------------------------------------------------------
 
-SUBCIRCUIT = re.compile(r"(?im)^\.subckt\s+channel\s+tp\s+tn\s+rp\s+rn\s*$")
+SUBCIRCUIT = re.compile(r"(?im)^\.subckt\s+channel\s+tp\s+tn\s+rp\s+rn(\s+line_cm=\S+)?\s*$")
 
 
 def subcircuit_text(vf, delay, folder, generator):
@@ -356,7 +356,7 @@ def subcircuit_text(vf, delay, folder, generator):
         "* channel.sp   vector-fitted board channel with AC coupling",
         rule,
         "",
-        ".subckt channel tp tn rp rn",
+        ".subckt channel tp tn rp rn line_cm=0",
         "",
         "* loss, breakout and connector",
         "Xfit   tp   tn   bp   bn   channel_fit",
@@ -365,8 +365,11 @@ def subcircuit_text(vf, delay, folder, generator):
         "* Each leg's line has the odd-mode impedance and returns through a shared",
         "* line of (Zeven - Zodd)/2, which gives both modes their own impedance",
         "* at one velocity.",
-        f"Tdp    bp   rtx  ap   rrx  z0={line.z_odd:.4f}  {td}  rel=10",
-        f"Tdn    bn   rtx  an   rrx  z0={line.z_odd:.4f}  {td}  rel=10",
+        "* A transient that starts from given conditions (uic) takes the lines'",
+        "* stored level from line_cm, the DC level of bp and bn, so the common mode",
+        "* does not have to travel the route again.",
+        f"Tdp    bp   rtx  ap   rrx  z0={line.z_odd:.4f}  {td}  rel=10  ic={{line_cm}}, 0, {{line_cm}}, 0",
+        f"Tdn    bn   rtx  an   rrx  z0={line.z_odd:.4f}  {td}  rel=10  ic={{line_cm}}, 0, {{line_cm}}, 0",
         f"Tdc    rtx  0    rrx  0    z0={common:.4f}   {td}  rel=10",
         "* A lossless line ties its two ports' levels together but not to ground,",
         "* so the shared return floats at DC; these leak resistors anchor it and",

@@ -1,0 +1,69 @@
+# elbrx
+
+elbrx is a 16 GBd PAM4 receiver slice (32 Gb/s) for a short board link between two accelerators, designed at transistor level on the ASAP7 predictive FinFET kit at 0.7 V ±5% from 0 to 105 °C. It takes the differential signal at its two pins through a CTLE and a gain stage to two half-rate phases of StrongARM slicers, and delivers the symbols on transistor 1:4 deserialisers at 2 GHz. A squelch detector at the pins tells out-of-band bursts from electrical idle in the manner of SATA and SAS OOB signalling, with no compliance claimed. The design is pre-layout: every figure below comes from schematic simulation or from the Python model, and says which.
+
+## 1 Block diagram
+
+```
+ far-end TX ─ channel (8 dB at 8 GHz, 100 nF AC coupling) ─┬─ PADP/PADN ─ rx_term ─ ctle ─ cml_gain ─┬─ phase 0   : 3 data + 1 error slicer ─ sr_latch ─ gray_dec ─ 3 × deser4 ─┐
+                                                          │                                       └─ phase 180 : 3 data + 1 error slicer ─ sr_latch ─ gray_dec ─ 3 × deser4 ─┤ 24 outputs
+                                                          └─ squelch (rectifier, chopped replica, comparator at CKW) ──────────────────────── sq_active ───────────┤ at 2 GHz
+ CK0/CK180 (8 GHz, 50 ohm) ─ clk_buf ─ slicers │ div2 ─ div2 ─ deser4 (4 GHz, 2 GHz) │ div2 ─ div2 ─ CKW (500 MHz) │ rst_n ─ rst_sync ─ dividers ───────┘
+```
+
+Each leaf block is one ngspice subcircuit in `netlist/`. The levels above them (`deser4`, `rx_phase`, `rx_clocks`, `rx_lane`) are included by the benches. The logic (training, calibration, adaptation, OOB qualifier, PRBS checker) and the symbol-level model are not built yet.
+
+## 2 Results
+
+The table below lists each figure of the specification, the run that made it, and whether it comes from the schematic or the model. Runs named `signoff sim` are single benches at one corner. Rows without a figure are not built yet and stand in `signoff/pending`.
+
+RESULTS_TABLE
+
+The lane bench checks 127 PAM4 symbols (254 bits) of PRBS7 in one transistor run at each corner. That proves the lane carries data, not any error rate: ngspice's devices are silent in transient, and 254 bits bound nothing near 1e-12.
+
+## 3 Using it
+
+Two commands do all the set-up on a fresh machine. `make` runs the main job, the lane at the typical corner (`make lane CORNER=ss` for another corner), and `make test` passes the tests. Both create `.venv` with the Python packages of `requirements.txt` first.
+
+| command | what it does |
+|---|---|
+| `make` | the whole transistor lane at tt through `signoff sim` |
+| `make test` | the pytest suite (measurements, channel, transmitter, block polarity checks) |
+| `make return-loss`, `make squelch` | one bench at `CORNER` |
+| `make channel` | regenerates `bench/channel.sp` and `doc/img/channel_loss.png` from the channel model |
+| `make signoff` | `signoff run signoff/elbrx.toml`, every bench at every corner |
+
+The machine needs ngspice 45, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 with `venv`, and `signoff`. `.ci/run` installs what it can and stops with a message where a tool is missing.
+
+## 4 Sign-off
+
+`signoff` is a tool that the project needs. It runs the project's benches at the locked corners (tt, ss at 0.665 V and 105 °C, ff at 0.735 V and 0 °C) and holds each figure to the specification's limits in `signoff/elbrx.limits.toml`, a copy of the locked file that the project never edits. Only SIGNOFF PASS on the last line of `signoff run signoff/elbrx.toml` is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every row, cell and planted fault that is not met or not built yet, each with its reason.
+
+CI (`.ci/run`) builds the environment, runs `make test`, prints `signoff/pending`, runs `signoff run` on each configuration in `signoff/`, and prints its own run time.
+
+## 5 Benches
+
+| bench | kind | what it prints |
+|---|---|---|
+| `lane` (`bench/lane.py`) | command, every cell | `symbol_errors`, `symbols_checked`, `eye_height_mv`, `eye_width_ui`, `power_mw`, `energy_pj_bit` |
+| `return_loss` (`bench/return_loss.sp`) | AC deck | `rl_worst_db`, the smallest differential return loss from 100 MHz to 8 GHz |
+| `squelch` (`bench/squelch.py`) | command | `missed_200mv`, `false_50mv`, `on_delay_ns`, `off_delay_ns`, `trim_seeds` |
+
+The lane bench works in two transistor passes at the corner it is given. A threshold curve of one slicer is measured first (codes −192 to 192). The first pass runs the whole lane with nominal codes on 64 symbols, and the bench takes from it the four PAM4 levels at the slicer inputs and the eye centre. The data thresholds are set to the midpoints of adjacent levels, and the error slicer to the top level, each by interpolating the measured curve. CK0 is placed so that the slicers sample the eye centre, using the clock insertion delay seen in the first pass and the slicer's own sampling delay. Until the logic exists, these codes and this phase stand in for what training would find. The second pass runs the same deck on all 127 symbols and its results are the ones printed. Both passes start from given conditions, because the operating point of the whole slice does not converge in ngspice (section 6.2 of the design notes).
+
+Design-review runs that are plain decks: `bench/slicer_timing.sp` (DR9, slicer and latch with 11 mV at ss), `bench/clock_startup.sp` (DR1, reset release to the first CKW edge) and `bench/deser_timing.sp` (deserialiser bits and margins). `bench/frontend_ac.py` prints the CTLE peaking, front-end gain, compression, trim and power.
+
+## 6 Layout of the project
+
+| folder | contents |
+|---|---|
+| `netlist/` | one subcircuit a file, the leaf cells and the levels above them |
+| `bench/` | ngspice decks and command benches, the generated channel subcircuit |
+| `elbrx/` | Python: ngspice runs, channel model, transmitter, slicer and squelch measurements, eye and symbol comparison |
+| `tests/` | pytest, with the project's own inputs in `tests/cases/` |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `doc/` | design review, design notes and plots |
+
+## 7 Packages
+
+The Python packages are numpy, scipy, scikit-rf, matplotlib, pytest and cocotb, installed from the package registry into `.venv`. cocotb is not used yet.
