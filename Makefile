@@ -5,7 +5,7 @@ PYTHON  := .venv/bin/python
 CORNER  ?= tt
 SIGNOFF := signoff
 
-.PHONY: all setup lane test channel return-loss squelch review-runs signoff clean
+.PHONY: all setup lane test channel return-loss squelch deser-timing signoff clean
 
 all: lane
 
@@ -31,6 +31,9 @@ return-loss: setup
 
 squelch: setup
 	$(SIGNOFF) sim signoff/elbrx.toml squelch --corner $(CORNER)
+
+deser-timing: setup
+	$(PYTHON) -m elbrx.deck bench/deser_timing.sp --corner $(CORNER)
 
 channel: setup
 	$(PYTHON) bench/make_channel.py

@@ -1,7 +1,7 @@
 * ============================================================================
 * clock_startup.sp   divider start-up after chip reset release
 * ============================================================================
-.include "/opt/pdk/asap7/models/ngspice/7nm_TT.pm"
+.include "$PDK_ROOT/asap7/models/ngspice/7nm_TT.pm"
 .include "../netlist/clk_buf.sp"
 .include "../netlist/div2.sp"
 .include "../netlist/rst_sync.sp"

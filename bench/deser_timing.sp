@@ -1,7 +1,7 @@
 * ============================================================================
 * deser_timing.sp   sampling margins of one deser4 on its own clocks
 * ============================================================================
-.include "/opt/pdk/asap7/models/ngspice/7nm_TT.pm"
+.include "$PDK_ROOT/asap7/models/ngspice/7nm_TT.pm"
 .include "../netlist/clk_buf.sp"
 .include "../netlist/div2.sp"
 .include "../netlist/rst_sync.sp"

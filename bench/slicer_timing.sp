@@ -2,7 +2,7 @@
 * ============================================================================
 * slicer_timing.sp   slicer and latch timing on 11 mV overdrive
 * ============================================================================
-.include "/opt/pdk/asap7/models/ngspice/7nm_SS.pm"
+.include "$PDK_ROOT/asap7/models/ngspice/7nm_SS.pm"
 .include "../netlist/slicer.sp"
 .include "../netlist/sr_latch.sp"
 .include "../netlist/gray_dec.sp"
