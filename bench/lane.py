@@ -25,7 +25,8 @@ NOMINAL_MV  = 200.0        # outer level at the slicer inputs in the budget
 ERROR_LEVEL = 3            # the error slicer is parked on the top level
 LONGEST_DELAY = 2.6e-9     # launch to slicer input: channel 1.82 ns, pads and front end
 
-CURVE_CODES = (-192, -128, -64, -32, 0, 32, 64, 128, 192)
+CURVE_CODES = (-128, -64, -32, 0, 32, 64, 128)
+OUTER_CODES = (-192, -160, 160, 192)
 
 PHASES = {"a": "0", "b": "180"}
 OUTPUTS = [f"{phase}_{name}{index}" for phase in PHASES for name in ("msb", "lsb", "err") for index in range(4)]
@@ -234,6 +235,12 @@ def main():
 
     # slicer threshold curve at this corner
     curve = slicer.threshold_curve(folder / "slicer_curve", codes=CURVE_CODES, resolution_mv=1.0)
+    for code in OUTER_CODES:
+        try:
+            curve |= slicer.threshold_curve(folder / f"slicer_curve{code}", codes=(code,), resolution_mv=1.0)
+        except slicer.SlicerError as error:
+            print(f"# code {code} lies beyond the DAC's usable range here: {error}")
+    curve = dict(sorted(curve.items()))
     sample = slicer.sample_delay_ps(folder / "slicer_sample") * 1e-12
     print(f"# DAC step {slicer.step_mv(curve):.3f} mV, slicer sampling {sample * 1e12:.1f} ps after clk")
 

@@ -1,0 +1,100 @@
+# ============================================================================
+# test_lane_measure.py   readings of the lane bench on known waveforms
+# ============================================================================
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+
+import lane  # noqa: E402
+from elbrx import measure, slicer  # noqa: E402
+
+VDD = 0.7
+WORD = 8 * lane.UI
+LEVEL_TO_GRAY = {0: (0, 0), 1: (0, 1), 2: (1, 1), 3: (1, 0)}
+
+
+def test_crossings_of_a_ramp():
+    time = np.linspace(0, 100e-12, 101)
+    volts = np.clip((time - 20e-12) / 40e-12, 0, 1) * VDD
+    assert lane.crossings(time, volts, VDD / 2, rising=True) == pytest.approx([40e-12])
+    assert lane.crossings(time, volts, VDD / 2, rising=False).size == 0
+    assert lane.crossings(time, VDD - volts, VDD / 2, rising=False) == pytest.approx([40e-12])
+
+
+def test_supply_power():
+    time = np.linspace(0, 10e-9, 1001)
+    table = {"time": time, "i(vdd)": np.where(time < 5e-9, -2e-3, -4e-3)}
+    assert lane.supply_power(table, 0, 10e-9, VDD) == pytest.approx(VDD * 3e-3, rel=0.01)
+    assert lane.supply_power(table, 6e-9, 9e-9, VDD) == pytest.approx(VDD * 4e-3, rel=0.01)
+    with pytest.raises(measure.MeasurementError):
+        lane.supply_power(table, 1e-9, 1.001e-9, VDD)
+
+
+def output_table(symbols, lag_b=0.0, start=1.3e-9, words=None):
+    """Deserialiser outputs of both phases: word w holds symbols 8w..8w+7, even ones on phase 0."""
+    words = words or len(symbols) // 8
+    time = np.arange(0, start + (words + 1) * WORD, 1e-12)
+    table = {"time": time}
+    for phase, offset, lag in (("a", 0, 0.0), ("b", 1, lag_b)):
+        for index in range(4):
+            msb = np.zeros(time.size)
+            lsb = np.zeros(time.size)
+            for word in range(words):
+                level = symbols[8 * word + 2 * index + offset]
+                begin = start + lag + word * WORD
+                inside = (time >= begin) & (time < begin + WORD)
+                msb[inside], lsb[inside] = (VDD * bit for bit in LEVEL_TO_GRAY[level])
+            table[f"v({phase}_msb{index})"] = msb
+            table[f"v({phase}_lsb{index})"] = lsb
+            table[f"v({phase}_err{index})"] = np.where(np.sin(time / 37e-12) > 0, VDD, 0.0)
+    return table
+
+
+def test_streams_recover_the_sent_symbols():
+    symbols = np.random.default_rng(5).integers(0, 4, 8 * 24)
+    streams = lane.received_streams(output_table(symbols, lag_b=62.5e-12), VDD)
+    result = measure.best_of(symbols, streams, 16, 127)
+    assert result["errors"] == 0
+    assert result["candidate"] == "0 first, word shift 0"
+
+
+def test_streams_find_phase_180_first():
+    symbols = np.random.default_rng(6).integers(0, 4, 8 * 24)
+    swapped = symbols.reshape(-1, 2)[:, ::-1].ravel()
+    streams = lane.received_streams(output_table(swapped), VDD)
+    result = measure.best_of(symbols, streams, 16, 127)
+    assert result["errors"] == 0
+    assert result["candidate"].startswith("180 first")
+
+
+def test_streams_report_a_flipped_bit():
+    symbols = np.random.default_rng(7).integers(0, 4, 8 * 24)
+    wrong = symbols.copy()
+    wrong[8 * 10 + 2] = (wrong[8 * 10 + 2] + 1) % 4
+    streams = lane.received_streams(output_table(wrong), VDD)
+    result = measure.best_of(symbols, streams, 16, 127)
+    assert result["errors"] == 1
+    assert result["error_index"] == [8 * 10 + 2]
+
+
+def test_still_outputs_fail():
+    symbols = np.random.default_rng(8).integers(0, 4, 8 * 24)
+    table = output_table(symbols)
+    for name in list(table):
+        if name != "time":
+            table[name] = np.zeros_like(table[name])
+    with pytest.raises(measure.MeasurementError, match="not running"):
+        lane.received_streams(table, VDD)
+
+
+def test_codes_from_levels():
+    curve = {-256: -400.0, 0: 0.0, 255: 398.4375}
+    codes, midpoints = lane.thresholds_to_codes([-240.0, -80.0, 80.0, 240.0], curve, ("vdd", "vdd"))
+    assert midpoints == pytest.approx([-160.0, 0.0, 160.0])
+    assert (codes["l"], codes["m"], codes["h"], codes["e"]) == (-102, 0, 102, 154)
+    with pytest.raises(slicer.SlicerError):
+        lane.thresholds_to_codes([-240.0, -80.0, 80.0, 500.0], curve, ("vdd", "vdd"))

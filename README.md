@@ -17,7 +17,24 @@ Each leaf block is one ngspice subcircuit in `netlist/`. The levels above them (
 
 The table below lists each figure of the specification, the run that made it, and whether it comes from the schematic or the model. Runs named `signoff sim` are single benches at one corner. Rows without a figure are not built yet and stand in `signoff/pending`.
 
-RESULTS_TABLE
+| specification row | limit | tt | ss | ff | source |
+|---|---|---|---|---|---|
+| PRBS7 symbols in error, 127 checked | 0 | 0 | SS_ERR | 0 | schematic, lane bench |
+| smallest eye height at the slicer inputs | ≥ 40 mVppd at ss | 95.1 | SS_H | 98.2 | schematic, lane bench |
+| eye width at its threshold | ≥ 0.25 UI at ss | 0.39 | SS_W | 0.47 | schematic, lane bench |
+| differential return loss, 100 MHz to 8 GHz | ≥ 8 dB | 11.2 | 9.9 | 12.1 | schematic, return_loss bench |
+| slicer offset after trim | ≤ 10 mV | not built | | | |
+| squelch misses at 200 mVppd (4 phases, nominal and 2 seeds) | 0 | 0 | 0 | 0 | schematic, squelch bench |
+| squelch flags at 50 mVppd and idle (87 decisions a part) | 0 | 0 | 0 | 0 | schematic, squelch bench |
+| squelch on delay, worst | ≤ 8 ns | 2.54 | 2.64 | 2.48 | schematic, squelch bench |
+| squelch off delay, worst | ≤ 8 ns | 3.52 | 4.10 | 2.98 | schematic, squelch bench |
+| thresholds after training | ≤ 6 mV | not built | | | model |
+| receiver power | ≤ 19 mW at tt | 5.15 | SS_P | 6.60 | schematic, lane bench |
+| energy per bit | ≤ 0.6 pJ/bit at tt | 0.161 | SS_E | 0.206 | schematic, lane bench |
+| model against transistors, eye height | ≤ 20% | not built | | | |
+| logic bench, reset test, flow slack | | not built | | | |
+
+These figures come from `bench/lane.py`, `bench/squelch.py` and `bench/return_loss.sp` run at each corner, the same scripts that `signoff run` executes, on the schematic netlists without mismatch (the squelch bench adds two mismatch seeds). The lane's power is the average supply power of every block of the slice over the 127 checked symbols, with the bias reference included and the bench's transmitter and clock sources excluded.
 
 The lane bench checks 127 PAM4 symbols (254 bits) of PRBS7 in one transistor run at each corner. That proves the lane carries data, not any error rate: ngspice's devices are silent in transient, and 254 bits bound nothing near 1e-12.
 
@@ -48,12 +65,20 @@ CI (`.ci/run`) builds the environment, runs `make test`, prints `signoff/pending
 | `lane` (`bench/lane.py`) | command, every cell | `symbol_errors`, `symbols_checked`, `eye_height_mv`, `eye_width_ui`, `power_mw`, `energy_pj_bit` |
 | `return_loss` (`bench/return_loss.sp`) | AC deck | `rl_worst_db`, the smallest differential return loss from 100 MHz to 8 GHz |
 | `squelch` (`bench/squelch.py`) | command | `missed_200mv`, `false_50mv`, `on_delay_ns`, `off_delay_ns`, `trim_seeds` |
+| `slicer_timing` (`bench/slicer_timing.sp`) | transient deck | `decision_ps`, `sr_pulse_ps`, `latch_set_ps`, `gray_valid_ps` (design-review run DR9) |
+| `clock_startup` (`bench/clock_startup.sp`) | transient deck | `ckw_first_edge_ns`, `ck4_skew_ps`, `ck2_skew_ps`, `clock_power_mw` (design-review run DR1) |
 
 The lane bench works in two transistor passes at the corner it is given. A threshold curve of one slicer is measured first (codes −192 to 192). The first pass runs the whole lane with nominal codes on 64 symbols, and the bench takes from it the four PAM4 levels at the slicer inputs and the eye centre. The data thresholds are set to the midpoints of adjacent levels, and the error slicer to the top level, each by interpolating the measured curve. CK0 is placed so that the slicers sample the eye centre, using the clock insertion delay seen in the first pass and the slicer's own sampling delay. Until the logic exists, these codes and this phase stand in for what training would find. The second pass runs the same deck on all 127 symbols and its results are the ones printed. Both passes start from given conditions, because the operating point of the whole slice does not converge in ngspice (section 6.2 of the design notes).
 
-Design-review runs that are plain decks: `bench/slicer_timing.sp` (DR9, slicer and latch with 11 mV at ss), `bench/clock_startup.sp` (DR1, reset release to the first CKW edge) and `bench/deser_timing.sp` (deserialiser bits and margins). `bench/frontend_ac.py` prints the CTLE peaking, front-end gain, compression, trim and power.
+The two design-review benches print figures that no specification row judges. DR9 asks for a decision within 35 ps on 11 mV at ss, and the slicer gives 24.7 ps there, with the latch set at 41.9 ps inside the 62.5 ps evaluation. DR1 asks that the dividers start from the chip reset alone, and the first CKW edge follows reset release by 0.81 ns at tt with phase 180 lagging phase 0 by 62.7 ps. `make deser-timing` runs `bench/deser_timing.sp` (deserialiser bits and its setup and hold search, about 850 CPU seconds) and `bench/frontend_ac.py` prints the CTLE peaking, front-end gain, compression, trim and power. Neither runs in CI.
 
-## 6 Layout of the project
+## 6 Operating requirements
+
+The chip reset must be held for at least 1 ms after the supplies of both ends and the common mode at the pins are stable. The 100 nF coupling capacitors charge through the termination's centre tap with a time constant of about 112 µs, and calibration taken earlier would trim a front end whose inputs have not reached their common mode.
+
+The CTLE peaking code for the lane's channel is 11 (pk1 = pk0 = 1). The front-end trim t5..t0 is sign-magnitude (t5 the sign), and the slicer threshold codes are two's complement (c8 the sign).
+
+## 7 Layout of the project
 
 | folder | contents |
 |---|---|
@@ -64,6 +89,6 @@ Design-review runs that are plain decks: `bench/slicer_timing.sp` (DR9, slicer a
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | design review, design notes and plots |
 
-## 7 Packages
+## 8 Packages
 
 The Python packages are numpy, scipy, scikit-rf, matplotlib, pytest and cocotb, installed from the package registry into `.venv`. cocotb is not used yet.
