@@ -82,8 +82,8 @@ def far_end(lead=16, trail=8, start=100e-12, edge=EDGE, ui=UI, outer=OUTER, seed
             tp="tp", tn="tn", common_mode=COMMON_MODE, name="tx"):
     """SPICE text of the far-end transmitter driving tp and tn, and the symbols it sends.
 
-    The pattern repeats, so the lead-in is the tail of the 127 symbols and the
-    trailing symbols are its head.  Symbol j (lead-in first) starts at
+    The pattern repeats, so the symbols sent before it are its tail and the
+    trailing symbols are its head.  Symbol j, counted from the first sent, starts at
     start + j*ui.  Each side swings by the launched level about its common
     mode, which makes the differential EMF behind the two 50 ohm resistors
     twice the launched level."""

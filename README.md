@@ -15,13 +15,13 @@ Each leaf block is one ngspice subcircuit in `netlist/`. The levels above them (
 
 ## 2 Results
 
-The table below lists each figure of the specification, the run that made it, and whether it comes from the schematic or the model. Runs named `signoff sim` are single benches at one corner. Rows without a figure are not built yet and stand in `signoff/pending`.
+The table below lists each figure of the specification, the run that made it, and whether it comes from the schematic or the model. Rows marked not built stand in `signoff/pending`.
 
 | specification row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| PRBS7 symbols in error, 127 checked | 0 | 0 | SS_ERR | 0 | schematic, lane bench |
-| smallest eye height at the slicer inputs | ≥ 40 mVppd at ss | 95.1 | SS_H | 98.2 | schematic, lane bench |
-| eye width at its threshold | ≥ 0.25 UI at ss | 0.39 | SS_W | 0.47 | schematic, lane bench |
+| PRBS7 symbols in error, 127 checked | 0 | 0 | 0 | 0 | schematic, lane bench |
+| smallest eye height at the slicer inputs | ≥ 40 mVppd at ss | 95.1 | 61.1 | 98.2 | schematic, lane bench |
+| eye width at its threshold | ≥ 0.25 UI at ss | 0.39 | 0.41 | 0.47 | schematic, lane bench |
 | differential return loss, 100 MHz to 8 GHz | ≥ 8 dB | 11.2 | 9.9 | 12.1 | schematic, return_loss bench |
 | slicer offset after trim | ≤ 10 mV | not built | | | |
 | squelch misses at 200 mVppd (4 phases, nominal and 2 seeds) | 0 | 0 | 0 | 0 | schematic, squelch bench |
@@ -29,12 +29,12 @@ The table below lists each figure of the specification, the run that made it, an
 | squelch on delay, worst | ≤ 8 ns | 2.54 | 2.64 | 2.48 | schematic, squelch bench |
 | squelch off delay, worst | ≤ 8 ns | 3.52 | 4.10 | 2.98 | schematic, squelch bench |
 | thresholds after training | ≤ 6 mV | not built | | | model |
-| receiver power | ≤ 19 mW at tt | 5.15 | SS_P | 6.60 | schematic, lane bench |
-| energy per bit | ≤ 0.6 pJ/bit at tt | 0.161 | SS_E | 0.206 | schematic, lane bench |
+| receiver power | ≤ 19 mW at tt | 5.15 | 4.17 | 6.60 | schematic, lane bench |
+| energy per bit | ≤ 0.6 pJ/bit at tt | 0.161 | 0.130 | 0.206 | schematic, lane bench |
 | model against transistors, eye height | ≤ 20% | not built | | | |
 | logic bench, reset test, flow slack | | not built | | | |
 
-These figures come from `bench/lane.py`, `bench/squelch.py` and `bench/return_loss.sp` run at each corner, the same scripts that `signoff run` executes, on the schematic netlists without mismatch (the squelch bench adds two mismatch seeds). The lane's power is the average supply power of every block of the slice over the 127 checked symbols, with the bias reference included and the bench's transmitter and clock sources excluded.
+The lane and squelch figures come from `bench/lane.py` and `bench/squelch.py` run by hand at each corner, the same scripts that `signoff run` executes, and the return-loss figures from `signoff sim` at each corner, all on the schematic netlists without mismatch (the squelch bench adds two mismatch seeds). The lane's power is the average supply power of every block of the slice over the 127 checked symbols, with the bias reference included and the bench's transmitter and clock sources excluded.
 
 The lane bench checks 127 PAM4 symbols (254 bits) of PRBS7 in one transistor run at each corner. That proves the lane carries data, not any error rate: ngspice's devices are silent in transient, and 254 bits bound nothing near 1e-12.
 
