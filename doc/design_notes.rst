@@ -60,7 +60,7 @@ Each note records a failure met while the slice was built, its cause and the fix
    The StrongARM pair's differential current saturates near ±300 mV at a 0.475 V common mode, and the DAC's constant common-mode current pushes the integrating nodes into triode early, so the threshold runs away beyond about ±190 codes. The usable range is about ±280 mV at tt against the ±320 mV that the plan asks for, and the step near code 0 is about 1.2 mV against 1.3 mV. The lane's thresholds (0, ±133 mV and the top level) lie inside the usable range. Degeneration resistors of 3 kohm and 600 ohm made it worse. Not yet tried: a higher input common mode, DAC current only on the evaluating side, or an auxiliary pair (a change to the architecture).
 
 2.11 Threshold search not repeatable near the flip
-   The lane's threshold curve at 0.05 mV resolution stopped at code 64 with the same decision at both ends of a 0.5 mV bracket, and at ss the codes of 160 and above gave no flip inside a 2 mV bracket (code 192 reads near 470 mV, past the runaway of 2.10). The lane measures its curve at 1 mV resolution, which is under one DAC step, and takes the outer codes one at a time, leaving out and printing each code that lies beyond the usable range at that corner.
+   The lane's threshold curve at 0.05 mV resolution stopped at code 64 with the same decision at both ends of a 0.5 mV bracket. At ss the codes of 160 and above gave no flip inside a 2 mV bracket (code 192 reads near 470 mV, past the runaway of 2.10), and with doubled wire loads at ss code 0 lost its flip in a 0.55 mV bracket. A decision within about a millivolt of the flip does not repeat from one run to the next. The search now widens a narrow bracket that lost its flip to nine times its width, three times at most, and the lane measures at 1 mV resolution, which is under one DAC step. The lane takes the outer codes one at a time and leaves out, with a printed line, each code that lies beyond the usable range at that corner.
 
 3 Front end
 ===========

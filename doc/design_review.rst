@@ -29,7 +29,7 @@ The plan was read against the specification by reviewers who had no part in it, 
      - A threshold DAC of ±220 mV cannot reach an outer level at ±200 mV with 20 mV of slicer offset.
      - high
      - 9-bit DAC, step 1.3 to 3.0 mV at every corner, range at least ±320 mV.
-     - DAC curve of ``elbrx/slicer.py`` at each corner in the lane bench. The model run with offsets at 4 sigma is not built yet.
+     - DAC curve of ``elbrx/slicer.py`` at each corner in the lane bench. Unmet so far: the usable range ends near ±280 mV at tt and near code 150 at ss (design note 2.10). The model run with offsets at 4 sigma is not built yet.
    * - DR3
      - The ctle and cml_gain pair offsets (about 30 mV sigma at the slicers) were never trimmed.
      - high
@@ -64,7 +64,7 @@ The plan was read against the specification by reviewers who had no part in it, 
      - A 55 ps decision leaves too little of the 62.5 ps evaluation to set the SR latch at ss.
      - high
      - Decision within 35 ps on 11 mV at ss, and the latch set before precharge.
-     - ``bench/slicer_timing.sp`` at ss.
+     - ``bench/slicer_timing.sp`` at every corner. At ss the decision takes 24.7 ps and the latch sets at 41.9 ps.
    * - DR10
      - A 64-decision majority on transistors costs about 7 CPU hours a corner.
      - high

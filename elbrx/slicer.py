@@ -147,8 +147,8 @@ def threshold_curve(folder, codes=DEFAULT_CODES, corner=None, span=0.6, points=1
     bracket shrinks to the pair of inputs that straddle the flip. A decision
     counts once its outputs are 0.1 vdd apart 50 ps after the clock edge. The
     result is the middle of a bracket narrower than resolution_mv. A code
-    whose threshold lies outside +-span, or a band of unresolved decisions
-    that does not shrink, raises SlicerError.
+    whose threshold lies outside +-span, a bracket that keeps losing its flip,
+    or a band of unresolved decisions that does not shrink, raises SlicerError.
     """
     codes = [int(code) for code in codes]
     if not codes:
@@ -156,10 +156,10 @@ def threshold_curve(folder, codes=DEFAULT_CODES, corner=None, span=0.6, points=1
     vdd = spice.corner(corner or spice.current_corner())["vdd"]
     low = {code: -span for code in codes}
     high = {code: span for code in codes}
-    run = 0
+    run, widened = 0, dict.fromkeys(codes, 0)
     while max(high[code] - low[code] for code in codes) > resolution_mv * 1e-3:
-        if run >= 8:
-            raise SlicerError("threshold search did not narrow in 8 runs")
+        if run >= 12:
+            raise SlicerError("threshold search did not narrow in 12 runs")
         tried = {code: np.linspace(low[code], high[code], points + 2) for code in codes}
         slicers = []
         for code in codes:
@@ -178,7 +178,16 @@ def threshold_curve(folder, codes=DEFAULT_CODES, corner=None, span=0.6, points=1
             try:
                 new_low, new_high = flip_interval(tried[code], decided[1:points + 3])
             except SlicerError as error:
-                raise SlicerError(f"code {code}: {error}") from None
+                # A decision within about a millivolt of the flip does not repeat from
+                # one run to the next, so a narrow bracket that lost its flip is widened
+                # around itself, three times at most, and searched again.
+                width = high[code] - low[code]
+                if widened[code] >= 3 or width > 50 * resolution_mv * 1e-3:
+                    raise SlicerError(f"code {code}: {error}") from None
+                widened[code] += 1
+                middle = (low[code] + high[code]) / 2
+                low[code], high[code] = max(-span, middle - 4 * width), min(span, middle + 4 * width)
+                continue
             if new_high - new_low >= high[code] - low[code] > resolution_mv * 1e-3:
                 raise SlicerError(f"code {code}: decisions leave {1e3 * (new_high - new_low):.2f} mV unresolved")
             low[code], high[code] = new_low, new_high
