@@ -10,11 +10,25 @@ from elbrx import spice
 
 
 def prepared(path, corner):
-    """The deck with its own includes replaced by the corner's header and the project's cells."""
-    lines = Path(path).read_text().splitlines()
+    """The deck with the kit's models and the leaf cells taken from the corner's header and the project.
+
+    Includes of the levels above the leaf cells are kept, with their paths
+    made absolute.
+    """
+    path = Path(path)
+    lines = path.read_text().splitlines()
     if not lines:
         raise spice.SimulationError(f"{path} is empty")
-    body = [line for line in lines[1:] if not re.match(r"(?i)^\s*\.include\b", line)]
+    body = []
+    for line in lines[1:]:
+        match = re.match(r"""(?i)^\s*\.include\s+['"]?([^'"\s]+)""", line)
+        if not match:
+            body.append(line)
+            continue
+        name = match[1]
+        if "/asap7/models/" in name or Path(name).stem in spice.LEAF_CELLS:
+            continue
+        body.append(f'.include "{(path.parent / name).resolve()}"')
     return "\n".join([lines[0], spice.header(corner), spice.netlist(), *body]) + "\n"
 
 

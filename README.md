@@ -56,7 +56,7 @@ The machine needs ngspice 45, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 with 
 
 `signoff` is a tool that the project needs. It runs the project's benches at the locked corners (tt, ss at 0.665 V and 105 °C, ff at 0.735 V and 0 °C) and holds each figure to the specification's limits in `signoff/elbrx.limits.toml`, a copy of the locked file that the project never edits. Only SIGNOFF PASS on the last line of `signoff run signoff/elbrx.toml` is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every row, cell and planted fault that is not met or not built yet, each with its reason.
 
-CI (`.ci/run`) builds the environment, runs `make test`, prints `signoff/pending`, runs `signoff run` on each configuration in `signoff/`, and prints its own run time.
+CI (`.ci/run`) builds the environment, runs `make test`, prints `signoff/pending`, runs `signoff run` on each configuration in `signoff/`, and prints its own run time. A whole CI run on a fresh clone took 1683 s on 8 cores before the design-review runs joined the tests, which add about 220 s. The lane runs four times in it (tt, ss, ff and ss with doubled wire loads for the stretch row), each about 20 CPU minutes.
 
 ## 5 Benches
 
@@ -70,7 +70,7 @@ CI (`.ci/run`) builds the environment, runs `make test`, prints `signoff/pending
 
 The lane bench works in two transistor passes at the corner it is given. A threshold curve of one slicer is measured first (codes −192 to 192). The first pass runs the whole lane with nominal codes on 64 symbols, and the bench takes from it the four PAM4 levels at the slicer inputs and the eye centre. The data thresholds are set to the midpoints of adjacent levels, and the error slicer to the top level, each by interpolating the measured curve. CK0 is placed so that the slicers sample the eye centre, using the clock insertion delay seen in the first pass and the slicer's own sampling delay. Until the logic exists, these codes and this phase stand in for what training would find. The second pass runs the same deck on all 127 symbols and its results are the ones printed. Both passes start from given conditions, because the operating point of the whole slice does not converge in ngspice (section 6.2 of the design notes).
 
-The two design-review benches print figures that no specification row judges. DR9 asks for a decision within 35 ps on 11 mV at ss, and the slicer gives 24.7 ps there, with the latch set at 41.9 ps inside the 62.5 ps evaluation. DR1 asks that the dividers start from the chip reset alone, and the first CKW edge follows reset release by 0.81 ns at tt with phase 180 lagging phase 0 by 62.7 ps. `make deser-timing` runs `bench/deser_timing.sp` (deserialiser bits and its setup and hold search, about 850 CPU seconds) and `bench/frontend_ac.py` prints the CTLE peaking, front-end gain, compression, trim and power. Neither runs in CI.
+The two design-review benches print figures that no specification row judges, so `signoff run` does not run them. `tests/test_review_runs.py` runs them in CI and holds them to the plan: DR9 asks for a decision within 35 ps on 11 mV at ss and the latch set inside the 62.5 ps evaluation, and the slicer gives 24.7 ps and 41.9 ps there. DR1 asks that the dividers start from the chip reset alone, with phase 180 one half period behind phase 0, and at tt the first CKW edge follows reset release by 0.81 ns with a lag of 62.7 ps. `make deser-timing` runs `bench/deser_timing.sp` (deserialiser bits and its setup and hold search, about 850 CPU seconds) and `bench/frontend_ac.py` prints the CTLE peaking, front-end gain, compression, trim and power. Neither runs in CI.
 
 ## 6 Operating requirements
 
