@@ -24,7 +24,7 @@ The plan was read against the specification by reviewers who had no part in it, 
      - A divider reset driven from CKW stops CKW and can never be released, so training hangs.
      - high
      - The chip reset is retimed on CK0 in rst_sync and holds the dividers. The logic's reset is released 16 CKW edges later, and training never touches the dividers.
-     - ``bench/clock_startup.sp`` (transistor start-up of rx_clocks). The logic's reset test is not built yet.
+     - ``bench/clock_startup.sp`` (transistor start-up of rx_clocks at tt and ss, run by ``tests/test_review_runs.py``). The logic's reset test is not built yet.
    * - DR2
      - A threshold DAC of ±220 mV cannot reach an outer level at ±200 mV with 20 mV of slicer offset.
      - high
@@ -64,12 +64,12 @@ The plan was read against the specification by reviewers who had no part in it, 
      - A 55 ps decision leaves too little of the 62.5 ps evaluation to set the SR latch at ss.
      - high
      - Decision within 35 ps on 11 mV at ss, and the latch set before precharge.
-     - ``bench/slicer_timing.sp`` at every corner. At ss the decision takes 24.7 ps and the latch sets at 41.9 ps.
+     - ``bench/slicer_timing.sp`` at ss, run by ``tests/test_review_runs.py``. The decision takes 24.7 ps and the latch sets at 41.9 ps.
    * - DR10
      - A 64-decision majority on transistors costs about 7 CPU hours a corner.
      - high
      - One decision per search step on transistors, and the majority stays in the logic on the model.
-     - The CI run's own time, recorded in the README.
+     - The CI run's own time, recorded in the README (1683 s on 8 cores before the design-review tests joined).
    * - DR11
      - A calibration that cannot succeed reports success.
      - medium
