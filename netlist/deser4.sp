@@ -12,4 +12,8 @@ Xfirst  d      ck4  ck4b  early  late  vdd  vss  demux2
 * ---- 4 Gb/s to 2 Gb/s
 Xearly  early  ck2  ck2b  q0     q2    vdd  vss  demux2
 Xlate   late   ck2  ck2b  q1     q3    vdd  vss  demux2
+
+* ---- wire loads
+Cwearly early  vss  {5*0.2f*cap_scale*wire_scale}      $ 5 um, first stage to second
+Cwlate  late   vss  {5*0.2f*cap_scale*wire_scale}
 .ends deser4
