@@ -279,7 +279,7 @@ def main():
     final = measure.eye(table["time"], differential, symbols[window], launch[window], UI,
                         delays=np.arange(found["delay"] - UI, found["delay"] + UI, STEP),
                         thresholds=[value * 1e-3 for value in thresholds_mv])
-    power = supply_power(table, launch[first], launch[first + CHECKED - 1], vdd)
+    power = supply_power(table, launch[first] + final["delay"], launch[first + CHECKED - 1] + final["delay"], vdd)
 
     (folder / "lane.json").write_text(json.dumps({"corner": corner, "codes": {k: v for k, v in codes.items() if k != "peak"},
                                                   "levels_mv": levels_mv, "compare": result, "eye": final,

@@ -36,6 +36,8 @@ The table below lists each figure of the specification, the run that made it, an
 
 The lane and squelch figures come from `bench/lane.py` and `bench/squelch.py` run by hand at each corner, the same scripts that `signoff run` executes, and the return-loss figures from `signoff sim` at each corner, all on the schematic netlists without mismatch (the squelch bench adds two mismatch seeds). The lane's power is the average supply power of every block of the slice over the 127 checked symbols, with the bias reference included and the bench's transmitter and clock sources excluded.
 
+The eye at the slicer inputs at tt is drawn in `doc/img/eye_tt.png` (lane bench at tt, schematic, 127 symbols, made by `bench/plot_eye.py`), and the channel's loss in `doc/img/channel_loss.png` (channel model and its fit, made by `bench/make_channel.py`).
+
 The lane bench checks 127 PAM4 symbols (254 bits) of PRBS7 in one transistor run at each corner. That proves the lane carries data, not any error rate: ngspice's devices are silent in transient, and 254 bits bound nothing near 1e-12.
 
 ## 3 Using it
@@ -68,7 +70,7 @@ CI (`.ci/run`) builds the environment, runs `make test`, prints `signoff/pending
 | `slicer_timing` (`bench/slicer_timing.sp`) | transient deck | `decision_ps`, `sr_pulse_ps`, `latch_set_ps`, `gray_valid_ps` (design-review run DR9) |
 | `clock_startup` (`bench/clock_startup.sp`) | transient deck | `ckw_first_edge_ns`, `ck4_skew_ps`, `ck2_skew_ps`, `clock_power_mw` (design-review run DR1) |
 
-The lane bench works in two transistor passes at the corner it is given. A threshold curve of one slicer is measured first (codes −192 to 192). The first pass runs the whole lane with nominal codes on 64 symbols, and the bench takes from it the four PAM4 levels at the slicer inputs and the eye centre. The data thresholds are set to the midpoints of adjacent levels, and the error slicer to the top level, each by interpolating the measured curve. CK0 is placed so that the slicers sample the eye centre, using the clock insertion delay seen in the first pass and the slicer's own sampling delay. Until the logic exists, these codes and this phase stand in for what training would find. The second pass runs the same deck on all 127 symbols and its results are the ones printed. Both passes start from given conditions, because the operating point of the whole slice does not converge in ngspice (section 6.2 of the design notes).
+The lane bench works in two transistor passes at the corner it is given. A threshold curve of one slicer is measured first, at codes from −128 to 128 together and at ±160 and ±192 one at a time, leaving out (with a printed line) any outer code that lies beyond the DAC's usable range at that corner. The first pass runs the whole lane with nominal codes on 64 symbols, and the bench takes from it the four PAM4 levels at the slicer inputs and the eye centre. The data thresholds are set to the midpoints of adjacent levels, and the error slicer to the top level, each by interpolating the measured curve. CK0 is placed so that the slicers sample the eye centre, using the clock insertion delay seen in the first pass and the slicer's own sampling delay. Until the logic exists, these codes and this phase stand in for what training would find. The second pass runs the same deck on all 127 symbols and its results are the ones printed. Both passes start from given conditions, because the operating point of the whole slice does not converge in ngspice (section 6.2 of the design notes).
 
 The two design-review benches print figures that no specification row judges, so `signoff run` does not run them. `tests/test_review_runs.py` runs them in CI and holds them to the plan: DR9 asks for a decision within 35 ps on 11 mV at ss and the latch set inside the 62.5 ps evaluation, and the slicer gives 24.7 ps and 41.9 ps there. DR1 asks that the dividers start from the chip reset alone, with phase 180 one half period behind phase 0, and at tt the first CKW edge follows reset release by 0.81 ns with a lag of 62.7 ps. `make deser-timing` runs `bench/deser_timing.sp` (deserialiser bits and its setup and hold search, about 850 CPU seconds) and `bench/frontend_ac.py` prints the CTLE peaking, front-end gain, compression, trim and power. Neither runs in CI.
 
