@@ -130,3 +130,7 @@ Each note records a failure met while the slice was built, its cause and the fix
 
 6.4 The fit's DC error pulled the pins
    With the coupling capacitors at the transmit side, the fitted network's error at DC pulled the pins to 0.02 V. The capacitors sit at the receive pins, so the slice alone sets the pins' level. Two 1 Mohm resistors anchor the shared return of the delay lines, which otherwise floats at DC.
+
+6.5 No data with doubled wire loads at ss (open)
+   The stretch run of the lane at ss with every wire load doubled (``wire_scale = 2``, CI run of ``signoff run``) gave levels of −202, −76, 63 and 213 mV at the slicer inputs, close to the plain ss run, but none of the six pairings of the deserialiser outputs matched the symbols sent. The front end is therefore not the cause. The likely cause is the timing of the latch, decoder and first deserialiser stage against the divided clocks, which both slow with the wire loads. It has not been simulated block by block yet.
+

@@ -69,7 +69,7 @@ The plan was read against the specification by reviewers who had no part in it, 
      - A 64-decision majority on transistors costs about 7 CPU hours a corner.
      - high
      - One decision per search step on transistors, and the majority stays in the logic on the model.
-     - The CI run's own time, recorded in the README (1683 s on 8 cores before the design-review tests joined).
+     - The CI run's own time, recorded in the README (2290 s on 8 cores).
    * - DR11
      - A calibration that cannot succeed reports success.
      - medium

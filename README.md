@@ -29,12 +29,15 @@ The table below lists each figure of the specification, the run that made it, an
 | squelch on delay, worst | ≤ 8 ns | 2.54 | 2.64 | 2.48 | schematic, squelch bench |
 | squelch off delay, worst | ≤ 8 ns | 3.52 | 4.10 | 2.98 | schematic, squelch bench |
 | thresholds after training | ≤ 6 mV | not built | | | model |
-| receiver power | ≤ 19 mW at tt | 5.15 | 4.17 | 6.60 | schematic, lane bench |
+| receiver power | ≤ 19 mW at tt | 5.14 | 4.15 | 6.59 | schematic, lane bench |
 | energy per bit | ≤ 0.6 pJ/bit at tt | 0.161 | 0.130 | 0.206 | schematic, lane bench |
+| stretch: eye width with doubled wire loads | ≥ 0.25 UI at ss | | no value | | schematic, lane bench |
 | model against transistors, eye height | ≤ 20% | not built | | | |
 | logic bench, reset test, flow slack | | not built | | | |
 
-The lane and squelch figures come from `bench/lane.py` and `bench/squelch.py` run by hand at each corner, the same scripts that `signoff run` executes, and the return-loss figures from `signoff sim` at each corner, all on the schematic netlists without mismatch (the squelch bench adds two mismatch seeds). The lane's power is the average supply power of every block of the slice over the 127 checked symbols, with the bias reference included and the bench's transmitter and clock sources excluded.
+The lane figures come from the CI run of `signoff run` on a fresh clone (the squelch figures from `bench/squelch.py` run by hand at each corner, the same script that `signoff run` executes, and the return-loss figures from `signoff sim` at each corner), all on the schematic netlists without mismatch (the squelch bench adds two mismatch seeds). The lane's power is the average supply power of every block of the slice over the 127 checked symbols, with the bias reference included and the bench's transmitter and clock sources excluded.
+
+With every wire load doubled at ss, the lane carries no data: the front end's levels and eye centre are as at ss, but none of the pairings of the deserialiser outputs matches the symbols sent, so the stretch row prints no value (design note 6.5).
 
 The eye at the slicer inputs at tt is drawn in `doc/img/eye_tt.png` (lane bench at tt, schematic, 127 symbols, made by `bench/plot_eye.py`), and the channel's loss in `doc/img/channel_loss.png` (channel model and its fit, made by `bench/make_channel.py`).
 
@@ -58,7 +61,7 @@ The machine needs ngspice 45, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 with 
 
 `signoff` is a tool that the project needs. It runs the project's benches at the locked corners (tt, ss at 0.665 V and 105 °C, ff at 0.735 V and 0 °C) and holds each figure to the specification's limits in `signoff/elbrx.limits.toml`, a copy of the locked file that the project never edits. Only SIGNOFF PASS on the last line of `signoff run signoff/elbrx.toml` is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every row, cell and planted fault that is not met or not built yet, each with its reason.
 
-CI (`.ci/run`) builds the environment, runs `make test`, prints `signoff/pending`, runs `signoff run` on each configuration in `signoff/`, and prints its own run time. A whole CI run on a fresh clone took 1683 s on 8 cores before the design-review runs joined the tests, which add about 220 s. The lane runs four times in it (tt, ss, ff and ss with doubled wire loads for the stretch row), each about 20 CPU minutes.
+CI (`.ci/run`) builds the environment, runs `make test`, prints `signoff/pending`, runs `signoff run` on each configuration in `signoff/`, and prints its own run time. A whole CI run on a fresh clone took 2290 s on 8 cores, of which the tests took 190 s. The lane runs four times in it (tt, ss, ff and ss with doubled wire loads for the stretch row), each about 20 CPU minutes.
 
 ## 5 Benches
 
