@@ -119,6 +119,8 @@ Each note records a failure met while the slice was built, its cause and the fix
 6 Lane
 ======
 
+The lane was not first closed on behavioural stand-ins. Each block was brought up on transistors in its own bench, loaded by its next stage, and the lane was assembled from those blocks. No behavioural element is in the project.
+
 6.1 ngspice misconnects a subcircuit of more than about 100 ports
    With all 72 threshold-code pins on ``rx_lane`` (126 ports), ngspice 45 ran without a message but left the cell unpowered. A test subcircuit showed the fault between 96 and 100 ports. ``rx_lane`` now holds the front end, clocks and squelch (42 ports), and the two ``rx_phase`` instances sit beside it in the deck.
 
