@@ -15,8 +15,11 @@ LIMITS = ROOT / "signoff" / "elbrx.limits.toml"
 LEAF_CELLS = ["rx_term", "ctle", "cml_gain", "slicer", "sr_latch", "gray_dec",
               "demux2", "div2", "clk_buf", "rst_sync", "squelch", "bias"]
 
+# ngspice only warns of an initial condition on a missing node and then starts that node from zero,
+# so a lane whose .ic lines no longer match its netlist would run on quietly.
 ERROR_LINE = re.compile(r"^\s*(Error|ERROR|Fatal|error:)|simulation\(s\) aborted|Timestep too small|"
-                        r"Unable to open|Too (few|many) parameters|Undefined parameter|no such vector")
+                        r"Unable to open|Too (few|many) parameters|Undefined parameter|no such vector|"
+                        r"IC on non-existent node")
 
 
 class SimulationError(RuntimeError):
