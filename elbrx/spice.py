@@ -77,7 +77,15 @@ def spiceinit_folder():
     folder = ROOT / "build" / "spiceinit"
     folder.mkdir(parents=True, exist_ok=True)
     osdi = Path(os.environ["PDK_ROOT"]) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n")
+    text = f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n"
+    path = folder / ".spiceinit"
+
+    # Runs start side by side, so the file is replaced whole and only when it changes:
+    # a run that read it half-written would start without the kit's model.
+    if not path.is_file() or path.read_text() != text:
+        partial = folder / f".spiceinit.{os.getpid()}"
+        partial.write_text(text)
+        partial.replace(path)
     return str(folder)
 
 

@@ -7,15 +7,16 @@
 + h0 h1 h2 h3 h4 h5 h6 h7 h8
 + e0 e1 e2 e3 e4 e5 e6 e7 e8
 + msb0 msb1 msb2 msb3 lsb0 lsb1 lsb2 lsb3 err0 err1 err2 err3
-+ vdd vss
++ vdd vss os_low=0 os_mid=0 os_high=0 os_error=0
++ aux_low=0 aux_mid=0 aux_high=0 aux_error=0
 
 * ----------------------------------------------------------------------------
 * Slicers
 * ----------------------------------------------------------------------------
-Xlow   inp inn clk l0 l1 l2 l3 l4 l5 l6 l7 l8 lowp lown ibias vdd vss slicer
-Xmid   inp inn clk m0 m1 m2 m3 m4 m5 m6 m7 m8 midp midn ibias vdd vss slicer
-Xhigh  inp inn clk h0 h1 h2 h3 h4 h5 h6 h7 h8 highp highn ibias vdd vss slicer
-Xerror inp inn clk e0 e1 e2 e3 e4 e5 e6 e7 e8 errp errn ibias vdd vss slicer
+Xlow   inp inn clk l0 l1 l2 l3 l4 l5 l6 l7 l8 lowp lown ibias vdd vss slicer os_in={os_low} os_aux={aux_low}
+Xmid   inp inn clk m0 m1 m2 m3 m4 m5 m6 m7 m8 midp midn ibias vdd vss slicer os_in={os_mid} os_aux={aux_mid}
+Xhigh  inp inn clk h0 h1 h2 h3 h4 h5 h6 h7 h8 highp highn ibias vdd vss slicer os_in={os_high} os_aux={aux_high}
+Xerror inp inn clk e0 e1 e2 e3 e4 e5 e6 e7 e8 errp errn ibias vdd vss slicer os_in={os_error} os_aux={aux_error}
 
 * ----------------------------------------------------------------------------
 * Latches and Gray decoder
