@@ -50,11 +50,13 @@ def _staircase(values, settle_ps=5.0):
     return times, volts
 
 
-def _deck(corner, slicers, cycles, extra=""):
+def _deck(corner, slicers, cycles, extra="", step_ps=1.0):
     """One deck holding several slicers, each with its own code and input pair of sources.
 
-    slicers is a list of (code, inp PWL, inn PWL). Each slicer has its own 50 ohm
-    clock feed and input sources and is loaded by an sr_latch.
+    slicers is a list of (code, inp PWL, inn PWL), or (code, inp PWL, inn PWL,
+    os_in, os_aux) with the offsets of the input and threshold pairs in volts.
+    Each slicer has its own 50 ohm clock feed and input sources and is loaded
+    by an sr_latch. step_ps is the largest time step.
     """
     stop_ps = FIRST_EDGE_PS + (cycles + 0.5) * PERIOD_PS
     pulse_width = PERIOD_PS / 2 - EDGE_PS
@@ -64,17 +66,22 @@ def _deck(corner, slicers, cycles, extra=""):
              "Ibias   vdd   ib    20u",
              "Nbias   ib    ib    vss   vss  nmos_lvt  nfin=2",
              f"Vclk    ck    0     pulse(0 {{vdd}} {FIRST_EDGE_PS}p {EDGE_PS}p {EDGE_PS}p {pulse_width}p {PERIOD_PS}p)"]
-    for index, (code, inp, inn) in enumerate(slicers):
+    for index, (code, inp, inn, *offsets) in enumerate(slicers):
+        mismatch = ""
+        if offsets:
+            os_in, os_aux = offsets
+            mismatch = f" os_in={float(os_in):.6g} os_aux={float(os_aux):.6g}"
         lines += [f"Rck{index}    ck    clk{index}  50",
                   f"Vp{index}     sp{index}  0  {inp}",
                   f"Vn{index}     sn{index}  0  {inn}",
                   f"Rp{index}     sp{index}  inp{index}  50",
                   f"Rn{index}     sn{index}  inn{index}  50",
-                  f"Xs{index}     inp{index} inn{index} clk{index} {code_pins(code)} outp{index} outn{index} ib vdd vss slicer",
+                  f"Xs{index}     inp{index} inn{index} clk{index} {code_pins(code)} outp{index} outn{index} ib vdd vss slicer"
+                  f"{mismatch}",
                   f"Xl{index}     outp{index} outn{index} q{index} qb{index} vdd vss sr_latch"]
     vectors = " ".join(f"v(clk{index}) v(outp{index}) v(outn{index})" for index in range(len(slicers)))
     lines += [extra,
-              f".tran 1p {stop_ps:.1f}p",
+              f".tran 1p {stop_ps:.1f}p" + (f" 0 {step_ps:g}p" if step_ps != 1.0 else ""),
               ".control",
               "set num_threads=1",
               "run",
@@ -138,61 +145,113 @@ def flip_interval(points, decided):
 # Threshold against code
 # ----------------------------------------------------------------------------
 
-def threshold_curve(folder, codes=DEFAULT_CODES, corner=None, span=0.6, points=12, resolution_mv=0.05):
+def threshold_curve(folder, codes=DEFAULT_CODES, corner=None, span=0.6, points=12, resolution_mv=0.05,
+                    common_mode=INPUT_CM):
     """Threshold of the slicer in mV at its input (inp - inn) for each code.
 
-    All codes run side by side in one deck, one slicer each. Every run holds
-    `points` differential inputs, one per clock cycle, spread evenly over the
-    bracket that still holds the flip, starting from +-span volts, and the
-    bracket shrinks to the pair of inputs that straddle the flip. A decision
-    counts once its outputs are 0.1 vdd apart 50 ps after the clock edge. The
-    result is the middle of a bracket narrower than resolution_mv. A code
-    whose threshold lies outside +-span, a bracket that keeps losing its flip,
-    or a band of unresolved decisions that does not shrink, raises SlicerError.
+    All codes run side by side in one deck, one slicer each, searched by
+    search_thresholds with no offsets. A code whose threshold lies outside
+    +-span, a bracket that keeps losing its flip, or a band of unresolved
+    decisions that does not shrink, raises SlicerError.
     """
     codes = [int(code) for code in codes]
     if not codes:
         raise SlicerError("no codes given")
+    found = search_thresholds(folder, [(code, 0.0, 0.0) for code in codes], corner=corner, span=span,
+                              points=points, resolution_mv=resolution_mv, common_mode=common_mode,
+                              labels=[f"code {code}" for code in codes])
+    return dict(zip(codes, found))
+
+
+def search_thresholds(folder, parts, corner=None, span=0.6, points=12, resolution_mv=0.05, common_mode=INPUT_CM,
+                      wide=None, rerun_done=True, labels=None, name="threshold", step_ps=1.0, options=""):
+    """Threshold in mV at the input (inp - inn) of each slicer of parts, a list of (code, os_in, os_aux).
+
+    The slicers run side by side in one deck. Every run holds `points`
+    differential inputs, one per clock cycle, spread evenly over the bracket
+    that still holds the flip, starting from +-span volts, and the bracket
+    shrinks to the pair of inputs that straddle the flip. points may be a
+    sequence, one entry a run and the last one repeated. A decision counts
+    once its outputs are 0.1 vdd apart 50 ps after the clock edge. The result
+    is the middle of a bracket narrower than resolution_mv. With wide (volts),
+    a slicer whose flip lies outside +-span in its first run is searched again
+    from +-wide. With rerun_done false, a slicer leaves the deck once its
+    bracket is narrow enough. A threshold outside the widest bracket, a
+    bracket that keeps losing its flip, or a band of unresolved decisions that
+    does not shrink, raises SlicerError. The inputs sit at common_mode volts,
+    step_ps is the largest time step of the runs, and options is added to
+    every deck.
+    """
+    parts = [(int(code), float(os_in), float(os_aux)) for code, os_in, os_aux in parts]
+    if not parts:
+        raise SlicerError("no slicers given")
+    labels = list(labels) if labels is not None else [f"slicer {index} (code {part[0]})"
+                                                     for index, part in enumerate(parts)]
+    if len(labels) != len(parts):
+        raise SlicerError("one label a slicer is needed")
+    plan = [int(count) for count in np.atleast_1d(points)]
+    if not plan or min(plan) < 2:
+        raise SlicerError(f"a run needs at least two points, not {points!r}")
     vdd = spice.corner(corner or spice.current_corner())["vdd"]
-    low = {code: -span for code in codes}
-    high = {code: span for code in codes}
-    run, widened = 0, dict.fromkeys(codes, 0)
-    while max(high[code] - low[code] for code in codes) > resolution_mv * 1e-3:
+    every = range(len(parts))
+    low = dict.fromkeys(every, -span)
+    high = dict.fromkeys(every, span)
+    narrowed = dict.fromkeys(every, False)
+    widened = dict.fromkeys(every, 0)
+    reach = dict.fromkeys(every, span)
+    run = 0
+
+    def open_slicers():
+        return [index for index in every if high[index] - low[index] > resolution_mv * 1e-3]
+
+    while open_slicers():
         if run >= 12:
             raise SlicerError("threshold search did not narrow in 12 runs")
-        tried = {code: np.linspace(low[code], high[code], points + 2) for code in codes}
+        count = plan[min(run, len(plan) - 1)]
+        running = list(every) if rerun_done else open_slicers()
+        tried = {index: np.linspace(low[index], high[index], count + 2) for index in running}
         slicers = []
-        for code in codes:
-            values = np.concatenate([[tried[code][0]], tried[code]])
+        for index in running:
+            values = np.concatenate([[tried[index][0]], tried[index]])
             times, volts = _staircase(values)
             volts = np.asarray(volts)
-            slicers.append((code, _pwl(times, INPUT_CM + volts / 2), _pwl(times, INPUT_CM - volts / 2)))
-        cycles = points + 3
-        spice.run(_deck(corner, slicers, cycles), folder, name=f"threshold{run}")
+            code, os_in, os_aux = parts[index]
+            pins = (code, _pwl(times, common_mode + volts / 2), _pwl(times, common_mode - volts / 2))
+            slicers.append(pins if os_in == 0.0 and os_aux == 0.0 else pins + (os_in, os_aux))
+        cycles = count + 3
+        spice.run(_deck(corner, slicers, cycles, extra=options, step_ps=step_ps), folder, name=f"{name}{run}")
         table = spice.read_table(f"{folder}/decisions.txt")
-        for index, code in enumerate(codes):
-            _, decided = decisions(table["time"], table[f"v(clk{index})"], table[f"v(outp{index})"],
-                                   table[f"v(outn{index})"], vdd, margin=0.1)
-            if decided.size < points + 3:
-                raise SlicerError(f"only {decided.size} decisions were read for code {code}")
+        for column, index in enumerate(running):
+            _, decided = decisions(table["time"], table[f"v(clk{column})"], table[f"v(outp{column})"],
+                                   table[f"v(outn{column})"], vdd, margin=0.1)
+            if decided.size < count + 3:
+                raise SlicerError(f"only {decided.size} decisions were read for {labels[index]}")
+            outcome = decided[1:count + 3]
             try:
-                new_low, new_high = flip_interval(tried[code], decided[1:points + 3])
+                new_low, new_high = flip_interval(tried[index], outcome)
             except SlicerError as error:
+                width = high[index] - low[index]
+                if wide is not None and not narrowed[index] and reach[index] < wide and \
+                        (np.all(outcome == 0) or np.all(outcome == 1)):
+                    reach[index] = wide
+                    low[index], high[index] = -wide, wide
+                    continue
                 # A decision within about a millivolt of the flip does not repeat from
                 # one run to the next, so a narrow bracket that lost its flip is widened
                 # around itself, three times at most, and searched again.
-                width = high[code] - low[code]
-                if widened[code] >= 3 or width > 50 * resolution_mv * 1e-3:
-                    raise SlicerError(f"code {code}: {error}") from None
-                widened[code] += 1
-                middle = (low[code] + high[code]) / 2
-                low[code], high[code] = max(-span, middle - 4 * width), min(span, middle + 4 * width)
+                if widened[index] >= 3 or width > 50 * resolution_mv * 1e-3:
+                    raise SlicerError(f"{labels[index]}: {error}") from None
+                widened[index] += 1
+                middle = (low[index] + high[index]) / 2
+                limit = reach[index]
+                low[index], high[index] = max(-limit, middle - 4 * width), min(limit, middle + 4 * width)
                 continue
-            if new_high - new_low >= high[code] - low[code] > resolution_mv * 1e-3:
-                raise SlicerError(f"code {code}: decisions leave {1e3 * (new_high - new_low):.2f} mV unresolved")
-            low[code], high[code] = new_low, new_high
+            if new_high - new_low >= high[index] - low[index] > resolution_mv * 1e-3:
+                raise SlicerError(f"{labels[index]}: decisions leave {1e3 * (new_high - new_low):.2f} mV unresolved")
+            low[index], high[index] = new_low, new_high
+            narrowed[index] = True
         run += 1
-    return {code: 1e3 * (low[code] + high[code]) / 2 for code in codes}
+    return [1e3 * (low[index] + high[index]) / 2 for index in every]
 
 
 def _checked_curve(curve):
@@ -231,6 +290,38 @@ def step_mv(curve):
     """Mean DAC step in mV a code, the slope of a straight-line fit to the curve."""
     codes, thresholds = _checked_curve(curve)
     return float(np.polyfit(codes, thresholds, 1)[0])
+
+
+def dac_range_mv(curve):
+    """Lowest and highest threshold of the curve in mV, at its end codes."""
+    _, thresholds = _checked_curve(curve)
+    return float(thresholds[0]), float(thresholds[-1])
+
+
+def local_steps_mv(curve, within_mv=None):
+    """Step in mV a code between each pair of adjacent codes of the curve, keyed by the pair.
+
+    With within_mv, only the pairs whose span reaches inside +-within_mv are
+    kept, so a pair that straddles the edge of that window still counts.
+    """
+    codes, thresholds = _checked_curve(curve)
+    window = np.inf
+    if within_mv is not None:
+        try:
+            window = float(within_mv)
+        except (TypeError, ValueError):
+            window = np.nan
+        if not (np.isfinite(window) and window > 0):
+            raise SlicerError(f"window of {within_mv!r} mV is not a positive number")
+    steps = {}
+    for index in range(codes.size - 1):
+        low, high = thresholds[index], thresholds[index + 1]
+        if high <= -window or low >= window:
+            continue
+        steps[(int(codes[index]), int(codes[index + 1]))] = float((high - low) / (codes[index + 1] - codes[index]))
+    if not steps:
+        raise SlicerError(f"no pair of codes lies inside +-{within_mv} mV")
+    return steps
 
 
 # ----------------------------------------------------------------------------

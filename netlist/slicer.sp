@@ -1,27 +1,37 @@
 * ============================================================================
-* slicer.sp   StrongARM slicer with 9-bit threshold DAC
+* slicer.sp   StrongARM slicer with auxiliary-pair threshold DAC
 * ============================================================================
-.subckt slicer inp inn clk c0 c1 c2 c3 c4 c5 c6 c7 c8 outp outn ibias vdd vss os_in=0
+.subckt slicer inp inn clk c0 c1 c2 c3 c4 c5 c6 c7 c8 outp outn ibias vdd vss os_in=0 os_aux=0
 
 * ---- StrongARM core ---------------------------------------------------------
 * The inp device takes -os_in/2 because a positive delvtrand lowers the kit's
 * threshold, so a positive os_in raises the slicer threshold by os_in.
-Ntail   tail  clk   vss   vss  nmos_slvt nfin=6                         $ clocked tail, low drop so the pair keeps its overdrive
-Ninp    xp    inp   tail  vss  nmos_slvt nfin=2   delvtrand={-os_in/2}  $ input pair, slvt for overdrive at a 0.475 V common mode
+Ntail   tail  clk   vss   vss  nmos_slvt nfin=10                        $ clocked tail, wide so the x nodes fall fast at ss
+Ninp    xp    inp   tail  vss  nmos_slvt nfin=2   delvtrand={-os_in/2}  $ input pair, slvt for overdrive at a 0.465 V common mode
 Ninn    xn    inn   tail  vss  nmos_slvt nfin=2   delvtrand={os_in/2}   $ matches Ninp
 Nlatp   op    on    xp    vss  nmos_slvt nfin=3                         $ regenerating pair, slvt for gain near the x node level
 Nlatn   on    op    xn    vss  nmos_slvt nfin=3                         $ matches Nlatp
 Nplatp  op    on    vdd   vdd  pmos_slvt nfin=3                         $ restores the losing side quickly
 Nplatn  on    op    vdd   vdd  pmos_slvt nfin=3                         $ matches Nplatp
 
+* ---- threshold pair -----------------------------------------------------------
+* An exact copy of the input pair and its tail, driven by the DAC and crossed
+* onto the x nodes. The two pairs compress alike, so the slicer flips where
+* inp - inn equals van - vap at any level, not only near zero. This pair has
+* its own offset, os_aux, which also raises the threshold when positive.
+Ntaux   taux  clk   vss   vss  nmos_slvt nfin=10                        $ copy of Ntail
+Nauxp   xp    vap   taux  vss  nmos_slvt nfin=2   delvtrand={-os_aux/2} $ copy of Ninp, so both pairs compress alike
+Nauxn   xn    van   taux  vss  nmos_slvt nfin=2   delvtrand={os_aux/2}  $ matches Nauxp
+
 * precharge
-* The tail is parked at vdd as well, because a floating tail charged by the
-* input pair keeps the last input and makes the threshold depend on history.
+* Both tails are parked at vdd as well, because a floating tail charged by its
+* pair keeps the last input and makes the threshold depend on history.
 Nprop   op    clk   vdd   vdd  pmos_lvt  nfin=2                         $ restores the output within the precharge half
 Npron   on    clk   vdd   vdd  pmos_lvt  nfin=2                         $ matches Nprop
 Nprxp   xp    clk   vdd   vdd  pmos_lvt  nfin=1                         $ x nodes are small, one fin restores them
 Nprxn   xn    clk   vdd   vdd  pmos_lvt  nfin=1                         $ matches Nprxp
 Nprtl   tail  clk   vdd   vdd  pmos_lvt  nfin=1                         $ tail node is small, one fin restores it
+Nprta   taux  clk   vdd   vdd  pmos_lvt  nfin=1                         $ matches Nprtl
 
 * ---- output buffers ---------------------------------------------------------
 * Two inverters keep the latch's state-dependent input capacitance off the
@@ -35,93 +45,169 @@ Nb1nn   onb   on    vss   vss  nmos_lvt  nfin=1                         $ matche
 Nb2pn   outn  onb   vdd   vdd  pmos_lvt  nfin=3                         $ matches the outp buffer
 Nb2nn   outn  onb   vss   vss  nmos_slvt nfin=2                         $ matches the outp buffer
 
-* ---- DAC injection ------------------------------------------------------------
-* One mirror device per side pulls from its x node while clk is high. The two
-* gate lines carry a constant sum, so xp and xn always see the same load.
-Nmip    xp    gp    sp    vss  nmos_slvt nfin=8                         $ 4x the gp diode, 51 uA full scale
-Nkp     sp    clk   vss   vss  nmos_slvt nfin=8                         $ wide so the switch does not degenerate the mirror
-Nmin    xn    gn    sn    vss  nmos_slvt nfin=8                         $ matches Nmip
-Nkn     sn    clk   vss   vss  nmos_slvt nfin=8                         $ matches Nkp
+* ---- bit drivers ------------------------------------------------------------
+* Each bit drives one leg of each ladder, cd<k> with the bit and cb<k> with its
+* complement. The legs carry a few uA, so the drivers only need a low on
+* resistance, about 0.6 kohm, with the pmos a little wider to match the nmos.
+Npcb0   cb0   c0    vdd   vdd  pmos_slvt nfin=11                        $ 11 fins match the on resistance of the 8-fin nmos
+Nncb0   cb0   c0    vss   vss  nmos_slvt nfin=8                         $ about 0.6 kohm at tt, 0.6% of a leg
+Npcd0   cd0   cb0   vdd   vdd  pmos_slvt nfin=11                        $ as Npcb0
+Nncd0   cd0   cb0   vss   vss  nmos_slvt nfin=8                         $ as Nncb0
+Npcb1   cb1   c1    vdd   vdd  pmos_slvt nfin=11                        $ as Npcb0
+Nncb1   cb1   c1    vss   vss  nmos_slvt nfin=8                         $ as Nncb0
+Npcd1   cd1   cb1   vdd   vdd  pmos_slvt nfin=11                        $ as Npcb0
+Nncd1   cd1   cb1   vss   vss  nmos_slvt nfin=8                         $ as Nncb0
+Npcb2   cb2   c2    vdd   vdd  pmos_slvt nfin=11                        $ as Npcb0
+Nncb2   cb2   c2    vss   vss  nmos_slvt nfin=8                         $ as Nncb0
+Npcd2   cd2   cb2   vdd   vdd  pmos_slvt nfin=11                        $ as Npcb0
+Nncd2   cd2   cb2   vss   vss  nmos_slvt nfin=8                         $ as Nncb0
+Npcb3   cb3   c3    vdd   vdd  pmos_slvt nfin=11                        $ as Npcb0
+Nncb3   cb3   c3    vss   vss  nmos_slvt nfin=8                         $ as Nncb0
+Npcd3   cd3   cb3   vdd   vdd  pmos_slvt nfin=11                        $ as Npcb0
+Nncd3   cd3   cb3   vss   vss  nmos_slvt nfin=8                         $ as Nncb0
+Npcb4   cb4   c4    vdd   vdd  pmos_slvt nfin=11                        $ as Npcb0
+Nncb4   cb4   c4    vss   vss  nmos_slvt nfin=8                         $ as Nncb0
+Npcd4   cd4   cb4   vdd   vdd  pmos_slvt nfin=11                        $ as Npcb0
+Nncd4   cd4   cb4   vss   vss  nmos_slvt nfin=8                         $ as Nncb0
+Npcb5   cb5   c5    vdd   vdd  pmos_slvt nfin=11                        $ as Npcb0
+Nncb5   cb5   c5    vss   vss  nmos_slvt nfin=8                         $ as Nncb0
+Npcd5   cd5   cb5   vdd   vdd  pmos_slvt nfin=11                        $ as Npcb0
+Nncd5   cd5   cb5   vss   vss  nmos_slvt nfin=8                         $ as Nncb0
+Npcb6   cb6   c6    vdd   vdd  pmos_slvt nfin=11                        $ as Npcb0
+Nncb6   cb6   c6    vss   vss  nmos_slvt nfin=8                         $ as Nncb0
+Npcd6   cd6   cb6   vdd   vdd  pmos_slvt nfin=11                        $ as Npcb0
+Nncd6   cd6   cb6   vss   vss  nmos_slvt nfin=8                         $ as Nncb0
+Npcb7   cb7   c7    vdd   vdd  pmos_slvt nfin=11                        $ as Npcb0
+Nncb7   cb7   c7    vss   vss  nmos_slvt nfin=8                         $ as Nncb0
+Npcd7   cd7   cb7   vdd   vdd  pmos_slvt nfin=11                        $ as Npcb0
+Nncd7   cd7   cb7   vss   vss  nmos_slvt nfin=8                         $ as Nncb0
+Npcb8   cb8   c8    vdd   vdd  pmos_slvt nfin=11                        $ as Npcb0
+Nncb8   cb8   c8    vss   vss  nmos_slvt nfin=8                         $ as Nncb0
+Npcd8   cd8   cb8   vdd   vdd  pmos_slvt nfin=11                        $ as Npcb0
+Nncd8   cd8   cb8   vss   vss  nmos_slvt nfin=8                         $ as Nncb0
 
-* ---- static DAC bias ----------------------------------------------------------
-Nref    pl    ibias vss   vss  nmos_lvt  nfin=1                         $ 10 uA from the ibias line
-Npdio   pl    pl    vdd   vdd  pmos_lvt  nfin=400                       $ 25 nA a fin, the DAC unit
-Nldp    gp    gp    vss   vss  nmos_slvt nfin=2                         $ gate line of Nmip, slvt for headroom under the sources
-Nldn    gn    gn    vss   vss  nmos_slvt nfin=2                         $ matches Nldp
+* ---- R-2R ladders -------------------------------------------------------------
+* The van ladder takes the offset-binary word (c0..c7 and the inverted sign bit)
+* and the vap ladder its complement, so van + vap stays at 1.4 vdd and
+* van - vap = 0.6 vdd (2 x code + 1) / 512. Each ladder gives vdd D / 512 behind
+* 50 kohm, and the pull-up of 75 kohm maps that onto 0.4 to 1.0 vdd, which puts
+* both gates at the 0.70 vdd common mode of the cml_gain outputs at every corner.
+* The series arms carry half a driver's on resistance extra, and the end leg an
+* always-on nmos, so every leg matches the switched ones and the weights stay binary.
 
-* Each mirror drain swings the full supply every cycle. Without these the
-* gate lines are kicked by a quarter volt and the DAC loses most of its range.
-Cdgp    gp    vss  {50f*cap_scale}
-Cdgn    gn    vss  {50f*cap_scale}
+* van ladder
+Rnleg0  ln0   cd0   {100k*res_scale}                                  $ 2R, the ladder draws about 10 uA
+Rnarm0  ln0   ln1   {50.33k*res_scale}                                $ R plus half a driver
+Rnleg1  ln1   cd1   {100k*res_scale}
+Rnarm1  ln1   ln2   {50.33k*res_scale}
+Rnleg2  ln2   cd2   {100k*res_scale}
+Rnarm2  ln2   ln3   {50.33k*res_scale}
+Rnleg3  ln3   cd3   {100k*res_scale}
+Rnarm3  ln3   ln4   {50.33k*res_scale}
+Rnleg4  ln4   cd4   {100k*res_scale}
+Rnarm4  ln4   ln5   {50.33k*res_scale}
+Rnleg5  ln5   cd5   {100k*res_scale}
+Rnarm5  ln5   ln6   {50.33k*res_scale}
+Rnleg6  ln6   cd6   {100k*res_scale}
+Rnarm6  ln6   ln7   {50.33k*res_scale}
+Rnleg7  ln7   cd7   {100k*res_scale}
+Rnarm7  ln7   van   {50.33k*res_scale}
+Rnleg8  van   cb8   {100k*res_scale}
+Rnend   ln0   tn    {100k*res_scale}
+Nnend   tn    vdd   vss   vss  nmos_slvt nfin=8                         $ always on, stands in for a driver's pull-down
+Rnup    van   vdd   {75k*res_scale}                                   $ 1.5R lifts the range to 0.4..1.0 vdd
 
-* ---- current sources and steering --------------------------------------------
-* A set bit of c0..c7 steers its current to gn and a clear one to gp. The sign
-* bit steers the other way, which turns two's complement into offset binary.
-* The difference gn - gp is then (2 x code + 1) units, so a positive code pulls
-* xn and raises the threshold, and code 0 sits half a step high.
-Ns0     s0    pl    vdd   vdd  pmos_lvt  nfin=1                         $ 1 unit
-Nw0     s0    c0    gn    vss  nmos_slvt nfin=1                         $ steering pair, minimum
-Npw0    s0    c0    gp    vdd  pmos_lvt  nfin=1                         $ steering pair, minimum
-Ns1     s1    pl    vdd   vdd  pmos_lvt  nfin=2                         $ 2 units
-Nw1     s1    c1    gn    vss  nmos_slvt nfin=1                         $ steering pair, minimum
-Npw1    s1    c1    gp    vdd  pmos_lvt  nfin=1                         $ steering pair, minimum
-Ns2     s2    pl    vdd   vdd  pmos_lvt  nfin=4                         $ 4 units
-Nw2     s2    c2    gn    vss  nmos_slvt nfin=1                         $ steering pair, minimum
-Npw2    s2    c2    gp    vdd  pmos_lvt  nfin=1                         $ steering pair, minimum
-Ns3     s3    pl    vdd   vdd  pmos_lvt  nfin=8                         $ 8 units
-Nw3     s3    c3    gn    vss  nmos_slvt nfin=1                         $ steering pair, minimum
-Npw3    s3    c3    gp    vdd  pmos_lvt  nfin=1                         $ steering pair, minimum
-Ns4     s4    pl    vdd   vdd  pmos_lvt  nfin=16                        $ 16 units
-Nw4     s4    c4    gn    vss  nmos_slvt nfin=1                         $ steering pair, minimum
-Npw4    s4    c4    gp    vdd  pmos_lvt  nfin=1                         $ steering pair, minimum
-Ns5     s5    pl    vdd   vdd  pmos_lvt  nfin=32                        $ 32 units
-Nw5     s5    c5    gn    vss  nmos_slvt nfin=2                         $ one fin for 16 units keeps the source saturated
-Npw5    s5    c5    gp    vdd  pmos_lvt  nfin=2                         $ one fin for 16 units keeps the source saturated
-Ns6     s6    pl    vdd   vdd  pmos_lvt  nfin=64                        $ 64 units
-Nw6     s6    c6    gn    vss  nmos_slvt nfin=4                         $ one fin for 16 units keeps the source saturated
-Npw6    s6    c6    gp    vdd  pmos_lvt  nfin=4                         $ one fin for 16 units keeps the source saturated
-Ns7     s7    pl    vdd   vdd  pmos_lvt  nfin=128                       $ 128 units
-Nw7     s7    c7    gn    vss  nmos_slvt nfin=8                         $ one fin for 16 units keeps the source saturated
-Npw7    s7    c7    gp    vdd  pmos_lvt  nfin=8                         $ one fin for 16 units keeps the source saturated
-Ns8     s8    pl    vdd   vdd  pmos_lvt  nfin=256                       $ 256 units
-Nw8     s8    c8    gp    vss  nmos_slvt nfin=16                        $ sign bit, steered the other way
-Npw8    s8    c8    gn    vdd  pmos_lvt  nfin=16                        $ sign bit, steered the other way
+* vap ladder
+Rpleg0  lp0   cb0   {100k*res_scale}
+Rparm0  lp0   lp1   {50.33k*res_scale}
+Rpleg1  lp1   cb1   {100k*res_scale}
+Rparm1  lp1   lp2   {50.33k*res_scale}
+Rpleg2  lp2   cb2   {100k*res_scale}
+Rparm2  lp2   lp3   {50.33k*res_scale}
+Rpleg3  lp3   cb3   {100k*res_scale}
+Rparm3  lp3   lp4   {50.33k*res_scale}
+Rpleg4  lp4   cb4   {100k*res_scale}
+Rparm4  lp4   lp5   {50.33k*res_scale}
+Rpleg5  lp5   cb5   {100k*res_scale}
+Rparm5  lp5   lp6   {50.33k*res_scale}
+Rpleg6  lp6   cb6   {100k*res_scale}
+Rparm6  lp6   lp7   {50.33k*res_scale}
+Rpleg7  lp7   cb7   {100k*res_scale}
+Rparm7  lp7   vap   {50.33k*res_scale}
+Rpleg8  vap   cd8   {100k*res_scale}
+Rpend   lp0   tp    {100k*res_scale}
+Npend   tp    vdd   vss   vss  nmos_slvt nfin=8                         $ always on, stands in for a driver's pull-down
+Rpup    vap   vdd   {75k*res_scale}
+
+* The threshold gates are static, but the x nodes swing the full supply every
+* cycle through the gate-drain capacitance of Nauxp and Nauxn. These hold the
+* gates, and with the ladder's 30 kohm they set a DAC settling constant of 3 ns.
+Cvap    vap   vss  {100f*cap_scale}
+Cvan    van   vss  {100f*cap_scale}
+
+* The ibias port is kept so that every instance stays as it is. Nothing inside
+* uses it since the DAC became a voltage ladder.
 
 * ---- wire loads -------------------------------------------------------------
-Cwinp   inp   vss  {0.15f*cap_scale*wire_scale}
-Cwinn   inn   vss  {0.15f*cap_scale*wire_scale}
-Cwclk   clk   vss  {0.15f*cap_scale*wire_scale}
-Cwibias ibias vss  {0.15f*cap_scale*wire_scale}
-Cwoutp  outp  vss  {0.15f*cap_scale*wire_scale}
-Cwoutn  outn  vss  {0.15f*cap_scale*wire_scale}
-Cwop    op    vss  {0.15f*cap_scale*wire_scale}
-Cwon    on    vss  {0.15f*cap_scale*wire_scale}
-Cwopb   opb   vss  {0.15f*cap_scale*wire_scale}
-Cwonb   onb   vss  {0.15f*cap_scale*wire_scale}
-Cwxp    xp    vss  {0.15f*cap_scale*wire_scale}
-Cwxn    xn    vss  {0.15f*cap_scale*wire_scale}
-Cwtail  tail  vss  {0.15f*cap_scale*wire_scale}
-Cwsp    sp    vss  {0.15f*cap_scale*wire_scale}
-Cwsn    sn    vss  {0.15f*cap_scale*wire_scale}
-Cwgp    gp    vss  {0.15f*cap_scale*wire_scale}
-Cwgn    gn    vss  {0.15f*cap_scale*wire_scale}
-Cwpl    pl    vss  {0.15f*cap_scale*wire_scale}
-Cwc0    c0    vss  {0.15f*cap_scale*wire_scale}
-Cwc1    c1    vss  {0.15f*cap_scale*wire_scale}
-Cwc2    c2    vss  {0.15f*cap_scale*wire_scale}
-Cwc3    c3    vss  {0.15f*cap_scale*wire_scale}
-Cwc4    c4    vss  {0.15f*cap_scale*wire_scale}
-Cwc5    c5    vss  {0.15f*cap_scale*wire_scale}
-Cwc6    c6    vss  {0.15f*cap_scale*wire_scale}
-Cwc7    c7    vss  {0.15f*cap_scale*wire_scale}
-Cwc8    c8    vss  {0.15f*cap_scale*wire_scale}
-Cws0    s0    vss  {0.15f*cap_scale*wire_scale}
-Cws1    s1    vss  {0.15f*cap_scale*wire_scale}
-Cws2    s2    vss  {0.15f*cap_scale*wire_scale}
-Cws3    s3    vss  {0.15f*cap_scale*wire_scale}
-Cws4    s4    vss  {0.15f*cap_scale*wire_scale}
-Cws5    s5    vss  {0.15f*cap_scale*wire_scale}
-Cws6    s6    vss  {0.15f*cap_scale*wire_scale}
-Cws7    s7    vss  {0.15f*cap_scale*wire_scale}
-Cws8    s8    vss  {0.15f*cap_scale*wire_scale}
+Cwinp    inp   vss  {0.15f*cap_scale*wire_scale}
+Cwinn    inn   vss  {0.15f*cap_scale*wire_scale}
+Cwclk    clk   vss  {0.15f*cap_scale*wire_scale}
+Cwibias  ibias vss  {0.15f*cap_scale*wire_scale}
+Cwoutp   outp  vss  {0.15f*cap_scale*wire_scale}
+Cwoutn   outn  vss  {0.15f*cap_scale*wire_scale}
+Cwop     op    vss  {0.15f*cap_scale*wire_scale}
+Cwon     on    vss  {0.15f*cap_scale*wire_scale}
+Cwopb    opb   vss  {0.15f*cap_scale*wire_scale}
+Cwonb    onb   vss  {0.15f*cap_scale*wire_scale}
+Cwxp     xp    vss  {0.15f*cap_scale*wire_scale}
+Cwxn     xn    vss  {0.15f*cap_scale*wire_scale}
+Cwtail   tail  vss  {0.15f*cap_scale*wire_scale}
+Cwtaux   taux  vss  {0.15f*cap_scale*wire_scale}
+Cwvap    vap   vss  {0.15f*cap_scale*wire_scale}
+Cwvan    van   vss  {0.15f*cap_scale*wire_scale}
+Cwc0     c0    vss  {0.15f*cap_scale*wire_scale}
+Cwc1     c1    vss  {0.15f*cap_scale*wire_scale}
+Cwc2     c2    vss  {0.15f*cap_scale*wire_scale}
+Cwc3     c3    vss  {0.15f*cap_scale*wire_scale}
+Cwc4     c4    vss  {0.15f*cap_scale*wire_scale}
+Cwc5     c5    vss  {0.15f*cap_scale*wire_scale}
+Cwc6     c6    vss  {0.15f*cap_scale*wire_scale}
+Cwc7     c7    vss  {0.15f*cap_scale*wire_scale}
+Cwc8     c8    vss  {0.15f*cap_scale*wire_scale}
+Cwcb0    cb0   vss  {0.15f*cap_scale*wire_scale}
+Cwcb1    cb1   vss  {0.15f*cap_scale*wire_scale}
+Cwcb2    cb2   vss  {0.15f*cap_scale*wire_scale}
+Cwcb3    cb3   vss  {0.15f*cap_scale*wire_scale}
+Cwcb4    cb4   vss  {0.15f*cap_scale*wire_scale}
+Cwcb5    cb5   vss  {0.15f*cap_scale*wire_scale}
+Cwcb6    cb6   vss  {0.15f*cap_scale*wire_scale}
+Cwcb7    cb7   vss  {0.15f*cap_scale*wire_scale}
+Cwcb8    cb8   vss  {0.15f*cap_scale*wire_scale}
+Cwcd0    cd0   vss  {0.15f*cap_scale*wire_scale}
+Cwcd1    cd1   vss  {0.15f*cap_scale*wire_scale}
+Cwcd2    cd2   vss  {0.15f*cap_scale*wire_scale}
+Cwcd3    cd3   vss  {0.15f*cap_scale*wire_scale}
+Cwcd4    cd4   vss  {0.15f*cap_scale*wire_scale}
+Cwcd5    cd5   vss  {0.15f*cap_scale*wire_scale}
+Cwcd6    cd6   vss  {0.15f*cap_scale*wire_scale}
+Cwcd7    cd7   vss  {0.15f*cap_scale*wire_scale}
+Cwcd8    cd8   vss  {0.15f*cap_scale*wire_scale}
+Cwln0    ln0   vss  {0.15f*cap_scale*wire_scale}
+Cwln1    ln1   vss  {0.15f*cap_scale*wire_scale}
+Cwln2    ln2   vss  {0.15f*cap_scale*wire_scale}
+Cwln3    ln3   vss  {0.15f*cap_scale*wire_scale}
+Cwln4    ln4   vss  {0.15f*cap_scale*wire_scale}
+Cwln5    ln5   vss  {0.15f*cap_scale*wire_scale}
+Cwln6    ln6   vss  {0.15f*cap_scale*wire_scale}
+Cwln7    ln7   vss  {0.15f*cap_scale*wire_scale}
+Cwlp0    lp0   vss  {0.15f*cap_scale*wire_scale}
+Cwlp1    lp1   vss  {0.15f*cap_scale*wire_scale}
+Cwlp2    lp2   vss  {0.15f*cap_scale*wire_scale}
+Cwlp3    lp3   vss  {0.15f*cap_scale*wire_scale}
+Cwlp4    lp4   vss  {0.15f*cap_scale*wire_scale}
+Cwlp5    lp5   vss  {0.15f*cap_scale*wire_scale}
+Cwlp6    lp6   vss  {0.15f*cap_scale*wire_scale}
+Cwlp7    lp7   vss  {0.15f*cap_scale*wire_scale}
+Cwtn     tn    vss  {0.15f*cap_scale*wire_scale}
+Cwtp     tp    vss  {0.15f*cap_scale*wire_scale}
 .ends slicer

@@ -65,6 +65,55 @@ def test_step_is_the_fitted_slope():
     assert slicer.step_mv(CURVE) == pytest.approx(2.0, rel=1e-3)
 
 
+# ---- range and local steps -----------------------------------------------------
+
+# 1.5 mV a code up to 0, then 3 mV a code, listed out of order
+BENT = {64: 192.0, -256: -384.0, 0: 0.0, -128: -192.0, 32: 96.0, 255: 765.0}
+
+
+def test_range_is_the_end_thresholds():
+    assert slicer.dac_range_mv(CURVE) == (-512.0, 510.0)
+    assert slicer.dac_range_mv(BENT) == (-384.0, 765.0)
+
+
+def test_local_steps_divide_by_the_code_spacing():
+    steps = slicer.local_steps_mv(BENT)
+    assert list(steps) == [(-256, -128), (-128, 0), (0, 32), (32, 64), (64, 255)]
+    assert steps[(-256, -128)] == pytest.approx(1.5)
+    assert steps[(-128, 0)] == pytest.approx(1.5)
+    assert steps[(0, 32)] == pytest.approx(3.0)
+    assert steps[(64, 255)] == pytest.approx(3.0)
+    assert min(steps.values()) == pytest.approx(1.5) and max(steps.values()) == pytest.approx(3.0)
+
+
+def test_local_steps_keep_pairs_reaching_into_the_window():
+    steps = slicer.local_steps_mv(BENT, within_mv=150.0)
+    assert list(steps) == [(-256, -128), (-128, 0), (0, 32), (32, 64), (64, 255)][1:4]
+    assert list(slicer.local_steps_mv(BENT, within_mv=50.0)) == [(-128, 0), (0, 32)]
+
+
+@pytest.mark.parametrize("window", [0.0, -10.0, float("nan"), "wide"])
+def test_local_steps_bad_window(window):
+    with pytest.raises(SlicerError):
+        slicer.local_steps_mv(BENT, within_mv=window)
+
+
+@pytest.mark.parametrize("curve", [
+    {0: 0.0},
+    {0: 0.0, 10: float("inf")},
+    {0: 5.0, 10: 1.0},
+    {0: 5.0, 10: 5.0},
+    {"a": 1.0, 10: 2.0},
+    {-300: -600.0, 0: 0.0},
+    None,
+])
+def test_range_and_steps_garbled_curve(curve):
+    with pytest.raises(SlicerError):
+        slicer.dac_range_mv(curve)
+    with pytest.raises(SlicerError):
+        slicer.local_steps_mv(curve)
+
+
 # ---- decisions from waveforms --------------------------------------------------
 
 def _waves(first_high):
@@ -136,3 +185,12 @@ def test_threshold_rises_with_code(tmp_path):
     curve = slicer.threshold_curve(tmp_path, codes=[0, 64], corner="tt", span=0.3, points=6, resolution_mv=5.0)
     assert abs(curve[0]) < 30.0
     assert 40.0 < curve[64] - curve[0] < 250.0
+
+
+@needs_spice
+def test_threshold_reaches_the_outer_level_with_offset(tmp_path):
+    curve = slicer.threshold_curve(tmp_path, codes=[-256, -192, 192, 255], corner="tt", span=0.6, points=6,
+                                   resolution_mv=4.0, common_mode=0.49)
+    low, high = slicer.dac_range_mv(curve)
+    assert low < -320.0 and high > 320.0
+    assert all(1.3 < step < 3.0 for step in slicer.local_steps_mv(curve).values())
