@@ -1,11 +1,109 @@
 # ============================================================================
-# squelch_measure.py   burst edges, squelch delays and false flags
+# squelch_measure.py   squelch decks, burst edges, delays and false flags
 # ============================================================================
+from pathlib import Path
+
 import numpy as np
+
+from elbrx import spice
+
+ROOT        = Path(__file__).resolve().parent.parent
+TONE        = 4e9        # Hz, burst tone at the pins
+CKW_PERIOD  = 2e-9
+CHOP_PERIOD = 0.5e-9
+EDGE        = 20e-12
+TRIM_BITS   = 6
+PAIRS       = ("squelch_rect", "squelch_rep", "squelch_cmp")
 
 
 class SquelchMeasureError(ValueError):
     pass
+
+
+# ----------------------------------------------------------------------------
+# Deck pieces
+# ----------------------------------------------------------------------------
+
+def level(bit):
+    return "{vdd}" if bit else "0"
+
+
+def cells():
+    return ["rx_term", "squelch", "bias"]
+
+
+def pin_drive(prefix="", amplitude=None, envelope=None):
+    """50 ohm per side through the board capacitors, as AC stimulus or a gated tone."""
+    if amplitude is None:
+        sources = (f"V{prefix}srcp {prefix}srcp 0 dc 0 ac 0.5\n"
+                   f"V{prefix}srcn {prefix}srcn 0 dc 0 ac 0.5 180\n")
+    else:
+        sources = (f"V{prefix}env {prefix}env 0 pwl({envelope})\n"
+                   f"B{prefix}srcp {prefix}srcp 0 V = {amplitude:.6g}*v({prefix}env)*sin(2*pi*{TONE:g}*time)\n"
+                   f"B{prefix}srcn {prefix}srcn 0 V = -{amplitude:.6g}*v({prefix}env)*sin(2*pi*{TONE:g}*time)\n")
+    return sources + (f"R{prefix}srcp {prefix}srcp {prefix}brdp 50\n"
+                      f"R{prefix}srcn {prefix}srcn {prefix}brdn 50\n"
+                      f"C{prefix}brdp {prefix}brdp {prefix}padp 100n\n"
+                      f"C{prefix}brdn {prefix}brdn {prefix}padn 100n\n")
+
+
+def clocks(first_edge):
+    """Word clock and chop clock from 50 ohm sources, edges aligned as from one divider chain.
+
+    The chop clock runs from the start, so a trim step sees the chopper already settled.
+    """
+    delay = first_edge - EDGE / 2
+    chop_delay = delay - CHOP_PERIOD * np.floor(delay / CHOP_PERIOD)
+    return (f"Vckw    ckws  0     pulse(0 {{vdd}} {delay:.4g} {EDGE:g} {EDGE:g} "
+            f"{CKW_PERIOD / 2 - EDGE:.4g} {CKW_PERIOD:g})\n"
+            "Rckw    ckws  clkw  50\n"
+            f"Vchop   chops 0     pulse(0 {{vdd}} {chop_delay:.4g} {EDGE:g} {EDGE:g} "
+            f"{CHOP_PERIOD / 2 - EDGE:.4g} {CHOP_PERIOD:g})\n"
+            "Rchop   chops chop  50\n")
+
+
+def part(prefix, code, ref, cal, mismatch, drive):
+    """One termination and squelch with its codes, its pins driven by drive and its output loaded by the logic.
+
+    mismatch holds the offsets (V) of squelch_rect, squelch_rep and squelch_cmp.
+    """
+    if not 0 <= code < 1 << TRIM_BITS or not 0 <= ref < 4:
+        raise SquelchMeasureError(f"trim code {code} or reference code {ref} is out of range")
+    try:
+        os_rect, os_rep, os_cmp = (float(mismatch[pair]) for pair in PAIRS)
+    except (KeyError, TypeError, ValueError) as error:
+        raise SquelchMeasureError(f"mismatch lacks a squelch pair: {error}") from None
+    code_nets = " ".join(f"{prefix}c{k}" for k in range(TRIM_BITS))
+    code_sources = "".join(f"V{prefix}c{k} {prefix}c{k} 0 {level((code >> k) & 1)}\n" for k in range(TRIM_BITS))
+    return (f"X{prefix}term {prefix}padp {prefix}padn {prefix}inp {prefix}inn vdd 0 rx_term\n"
+            + f"C{prefix}ctlep {prefix}inp 0 {{15f*cap_scale}}\n"
+            + f"C{prefix}ctlen {prefix}inn 0 {{15f*cap_scale}}\n"
+            + drive
+            + code_sources
+            + f"V{prefix}ref0 {prefix}ref0 0 {level(ref & 1)}\n"
+            + f"V{prefix}ref1 {prefix}ref1 0 {level(ref >> 1 & 1)}\n"
+            + f"V{prefix}cal {prefix}cal 0 {level(cal)}\n"
+            + f"X{prefix}sq {prefix}padp {prefix}padn clkw chop {code_nets} {prefix}ref0 {prefix}ref1 {prefix}cal "
+            + f"{prefix}out isq vsq 0 squelch os_rect={os_rect:.6g} os_rep={os_rep:.6g} os_cmp={os_cmp:.6g}\n"
+            + f"X{prefix}logic {prefix}out {prefix}logic vdd 0 logic_input\n")
+
+
+def deck(title, parts, first_edge, control, clocked=True):
+    """Supplies, bias, clocks and the parts; without clocks the word and chop clocks are held low."""
+    held = "Vckw clkw 0 0\nVchop chop 0 0\n"
+    return (f"* {title}\n"
+            + spice.header()
+            + spice.netlist(cells())
+            + f'.include "{ROOT / "bench" / "logic_input.sp"}"\n'
+            + "Vdd     vdd   0     {vdd}\n"
+            + "Vsq     vsq   0     {vdd}\n"
+            + "Iref    vdd   iref  dc 20u\n"
+            + "Xbias   iref  ictle icml islc isq vdd 0 bias\n"
+            + (clocks(first_edge) if clocked else held)
+            + "".join(parts)
+            + ".control\nset wr_singlescale\nset wr_vecnames\n"
+            + control
+            + ".endc\n.end\n")
 
 
 # ----------------------------------------------------------------------------

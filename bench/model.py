@@ -1,0 +1,128 @@
+#!/usr/bin/env python3
+# ============================================================================
+# model.py   block simulations, the model's parameters and its eye
+# ============================================================================
+import argparse
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from elbrx import logic, measure, slicer, spice, squelch_measure  # noqa: E402
+from elbrx.model import blocks, build, params  # noqa: E402
+from elbrx.model.channel import ChannelModelError  # noqa: E402
+from elbrx.model.eye import EyeError  # noqa: E402
+from elbrx.model.frontend import FrontEndError  # noqa: E402
+from elbrx.model.slicer import SlicerModelError  # noqa: E402
+from elbrx.model.squelch import SquelchModelError  # noqa: E402
+
+ROOT = spice.ROOT
+FAILURES = (spice.SimulationError, blocks.BlockError, build.BuildError, params.ParamsError, measure.MeasurementError,
+            slicer.SlicerError, squelch_measure.SquelchMeasureError, ChannelModelError, EyeError, FrontEndError,
+            SlicerModelError, SquelchModelError, logic.LogicError)
+
+TRAIN_SEEDS = (1, 2, 3, 4)
+
+
+def report(model):
+    """Comment lines on each block, then the figures of the eye and error rate."""
+    fe, sl, ck, sq, pulse, found = (model[key] for key in ("frontend", "slicer", "clocks", "squelch", "pulse", "eye"))
+    print(f"# front end: DC gain {fe['dc_gain']:.3f}, compression {fe['compression_pct']:.1f}% at 250 mV, "
+          f"shunt leaves {100 * pulse['leakage']:.0f}% of the line, noise {fe['noise_mv']:.2f} mV rms")
+    print(f"# front-end offset {fe['ctle_offset_gain']:+.3f} mV/mV of ctle os_in, {fe['cml_offset_gain']:+.3f} of "
+          f"cml_gain; trim step {fe['trim_positive_mv'][1]:.2f} mV, +31 {fe['trim_positive_mv'][-1]:.1f} mV, "
+          f"-31 {fe['trim_negative_mv'][-1]:.1f} mV")
+    print(f"# power-up: pins' common mode from {fe['power_up_start_v']:.3f} V to {fe['power_up_final_v']:.3f} V, "
+          f"tau {fe['power_up_tau_s'] * 1e6:.0f} us")
+    codes = ", ".join(f"{code} {value:.1f}" for code, value in zip(sl["codes"], sl["threshold_mv"]))
+    print(f"# slicer thresholds (code mV): {codes}")
+    if sl["skipped_codes"]:
+        print(f"# slicer codes with no flip inside the search, set at its edge: "
+              f"{', '.join(str(code) for code in sl['skipped_codes'])}")
+    print(f"# slicer: os_in gain {sl['offset_gain']:.3f}, os_aux gain {sl['aux_offset_gain']:.3f}, decision noise {sl['noise_mv']:.2f} mV rms over "
+          f"{sl['window_s'] * 1e12:.1f} ps, samples {sl['sample_delay_s'] * 1e12:.1f} ps after its clock")
+    print(f"# clock: CK0 pin to slicer clock {ck['insertion_s'] * 1e12:.1f} ps, source td to slicer clock "
+          f"{ck['source_to_slicer_s'] * 1e12:.1f} ps, buffer jitter {ck['jitter_s'] * 1e15:.0f} fs rms")
+    thresholds = ", ".join(f"{1e3 * value:.0f}" for value in sq["threshold_ppd"])
+    print(f"# squelch: thresholds {thresholds} mVppd at sq_ref 0..3 with trim {sq['calibrated_code']}, "
+          f"trim step {1e3 * (sq['trim_z_v'][-1] - sq['trim_z_v'][0]) / 63:.2f} mV, filter {sq['tau_s'] * 1e9:.2f} ns, "
+          f"on {sq['on_delay_s'] * 1e9:.2f} ns, off {sq['off_delay_s'] * 1e9:.2f} ns at 200 mVppd")
+
+    levels = ", ".join(f"{value:.1f}" for value in found["levels_mv"])
+    print(f"# model eye, lane pattern of 127 symbols, no noise: levels {levels} mV, "
+          f"centre {found['delay_s'] * 1e12:.1f} ps after launch")
+    print(f"# error rate assumes {found['noise_mv']:.2f} mV rms at the slicers (front end and slicer), "
+          f"{found['jitter_s'] * 1e12:.2f} ps rms jitter (clock buffer and {ck['tx_jitter_s'] * 1e12:.1f} ps assumed "
+          f"at the far end)")
+    print(f"eye_height_mv = {found['height_mv']:.2f}")
+    print(f"eye_width_ui = {found['width_ui']:.3f}")
+    print(f"noise_mv = {found['noise_mv']:.3f}")
+    print(f"jitter_ps = {found['jitter_s'] * 1e12:.3f}")
+    print(f"ber_exponent = {found['ber_exponent']:.1f}")
+
+
+def train(params_path, folder):
+    """Training of each part by the logic on the model.
+
+    Returns the worst threshold error over every part, trained or not, the
+    worst training time and the parts that did not train. A part that did not
+    train within its run counts with the run's length, which its training time
+    exceeds.
+    """
+    worst_error, worst_time, untrained = 0.0, 0.0, []
+    for seed in TRAIN_SEEDS:
+        result = logic.train(params_path, seed, folder / f"seed{seed}")
+        codes = " ".join(str(code) for code in result["thr_code"])
+        done = result["trained"] and result["training_us"] is not None
+        print(f"# seed {seed}: " + (f"trained in {result['training_us']:.2f} us" if done else "NOT trained") +
+              f", threshold error {result['threshold_error_mv']:.2f} mV, codes {codes}, fe_trim {result['fe_trim']}, "
+              f"sq_trim {result['sq_trim']}, status {result['status']:#x}")
+        if not done:
+            untrained.append(seed)
+        worst_time = max(worst_time, float(result["training_us"] if done else result["run_us"]))
+        worst_error = max(worst_error, float(result["threshold_error_mv"]))
+    return worst_error, worst_time, untrained
+
+
+def main():
+    parser = argparse.ArgumentParser(description="block simulations, model parameters, training and OOB on the model")
+    parser.add_argument("--save", help="also write the parameter set here")
+    parser.add_argument("--workers", type=int, default=blocks.WORKERS, help="ngspice runs side by side")
+    arguments = parser.parse_args()
+    if not 1 <= arguments.workers <= blocks.WORKERS:
+        parser.error(f"--workers must be from 1 to {blocks.WORKERS}")
+
+    corner = spice.current_corner()
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "model" / corner))
+    sigma = float(os.environ.get("SIGNOFF_VTH_SIGMA", spice.corner(corner)["params"]["vth_sigma"]))
+
+    # block simulations and parameter set
+    generator = "bench/model.py" + (f" --save {arguments.save}" if arguments.save else "")
+    model, params_path = build.corner_model(folder, corner, generator, workers=arguments.workers)
+    if arguments.save:
+        params.save(arguments.save, model, params_path.read_text().splitlines()[0])
+    report(model)
+
+    # training by the logic on the model
+    # The thresholds of a part that did not train are judged where the logic left them.
+    error, duration, untrained = train(params_path, folder / "training")
+    print(f"# parts {', '.join(str(seed) for seed in TRAIN_SEEDS)} with mismatch of {sigma * 1e3:.0f} mV sigma")
+    if untrained:
+        print(f"# seeds {untrained} did not train within {duration:.0f} us, so training_us below is a lower bound")
+    print(f"threshold_error_mv = {error:.3f}")
+    print(f"training_us = {duration:.3f}")
+
+    # OOB sequences through the model's squelch and the logic's qualifier
+    found = logic.oob(params_path, folder / "oob")
+    print(f"oob_sequences = {found['sequences']}")
+    print(f"oob_errors = {found['misclassified']}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except FAILURES as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

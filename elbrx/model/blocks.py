@@ -1,0 +1,638 @@
+# ============================================================================
+# blocks.py   block simulations that parameterise the model
+# ============================================================================
+import concurrent.futures
+import os
+import resource
+import time
+from pathlib import Path
+
+import numpy as np
+
+from elbrx import slicer, spice, transmitter
+from elbrx import squelch_measure as squelch_deck
+from elbrx.model.frontend import bits, trim_bits
+
+FRONT_CELLS  = ["rx_term", "ctle", "cml_gain", "bias", "slicer", "squelch"]
+LANE_PEAK    = 3
+AC_POINTS    = 15           # a decade
+AC_LOW       = 10e6
+AC_HIGH      = 100e9
+NOISE_POINTS = 10           # a decade
+TRIM_VALUES  = [-31, -16, -8, -4, -2, -1, 0, 1, 2, 4, 8, 16, 31]
+OS_VALUES    = [0.02, -0.06]
+CM_SOURCE    = (0.20, 0.50, 0.02)      # V, far-end common-mode sweep of the power-up run
+INJECT       = 10e-6        # A, into each pin for the common-mode resistance
+CURVE_CODES  = (-128, -64, 0, 64, 128)
+OUTER_CODES  = (-256, -192, 192, 255)
+SLICER_OS    = (0.04, -0.04)
+SLICER_SPAN  = 0.6          # V, widest input that the threshold search tries
+INNER_SPAN   = 0.25         # V, the same for codes up to 128
+WORKERS      = 3
+
+
+class BlockError(RuntimeError):
+    pass
+
+
+def vdd_of(corner):
+    return float(os.environ.get("SIGNOFF_VDD", spice.corner(corner)["vdd"]))
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# ----------------------------------------------------------------------------
+# Front-end deck pieces
+# ----------------------------------------------------------------------------
+
+def supplies():
+    return ("Vdd vdd 0 {vdd}\n"
+            "Iref vdd iref 20u\n"
+            "Xbias iref ictle icml islc isq vdd 0 bias\n")
+
+
+def slicer_load(name, outp, outn, clock="0", ibias="islc", vdd="vdd"):
+    """Eight slicers on one cml_gain output, codes zero."""
+    zeros = " ".join(["0"] * 9)
+    return "".join(f"X{name}s{k} {outp} {outn} {clock} {zeros} {name}q{k} {name}r{k} {ibias} {vdd} 0 slicer\n"
+                   for k in range(8))
+
+
+def squelch_load(name):
+    """The squelch tap on the pins, clocks and codes static."""
+    return f"X{name}q {name}padp {name}padn 0 0 0 0 0 0 0 0 0 0 0 {name}sq isq vdd 0 squelch\n"
+
+
+def chain(name, peak=LANE_PEAK, trim=0, cal_fe=False, cal_slc=False, os_ctle=0.0, os_cml=0.0, loads=True,
+          rails=("vdd", "vdd", "vdd"), lines=("ictle", "icml")):
+    """Pins to slicers as in the lane: rx_term, ctle, cml_gain, and with loads its eight slicers and the squelch."""
+    pk0, pk1 = bits(peak, 2)
+    trim_nets = " ".join(trim_bits(trim))
+    fe = "vdd" if cal_fe else "0"
+    slc = "vdd" if cal_slc else "0"
+    term, ctle, gain = rails
+    text = (f"X{name}t {name}padp {name}padn {name}inp {name}inn {term} 0 rx_term\n"
+            f"X{name}c {name}inp {name}inn {name}cp {name}cn {pk0} {pk1} {fe} {lines[0]} {ctle} 0 ctle"
+            f" os_in={os_ctle:g}\n"
+            f"X{name}g {name}cp {name}cn {name}op {name}on {trim_nets} {slc} {lines[1]} {gain} 0 cml_gain"
+            f" os_in={os_cml:g}\n")
+    if loads:
+        text += slicer_load(name, f"{name}op", f"{name}on") + squelch_load(name)
+    return text
+
+
+def ac_pins(name):
+    """Differential drive of the pins from 50 ohm a side through the board capacitors."""
+    return (f"V{name}p {name}sp 0 dc 0 ac 0.5\n"
+            f"R{name}p {name}sp {name}bp 50\n"
+            f"C{name}p {name}bp {name}padp 100n\n"
+            f"V{name}n {name}sn 0 dc 0 ac 0.5 180\n"
+            f"R{name}n {name}sn {name}bn 50\n"
+            f"C{name}n {name}bn {name}padn 100n\n")
+
+
+def held_pins(name, node="wcm"):
+    return f"R{name}p {name}padp {node} 50\nR{name}n {name}padn {node} 50\n"
+
+
+def deck(title, corner, body, control, cells=FRONT_CELLS):
+    return (f"* {title}\n{spice.header(corner)}{spice.netlist(cells)}{body}"
+            f".control\nset wr_singlescale\nset wr_vecnames\n{control}.endc\n.end\n")
+
+
+# ----------------------------------------------------------------------------
+# Front-end decks
+# ----------------------------------------------------------------------------
+
+def frontend_ac_deck(corner):
+    """AC at every peaking code and with the ctle shunt, input impedance, squelch tap and noise."""
+    names = [f"k{peak}" for peak in range(4)] + ["f"]
+    body = supplies()
+    for peak in range(4):
+        body += chain(f"k{peak}", peak) + ac_pins(f"k{peak}")
+    body += chain("f", LANE_PEAK, cal_fe=True) + ac_pins("f")
+    lane = f"k{LANE_PEAK}"
+    control = f"ac dec {AC_POINTS} {AC_LOW:g} {AC_HIGH:g}\n"
+    vectors = []
+    for name in names:
+        control += (f"let {name}_fe = (v({name}op)-v({name}on))/(v({name}padp)-v({name}padn))\n"
+                    f"let {name}_ct = (v({name}cp)-v({name}cn))/(v({name}padp)-v({name}padn))\n")
+        vectors += [f"{name}_fe", f"{name}_ct"]
+    control += (f"let zin = (v({lane}padp)-v({lane}padn))/((v({lane}sp)-v({lane}bp))/50)\n"
+                "let zin_f = (v(fpadp)-v(fpadn))/((v(fsp)-v(fbp))/50)\n"
+                f"let gate = (v(x{lane}q.gatep)-v(x{lane}q.gaten))/(v({lane}padp)-v({lane}padn))\n")
+    vectors += ["zin", "zin_f", "gate"]
+    for vector in vectors:
+        control += f"let {vector}_re = real({vector})\nlet {vector}_im = imag({vector})\n"
+    control += "wrdata ac.txt " + " ".join(f"{vector}_re {vector}_im" for vector in vectors) + "\n"
+    return deck("front-end ac", corner, body, control)
+
+
+def frontend_noise_deck(corner):
+    """Noise at the slicer inputs of the lane chain, integrated over the AC band."""
+    body = supplies() + chain("n") + ac_pins("n")
+    control = (f"noise v(nop,non) Vnp dec {NOISE_POINTS} {AC_LOW:g} {AC_HIGH:g}\n"
+               "setplot noise2\n"
+               "print onoise_total\n")
+    return deck("front-end noise", corner, body, control)
+
+
+def frontend_sweep_deck(corner):
+    """DC transfer of the lane chain, the calibration null, and gain against the pins' common mode.
+
+    The slicers and squelch draw no DC current, so the DC runs leave them off.
+    """
+    body = supplies() + chain("w", loads=False) + chain("z", cal_slc=True, loads=False) + (
+        "Vwcm wcm 0 {0.45*vdd/0.7}\n"
+        "Vwd wd 0 0\n"
+        "Bwp wsp 0 v=v(wcm)+v(wd)/2\n"
+        "Bwn wsn 0 v=v(wcm)-v(wd)/2\n"
+        "Rwp wsp wpadp 50\nRwn wsn wpadn 50\n"
+        "Rzp wsp zpadp 50\nRzn wsn zpadn 50\n")
+    low, high, step = CM_SOURCE
+    control = ("dc Vwd -0.8 0.8 0.01\n"
+               "let xin = v(wpadp)-v(wpadn)\nlet yout = v(wop)-v(won)\nlet null = v(zop)-v(zon)\n"
+               "let xctle = v(wcp)-v(wcn)\n"
+               "wrdata sweep.txt xin yout null xctle\n"
+               f"dc Vwd -0.02 0.02 0.02 Vwcm {low:g} {high:g} {step:g}\n"
+               "let xin = v(wpadp)-v(wpadn)\nlet yout = v(wop)-v(won)\nlet pincm = (v(wpadp)+v(wpadn))/2\n"
+               "wrdata common.txt xin yout pincm\n")
+    return deck("front-end sweep", corner, body, control)
+
+
+def frontend_dc_deck(corner):
+    """Operating points: trim, pair offsets, the pins' common mode open and with a current in, and power."""
+    body = supplies() + "Vwcm wcm 0 {0.45*vdd/0.7}\n"
+    for index, value in enumerate(TRIM_VALUES):
+        body += chain(f"t{index}", trim=value, loads=False) + held_pins(f"t{index}")
+    for index, value in enumerate(OS_VALUES):
+        body += chain(f"c{index}", os_ctle=value, loads=False) + held_pins(f"c{index}")
+        body += chain(f"g{index}", os_cml=value, loads=False) + held_pins(f"g{index}")
+    body += chain("o", loads=False)
+    body += chain("i", loads=False) + f"Iip 0 ipadp {INJECT:g}\nIin 0 ipadn {INJECT:g}\n"
+    body += ("Vpt vddt 0 {vdd}\nVpc vddc 0 {vdd}\nVpg vddg 0 {vdd}\nVpb vddb 0 {vdd}\n"
+             "Ipref vddb piref 20u\n"
+             "Xpbias piref pictle picml pislc pisq vddb 0 bias\n"
+             + held_pins("p") + chain("p", rails=("vddt", "vddc", "vddg"), lines=("pictle", "picml"), loads=False))
+    names = [f"t{index}" for index in range(len(TRIM_VALUES))]
+    names += [f"{kind}{index}" for index in range(len(OS_VALUES)) for kind in "cg"]
+    control = "op\n"
+    control += "".join(f"let out_{name} = v({name}op)-v({name}on)\n" for name in names)
+    control += ("let cm_open = (v(opadp)+v(opadn))/2\nlet cm_inject = (v(ipadp)+v(ipadn))/2\n"
+                "let term_mw = -1e3*i(Vpt)*v(vddt)\nlet ctle_mw = -1e3*i(Vpc)*v(vddc)\n"
+                "let cml_mw = -1e3*i(Vpg)*v(vddg)\nlet bias_mw = -1e3*i(Vpb)*v(vddb)\n"
+                "let ctle_cm = (v(pcp)+v(pcn))/2\nlet cml_cm = (v(pop)+v(pon))/2\n"
+                "print " + " ".join(f"out_{name}" for name in names)
+                + " cm_open cm_inject term_mw ctle_mw cml_mw bias_mw ctle_cm cml_cm\n")
+    return deck("front-end operating points", corner, body, control, cells=["rx_term", "ctle", "cml_gain", "bias"])
+
+
+# ----------------------------------------------------------------------------
+# Front-end runs
+# ----------------------------------------------------------------------------
+
+def frontend_ac(folder, corner):
+    spice.run(frontend_ac_deck(corner), folder, "ac")
+    table = spice.read_table(Path(folder) / "ac.txt")
+    result = {"frequency_hz": table["frequency"]}
+    for key, column in table.items():
+        if key != "frequency":
+            result[key] = column
+    return result
+
+
+def frontend_noise(folder, corner):
+    noise = spice.measures(spice.run(frontend_noise_deck(corner), folder, "noise")).get("onoise_total")
+    if noise is None or not 0 < noise < 0.1:
+        raise BlockError(f"front-end noise {noise} V is missing or not plausible")
+    return noise
+
+
+def frontend_sweep(folder, corner):
+    spice.run(frontend_sweep_deck(corner), folder, "sweep")
+    sweep = spice.read_table(Path(folder) / "sweep.txt")
+    common = spice.read_table(Path(folder) / "common.txt")
+    return {"pin_v": sweep["xin"], "out_v": sweep["yout"], "null_v": sweep["null"], "ctle_v": sweep["xctle"],
+            "cm_pin_v": common["xin"], "cm_out_v": common["yout"], "cm_v": common["pincm"]}
+
+
+def frontend_dc(folder, corner):
+    found = spice.measures(spice.run(frontend_dc_deck(corner), folder, "dc"))
+    names = ([f"out_t{index}" for index in range(len(TRIM_VALUES))]
+             + [f"out_{kind}{index}" for index in range(len(OS_VALUES)) for kind in "cg"]
+             + ["cm_open", "cm_inject", "term_mw", "ctle_mw", "cml_mw", "bias_mw", "ctle_cm", "cml_cm"])
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BlockError(f"the operating-point run printed no {', '.join(missing[:3])}")
+    return {"trim_values": list(TRIM_VALUES),
+            "trim_mv": [1e3 * found[f"out_t{index}"] for index in range(len(TRIM_VALUES))],
+            "os_values": list(OS_VALUES),
+            "ctle_os_mv": [1e3 * found[f"out_c{index}"] for index in range(len(OS_VALUES))],
+            "cml_os_mv": [1e3 * found[f"out_g{index}"] for index in range(len(OS_VALUES))],
+            "cm_open_v": found["cm_open"],
+            "cm_resistance": (found["cm_inject"] - found["cm_open"]) / (2 * INJECT),
+            "power_mw": {name: found[name] for name in ("term_mw", "ctle_mw", "cml_mw", "bias_mw")},
+            "ctle_cm_v": found["ctle_cm"], "cml_cm_v": found["cml_cm"]}
+
+
+# ----------------------------------------------------------------------------
+# Slicer decks
+# ----------------------------------------------------------------------------
+
+def _staircase(values, settle_ps=5.0):
+    """PWL points holding values[j] through the evaluation of clock cycle j, changed in the precharge before."""
+    times, volts = [0.0], [values[0]]
+    for index, value in enumerate(values[1:], start=1):
+        start = slicer.FIRST_EDGE_PS + slicer.EDGE_PS / 2 + (index - 0.25) * slicer.PERIOD_PS
+        times += [start, start + settle_ps]
+        volts += [volts[-1], value]
+    return " ".join(f"{time:.3f}p {volt:.6f}" for time, volt in zip(times, volts))
+
+
+def offset_deck(corner, variants, cycles):
+    """Slicers at code 0 with their own os_in and input staircase, each clocked through 50 ohm and latched.
+
+    variants is a list of (os_in, os_aux, differential input values).
+    """
+    period = slicer.PERIOD_PS
+    width = period / 2 - slicer.EDGE_PS
+    lines = ["* slicer offset sensitivity", spice.header(corner), spice.netlist(["slicer", "sr_latch"]),
+             "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Ibias vdd ib 20u", "Nbias ib ib vss vss nmos_lvt nfin=2",
+             f"Vclk ck 0 pulse(0 {{vdd}} {slicer.FIRST_EDGE_PS}p {slicer.EDGE_PS}p {slicer.EDGE_PS}p {width}p {period}p)"]
+    for index, (os_in, os_aux, values) in enumerate(variants):
+        values = np.asarray(values, dtype=float)
+        lines += [f"Rck{index} ck clk{index} 50",
+                  f"Vp{index} sp{index} 0 pwl({_staircase(slicer.INPUT_CM + values / 2)})",
+                  f"Vn{index} sn{index} 0 pwl({_staircase(slicer.INPUT_CM - values / 2)})",
+                  f"Rp{index} sp{index} inp{index} 50",
+                  f"Rn{index} sn{index} inn{index} 50",
+                  f"Xs{index} inp{index} inn{index} clk{index} {slicer.code_pins(0)} outp{index} outn{index} ib vdd vss"
+                  f" slicer os_in={os_in:g} os_aux={os_aux:g}",
+                  f"Xl{index} outp{index} outn{index} q{index} qb{index} vdd vss sr_latch"]
+    vectors = " ".join(f"v(clk{index}) v(outp{index}) v(outn{index})" for index in range(len(variants)))
+    stop = slicer.FIRST_EDGE_PS + (cycles + 0.5) * period
+    lines += [f".tran 1p {stop:.1f}p", ".control", "run", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata decisions.txt {vectors}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def slicer_offsets(folder, corner, offsets=SLICER_OS, window=0.005, points=12, runs=1):
+    """Threshold at code 0 with each os_in and each os_aux, by a bracket search around it; mV each.
+
+    Returns {"os_in": {value: mV}, "os_aux": {value: mV}}. Code 0 sits within
+    a step of zero, so one run of points 0.8 mV apart places each threshold
+    well inside the share of a percent that matters.
+    """
+    vdd = vdd_of(corner)
+    trials = [(pair, value) for pair in ("os_in", "os_aux") for value in offsets]
+    low = {trial: trial[1] - window for trial in trials}
+    high = {trial: trial[1] + window for trial in trials}
+    for run in range(runs):
+        tried = {trial: np.linspace(low[trial], high[trial], points + 2) for trial in trials}
+        variants = [(value if pair == "os_in" else 0.0, value if pair == "os_aux" else 0.0,
+                     np.concatenate([[tried[(pair, value)][0]], tried[(pair, value)]])) for pair, value in trials]
+        spice.run(offset_deck(corner, variants, points + 3), folder, f"offset{run}")
+        table = spice.read_table(Path(folder) / "decisions.txt")
+        for index, trial in enumerate(trials):
+            _, decided = slicer.decisions(table["time"], table[f"v(clk{index})"], table[f"v(outp{index})"],
+                                          table[f"v(outn{index})"], vdd, margin=0.1)
+            if decided.size < points + 3:
+                raise BlockError(f"only {decided.size} decisions read for {trial[0]} {trial[1]}")
+            try:
+                low[trial], high[trial] = slicer.flip_interval(tried[trial], decided[1:points + 3])
+            except slicer.SlicerError as error:
+                raise BlockError(f"{trial[0]} {trial[1] * 1e3:+.0f} mV: {error}") from None
+    return {pair: {value: 1e3 * (low[(pair, value)] + high[(pair, value)]) / 2 for value in offsets}
+            for pair in ("os_in", "os_aux")}
+
+
+def slicer_noise_deck(corner, hold=0.1):
+    """The slicer evaluating with its integrating nodes held just below vdd, as early in the evaluation.
+
+    Zero-volt sources hold xp and xn through the subcircuit's own node names, and
+    current-controlled sources turn their currents into the noise output. The
+    held nodes' capacitance comes from an AC run on the hold source.
+    """
+    zeros = slicer.code_pins(0)
+    return (f"* slicer integration noise\n{spice.header(corner)}{spice.netlist(['slicer', 'sr_latch'])}"
+            "Vdd vdd 0 {vdd}\nVss vss 0 0\nIbias vdd ib 20u\nNbias ib ib vss vss nmos_lvt nfin=2\n"
+            "Vclk ck 0 {vdd}\n"
+            f"Vp sp 0 dc {slicer.INPUT_CM} ac 1\nVn sn 0 dc {slicer.INPUT_CM}\nRp sp inp 50\nRn sn inn 50\n"
+            f"Xs inp inn ck {zeros} outp outn ib vdd vss slicer\nXl outp outn q qb vdd vss sr_latch\n"
+            f"Vhp hp 0 {{vdd-{hold}}} ac 1\nVhn hn 0 {{vdd-{hold}}}\n"
+            "Vsp hp xs.xp 0\nVsn hn xs.xn 0\nHp op 0 Vsp 10k\nHn on 0 Vsn 10k\n"
+            ".control\nop\nlet ix = (i(Vsp)+i(Vsn))/2\nprint ix\n"
+            "ac lin 1 1g 1g\nlet cx = imag(i(Vsp))/(2*pi*1e9)\nprint cx\n"
+            "noise v(op,on) Vp lin 10 1g 20g\nsetplot noise1\nlet density = mean(inoise_spectrum)\nprint density\n"
+            ".endc\n.end\n")
+
+
+def slicer_noise(folder, corner):
+    found = spice.measures(spice.run(slicer_noise_deck(corner), folder, "noise"))
+    missing = [name for name in ("ix", "cx", "density") if name not in found]
+    if missing:
+        raise BlockError(f"the slicer noise run printed no {', '.join(missing)}")
+    if not (found["ix"] > 0 and found["cx"] > 0 and found["density"] > 0):
+        raise BlockError(f"slicer noise run gave a current, capacitance or density that is not positive: {found}")
+    return {"current_a": found["ix"], "capacitance_f": found["cx"], "density_v": found["density"]}
+
+
+# ----------------------------------------------------------------------------
+# Clock decks
+# ----------------------------------------------------------------------------
+
+CLOCK_EDGE  = 17e-12      # s, the lane's 8 GHz source edges
+CLOCK_FIRST = 100e-12     # s, td of the CK0 source
+CLOCK_STOP  = 0.5e-9
+CLOCKS      = ("Xclocks ck0 ck180 rst_n ck8_0 ck8_180 ck4_0 ck4b_0 ck2_0 ck2b_0 ck4_180 ck4b_180 ck2_180 ck2b_180"
+               " ckw vdd 0 rx_clocks\n")
+
+
+def clock_load(clock):
+    """The four slicers of one phase with their latches."""
+    zeros = slicer.code_pins(0)
+    return "".join(f"Xs{k} slp sln {clock} {zeros} o{k}p o{k}n islc vdd 0 slicer\n"
+                   f"Xl{k} o{k}p o{k}n q{k} b{k} vdd 0 sr_latch\n" for k in range(4))
+
+
+def clock_deck(corner):
+    """The lane's clocks with the dividers held in reset and phase 0 loaded by its four slicers.
+
+    CK180 is held low. Its buffer then holds its side of every divider and
+    demux2 still, and those gates load CK0's buffer as they do when running.
+    The run starts from zero (uic), because the operating point of the
+    dividers needs source stepping, and the first edge comes after they settle.
+    """
+    period = 2 * transmitter.UI
+    width = period / 2 - CLOCK_EDGE
+    body = (supplies() + "Vslp slp 0 0.475\nVsln sln 0 0.475\nVrst rst_n 0 0\n"
+            f"Vck0 ck0s 0 pulse(0 {{vdd}} {CLOCK_FIRST:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} {width:.4e} {period:.4e})\n"
+            "Vck180 ck180 0 0\nRck0 ck0s ck0 50\n" + CLOCKS + clock_load("ck8_0"))
+    control = f"tran 1p {CLOCK_STOP:.4e} uic\nwrdata clocks.txt v(ck0s) v(ck0) v(ck8_0)\n"
+    return (f"* clock insertion\n{spice.header(corner)}{spice.netlist()}{spice.level('rx_clocks')}{body}"
+            f".control\nset wr_singlescale\nset wr_vecnames\n{control}.endc\n.end\n")
+
+
+def clock_trip_deck(corner, vdd):
+    """DC transfer of the bare buffer; gates draw no DC current, so its loads do not move it."""
+    return (f"* clock buffer trip\n{spice.header(corner)}{spice.netlist(['clk_buf'])}"
+            "Vdd vdd 0 {vdd}\nVin in 0 0\nXbuf in out vdd 0 clk_buf\n"
+            f".control\ndc Vin 0 {vdd:.4f} 0.05m\nmeas dc trip when v(out)={vdd / 2:.5f} cross=1\n.endc\n.end\n")
+
+
+def clock_noise_deck(corner, trip):
+    """Input-referred noise of the buffer with its input held at its switching point.
+
+    Output noise and gain scale alike with the load, so the input-referred
+    density needs none, and the loaded buffer's operating point at mid-rail
+    has failed to converge at ff.
+    """
+    body = (f"Vdd vdd 0 {{vdd}}\nVck0 ck0s 0 dc {trip:.6f} ac 1\nRck0 ck0s ck0 50\n"
+            "Xbuf ck0 ck8_0 vdd 0 clk_buf\n")
+    control = ("op\nlet output = v(ck8_0)\nprint output\n"
+               "noise v(ck8_0) Vck0 lin 20 1g 20g\n"
+               "setplot noise1\nlet density = mean(inoise_spectrum)\nprint density\n")
+    return (f"* clock buffer noise\n{spice.header(corner)}{spice.netlist(['clk_buf'])}{body}"
+            f".control\n{control}.endc\n.end\n")
+
+
+def clock_insertion(folder, corner):
+    """Median delay from the CK0 pin, and from the source's td, to the slicer clock at vdd/2, and its slew."""
+    vdd = vdd_of(corner)
+    spice.run(clock_deck(corner), folder, "clocks")
+    table = spice.read_table(Path(folder) / "clocks.txt")
+    axis = table["time"]
+    out = slicer.rising_edges(axis, table["v(ck8_0)"], vdd)
+    result = {}
+    for name, source, shift in (("insertion_s", "v(ck0)", 0.0), ("source_to_slicer_s", "v(ck0s)", CLOCK_EDGE / 2)):
+        edges = slicer.rising_edges(axis, table[source], vdd)
+        delays = [out[out > edge][0] - edge for edge in edges if np.any(out > edge)]
+        if len(delays) < 2:
+            raise BlockError("the clock shows too few edges at the pin or the slicers")
+        result[name] = float(np.median(delays)) + shift
+    result["slew_v_s"] = _slew(axis, table["v(ck8_0)"], vdd)
+    result["pin_slew_v_s"] = _slew(axis, table["v(ck0)"], vdd)
+    return result
+
+
+def _slew(axis, wave, vdd):
+    """Median rising slope at the vdd/2 crossings."""
+    slope = np.gradient(wave, axis)
+    edges = slicer.rising_edges(axis, wave, vdd)
+    return float(np.median(np.interp(edges, axis, slope)))
+
+
+def clock_noise(folder, corner):
+    vdd = vdd_of(corner)
+    trip = spice.measures(spice.run(clock_trip_deck(corner, vdd), folder, "trip")).get("trip")
+    if trip is None or not 0.2 * vdd < trip < 0.8 * vdd:
+        raise BlockError(f"clock buffer switching point {trip} is missing or not plausible")
+    found = spice.measures(spice.run(clock_noise_deck(corner, trip), folder, "noise"))
+    if "density" not in found or "output" not in found:
+        raise BlockError("the clock noise run printed no noise or operating point")
+    if abs(found["output"] - vdd / 2) > 0.1 * vdd or not found["density"] > 0:
+        raise BlockError(f"the buffer sits at {found['output']:.3f} V, away from its switching point,"
+                         f" or its noise density {found['density']} is not positive")
+    return {"density_v": found["density"], "trip_v": trip}
+
+
+# ----------------------------------------------------------------------------
+# Squelch decks
+# ----------------------------------------------------------------------------
+
+SQUELCH_NOMINAL = dict.fromkeys(squelch_deck.PAIRS, 0.0)
+SQUELCH_MID     = 32
+SQUELCH_TRIMS   = (0, 16, 48, 63)
+SQUELCH_SWEEP   = 0.6          # V, far-end differential at the ends of the DC sweep
+SQUELCH_BIAS    = 0.1          # V, far-end differential under the AC run of the filter
+SQUELCH_CM      = (0.25, 0.55, 0.02)
+SQUELCH_OFFSETS = 5            # comparator offsets tried, half a trim step apart
+# The chop edges settle into the filter nodes for over a nanosecond, so the decision
+# comes 2 ns after the start, as in the squelch bench's trim.
+SQUELCH_EDGE    = 2e-9         # s, the word-clock edge of the decisions
+
+
+def held_drive(prefix):
+    """Pins driven from the swept sources through 50 ohm a side, no board capacitors, so DC reaches them."""
+    return (f"B{prefix}srcp {prefix}srcp 0 V = v(cm)+v(vd)/2\n"
+            f"B{prefix}srcn {prefix}srcn 0 V = v(cm)-v(vd)/2\n"
+            f"R{prefix}srcp {prefix}srcp {prefix}padp 50\n"
+            f"R{prefix}srcn {prefix}srcn {prefix}padn 50\n")
+
+
+def squelch_parts():
+    """Name, reference code, trim code and calibration of every part of the DC run."""
+    parts = [(f"r{ref}", ref, SQUELCH_MID, 0) for ref in range(4)]
+    parts += [(f"t{code}", 0, code, 0) for code in SQUELCH_TRIMS]
+    parts += [("cal", 0, SQUELCH_MID, 1)]
+    return parts
+
+
+def squelch_dc_deck(vdd):
+    """Comparator input of every part against a DC differential at the pins, then against their common mode."""
+    parts = [squelch_deck.part(name, code, ref, cal, SQUELCH_NOMINAL, held_drive(name))
+             for name, ref, code, cal in squelch_parts()]
+    sources = f"Vcm cm 0 {0.45 * vdd / 0.7:.5f}\nVvd vd 0 0\n"
+    names = [name for name, *_ in squelch_parts()]
+    lets = "".join(f"let z_{name} = v(x{name}sq.outr)-v(x{name}sq.outm)\n" for name in names)
+    low, high, step = SQUELCH_CM
+    control = (f"dc Vvd {-SQUELCH_SWEEP} {SQUELCH_SWEEP} 0.01\n" + lets
+               + "let pins = v(r0padp)-v(r0padn)\n"
+               + "wrdata sweep.txt pins " + " ".join(f"z_{name}" for name in names) + "\n"
+               + f"dc Vcm {low:g} {high:g} {step:g}\n" + lets
+               + "let pincm = (v(r0padp)+v(r0padn))/2\n"
+               + "wrdata common.txt pincm " + " ".join(f"z_{name}" for name in names) + "\n")
+    return squelch_deck.deck("squelch comparator input", [sources] + parts, 0.0, control, clocked=False)
+
+
+def squelch_ac_deck():
+    """Pins to rectifier gates at zero input, and pins to comparator input with a DC differential held."""
+    biased = (f"Vbsrcp bsrcp 0 dc {{0.45*vdd/0.7+{SQUELCH_BIAS / 2:g}}} ac 0.5\n"
+              f"Vbsrcn bsrcn 0 dc {{0.45*vdd/0.7-{SQUELCH_BIAS / 2:g}}} ac 0.5 180\n"
+              "Rbsrcp bsrcp bpadp 50\nRbsrcn bsrcn bpadn 50\n")
+    parts = [squelch_deck.part("a", SQUELCH_MID, 2, 0, SQUELCH_NOMINAL, squelch_deck.pin_drive("a")),
+             squelch_deck.part("b", SQUELCH_MID, 2, 0, SQUELCH_NOMINAL, biased)]
+    control = (f"ac dec {AC_POINTS} {AC_LOW:g} {AC_HIGH:g}\n"
+               "let gate = (v(xasq.gatep)-v(xasq.gaten))/(v(apadp)-v(apadn))\n"
+               "let filter = (v(xbsq.outr)-v(xbsq.outm))/(v(bpadp)-v(bpadn))\n"
+               "let gate_re = real(gate)\nlet gate_im = imag(gate)\nlet filter_mag = mag(filter)\n"
+               "wrdata ac.txt gate_re gate_im filter_mag\n")
+    return squelch_deck.deck("squelch small signal", parts, 0.0, control, clocked=False)
+
+
+def squelch_decision_deck(code, offsets, stop):
+    """Parts in calibration at one trim code, each with its own comparator offset, deciding at one word-clock edge.
+
+    os_cmp shifts the comparator's threshold by exactly its value, so the
+    parts step through the threshold much finer than a trim code.
+    """
+    parts = [squelch_deck.part(f"d{index}", code, 0, 1, dict(SQUELCH_NOMINAL, squelch_cmp=offset), "")
+             for index, offset in enumerate(offsets)]
+    control = (f"tran 2p {stop:.6g}\n"
+               + "wrdata decide.txt v(clkw) " + " ".join(f"v(d{index}out)" for index in range(len(offsets))) + "\n")
+    return squelch_deck.deck("squelch calibration decisions", parts, SQUELCH_EDGE, control)
+
+
+def squelch_dc(folder, corner):
+    vdd = vdd_of(corner)
+    spice.run(squelch_dc_deck(vdd), folder, "dc")
+    sweep = spice.read_table(Path(folder) / "sweep.txt")
+    common = spice.read_table(Path(folder) / "common.txt")
+    return {"pins_v": sweep["pins"], "cm_v": common["pincm"],
+            "z_v": {name: sweep[f"z_{name}"] for name, *_ in squelch_parts()},
+            "cm_z_v": {name: common[f"z_{name}"] for name, *_ in squelch_parts()}}
+
+
+def squelch_ac(folder, corner):
+    spice.run(squelch_ac_deck(), folder, "ac")
+    table = spice.read_table(Path(folder) / "ac.txt")
+    return {"frequency_hz": table["frequency"], "gate_re": table["gate_re"], "gate_im": table["gate_im"],
+            "filter": table["filter_mag"]}
+
+
+def squelch_decisions(folder, corner, code, offsets):
+    """Decisions of the part in calibration at one trim code for each comparator offset (V)."""
+    vdd = vdd_of(corner)
+    spice.run(squelch_decision_deck(code, offsets, SQUELCH_EDGE + 0.6e-9), folder, "decide")
+    table = spice.read_table(Path(folder) / "decide.txt")
+    sample = SQUELCH_EDGE + squelch_deck.CKW_PERIOD / 4
+    result = {}
+    for index, offset in enumerate(offsets):
+        value = float(np.interp(sample, table["time"], table[f"v(d{index}out)"]))
+        if 0.2 * vdd < value < 0.8 * vdd:
+            raise BlockError(f"squelch output with os_cmp {offset * 1e3:+.2f} mV reads {value:.3f} V, no logic level")
+        result[float(offset)] = value > 0.5 * vdd
+    return result
+
+
+def squelch_all(folder, corner):
+    """DC and AC runs, then calibration decisions that place the comparator's own threshold.
+
+    The decisions run at the first code whose DC comparator input is above
+    zero, with comparator offsets over one trim step either side.
+    """
+    dc = squelch_dc(Path(folder) / "dc", corner)
+    gate = np.asarray(dc["pins_v"])
+    zero = int(np.argmin(np.abs(gate)))
+    codes = sorted([SQUELCH_MID, *SQUELCH_TRIMS])
+    inputs = np.asarray([dc["z_v"]["r0" if code == SQUELCH_MID else f"t{code}"][zero] for code in codes])
+    inputs = inputs + float(np.mean(dc["z_v"]["cal"])) - dc["z_v"]["r0"][zero]
+    code = int(np.clip(np.ceil(np.interp(0.0, inputs, codes)), 0, 63))
+    step = (inputs[-1] - inputs[0]) / (codes[-1] - codes[0])
+    offsets = step * np.linspace(-1.0, 1.0, SQUELCH_OFFSETS)
+    return {"squelch_dc": dc, "squelch_ac": squelch_ac(Path(folder) / "ac", corner),
+            "squelch_code": code,
+            "squelch_decisions": squelch_decisions(Path(folder) / "decide", corner, code, offsets),
+            "squelch_middle": SQUELCH_MID}
+
+
+# ----------------------------------------------------------------------------
+# Every block run of a corner
+# ----------------------------------------------------------------------------
+
+def _outer_code(folder, corner, code):
+    """Threshold of one outer code, or None where the DAC does not reach it at this corner."""
+    try:
+        return slicer.threshold_curve(folder, codes=(code,), corner=corner, span=SLICER_SPAN, points=10,
+                                      resolution_mv=1.0)
+    except slicer.SlicerError as error:
+        return str(error)
+
+
+def run_all(folder, corner, workers=WORKERS, report=print):
+    """Every block simulation of the corner, side by side on `workers` ngspice runs; raw results and CPU seconds."""
+    folder = Path(folder)
+    start = cpu_seconds()
+    # Fix the kit's init folder once: each run would otherwise rewrite the file that a
+    # neighbouring ngspice may be reading.
+    os.environ.setdefault("SPICE_USERINIT_DIR", spice.spiceinit_folder())
+    tasks = {
+        "slicer_inner": lambda: slicer.threshold_curve(folder / "slicer_curve", codes=CURVE_CODES, corner=corner,
+                                                       span=INNER_SPAN, points=7, resolution_mv=1.0),
+        "slicer_sample_ps": lambda: slicer.sample_delay_ps(folder / "slicer_sample", corner=corner, points=8,
+                                                           resolution_ps=1.0),
+        "frontend_ac": lambda: frontend_ac(folder / "frontend_ac", corner),
+        "frontend_noise_v": lambda: frontend_noise(folder / "frontend_noise", corner),
+        "squelch": lambda: squelch_all(folder / "squelch", corner),
+        "clock_insertion": lambda: clock_insertion(folder / "clocks", corner),
+        "frontend_sweep": lambda: frontend_sweep(folder / "frontend_sweep", corner),
+        "slicer_offsets": lambda: slicer_offsets(folder / "slicer_offsets", corner),
+        "clock_noise": lambda: clock_noise(folder / "clock_noise", corner),
+        "frontend_dc": lambda: frontend_dc(folder / "frontend_dc", corner),
+        "slicer_noise": lambda: slicer_noise(folder / "slicer_noise", corner),
+    }
+    for code in OUTER_CODES:
+        tasks[f"outer{code}"] = lambda code=code: _outer_code(folder / f"slicer_curve{code}", corner, code)
+    timed = {}
+
+    def timing(name, task):
+        begin = time.perf_counter()
+        result = task()
+        timed[name] = time.perf_counter() - begin
+        return result
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {name: pool.submit(timing, name, task) for name, task in tasks.items()}
+        results = {name: future.result() for name, future in futures.items()}
+
+    # A code with no flip inside the search span keeps the span as its threshold, a bound
+    # that the real threshold lies beyond, so the model's DAC ends where the transistors' does.
+    curve, skipped = dict(results.pop("slicer_inner")), []
+    for code in OUTER_CODES:
+        found = results.pop(f"outer{code}")
+        if isinstance(found, str):
+            skipped.append(code)
+            curve[code] = float(np.copysign(1e3 * SLICER_SPAN, code))
+            report(f"# code {code} lies beyond the DAC's usable range here, taken as {curve[code]:+.0f} mV: {found}")
+        else:
+            curve |= found
+    raw = dict(results.pop("squelch"))
+    raw.update(results)
+    raw["slicer_curve"] = {int(code): float(value) for code, value in sorted(curve.items())}
+    raw["slicer_skipped"] = skipped
+    raw["cpu_s"] = cpu_seconds() - start
+    raw["task_s"] = timed
+    return raw

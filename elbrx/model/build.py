@@ -1,0 +1,270 @@
+# ============================================================================
+# build.py   parameter set from the block simulations
+# ============================================================================
+import os
+from pathlib import Path
+
+import numpy as np
+
+from elbrx import channel as board
+from elbrx import spice, transmitter
+from elbrx.model import blocks, channel, clocks, eye, frontend, params as parameter_set, slicer, squelch
+
+UI          = transmitter.UI
+STEP        = UI / 16       # s, pulse samples; the spline between them moves no eye by a microvolt
+WINDOW      = 8192          # FFT points of the pulse runs, 16 ns
+KEEP        = 1e-4          # a pulse is kept where it exceeds this share of its peak
+TONE        = 4e9           # Hz, OOB burst tone
+TX_JITTER   = 0.3e-12       # s rms, assumed for the far end, whose bench source is ideal
+LEAKAGE_AT  = 1e9           # Hz
+
+
+class BuildError(ValueError):
+    pass
+
+
+def _complex(table, name):
+    try:
+        return np.asarray(table[f"{name}_re"], dtype=float) + 1j * np.asarray(table[f"{name}_im"], dtype=float)
+    except KeyError:
+        raise BuildError(f"the AC results hold no {name}") from None
+
+
+# ----------------------------------------------------------------------------
+# Pulse responses
+# ----------------------------------------------------------------------------
+
+def pulses(ac, route_length, lane_peak):
+    """Pulse responses of one launched unit-EMF symbol at the slicer inputs and the squelch gates.
+
+    Each peaking code has its own, with and without the ctle shunt. The
+    shunted chain has its own input impedance; its other codes take the
+    lane chain's ratio of shunted to plain response.
+    """
+    frequency = np.asarray(ac["frequency_hz"], dtype=float)
+    count, f = channel.grid(STEP, WINDOW * STEP)
+    inside = (f <= frequency[-1])
+    spectra = {}
+
+    def pins(impedance):
+        load = frontend.response(frequency, impedance.real, impedance.imag, f[inside])
+        result = np.zeros(f.size, dtype=complex)
+        result[inside] = channel.pin_transfer(f[inside], load, route_length)
+        return result
+
+    def carried(name):
+        values = _complex(ac, name)
+        result = np.zeros(f.size, dtype=complex)
+        result[inside] = frontend.response(frequency, values.real, values.imag, f[inside])
+        return result
+
+    pin = pins(_complex(ac, "zin"))
+    pin_shunted = pins(_complex(ac, "zin_f"))
+    lane = carried(f"k{lane_peak}_fe")
+    shunted = carried("f_fe")
+    for peak in range(4):
+        plain = carried(f"k{peak}_fe")
+        spectra[f"peak{peak}"] = pin * plain
+        ratio = np.divide(shunted, lane, out=np.zeros_like(lane), where=np.abs(lane) > 0)
+        spectra[f"shunt{peak}"] = pin_shunted * plain * ratio
+    spectra["gate"] = pin * carried("gate")
+    spectra["pins"] = pin
+
+    responses = {name: channel.pulse(f, spectrum, STEP) for name, spectrum in spectra.items()}
+    main = responses[f"peak{lane_peak}"]
+    keep = np.flatnonzero(np.abs(main) > KEEP * np.max(np.abs(main)))
+    first = max(0, keep[0] - 64)
+    last = min(count, keep[-1] + 64)
+    tone_index = int(np.argmin(np.abs(f - TONE)))
+    lane_tone = spectra[f"peak{lane_peak}"][tone_index]
+    result = {"step_s": STEP, "start_s": first * STEP,
+              "pin_delay_s": float(np.argmax(responses["pins"]) * STEP),
+              "tone_gain": float(np.abs(lane_tone)), "tone_phase": float(np.angle(lane_tone)),
+              "pin_tone_gain": float(np.abs(pin[tone_index])),
+              "gate_tone_gain": float(np.abs(carried("gate")[tone_index]))}
+    for name in [f"peak{peak}" for peak in range(4)] + [f"shunt{peak}" for peak in range(4)] + ["gate"]:
+        result[name] = responses[name][first:last]
+    index = int(np.argmin(np.abs(f - LEAKAGE_AT)))
+    result["leakage"] = float(np.abs(spectra[f"shunt{lane_peak}"][index] / spectra[f"peak{lane_peak}"][index]))
+    return result
+
+
+# ----------------------------------------------------------------------------
+# Sections
+# ----------------------------------------------------------------------------
+
+def frontend_section(ac, sweep, dc, noise_v, route_length, lane_peak):
+    slope, table_in, table_out = frontend.compression_table(sweep["pin_v"], sweep["out_v"])
+    magnitudes, positive, negative = frontend.trim_table(dc["trim_values"], dc["trim_mv"])
+
+    cm_pin = np.asarray(sweep["cm_pin_v"]).reshape(-1, 3)
+    cm_out = np.asarray(sweep["cm_out_v"]).reshape(-1, 3)
+    cm = np.asarray(sweep["cm_v"]).reshape(-1, 3)[:, 1]
+    gain = (cm_out[:, 2] - cm_out[:, 0]) / (cm_pin[:, 2] - cm_pin[:, 0])
+    offset = 1e3 * cm_out[:, 1]
+    order = np.argsort(cm)
+    cm, gain, offset = cm[order], gain[order], offset[order]
+    settled = dc["cm_open_v"]
+    gain = gain / np.interp(settled, cm, gain)
+    offset = offset - np.interp(settled, cm, offset)
+
+    line_resistance = board.STRIPLINE.r_dc * (board.BREAKOUT_LENGTH + route_length)
+    start, final, tau = frontend.charging(settled, dc["cm_resistance"], line_resistance, board.COUPLING_CAP)
+    return {
+        "lane_peak": lane_peak,
+        "frequency_hz": ac["frequency_hz"],
+        "dc_gain": slope,
+        "compression_pct": frontend.compression(sweep["pin_v"], sweep["out_v"]),
+        "compression_in_mv": table_in, "compression_out_mv": table_out,
+        "ctle_offset_gain": frontend.offset_gain(dc["os_values"], dc["ctle_os_mv"], table_in, table_out),
+        "cml_offset_gain": frontend.offset_gain(dc["os_values"], dc["cml_os_mv"], table_in, table_out),
+        "trim_magnitude": magnitudes, "trim_positive_mv": positive, "trim_negative_mv": negative,
+        "cal_null_mv": 1e3 * float(np.max(np.abs(sweep["null_v"]))),
+        "cal_offset_mv": 1e3 * float(np.mean(sweep["null_v"])),
+        "noise_mv": 1e3 * noise_v,
+        "cm_v": cm, "cm_gain": gain, "cm_offset_mv": offset,
+        "cm_resistance_ohm": dc["cm_resistance"], "line_resistance_ohm": line_resistance,
+        "power_up_start_v": start, "power_up_final_v": final, "power_up_tau_s": tau,
+    }
+
+
+def slicer_section(curve, skipped, offsets, noise, sample_ps, clock, vdd):
+    codes = sorted(curve)
+    try:
+        gain, aux_gain = (slicer.offset_gain(list(offsets[pair]), [offsets[pair][value] for value in offsets[pair]])
+                          for pair in ("os_in", "os_aux"))
+    except (KeyError, TypeError) as error:
+        raise BuildError(f"slicer offset readings lack os_in or os_aux: {error}") from None
+    window = slicer.integration_window(noise["capacitance_f"], noise["current_a"], clock["slew_v_s"], vdd)
+    return {"codes": codes, "threshold_mv": [curve[code] for code in codes], "skipped_codes": list(skipped),
+            "offset_gain": gain, "aux_offset_gain": aux_gain, "noise_mv": slicer.decision_noise_mv(noise["density_v"], window),
+            "density_v": noise["density_v"], "window_s": window, "capacitance_f": noise["capacitance_f"],
+            "current_a": noise["current_a"], "sample_delay_s": 1e-12 * sample_ps}
+
+
+def clock_section(insertion, noise, vdd):
+    return {"insertion_s": insertion["insertion_s"], "source_to_slicer_s": insertion["source_to_slicer_s"],
+            "slew_v_s": insertion["slew_v_s"], "pin_slew_v_s": insertion["pin_slew_v_s"],
+            "jitter_s": clocks.jitter_s(noise["density_v"], insertion["pin_slew_v_s"], vdd),
+            "tx_jitter_s": TX_JITTER}
+
+
+def comparator_threshold(cal_z, codes, trim_z, middle, code, decisions):
+    """The comparator's own threshold on its input, from decisions at one trim code with added offsets.
+
+    decisions maps each os_cmp (V) to whether the part read active. Active
+    parts must all have smaller offsets than quiet ones; the threshold lies
+    midway between the two nearest.
+    """
+    active = [offset for offset, high in decisions.items() if high]
+    quiet = [offset for offset, high in decisions.items() if not high]
+    if not active or not quiet or max(active) >= min(quiet):
+        raise BuildError(f"the calibration decisions {decisions} show no single flip")
+    crossing = (max(active) + min(quiet)) / 2
+    return cal_z + squelch.trim_shift(code, codes, trim_z, middle) - crossing
+
+
+def squelch_section(dc, ac, code, decisions, gate_gain, middle):
+    gate = np.asarray(dc["pins_v"], dtype=float)
+    zero = int(np.argmin(np.abs(gate)))
+    z = {name: np.asarray(values, dtype=float) for name, values in dc["z_v"].items()}
+    codes = sorted([middle] + [int(name[1:]) for name in z if name.startswith("t")])
+    trim_z = [float(z["r0"][zero]) if code == middle else float(z[f"t{code}"][zero]) for code in codes]
+    cal_z = float(np.mean(z["cal"]))
+    comparator = comparator_threshold(cal_z, codes, trim_z, middle, code, decisions)
+    tau = squelch.time_constant(ac["frequency_hz"], ac["filter"])
+    section = {"gate_v": gate, "middle_code": middle, "trim_codes": codes, "trim_z_v": trim_z,
+               "cal_z_v": cal_z, "cal_isolation_v": float(np.ptp(z["cal"])), "comparator_v": comparator,
+               "tau_s": tau, "cm_v": dc["cm_v"]}
+    for ref in range(4):
+        section[f"z_ref{ref}"] = z[f"r{ref}"]
+        section[f"cm_z_ref{ref}"] = dc["cm_z_v"][f"r{ref}"]
+
+    calibrated = max(code for code in range(64)
+                     if cal_z + squelch.trim_shift(code, codes, trim_z, middle) - comparator <= 0)
+    shift = squelch.trim_shift(calibrated, codes, trim_z, middle) - comparator
+    section["calibrated_code"] = calibrated
+    section["threshold_ppd"] = [squelch.threshold_ppd(gate, z[f"r{ref}"], gate_gain, shift) for ref in range(4)]
+    idle = float(np.interp(0.0, gate, z["r2"])) + shift
+    burst = squelch.tone(gate, z["r2"], 0.2, gate_gain) + shift
+    section["on_delay_s"], section["off_delay_s"] = squelch.switching_delays(idle, burst, tau)
+    return section
+
+
+# ----------------------------------------------------------------------------
+# Eye and error rate
+# ----------------------------------------------------------------------------
+
+def lane_eye(params, peak=None):
+    """Noise-free eye of the model at the slicer inputs for the lane's pattern, measured as the lane does."""
+    symbols, launch, emf = eye.lane_pattern()
+    time, volts = eye.model_waveform(params, emf, launch, peak)
+    return eye.lane_eye(time, volts, symbols, launch), time, volts
+
+
+def error_rate(params, found):
+    """Stated noise and jitter, and log10 of the bit error rate at the midpoint thresholds of the eye."""
+    noise = float(np.hypot(params["frontend"]["noise_mv"], params["slicer"]["noise_mv"]))
+    jitter = float(np.hypot(params["clocks"]["jitter_s"], params["clocks"]["tx_jitter_s"]))
+    table = params["frontend"]
+    rate = eye.log10_error_rate(eye.stored_pulse(params, f"peak{table['lane_peak']}"), found["delay"],
+                                [1e3 * value for value in found["thresholds"]], noise, jitter,
+                                table["compression_in_mv"], table["compression_out_mv"])
+    return noise, jitter, rate
+
+
+def corner_facts(corner):
+    """The corner as a run sees it: the sign-off settings where they are given, else the locked corner."""
+    entry = spice.corner(corner)
+    result = {"corner": corner, "process": os.environ.get("SIGNOFF_PROCESS", entry["process"]),
+              "vdd": float(os.environ.get("SIGNOFF_VDD", entry["vdd"])),
+              "temp": float(os.environ.get("SIGNOFF_TEMP", entry["temp"]))}
+    for key, value in entry["params"].items():
+        result[key] = float(os.environ.get(f"SIGNOFF_{key.upper()}", value))
+    return result
+
+
+def assemble(raw, run, route_length=None, lane_peak=3):
+    """The whole parameter set from the raw block results; run holds the corner's facts."""
+    route_length = route_length or board.route_size()
+    vdd = run["vdd"]
+    params = {"run": dict(run)}
+    params["channel"] = {"ui_s": UI, "outer_emf_v": 2 * transmitter.OUTER, "edge_s": transmitter.EDGE,
+                         "tx_pad_f": transmitter.PAD, "route_length_m": route_length}
+    params["frontend"] = frontend_section(raw["frontend_ac"], raw["frontend_sweep"], raw["frontend_dc"],
+                                          raw["frontend_noise_v"], route_length, lane_peak)
+    params["pulse"] = pulses(raw["frontend_ac"], route_length, lane_peak)
+    params["clocks"] = clock_section(raw["clock_insertion"], raw["clock_noise"], vdd)
+    params["slicer"] = slicer_section(raw["slicer_curve"], raw["slicer_skipped"], raw["slicer_offsets"],
+                                      raw["slicer_noise"], raw["slicer_sample_ps"], raw["clock_insertion"], vdd)
+    params["squelch"] = squelch_section(raw["squelch_dc"], raw["squelch_ac"], raw["squelch_code"],
+                                        raw["squelch_decisions"], params["pulse"]["gate_tone_gain"],
+                                        raw["squelch_middle"])
+
+    found, _, _ = lane_eye(params)
+    params["pulse"]["sample_s"] = found["delay"]
+    noise, jitter, rate = error_rate(params, found)
+    params["eye"] = {"height_mv": 1e3 * found["height"], "width_ui": found["width_ui"], "delay_s": found["delay"],
+                     "levels_mv": [1e3 * value for value in found["levels"]],
+                     "thresholds_mv": [1e3 * value for value in found["thresholds"]],
+                     "noise_mv": noise, "jitter_s": jitter, "ber_exponent": -rate}
+    return params
+
+
+def corner_model(folder, corner, generator, workers=blocks.WORKERS, report=print):
+    """Block simulations of the corner, the parameter set built from them and its file in folder.
+
+    Returns the parameter set and the path of model_params.toml.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    raw = blocks.run_all(folder / "blocks", corner, workers=workers, report=report)
+    report(f"# block simulations: {raw['cpu_s']:.0f} CPU s on {workers} ngspice runs side by side")
+    report("# wall s a task: " + ", ".join(f"{name} {value:.0f}" for name, value in sorted(raw["task_s"].items())))
+    model = assemble(raw, corner_facts(corner) | {"block_cpu_s": round(raw["cpu_s"], 1)})
+    path = folder / "model_params.toml"
+    root = spice.ROOT.resolve()
+    where = folder.resolve()
+    shown = where.relative_to(root) if where.is_relative_to(root) else where
+    parameter_set.save(path, model, f"# generated by {generator} from the block simulations in {shown}, corner {corner}")
+    return model, path

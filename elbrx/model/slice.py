@@ -1,0 +1,360 @@
+# ============================================================================
+# slice.py   the slice as the logic's testbench sees it
+# ============================================================================
+import math
+from collections import deque
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from elbrx import mismatch, transmitter
+from elbrx.model import eye, frontend, params as parameter_set, slicer, squelch
+from elbrx.model.line import Line
+
+LATENCY     = 2             # CK2G cycles from the cycle that samples a symbol to the cycle that presents it
+CK2G_PERIOD = 500e-12
+SLOTS       = 8             # symbols a CK2G cycle, even slots phase 0
+TONE        = 4e9
+NOISE_BLOCK = 4096          # cycles of noise drawn at once
+STATES_KEPT = 4096          # control settings remembered before the memory is cleared
+GATE_FINE   = 16            # gate waveform samples a symbol
+WEIGHTS     = 1 << np.arange(SLOTS)
+
+
+class SliceError(ValueError):
+    pass
+
+
+@dataclass
+class Controls:
+    thr_code:  list = field(default_factory=lambda: [0] * 8)
+    fe_trim:   int = 0
+    sq_trim:   int = 32
+    sq_ref:    int = 2
+    cal_slc:   bool = False
+    cal_fe:    bool = False
+    cal_sq:    bool = False
+    ctle_peak: int = 3
+
+    def key(self):
+        return (tuple(self.thr_code), self.fe_trim, self.sq_trim, self.sq_ref,
+                bool(self.cal_slc), bool(self.cal_fe), bool(self.cal_sq), self.ctle_peak)
+
+
+def _checked_key(key):
+    codes, fe_trim, sq_trim, sq_ref, _, _, _, peak = key
+    if len(codes) != 8 or not all(isinstance(code, (int, np.integer)) and slicer.CODE_MIN <= code <= slicer.CODE_MAX
+                                   for code in codes):
+        raise SliceError(f"thr_code must be eight integers from -256 to 255, not {codes!r}")
+    for name, value, top in (("fe_trim", fe_trim, 63), ("sq_trim", sq_trim, 63), ("sq_ref", sq_ref, 3),
+                             ("ctle_peak", peak, 3)):
+        if not isinstance(value, (int, np.integer)) or isinstance(value, bool) or not 0 <= value <= top:
+            raise SliceError(f"{name} must be an integer from 0 to {top}, not {value!r}")
+    return key
+
+
+class SliceModel:
+    def __init__(self, params, offsets, line, noise_seed=1):
+        parameter_set.check(params)
+        if not isinstance(line, Line):
+            raise SliceError(f"line must be an elbrx.model.line.Line, not {type(line).__name__}")
+        try:
+            self.offsets = {pair: float(offsets[pair]) for pair in mismatch.PAIRS}
+        except (KeyError, TypeError, ValueError) as error:
+            raise SliceError(f"offsets lack a usable entry: {error}") from None
+        if not all(math.isfinite(value) and abs(value) < 1.0 for value in self.offsets.values()):
+            raise SliceError("every offset must be a finite voltage under 1 V")
+        self.line = line
+        self.params = params
+        self.ui = params["channel"]["ui_s"]
+
+        # front end
+        table = params["frontend"]
+        self._table_in = np.asarray(table["compression_in_mv"], dtype=float)
+        self._table_out = np.asarray(table["compression_out_mv"], dtype=float)
+        self._input_offset = frontend.input_offset_mv(self.offsets, table["ctle_offset_gain"], table["cml_offset_gain"])
+        self._trim = [frontend.trim_mv(word, table["trim_magnitude"], table["trim_positive_mv"],
+                                       table["trim_negative_mv"]) for word in range(64)]
+        self._fe_noise = float(table["noise_mv"])
+        self._cal_offset = float(table["cal_offset_mv"])
+        self._cm = (table["power_up_start_v"], table["power_up_final_v"], table["power_up_tau_s"])
+        self._cm_table = tuple(np.asarray(table[key], dtype=float) for key in ("cm_v", "cm_gain", "cm_offset_mv"))
+
+        # pulses
+        pulses = params["pulse"]
+        self.sample = float(pulses["sample_s"])
+        self.pin_delay = float(pulses["pin_delay_s"])
+        self._pulses = {(peak, shunted): eye.stored_pulse(params, f"{'shunt' if shunted else 'peak'}{peak}")
+                        for peak in range(4) for shunted in (False, True)}
+        self._tone = (pulses["tone_gain"], pulses["tone_phase"])
+        self._emf = np.asarray(self.line.levels) * params["channel"]["outer_emf_v"] * self.line.gain
+        self._symbols = transmitter.pattern(self.line.seed)
+        self._linear = {}
+
+        # slicers
+        table = params["slicer"]
+        every = np.arange(slicer.CODE_MIN, slicer.CODE_MAX + 1)
+        self._code_mv = slicer.threshold_mv(every, table["codes"], table["threshold_mv"])
+        self._slicer_offset = np.array([slicer.offset_mv(self.offsets, index, table["offset_gain"],
+                                                             table["aux_offset_gain"])
+                                        for index in range(8)])
+        self._slicer_noise = float(table["noise_mv"])
+
+        # squelch
+        table = params["squelch"]
+        self._gate = np.asarray(table["gate_v"], dtype=float)
+        self._z = [np.asarray(table[f"z_ref{ref}"], dtype=float) for ref in range(4)]
+        self._cm_z = [np.asarray(table[f"cm_z_ref{ref}"], dtype=float) for ref in range(4)]
+        self._squelch_cm = np.asarray(table["cm_v"], dtype=float)
+        self._trim_codes = np.asarray(table["trim_codes"], dtype=float)
+        self._trim_z = np.asarray(table["trim_z_v"], dtype=float)
+        self._middle = table["middle_code"]
+        self._cal_lift = table["cal_z_v"] - float(np.interp(0.0, self._gate, self._z[0]))
+        self._comparator = table["comparator_v"] + self.offsets["squelch_cmp"]
+        self._replica = squelch.replica_shift(self._gate, self._z[0], self.offsets["squelch_rep"])
+        self._tau = float(table["tau_s"])
+        self._burst_ppd = 2 * self.line.swing_vppd * pulses["pin_tone_gain"]
+        self._gate_gain = float(pulses["gate_tone_gain"])
+        self._inputs = {}
+        self._squelch_state = None
+
+        # running state
+        self._states = {}
+        self._steady_volts = {}
+        self._history = deque()
+        self._rng = np.random.default_rng(noise_seed)
+        self._noise = None
+        self._drawn = NOISE_BLOCK
+        self._last = (0.0, None)
+        self._fast = not line.bursts and line.power_up is None
+
+    # ------------------------------------------------------------------------
+    # Controls
+    # ------------------------------------------------------------------------
+
+    def _state(self, controls):
+        key = controls.key()
+        state = self._states.get(key)
+        if state is None:
+            if len(self._states) >= STATES_KEPT:
+                self._states.clear()
+            codes, fe_trim, sq_trim, sq_ref, cal_slc, cal_fe, cal_sq, peak = _checked_key(key)
+            thresholds = self._code_mv[np.asarray(codes) - slicer.CODE_MIN] + self._slicer_offset
+            slots = np.vstack([thresholds[4 * (slot % 2):4 * (slot % 2) + 4] for slot in range(SLOTS)])
+            state = {"key": key, "slots": slots, "trim": self._trim[fe_trim], "peak": peak, "cal_slc": cal_slc,
+                     "cal_fe": cal_fe, "cal_sq": cal_sq, "sq_ref": sq_ref, "signal": (peak, cal_fe, fe_trim, cal_slc),
+                     "sq_trim": squelch.trim_shift(sq_trim, self._trim_codes, self._trim_z, self._middle)}
+            self._states[key] = state
+        return state
+
+    # ------------------------------------------------------------------------
+    # Signal at the slicer inputs
+    # ------------------------------------------------------------------------
+
+    def _linear_symbols(self, peak, shunted):
+        """Linear output in mV of each data symbol: the start of the data, then one period of the pattern."""
+        key = (peak, shunted)
+        if key not in self._linear:
+            cursors, main = self._pulses[key].cursors(self.sample, self.ui)
+            after = cursors.size - main
+            period = self._symbols.size
+            count = main + after + period + 1
+            emf = self._emf[self._symbols[np.arange(count) % period]]
+            linear = 1e3 * np.convolve(emf, cursors)[:main + count]
+            head = linear[:main + after]
+            periodic = np.empty(period)
+            periodic[np.arange(after, after + period) % period] = linear[main + after:main + after + period]
+            self._linear[key] = (head, periodic, main, after)
+        return self._linear[key]
+
+    def _linear_at(self, times, peak, shunted):
+        """Linear output in mV at sampling instants (s)."""
+        line = self.line
+        values = np.zeros(times.size)
+        far = times - self.sample
+        if line.data_start is not None:
+            head, periodic, before, after = self._linear_symbols(peak, shunted)
+            index = np.rint((far - line.data_start) / self.ui).astype(int)
+            early = (index >= -before) & (index < after)
+            late = index >= after
+            values[early] = head[index[early] + before]
+            values[late] = periodic[index[late] % periodic.size]
+        if line.bursts:
+            gain, phase = self._tone
+            amplitude = 1e3 * line.swing_vppd * gain
+            if shunted:
+                amplitude *= self.params["pulse"]["leakage"]
+            for slot, when in enumerate(far):
+                burst = line.burst_at(when)
+                if burst is not None:
+                    values[slot] = amplitude * math.sin(2 * math.pi * TONE * (times[slot] - burst[0]) + phase)
+        return values
+
+    def _common_mode(self, time):
+        start, final, tau = self._cm
+        return frontend.pin_common_mode(time, self.line.power_up, start, final, tau)
+
+    def _compressed(self, linear, state, time=None):
+        """Slicer voltage in mV from linear output: input offset, pins' common mode, compression, trim."""
+        linear = linear + self._input_offset
+        added = 0.0
+        if self.line.power_up is not None and time is not None:
+            gain, added = frontend.common_mode_effect(self._common_mode(time), *self._cm_table)
+            linear = linear * gain
+        return np.interp(linear, self._table_in, self._table_out) + added + state["trim"]
+
+    def _slicer_mv(self, times, state):
+        """Noise-free differential voltage in mV at the slicer inputs at each instant."""
+        if state["cal_slc"]:
+            return np.full(times.size, self._cal_offset)
+        return self._compressed(self._linear_at(times, state["peak"], state["cal_fe"]), state, float(times[0]))
+
+    # ------------------------------------------------------------------------
+    # Clocks of the logic
+    # ------------------------------------------------------------------------
+
+    def _draw(self, calibrating):
+        """Decision noise of the eight slots and four slicers; the front end's is shared by a slot's slicers."""
+        if self._drawn >= NOISE_BLOCK:
+            drawn = self._rng.standard_normal((NOISE_BLOCK, SLOTS, 5))
+            own = self._slicer_noise * drawn[:, :, 1:]
+            self._noise = (own + self._fe_noise * drawn[:, :, :1], own)
+            self._drawn = 0
+        noise = self._noise[1 if calibrating else 0][self._drawn]
+        self._drawn += 1
+        return noise
+
+    def _steady(self, start, state):
+        """Slicer voltages of a cycle on a line without bursts or power-up, from arrays made once a state."""
+        cached = self._steady_volts.get(state["signal"])
+        if cached is None:
+            if self.line.data_start is None or state["cal_slc"]:
+                cached = (self._slicer_mv(np.zeros(1), state)[0] * np.ones(SLOTS), None, 0, 0)
+            else:
+                head, periodic, before, after = self._linear_symbols(state["peak"], state["cal_fe"])
+                volts = [self._compressed(values, state) for values in (head, np.tile(periodic, 2))]
+                cached = (volts[0], volts[1], before, after)
+            self._steady_volts[state["signal"]] = cached
+        head, periodic, before, after = cached
+        if periodic is None:
+            return head
+        first = int(round((start - self.sample - self.line.data_start) / self.ui))
+        if first >= after:
+            first %= self._symbols.size
+            return periodic[first:first + SLOTS]
+        return self._slicer_mv(start + self.ui * np.arange(SLOTS), state)
+
+    def _word(self, start, state):
+        if self._fast:
+            volts = self._steady(start, state)
+        else:
+            volts = self._slicer_mv(start + self.ui * np.arange(SLOTS), state)
+        above = volts[:, None] + self._draw(state["cal_slc"]) > state["slots"]
+        low, mid, high, error = (WEIGHTS @ above).tolist()
+        return mid, low ^ high, error
+
+    def ck2g(self, time, controls):
+        """(d_msb, d_lsb, d_err) for the CK2G cycle that starts at time.
+
+        They hold the eight symbols sampled LATENCY cycles earlier, decided with
+        the controls that were driven then.
+        """
+        state = self._state(controls)
+        self._history.append((time, state))
+        self._last = (time, state)
+        if len(self._history) > LATENCY:
+            then, then_state = self._history.popleft()
+        else:
+            then, then_state = time - LATENCY * CK2G_PERIOD, state
+        return self._word(then, then_state)
+
+    # ------------------------------------------------------------------------
+    # Squelch
+    # ------------------------------------------------------------------------
+
+    def _gate_samples(self):
+        """Voltage at the rectifier gates over one period of the data, fine enough for its mean."""
+        pulse = eye.stored_pulse(self.params, "gate")
+        period = self._symbols.size
+        repeats = int(np.ceil(pulse.stop / (period * self.ui))) + 1
+        emf = self._emf[self._symbols[np.arange(repeats * period) % period]]
+        launch = self.ui * np.arange(emf.size)
+        time, volts = eye.linear_waveform(pulse, emf, launch, fine=GATE_FINE, stop=launch[-1])
+        last = time >= launch[-1] - period * self.ui
+        return volts[last]
+
+    def _input(self, ref, kind, cal):
+        key = (ref, kind, cal)
+        if key not in self._inputs:
+            offset = self.offsets["squelch_rect"]
+            curve = (self._gate, self._z[ref])
+            if cal or kind == "quiet":
+                value = squelch.average(*curve, [-offset])
+                value += self._cal_lift if cal else 0.0
+            elif kind == "tone":
+                value = squelch.tone(*curve, self._burst_ppd, self._gate_gain, offset)
+            else:
+                value = squelch.average(*curve, self._gate_samples() - offset)
+            self._inputs[key] = value + self._replica
+        return self._inputs[key]
+
+    def _squelch_target(self, time, state):
+        ref, cal = state["sq_ref"], state["cal_sq"]
+        if cal:
+            kind = "quiet"
+        else:
+            far = time - self.pin_delay
+            if self.line.burst_at(far) is not None:
+                kind = "tone"
+            elif self.line.data_start is not None and far >= self.line.data_start:
+                kind = "data"
+            else:
+                kind = "quiet"
+        value = self._input(ref, kind, cal) + state["sq_trim"]
+        if not cal and self.line.power_up is not None:
+            common = self._common_mode(time)
+            value += (np.interp(common, self._squelch_cm, self._cm_z[ref])
+                      - np.interp(self._cm[1], self._squelch_cm, self._cm_z[ref]))
+        return float(value)
+
+    def ckw(self, time, controls):
+        """sq_active for the CKW edge at time."""
+        state = self._state(controls)
+        if self._squelch_state is None:
+            value = self._squelch_target(time, state)
+        else:
+            then, value = self._squelch_state
+            if time < then:
+                raise SliceError(f"CKW edge at {time:.4g} s comes before the last one at {then:.4g} s")
+            edges = [edge + self.pin_delay for edge in self.line.edges()]
+            points = [then] + [edge for edge in edges if then < edge < time] + [time]
+            for begin, end in zip(points[:-1], points[1:]):
+                target = self._squelch_target((begin + end) / 2, state)
+                value = squelch.settle(value, target, end - begin, self._tau)
+        self._squelch_state = (time, value)
+        return int(value - self._comparator > 0)
+
+    # ------------------------------------------------------------------------
+    # Reference values for the testbench
+    # ------------------------------------------------------------------------
+
+    def levels_mv(self, phase):
+        """Noise-free mean of each level at the slicer inputs for a phase, with the controls last driven.
+
+        Both phases see the same pattern, because its period of 127 symbols is odd.
+        """
+        if phase not in (0, 1):
+            raise SliceError(f"phase must be 0 or 1, not {phase!r}")
+        time, state = self._last
+        state = state or self._state(Controls())
+        _, periodic, _, _ = self._linear_symbols(state["peak"], False)
+        volts = self._compressed(periodic, state, time)
+        return [float(np.mean(volts[self._symbols == level])) for level in range(4)]
+
+    def threshold_mv(self, index, code):
+        """Threshold of slicer index at code, its offset included, in mV at the slicer input."""
+        if not isinstance(index, (int, np.integer)) or not 0 <= index < 8:
+            raise SliceError(f"slicer index {index!r} is outside 0..7")
+        if not isinstance(code, (int, np.integer)) or not slicer.CODE_MIN <= code <= slicer.CODE_MAX:
+            raise SliceError(f"slicer code {code!r} is outside -256..255")
+        return float(self._code_mv[code - slicer.CODE_MIN] + self._slicer_offset[index])

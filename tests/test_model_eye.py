@@ -1,0 +1,100 @@
+# ============================================================================
+# test_model_eye.py   waveform, lane eye and error rate of the model
+# ============================================================================
+import numpy as np
+import pytest
+from scipy.stats import norm
+
+from elbrx import transmitter
+from elbrx.model import eye
+from elbrx.model.eye import EyeError
+
+UI = transmitter.UI
+STEP = UI / 32
+LINEAR = ([-2000.0, 2000.0], [-2000.0, 2000.0])
+
+
+def triangle(peak=0.4, centre=2.5 * UI):
+    """A pulse with no interference at the symbol centres: a triangle of base two symbols."""
+    time = np.arange(0, 6 * UI, STEP)
+    return eye.Pulse(np.clip(peak * (1 - np.abs(time - centre) / UI), 0, None), STEP, 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Pulse and waveform
+# ----------------------------------------------------------------------------
+
+def test_pulse_samples_and_cursors():
+    pulse = triangle()
+    assert pulse(2.5 * UI) == pytest.approx(0.4)
+    assert pulse(2.0 * UI) == pytest.approx(0.2, abs=1e-3)
+    assert pulse(-UI) == 0.0 and pulse(10 * UI) == 0.0
+    cursors, main = pulse.cursors(2.5 * UI)
+    assert main == 2
+    assert cursors[main] == pytest.approx(0.4)
+    assert np.delete(cursors, main) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_garbled_pulse_fails():
+    with pytest.raises(EyeError):
+        eye.Pulse([1.0, 2.0], STEP, 0.0)
+    with pytest.raises(EyeError):
+        eye.Pulse(np.full(16, np.nan), STEP, 0.0)
+    with pytest.raises(EyeError):
+        eye.Pulse(np.ones(16), -STEP, 0.0)
+
+
+def test_waveform_holds_each_level_at_its_centre():
+    emf = np.array([0.5, -0.5, 1 / 6, -1 / 6, 0.5])
+    launch = 100e-12 + UI * np.arange(emf.size)
+    time, volts = eye.linear_waveform(triangle(), emf, launch)
+    centres = launch + 2.5 * UI
+    assert np.interp(centres, time, volts) == pytest.approx(0.4 * emf, abs=1e-3)
+    with pytest.raises(EyeError):
+        eye.linear_waveform(triangle(), emf, launch + np.array([0, 0, 0, 0, 1e-12]))
+
+
+def test_lane_eye_of_a_clean_pattern():
+    symbols, launch, emf = eye.lane_pattern()
+    time, volts = eye.linear_waveform(triangle(), emf, launch, stop=launch[-1] + UI)
+    # An expanding curve makes the middle eye the smallest; it keeps the zero crossings.
+    found = eye.lane_eye(time, volts + 3 * volts ** 3, symbols, launch)
+    # Levels sit at 0.4 V a volt of EMF with an outer EMF of 0.5 V, and the middle eye
+    # closes at 1/4 UI either side. The eye is read on a 0.5 ps grid of delays, 0.25 ps off the apex.
+    inner = 0.2 / 3
+    assert found["worst_eye"] == 1
+    assert found["height"] == pytest.approx(2 * (inner + 3 * inner ** 3), abs=2.5e-3)
+    assert found["width_ui"] == pytest.approx(0.5, abs=0.02)
+    assert found["delay"] == pytest.approx(2.5 * UI, abs=0.5e-12)
+
+
+# ----------------------------------------------------------------------------
+# Error rate
+# ----------------------------------------------------------------------------
+
+def test_interference_of_two_cursors():
+    centres, probability = eye.interference([0.01, 0.1, 0.02], 1, [-1.0, 1.0])
+    found = {round(float(value), 2): float(share) for value, share in zip(centres, probability) if share > 0}
+    assert found == pytest.approx({-30.0: 0.25, -10.0: 0.25, 10.0: 0.25, 30.0: 0.25})
+
+
+def test_error_rate_of_a_clean_eye():
+    thresholds = [-400 / 3, 0.0, 400 / 3]
+    rate = eye.log10_error_rate(triangle(), 2.5 * UI, thresholds, 20.0, 0.0, *LINEAR)
+    assert rate == pytest.approx(np.log10(0.75 * norm.sf(200 / 3 / 20)), abs=0.01)
+
+
+def test_error_rate_grows_with_a_moved_threshold_and_jitter():
+    thresholds = [-400 / 3, 0.0, 400 / 3]
+    clean = eye.log10_error_rate(triangle(), 2.5 * UI, thresholds, 10.0, 0.0, *LINEAR)
+    moved = eye.log10_error_rate(triangle(), 2.5 * UI, [-400 / 3, 20.0, 400 / 3], 10.0, 0.0, *LINEAR)
+    shaken = eye.log10_error_rate(triangle(), 2.5 * UI, thresholds, 10.0, 3e-12, *LINEAR)
+    assert moved > clean + 1
+    assert shaken > clean
+
+
+def test_error_rate_refuses_garbled_input():
+    with pytest.raises(EyeError):
+        eye.log10_error_rate(triangle(), 2.5 * UI, [-100.0, 0.0, 100.0], 0.0, 0.0, *LINEAR)
+    with pytest.raises(EyeError):
+        eye.log10_error_rate(triangle(), 2.5 * UI, [100.0, 0.0, -100.0], 10.0, 0.0, *LINEAR)
