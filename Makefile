@@ -5,7 +5,7 @@ PYTHON  := .venv/bin/python
 CORNER  ?= tt
 SIGNOFF := signoff
 
-.PHONY: all setup lane test channel return-loss squelch deser-timing signoff clean
+.PHONY: all setup lane model offset test channel return-loss squelch deser-timing signoff synth logic clean
 
 all: lane
 
@@ -26,6 +26,12 @@ setup: .venv/done
 lane: setup
 	$(SIGNOFF) sim signoff/elbrx.toml lane --corner $(CORNER)
 
+model: setup
+	$(SIGNOFF) sim signoff/elbrx.toml model --corner $(CORNER)
+
+offset: setup
+	$(SIGNOFF) sim signoff/elbrx.toml offset --corner $(CORNER)
+
 return-loss: setup
 	$(SIGNOFF) sim signoff/elbrx.toml return_loss --corner $(CORNER)
 
@@ -37,6 +43,12 @@ deser-timing: setup
 
 channel: setup
 	$(PYTHON) bench/make_channel.py
+
+synth: setup
+	$(PYTHON) -m elbrx.logic synth
+
+logic: setup
+	$(PYTHON) bench/logic.py
 
 signoff: setup
 	$(SIGNOFF) run signoff/elbrx.toml

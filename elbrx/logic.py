@@ -1,0 +1,335 @@
+# ============================================================================
+# logic.py   runner of the logic testbench and synthesis check
+# ============================================================================
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+ROOT      = Path(__file__).resolve().parent.parent
+RTL       = ROOT / "rtl"
+TB        = ROOT / "tb"
+TOP       = "elbrx_logic"
+PARAMS    = TB / "model_tt.toml"
+SOURCES   = ("elbrx_reset.sv", "elbrx_deser.sv", "elbrx_search.sv", "elbrx_train.sv",
+             "elbrx_oob.sv", "elbrx_prbs.sv", "elbrx_regs.sv", "elbrx_logic.sv")
+MODULES   = ("test_reset", "test_logic", "test_training")
+SETTINGS  = "ELBRX_CASE_SETTINGS"
+SIGMA     = 0.020          # V, threshold offset of each input pair
+CASE_LINE = re.compile(r"^@case\s*\n\s*async\s+def\s+(\w+)\s*\(", re.MULTILINE)
+
+# numpy's thread pool would spin on every core of a shared machine for no gain
+ONE_THREAD = {"OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1", "MKL_NUM_THREADS": "1"}
+
+# Yosys log lines that fail synthesis whatever its exit code. read_slang turns
+# an incomplete always_comb into a logic loop, not a $dlatch.
+SYNTH_FAULTS = re.compile(r"Latch inferred|\$_?DLATCH|\$_?ADLATCH|\$dlatch|\$adlatch|found logic loop|"
+                          r"is not part of the design|referenced in module .* is not|"
+                          r"unknown module|Build failed|^ERROR|\berror:", re.MULTILINE | re.IGNORECASE)
+CELL_COUNT = re.compile(r"^=== elbrx_logic ===.*?^\s+(\d+)\s+cells\s*$", re.MULTILINE | re.DOTALL)
+
+
+class LogicError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Cases
+# ----------------------------------------------------------------------------
+
+def sources():
+    paths = [RTL / name for name in SOURCES]
+    missing = [path.name for path in paths if not path.is_file()]
+    if missing:
+        raise LogicError(f"RTL sources missing: {', '.join(missing)}")
+    return paths
+
+
+def cases():
+    """Every case of the testbench as {name: test module}, in file order."""
+    found = {}
+    for module in MODULES:
+        path = TB / f"{module}.py"
+        if not path.is_file():
+            raise LogicError(f"testbench module {path} is missing")
+        for name in CASE_LINE.findall(path.read_text()):
+            if name in found:
+                raise LogicError(f"case {name} is defined in both {found[name]} and {module}")
+            found[name] = module
+    if not found:
+        raise LogicError("the testbench defines no cases")
+    return found
+
+
+def read_result(path):
+    """The result a case wrote: a dict with case, passed, figures and message."""
+    path = Path(path)
+    if not path.is_file():
+        raise LogicError(f"case wrote no result file {path}")
+    try:
+        record = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise LogicError(f"result file {path} is garbled: {error}") from error
+    if (not isinstance(record, dict) or not isinstance(record.get("case"), str)
+            or not isinstance(record.get("passed"), bool) or not isinstance(record.get("figures"), dict)
+            or not isinstance(record.get("message"), str)):
+        raise LogicError(f"result file {path} lacks case, passed, figures or message")
+    return record
+
+
+# ----------------------------------------------------------------------------
+# Build and run
+# ----------------------------------------------------------------------------
+
+def build(folder):
+    """Compile the RTL for Icarus once into folder/sim_build; returns that folder."""
+    from cocotb_tools.runner import get_runner
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / "sim_build"
+    log = folder / "build.log"
+    try:
+        get_runner("icarus").build(sources=sources(), hdl_toplevel=TOP, build_dir=target, always=True,
+                                   timescale=("1ps", "1ps"), log_file=log)
+    except (Exception, SystemExit) as error:
+        raise LogicError(f"Icarus build failed ({error}); see {log}") from error
+    if not (target / "sim.vvp").is_file():
+        raise LogicError(f"Icarus build left no sim.vvp; see {log}")
+    return target
+
+
+def _run_case(name, module, folder, build_dir, options):
+    """One case in its own folder, in a worker process."""
+    from cocotb_tools.runner import get_runner
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    result = folder / "result.json"
+    result.unlink(missing_ok=True)
+    settings = dict(options, result=str(result))
+    (folder / "settings.json").write_text(json.dumps(settings, indent=1) + "\n")
+
+    # The cocotb runner exits on a failing test when it thinks pytest runs it
+    os.environ.pop("PYTEST_CURRENT_TEST", None)
+    for path in (str(TB), str(ROOT)):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+    try:
+        get_runner("icarus").test(test_module=module, hdl_toplevel=TOP, hdl_toplevel_lang="verilog",
+                                  test_filter=rf"^{module}\.{name}$", build_dir=build_dir, test_dir=folder,
+                                  results_xml=str(folder / "results.xml"),
+                                  extra_env={SETTINGS: str(folder / "settings.json"), **ONE_THREAD},
+                                  log_file=folder / "sim.log")
+    except (Exception, SystemExit) as error:
+        crash = f"{type(error).__name__}: {error}"
+    else:
+        crash = ""
+    try:
+        record = read_result(result)
+    except LogicError as error:
+        return {"case": name, "passed": False, "ran": False, "figures": {},
+                "message": f"{error}{'; ' + crash if crash else ''}"}
+    record["ran"] = not crash
+    if crash:
+        record["passed"] = False
+        record["message"] = f"simulator failed after the case wrote its result: {crash}"
+    return record
+
+
+def run(names, folder, jobs=2, options=None):
+    """Run the named cases, `jobs` at a time; returns {name: result dict}.
+
+    A case that could not run has ran = False and passed = False.
+    """
+    table = cases()
+    unknown = [name for name in names if name not in table]
+    if unknown:
+        raise LogicError(f"no such case: {', '.join(unknown)}")
+    if not isinstance(jobs, int) or jobs < 1:
+        raise LogicError(f"jobs must be a whole number from 1, not {jobs!r}")
+    folder = Path(folder).resolve()
+    options = dict(options or {})
+    options["params"] = str(Path(options.get("params", PARAMS)).resolve())
+    build_dir = build(folder)
+    return _run_side_by_side({name: (name, table[name], folder / name, options) for name in names}, build_dir, jobs)
+
+
+def _run_side_by_side(runs, build_dir, jobs):
+    """Cases `jobs` at a time; runs maps a key to (case, module, folder, options)."""
+    results = {}
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        futures = {key: pool.submit(_run_case, name, module, case_folder, build_dir, options)
+                   for key, (name, module, case_folder, options) in runs.items()}
+        for key, future in futures.items():
+            try:
+                results[key] = future.result()
+            except Exception as error:
+                results[key] = {"case": runs[key][0], "passed": False, "ran": False, "figures": {},
+                                "message": f"worker failed: {type(error).__name__}: {error}"}
+    return results
+
+
+def _figures(result, wanted):
+    if not result["ran"]:
+        raise LogicError(f"case {result['case']} could not run: {result['message']}")
+    missing = [key for key in wanted if key not in result["figures"]]
+    if missing:
+        raise LogicError(f"case {result['case']} gave no {', '.join(missing)}: {result['message']}")
+    return result["figures"]
+
+
+TRAIN_FIGURES = ("thr_code", "fe_trim", "sq_trim", "status", "trained", "threshold_error_mv", "training_us", "run_us")
+
+
+def train(params_path, seed, folder, line=None, offsets=None):
+    """Training of one part through the model and the logic.
+
+    line is a dict: {"kind": "data"} (the default), "idle" or "oob", with the
+    keyword arguments of the model's Line constructor, and power_up. offsets
+    overrides entries of the part's mismatch offsets (volts).
+    """
+    options = {"params": str(Path(params_path).resolve()), "seed": int(seed),
+               "line": dict(line or {"kind": "data"}), "offsets": dict(offsets or {})}
+    result = run(["training_run"], folder, jobs=1, options=options)["training_run"]
+    return dict(_figures(result, TRAIN_FIGURES), passed=result["passed"], message=result["message"])
+
+
+PART_FIGURES = ("zero_code", "fe_trim", "sq_trim", "status", "state", "finished")
+
+
+def calibrate(params_path, seeds, folder, jobs=2, sigma=SIGMA):
+    """Calibration alone of each seed's part on an idle line, through the model and the logic.
+
+    The RTL is built once and the seeds are dealt to `jobs` simulations that
+    run side by side, each calibrating its parts one after another. Every
+    part has the offsets of mismatch.offsets(seed, sigma). Returns {seed:
+    figures}: the eight zero codes, fe_trim, sq_trim, the status word and its
+    fields, and finished (the sequencer reached its wait for data). A
+    simulation that could not run, or a part that it did not report, raises
+    LogicError.
+    """
+    from elbrx import mismatch
+
+    seeds = list(seeds)
+    if not seeds or len(set(seeds)) != len(seeds):
+        raise LogicError(f"calibration needs distinct seeds, not {seeds!r}")
+    if not isinstance(jobs, int) or jobs < 1:
+        raise LogicError(f"jobs must be a whole number from 1, not {jobs!r}")
+    params_path = Path(params_path).resolve()
+    if not params_path.is_file():
+        raise LogicError(f"model parameter set {params_path} is missing")
+    module = cases().get("calibration_run")
+    if module is None:
+        raise LogicError("the testbench has no calibration_run case")
+    try:
+        drawn = {seed: mismatch.offsets(seed, sigma) for seed in seeds}
+    except mismatch.MismatchError as error:
+        raise LogicError(str(error)) from None
+    folder = Path(folder).resolve()
+    build_dir = build(folder)
+    groups = [seeds[index::jobs] for index in range(min(jobs, len(seeds)))]
+    runs = {index: ("calibration_run", module, folder / f"parts{index}",
+                    {"params": str(params_path), "seeds": group,
+                     "offsets": {str(seed): drawn[seed] for seed in group}})
+            for index, group in enumerate(groups)}
+    results = _run_side_by_side(runs, build_dir, jobs)
+    found = {}
+    for index, group in enumerate(groups):
+        parts = _figures(results[index], ("parts",))["parts"]
+        for seed in group:
+            part = parts.get(str(seed)) if isinstance(parts, dict) else None
+            if not isinstance(part, dict) or any(key not in part for key in PART_FIGURES):
+                raise LogicError(f"calibration of seed {seed} reported no {', '.join(PART_FIGURES)}: "
+                                 f"{results[index]['message']}")
+            found[seed] = {key: part[key] for key in PART_FIGURES}
+    return found
+
+
+def oob(params_path, folder, jobs=2):
+    """OOB sequences of both classes in both modes through the model and the logic."""
+    options = {"params": str(Path(params_path).resolve())}
+    names = ["oob_run_spacing", "oob_run_timing"]
+    results = run(names, folder, jobs=jobs, options=options)
+    sequences = misclassified = 0
+    for name in names:
+        figures = _figures(results[name], ("sequences", "misclassified"))
+        sequences += int(figures["sequences"])
+        misclassified += int(figures["misclassified"])
+    return {"sequences": sequences, "misclassified": misclassified}
+
+
+# ----------------------------------------------------------------------------
+# Synthesis
+# ----------------------------------------------------------------------------
+
+def synth_script():
+    files = " ".join(str(path) for path in sources())
+    return "\n".join([
+        f"read_slang {files} --top {TOP}",
+        f"hierarchy -check -top {TOP}",
+        "proc",
+        "select -assert-none t:$dlatch t:$adlatch t:$dlatchsr",
+        "check -assert",
+        f"synth -top {TOP}",
+        "select -assert-none t:$_DLATCH_* t:$_DLATCHSR_*",
+        "check -assert",
+        "stat",
+        ""])
+
+
+def check_synth_log(text):
+    """Cell count of the top from a Yosys log; raises on a latch, unknown module or error."""
+    fault = SYNTH_FAULTS.search(text)
+    if fault:
+        line = text[text.rfind("\n", 0, fault.start()) + 1:text.find("\n", fault.end())]
+        raise LogicError(f"synthesis log reports: {line.strip()}")
+    count = CELL_COUNT.search(text)
+    if not count:
+        raise LogicError("synthesis log has no cell count for elbrx_logic")
+    return int(count.group(1))
+
+
+def synthesise(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    script = folder / "synth.ys"
+    log = folder / "synth.log"
+    script.write_text(synth_script())
+    log.unlink(missing_ok=True)
+    try:
+        done = subprocess.run(["yosys", "-q", "-l", str(log), "-s", str(script)],
+                              capture_output=True, text=True)
+    except OSError as error:
+        raise LogicError(f"yosys did not run: {error}") from error
+    if not log.is_file():
+        raise LogicError(f"yosys wrote no log: {done.stderr.strip()[-400:]}")
+    cells = check_synth_log(log.read_text())
+    if done.returncode != 0:
+        raise LogicError(f"yosys exited with {done.returncode}: {done.stderr.strip()[-400:]}")
+    return cells
+
+
+def main():
+    parser = argparse.ArgumentParser(description="logic synthesis check and testbench cases")
+    parser.add_argument("command", choices=("synth", "cases"))
+    parser.add_argument("--folder", default=str(ROOT / "build" / "logic"))
+    arguments = parser.parse_args()
+    try:
+        if arguments.command == "synth":
+            cells = synthesise(Path(arguments.folder) / "synth")
+            print(f"latches = 0\ncells = {cells}")
+        else:
+            for name, module in cases().items():
+                print(f"{module:14s} {name}")
+    except LogicError as error:
+        print(f"logic: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

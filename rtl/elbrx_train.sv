@@ -1,0 +1,835 @@
+// ============================================================================
+// elbrx_train.sv   training sequencer, calibration and threshold adaptation
+// ============================================================================
+module elbrx_train (
+    input  logic         clk,
+    input  logic         rst_n,
+    input  logic         restart,
+    input  logic         word_valid,
+    input  logic [31:0]  word_msb,
+    input  logic [31:0]  word_lsb,
+    input  logic [31:0]  word_err,
+    input  logic         sq,
+    input  logic [8:0]   thr_default,
+    input  logic [3:0]   settle,
+    input  logic [7:0]   sq_settle,
+    input  logic [7:0]   fe_step,        // front-end trim step in the curve's units (1/8 mV)
+    input  logic [461:0] curve,          // threshold at codes -256 + 16*i, 14 bits each, 1/8 mV
+    input  logic [1:0]   sq_ref_level,
+    input  logic [8:0]   clear_flags,    // write-one-to-clear of the sticky flags
+    output logic [71:0]  thr_code,
+    output logic [5:0]   fe_trim,
+    output logic [5:0]   sq_trim,
+    output logic [1:0]   sq_ref,
+    output logic         cal_slc,
+    output logic         cal_fe,
+    output logic         cal_sq,
+    output logic         trained,
+    output logic [3:0]   stage,
+    output logic [7:0]   slicer_fail,
+    output logic         squelch_fail,
+    output logic         frontend_fail,
+    output logic         order_fail,
+    output logic         line_mismatch,  // squelch quiet while the slicers see a signal
+    output logic [6:0]   timeouts,
+    output logic [6:0]   restarts,
+    output logic [15:0]  train_cycles,
+    output logic [71:0]  zero_codes,
+    output logic [127:0] level_sums
+);
+
+    // ---- stages ------------------------------------------------------------
+    typedef enum logic [3:0] {
+        START   = 4'd0,
+        SLC_A   = 4'd1,     // low, mid and error slicers, high parked at the top code
+        SLC_B   = 4'd2,     // high slicers, low parked at the bottom code
+        SQ      = 4'd3,
+        LINE    = 4'd4,
+        FE      = 4'd5,     // shunt search on an idle line
+        WAIT    = 4'd6,
+        FE_DATA = 4'd7,     // front-end offset from the error slicers on data
+        ADAPT_1 = 4'd8,
+        ADAPT_2 = 4'd9,
+        DONE    = 4'd10
+    } stage_t;
+
+    typedef enum logic [2:0] {Q_LOW, Q_HIGH, CENTRE, DIVIDE, APPLY} quantile_t;
+
+    localparam logic [7:0] HALF_64       = 8'd32;
+    localparam logic [7:0] HALF_128      = 8'd64;
+    localparam logic [7:0] FIVE_EIGHTHS  = 8'd80;    // high votes of 128 on level 1
+    localparam logic [7:0] THREE_EIGHTHS = 8'd48;    // high votes of 128 on level 2
+    localparam logic [9:0] HOLD_DATA     = 10'd500;  // 1 us of squelch activity
+    localparam logic [7:0] LIVE_VOTES    = 8'd32;    // of 2048 decisions beyond the presets
+    localparam logic [6:0] CONVERGE_1    = 7'd32;
+    localparam logic [6:0] CONVERGE_2    = 7'd16;
+    localparam logic [6:0] AVERAGED      = 7'd64;
+    localparam logic [1:0] LAST_FE_PASS  = 2'd3;
+    localparam logic signed [11:0] RAIL_HIGH = 12'sd254;   // error slicer codes taken as pinned
+    localparam logic signed [11:0] RAIL_LOW  = -12'sd255;
+
+    stage_t      state;
+    quantile_t   quantile;
+    logic        launch;
+    logic [8:0]  elapsed;            // CKW since the last change of trial
+    logic        step;
+    logic [7:0]  window;
+    logic [7:0]  wait_len;
+    logic [12:0] stage_time;
+    logic [12:0] stage_limit;
+
+    // ---- decisions ---------------------------------------------------------
+    // Bit 16*p + j holds symbol j of phase p.
+    logic [31:0] msb, lsb, err;
+
+    for (genvar n = 0; n < 32; n++) begin : decisions
+        assign msb[n] = word_msb[2*(n % 16) + n / 16];
+        assign lsb[n] = word_lsb[2*(n % 16) + n / 16];
+        assign err[n] = word_err[2*(n % 16) + n / 16];
+    end
+
+    function automatic logic [4:0] ones(input logic [15:0] bits);
+        logic [15:0] count;
+        count = bits - ((bits >> 1) & 16'h5555);
+        count = (count & 16'h3333) + ((count >> 2) & 16'h3333);
+        count = (count + (count >> 4)) & 16'h0F0F;
+        return 5'(count[7:0] + count[15:8]);
+    endfunction
+
+    function automatic logic [8:0] saturate(input logic signed [11:0] value);
+        if (value > 12'sd255)
+            return 9'h0ff;
+        else if (value < -12'sd256)
+            return 9'h100;
+        else
+            return value[8:0];
+    endfunction
+
+    function automatic logic [9:0] clamp_relative(input logic signed [11:0] value);
+        if (value > 12'sd255)
+            return 10'd255;
+        else if (value < -12'sd256)
+            return 10'h300;
+        else
+            return value[9:0];
+    endfunction
+
+    function automatic logic signed [11:0] wide(input logic [9:0] value);
+        return 12'($signed(value));
+    endfunction
+
+    function automatic logic [5:0] sign_magnitude(input logic signed [5:0] value);
+        if (value < 0)
+            return {1'b1, (value == -6'sd32) ? 5'd31 : 5'(-value)};
+        else
+            return {1'b0, value[4:0]};
+    endfunction
+
+    // ---- searches ----------------------------------------------------------
+    logic [7:0]  search_start, search_step, search_done, search_fail;
+    logic [71:0] search_trial, search_result;
+    logic [63:0] votes, votes_next, target;
+    logic [7:0]  active;
+    logic        search_check, squelch_active, front_active;
+    logic        squelch_done, squelch_failed, front_done, front_failed;
+    logic [5:0]  squelch_trial, squelch_result, front_trial, front_result;
+
+    always_comb begin
+        active         = '0;
+        squelch_active = 1'b0;
+        front_active   = 1'b0;
+        case (state)
+            SLC_A:   active = 8'b1011_1011;
+            SLC_B:   active = 8'b0100_0100;
+            SQ:      squelch_active = 1'b1;
+            FE:      front_active = 1'b1;
+            FE_DATA: active = (quantile == Q_LOW || quantile == Q_HIGH) ? 8'b1000_1000 : 8'b0;
+            default: ;
+        endcase
+    end
+
+    assign search_check = state != FE_DATA;
+
+    always_comb begin
+        target = {8{HALF_64}};
+        if (state == FE_DATA) begin
+            target[8*3 +: 8] = (quantile == Q_LOW) ? FIVE_EIGHTHS : THREE_EIGHTHS;
+            target[8*7 +: 8] = (quantile == Q_LOW) ? THREE_EIGHTHS : FIVE_EIGHTHS;
+        end
+    end
+
+    for (genvar k = 0; k < 8; k++) begin : slicer_search
+        assign search_start[k] = launch && active[k];
+        assign search_step[k]  = step && active[k];
+        elbrx_search #(.WIDTH(9), .SPAN(4)) search (
+            .clk(clk), .rst_n(rst_n), .start(search_start[k]), .check(search_check),
+            .step(search_step[k]), .count(votes[8*k +: 8]), .target(target[8*k +: 8]),
+            .trial(search_trial[9*k +: 9]), .done(search_done[k]), .fail(search_fail[k]),
+            .result(search_result[9*k +: 9]));
+    end
+
+    elbrx_search #(.WIDTH(6)) squelch_search (
+        .clk(clk), .rst_n(rst_n), .start(launch && squelch_active), .check(1'b1),
+        .step(step && squelch_active), .count(votes[7:0]), .target(HALF_64),
+        .trial(squelch_trial), .done(squelch_done), .fail(squelch_failed),
+        .result(squelch_result));
+
+    elbrx_search #(.WIDTH(6)) front_search (
+        .clk(clk), .rst_n(rst_n), .start(launch && front_active), .check(1'b1),
+        .step(step && front_active), .count(votes[15:8]), .target(HALF_128),
+        .trial(front_trial), .done(front_done), .fail(front_failed),
+        .result(front_result));
+
+    logic search_finished;
+    assign search_finished = (search_done & active) == active && !launch;
+
+    // ---- votes per CKW -----------------------------------------------------
+    // lsb is 0 only beyond the preset low or high threshold
+    logic [8:0] beyond;
+    assign beyond = 9'(votes[23:16]) + 9'(ones(~lsb[15:0])) + 9'(ones(~lsb[31:16]));
+
+    always_comb begin
+        votes_next = votes;
+        case (state)
+            SLC_A:
+                for (int p = 0; p < 2; p++) begin
+                    votes_next[8*(4*p)     +: 8] = votes[8*(4*p)     +: 8] + 8'(ones(lsb[16*p +: 16]));
+                    votes_next[8*(4*p + 1) +: 8] = votes[8*(4*p + 1) +: 8] + 8'(ones(msb[16*p +: 16]));
+                    votes_next[8*(4*p + 3) +: 8] = votes[8*(4*p + 3) +: 8] + 8'(ones(err[16*p +: 16]));
+                end
+            SLC_B:
+                // low parked at its bottom code reads 1, so lsb is the inverse of high
+                for (int p = 0; p < 2; p++)
+                    votes_next[8*(4*p + 2) +: 8] = votes[8*(4*p + 2) +: 8] + 8'(ones(~lsb[16*p +: 16]));
+            SQ:
+                votes_next[7:0] = votes[7:0] + 8'(!sq);
+            LINE: begin
+                votes_next[23:16] = beyond[8] ? 8'hff : beyond[7:0];
+                if (sq)
+                    votes_next[15:8] = 8'd1;
+            end
+            FE:
+                votes_next[15:8] = votes[15:8] + 8'(ones(~msb[15:0])) + 8'(ones(~msb[31:16]));
+            FE_DATA: begin
+                votes_next[8*3 +: 8] = votes[8*3 +: 8] + 8'(ones(err[15:0]));
+                votes_next[8*7 +: 8] = votes[8*7 +: 8] + 8'(ones(err[31:16]));
+            end
+            default: ;
+        endcase
+    end
+
+    always_comb begin
+        case (state)
+            SQ, LINE: begin window = 8'd64; wait_len = sq_settle; end
+            FE_DATA:  begin window = 8'd8;  wait_len = {4'd0, settle}; end
+            default:  begin window = 8'd4;  wait_len = {4'd0, settle}; end
+        endcase
+    end
+
+    // ---- codes and trims ---------------------------------------------------
+    logic [71:0]       zero;             // calibrated zero code of each slicer
+    logic [79:0]       relative;         // data-slicer codes above zero
+    logic [79:0]       estimate;         // level estimates, 4*phase + level
+    logic [127:0]      total;            // sums of the averaged updates
+    logic [55:0]       updates;
+    logic [1:0]        visit;            // level that the error slicers visit
+    logic signed [5:0] front;            // front-end trim as a signed step count
+    logic [5:0]        squelch_code;
+    logic [17:0]       inner_low;        // level 1 of each phase from the quantiles, absolute codes
+    logic [17:0]       inner_high;       // level 2
+    logic [1:0]        fe_pass;
+    logic [7:0]        quotient;
+    logic [17:0]       remainder;
+    logic              centre_negative;
+    logic              data_fail;
+    logic [9:0]        preset;
+
+    assign preset = {1'b0, thr_default};
+
+    logic [71:0] code_next;
+    logic [5:0]  fe_next, sq_next;
+
+    always_comb begin
+        for (int k = 0; k < 8; k++) begin
+            logic signed [11:0] base;
+            logic signed [11:0] offset;
+            base   = 12'($signed(zero[9*k +: 9]));
+            offset = wide(relative[10*k +: 10]);
+            if (k % 4 == 3) begin
+                case (state)
+                    ADAPT_1, ADAPT_2: offset = wide(estimate[10*(4*(k / 4) + visit) +: 10]);
+                    DONE:             offset = wide(estimate[10*(4*(k / 4) + 3) +: 10]);
+                    default:          offset = '0;
+                endcase
+            end
+            code_next[9*k +: 9] = saturate(base + offset);
+            case (state)
+                START:
+                    code_next[9*k +: 9] = '0;
+                SLC_A:
+                    code_next[9*k +: 9] = (k % 4 == 2) ? 9'h0ff : search_trial[9*k +: 9] ^ 9'h100;
+                SLC_B:
+                    if (k % 4 == 2)
+                        code_next[9*k +: 9] = search_trial[9*k +: 9] ^ 9'h100;
+                    else if (k % 4 == 0)
+                        code_next[9*k +: 9] = 9'h100;
+                FE_DATA:
+                    if (k % 4 == 3)
+                        code_next[9*k +: 9] = search_trial[9*k +: 9] ^ 9'h100;
+                default: ;
+            endcase
+        end
+        fe_next = sign_magnitude((state == FE) ? 6'($signed({1'b0, front_trial}) - 7'sd32) : front);
+        sq_next = (state == SQ) ? squelch_trial : squelch_code;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            thr_code <= '0;
+            fe_trim  <= '0;
+            sq_trim  <= 6'd32;
+            sq_ref   <= 2'd2;
+            cal_slc  <= 1'b0;
+            cal_fe   <= 1'b0;
+            cal_sq   <= 1'b0;
+        end else begin
+            thr_code <= code_next;
+            fe_trim  <= fe_next;
+            sq_trim  <= sq_next;
+            sq_ref   <= (state == SQ) ? 2'd0 : sq_ref_level;
+            cal_slc  <= state == SLC_A || state == SLC_B;
+            cal_fe   <= state == FE;
+            cal_sq   <= state == SQ;
+        end
+    end
+
+    // ---- squelch activity --------------------------------------------------
+    // A gap of four decisions ends a run of activity. OOB idles last far
+    // longer, and no burst reaches HOLD_DATA.
+    logic [9:0] active_run;
+    logic [2:0] gap;
+    logic       line_lost;
+
+    assign line_lost = !sq && gap == 3'd3;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            active_run <= '0;
+            gap        <= 3'd4;
+        end else if (state == START || state == SLC_A || state == SLC_B || state == SQ) begin
+            active_run <= '0;
+            gap        <= 3'd4;
+        end else if (sq) begin
+            gap <= '0;
+            if (active_run != '1)
+                active_run <= active_run + 10'd1;
+        end else if (gap < 3'd4) begin
+            gap <= gap + 3'd1;
+            if (gap == 3'd3)
+                active_run <= '0;
+        end
+    end
+
+    // ---- adaptation arithmetic ---------------------------------------------
+    logic [9:0]  level_up, level_count;
+    logic [6:0]  converge;
+    logic        pass_done;
+    logic [1:0]  ordered;
+    logic        pinned;
+
+    assign converge = (state == ADAPT_1) ? CONVERGE_1 : CONVERGE_2;
+
+    logic [13:0]       visit_updates;
+    logic [19:0]       visit_moved;
+    logic signed [7:0] front_moved;
+
+    // symbols decided at the visited level: msb and msb ^ lsb are its two bits
+    for (genvar p = 0; p < 2; p++) begin : level_votes
+        logic [15:0] chosen;
+        assign chosen = ~(msb[16*p +: 16] ^ {16{visit[1]}}) & ~(msb[16*p +: 16] ^ lsb[16*p +: 16] ^ {16{visit[0]}});
+        assign level_count[5*p +: 5] = ones(chosen);
+        assign level_up[5*p +: 5]    = ones(chosen & err[16*p +: 16]);
+    end
+
+    // sign-sign step of the visited level from the symbols decided there
+    always_comb begin
+        for (int p = 0; p < 2; p++) begin
+            logic [4:0]         down;
+            logic signed [11:0] moved;
+            visit_updates[7*p +: 7] = updates[7*(4*p + visit) +: 7];
+            down  = level_count[5*p +: 5] - level_up[5*p +: 5];
+            moved = wide(estimate[10*(4*p + visit) +: 10])
+                  + ((level_up[5*p +: 5] > down) ? 12'sd1 : (level_up[5*p +: 5] < down) ? -12'sd1 : 12'sd0);
+            visit_moved[10*p +: 10] = clamp_relative(moved);
+        end
+        front_moved = centre_negative ? 8'(front) + 8'(quotient) : 8'(front) - 8'(quotient);
+    end
+
+    // estimates ordered, each at least half the nominal spacing above the last,
+    // and none held at the error slicer's end codes, where a level beyond the
+    // DAC's reach would leave it
+    always_comb begin
+        pinned = 1'b0;
+        for (int n = 0; n < 8; n++) begin
+            logic signed [11:0] code;
+            code = 12'($signed(zero[9*(4*(n / 4) + 3) +: 9])) + wide(estimate[10*n +: 10]);
+            if (code >= RAIL_HIGH || code <= RAIL_LOW)
+                pinned = 1'b1;
+        end
+        pass_done = 1'b1;
+        for (int n = 0; n < 8; n++)
+            if (updates[7*n +: 7] != converge + AVERAGED)
+                pass_done = 1'b0;
+        for (int p = 0; p < 2; p++) begin
+            logic signed [17:0] spacing;
+            logic signed [17:0] least;
+            least      = 18'($signed({1'b0, thr_default})) <<< 5;
+            ordered[p] = 1'b1;
+            for (int l = 0; l < 3; l++) begin
+                spacing = 18'($signed(total[16*(4*p + l + 1) +: 16])) - 18'($signed(total[16*(4*p + l) +: 16]));
+                if (spacing < least)
+                    ordered[p] = 1'b0;
+            end
+        end
+    end
+
+    // ---- threshold curve ---------------------------------------------------
+    // Codes are taken to the curve's units (1/8 mV) by straight lines between
+    // the table's points, 16 codes apart, so that midpoints and the front-end
+    // centre are formed in voltage. The DAC is not linear enough for codes.
+    logic signed [15:0] curve_in;        // code in 1/64 codes
+    logic signed [15:0] curve_out;       // 1/8 mV
+
+    always_comb begin
+        logic signed [15:0] bounded;
+        logic [14:0]        place;
+        logic [4:0]         segment;
+        logic signed [13:0] low, high;
+        logic signed [25:0] rise;
+        bounded   = (curve_in < -16'sd16384) ? -16'sd16384 : (curve_in > 16'sd16383) ? 16'sd16383 : curve_in;
+        place     = 15'(bounded + 16'sd16384);
+        segment   = place[14:10];
+        low       = $signed(curve[14*segment +: 14]);
+        high      = $signed(curve[14*(segment + 1) +: 14]);
+        rise      = 26'(15'(high) - 15'(low)) * $signed({16'd0, place[9:0]});
+        curve_out = 16'(low) + 16'(rise >>> 10);
+    end
+
+    function automatic logic signed [15:0] fine(input logic [8:0] code);
+        return {{1{code[8]}}, code, 6'd0};
+    endfunction
+
+    // ---- calculations after the quantile and level passes -------------------
+    // step 0..5 of CENTRE, or per threshold of MIDPOINTS: 0..3 form the target
+    // voltage, 4..12 search its code, 13 and 14 round to the nearer code
+    logic [3:0]         calc_step;
+    logic [2:0]         calc_index;      // 3*phase + threshold
+    logic               calc_phase;
+    logic [1:0]         calc_slicer;
+    logic signed [17:0] acc;
+    logic signed [17:0] gap_low;
+    logic [8:0]         found_code;
+    logic [8:0]         probe_code;
+    logic               midpoints;       // MIDPOINTS running at the end of an adaptation pass
+    logic [8:0]         zero_error, zero_data;
+    logic signed [15:0] level_here, level_next;
+
+    assign calc_phase  = calc_index >= 3'd3;
+    assign calc_slicer = 2'(calc_index - (calc_phase ? 3'd3 : 3'd0));
+    assign zero_error  = zero[9*(calc_phase ? 7 : 3) +: 9];
+    assign zero_data   = zero[9*(4*calc_phase + calc_slicer) +: 9];
+    assign level_here  = fine(zero_error) + $signed(total[16*(4*calc_phase + calc_slicer) +: 16]);
+    assign level_next  = fine(zero_error) + $signed(total[16*(4*calc_phase + calc_slicer + 1) +: 16]);
+
+    always_comb begin
+        curve_in = '0;
+        if (midpoints) begin
+            case (calc_step)
+                4'd0:    curve_in = level_here;
+                4'd1:    curve_in = level_next;
+                4'd2:    curve_in = fine(zero_error);
+                4'd3:    curve_in = fine(zero_data);
+                4'd13:   curve_in = fine(found_code ^ 9'h100);
+                4'd14:   curve_in = fine((found_code + 9'd1) ^ 9'h100);
+                default: curve_in = fine((found_code | probe_code) ^ 9'h100);
+            endcase
+        end else begin
+            case (calc_step)
+                4'd0:    curve_in = fine(inner_low[8:0]);
+                4'd1:    curve_in = fine(inner_high[8:0]);
+                4'd2:    curve_in = fine(inner_low[17:9]);
+                4'd3:    curve_in = fine(inner_high[17:9]);
+                4'd4:    curve_in = fine(zero[9*3 +: 9]);
+                default: curve_in = fine(zero[9*7 +: 9]);
+            endcase
+        end
+    end
+
+    logic signed [17:0] twice;
+    assign twice = 18'(curve_out) <<< 1;
+
+    // ---- sequencer ---------------------------------------------------------
+    always_comb begin
+        case (state)
+            SLC_A, SLC_B: stage_limit = 13'd1023;
+            SQ:           stage_limit = 13'd2047;
+            LINE:         stage_limit = 13'd511;
+            FE:           stage_limit = 13'd1023;
+            FE_DATA:      stage_limit = 13'd4095;
+            ADAPT_1:      stage_limit = 13'd4095;
+            ADAPT_2:      stage_limit = 13'd4095;
+            default:      stage_limit = '1;
+        endcase
+    end
+
+    logic timed_out;
+    assign timed_out = stage_time == stage_limit && state != START && state != WAIT && state != DONE;
+
+    assign trained    = state == DONE && slicer_fail == '0 && !squelch_fail && !frontend_fail;
+    assign stage      = state;
+    assign zero_codes = zero;
+    assign level_sums = total;
+
+    task automatic enter(input stage_t next, input logic searches);
+        state      <= next;
+        stage_time <= '0;
+        launch     <= searches;
+        elapsed    <= '0;
+        votes      <= '0;
+        midpoints  <= 1'b0;
+        calc_step  <= '0;
+    endtask
+
+    task automatic restore_presets();
+        for (int p = 0; p < 2; p++) begin
+            relative[10*(4*p)     +: 10] <= -preset;
+            relative[10*(4*p + 1) +: 10] <= '0;
+            relative[10*(4*p + 2) +: 10] <= preset;
+        end
+    endtask
+
+    task automatic next_search(input quantile_t next);
+        quantile <= next;
+        launch   <= 1'b1;
+        elapsed  <= '0;
+        votes    <= '0;
+    endtask
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state           <= START;
+            quantile        <= Q_LOW;
+            launch          <= 1'b0;
+            elapsed         <= '0;
+            step            <= 1'b0;
+            votes           <= '0;
+            stage_time      <= '0;
+            zero            <= '0;
+            relative        <= '0;
+            estimate        <= '0;
+            total           <= '0;
+            updates         <= '0;
+            visit           <= '0;
+            front           <= '0;
+            squelch_code    <= 6'd32;
+            inner_low       <= '0;
+            inner_high      <= '0;
+            fe_pass         <= '0;
+            quotient        <= '0;
+            remainder       <= '0;
+            centre_negative <= 1'b0;
+            data_fail       <= 1'b0;
+            calc_step       <= '0;
+            calc_index      <= '0;
+            acc             <= '0;
+            gap_low         <= '0;
+            found_code      <= '0;
+            probe_code      <= '0;
+            midpoints       <= 1'b0;
+            slicer_fail     <= '0;
+            squelch_fail    <= 1'b0;
+            frontend_fail   <= 1'b0;
+            order_fail      <= 1'b0;
+            line_mismatch   <= 1'b0;
+            timeouts        <= '0;
+            restarts        <= '0;
+            train_cycles    <= '0;
+        end else begin
+            launch <= 1'b0;
+            step   <= 1'b0;
+            if (stage_time != '1)
+                stage_time <= stage_time + 13'd1;
+            if (state != DONE && train_cycles != '1)
+                train_cycles <= train_cycles + 16'd1;
+            order_fail    <= order_fail && !clear_flags[0];
+            line_mismatch <= line_mismatch && !clear_flags[1];
+            timeouts      <= timeouts & ~clear_flags[8:2];
+
+            // search steps: wait_len CKW after each change of trial, then a
+            // window of words whose votes are summed
+            if (launch || step) begin
+                elapsed <= '0;
+                votes   <= '0;
+            end else begin
+                if (elapsed != '1)
+                    elapsed <= elapsed + 9'd1;
+                if (elapsed >= {1'b0, wait_len})
+                    votes <= votes_next;
+                // not ==, so that a change of settle in mid-step cannot skip it
+                if (elapsed >= {1'b0, wait_len} + {1'b0, window} - 9'd1)
+                    step <= 1'b1;
+            end
+
+            if (restart) begin
+                enter(START, 1'b0);
+                slicer_fail   <= '0;
+                squelch_fail  <= 1'b0;
+                frontend_fail <= 1'b0;
+                zero          <= '0;
+                relative      <= '0;
+                front         <= '0;
+                squelch_code  <= 6'd32;
+                train_cycles  <= '0;
+            end else if (timed_out) begin
+                case (state)
+                    SLC_A, SLC_B: timeouts[0] <= 1'b1;
+                    SQ:           timeouts[1] <= 1'b1;
+                    LINE:         timeouts[2] <= 1'b1;
+                    FE:           timeouts[3] <= 1'b1;
+                    FE_DATA:      timeouts[4] <= 1'b1;
+                    ADAPT_1:      timeouts[5] <= 1'b1;
+                    default:      timeouts[6] <= 1'b1;
+                endcase
+                restore_presets();
+                if (restarts != '1)
+                    restarts <= restarts + 7'd1;
+                enter(WAIT, 1'b0);
+            end else begin
+                case (state)
+                    START:
+                        if (word_valid)
+                            enter(SLC_A, 1'b1);
+
+                    SLC_A, SLC_B:
+                        if (search_finished) begin
+                            for (int k = 0; k < 8; k++)
+                                if (active[k]) begin
+                                    zero[9*k +: 9] <= search_fail[k] ? 9'd0 : search_result[9*k +: 9] ^ 9'h100;
+                                    slicer_fail[k] <= search_fail[k];
+                                end
+                            if (state == SLC_A) begin
+                                enter(SLC_B, 1'b1);
+                            end else begin
+                                restore_presets();
+                                enter(SQ, 1'b1);
+                            end
+                        end
+
+                    SQ:
+                        if (squelch_done && !launch) begin
+                            squelch_code <= squelch_failed ? 6'd32 : squelch_result;
+                            squelch_fail <= squelch_failed;
+                            enter(LINE, 1'b0);
+                        end
+
+                    LINE:
+                        // A live line skips the shunt search. Signal at the slicers
+                        // while the squelch stays quiet is flagged: the pins have not
+                        // reached their common mode, or the squelch is wrong.
+                        if (step) begin
+                            if (votes[15:8] != '0) begin
+                                enter(WAIT, 1'b0);
+                            end else if (votes[23:16] >= LIVE_VOTES) begin
+                                line_mismatch <= 1'b1;
+                                enter(WAIT, 1'b0);
+                            end else begin
+                                enter(FE, 1'b1);
+                            end
+                        end
+
+                    FE:
+                        if (sq) begin
+                            // the line came alive, so the data pass sets the trim
+                            enter(WAIT, 1'b0);
+                        end else if (front_done && !launch) begin
+                            front         <= front_failed ? 6'sd0 : 6'($signed({1'b0, front_result}) - 7'sd32);
+                            frontend_fail <= front_failed;
+                            enter(WAIT, 1'b0);
+                        end
+
+                    WAIT:
+                        if (active_run >= HOLD_DATA) begin
+                            quantile  <= Q_LOW;
+                            fe_pass   <= '0;
+                            data_fail <= 1'b0;
+                            enter(FE_DATA, 1'b1);
+                        end
+
+                    FE_DATA:
+                        if (line_lost) begin
+                            if (restarts != '1)
+                                restarts <= restarts + 7'd1;
+                            enter(WAIT, 1'b0);
+                        end else begin
+                            case (quantile)
+                                Q_LOW:
+                                    if (search_finished) begin
+                                        inner_low[8:0]   <= search_result[9*3 +: 9] ^ 9'h100;
+                                        inner_high[17:9] <= search_result[9*7 +: 9] ^ 9'h100;
+                                        if (search_fail[3] || search_fail[7])
+                                            data_fail <= 1'b1;
+                                        next_search(Q_HIGH);
+                                    end
+                                Q_HIGH:
+                                    if (search_finished) begin
+                                        inner_high[8:0] <= search_result[9*3 +: 9] ^ 9'h100;
+                                        inner_low[17:9] <= search_result[9*7 +: 9] ^ 9'h100;
+                                        if (search_fail[3] || search_fail[7])
+                                            data_fail <= 1'b1;
+                                        quantile  <= CENTRE;
+                                        calc_step <= '0;
+                                    end
+                                CENTRE: begin
+                                    // four inner levels less twice each error slicer's zero:
+                                    // four times the centre of the levels, in 1/8 mV
+                                    calc_step <= calc_step + 4'd1;
+                                    case (calc_step)
+                                        4'd0:    acc <= 18'(curve_out);
+                                        4'd1,
+                                        4'd2,
+                                        4'd3:    acc <= acc + 18'(curve_out);
+                                        4'd4,
+                                        4'd5:    acc <= acc - twice;
+                                        default: begin
+                                            centre_negative <= acc < 0;
+                                            remainder <= 18'(acc < 0 ? -acc : acc) + 18'({fe_step, 1'b0});
+                                            quotient  <= '0;
+                                            quantile  <= DIVIDE;
+                                        end
+                                    endcase
+                                end
+                                DIVIDE:
+                                    if (fe_step != '0 && remainder >= 18'({fe_step, 2'b0}) && quotient != 8'd63) begin
+                                        remainder <= remainder - 18'({fe_step, 2'b0});
+                                        quotient  <= quotient + 8'd1;
+                                    end else begin
+                                        quantile <= APPLY;
+                                    end
+                                APPLY: begin
+                                    if (quotient == '0 || data_fail) begin
+                                        // centred within half a trim step: preset and adapt
+                                        if (data_fail) begin
+                                            front         <= '0;
+                                            frontend_fail <= 1'b1;
+                                        end
+                                        restore_presets();
+                                        for (int p = 0; p < 2; p++) begin
+                                            logic signed [11:0] one, two;
+                                            one = 12'($signed(inner_low[9*p +: 9])) - 12'($signed(zero[9*(4*p + 3) +: 9]));
+                                            two = 12'($signed(inner_high[9*p +: 9])) - 12'($signed(zero[9*(4*p + 3) +: 9]));
+                                            estimate[10*(4*p)     +: 10] <= clamp_relative(2 * one - two);
+                                            estimate[10*(4*p + 1) +: 10] <= clamp_relative(one);
+                                            estimate[10*(4*p + 2) +: 10] <= clamp_relative(two);
+                                            estimate[10*(4*p + 3) +: 10] <= clamp_relative(2 * two - one);
+                                        end
+                                        total   <= '0;
+                                        updates <= '0;
+                                        visit   <= '0;
+                                        enter(ADAPT_1, 1'b0);
+                                    end else if (fe_pass == LAST_FE_PASS ||
+                                                 (front_moved > 8'sd31 && front == 6'sd31) ||
+                                                 (front_moved < -8'sd31 && front == -6'sd31)) begin
+                                        data_fail <= 1'b1;
+                                    end else begin
+                                        front   <= (front_moved > 8'sd31) ? 6'sd31 :
+                                                   (front_moved < -8'sd31) ? -6'sd31 : 6'(front_moved);
+                                        fe_pass <= fe_pass + 2'd1;
+                                        next_search(Q_LOW);
+                                    end
+                                end
+                                default: ;
+                            endcase
+                        end
+
+                    ADAPT_1, ADAPT_2:
+                        if (midpoints) begin
+                            calc_step <= calc_step + 4'd1;
+                            case (calc_step)
+                                4'd0: acc <= 18'(curve_out);
+                                4'd1: acc <= acc + 18'(curve_out);
+                                4'd2: acc <= acc - twice;
+                                4'd3: begin
+                                    // target: twice the midpoint voltage, moved to the data slicer's zero
+                                    acc        <= acc + twice;
+                                    found_code <= '0;
+                                    probe_code <= 9'h100;
+                                end
+                                4'd13: gap_low <= acc - twice;
+                                4'd14: begin
+                                    logic [8:0] code;
+                                    // one rounding, to the code whose threshold lies nearer
+                                    code = (found_code != 9'h1ff && twice - acc < gap_low) ?
+                                           (found_code + 9'd1) ^ 9'h100 : found_code ^ 9'h100;
+                                    relative[10*(4*calc_phase + calc_slicer) +: 10] <=
+                                        10'($signed(code)) - 10'($signed(zero_data));
+                                    calc_step <= '0;
+                                    if (calc_index == 3'd5) begin
+                                        // the level sums stay readable once training is done
+                                        if (state == ADAPT_1) begin
+                                            total   <= '0;
+                                            updates <= '0;
+                                            visit   <= '0;
+                                            enter(ADAPT_2, 1'b0);
+                                        end else begin
+                                            enter(DONE, 1'b0);
+                                        end
+                                    end else begin
+                                        calc_index <= calc_index + 3'd1;
+                                    end
+                                end
+                                default: begin
+                                    if (twice <= acc)
+                                        found_code <= found_code | probe_code;
+                                    probe_code <= probe_code >> 1;
+                                end
+                            endcase
+                        end else if (line_lost) begin
+                            restore_presets();
+                            if (restarts != '1)
+                                restarts <= restarts + 7'd1;
+                            enter(WAIT, 1'b0);
+                        end else if (pass_done) begin
+                            if (ordered == 2'b11 && !pinned) begin
+                                midpoints  <= 1'b1;
+                                calc_step  <= '0;
+                                calc_index <= '0;
+                            end else begin
+                                // estimates out of order, too close or at the DAC's end:
+                                // the loop has not converged, so flag it and wait for fresh data
+                                order_fail <= 1'b1;
+                                restore_presets();
+                                if (restarts != '1)
+                                    restarts <= restarts + 7'd1;
+                                enter(WAIT, 1'b0);
+                            end
+                        end else if (elapsed >= {5'd0, settle}) begin
+                            // one word a visit, once the error code of this level has settled
+                            for (int p = 0; p < 2; p++)
+                                if (level_count[5*p +: 5] != '0 && visit_updates[7*p +: 7] != converge + AVERAGED) begin
+                                    estimate[10*(4*p + visit) +: 10] <= visit_moved[10*p +: 10];
+                                    updates[7*(4*p + visit) +: 7]    <= visit_updates[7*p +: 7] + 7'd1;
+                                    if (visit_updates[7*p +: 7] >= converge)
+                                        total[16*(4*p + visit) +: 16] <= total[16*(4*p + visit) +: 16]
+                                                                        + 16'($signed(visit_moved[10*p +: 10]));
+                                end
+                            visit   <= visit + 2'd1;
+                            elapsed <= '0;
+                        end
+
+                    default: ;
+                endcase
+            end
+        end
+    end
+
+endmodule

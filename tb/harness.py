@@ -1,0 +1,210 @@
+# ============================================================================
+# harness.py   clocks, reset, APB and result file of the logic testbench
+# ============================================================================
+import functools
+import json
+import os
+import sys
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import RisingEdge, Timer
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+CK2G_PS     = 500
+CKW_PS      = 2000
+CKW_LAG_PS  = 30           # CKW rises this long after a CK2G rising edge
+INPUT_PS    = 100          # deserialiser outputs and sq_active change this long after their clock
+CLOCKS_PS   = 1000         # first CK2G edge
+SETTINGS    = "ELBRX_CASE_SETTINGS"
+
+# ----------------------------------------------------------------------------
+# Register map
+# ----------------------------------------------------------------------------
+CONTROL      = 0x00
+STATUS       = 0x04
+THRESHOLD    = 0x08
+TIMING       = 0x0C
+OOB_BURST    = 0x10
+OOB_IDLE_0   = 0x14
+OOB_IDLE_1   = 0x18
+OOB_SPACE_0  = 0x1C
+OOB_SPACE_1  = 0x20
+OOB_NEGATION = 0x24
+OOB_COUNT    = 0x28
+PRBS_STATUS  = 0x2C
+PRBS_ERRORS  = 0x30
+TRAIN_TIME   = 0x34
+SLICER       = 0x40
+TRIMS        = 0x60
+LEVEL        = 0x64
+CURVE        = 0x84
+
+# stage numbers of the STATUS register
+STAGES = ("start", "slicers_a", "slicers_b", "squelch", "line", "frontend", "wait",
+          "frontend_data", "adapt_1", "adapt_2", "done")
+
+OUTPUTS = ("thr_code", "fe_trim", "sq_trim", "sq_ref", "cal_slc", "cal_fe", "cal_sq", "ctle_peak",
+           "rx_word", "rx_valid", "trained", "oob_detect", "oob_class", "prdata", "pready")
+
+
+# ----------------------------------------------------------------------------
+# Case settings and results
+# ----------------------------------------------------------------------------
+
+def settings():
+    """Settings of this case, from the JSON file that the runner names."""
+    path = os.environ.get(SETTINGS)
+    if not path:
+        return {}
+    return json.loads(Path(path).read_text())
+
+
+def case(function):
+    """A cocotb test that records its figures and verdict in the case's result file.
+
+    The runner reads only that file, so a case that crashes before writing
+    it is counted as failed.
+    """
+    @functools.wraps(function)
+    async def run(dut):
+        options = settings()
+        record = {"case": function.__name__, "passed": False, "figures": {}, "message": ""}
+        try:
+            await function(dut, options, record["figures"])
+            record["passed"] = True
+        except BaseException as error:
+            record["message"] = f"{type(error).__name__}: {error}"
+            raise
+        finally:
+            target = Path(options.get("result", "result.json"))
+            target.write_text(json.dumps(record, indent=1, default=float) + "\n")
+    return cocotb.test()(run)
+
+
+# ----------------------------------------------------------------------------
+# Clocks and reset
+# ----------------------------------------------------------------------------
+
+def idle_inputs(dut):
+    dut.d_msb.value = 0
+    dut.d_lsb.value = 0
+    dut.d_err.value = 0
+    dut.sq_active.value = 0
+    dut.psel.value = 0
+    dut.penable.value = 0
+    dut.pwrite.value = 0
+    dut.paddr.value = 0
+    dut.pwdata.value = 0
+
+
+async def start_clocks(dut):
+    """CK2G from CLOCKS_PS after the call, CKW rising CKW_LAG_PS after every fourth CK2G edge."""
+    dut.ck2g.value = 0
+    dut.ckw.value = 0
+    await Timer(CLOCKS_PS, "ps")
+    Clock(dut.ck2g, CK2G_PS, unit="ps", impl="gpi").start()
+    await Timer(CKW_LAG_PS, "ps")
+    Clock(dut.ckw, CKW_PS, unit="ps", impl="gpi").start()
+
+
+def now_ps():
+    return int(round(cocotb.utils.get_sim_time("ps")))
+
+
+async def ckw_cycles(dut, count):
+    for _ in range(count):
+        await RisingEdge(dut.ckw)
+
+
+async def reset(dut, held=20):
+    """Chip reset held for `held` CKW cycles with the clocks running; returns release time in ps."""
+    dut.rst_n.value = 0
+    await ckw_cycles(dut, held)
+    await Timer(700, "ps")
+    dut.rst_n.value = 1
+    return now_ps()
+
+
+async def bring_up(dut):
+    idle_inputs(dut)
+    dut.rst_n.value = 0
+    await start_clocks(dut)
+    return await reset(dut)
+
+
+# ----------------------------------------------------------------------------
+# APB
+# ----------------------------------------------------------------------------
+
+async def _phase(dut):
+    await RisingEdge(dut.ckw)
+    await Timer(400, "ps")
+
+
+async def write(dut, address, value):
+    await _phase(dut)
+    dut.psel.value = 1
+    dut.penable.value = 0
+    dut.pwrite.value = 1
+    dut.paddr.value = address
+    dut.pwdata.value = value & 0xFFFFFFFF
+    await _phase(dut)
+    dut.penable.value = 1
+    await _phase(dut)
+    dut.psel.value = 0
+    dut.penable.value = 0
+    dut.pwrite.value = 0
+
+
+async def read(dut, address):
+    await _phase(dut)
+    dut.psel.value = 1
+    dut.penable.value = 0
+    dut.pwrite.value = 0
+    dut.paddr.value = address
+    await _phase(dut)
+    dut.penable.value = 1
+    await _phase(dut)
+    value = int(dut.prdata.value)
+    dut.psel.value = 0
+    dut.penable.value = 0
+    return value
+
+
+# ----------------------------------------------------------------------------
+# Decoding
+# ----------------------------------------------------------------------------
+
+def signed(value, bits):
+    value &= (1 << bits) - 1
+    return value - (1 << bits) if value >> (bits - 1) else value
+
+
+def codes(word):
+    """Eight signed slicer codes from the 72-bit thr_code bus."""
+    return [signed(word >> (9 * k), 9) for k in range(8)]
+
+
+def status(word):
+    return {
+        "trained":       bool(word & 1),
+        "done":          bool(word >> 1 & 1),
+        "stage":         STAGES[min(word >> 2 & 0xF, len(STAGES) - 1)],
+        "slicer_fail":   word >> 6 & 0xFF,
+        "squelch_fail":  bool(word >> 14 & 1),
+        "frontend_fail": bool(word >> 15 & 1),
+        "order_fail":    bool(word >> 16 & 1),
+        "line_mismatch": bool(word >> 17 & 1),
+        "timeouts":      word >> 18 & 0x7F,
+        "restarts":      word >> 25 & 0x7F,
+    }
+
+
+def fe_steps(trim):
+    """Signed trim steps of the sign-magnitude fe_trim word (bit 5 set moves negative)."""
+    return -(trim & 31) if trim & 32 else trim & 31

@@ -1,0 +1,182 @@
+# ============================================================================
+# loop.py   the slice model closed around the logic
+# ============================================================================
+import os
+
+import cocotb
+from cocotb.triggers import RisingEdge, Timer
+
+import harness as h
+from elbrx import mismatch
+from elbrx.model import params as model_params
+from elbrx.model.slice import Controls, Line, SliceModel
+
+# threshold offset of each input pair, the corner's under sign-off
+SIGMA      = float(os.environ.get("SIGNOFF_VTH_SIGMA", "0.020"))
+NOISE_SEED = 1
+
+
+# ----------------------------------------------------------------------------
+# Parts and lines
+# ----------------------------------------------------------------------------
+
+def load(path):
+    return model_params.load(path)
+
+
+def part_offsets(seed, overrides=None):
+    offsets = mismatch.offsets(int(seed), SIGMA)
+    for key, value in (overrides or {}).items():
+        if key not in offsets:
+            raise KeyError(f"no input pair named {key!r}")
+        offsets[key] = float(value)
+    return offsets
+
+
+def line(spec):
+    """A Line from its JSON form: kind data, idle or oob, the constructor's arguments, power_up."""
+    spec = dict(spec or {"kind": "data"})
+    kind = spec.pop("kind", "data")
+    power_up = spec.pop("power_up", None)
+    if kind == "data":
+        made = Line.data(**spec, power_up=power_up)
+    elif kind == "idle":
+        made = Line.idle(power_up=power_up)
+    elif kind == "oob":
+        spec["bursts"] = [tuple(pair) for pair in spec["bursts"]]
+        made = Line.oob(**spec, power_up=power_up)
+    else:
+        raise ValueError(f"no line of kind {kind!r}")
+    return made
+
+
+def controls(dut):
+    return Controls(thr_code=h.codes(int(dut.thr_code.value)), fe_trim=int(dut.fe_trim.value),
+                    sq_trim=int(dut.sq_trim.value), sq_ref=int(dut.sq_ref.value),
+                    cal_slc=bool(int(dut.cal_slc.value)), cal_fe=bool(int(dut.cal_fe.value)),
+                    cal_sq=bool(int(dut.cal_sq.value)), ctle_peak=int(dut.ctle_peak.value))
+
+
+def nominal(params):
+    """Register settings for the parameter set, from a part without mismatch.
+
+    The threshold curve is written at codes -256 + 16*i in 1/8 mV (code 256
+    carried on straight from the last step), thr_default is the code nearest
+    two thirds of the outer level, and the front-end trim step is in 1/8 mV.
+    """
+    model = SliceModel(params, mismatch.offsets(0, SIGMA), Line.data(), noise_seed=NOISE_SEED)
+    curve = {code: model.threshold_mv(1, code) for code in range(-256, 256)}
+    curve[256] = 2 * curve[255] - curve[254]
+    base = Controls(thr_code=[0] * 8, fe_trim=0, sq_trim=32, sq_ref=2, cal_slc=False, cal_fe=False,
+                    cal_sq=False, ctle_peak=3)
+    model.ck2g(0.0, base)
+    levels = model.levels_mv(0)
+    model.ck2g(0.5e-9, Controls(**{**base.__dict__, "fe_trim": 8}))
+    moved = model.levels_mv(0)
+    fe_step = abs(sum(moved) - sum(levels)) / 4 / 8
+    outer = (levels[3] - levels[0]) / 2
+    target = curve[0] + 2 / 3 * outer
+    return {"step_mv": (curve[32] - curve[-32]) / 64, "outer_mv": outer, "fe_step_mv": fe_step,
+            "thr_default": min(range(256), key=lambda code: abs(curve[code] - target)),
+            "fe_step": int(round(8 * fe_step)),
+            "curve": [int(round(8 * curve[-256 + 16 * index])) for index in range(33)]}
+
+
+def threshold_error(model, codes):
+    """Largest distance of a data threshold from its level midpoint, mV, and each one."""
+    worst, errors = 0.0, []
+    for phase in (0, 1):
+        levels = model.levels_mv(phase)
+        for slicer in range(3):
+            middle = (levels[slicer] + levels[slicer + 1]) / 2
+            error = model.threshold_mv(4 * phase + slicer, codes[4 * phase + slicer]) - middle
+            errors.append(round(error, 3))
+            worst = max(worst, abs(error))
+    return worst, errors
+
+
+# ----------------------------------------------------------------------------
+# Closed loop
+# ----------------------------------------------------------------------------
+
+class Loop:
+    """Runs the model on every CK2G cycle and every CKW edge with the logic's controls.
+
+    Controls change at CKW edges, so they are read 100 ps after each one and
+    apply from the next CK2G cycle; the cycle that starts 30 ps before a
+    CKW edge and that edge's squelch decision see the controls before it.
+    One timer a CK2G cycle keeps the loop cheap, since the clocks never move.
+    """
+
+    def __init__(self, dut, model):
+        self.dut = dut
+        self.model = model
+        self.reports = []              # (time ps, class) of every oob_detect pulse
+        self.squelch_toggles = 0       # sq_active changes while cal_sq is set
+        self.reports_in_calibration = 0
+        self.trained_at = None
+        cocotb.start_soon(self.run())
+
+    async def run(self):
+        dut, model = self.dut, self.model
+        await RisingEdge(dut.ck2g)
+        edge = h.now_ps()
+        await Timer(h.INPUT_PS, "ps")
+        present = controls(dut)
+        active = 0
+        hold = 0
+        while True:
+            msb, lsb, err = model.ck2g(edge * 1e-12, present)
+            dut.d_msb.value = msb
+            dut.d_lsb.value = lsb
+            dut.d_err.value = err
+            if ((edge - h.CLOCKS_PS) // h.CK2G_PS) % 4 == 0:
+                decision = int(model.ckw((edge + h.CKW_LAG_PS) * 1e-12, present))
+                if present.cal_sq and decision != active:
+                    self.squelch_toggles += 1
+                present = controls(dut)
+                self.look(present, hold)
+                hold = 64 if present.cal_sq else max(hold - 1, 0)
+                await Timer(h.CKW_LAG_PS, "ps")
+                dut.sq_active.value = decision
+                active = decision
+                await Timer(h.CK2G_PS - h.CKW_LAG_PS, "ps")
+            else:
+                await Timer(h.CK2G_PS, "ps")
+            edge += h.CK2G_PS
+
+    def look(self, present, hold):
+        """Registered outputs just after a CKW edge."""
+        dut = self.dut
+        if int(dut.oob_detect.value):
+            self.reports.append((h.now_ps(), int(dut.oob_class.value)))
+            if present.cal_slc or present.cal_fe or present.cal_sq or hold:
+                self.reports_in_calibration += 1
+        if self.trained_at is None and int(dut.trained.value):
+            self.trained_at = h.now_ps()
+
+
+async def program(dut, settings, restart=True):
+    """Registers from the parameter set, then a restart so that training uses them."""
+    await h.write(dut, h.THRESHOLD, settings["thr_default"])
+    timing = await h.read(dut, h.TIMING)
+    await h.write(dut, h.TIMING, (timing & ~0x00FF0000) | (min(settings["fe_step"], 255) << 16))
+    points = settings["curve"]
+    for index in range(0, 33, 2):
+        low = points[index] & 0x3FFF
+        high = points[index + 1] & 0x3FFF if index + 1 < 33 else 0
+        await h.write(dut, h.CURVE + 2 * index, low | high << 16)
+    if restart:
+        control = await h.read(dut, h.CONTROL)
+        await h.write(dut, h.CONTROL, control | 1)
+
+
+async def until(dut, condition, limit_ckw, every=25):
+    """Wait until condition() holds, looking every `every` CKW, at most limit_ckw CKW."""
+    waited = 0
+    while waited < limit_ckw:
+        if condition():
+            return True
+        await h.ckw_cycles(dut, every)
+        waited += every
+    return condition()

@@ -1,0 +1,444 @@
+# ============================================================================
+# test_training.py   training and OOB on the line, model closed around the logic
+# ============================================================================
+from cocotb.triggers import Timer
+
+import harness as h
+import loop
+from harness import case
+from elbrx.model.slice import SliceModel
+
+SEED           = 1              # mismatch seed of the nominal part
+LIMIT_US       = 20.0           # training time allowed from reset release
+THRESHOLD_MV   = 6.0
+RUN_US         = 40.0           # length of the cases that must never train
+FE_SIGMA_MV    = 30.0           # front-end offset sigma at the slicer inputs
+BURST_S        = 106.7e-9
+SPACING_S      = (425e-9, 1065e-9)
+OOB_START_S    = 6e-6
+OFFSET_LIMIT_V = 0.49           # largest input-pair offset that the model takes
+WAIT_STAGE     = 6              # the sequencer waits for data once calibration is done
+CALIBRATE_CKW  = 8000           # every calibration stage's time-out, with room to spare
+SWAP_PS        = 200            # after a CKW edge, where the next part's model takes over
+
+
+# ----------------------------------------------------------------------------
+# Training run
+# ----------------------------------------------------------------------------
+
+class Run:
+    """One part on one line: the model, the loop and the figures after training."""
+
+    def __init__(self, dut, options, line_spec=None, offsets=None, seed=SEED):
+        self.dut = dut
+        self.params = loop.load(options["params"])
+        self.settings = loop.nominal(self.params)
+        self.offsets = loop.part_offsets(seed, offsets)
+        self.model = SliceModel(self.params, self.offsets, loop.line(line_spec), noise_seed=loop.NOISE_SEED)
+        self.release = None
+        self.loop = None
+
+    async def start(self, mode=None):
+        dut = self.dut
+        h.idle_inputs(dut)
+        dut.rst_n.value = 0
+        await h.start_clocks(dut)
+        self.loop = loop.Loop(dut, self.model)
+        self.release = await h.reset(dut)
+        await h.ckw_cycles(dut, 17)
+        await loop.program(self.dut, self.settings)
+        if mode is not None:
+            control = await h.read(dut, h.CONTROL)
+            await h.write(dut, h.CONTROL, (control & ~0x3E0) | (mode[0] << 5) | (mode[1] << 6))
+
+    async def train(self, limit_us=LIMIT_US):
+        await loop.until(self.dut, lambda: self.loop.trained_at is not None, int(limit_us * 500))
+        return await self.figures()
+
+    async def figures(self):
+        dut = self.dut
+        codes = h.codes(int(dut.thr_code.value))
+        word = await h.read(dut, h.STATUS)
+        zero = [h.signed(await h.read(dut, h.SLICER + 4 * k) >> 16, 9) for k in range(8)]
+        worst, errors = loop.threshold_error(self.model, codes)
+        trained_at = self.loop.trained_at
+        return {
+            "thr_code": codes,
+            "zero_code": zero,
+            "fe_trim": int(dut.fe_trim.value),
+            "sq_trim": int(dut.sq_trim.value),
+            "status": word,
+            "state": h.status(word),
+            "trained": bool(int(dut.trained.value)),
+            "threshold_error_mv": round(worst, 3),
+            "threshold_errors_mv": errors,
+            "training_us": None if trained_at is None else round((trained_at - self.release) / 1e6, 3),
+            "oob_reports": [klass for _, klass in self.loop.reports],
+            "settings": self.settings,
+        }
+
+
+def good_training(figures, limit_us=LIMIT_US):
+    assert figures["trained"], f"not trained; status {figures['state']}"
+    assert figures["training_us"] <= limit_us, f"trained in {figures['training_us']} us"
+    assert figures["threshold_error_mv"] <= THRESHOLD_MV, \
+        f"threshold {figures['threshold_error_mv']} mV from its midpoint: {figures['threshold_errors_mv']}"
+
+
+def inner_centre(model):
+    """Mean of the two inner levels over both phases, mV: what the front-end trim centres."""
+    return sum(model.levels_mv(phase)[1] + model.levels_mv(phase)[2] for phase in (0, 1)) / 4
+
+
+def front_offset_volts(options, target_mv):
+    """ctle offset that moves the inner levels at the slicer inputs by target_mv, trim at zero."""
+    params = loop.load(options["params"])
+    shifts = []
+    for ctle in (0.0, 0.02):
+        offsets = loop.part_offsets(0, {"ctle": ctle})
+        model = SliceModel(params, offsets, loop.line({"kind": "data"}), noise_seed=loop.NOISE_SEED)
+        model.ck2g(0.0, loop.Controls(thr_code=[0] * 8, fe_trim=0, sq_trim=32, sq_ref=2, cal_slc=False,
+                                      cal_fe=False, cal_sq=False, ctle_peak=3))
+        shifts.append(inner_centre(model))
+    return target_mv * 0.02 / (shifts[1] - shifts[0])
+
+
+def oob_bursts(start, klass, count=6):
+    return [(start + n * SPACING_S[klass], start + n * SPACING_S[klass] + BURST_S) for n in range(count)]
+
+
+# ----------------------------------------------------------------------------
+# Training cases
+# ----------------------------------------------------------------------------
+
+@case
+async def nominal_training_meets_thresholds(dut, options, figures):
+    run = Run(dut, options, {"kind": "data"})
+    await run.start()
+    figures.update(await run.train())
+    good_training(figures)
+
+
+@case
+async def training_run(dut, options, figures):
+    """The part, line and offsets that elbrx.logic.train() asks for."""
+    run = Run(dut, options, options.get("line"), options.get("offsets"), options.get("seed", SEED))
+    await run.start()
+    figures.update(await run.train(LIMIT_US * 2))
+    figures["run_us"] = LIMIT_US * 2
+    good_training(figures)
+
+
+class PartBehindLoop:
+    """The model of the part under calibration, swapped between parts while the loop runs on."""
+
+    def __init__(self):
+        self.part = None
+
+    def ck2g(self, time, controls):
+        return self.part.ck2g(time, controls)
+
+    def ckw(self, time, controls):
+        return self.part.ckw(time, controls)
+
+
+@case
+async def calibration_run(dut, options, figures):
+    """Calibration alone on an idle line for each part that elbrx.logic.calibrate() asks for.
+
+    The parts follow one another in one simulation, each from a chip reset
+    with its own model behind the loop, to share the simulator's start-up.
+    """
+    seeds = [int(seed) for seed in options.get("seeds", [SEED])]
+    drawn = options.get("offsets", {})
+    params = loop.load(options["params"])
+    settings = loop.nominal(params)
+    model = PartBehindLoop()
+    h.idle_inputs(dut)
+    dut.rst_n.value = 0
+    await h.start_clocks(dut)
+    loop.Loop(dut, model)
+    parts, unfinished, flagged = {}, [], []
+    for seed in seeds:
+        held = 20
+        if parts:
+            # A part simulated alone is released 19 CKW after the edge at which its reset
+            # starts and sees the model's first call 570 ps after that edge. Asserting
+            # reset a cycle early and swapping just after the loop's call at 70 ps keeps
+            # both, so every part gets the noise that it would get alone.
+            await h.ckw_cycles(dut, 1)
+            dut.rst_n.value = 0
+            await h.ckw_cycles(dut, 1)
+            await Timer(SWAP_PS, "ps")
+            held = 19
+        offsets = loop.part_offsets(seed, drawn.get(str(seed)))
+        model.part = SliceModel(params, offsets, loop.line({"kind": "idle"}), noise_seed=loop.NOISE_SEED)
+        release = await h.reset(dut, held)
+        await h.ckw_cycles(dut, 17)
+        await loop.program(dut, settings)
+        reached = await loop.until(dut, lambda: int(dut.train.state.value) >= WAIT_STAGE, CALIBRATE_CKW)
+        word = await h.read(dut, h.STATUS)
+        trims = await h.read(dut, h.TRIMS)
+        state = h.status(word)
+        parts[str(seed)] = {
+            "zero_code": [h.signed(await h.read(dut, h.SLICER + 4 * k) >> 16, 9) for k in range(8)],
+            "fe_trim": trims & 0x3F,
+            "sq_trim": trims >> 8 & 0x3F,
+            "status": word,
+            "state": state,
+            "finished": reached,
+            "calibration_us": round((h.now_ps() - release) / 1e6, 3),
+        }
+        if not reached:
+            unfinished.append(f"seed {seed} in stage {state['stage']}")
+        elif state["slicer_fail"] or state["squelch_fail"] or state["frontend_fail"] or state["timeouts"]:
+            flagged.append(f"seed {seed}: {state}")
+    figures["parts"] = parts
+    assert not unfinished, f"calibration not done after {CALIBRATE_CKW} CKW: {'; '.join(unfinished)}"
+    assert not flagged, f"calibration flagged a failure: {'; '.join(flagged)}"
+
+
+@case
+async def adaptation_without_convergence_is_flagged(dut, options, figures):
+    # inner levels 80% of the way out: no spacing of half the nominal one
+    run = Run(dut, options, {"kind": "data", "levels": [-1.0, -0.8, 0.8, 1.0]})
+    await run.start()
+    figures.update(await run.train(RUN_US))
+    state = figures["state"]
+    assert not figures["trained"] and run.loop.trained_at is None, "reported trained"
+    assert state["order_fail"] or state["timeouts"] & 0x60, f"adaptation failure not flagged: {state}"
+    assert state["restarts"] >= 1, "training was not re-armed"
+
+
+@case
+async def top_level_beyond_the_error_slicer_is_flagged(dut, options, figures):
+    # An error slicer whose own offset leaves the top level beyond its DAC: the level
+    # estimate stops at the end code, and a midpoint taken from it would be wrong.
+    params = loop.load(options["params"])
+    model = SliceModel(params, loop.part_offsets(0), loop.line({"kind": "data"}))
+    model.ck2g(0.0, loop.Controls(thr_code=[0] * 8, fe_trim=0, sq_trim=32, sq_ref=2, cal_slc=False, cal_fe=False,
+                                  cal_sq=False, ctle_peak=3))
+    top = max(model.levels_mv(0)[3], model.levels_mv(1)[3])
+    reach = model.threshold_mv(3, 255)
+    offset = -(reach - top + 20.0) / 1000
+    figures["error_offset_mv"] = round(1000 * offset, 1)
+    run = Run(dut, options, {"kind": "data"}, {"a_error": offset, "b_error": offset})
+    await run.start()
+    figures.update(await run.train(RUN_US))
+    state = figures["state"]
+    assert not figures["trained"] and run.loop.trained_at is None, "reported trained"
+    assert state["order_fail"], f"pinned level estimate not flagged: {state}"
+
+
+@case
+async def calibration_failure_sets_fail_bit(dut, options, figures):
+    # a mid slicer offset beyond the reach of its DAC: the search rails
+    params = loop.load(options["params"])
+    reach = SliceModel(params, loop.part_offsets(0), loop.line({"kind": "data"})).threshold_mv(1, -256)
+    offset = OFFSET_LIMIT_V
+    assert offset * 1000 + reach > 0, f"an offset of {offset} V lies within the DAC's reach ({reach:.0f} mV)"
+    run = Run(dut, options, {"kind": "data"}, {"a_mid": offset})
+    await run.start()
+    figures.update(await run.train(RUN_US / 2))
+    state = figures["state"]
+    figures["offset_mv"] = offset * 1000
+    assert state["slicer_fail"] == 0b10, f"slicer fail bits {state['slicer_fail']:#04x}"
+    assert figures["zero_code"][1] == 0, f"failed slicer kept code {figures['zero_code'][1]}"
+    assert not figures["trained"] and run.loop.trained_at is None, "reported trained"
+
+
+@case
+async def idle_line_then_data_trains(dut, options, figures):
+    start = 8e-6
+    run = Run(dut, options, {"kind": "data", "start": start})
+    await run.start()
+    figures.update(await run.train(start * 1e6 + LIMIT_US))
+    figures["training_after_data_us"] = None if figures["training_us"] is None else \
+        round(figures["training_us"] - start * 1e6, 3)
+    good_training(figures, start * 1e6 + LIMIT_US)
+
+
+@case
+async def oob_sequence_then_data_trains(dut, options, figures):
+    bursts = oob_bursts(OOB_START_S, 0)
+    data = bursts[-1][1] + 1.5e-6
+    run = Run(dut, options, {"kind": "oob", "bursts": bursts, "data_from": data})
+    await run.start()
+    figures.update(await run.train(data * 1e6 + LIMIT_US))
+    good_training(figures, data * 1e6 + LIMIT_US)
+    assert figures["oob_reports"] == [0], f"OOB reports {figures['oob_reports']}"
+
+
+@case
+async def levels_30_percent_low_train(dut, options, figures):
+    run = Run(dut, options, {"kind": "data", "gain": 0.7})
+    await run.start()
+    figures.update(await run.train())
+    good_training(figures)
+
+
+@case
+async def levels_30_percent_high_train(dut, options, figures):
+    run = Run(dut, options, {"kind": "data", "gain": 1.3})
+    await run.start()
+    figures.update(await run.train())
+    good_training(figures)
+
+
+async def front_end_case(dut, options, figures, target_mv):
+    ctle = front_offset_volts(options, target_mv)
+    run = Run(dut, options, {"kind": "data"}, {"ctle": ctle, "cml_gain": 0.0})
+    await run.start()
+    figures.update(await run.train())
+    figures["front_offset_mv"] = target_mv
+    centre = inner_centre(run.model)
+    figures["residual_mv"] = round(centre, 2)
+    figures["fe_steps"] = h.fe_steps(figures["fe_trim"])
+    good_training(figures)
+    bound = 1.5 * run.settings["fe_step_mv"]
+    assert abs(centre) <= bound, f"inner levels left {centre:.1f} mV off centre, more than {bound:.1f} mV"
+
+
+@case
+async def front_end_offset_small_positive(dut, options, figures):
+    await front_end_case(dut, options, figures, 12.0)
+
+
+@case
+async def front_end_offset_small_negative(dut, options, figures):
+    await front_end_case(dut, options, figures, -12.0)
+
+
+@case
+async def front_end_offset_3_sigma(dut, options, figures):
+    await front_end_case(dut, options, figures, 3 * FE_SIGMA_MV)
+
+
+@case
+async def front_end_offset_4_sigma(dut, options, figures):
+    await front_end_case(dut, options, figures, -4 * FE_SIGMA_MV)
+
+
+@case
+async def slicer_offsets_4_sigma_train(dut, options, figures):
+    signs = (1, -1, -1, 1, -1, 1, 1, -1)
+    names = ("a_low", "a_mid", "a_high", "a_error", "b_low", "b_mid", "b_high", "b_error")
+    run = Run(dut, options, {"kind": "data"}, {name: 4 * loop.SIGMA * sign for name, sign in zip(names, signs)})
+    await run.start()
+    figures.update(await run.train())
+    good_training(figures)
+
+
+async def squelch_case(dut, options, figures, offset):
+    bursts = oob_bursts(OOB_START_S, 0)
+    run = Run(dut, options, {"kind": "oob", "bursts": bursts, "data_from": bursts[-1][1] + 1.5e-6},
+              {"squelch_cmp": offset})
+    await run.start()
+    figures.update(await run.train(bursts[-1][1] * 1e6 + 1.5 + LIMIT_US))
+    figures["squelch_cmp_mv"] = offset * 1000
+    assert not figures["state"]["squelch_fail"], "squelch calibration failed"
+    assert figures["oob_reports"] == [0], f"OOB reports {figures['oob_reports']}"
+    assert figures["trained"], f"not trained; status {figures['state']}"
+
+
+@case
+async def squelch_offset_positive(dut, options, figures):
+    await squelch_case(dut, options, figures, 2 * loop.SIGMA)
+
+
+@case
+async def squelch_offset_negative(dut, options, figures):
+    await squelch_case(dut, options, figures, -2 * loop.SIGMA)
+
+
+@case
+async def no_oob_report_during_calibration(dut, options, figures):
+    run = Run(dut, options, {"kind": "idle"}, seed=3)
+    await run.start()
+    await loop.until(dut, lambda: int(dut.train.state.value) == 6, 5000)
+    await h.ckw_cycles(dut, 500)
+    figures["squelch_toggles"] = run.loop.squelch_toggles
+    figures["reports"] = len(run.loop.reports)
+    assert run.loop.squelch_toggles >= 2, "the squelch trim never toggled sq_active"
+    assert not run.loop.reports, f"OOB reported on an idle line: {run.loop.reports}"
+
+
+@case
+async def power_up_with_reset_held_1_ms_trains(dut, options, figures):
+    run = Run(dut, options, {"kind": "data", "power_up": -1e-3})
+    await run.start()
+    figures.update(await run.train())
+    good_training(figures)
+
+
+@case
+async def power_up_with_early_release_is_flagged(dut, options, figures):
+    # coupling capacitors start to charge as reset is released, 1 ms too early
+    run = Run(dut, options, {"kind": "data", "power_up": 0.0})
+    await run.start()
+    figures.update(await run.train(RUN_US))
+    state = figures["state"]
+    flagged = (state["slicer_fail"] or state["squelch_fail"] or state["frontend_fail"]
+               or state["order_fail"] or state["line_mismatch"] or state["timeouts"] or state["restarts"])
+    figures["flagged"] = bool(flagged)
+    if figures["trained"]:
+        assert figures["threshold_error_mv"] <= THRESHOLD_MV, \
+            f"trained silently with a threshold {figures['threshold_error_mv']} mV off"
+    else:
+        assert flagged, f"not trained and nothing flagged: {state}"
+
+
+@case
+async def line_that_never_idles(dut, options, figures):
+    run = Run(dut, options, {"kind": "data"})
+    await run.start()
+    figures.update(await run.train())
+    good_training(figures)
+    await h.ckw_cycles(dut, 200)
+    await h.write(dut, h.PRBS_ERRORS, 0)
+    await h.ckw_cycles(dut, 5000)
+    prbs = await h.read(dut, h.PRBS_STATUS)
+    errors = await h.read(dut, h.PRBS_ERRORS)
+    after = h.status(await h.read(dut, h.STATUS))
+    figures["prbs_errors"] = errors
+    figures["prbs_words"] = 5000
+    assert prbs & 1, "PRBS checker not locked on the trained line"
+    assert errors == 0, f"{errors} symbol errors after training"
+    assert after["trained"] and after["restarts"] == 0, f"status after training {after}"
+    assert not run.loop.reports, f"OOB reported on a data line: {run.loop.reports}"
+
+
+# ----------------------------------------------------------------------------
+# OOB sequences on the line
+# ----------------------------------------------------------------------------
+
+async def oob_on_the_line(dut, options, figures, mode):
+    """Both classes twice, each sequence six bursts, judged one by one."""
+    schedule, start = [], OOB_START_S
+    for klass in (0, 1, 0, 1):
+        schedule.append((klass, start))
+        start += 6 * SPACING_S[klass] + 2.5e-6
+    bursts = [pair for klass, begin in schedule for pair in oob_bursts(begin, klass)]
+    run = Run(dut, options, {"kind": "oob", "bursts": bursts}, seed=2)
+    await run.start(mode=(mode, 4))
+    await loop.until(dut, lambda: h.now_ps() > start * 1e12, int(start * 1e6 * 500) + 1000)
+    misclassified = []
+    ends = [begin for _, begin in schedule[1:]] + [start]
+    for (klass, begin), end in zip(schedule, ends):
+        seen = [report for time, report in run.loop.reports if begin * 1e12 <= time < end * 1e12]
+        if seen != [klass]:
+            misclassified.append(f"class {klass} at {begin * 1e6:.1f} us: reported {seen}")
+    figures["sequences"] = len(schedule)
+    figures["misclassified"] = len(misclassified)
+    figures["reports"] = run.loop.reports
+    assert not misclassified, "; ".join(misclassified)
+
+
+@case
+async def oob_run_spacing(dut, options, figures):
+    await oob_on_the_line(dut, options, figures, 0)
+
+
+@case
+async def oob_run_timing(dut, options, figures):
+    await oob_on_the_line(dut, options, figures, 1)

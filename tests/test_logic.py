@@ -1,0 +1,190 @@
+# ============================================================================
+# test_logic.py   logic runner: results, cases and synthesis log
+# ============================================================================
+import json
+
+import pytest
+
+from elbrx import logic
+
+
+def record(**changes):
+    entry = {"case": "some_case", "passed": True, "figures": {"x": 1}, "message": ""}
+    entry.update(changes)
+    return entry
+
+
+# ---- result files ----------------------------------------------------------
+
+def test_result_read(tmp_path):
+    path = tmp_path / "result.json"
+    path.write_text(json.dumps(record(figures={"threshold_error_mv": 2.5})))
+    result = logic.read_result(path)
+    assert result["passed"] is True
+    assert result["figures"]["threshold_error_mv"] == 2.5
+
+
+def test_missing_result_raises(tmp_path):
+    with pytest.raises(logic.LogicError, match="no result file"):
+        logic.read_result(tmp_path / "result.json")
+
+
+def test_garbled_result_raises(tmp_path):
+    path = tmp_path / "result.json"
+    path.write_text('{"case": "some_case", "passed": tr')
+    with pytest.raises(logic.LogicError, match="garbled"):
+        logic.read_result(path)
+
+
+@pytest.mark.parametrize("entry", [record(passed="yes"), record(figures=[1, 2]), {"case": "x"}, [1, 2]])
+def test_result_of_wrong_shape_raises(tmp_path, entry):
+    path = tmp_path / "result.json"
+    path.write_text(json.dumps(entry))
+    with pytest.raises(logic.LogicError):
+        logic.read_result(path)
+
+
+# ---- case runs that go wrong ------------------------------------------------
+
+class FakeRunner:
+    def __init__(self, action):
+        self.action = action
+
+    def test(self, **arguments):
+        self.action(arguments)
+
+
+def fake_runner(monkeypatch, action):
+    import cocotb_tools.runner
+    monkeypatch.setattr(cocotb_tools.runner, "get_runner", lambda name: FakeRunner(action))
+
+
+def test_case_without_result_fails(monkeypatch, tmp_path):
+    fake_runner(monkeypatch, lambda arguments: None)
+    result = logic._run_case("some_case", "test_logic", tmp_path / "case", tmp_path, {})
+    assert result["ran"] is False and result["passed"] is False
+    assert "no result file" in result["message"]
+
+
+def test_case_with_garbled_result_fails(monkeypatch, tmp_path):
+    def garble(arguments):
+        (tmp_path / "case" / "result.json").write_text("passed = true")
+    fake_runner(monkeypatch, garble)
+    result = logic._run_case("some_case", "test_logic", tmp_path / "case", tmp_path, {})
+    assert result["ran"] is False and result["passed"] is False
+
+
+def test_crashed_simulator_fails_even_with_an_old_result(monkeypatch, tmp_path):
+    folder = tmp_path / "case"
+    folder.mkdir()
+    (folder / "result.json").write_text(json.dumps(record()))
+
+    def crash(arguments):
+        raise SystemExit(1)
+    fake_runner(monkeypatch, crash)
+    result = logic._run_case("some_case", "test_logic", folder, tmp_path, {})
+    assert result["ran"] is False and result["passed"] is False
+
+
+def test_case_result_and_settings_pass_through(monkeypatch, tmp_path):
+    def write(arguments):
+        settings = json.loads((tmp_path / "case" / "settings.json").read_text())
+        assert settings["seed"] == 7
+        (tmp_path / "case" / "result.json").write_text(json.dumps(record(passed=False, message="off")))
+    fake_runner(monkeypatch, write)
+    result = logic._run_case("some_case", "test_logic", tmp_path / "case", tmp_path, {"seed": 7})
+    assert result["ran"] is True and result["passed"] is False and result["message"] == "off"
+
+
+def test_train_raises_when_the_case_could_not_run(monkeypatch, tmp_path):
+    broken = {"case": "training_run", "passed": False, "ran": False, "figures": {}, "message": "crash"}
+    monkeypatch.setattr(logic, "run", lambda *args, **kwargs: {"training_run": broken})
+    with pytest.raises(logic.LogicError, match="could not run"):
+        logic.train(tmp_path / "p.toml", 1, tmp_path)
+
+
+def test_train_raises_on_missing_figures(monkeypatch, tmp_path):
+    partial = {"case": "training_run", "passed": False, "ran": True, "figures": {"thr_code": [0] * 8},
+               "message": "AssertionError"}
+    monkeypatch.setattr(logic, "run", lambda *args, **kwargs: {"training_run": partial})
+    with pytest.raises(logic.LogicError, match="gave no"):
+        logic.train(tmp_path / "p.toml", 1, tmp_path)
+
+
+def test_oob_sums_both_modes(monkeypatch, tmp_path):
+    def results(names, folder, jobs, options):
+        counts = {"oob_run_spacing": (4, 0), "oob_run_timing": (4, 1)}
+        return {name: {"case": name, "passed": counts[name][1] == 0, "ran": True, "message": "",
+                       "figures": {"sequences": counts[name][0], "misclassified": counts[name][1]}}
+                for name in names}
+    monkeypatch.setattr(logic, "run", results)
+    assert logic.oob(tmp_path / "p.toml", tmp_path) == {"sequences": 8, "misclassified": 1}
+
+
+def test_run_rejects_unknown_case_and_bad_jobs(tmp_path):
+    with pytest.raises(logic.LogicError, match="no such case"):
+        logic.run(["no_such_case"], tmp_path)
+    with pytest.raises(logic.LogicError, match="jobs"):
+        logic.run(["training_run"], tmp_path, jobs=0)
+
+
+# ---- case discovery ---------------------------------------------------------
+
+def test_cases_found_in_every_module():
+    table = logic.cases()
+    assert table["nominal_training_meets_thresholds"] == "test_training"
+    assert table["outputs_known_in_reset_before_clocks"] == "test_reset"
+    assert table["prbs_locks_at_every_alignment"] == "test_logic"
+    assert len(table) == len(set(table))
+
+
+def test_duplicate_case_raises(monkeypatch, tmp_path):
+    text = "@case\nasync def same(dut, options, figures):\n    pass\n"
+    for module in ("one", "two"):
+        (tmp_path / f"{module}.py").write_text(text)
+    monkeypatch.setattr(logic, "TB", tmp_path)
+    monkeypatch.setattr(logic, "MODULES", ("one", "two"))
+    with pytest.raises(logic.LogicError, match="both"):
+        logic.cases()
+
+
+def test_missing_module_raises(monkeypatch, tmp_path):
+    monkeypatch.setattr(logic, "TB", tmp_path)
+    monkeypatch.setattr(logic, "MODULES", ("absent",))
+    with pytest.raises(logic.LogicError, match="missing"):
+        logic.cases()
+
+
+# ---- synthesis log ----------------------------------------------------------
+
+CLEAN_LOG = """
+6. Printing statistics.
+
+=== elbrx_logic ===
+
+        +----------Local Count, excluding submodules.
+       27 ports
+    15363 cells
+     1243   $_DFFE_PN0P_
+"""
+
+
+def test_synth_log_cell_count():
+    assert logic.check_synth_log(CLEAN_LOG) == 15363
+
+
+@pytest.mark.parametrize("fault", [
+    "Warning: found logic loop in module elbrx_logic:",
+    "     2   $_DLATCH_P_",
+    "Latch inferred for signal `\\elbrx_train.$1' from process",
+    "u.sv:2:3: error: unknown module 'missing_thing'",
+    "ERROR: Found 1 problems in 'check -assert'.",
+])
+def test_synth_log_faults_raise(fault):
+    with pytest.raises(logic.LogicError, match="synthesis log reports"):
+        logic.check_synth_log(CLEAN_LOG + fault + "\n")
+
+
+def test_synth_log_without_count_raises():
+    with pytest.raises(logic.LogicError, match="no cell count"):
+        logic.check_synth_log("3.8. Executing PROC_DLATCH pass (convert process syncs to latches).\n")
