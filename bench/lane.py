@@ -11,25 +11,29 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from elbrx import measure, slicer, spice, transmitter  # noqa: E402
+from elbrx import logic, measure, mismatch, slicer, spice, transmitter  # noqa: E402
+from elbrx.model import blocks, build, clocks, eye, frontend  # noqa: E402
+from elbrx.model import slicer as slicer_model  # noqa: E402
+from elbrx.model.frontend import bits  # noqa: E402
 
 ROOT        = spice.ROOT
 UI          = 62.5e-12
 PERIOD_CK   = 2 * UI
 LEAD        = 16           # symbols before the checked window, for the channel's memory
 TRAIL       = 56           # symbols after it, for the channel's 1.8 ns and the deserialiser latency
-FIRST_PASS  = 64           # symbols of the window that the first pass covers
 STEP        = 0.5e-12
 CHECKED     = 127
-NOMINAL_MV  = 200.0        # outer level at the slicer inputs in the budget
-ERROR_LEVEL = 3            # the error slicer is parked on the top level
-LONGEST_DELAY = 2.6e-9     # launch to slicer input: channel 1.82 ns, pads and front end
-
-CURVE_CODES = (-128, -64, -32, 0, 32, 64, 128)
-OUTER_CODES = (-192, -160, 160, 192)
+SEED        = 1            # mismatch seed of the lane's part
+SQ_REF      = 2            # reset value of the logic's squelch reference
+PEAK        = 3            # ctle_peak for the project's channel
 
 PHASES = {"a": "0", "b": "180"}
+SLICER_NAMES = ("low", "mid", "high", "error")
 OUTPUTS = [f"{phase}_{name}{index}" for phase in PHASES for name in ("msb", "lsb", "err") for index in range(4)]
+
+FAILURES = (measure.MeasurementError, slicer.SlicerError, spice.SimulationError, logic.LogicError,
+            blocks.BlockError, build.BuildError, mismatch.MismatchError, slicer_model.SlicerModelError,
+            frontend.FrontEndError, eye.EyeError, clocks.ClockModelError)
 
 
 # ----------------------------------------------------------------------------
@@ -40,45 +44,71 @@ def code_nets(code):
     return slicer.code_pins(code).split()
 
 
-def quiet_conditions(folder, transmitter_text, codes):
+def controls(trained):
+    """Nets of rx_lane's control pins: fe_trim, ctle_peak, calibration off, sq_trim and sq_ref."""
+    return (bits(trained["fe_trim"], 6) + bits(PEAK, 2) + ["vss"] * 3 + bits(trained["sq_trim"], 6) +
+            bits(SQ_REF, 2))
+
+
+def slicer_offsets(offsets, phase):
+    """rx_phase's offset parameters of one phase's four slicers."""
+    names = [f"{phase}_{name}" for name in SLICER_NAMES]
+    return " ".join([f"os_{name}={offsets[key]:.6g}" for name, key in zip(SLICER_NAMES, names)] +
+                    [f"aux_{name}={offsets[key + '_aux']:.6g}" for name, key in zip(SLICER_NAMES, names)])
+
+
+def front_offsets(offsets):
+    return (f"os_ctle={offsets['ctle']:.6g} os_gain={offsets['cml_gain']:.6g} os_rect={offsets['squelch_rect']:.6g} "
+            f"os_rep={offsets['squelch_rep']:.6g} os_cmp={offsets['squelch_cmp']:.6g}")
+
+
+def phase_codes(codes, phase):
+    """The four codes of one phase, low, mid, high and error, from the logic's eight."""
+    first = 4 * list(PHASES).index(phase)
+    return codes[first:first + 4]
+
+
+def quiet_conditions(folder, transmitter_text, codes, trim, offsets):
     """Operating point of everything that has one, as initial conditions for the lane.
 
     The whole slice has too many bistable nodes for ngspice's operating point,
     so the lane starts from given conditions (uic). This deck holds the
     transmitter, the channel, the front end with its bias and the eight
-    slicers with their clocks low, under the same instance names as the lane,
-    and its operating point sets those nodes. Clocks, latches, dividers and
-    the squelch start from zero and settle while the first symbols cross the
-    route.
+    slicers with their clocks low, under the same instance names, codes and
+    offsets as the lane, and its operating point sets those nodes. Clocks,
+    latches, dividers and the squelch start from zero and settle while the
+    first symbols cross the route.
     """
     slicers = []
     for phase in PHASES:
         slicers += [f"Xphase_{phase} slp sln islc"]
-        slicers += ["+ " + " ".join(code_nets(codes[name])) for name in ("l", "m", "h", "e")]
-        slicers += ["+ vdd vss slicers_only"]
+        slicers += ["+ " + " ".join(code_nets(code)) for code in phase_codes(codes, phase)]
+        slicers += [f"+ vdd vss slicers_only {slicer_offsets(offsets, phase)}"]
     deck = "\n".join([
         "elbrx quiet lane",
         spice.header(),
         spice.netlist(),
         f'.include "{ROOT / "bench" / "channel.sp"}"',
         transmitter_text,
-        ".subckt front_only padp padn pk0 pk1 slp sln islc iref vdd vss",
+        ".subckt front_only padp padn t0 t1 t2 t3 t4 t5 pk0 pk1 slp sln islc iref vdd vss os_ctle=0 os_gain=0",
         "Xterm    padp padn inp inn vdd vss rx_term",
-        "Xctle    inp inn ctp ctn pk0 pk1 vss ictle vdd vss ctle",
-        "Xgain    ctp ctn slp sln vss vss vss vss vss vss vss icml vdd vss cml_gain",
+        "Xctle    inp inn ctp ctn pk0 pk1 vss ictle vdd vss ctle os_in={os_ctle}",
+        "Xgain    ctp ctn slp sln t0 t1 t2 t3 t4 t5 vss icml vdd vss cml_gain os_in={os_gain}",
         "Xbias    iref ictle icml islc isq vdd vss bias",
         "Nisq     isq isq vss vss nmos_lvt nfin=2",
         ".ends front_only",
         ".subckt slicers_only inp inn ibias",
         "+ l0 l1 l2 l3 l4 l5 l6 l7 l8 m0 m1 m2 m3 m4 m5 m6 m7 m8",
         "+ h0 h1 h2 h3 h4 h5 h6 h7 h8 e0 e1 e2 e3 e4 e5 e6 e7 e8 vdd vss",
-        "Xlow   inp inn vss l0 l1 l2 l3 l4 l5 l6 l7 l8 lowp lown ibias vdd vss slicer",
-        "Xmid   inp inn vss m0 m1 m2 m3 m4 m5 m6 m7 m8 midp midn ibias vdd vss slicer",
-        "Xhigh  inp inn vss h0 h1 h2 h3 h4 h5 h6 h7 h8 highp highn ibias vdd vss slicer",
-        "Xerror inp inn vss e0 e1 e2 e3 e4 e5 e6 e7 e8 errp errn ibias vdd vss slicer",
+        "+ os_low=0 os_mid=0 os_high=0 os_error=0 aux_low=0 aux_mid=0 aux_high=0 aux_error=0",
+        "Xlow   inp inn vss l0 l1 l2 l3 l4 l5 l6 l7 l8 lowp lown ibias vdd vss slicer os_in={os_low} os_aux={aux_low}",
+        "Xmid   inp inn vss m0 m1 m2 m3 m4 m5 m6 m7 m8 midp midn ibias vdd vss slicer os_in={os_mid} os_aux={aux_mid}",
+        "Xhigh  inp inn vss h0 h1 h2 h3 h4 h5 h6 h7 h8 highp highn ibias vdd vss slicer os_in={os_high} os_aux={aux_high}",
+        "Xerror inp inn vss e0 e1 e2 e3 e4 e5 e6 e7 e8 errp errn ibias vdd vss slicer os_in={os_error} os_aux={aux_error}",
         ".ends slicers_only",
-        f"Xchannel txp txn padp padn channel",
-        f"Xlane padp padn {' '.join(codes['peak'])} slp sln islc iref vdd vss front_only",
+        "Xchannel txp txn padp padn channel",
+        f"Xlane padp padn {' '.join(trim)} {' '.join(bits(PEAK, 2))} slp sln islc iref vdd vss "
+        f"front_only os_ctle={offsets['ctle']:.6g} os_gain={offsets['cml_gain']:.6g}",
         *slicers,
         "Vdd vdd 0 {vdd}",
         "Vss vss 0 0",
@@ -103,17 +133,16 @@ def quiet_conditions(folder, transmitter_text, codes):
     return "\n".join(conditions), line
 
 
-def lane_deck(transmitter_text, codes, clock_delay, stop, probes, conditions):
+def lane_deck(transmitter_text, codes, trained, offsets, clock_delay, stop, probes, conditions):
     """The corner's whole transistor deck: transmitter, channel, pins, slice and its loads."""
-    controls = ["vss"] * 6 + list(codes["peak"]) + ["vss"] * 3 + ["vss"] * 6 + ["vdd", "vss"]
     phases = []
     for phase, clock in PHASES.items():
         nets = (f"ck8_{clock} ck4_{clock} ck4b_{clock} " +
                 ("ck2g ck2b_0" if clock == "0" else "ck2_180 ck2b_180"))
         phases += [f"Xphase_{phase} slp sln {nets} islc"]
-        phases += ["+ " + " ".join(code_nets(codes[name])) for name in ("l", "m", "h", "e")]
+        phases += ["+ " + " ".join(code_nets(code)) for code in phase_codes(codes, phase)]
         phases += ["+ " + " ".join(f"{phase}_{name}{index}" for name in ("msb", "lsb", "err") for index in range(4)),
-                   "+ vdd vss rx_phase"]
+                   f"+ vdd vss rx_phase {slicer_offsets(offsets, phase)}"]
     loads = "\n".join(f"Xload_{net} {net} {net}_logic vdd vss logic_input" for net in OUTPUTS)
     clock = 2 * UI
     return "\n".join([
@@ -136,9 +165,9 @@ def lane_deck(transmitter_text, codes, clock_delay, stop, probes, conditions):
         "Vrst rst_source 0 pwl(0 0 600p 0 640p {vdd})",
         "Rrst rst_source rst_n 50",
         "Xlane padp padn ck0 ck180 rst_n iref",
-        "+ " + " ".join(controls),
+        "+ " + " ".join(controls(trained)),
         "+ slp sln ck8_0 ck8_180 ck4_0 ck4b_0 ck2g ck2b_0 ck4_180 ck4b_180 ck2_180 ck2b_180 ckw",
-        "+ islc sq_active vdd vss rx_lane",
+        f"+ islc sq_active vdd vss rx_lane {front_offsets(offsets)}",
         *phases,
         loads,
         ".options method=gear reltol=1e-3 klu",
@@ -208,83 +237,96 @@ def supply_power(table, start, stop, vdd):
 
 
 # ----------------------------------------------------------------------------
-# Flow
+# Model and logic
 # ----------------------------------------------------------------------------
 
-def thresholds_to_codes(levels_mv, curve, peak):
-    midpoints = [(levels_mv[index] + levels_mv[index + 1]) / 2 for index in range(3)]
-    codes = {name: slicer.code_for(value, curve) for name, value in zip("lmh", midpoints)}
-    codes["e"] = slicer.code_for(levels_mv[ERROR_LEVEL], curve)
-    codes["peak"] = peak
-    return codes, midpoints
+def lane_eye(time, volts, symbols, launch, around, thresholds=None):
+    """The eye over the checked window, as both the transistor and the model waveform are measured."""
+    window = slice(LEAD, LEAD + CHECKED)
+    return measure.eye(time, volts, symbols[window], launch[window], UI,
+                       delays=np.arange(around - UI, around + UI, STEP), thresholds=thresholds)
+
+
+def model_eye(model, offsets, trained, symbols, launch, emf):
+    """The model's noise-free eye for this part, with its front-end offset and the trim the logic found."""
+    table = model["frontend"]
+    offset = frontend.input_offset_mv(offsets, table["ctle_offset_gain"], table["cml_offset_gain"])
+    trim = frontend.trim_mv(trained["fe_trim"], table["trim_magnitude"], table["trim_positive_mv"],
+                            table["trim_negative_mv"])
+    time, volts = eye.model_waveform(model, emf, launch, PEAK, offset_mv=offset, trim_mv=trim)
+    return lane_eye(time, volts, symbols, launch, model["eye"]["delay_s"])
+
+
+def slicer_thresholds_mv(model, codes, offsets):
+    """Each slicer's threshold at its code: the transistor curve of this corner's block runs, offsets added."""
+    table = model["slicer"]
+    return [float(slicer_model.threshold_mv(code, table["codes"], table["threshold_mv"])) +
+            slicer_model.offset_mv(offsets, index, table["offset_gain"], table["aux_offset_gain"])
+            for index, code in enumerate(codes)]
 
 
 def main():
     corner = spice.current_corner()
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "lane" / corner))
     folder.mkdir(parents=True, exist_ok=True)
-    vdd = spice.corner(corner)["vdd"] if not os.environ.get("SIGNOFF_VDD") else float(os.environ["SIGNOFF_VDD"])
-    peak = ("vdd", "vdd")
+    vdd = float(os.environ.get("SIGNOFF_VDD", spice.corner(corner)["vdd"]))
+    sigma = float(os.environ.get("SIGNOFF_VTH_SIGMA", spice.corner(corner)["params"]["vth_sigma"]))
+    offsets = mismatch.offsets(SEED, sigma)
 
+    # block simulations and the model at this corner
+    model, params_path = build.corner_model(folder / "model", corner, "bench/lane.py")
+
+    # training by the logic on the model, for this part
+    trained = logic.train(params_path, SEED, folder / "training")
+    if not trained["trained"]:
+        raise logic.LogicError(f"the logic did not train part {SEED} on the model: status {trained['status']:#x}, "
+                               f"{trained['message']}")
+    codes = [int(code) for code in trained["thr_code"]]
+    print(f"# part {SEED}: trained on the model in {trained['training_us']:.2f} us, codes "
+          f"{' '.join(str(code) for code in codes)}, fe_trim {trained['fe_trim']}, sq_trim {trained['sq_trim']}, "
+          f"model threshold error {trained['threshold_error_mv']:.2f} mV")
+
+    # sampling phase from the model
     transmitter_text, sent = transmitter.far_end(lead=LEAD, trail=TRAIL, tp="txp", tn="txn")
     symbols = np.array([symbol.level for symbol in sent])
     launch = np.array([symbol.time for symbol in sent])
-    first = LEAD
+    emf = 2 * transmitter.level_voltage(symbols)
+    predicted = model_eye(model, offsets, trained, symbols, launch, emf)
+    sampling = launch[LEAD] + predicted["delay"]
+    clock_delay = clocks.source_delay(sampling, model["clocks"]["source_to_slicer_s"],
+                                      model["slicer"]["sample_delay_s"])
+    print(f"# model: eye {1e3 * predicted['height']:.2f} mV, {predicted['width_ui']:.3f} UI, centre "
+          f"{predicted['delay'] * 1e12:.1f} ps after launch; CK0 source td {clock_delay * 1e12:.1f} ps")
+
+    # the corner's whole transistor deck on the logic's codes
     stop = launch[-1] + UI
     probes = ["v(slp)", "v(sln)", "v(ck0)", "v(ck8_0)", "v(ck2g)", "i(vdd)"] + [f"v({net})" for net in OUTPUTS]
+    conditions = quiet_conditions(folder / "lane", transmitter_text, codes, bits(trained["fe_trim"], 6), offsets)
+    spice.run(lane_deck(transmitter_text, codes, trained, offsets, clock_delay, stop, probes, conditions),
+              folder / "lane", name="lane")
+    table = spice.read_table(folder / "lane" / "lane.txt")
 
-    # slicer threshold curve at this corner
-    curve = slicer.threshold_curve(folder / "slicer_curve", codes=CURVE_CODES, resolution_mv=1.0)
-    for code in OUTER_CODES:
-        try:
-            curve |= slicer.threshold_curve(folder / f"slicer_curve{code}", codes=(code,), resolution_mv=1.0)
-        except slicer.SlicerError as error:
-            print(f"# code {code} lies beyond the DAC's usable range here: {error}")
-    curve = dict(sorted(curve.items()))
-    sample = slicer.sample_delay_ps(folder / "slicer_sample") * 1e-12
-    print(f"# DAC step {slicer.step_mv(curve):.3f} mV, slicer sampling {sample * 1e12:.1f} ps after clk")
-
-    # first pass, nominal thresholds and clock
-    nominal = [-NOMINAL_MV, -NOMINAL_MV / 3, NOMINAL_MV / 3, NOMINAL_MV]
-    codes, _ = thresholds_to_codes(nominal, curve, peak)
-    clock_delay = 200e-12
-    first_stop = launch[first + FIRST_PASS] + LONGEST_DELAY
-    conditions = quiet_conditions(folder / "first", transmitter_text, codes)
-    first_run = run_lane(folder, "first", transmitter_text, codes, clock_delay, first_stop, probes, conditions)
-    window = slice(first, first + FIRST_PASS)
-    differential = first_run["v(slp)"] - first_run["v(sln)"]
-    cursor = measure.alignment(first_run["time"], differential, symbols[window], launch[window], UI, longest=LONGEST_DELAY)
-    found = measure.eye(first_run["time"], differential, symbols[window], launch[window], UI,
-                        delays=np.arange(cursor - UI, cursor + UI, STEP))
-    window = slice(first, first + CHECKED)
-    levels_mv = [1e3 * value for value in found["levels"]]
-    codes, thresholds_mv = thresholds_to_codes(levels_mv, curve, peak)
-
-    # clock placed on the eye centre
-    pin = crossings(first_run["time"], first_run["v(ck0)"], vdd / 2)
-    buffered = crossings(first_run["time"], first_run["v(ck8_0)"], vdd / 2)
-    insertion = float(np.median([buffered[buffered > edge][0] - edge for edge in pin[2:-2]]))
-    target = launch[first] + found["delay"] - insertion - sample
-    clock_delay = target - np.floor((target - 150e-12) / PERIOD_CK) * PERIOD_CK
-    print(f"# levels {', '.join(f'{value:.1f}' for value in levels_mv)} mV, thresholds "
-          f"{', '.join(f'{value:.1f}' for value in thresholds_mv)} mV, codes l {codes['l']} m {codes['m']} h {codes['h']} e {codes['e']}")
-    print(f"# eye centre {found['delay'] * 1e12:.1f} ps after launch, clock insertion {insertion * 1e12:.1f} ps, "
-          f"CK0 first edge at {clock_delay * 1e12:.1f} ps")
-
-    # second pass, the signed-off run
-    conditions = quiet_conditions(folder / "lane", transmitter_text, codes)
-    table = run_lane(folder, "lane", transmitter_text, codes, clock_delay, stop, probes, conditions)
+    # symbols, eye and power
     differential = table["v(slp)"] - table["v(sln)"]
-    result = measure.best_of(symbols, received_streams(table, vdd), first, CHECKED)
-    final = measure.eye(table["time"], differential, symbols[window], launch[window], UI,
-                        delays=np.arange(found["delay"] - UI, found["delay"] + UI, STEP),
-                        thresholds=[value * 1e-3 for value in thresholds_mv])
-    power = supply_power(table, launch[first] + final["delay"], launch[first + CHECKED - 1] + final["delay"], vdd)
+    result = measure.best_of(symbols, received_streams(table, vdd), LEAD, CHECKED)
+    thresholds = slicer_thresholds_mv(model, codes, offsets)
+    final = lane_eye(table["time"], differential, symbols, launch, predicted["delay"])
+    power = supply_power(table, launch[LEAD] + final["delay"], launch[LEAD + CHECKED - 1] + final["delay"], vdd)
+    agreement = 100 * abs(predicted["height"] - final["height"]) / final["height"] if final["height"] > 0 else None
 
-    (folder / "lane.json").write_text(json.dumps({"corner": corner, "codes": {k: v for k, v in codes.items() if k != "peak"},
-                                                  "levels_mv": levels_mv, "compare": result, "eye": final,
-                                                  "curve": curve, "sample_ps": sample * 1e12,
-                                                  "clock_delay_ps": clock_delay * 1e12}, indent=1))
+    levels_mv = [1e3 * value for value in final["levels"]]
+    for phase in PHASES:
+        first = 4 * list(PHASES).index(phase)
+        distances = [thresholds[first + index] - (levels_mv[index] + levels_mv[index + 1]) / 2 for index in range(3)]
+        print(f"# phase {PHASES[phase]}: thresholds {', '.join(f'{value:.1f}' for value in thresholds[first:first + 3])}"
+              f" mV, from the midpoints of the transistor levels by "
+              f"{', '.join(f'{value:+.1f}' for value in distances)} mV")
+    print(f"# transistor levels {', '.join(f'{value:.1f}' for value in levels_mv)} mV at "
+          f"{final['delay'] * 1e12:.1f} ps after launch, model centre {predicted['delay'] * 1e12:.1f} ps")
+    (folder / "lane.json").write_text(json.dumps({
+        "corner": corner, "seed": SEED, "codes": codes, "fe_trim": trained["fe_trim"], "sq_trim": trained["sq_trim"],
+        "levels_mv": levels_mv, "thresholds_mv": thresholds, "compare": result, "eye": final, "model_eye": predicted,
+        "clock_delay_ps": clock_delay * 1e12}, indent=1))
     print(f"# pairing {result['candidate']}, errors at {result['error_index']}")
     print(f"symbol_errors = {result['errors']}")
     print(f"symbols_checked = {result['checked']}")
@@ -292,16 +334,16 @@ def main():
     print(f"eye_width_ui = {final['width_ui']:.3f}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"energy_pj_bit = {power / 32e9 * 1e12:.4f}")
-
-
-def run_lane(folder, name, transmitter_text, codes, clock_delay, stop, probes, conditions):
-    spice.run(lane_deck(transmitter_text, codes, clock_delay, stop, probes, conditions), folder / name, name=name)
-    return spice.read_table(folder / name / "lane.txt")
+    if agreement is None:
+        print("# the transistor eye is closed, so the model's agreement is not measured", file=sys.stderr)
+        return 1
+    print(f"model_error_pct = {agreement:.2f}")
+    return 0
 
 
 if __name__ == "__main__":
     try:
-        main()
-    except (measure.MeasurementError, slicer.SlicerError, spice.SimulationError) as error:
+        sys.exit(main())
+    except FAILURES as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -10,7 +10,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 
 import lane  # noqa: E402
-from elbrx import measure, slicer  # noqa: E402
+from elbrx import measure, mismatch  # noqa: E402
+from elbrx.model.frontend import FrontEndError  # noqa: E402
 
 VDD = 0.7
 WORD = 8 * lane.UI
@@ -91,10 +92,33 @@ def test_still_outputs_fail():
         lane.received_streams(table, VDD)
 
 
-def test_codes_from_levels():
-    curve = {-256: -400.0, 0: 0.0, 255: 398.4375}
-    codes, midpoints = lane.thresholds_to_codes([-240.0, -80.0, 80.0, 240.0], curve, ("vdd", "vdd"))
-    assert midpoints == pytest.approx([-160.0, 0.0, 160.0])
-    assert (codes["l"], codes["m"], codes["h"], codes["e"]) == (-102, 0, 102, 154)
-    with pytest.raises(slicer.SlicerError):
-        lane.thresholds_to_codes([-240.0, -80.0, 80.0, 500.0], curve, ("vdd", "vdd"))
+def test_control_pins_follow_the_trained_codes():
+    nets = lane.controls({"fe_trim": 0b100101, "sq_trim": 0b000011})
+    assert len(nets) == 19
+    assert nets[:6] == ["vdd", "0", "vdd", "0", "0", "vdd"]
+    assert nets[6:8] == ["vdd", "vdd"]
+    assert nets[8:11] == ["vss"] * 3
+    assert nets[11:17] == ["vdd", "vdd", "0", "0", "0", "0"]
+    assert nets[17:] == ["0", "vdd"]
+    with pytest.raises(FrontEndError):
+        lane.controls({"fe_trim": 64, "sq_trim": 0})
+
+
+def test_each_phase_takes_its_own_codes_and_offsets():
+    codes = [-90, 1, 88, 140, -92, 2, 91, 137]
+    assert lane.phase_codes(codes, "a") == [-90, 1, 88, 140]
+    assert lane.phase_codes(codes, "b") == [-92, 2, 91, 137]
+    offsets = mismatch.offsets(0, 0.02) | {"b_mid": 0.012, "a_mid": -0.003, "b_error_aux": 0.007}
+    text = lane.slicer_offsets(offsets, "b")
+    assert "os_mid=0.012" in text and "aux_error=0.007" in text and "os_low=0 " in text
+    assert "os_mid=-0.003" in lane.slicer_offsets(offsets, "a")
+
+
+def test_transistor_thresholds_add_both_pairs_offsets():
+    model = {"slicer": {"codes": [-256, 0, 255], "threshold_mv": [-400.0, 0.0, 398.4375], "offset_gain": 1.0,
+                        "aux_offset_gain": 0.5}}
+    offsets = mismatch.offsets(0, 0.02) | {"a_low": 0.010, "a_low_aux": 0.004, "b_high": -0.006}
+    found = lane.slicer_thresholds_mv(model, [-128, 0, 0, 0, 0, 0, 64, 0], offsets)
+    assert found[0] == pytest.approx(-200.0 + 10.0 + 2.0)
+    assert found[6] == pytest.approx(398.4375 * 64 / 255 - 6.0, rel=1e-3)
+    assert found[1] == pytest.approx(0.0)
