@@ -56,11 +56,26 @@ Each note records a failure met while the slice was built, its cause and the fix
 2.9 Clock switch degenerated the mirror
    A 2-fin switch in the mirror's source compressed the difference between the sides. It is 8 slvt fins, the same as the mirror.
 
-2.10 DAC range limited by the input pair (open)
-   The StrongARM pair's differential current saturates near ±300 mV at a 0.475 V common mode, and the DAC's constant common-mode current pushes the integrating nodes into triode early, so the threshold runs away beyond about ±190 codes. The usable range is about ±280 mV at tt against the ±320 mV that the plan asks for, and the step near code 0 is about 1.2 mV against 1.3 mV. The lane's thresholds (0, ±133 mV and the top level) lie inside the usable range. Degeneration resistors of 3 kohm and 600 ohm made it worse. Not yet tried: a higher input common mode, DAC current only on the evaluating side, or an auxiliary pair (a change to the architecture).
+2.10 DAC range limited by the input pair
+   The StrongARM pair's differential current saturates near ±300 mV at a 0.475 V common mode, and the current-steering DAC's constant common-mode current pushed the integrating nodes into triode early, so the threshold ran away beyond about ±190 codes. The usable range was about ±280 mV at tt against the ±320 mV of the plan, and the step near code 0 was 1.14 mV at ff against 1.3 mV. Degeneration resistors of 3 kohm and 600 ohm made it worse. The current-steering DAC was replaced by a threshold pair (note 2.12).
 
 2.11 Threshold search not repeatable near the flip
    The lane's threshold curve at 0.05 mV resolution stopped at code 64 with the same decision at both ends of a 0.5 mV bracket. At ss the codes of 160 and above gave no flip inside a 2 mV bracket (code 192 reads near 470 mV, past the runaway of 2.10), and with doubled wire loads at ss code 0 lost its flip in a 0.55 mV bracket. A decision within about a millivolt of the flip does not repeat from one run to the next. The search now widens a narrow bracket that lost its flip to nine times its width, three times at most, and the lane measures at 1 mV resolution, which is under one DAC step. The lane takes the outer codes one at a time and leaves out, with a printed line, each code that lies beyond the usable range at that corner.
+
+2.12 Threshold pair in place of the current DAC
+   A second input pair, an exact copy of the input pair with its own clocked tail, is crossed onto the integrating nodes and driven by two R-2R ladders from the code. The two pairs compress alike, so the slicer flips where the input equals the ladder voltage, 0.6·vdd·(2·code+1)/512, even where each pair alone is saturated. The ladders hold the threshold pair's gates at 0.70 vdd, the gain stage's output common mode. The curve reaches −418.7 to 418.6 mV at tt, −397.6 to 397.7 mV at ss and −439.7 to 439.7 mV at ff, with local steps of 1.64, 1.55 and 1.72 mV a code inside ±320 mV (19 codes side by side, 0.1 mV resolution, schematic). The decision on 11 mV at ss takes 24.0 ps and the latch sets at 41.1 ps. The threshold pair brings its own offset (``os_aux``), which the mismatch run draws like every other pair.
+
+2.13 Ladder not monotonic at the sign bit
+   With 1-fin lvt bit drivers, going from code −1 to 0 moved the threshold by −6.3 mV at tt and −7.8 mV at ss, because the drivers' few kohm of on resistance sat in every switched leg but not in the end leg or the series arms. The drivers are 8/11-fin slvt inverters, the end leg has an always-on nmos and each series arm 330 ohm more. The worst step at the sign bit is within 0.23 mV of the nominal step at every corner (DC run).
+
+2.14 Shared tail slowed the decision
+   With both pairs on one 6-fin tail the decision took 27.8 ps at ss (37.3 ps with doubled wire loads), because the tail is a switch in triode and each pair got less current. The threshold pair has its own tail, and both tails are 10 fins (24.0 ps).
+
+2.15 Threshold search not repeatable off the DAC's common mode
+   At a 0.475 V input common mode and 0.1 mV resolution, codes near the ends lost their flip three times in a row, as in note 2.11. The searches that feed the model run at the corner's 0.70 vdd common mode, where they converge at 0.1 mV.
+
+2.16 Decision noise of the slicer (open)
+   The model's ``.noise`` estimate of the slicer is 6.1 mV rms at tt and 7.0 mV at ss, from 2-fin input pairs that integrate for only 4 to 7 ps on about 0.3 fF. It dominates the model's error-rate estimate, which reaches 1e-11.4 at tt and only 1e-4.3 at ss (model bench, estimate with the noise and jitter that it states). The eye on transistors is not affected, because the kit's devices are silent in transient. Larger input pairs would lower the noise at a cost in input capacitance and decision time, and have not been tried.
 
 3 Front end
 ===========
@@ -136,3 +151,68 @@ The lane was not first closed on behavioural stand-ins. Each block was brought u
 6.5 No data with doubled wire loads at ss (open)
    The stretch run of the lane at ss with every wire load doubled (``wire_scale = 2``, CI run of ``signoff run``) gave levels of −202, −76, 63 and 213 mV at the slicer inputs, close to the plain ss run, but none of the six pairings of the deserialiser outputs matched the symbols sent. The front end is therefore not the cause. The likely cause is the timing of the latch, decoder and first deserialiser stage against the divided clocks, which both slow with the wire loads. It has not been simulated block by block yet.
 
+
+7 Model
+=======
+
+The model's parameters come from block simulations that each bench makes at its own corner (``elbrx/model/blocks.py``). The notes below are failures met while those simulations were brought up.
+
+7.1 Slicer ``.noise`` at clock high
+   The operating point with the clock high is the latched state, with the integrating nodes at 44 mV and the input pair in triode, and it gave 0.13 V of input-referred noise. The noise run holds the integrating nodes just below vdd through the subcircuit's own node names and reads their currents, which is the state early in the evaluation.
+
+7.2 Clock buffer jitter from ``.noise`` at mid-rail
+   The chain's DC gain amplified low-frequency noise to 50 mV rms at its output. The jitter is taken from the input-referred density over the band of the input edge, divided by the edge's slope.
+
+7.3 Clock insertion deck slow and failing
+   The dividers' operating point needed source stepping and took 82 CPU s. The deck now starts its transient from zero with the dividers held in reset (14 s). The loaded buffer's mid-rail operating point failed at ff, so the noise run uses the bare buffer, whose input-referred density matches the loaded one at tt.
+
+7.4 Squelch calibration decision read too early
+   Taken 0.6 ns after the calibration switches closed, the decision read active at zero added offset, because chop-edge charge settles into the filter nodes for over a nanosecond. The decision is taken at 2 ns.
+
+7.5 Squelch comparator's own threshold
+   The nominal part flips between trim codes 32 and 33 although its DC input crosses zero between 31 and 32. The comparator's own threshold, about +2 mV at tt, is measured from decisions at five added offsets and carried in the model.
+
+7.6 Front-end gain at power-up
+   Before the coupling capacitors charge, the pins sit low and the ctle tails fall into triode, and the front end's gain rises 1.8 times at a pins' common mode of 0.35 V (2.8 times at 0.29 V). A calibration taken then is scaled by that factor. The model carries gain and offset against the pins' common mode, and the logic flags such a start (note 8.3).
+
+7.7 Squelch against the pins' common mode
+   The squelch comparator's input moves from −142 mV at a 0.43 V common mode to +195 mV at 0.49 V, so a tap about 40 mV above its settled value would flag with no signal. After power-up the squelch reads quiet until the common mode recovers. The model carries this dependence as a static table.
+
+7.8 Charging time constant
+   The coupling capacitors charge through the termination's centre tap with a time constant of 123 µs at tt (140 at ss, 105 at ff), not the 112 µs first estimated, because the estimate left out the two termination legs and the far end's resistance. The required reset hold of 1 ms is still more than seven time constants at ss.
+
+7.9 Outer codes of the old DAC
+   Codes ±256 found no flip inside ±600 mV with the current-steering DAC, and a straight extrapolation gave ±495 mV. Such codes are bounded at the search span. With the threshold pair every code flips.
+
+7.10 Calibration null left out of the model
+   The model first held the slicer inputs at exactly zero in slicer calibration, so it could not see a mismatch of the gain stage's calibration sinks, although the block simulation measures the difference that they leave. The measured mean difference is now the slicer input in calibration, so a sink mismatch moves every zero code, and with it every threshold, in the model as on transistors.
+
+8 Logic
+=======
+
+8.1 Flip check beside the flip failed on noise
+   With 5.4 to 6.1 mV rms of slicer noise on the model against a 1.5 to 1.7 mV step, the majority at the code beside the flip is a coin toss, and 16% of searches set a fail bit in a Python simulation of the search. The flip is checked 4 codes either side for slicers and one step either side for the squelch and front-end trims. The calibration residual stayed 0.64 mV rms.
+
+8.2 Midpoints in codes missed the threshold row
+   With an interim parameter set whose DAC steepened from 1.2 to 2.0 mV a code, midpoints taken in codes missed their level midpoints by up to 10.85 mV. The logic holds a 33-point curve of threshold against code in registers, and midpoints and the front-end centre are formed in 1/8 mV. With the threshold pair the curve is close to a straight line and the correction changes little.
+
+8.3 Early reset release trained silently
+   With the pins at 0.35 V the squelch stayed quiet while the slicers saw data at 1.75 times the gain, so the shunt search ran on a live line and, in a faulted copy, its flip check passed by chance. The line check also counts slicer decisions beyond the presets. A live line skips the shunt search, and signal with a quiet squelch sets ``line_mismatch`` in the status register.
+
+8.4 Timing change stalled a search
+   A write to the timing register in mid-step stalled the search until its stage timed out, because the step counter was compared for equality. It is compared with ``>=``.
+
+8.5 Icarus too slow
+   Ten microseconds of simulation took 10.6 s, because loop-based functions (interleave, recurrence check, population counts) were evaluated on every word. Static wiring, vector XOR and bit-parallel counts brought it to 2.3 s, and the cocotb clock runs in the simulator (``impl="gpi"``).
+
+8.6 Block-local variable became a loop
+   A variable declared inside one branch of an ``always_comb`` case was turned by read_slang into a combinational loop rather than a latch, so a latch check by cell type alone would have missed it. It became a continuous assignment, and the synthesis check also runs ``check -assert`` after ``proc``.
+
+8.7 Four-sigma front-end case railed the trim
+   Moving the mean of all four levels by −120 mV moved the inner levels by 135 mV, past the trim's ±133 mV, because the outer levels compress. The cases set the front-end offset as the shift of the inner levels, which is what the trim centres.
+
+8.8 Level beyond the error slicer's reach trained silently
+   An error slicer whose own offset left the top level beyond its DAC's last code stopped its estimate at that code, and the logic reported the part trained with its high threshold 13.8 mV from the midpoint (cocotb case with a −209 mV error-slicer offset, tt parameter set). The same happened to parts with ordinary offsets once the DAC's range was cut by a ladder slip. A level estimate within one code of either end code now fails the pass like an out-of-order one, so the part is flagged and re-armed instead.
+
+8.9 Level estimates follow the median (open)
+   The sign-sign update settles where half of a level's samples lie above the error slicer, which is the median of that level's cluster, while the threshold row measures from the mean of each level. The clusters are skewed by the residual interference, so the mid threshold sits below the midpoint of the inner levels' means by 1.8 mV at tt and 5.3 mV at ss (model, noise-free PRBS7 clusters of the tt and ss parameter sets). With the dither of the loop this leaves the worst threshold 5.75 mV from its midpoint at ss (``model`` bench, four parts), inside the 6 mV row by 0.25 mV. Less interference at ss, or an estimate of the mean (a dithered error slicer), would widen the margin. Neither has been tried.

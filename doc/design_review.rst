@@ -9,7 +9,7 @@ elbrx design review
 1 Findings
 ==========
 
-The plan was read against the specification by reviewers who had no part in it, working by hand arithmetic on concrete cases. A second reading of the plan added cases R1 to R5. The table below gives each failing case, its severity, the fix taken into the design and the test or run that covers it. A run named as "not built yet" does not exist in the project yet, and the finding is open until it does.
+The plan was read against the specification by reviewers who had no part in it, working by hand arithmetic on concrete cases. A second reading of the plan added cases R1 to R5, and a reading of the first lane against the amended plan added DR13 to DR18. The table below gives each failing case, its severity, the fix taken into the design and the test or run that covers it. A run named as "not built yet" does not exist in the project yet, and the finding is open until it does.
 
 .. list-table::
    :header-rows: 1
@@ -24,22 +24,22 @@ The plan was read against the specification by reviewers who had no part in it, 
      - A divider reset driven from CKW stops CKW and can never be released, so training hangs.
      - high
      - The chip reset is retimed on CK0 in rst_sync and holds the dividers. The logic's reset is released 16 CKW edges later, and training never touches the dividers.
-     - ``bench/clock_startup.sp`` (transistor start-up of rx_clocks at tt and ss, run by ``tests/test_review_runs.py``). The logic's reset test is not built yet.
+     - ``bench/clock_startup.sp`` (transistor start-up of rx_clocks at tt and ss, run by ``tests/test_review_runs.py``), and the logic's reset test in Icarus (cases ``outputs_known_in_reset_before_clocks``, ``outputs_known_after_release_with_unknown_inputs`` and ``reset_asserts_without_a_clock_edge`` of the ``logic`` bench, which also checks release on the 16th CKW edge).
    * - DR2
      - A threshold DAC of ±220 mV cannot reach an outer level at ±200 mV with 20 mV of slicer offset.
      - high
-     - 9-bit DAC, step 1.3 to 3.0 mV at every corner, range at least ±320 mV.
-     - DAC curve of ``elbrx/slicer.py`` at each corner in the lane bench. Unmet so far: the usable range ends near ±280 mV at tt and near code 150 at ss (design note 2.10). The model run with offsets at 4 sigma is not built yet.
+     - 9-bit DAC, step 1.3 to 3.0 mV at every corner, range at least ±320 mV. The current-steering DAC could not reach it and was replaced by a threshold pair driven from R-2R ladders (design note 2.12).
+     - Curve of 19 codes at tt, ss and ff (±418.7, ±397.6 and ±439.7 mV, local steps 1.55 to 1.73 mV a code), ``tests/test_slicer.py`` (the ends beyond ±320 mV with steps in range at tt), the DAC curve in the ``model`` and ``lane`` benches at every corner, cocotb case ``slicer_offsets_4_sigma_train`` and ``top_level_beyond_the_error_slicer_is_flagged``.
    * - DR3
      - The ctle and cml_gain pair offsets (about 30 mV sigma at the slicers) were never trimmed.
      - high
      - 6-bit front-end trim into the cml_gain loads, calibrated against the trimmed middle slicer.
-     - Front-end trim range in ``bench/frontend_ac.sp``. The offset bench and the cocotb case at 4 sigma are not built yet.
+     - Front-end trim range in ``bench/frontend_ac.py``, the ``offset`` bench's front-end residual over 20 seeds at every corner, and cocotb cases ``front_end_offset_3_sigma`` and ``front_end_offset_4_sigma``.
    * - DR4
      - Training on an idle line times out and leaves the thresholds off with no retraining.
      - high
      - Adaptation waits for 1 µs of squelch activity, writes thresholds only for ordered estimates, and re-arms on time-out.
-     - Not built yet (cocotb cases on the logic).
+     - cocotb cases ``idle_line_then_data_trains``, ``oob_sequence_then_data_trains`` and ``adaptation_without_convergence_is_flagged``.
    * - DR5
      - A squelch trim taken with data on the line trims the data away.
      - high
@@ -54,12 +54,12 @@ The plan was read against the specification by reviewers who had no part in it, 
      - With all thresholds at 0 mV after calibration, the inner levels are never decided.
      - high
      - Thresholds are preset to 0 and ±thr_default, and the level pass runs twice.
-     - Not built yet (cocotb case with levels 30% off nominal).
+     - cocotb cases ``levels_30_percent_low_train`` and ``levels_30_percent_high_train``.
    * - DR8
      - The 6 mV threshold budget did not close and the sign-sign loop limit-cycled.
      - high
      - One update per level every 4 CKW, 64-update averages, one rounding, a 1.75 LSB budget.
-     - Not built yet (thresholds row on the model with the logic).
+     - The ``thresholds`` row of the ``model`` bench at every corner (four mismatch seeds, loop latency of two CK2G cycles in the model), and cocotb case ``nominal_training_meets_thresholds``.
    * - DR9
      - A 55 ps decision leaves too little of the 62.5 ps evaluation to set the SR latch at ss.
      - high
@@ -74,7 +74,7 @@ The plan was read against the specification by reviewers who had no part in it, 
      - A calibration that cannot succeed reports success.
      - medium
      - Each search ends with a flip check, and a rail code or no flip sets the fail bit.
-     - Not built yet (cocotb case where calibration can't succeed). The squelch bench's trim ends with the flip check.
+     - cocotb case ``calibration_failure_sets_fail_bit``. The squelch bench's trim ends with the flip check.
    * - DR12
      - A burst starting just after a CKW edge is flagged 8 ns late at ss.
      - high
@@ -84,17 +84,17 @@ The plan was read against the specification by reviewers who had no part in it, 
      - One chip resets while its partner keeps sending PAM4. A 100 ohm shunt across loads of about 115 ohm leaves 30% of the signal, and a 64-decision majority then follows the data, not the offset, so trims can be off by more than 10 mV. The ctle shunt has the same fault across the terminated line.
      - high
      - In cml_gain, ``cal`` turns off the gain pair and feeds both loads equal currents from a matched pair of sinks, so the slicer inputs are equal whatever the line carries. The ctle shunt leaves 82 mV of 100 mV on an active line, so the front-end trim must come from the mean of the adapted levels when the line is active. That rule belongs to the logic.
-     - ``bench/frontend_ac.py`` (cal null with the pins driven ±0.8 V, 0.02 mV at tt). Training with data present from reset is not built yet.
+     - ``bench/frontend_ac.py`` (cal null with the pins driven ±0.8 V, 0.02 mV at tt). On a live line the logic skips the shunt search and takes the front-end trim from the error slicer's 3/8 and 5/8 points: cocotb cases ``front_end_offset_small_positive``, ``front_end_offset_small_negative``, ``front_end_offset_3_sigma`` and ``front_end_offset_4_sigma``, all with data from reset.
    * - R2
      - After power-up with discharged 100 nF coupling capacitors, the tap divider (562 ohm Thevenin) charges them with a 112 µs time constant, so a 20 µs training runs with the pins near 0.07 V and stores a meaningless front-end trim.
      - high
      - The chip reset must be held for at least 1 ms after both ends' supplies and common modes are stable (about nine time constants). This is a requirement on the user, stated in the datasheet.
-     - Not built yet (a start-up case with discharged capacitors).
+     - cocotb cases ``power_up_with_reset_held_1_ms_trains`` and ``power_up_with_early_release_is_flagged`` (the model charges the capacitors with the simulated 123 µs time constant at tt).
    * - R3
      - Squelch calibration steps that read 0, 1, 0, 0, 1, 0 give burst starts 408 ns apart, which spacing mode reports as a reset-class OOB sequence on an idle line.
      - medium
      - The OOB qualifier is held in reset while ``cal_sq`` is set and until the squelch has settled afterwards.
-     - Not built yet (a logic case that checks for no OOB report during calibration).
+     - cocotb case ``no_oob_report_during_calibration``.
    * - R4
      - CKW is made from CK2G by a transistor divide-by-four and reaches the logic later than CK2G, so a CK2G flip-flop's output can be captured by the wrong CKW edge while a flow that treats the clocks as aligned reports positive hold slack.
      - high
@@ -104,4 +104,34 @@ The plan was read against the specification by reviewers who had no part in it, 
      - The DAC current enters after the slicer's input pair, so the code for a voltage follows the pair's compression. A midpoint taken in codes between levels of 67 and 200 mV with 5% cubic compression lands 2.4 mV from the true midpoint, which breaks the 6 mV budget.
      - high
      - Thresholds are set from each slicer's simulated code-to-threshold curve at the corner, not from one step. The lane bench already interpolates the measured curve. The model must take the same curve, and the logic must correct the midpoint if the budget with a nonlinearity term does not close.
-     - Lane bench (threshold curve at each corner). The model part is not built yet.
+     - The model interpolates each corner's measured curve (monotone cubic), and the logic forms midpoints in voltage through a 33-point curve held in its registers (design note 8.2). The ``thresholds`` row of the ``model`` bench and the ``lane`` bench's printed distance of each transistor threshold from its level midpoint.
+   * - DR13
+     - No device carries a junction area or perimeter. The kit's cards are bulk FinFET models whose junction capacitance is zero only while ASEJ, ADEJ, PSEJ and PDEJ are zero, so every margin is optimistic by about the size of the wire loads.
+     - high
+     - Area and perimeter per fin from the kit's design rules, stated once and given to every device.
+     - Not built yet. The README's earlier statement that the models carry no junction capacitance was wrong and has been corrected.
+   * - DR14
+     - The lane lost every word at ss with doubled wire loads. The first demux2 is centred in its window by a clock buffer delay matched to the data path, which leaves about 8 ps of setup at ss against 19 ps.
+     - high
+     - Decoded symbols and error bits are retimed on the slicer clock before the first demux2, and every deserialiser stage keeps 15% of its window as setup and hold margin.
+     - Not built yet (``deser_margin`` bench at both wire scales).
+   * - DR15
+     - ``fe_trim`` is sign-magnitude and ``sq_trim`` offset binary with inverted polarity, so a search written for two's complement ends next to code 0 with a residual of about −100 mV on every part with a positive offset.
+     - high
+     - Each code's encoding and polarity is tabulated, and every search works in its own code's encoding.
+     - cocotb cases ``front_end_offset_small_positive``, ``front_end_offset_small_negative``, ``squelch_offset_positive`` and ``squelch_offset_negative``. The planted logic fault drives ``fe_trim`` in two's complement and is caught by the ``logic`` bench.
+   * - DR16
+     - On a line carrying data from reset, a front-end offset of 3 sigma puts no symbol below the preset lower threshold, so the level pass for level 0 times out on every restart.
+     - high
+     - The error slicer finds the 3/8 and 5/8 points of the signal's distribution, which land on the inner levels, and ``fe_trim`` is set from their mean before the presets.
+     - cocotb cases ``front_end_offset_3_sigma`` and ``front_end_offset_4_sigma``, with data from reset.
+   * - DR17
+     - With junction areas the slicer's integrating nodes grow from about 0.57 to 0.84 fF, which takes the decision at ss to about 36 ps, past the 35 ps budget.
+     - medium
+     - The slicer timing run and the lane are repeated with junction areas before any other margin is claimed.
+     - Not built yet (``slicer_timing`` at ss with junction areas).
+   * - DR18
+     - The CPU table left out the reruns at doubled wire load, the deserialiser margin runs and the threshold curves, about 400 CPU minutes in all.
+     - medium
+     - Only the locked stretch row runs at twice the wire load in CI, and the full sweep at twice the wire load is a make target with recorded results. Each bench's time is read from the sign-off report.
+     - CI time and each bench's time in the README. The make target at doubled wire loads is not built yet.

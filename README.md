@@ -11,7 +11,7 @@ elbrx is a 16 GBd PAM4 receiver slice (32 Gb/s) for a short board link between t
  CK0/CK180 (8 GHz, 50 ohm) ─ clk_buf ─ slicers │ div2 ─ div2 ─ deser4 (4 GHz, 2 GHz) │ div2 ─ div2 ─ CKW (500 MHz) │ rst_n ─ rst_sync ─ dividers ───────┘
 ```
 
-Each leaf block is one ngspice subcircuit in `netlist/`, with the reason for each device's size beside it and a stated wire load on every net (0.15 fF on a local net, 0.2 fF/µm over a stated length on the nets that travel), scaled by the corner's `cap_scale` and `wire_scale`. The kit's device models carry no junction capacitance, so no junction areas are given. The levels above them (`deser4`, `rx_phase`, `rx_clocks`, `rx_lane`) are included by the benches. The logic (training, calibration, adaptation, OOB qualifier, PRBS checker) and the symbol-level model are not built yet.
+Each leaf block is one ngspice subcircuit in `netlist/`, with the reason for each device's size beside it and a stated wire load on every net (0.15 fF on a local net, 0.2 fF/µm over a stated length on the nets that travel), scaled by the corner's `cap_scale` and `wire_scale`. The kit's transistor cards are bulk FinFET models whose junction capacitance appears only once a device is given its junction area and perimeter (`ASEJ`, `ADEJ`, `PSEJ`, `PDEJ`). No netlist gives them yet, so every figure below lacks the drain and source junction capacitance, which is about the size of the wire loads. This unmet rule is listed in `signoff/pending`. The levels above them (`deser4`, `rx_phase`, `rx_clocks`, `rx_lane`) are included by the benches. The logic (training, calibration, adaptation, OOB qualifier, PRBS checker) and the symbol-level model are not built yet.
 
 ## 2 Results
 
