@@ -63,7 +63,7 @@ Each note records a failure met while the slice was built, its cause and the fix
    The lane's threshold curve at 0.05 mV resolution stopped at code 64 with the same decision at both ends of a 0.5 mV bracket. At ss the codes of 160 and above gave no flip inside a 2 mV bracket (code 192 reads near 470 mV, past the runaway of 2.10), and with doubled wire loads at ss code 0 lost its flip in a 0.55 mV bracket. A decision within about a millivolt of the flip does not repeat from one run to the next. The search now widens a narrow bracket that lost its flip to nine times its width, three times at most, and the lane measures at 1 mV resolution, which is under one DAC step. The lane takes the outer codes one at a time and leaves out, with a printed line, each code that lies beyond the usable range at that corner.
 
 2.12 Threshold pair in place of the current DAC
-   A second input pair, an exact copy of the input pair with its own clocked tail, is crossed onto the integrating nodes and driven by two R-2R ladders from the code. The two pairs compress alike, so the slicer flips where the input equals the ladder voltage, 0.6·vdd·(2·code+1)/512, even where each pair alone is saturated. The ladders hold the threshold pair's gates at 0.70 vdd, the gain stage's output common mode. The curve reaches −418.7 to 418.6 mV at tt, −397.6 to 397.7 mV at ss and −439.7 to 439.7 mV at ff, with local steps of 1.64, 1.55 and 1.72 mV a code inside ±320 mV (19 codes side by side, 0.1 mV resolution, schematic). The decision on 11 mV at ss takes 24.0 ps and the latch sets at 41.1 ps. The threshold pair brings its own offset (``os_aux``), which the mismatch run draws like every other pair.
+   A second input pair, an exact copy of the input pair with its own clocked tail, is crossed onto the integrating nodes and driven by two R-2R ladders from the code. The two pairs compress alike, so the slicer flips where the input equals the ladder voltage, 0.6·vdd·(2·code+1)/512, even where each pair alone is saturated. The ladders hold the threshold pair's gates at 0.70 vdd, the gain stage's output common mode. The curve reaches −418.7 to 418.6 mV at tt, −397.6 to 397.7 mV at ss and −439.7 to 439.7 mV at ff, with local steps of 1.64, 1.55 and 1.72 mV a code inside ±320 mV (19 codes side by side, 0.1 mV resolution, schematic). The decision on 11 mV at ss takes 24.0 ps and the latch sets at 41.1 ps. The threshold pair brings its own offset (``os_aux``), which the mismatch run draws like every other pair. The DAC still sets the threshold by steering current into the integrating nodes, but through a pair driven by a ladder voltage instead of through switched binary sources, which is a change to the plan's slicer.
 
 2.13 Ladder not monotonic at the sign bit
    With 1-fin lvt bit drivers, going from code −1 to 0 moved the threshold by −6.3 mV at tt and −7.8 mV at ss, because the drivers' few kohm of on resistance sat in every switched leg but not in the end leg or the series arms. The drivers are 8/11-fin slvt inverters, the end leg has an always-on nmos and each series arm 330 ohm more. The worst step at the sign bit is within 0.23 mV of the nominal step at every corner (DC run).
@@ -152,6 +152,15 @@ The lane was not first closed on behavioural stand-ins. Each block was brought u
    The stretch run of the lane at ss with every wire load doubled (``wire_scale = 2``, CI run of ``signoff run``) gave levels of −202, −76, 63 and 213 mV at the slicer inputs, close to the plain ss run, but none of the six pairings of the deserialiser outputs matched the symbols sent. The front end is therefore not the cause. The likely cause is the timing of the latch, decoder and first deserialiser stage against the divided clocks, which both slow with the wire loads. It has not been simulated block by block yet.
 
 
+6.6 Lane placed by the model
+   The lane no longer measures its own levels and eye centre in a first pass. It takes the model's eye centre, clock insertion delay and slicer sampling delay to place CK0, and the codes that the logic found on the model for mismatch seed 1. At every corner the transistor eye centre fell within 1.5 ps of the model's (CI run of ``signoff run``), and the lane carried all 127 symbols with no error.
+
+6.7 Thresholds on transistors further from their midpoints than on the model (open)
+   The model puts the outer levels a few millivolts off the transistors' (at tt −235.1 and 239.3 mV against −219.3 and 236.5 mV in the lane), probably because its compression is a static curve of the front end while the lane's levels also carry the slicers' kickback and the dynamic compression of the outer symbols. That cause has not been confirmed by a run. Thresholds that lie within 3.5 mV of their midpoints on the model lie up to 7.1, 6.5 and 8.2 mV from the midpoints of the transistor levels at tt, ss and ff (CI run, seed 1), the high threshold each time. The specification holds the thresholds on the model, and the eye on transistors stays open by 61.9 mV at ss, but the model's outer levels are its weakest part. A pulse response taken from a transistor transient rather than an AC run would carry the dynamic compression. It has not been tried.
+
+6.8 No result with doubled wire loads at ss
+   The stretch run at ss with every wire load doubled stopped in the model's block simulations, because the squelch calibration deck's comparator output read 0.321 V, no logic level, within its 2 ns decision time. A lane run at tt with doubled wire loads (``signoff sim``, model and training completed) made 4 symbol errors with an open eye of 92.2 mV and 0.384 UI at the slicer inputs, which points again at the deserialiser's timing (note 6.5).
+
 7 Model
 =======
 
@@ -216,3 +225,21 @@ The model's parameters come from block simulations that each bench makes at its 
 
 8.9 Level estimates follow the median (open)
    The sign-sign update settles where half of a level's samples lie above the error slicer, which is the median of that level's cluster, while the threshold row measures from the mean of each level. The clusters are skewed by the residual interference, so the mid threshold sits below the midpoint of the inner levels' means by 1.8 mV at tt and 5.3 mV at ss (model, noise-free PRBS7 clusters of the tt and ss parameter sets). With the dither of the loop this leaves the worst threshold 5.75 mV from its midpoint at ss (``model`` bench, four parts), inside the 6 mV row by 0.25 mV. Less interference at ss, or an estimate of the mean (a dithered error slicer), would widen the margin. Neither has been tried.
+
+9 Offset bench
+==============
+
+9.1 Slicer decks stopped at larger time steps
+   A largest time step of 4 ps at ff, and 8 ps even before the first clock edge at tt, failed with "Timestep too small" on a static node such as a ladder driver output or the clock pin. The cause was not found. The decks use 3 ps, whose thresholds stayed within 0.02 mV of 1 ps runs for seed 1 at every corner.
+
+9.2 Front-end operating point slow with the default solver
+   The deck of 21 front-end chains, each loaded by eight slicers and the squelch, took 397 CPU s with the default sparse solver and 30 s with KLU, with the same values.
+
+9.3 Icarus start-up per part
+   Each Icarus run spent about 7 s importing the model's packages inside cocotb's embedded Python (numpy alone took 1.0 s there against 0.18 s in the venv's interpreter) against 1.4 s of simulation. Several parts now run in one simulation, each from a chip reset with its own model.
+
+9.4 Parts sharing a simulation drew different noise
+   The second part of a shared run came out with codes one step off from the same part run alone, because its noise draws were shifted by one CKW. Reset is asserted a cycle earlier and the model is swapped 200 ps after a CKW edge, and a part then gives the same codes alone and in a shared run.
+
+9.5 Residual set by the model's majority, not by the transistors
+   Most of the residual comes from the search on the model, whose slicer decision noise of 6 to 7 mV rms against a 1.6 mV step leaves about 1.1 mV rms a step after a 64-decision majority (the model's own thresholds at the found codes reach 3.85 mV at ss). The transistor thresholds differ from the model's at the same codes by +0.27 ± 0.29 mV at tt, +0.30 ± 0.17 mV at ss and −0.53 ± 0.26 mV at ff. The worst residuals are 3.23, 4.30 and 2.57 mV (CI run).

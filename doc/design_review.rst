@@ -69,7 +69,7 @@ The plan was read against the specification by reviewers who had no part in it, 
      - A 64-decision majority on transistors costs about 7 CPU hours a corner.
      - high
      - One decision per search step on transistors, and the majority stays in the logic on the model.
-     - The CI run's own time, recorded in the README (2290 s on 8 cores).
+     - The ``offset`` bench searches each slicer's threshold on transistors with one decision per step, 712 to 749 CPU s a corner for 20 parts (CI run). The CI run's own time and each bench's time are recorded in the README.
    * - DR11
      - A calibration that cannot succeed reports success.
      - medium
@@ -134,4 +134,4 @@ The plan was read against the specification by reviewers who had no part in it, 
      - The CPU table left out the reruns at doubled wire load, the deserialiser margin runs and the threshold curves, about 400 CPU minutes in all.
      - medium
      - Only the locked stretch row runs at twice the wire load in CI, and the full sweep at twice the wire load is a make target with recorded results. Each bench's time is read from the sign-off report.
-     - CI time and each bench's time in the README. The make target at doubled wire loads is not built yet.
+     - CI time and each bench's time in the README (2698 s on 8 cores, past the 30-minute aim). The make target at doubled wire loads is not built yet.

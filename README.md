@@ -1,6 +1,6 @@
 # elbrx
 
-elbrx is a 16 GBd PAM4 receiver slice (32 Gb/s) for a short board link between two accelerators, designed at transistor level on the ASAP7 predictive FinFET kit at 0.7 V ±5% from 0 to 105 °C. It takes the differential signal at its two pins through a CTLE and a gain stage to two half-rate phases of StrongARM slicers, and delivers the symbols on transistor 1:4 deserialisers at 2 GHz. A squelch detector at the pins tells out-of-band bursts from electrical idle in the manner of SATA and SAS OOB signalling, with no compliance claimed. The design is pre-layout: every figure below comes from schematic simulation or from the Python model, and says which.
+elbrx is a 16 GBd PAM4 receiver slice (32 Gb/s) for a short board link between two accelerators, designed at transistor level on the ASAP7 predictive FinFET kit at 0.7 V ±5% from 0 to 105 °C. It takes the differential signal at its two pins through a CTLE and a gain stage to two half-rate phases of StrongARM slicers, and delivers the symbols on transistor 1:4 deserialisers at 2 GHz to its own logic, which makes a 64-bit word at 500 MHz. The logic calibrates every offset, trains the slicer thresholds from a roaming error slicer and checks PRBS7. A squelch detector at the pins tells out-of-band bursts from electrical idle, and the logic qualifies them in the manner of SATA and SAS OOB signalling, with no compliance claimed. The design is pre-layout: every figure below comes from schematic simulation or from the Python model, and says which.
 
 ## 1 Block diagram
 
@@ -8,92 +8,223 @@ elbrx is a 16 GBd PAM4 receiver slice (32 Gb/s) for a short board link between t
  far-end TX ─ channel (8 dB at 8 GHz, 100 nF AC coupling) ─┬─ PADP/PADN ─ rx_term ─ ctle ─ cml_gain ─┬─ phase 0   : 3 data + 1 error slicer ─ sr_latch ─ gray_dec ─ 3 × deser4 ─┐
                                                           │                                       └─ phase 180 : 3 data + 1 error slicer ─ sr_latch ─ gray_dec ─ 3 × deser4 ─┤ 24 outputs
                                                           └─ squelch (rectifier, chopped replica, comparator at CKW) ──────────────────────── sq_active ───────────┤ at 2 GHz
- CK0/CK180 (8 GHz, 50 ohm) ─ clk_buf ─ slicers │ div2 ─ div2 ─ deser4 (4 GHz, 2 GHz) │ div2 ─ div2 ─ CKW (500 MHz) │ rst_n ─ rst_sync ─ dividers ───────┘
+ CK0/CK180 (8 GHz, 50 ohm) ─ clk_buf ─ slicers │ div2 ─ div2 ─ deser4 (4 GHz, 2 GHz) │ div2 ─ div2 ─ CKW (500 MHz) │ rst_n ─ rst_sync ─ dividers ───────┤
+ ─────────────────────────────────────────────────────────────────────────────────── logic line ──────────────────────────────────────────────────────────────────────┤
+ elbrx_logic (CK2G, CKW): 1:4 to a 64-bit word, PRBS7 checker, offset calibration, threshold adaptation, OOB qualifier, training sequencer, registers ─ codes back ┘
 ```
 
-Each leaf block is one ngspice subcircuit in `netlist/`, with the reason for each device's size beside it and a stated wire load on every net (0.15 fF on a local net, 0.2 fF/µm over a stated length on the nets that travel), scaled by the corner's `cap_scale` and `wire_scale`. The kit's transistor cards are bulk FinFET models whose junction capacitance appears only once a device is given its junction area and perimeter (`ASEJ`, `ADEJ`, `PSEJ`, `PDEJ`). No netlist gives them yet, so every figure below lacks the drain and source junction capacitance, which is about the size of the wire loads. This unmet rule is listed in `signoff/pending`. The levels above them (`deser4`, `rx_phase`, `rx_clocks`, `rx_lane`) are included by the benches. The logic (training, calibration, adaptation, OOB qualifier, PRBS checker) and the symbol-level model are not built yet.
+Each leaf block is one ngspice subcircuit in `netlist/`, with the reason for each device's size beside it and a stated wire load on every net (0.15 fF on a local net, 0.2 fF/µm over a stated length on the nets that travel), scaled by the corner's `cap_scale` and `wire_scale`. The levels above them (`deser4`, `rx_phase`, `rx_clocks`, `rx_lane`) are included by the benches. The kit's transistor cards are bulk FinFET models whose junction capacitance appears only once a device is given its junction area and perimeter (`ASEJ`, `ADEJ`, `PSEJ`, `PDEJ`). No netlist gives them yet, so every figure below lacks the drain and source junction capacitance, which is about the size of the wire loads. This unmet rule is listed in `signoff/pending`.
+
+Each slicer's threshold DAC is a current-steering threshold pair: a second input pair, matched to the first and crossed onto the integrating nodes, steers its clocked tail current between them as set by two R-2R ladders from the 9-bit code. Because the two pairs compress alike, the slicer flips where the input equals the ladders' differential voltage, and the threshold reaches ±398 mV at ss with a step of 1.55 mV a code. It replaced the plan's binary current sources steered into the integrating nodes, which could not reach ±320 mV (design notes 2.10 and 2.12).
+
+The logic (`rtl/`, top `elbrx_logic`) is synthesisable SystemVerilog. The symbol-level model (`elbrx/model/`) takes every parameter from block simulations that each bench makes at its own corner, and the logic runs in Icarus under cocotb with its loops closed around the model. The transistor lane and the offset bench run on the codes that the logic found on the model for the same mismatch seed.
 
 ## 2 Results
 
-The table below lists each figure of the specification, the run that made it, and whether it comes from the schematic or the model. Rows marked not built stand in `signoff/pending`.
+The table below lists each row of the specification with its figure at every corner where it is judged. Every figure comes from one CI run of `signoff run signoff/elbrx.toml` on a fresh clone (2698 s on 8 cores, SIGNOFF OPEN with 23 of 29 rows met and every planted fault caught), on the schematic netlists without junction areas, and says whether the schematic or the model made it. The lane runs the part of mismatch seed 1 (an offset of 20 mV sigma on every input pair) on the codes that the logic found on the model for that part.
 
 | specification row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| PRBS7 symbols in error, 127 checked | 0 | 0 | 0 | 0 | schematic, lane bench |
-| smallest eye height at the slicer inputs | ≥ 40 mVppd at ss | 95.1 | 61.1 | 98.2 | schematic, lane bench |
-| eye width at its threshold | ≥ 0.25 UI at ss | 0.39 | 0.41 | 0.47 | schematic, lane bench |
-| differential return loss, 100 MHz to 8 GHz | ≥ 8 dB | 11.2 | 9.9 | 12.1 | schematic, return_loss bench |
-| slicer offset after trim | ≤ 10 mV | not built | | | |
-| squelch misses at 200 mVppd (4 phases, nominal and 2 seeds) | 0 | 0 | 0 | 0 | schematic, squelch bench |
-| squelch flags at 50 mVppd and idle (87 decisions a part) | 0 | 0 | 0 | 0 | schematic, squelch bench |
-| squelch on delay, worst | ≤ 8 ns | 2.54 | 2.64 | 2.48 | schematic, squelch bench |
-| squelch off delay, worst | ≤ 8 ns | 3.52 | 4.10 | 2.98 | schematic, squelch bench |
-| thresholds after training | ≤ 6 mV | not built | | | model |
-| receiver power | ≤ 19 mW at tt | 5.14 | 4.15 | 6.59 | schematic, lane bench |
-| energy per bit | ≤ 0.6 pJ/bit at tt | 0.161 | 0.130 | 0.206 | schematic, lane bench |
-| stretch: eye width with doubled wire loads | ≥ 0.25 UI at ss | | no value | | schematic, lane bench |
-| model against transistors, eye height | ≤ 20% | not built | | | |
-| logic bench, reset test, flow slack | | not built | | | |
+| PRBS7 symbols in error, 127 checked (254 bits) | 0 | 0 | 0 | 0 | schematic, `lane` |
+| smallest eye height at the slicer inputs | ≥ 40 mVppd at ss | 91.3 | 61.9 | 93.9 | schematic, `lane` |
+| eye width at its threshold | ≥ 0.25 UI at ss | 0.400 | 0.408 | 0.480 | schematic, `lane` |
+| differential return loss, 100 MHz to 8 GHz | ≥ 8 dB | 11.2 | 9.8 | 12.1 | schematic, `return_loss` |
+| slicer offset after trim, worst of 20 seeds × 8 slicers | ≤ 10 mV | 3.23 | 4.30 | 2.57 | schematic at the model's codes, `offset` |
+| squelch misses at 200 mVppd (4 phases, nominal and 2 seeds) | 0 | 0 | 0 | 0 | schematic, `squelch` |
+| squelch flags at 50 mVppd and idle | 0 | 0 | 0 | 0 | schematic, `squelch` |
+| squelch on delay, worst | ≤ 8 ns | 2.54 | 2.64 | 2.48 | schematic, `squelch` |
+| squelch off delay, worst | ≤ 8 ns | 3.52 | 4.10 | 2.98 | schematic, `squelch` |
+| thresholds from their level midpoints after training, worst of 4 parts | ≤ 6 mV | 3.52 | 5.75 | 3.62 | model with the logic, `model` |
+| training time, worst of 4 parts | ≤ 20 µs | 11.5 | 12.5 | 12.0 | model with the logic, `model` |
+| OOB sequences misclassified, of 8 (both classes, both modes) | 0 | 0 | 0 | 0 | model with the logic, `model` |
+| receiver power | ≤ 19 mW at tt | 5.26 | 4.26 | 6.79 | schematic, `lane` |
+| energy per bit | ≤ 0.6 pJ/bit at tt | 0.164 | 0.133 | 0.212 | schematic, `lane` |
+| model against transistors, smallest eye height | ≤ 20% | 0.75 | 8.25 | 4.32 | model and schematic, `lane` |
+| logic bench failures, of 33 cases | 0 | 0 | | | RTL in Icarus around the model, `logic` |
+| unknown outputs after reset | 0 | 0 | | | RTL in Icarus, `logic` |
+| routed logic: violations, derate, slack at slow and fast corners | | not built | | | |
+| stretch: estimated bit error rate, −log10 | ≥ 12 | 11.4 | 4.3 | 14.8 | model estimate, `model` |
+| stretch: eye width with doubled wire loads | ≥ 0.25 UI at ss | | no value | | schematic, `lane` |
 
-The lane figures come from the CI run of `signoff run` on a fresh clone (the squelch figures from `bench/squelch.py` run by hand at each corner, the same script that `signoff run` executes, and the return-loss figures from `signoff sim` at each corner), all on the schematic netlists without mismatch (the squelch bench adds two mismatch seeds). The lane's power is the average supply power of every block of the slice over the 127 checked symbols, with the bias reference included and the bench's transmitter and clock sources excluded.
+The front end's residual offset after its trim, which no row judges, is at most 3.65, 3.82 and 3.28 mV at tt, ss and ff over the same 20 parts (schematic at the model's codes, `offset`). On transistors the lane's thresholds lie within 7.1, 6.5 and 8.2 mV of the midpoints of the transistor levels beside them at tt, ss and ff, the largest being the high threshold each time. The model puts the outer levels a few millivolts off the transistors' (at tt −235.1 and 239.3 mV against −219.3 and 236.5 mV), so thresholds that are within 6 mV on the model are up to 8.2 mV off on transistors (design note 6.7).
 
-With every wire load doubled at ss, the lane carries no data: the front end's levels and eye centre are as at ss, but none of the pairings of the deserialiser outputs matches the symbols sent, so the stretch row prints no value (design note 6.5).
+The lane checks 127 PAM4 symbols (254 bits) of PRBS7 in one transistor run at each corner. That proves the lane carries data, not any error rate: ngspice's devices are silent in transient, and 254 bits bound nothing near 1e-12. The error-rate row is the model's estimate with the noise and jitter of section 4. With every wire load doubled the stretch run at ss stopped in the model's block simulations (the squelch calibration deck read no logic level), and a run of the lane at tt with doubled wire loads (`signoff sim`) made 4 symbol errors with an eye of 92.2 mV and 0.384 UI at the slicer inputs, so the deserialiser's timing remains the suspect (design note 6.5, `review-DR14` in `signoff/pending`).
 
-The eye at the slicer inputs at tt is drawn in `doc/img/eye_tt.png` (lane bench at tt, schematic, 127 symbols, made by `bench/plot_eye.py`), and the channel's loss in `doc/img/channel_loss.png` (channel model and its fit, made by `bench/make_channel.py`).
+The eyes at the slicer inputs are drawn in `doc/img/eye_tt.png`, `eye_ss.png` and `eye_ff.png` (the lane runs of that CI run, schematic, 127 symbols, made by `bench/plot_eye.py CORNER FOLDER`), and the channel's loss in `doc/img/channel_loss.png` (channel model and its fit, made by `bench/make_channel.py`).
 
-The lane bench checks 127 PAM4 symbols (254 bits) of PRBS7 in one transistor run at each corner. That proves the lane carries data, not any error rate: ngspice's devices are silent in transient, and 254 bits bound nothing near 1e-12.
+## 3 Logic
 
-## 3 Using it
+### 3.1 Ports
+
+The logic's ports are listed below. The deserialiser outputs carry symbol k of phase 0 in bit 2k and symbol k of phase 180 in bit 2k+1, bit 0 the earliest.
+
+| port | direction | width | meaning |
+|---|---|---|---|
+| `ck2g` | in | 1 | 2 GHz clock from the transistor dividers |
+| `ckw` | in | 1 | 500 MHz word clock, made from CK2G by the transistor divide-by-four |
+| `rst_n` | in | 1 | chip reset, asserted asynchronously, released after 16 CKW edges |
+| `d_msb`, `d_lsb`, `d_err` | in | 8 each | Gray bits and error-slicer bits of both phases on CK2G |
+| `sq_active` | in | 1 | squelch comparator output, one decision per CKW |
+| `thr_code` | out | 72 | eight 9-bit two's-complement slicer codes, slicer k = 4·phase + (0 low, 1 mid, 2 high, 3 error) in bits 9k+8..9k |
+| `fe_trim` | out | 6 | front-end trim, sign-magnitude, bit 5 the sign, bit 5 clear moving the offset positive |
+| `sq_trim` | out | 6 | squelch trim, offset binary, a higher code lowering the threshold |
+| `sq_ref` | out | 2 | squelch reference, 0 during squelch calibration |
+| `cal_slc`, `cal_fe`, `cal_sq` | out | 1 each | calibration switches of the slicer inputs, the CTLE inputs and the squelch inputs |
+| `ctle_peak` | out | 2 | CTLE peaking code |
+| `rx_word` | out | 64 | 32 symbols on CKW, symbol k in bits 2k+1..2k as {msb, lsb}, symbol 0 the earliest |
+| `rx_valid`, `trained` | out | 1 each | word valid, and training finished with no fail or time-out bit |
+| `oob_detect`, `oob_class` | out | 1 each | one-CKW pulse per qualified OOB sequence, class 0 the reset class and 1 the longer class |
+| `psel`, `penable`, `pwrite`, `paddr[7:0]`, `pwdata[31:0]`, `prdata[31:0]`, `pready` | | | APB-style register port on CKW |
+
+### 3.2 Training
+
+After reset the logic calibrates the slicers with `cal_slc` set (low, mid and error slicers of both phases together with the high slicers parked at +255, then the high slicers with the low ones parked at −256), the squelch comparator with `cal_sq` set and the reference at 0, and on an idle line the front end with `cal_fe` set. Each search is a successive approximation in its own code's encoding with a majority of 64 decisions a step, and ends with a flip check 4 codes either side for slicers and one step either side for the trims. A search that rails or sees no flip sets its fail bit and restores the default code. Every slicer keeps its calibrated zero code, and every later threshold is that zero code plus a relative code.
+
+Once `sq_active` has held for 1 µs, the error slicers find the 5/8 and 3/8 points of the signal's distribution, which land on the inner levels, and `fe_trim` is stepped until their centre lies within half a trim step. The data thresholds are then preset to 0 and ±`thr_default`, and two passes of sign-sign level estimation follow, each level updated at most once every 4 CKW and averaged over its last 64 updates. After each pass the thresholds go to the midpoints of adjacent estimates, formed in voltage through a 33-point curve of threshold against code held in the registers, but only while the estimates are ordered with at least half the nominal spacing and none sits within one code of the error slicer's end codes. A stage that fails or times out sets its status bit, restores the default codes and waits for data again.
+
+### 3.3 OOB qualifier
+
+The qualifier samples `sq_active` on CKW. A burst is a run of active decisions and an idle a run of quiet ones, and spacing is measured from one burst start to the next. In spacing mode a sequence is reported at the burst start that completes the pair count of consecutive in-window spacings of one class. In timing mode it is reported when the idle after the last burst (the negation) reaches its minimum, with every burst in the burst window and every idle between them in one class's window. A change of mode or pair count restarts the qualifier, and it is held in reset while `cal_sq` is set and for 64 CKW after.
+
+### 3.4 Registers
+
+The register block is given below. Times are in CKW cycles of 2 ns, and W1C marks bits cleared by writing 1.
+
+| address | name | bits and meaning | reset |
+|---|---|---|---|
+| 0x00 | CONTROL | [0] restart, write 1 to recalibrate, clears the fail bits; [2:1] ctle_peak; [4:3] sq_ref outside calibration; [5] OOB mode (0 spacing, 1 timing); [9:6] OOB pair count (below 2 acts as 2) | 0, 3, 2, 0, 4 |
+| 0x04 | STATUS | [0] trained; [1] done; [5:2] stage (0 start, 1 low, mid and error slicers, 2 high slicers, 3 squelch, 4 line check, 5 shunt search, 6 wait for data, 7 front end on data, 8 and 9 adaptation passes, 10 done); [13:6] slicer fail bits, bit 6+k for slicer k; [14] squelch fail; [15] front-end fail; [16] adaptation fail, W1C; [17] line mismatch (squelch quiet while the slicers see signal), W1C; [24:18] time-outs, W1C (slicers, squelch, line check, shunt, front end on data, pass 1, pass 2); [31:25] re-arm count | 0 |
+| 0x08 | THRESHOLD | [8:0] thr_default, codes | 74 |
+| 0x0C | TIMING | [3:0] CKW skipped after a code change; [15:8] squelch settle, CKW; [23:16] front-end trim step, 1/8 mV | 4, 8, 34 |
+| 0x10 | OOB_BURST | [9:0] minimum, [25:16] maximum | 41, 65 |
+| 0x14 | OOB_IDLE_0 | reset-class idle window, [9:0] minimum, [25:16] maximum | 147, 172 |
+| 0x18 | OOB_IDLE_1 | longer-class idle window | 467, 492 |
+| 0x1C | OOB_SPACE_0 | reset-class spacing window | 200, 225 |
+| 0x20 | OOB_SPACE_1 | longer-class spacing window | 520, 545 |
+| 0x24 | OOB_NEGATION | negation minimum, reset class [9:0], longer class [25:16] | 175, 495 |
+| 0x28 | OOB_COUNT | reports of class 0 [15:0] and class 1 [31:16]; any write clears | 0 |
+| 0x2C | PRBS_STATUS | [0] locked; [1] phase order swapped; [31:16] losses of lock | 0 |
+| 0x30 | PRBS_ERRORS | symbol errors; any write clears | 0 |
+| 0x34 | TRAIN_TIME | CKW from reset release or restart to done | 0 |
+| 0x40 to 0x5C | SLICER_k | [8:0] present code, [24:16] calibrated zero code | 0 |
+| 0x60 | TRIMS | [5:0] fe_trim, [13:8] sq_trim, [17:16] sq_ref, [20] cal_slc, [21] cal_fe, [22] cal_sq, [25:24] ctle_peak | |
+| 0x64 to 0x80 | LEVEL_j | j = 4·phase + level, sum of the last 64 estimates in 1/64 codes above the error slicer's zero | 0 |
+| 0x84 to 0xC4 | CURVE_j | two curve points a word in [13:0] and [29:16] (0xC4 holds point 32 only), point i the threshold at code −256 + 16i in 1/8 mV | 1.8 mV a code |
+
+The reset values of THRESHOLD, TIMING and CURVE suit a typical part, and the firmware is expected to write them from the part's characterisation. The benches write them from the model's nominal part at their corner. `make synth` synthesises the logic with Yosys to 27,969 generic cells with no latch and no unknown module.
+
+## 4 Model
+
+The model is a Python package with one module a block: `channel` (the route's pulse response from its S-parameters), `frontend` (the linear response of rx_term, ctle and cml_gain for each peaking code, the compression curve, offsets, the trim curve, the shunt's leakage, and gain and offset against the pins' common mode at power-up), `slicer` (each corner's code-to-threshold curve, offset gains of the input and threshold pairs, decision noise), `clocks` (insertion delay and jitter), `squelch` (threshold, trim, calibration decision and edges), `eye` (the noise-free eye and the statistical eye with the estimated error rate), and `slice` with `line`, the logic-facing model that the cocotb bench drives. `elbrx/model/blocks.py` holds every block simulation, 189 to 245 CPU seconds a corner on three ngspice runs side by side in the CI run.
+
+The error-rate estimate assumes Gaussian noise at the slicer inputs of the front end's and the slicer's simulated rms noise together (6.2 mV at tt, 7.1 mV at ss, from `.noise` runs), and 0.30 ps rms of sampling jitter, the clock buffer's 17 to 32 fs rms (from a `.noise` run) with 0.3 ps assumed at the far end because the bench transmitter is ideal. It is an estimate from the model only, with those assumptions, and no run in the project proves an error rate.
+
+## 5 Using it
 
 Two commands do all the set-up on a fresh machine. `make` runs the main job, the lane at the typical corner (`make lane CORNER=ss` for another corner), and `make test` passes the tests. Both create `.venv` with the Python packages of `requirements.txt` first.
 
 | command | what it does |
 |---|---|
-| `make` | the whole transistor lane at tt through `signoff sim` |
-| `make test` | the pytest suite (measurements, channel, transmitter, block polarity checks) |
-| `make return-loss`, `make squelch` | one bench at `CORNER` |
+| `make` | the model, the logic's training and the whole transistor lane at tt through `signoff sim` |
+| `make test` | the pytest suite |
+| `make model`, `make offset`, `make return-loss`, `make squelch` | one bench at `CORNER` |
+| `make logic` | the logic's cocotb bench and reset test in Icarus |
+| `make synth` | Yosys synthesis of the logic, failing on a latch or unknown module |
 | `make channel` | regenerates `bench/channel.sp` and `doc/img/channel_loss.png` from the channel model |
 | `make signoff` | `signoff run signoff/elbrx.toml`, every bench at every corner |
 
-The machine needs ngspice 45, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 with `venv`, and `signoff`. `.ci/run` installs what it can and stops with a message where a tool is missing.
+The machine needs ngspice 45, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog, Yosys with `read_slang`, Python 3.11 with `venv`, and `signoff`. `.ci/run` installs what it can and stops with a message where a tool is missing.
 
-## 4 Sign-off
+## 6 Sign-off
 
 `signoff` is a tool that the project needs. It runs the project's benches at the locked corners (tt, ss at 0.665 V and 105 °C, ff at 0.735 V and 0 °C) and holds each figure to the specification's limits in `signoff/elbrx.limits.toml`, a copy of the locked file that the project never edits. Only SIGNOFF PASS on the last line of `signoff run signoff/elbrx.toml` is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every row, cell and planted fault that is not met or not built yet, each with its reason.
 
-CI (`.ci/run`) builds the environment, runs `make test`, prints `signoff/pending`, runs `signoff run` on each configuration in `signoff/`, and prints its own run time. A whole CI run on a fresh clone took 2290 s on 8 cores, of which the tests took 190 s. The lane runs four times in it (tt, ss, ff and ss with doubled wire loads for the stretch row), each about 20 CPU minutes.
+CI (`.ci/run`) builds the environment, synthesises the logic, runs `make test`, prints `signoff/pending`, runs `signoff run` on each configuration in `signoff/`, and prints its own run time.
 
-## 5 Benches
+The CI run behind section 2 took 2698 s on 8 cores: about 120 s to build the environment and synthesise the logic, 248 s for the 364 tests, 1701 s for the specification's rows and 629 s for the three planted faults. That is past the 30-minute aim. The benches' wall times in that run, with every bench sharing the 8 cores, are given below.
+
+| bench | tt | ss | ff | note |
+|---|---|---|---|---|
+| `lane` | 1646 s | 1621 s | 1701 s | the ss run with doubled wire loads stopped after 144 s |
+| `squelch` | 1032 s | 1016 s | 768 s | about 1400 CPU s in ngspice a corner |
+| `offset` | 628 s | 615 s | 671 s | 712 to 749 CPU s a corner against a budget of 600 |
+| `model` | 441 s | 432 s | 294 s | block simulations 189 to 245 CPU s a corner |
+| `logic` | 378 s | | | no corner, 2 jobs |
+| `return_loss` | 7 s | 3 s | 6 s | |
+
+The lanes set the length of the specification's part, and the faults run after it. The planted fault `circuit-model` reruns the `model` bench at every corner.
+
+## 7 Benches
+
+The benches are listed below with the figures that they print.
 
 | bench | kind | what it prints |
 |---|---|---|
-| `lane` (`bench/lane.py`) | command, every cell | `symbol_errors`, `symbols_checked`, `eye_height_mv`, `eye_width_ui`, `power_mw`, `energy_pj_bit` |
+| `model` (`bench/model.py`) | command, every cell | block simulations and the model at the corner, then training of four mismatch seeds by the logic on the model, and OOB sequences of both classes in both modes: `threshold_error_mv`, `training_us`, `oob_sequences`, `oob_errors`, `ber_exponent`, and the model's `eye_height_mv`, `eye_width_ui`, `noise_mv`, `jitter_ps` |
+| `lane` (`bench/lane.py`) | command, every cell | the same model, training of seed 1 by the logic on it, then the whole transistor lane with that part's offsets on every input pair, the logic's codes and the model's sampling phase: `symbol_errors`, `symbols_checked`, `eye_height_mv`, `eye_width_ui`, `power_mw`, `energy_pj_bit`, `model_error_pct`, and each threshold's distance from the midpoint of the transistor levels beside it |
+| `offset` (`bench/offset.py`) | command, every cell | the same model, calibration of seeds 1 to 20 by the logic on it, then each slicer's threshold on transistors at the code found, one decision per search step, and the front end's residual at the trim found: `residual_worst_mv`, `seeds`, `fe_residual_worst_mv` |
+| `logic` (`bench/logic.py`) | command, no corner | every cocotb case and the reset test: `failures`, `cases`, `unknown_outputs` |
 | `return_loss` (`bench/return_loss.sp`) | AC deck | `rl_worst_db`, the smallest differential return loss from 100 MHz to 8 GHz |
 | `squelch` (`bench/squelch.py`) | command | `missed_200mv`, `false_50mv`, `on_delay_ns`, `off_delay_ns`, `trim_seeds` |
 | `slicer_timing` (`bench/slicer_timing.sp`) | transient deck | `decision_ps`, `sr_pulse_ps`, `latch_set_ps`, `gray_valid_ps` (design-review run DR9) |
 | `clock_startup` (`bench/clock_startup.sp`) | transient deck | `ckw_first_edge_ns`, `ck4_skew_ps`, `ck2_skew_ps`, `clock_power_mw` (design-review run DR1) |
 
-The lane bench works in two transistor passes at the corner it is given. A threshold curve of one slicer is measured first, at codes from −128 to 128 together and at ±160 and ±192 one at a time, leaving out (with a printed line) any outer code that lies beyond the DAC's usable range at that corner. The first pass runs the whole lane with nominal codes on 64 symbols, and the bench takes from it the four PAM4 levels at the slicer inputs and the eye centre. The data thresholds are set to the midpoints of adjacent levels, and the error slicer to the top level, each by interpolating the measured curve. CK0 is placed so that the slicers sample the eye centre, using the clock insertion delay seen in the first pass and the slicer's own sampling delay. Until the logic exists, these codes and this phase stand in for what training would find. The second pass runs the same deck on all 127 symbols and its results are the ones printed. Both passes start from given conditions, because the operating point of the whole slice does not converge in ngspice (section 6.2 of the design notes).
+The lane starts its transient from given conditions, because the operating point of the whole slice does not converge in ngspice (design note 6.2). CK0 is placed so that the slicers sample at the model's eye centre, from the model's clock insertion delay and the slicer's sampling delay, so the lane shows the model's timing as well as the logic's codes working on transistors.
 
-The two design-review benches print figures that no specification row judges, so `signoff run` does not run them. `tests/test_review_runs.py` runs them in CI and holds them to the plan: DR9 asks for a decision within 35 ps on 11 mV at ss and the latch set inside the 62.5 ps evaluation, and the slicer gives 24.7 ps and 41.9 ps there. DR1 asks that the dividers start from the chip reset alone, with phase 180 one half period behind phase 0, and at tt the first CKW edge follows reset release by 0.81 ns with a lag of 62.7 ps. `make deser-timing` runs `bench/deser_timing.sp` (deserialiser bits and its setup and hold search, about 850 CPU seconds) and `bench/frontend_ac.py` prints the CTLE peaking, front-end gain, compression, trim and power. Neither runs in CI.
+The two design-review benches print figures that no specification row judges, so `signoff run` does not run them. `tests/test_review_runs.py` runs them in CI and holds them to the plan: DR9 asks for a decision within 35 ps on 11 mV at ss and the latch set inside the 62.5 ps evaluation, and the slicer gives 24.0 ps and 41.1 ps there. DR1 asks that the dividers start from the chip reset alone, with phase 180 one half period behind phase 0. `make deser-timing` runs `bench/deser_timing.sp` (deserialiser bits and its setup and hold search, about 850 CPU seconds) and `bench/frontend_ac.py` prints the CTLE peaking, front-end gain, compression, trim and power. Neither runs in CI.
 
-## 6 Operating requirements
+The logic's cocotb cases are listed below. Each is self-checking, runs with fixed seeds and a bounded number of cycles, and is counted in `failures` if it fails.
 
-The chip reset must be held for at least 1 ms after the supplies of both ends and the common mode at the pins are stable. The 100 nF coupling capacitors charge through the termination's centre tap with a time constant of about 112 µs, and calibration taken earlier would trim a front end whose inputs have not reached their common mode.
+| case | what it shows |
+|---|---|
+| `outputs_known_in_reset_before_clocks`, `outputs_known_after_release_with_unknown_inputs`, `reset_asserts_without_a_clock_edge` | reset test: no unknown output, release on the 16th CKW edge |
+| `registers_reset_write_and_read` | reset values, writes and reads, W1C bits, restart |
+| `prbs_locks_at_every_alignment`, `prbs_counts_injected_errors_and_relocks` | the checker locks at all 32 offsets in both phase orders and counts an injected error |
+| `oob_timing_mode_windows`, `oob_spacing_mode_windows`, `oob_pair_count_change`, `oob_mode_change_mid_sequence` | every window just inside and just outside, and the restarts |
+| `nominal_training_meets_thresholds`, `training_run` | thresholds within 6 mV of the level midpoints within 20 µs |
+| `calibration_run` | calibration alone on an idle line, as the offset bench uses it |
+| `adaptation_without_convergence_is_flagged` | inner levels squeezed together: flagged, never trained |
+| `top_level_beyond_the_error_slicer_is_flagged` | a level estimate held at the DAC's end code: flagged, never trained |
+| `calibration_failure_sets_fail_bit` | a slicer offset beyond its DAC: fail bit and default code |
+| `idle_line_then_data_trains`, `oob_sequence_then_data_trains` | training waits for data |
+| `levels_30_percent_low_train`, `levels_30_percent_high_train` | presets and two passes reach levels 30% off nominal |
+| `front_end_offset_small_positive`, `front_end_offset_small_negative`, `front_end_offset_3_sigma`, `front_end_offset_4_sigma` | the front-end trim on data from reset, in its sign-magnitude encoding |
+| `slicer_offsets_4_sigma_train` | slicer offsets at 4 sigma |
+| `squelch_offset_positive`, `squelch_offset_negative` | the squelch trim in its offset-binary encoding |
+| `no_oob_report_during_calibration` | the qualifier is held while the squelch is trimmed |
+| `power_up_with_reset_held_1_ms_trains`, `power_up_with_early_release_is_flagged` | discharged coupling capacitors |
+| `line_that_never_idles` | 5000 words of data with no OOB report and no re-arm |
+| `oob_run_spacing`, `oob_run_timing` | OOB sequences through the model's squelch, as the model bench uses them |
 
-The CTLE peaking code for the lane's channel is 11 (pk1 = pk0 = 1). The front-end trim t5..t0 is sign-magnitude (t5 the sign), and the slicer threshold codes are two's complement (c8 the sign).
+## 8 Planted faults
 
-## 7 Layout of the project
+Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project. Its first lines say that it is a deliberate test bug.
+
+| fault | slip | caught by |
+|---|---|---|
+| `circuit` (`pad_esd_twice.patch`) | pad and ESD capacitance entered twice in rx_term | `return_loss` |
+| `circuit-model` (`ladder_pullup.patch`) | the slicer ladders' pull-ups entered as 25 kohm in place of 75 kohm, which cuts the DAC's reach to about 245 mV | `training_time` on the model: parts whose top level lies beyond the error slicer's reach are flagged and never train |
+| `logic` (`fe_trim_twos_complement.patch`) | the front-end trim driven in two's complement | `logic_bench` |
+
+## 9 Operating requirements
+
+The chip reset must be held for at least 1 ms after the supplies of both ends and the common mode at the pins are stable. The 100 nF coupling capacitors charge through the termination's centre tap with a time constant of 123 µs at tt and 140 µs at ss (model bench, from the pins' common-mode resistance and the far end's), and calibration taken earlier would trim a front end whose inputs have not reached their common mode. A release before then is flagged by the logic (line mismatch or a failed stage), not trained silently.
+
+The CTLE peaking code for the project's channel is 3 (pk1 = pk0 = 1).
+
+## 10 Layout of the project
 
 | folder | contents |
 |---|---|
 | `netlist/` | one subcircuit a file, the leaf cells and the levels above them |
 | `bench/` | ngspice decks and command benches, the generated channel subcircuit |
-| `elbrx/` | Python: ngspice runs, channel model, transmitter, slicer and squelch measurements, eye and symbol comparison |
-| `tests/` | pytest, with the project's own inputs in `tests/cases/` |
+| `rtl/` | the logic, one module a file |
+| `tb/` | the cocotb bench and reset test, and the model's parameter set at tt (`model_tt.toml`, generated by `bench/model.py --save`) |
+| `elbrx/` | Python: ngspice runs, channel model, transmitter, mismatch seeds, measurements, the logic's runner, and the model in `elbrx/model/` |
+| `tests/` | pytest, with the project's own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | design review, design notes and plots |
 
-## 8 Packages
+## 11 Packages
 
-The Python packages are numpy, scipy, scikit-rf, matplotlib, pytest and cocotb, installed from the package registry into `.venv`. cocotb is not used yet.
+The Python packages are numpy, scipy, scikit-rf, matplotlib, pytest and cocotb, installed from the package registry into `.venv`.
