@@ -76,8 +76,13 @@ def main():
     # Slicer thresholds at the found codes, on transistors
     # ------------------------------------------------------------------------
     before = cpu_seconds()
+    # Each search starts around the model's threshold of the part at its code.
+    saved = params.load(params_path)
+    modelled = {seed: [SliceModel(saved, drawn[seed], Line.idle()).threshold_mv(k, found[seed]["zero_code"][k])
+                       for k in range(8)] for seed in offset.SEEDS}
     parts = {seed: offset.slicer_parts(found[seed]["zero_code"], drawn[seed]) for seed in offset.SEEDS}
-    residuals = offset.slicer_residuals(folder / "slicers", parts, corner, common_mode, jobs=JOBS)
+    residuals = offset.slicer_residuals(folder / "slicers", parts, corner, common_mode, jobs=JOBS,
+                                        expected=modelled)
     spent["slicer decks"] = sum(cpu_seconds()) - sum(before)
 
     # ------------------------------------------------------------------------
@@ -105,9 +110,7 @@ def main():
     value, seed, index = offset.worst(residuals)
     print(f"# worst slicer {mismatch.SLICERS[index]} of seed {seed} at code {found[seed]['zero_code'][index]:+d}: "
           f"{residuals[seed][index]:+.2f} mV")
-    saved = params.load(params_path)
-    errors = np.array([[residuals[seed][k] - SliceModel(saved, drawn[seed], Line.idle()).threshold_mv(
-        k, found[seed]["zero_code"][k]) for k in range(8)] for seed in offset.SEEDS])
+    errors = np.array([[residuals[seed][k] - modelled[seed][k] for k in range(8)] for seed in offset.SEEDS])
     print(f"# transistor less model threshold at the found codes: mean {errors.mean():+.2f} mV, "
           f"sd {errors.std():.2f} mV, from {errors.min():+.2f} to {errors.max():+.2f} mV")
     fe_value, fe_seed, _ = offset.worst(frontend)

@@ -101,6 +101,9 @@ Each note records a failure met while the slice was built, its cause and the fix
 3.7 Calibration common mode
    Fixed-current calibration sinks put the cml_gain output at 0.428 V at ss against 0.462 V in operation. In calibration the servo moves to the sinks, which holds the common mode within 6 mV.
 
+3.8 CTLE over-peaked at code 3 for the project's channel
+   The lane ran at peaking code 3 from its first bring-up. The model's noise-free eye of the lane pattern, taken for each code from the pulse responses that the ``model`` bench stores (parameter sets of the CI run of ``signoff run``, block simulations at code 3), was taller and wider at code 2 at every corner: 110.1 mV and 0.440 UI against 96.4 mV and 0.376 UI at tt, 65.3 mV and 0.424 UI against 64.2 mV and 0.392 UI at ss, 113.1 mV and 0.512 UI against 100.4 mV and 0.472 UI at ff. Code 3 over-equalises the 8 dB route, and the overshoot of each pulse skews the level clusters (note 8.9). The ctle alone peaks by 6.15 dB at 8.58 GHz over a DC gain of −2.78 dB at code 2, against 7.13 dB at code 3 (``bench/frontend_ac.py --corner tt``), which is nearer the plan's +5 dB near 8 GHz over −3 dB. The logic's reset value of ``ctle_peak`` and the code of every bench are now 2. On transistors with the logic's codes for seed 1 (``signoff sim ... lane --corner ss``) the ss eye went from 61.9 mV and 0.408 UI to 63.7 mV and 0.424 UI with no symbol error, and the model's agreement from 8.25% to 6.86%. The peaking is a register, so a user with another route sets it there; the logic does not adapt it.
+
 4 Clocks and deserialiser
 =========================
 
@@ -223,8 +226,8 @@ The model's parameters come from block simulations that each bench makes at its 
 8.8 Level beyond the error slicer's reach trained silently
    An error slicer whose own offset left the top level beyond its DAC's last code stopped its estimate at that code, and the logic reported the part trained with its high threshold 13.8 mV from the midpoint (cocotb case with a −209 mV error-slicer offset, tt parameter set). The same happened to parts with ordinary offsets once the DAC's range was cut by a ladder slip. A level estimate within one code of either end code now fails the pass like an out-of-order one, so the part is flagged and re-armed instead.
 
-8.9 Level estimates follow the median (open)
-   The sign-sign update settles where half of a level's samples lie above the error slicer, which is the median of that level's cluster, while the threshold row measures from the mean of each level. The clusters are skewed by the residual interference, so the mid threshold sits below the midpoint of the inner levels' means by 1.8 mV at tt and 5.3 mV at ss (model, noise-free PRBS7 clusters of the tt and ss parameter sets). With the dither of the loop this leaves the worst threshold 5.75 mV from its midpoint at ss (``model`` bench, four parts), inside the 6 mV row by 0.25 mV. Less interference at ss, or an estimate of the mean (a dithered error slicer), would widen the margin. Neither has been tried.
+8.9 Level estimates follow the median
+   The sign-sign update settles where half of a level's samples lie above the error slicer, which is the median of that level's cluster, while the threshold row measures from the mean of each level. The clusters are skewed by the residual interference, and at peaking code 3 the mid threshold sat below the midpoint of the inner levels' means by 1.8 mV at tt and 5.3 mV at ss (model, noise-free PRBS7 clusters of the tt and ss parameter sets of the CI run), which left the worst threshold 5.75 mV from its midpoint at ss (``model`` bench, four parts), inside the 6 mV row by 0.25 mV. At code 2 (note 3.8) the clusters are less skewed: the same difference is 0.5 mV at tt and 1.4 mV at ss (parameter sets of ``bench/model.py`` at tt and ``signoff sim ... model --corner ss``), and the worst threshold at ss came to 4.85 mV, a high threshold of phase 180 whose error is the loop's dither and the two slicers' calibration residues rather than the median. An estimate of the mean (a dithered error slicer) would remove the rest of the bias; it has not been tried, because a dither wide enough to cover a cluster slows the loop far past the 20 µs of the row at one update per four CKW.
 
 9 Offset bench
 ==============
@@ -243,3 +246,6 @@ The model's parameters come from block simulations that each bench makes at its 
 
 9.5 Residual set by the model's majority, not by the transistors
    Most of the residual comes from the search on the model, whose slicer decision noise of 6 to 7 mV rms against a 1.6 mV step leaves about 1.1 mV rms a step after a 64-decision majority (the model's own thresholds at the found codes reach 3.85 mV at ss). The transistor thresholds differ from the model's at the same codes by +0.27 ± 0.29 mV at tt, +0.30 ± 0.17 mV at ss and −0.53 ± 0.26 mV at ff. The worst residuals are 3.23, 4.30 and 2.57 mV (CI run).
+
+9.6 Offset bench over its CPU budget
+   The bench took 712 to 749 CPU s against its budget of 600 (CI run of ``signoff run``), 438 to 448 of them in the slicer decks, because each slicer was searched from a ±3 mV bracket around zero in two runs (0.86 mV, then 0.17 mV apart), and a slicer whose residual lay beyond 3 mV was searched again from ±0.4 V in five more. Each search now starts from a ±1.5 mV bracket around the model's threshold of the part at its found code, with eight inputs 0.43 mV apart, and one run settles it; a flip outside that bracket is still searched from ±0.4 V around it, so the starting point moves the time, not the result (``tests/test_offset.py``). The transistor thresholds lay −0.43 to +0.86 mV from the model's at tt. At tt the slicer decks took 257 CPU s and the bench 593 (``signoff sim ... offset --corner tt``); the worst residual was 3.42 mV against 3.23 mV before, within the 0.22 mV to which each threshold is now known.

@@ -12,10 +12,10 @@ from elbrx.model import blocks
 from elbrx.model.frontend import FrontEndError, trim_value
 
 SEEDS         = tuple(range(1, 21))
-SPAN          = 0.003       # V, first bracket around the zero that the model's calibration aims at
+SPAN          = 0.0015      # V, first bracket around the model's threshold of the part at its code
 WIDE          = 0.4         # V, for a slicer whose flip lies outside SPAN, beyond any offset
-POINTS        = (6, 4)      # inputs a run: 0.86 mV apart, then 0.17 mV
-RESOLUTION_MV = 0.2
+POINTS        = (6,)        # inputs a run: 0.43 mV apart, so that one run settles most slicers
+RESOLUTION_MV = 0.45        # a threshold is known to 0.22 mV, against a limit of 10 mV
 STEP_PS       = 3.0
 SEEDS_A_DECK  = 1
 OPTIONS       = ".options klu noopiter"
@@ -90,11 +90,14 @@ def worst(table):
 # Slicer thresholds at the calibrated codes
 # ----------------------------------------------------------------------------
 
-def slicer_residuals(folder, parts, corner, common_mode, jobs=3, seeds_a_deck=SEEDS_A_DECK):
+def slicer_residuals(folder, parts, corner, common_mode, jobs=3, seeds_a_deck=SEEDS_A_DECK, expected=None):
     """Threshold in mV of every slicer at its zero code with its own offsets: {seed: eight values}.
 
     parts is {seed: eight (code, os_in, os_aux)}. Each deck holds the slicers
-    of seeds_a_deck seeds, and `jobs` decks run side by side.
+    of seeds_a_deck seeds, and `jobs` decks run side by side. expected
+    ({seed: eight values in mV}, for example the model's thresholds of the
+    part) centres each slicer's first bracket; a flip outside it is searched
+    again from the wide bracket, so it moves the time taken, not the result.
     """
     seeds = list(parts)
     if not seeds:
@@ -102,16 +105,20 @@ def slicer_residuals(folder, parts, corner, common_mode, jobs=3, seeds_a_deck=SE
     groups = [seeds[start:start + seeds_a_deck] for start in range(0, len(seeds), seeds_a_deck)]
 
     def measure(group):
-        slicers, labels = [], []
+        slicers, labels, centres = [], [], []
         for seed in group:
             if len(parts[seed]) != len(mismatch.SLICERS):
                 raise OffsetError(f"seed {seed} has {len(parts[seed])} slicers, not {len(mismatch.SLICERS)}")
+            guess = [0.0] * len(mismatch.SLICERS) if expected is None else expected.get(seed)
+            if guess is None or len(guess) != len(mismatch.SLICERS):
+                raise OffsetError(f"seed {seed} needs {len(mismatch.SLICERS)} expected thresholds, not {guess!r}")
             slicers += parts[seed]
+            centres += [1e-3 * float(value) for value in guess]
             labels += [f"seed {seed} {name} at code {code}" for name, (code, _, _) in zip(mismatch.SLICERS, parts[seed])]
         found = slicer.search_thresholds(Path(folder) / f"seeds{group[0]}", slicers, corner=corner, span=SPAN,
                                          points=POINTS, resolution_mv=RESOLUTION_MV, common_mode=common_mode,
                                          wide=WIDE, rerun_done=False, labels=labels, step_ps=STEP_PS,
-                                         options=OPTIONS)
+                                         options=OPTIONS, centres=centres)
         size = len(mismatch.SLICERS)
         return {seed: found[size * place:size * (place + 1)] for place, seed in enumerate(group)}
 

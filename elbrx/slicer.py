@@ -164,7 +164,8 @@ def threshold_curve(folder, codes=DEFAULT_CODES, corner=None, span=0.6, points=1
 
 
 def search_thresholds(folder, parts, corner=None, span=0.6, points=12, resolution_mv=0.05, common_mode=INPUT_CM,
-                      wide=None, rerun_done=True, labels=None, name="threshold", step_ps=1.0, options=""):
+                      wide=None, rerun_done=True, labels=None, name="threshold", step_ps=1.0, options="",
+                      centres=None):
     """Threshold in mV at the input (inp - inn) of each slicer of parts, a list of (code, os_in, os_aux).
 
     The slicers run side by side in one deck. Every run holds `points`
@@ -180,7 +181,9 @@ def search_thresholds(folder, parts, corner=None, span=0.6, points=12, resolutio
     bracket that keeps losing its flip, or a band of unresolved decisions that
     does not shrink, raises SlicerError. The inputs sit at common_mode volts,
     step_ps is the largest time step of the runs, and options is added to
-    every deck.
+    every deck. centres (volts, one a slicer) moves each slicer's brackets,
+    the first and the wide one, to be centred on an expected threshold;
+    without it they are centred on zero.
     """
     parts = [(int(code), float(os_in), float(os_aux)) for code, os_in, os_aux in parts]
     if not parts:
@@ -192,10 +195,18 @@ def search_thresholds(folder, parts, corner=None, span=0.6, points=12, resolutio
     plan = [int(count) for count in np.atleast_1d(points)]
     if not plan or min(plan) < 2:
         raise SlicerError(f"a run needs at least two points, not {points!r}")
+    if centres is None:
+        centres = [0.0] * len(parts)
+    try:
+        origin = [float(value) for value in centres]
+    except (TypeError, ValueError) as error:
+        raise SlicerError(f"garbled centres: {error}") from None
+    if len(origin) != len(parts) or not np.all(np.isfinite(origin)):
+        raise SlicerError(f"one finite centre a slicer is needed, not {centres!r}")
     vdd = spice.corner(corner or spice.current_corner())["vdd"]
     every = range(len(parts))
-    low = dict.fromkeys(every, -span)
-    high = dict.fromkeys(every, span)
+    low = {index: origin[index] - span for index in every}
+    high = {index: origin[index] + span for index in every}
     narrowed = dict.fromkeys(every, False)
     widened = dict.fromkeys(every, 0)
     reach = dict.fromkeys(every, span)
@@ -234,7 +245,7 @@ def search_thresholds(folder, parts, corner=None, span=0.6, points=12, resolutio
                 if wide is not None and not narrowed[index] and reach[index] < wide and \
                         (np.all(outcome == 0) or np.all(outcome == 1)):
                     reach[index] = wide
-                    low[index], high[index] = -wide, wide
+                    low[index], high[index] = origin[index] - wide, origin[index] + wide
                     continue
                 # A decision within about a millivolt of the flip does not repeat from
                 # one run to the next, so a narrow bracket that lost its flip is widened
@@ -244,7 +255,8 @@ def search_thresholds(folder, parts, corner=None, span=0.6, points=12, resolutio
                 widened[index] += 1
                 middle = (low[index] + high[index]) / 2
                 limit = reach[index]
-                low[index], high[index] = max(-limit, middle - 4 * width), min(limit, middle + 4 * width)
+                low[index] = max(origin[index] - limit, middle - 4 * width)
+                high[index] = min(origin[index] + limit, middle + 4 * width)
                 continue
             if new_high - new_low >= high[index] - low[index] > resolution_mv * 1e-3:
                 raise SlicerError(f"{labels[index]}: decisions leave {1e3 * (new_high - new_low):.2f} mV unresolved")

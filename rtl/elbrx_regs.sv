@@ -97,7 +97,7 @@ module elbrx_regs (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             restart      <= 1'b0;
-            ctle_peak    <= 2'd3;
+            ctle_peak    <= 2'd2;      // the project's channel: widest and tallest eye on the model at every corner
             sq_ref_level <= 2'd2;
             oob_mode     <= 1'b0;
             oob_pairs    <= 4'd4;

@@ -68,7 +68,7 @@ def nominal(params):
     curve = {code: model.threshold_mv(1, code) for code in range(-256, 256)}
     curve[256] = 2 * curve[255] - curve[254]
     base = Controls(thr_code=[0] * 8, fe_trim=0, sq_trim=32, sq_ref=2, cal_slc=False, cal_fe=False,
-                    cal_sq=False, ctle_peak=3)
+                    cal_sq=False, ctle_peak=params["frontend"]["lane_peak"])
     model.ck2g(0.0, base)
     levels = model.levels_mv(0)
     model.ck2g(0.5e-9, Controls(**{**base.__dict__, "fe_trim": 8}))

@@ -10,7 +10,7 @@ from elbrx import transmitter
 
 # reset values of the writable registers, as (address, mask, value)
 WRITABLE = (
-    (h.CONTROL,      0x000003FE, (4 << 6) | (0 << 5) | (2 << 3) | (3 << 1)),
+    (h.CONTROL,      0x000003FE, (4 << 6) | (0 << 5) | (2 << 3) | (2 << 1)),
     (h.THRESHOLD,    0x000001FF, 74),
     (h.TIMING,       0x00FFFF0F, (34 << 16) | (8 << 8) | 4),
     (h.OOB_BURST,    0x03FF03FF, (65 << 16) | 41),
@@ -128,10 +128,10 @@ async def registers_reset_write_and_read(dut, options, figures):
         await h.write(dut, address, value)
 
     # controls reach their pins
-    await h.write(dut, h.CONTROL, (4 << 6) | (1 << 3) | (2 << 1))
+    await h.write(dut, h.CONTROL, (4 << 6) | (1 << 3) | (1 << 1))
     await h.ckw_cycles(dut, 2)
-    if int(dut.ctle_peak.value) != 2:
-        misses.append(f"ctle_peak pin {int(dut.ctle_peak.value)} after writing 2")
+    if int(dut.ctle_peak.value) != 1:
+        misses.append(f"ctle_peak pin {int(dut.ctle_peak.value)} after writing 1")
     await h.write(dut, h.CONTROL, WRITABLE[0][2])
 
     # read-back of codes and trims matches the pins

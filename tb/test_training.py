@@ -98,7 +98,8 @@ def front_offset_volts(options, target_mv):
         offsets = loop.part_offsets(0, {"ctle": ctle})
         model = SliceModel(params, offsets, loop.line({"kind": "data"}), noise_seed=loop.NOISE_SEED)
         model.ck2g(0.0, loop.Controls(thr_code=[0] * 8, fe_trim=0, sq_trim=32, sq_ref=2, cal_slc=False,
-                                      cal_fe=False, cal_sq=False, ctle_peak=3))
+                                      cal_fe=False, cal_sq=False,
+                                      ctle_peak=params["frontend"]["lane_peak"]))
         shifts.append(inner_centre(model))
     return target_mv * 0.02 / (shifts[1] - shifts[0])
 
@@ -217,7 +218,7 @@ async def top_level_beyond_the_error_slicer_is_flagged(dut, options, figures):
     params = loop.load(options["params"])
     model = SliceModel(params, loop.part_offsets(0), loop.line({"kind": "data"}))
     model.ck2g(0.0, loop.Controls(thr_code=[0] * 8, fe_trim=0, sq_trim=32, sq_ref=2, cal_slc=False, cal_fe=False,
-                                  cal_sq=False, ctle_peak=3))
+                                  cal_sq=False, ctle_peak=params["frontend"]["lane_peak"]))
     top = max(model.levels_mv(0)[3], model.levels_mv(1)[3])
     reach = model.threshold_mv(3, 255)
     offset = -(reach - top + 20.0) / 1000

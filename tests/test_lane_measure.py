@@ -96,7 +96,8 @@ def test_control_pins_follow_the_trained_codes():
     nets = lane.controls({"fe_trim": 0b100101, "sq_trim": 0b000011})
     assert len(nets) == 19
     assert nets[:6] == ["vdd", "0", "vdd", "0", "0", "vdd"]
-    assert nets[6:8] == ["vdd", "vdd"]
+    # ctle_peak 2, the logic's reset value: pk0 low, pk1 high
+    assert lane.PEAK == 2 and nets[6:8] == ["0", "vdd"]
     assert nets[8:11] == ["vss"] * 3
     assert nets[11:17] == ["vdd", "vdd", "0", "0", "0", "0"]
     assert nets[17:] == ["0", "vdd"]

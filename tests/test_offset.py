@@ -91,15 +91,37 @@ def search(tmp_path, parts, **settings):
 
 # ---- threshold search --------------------------------------------------------
 
+HALF_BRACKET = offset.RESOLUTION_MV / 2    # a found threshold lies within this of the true one
+
+
 def test_search_finds_known_thresholds_of_both_signs(tmp_path, fake):
     found = search(tmp_path, [(0, 0.00123, 0.0), (0, 0.0, -0.00271)])
-    assert found[0] == pytest.approx(1.23, abs=0.1)
-    assert found[1] == pytest.approx(-2.71, abs=0.1)
+    assert found[0] == pytest.approx(1.23, abs=HALF_BRACKET)
+    assert found[1] == pytest.approx(-2.71, abs=HALF_BRACKET)
 
 
 def test_search_adds_code_and_both_offsets(tmp_path, fake):
     found = search(tmp_path, [(1, 0.0, 0.0), (2, -0.001, 0.0005), (-1, 0.0, 0.0)])
-    assert found == pytest.approx([1.6, 2.7, -1.6], abs=0.1)
+    assert found == pytest.approx([1.6, 2.7, -1.6], abs=HALF_BRACKET)
+
+
+def test_search_centred_on_the_expected_thresholds_takes_one_run(tmp_path, fake):
+    found = search(tmp_path, [(0, 0.0123, 0.0), (0, -0.0271, 0.0)], centres=[0.0125, -0.0266])
+    assert found == pytest.approx([12.3, -27.1], abs=HALF_BRACKET)
+    assert fake.runs == [2]
+
+
+def test_search_centred_wrongly_still_finds_the_flip(tmp_path, fake):
+    # expected +10 mV, true -5 mV: the first bracket holds no flip, the wide one does
+    found = search(tmp_path, [(0, -0.005, 0.0), (0, 0.0004, 0.0)], centres=[0.010, 0.0])
+    assert found == pytest.approx([-5.0, 0.4], abs=HALF_BRACKET)
+    assert fake.runs[0] == 2 and len(fake.runs) > 1 and set(fake.runs[1:]) == {1}
+
+
+@pytest.mark.parametrize("centres", [[0.0], [0.0, float("nan")], ["zero", 0.0]])
+def test_search_needs_one_finite_centre_a_slicer(tmp_path, fake, centres):
+    with pytest.raises(slicer.SlicerError, match="centre"):
+        search(tmp_path, [(0, 0.0, 0.0), (0, 0.0, 0.0)], centres=centres)
 
 
 def test_search_keeps_each_slicer_in_its_place(tmp_path, fake):
@@ -107,14 +129,14 @@ def test_search_keeps_each_slicer_in_its_place(tmp_path, fake):
     forward = search(tmp_path / "forward", parts)
     backward = search(tmp_path / "backward", parts[::-1])
     assert forward == pytest.approx(backward[::-1], abs=1e-9)
-    assert forward == pytest.approx([2.1, -1.3, 0.4], abs=0.1)
+    assert forward == pytest.approx([2.1, -1.3, 0.4], abs=HALF_BRACKET)
 
 
 def test_search_goes_wide_for_a_flip_beyond_the_span(tmp_path, fake):
     found = search(tmp_path, [(0, 0.045, 0.0), (0, -0.120, 0.0), (0, 0.0005, 0.0)])
-    assert found == pytest.approx([45.0, -120.0, 0.5], abs=0.1)
-    # the slicer inside the span leaves after its second run
-    assert fake.runs[:3] == [3, 3, 2] and fake.runs[-1] == 2
+    assert found == pytest.approx([45.0, -120.0, 0.5], abs=HALF_BRACKET)
+    # the slicer inside the span leaves after its first run
+    assert fake.runs[0] == 3 and set(fake.runs[1:]) == {2}
 
 
 def test_search_reruns_every_slicer_when_asked(tmp_path, fake):
@@ -164,7 +186,22 @@ def test_residuals_come_back_under_their_seed_and_slicer(tmp_path, fake):
     found = offset.slicer_residuals(tmp_path, parts, "tt", 0.49, jobs=2, seeds_a_deck=2)
     assert list(found) == [7, 2, 5]
     for seed in parts:
-        assert found[seed] == pytest.approx([0.1 * (10 * seed + k) for k in range(8)], abs=0.1)
+        assert found[seed] == pytest.approx([0.1 * (10 * seed + k) for k in range(8)], abs=HALF_BRACKET)
+
+
+def test_residuals_start_around_the_expected_thresholds(tmp_path, fake):
+    parts = {seed: [(0, 1e-3 * (seed + 2 * k), 0.0) for k in range(8)] for seed in (3, 1)}
+    expected = {seed: [seed + 2 * k + 0.3 for k in range(8)] for seed in parts}
+    found = offset.slicer_residuals(tmp_path, parts, "tt", 0.49, jobs=1, expected=expected)
+    for seed in parts:
+        assert found[seed] == pytest.approx([seed + 2 * k for k in range(8)], abs=HALF_BRACKET)
+    assert fake.runs == [8, 8]
+
+
+def test_residuals_without_expected_thresholds_of_a_seed_raise(tmp_path, fake):
+    parts = {seed: [(0, 0.0, 0.0)] * 8 for seed in (1, 2)}
+    with pytest.raises(offset.OffsetError, match="seed 2 needs 8 expected"):
+        offset.slicer_residuals(tmp_path, parts, "tt", 0.49, expected={1: [0.0] * 8})
 
 
 def test_residuals_of_a_part_without_eight_slicers_raise(tmp_path, fake):
@@ -372,7 +409,7 @@ def test_slicer_threshold_follows_os_in_on_transistors(tmp_path):
     found = slicer.search_thresholds(tmp_path, [(0, 0.002, 0.0), (0, -0.002, 0.0)], corner="tt",
                                      span=offset.SPAN, points=offset.POINTS, resolution_mv=offset.RESOLUTION_MV,
                                      common_mode=0.49, wide=offset.WIDE, rerun_done=False, step_ps=offset.STEP_PS,
-                                     options=offset.OPTIONS)
+                                     options=offset.OPTIONS, centres=[0.002, -0.002])
     # the input pair's offset moves the threshold by its own value
     assert found[0] - found[1] == pytest.approx(4.0, abs=0.6)
     assert abs(found[0] + found[1]) / 2 < 1.7

@@ -92,7 +92,7 @@ The register block is given below. Times are in CKW cycles of 2 ns, and W1C mark
 
 | address | name | bits and meaning | reset |
 |---|---|---|---|
-| 0x00 | CONTROL | [0] restart, write 1 to recalibrate, clears the fail bits; [2:1] ctle_peak; [4:3] sq_ref outside calibration; [5] OOB mode (0 spacing, 1 timing); [9:6] OOB pair count (below 2 acts as 2) | 0, 3, 2, 0, 4 |
+| 0x00 | CONTROL | [0] restart, write 1 to recalibrate, clears the fail bits; [2:1] ctle_peak; [4:3] sq_ref outside calibration; [5] OOB mode (0 spacing, 1 timing); [9:6] OOB pair count (below 2 acts as 2) | 0, 2, 2, 0, 4 |
 | 0x04 | STATUS | [0] trained; [1] done; [5:2] stage (0 start, 1 low, mid and error slicers, 2 high slicers, 3 squelch, 4 line check, 5 shunt search, 6 wait for data, 7 front end on data, 8 and 9 adaptation passes, 10 done); [13:6] slicer fail bits, bit 6+k for slicer k; [14] squelch fail; [15] front-end fail; [16] adaptation fail, W1C; [17] line mismatch (squelch quiet while the slicers see signal), W1C; [24:18] time-outs, W1C (slicers, squelch, line check, shunt, front end on data, pass 1, pass 2); [31:25] re-arm count | 0 |
 | 0x08 | THRESHOLD | [8:0] thr_default, codes | 74 |
 | 0x0C | TIMING | [3:0] CKW skipped after a code change; [15:8] squelch settle, CKW; [23:16] front-end trim step, 1/8 mV | 4, 8, 34 |
@@ -162,7 +162,7 @@ The benches are listed below with the figures that they print.
 |---|---|---|
 | `model` (`bench/model.py`) | command, every cell | block simulations and the model at the corner, then training of four mismatch seeds by the logic on the model, and OOB sequences of both classes in both modes: `threshold_error_mv`, `training_us`, `oob_sequences`, `oob_errors`, `ber_exponent`, and the model's `eye_height_mv`, `eye_width_ui`, `noise_mv`, `jitter_ps` |
 | `lane` (`bench/lane.py`) | command, every cell | the same model, training of seed 1 by the logic on it, then the whole transistor lane with that part's offsets on every input pair, the logic's codes and the model's sampling phase: `symbol_errors`, `symbols_checked`, `eye_height_mv`, `eye_width_ui`, `power_mw`, `energy_pj_bit`, `model_error_pct`, and each threshold's distance from the midpoint of the transistor levels beside it |
-| `offset` (`bench/offset.py`) | command, every cell | the same model, calibration of seeds 1 to 20 by the logic on it, then each slicer's threshold on transistors at the code found, one decision per search step, and the front end's residual at the trim found: `residual_worst_mv`, `seeds`, `fe_residual_worst_mv` |
+| `offset` (`bench/offset.py`) | command, every cell | the same model, calibration of seeds 1 to 20 by the logic on it, then each slicer's threshold on transistors at the code found, one decision per search step, starting from a ±1.5 mV bracket around the model's threshold of the part (a flip outside it is searched again from ±0.4 V), and the front end's residual at the trim found: `residual_worst_mv`, `seeds`, `fe_residual_worst_mv` |
 | `logic` (`bench/logic.py`) | command, no corner | every cocotb case and the reset test: `failures`, `cases`, `unknown_outputs` |
 | `return_loss` (`bench/return_loss.sp`) | AC deck | `rl_worst_db`, the smallest differential return loss from 100 MHz to 8 GHz |
 | `squelch` (`bench/squelch.py`) | command | `missed_200mv`, `false_50mv`, `on_delay_ns`, `off_delay_ns`, `trim_seeds` |
@@ -210,7 +210,7 @@ Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of
 
 The chip reset must be held for at least 1 ms after the supplies of both ends and the common mode at the pins are stable. The 100 nF coupling capacitors charge through the termination's centre tap with a time constant of 123 µs at tt and 140 µs at ss (model bench, from the pins' common-mode resistance and the far end's), and calibration taken earlier would trim a front end whose inputs have not reached their common mode. A release before then is flagged by the logic (line mismatch or a failed stage), not trained silently.
 
-The CTLE peaking code for the project's channel is 3 (pk1 = pk0 = 1).
+The CTLE peaking code for the project's channel is 2 (pk1 = 1, pk0 = 0), the logic's reset value: the model's eye is taller and wider at 2 than at 3 at every corner (design note 3.8).
 
 ## 10 Layout of the project
 
