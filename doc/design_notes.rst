@@ -102,7 +102,7 @@ Each note records a failure met while the slice was built, its cause and the fix
    Fixed-current calibration sinks put the cml_gain output at 0.428 V at ss against 0.462 V in operation. In calibration the servo moves to the sinks, which holds the common mode within 6 mV.
 
 3.8 CTLE over-peaked at code 3 for the project's channel
-   The lane ran at peaking code 3 from its first bring-up. The model's noise-free eye of the lane pattern, taken for each code from the pulse responses that the ``model`` bench stores (parameter sets of the CI run of ``signoff run``, block simulations at code 3), was taller and wider at code 2 at every corner: 110.1 mV and 0.440 UI against 96.4 mV and 0.376 UI at tt, 65.3 mV and 0.424 UI against 64.2 mV and 0.392 UI at ss, 113.1 mV and 0.512 UI against 100.4 mV and 0.472 UI at ff. Code 3 over-equalises the 8 dB route, and the overshoot of each pulse skews the level clusters (note 8.9). The ctle alone peaks by 6.15 dB at 8.58 GHz over a DC gain of −2.78 dB at code 2, against 7.13 dB at code 3 (``bench/frontend_ac.py --corner tt``), which is nearer the plan's +5 dB near 8 GHz over −3 dB. The logic's reset value of ``ctle_peak`` and the code of every bench are now 2. On transistors with the logic's codes for seed 1 (``signoff sim ... lane --corner ss``) the ss eye went from 61.9 mV and 0.408 UI to 63.7 mV and 0.424 UI with no symbol error, and the model's agreement from 8.25% to 6.86%. The peaking is a register, so a user with another route sets it there; the logic does not adapt it.
+   The lane ran at peaking code 3 from its first bring-up. The model's noise-free eye of the lane pattern, taken for each code from the pulse responses that the ``model`` bench stores (parameter sets of the CI run of ``signoff run`` on commit 2863333, block simulations at code 3), was taller and wider at code 2 at every corner: 110.1 mV and 0.440 UI against 96.4 mV and 0.376 UI at tt, 65.3 mV and 0.424 UI against 64.2 mV and 0.392 UI at ss, 113.1 mV and 0.512 UI against 100.4 mV and 0.472 UI at ff. Code 3 over-equalises the 8 dB route, and the overshoot of each pulse skews the level clusters (note 8.9). The ctle alone peaks by 6.15 dB at 8.58 GHz over a DC gain of −2.78 dB at code 2, against 7.13 dB at code 3 (``bench/frontend_ac.py --corner tt``), which is nearer the plan's +5 dB near 8 GHz over −3 dB. The logic's reset value of ``ctle_peak`` and the code of every bench are now 2. On transistors with the logic's codes for seed 1 (CI runs of ``signoff run`` on commits 2863333 and 4a4709e) the eye went from 91.3 mV and 0.400 UI to 102.9 mV and 0.464 UI at tt, from 61.9 mV and 0.408 UI to 63.7 mV and 0.424 UI at ss and from 93.9 mV and 0.480 UI to 105.8 mV and 0.528 UI at ff, with no symbol error, and the model's agreement from 0.75, 8.25 and 4.32% to 4.57, 6.86 and 4.64%. The peaking is a register, so a user with another route sets it there; the logic does not adapt it.
 
 4 Clocks and deserialiser
 =========================
@@ -159,7 +159,7 @@ The lane was not first closed on behavioural stand-ins. Each block was brought u
    The lane no longer measures its own levels and eye centre in a first pass. It takes the model's eye centre, clock insertion delay and slicer sampling delay to place CK0, and the codes that the logic found on the model for mismatch seed 1. At every corner the transistor eye centre fell within 1.5 ps of the model's (CI run of ``signoff run``), and the lane carried all 127 symbols with no error.
 
 6.7 Thresholds on transistors further from their midpoints than on the model (open)
-   The model puts the outer levels a few millivolts off the transistors' (at tt −235.1 and 239.3 mV against −219.3 and 236.5 mV in the lane), probably because its compression is a static curve of the front end while the lane's levels also carry the slicers' kickback and the dynamic compression of the outer symbols. That cause has not been confirmed by a run. Thresholds that lie within 3.5 mV of their midpoints on the model lie up to 7.1, 6.5 and 8.2 mV from the midpoints of the transistor levels at tt, ss and ff (CI run, seed 1), the high threshold each time. The specification holds the thresholds on the model, and the eye on transistors stays open by 61.9 mV at ss, but the model's outer levels are its weakest part. A pulse response taken from a transistor transient rather than an AC run would carry the dynamic compression. It has not been tried.
+   The model puts the outer levels a few millivolts off the transistors' (at tt −215.5 and 217.4 mV against −201.1 and 214.6 mV in the lane), probably because its compression is a static curve of the front end while the lane's levels also carry the slicers' kickback and the dynamic compression of the outer symbols. That cause has not been confirmed by a run. Thresholds that lie within 3.0 mV of their midpoints on the model lie up to 6.5, 7.2 and 3.4 mV from the midpoints of the transistor levels at tt, ss and ff (CI run on commit 4a4709e, seed 1), the high threshold each time. The specification holds the thresholds on the model, and the eye on transistors stays open by 63.7 mV at ss, but the model's outer levels are its weakest part. A pulse response taken from a transistor transient rather than an AC run would carry the dynamic compression. It has not been tried.
 
 6.8 No result with doubled wire loads at ss
    The stretch run at ss with every wire load doubled stopped in the model's block simulations, because the squelch calibration deck's comparator output read 0.321 V, no logic level, within its 2 ns decision time. A lane run at tt with doubled wire loads (``signoff sim``, model and training completed) made 4 symbol errors with an open eye of 92.2 mV and 0.384 UI at the slicer inputs, which points again at the deserialiser's timing (note 6.5).
@@ -227,7 +227,7 @@ The model's parameters come from block simulations that each bench makes at its 
    An error slicer whose own offset left the top level beyond its DAC's last code stopped its estimate at that code, and the logic reported the part trained with its high threshold 13.8 mV from the midpoint (cocotb case with a −209 mV error-slicer offset, tt parameter set). The same happened to parts with ordinary offsets once the DAC's range was cut by a ladder slip. A level estimate within one code of either end code now fails the pass like an out-of-order one, so the part is flagged and re-armed instead.
 
 8.9 Level estimates follow the median
-   The sign-sign update settles where half of a level's samples lie above the error slicer, which is the median of that level's cluster, while the threshold row measures from the mean of each level. The clusters are skewed by the residual interference, and at peaking code 3 the mid threshold sat below the midpoint of the inner levels' means by 1.8 mV at tt and 5.3 mV at ss (model, noise-free PRBS7 clusters of the tt and ss parameter sets of the CI run), which left the worst threshold 5.75 mV from its midpoint at ss (``model`` bench, four parts), inside the 6 mV row by 0.25 mV. At code 2 (note 3.8) the clusters are less skewed: the same difference is 0.5 mV at tt and 1.4 mV at ss (parameter sets of ``bench/model.py`` at tt and ``signoff sim ... model --corner ss``), and the worst threshold at ss came to 4.85 mV, a high threshold of phase 180 whose error is the loop's dither and the two slicers' calibration residues rather than the median. An estimate of the mean (a dithered error slicer) would remove the rest of the bias; it has not been tried, because a dither wide enough to cover a cluster slows the loop far past the 20 µs of the row at one update per four CKW.
+   The sign-sign update settles where half of a level's samples lie above the error slicer, which is the median of that level's cluster, while the threshold row measures from the mean of each level. The clusters are skewed by the residual interference, and at peaking code 3 the mid threshold sat below the midpoint of the inner levels' means by 1.8 mV at tt and 5.3 mV at ss (model, noise-free PRBS7 clusters of the tt and ss parameter sets of the CI run on commit 2863333), which left the worst threshold 5.75 mV from its midpoint at ss (``model`` bench, four parts), inside the 6 mV row by 0.25 mV. At code 2 (note 3.8) the clusters are less skewed: the same difference is 0.5 mV at tt and 1.4 mV at ss (parameter sets of ``bench/model.py`` at tt and ``signoff sim ... model --corner ss``), and the worst threshold at ss came to 4.85 mV (CI run on commit 4a4709e), a high threshold of phase 180 whose error is the loop's dither and the two slicers' calibration residues rather than the median. An estimate of the mean (a dithered error slicer) would remove the rest of the bias; it has not been tried, because a dither wide enough to cover a cluster slows the loop far past the 20 µs of the row at one update per four CKW.
 
 9 Offset bench
 ==============
@@ -245,7 +245,7 @@ The model's parameters come from block simulations that each bench makes at its 
    The second part of a shared run came out with codes one step off from the same part run alone, because its noise draws were shifted by one CKW. Reset is asserted a cycle earlier and the model is swapped 200 ps after a CKW edge, and a part then gives the same codes alone and in a shared run.
 
 9.5 Residual set by the model's majority, not by the transistors
-   Most of the residual comes from the search on the model, whose slicer decision noise of 6 to 7 mV rms against a 1.6 mV step leaves about 1.1 mV rms a step after a 64-decision majority (the model's own thresholds at the found codes reach 3.85 mV at ss). The transistor thresholds differ from the model's at the same codes by +0.27 ± 0.29 mV at tt, +0.30 ± 0.17 mV at ss and −0.53 ± 0.26 mV at ff. The worst residuals are 3.23, 4.30 and 2.57 mV (CI run).
+   Most of the residual comes from the search on the model, whose slicer decision noise of 6 to 7 mV rms against a 1.6 mV step leaves about 1.1 mV rms a step after a 64-decision majority (the model's own thresholds at the found codes reached 3.85 mV at ss in the CI run on commit 2863333). The transistor thresholds differ from the model's at the same codes by +0.27 ± 0.31 mV at tt, +0.34 ± 0.20 mV at ss and −0.54 ± 0.30 mV at ff, and the worst residuals are 3.42, 4.28 and 2.61 mV (CI run on commit 4a4709e).
 
 9.6 Offset bench over its CPU budget
-   The bench took 712 to 749 CPU s against its budget of 600 (CI run of ``signoff run``), 438 to 448 of them in the slicer decks, because each slicer was searched from a ±3 mV bracket around zero in two runs (0.86 mV, then 0.17 mV apart), and a slicer whose residual lay beyond 3 mV was searched again from ±0.4 V in five more. Each search now starts from a ±1.5 mV bracket around the model's threshold of the part at its found code, with eight inputs 0.43 mV apart, and one run settles it; a flip outside that bracket is still searched from ±0.4 V around it, so the starting point moves the time, not the result (``tests/test_offset.py``). The transistor thresholds lay −0.43 to +0.86 mV from the model's at tt. At tt the slicer decks took 257 CPU s and the bench 593 (``signoff sim ... offset --corner tt``); the worst residual was 3.42 mV against 3.23 mV before, within the 0.22 mV to which each threshold is now known.
+   The bench took 712 to 749 CPU s against its budget of 600 (CI run of ``signoff run`` on commit 2863333), 438 to 448 of them in the slicer decks, because each slicer was searched from a ±3 mV bracket around zero in two runs (0.86 mV, then 0.17 mV apart), and a slicer whose residual lay beyond 3 mV was searched again from ±0.4 V in five more. Each search now starts from a ±1.5 mV bracket around the model's threshold of the part at its found code, with eight inputs 0.43 mV apart, and one run settles it; a flip outside that bracket is still searched from ±0.4 V around it, so the starting point moves the time, not the result (``tests/test_offset.py``). The transistor thresholds lay −0.43 to +0.86 mV from the model's at tt. At tt the slicer decks took 257 CPU s and the bench 593 (``signoff sim ... offset --corner tt``); the worst residual was 3.42 mV against 3.23 mV before, within the 0.22 mV to which each threshold is now known. In the CI run on commit 4a4709e, with every bench sharing the 8 cores, the bench took 597, 574 and 633 CPU s at tt, ss and ff, of which 247 to 264 in the block simulations (205 to 210 in the earlier CI run, and 261 at tt on a quiet machine) and 257 to 278 in the slicer decks, so it is still over its budget by 33 s at ff. The rest is the model's block simulations, which the bench makes itself because nothing is shared between benches; leaving out those that calibration on an idle line does not read (the sampling delay and the clock insertion) would need a parameter set with parts missing, and has not been done.

@@ -69,7 +69,7 @@ The plan was read against the specification by reviewers who had no part in it, 
      - A 64-decision majority on transistors costs about 7 CPU hours a corner.
      - high
      - One decision per search step on transistors, and the majority stays in the logic on the model.
-     - The ``offset`` bench searches each slicer's threshold on transistors with one decision per step, 712 to 749 CPU s a corner for 20 parts (CI run). The CI run's own time and each bench's time are recorded in the README.
+     - The ``offset`` bench searches each slicer's threshold on transistors with one decision per step, starting from the model's threshold of the part, 574 to 633 CPU s a corner for 20 parts against a budget of 600 (CI run on commit 4a4709e; design note 9.6). The CI run's own time and each bench's time are recorded in the README.
    * - DR11
      - A calibration that cannot succeed reports success.
      - medium
