@@ -102,7 +102,7 @@ Each note records a failure met while the slice was built, its cause and the fix
    Fixed-current calibration sinks put the cml_gain output at 0.428 V at ss against 0.462 V in operation. In calibration the servo moves to the sinks, which holds the common mode within 6 mV.
 
 3.8 CTLE over-peaked at code 3 for the project's channel
-   The lane ran at peaking code 3 from its first bring-up. The model's noise-free eye of the lane pattern, taken for each code from the pulse responses that the ``model`` bench stores (parameter sets of the CI run of ``signoff run`` on commit 2863333, block simulations at code 3), was taller and wider at code 2 at every corner: 110.1 mV and 0.440 UI against 96.4 mV and 0.376 UI at tt, 65.3 mV and 0.424 UI against 64.2 mV and 0.392 UI at ss, 113.1 mV and 0.512 UI against 100.4 mV and 0.472 UI at ff. Code 3 over-equalises the 8 dB route, and the overshoot of each pulse skews the level clusters (note 8.9). The ctle alone peaks by 6.15 dB at 8.58 GHz over a DC gain of −2.78 dB at code 2, against 7.13 dB at code 3 (``bench/frontend_ac.py --corner tt``), which is nearer the plan's +5 dB near 8 GHz over −3 dB. The logic's reset value of ``ctle_peak`` and the code of every bench are now 2. On transistors with the logic's codes for seed 1 (CI runs of ``signoff run`` on commits 2863333 and 4a4709e) the eye went from 91.3 mV and 0.400 UI to 102.9 mV and 0.464 UI at tt, from 61.9 mV and 0.408 UI to 63.7 mV and 0.424 UI at ss and from 93.9 mV and 0.480 UI to 105.8 mV and 0.528 UI at ff, with no symbol error, and the model's agreement from 0.75, 8.25 and 4.32% to 4.57, 6.86 and 4.64%. The peaking is a register, so a user with another route sets it there; the logic does not adapt it.
+   The lane ran at peaking code 3 from its first bring-up. The model's noise-free eye of the lane pattern, taken for each code from the pulse responses that the ``model`` bench stores (parameter sets of the CI run of ``signoff run`` on commit 2863333, block simulations at code 3), was taller and wider at code 2 at every corner: 110.1 mV and 0.440 UI against 96.4 mV and 0.376 UI at tt, 65.3 mV and 0.424 UI against 64.2 mV and 0.392 UI at ss, 113.1 mV and 0.512 UI against 100.4 mV and 0.472 UI at ff. Code 3 over-equalises the 8 dB route, and the larger residual interference at code 3 also skews the level clusters more (note 8.9). The ctle alone peaks by 6.15 dB at 8.58 GHz over a DC gain of −2.78 dB at code 2, against 7.13 dB at code 3 (``bench/frontend_ac.py --corner tt``), which is nearer the plan's +5 dB near 8 GHz over −3 dB. The logic's reset value of ``ctle_peak`` and the code of every bench are now 2. On transistors with the logic's codes for seed 1 (CI runs of ``signoff run`` on commits 2863333 and 4a4709e) the eye went from 91.3 mV and 0.400 UI to 102.9 mV and 0.464 UI at tt, from 61.9 mV and 0.408 UI to 63.7 mV and 0.424 UI at ss and from 93.9 mV and 0.480 UI to 105.8 mV and 0.528 UI at ff, with no symbol error, and the model's agreement from 0.75, 8.25 and 4.32% to 4.57, 6.86 and 4.64%. The peaking is a register, so a user with another route sets it there; the logic does not adapt it.
 
 4 Clocks and deserialiser
 =========================
@@ -227,7 +227,7 @@ The model's parameters come from block simulations that each bench makes at its 
    An error slicer whose own offset left the top level beyond its DAC's last code stopped its estimate at that code, and the logic reported the part trained with its high threshold 13.8 mV from the midpoint (cocotb case with a −209 mV error-slicer offset, tt parameter set). The same happened to parts with ordinary offsets once the DAC's range was cut by a ladder slip. A level estimate within one code of either end code now fails the pass like an out-of-order one, so the part is flagged and re-armed instead.
 
 8.9 Level estimates follow the median
-   The sign-sign update settles where half of a level's samples lie above the error slicer, which is the median of that level's cluster, while the threshold row measures from the mean of each level. The clusters are skewed by the residual interference, and at peaking code 3 the mid threshold sat below the midpoint of the inner levels' means by 1.8 mV at tt and 5.3 mV at ss (model, noise-free PRBS7 clusters of the tt and ss parameter sets of the CI run on commit 2863333), which left the worst threshold 5.75 mV from its midpoint at ss (``model`` bench, four parts), inside the 6 mV row by 0.25 mV. At code 2 (note 3.8) the clusters are less skewed: the same difference is 0.5 mV at tt and 1.4 mV at ss (parameter sets of ``bench/model.py`` at tt and ``signoff sim ... model --corner ss``), and the worst threshold at ss came to 4.85 mV (CI run on commit 4a4709e), a high threshold of phase 180 whose error is the loop's dither and the two slicers' calibration residues rather than the median. An estimate of the mean (a dithered error slicer) would remove the rest of the bias; it has not been tried, because a dither wide enough to cover a cluster slows the loop far past the 20 µs of the row at one update per four CKW.
+   The sign-sign update settles where half of a level's samples lie above the error slicer, which is the median of that level's cluster, while the threshold row measures from the mean of each level. The clusters are skewed by the residual interference, and at peaking code 3 the mid threshold sat below the midpoint of the inner levels' means by 1.8 mV at tt and 5.3 mV at ss (model, noise-free PRBS7 clusters of the tt and ss parameter sets of the CI run on commit 2863333), which left the worst threshold 5.75 mV from its midpoint at ss (``model`` bench, four parts), inside the 6 mV row by 0.25 mV. At code 2 (note 3.8) the clusters are less skewed: the same difference is 0.5 mV at tt and 1.4 mV at ss (parameter sets of ``bench/model.py`` at tt and ``signoff sim ... model --corner ss``), and the worst threshold at ss came to 4.85 mV (CI run on commit 4a4709e), a high threshold of phase 180, more than the median's bias explains; the loop's dither and the calibration residues of the data and error slicers are the likely rest, which no run has separated. An estimate of the mean (a dithered error slicer) would remove the rest of the bias; it has not been tried, because by an estimate a dither wide enough to cover a cluster (about ±30 codes) lengthens the loop's time constant to about 2000 updates, 16 µs at one update per four CKW, past what the 20 µs row leaves.
 
 9 Offset bench
 ==============
