@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from elbrx import spice  # noqa: E402
 from elbrx.model import blocks  # noqa: E402
-from elbrx.model.frontend import compression, peaking, trim_bits  # noqa: E402,F401
+from elbrx.model.frontend import LANE_PEAK, compression, peaking, trim_bits  # noqa: E402,F401
 
 POWER = ("term_mw", "ctle_mw", "cml_mw", "bias_mw")
 
@@ -31,7 +31,7 @@ def main():
             gain = np.hypot(ac[f"k{peak}_{name}_re"], ac[f"k{peak}_{name}_im"])
             dc, top, ghz = peaking(frequency, gain)
             boost = 20 * np.log10(np.interp(8e9, frequency, gain)) - dc
-            suffix = "" if peak == blocks.LANE_PEAK else f"_code{peak}"
+            suffix = "" if peak == LANE_PEAK else f"_code{peak}"
             print(f"{stage}_dc_db{suffix} = {dc:.2f}")
             print(f"{stage}_peak_db{suffix} = {top - dc:.2f}")
             print(f"{stage}_peak_ghz{suffix} = {ghz:.2f}")

@@ -25,7 +25,7 @@ STEP        = 0.5e-12
 CHECKED     = 127
 SEED        = 1            # mismatch seed of the lane's part
 SQ_REF      = 2            # reset value of the logic's squelch reference
-PEAK        = blocks.LANE_PEAK   # ctle_peak for the project's channel, the logic's reset value
+PEAK        = frontend.LANE_PEAK  # ctle_peak for the project's channel, the logic's reset value
 
 PHASES = {"a": "0", "b": "180"}
 SLICER_NAMES = ("low", "mid", "high", "error")

@@ -78,8 +78,10 @@ def main():
     before = cpu_seconds()
     # Each search starts around the model's threshold of the part at its code.
     saved = params.load(params_path)
-    modelled = {seed: [SliceModel(saved, drawn[seed], Line.idle()).threshold_mv(k, found[seed]["zero_code"][k])
-                       for k in range(8)] for seed in offset.SEEDS}
+    modelled = {}
+    for seed in offset.SEEDS:
+        part = SliceModel(saved, drawn[seed], Line.idle())
+        modelled[seed] = [part.threshold_mv(k, code) for k, code in enumerate(found[seed]["zero_code"])]
     parts = {seed: offset.slicer_parts(found[seed]["zero_code"], drawn[seed]) for seed in offset.SEEDS}
     residuals = offset.slicer_residuals(folder / "slicers", parts, corner, common_mode, jobs=JOBS,
                                         expected=modelled)

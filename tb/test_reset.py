@@ -6,7 +6,7 @@ from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from cocotb.types import Logic, LogicArray
 
 from harness import (CKW_PS, OUTPUTS, case, ckw_cycles, start_clocks)
-from elbrx.model.blocks import LANE_PEAK
+from elbrx.model.frontend import LANE_PEAK
 
 RESET_VALUES = {"thr_code": 0, "fe_trim": 0, "sq_trim": 32, "sq_ref": 2, "cal_slc": 0, "cal_fe": 0,
                 "cal_sq": 0, "ctle_peak": LANE_PEAK, "rx_word": 0, "rx_valid": 0, "trained": 0,

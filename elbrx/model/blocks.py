@@ -11,10 +11,9 @@ import numpy as np
 
 from elbrx import slicer, spice, transmitter
 from elbrx import squelch_measure as squelch_deck
-from elbrx.model.frontend import bits, trim_bits
+from elbrx.model.frontend import LANE_PEAK, bits, trim_bits
 
 FRONT_CELLS  = ["rx_term", "ctle", "cml_gain", "bias", "slicer", "squelch"]
-LANE_PEAK    = 2            # ctle_peak for the project's channel, the logic's reset value
 AC_POINTS    = 15           # a decade
 AC_LOW       = 10e6
 AC_HIGH      = 100e9

@@ -224,7 +224,7 @@ def corner_facts(corner):
     return result
 
 
-def assemble(raw, run, route_length=None, lane_peak=blocks.LANE_PEAK):
+def assemble(raw, run, route_length=None, lane_peak=frontend.LANE_PEAK):
     """The whole parameter set from the raw block results; run holds the corner's facts."""
     route_length = route_length or board.route_size()
     vdd = run["vdd"]

@@ -5,6 +5,7 @@ import numpy as np
 
 from elbrx import transmitter
 
+LANE_PEAK      = 2          # ctle_peak for the project's channel, the logic's reset value (design note 3.8)
 TRIM_MAGNITUDE = 31
 TRIM_SIGN      = 1 << 5
 OUTPUT_LIMIT   = 0.25       # V, output at which the plan's compression is judged

@@ -34,7 +34,7 @@ class Controls:
     cal_slc:   bool = False
     cal_fe:    bool = False
     cal_sq:    bool = False
-    ctle_peak: int = 2
+    ctle_peak: int = frontend.LANE_PEAK
 
     def key(self):
         return (tuple(self.thr_code), self.fe_trim, self.sq_trim, self.sq_ref,
