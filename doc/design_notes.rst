@@ -248,4 +248,4 @@ The model's parameters come from block simulations that each bench makes at its 
    Most of the residual comes from the search on the model, whose slicer decision noise of 6 to 7 mV rms against a 1.6 mV step leaves about 1.1 mV rms a step after a 64-decision majority (the model's own thresholds at the found codes reached 3.85 mV at ss in the CI run on commit 2863333). The transistor thresholds differ from the model's at the same codes by +0.27 ± 0.31 mV at tt, +0.34 ± 0.20 mV at ss and −0.54 ± 0.30 mV at ff, and the worst residuals are 3.42, 4.28 and 2.61 mV (CI run on commit 4a4709e).
 
 9.6 Offset bench over its CPU budget
-   The bench took 712 to 749 CPU s against its budget of 600 (CI run of ``signoff run`` on commit 2863333), 438 to 448 of them in the slicer decks, because each slicer was searched from a ±3 mV bracket around zero in two runs (0.86 mV, then 0.17 mV apart), and a slicer whose residual lay beyond 3 mV was searched again from ±0.4 V in five more. Each search now starts from a ±1.5 mV bracket around the model's threshold of the part at its found code, with eight inputs 0.43 mV apart, and one run settles it; a flip outside that bracket is still searched from ±0.4 V around it, so the starting point moves the time, not the result (``tests/test_offset.py``). The transistor thresholds lay −0.43 to +0.86 mV from the model's at tt. At tt the slicer decks took 257 CPU s and the bench 593 (``signoff sim ... offset --corner tt``); the worst residual was 3.42 mV against 3.23 mV before, within the 0.22 mV to which each threshold is now known. In the CI run on commit 4a4709e, with every bench sharing the 8 cores, the bench took 597, 574 and 633 CPU s at tt, ss and ff, of which 247 to 264 in the block simulations (205 to 210 in the earlier CI run, and 261 at tt on a quiet machine) and 257 to 278 in the slicer decks, so it is still over its budget by 33 s at ff. The rest is the model's block simulations, which the bench makes itself because nothing is shared between benches; leaving out those that calibration on an idle line does not read (the sampling delay and the clock insertion) would need a parameter set with parts missing, and has not been done.
+   The bench took 712 to 749 CPU s against its budget of 600 (CI run of ``signoff run`` on commit 2863333), 438 to 448 of them in the slicer decks, because each slicer was searched from a ±3 mV bracket around zero in two runs (0.86 mV, then 0.17 mV apart), and a slicer whose residual lay beyond 3 mV was searched again from ±0.4 V in five more. Each search now starts from a ±1.5 mV bracket around the model's threshold of the part at its found code, with eight inputs 0.43 mV apart, and one run settles it; a flip outside that bracket is still searched from ±0.4 V around it, so the starting point moves the time, not the result (``tests/test_offset.py``). The transistor thresholds lay −0.43 to +0.86 mV from the model's at tt. At tt the slicer decks took 257 CPU s and the bench 593 (``signoff sim ... offset --corner tt``); the worst residual was 3.42 mV against 3.23 mV before, within the 0.22 mV to which each threshold is now known. In the CI run on commit 4a4709e, with every bench sharing the 8 cores, the bench took 597, 574 and 633 CPU s at tt, ss and ff, of which 247 to 264 in the block simulations (205 to 210 in the earlier CI run, and 261 at tt on a quiet machine) and 257 to 278 in the slicer decks, so it is still over its budget by 33 s at ff. CPU time rises with the load on the shared cores: two later CI runs, with the same figures, gave 556 to 641 CPU s (commit a9d5463) and 641 to 708 CPU s (commit 001550e), over the budget at every corner in the second. The budget is not met under CI load. The rest is the model's block simulations, which the bench makes itself because nothing is shared between benches; leaving out those that calibration on an idle line does not read (the sampling delay and the clock insertion) would need a parameter set with parts missing, and has not been done.

@@ -147,7 +147,7 @@ The CI run behind section 2 took 2906 s on 8 cores: about 133 s to build the env
 |---|---|---|---|---|
 | `lane` | 1742 s | 1709 s | 1823 s | the ss run with doubled wire loads stopped after 137 s |
 | `squelch` | 1122 s | 1130 s | 852 s | about 1400 CPU s in ngspice a corner |
-| `offset` | 549 s | 523 s | 591 s | 597, 574 and 633 CPU s against a budget of 600, over it by 33 s at ff (design note 9.6) |
+| `offset` | 549 s | 523 s | 591 s | 597, 574 and 633 CPU s against a budget of 600, over it by 33 s at ff; 641 to 708 CPU s in a later, more loaded CI run (design note 9.6) |
 | `model` | 482 s | 430 s | 322 s | block simulations 250 to 266 CPU s a corner, against a budget of 300 |
 | `logic` | 420 s | | | no corner, 2 jobs |
 | `return_loss` | 5 s | 4 s | 7 s | |
