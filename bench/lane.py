@@ -95,7 +95,7 @@ def quiet_conditions(folder, transmitter_text, codes, trim, offsets):
         "Xctle    inp inn ctp ctn pk0 pk1 vss ictle vdd vss ctle os_in={os_ctle}",
         "Xgain    ctp ctn slp sln t0 t1 t2 t3 t4 t5 vss icml vdd vss cml_gain os_in={os_gain}",
         "Xbias    iref ictle icml islc isq vdd vss bias",
-        "Nisq     isq isq vss vss nmos_lvt nfin=2",
+        "Nisq     isq isq vss vss nmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}",
         ".ends front_only",
         ".subckt slicers_only inp inn ibias",
         "+ l0 l1 l2 l3 l4 l5 l6 l7 l8 m0 m1 m2 m3 m4 m5 m6 m7 m8",

@@ -10,7 +10,7 @@
 * ---- supplies and bias ------------------------------------------------------
 Vdd     vdd   0     {vdd}
 Ibias   vdd   ib    20u
-Nbias   ib    ib    0     0    nmos_lvt  nfin=2
+Nbias   ib    ib    0     0    nmos_lvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}
 
 * ---- input, +-11 mV alternating each cycle through 50 ohm --------------------
 * The sign flips during precharge so that every evaluation has to move the
@@ -33,10 +33,10 @@ Xlat    outp outn q qb vdd 0 sr_latch
 Xdec    vdd q 0 msb lsb vdd 0 gray_dec
 
 * demux2 data input, a latch input of 2 fins each side
-Nldp    dl1   msb   vdd   vdd  pmos_lvt  nfin=2
-Nldn    dl1   msb   0     0    nmos_lvt  nfin=2
-Nlqb    ql1   qb    vdd   vdd  pmos_lvt  nfin=1
-Nlqn    ql1   qb    0     0    nmos_lvt  nfin=1
+Nldp    dl1   msb   vdd   vdd  pmos_lvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}
+Nldn    dl1   msb   0     0    nmos_lvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}
+Nlqb    ql1   qb    vdd   vdd  pmos_lvt  nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
+Nlqn    ql1   qb    0     0    nmos_lvt  nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
 
 .tran 0.5p 620p
 

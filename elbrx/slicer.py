@@ -64,7 +64,7 @@ def _deck(corner, slicers, cycles, extra="", step_ps=1.0):
              "Vdd     vdd   0     {vdd}",
              "Vss     vss   0     0",
              "Ibias   vdd   ib    20u",
-             "Nbias   ib    ib    vss   vss  nmos_lvt  nfin=2",
+             "Nbias   ib    ib    vss   vss  nmos_lvt  nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}",
              f"Vclk    ck    0     pulse(0 {{vdd}} {FIRST_EDGE_PS}p {EDGE_PS}p {EDGE_PS}p {pulse_width}p {PERIOD_PS}p)"]
     for index, (code, inp, inn, *offsets) in enumerate(slicers):
         mismatch = ""

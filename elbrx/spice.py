@@ -11,6 +11,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "elbrx.limits.toml"
+JUNCTION = ROOT / "netlist" / "junction.inc"
 
 LEAF_CELLS = ["rx_term", "ctle", "cml_gain", "slicer", "sr_latch", "gray_dec",
               "demux2", "div2", "clk_buf", "rst_sync", "squelch", "bias"]
@@ -49,7 +50,7 @@ def header(name=None):
         return f'.include "{os.environ["SIGNOFF_HEADER"]}"\n'
     entry = corner(name or current_corner())
     model = Path(os.environ["PDK_ROOT"]) / "asap7" / "models" / "ngspice" / f"7nm_{entry['process'].upper()}.pm"
-    lines = [f'.include "{model}"', f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
+    lines = [f'.include "{model}"', f'.include "{JUNCTION}"', f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
     lines += [f".param {key}={value}" for key, value in entry["params"].items()]
     return "\n".join(lines) + "\n"
 

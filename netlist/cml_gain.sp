@@ -10,13 +10,13 @@ Rln     vdd   outn  {176*res_scale}
 * ---- gain pair ------------------------------------------------------------
 * The kit lowers the threshold for a positive delvtrand, so the inp device takes -os_in/2 and a
 * positive os_in moves the input-referred offset positive.
-Nip     outn  inp   sp    vss  nmos_lvt   nfin=300  delvtrand={-os_in/2}  $ lvt at 4 uA a fin keeps the sources low, leaving vds for the swing
-Nin     outp  inn   sn    vss  nmos_lvt   nfin=300  delvtrand={os_in/2}   $ as Nip
+Nip     outn  inp   sp    vss  nmos_lvt   nfin=300  delvtrand={-os_in/2} asej={jarea(300)} psej={jperim(300)} adej={jarea(300)} pdej={jperim(300)}  $ lvt at 4 uA a fin keeps the sources low, leaving vds for the swing
+Nin     outp  inn   sn    vss  nmos_lvt   nfin=300  delvtrand={os_in/2} asej={jarea(300)} psej={jperim(300)} adej={jarea(300)} pdej={jperim(300)}   $ as Nip
 Rs      sp    sn    {160*res_scale}                  $ gain of 1.34 at tt and 1.24 at ss
 
 * ---- split tails ----------------------------------------------------------
-Ntp     sp    gt    vss   vss  nmos_lvt   nfin=632   $ 1.2 mA at about 2 uA a fin
-Ntn     sn    gt    vss   vss  nmos_lvt   nfin=632   $ as Ntp
+Ntp     sp    gt    vss   vss  nmos_lvt   nfin=632 asej={jarea(632)} psej={jperim(632)} adej={jarea(632)} pdej={jperim(632)}                        $ 1.2 mA at about 2 uA a fin
+Ntn     sn    gt    vss   vss  nmos_lvt   nfin=632 asej={jarea(632)} psej={jperim(632)} adej={jarea(632)} pdej={jperim(632)}                        $ as Ntp
 
 * ---- common-mode servo ---------------------------------------------------
 * The tail gate, or the calibration sinks in calibration, is servoed so that a 1:16 replica half
@@ -27,16 +27,16 @@ Rcmn    inn   icm   {20k*res_scale}
 Rref1   vdd   vref  {10k*res_scale}                  $ 0.70 vdd, 0.49 V at tt
 Rref2   vref  vss   {23.3k*res_scale}
 Rrep    vdd   rep   {2816*res_scale}                 $ 16 times the load
-Nrin    rep   icm   rs    vss  nmos_lvt   nfin=19    $ 1/16 of the gain device
-Nrep    rs    go    vss   vss  nmos_lvt   nfin=40    $ 1/16 of a tail
-Nea     ea    rep   es    vss  nmos_lvt   nfin=4     $ error amplifier pair, 10 uA a side
-Neb     go    vref  es    vss  nmos_lvt   nfin=4     $ as Nea
-Nepa    ea    ea    vdd   vdd  pmos_lvt   nfin=2     $ mirror load
-Nepb    go    ea    vdd   vdd  pmos_lvt   nfin=2     $ as Nepa
-Netl    es    ibias vss   vss  nmos_lvt   nfin=2     $ 20 uA from the line
+Nrin    rep   icm   rs    vss  nmos_lvt   nfin=19 asej={jarea(19)} psej={jperim(19)} adej={jarea(19)} pdej={jperim(19)}                             $ 1/16 of the gain device
+Nrep    rs    go    vss   vss  nmos_lvt   nfin=40 asej={jarea(40)} psej={jperim(40)} adej={jarea(40)} pdej={jperim(40)}                             $ 1/16 of a tail
+Nea     ea    rep   es    vss  nmos_lvt   nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}                                  $ error amplifier pair, 10 uA a side
+Neb     go    vref  es    vss  nmos_lvt   nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}                                  $ as Nea
+Nepa    ea    ea    vdd   vdd  pmos_lvt   nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}                                  $ mirror load
+Nepb    go    ea    vdd   vdd  pmos_lvt   nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}                                  $ as Nepa
+Netl    es    ibias vss   vss  nmos_lvt   nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}                                  $ 20 uA from the line
 Cgo     go    vss   {200f*cap_scale}                 $ dominant pole of the servo
-Ngton   go    calb  gt    vss  nmos_lvt   nfin=2     $ gate line only, no dc current
-Ngtoff  gt    cal   vss   vss  nmos_lvt   nfin=2     $ turns tails and trim off in calibration
+Ngton   go    calb  gt    vss  nmos_lvt   nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}                                  $ gate line only, no dc current
+Ngtoff  gt    cal   vss   vss  nmos_lvt   nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}                                  $ turns tails and trim off in calibration
 Cgt     gt    vss   {100f*cap_scale}                 $ holds the tail gates against source kick
 
 * ---- trim dac -------------------------------------------------------------
@@ -44,32 +44,32 @@ Cgt     gt    vss   {100f*cap_scale}                 $ holds the tail gates agai
 * (clear draws from outn and moves the output positive). Code 0 draws nothing, so the trim costs
 * no headroom until it is needed. The units sit on the servoed tail line, so the step follows
 * 0.3 vdd rather than the resistor corner, and calibration turns them off with the tails.
-Nu0     a0    gt    vss   vss  nmos_lvt   nfin=13    $ 1 unit, 13 fins set the step near 4.3 mV
-Nu1     a1    gt    vss   vss  nmos_lvt   nfin=26    $ 2 units
-Nu2     a2    gt    vss   vss  nmos_lvt   nfin=52    $ 4 units
-Nu3     a3    gt    vss   vss  nmos_lvt   nfin=104   $ 8 units
-Nu4     a4    gt    vss   vss  nmos_lvt   nfin=208   $ 16 units
+Nu0     a0    gt    vss   vss  nmos_lvt   nfin=13 asej={jarea(13)} psej={jperim(13)} adej={jarea(13)} pdej={jperim(13)}                             $ 1 unit, 13 fins set the step near 4.3 mV
+Nu1     a1    gt    vss   vss  nmos_lvt   nfin=26 asej={jarea(26)} psej={jperim(26)} adej={jarea(26)} pdej={jperim(26)}                             $ 2 units
+Nu2     a2    gt    vss   vss  nmos_lvt   nfin=52 asej={jarea(52)} psej={jperim(52)} adej={jarea(52)} pdej={jperim(52)}                             $ 4 units
+Nu3     a3    gt    vss   vss  nmos_lvt   nfin=104 asej={jarea(104)} psej={jperim(104)} adej={jarea(104)} pdej={jperim(104)}                        $ 8 units
+Nu4     a4    gt    vss   vss  nmos_lvt   nfin=208 asej={jarea(208)} psej={jperim(208)} adej={jarea(208)} pdej={jperim(208)}                        $ 16 units
 
-Nb0     m     t0    a0    vss  nmos_lvt   nfin=4     $ 6 uA a fin, small drop
-Nb1     m     t1    a1    vss  nmos_lvt   nfin=8     $ switch fins follow the unit count
-Nb2     m     t2    a2    vss  nmos_lvt   nfin=16    $ switch fins follow the unit count
-Nb3     m     t3    a3    vss  nmos_lvt   nfin=32    $ switch fins follow the unit count
-Nb4     m     t4    a4    vss  nmos_lvt   nfin=64    $ switch fins follow the unit count
-Nsgn    outn  t5b   m     vss  nmos_lvt   nfin=64    $ carries up to 31 units
-Nsgp    outp  t5    m     vss  nmos_lvt   nfin=64    $ as Nsgn
-Npt5    t5b   t5    vdd   vdd  pmos_lvt   nfin=1     $ minimum inverter
-Nnt5    t5b   t5    vss   vss  nmos_lvt   nfin=1     $ minimum
+Nb0     m     t0    a0    vss  nmos_lvt   nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}                                  $ 6 uA a fin, small drop
+Nb1     m     t1    a1    vss  nmos_lvt   nfin=8 asej={jarea(8)} psej={jperim(8)} adej={jarea(8)} pdej={jperim(8)}                                  $ switch fins follow the unit count
+Nb2     m     t2    a2    vss  nmos_lvt   nfin=16 asej={jarea(16)} psej={jperim(16)} adej={jarea(16)} pdej={jperim(16)}                             $ switch fins follow the unit count
+Nb3     m     t3    a3    vss  nmos_lvt   nfin=32 asej={jarea(32)} psej={jperim(32)} adej={jarea(32)} pdej={jperim(32)}                             $ switch fins follow the unit count
+Nb4     m     t4    a4    vss  nmos_lvt   nfin=64 asej={jarea(64)} psej={jperim(64)} adej={jarea(64)} pdej={jperim(64)}                             $ switch fins follow the unit count
+Nsgn    outn  t5b   m     vss  nmos_lvt   nfin=64 asej={jarea(64)} psej={jperim(64)} adej={jarea(64)} pdej={jperim(64)}                             $ carries up to 31 units
+Nsgp    outp  t5    m     vss  nmos_lvt   nfin=64 asej={jarea(64)} psej={jperim(64)} adej={jarea(64)} pdej={jperim(64)}                             $ as Nsgn
+Npt5    t5b   t5    vdd   vdd  pmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}                                  $ minimum inverter
+Nnt5    t5b   t5    vss   vss  nmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}                                  $ minimum
 
 * ---- calibration sinks ----------------------------------------------------
 * In calibration the tails and the trim are off and the servo moves to these sinks, so the slicers
 * are calibrated at their operating common mode.
-Ncinv   calb  cal   vss   vss  nmos_lvt   nfin=1     $ minimum inverter
-Npinv   calb  cal   vdd   vdd  pmos_lvt   nfin=2     $ 2 fins balance the minimum nmos
-Ngcon   go    cal   gc    vss  nmos_lvt   nfin=2     $ gate line only, no dc current
-Ngcoff  gc    calb  vss   vss  nmos_lvt   nfin=2     $ gate line only
+Ncinv   calb  cal   vss   vss  nmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}                                  $ minimum inverter
+Npinv   calb  cal   vdd   vdd  pmos_lvt   nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}                                  $ 2 fins balance the minimum nmos
+Ngcon   go    cal   gc    vss  nmos_lvt   nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}                                  $ gate line only, no dc current
+Ngcoff  gc    calb  vss   vss  nmos_lvt   nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}                                  $ gate line only
 Cgc     gc    vss   {100f*cap_scale}
-Ncp     outp  gc    vss   vss  nmos_lvt   nfin=520   $ fewer fins than a tail for the larger vds at the output
-Ncn     outn  gc    vss   vss  nmos_lvt   nfin=520   $ as Ncp
+Ncp     outp  gc    vss   vss  nmos_lvt   nfin=520 asej={jarea(520)} psej={jperim(520)} adej={jarea(520)} pdej={jperim(520)}                        $ fewer fins than a tail for the larger vds at the output
+Ncn     outn  gc    vss   vss  nmos_lvt   nfin=520 asej={jarea(520)} psej={jperim(520)} adej={jarea(520)} pdej={jperim(520)}                        $ as Ncp
 
 * ---- wire loads -----------------------------------------------------------
 Cwoutp  outp  vss   {60*0.2f*cap_scale*wire_scale}   $ 60 um along the eight slicers

@@ -4,47 +4,47 @@
 .subckt div2 ck ckb rst q qb vdd vss
 
 * ---- toggle input, cleared by reset
-Nnx1    x     sb    vss   vss   nmos_lvt  nfin=2      $ NOR of the fed-back state and rst
-Nnx2    x     rst   vss   vss   nmos_lvt  nfin=2      $ matches the other pull-down
-Npx1    xs    rst   vdd   vdd   pmos_lvt  nfin=4      $ series pair, doubled for a fair rising edge
-Npx2    x     sb    xs    vdd   pmos_lvt  nfin=4      $ series pair, doubled for a fair rising edge
+Nnx1    x     sb    vss   vss   nmos_lvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}  $ NOR of the fed-back state and rst
+Nnx2    x     rst   vss   vss   nmos_lvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}  $ matches the other pull-down
+Npx1    xs    rst   vdd   vdd   pmos_lvt  nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jinner}     $ series pair, doubled for a fair rising edge
+Npx2    x     sb    xs    vdd   pmos_lvt  nfin=4 asej=0 psej=0 adej={jarea(4)} pdej={jperim(4)}                     $ series pair, doubled for a fair rising edge
 
 * ---- master latch, open while ck is low
-Nnm1    x     ckb   ma    vss   nmos_lvt  nfin=2      $ transfer gate, sized for 8 GHz at ss
-Npm1    x     ck    ma    vdd   pmos_lvt  nfin=2      $ transfer gate, sized for 8 GHz at ss
-Nnm2    mb    ma    vss   vss   nmos_lvt  nfin=2      $ forward inverter, drives the slave gate
-Npm2    mb    ma    vdd   vdd   pmos_lvt  nfin=2      $ forward inverter, drives the slave gate
+Nnm1    x     ckb   ma    vss   nmos_lvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}  $ transfer gate, sized for 8 GHz at ss
+Npm1    x     ck    ma    vdd   pmos_lvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}  $ transfer gate, sized for 8 GHz at ss
+Nnm2    mb    ma    vss   vss   nmos_lvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}  $ forward inverter, drives the slave gate
+Npm2    mb    ma    vdd   vdd   pmos_lvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}  $ forward inverter, drives the slave gate
 
 * Reset also clears the master through its keeper, so a divider whose clock
 * stops high during reset still restarts from zero.
-Nnm3    mf    mb    vss   vss   nmos_lvt  nfin=1      $ keeper NOR, minimum
-Nnm4    mf    rst   vss   vss   nmos_lvt  nfin=1      $ keeper NOR, minimum
-Npm3    ms    rst   vdd   vdd   pmos_lvt  nfin=2      $ keeper NOR series pair
-Npm4    mf    mb    ms    vdd   pmos_lvt  nfin=2      $ keeper NOR series pair
-Nnm5    mf    ck    ma    vss   nmos_lvt  nfin=1      $ keeper gate, minimum
-Npm5    mf    ckb   ma    vdd   pmos_lvt  nfin=1      $ keeper gate, minimum
+Nnm3    mf    mb    vss   vss   nmos_lvt  nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}  $ keeper NOR, minimum
+Nnm4    mf    rst   vss   vss   nmos_lvt  nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}  $ keeper NOR, minimum
+Npm3    ms    rst   vdd   vdd   pmos_lvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jinner}     $ keeper NOR series pair
+Npm4    mf    mb    ms    vdd   pmos_lvt  nfin=2 asej=0 psej=0 adej={jarea(2)} pdej={jperim(2)}                     $ keeper NOR series pair
+Nnm5    mf    ck    ma    vss   nmos_lvt  nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}  $ keeper gate, minimum
+Npm5    mf    ckb   ma    vdd   pmos_lvt  nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}  $ keeper gate, minimum
 
 * ---- slave latch, open while ck is high
-Nns1    mb    ck    sa    vss   nmos_lvt  nfin=2      $ transfer gate, sized for 8 GHz at ss
-Nps1    mb    ckb   sa    vdd   pmos_lvt  nfin=2      $ transfer gate, sized for 8 GHz at ss
-Nns2    sb    sa    vss   vss   nmos_lvt  nfin=2      $ forward NOR, holds q low under reset
-Nns3    sb    rst   vss   vss   nmos_lvt  nfin=2      $ forward NOR, holds q low under reset
-Nps2    ss    rst   vdd   vdd   pmos_lvt  nfin=4      $ series pair, doubled for a fair rising edge
-Nps3    sb    sa    ss    vdd   pmos_lvt  nfin=4      $ series pair, doubled for a fair rising edge
-Nns4    sf    sb    vss   vss   nmos_lvt  nfin=1      $ keeper inverter, minimum
-Nps4    sf    sb    vdd   vdd   pmos_lvt  nfin=1      $ keeper inverter, minimum
-Nns5    sf    ckb   sa    vss   nmos_lvt  nfin=1      $ keeper gate, minimum
-Nps5    sf    ck    sa    vdd   pmos_lvt  nfin=1      $ keeper gate, minimum
+Nns1    mb    ck    sa    vss   nmos_lvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}  $ transfer gate, sized for 8 GHz at ss
+Nps1    mb    ckb   sa    vdd   pmos_lvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}  $ transfer gate, sized for 8 GHz at ss
+Nns2    sb    sa    vss   vss   nmos_lvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}  $ forward NOR, holds q low under reset
+Nns3    sb    rst   vss   vss   nmos_lvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}  $ forward NOR, holds q low under reset
+Nps2    ss    rst   vdd   vdd   pmos_lvt  nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jinner}     $ series pair, doubled for a fair rising edge
+Nps3    sb    sa    ss    vdd   pmos_lvt  nfin=4 asej=0 psej=0 adej={jarea(4)} pdej={jperim(4)}                     $ series pair, doubled for a fair rising edge
+Nns4    sf    sb    vss   vss   nmos_lvt  nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}  $ keeper inverter, minimum
+Nps4    sf    sb    vdd   vdd   pmos_lvt  nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}  $ keeper inverter, minimum
+Nns5    sf    ckb   sa    vss   nmos_lvt  nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}  $ keeper gate, minimum
+Nps5    sf    ck    sa    vdd   pmos_lvt  nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}  $ keeper gate, minimum
 
 * ---- output buffers
-Nnq1    qn    sb    vss   vss   nmos_lvt  nfin=2      $ isolates the slave from the load
-Npq1    qn    sb    vdd   vdd   pmos_lvt  nfin=2      $ isolates the slave from the load
-Nnq2    q     qn    vss   vss   nmos_lvt  nfin=6      $ 30 um run plus the next divider or buffer
-Npq2    q     qn    vdd   vdd   pmos_lvt  nfin=7      $ p/n ratio for an even duty cycle
-Nnb1    bn    sa    vss   vss   nmos_lvt  nfin=2      $ isolates the slave from the load
-Npb1    bn    sa    vdd   vdd   pmos_lvt  nfin=2      $ isolates the slave from the load
-Nnb2    qb    bn    vss   vss   nmos_lvt  nfin=6      $ same load as q
-Npb2    qb    bn    vdd   vdd   pmos_lvt  nfin=7      $ p/n ratio for an even duty cycle
+Nnq1    qn    sb    vss   vss   nmos_lvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}  $ isolates the slave from the load
+Npq1    qn    sb    vdd   vdd   pmos_lvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}  $ isolates the slave from the load
+Nnq2    q     qn    vss   vss   nmos_lvt  nfin=6 asej={jarea(6)} psej={jperim(6)} adej={jarea(6)} pdej={jperim(6)}  $ 30 um run plus the next divider or buffer
+Npq2    q     qn    vdd   vdd   pmos_lvt  nfin=7 asej={jarea(7)} psej={jperim(7)} adej={jarea(7)} pdej={jperim(7)}  $ p/n ratio for an even duty cycle
+Nnb1    bn    sa    vss   vss   nmos_lvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}  $ isolates the slave from the load
+Npb1    bn    sa    vdd   vdd   pmos_lvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}  $ isolates the slave from the load
+Nnb2    qb    bn    vss   vss   nmos_lvt  nfin=6 asej={jarea(6)} psej={jperim(6)} adej={jarea(6)} pdej={jperim(6)}  $ same load as q
+Npb2    qb    bn    vdd   vdd   pmos_lvt  nfin=7 asej={jarea(7)} psej={jperim(7)} adej={jarea(7)} pdej={jperim(7)}  $ p/n ratio for an even duty cycle
 
 * ---- wire loads
 Cwck    ck    vss   {0.15f*cap_scale*wire_scale}

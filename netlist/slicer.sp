@@ -6,85 +6,85 @@
 * ---- StrongARM core ---------------------------------------------------------
 * The inp device takes -os_in/2 because a positive delvtrand lowers the kit's
 * threshold, so a positive os_in raises the slicer threshold by os_in.
-Ntail   tail  clk   vss   vss  nmos_slvt nfin=10                        $ clocked tail, wide so the x nodes fall fast at ss
-Ninp    xp    inp   tail  vss  nmos_slvt nfin=2   delvtrand={-os_in/2}  $ input pair, slvt for overdrive at a 0.465 V common mode
-Ninn    xn    inn   tail  vss  nmos_slvt nfin=2   delvtrand={os_in/2}   $ matches Ninp
-Nlatp   op    on    xp    vss  nmos_slvt nfin=3                         $ regenerating pair, slvt for gain near the x node level
-Nlatn   on    op    xn    vss  nmos_slvt nfin=3                         $ matches Nlatp
-Nplatp  op    on    vdd   vdd  pmos_slvt nfin=3                         $ restores the losing side quickly
-Nplatn  on    op    vdd   vdd  pmos_slvt nfin=3                         $ matches Nplatp
+Ntail   tail  clk   vss   vss  nmos_slvt nfin=10 asej={jarea(10)} psej={jperim(10)} adej={jarea(10)} pdej={jperim(10)}                     $ clocked tail, wide so the x nodes fall fast at ss
+Ninp    xp    inp   tail  vss  nmos_slvt nfin=2   delvtrand={-os_in/2} asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}   $ input pair, slvt for overdrive at a 0.465 V common mode
+Ninn    xn    inn   tail  vss  nmos_slvt nfin=2   delvtrand={os_in/2} asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}    $ matches Ninp
+Nlatp   op    on    xp    vss  nmos_slvt nfin=3 asej={jarea(3)} psej={jperim(3)} adej={jarea(3)} pdej={jperim(3)}                          $ regenerating pair, slvt for gain near the x node level
+Nlatn   on    op    xn    vss  nmos_slvt nfin=3 asej={jarea(3)} psej={jperim(3)} adej={jarea(3)} pdej={jperim(3)}                          $ matches Nlatp
+Nplatp  op    on    vdd   vdd  pmos_slvt nfin=3 asej={jarea(3)} psej={jperim(3)} adej={jarea(3)} pdej={jperim(3)}                          $ restores the losing side quickly
+Nplatn  on    op    vdd   vdd  pmos_slvt nfin=3 asej={jarea(3)} psej={jperim(3)} adej={jarea(3)} pdej={jperim(3)}                          $ matches Nplatp
 
 * ---- threshold pair -----------------------------------------------------------
 * An exact copy of the input pair and its tail, driven by the DAC and crossed
 * onto the x nodes. The two pairs compress alike, so the slicer flips where
 * inp - inn equals van - vap at any level, not only near zero. This pair has
 * its own offset, os_aux, which also raises the threshold when positive.
-Ntaux   taux  clk   vss   vss  nmos_slvt nfin=10                        $ copy of Ntail
-Nauxp   xp    vap   taux  vss  nmos_slvt nfin=2   delvtrand={-os_aux/2} $ copy of Ninp, so both pairs compress alike
-Nauxn   xn    van   taux  vss  nmos_slvt nfin=2   delvtrand={os_aux/2}  $ matches Nauxp
+Ntaux   taux  clk   vss   vss  nmos_slvt nfin=10 asej={jarea(10)} psej={jperim(10)} adej={jarea(10)} pdej={jperim(10)}                     $ copy of Ntail
+Nauxp   xp    vap   taux  vss  nmos_slvt nfin=2   delvtrand={-os_aux/2} asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}  $ copy of Ninp, so both pairs compress alike
+Nauxn   xn    van   taux  vss  nmos_slvt nfin=2   delvtrand={os_aux/2} asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}   $ matches Nauxp
 
 * precharge
 * Both tails are parked at vdd as well, because a floating tail charged by its
 * pair keeps the last input and makes the threshold depend on history.
-Nprop   op    clk   vdd   vdd  pmos_lvt  nfin=2                         $ restores the output within the precharge half
-Npron   on    clk   vdd   vdd  pmos_lvt  nfin=2                         $ matches Nprop
-Nprxp   xp    clk   vdd   vdd  pmos_lvt  nfin=1                         $ x nodes are small, one fin restores them
-Nprxn   xn    clk   vdd   vdd  pmos_lvt  nfin=1                         $ matches Nprxp
-Nprtl   tail  clk   vdd   vdd  pmos_lvt  nfin=1                         $ tail node is small, one fin restores it
-Nprta   taux  clk   vdd   vdd  pmos_lvt  nfin=1                         $ matches Nprtl
+Nprop   op    clk   vdd   vdd  pmos_lvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}                          $ restores the output within the precharge half
+Npron   on    clk   vdd   vdd  pmos_lvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}                          $ matches Nprop
+Nprxp   xp    clk   vdd   vdd  pmos_lvt  nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}                          $ x nodes are small, one fin restores them
+Nprxn   xn    clk   vdd   vdd  pmos_lvt  nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}                          $ matches Nprxp
+Nprtl   tail  clk   vdd   vdd  pmos_lvt  nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}                          $ tail node is small, one fin restores it
+Nprta   taux  clk   vdd   vdd  pmos_lvt  nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}                          $ matches Nprtl
 
 * ---- output buffers ---------------------------------------------------------
 * Two inverters keep the latch's state-dependent input capacitance off the
 * regenerating nodes, so both sides start every evaluation equally loaded.
-Nb1pp   opb   op    vdd   vdd  pmos_slvt nfin=2                         $ skewed high, the core output falls first
-Nb1np   opb   op    vss   vss  nmos_lvt  nfin=1                         $ small first stage, light load on the core
-Nb2pp   outp  opb   vdd   vdd  pmos_lvt  nfin=3                         $ precharge edge of the latch input
-Nb2np   outp  opb   vss   vss  nmos_slvt nfin=2                         $ falling edge sets the latch, kept strong
-Nb1pn   onb   on    vdd   vdd  pmos_slvt nfin=2                         $ matches the outp buffer
-Nb1nn   onb   on    vss   vss  nmos_lvt  nfin=1                         $ matches the outp buffer
-Nb2pn   outn  onb   vdd   vdd  pmos_lvt  nfin=3                         $ matches the outp buffer
-Nb2nn   outn  onb   vss   vss  nmos_slvt nfin=2                         $ matches the outp buffer
+Nb1pp   opb   op    vdd   vdd  pmos_slvt nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}                          $ skewed high, the core output falls first
+Nb1np   opb   op    vss   vss  nmos_lvt  nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}                          $ small first stage, light load on the core
+Nb2pp   outp  opb   vdd   vdd  pmos_lvt  nfin=3 asej={jarea(3)} psej={jperim(3)} adej={jarea(3)} pdej={jperim(3)}                          $ precharge edge of the latch input
+Nb2np   outp  opb   vss   vss  nmos_slvt nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}                          $ falling edge sets the latch, kept strong
+Nb1pn   onb   on    vdd   vdd  pmos_slvt nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}                          $ matches the outp buffer
+Nb1nn   onb   on    vss   vss  nmos_lvt  nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}                          $ matches the outp buffer
+Nb2pn   outn  onb   vdd   vdd  pmos_lvt  nfin=3 asej={jarea(3)} psej={jperim(3)} adej={jarea(3)} pdej={jperim(3)}                          $ matches the outp buffer
+Nb2nn   outn  onb   vss   vss  nmos_slvt nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}                          $ matches the outp buffer
 
 * ---- bit drivers ------------------------------------------------------------
 * Each bit drives one leg of each ladder, cd<k> with the bit and cb<k> with its
 * complement. The legs carry a few uA, so the drivers only need a low on
 * resistance, about 0.6 kohm, with the pmos a little wider to match the nmos.
-Npcb0   cb0   c0    vdd   vdd  pmos_slvt nfin=11                        $ 11 fins match the on resistance of the 8-fin nmos
-Nncb0   cb0   c0    vss   vss  nmos_slvt nfin=8                         $ about 0.6 kohm at tt, 0.6% of a leg
-Npcd0   cd0   cb0   vdd   vdd  pmos_slvt nfin=11                        $ as Npcb0
-Nncd0   cd0   cb0   vss   vss  nmos_slvt nfin=8                         $ as Nncb0
-Npcb1   cb1   c1    vdd   vdd  pmos_slvt nfin=11                        $ as Npcb0
-Nncb1   cb1   c1    vss   vss  nmos_slvt nfin=8                         $ as Nncb0
-Npcd1   cd1   cb1   vdd   vdd  pmos_slvt nfin=11                        $ as Npcb0
-Nncd1   cd1   cb1   vss   vss  nmos_slvt nfin=8                         $ as Nncb0
-Npcb2   cb2   c2    vdd   vdd  pmos_slvt nfin=11                        $ as Npcb0
-Nncb2   cb2   c2    vss   vss  nmos_slvt nfin=8                         $ as Nncb0
-Npcd2   cd2   cb2   vdd   vdd  pmos_slvt nfin=11                        $ as Npcb0
-Nncd2   cd2   cb2   vss   vss  nmos_slvt nfin=8                         $ as Nncb0
-Npcb3   cb3   c3    vdd   vdd  pmos_slvt nfin=11                        $ as Npcb0
-Nncb3   cb3   c3    vss   vss  nmos_slvt nfin=8                         $ as Nncb0
-Npcd3   cd3   cb3   vdd   vdd  pmos_slvt nfin=11                        $ as Npcb0
-Nncd3   cd3   cb3   vss   vss  nmos_slvt nfin=8                         $ as Nncb0
-Npcb4   cb4   c4    vdd   vdd  pmos_slvt nfin=11                        $ as Npcb0
-Nncb4   cb4   c4    vss   vss  nmos_slvt nfin=8                         $ as Nncb0
-Npcd4   cd4   cb4   vdd   vdd  pmos_slvt nfin=11                        $ as Npcb0
-Nncd4   cd4   cb4   vss   vss  nmos_slvt nfin=8                         $ as Nncb0
-Npcb5   cb5   c5    vdd   vdd  pmos_slvt nfin=11                        $ as Npcb0
-Nncb5   cb5   c5    vss   vss  nmos_slvt nfin=8                         $ as Nncb0
-Npcd5   cd5   cb5   vdd   vdd  pmos_slvt nfin=11                        $ as Npcb0
-Nncd5   cd5   cb5   vss   vss  nmos_slvt nfin=8                         $ as Nncb0
-Npcb6   cb6   c6    vdd   vdd  pmos_slvt nfin=11                        $ as Npcb0
-Nncb6   cb6   c6    vss   vss  nmos_slvt nfin=8                         $ as Nncb0
-Npcd6   cd6   cb6   vdd   vdd  pmos_slvt nfin=11                        $ as Npcb0
-Nncd6   cd6   cb6   vss   vss  nmos_slvt nfin=8                         $ as Nncb0
-Npcb7   cb7   c7    vdd   vdd  pmos_slvt nfin=11                        $ as Npcb0
-Nncb7   cb7   c7    vss   vss  nmos_slvt nfin=8                         $ as Nncb0
-Npcd7   cd7   cb7   vdd   vdd  pmos_slvt nfin=11                        $ as Npcb0
-Nncd7   cd7   cb7   vss   vss  nmos_slvt nfin=8                         $ as Nncb0
-Npcb8   cb8   c8    vdd   vdd  pmos_slvt nfin=11                        $ as Npcb0
-Nncb8   cb8   c8    vss   vss  nmos_slvt nfin=8                         $ as Nncb0
-Npcd8   cd8   cb8   vdd   vdd  pmos_slvt nfin=11                        $ as Npcb0
-Nncd8   cd8   cb8   vss   vss  nmos_slvt nfin=8                         $ as Nncb0
+Npcb0   cb0   c0    vdd   vdd  pmos_slvt nfin=11 asej={jarea(11)} psej={jperim(11)} adej={jarea(11)} pdej={jperim(11)}                     $ 11 fins match the on resistance of the 8-fin nmos
+Nncb0   cb0   c0    vss   vss  nmos_slvt nfin=8 asej={jarea(8)} psej={jperim(8)} adej={jarea(8)} pdej={jperim(8)}                          $ about 0.6 kohm at tt, 0.6% of a leg
+Npcd0   cd0   cb0   vdd   vdd  pmos_slvt nfin=11 asej={jarea(11)} psej={jperim(11)} adej={jarea(11)} pdej={jperim(11)}                     $ as Npcb0
+Nncd0   cd0   cb0   vss   vss  nmos_slvt nfin=8 asej={jarea(8)} psej={jperim(8)} adej={jarea(8)} pdej={jperim(8)}                          $ as Nncb0
+Npcb1   cb1   c1    vdd   vdd  pmos_slvt nfin=11 asej={jarea(11)} psej={jperim(11)} adej={jarea(11)} pdej={jperim(11)}                     $ as Npcb0
+Nncb1   cb1   c1    vss   vss  nmos_slvt nfin=8 asej={jarea(8)} psej={jperim(8)} adej={jarea(8)} pdej={jperim(8)}                          $ as Nncb0
+Npcd1   cd1   cb1   vdd   vdd  pmos_slvt nfin=11 asej={jarea(11)} psej={jperim(11)} adej={jarea(11)} pdej={jperim(11)}                     $ as Npcb0
+Nncd1   cd1   cb1   vss   vss  nmos_slvt nfin=8 asej={jarea(8)} psej={jperim(8)} adej={jarea(8)} pdej={jperim(8)}                          $ as Nncb0
+Npcb2   cb2   c2    vdd   vdd  pmos_slvt nfin=11 asej={jarea(11)} psej={jperim(11)} adej={jarea(11)} pdej={jperim(11)}                     $ as Npcb0
+Nncb2   cb2   c2    vss   vss  nmos_slvt nfin=8 asej={jarea(8)} psej={jperim(8)} adej={jarea(8)} pdej={jperim(8)}                          $ as Nncb0
+Npcd2   cd2   cb2   vdd   vdd  pmos_slvt nfin=11 asej={jarea(11)} psej={jperim(11)} adej={jarea(11)} pdej={jperim(11)}                     $ as Npcb0
+Nncd2   cd2   cb2   vss   vss  nmos_slvt nfin=8 asej={jarea(8)} psej={jperim(8)} adej={jarea(8)} pdej={jperim(8)}                          $ as Nncb0
+Npcb3   cb3   c3    vdd   vdd  pmos_slvt nfin=11 asej={jarea(11)} psej={jperim(11)} adej={jarea(11)} pdej={jperim(11)}                     $ as Npcb0
+Nncb3   cb3   c3    vss   vss  nmos_slvt nfin=8 asej={jarea(8)} psej={jperim(8)} adej={jarea(8)} pdej={jperim(8)}                          $ as Nncb0
+Npcd3   cd3   cb3   vdd   vdd  pmos_slvt nfin=11 asej={jarea(11)} psej={jperim(11)} adej={jarea(11)} pdej={jperim(11)}                     $ as Npcb0
+Nncd3   cd3   cb3   vss   vss  nmos_slvt nfin=8 asej={jarea(8)} psej={jperim(8)} adej={jarea(8)} pdej={jperim(8)}                          $ as Nncb0
+Npcb4   cb4   c4    vdd   vdd  pmos_slvt nfin=11 asej={jarea(11)} psej={jperim(11)} adej={jarea(11)} pdej={jperim(11)}                     $ as Npcb0
+Nncb4   cb4   c4    vss   vss  nmos_slvt nfin=8 asej={jarea(8)} psej={jperim(8)} adej={jarea(8)} pdej={jperim(8)}                          $ as Nncb0
+Npcd4   cd4   cb4   vdd   vdd  pmos_slvt nfin=11 asej={jarea(11)} psej={jperim(11)} adej={jarea(11)} pdej={jperim(11)}                     $ as Npcb0
+Nncd4   cd4   cb4   vss   vss  nmos_slvt nfin=8 asej={jarea(8)} psej={jperim(8)} adej={jarea(8)} pdej={jperim(8)}                          $ as Nncb0
+Npcb5   cb5   c5    vdd   vdd  pmos_slvt nfin=11 asej={jarea(11)} psej={jperim(11)} adej={jarea(11)} pdej={jperim(11)}                     $ as Npcb0
+Nncb5   cb5   c5    vss   vss  nmos_slvt nfin=8 asej={jarea(8)} psej={jperim(8)} adej={jarea(8)} pdej={jperim(8)}                          $ as Nncb0
+Npcd5   cd5   cb5   vdd   vdd  pmos_slvt nfin=11 asej={jarea(11)} psej={jperim(11)} adej={jarea(11)} pdej={jperim(11)}                     $ as Npcb0
+Nncd5   cd5   cb5   vss   vss  nmos_slvt nfin=8 asej={jarea(8)} psej={jperim(8)} adej={jarea(8)} pdej={jperim(8)}                          $ as Nncb0
+Npcb6   cb6   c6    vdd   vdd  pmos_slvt nfin=11 asej={jarea(11)} psej={jperim(11)} adej={jarea(11)} pdej={jperim(11)}                     $ as Npcb0
+Nncb6   cb6   c6    vss   vss  nmos_slvt nfin=8 asej={jarea(8)} psej={jperim(8)} adej={jarea(8)} pdej={jperim(8)}                          $ as Nncb0
+Npcd6   cd6   cb6   vdd   vdd  pmos_slvt nfin=11 asej={jarea(11)} psej={jperim(11)} adej={jarea(11)} pdej={jperim(11)}                     $ as Npcb0
+Nncd6   cd6   cb6   vss   vss  nmos_slvt nfin=8 asej={jarea(8)} psej={jperim(8)} adej={jarea(8)} pdej={jperim(8)}                          $ as Nncb0
+Npcb7   cb7   c7    vdd   vdd  pmos_slvt nfin=11 asej={jarea(11)} psej={jperim(11)} adej={jarea(11)} pdej={jperim(11)}                     $ as Npcb0
+Nncb7   cb7   c7    vss   vss  nmos_slvt nfin=8 asej={jarea(8)} psej={jperim(8)} adej={jarea(8)} pdej={jperim(8)}                          $ as Nncb0
+Npcd7   cd7   cb7   vdd   vdd  pmos_slvt nfin=11 asej={jarea(11)} psej={jperim(11)} adej={jarea(11)} pdej={jperim(11)}                     $ as Npcb0
+Nncd7   cd7   cb7   vss   vss  nmos_slvt nfin=8 asej={jarea(8)} psej={jperim(8)} adej={jarea(8)} pdej={jperim(8)}                          $ as Nncb0
+Npcb8   cb8   c8    vdd   vdd  pmos_slvt nfin=11 asej={jarea(11)} psej={jperim(11)} adej={jarea(11)} pdej={jperim(11)}                     $ as Npcb0
+Nncb8   cb8   c8    vss   vss  nmos_slvt nfin=8 asej={jarea(8)} psej={jperim(8)} adej={jarea(8)} pdej={jperim(8)}                          $ as Nncb0
+Npcd8   cd8   cb8   vdd   vdd  pmos_slvt nfin=11 asej={jarea(11)} psej={jperim(11)} adej={jarea(11)} pdej={jperim(11)}                     $ as Npcb0
+Nncd8   cd8   cb8   vss   vss  nmos_slvt nfin=8 asej={jarea(8)} psej={jperim(8)} adej={jarea(8)} pdej={jperim(8)}                          $ as Nncb0
 
 * ---- R-2R ladders -------------------------------------------------------------
 * The van ladder takes the offset-binary word (c0..c7 and the inverted sign bit)
@@ -114,7 +114,7 @@ Rnleg7  ln7   cd7   {100k*res_scale}
 Rnarm7  ln7   van   {50.33k*res_scale}
 Rnleg8  van   cb8   {100k*res_scale}
 Rnend   ln0   tn    {100k*res_scale}
-Nnend   tn    vdd   vss   vss  nmos_slvt nfin=8                         $ always on, stands in for a driver's pull-down
+Nnend   tn    vdd   vss   vss  nmos_slvt nfin=8 asej={jarea(8)} psej={jperim(8)} adej={jarea(8)} pdej={jperim(8)}                          $ always on, stands in for a driver's pull-down
 Rnup    van   vdd   {75k*res_scale}                                   $ 1.5R lifts the range to 0.4..1.0 vdd
 
 * vap ladder
@@ -136,7 +136,7 @@ Rpleg7  lp7   cb7   {100k*res_scale}
 Rparm7  lp7   vap   {50.33k*res_scale}
 Rpleg8  vap   cd8   {100k*res_scale}
 Rpend   lp0   tp    {100k*res_scale}
-Npend   tp    vdd   vss   vss  nmos_slvt nfin=8                         $ always on, stands in for a driver's pull-down
+Npend   tp    vdd   vss   vss  nmos_slvt nfin=8 asej={jarea(8)} psej={jperim(8)} adej={jarea(8)} pdej={jperim(8)}                          $ always on, stands in for a driver's pull-down
 Rpup    vap   vdd   {75k*res_scale}
 
 * The threshold gates are static, but the x nodes swing the full supply every

@@ -5,21 +5,21 @@
 + vdd vss os_rect=0 os_rep=0 os_cmp=0
 
 * ---- control inverters -----------------------------------------------------
-Npref0  ref0b    ref0     vdd      vdd  pmos_lvt   nfin=1   $ static control, minimum size
-Nref0   ref0b    ref0     vss      vss  nmos_lvt   nfin=1
-Npref1  ref1b    ref1     vdd      vdd  pmos_lvt   nfin=1
-Nref1   ref1b    ref1     vss      vss  nmos_lvt   nfin=1
-Npchb   chopb    chop     vdd      vdd  pmos_lvt   nfin=2   $ drives two chopper gates at 2 GHz
-Nchb    chopb    chop     vss      vss  nmos_lvt   nfin=2
+Npref0  ref0b    ref0     vdd      vdd  pmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}                               $ static control, minimum size
+Nref0   ref0b    ref0     vss      vss  nmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
+Npref1  ref1b    ref1     vdd      vdd  pmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
+Nref1   ref1b    ref1     vss      vss  nmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
+Npchb   chopb    chop     vdd      vdd  pmos_lvt   nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}                               $ drives two chopper gates at 2 GHz
+Nchb    chopb    chop     vss      vss  nmos_lvt   nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}
 
 * ---- input switches --------------------------------------------------------
 * The pads reach the rectifier through series switches. During calibration the
 * rectifier gates sit on the local common-mode tap instead, so data on the line
 * cannot leak into the trim.
-Nppadp  gatep    cal      padp     vdd  pmos_slvt  nfin=2   $ small, so the pad sees under 1 fF
-Nppadn  gaten    cal      padn     vdd  pmos_slvt  nfin=2
-Ncmp    gatep    cal      common   vss  nmos_slvt  nfin=2   $ weak at 0.45 V but carries no current
-Ncmn    gaten    cal      common   vss  nmos_slvt  nfin=2
+Nppadp  gatep    cal      padp     vdd  pmos_slvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}                               $ small, so the pad sees under 1 fF
+Nppadn  gaten    cal      padn     vdd  pmos_slvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}
+Ncmp    gatep    cal      common   vss  nmos_slvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}                               $ weak at 0.45 V but carries no current
+Ncmn    gaten    cal      common   vss  nmos_slvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}
 
 * ---- reference ladder --------------------------------------------------------
 * Split 875:1575 as in rx_term, so common sits exactly on the pad centre tap at
@@ -35,36 +35,36 @@ Rbot    reflo3   vss      {7455*res_scale}
 Ccom    common   vss      {200f*cap_scale}                     $ holds the tap through the chop edges
 
 * ---- reference select --------------------------------------------------------
-Nphia0  selhia   ref0     common   vdd  pmos_slvt  nfin=4   $ static select, carries chop charge only
-Nphia1  selhia   ref0b    refhi1   vdd  pmos_slvt  nfin=4
-Nphib0  selhib   ref0     refhi2   vdd  pmos_slvt  nfin=4
-Nphib1  selhib   ref0b    refhi3   vdd  pmos_slvt  nfin=4
-Nphis0  refp     ref1     selhia   vdd  pmos_slvt  nfin=4
-Nphis1  refp     ref1b    selhib   vdd  pmos_slvt  nfin=4
-Nploa0  seloa    ref0     common   vdd  pmos_slvt  nfin=4
-Nploa1  seloa    ref0b    reflo1   vdd  pmos_slvt  nfin=4
-Nplob0  selob    ref0     reflo2   vdd  pmos_slvt  nfin=4
-Nplob1  selob    ref0b    reflo3   vdd  pmos_slvt  nfin=4
-Nplos0  refn     ref1     seloa    vdd  pmos_slvt  nfin=4
-Nplos1  refn     ref1b    selob    vdd  pmos_slvt  nfin=4
+Nphia0  selhia   ref0     common   vdd  pmos_slvt  nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}                               $ static select, carries chop charge only
+Nphia1  selhia   ref0b    refhi1   vdd  pmos_slvt  nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}
+Nphib0  selhib   ref0     refhi2   vdd  pmos_slvt  nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}
+Nphib1  selhib   ref0b    refhi3   vdd  pmos_slvt  nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}
+Nphis0  refp     ref1     selhia   vdd  pmos_slvt  nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}
+Nphis1  refp     ref1b    selhib   vdd  pmos_slvt  nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}
+Nploa0  seloa    ref0     common   vdd  pmos_slvt  nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}
+Nploa1  seloa    ref0b    reflo1   vdd  pmos_slvt  nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}
+Nplob0  selob    ref0     reflo2   vdd  pmos_slvt  nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}
+Nplob1  selob    ref0b    reflo3   vdd  pmos_slvt  nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}
+Nplos0  refn     ref1     seloa    vdd  pmos_slvt  nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}
+Nplos1  refn     ref1b    selob    vdd  pmos_slvt  nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}
 Crefp   refp     vss      {100f*cap_scale}                     $ absorbs the replica gate charge at each chop edge
 Crefn   refn     vss      {100f*cap_scale}
 
 * ---- chopper -----------------------------------------------------------------
-Npchpp  repp     chopb    refp     vdd  pmos_slvt  nfin=4   $ settles the replica gates within a few ps
-Npchnp  repp     chop     refn     vdd  pmos_slvt  nfin=4
-Npchnn  repn     chopb    refn     vdd  pmos_slvt  nfin=4
-Npchpn  repn     chop     refp     vdd  pmos_slvt  nfin=4
+Npchpp  repp     chopb    refp     vdd  pmos_slvt  nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}                               $ settles the replica gates within a few ps
+Npchnp  repp     chop     refn     vdd  pmos_slvt  nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}
+Npchnn  repn     chopb    refn     vdd  pmos_slvt  nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}
+Npchpn  repn     chop     refp     vdd  pmos_slvt  nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}
 
 * ---- rectifier and replica ---------------------------------------------------
 * Both pairs share one tail, so the split of its current between outm and outr
 * compares the mean square of the pad signal with that of the reference.
 * Positive os_rect and os_rep mean each pair balances with its p gate higher.
-Nrecp   outm     gatep    tail     vss  nmos_slvt  nfin=64  delvtrand={-os_rect/2}  $ 0.4 uA a fin, deep weak inversion for the steepest cosh law
-Nrecn   outm     gaten    tail     vss  nmos_slvt  nfin=64  delvtrand={os_rect/2}
-Nrepp   outr     repp     tail     vss  nmos_slvt  nfin=64  delvtrand={-os_rep/2}   $ matches the rectifier pair
-Nrepn   outr     repn     tail     vss  nmos_slvt  nfin=64  delvtrand={os_rep/2}
-Ntail   tail     ibias    vss      vss  nmos_lvt   nfin=10  $ 100 uA, 10 uA a fin off the bias line
+Nrecp   outm     gatep    tail     vss  nmos_slvt  nfin=64  delvtrand={-os_rect/2} asej={jarea(64)} psej={jperim(64)} adej={jarea(64)} pdej={jperim(64)}  $ 0.4 uA a fin, deep weak inversion for the steepest cosh law
+Nrecn   outm     gaten    tail     vss  nmos_slvt  nfin=64  delvtrand={os_rect/2} asej={jarea(64)} psej={jperim(64)} adej={jarea(64)} pdej={jperim(64)}
+Nrepp   outr     repp     tail     vss  nmos_slvt  nfin=64  delvtrand={-os_rep/2} asej={jarea(64)} psej={jperim(64)} adej={jarea(64)} pdej={jperim(64)}   $ matches the rectifier pair
+Nrepn   outr     repn     tail     vss  nmos_slvt  nfin=64  delvtrand={os_rep/2} asej={jarea(64)} psej={jperim(64)} adej={jarea(64)} pdej={jperim(64)}
+Ntail   tail     ibias    vss      vss  nmos_lvt   nfin=10 asej={jarea(10)} psej={jperim(10)} adej={jarea(10)} pdej={jperim(10)}                          $ 100 uA, 10 uA a fin off the bias line
 Rloadm  vdd      outm     {5k*res_scale}                       $ 250 mV drop at the 50 uA balance, less the trim
 Rloadr  vdd      outr     {5k*res_scale}
 Cfiltm  outm     vss      {320f*cap_scale}                     $ 1.6 ns with the load, well below the chop rate
@@ -74,68 +74,68 @@ Cfiltr  outr     vss      {320f*cap_scale}
 * Offset binary: each bit steers its unit to outr when set and to outm when
 * clear, so a higher code lowers the threshold. The units source current into
 * the loads, which lifts the comparator common mode instead of lowering it.
-Ntref   fine     ibias    vss      vss  nmos_lvt   nfin=1   $ 10 uA into the unit diode
-Npfine  fine     fine     vdd      vdd  pmos_lvt   nfin=22  $ 22 fins set a unit of about 0.33 uA at the loads
-Npu0    t0       fine     vdd      vdd  pmos_lvt   nfin=1   $ bit weights by fin count
-Npu1    t1       fine     vdd      vdd  pmos_lvt   nfin=2
-Npu2    t2       fine     vdd      vdd  pmos_lvt   nfin=4
-Npu3    t3       fine     vdd      vdd  pmos_lvt   nfin=8
-Npu4    t4       fine     vdd      vdd  pmos_lvt   nfin=16
-Npu5    t5       fine     vdd      vdd  pmos_lvt   nfin=32
-Npcb0   c0b      c0       vdd      vdd  pmos_lvt   nfin=1   $ static code, minimum size
-Ncb0    c0b      c0       vss      vss  nmos_lvt   nfin=1
-Npcb1   c1b      c1       vdd      vdd  pmos_lvt   nfin=1
-Ncb1    c1b      c1       vss      vss  nmos_lvt   nfin=1
-Npcb2   c2b      c2       vdd      vdd  pmos_lvt   nfin=1
-Ncb2    c2b      c2       vss      vss  nmos_lvt   nfin=1
-Npcb3   c3b      c3       vdd      vdd  pmos_lvt   nfin=1
-Ncb3    c3b      c3       vss      vss  nmos_lvt   nfin=1
-Npcb4   c4b      c4       vdd      vdd  pmos_lvt   nfin=1
-Ncb4    c4b      c4       vss      vss  nmos_lvt   nfin=1
-Npcb5   c5b      c5       vdd      vdd  pmos_lvt   nfin=1
-Ncb5    c5b      c5       vss      vss  nmos_lvt   nfin=1
-Npsr0   outr     c0b      t0       vdd  pmos_slvt  nfin=1   $ steering pairs, a few mV across at the full unit
-Npsm0   outm     c0       t0       vdd  pmos_slvt  nfin=1
-Npsr1   outr     c1b      t1       vdd  pmos_slvt  nfin=1
-Npsm1   outm     c1       t1       vdd  pmos_slvt  nfin=1
-Npsr2   outr     c2b      t2       vdd  pmos_slvt  nfin=1
-Npsm2   outm     c2       t2       vdd  pmos_slvt  nfin=1
-Npsr3   outr     c3b      t3       vdd  pmos_slvt  nfin=2
-Npsm3   outm     c3       t3       vdd  pmos_slvt  nfin=2
-Npsr4   outr     c4b      t4       vdd  pmos_slvt  nfin=2
-Npsm4   outm     c4       t4       vdd  pmos_slvt  nfin=2
-Npsr5   outr     c5b      t5       vdd  pmos_slvt  nfin=4
-Npsm5   outm     c5       t5       vdd  pmos_slvt  nfin=4
+Ntref   fine     ibias    vss      vss  nmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}                               $ 10 uA into the unit diode
+Npfine  fine     fine     vdd      vdd  pmos_lvt   nfin=22 asej={jarea(22)} psej={jperim(22)} adej={jarea(22)} pdej={jperim(22)}                          $ 22 fins set a unit of about 0.33 uA at the loads
+Npu0    t0       fine     vdd      vdd  pmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}                               $ bit weights by fin count
+Npu1    t1       fine     vdd      vdd  pmos_lvt   nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}
+Npu2    t2       fine     vdd      vdd  pmos_lvt   nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}
+Npu3    t3       fine     vdd      vdd  pmos_lvt   nfin=8 asej={jarea(8)} psej={jperim(8)} adej={jarea(8)} pdej={jperim(8)}
+Npu4    t4       fine     vdd      vdd  pmos_lvt   nfin=16 asej={jarea(16)} psej={jperim(16)} adej={jarea(16)} pdej={jperim(16)}
+Npu5    t5       fine     vdd      vdd  pmos_lvt   nfin=32 asej={jarea(32)} psej={jperim(32)} adej={jarea(32)} pdej={jperim(32)}
+Npcb0   c0b      c0       vdd      vdd  pmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}                               $ static code, minimum size
+Ncb0    c0b      c0       vss      vss  nmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
+Npcb1   c1b      c1       vdd      vdd  pmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
+Ncb1    c1b      c1       vss      vss  nmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
+Npcb2   c2b      c2       vdd      vdd  pmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
+Ncb2    c2b      c2       vss      vss  nmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
+Npcb3   c3b      c3       vdd      vdd  pmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
+Ncb3    c3b      c3       vss      vss  nmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
+Npcb4   c4b      c4       vdd      vdd  pmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
+Ncb4    c4b      c4       vss      vss  nmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
+Npcb5   c5b      c5       vdd      vdd  pmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
+Ncb5    c5b      c5       vss      vss  nmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
+Npsr0   outr     c0b      t0       vdd  pmos_slvt  nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}                               $ steering pairs, a few mV across at the full unit
+Npsm0   outm     c0       t0       vdd  pmos_slvt  nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
+Npsr1   outr     c1b      t1       vdd  pmos_slvt  nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
+Npsm1   outm     c1       t1       vdd  pmos_slvt  nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
+Npsr2   outr     c2b      t2       vdd  pmos_slvt  nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
+Npsm2   outm     c2       t2       vdd  pmos_slvt  nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
+Npsr3   outr     c3b      t3       vdd  pmos_slvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}
+Npsm3   outm     c3       t3       vdd  pmos_slvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}
+Npsr4   outr     c4b      t4       vdd  pmos_slvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}
+Npsm4   outm     c4       t4       vdd  pmos_slvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}
+Npsr5   outr     c5b      t5       vdd  pmos_slvt  nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}
+Npsm5   outm     c5       t5       vdd  pmos_slvt  nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}
 
 * ---- clocked comparator --------------------------------------------------------
 * Positive os_cmp raises the threshold.
-Nctail  ctail    clkw     vss      vss  nmos_lvt   nfin=4   $ evaluates on the rising word clock
-Ncinr   xr       outr     ctail    vss  nmos_slvt  nfin=4   delvtrand={-os_cmp/2}  $ small kick into the 320 fF filter nodes
-Ncinm   xm       outm     ctail    vss  nmos_slvt  nfin=4   delvtrand={os_cmp/2}
-Nclr    setb     resetb   xr       vss  nmos_lvt   nfin=2   $ regenerative pair
-Nclm    resetb   setb     xm       vss  nmos_lvt   nfin=2
-Npclr   setb     resetb   vdd      vdd  pmos_lvt   nfin=2
-Npclm   resetb   setb     vdd      vdd  pmos_lvt   nfin=2
-Nppsr   setb     clkw     vdd      vdd  pmos_lvt   nfin=1   $ precharge while the word clock is low
-Nppsm   resetb   clkw     vdd      vdd  pmos_lvt   nfin=1
-Nppxr   xr       clkw     vdd      vdd  pmos_lvt   nfin=1
-Nppxm   xm       clkw     vdd      vdd  pmos_lvt   nfin=1
+Nctail  ctail    clkw     vss      vss  nmos_lvt   nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}                               $ evaluates on the rising word clock
+Ncinr   xr       outr     ctail    vss  nmos_slvt  nfin=4   delvtrand={-os_cmp/2} asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}       $ small kick into the 320 fF filter nodes
+Ncinm   xm       outm     ctail    vss  nmos_slvt  nfin=4   delvtrand={os_cmp/2} asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}
+Nclr    setb     resetb   xr       vss  nmos_lvt   nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}                               $ regenerative pair
+Nclm    resetb   setb     xm       vss  nmos_lvt   nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}
+Npclr   setb     resetb   vdd      vdd  pmos_lvt   nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}
+Npclm   resetb   setb     vdd      vdd  pmos_lvt   nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}
+Nppsr   setb     clkw     vdd      vdd  pmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}                               $ precharge while the word clock is low
+Nppsm   resetb   clkw     vdd      vdd  pmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
+Nppxr   xr       clkw     vdd      vdd  pmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
+Nppxm   xm       clkw     vdd      vdd  pmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
 
 * ---- output latch ------------------------------------------------------------
 * Buffer both comparator outputs before the latch. A NAND latch on them directly
 * loads them by its own state and gave some 15 mV of hysteresis.
-Npsb    set      setb     vdd      vdd  pmos_lvt   nfin=1   $ same load on both comparator outputs
-Nsb     set      setb     vss      vss  nmos_lvt   nfin=1
-Nprb    reset    resetb   vdd      vdd  pmos_lvt   nfin=1
-Nrb     reset    resetb   vss      vss  nmos_lvt   nfin=1
-Npq1    qmid     set      vdd      vdd  pmos_lvt   nfin=2   $ NOR set-reset, holds through precharge
-Npq2    qb       out      qmid     vdd  pmos_lvt   nfin=2
-Nq1     qb       set      vss      vss  nmos_lvt   nfin=1
-Nq2     qb       out      vss      vss  nmos_lvt   nfin=1
-Npqb1   qbmid    reset    vdd      vdd  pmos_lvt   nfin=2
-Npqb2   out      qb       qbmid    vdd  pmos_lvt   nfin=2
-Nqb1    out      reset    vss      vss  nmos_lvt   nfin=1
-Nqb2    out      qb       vss      vss  nmos_lvt   nfin=1
+Npsb    set      setb     vdd      vdd  pmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}                               $ same load on both comparator outputs
+Nsb     set      setb     vss      vss  nmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
+Nprb    reset    resetb   vdd      vdd  pmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
+Nrb     reset    resetb   vss      vss  nmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
+Npq1    qmid     set      vdd      vdd  pmos_lvt   nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jinner}                                  $ NOR set-reset, holds through precharge
+Npq2    qb       out      qmid     vdd  pmos_lvt   nfin=2 asej=0 psej=0 adej={jarea(2)} pdej={jperim(2)}
+Nq1     qb       set      vss      vss  nmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
+Nq2     qb       out      vss      vss  nmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
+Npqb1   qbmid    reset    vdd      vdd  pmos_lvt   nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jinner}
+Npqb2   out      qb       qbmid    vdd  pmos_lvt   nfin=2 asej=0 psej=0 adej={jarea(2)} pdej={jperim(2)}
+Nqb1    out      reset    vss      vss  nmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
+Nqb2    out      qb       vss      vss  nmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
 
 * ---- wire loads --------------------------------------------------------------
 Cwpadp  padp     vss      {30*0.2f*cap_scale*wire_scale}       $ 30 um tap from the pad

@@ -259,7 +259,7 @@ def offset_deck(corner, variants, cycles):
     period = slicer.PERIOD_PS
     width = period / 2 - slicer.EDGE_PS
     lines = ["* slicer offset sensitivity", spice.header(corner), spice.netlist(["slicer", "sr_latch"]),
-             "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Ibias vdd ib 20u", "Nbias ib ib vss vss nmos_lvt nfin=2",
+             "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Ibias vdd ib 20u", "Nbias ib ib vss vss nmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}",
              f"Vclk ck 0 pulse(0 {{vdd}} {slicer.FIRST_EDGE_PS}p {slicer.EDGE_PS}p {slicer.EDGE_PS}p {width}p {period}p)"]
     for index, (os_in, os_aux, values) in enumerate(variants):
         values = np.asarray(values, dtype=float)
@@ -317,7 +317,7 @@ def slicer_noise_deck(corner, hold=0.1):
     """
     zeros = slicer.code_pins(0)
     return (f"* slicer integration noise\n{spice.header(corner)}{spice.netlist(['slicer', 'sr_latch'])}"
-            "Vdd vdd 0 {vdd}\nVss vss 0 0\nIbias vdd ib 20u\nNbias ib ib vss vss nmos_lvt nfin=2\n"
+            "Vdd vdd 0 {vdd}\nVss vss 0 0\nIbias vdd ib 20u\nNbias ib ib vss vss nmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}\n"
             "Vclk ck 0 {vdd}\n"
             f"Vp sp 0 dc {slicer.INPUT_CM} ac 1\nVn sn 0 dc {slicer.INPUT_CM}\nRp sp inp 50\nRn sn inn 50\n"
             f"Xs inp inn ck {zeros} outp outn ib vdd vss slicer\nXl outp outn q qb vdd vss sr_latch\n"
