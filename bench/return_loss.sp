@@ -22,6 +22,10 @@ Xctle   inp   inn   ctp   ctn   vdd vdd 0 ictle vdd 0 ctle
 Xgain   ctp   ctn   slp   sln   0 0 0 0 0 0 0 icml vdd 0 cml_gain
 Xsq     padp  padn  0 0 0 0 0 0 0 0 0 0 0 sqout isq vdd 0 squelch
 
+* ---- wires between the blocks, as in rx_lane --------------------------------
+Cwctp   ctp   0     {10*0.2f*cap_scale*wire_scale}    $ 10 um, ctle to gain stage
+Cwctn   ctn   0     {10*0.2f*cap_scale*wire_scale}
+
 * ---- slicer load, clocks held low ------------------------------------------
 Xs0     slp   sln   0 0 0 0 0 0 0 0 0 0 q0 r0 islc vdd 0 slicer
 Xs1     slp   sln   0 0 0 0 0 0 0 0 0 0 q1 r1 islc vdd 0 slicer

@@ -32,6 +32,12 @@ Xslc    inp inn clk 0 0 0 0 0 0 0 0 0 outp outn ib vdd 0 slicer
 Xlat    outp outn q qb vdd 0 sr_latch
 Xdec    vdd q 0 msb lsb vdd 0 gray_dec
 
+* wires between the blocks, as in rx_phase
+Cwoutp  outp  0     {0.15f*cap_scale*wire_scale}
+Cwoutn  outn  0     {0.15f*cap_scale*wire_scale}
+Cwq     q     0     {5*0.2f*cap_scale*wire_scale}     $ 5 um, latch to decoder
+Cwqb    qb    0     {0.15f*cap_scale*wire_scale}
+
 * demux2 data input, a latch input of 2 fins each side
 Nldp    dl1   msb   vdd   vdd  pmos_lvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}
 Nldn    dl1   msb   0     0    nmos_lvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}

@@ -4,10 +4,10 @@
 .subckt gray_dec dl dm dh msb lsb vdd vss
 
 * ---- msb = dm ---------------------------------------------------------------
-Npm1     dmb   dm    vdd   vdd  pmos_lvt  nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}  $ first buffer stage, light load on the latch
-Nm1     dmb   dm    vss   vss  nmos_lvt  nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}   $ first buffer stage, light load on the latch
-Npm2     msb   dmb   vdd   vdd  pmos_lvt  nfin=3 asej={jarea(3)} psej={jperim(3)} adej={jarea(3)} pdej={jperim(3)}  $ drives 10 um of wire and the demux2 input
-Nm2     msb   dmb   vss   vss  nmos_lvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}   $ drives 10 um of wire and the demux2 input
+Npm1     dmb   dm    vdd   vdd  pmos_lvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}  $ first buffer stage, 2 fins keep msb within 85 ps at ss
+Nm1     dmb   dm    vss   vss  nmos_lvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}   $ first buffer stage, 2 fins keep msb within 85 ps at ss
+Npm2     msb   dmb   vdd   vdd  pmos_lvt  nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}  $ drives 10 um of wire and the demux2 input
+Nm2     msb   dmb   vss   vss  nmos_lvt  nfin=3 asej={jarea(3)} psej={jperim(3)} adej={jarea(3)} pdej={jperim(3)}   $ drives 10 um of wire and the demux2 input
 
 * ---- input complements ------------------------------------------------------
 Npl1     dlb   dl    vdd   vdd  pmos_lvt  nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}  $ complement for the xor, minimum
@@ -26,8 +26,8 @@ Nx3     xnr   dlb   nb    vss  nmos_lvt  nfin=2 asej={jarea(2)} psej={jinner} ad
 Nx4     nb    dh    vss   vss  nmos_lvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej=0 pdej=0                      $ series nmos pair, doubled against the stack
 
 * ---- lsb driver -------------------------------------------------------------
-Npo      lsb   xnr   vdd   vdd  pmos_lvt  nfin=3 asej={jarea(3)} psej={jperim(3)} adej={jarea(3)} pdej={jperim(3)}  $ drives 10 um of wire and the demux2 input
-No      lsb   xnr   vss   vss  nmos_lvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}   $ drives 10 um of wire and the demux2 input
+Npo      lsb   xnr   vdd   vdd  pmos_lvt  nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}  $ drives 10 um of wire and the demux2 input
+No      lsb   xnr   vss   vss  nmos_lvt  nfin=3 asej={jarea(3)} psej={jperim(3)} adej={jarea(3)} pdej={jperim(3)}   $ drives 10 um of wire and the demux2 input
 
 * ---- wire loads -------------------------------------------------------------
 Cwdl    dl    vss  {0.15f*cap_scale*wire_scale}

@@ -39,11 +39,11 @@ Nprta   taux  clk   vdd   vdd  pmos_lvt  nfin=1 asej={jarea(1)} psej={jperim(1)}
 Nb1pp   opb   op    vdd   vdd  pmos_slvt nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}                          $ skewed high, the core output falls first
 Nb1np   opb   op    vss   vss  nmos_lvt  nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}                          $ small first stage, light load on the core
 Nb2pp   outp  opb   vdd   vdd  pmos_lvt  nfin=3 asej={jarea(3)} psej={jperim(3)} adej={jarea(3)} pdej={jperim(3)}                          $ precharge edge of the latch input
-Nb2np   outp  opb   vss   vss  nmos_slvt nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}                          $ falling edge sets the latch, kept strong
+Nb2np   outp  opb   vss   vss  nmos_slvt nfin=3 asej={jarea(3)} psej={jperim(3)} adej={jarea(3)} pdej={jperim(3)}                          $ falling edge sets the latch, kept strong
 Nb1pn   onb   on    vdd   vdd  pmos_slvt nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}                          $ matches the outp buffer
 Nb1nn   onb   on    vss   vss  nmos_lvt  nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}                          $ matches the outp buffer
 Nb2pn   outn  onb   vdd   vdd  pmos_lvt  nfin=3 asej={jarea(3)} psej={jperim(3)} adej={jarea(3)} pdej={jperim(3)}                          $ matches the outp buffer
-Nb2nn   outn  onb   vss   vss  nmos_slvt nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}                          $ matches the outp buffer
+Nb2nn   outn  onb   vss   vss  nmos_slvt nfin=3 asej={jarea(3)} psej={jperim(3)} adej={jarea(3)} pdej={jperim(3)}                          $ matches the outp buffer
 
 * ---- bit drivers ------------------------------------------------------------
 * Each bit drives one leg of each ladder, cd<k> with the bit and cb<k> with its
