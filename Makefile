@@ -5,7 +5,8 @@ PYTHON  := .venv/bin/python
 CORNER  ?= tt
 SIGNOFF := signoff
 
-.PHONY: all setup lane model offset test channel return-loss squelch deser-timing signoff synth logic clean
+.PHONY: all setup lane model offset test channel return-loss squelch deser-timing junction-cap signoff synth logic clean \
+        margins crossed crossed-ss-cold crossed-ff-hot crossed-ss-passives crossed-ff-passives
 
 all: lane
 
@@ -41,6 +42,9 @@ squelch: setup
 deser-timing: setup
 	$(PYTHON) -m elbrx.deck bench/deser_timing.sp --corner $(CORNER)
 
+junction-cap: setup
+	$(PYTHON) -m elbrx.deck bench/junction_cap.sp --corner $(CORNER)
+
 channel: setup
 	$(PYTHON) bench/make_channel.py
 
@@ -52,6 +56,31 @@ logic: setup
 
 signoff: setup
 	$(SIGNOFF) run signoff/elbrx.toml
+
+# ----------------------------------------------------------------------------
+# Sweeps outside CI, figures kept in doc/results
+# ----------------------------------------------------------------------------
+BENCHES := return_loss slicer_timing clock_startup squelch model offset lane
+SHORT   := return_loss slicer_timing clock_startup squelch model
+
+# every bench at every corner with every wire load doubled
+margins: setup
+	$(PYTHON) bench/sweep.py wires_doubled $(BENCHES) --at wire_scale=2.0 -j 8
+
+# crossings of the specification's ranges that the locked corners leave out
+crossed: crossed-ss-cold crossed-ff-hot crossed-ss-passives crossed-ff-passives
+
+crossed-ss-cold: setup
+	$(PYTHON) bench/sweep.py crossed_ss_cold $(SHORT) --corner ss --at temp=0 -j 2
+
+crossed-ff-hot: setup
+	$(PYTHON) bench/sweep.py crossed_ff_hot_low_supply $(SHORT) --corner ff --at temp=105 --at vdd=0.665 -j 2
+
+crossed-ss-passives: setup
+	$(PYTHON) bench/sweep.py crossed_ss_passives_low $(SHORT) --corner ss --at res_scale=0.85 --at cap_scale=0.90 -j 2
+
+crossed-ff-passives: setup
+	$(PYTHON) bench/sweep.py crossed_ff_passives_high $(SHORT) --corner ff --at res_scale=1.15 --at cap_scale=1.10 -j 2
 
 # ----------------------------------------------------------------------------
 # Tests

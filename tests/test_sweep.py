@@ -1,0 +1,42 @@
+# ============================================================================
+# test_sweep.py   reading the figures that signoff sim prints
+# ============================================================================
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import sweep  # noqa: E402
+
+PRINTED = """\
+return_loss ss wire_scale=2.0: rl_worst_db=9.4481
+slicer_timing ff temp=105.0 vdd=0.665: decision_ps=21.015, latch_set_ps=35.017
+row return_loss, met on the schematic: 9.4481 dB (at least 8) at ss wire_scale=2.0
+Not a sign-off. Schematic of bias, rx_term; runs in build/x/spec
+"""
+
+
+def test_figures_of_each_run():
+    rows = sweep.parse(PRINTED, ["return_loss", "slicer_timing"])
+    assert rows == [("return_loss", "ss wire_scale=2.0", "rl_worst_db", "9.4481"),
+                    ("slicer_timing", "ff temp=105.0 vdd=0.665", "decision_ps", "21.015"),
+                    ("slicer_timing", "ff temp=105.0 vdd=0.665", "latch_set_ps", "35.017")]
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(ValueError):
+        sweep.parse("return_loss tt: rl_worst_db=twelve\n", ["return_loss"])
+
+
+def test_run_without_figures_is_listed():
+    rows = sweep.parse(PRINTED, ["return_loss", "slicer_timing"])
+    assert sweep.missing(rows, ["return_loss", "slicer_timing"], ["ss", "ff"]) == [
+        ("return_loss", "ff"), ("slicer_timing", "ss")]
+
+
+def test_failed_run_keeps_its_reason():
+    printed = ("slicer_timing ss wire_scale=2.0: the measure tmsb4 found nothing, and other figures "
+               "rest on it; see run.log\n")
+    rows = sweep.parse(printed, ["slicer_timing"])
+    assert len(rows) == 1 and rows[0][2] == "run_failed" and "tmsb4" in rows[0][3]
