@@ -77,10 +77,10 @@ crossed-ff-hot: setup
 	$(PYTHON) bench/sweep.py crossed_ff_hot_low_supply $(SHORT) --corner ff --at temp=105 --at vdd=0.665 -j 2
 
 crossed-ss-passives: setup
-	$(PYTHON) bench/sweep.py crossed_ss_passives_low $(SHORT) --corner ss --at res_scale=0.85 --at cap_scale=0.90 -j 2
+	$(PYTHON) bench/sweep.py crossed_ss_passives_low $(SHORT) --corner ss --at res_scale=0.85 --at cap_scale=0.90 --own-decks -j 2
 
 crossed-ff-passives: setup
-	$(PYTHON) bench/sweep.py crossed_ff_passives_high $(SHORT) --corner ff --at res_scale=1.15 --at cap_scale=1.10 -j 2
+	$(PYTHON) bench/sweep.py crossed_ff_passives_high $(SHORT) --corner ff --at res_scale=1.15 --at cap_scale=1.10 --own-decks -j 2
 
 # ----------------------------------------------------------------------------
 # Tests

@@ -9,7 +9,7 @@ from pathlib import Path
 from elbrx import spice
 
 
-def prepared(path, corner):
+def prepared(path, corner, changes=None):
     """The deck with the kit's models and the leaf cells taken from the corner's header and the project.
 
     Includes of the levels above the leaf cells are kept, with their paths
@@ -29,16 +29,20 @@ def prepared(path, corner):
         if "/asap7/models/" in name or Path(name).stem in spice.LEAF_CELLS:
             continue
         body.append(f'.include "{(path.parent / name).resolve()}"')
-    return "\n".join([lines[0], spice.header(corner), spice.netlist(), *body]) + "\n"
+    return "\n".join([lines[0], spice.header(corner, changes), spice.netlist(), *body]) + "\n"
 
 
 def main():
     parser = argparse.ArgumentParser(description="run a bench deck at one corner")
     parser.add_argument("deck")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
+                        help="replace a setting of the corner (temp, vdd or a parameter)")
     arguments = parser.parse_args()
-    folder = spice.ROOT / "build" / "decks" / Path(arguments.deck).stem / arguments.corner
-    log = spice.run(prepared(arguments.deck, arguments.corner), folder, name=Path(arguments.deck).stem)
+    changes = dict(item.split("=", 1) for item in arguments.set)
+    label = "_".join([arguments.corner, *(f"{key}_{value}" for key, value in changes.items())])
+    folder = spice.ROOT / "build" / "decks" / Path(arguments.deck).stem / label
+    log = spice.run(prepared(arguments.deck, arguments.corner, changes), folder, name=Path(arguments.deck).stem)
     for name, value in spice.measures(log).items():
         print(f"{name} = {value:g}")
 

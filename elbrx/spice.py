@@ -44,14 +44,23 @@ def current_corner():
     return os.environ.get("SIGNOFF_CORNER", "tt")
 
 
-def header(name=None):
-    """Models, temperature and parameters: the sign-off header when run under signoff, else the locked corner."""
-    if os.environ.get("SIGNOFF_HEADER"):
+def header(name=None, changes=None):
+    """Models, temperature and parameters: the sign-off header when run under signoff, else the locked corner.
+
+    changes replaces the corner's temp, vdd or parameters by name, for the
+    crossings of the specification's ranges that no locked corner holds.
+    """
+    if os.environ.get("SIGNOFF_HEADER") and not changes:
         return f'.include "{os.environ["SIGNOFF_HEADER"]}"\n'
     entry = corner(name or current_corner())
+    values = {"temp": entry["temp"], "vdd": entry["vdd"], **entry["params"]}
+    for key, value in (changes or {}).items():
+        if key not in values:
+            raise SimulationError(f"no corner setting named {key!r}")
+        values[key] = value
     model = Path(os.environ["PDK_ROOT"]) / "asap7" / "models" / "ngspice" / f"7nm_{entry['process'].upper()}.pm"
-    lines = [f'.include "{model}"', f'.include "{JUNCTION}"', f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
-    lines += [f".param {key}={value}" for key, value in entry["params"].items()]
+    lines = [f'.include "{model}"', f'.include "{JUNCTION}"', f".temp {values.pop('temp')}"]
+    lines += [f".param {key}={value}" for key, value in values.items()]
     return "\n".join(lines) + "\n"
 
 
