@@ -249,3 +249,15 @@ The model's parameters come from block simulations that each bench makes at its 
 
 9.6 Offset bench over its CPU budget
    The bench took 712 to 749 CPU s against its budget of 600 (CI run of ``signoff run`` on commit 2863333), 438 to 448 of them in the slicer decks, because each slicer was searched from a ±3 mV bracket around zero in two runs (0.86 mV, then 0.17 mV apart), and a slicer whose residual lay beyond 3 mV was searched again from ±0.4 V in five more. Each search now starts from a ±1.5 mV bracket around the model's threshold of the part at its found code, with eight inputs 0.43 mV apart, and one run settles it; a flip outside that bracket is still searched from ±0.4 V around it, so the starting point moves the time, not the result (``tests/test_offset.py``). The transistor thresholds lay −0.43 to +0.86 mV from the model's at tt. At tt the slicer decks took 257 CPU s and the bench 593 (``signoff sim ... offset --corner tt``); the worst residual was 3.42 mV against 3.23 mV before, within the 0.22 mV to which each threshold is now known. In the CI run on commit 4a4709e, with every bench sharing the 8 cores, the bench took 597, 574 and 633 CPU s at tt, ss and ff, of which 247 to 264 in the block simulations (205 to 210 in the earlier CI run, and 261 at tt on a quiet machine) and 257 to 278 in the slicer decks, so it is still over its budget by 33 s at ff. CPU time rises with the load on the shared cores: two later CI runs, with the same figures, gave 556 to 641 CPU s (commit a9d5463) and 641 to 708 CPU s (commit 001550e), over the budget at every corner in the second. The budget is not met under CI load. The rest is the model's block simulations, which the bench makes itself because nothing is shared between benches; leaving out those that calibration on an idle line does not read (the sampling delay and the clock insertion) would need a parameter set with parts missing, and has not been done.
+
+10 Parasitics and corners
+=========================
+
+10.1 No junction capacitance on any device
+   The kit's cards are bulk FinFET models whose junction capacitance stays zero until a device is given ``ASEJ``, ``ADEJ``, ``PSEJ`` and ``PDEJ``, and no netlist gave them. Every device now takes them from ``netlist/junction.inc`` by its fin count: an end diffusion of nfin × 34 nm × 27 nm with its far edge and two ends as perimeter (gate pitch 54 nm less the 20 nm gate, fin pitch 27 nm, from the kit's design rules), and a diffusion shared by two stacked devices of one flavour and fin count counted once. A 10-fin nmos_lvt drain at 0.35 V reads 0.113 fF without them and 0.270 fF with them at tt, and 0.106 and 0.263 fF at ss (``make junction-cap``, ``bench/junction_cap.sp``, schematic).
+
+10.2 Latch set after the evaluation with the route to the decoder
+   The timing deck loaded the latch with the decoder alone, without the 5 µm route between them that ``rx_phase`` carries. With that route and the junction areas the latch set 67.6 ps after the clock at ss against the 62.5 ps evaluation, and the Gray outputs were valid only 108.7 ps after it (``signoff sim ... slicer_timing --corner ss``). The latch's set pmos and its nmos stacks went from 2 to 4 fins, the decoder's first stages from 1 to 2 fins and its output drivers from 3 and 2 to 4 and 3 fins, and the slicer's output pull-downs from 2 to 3 fins. At ss the decision is now 32.4 ps on 11 mV, the latch sets at 54.2 ps and the Gray outputs are valid at 81.1 ps, and with every wire load doubled 41.3, 73.4 and 114.8 ps (same bench at ``wire_scale = 2``). The timing and return-loss decks now carry the wires that the lane puts between their blocks.
+
+10.3 Deck benches refused at the passive crossings
+   ``signoff sim`` accepts an ``--at`` setting only where the deck's own text names it, and the decks reach ``res_scale`` and ``cap_scale`` only through the cells they instantiate, so the crossings of resistors and capacitors against the transistor corner stopped with "the deck ... never uses {res_scale}". Those crossings run the deck benches through the project's runner (``python -m elbrx.deck DECK --corner C --set NAME=VALUE``), which writes the same header with the setting replaced, and every result says which runner made it. The command benches take the settings through ``signoff sim``.
