@@ -40,3 +40,17 @@ def test_failed_run_keeps_its_reason():
                "rest on it; see run.log\n")
     rows = sweep.parse(printed, ["slicer_timing"])
     assert len(rows) == 1 and rows[0][2] == "run_failed" and "tmsb4" in rows[0][3]
+
+
+def test_figures_of_a_finished_run(tmp_path):
+    (tmp_path / "spec" / "lane" / "ss").mkdir(parents=True)
+    (tmp_path / "spec" / "lane" / "ss" / "command.log").write_text("training done\neye_height_mv = 63.70\n")
+    (tmp_path / "spec" / "lane" / "ss_wire_scale_2.0").mkdir()
+    (tmp_path / "spec" / "lane" / "ss_wire_scale_2.0" / "command.log").write_text("Error: aborted\n")
+    assert sweep.collected(tmp_path) == [("lane", "ss", "eye_height_mv", "63.70"),
+                                         ("lane", "ss_wire_scale_2.0", "run_failed", "no figures in command.log")]
+
+
+def test_missing_run_fails(tmp_path):
+    with pytest.raises(ValueError):
+        sweep.collected(tmp_path)
