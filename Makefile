@@ -6,7 +6,7 @@ CORNER  ?= tt
 SIGNOFF := signoff
 
 .PHONY: all setup lane model offset test channel return-loss squelch deser-timing junction-cap signoff synth logic clean \
-        margins crossed crossed-ss-cold crossed-ff-hot crossed-ss-passives crossed-ff-passives
+        margins margins-tables crossed crossed-ss-cold crossed-ff-hot crossed-ss-passives crossed-ff-passives
 
 all: lane
 
@@ -60,12 +60,20 @@ signoff: setup
 # ----------------------------------------------------------------------------
 # Sweeps outside CI, figures kept in doc/results
 # ----------------------------------------------------------------------------
-BENCHES := return_loss slicer_timing clock_startup squelch model offset lane
-SHORT   := return_loss slicer_timing clock_startup squelch model
+BENCHES := return_loss slicer_timing clock_startup deser_margin squelch model offset lane
+SHORT   := return_loss slicer_timing clock_startup deser_margin squelch model
 
-# every bench at every corner with every wire load doubled
+# every bench at every corner with every wire load doubled, and the decks that
+# signoff run leaves out at the stated loads
 margins: setup
+	$(PYTHON) bench/sweep.py wires_stated_decks slicer_timing clock_startup -j 2
 	$(PYTHON) bench/sweep.py wires_doubled $(BENCHES) --at wire_scale=2.0 -j 8
+
+# figures at the stated loads from a finished sign-off run, and the tables
+RUN ?= build/signoff/elbrx
+margins-tables: setup
+	$(PYTHON) bench/sweep.py wires_stated $(BENCHES) --from-run $(RUN)
+	$(PYTHON) bench/margins_table.py
 
 # crossings of the specification's ranges that the locked corners leave out
 crossed: crossed-ss-cold crossed-ff-hot crossed-ss-passives crossed-ff-passives
