@@ -4,17 +4,20 @@
 .subckt ctle inp inn outp outn pk0 pk1 cal ibias vdd vss os_in=0
 
 * ---- loads ----------------------------------------------------------------
-Rlp     vdd   outp  {150*res_scale}                  $ 0.22 V drop at 1.5 mA a side
-Rln     vdd   outn  {150*res_scale}
+* The load is lower than the ctle's own gain would want, so that it swings less and the cml_gain
+* takes the gain. The off-side tail then runs out of vds first, which expands the ctle at tt and ff
+* against the cml_gain's compression.
+Rlp     vdd   outp  {127.5*res_scale}                $ 0.22 V drop at 1.75 mA a side
+Rln     vdd   outn  {127.5*res_scale}
 
 * ---- input pair -----------------------------------------------------------
 * The kit lowers the threshold for a positive delvtrand, so the inp device takes -os_in/2 and a
 * positive os_in moves the input-referred offset positive.
-Nip     outn  inp   sp    vss  nmos_slvt  nfin=300  delvtrand={-os_in/2} asej={jarea(300)} psej={jperim(300)} adej={jarea(300)} pdej={jperim(300)}  $ 5 uA a fin lifts the sources clear of the tails at the 0.43 V input of ss
+Nip     outn  inp   sp    vss  nmos_slvt  nfin=300  delvtrand={-os_in/2} asej={jarea(300)} psej={jperim(300)} adej={jarea(300)} pdej={jperim(300)}  $ 6 uA a fin lifts the sources clear of the tails at the 0.43 V input of ss
 Nin     outp  inn   sn    vss  nmos_slvt  nfin=300  delvtrand={os_in/2} asej={jarea(300)} psej={jperim(300)} adej={jarea(300)} pdej={jperim(300)}   $ as Nip
 
 * ---- split tails ----------------------------------------------------------
-Ntp     sp    gt    vss   vss  nmos_lvt   nfin=300 asej={jarea(300)} psej={jperim(300)} adej={jarea(300)} pdej={jperim(300)}                        $ 1.5 mA at about 5 uA a fin
+Ntp     sp    gt    vss   vss  nmos_lvt   nfin=300 asej={jarea(300)} psej={jperim(300)} adej={jarea(300)} pdej={jperim(300)}                        $ 1.75 mA at about 6 uA a fin
 Ntn     sn    gt    vss   vss  nmos_lvt   nfin=300 asej={jarea(300)} psej={jperim(300)} adej={jarea(300)} pdej={jperim(300)}                        $ as Ntp
 
 * ---- common-mode servo ---------------------------------------------------
@@ -24,7 +27,7 @@ Rcmp    inp   icm   {20k*res_scale}                  $ input common-mode sense, 
 Rcmn    inn   icm   {20k*res_scale}
 Rref1   vdd   vref  {10k*res_scale}                  $ 0.68 vdd, 0.476 V at tt
 Rref2   vref  vss   {21.25k*res_scale}
-Rrep    vdd   rep   {2400*res_scale}                 $ 16 times the load
+Rrep    vdd   rep   {2040*res_scale}                 $ 16 times the load
 Nrin    rep   icm   rs    vss  nmos_slvt  nfin=19 asej={jarea(19)} psej={jperim(19)} adej={jarea(19)} pdej={jperim(19)}                             $ 1/16 of the input device
 Nrep    rs    gt    vss   vss  nmos_lvt   nfin=19 asej={jarea(19)} psej={jperim(19)} adej={jarea(19)} pdej={jperim(19)}                             $ 1/16 of a tail
 Nea     ea    rep   es    vss  nmos_lvt   nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}                                  $ error amplifier pair, 10 uA a side
@@ -50,8 +53,8 @@ Nsw1p   x1p   pk1   vss   vss  nmos_lvt   nfin=128 asej={jarea(128)} psej={jperi
 Nsw1n   x1n   pk1   vss   vss  nmos_lvt   nfin=128 asej={jarea(128)} psej={jperim(128)} adej={jarea(128)} pdej={jperim(128)}                        $ as Nsw1p
 
 * ---- output pole ----------------------------------------------------------
-Clp     outp  vss   {50f*cap_scale}                  $ places the output pole so the peak sits near 8 GHz
-Cln     outn  vss   {50f*cap_scale}
+Clp     outp  vss   {40f*cap_scale}                  $ holds the 8 GHz boost with the lower load
+Cln     outn  vss   {40f*cap_scale}
 
 * ---- calibration short ----------------------------------------------------
 Ncinv   calb  cal   vss   vss  nmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}                                  $ minimum inverter for the pmos gate
