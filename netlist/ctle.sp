@@ -17,8 +17,8 @@ Nip     outn  inp   sp    vss  nmos_slvt  nfin=300  delvtrand={-os_in/2} asej={j
 Nin     outp  inn   sn    vss  nmos_slvt  nfin=300  delvtrand={os_in/2} asej={jarea(300)} psej={jperim(300)} adej={jarea(300)} pdej={jperim(300)}   $ as Nip
 
 * ---- split tails ----------------------------------------------------------
-Ntp     sp    gt    vss   vss  nmos_lvt   nfin=300 asej={jarea(300)} psej={jperim(300)} adej={jarea(300)} pdej={jperim(300)}                        $ 1.75 mA at about 6 uA a fin
-Ntn     sn    gt    vss   vss  nmos_lvt   nfin=300 asej={jarea(300)} psej={jperim(300)} adej={jarea(300)} pdej={jperim(300)}                        $ as Ntp
+Ntp     sp    gt    vss   vss  nmos_lvt   nfin=600 asej={jarea(600)} psej={jperim(600)} adej={jarea(600)} pdej={jperim(600)}                        $ 1.75 mA at about 3 uA a fin, low vdsat for the off side at ss
+Ntn     sn    gt    vss   vss  nmos_lvt   nfin=600 asej={jarea(600)} psej={jperim(600)} adej={jarea(600)} pdej={jperim(600)}                        $ as Ntp
 
 * ---- common-mode servo ---------------------------------------------------
 * The tail gate is servoed so that a 1:16 replica half circuit sits at 0.68 vdd, which holds the
@@ -29,7 +29,7 @@ Rref1   vdd   vref  {10k*res_scale}                  $ 0.68 vdd, 0.476 V at tt
 Rref2   vref  vss   {21.25k*res_scale}
 Rrep    vdd   rep   {2040*res_scale}                 $ 16 times the load
 Nrin    rep   icm   rs    vss  nmos_slvt  nfin=19 asej={jarea(19)} psej={jperim(19)} adej={jarea(19)} pdej={jperim(19)}                             $ 1/16 of the input device
-Nrep    rs    gt    vss   vss  nmos_lvt   nfin=19 asej={jarea(19)} psej={jperim(19)} adej={jarea(19)} pdej={jperim(19)}                             $ 1/16 of a tail
+Nrep    rs    gt    vss   vss  nmos_lvt   nfin=38 asej={jarea(38)} psej={jperim(38)} adej={jarea(38)} pdej={jperim(38)}                             $ 1/16 of a tail
 Nea     ea    rep   es    vss  nmos_lvt   nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}                                  $ error amplifier pair, 10 uA a side
 Neb     gt    vref  es    vss  nmos_lvt   nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}                                  $ as Nea
 Nepa    ea    ea    vdd   vdd  pmos_lvt   nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}                                  $ mirror load
@@ -53,8 +53,8 @@ Nsw1p   x1p   pk1   vss   vss  nmos_lvt   nfin=128 asej={jarea(128)} psej={jperi
 Nsw1n   x1n   pk1   vss   vss  nmos_lvt   nfin=128 asej={jarea(128)} psej={jperim(128)} adej={jarea(128)} pdej={jperim(128)}                        $ as Nsw1p
 
 * ---- output pole ----------------------------------------------------------
-Clp     outp  vss   {40f*cap_scale}                  $ holds the 8 GHz boost with the lower load
-Cln     outn  vss   {40f*cap_scale}
+Clp     outp  vss   {60f*cap_scale}                  $ holds the 8 GHz boost with the lower load
+Cln     outn  vss   {60f*cap_scale}
 
 * ---- calibration short ----------------------------------------------------
 Ncinv   calb  cal   vss   vss  nmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}                                  $ minimum inverter for the pmos gate
