@@ -10,13 +10,13 @@ Rln     vdd   outn  {176*res_scale}
 * ---- gain pair ------------------------------------------------------------
 * The kit lowers the threshold for a positive delvtrand, so the inp device takes -os_in/2 and a
 * positive os_in moves the input-referred offset positive.
-Nip     outn  inp   sp    vss  nmos_lvt   nfin=240  delvtrand={-os_in/2} asej={jarea(240)} psej={jperim(240)} adej={jarea(240)} pdej={jperim(240)}  $ lvt at 5 uA a fin, the larger vgs leaves vds for the swing
-Nin     outp  inn   sn    vss  nmos_lvt   nfin=240  delvtrand={os_in/2} asej={jarea(240)} psej={jperim(240)} adej={jarea(240)} pdej={jperim(240)}   $ as Nip
-Rs      sp    sn    {113*res_scale}                  $ gain of 1.43 at tt and 1.32 at ss
+Nip     outn  inp   sp    vss  nmos_lvt   nfin=300  delvtrand={-os_in/2} asej={jarea(300)} psej={jperim(300)} adej={jarea(300)} pdej={jperim(300)}  $ lvt at 4 uA a fin keeps the sources low, leaving vds for the swing
+Nin     outp  inn   sn    vss  nmos_lvt   nfin=300  delvtrand={os_in/2} asej={jarea(300)} psej={jperim(300)} adej={jarea(300)} pdej={jperim(300)}   $ as Nip
+Rs      sp    sn    {127*res_scale}                  $ gain of 1.43 at tt and 1.32 at ss
 
 * ---- split tails ----------------------------------------------------------
-Ntp     sp    gt    vss   vss  nmos_lvt   nfin=948 asej={jarea(948)} psej={jperim(948)} adej={jarea(948)} pdej={jperim(948)}                        $ 1.2 mA at about 1.3 uA a fin, low vdsat for the off side at ss
-Ntn     sn    gt    vss   vss  nmos_lvt   nfin=948 asej={jarea(948)} psej={jperim(948)} adej={jarea(948)} pdej={jperim(948)}                        $ as Ntp
+Ntp     sp    gt    vss   vss  nmos_lvt   nfin=632 asej={jarea(632)} psej={jperim(632)} adej={jarea(632)} pdej={jperim(632)}                        $ 1.2 mA at about 2 uA a fin
+Ntn     sn    gt    vss   vss  nmos_lvt   nfin=632 asej={jarea(632)} psej={jperim(632)} adej={jarea(632)} pdej={jperim(632)}                        $ as Ntp
 
 * ---- common-mode servo ---------------------------------------------------
 * The tail gate, or the calibration sinks in calibration, is servoed so that a 1:16 replica half
@@ -27,8 +27,8 @@ Rcmn    inn   icm   {20k*res_scale}
 Rref1   vdd   vref  {10k*res_scale}                  $ 0.70 vdd, 0.49 V at tt
 Rref2   vref  vss   {23.3k*res_scale}
 Rrep    vdd   rep   {2816*res_scale}                 $ 16 times the load
-Nrin    rep   icm   rs    vss  nmos_lvt   nfin=15 asej={jarea(15)} psej={jperim(15)} adej={jarea(15)} pdej={jperim(15)}                             $ 1/16 of the gain device
-Nrep    rs    go    vss   vss  nmos_lvt   nfin=59 asej={jarea(59)} psej={jperim(59)} adej={jarea(59)} pdej={jperim(59)}                             $ 1/16 of a tail
+Nrin    rep   icm   rs    vss  nmos_lvt   nfin=19 asej={jarea(19)} psej={jperim(19)} adej={jarea(19)} pdej={jperim(19)}                             $ 1/16 of the gain device
+Nrep    rs    go    vss   vss  nmos_lvt   nfin=40 asej={jarea(40)} psej={jperim(40)} adej={jarea(40)} pdej={jperim(40)}                             $ 1/16 of a tail
 Nea     ea    rep   es    vss  nmos_lvt   nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}                                  $ error amplifier pair, 10 uA a side
 Neb     go    vref  es    vss  nmos_lvt   nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}                                  $ as Nea
 Nepa    ea    ea    vdd   vdd  pmos_lvt   nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}                                  $ mirror load
@@ -44,11 +44,11 @@ Cgt     gt    vss   {100f*cap_scale}                 $ holds the tail gates agai
 * (clear draws from outn and moves the output positive). Code 0 draws nothing, so the trim costs
 * no headroom until it is needed. The units sit on the servoed tail line, so the step follows
 * 0.3 vdd rather than the resistor corner, and calibration turns them off with the tails.
-Nu0     a0    gt    vss   vss  nmos_lvt   nfin=20 asej={jarea(20)} psej={jperim(20)} adej={jarea(20)} pdej={jperim(20)}                             $ 1 unit, 20 fins set the step near 4.3 mV
-Nu1     a1    gt    vss   vss  nmos_lvt   nfin=40 asej={jarea(40)} psej={jperim(40)} adej={jarea(40)} pdej={jperim(40)}                             $ 2 units
-Nu2     a2    gt    vss   vss  nmos_lvt   nfin=80 asej={jarea(80)} psej={jperim(80)} adej={jarea(80)} pdej={jperim(80)}                             $ 4 units
-Nu3     a3    gt    vss   vss  nmos_lvt   nfin=160 asej={jarea(160)} psej={jperim(160)} adej={jarea(160)} pdej={jperim(160)}                        $ 8 units
-Nu4     a4    gt    vss   vss  nmos_lvt   nfin=320 asej={jarea(320)} psej={jperim(320)} adej={jarea(320)} pdej={jperim(320)}                        $ 16 units
+Nu0     a0    gt    vss   vss  nmos_lvt   nfin=13 asej={jarea(13)} psej={jperim(13)} adej={jarea(13)} pdej={jperim(13)}                             $ 1 unit, 13 fins set the step near 4.3 mV
+Nu1     a1    gt    vss   vss  nmos_lvt   nfin=26 asej={jarea(26)} psej={jperim(26)} adej={jarea(26)} pdej={jperim(26)}                             $ 2 units
+Nu2     a2    gt    vss   vss  nmos_lvt   nfin=52 asej={jarea(52)} psej={jperim(52)} adej={jarea(52)} pdej={jperim(52)}                             $ 4 units
+Nu3     a3    gt    vss   vss  nmos_lvt   nfin=104 asej={jarea(104)} psej={jperim(104)} adej={jarea(104)} pdej={jperim(104)}                        $ 8 units
+Nu4     a4    gt    vss   vss  nmos_lvt   nfin=208 asej={jarea(208)} psej={jperim(208)} adej={jarea(208)} pdej={jperim(208)}                        $ 16 units
 
 Nb0     m     t0    a0    vss  nmos_lvt   nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}                                  $ 6 uA a fin, small drop
 Nb1     m     t1    a1    vss  nmos_lvt   nfin=8 asej={jarea(8)} psej={jperim(8)} adej={jarea(8)} pdej={jperim(8)}                                  $ switch fins follow the unit count
