@@ -5,8 +5,8 @@
 
 * ---- loads ----------------------------------------------------------------
 * The load is lower than the ctle's own gain would want, so that it swings less and the cml_gain
-* takes the gain. The off-side tail then runs out of vds first, which expands the ctle at tt and ff
-* against the cml_gain's compression.
+* takes the gain. The ctle then expands by 2 to 4% at tt and ff, which offsets part of the
+* cml_gain's compression there.
 Rlp     vdd   outp  {127.5*res_scale}                $ 0.22 V drop at 1.75 mA a side
 Rln     vdd   outn  {127.5*res_scale}
 

@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 import frontend_ac  # noqa: E402
 from elbrx import spice  # noqa: E402
+from elbrx.model import blocks  # noqa: E402
 
 
 # ----------------------------------------------------------------------------
@@ -118,3 +119,14 @@ def test_offset_and_trim_polarity(tmp_path):
     assert 50e-3 < found["up_out"] < 90e-3
     assert found["down_out"] == pytest.approx(-found["up_out"], rel=0.02)
     assert abs(found["cal_out"]) < 1e-4
+
+
+# ----------------------------------------------------------------------------
+# Compression on transistors
+# ----------------------------------------------------------------------------
+
+# ss compresses by about 11% and stays open in design note 3.2.
+@pytest.mark.parametrize("corner", ["tt", "ff"])
+def test_chain_compression_at_outer_level(corner, tmp_path):
+    sweep = blocks.frontend_sweep(tmp_path, corner)
+    assert frontend_ac.compression(sweep["pin_v"], sweep["out_v"]) <= 5.0
