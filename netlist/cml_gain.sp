@@ -12,7 +12,7 @@ Rln     vdd   outn  {176*res_scale}
 * positive os_in moves the input-referred offset positive.
 Nip     outn  inp   sp    vss  nmos_lvt   nfin=300  delvtrand={-os_in/2} asej={jarea(300)} psej={jperim(300)} adej={jarea(300)} pdej={jperim(300)}  $ lvt at 4 uA a fin keeps the sources low, leaving vds for the swing
 Nin     outp  inn   sn    vss  nmos_lvt   nfin=300  delvtrand={os_in/2} asej={jarea(300)} psej={jperim(300)} adej={jarea(300)} pdej={jperim(300)}   $ as Nip
-Rs      sp    sn    {127*res_scale}                  $ gain of 1.43 at tt and 1.32 at ss
+Rs      sp    sn    {127*res_scale}                  $ gain of 1.50 at tt and 1.38 at ss
 
 * ---- split tails ----------------------------------------------------------
 Ntp     sp    gt    vss   vss  nmos_lvt   nfin=632 asej={jarea(632)} psej={jperim(632)} adej={jarea(632)} pdej={jperim(632)}                        $ 1.2 mA at about 2 uA a fin
