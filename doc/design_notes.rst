@@ -83,8 +83,23 @@ Each note records a failure met while the slice was built, its cause and the fix
 3.1 Tail headroom at ss
    Tail mirrors at 10 µA a fin fell into triode at ss, because the pair's sources sit near 0.15 V with a 0.43 V input. The tails run at about 2 µA a fin on a gate line servoed from a 1:16 replica half circuit, which also makes the load drop track the resistor corner.
 
-3.2 cml_gain compression (open)
-   With input and output common modes both near 0.48 V, the on-side input device was left with about 30 mV of Vds at 250 mV of output, and compression was 18 to 25%. Lvt input devices and output common modes servoed to 0.68 vdd (ctle) and 0.70 vdd (cml_gain) bring it to 6.6% at tt, 11.7% at ss and 5.0% at ff, against the 5% of the plan. The limit is the 0.665 V supply once both common modes must be at least 0.45 V.
+3.2 Front-end compression (open at ss)
+   With input and output common modes both near 0.48 V, the on-side input device was left with about 30 mV of Vds at 250 mV of output, and compression was 18 to 25%. Lvt input devices and output common modes servoed to 0.68 vdd (ctle) and 0.70 vdd (cml_gain) brought it to 6.6% at tt, 11.7% at ss and 5.0% at ff, against the 5% of the plan. Once every device carried its junction area, the chain from the pins to the slicer inputs compressed by 5.51% at tt, 15.56% at ss and 4.65% at ff at the outer level of 250 mV (``chain_compression_pct`` of ``bench/frontend_ac.py --corner C``, as are all figures of this note). At ss the cml_gain's on-side input device ran in triode at that level, with 0.12 V of Vds against a saturation voltage of 0.16 V, and the ctle's off-side tail was left with 0.07 V. Three designs were tried.
+
+   ======= ======================================================================================= ==== ===== ====
+   attempt change                                                                                  tt %  ss % ff %
+   ======= ======================================================================================= ==== ===== ====
+   before  junction areas in place (commit ccf569b)                                                5.51 15.56 4.65
+   1       ctle load 150 to 127.5 ohm, its output capacitor 50 to 40 fF, cml_gain Rs 160 to 140 ohm 4.00 15.08 2.29
+   2       as 1, with ctle tails of 600 fins (300), output capacitor 60 fF, cml_gain Rs 127 ohm     2.71 10.83 2.95
+   3       as 2, with a cml_gain pair of 240 fins (300) on tails of 948 fins (632), trim scaled     2.89 10.84 3.22
+   ======= ======================================================================================= ==== ===== ====
+
+   Attempt 1 moves gain from the ctle into the cml_gain at the same chain gain, so the ctle swings less and expands a little at tt and ff, which offsets part of the cml_gain's compression there. Attempt 2 doubles the ctle tails, whose lower saturation voltage keeps the off side's current at ss, and a larger output capacitor brings the boost at 8 GHz back within 0.1 dB. Attempt 3 gave the cml_gain input pair a larger Vgs to move its sources down, on wider tails, and changed nothing at ss, so it was reverted.
+
+   Design 2 is kept. At code 2 the ctle peaks by 6.23 dB at 8.58 GHz over −3.80 dB DC at tt, and the whole front end by 5.67 dB at 7.36 GHz over −0.26 dB. The trim spans ±123.8 mV at ss in steps of 4.08 to 4.64 mV over the corners, the ctle and cml_gain common modes at ss are 0.453 and 0.461 V, and the ctle draws 0.41 mW more at tt. Return loss at ss stayed at 9.83 dB (``signoff sim ... return_loss --corner ss``), and the lane at tt carried all 127 symbols with an eye of 102.45 mV and 0.456 UI at 0.180 pJ/bit (``signoff sim ... lane --corner tt`` on the branch before the deserialiser was retimed).
+
+   The 5% at ss is out of reach at 0.665 V by this analysis. A trial deck outside the project fed the cml_gain loads and replica from a rail 50 mV above vdd, which took the input device out of triode, and ss still compressed by 7.0%. The rest is the curvature of a pair steered by about 60% of its current, which 250 mV of output over a load drop of 0.3 vdd needs. A larger drop needs a lower output common mode, which already sits at 0.461 V against the floor of 0.45 V. A pmos current source beside each load would carry part of the tail current without the drop, but it has only 75 mV of Vsd at the top of the swing at ss, and trial decks gave 14.4 to 15.5% with it. The row stays in ``signoff/pending`` with 10.83% at ss.
 
 3.3 PMOS trim DAC into the loads
    It lost about 50 mV of Vsd at the top of the swing and added compression. It was removed.
