@@ -129,13 +129,22 @@ Nsb     set      setb     vss      vss  nmos_lvt   nfin=1 asej={jarea(1)} psej={
 Nprb    reset    resetb   vdd      vdd  pmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
 Nrb     reset    resetb   vss      vss  nmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
 Npq1    qmid     set      vdd      vdd  pmos_lvt   nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jinner}                                  $ NOR set-reset, holds through precharge
-Npq2    qb       out      qmid     vdd  pmos_lvt   nfin=2 asej=0 psej=0 adej={jarea(2)} pdej={jperim(2)}
+Npq2    qb       q        qmid     vdd  pmos_lvt   nfin=2 asej=0 psej=0 adej={jarea(2)} pdej={jperim(2)}
 Nq1     qb       set      vss      vss  nmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
-Nq2     qb       out      vss      vss  nmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
+Nq2     qb       q        vss      vss  nmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
 Npqb1   qbmid    reset    vdd      vdd  pmos_lvt   nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jinner}
-Npqb2   out      qb       qbmid    vdd  pmos_lvt   nfin=2 asej=0 psej=0 adej={jarea(2)} pdej={jperim(2)}
-Nqb1    out      reset    vss      vss  nmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
-Nqb2    out      qb       vss      vss  nmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
+Npqb2   q        qb       qbmid    vdd  pmos_lvt   nfin=2 asej=0 psej=0 adej={jarea(2)} pdej={jperim(2)}
+Nqb1    q        reset    vss      vss  nmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
+Nqb2    q        qb       vss      vss  nmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
+
+* ---- output driver -----------------------------------------------------------
+* The latch does not drive the route to the logic itself. Its one-fin pull-down
+* and stacked pull-up took over 0.5 ns to swing the route at ss with doubled
+* wire loads, past the decision time.
+Npdrv1  drive    q        vdd      vdd  pmos_lvt   nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}                               $ first stage, light on the latch node
+Ndrv1   drive    q        vss      vss  nmos_lvt   nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}
+Npdrv2  out      drive    vdd      vdd  pmos_lvt   nfin=10 asej={jarea(10)} psej={jperim(10)} adej={jarea(10)} pdej={jperim(10)}                          $ swings the 70 um route in about 0.1 ns at ss
+Ndrv2   out      drive    vss      vss  nmos_lvt   nfin=10 asej={jarea(10)} psej={jperim(10)} adej={jarea(10)} pdej={jperim(10)}
 
 * ---- wire loads --------------------------------------------------------------
 Cwpadp  padp     vss      {30*0.2f*cap_scale*wire_scale}       $ 30 um tap from the pad
@@ -199,4 +208,6 @@ Cwset   set      vss      {0.15f*cap_scale*wire_scale}
 Cwreset reset    vss      {0.15f*cap_scale*wire_scale}
 Cwqmid  qmid     vss      {0.15f*cap_scale*wire_scale}
 Cwqbmid qbmid    vss      {0.15f*cap_scale*wire_scale}
+Cwq     q        vss      {0.15f*cap_scale*wire_scale}
+Cwdrive drive    vss      {0.15f*cap_scale*wire_scale}
 .ends squelch
