@@ -176,8 +176,8 @@ The lane was not first closed on behavioural stand-ins. Each block was brought u
 6.7 Thresholds on transistors further from their midpoints than on the model (open)
    The model puts the outer levels a few millivolts off the transistors' (at tt −215.5 and 217.4 mV against −201.1 and 214.6 mV in the lane), probably because its compression is a static curve of the front end while the lane's levels also carry the slicers' kickback and the dynamic compression of the outer symbols. That cause has not been confirmed by a run. Thresholds that lie within 3.0 mV of their midpoints on the model lie up to 6.5, 7.2 and 3.4 mV from the midpoints of the transistor levels at tt, ss and ff (CI run on commit 4a4709e, seed 1), the high threshold each time. The specification holds the thresholds on the model, and the eye on transistors stays open by 63.7 mV at ss, but the model's outer levels are its weakest part. A pulse response taken from a transistor transient rather than an AC run would carry the dynamic compression. It has not been tried.
 
-6.8 No result with doubled wire loads at ss
-   The stretch run at ss with every wire load doubled stopped in the model's block simulations, because the squelch calibration deck's comparator output read 0.321 V, no logic level, within its 2 ns decision time. A lane run at tt with doubled wire loads (``signoff sim``, model and training completed) made 4 symbol errors with an open eye of 92.2 mV and 0.384 UI at the slicer inputs, which points again at the deserialiser's timing (note 6.5).
+6.8 Squelch output too slow with doubled wire loads at ss
+   The stretch run at ss with every wire load doubled stopped in the model's block simulations, because the squelch calibration deck read its comparator output at 0.321 V, 0.5 ns after the word-clock edge. The comparator was not the cause: in that deck run alone at ss with doubled loads (commit ccf569b), its outputs and the latch's inner node switched within 0.1 ns of the edge, even at half a trim step of added offset. The NOR latch drove the 50 µm route and the logic's 20 µm input itself, about 33 fF, through a one-fin pull-down and a stacked pull-up, and its output crossed mid-supply 0.42 to 0.54 ns after the edge. With junction areas the same deck failed at ss with the stated loads as well (0.532 V). The latch now drives a 2-fin and then a 10-fin inverter onto the route, and in the same deck the output crosses mid-supply within 0.18 ns at ss with doubled loads, and within 0.12 ns at tt and ff at both wire loads and at the four crossed corners. The model's squelch output lag stays at 100 ps against these 57 to 175 ps, which moves a decision by far less than the 2 ns word clock.
 
 7 Model
 =======
