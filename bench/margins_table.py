@@ -48,13 +48,17 @@ CROSSED = [row for row in MARGINS if row[1] not in ("lane", "offset")] + [
 
 
 def read(name):
-    """Figures of one results file by (bench, corner, wire scale, figure); failed runs under run_failed."""
-    path = RESULTS / f"{name}.csv"
-    if not path.is_file():
-        raise FileNotFoundError(f"{path} is missing; run its make target first")
-    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    """Figures of the results files NAME*.csv by (bench, corner, wire scale, figure).
+
+    A failed run gives its reason under the figure run_failed.
+    """
+    paths = sorted(RESULTS.glob(f"{name}*.csv"))
+    if not paths:
+        raise FileNotFoundError(f"no doc/results/{name}*.csv; run its make target first")
+    lines = [line for path in paths for line in path.read_text().splitlines()
+             if not line.startswith("#") and not line.startswith("bench,")]
     values = {}
-    for row in csv.DictReader(lines):
+    for row in csv.DictReader(lines, fieldnames=["bench", "where", "figure", "value"]):
         where = row["where"].replace("_", " ").split()
         corner, scale = where[0], 2 if "scale 2.0" in " ".join(where) or "wire_scale=2.0" in row["where"] else 1
         values[(row["bench"], corner, scale, row["figure"])] = row["value"]
@@ -79,7 +83,7 @@ def grid(header, rows):
 
 
 def margins():
-    values = {**read("wires_stated"), **read("wires_stated_decks"), **read("wires_doubled")}
+    values = {**read("wires_stated"), **read("wires_doubled")}
     header = ["margin", "unit", "limit or goal", "tt 1x", "tt 2x", "ss 1x", "ss 2x", "ff 1x", "ff 2x"]
     rows = [[label, unit or "–", limit or "–",
              *(cell(values, bench, corner, scale, figure) for corner in ("tt", "ss", "ff") for scale in (1, 2))]
