@@ -13,7 +13,7 @@ elbrx is a 16 GBd PAM4 receiver slice (32 Gb/s) for a short board link between t
  elbrx_logic (CK2G, CKW): 1:4 to a 64-bit word, PRBS7 checker, offset calibration, threshold adaptation, OOB qualifier, training sequencer, registers ─ codes back ┘
 ```
 
-Each leaf block is one ngspice subcircuit in `netlist/`, with the reason for each device's size beside it and a stated wire load on every net (0.15 fF on a local net, 0.2 fF/µm over a stated length on the nets that travel), scaled by the corner's `cap_scale` and `wire_scale`. The levels above them (`deser4`, `rx_phase`, `rx_clocks`, `rx_lane`) are included by the benches. The kit's transistor cards are bulk FinFET models whose junction capacitance appears only once a device is given its junction area and perimeter (`ASEJ`, `ADEJ`, `PSEJ`, `PDEJ`). No netlist gives them yet, so every figure below lacks the drain and source junction capacitance, which is about the size of the wire loads. This unmet rule is listed in `signoff/pending`.
+Each leaf block is one ngspice subcircuit in `netlist/`, with the reason for each device's size beside it and a stated wire load on every net (0.15 fF on a local net, 0.2 fF/µm over a stated length on the nets that travel), scaled by the corner's `cap_scale` and `wire_scale`. The levels above them (`deser4`, `rx_phase`, `rx_clocks`, `rx_lane`) are included by the benches. The kit's transistor cards are bulk FinFET models whose junction capacitance appears only once a device is given its junction area and perimeter (`ASEJ`, `ADEJ`, `PSEJ`, `PDEJ`). Every device takes them by its fin count from `netlist/junction.inc`, which derives them from the kit's fin pitch, gate pitch and gate length: a 10-fin nmos_lvt drain at 0.35 V reads 0.270 fF with them against 0.113 fF without at tt (`make junction-cap`). `doc/margins.rst` gives every margin with the wire loads as stated and doubled, and at the crossings of the specification's ranges that the locked corners leave out.
 
 Each slicer's threshold DAC is a current-steering threshold pair: a second input pair, matched to the first and crossed onto the integrating nodes, steers its clocked tail current between them as set by two R-2R ladders from the 9-bit code. Because the two pairs compress alike, the slicer flips where the input equals the ladders' differential voltage, and the threshold reaches ±398 mV at ss with a step of 1.55 mV a code. It replaced the plan's binary current sources steered into the integrating nodes, which could not reach ±320 mV (design notes 2.10 and 2.12).
 
