@@ -5,7 +5,7 @@ PYTHON  := .venv/bin/python
 CORNER  ?= tt
 SIGNOFF := signoff
 
-.PHONY: all setup lane model offset test channel return-loss squelch deser-timing signoff synth logic clean
+.PHONY: all setup lane model offset test channel return-loss squelch deser-margin signoff synth logic clean
 
 all: lane
 
@@ -38,8 +38,8 @@ return-loss: setup
 squelch: setup
 	$(SIGNOFF) sim signoff/elbrx.toml squelch --corner $(CORNER)
 
-deser-timing: setup
-	$(PYTHON) -m elbrx.deck bench/deser_timing.sp --corner $(CORNER)
+deser-margin: setup
+	$(SIGNOFF) sim signoff/elbrx.toml deser_margin --corner tt,ss,ff --at wire_scale=1.0,2.0 -j 2
 
 channel: setup
 	$(PYTHON) bench/make_channel.py

@@ -6,6 +6,7 @@
 .include "../netlist/div2.sp"
 .include "../netlist/rst_sync.sp"
 .include "../netlist/demux2.sp"
+.include "../netlist/retime.sp"
 .include "../netlist/rx_clocks.sp"
 
 * ---- loads
@@ -65,6 +66,12 @@ Xs1a    ck8_180  vdd 0  slicer_clock_load
 Xs1b    ck8_180  vdd 0  slicer_clock_load
 Xs1c    ck8_180  vdd 0  slicer_clock_load
 Xs1d    ck8_180  vdd 0  slicer_clock_load
+Xr0a    0  ck8_0    r0a  vdd 0  retime
+Xr0b    0  ck8_0    r0b  vdd 0  retime
+Xr0c    0  ck8_0    r0c  vdd 0  retime
+Xr1a    0  ck8_180  r1a  vdd 0  retime
+Xr1b    0  ck8_180  r1b  vdd 0  retime
+Xr1c    0  ck8_180  r1c  vdd 0  retime
 Xd0a    ck4_0    ck4b_0    ck2_0    ck2b_0    vdd 0  deser_clock_load
 Xd0b    ck4_0    ck4b_0    ck2_0    ck2b_0    vdd 0  deser_clock_load
 Xd0c    ck4_0    ck4b_0    ck2_0    ck2b_0    vdd 0  deser_clock_load

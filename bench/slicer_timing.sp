@@ -32,7 +32,7 @@ Xslc    inp inn clk 0 0 0 0 0 0 0 0 0 outp outn ib vdd 0 slicer
 Xlat    outp outn q qb vdd 0 sr_latch
 Xdec    vdd q 0 msb lsb vdd 0 gray_dec
 
-* demux2 data input, a latch input of 2 fins each side
+* retimer data input, a transfer gate of 2 fins each side and the latch behind it
 Nldp    dl1   msb   vdd   vdd  pmos_lvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}
 Nldn    dl1   msb   0     0    nmos_lvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}
 Nlqb    ql1   qb    vdd   vdd  pmos_lvt  nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}

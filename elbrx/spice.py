@@ -14,7 +14,7 @@ LIMITS = ROOT / "signoff" / "elbrx.limits.toml"
 JUNCTION = ROOT / "netlist" / "junction.inc"
 
 LEAF_CELLS = ["rx_term", "ctle", "cml_gain", "slicer", "sr_latch", "gray_dec",
-              "demux2", "div2", "clk_buf", "rst_sync", "squelch", "bias"]
+              "retime", "demux2", "div2", "clk_buf", "rst_sync", "squelch", "bias"]
 
 # ngspice only warns of an initial condition on a missing node and then starts that node from zero,
 # so a lane whose .ic lines no longer match its netlist would run on quietly.

@@ -37,14 +37,14 @@ Nns5    sf    ckb   sa    vss   nmos_lvt  nfin=1 asej={jarea(1)} psej={jperim(1)
 Nps5    sf    ck    sa    vdd   pmos_lvt  nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}  $ keeper gate, minimum
 
 * ---- output buffers
-Nnq1    qn    sb    vss   vss   nmos_lvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}  $ isolates the slave from the load
-Npq1    qn    sb    vdd   vdd   pmos_lvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}  $ isolates the slave from the load
-Nnq2    q     qn    vss   vss   nmos_lvt  nfin=6 asej={jarea(6)} psej={jperim(6)} adej={jarea(6)} pdej={jperim(6)}  $ 30 um run plus the next divider or buffer
-Npq2    q     qn    vdd   vdd   pmos_lvt  nfin=7 asej={jarea(7)} psej={jperim(7)} adej={jarea(7)} pdej={jperim(7)}  $ p/n ratio for an even duty cycle
-Nnb1    bn    sa    vss   vss   nmos_lvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}  $ isolates the slave from the load
-Npb1    bn    sa    vdd   vdd   pmos_lvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}  $ isolates the slave from the load
-Nnb2    qb    bn    vss   vss   nmos_lvt  nfin=6 asej={jarea(6)} psej={jperim(6)} adej={jarea(6)} pdej={jperim(6)}  $ same load as q
-Npb2    qb    bn    vdd   vdd   pmos_lvt  nfin=7 asej={jarea(7)} psej={jperim(7)} adej={jarea(7)} pdej={jperim(7)}  $ p/n ratio for an even duty cycle
+Nnq1    qn    sb    vss   vss   nmos_lvt  nfin=3 asej={jarea(3)} psej={jperim(3)} adej={jarea(3)} pdej={jperim(3)}  $ fanout of about 4 into the driver
+Npq1    qn    sb    vdd   vdd   pmos_lvt  nfin=3 asej={jarea(3)} psej={jperim(3)} adej={jarea(3)} pdej={jperim(3)}  $ fanout of about 4 into the driver
+Nnq2    q     qn    vss   vss   nmos_lvt  nfin=12 asej={jarea(12)} psej={jperim(12)} adej={jarea(12)} pdej={jperim(12)}  $ 30 um run, three deser4 and the next divider
+Npq2    q     qn    vdd   vdd   pmos_lvt  nfin=14 asej={jarea(14)} psej={jperim(14)} adej={jarea(14)} pdej={jperim(14)}  $ p/n ratio for an even duty cycle
+Nnb1    bn    sa    vss   vss   nmos_lvt  nfin=3 asej={jarea(3)} psej={jperim(3)} adej={jarea(3)} pdej={jperim(3)}  $ fanout of about 4 into the driver
+Npb1    bn    sa    vdd   vdd   pmos_lvt  nfin=3 asej={jarea(3)} psej={jperim(3)} adej={jarea(3)} pdej={jperim(3)}  $ fanout of about 4 into the driver
+Nnb2    qb    bn    vss   vss   nmos_lvt  nfin=12 asej={jarea(12)} psej={jperim(12)} adej={jarea(12)} pdej={jperim(12)}  $ same load as q
+Npb2    qb    bn    vdd   vdd   pmos_lvt  nfin=14 asej={jarea(14)} psej={jperim(14)} adej={jarea(14)} pdej={jperim(14)}  $ p/n ratio for an even duty cycle
 
 * ---- wire loads
 Cwck    ck    vss   {0.15f*cap_scale*wire_scale}

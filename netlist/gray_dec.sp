@@ -6,8 +6,8 @@
 * ---- msb = dm ---------------------------------------------------------------
 Npm1     dmb   dm    vdd   vdd  pmos_lvt  nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}  $ first buffer stage, light load on the latch
 Nm1     dmb   dm    vss   vss  nmos_lvt  nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}   $ first buffer stage, light load on the latch
-Npm2     msb   dmb   vdd   vdd  pmos_lvt  nfin=3 asej={jarea(3)} psej={jperim(3)} adej={jarea(3)} pdej={jperim(3)}  $ drives 10 um of wire and the demux2 input
-Nm2     msb   dmb   vss   vss  nmos_lvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}   $ drives 10 um of wire and the demux2 input
+Npm2     msb   dmb   vdd   vdd  pmos_lvt  nfin=3 asej={jarea(3)} psej={jperim(3)} adej={jarea(3)} pdej={jperim(3)}  $ drives the retimer beside the decoder
+Nm2     msb   dmb   vss   vss  nmos_lvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}   $ drives the retimer beside the decoder
 
 * ---- input complements ------------------------------------------------------
 Npl1     dlb   dl    vdd   vdd  pmos_lvt  nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}  $ complement for the xor, minimum
@@ -26,8 +26,8 @@ Nx3     xnr   dlb   nb    vss  nmos_lvt  nfin=2 asej={jarea(2)} psej={jinner} ad
 Nx4     nb    dh    vss   vss  nmos_lvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej=0 pdej=0                      $ series nmos pair, doubled against the stack
 
 * ---- lsb driver -------------------------------------------------------------
-Npo      lsb   xnr   vdd   vdd  pmos_lvt  nfin=3 asej={jarea(3)} psej={jperim(3)} adej={jarea(3)} pdej={jperim(3)}  $ drives 10 um of wire and the demux2 input
-No      lsb   xnr   vss   vss  nmos_lvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}   $ drives 10 um of wire and the demux2 input
+Npo      lsb   xnr   vdd   vdd  pmos_lvt  nfin=3 asej={jarea(3)} psej={jperim(3)} adej={jarea(3)} pdej={jperim(3)}  $ drives the retimer beside the decoder
+No      lsb   xnr   vss   vss  nmos_lvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}   $ drives the retimer beside the decoder
 
 * ---- wire loads -------------------------------------------------------------
 Cwdl    dl    vss  {0.15f*cap_scale*wire_scale}
@@ -40,6 +40,6 @@ Cwpx    px    vss  {0.15f*cap_scale*wire_scale}
 Cwxnr   xnr   vss  {0.15f*cap_scale*wire_scale}
 Cwna    na    vss  {0.15f*cap_scale*wire_scale}
 Cwnb    nb    vss  {0.15f*cap_scale*wire_scale}
-Cwmsb   msb   vss  {10*0.2f*cap_scale*wire_scale}                     $ 10 um to the demux2 input
-Cwlsb   lsb   vss  {10*0.2f*cap_scale*wire_scale}                     $ 10 um to the demux2 input
+Cwmsb   msb   vss  {0.15f*cap_scale*wire_scale}
+Cwlsb   lsb   vss  {0.15f*cap_scale*wire_scale}
 .ends gray_dec

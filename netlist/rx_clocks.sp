@@ -27,22 +27,15 @@ Xalign1   rst       ck8_0     ck8_180   spare1    rst1      vdd   vss   demux2
 Xalign2   rst1      ck8_0     ck8_180   spare2    rst180    vdd   vss   demux2
 
 * ---- phase 0 dividers, counting on CK180
-Xdiv4p0   ck8_180   ck8_0     rst0      div4_0    div4b_0   vdd   vss   div2
-Xdiv2p0   div4b_0   div4_0    rst0      ck2_0     ck2b_0    vdd   vss   div2
+* The 4 GHz outputs drive the deserialisers directly. They change half a
+* period after the phase's retimed decisions, so no buffer delay sets the
+* first stage's sampling point.
+Xdiv4p0   ck8_180   ck8_0     rst0      ck4_0     ck4b_0    vdd   vss   div2
+Xdiv2p0   ck4b_0    ck4_0     rst0      ck2_0     ck2b_0    vdd   vss   div2
 
 * ---- phase 180 dividers, counting on CK0
-Xdiv4p180 ck8_0     ck8_180   rst180    div4_180  div4b_180 vdd   vss   div2
-Xdiv2p180 div4b_180 div4_180  rst180    ck2_180   ck2b_180  vdd   vss   div2
-
-* ---- 4 GHz buffers
-* The buffers delay the first deserialiser stage by about 25 ps, which centres
-* its sampling edges in the data window (changes 45 to 80 ps after the slicer
-* clock). The 2 GHz clocks stay unbuffered, so they still fall mid-way between
-* changes of the first stage outputs.
-Xbuf4p0   div4_0    ck4_0     vdd       vss       clk_buf
-Xbuf4bp0  div4b_0   ck4b_0    vdd       vss       clk_buf
-Xbuf4p180 div4_180  ck4_180   vdd       vss       clk_buf
-Xbuf4bp180 div4b_180 ck4b_180 vdd       vss       clk_buf
+Xdiv4p180 ck8_0     ck8_180   rst180    ck4_180   ck4b_180  vdd   vss   div2
+Xdiv2p180 ck4b_180  ck4_180   rst180    ck2_180   ck2b_180  vdd   vss   div2
 
 * ---- word clock
 Xdiv1g    ck2_0     ck2b_0    rst0      ck1_0     ck1b_0    vdd   vss   div2

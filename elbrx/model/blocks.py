@@ -351,14 +351,15 @@ CLOCKS      = ("Xclocks ck0 ck180 rst_n ck8_0 ck8_180 ck4_0 ck4b_0 ck2_0 ck2b_0 
 
 
 def clock_load(clock):
-    """The four slicers of one phase with their latches."""
+    """The four slicers of one phase with their latches, and the phase's three retimers."""
     zeros = slicer.code_pins(0)
-    return "".join(f"Xs{k} slp sln {clock} {zeros} o{k}p o{k}n islc vdd 0 slicer\n"
-                   f"Xl{k} o{k}p o{k}n q{k} b{k} vdd 0 sr_latch\n" for k in range(4))
+    return ("".join(f"Xs{k} slp sln {clock} {zeros} o{k}p o{k}n islc vdd 0 slicer\n"
+                    f"Xl{k} o{k}p o{k}n q{k} b{k} vdd 0 sr_latch\n" for k in range(4)) +
+            "".join(f"Xr{k} q{k} {clock} r{k} vdd 0 retime\n" for k in range(3)))
 
 
 def clock_deck(corner):
-    """The lane's clocks with the dividers held in reset and phase 0 loaded by its four slicers.
+    """The lane's clocks with the dividers held in reset and phase 0 loaded by its slicers and retimers.
 
     CK180 is held low. Its buffer then holds its side of every divider and
     demux2 still, and those gates load CK0's buffer as they do when running.

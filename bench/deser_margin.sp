@@ -1,0 +1,342 @@
+* ============================================================================
+* deser_margin.sp   setup and hold margins of the retimers and deserialisers
+* ============================================================================
+.include "$PDK_ROOT/asap7/models/ngspice/7nm_TT.pm"
+.include "../netlist/slicer.sp"
+.include "../netlist/sr_latch.sp"
+.include "../netlist/gray_dec.sp"
+.include "../netlist/retime.sp"
+.include "../netlist/demux2.sp"
+.include "../netlist/div2.sp"
+.include "../netlist/clk_buf.sp"
+.include "../netlist/rst_sync.sp"
+.include "../netlist/deser4.sp"
+.include "../netlist/rx_phase.sp"
+.include "../netlist/rx_clocks.sp"
+.include "logic_input.sp"
+
+* ---- timing parameters
+* tclk is the third rising edge of the buffered CK0, measured before the data
+* runs. Each symbol reaches the slicer inputs 40 ps before its clock edge, in
+* the middle of the precharge half.
+.param tclk = 288p
+.param tx   = {tclk-40p}
+.param vcm  = 0.475
+
+* ---- loads
+* Slicer clock pin: tail and four precharge gates.
+.subckt slicer_clock_load clk vdd vss
+Nt      vss   clk   vss   vss   nmos_lvt  nfin=12 asej={jarea(12)} psej={jperim(12)} adej={jarea(12)} pdej={jperim(12)}  $ StrongARM tail
+Np1     vdd   clk   vdd   vdd   pmos_lvt  nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}       $ precharge
+Np2     vdd   clk   vdd   vdd   pmos_lvt  nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}       $ precharge
+Np3     vdd   clk   vdd   vdd   pmos_lvt  nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}       $ precharge
+Np4     vdd   clk   vdd   vdd   pmos_lvt  nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}       $ precharge
+.ends slicer_clock_load
+
+* Clock pins of one deser4 as gate loads (fin counts of the demux2 transfer
+* and keeper gates).
+.subckt deser_clock_load ck4 ck4b ck2 ck2b vdd vss
+Nn4     vss   ck4   vss   vss   nmos_lvt  nfin=8 asej={jarea(8)} psej={jperim(8)} adej={jarea(8)} pdej={jperim(8)}       $ one demux2 on ck4
+Np4     vdd   ck4   vdd   vdd   pmos_lvt  nfin=6 asej={jarea(6)} psej={jperim(6)} adej={jarea(6)} pdej={jperim(6)}       $ one demux2 on ck4
+Nn4b    vss   ck4b  vss   vss   nmos_lvt  nfin=6 asej={jarea(6)} psej={jperim(6)} adej={jarea(6)} pdej={jperim(6)}       $ one demux2 on ck4b
+Np4b    vdd   ck4b  vdd   vdd   pmos_lvt  nfin=8 asej={jarea(8)} psej={jperim(8)} adej={jarea(8)} pdej={jperim(8)}       $ one demux2 on ck4b
+Nn2     vss   ck2   vss   vss   nmos_lvt  nfin=16 asej={jarea(16)} psej={jperim(16)} adej={jarea(16)} pdej={jperim(16)}  $ two demux2 on ck2
+Np2     vdd   ck2   vdd   vdd   pmos_lvt  nfin=12 asej={jarea(12)} psej={jperim(12)} adej={jarea(12)} pdej={jperim(12)}  $ two demux2 on ck2
+Nn2b    vss   ck2b  vss   vss   nmos_lvt  nfin=12 asej={jarea(12)} psej={jperim(12)} adej={jarea(12)} pdej={jperim(12)}  $ two demux2 on ck2b
+Np2b    vdd   ck2b  vdd   vdd   pmos_lvt  nfin=16 asej={jarea(16)} psej={jperim(16)} adej={jarea(16)} pdej={jperim(16)}  $ two demux2 on ck2b
+.ends deser_clock_load
+
+* CK2G users: the squelch chopper and the logic's clock pin.
+.subckt ck2g_load clk vdd vss
+Nn      vss   clk   vss   vss   nmos_lvt  nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}       $ chopper inverter and logic clock pin
+Np      vdd   clk   vdd   vdd   pmos_lvt  nfin=10 asej={jarea(10)} psej={jperim(10)} adej={jarea(10)} pdej={jperim(10)}  $ chopper switches, inverter and logic clock pin
+Cw      clk   vss   {100*0.2f*cap_scale*wire_scale}   $ 100 um to the squelch and the logic
+.ends ck2g_load
+
+* Word clock users: squelch comparator clock and a logic input.
+.subckt word_clock_load clk vdd vss
+Nn      vss   clk   vss   vss   nmos_lvt  nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}       $ comparator tail and logic input
+Np      vdd   clk   vdd   vdd   pmos_lvt  nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}       $ comparator precharge and logic input
+Cw      clk   vss   {100*0.2f*cap_scale*wire_scale}   $ 100 um to the squelch and the logic
+.ends word_clock_load
+
+* ---- supply and slicer bias
+Vdd     vdd   0     {vdd}
+Ibias   vdd   ib    20u
+Nbias   ib    ib    0     0    nmos_lvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}
+
+* ---- bench clocks and reset
+Vck0    sck0   0    pulse(0 {vdd} 0     28.3p 28.3p 34.2p 125p)
+Vck180  sck180 0    pulse(0 {vdd} 62.5p 28.3p 28.3p 34.2p 125p)
+Rck0    sck0   ck0    50
+Rck180  sck180 ck180  50
+Vrst    srst   0    pwl(0 0 0.325n 0 0.375n {vdd})
+Rrst    srst   rst_n  50
+
+* ---- slicer input
+* Symbols from a fixed-seed draw of eight levels. The slicer offsets put the
+* thresholds at -30, 0 and 30 mV, so levels 11 mV from a threshold give the
+* slowest decisions and +-333 mV the fastest. The offsets stay small, as a
+* large one would slow the outer slicers beyond what their DAC does.
+Vinp    sinp  0     pwl(0 {vcm+0.1665} {tx+121p} {vcm+0.1665} {tx+129p} {vcm+0.0095} {tx+246p} {vcm+0.0095}
++       {tx+254p} {vcm+0.0055} {tx+371p} {vcm+0.0055} {tx+379p} {vcm-0.0095} {tx+621p} {vcm-0.0095}
++       {tx+629p} {vcm-0.1665} {tx+746p} {vcm-0.1665} {tx+754p} {vcm+0.0095} {tx+871p} {vcm+0.0095}
++       {tx+879p} {vcm+0.1665} {tx+996p} {vcm+0.1665} {tx+1004p} {vcm-0.0205} {tx+1121p} {vcm-0.0205}
++       {tx+1129p} {vcm+0.0095} {tx+1246p} {vcm+0.0095} {tx+1254p} {vcm-0.1665} {tx+1371p} {vcm-0.1665}
++       {tx+1379p} {vcm+0.0205} {tx+1496p} {vcm+0.0205} {tx+1504p} {vcm-0.0095} {tx+1621p} {vcm-0.0095}
++       {tx+1629p} {vcm+0.1665} {tx+1746p} {vcm+0.1665} {tx+1754p} {vcm+0.0205} {tx+1871p} {vcm+0.0205}
++       {tx+1879p} {vcm-0.0095} {tx+2121p} {vcm-0.0095} {tx+2129p} {vcm-0.0055} {tx+2246p} {vcm-0.0055}
++       {tx+2254p} {vcm-0.1665} {tx+2371p} {vcm-0.1665} {tx+2379p} {vcm-0.0205} {tx+2496p} {vcm-0.0205}
++       {tx+2504p} {vcm-0.0095} {tx+2621p} {vcm-0.0095} {tx+2629p} {vcm-0.0205} {tx+2746p} {vcm-0.0205}
++       {tx+2754p} {vcm+0.0205} {tx+2871p} {vcm+0.0205} {tx+2879p} {vcm-0.0205} {tx+2996p} {vcm-0.0205}
++       {tx+3004p} {vcm+0.0055} {tx+3121p} {vcm+0.0055} {tx+3129p} {vcm-0.0055} {tx+3371p} {vcm-0.0055}
++       {tx+3379p} {vcm+0.0205} {tx+3496p} {vcm+0.0205} {tx+3504p} {vcm-0.0205} {tx+3621p} {vcm-0.0205}
++       {tx+3629p} {vcm+0.0055} {tx+3746p} {vcm+0.0055} {tx+3754p} {vcm-0.0055} {tx+3871p} {vcm-0.0055}
++       {tx+3879p} {vcm+0.0205})
+Vinn    sinn  0     pwl(0 {vcm-0.1665} {tx+121p} {vcm-0.1665} {tx+129p} {vcm-0.0095} {tx+246p} {vcm-0.0095}
++       {tx+254p} {vcm-0.0055} {tx+371p} {vcm-0.0055} {tx+379p} {vcm+0.0095} {tx+621p} {vcm+0.0095}
++       {tx+629p} {vcm+0.1665} {tx+746p} {vcm+0.1665} {tx+754p} {vcm-0.0095} {tx+871p} {vcm-0.0095}
++       {tx+879p} {vcm-0.1665} {tx+996p} {vcm-0.1665} {tx+1004p} {vcm+0.0205} {tx+1121p} {vcm+0.0205}
++       {tx+1129p} {vcm-0.0095} {tx+1246p} {vcm-0.0095} {tx+1254p} {vcm+0.1665} {tx+1371p} {vcm+0.1665}
++       {tx+1379p} {vcm-0.0205} {tx+1496p} {vcm-0.0205} {tx+1504p} {vcm+0.0095} {tx+1621p} {vcm+0.0095}
++       {tx+1629p} {vcm-0.1665} {tx+1746p} {vcm-0.1665} {tx+1754p} {vcm-0.0205} {tx+1871p} {vcm-0.0205}
++       {tx+1879p} {vcm+0.0095} {tx+2121p} {vcm+0.0095} {tx+2129p} {vcm+0.0055} {tx+2246p} {vcm+0.0055}
++       {tx+2254p} {vcm+0.1665} {tx+2371p} {vcm+0.1665} {tx+2379p} {vcm+0.0205} {tx+2496p} {vcm+0.0205}
++       {tx+2504p} {vcm+0.0095} {tx+2621p} {vcm+0.0095} {tx+2629p} {vcm+0.0205} {tx+2746p} {vcm+0.0205}
++       {tx+2754p} {vcm-0.0205} {tx+2871p} {vcm-0.0205} {tx+2879p} {vcm+0.0205} {tx+2996p} {vcm+0.0205}
++       {tx+3004p} {vcm-0.0055} {tx+3121p} {vcm-0.0055} {tx+3129p} {vcm+0.0055} {tx+3371p} {vcm+0.0055}
++       {tx+3379p} {vcm-0.0205} {tx+3496p} {vcm-0.0205} {tx+3504p} {vcm+0.0205} {tx+3621p} {vcm+0.0205}
++       {tx+3629p} {vcm-0.0055} {tx+3746p} {vcm-0.0055} {tx+3754p} {vcm+0.0055} {tx+3871p} {vcm+0.0055}
++       {tx+3879p} {vcm-0.0205})
+Rinp    sinp   inp    50
+Rinn    sinn   inn    50
+
+* ---- clocks
+Xclocks ck0 ck180 rst_n ck8_0 ck8_180 ck4_0 ck4b_0 ck2_0 ck2b_0
++ ck4_180 ck4b_180 ck2_180 ck2b_180 ckw vdd 0 rx_clocks
+
+* ---- phase 0, codes at zero
+Xphase  inp inn ck8_0 ck4_0 ck4b_0 ck2_0 ck2b_0 ib
++ 0 0 0 0 0 0 0 0 0  0 0 0 0 0 0 0 0 0  0 0 0 0 0 0 0 0 0  0 0 0 0 0 0 0 0 0
++ msb0 msb1 msb2 msb3 lsb0 lsb1 lsb2 lsb3 err0 err1 err2 err3
++ vdd 0 rx_phase os_low=-0.030 os_mid=0 os_high=0.030 os_error=0.030
+
+* ---- logic inputs
+Xload_msb0 msb0 msb0_logic vdd 0 logic_input
+Xload_msb1 msb1 msb1_logic vdd 0 logic_input
+Xload_msb2 msb2 msb2_logic vdd 0 logic_input
+Xload_msb3 msb3 msb3_logic vdd 0 logic_input
+Xload_lsb0 lsb0 lsb0_logic vdd 0 logic_input
+Xload_lsb1 lsb1 lsb1_logic vdd 0 logic_input
+Xload_lsb2 lsb2 lsb2_logic vdd 0 logic_input
+Xload_lsb3 lsb3 lsb3_logic vdd 0 logic_input
+Xload_err0 err0 err0_logic vdd 0 logic_input
+Xload_err1 err1 err1_logic vdd 0 logic_input
+Xload_err2 err2 err2_logic vdd 0 logic_input
+Xload_err3 err3 err3_logic vdd 0 logic_input
+
+* ---- phase 180 clock loads
+Xs1a    ck8_180  vdd 0  slicer_clock_load
+Xs1b    ck8_180  vdd 0  slicer_clock_load
+Xs1c    ck8_180  vdd 0  slicer_clock_load
+Xs1d    ck8_180  vdd 0  slicer_clock_load
+Xr1a    0  ck8_180  r1a  vdd 0  retime
+Xr1b    0  ck8_180  r1b  vdd 0  retime
+Xr1c    0  ck8_180  r1c  vdd 0  retime
+Xd1a    ck4_180  ck4b_180  ck2_180  ck2b_180  vdd 0  deser_clock_load
+Xd1b    ck4_180  ck4b_180  ck2_180  ck2b_180  vdd 0  deser_clock_load
+Xd1c    ck4_180  ck4b_180  ck2_180  ck2b_180  vdd 0  deser_clock_load
+
+* ---- CK2G and word clock loads
+Xck2g   ck2_0    vdd 0  ck2g_load
+Xckw    ckw      vdd 0  word_clock_load
+
+.control
+set num_threads=1
+
+* ---- buffered clock edge
+tran 1p 0.45n uic
+meas tran supply find v(vdd) at=10p
+let threshold = supply/2
+let tbuf = 0
+meas tran tbuf when v(ck8_0)=$&threshold rise=3
+let tclk_s = tbuf
+alterparam tclk = $&tclk_s
+reset
+tran 1p 3.9n uic
+
+* ---- levels and window
+meas tran supply find v(vdd) at=10p
+let half   = supply/2
+let tstart = 1.4n
+let tend   = 3.8n
+
+* ---- margins
+* For each capture edge in the window: setup runs from the last change of the
+* storage node behind the closing gate (the forward inverter of the latch, or
+* the logic's input inverter) to the clock at half supply, and hold from the
+* later of the clock and its complement at half supply to the first change at
+* the data pin. A change of the pin with no change of the node before the edge
+* counts as a setup failure.
+* A variable name runs on through dots, so the tails of inner net names are
+* held in variables of their own.
+set pin_ckb   = .ckb
+set pin_mb    = .mb
+set first_a2  = .xfirst.a2
+set first_b2  = .xfirst.b2
+set pin_early = .early
+set pin_late  = .late
+set early_a2  = .xearly.a2
+set early_b2  = .xearly.b2
+set late_a2   = .xlate.a2
+set late_b2   = .xlate.b2
+set net_logic = _logic
+let stage_setup = vector(4) + 1
+let stage_hold  = vector(4) + 1
+foreach stage 0 1 2 3
+  foreach name msb lsb err
+    foreach part 0 1 2 3
+      let skip = 0
+      if $stage lt 2
+        let skip = $part gt 0
+      end
+      if $stage eq 2
+        let skip = $part gt 1
+      end
+      if skip eq 0
+        let both = 1
+        let single = 0
+        if $stage eq 0
+          set dnet  = xphase.$name
+          set cknet = ck8_0
+          set cbnet = xphase.xretime_$name$pin_ckb
+          set rnode = xphase.xretime_$name$pin_mb
+          set fnode = xphase.xretime_$name$pin_mb
+          let both = 0
+          let spacing = 125p
+        end
+        if $stage eq 1
+          set dnet  = xphase.retimed_$name
+          set cknet = ck4_0
+          set cbnet = ck4b_0
+          set rnode = xphase.xdeser_$name$first_a2
+          set fnode = xphase.xdeser_$name$first_b2
+          let spacing = 125p
+        end
+        if $stage eq 2
+          if $part eq 0
+            set dnet  = xphase.xdeser_$name$pin_early
+            set rnode = xphase.xdeser_$name$early_a2
+            set fnode = xphase.xdeser_$name$early_b2
+          else
+            set dnet  = xphase.xdeser_$name$pin_late
+            set rnode = xphase.xdeser_$name$late_a2
+            set fnode = xphase.xdeser_$name$late_b2
+          end
+          set cknet = ck2b_0
+          set cbnet = ck2_0
+          let spacing = 250p
+        end
+        if $stage eq 3
+          set dnet  = $name$part
+          set cknet = ck2_0
+          set cbnet = ck2_0
+          set rnode = $name$part$net_logic
+          set fnode = $name$part$net_logic
+          let both = 0
+          let single = 1
+          let spacing = 500p
+        end
+
+        let edge = 1
+        let tprev = tstart
+        let tedge = 0
+        while tedge lt tend - spacing
+          let tedge = -1
+          if both
+            meas tran tedge when v($cknet)=$&half cross=$&edge from=$&tstart
+          else
+            meas tran tedge when v($cknet)=$&half rise=$&edge from=$&tstart
+          end
+          if tedge lt 0
+            break
+          end
+          let tafter = tedge + 5p
+          meas tran vafter find v($cknet) at=$&tafter
+          let rising = vafter gt half
+
+          * setup, where the pin holds a new level at the edge
+          meas tran vbefore find v($dnet) at=$&tprev
+          meas tran vnow find v($dnet) at=$&tedge
+          if (vbefore gt half) ne (vnow gt half)
+            let tpin = -1
+            meas tran tpin when v($dnet)=$&half cross=LAST from=$&tprev to=$&tedge
+            let tnode = -1
+            if rising
+              meas tran tnode when v($rnode)=$&half cross=LAST from=$&tpin to=$&tedge
+            else
+              meas tran tnode when v($fnode)=$&half cross=LAST from=$&tpin to=$&tedge
+            end
+            let setup = 0
+            if tnode gt 0
+              let setup = tedge - tnode
+            end
+            if setup lt stage_setup[$stage]
+              let stage_setup[$stage] = setup
+            end
+          end
+
+          * hold, from the later of clock and complement to the next change at the pin
+          let tclose = tedge
+          if single eq 0
+            let tearly = tedge - 40p
+            if rising
+              meas tran tcloseb when v($cbnet)=$&half fall=1 from=$&tearly
+            else
+              meas tran tcloseb when v($cbnet)=$&half rise=1 from=$&tearly
+            end
+            if tcloseb gt tclose
+              let tclose = tcloseb
+            end
+          end
+          let tlimit = tedge + spacing
+          let tnext = -1
+          meas tran tnext when v($dnet)=$&half cross=1 from=$&tedge to=$&tlimit
+          if tnext gt 0
+            let hold = tnext - tclose
+            if hold lt stage_hold[$stage]
+              let stage_hold[$stage] = hold
+            end
+          end
+
+          let tprev = tedge
+          let edge = edge + 1
+        end
+      end
+    end
+  end
+end
+
+* ---- results
+let retimer_setup_ps = stage_setup[0]*1e12
+let retimer_hold_ps  = stage_hold[0]*1e12
+let first_setup_ps   = stage_setup[1]*1e12
+let first_hold_ps    = stage_hold[1]*1e12
+let second_setup_ps  = stage_setup[2]*1e12
+let second_hold_ps   = stage_hold[2]*1e12
+let output_setup_ps  = stage_setup[3]*1e12
+let output_hold_ps   = stage_hold[3]*1e12
+let setup_margin_ps  = vecmin(stage_setup)*1e12
+let hold_margin_ps   = vecmin(stage_hold)*1e12
+echo "retimer_setup_ps = $&retimer_setup_ps"
+echo "retimer_hold_ps = $&retimer_hold_ps"
+echo "first_setup_ps = $&first_setup_ps"
+echo "first_hold_ps = $&first_hold_ps"
+echo "second_setup_ps = $&second_setup_ps"
+echo "second_hold_ps = $&second_hold_ps"
+echo "output_setup_ps = $&output_setup_ps"
+echo "output_hold_ps = $&output_hold_ps"
+echo "setup_margin_ps = $&setup_margin_ps"
+echo "hold_margin_ps = $&hold_margin_ps"
+.endc
+.end
