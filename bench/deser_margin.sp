@@ -172,28 +172,30 @@ let tstart = 1.4n
 let tend   = 3.8n
 
 * ---- margins
-* For each capture edge in the window: setup runs from the last change of the
-* storage node behind the closing gate (the forward inverter of the latch, or
-* the logic's input inverter) to the clock at half supply, and hold from the
-* later of the clock and its complement at half supply to the first change at
-* the data pin. A change of the pin with no change of the node before the edge
-* counts as a setup failure.
+* Both margins are taken at the transfer gate that closes on each capture edge
+* in the window. Setup runs from the last crossing of half supply by the
+* storage node behind it (for the logic, the output of its input inverter) to
+* the clock at half supply. Hold runs from the later of the clock and its
+* complement at half supply to the next change at the gate's input. A change
+* at the data pin with no crossing at the node before the edge counts as a
+* setup failure.
 * A variable name runs on through dots, so the tails of inner net names are
 * held in variables of their own.
 set pin_ckb   = .ckb
-set pin_mb    = .mb
-set first_a2  = .xfirst.a2
-set first_b2  = .xfirst.b2
+set pin_ma    = .ma
+set first_a1  = .xfirst.a1
+set first_b1  = .xfirst.b1
 set pin_early = .early
 set pin_late  = .late
-set early_a2  = .xearly.a2
-set early_b2  = .xearly.b2
-set late_a2   = .xlate.a2
-set late_b2   = .xlate.b2
+set early_a1  = .xearly.a1
+set early_b1  = .xearly.b1
+set late_a1   = .xlate.a1
+set late_b1   = .xlate.b1
 set net_logic = _logic
 let stage_setup = vector(4) + 1
 let stage_hold  = vector(4) + 1
 foreach stage 0 1 2 3
+  let which = 0
   foreach name msb lsb err
     foreach part 0 1 2 3
       let skip = 0
@@ -207,38 +209,49 @@ foreach stage 0 1 2 3
         let both = 1
         let single = 0
         if $stage eq 0
-          set dnet  = xphase.$name
+          set dnet = xphase.$name
+          set cell = xphase.xretime_$name
+          if which eq 2
+            set cell = xphase.xretime_error
+          end
           set cknet = ck8_0
-          set cbnet = xphase.xretime_$name$pin_ckb
-          set rnode = xphase.xretime_$name$pin_mb
-          set fnode = xphase.xretime_$name$pin_mb
+          set cbnet = $cell$pin_ckb
+          set rnode = $cell$pin_ma
+          set fnode = $cell$pin_ma
+          set hnet  = $dnet
           let both = 0
           let spacing = 125p
         end
         if $stage eq 1
           set dnet  = xphase.retimed_$name
+          if which eq 2
+            set dnet = xphase.retimed_error
+          end
+          set hnet  = $dnet
           set cknet = ck4_0
           set cbnet = ck4b_0
-          set rnode = xphase.xdeser_$name$first_a2
-          set fnode = xphase.xdeser_$name$first_b2
+          set rnode = xphase.xdeser_$name$first_a1
+          set fnode = xphase.xdeser_$name$first_b1
           let spacing = 125p
         end
         if $stage eq 2
           if $part eq 0
             set dnet  = xphase.xdeser_$name$pin_early
-            set rnode = xphase.xdeser_$name$early_a2
-            set fnode = xphase.xdeser_$name$early_b2
+            set rnode = xphase.xdeser_$name$early_a1
+            set fnode = xphase.xdeser_$name$early_b1
           else
             set dnet  = xphase.xdeser_$name$pin_late
-            set rnode = xphase.xdeser_$name$late_a2
-            set fnode = xphase.xdeser_$name$late_b2
+            set rnode = xphase.xdeser_$name$late_a1
+            set fnode = xphase.xdeser_$name$late_b1
           end
+          set hnet  = $dnet
           set cknet = ck2b_0
           set cbnet = ck2_0
           let spacing = 250p
         end
         if $stage eq 3
           set dnet  = $name$part
+          set hnet  = $dnet
           set cknet = ck2_0
           set cbnet = ck2_0
           set rnode = $name$part$net_logic
@@ -301,7 +314,7 @@ foreach stage 0 1 2 3
           end
           let tlimit = tedge + spacing
           let tnext = -1
-          meas tran tnext when v($dnet)=$&half cross=1 from=$&tedge to=$&tlimit
+          meas tran tnext when v($hnet)=$&half cross=1 from=$&tedge to=$&tlimit
           if tnext gt 0
             let hold = tnext - tclose
             if hold lt stage_hold[$stage]
@@ -314,6 +327,7 @@ foreach stage 0 1 2 3
         end
       end
     end
+    let which = which + 1
   end
 end
 

@@ -30,7 +30,7 @@ Rclk    ck    clk   50
 * ---- slicer, latch and decoder -------------------------------------------------
 Xslc    inp inn clk 0 0 0 0 0 0 0 0 0 outp outn ib vdd 0 slicer
 Xlat    outp outn q qb vdd 0 sr_latch
-Xdec    vdd q 0 msb lsb vdd 0 gray_dec
+Xdec    vdd q 0 0 msb lsb err vdd 0 gray_dec
 
 * retimer data input, a transfer gate of 2 fins each side and the latch behind it
 Nldp    dl1   msb   vdd   vdd  pmos_lvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}

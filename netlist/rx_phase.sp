@@ -24,28 +24,29 @@ Xerror inp inn clk e0 e1 e2 e3 e4 e5 e6 e7 e8 errp errn ibias vdd vss slicer os_
 Xlatch_low   lowp  lown  dl  dlb  vdd vss sr_latch
 Xlatch_mid   midp  midn  dm  dmb  vdd vss sr_latch
 Xlatch_high  highp highn dh  dhb  vdd vss sr_latch
-Xlatch_error errp  errn  err errb vdd vss sr_latch
-Xgray        dl dm dh msb lsb vdd vss gray_dec
+Xlatch_error errp  errn  de  deb  vdd vss sr_latch
+Xgray        dl dm dh de msb lsb err vdd vss gray_dec
 
 * ----------------------------------------------------------------------------
 * Retiming on the slicer clock
 * ----------------------------------------------------------------------------
-* Each decision is taken one slicer clock after it was made, by a flip-flop
-* beside the decoder. The phase's 4 GHz clock comes from a divider counting on
-* the opposite slicer clock, so the first demux2 samples about half a period
-* after its data changes, both delays being a flip-flop's clock-to-output.
-Xretime_msb  msb   clk  retimed_msb  vdd vss retime
-Xretime_lsb  lsb   clk  retimed_lsb  vdd vss retime
-Xretime_err  err   clk  retimed_err  vdd vss retime
+* Each decoded symbol and error bit is taken one slicer clock after its
+* decision, by a flip-flop beside the decoder. The phase's 4 GHz clock comes
+* from a divider counting on the opposite slicer clock, so the first demux2
+* samples about half a period after its data changes, both delays being a
+* flip-flop's clock-to-output.
+Xretime_msb    msb  clk  retimed_msb    vdd vss retime
+Xretime_lsb    lsb  clk  retimed_lsb    vdd vss retime
+Xretime_error  err  clk  retimed_error  vdd vss retime
 
 * ----------------------------------------------------------------------------
 * Deserialisers
 * ----------------------------------------------------------------------------
 * The second stage runs on ck2b, so each word changes on the falling edge of
 * ck2, half a CK2G period away from the logic's sampling edge.
-Xdeser_msb retimed_msb ck4 ck4b ck2b ck2 msb0 msb1 msb2 msb3 vdd vss deser4
-Xdeser_lsb retimed_lsb ck4 ck4b ck2b ck2 lsb0 lsb1 lsb2 lsb3 vdd vss deser4
-Xdeser_err retimed_err ck4 ck4b ck2b ck2 err0 err1 err2 err3 vdd vss deser4
+Xdeser_msb retimed_msb   ck4 ck4b ck2b ck2 msb0 msb1 msb2 msb3 vdd vss deser4
+Xdeser_lsb retimed_lsb   ck4 ck4b ck2b ck2 lsb0 lsb1 lsb2 lsb3 vdd vss deser4
+Xdeser_err retimed_error ck4 ck4b ck2b ck2 err0 err1 err2 err3 vdd vss deser4
 
 * ----------------------------------------------------------------------------
 * Wire loads between blocks
@@ -61,14 +62,15 @@ Cwerrn  errn  vss {0.15f*cap_scale*wire_scale}
 Cwdl    dl    vss {5*0.2f*cap_scale*wire_scale}      $ 5 um, latch to decoder
 Cwdm    dm    vss {5*0.2f*cap_scale*wire_scale}
 Cwdh    dh    vss {5*0.2f*cap_scale*wire_scale}
+Cwde    de    vss {5*0.2f*cap_scale*wire_scale}      $ 5 um, error latch to the decoder
 Cwdlb   dlb   vss {0.15f*cap_scale*wire_scale}
 Cwdmb   dmb   vss {0.15f*cap_scale*wire_scale}
 Cwdhb   dhb   vss {0.15f*cap_scale*wire_scale}
-Cwerr   err   vss {0.15f*cap_scale*wire_scale}
-Cwerrb  errb  vss {0.15f*cap_scale*wire_scale}
+Cwdeb   deb   vss {0.15f*cap_scale*wire_scale}
 Cwmsb   msb   vss {0.15f*cap_scale*wire_scale}
 Cwlsb   lsb   vss {0.15f*cap_scale*wire_scale}
-Cwrmsb  retimed_msb vss {10*0.2f*cap_scale*wire_scale}     $ 10 um, retimer to deserialiser
-Cwrlsb  retimed_lsb vss {10*0.2f*cap_scale*wire_scale}
-Cwrerr  retimed_err vss {10*0.2f*cap_scale*wire_scale}
+Cwerr   err   vss {0.15f*cap_scale*wire_scale}
+Cwrmsb  retimed_msb   vss {10*0.2f*cap_scale*wire_scale}    $ 10 um, retimer to deserialiser
+Cwrlsb  retimed_lsb   vss {10*0.2f*cap_scale*wire_scale}
+Cwrerr  retimed_error vss {10*0.2f*cap_scale*wire_scale}
 .ends rx_phase

@@ -351,7 +351,7 @@ CLOCKS      = ("Xclocks ck0 ck180 rst_n ck8_0 ck8_180 ck4_0 ck4b_0 ck2_0 ck2b_0 
 
 
 def clock_load(clock):
-    """The four slicers of one phase with their latches, and the phase's three retimers."""
+    """The four slicers of one phase with their latches and retimers."""
     zeros = slicer.code_pins(0)
     return ("".join(f"Xs{k} slp sln {clock} {zeros} o{k}p o{k}n islc vdd 0 slicer\n"
                     f"Xl{k} o{k}p o{k}n q{k} b{k} vdd 0 sr_latch\n" for k in range(4)) +
