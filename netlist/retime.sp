@@ -20,16 +20,16 @@ Npm4    mf    ckb   ma    vdd   pmos_lvt  nfin=1 asej={jarea(1)} psej={jperim(1)
 * ---- slave latch, open while ck is high
 Nns1    mb    ck    sa    vss   nmos_lvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}  $ transfer gate on the clock-to-output path
 Nps1    mb    ckb   sa    vdd   pmos_lvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}  $ transfer gate on the clock-to-output path
-Nns2    sb    sa    vss   vss   nmos_lvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}  $ forward inverter, drives the output stage
-Nps2    sb    sa    vdd   vdd   pmos_lvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}  $ forward inverter, drives the output stage
+Nns2    sb    sa    vss   vss   nmos_lvt  nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}  $ keeper loop only, minimum
+Nps2    sb    sa    vdd   vdd   pmos_lvt  nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}  $ keeper loop only, minimum
 Nns3    sf    sb    vss   vss   nmos_lvt  nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}  $ keeper inverter, minimum
 Nps3    sf    sb    vdd   vdd   pmos_lvt  nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}  $ keeper inverter, minimum
 Nns4    sf    ckb   sa    vss   nmos_lvt  nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}  $ keeper gate, minimum
 Nps4    sf    ck    sa    vdd   pmos_lvt  nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}  $ keeper gate, minimum
 
 * ---- output driver
-Nno     q     sb    vss   vss   nmos_lvt  nfin=3 asej={jarea(3)} psej={jperim(3)} adej={jarea(3)} pdej={jperim(3)}  $ 10 um and the first demux2 input
-Npo     q     sb    vdd   vdd   pmos_lvt  nfin=3 asej={jarea(3)} psej={jperim(3)} adej={jarea(3)} pdej={jperim(3)}  $ 10 um and the first demux2 input
+Nno     q     sa    vss   vss   nmos_lvt  nfin=3 asej={jarea(3)} psej={jperim(3)} adej={jarea(3)} pdej={jperim(3)}  $ 10 um and the first demux2 input
+Npo     q     sa    vdd   vdd   pmos_lvt  nfin=3 asej={jarea(3)} psej={jperim(3)} adej={jarea(3)} pdej={jperim(3)}  $ 10 um and the first demux2 input
 
 * ---- wire loads
 Cwd     d     vss   {0.15f*cap_scale*wire_scale}
