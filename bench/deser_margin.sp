@@ -172,6 +172,9 @@ let tstart = 1.4n
 let tend   = 3.8n
 
 * ---- margins
+* A stored level that differs from the data at its edge, or a retimer output
+* that does, leaves the stage no setup margin. The logic's input is not checked
+* this way, as its flip-flop is not drawn.
 * Both margins are taken at the transfer gate that closes on each capture edge
 * in the window. Setup runs from the last crossing of half supply by the
 * storage node behind it (for the logic, the output of its input inverter) to
@@ -219,6 +222,10 @@ foreach stage 0 1 2 3
           set rnode = $cell$pin_ma
           set fnode = $cell$pin_ma
           set hnet  = $dnet
+          set qnet  = xphase.retimed_$name
+          if which eq 2
+            set qnet = xphase.retimed_error
+          end
           let both = 0
           let spacing = 125p
         end
@@ -277,6 +284,24 @@ foreach stage 0 1 2 3
           let tafter = tedge + 5p
           meas tran vafter find v($cknet) at=$&tafter
           let rising = vafter gt half
+
+          * capture, the stored level against the data at the edge
+          meas tran vdata find v($dnet) at=$&tedge
+          let tstored = tedge + 20p
+          if rising
+            meas tran vstored find v($rnode) at=$&tstored
+          else
+            meas tran vstored find v($fnode) at=$&tstored
+          end
+          if $stage eq 0
+            let tstored = tedge + 60p
+            meas tran vstored find v($qnet) at=$&tstored
+          end
+          if $stage lt 3
+            if (vdata gt half) ne (vstored gt half)
+              let stage_setup[$stage] = 0
+            end
+          end
 
           * setup, where the pin holds a new level at the edge
           meas tran vbefore find v($dnet) at=$&tprev
