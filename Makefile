@@ -5,7 +5,7 @@ PYTHON  := .venv/bin/python
 CORNER  ?= tt
 SIGNOFF := signoff
 
-.PHONY: all setup lane model offset test channel return-loss squelch deser-timing junction-cap signoff synth logic clean \
+.PHONY: all setup lane model offset test channel return-loss squelch deser-margin junction-cap signoff synth logic clean \
         margins margins-tables crossed crossed-ss-cold crossed-ff-hot crossed-ss-passives crossed-ff-passives
 
 all: lane
@@ -39,8 +39,8 @@ return-loss: setup
 squelch: setup
 	$(SIGNOFF) sim signoff/elbrx.toml squelch --corner $(CORNER)
 
-deser-timing: setup
-	$(PYTHON) -m elbrx.deck bench/deser_timing.sp --corner $(CORNER)
+deser-margin: setup
+	$(SIGNOFF) sim signoff/elbrx.toml deser_margin --corner tt,ss,ff --at wire_scale=1.0,2.0 -j 2
 
 junction-cap: setup
 	$(PYTHON) -m elbrx.deck bench/junction_cap.sp --corner $(CORNER)
