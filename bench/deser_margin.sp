@@ -293,8 +293,12 @@ foreach stage 0 1 2 3
           else
             meas tran vstored find v($fnode) at=$&tstored
           end
+          * The retimer's output is read 100 ps after its edge, before the
+          * next edge can move it. Its clock-to-output reaches about 70 ps at
+          * ss with doubled wire loads, and the first stage's setup margin
+          * covers when it arrives.
           if $stage eq 0
-            let tstored = tedge + 60p
+            let tstored = tedge + 100p
             meas tran vstored find v($qnet) at=$&tstored
           end
           if $stage lt 3

@@ -251,7 +251,8 @@ class SliceModel:
             volts = self._slicer_mv(start + self.ui * np.arange(SLOTS), state)
         above = volts[:, None] + self._draw(state["cal_slc"]) > state["slots"]
         low, mid, high, error = (WEIGHTS @ above).tolist()
-        return mid, low ^ high, error
+        # lsb is low and not high, as the decoder forms it; xor would differ only on a bubble
+        return mid, low & ~high, error
 
     def ck2g(self, time, controls):
         """(d_msb, d_lsb, d_err) for the CK2G cycle that starts at time.
