@@ -131,8 +131,29 @@ Each note records a failure met while the slice was built, its cause and the fix
 4.3 Second-stage race in the deserialiser
    A 2 GHz clock made on ck4 rising edges moved together with the first stage's outputs. The 2 GHz divider is clocked from the 4 GHz complement, so its edges fall mid-window.
 
-4.4 First-stage sampling point early
-   With the sampling edge at the clock plus 101 ps, the setup margin was 22 ps against 91 ps of hold at tt. A clk_buf on each 4 GHz output moves the edges to 108, 122 and 146 ps after the buffered clock (ff, tt, ss), in the middle of the data window.
+4.4 First-stage sampling point early (replaced)
+   With the sampling edge at the clock plus 101 ps, the setup margin was 22 ps against 91 ps of hold at tt. A clk_buf on each 4 GHz output moves the edges to 108, 122 and 146 ps after the buffered clock (ff, tt, ss), in the middle of the data window. That buffer was a delay matched to the data path, and it went when the decisions were retimed on the slicer clock (note 4.8).
+
+4.5 Gray decoder too slow to retime at ss
+   With the three-stage xor decoder and 10 µm of wire before the retimer, lsb reached the retimer up to 118 ps after the slicer clock at ss, which left no setup margin (``deser_margin`` at ss, first retimer). The decoder now forms lsb as dl and not dh in one NOR gate, which equals dl xor dh for every thermometer code and for both parked-slicer calibration reads, and the retimers sit beside it. The model forms lsb the same way.
+
+4.6 Decoding after the retimer starved the first stage
+   Retiming dl, dm and dh and decoding afterwards put the decoder's delay inside the first demux2's window, and at ss lsb changed 13 to 29 ps before the 4 GHz edge (setup 0, hold 4.2 ps, ``deser_margin`` at ss). The decoder went back before the retimers.
+
+4.7 Error bit inside the retimer's hold at ff
+   Taken straight from its latch, the error bit changed 21 ps after the slicer clock at ff, 16.4 ps after the retimer's local clock complement. The decoder passes it through the same two stages as msb, and the retimer's hold at ff is 23.3 ps.
+
+4.8 Divider outputs too weak for the deserialiser clocks
+   With the 4 GHz buffers gone (note 4.4 used them to centre the first stage, a delay matched to the data path), the 6 and 7-fin divider outputs put the 4 GHz edges 45 to 50 ps after CK180, and first-stage hold was 17.8 ps at tt. The output stage is 12 and 14 fins behind a 3-fin stage, and first-stage hold is 38 to 47 ps over the corners.
+
+4.9 Retimer output inverted
+   When the retimer's input inverter was removed, its output became the complement of its input, and the lane at tt matched none of its pairings although the slicer decisions at each CK0 edge matched the symbols sent. The output driver takes the slave's storage node, and ``deser_margin`` checks every stored level against its data.
+
+4.10 Retimer capture read too early at ss with doubled wire loads
+   ``deser_margin`` read each retimer output 60 ps after its edge to check the captured level. At ss with doubled wire loads the output is still moving then (clock to output about 70 ps), so a correct capture read as a failure. It is read 100 ps after the edge, before the next edge can move it, and the first stage's own setup margin covers when the level arrives.
+
+4.11 No retimer margin at ss with doubled wire loads (open)
+   At ss with every wire load doubled the slowest decisions, 11 mV from a threshold, reach the retimer about at the next slicer clock edge: the retimer's setup margins run from 10 to 25 ps, and one lsb decision was captured late, so ``deser_margin`` prints 0 ps (hold 30.9 ps), while every other stage keeps at least 30.9 ps. With the stated loads the retimer keeps 36 to 53 ps of setup and 23 to 43 ps of hold over the corners. The path is the slicer's 41.3 ps decision, the latch at 73.1 ps and the decoder (``slicer_timing`` at ss, ``wire_scale = 2``). Doubling the decoder's first-stage pull-downs (msb and lsb, 1 to 2 fins) left the figure at 0 ps and took 0.9 ps from the setup at ss with the stated loads, so it was not kept. Retiming half a period later would put the fastest decisions at ff inside the hold window. The finding stays open in ``signoff/pending``.
 
 5 Squelch
 =========

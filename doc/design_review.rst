@@ -109,12 +109,12 @@ The plan was read against the specification by reviewers who had no part in it, 
      - No device carries a junction area or perimeter. The kit's cards are bulk FinFET models whose junction capacitance is zero only while ASEJ, ADEJ, PSEJ and PDEJ are zero, so every margin is optimistic by about the size of the wire loads.
      - high
      - Area and perimeter per fin from the kit's design rules, stated once and given to every device.
-     - Not built yet. The README's earlier statement that the models carry no junction capacitance was wrong and has been corrected.
+     - Every device takes its areas by fin count from ``netlist/junction.inc`` (design note 10.1). ``bench/junction_cap.sp`` (``make junction-cap``) shows a 10-fin nmos_lvt drain at 0.35 V at 0.113 fF without them and 0.270 fF with them at tt. Every row of the CI run and of ``doc/margins.rst`` is simulated with them.
    * - DR14
      - The lane lost every word at ss with doubled wire loads. The first demux2 is centred in its window by a clock buffer delay matched to the data path, which leaves about 8 ps of setup at ss against 19 ps.
      - high
      - Decoded symbols and error bits are retimed on the slicer clock before the first demux2, and every deserialiser stage keeps 15% of its window as setup and hold margin.
-     - Not built yet (``deser_margin`` bench at both wire scales).
+     - The ``deser_margin`` bench and the rows ``deser_margin_setup`` and ``deser_margin_hold`` (at least 19 ps at every corner) in the project's configuration, and ``make margins`` at doubled wire loads (``doc/margins.rst``). Open at ss with doubled wire loads, where the retimer has no setup margin (design note 4.11, ``signoff/pending``).
    * - DR15
      - ``fe_trim`` is sign-magnitude and ``sq_trim`` offset binary with inverted polarity, so a search written for two's complement ends next to code 0 with a residual of about −100 mV on every part with a positive offset.
      - high
@@ -129,9 +129,9 @@ The plan was read against the specification by reviewers who had no part in it, 
      - With junction areas the slicer's integrating nodes grow from about 0.57 to 0.84 fF, which takes the decision at ss to about 36 ps, past the 35 ps budget.
      - medium
      - The slicer timing run and the lane are repeated with junction areas before any other margin is claimed.
-     - Not built yet (``slicer_timing`` at ss with junction areas).
+     - ``slicer_timing`` at ss with junction areas and the lane's route from latch to decoder: 32.4 ps on 11 mV and the latch set at 54.0 ps, after the latch and decoder were resized (design note 10.2), run in CI by ``tests/test_review_runs.py``. The lane is rerun with junction areas at every corner in CI.
    * - DR18
      - The CPU table left out the reruns at doubled wire load, the deserialiser margin runs and the threshold curves, about 400 CPU minutes in all.
      - medium
      - Only the locked stretch row runs at twice the wire load in CI, and the full sweep at twice the wire load is a make target with recorded results. Each bench's time is read from the sign-off report.
-     - CI time and each bench's time in the README (2698 s on 8 cores, past the 30-minute aim). The make target at doubled wire loads is not built yet.
+     - ``make margins`` runs every bench at every corner at doubled wire loads and keeps its figures in ``doc/results``, failures too. CI time and each bench's time are in the README.

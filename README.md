@@ -5,12 +5,12 @@ elbrx is a 16 GBd PAM4 receiver slice (32 Gb/s) for a short board link between t
 ## 1 Block diagram
 
 ```
- far-end TX ─ channel (8 dB at 8 GHz, 100 nF AC coupling) ─┬─ PADP/PADN ─ rx_term ─ ctle ─ cml_gain ─┬─ phase 0   : 3 data + 1 error slicer ─ sr_latch ─ gray_dec ─ 3 × deser4 ─┐
-                                                          │                                       └─ phase 180 : 3 data + 1 error slicer ─ sr_latch ─ gray_dec ─ 3 × deser4 ─┤ 24 outputs
-                                                          └─ squelch (rectifier, chopped replica, comparator at CKW) ──────────────────────── sq_active ───────────┤ at 2 GHz
- CK0/CK180 (8 GHz, 50 ohm) ─ clk_buf ─ slicers │ div2 ─ div2 ─ deser4 (4 GHz, 2 GHz) │ div2 ─ div2 ─ CKW (500 MHz) │ rst_n ─ rst_sync ─ dividers ───────┤
- ─────────────────────────────────────────────────────────────────────────────────── logic line ──────────────────────────────────────────────────────────────────────┤
- elbrx_logic (CK2G, CKW): 1:4 to a 64-bit word, PRBS7 checker, offset calibration, threshold adaptation, OOB qualifier, training sequencer, registers ─ codes back ┘
+ far-end TX ─ channel (8 dB at 8 GHz, 100 nF AC coupling) ─┬─ PADP/PADN ─ rx_term ─ ctle ─ cml_gain ─┬─ phase 0   : 3 data + 1 error slicer ─ sr_latch ─ gray_dec ─ 3 × retime+deser4 ─┐
+                                                          │                                       └─ phase 180 : 3 data + 1 error slicer ─ sr_latch ─ gray_dec ─ 3 × retime+deser4 ─┤ 24 outputs
+                                                          └─ squelch (rectifier, chopped replica, comparator at CKW) ──────────────────────── sq_active ──────────────────┤ at 2 GHz
+ CK0/CK180 (8 GHz, 50 ohm) ─ clk_buf ─ slicers │ div2 ─ div2 ─ deser4 (4 GHz, 2 GHz) │ div2 ─ div2 ─ CKW (500 MHz) │ rst_n ─ rst_sync ─ dividers ──────────────┤
+ ─────────────────────────────────────────────────────────────────────────────────── logic line ─────────────────────────────────────────────────────────────────────────────┤
+ elbrx_logic (CK2G, CKW): 1:4 to a 64-bit word, PRBS7 checker, offset calibration, threshold adaptation, OOB qualifier, training sequencer, registers ─ codes back ───────┘
 ```
 
 Each leaf block is one ngspice subcircuit in `netlist/`, with the reason for each device's size beside it and a stated wire load on every net (0.15 fF on a local net, 0.2 fF/µm over a stated length on the nets that travel), scaled by the corner's `cap_scale` and `wire_scale`. The levels above them (`deser4`, `rx_phase`, `rx_clocks`, `rx_lane`) are included by the benches. The kit's transistor cards are bulk FinFET models whose junction capacitance appears only once a device is given its junction area and perimeter (`ASEJ`, `ADEJ`, `PSEJ`, `PDEJ`). Every device takes them by its fin count from `netlist/junction.inc`, which derives them from the kit's fin pitch, gate pitch and gate length: a 10-fin nmos_lvt drain at 0.35 V reads 0.270 fF with them against 0.113 fF without at tt (`make junction-cap`). `doc/margins.rst` gives every margin with the wire loads as stated and doubled, and at the crossings of the specification's ranges that the locked corners leave out.
@@ -131,6 +131,11 @@ Two commands do all the set-up on a fresh machine. `make` runs the main job, the
 | `make logic` | the logic's cocotb bench and reset test in Icarus |
 | `make synth` | Yosys synthesis of the logic, failing on a latch or unknown module |
 | `make channel` | regenerates `bench/channel.sp` and `doc/img/channel_loss.png` from the channel model |
+| `make deser-margin` | the deserialiser margins at every corner, with the wire loads as stated and doubled |
+| `make margins` | every bench at every corner with every wire load doubled, and the two timing decks at the stated loads, into `doc/results` (about 3 hours of CPU) |
+| `make margins-tables RUN=FOLDER` | the stated-load figures from a finished `signoff run`, and the tables of `doc/margins.rst` |
+| `make crossed` | the short benches at the four crossings of the specification's ranges, into `doc/results` |
+| `make junction-cap` | one device's drain capacitance with and without junction areas |
 | `make signoff` | `signoff run signoff/elbrx.toml`, every bench at every corner |
 
 The machine needs ngspice 45, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog, Yosys with `read_slang`, Python 3.11 with `venv`, and `signoff`. `.ci/run` installs what it can and stops with a message where a tool is missing.
@@ -168,10 +173,11 @@ The benches are listed below with the figures that they print.
 | `squelch` (`bench/squelch.py`) | command | `missed_200mv`, `false_50mv`, `on_delay_ns`, `off_delay_ns`, `trim_seeds` |
 | `slicer_timing` (`bench/slicer_timing.sp`) | transient deck | `decision_ps`, `sr_pulse_ps`, `latch_set_ps`, `gray_valid_ps` (design-review run DR9) |
 | `clock_startup` (`bench/clock_startup.sp`) | transient deck | `ckw_first_edge_ns`, `ck4_skew_ps`, `ck2_skew_ps`, `clock_power_mw` (design-review run DR1) |
+| `deser_margin` (`bench/deser_margin.sp`) | transient deck | phase 0 as a whole `rx_phase` on the divided clocks with every clock load, thresholds at −30, 0 and +30 mV and a fixed-seed draw of eight input levels: `setup_margin_ps` and `hold_margin_ps`, the smallest over the retimers, both deserialiser stages and the logic's input stage, with each stage's own margins |
 
 The lane starts its transient from given conditions, because the operating point of the whole slice does not converge in ngspice (design note 6.2). CK0 is placed so that the slicers sample at the model's eye centre, from the model's clock insertion delay and the slicer's sampling delay, so the lane shows the model's timing as well as the logic's codes working on transistors.
 
-The two design-review benches print figures that no specification row judges, so `signoff run` does not run them. `tests/test_review_runs.py` runs them in CI and holds them to the plan: DR9 asks for a decision within 35 ps on 11 mV at ss and the latch set inside the 62.5 ps evaluation, and the slicer gives 24.0 ps and 41.1 ps there. DR1 asks that the dividers start from the chip reset alone, with phase 180 one half period behind phase 0. `make deser-timing` runs `bench/deser_timing.sp` (deserialiser bits and its setup and hold search, about 850 CPU seconds) and `bench/frontend_ac.py` prints the CTLE peaking, front-end gain, compression, trim and power. Neither runs in CI.
+The two design-review benches print figures that no specification row judges, so `signoff run` does not run them. `tests/test_review_runs.py` runs them in CI and holds them to the plan: DR9 asks for a decision within 35 ps on 11 mV at ss and the latch set inside the 62.5 ps evaluation, and the slicer gives 32.4 ps and 54.0 ps there with junction areas and the lane's 5 µm route from latch to decoder (`signoff sim`, design note 10.2). DR1 asks that the dividers start from the chip reset alone, with phase 180 one half period behind phase 0. `bench/frontend_ac.py` prints the CTLE peaking, front-end gain, compression, trim and power, and does not run in CI.
 
 The logic's cocotb cases are listed below. Each is self-checking, runs with fixed seeds and a bounded number of cycles, and is counted in `failures` if it fails.
 
