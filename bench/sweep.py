@@ -13,7 +13,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/elbrx.toml"
 LINE = re.compile(r"^(?P<bench>[a-z_]+) (?P<where>[^:]+): (?P<figures>.*)$")
-FIGURE = re.compile(r"^(?P<name>[A-Za-z_]\w*)=(?P<value>[-+0-9.eE]+|nan|inf)$")
+NUMBER = r"[-+]?(?:[0-9.]+(?:[eE][-+]?[0-9]+)?|nan|inf)"
+# A name printed several times in one run shows as a range, low..high, and a
+# measure that found nothing as none.
+FIGURE = re.compile(rf"^(?P<name>[A-Za-z_]\w*)=(?P<value>{NUMBER}(?:\.\.{NUMBER})?|none)$")
 
 
 def parse(text, benches):
@@ -116,11 +119,11 @@ def main():
     parser.add_argument("--own-decks", action="store_true",
                         help="run the deck benches through the project's runner")
     parser.add_argument("--from-run", metavar="FOLDER",
-                        help="collect the figures of a finished 'signoff run' in place of simulating")
+                        help="collect the figures of a finished signoff run or sim in place of simulating")
     arguments = parser.parse_args()
     if arguments.from_run:
         rows = [row for row in collected(arguments.from_run) if row[0] in arguments.benches]
-        write(arguments.name, rows, [], f"'signoff run' in {arguments.from_run}", "as locked")
+        write(arguments.name, rows, [], f"the bench logs in {arguments.from_run}", "as run")
         return 0
     corners = arguments.corner.split(",")
     own = [bench for bench in arguments.benches if arguments.own_decks and bench in deck_benches()]

@@ -24,6 +24,12 @@ def test_figures_of_each_run():
                     ("slicer_timing", "ff temp=105.0 vdd=0.665", "latch_set_ps", "35.017")]
 
 
+def test_ranges_and_empty_measures_are_kept():
+    rows = sweep.parse("deser_margin ss: tnext=none, tedge=1.4e-09..3.8e-09, setup_margin_ps=41.2\n",
+                       ["deser_margin"])
+    assert [value for *_, value in rows] == ["none", "1.4e-09..3.8e-09", "41.2"]
+
+
 def test_garbled_figure_fails():
     with pytest.raises(ValueError):
         sweep.parse("return_loss tt: rl_worst_db=twelve\n", ["return_loss"])
