@@ -254,7 +254,9 @@ def search_thresholds(folder, parts, corner=None, span=0.6, points=12, resolutio
                     raise SlicerError(f"{labels[index]}: {error}") from None
                 widened[index] += 1
                 middle = (low[index] + high[index]) / 2
-                limit = reach[index]
+                # A flip found near the edge of the first bracket may move just outside
+                # it, so the widened bracket may reach as far as the wide one.
+                limit = max(reach[index], wide or 0.0)
                 low[index] = max(origin[index] - limit, middle - 4 * width)
                 high[index] = min(origin[index] + limit, middle + 4 * width)
                 continue

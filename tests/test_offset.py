@@ -139,6 +139,15 @@ def test_search_goes_wide_for_a_flip_beyond_the_span(tmp_path, fake):
     assert fake.runs[0] == 3 and set(fake.runs[1:]) == {2}
 
 
+def test_search_follows_a_flip_that_moves_past_the_first_bracket(tmp_path, monkeypatch):
+    # at 1.3 mV in the first run, inside the +-1.5 mV bracket, and at 2.0 mV after it
+    runs = []
+    stand_in = FakeSlicers(shift=lambda index: 0.0 if len(runs) <= 1 else 0.0007)
+    monkeypatch.setattr(spice, "run", lambda *a, **k: (runs.append(1), stand_in(*a, **k))[1])
+    found = search(tmp_path, [(0, 0.0013, 0.0)], rerun_done=True, resolution_mv=0.1)
+    assert found[0] == pytest.approx(2.0, abs=HALF_BRACKET)
+
+
 def test_search_reruns_every_slicer_when_asked(tmp_path, fake):
     search(tmp_path, [(0, 0.045, 0.0), (0, 0.0005, 0.0)], rerun_done=True)
     assert set(fake.runs) == {2}
