@@ -47,7 +47,7 @@ CROSSED = [row for row in MARGINS if row[1] not in ("lane", "offset")] + [
 ]
 
 
-def read(name):
+def read(name, wanted=None):
     """Figures of the results files NAME*.csv by (bench, corner, wire scale, figure).
 
     A failed run gives its reason under the figure run_failed.
@@ -60,9 +60,9 @@ def read(name):
     values = {}
     for row in csv.DictReader(lines, fieldnames=["bench", "where", "figure", "value"]):
         where = row["where"].replace("_", " ").split()
-        corner, scale = where[0], 2 if "scale 2.0" in " ".join(where) or "wire_scale=2.0" in row["where"] else 1
-        values[(row["bench"], corner, scale, row["figure"])] = row["value"]
-    return values
+        corner, found = where[0], 2 if "scale 2.0" in " ".join(where) or "wire_scale=2.0" in row["where"] else 1
+        values[(row["bench"], corner, found, row["figure"])] = row["value"]
+    return {key: value for key, value in values.items() if wanted is None or key[2] == wanted}
 
 
 def cell(values, bench, corner, scale, figure):
@@ -83,7 +83,7 @@ def grid(header, rows):
 
 
 def margins():
-    values = {**read("wires_stated"), **read("wires_doubled")}
+    values = {**read("wires_stated"), **read("wires_doubled", 2)}
     header = ["margin", "unit", "limit or goal", "tt 1x", "tt 2x", "ss 1x", "ss 2x", "ff 1x", "ff 2x"]
     rows = [[label, unit or "–", limit or "–",
              *(cell(values, bench, corner, scale, figure) for corner in ("tt", "ss", "ff") for scale in (1, 2))]

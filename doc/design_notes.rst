@@ -286,6 +286,9 @@ The model's parameters come from block simulations that each bench makes at its 
 9.6 Offset bench over its CPU budget
    The bench took 712 to 749 CPU s against its budget of 600 (CI run of ``signoff run`` on commit 2863333), 438 to 448 of them in the slicer decks, because each slicer was searched from a ±3 mV bracket around zero in two runs (0.86 mV, then 0.17 mV apart), and a slicer whose residual lay beyond 3 mV was searched again from ±0.4 V in five more. Each search now starts from a ±1.5 mV bracket around the model's threshold of the part at its found code, with eight inputs 0.43 mV apart, and one run settles it; a flip outside that bracket is still searched from ±0.4 V around it, so the starting point moves the time, not the result (``tests/test_offset.py``). The transistor thresholds lay −0.43 to +0.86 mV from the model's at tt. At tt the slicer decks took 257 CPU s and the bench 593 (``signoff sim ... offset --corner tt``); the worst residual was 3.42 mV against 3.23 mV before, within the 0.22 mV to which each threshold is now known. In the CI run on commit 4a4709e, with every bench sharing the 8 cores, the bench took 597, 574 and 633 CPU s at tt, ss and ff, of which 247 to 264 in the block simulations (205 to 210 in the earlier CI run, and 261 at tt on a quiet machine) and 257 to 278 in the slicer decks, so it is still over its budget by 33 s at ff. CPU time rises with the load on the shared cores: two later CI runs, with the same figures, gave 556 to 641 CPU s (commit a9d5463) and 641 to 708 CPU s (commit 001550e), over the budget at every corner in the second. The budget is not met under CI load. The rest is the model's block simulations, which the bench makes itself because nothing is shared between benches; leaving out those that calibration on an idle line does not read (the sampling delay and the clock insertion) would need a parameter set with parts missing, and has not been done.
 
+9.7 Threshold search lost a flip near its first bracket's edge
+   In the CI run on commit 6e6a8c3 the offset bench at ss stopped on one slicer of seed 6 ("no flip between 0.05 and 0.91 mV"). Its first run found the flip just inside the ±1.5 mV bracket around the model's threshold, the next run saw it just outside, and the bracket could widen only within the first one. A widened bracket may now reach as far as the wide bracket of ±0.4 V (``tests/test_offset.py`` holds a flip that moves from 1.3 to 2.0 mV between runs).
+
 10 Parasitics and corners
 =========================
 
@@ -297,3 +300,10 @@ The model's parameters come from block simulations that each bench makes at its 
 
 10.3 Deck benches refused at the passive crossings
    ``signoff sim`` accepts an ``--at`` setting only where the deck's own text names it, and the decks reach ``res_scale`` and ``cap_scale`` only through the cells they instantiate, so the crossings of resistors and capacitors against the transistor corner stopped with "the deck ... never uses {res_scale}". Those crossings run the deck benches through the project's runner (``python -m elbrx.deck DECK --corner C --set NAME=VALUE``), which writes the same header with the setting replaced, and every result says which runner made it. The command benches take the settings through ``signoff sim``.
+
+10.4 Eye closed at ss with low passives (open)
+   At the crossing of slow transistors with resistors 15% low and capacitors 10% low (``make crossed``), the model's eye at the slicer inputs is 28.6 mVppd and 0.264 UI against 59.8 mVppd and 0.408 UI at the locked ss corner. The front end's gain falls with its load resistors, and at peaking code 2 the route is no longer equalised. It is not mended: a part at this crossing would need its peaking and gain chosen again, which the logic does not adapt. The lane was not run there.
+
+10.5 Lane's stretch run stopped in the slicer curve at ss with doubled loads (open)
+   In the CI run on commit 6e6a8c3 the lane at ss with every wire load doubled stopped in the model's block simulations, because the slicer's threshold at code −128 moved between search runs by more than the search widens ("no flip between −194.34 and −193.36 mV"). The decision at ss with doubled loads takes 41.3 ps on 11 mV, so a slicer that has not finished precharging may carry its last decision into the next one. It was not investigated further, and ``eye_width_wires_doubled`` prints no value.
+

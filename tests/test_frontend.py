@@ -125,8 +125,11 @@ def test_offset_and_trim_polarity(tmp_path):
 # Compression on transistors
 # ----------------------------------------------------------------------------
 
-# ss compresses by about 11% and stays open in design note 3.2.
-@pytest.mark.parametrize("corner", ["tt", "ff"])
+@pytest.mark.parametrize("corner", [
+    "tt",
+    pytest.param("ss", marks=pytest.mark.xfail(strict=True, reason="listed miss: 10.8% at ss after three "
+                                                  "attempts, design note 3.2 and plan-compression in signoff/pending")),
+    "ff"])
 def test_chain_compression_at_outer_level(corner, tmp_path):
     sweep = blocks.frontend_sweep(tmp_path, corner)
     assert frontend_ac.compression(sweep["pin_v"], sweep["out_v"]) <= 5.0

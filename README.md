@@ -21,36 +21,38 @@ The logic (`rtl/`, top `elbrx_logic`) is synthesisable SystemVerilog. The symbol
 
 ## 2 Results
 
-The table below lists each row of the specification with its figure at every corner where it is judged. Every figure comes from one CI run of `signoff run signoff/elbrx.toml` on a fresh clone of commit 4a4709e (2906 s on 8 cores, SIGNOFF OPEN with 23 of 29 rows met and every planted fault caught), on the schematic netlists without junction areas, and says whether the schematic or the model made it. The lane runs the part of mismatch seed 1 (an offset of 20 mV sigma on every input pair) on the codes that the logic found on the model for that part.
+The table below lists each row of the specification with its figure at every corner where it is judged, on the schematic netlists with junction areas on every device. The figures come from the CI run of `signoff run signoff/elbrx.toml` on a fresh clone of commit 5d978e3 (CI_SECONDS s on 8 cores, CI_VERDICT), and each says whether the schematic or the model made it. The lane runs the part of mismatch seed 1 (an offset of 20 mV sigma on every input pair) on the codes that the logic found on the model for that part.
 
 | specification row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
 | PRBS7 symbols in error, 127 checked (254 bits) | 0 | 0 | 0 | 0 | schematic, `lane` |
-| smallest eye height at the slicer inputs | ≥ 40 mVppd at ss | 102.9 | 63.7 | 105.8 | schematic, `lane` |
-| eye width at its threshold | ≥ 0.25 UI at ss | 0.464 | 0.424 | 0.528 | schematic, `lane` |
+| smallest eye height at the slicer inputs | ≥ 40 mVppd at ss | 102.5 | 58.3 | 106.8 | schematic, `lane` |
+| eye width at its threshold | ≥ 0.25 UI at ss | 0.456 | 0.408 | 0.512 | schematic, `lane` |
 | differential return loss, 100 MHz to 8 GHz | ≥ 8 dB | 11.2 | 9.8 | 12.1 | schematic, `return_loss` |
-| slicer offset after trim, worst of 20 seeds × 8 slicers | ≤ 10 mV | 3.42 | 4.28 | 2.61 | schematic at the model's codes, `offset` |
+| slicer offset after trim, worst of 20 seeds × 8 slicers | ≤ 10 mV | 2.23 | 2.04 | 2.52 | schematic at the model's codes, `offset` |
 | squelch misses at 200 mVppd (4 phases, nominal and 2 seeds) | 0 | 0 | 0 | 0 | schematic, `squelch` |
 | squelch flags at 50 mVppd and idle | 0 | 0 | 0 | 0 | schematic, `squelch` |
-| squelch on delay, worst | ≤ 8 ns | 2.54 | 2.64 | 2.48 | schematic, `squelch` |
-| squelch off delay, worst | ≤ 8 ns | 3.52 | 4.10 | 2.98 | schematic, `squelch` |
-| thresholds from their level midpoints after training, worst of 4 parts | ≤ 6 mV | 3.29 | 4.85 | 2.86 | model with the logic, `model` |
-| training time, worst of 4 parts | ≤ 20 µs | 12.5 | 11.5 | 11.5 | model with the logic, `model` |
+| squelch on delay, worst | ≤ 8 ns | 2.44 | 2.48 | 2.42 | schematic, `squelch` |
+| squelch off delay, worst | ≤ 8 ns | 3.44 | 3.97 | 2.93 | schematic, `squelch` |
+| thresholds from their level midpoints after training, worst of 4 parts | ≤ 6 mV | 2.25 | 2.98 | 2.65 | model with the logic, `model` |
+| training time, worst of 4 parts | ≤ 20 µs | 12.5 | 12.5 | 12.0 | model with the logic, `model` |
 | OOB sequences misclassified, of 8 (both classes, both modes) | 0 | 0 | 0 | 0 | model with the logic, `model` |
-| receiver power | ≤ 19 mW at tt | 5.26 | 4.24 | 6.75 | schematic, `lane` |
-| energy per bit | ≤ 0.6 pJ/bit at tt | 0.164 | 0.133 | 0.211 | schematic, `lane` |
-| model against transistors, smallest eye height | ≤ 20% | 4.57 | 6.86 | 4.64 | model and schematic, `lane` |
+| receiver power | ≤ 19 mW at tt | 5.73 | 4.63 | 7.40 | schematic, `lane` |
+| energy per bit | ≤ 0.6 pJ/bit at tt | 0.179 | 0.145 | 0.231 | schematic, `lane` |
+| model against transistors, smallest eye height | ≤ 20% | 5.63 | 5.59 | 5.48 | model and schematic, `lane` |
 | logic bench failures, of 33 cases | 0 | 0 | | | RTL in Icarus around the model, `logic` |
 | unknown outputs after reset | 0 | 0 | | | RTL in Icarus, `logic` |
 | routed logic: violations, derate, slack at slow and fast corners | | not built | | | |
-| stretch: estimated bit error rate, −log10 | ≥ 12 | 16.6 | 5.8 | 18.7 | model estimate, `model` |
+| stretch: estimated bit error rate, −log10 | ≥ 12 | 22.4 | 6.4 | 28.1 | model estimate, `model` |
 | stretch: eye width with doubled wire loads | ≥ 0.25 UI at ss | | no value | | schematic, `lane` |
 
-The front end's residual offset after its trim, which no row judges, is at most 3.65, 3.82 and 3.28 mV at tt, ss and ff over the same 20 parts (schematic at the model's codes, `offset`). On transistors the lane's thresholds lie within 6.5, 7.2 and 3.4 mV of the midpoints of the transistor levels beside them at tt, ss and ff, the largest being the high threshold each time. The model puts the outer levels a few millivolts off the transistors' (at tt −215.5 and 217.4 mV against −201.1 and 214.6 mV), so thresholds that are within 6 mV on the model are up to 7.2 mV off on transistors (design note 6.7).
+The project's own configuration adds two rows, the deserialiser's smallest setup and hold margin over the retimers, both demux2 stages and the logic's input stage, at least 19 ps (15% of the first stage's 125 ps window). They are 50.4 and 30.9 ps at tt, 37.3 and 38.2 ps at ss and 52.8 and 23.3 ps at ff (schematic, `deser_margin`). The front end's residual offset after its trim, which no row judges, is at most 2.86, 2.79 and 3.83 mV at tt, ss and ff over the same 20 parts. On transistors the lane's thresholds lie within 5.9 mV of the midpoints of the transistor levels beside them at tt (the log of the `lane` bench prints each one).
 
-The lane checks 127 PAM4 symbols (254 bits) of PRBS7 in one transistor run at each corner. That proves the lane carries data, not any error rate: ngspice's devices are silent in transient, and 254 bits bound nothing near 1e-12. The error-rate row is the model's estimate with the noise and jitter of section 4. With every wire load doubled the stretch run at ss stopped in the model's block simulations (the squelch calibration deck read no logic level), and a run of the lane at tt with doubled wire loads (`signoff sim`, commit 4a4709e) made 4 symbol errors with an open eye of 95.4 mV and 0.44 UI at the slicer inputs, while the same run at ff made none (103.6 mV, 0.512 UI), so the deserialiser's timing remains the suspect (design note 6.5, `review-DR14` in `signoff/pending`).
+The lane checks 127 PAM4 symbols (254 bits) of PRBS7 in one transistor run at each corner. That proves the lane carries data, not any error rate: ngspice's devices are silent in transient, and 254 bits bound nothing near 1e-12. The error-rate row is the model's estimate with the noise and jitter of section 4, and it misses at ss, where the model's eye is 59.8 mV against 4.9 to 5.4 mV rms of noise. With every wire load doubled the stretch run at ss stopped in the model's block simulations, where the slicer's threshold search lost its flip (design note 10.5), so it prints no value. `doc/margins.rst` gives every margin with the wire loads as stated and doubled, and the crossed corners, where slow transistors with low resistors and capacitors close the model's eye to 28.6 mV (`crossed-ss-passives-low` in `signoff/pending`).
 
-The eyes at the slicer inputs are drawn in `doc/img/eye_tt.png`, `eye_ss.png` and `eye_ff.png` (the lane runs of that CI run, schematic, 127 symbols, made by `bench/plot_eye.py CORNER FOLDER`), and the channel's loss in `doc/img/channel_loss.png` (channel model and its fit, made by `bench/make_channel.py`).
+The design goals for the slice, which are not rows of the specification, stand as follows: the smallest eye at ss is 58.3 mVppd and 0.408 UI against 60 mVppd and 0.35 UI, so the height goal is missed by 1.7 mV, and energy at tt is 0.179 pJ/bit against 0.2 pJ/bit.
+
+The eyes at the slicer inputs are drawn in `doc/img/eye_tt.png`, `eye_ss.png` and `eye_ff.png` (the lane runs of the CI run on commit 6e6a8c3, whose lane figures are those above, schematic, 127 symbols, made by `bench/plot_eye.py CORNER FOLDER`), and the channel's loss in `doc/img/channel_loss.png` (channel model and its fit, made by `bench/make_channel.py`).
 
 ## 3 Logic
 
@@ -115,7 +117,7 @@ The reset values of THRESHOLD, TIMING and CURVE suit a typical part, and the fir
 
 ## 4 Model
 
-The model is a Python package with one module a block: `channel` (the route's pulse response from its S-parameters), `frontend` (the linear response of rx_term, ctle and cml_gain for each peaking code, the compression curve, offsets, the trim curve, the shunt's leakage, and gain and offset against the pins' common mode at power-up), `slicer` (each corner's code-to-threshold curve, offset gains of the input and threshold pairs, decision noise), `clocks` (insertion delay and jitter), `squelch` (threshold, trim, calibration decision and edges), `eye` (the noise-free eye and the statistical eye with the estimated error rate), and `slice` with `line`, the logic-facing model that the cocotb bench drives. `elbrx/model/blocks.py` holds every block simulation, 250 to 266 CPU seconds a corner on three ngspice runs side by side in the CI run.
+The model is a Python package with one module a block: `channel` (the route's pulse response from its S-parameters), `frontend` (the linear response of rx_term, ctle and cml_gain for each peaking code, the compression curve, offsets, the trim curve, the shunt's leakage, and gain and offset against the pins' common mode at power-up), `slicer` (each corner's code-to-threshold curve, offset gains of the input and threshold pairs, decision noise), `clocks` (insertion delay and jitter), `squelch` (threshold, trim, calibration decision and edges), `eye` (the noise-free eye and the statistical eye with the estimated error rate), and `slice` with `line`, the logic-facing model that the cocotb bench drives. `elbrx/model/blocks.py` holds every block simulation, 203 to 284 CPU seconds a corner on three ngspice runs side by side in the CI run of section 2.
 
 The error-rate estimate assumes Gaussian noise at the slicer inputs of the front end's and the slicer's simulated rms noise together (6.2 mV at tt, 7.1 mV at ss, from `.noise` runs), and 0.30 ps rms of sampling jitter, the clock buffer's 17 to 32 fs rms (from a `.noise` run) with 0.3 ps assumed at the far end because the bench transmitter is ideal. It is an estimate from the model only, with those assumptions, and no run in the project proves an error rate.
 
@@ -146,16 +148,17 @@ The machine needs ngspice 45, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog, Y
 
 CI (`.ci/run`) builds the environment, synthesises the logic, runs `make test`, prints `signoff/pending`, runs `signoff run` on each configuration in `signoff/`, and prints its own run time.
 
-The CI run behind section 2 took 2906 s on 8 cores: about 133 s to build the environment and synthesise the logic, 337 s for the 371 tests, 1823 s for the specification's rows and 613 s for the three planted faults. That is past the 30-minute aim. The benches' wall times in that run, with every bench sharing the 8 cores, are given below.
+The CI run behind section 2 took CI_SECONDS s on 8 cores, past the 30-minute aim. The benches' wall times in that run, read from the sign-off run's folder (`build/signoff/elbrx/spec/BENCH/CORNER`, from the command line to the last line of its log), with every bench sharing the 8 cores, are given below.
 
 | bench | tt | ss | ff | note |
 |---|---|---|---|---|
-| `lane` | 1742 s | 1709 s | 1823 s | the ss run with doubled wire loads stopped after 137 s |
-| `squelch` | 1122 s | 1130 s | 852 s | about 1400 CPU s in ngspice a corner |
-| `offset` | 549 s | 523 s | 591 s | 597, 574 and 633 CPU s against a budget of 600, over it by 33 s at ff; 641 to 708 CPU s in a later, more loaded CI run (design note 9.6) |
-| `model` | 482 s | 430 s | 322 s | block simulations 250 to 266 CPU s a corner, against a budget of 300 |
-| `logic` | 420 s | | | no corner, 2 jobs |
-| `return_loss` | 5 s | 4 s | 7 s | |
+| `lane` | 1880 s | 1828 s | 1896 s | the ss run with doubled wire loads stopped after 243 s (design note 10.5) |
+| `squelch` | 1164 s | 1162 s | 889 s | 3 ngspice runs side by side |
+| `offset` | 548 s | 550 s | 617 s | 614, 596 and 664 CPU s against a budget of 600, over it at tt and ff (design note 9.6) |
+| `model` | 404 s | 430 s | 363 s | block simulations 203 to 258 CPU s a corner, against a budget of 300 |
+| `deser_margin` | 298 s | 247 s | 274 s | one ngspice run |
+| `logic` | 441 s | | | no corner, 2 jobs |
+| `return_loss` | 7 s | 2 s | 6 s | |
 
 The lanes set the length of the specification's part, and the faults run after it. The planted fault `circuit-model` reruns the `model` bench at every corner.
 
