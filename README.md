@@ -21,7 +21,7 @@ The logic (`rtl/`, top `elbrx_logic`) is synthesisable SystemVerilog. The symbol
 
 ## 2 Results
 
-The table below lists each row of the specification with its figure at every corner where it is judged, on the schematic netlists with junction areas on every device. The figures come from the CI run of `signoff run signoff/elbrx.toml` on a fresh clone of commit 5d978e3 (CI_SECONDS s on 8 cores, CI_VERDICT), and each says whether the schematic or the model made it. The lane runs the part of mismatch seed 1 (an offset of 20 mV sigma on every input pair) on the codes that the logic found on the model for that part.
+The table below lists each row of the specification with its figure at every corner where it is judged, on the schematic netlists with junction areas on every device. The figures come from the CI run of `signoff run signoff/elbrx.toml` on a fresh clone of commit 5d978e3 (about 2720 s on 8 cores), and each says whether the schematic or the model made it. The lane runs the part of mismatch seed 1 (an offset of 20 mV sigma on every input pair) on the codes that the logic found on the model for that part.
 
 | specification row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
@@ -148,7 +148,7 @@ The machine needs ngspice 45, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog, Y
 
 CI (`.ci/run`) builds the environment, synthesises the logic, runs `make test`, prints `signoff/pending`, runs `signoff run` on each configuration in `signoff/`, and prints its own run time.
 
-The CI run behind section 2 took CI_SECONDS s on 8 cores, past the 30-minute aim. The benches' wall times in that run, read from the sign-off run's folder (`build/signoff/elbrx/spec/BENCH/CORNER`, from the command line to the last line of its log), with every bench sharing the 8 cores, are given below.
+The CI run behind section 2 took about 2720 s on 8 cores, past the 30-minute aim. It ended in SIGNOFF FAIL: every specification row was met or listed in `signoff/pending`, but the planted fault `circuit-model` could not be applied, because its patch had been made against the slicer netlist before the junction areas. The patch was remade in commit 6cc217b, and `signoff run signoff/elbrx.toml --only faults` on a clone of that commit was started but had not finished when these documents were written. No whole CI run has been made on that commit. The benches' wall times in that run, read from the sign-off run's folder (`build/signoff/elbrx/spec/BENCH/CORNER`, from the command line to the last line of its log), with every bench sharing the 8 cores, are given below.
 
 | bench | tt | ss | ff | note |
 |---|---|---|---|---|
