@@ -60,3 +60,9 @@ def test_figures_of_a_finished_run(tmp_path):
 def test_missing_run_fails(tmp_path):
     with pytest.raises(ValueError):
         sweep.collected(tmp_path)
+
+
+def test_machine_paths_are_cut_to_the_project():
+    assert sweep.relative("ngspice failed on /tmp/w_x/build/decks/a/run.sp") == "ngspice failed on build/decks/a/run.sp"
+    assert sweep.relative("logs in /tmp/tmp.Ab12/build/signoff/elbrx") == "logs in build/signoff/elbrx"
+    assert sweep.relative("eye_height_mv") == "eye_height_mv"
