@@ -60,10 +60,8 @@ Np      vdd   clk   vdd   vdd   pmos_lvt  nfin=4 asej={jarea(4)} psej={jperim(4)
 Cw      clk   vss   {100*0.2f*cap_scale*wire_scale}   $ 100 um to the squelch and the logic
 .ends word_clock_load
 
-* ---- supply and slicer bias
+* ---- supply
 Vdd     vdd   0     {vdd}
-Ibias   vdd   ib    20u
-Nbias   ib    ib    0     0    nmos_lvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}
 
 * ---- bench clocks and reset
 Vck0    sck0   0    pulse(0 {vdd} 0     28.3p 28.3p 34.2p 125p)
@@ -116,7 +114,7 @@ Xclocks ck0 ck180 rst_n ck8_0 ck8_180 ck4_0 ck4b_0 ck2_0 ck2b_0
 + ck4_180 ck4b_180 ck2_180 ck2b_180 ckw vdd 0 rx_clocks
 
 * ---- phase 0, codes at zero
-Xphase  inp inn ck8_0 ck4_0 ck4b_0 ck2_0 ck2b_0 ib
+Xphase  inp inn ck8_0 ck4_0 ck4b_0 ck2_0 ck2b_0
 + 0 0 0 0 0 0 0 0 0  0 0 0 0 0 0 0 0 0  0 0 0 0 0 0 0 0 0  0 0 0 0 0 0 0 0 0
 + msb0 msb1 msb2 msb3 lsb0 lsb1 lsb2 lsb3 err0 err1 err2 err3
 + vdd 0 rx_phase os_low=-0.030 os_mid=0 os_high=0.030 os_error=0.030

@@ -81,7 +81,7 @@ def quiet_conditions(folder, transmitter_text, codes, trim, offsets):
     """
     slicers = []
     for phase in PHASES:
-        slicers += [f"Xphase_{phase} slp sln islc"]
+        slicers += [f"Xphase_{phase} slp sln"]
         slicers += ["+ " + " ".join(code_nets(code)) for code in phase_codes(codes, phase)]
         slicers += [f"+ vdd vss slicers_only {slicer_offsets(offsets, phase)}"]
     deck = "\n".join([
@@ -90,24 +90,24 @@ def quiet_conditions(folder, transmitter_text, codes, trim, offsets):
         spice.netlist(),
         f'.include "{ROOT / "bench" / "channel.sp"}"',
         transmitter_text,
-        ".subckt front_only padp padn t0 t1 t2 t3 t4 t5 pk0 pk1 slp sln islc iref vdd vss os_ctle=0 os_gain=0",
+        ".subckt front_only padp padn t0 t1 t2 t3 t4 t5 pk0 pk1 slp sln iref vdd vss os_ctle=0 os_gain=0",
         "Xterm    padp padn inp inn vdd vss rx_term",
         "Xctle    inp inn ctp ctn pk0 pk1 vss ictle vdd vss ctle os_in={os_ctle}",
         "Xgain    ctp ctn slp sln t0 t1 t2 t3 t4 t5 vss icml vdd vss cml_gain os_in={os_gain}",
-        "Xbias    iref ictle icml islc isq vdd vss bias",
+        "Xbias    iref ictle icml isq vdd vss bias",
         "Nisq     isq isq vss vss nmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}",
         ".ends front_only",
-        ".subckt slicers_only inp inn ibias",
+        ".subckt slicers_only inp inn",
         "+ l0 l1 l2 l3 l4 l5 l6 l7 l8 m0 m1 m2 m3 m4 m5 m6 m7 m8",
         "+ h0 h1 h2 h3 h4 h5 h6 h7 h8 e0 e1 e2 e3 e4 e5 e6 e7 e8 vdd vss",
         "+ os_low=0 os_mid=0 os_high=0 os_error=0 aux_low=0 aux_mid=0 aux_high=0 aux_error=0",
-        "Xlow   inp inn vss l0 l1 l2 l3 l4 l5 l6 l7 l8 lowp lown ibias vdd vss slicer os_in={os_low} os_aux={aux_low}",
-        "Xmid   inp inn vss m0 m1 m2 m3 m4 m5 m6 m7 m8 midp midn ibias vdd vss slicer os_in={os_mid} os_aux={aux_mid}",
-        "Xhigh  inp inn vss h0 h1 h2 h3 h4 h5 h6 h7 h8 highp highn ibias vdd vss slicer os_in={os_high} os_aux={aux_high}",
-        "Xerror inp inn vss e0 e1 e2 e3 e4 e5 e6 e7 e8 errp errn ibias vdd vss slicer os_in={os_error} os_aux={aux_error}",
+        "Xlow   inp inn vss l0 l1 l2 l3 l4 l5 l6 l7 l8 lowp lown vdd vss slicer os_in={os_low} os_aux={aux_low}",
+        "Xmid   inp inn vss m0 m1 m2 m3 m4 m5 m6 m7 m8 midp midn vdd vss slicer os_in={os_mid} os_aux={aux_mid}",
+        "Xhigh  inp inn vss h0 h1 h2 h3 h4 h5 h6 h7 h8 highp highn vdd vss slicer os_in={os_high} os_aux={aux_high}",
+        "Xerror inp inn vss e0 e1 e2 e3 e4 e5 e6 e7 e8 errp errn vdd vss slicer os_in={os_error} os_aux={aux_error}",
         ".ends slicers_only",
         "Xchannel txp txn padp padn channel",
-        f"Xlane padp padn {' '.join(trim)} {' '.join(bits(PEAK, 2))} slp sln islc iref vdd vss "
+        f"Xlane padp padn {' '.join(trim)} {' '.join(bits(PEAK, 2))} slp sln iref vdd vss "
         f"front_only os_ctle={offsets['ctle']:.6g} os_gain={offsets['cml_gain']:.6g}",
         *slicers,
         "Vdd vdd 0 {vdd}",
@@ -123,7 +123,7 @@ def quiet_conditions(folder, transmitter_text, codes, trim, offsets):
     spice.run(deck, folder, name="quiet")
     conditions, line = [], None
     for name, value in re.findall(r"(?m)^\.ic v\(([^)]+)\) = (\S+)", (Path(folder) / "quiet.ic").read_text()):
-        if name.startswith(("tx", "xchannel.", "padp", "padn", "slp", "sln", "islc", "iref", "xphase_")) or \
+        if name.startswith(("tx", "xchannel.", "padp", "padn", "slp", "sln", "iref", "xphase_")) or \
                 name.startswith("xlane.") and not name.startswith(("xlane.isq", "xlane.nisq")):
             conditions.append(f".ic v({name})={value}")
         if name == "xchannel.bp":
@@ -139,7 +139,7 @@ def lane_deck(transmitter_text, codes, trained, offsets, clock_delay, stop, prob
     for phase, clock in PHASES.items():
         nets = (f"ck8_{clock} ck4_{clock} ck4b_{clock} " +
                 ("ck2g ck2b_0" if clock == "0" else "ck2_180 ck2b_180"))
-        phases += [f"Xphase_{phase} slp sln {nets} islc"]
+        phases += [f"Xphase_{phase} slp sln {nets}"]
         phases += ["+ " + " ".join(code_nets(code)) for code in phase_codes(codes, phase)]
         phases += ["+ " + " ".join(f"{phase}_{name}{index}" for name in ("msb", "lsb", "err") for index in range(4)),
                    f"+ vdd vss rx_phase {slicer_offsets(offsets, phase)}"]
@@ -167,7 +167,7 @@ def lane_deck(transmitter_text, codes, trained, offsets, clock_delay, stop, prob
         "Xlane padp padn ck0 ck180 rst_n iref",
         "+ " + " ".join(controls(trained)),
         "+ slp sln ck8_0 ck8_180 ck4_0 ck4b_0 ck2g ck2b_0 ck4_180 ck4b_180 ck2_180 ck2b_180 ckw",
-        f"+ islc sq_active vdd vss rx_lane {front_offsets(offsets)}",
+        f"+ sq_active vdd vss rx_lane {front_offsets(offsets)}",
         *phases,
         loads,
         ".options method=gear reltol=1e-3 klu",

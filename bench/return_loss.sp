@@ -6,7 +6,7 @@
 * ---- supply and bias --------------------------------------------------------
 Vdd     vdd   0     {vdd}
 Iref    vdd   iref  20u
-Xbias   iref  ictle icml islc isq vdd 0 bias
+Xbias   iref  ictle icml isq vdd 0 bias
 
 * ---- differential port, 100 ohm -------------------------------------------
 Vsp     srcp  0     dc 0 ac 0.5
@@ -27,14 +27,14 @@ Cwctp   ctp   0     {10*0.2f*cap_scale*wire_scale}    $ 10 um, ctle to gain stag
 Cwctn   ctn   0     {10*0.2f*cap_scale*wire_scale}
 
 * ---- slicer load, clocks held low ------------------------------------------
-Xs0     slp   sln   0 0 0 0 0 0 0 0 0 0 q0 r0 islc vdd 0 slicer
-Xs1     slp   sln   0 0 0 0 0 0 0 0 0 0 q1 r1 islc vdd 0 slicer
-Xs2     slp   sln   0 0 0 0 0 0 0 0 0 0 q2 r2 islc vdd 0 slicer
-Xs3     slp   sln   0 0 0 0 0 0 0 0 0 0 q3 r3 islc vdd 0 slicer
-Xs4     slp   sln   0 0 0 0 0 0 0 0 0 0 q4 r4 islc vdd 0 slicer
-Xs5     slp   sln   0 0 0 0 0 0 0 0 0 0 q5 r5 islc vdd 0 slicer
-Xs6     slp   sln   0 0 0 0 0 0 0 0 0 0 q6 r6 islc vdd 0 slicer
-Xs7     slp   sln   0 0 0 0 0 0 0 0 0 0 q7 r7 islc vdd 0 slicer
+Xs0     slp   sln   0 0 0 0 0 0 0 0 0 0 q0 r0 vdd 0 slicer
+Xs1     slp   sln   0 0 0 0 0 0 0 0 0 0 q1 r1 vdd 0 slicer
+Xs2     slp   sln   0 0 0 0 0 0 0 0 0 0 q2 r2 vdd 0 slicer
+Xs3     slp   sln   0 0 0 0 0 0 0 0 0 0 q3 r3 vdd 0 slicer
+Xs4     slp   sln   0 0 0 0 0 0 0 0 0 0 q4 r4 vdd 0 slicer
+Xs5     slp   sln   0 0 0 0 0 0 0 0 0 0 q5 r5 vdd 0 slicer
+Xs6     slp   sln   0 0 0 0 0 0 0 0 0 0 q6 r6 vdd 0 slicer
+Xs7     slp   sln   0 0 0 0 0 0 0 0 0 0 q7 r7 vdd 0 slicer
 
 * ---- analysis -------------------------------------------------------------
 * S11dd follows from the pin voltage against the open-circuit port voltage.

@@ -7,10 +7,8 @@
 .include "../netlist/sr_latch.sp"
 .include "../netlist/gray_dec.sp"
 
-* ---- supplies and bias ------------------------------------------------------
+* ---- supply -----------------------------------------------------------------
 Vdd     vdd   0     {vdd}
-Ibias   vdd   ib    20u
-Nbias   ib    ib    0     0    nmos_lvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}
 
 * ---- input, +-11 mV alternating each cycle through 50 ohm --------------------
 * The sign flips during precharge so that every evaluation has to move the
@@ -28,7 +26,7 @@ Vclk    ck    0     pulse(0 {vdd} 86p 28p 28p 34.5p 125p)
 Rclk    ck    clk   50
 
 * ---- slicer, latch and decoder -------------------------------------------------
-Xslc    inp inn clk 0 0 0 0 0 0 0 0 0 outp outn ib vdd 0 slicer
+Xslc    inp inn clk 0 0 0 0 0 0 0 0 0 outp outn vdd 0 slicer
 Xlat    outp outn q qb vdd 0 sr_latch
 Xdec    vdd q 0 0 msb lsb err vdd 0 gray_dec
 

@@ -63,8 +63,6 @@ def _deck(corner, slicers, cycles, extra="", step_ps=1.0):
     lines = ["* slicer measurement", spice.header(corner), spice.netlist(["slicer", "sr_latch"]),
              "Vdd     vdd   0     {vdd}",
              "Vss     vss   0     0",
-             "Ibias   vdd   ib    20u",
-             "Nbias   ib    ib    vss   vss  nmos_lvt  nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}",
              f"Vclk    ck    0     pulse(0 {{vdd}} {FIRST_EDGE_PS}p {EDGE_PS}p {EDGE_PS}p {pulse_width}p {PERIOD_PS}p)"]
     for index, (code, inp, inn, *offsets) in enumerate(slicers):
         mismatch = ""
@@ -76,7 +74,7 @@ def _deck(corner, slicers, cycles, extra="", step_ps=1.0):
                   f"Vn{index}     sn{index}  0  {inn}",
                   f"Rp{index}     sp{index}  inp{index}  50",
                   f"Rn{index}     sn{index}  inn{index}  50",
-                  f"Xs{index}     inp{index} inn{index} clk{index} {code_pins(code)} outp{index} outn{index} ib vdd vss slicer"
+                  f"Xs{index}     inp{index} inn{index} clk{index} {code_pins(code)} outp{index} outn{index} vdd vss slicer"
                   f"{mismatch}",
                   f"Xl{index}     outp{index} outn{index} q{index} qb{index} vdd vss sr_latch"]
     vectors = " ".join(f"v(clk{index}) v(outp{index}) v(outn{index})" for index in range(len(slicers)))

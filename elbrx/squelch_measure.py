@@ -98,7 +98,7 @@ def deck(title, parts, first_edge, control, clocked=True):
             + "Vdd     vdd   0     {vdd}\n"
             + "Vsq     vsq   0     {vdd}\n"
             + "Iref    vdd   iref  dc 20u\n"
-            + "Xbias   iref  ictle icml islc isq vdd 0 bias\n"
+            + "Xbias   iref  ictle icml isq vdd 0 bias\n"
             + (clocks(first_edge) if clocked else held)
             + "".join(parts)
             + ".control\nset wr_singlescale\nset wr_vecnames\n"

@@ -4,7 +4,7 @@
 .subckt rx_lane padp padn ck0 ck180 rst_n iref
 + t0 t1 t2 t3 t4 t5 pk0 pk1 cal_slc cal_fe cal_sq s0 s1 s2 s3 s4 s5 r0 r1
 + slp sln ck8_0 ck8_180 ck4_0 ck4b_0 ck2g ck2b_0 ck4_180 ck4b_180 ck2_180 ck2b_180 ckw
-+ islc sq_active vdd vss os_ctle=0 os_gain=0 os_rect=0 os_rep=0 os_cmp=0
++ sq_active vdd vss os_ctle=0 os_gain=0 os_rect=0 os_rep=0 os_cmp=0
 
 * The two rx_phase instances sit beside this cell in the deck, because
 * ngspice silently misconnects a subcircuit of more than about 100 ports.
@@ -15,7 +15,7 @@
 Xterm    padp padn inp inn vdd vss rx_term
 Xctle    inp inn ctp ctn pk0 pk1 cal_fe ictle vdd vss ctle os_in={os_ctle}
 Xgain    ctp ctn slp sln t0 t1 t2 t3 t4 t5 cal_slc icml vdd vss cml_gain os_in={os_gain}
-Xbias    iref ictle icml islc isq vdd vss bias
+Xbias    iref ictle icml isq vdd vss bias
 
 * ----------------------------------------------------------------------------
 * Clocks
@@ -36,6 +36,5 @@ Cwctp    ctp   vss {10*0.2f*cap_scale*wire_scale}      $ 10 um, ctle to gain sta
 Cwctn    ctn   vss {10*0.2f*cap_scale*wire_scale}
 Cwictle  ictle vss {20*0.2f*cap_scale*wire_scale}      $ 20 um bias lines
 Cwicml   icml  vss {20*0.2f*cap_scale*wire_scale}
-Cwislc   islc  vss {60*0.2f*cap_scale*wire_scale}      $ 60 um, along the eight slicers
 Cwisq    isq   vss {30*0.2f*cap_scale*wire_scale}
 .ends rx_lane

@@ -1,7 +1,7 @@
 * ============================================================================
 * rx_phase.sp   slicers, latches, decoder and deserialisers of one phase
 * ============================================================================
-.subckt rx_phase inp inn clk ck4 ck4b ck2 ck2b ibias
+.subckt rx_phase inp inn clk ck4 ck4b ck2 ck2b
 + l0 l1 l2 l3 l4 l5 l6 l7 l8
 + m0 m1 m2 m3 m4 m5 m6 m7 m8
 + h0 h1 h2 h3 h4 h5 h6 h7 h8
@@ -13,10 +13,10 @@
 * ----------------------------------------------------------------------------
 * Slicers
 * ----------------------------------------------------------------------------
-Xlow   inp inn clk l0 l1 l2 l3 l4 l5 l6 l7 l8 lowp lown ibias vdd vss slicer os_in={os_low} os_aux={aux_low}
-Xmid   inp inn clk m0 m1 m2 m3 m4 m5 m6 m7 m8 midp midn ibias vdd vss slicer os_in={os_mid} os_aux={aux_mid}
-Xhigh  inp inn clk h0 h1 h2 h3 h4 h5 h6 h7 h8 highp highn ibias vdd vss slicer os_in={os_high} os_aux={aux_high}
-Xerror inp inn clk e0 e1 e2 e3 e4 e5 e6 e7 e8 errp errn ibias vdd vss slicer os_in={os_error} os_aux={aux_error}
+Xlow   inp inn clk l0 l1 l2 l3 l4 l5 l6 l7 l8 lowp lown vdd vss slicer os_in={os_low} os_aux={aux_low}
+Xmid   inp inn clk m0 m1 m2 m3 m4 m5 m6 m7 m8 midp midn vdd vss slicer os_in={os_mid} os_aux={aux_mid}
+Xhigh  inp inn clk h0 h1 h2 h3 h4 h5 h6 h7 h8 highp highn vdd vss slicer os_in={os_high} os_aux={aux_high}
+Xerror inp inn clk e0 e1 e2 e3 e4 e5 e6 e7 e8 errp errn vdd vss slicer os_in={os_error} os_aux={aux_error}
 
 * ----------------------------------------------------------------------------
 * Latches and Gray decoder

@@ -1,7 +1,7 @@
 * ============================================================================
 * slicer.sp   StrongARM slicer with auxiliary-pair threshold DAC
 * ============================================================================
-.subckt slicer inp inn clk c0 c1 c2 c3 c4 c5 c6 c7 c8 outp outn ibias vdd vss os_in=0 os_aux=0
+.subckt slicer inp inn clk c0 c1 c2 c3 c4 c5 c6 c7 c8 outp outn vdd vss os_in=0 os_aux=0
 
 * ---- StrongARM core ---------------------------------------------------------
 * The inp device takes -os_in/2 because a positive delvtrand lowers the kit's
@@ -145,14 +145,10 @@ Rpup    vap   vdd   {75k*res_scale}
 Cvap    vap   vss  {100f*cap_scale}
 Cvan    van   vss  {100f*cap_scale}
 
-* The ibias port is kept so that every instance stays as it is. Nothing inside
-* uses it since the DAC became a voltage ladder.
-
 * ---- wire loads -------------------------------------------------------------
 Cwinp    inp   vss  {0.15f*cap_scale*wire_scale}
 Cwinn    inn   vss  {0.15f*cap_scale*wire_scale}
 Cwclk    clk   vss  {0.15f*cap_scale*wire_scale}
-Cwibias  ibias vss  {0.15f*cap_scale*wire_scale}
 Cwoutp   outp  vss  {0.15f*cap_scale*wire_scale}
 Cwoutn   outn  vss  {0.15f*cap_scale*wire_scale}
 Cwop     op    vss  {0.15f*cap_scale*wire_scale}

@@ -100,7 +100,7 @@ def test_trim_bits_sign_magnitude():
 # ----------------------------------------------------------------------------
 
 def test_offset_and_trim_polarity(tmp_path):
-    body = ("Vdd vdd 0 {vdd}\nIref vdd iref 20u\nXbias iref ictle icml islc isq vdd 0 bias\n"
+    body = ("Vdd vdd 0 {vdd}\nIref vdd iref 20u\nXbias iref ictle icml isq vdd 0 bias\n"
             "Vc ci 0 {0.45*vdd/0.7}\nVg gi 0 0.48\n"
             "Xc ci ci cp cn 0 0 0 ictle vdd 0 ctle os_in=0.02\n"
             "Xg gi gi gp gn 0 0 0 0 0 0 0 icml vdd 0 cml_gain os_in=0.02\n"

@@ -50,13 +50,13 @@ def cpu_seconds():
 def supplies():
     return ("Vdd vdd 0 {vdd}\n"
             "Iref vdd iref 20u\n"
-            "Xbias iref ictle icml islc isq vdd 0 bias\n")
+            "Xbias iref ictle icml isq vdd 0 bias\n")
 
 
-def slicer_load(name, outp, outn, clock="0", ibias="islc", vdd="vdd"):
+def slicer_load(name, outp, outn, clock="0", vdd="vdd"):
     """Eight slicers on one cml_gain output, codes zero."""
     zeros = " ".join(["0"] * 9)
-    return "".join(f"X{name}s{k} {outp} {outn} {clock} {zeros} {name}q{k} {name}r{k} {ibias} {vdd} 0 slicer\n"
+    return "".join(f"X{name}s{k} {outp} {outn} {clock} {zeros} {name}q{k} {name}r{k} {vdd} 0 slicer\n"
                    for k in range(8))
 
 
@@ -174,7 +174,7 @@ def frontend_dc_deck(corner):
     body += chain("i", loads=False) + f"Iip 0 ipadp {INJECT:g}\nIin 0 ipadn {INJECT:g}\n"
     body += ("Vpt vddt 0 {vdd}\nVpc vddc 0 {vdd}\nVpg vddg 0 {vdd}\nVpb vddb 0 {vdd}\n"
              "Ipref vddb piref 20u\n"
-             "Xpbias piref pictle picml pislc pisq vddb 0 bias\n"
+             "Xpbias piref pictle picml pisq vddb 0 bias\n"
              + held_pins("p") + chain("p", rails=("vddt", "vddc", "vddg"), lines=("pictle", "picml"), loads=False))
     names = [f"t{index}" for index in range(len(TRIM_VALUES))]
     names += [f"{kind}{index}" for index in range(len(OS_VALUES)) for kind in "cg"]
@@ -259,7 +259,7 @@ def offset_deck(corner, variants, cycles):
     period = slicer.PERIOD_PS
     width = period / 2 - slicer.EDGE_PS
     lines = ["* slicer offset sensitivity", spice.header(corner), spice.netlist(["slicer", "sr_latch"]),
-             "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Ibias vdd ib 20u", "Nbias ib ib vss vss nmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}",
+             "Vdd vdd 0 {vdd}", "Vss vss 0 0",
              f"Vclk ck 0 pulse(0 {{vdd}} {slicer.FIRST_EDGE_PS}p {slicer.EDGE_PS}p {slicer.EDGE_PS}p {width}p {period}p)"]
     for index, (os_in, os_aux, values) in enumerate(variants):
         values = np.asarray(values, dtype=float)
@@ -268,7 +268,7 @@ def offset_deck(corner, variants, cycles):
                   f"Vn{index} sn{index} 0 pwl({_staircase(slicer.INPUT_CM - values / 2)})",
                   f"Rp{index} sp{index} inp{index} 50",
                   f"Rn{index} sn{index} inn{index} 50",
-                  f"Xs{index} inp{index} inn{index} clk{index} {slicer.code_pins(0)} outp{index} outn{index} ib vdd vss"
+                  f"Xs{index} inp{index} inn{index} clk{index} {slicer.code_pins(0)} outp{index} outn{index} vdd vss"
                   f" slicer os_in={os_in:g} os_aux={os_aux:g}",
                   f"Xl{index} outp{index} outn{index} q{index} qb{index} vdd vss sr_latch"]
     vectors = " ".join(f"v(clk{index}) v(outp{index}) v(outn{index})" for index in range(len(variants)))
@@ -317,10 +317,10 @@ def slicer_noise_deck(corner, hold=0.1):
     """
     zeros = slicer.code_pins(0)
     return (f"* slicer integration noise\n{spice.header(corner)}{spice.netlist(['slicer', 'sr_latch'])}"
-            "Vdd vdd 0 {vdd}\nVss vss 0 0\nIbias vdd ib 20u\nNbias ib ib vss vss nmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}\n"
+            "Vdd vdd 0 {vdd}\nVss vss 0 0\n"
             "Vclk ck 0 {vdd}\n"
             f"Vp sp 0 dc {slicer.INPUT_CM} ac 1\nVn sn 0 dc {slicer.INPUT_CM}\nRp sp inp 50\nRn sn inn 50\n"
-            f"Xs inp inn ck {zeros} outp outn ib vdd vss slicer\nXl outp outn q qb vdd vss sr_latch\n"
+            f"Xs inp inn ck {zeros} outp outn vdd vss slicer\nXl outp outn q qb vdd vss sr_latch\n"
             f"Vhp hp 0 {{vdd-{hold}}} ac 1\nVhn hn 0 {{vdd-{hold}}}\n"
             "Vsp hp xs.xp 0\nVsn hn xs.xn 0\nHp op 0 Vsp 10k\nHn on 0 Vsn 10k\n"
             ".control\nop\nlet ix = (i(Vsp)+i(Vsn))/2\nprint ix\n"
@@ -353,7 +353,7 @@ CLOCKS      = ("Xclocks ck0 ck180 rst_n ck8_0 ck8_180 ck4_0 ck4b_0 ck2_0 ck2b_0 
 def clock_load(clock):
     """The four slicers of one phase with their latches and retimers."""
     zeros = slicer.code_pins(0)
-    return ("".join(f"Xs{k} slp sln {clock} {zeros} o{k}p o{k}n islc vdd 0 slicer\n"
+    return ("".join(f"Xs{k} slp sln {clock} {zeros} o{k}p o{k}n vdd 0 slicer\n"
                     f"Xl{k} o{k}p o{k}n q{k} b{k} vdd 0 sr_latch\n" for k in range(4)) +
             "".join(f"Xr{k} q{k} {clock} r{k} vdd 0 retime\n" for k in range(3)))
 
