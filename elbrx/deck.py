@@ -4,6 +4,7 @@
 import argparse
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 from elbrx import spice
@@ -32,6 +33,16 @@ def prepared(path, corner, changes=None):
     return "\n".join([lines[0], spice.header(corner, changes), spice.netlist(), *body]) + "\n"
 
 
+def may_fail(path, config=spice.ROOT / "signoff" / "elbrx.toml"):
+    """The may_fail list of the configuration's bench whose deck is this file; none for a deck of no bench."""
+    path = Path(path).resolve()
+    table = tomllib.loads(Path(config).read_text())
+    for bench in table.get("bench", []):
+        if "deck" in bench and (spice.ROOT / bench["deck"]).resolve() == path:
+            return list(bench.get("may_fail", []))
+    return []
+
+
 def main():
     parser = argparse.ArgumentParser(description="run a bench deck at one corner")
     parser.add_argument("deck")
@@ -42,7 +53,8 @@ def main():
     changes = dict(item.split("=", 1) for item in arguments.set)
     label = "_".join([arguments.corner, *(f"{key}_{value}" for key, value in changes.items())])
     folder = spice.ROOT / "build" / "decks" / Path(arguments.deck).stem / label
-    log = spice.run(prepared(arguments.deck, arguments.corner, changes), folder, name=Path(arguments.deck).stem)
+    log = spice.run(prepared(arguments.deck, arguments.corner, changes), folder, name=Path(arguments.deck).stem,
+                    may_fail=may_fail(arguments.deck))
     for name, value in spice.measures(log).items():
         print(f"{name} = {value:g}")
 

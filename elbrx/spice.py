@@ -21,6 +21,7 @@ LEAF_CELLS = ["rx_term", "ctle", "cml_gain", "slicer", "sr_latch", "gray_dec",
 ERROR_LINE = re.compile(r"^\s*(Error|ERROR|Fatal|error:)|simulation\(s\) aborted|Timestep too small|"
                         r"Unable to open|Too (few|many) parameters|Undefined parameter|no such vector|"
                         r"IC on non-existent node")
+FAILED_MEASURE = re.compile(r"^\s*Error: measure\s+(\w+)\s")
 
 
 class SimulationError(RuntimeError):
@@ -99,8 +100,18 @@ def spiceinit_folder():
     return str(folder)
 
 
-def run(deck, folder, name="run"):
-    """Run one deck in batch mode in its own folder; raise on any error line or a missing result."""
+def tolerated(line, may_fail):
+    """True for the error line of a failed measure that the bench expects, as signoff's may_fail lists."""
+    match = FAILED_MEASURE.match(line)
+    return bool(match) and match[1].lower() in {name.lower() for name in may_fail}
+
+
+def run(deck, folder, name="run", may_fail=()):
+    """Run one deck in batch mode in its own folder; raise on any error line or a missing result.
+
+    may_fail names measures whose failure the deck expects and handles, as a
+    bench's may_fail does under signoff; their error lines are let through.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
@@ -110,7 +121,7 @@ def run(deck, folder, name="run"):
                           capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.splitlines() if ERROR_LINE.search(line)]
+    bad = [line for line in log.splitlines() if ERROR_LINE.search(line) and not tolerated(line, may_fail)]
     if done.returncode != 0 or bad:
         raise SimulationError(f"ngspice failed on {path}: {bad[:3] or done.returncode}")
     return log

@@ -3,7 +3,7 @@
 # ============================================================================
 import pytest
 
-from elbrx import spice
+from elbrx import deck, spice
 
 DIVIDER = """divider
 V1 top 0 1
@@ -33,3 +33,51 @@ def test_initial_condition_on_a_missing_node_fails(tmp_path):
 def test_unknown_subcircuit_fails(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.run(DIVIDER.format(extra="X1 mid 0 nothing_here"), tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Measures a bench expects to fail
+# ----------------------------------------------------------------------------
+
+PULSE = """pulse
+V1 a 0 pulse(0 1 1n 1n 1n 1n 4n)
+R1 a 0 1k
+.control
+tran 0.1n 10n
+let tedge = -1
+meas tran tedge when v(a)=2 rise=1
+meas tran {second} when v(a)=0.5 rise=1
+print tedge
+.endc
+.end
+"""
+
+
+def test_listed_failed_measure_passes(tmp_path):
+    log = spice.run(PULSE.format(second="tok"), tmp_path, may_fail=["tedge"])
+    assert spice.measures(log)["tok"] == pytest.approx(1.5e-9)
+    assert spice.measures(log)["tedge"] == -1
+
+
+def test_unlisted_failed_measure_fails(tmp_path):
+    with pytest.raises(spice.SimulationError, match="tedge"):
+        spice.run(PULSE.format(second="tok"), tmp_path, may_fail=["tpin"])
+
+
+def test_listing_one_measure_lets_no_other_fail(tmp_path):
+    with pytest.raises(spice.SimulationError, match="tlate"):
+        spice.run(PULSE.format(second="tlate").replace("v(a)=0.5", "v(a)=3"), tmp_path, may_fail=["tedge"])
+
+
+def test_failed_measure_line_is_read_by_name():
+    line = "Error: measure  tedge  when(WHEN) : out of interval"
+    assert spice.tolerated(line, ["TEDGE"])
+    assert not spice.tolerated(line, ["tedg"])
+    assert not spice.tolerated("Error: RHS \"tedge\" invalid", ["tedge"])
+    assert not spice.tolerated("", ["tedge"])
+
+
+def test_deck_takes_its_benchs_may_fail():
+    assert deck.may_fail(spice.ROOT / "bench" / "deser_margin.sp") == ["tedge", "tpin", "tnode", "tnext"]
+    assert deck.may_fail(spice.ROOT / "bench" / "return_loss.sp") == []
+    assert deck.may_fail(spice.ROOT / "bench" / "junction_cap.sp") == []
