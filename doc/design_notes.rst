@@ -299,7 +299,7 @@ The model's parameters come from block simulations that each bench makes at its 
    The timing deck loaded the latch with the decoder alone, without the 5 µm route between them that ``rx_phase`` carries. With that route and the junction areas the latch set 67.6 ps after the clock at ss against the 62.5 ps evaluation, and the Gray outputs were valid only 108.7 ps after it (``signoff sim ... slicer_timing --corner ss``). The latch's set pmos and its nmos stacks went from 2 to 4 fins, the decoder's first stages from 1 to 2 fins and its output drivers from 3 and 2 to 4 and 3 fins, and the slicer's output pull-downs from 2 to 3 fins. At ss the decision is now 32.4 ps on 11 mV, the latch sets at 54.2 ps and the Gray outputs are valid at 81.1 ps, and with every wire load doubled 41.3, 73.4 and 114.8 ps (same bench at ``wire_scale = 2``). The timing and return-loss decks now carry the wires that the lane puts between their blocks.
 
 10.3 Deck benches refused at the passive crossings
-   ``signoff sim`` accepts an ``--at`` setting only where the deck's own text names it, and the decks reach ``res_scale`` and ``cap_scale`` only through the cells they instantiate, so the crossings of resistors and capacitors against the transistor corner stopped with "the deck ... never uses {res_scale}". Those crossings run the deck benches through the project's runner (``python -m elbrx.deck DECK --corner C --set NAME=VALUE``), which writes the same header with the setting replaced, and every result says which runner made it. The command benches take the settings through ``signoff sim``.
+   ``signoff sim`` accepts an ``--at`` setting only where the deck's own text names it, and the decks reach ``res_scale`` and ``cap_scale`` only through the cells they instantiate, so the crossings of resistors and capacitors against the transistor corner stopped with "the deck ... never uses {res_scale}". Those crossings run the deck benches through the project's runner (``python -m elbrx.deck DECK --corner C --set NAME=VALUE``), which writes the same header with the setting replaced, and every result says which runner made it. The command benches take the settings through ``signoff sim``. The runner first stopped on the measures that ``deser_margin`` expects to fail on some edges, which signoff lets through as the bench's ``may_fail``, so the deserialiser's cells read "failed" although the run finished. It now takes the bench's ``may_fail`` from ``signoff/elbrx.toml`` and lets through the error line of a failed measure of those names only (``tests/test_spice.py``). The refusal stays in ``signoff/pending`` as a ``tool:`` row.
 
 10.4 Eye closed at ss with low passives (open)
    At the crossing of slow transistors with resistors 15% low and capacitors 10% low (``make crossed``), the model's eye at the slicer inputs is 28.6 mVppd and 0.264 UI against 59.8 mVppd and 0.408 UI at the locked ss corner. The front end's gain falls with its load resistors, and at peaking code 2 the route is no longer equalised. It is not mended: a part at this crossing would need its peaking and gain chosen again, which the logic does not adapt. The lane was not run there.

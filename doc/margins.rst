@@ -28,7 +28,7 @@ The locked corners put slow transistors with the hot, low-supply end and fast on
 
 Three of the four crossings hold every figure that was simulated. Slow transistors with resistors 15% low and capacitors 10% low do not: the model's eye at the slicer inputs closes to 28.6 mVppd and 0.264 UI, against 59.8 mVppd and 0.408 UI at the locked ss corner, while training and the thresholds still hold (4.78 mV). The front end's gain falls with its load resistors while its bandwidth does not rise enough to make up, and the peaking code of 2 no longer equalises the route. The lane on transistors was not run at this crossing. The case stays open in ``signoff/pending`` (``crossed-ss-passives-low``). Return loss is lowest with fast transistors and high passives (9.67 dB), still above 8 dB.
 
-The deserialiser bench ran to its end at both passive crossings, but the project's runner stops on the measures that the bench expects to fail on some edges (signoff lets them pass as ``may_fail``), so the table reads "failed". Its log gives 43.6 ps of setup and 38.6 ps of hold at ss with low passives and 52.3 and 25.7 ps at ff with high passives (``build/decks/deser_margin/*/deser_margin.log`` of ``make crossed``).
+The deserialiser bench at the two passive crossings ran through the project's runner, which lets through the measures that the bench's ``may_fail`` lists, as signoff does (design note 10.3). It keeps 43.6 ps of setup and 38.6 ps of hold at ss with low passives and 52.3 and 25.7 ps at ff with high passives (``bench/sweep.py ... deser_margin --own-decks --merge`` on commit 13226aa, whose netlists differ from 6e6a8c3 only by the removal of the slicer's unused bias port and the bias block's branch for it).
 
 The squelch bench was not part of ``make crossed`` here. It ran on the same squelch netlist at three crossings (``signoff sim signoff/elbrx.toml squelch`` on commit 88bbecc, schematic): ss at 0 °C missed no burst and flagged none, with on and off delays of 2.46 and 3.96 ns, ff at 105 °C and 0.665 V gave 1.94 and 3.44 ns, and ff with high passives 2.43 and 3.43 ns. Its calibration deck read full logic levels at all four crossings (design note 6.8). The squelch bench at ss with low passives was not run.
 
@@ -45,4 +45,4 @@ The 2x figures come from these runs, all schematic, and every one of them simula
 * the timing decks and the model bench at every corner: ``bench/sweep.py`` (``wires_doubled_decks.csv``, ``wires_doubled_model.csv``);
 * the lane at ss: the stretch row of the CI run above, which stopped (design note 10.5).
 
-The crossings come from ``make crossed`` on commit 6e6a8c3 (``crossed_*.csv``). A "-dirty" in a file's first line marks script or document edits that were not yet committed when it was written, here the sweep script's parser and the documents; no netlist or bench deck was edited. The model bench at ss with doubled loads stopped in the same slicer threshold search as the lane (design note 10.5).
+The crossings come from ``make crossed`` on commit 6e6a8c3 (``crossed_*.csv``), except the deserialiser's cells at the two passive crossings, which were run again on commit 13226aa, as a comment line in each file records. A "-dirty" in a file's first line marks script or document edits that were not yet committed when it was written, here the sweep script's parser and the documents; no netlist or bench deck was edited. The model bench at ss with doubled loads stopped in the same slicer threshold search as the lane (design note 10.5).
