@@ -9,7 +9,7 @@ elbrx design review
 1 Findings
 ==========
 
-The plan was read against the specification by reviewers who had no part in it, working by hand arithmetic on concrete cases. A second reading of the plan added cases R1 to R5, and a reading of the first lane against the amended plan added DR13 to DR18. The table below gives each failing case, its severity, the fix taken into the design and the test or run that covers it. A run named as "not built yet" does not exist in the project yet, and the finding is open until it does.
+The plan was read against the specification by reviewers who had no part in it, working by hand arithmetic on concrete cases. A second reading of the plan added cases R1 to R5, and a reading of the first lane against the amended plan added DR13 to DR18. A third reading, of the landed logic, model and parasitics and of runs made outside the project, added DR19 to DR25. The table below gives each failing case, its severity, the fix taken into the design and the test or run that covers it. A run named as "not built yet" does not exist in the project yet, and the finding is open until it does.
 
 .. list-table::
    :header-rows: 1
@@ -135,3 +135,38 @@ The plan was read against the specification by reviewers who had no part in it, 
      - medium
      - Only the locked stretch row runs at twice the wire load in CI, and the full sweep at twice the wire load is a make target with recorded results. Each bench's time is read from the sign-off report.
      - ``make margins`` runs every bench at every corner at doubled wire loads and keeps its figures in ``doc/results``, failures too. CI time and each bench's time are in the README.
+   * - DR19
+     - Peaking selection placed before the threshold presets ran with every data threshold at its zero code, so the decoder told only levels 0 and 3 apart, the top-level estimate settled between levels 2 and 3, and the first post-cursor count summed to exactly zero at every code, which kept the lowest code.
+     - high
+     - Selection runs after the first level pass, from that pass's top-level code, and the second pass runs at the code kept.
+     - Not built yet (peaking selection in the logic, and a cocotb case at the crossing's parameter set that must keep code 3 and meet 6 mV).
+   * - DR20
+     - Selection placed before the wait for data ran on an idle line at reset or across an OOB burst, and a restart after a time-out at the wait for data never ran it on data.
+     - high
+     - Selection runs only on data after the first pass. A quiet line or a failed trial ends it with its status bit and the CONTROL code, and the next data reruns the first pass and the selection.
+     - Not built yet (cocotb cases with an idle line and an OOB sequence before data, and the line going quiet during the selection).
+   * - DR21
+     - A count with a constant error bit (an estimate not yet converged or pinned at a DAC end code) sums to exactly zero over PRBS7 periods and wins a smallest-magnitude rule, so the first code tried always won, and four trials took about 5.4 µs.
+     - high
+     - A trial counts only after its estimate has converged (error bits 40% to 60% high, off both end codes), an uninformative count fails the trial, estimates start from the last pass's top-level code, and the search walks from the CONTROL code to the sign change in two or three trials.
+     - Not built yet (cocotb case with an error-slicer offset that pins the top-level estimate, which must fail safe with its status bit, and the training time row at every corner).
+   * - DR22
+     - The CPU hold did not add up. The lane took 28 and the squelch 23 CPU minutes a corner against 15 and 3 planned, and the whole came to about 256 CPU minutes, 128 minutes on a two-core machine, past CI's 120.
+     - medium, high on a two-core CI machine
+     - A CPU table whose holds add to 195 CPU minutes with the flow and every fault, and a hold of 200 on the whole of ``.ci/run``, which measures and prints its own CPU minutes. The squelch bench runs bursts and idles of about 12 ns at a 5 ps step with the 50 mVppd case at one start phase, and the lane is held to 15 CPU minutes a corner.
+     - ``.ci/run`` prints its wall time and CPU minutes (user and system time of every process it started) on every exit. The README records them with each bench's CPU seconds, read from the bench's own log in the sign-off run's folder.
+   * - DR23
+     - At ss with doubled wire loads the slicer decided in 41.3 ps on 11 mV, its latch set at 73.1 ps, after the 62.5 ps precharge edge, and the Gray outputs were valid at 94.8 ps. The retimer kept 10 to 25 ps of setup with one lsb captured late, the slicer's threshold search lost its flip, and the stretch row printed nothing.
+     - medium
+     - The slicer decides within 35 ps on 11 mV, its latch sets before precharge and its precharge restores its nodes to within 5% of the supply, all at ss with doubled wire loads. If the retimer still lacks 19 ps, the latch outputs and the error bit are retimed straight from the latches and the Gray decoder moves behind the first deserialiser stage.
+     - Not built yet (``slicer_timing`` and ``deser_margin`` at ss with doubled wire loads, and the stretch row ``eye_width_wires_doubled`` printing a value).
+   * - DR24
+     - At ss with resistors 15% low and capacitors 10% low, inside the specification's spreads, the model's eye at the slicer inputs at peaking code 2 is 28.6 mVppd and 0.264 UI, and the transistor lane there gave 28.0 mVppd and 0.328 UI, below the 40 mVppd row, while code 3 gives 49.1 mVppd and 0.408 UI on the model.
+     - high
+     - The logic chooses the peaking code during training.
+     - Not built yet (a row of the project's own configuration on the model bench at that crossing with the code the logic chose, and the transistor lane there in ``make crossed``).
+   * - DR25
+     - One missed squelch decision inside a burst loses the whole OOB sequence. Between 50 and 200 mVppd the squelch's decisions may flicker, so a sequence near the threshold is lost.
+     - medium
+     - A quiet run of at most ``oob_gap`` CKW (a register, default 2) inside a burst is bridged, and an active run shorter than ``oob_gap`` + 1 CKW during an idle is ignored.
+     - Not built yet (cocotb cases in both modes with one missed decision inside a burst, one false decision inside an idle, and a gap of ``oob_gap`` + 1 that must split the burst).
