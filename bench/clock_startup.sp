@@ -82,7 +82,11 @@ Xw      ckw      vdd 0  word_clock_load
 
 .control
 set num_threads=1
-tran 1p 3.7n
+* The operating point of the dividers needs source stepping, which took
+* longer than the transient, so the run starts from zero with the reset
+* held, and only the nodes that are read are kept.
+save v(vclk) vclk#branch v(rst_n) v(ckw) v(ck4_0) v(ck4_180) v(ck2_0) v(ck2_180)
+tran 1p 3.7n uic
 
 * ---- edges after release
 meas tran supply  find v(vclk) at=10p
