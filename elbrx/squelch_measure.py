@@ -190,6 +190,52 @@ def decisions(time, clock, out, threshold):
 
 
 # ----------------------------------------------------------------------------
+# Burst plan
+# ----------------------------------------------------------------------------
+
+def check_plan(plan, length, stop, first_edge, allowance, phases=4, tolerance=1e-12):
+    """Raise unless a burst plan can show every delay up to allowance.
+
+    plan holds (start, swing, flag) of each burst in order, every burst length
+    long, and the run ends at stop. Every burst edge must sit on a tone zero
+    crossing halfway between chop edges, every burst and every idle after one
+    must outlast allowance by a word-clock period, the flagged bursts must
+    start at phases evenly spread over the word-clock period, and at least one
+    burst must be unflagged.
+    """
+    if not plan:
+        raise SquelchMeasureError("the burst plan is empty")
+    if length < allowance + CKW_PERIOD:
+        raise SquelchMeasureError(f"a burst of {length * 1e9:g} ns is shorter than {allowance * 1e9:g} ns "
+                                  "and a word-clock period")
+    starts = [float(start) for start, _, _ in plan]
+    for start in starts:
+        for edge in (start, start + length):
+            half_tones = edge * 2 * TONE
+            chop_halves = (edge - first_edge) / (CHOP_PERIOD / 2) - 0.5
+            if (abs(half_tones - round(half_tones)) / (2 * TONE) > tolerance
+                    or abs(chop_halves - round(chop_halves)) * CHOP_PERIOD / 2 > tolerance):
+                raise SquelchMeasureError(f"a burst edge at {edge * 1e9:.4f} ns is not on a tone zero crossing "
+                                          "halfway between chop edges")
+    for start, following in zip(starts, starts[1:] + [stop]):
+        idle = following - start - length
+        if idle < allowance + CKW_PERIOD:
+            raise SquelchMeasureError(f"the idle after the burst at {start * 1e9:.3f} ns lasts "
+                                      f"{idle * 1e9:.3f} ns, under {allowance * 1e9:g} ns and a word-clock period")
+
+    offsets = sorted({round(((start - first_edge) % CKW_PERIOD) / tolerance) * tolerance
+                      for start, _, flag in plan if flag})
+    spread = [CKW_PERIOD * k / phases for k in range(phases)]
+    if len(offsets) != phases or any(abs((offset - offsets[0]) - step) > tolerance
+                                     for offset, step in zip(offsets, spread)):
+        found = ", ".join(f"{offset * 1e9:.3f}" for offset in offsets)
+        raise SquelchMeasureError(f"flagged bursts start at {found} ns after a word-clock edge, "
+                                  f"not at {phases} phases evenly across the period")
+    if all(flag for _, _, flag in plan):
+        raise SquelchMeasureError("the burst plan holds no burst that must stay quiet")
+
+
+# ----------------------------------------------------------------------------
 # Squelch scoring
 # ----------------------------------------------------------------------------
 

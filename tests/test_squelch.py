@@ -136,6 +136,78 @@ def test_stuck_output_is_unreleased():
     assert result["off_delays"] == []
 
 
+# ---- burst plan ------------------------------------------------------------
+
+FIRST    = 1e-9       # word-clock edge of the burst runs
+LENGTH   = 12e-9
+SLOTS    = 24e-9
+PHASES   = (0.125e-9, 0.125e-9, 0.625e-9, 1.125e-9, 1.625e-9)
+FLAGS    = (True, False, True, True, True)
+
+
+def plan(phases=PHASES, flags=FLAGS, slot=SLOTS, shift=0.0):
+    return [(5e-9 + index * slot + phase + shift, 0.2 if flag else 0.05, flag)
+            for index, (phase, flag) in enumerate(zip(phases, flags))]
+
+
+def check(bursts, length=LENGTH, allowance=ALLOW, tail=SLOTS):
+    measure.check_plan(bursts, length, bursts[-1][0] + tail, FIRST, allowance)
+
+
+def test_plan_of_four_phases_and_a_quiet_burst_passes():
+    check(plan())
+
+
+def test_plan_edge_on_a_chop_edge_fails():
+    with pytest.raises(measure.SquelchMeasureError, match="5.2500 ns .* halfway between chop edges"):
+        check(plan(shift=0.125e-9))
+
+
+def test_plan_edge_off_a_tone_zero_crossing_fails():
+    with pytest.raises(measure.SquelchMeasureError, match="5.1850 ns is not on a tone zero crossing"):
+        check(plan(shift=0.06e-9))
+
+
+def test_plan_end_off_a_tone_zero_crossing_fails():
+    with pytest.raises(measure.SquelchMeasureError, match="17.2250 ns"):
+        check(plan(), length=LENGTH + 0.1e-9)
+
+
+def test_plan_burst_shorter_than_a_doubled_allowance_fails():
+    with pytest.raises(measure.SquelchMeasureError, match="burst of 12 ns is shorter than 16 ns"):
+        check(plan(slot=40e-9), allowance=2 * ALLOW, tail=40e-9)
+
+
+def test_plan_short_idle_between_bursts_fails():
+    with pytest.raises(measure.SquelchMeasureError, match="burst at 5.125 ns lasts 8.000 ns"):
+        check(plan(slot=20e-9))
+
+
+def test_plan_short_idle_after_the_last_burst_fails():
+    with pytest.raises(measure.SquelchMeasureError, match="burst at 102.625 ns lasts 9.000 ns"):
+        check(plan(), tail=LENGTH + 9e-9)
+
+
+def test_plan_of_three_phases_fails():
+    with pytest.raises(measure.SquelchMeasureError, match="0.125, 0.625, 1.125 ns"):
+        check(plan(phases=PHASES[:4] + (0.125e-9,)))
+
+
+def test_plan_of_uneven_phases_fails():
+    with pytest.raises(measure.SquelchMeasureError, match="evenly"):
+        check(plan(phases=(0.125e-9, 0.125e-9, 0.375e-9, 1.125e-9, 1.625e-9)))
+
+
+def test_plan_without_a_quiet_burst_fails():
+    with pytest.raises(measure.SquelchMeasureError, match="stay quiet"):
+        check(plan(flags=(True,) * 5))
+
+
+def test_empty_plan_fails():
+    with pytest.raises(measure.SquelchMeasureError, match="empty"):
+        measure.check_plan([], LENGTH, 100e-9, FIRST, ALLOW)
+
+
 # ---- bad input -------------------------------------------------------------
 
 def test_wrong_burst_count_fails():
