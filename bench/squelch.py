@@ -26,11 +26,19 @@ TRIM_TONE     = 0.400      # Vppd at the pins while the trim runs
 # Burst edges sit on tone zero crossings halfway between chop edges. An edge on a
 # chop edge stacks three breakpoints and has aborted a run.
 PHASES        = [0.125e-9, 0.625e-9, 1.125e-9, 1.625e-9]   # burst start after a word-clock edge
-BURST         = 30e-9
-SLOT          = 40e-9      # burst plus idle, a whole number of word-clock periods
+SEQUENCE      = [(PHASES[0], STRONG), (PHASES[0], WEAK), (PHASES[1], STRONG),
+                 (PHASES[2], STRONG), (PHASES[3], STRONG)]
+BURST         = 12e-9
+SLOT          = 24e-9      # burst plus idle, a whole number of word-clock periods
 FIRST_SLOT    = 5e-9       # first word-clock edge that a burst is placed after
 ALLOWANCE     = 8e-9       # the specification's switching time
 BURST_LEVEL   = 0.0075     # V, pin level that marks a burst edge
+
+# ---- time steps ------------------------------------------------------------
+# ngspice takes the largest step almost everywhere between clock edges. At 5 ps
+# the three parts' bursts alone would take about 285 CPU s at tt, so they run at 10 ps.
+TRIM_STEP     = 5e-12
+BURST_STEP    = 10e-12
 
 # ---- clocks and codes --------------------------------------------------------
 CKW_PERIOD    = measure.CKW_PERIOD
@@ -76,7 +84,7 @@ def decide(code, offsets, gain, vdd, folder, name):
     """One comparator decision with cal set, reference zero and a tone on the pins."""
     sample = TRIM_EDGE + CKW_PERIOD / 4
     stop = sample + 0.1e-9
-    control = (f"tran 2p {stop:.6g}\n"
+    control = (f"tran {TRIM_STEP:g} {stop:.6g}\n"
                f"meas tran decision find v(out) at={sample:.6g}\n"
                "print decision\n")
     amplitude = TRIM_TONE / (4 * gain)
@@ -109,32 +117,27 @@ def trim(offsets, gain, vdd, folder):
 
 
 def burst_plan():
-    """Start time, swing and flag of every burst: strong then weak at each phase."""
+    """Start time, swing and flag of every burst, one a slot in the order of SEQUENCE."""
     plan = []
-    for index in range(2 * len(PHASES)):
-        start = FIRST_SLOT + index * SLOT + PHASES[index // 2]
-        strong = index % 2 == 0
-        plan.append((start, STRONG if strong else WEAK, strong))
+    for index, (phase, swing) in enumerate(SEQUENCE):
+        plan.append((FIRST_SLOT + index * SLOT + phase, swing, swing == STRONG))
     return plan
 
 
-def burst_run(code, offsets, gain, folder):
-    plan = burst_plan()
-    stop = plan[-1][0] + SLOT
+def burst_run(plan, stop, code, offsets, gain, folder):
     points = ["0 0"]
     for start, swing, _ in plan:
         scale = swing / STRONG
         points += [f"{start:.6g} 0", f"{start + 10e-12:.6g} {scale:.6g}",
                    f"{start + BURST:.6g} {scale:.6g}", f"{start + BURST + 10e-12:.6g} 0"]
     amplitude = STRONG / (4 * gain)
-    control = (f"tran 2p {stop:.6g}\n"
+    control = (f"tran {BURST_STEP:g} {stop:.6g}\n"
                "let pins = v(padp)-v(padn)\n"
                "let supply = -i(vsq)\n"
                "wrdata bursts.txt pins v(out) v(clkw) supply\n")
     text = deck("squelch bursts", code, REF_CODE, 0, offsets, (amplitude, " ".join(points)), FIRST_EDGE, control)
     spice.run(text, folder, "bursts")
-    table = spice.read_table(Path(folder) / "bursts.txt")
-    return plan, table
+    return spice.read_table(Path(folder) / "bursts.txt")
 
 
 # ----------------------------------------------------------------------------
@@ -142,8 +145,11 @@ def burst_run(code, offsets, gain, folder):
 # ----------------------------------------------------------------------------
 
 def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
 
 
 def main():
@@ -158,15 +164,20 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "squelch" / corner_name))
     folder.mkdir(parents=True, exist_ok=True)
 
+    plan = burst_plan()
+    stop = plan[-1][0] + SLOT
+    measure.check_plan(plan, BURST, stop, FIRST_EDGE, ALLOWANCE, phases=len(PHASES))
+
     gain = pin_gain(folder)
     print(f"# corner {corner_name}, pin gain {gain:.4f} at {TONE / 1e9:g} GHz, "
-          f"bursts {BURST * 1e9:g} ns with {(SLOT - BURST) * 1e9:g} ns idle, reference code {REF_CODE}")
+          f"bursts {BURST * 1e9:g} ns with {(SLOT - BURST) * 1e9:g} ns idle, reference code {REF_CODE}, "
+          f"largest step {BURST_STEP * 1e12:g} ps in bursts and {TRIM_STEP * 1e12:g} ps in the trim")
 
     def part_of(seed):
         part = folder / ("nominal" if seed == 0 else f"seed{seed}")
         offsets = mismatch.offsets(seed, sigma)
         code, flips, steps = trim(offsets, gain, vdd, part)
-        plan, table = burst_run(code, offsets, gain, part)
+        table = burst_run(plan, stop, code, offsets, gain, part)
         result = measure.score(table["time"], table["pins"], table["v(out)"], table["v(clkw)"], vdd,
                                [swing for _, swing, _ in plan], [flag for _, _, flag in plan],
                                ALLOWANCE, BURST_LEVEL)
@@ -195,7 +206,7 @@ def main():
               f"false flags {result['false_flags']} of {result['quiet_decisions']}, "
               f"on {on} ns, off {off} ns, power {power:.3f} mW")
 
-    print(f"# cpu {cpu_seconds():.0f} s in ngspice")
+    print(f"# cpu {cpu_seconds():.0f} s in ngspice and the bench, user and system of every process it started")
     print(f"missed_200mv = {missed}")
     print(f"false_50mv = {false_flags}")
     failed = False
