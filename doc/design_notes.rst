@@ -170,6 +170,24 @@ Each note records a failure met while the slice was built, its cause and the fix
 5.4 Bench abort on stacked breakpoints
    Burst edges placed on chop edges stacked three breakpoints, and ngspice stopped with "Timestep too small". Bursts start and end on tone zero crossings halfway between chop edges.
 
+5.5 Squelch bench over its CPU hold
+   The bench took 1679 CPU s at tt and 1603 at ss (``signoff sim signoff/elbrx.toml squelch`` on commit 13226aa, ngspice alone), against a hold of 240 s a corner. Almost all of it went into the three parts' burst runs, 326.6 ns each at a 2 ps largest step. ngspice takes that step everywhere except at the clock edges, and each step costs about three Newton iterations of 1.1 ms of device evaluation.
+
+   Bursts now last 12 ns with 12 ns of idle, and the 50 mVppd burst runs at one start phase, after the first 200 mVppd burst, so a part's run lasts 126.6 ns. Burst and idle both outlast the 8 ns allowance by a word-clock period, so an on or off delay up to the limit is still seen, and every allowance is followed by quiet decisions. The bench checks this plan before its first run, together with the burst edges of note 5.4, the four start phases and the quiet burst. For the nominal part at ss, the comparator input at the last word-clock edge of a 12 ns burst lies within 0.1 mV of its value 30 ns into a burst (44.42 against 44.48 mV, the old burst deck at 2 ps), and 12 ns after the burst it lies within 0.3 mV of its value before it (the new burst deck). Each part is judged on 23 quiet decisions, against 87 before.
+
+   The burst runs take a 10 ps largest step and the trim decisions 5 ps. A burst run costs 0.75 CPU s a simulated nanosecond at 5 ps, so the three parts' bursts alone would take about 285 CPU s, and 0.46 s at 10 ps. In copies of the old decks run alone, the on and off delays of the nominal part's first burst at tt were 1.943 and 1.947 ns at 2 ps, 1.944 and 1.947 ns at 5 ps and 1.946 and 1.947 ns at 10 ps. At the trim's decision edge the comparator input of the nominal part lies 0.1 mV (5 ps) and 0.3 mV (10 ps) above its value at 2 ps, against a trim step of about 3.6 mV. A trim decision takes about 2 CPU s at 5 ps against 4 s at 2 ps. The bench still starts 22 ngspice runs: the pin gain, then six trim decisions and one burst run for each part.
+
+   The runs of the bench before and after the change (commit b8dec70) are compared below. Every on and off delay of the twelve 200 mVppd bursts at each corner agrees within 4 ps, and every part takes the same trim code. The CPU after the change counts the bench's own process as well, and earlier runs of the same bench code gave 187 s at tt and 156 s at ss.
+
+   ====== ====== ============= ============== ============================= ======
+   corner bench  on delay, ns  off delay, ns  trim codes, nominal and seeds CPU s
+   ====== ====== ============= ============== ============================= ======
+   tt     before 2.443         3.442          32, 28, 27                    1679
+   tt     after  2.446         3.443          32, 28, 27                    178
+   ss     before 2.475         3.971          32, 28, 28                    1603
+   ss     after  2.477         3.971          32, 28, 28                    164
+   ====== ====== ============= ============== ============================= ======
+
 6 Lane
 ======
 
