@@ -205,6 +205,8 @@ def check_plan(plan, length, stop, first_edge, allowance, phases=4, tolerance=1e
     """
     if not plan:
         raise SquelchMeasureError("the burst plan is empty")
+    if not np.all(np.isfinite([start for start, _, _ in plan] + [length, stop, first_edge, allowance])):
+        raise SquelchMeasureError("the burst plan holds a time that is not finite")
     if length < allowance + CKW_PERIOD:
         raise SquelchMeasureError(f"a burst of {length * 1e9:g} ns is shorter than {allowance * 1e9:g} ns "
                                   "and a word-clock period")

@@ -203,6 +203,13 @@ def test_plan_without_a_quiet_burst_fails():
         check(plan(flags=(True,) * 5))
 
 
+def test_plan_with_a_garbled_start_fails():
+    bursts = plan()
+    bursts[2] = (float("nan"), 0.2, True)
+    with pytest.raises(measure.SquelchMeasureError, match="not finite"):
+        check(bursts)
+
+
 def test_empty_plan_fails():
     with pytest.raises(measure.SquelchMeasureError, match="empty"):
         measure.check_plan([], LENGTH, 100e-9, FIRST, ALLOW)
