@@ -86,14 +86,14 @@ Each note records a failure met while the slice was built, its cause and the fix
 3.2 Front-end compression (open at ss)
    With input and output common modes both near 0.48 V, the on-side input device was left with about 30 mV of Vds at 250 mV of output, and compression was 18 to 25%. Lvt input devices and output common modes servoed to 0.68 vdd (ctle) and 0.70 vdd (cml_gain) brought it to 6.6% at tt, 11.7% at ss and 5.0% at ff, against the 5% of the plan. Once every device carried its junction area, the chain from the pins to the slicer inputs compressed by 5.51% at tt, 15.56% at ss and 4.65% at ff at the outer level of 250 mV (``chain_compression_pct`` of ``bench/frontend_ac.py --corner C``, as are all figures of this note). At ss the cml_gain's on-side input device ran in triode at that level, with 0.12 V of Vds against a saturation voltage of 0.16 V, and the ctle's off-side tail was left with 0.07 V. Three designs were tried.
 
-   ======= ======================================================================================= ==== ===== ====
-   attempt change                                                                                  tt %  ss % ff %
-   ======= ======================================================================================= ==== ===== ====
-   before  junction areas in place (commit ccf569b)                                                5.51 15.56 4.65
+   ======= ======================================================================================== ==== ===== ====
+   attempt change                                                                                   tt % ss %  ff %
+   ======= ======================================================================================== ==== ===== ====
+   before  junction areas in place (commit ccf569b)                                                 5.51 15.56 4.65
    1       ctle load 150 to 127.5 ohm, its output capacitor 50 to 40 fF, cml_gain Rs 160 to 140 ohm 4.00 15.08 2.29
    2       as 1, with ctle tails of 600 fins (300), output capacitor 60 fF, cml_gain Rs 127 ohm     2.71 10.83 2.95
    3       as 2, with a cml_gain pair of 240 fins (300) on tails of 948 fins (632), trim scaled     2.89 10.84 3.22
-   ======= ======================================================================================= ==== ===== ====
+   ======= ======================================================================================== ==== ===== ====
 
    Attempt 1 moves gain from the ctle into the cml_gain at the same chain gain, so the ctle swings less and expands a little at tt and ff, which offsets part of the cml_gain's compression there. Attempt 2 doubles the ctle tails, whose lower saturation voltage keeps the off side's current at ss, and a larger output capacitor brings the boost at 8 GHz back within 0.1 dB. Attempt 3 gave the cml_gain input pair a larger Vgs to move its sources down, on wider tails, and changed nothing at ss, so it was reverted.
 
