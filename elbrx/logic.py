@@ -18,12 +18,17 @@ PARAMS    = TB / "model_tt.toml"
 SOURCES   = ("elbrx_reset.sv", "elbrx_deser.sv", "elbrx_search.sv", "elbrx_train.sv",
              "elbrx_oob.sv", "elbrx_prbs.sv", "elbrx_regs.sv", "elbrx_logic.sv")
 MODULES   = ("test_reset", "test_logic", "test_training")
+FEED      = "elbrx_feed"         # second top level, the closed loop's input driver
 SETTINGS  = "ELBRX_CASE_SETTINGS"
 SIGMA     = 0.020          # V, threshold offset of each input pair
 CASE_LINE = re.compile(r"^@case\s*\n\s*async\s+def\s+(\w+)\s*\(", re.MULTILINE)
 
 # numpy's thread pool would spin on every core of a shared machine for no gain
 ONE_THREAD = {"OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1", "MKL_NUM_THREADS": "1"}
+
+# cocotb's default pattern has pytest rewrite the asserts of every module the
+# case imports, scipy included, which costs seconds at each start
+REWRITE = {"COCOTB_REWRITE_ASSERTION_FILES": "test_*.py"}
 
 # Yosys log lines that fail synthesis whatever its exit code. read_slang turns
 # an incomplete always_comb into a logic loop, not a $dlatch.
@@ -94,8 +99,11 @@ def build(folder):
     target = folder / "sim_build"
     log = folder / "build.log"
     try:
-        get_runner("icarus").build(sources=sources(), hdl_toplevel=TOP, build_dir=target, always=True,
-                                   timescale=("1ps", "1ps"), log_file=log)
+        feed = TB / f"{FEED}.sv"
+        if not feed.is_file():
+            raise LogicError(f"testbench source {feed} is missing")
+        get_runner("icarus").build(sources=sources() + [feed], hdl_toplevel=TOP, build_dir=target, always=True,
+                                   build_args=["-s", FEED], timescale=("1ps", "1ps"), log_file=log)
     except (Exception, SystemExit) as error:
         raise LogicError(f"Icarus build failed ({error}); see {log}") from error
     if not (target / "sim.vvp").is_file():
@@ -123,7 +131,7 @@ def _run_case(name, module, folder, build_dir, options):
         get_runner("icarus").test(test_module=module, hdl_toplevel=TOP, hdl_toplevel_lang="verilog",
                                   test_filter=rf"^{module}\.{name}$", build_dir=build_dir, test_dir=folder,
                                   results_xml=str(folder / "results.xml"),
-                                  extra_env={SETTINGS: str(folder / "settings.json"), **ONE_THREAD},
+                                  extra_env={SETTINGS: str(folder / "settings.json"), **ONE_THREAD, **REWRITE},
                                   log_file=folder / "sim.log")
     except (Exception, SystemExit) as error:
         crash = f"{type(error).__name__}: {error}"

@@ -117,8 +117,19 @@ def now_ps():
 
 
 async def ckw_cycles(dut, count):
-    for _ in range(count):
-        await RisingEdge(dut.ckw)
+    """Return at the count-th rising CKW edge from now.
+
+    A long wait sleeps from the first edge to the middle of the cycle before
+    the last, since CKW runs at a fixed period once started, so Python wakes
+    three times whatever the count.
+    """
+    if count <= 3:
+        for _ in range(count):
+            await RisingEdge(dut.ckw)
+        return
+    await RisingEdge(dut.ckw)
+    await Timer((count - 2) * CKW_PS + CKW_PS // 2, "ps")
+    await RisingEdge(dut.ckw)
 
 
 async def reset(dut, held=20):

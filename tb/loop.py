@@ -82,11 +82,11 @@ def nominal(params):
             "curve": [int(round(8 * curve[-256 + 16 * index])) for index in range(33)]}
 
 
-def threshold_error(model, codes):
+def threshold_error(model, codes, until=None):
     """Largest distance of a data threshold from its level midpoint, mV, and each one."""
     worst, errors = 0.0, []
     for phase in (0, 1):
-        levels = model.levels_mv(phase)
+        levels = model.levels_mv(phase, until)
         for slicer in range(3):
             middle = (levels[slicer] + levels[slicer + 1]) / 2
             error = model.threshold_mv(4 * phase + slicer, codes[4 * phase + slicer]) - middle
@@ -105,16 +105,24 @@ class Loop:
     Controls change at CKW edges, so they are read 100 ps after each one and
     apply from the next CK2G cycle; the cycle that starts 30 ps before a
     CKW edge and that edge's squelch decision see the controls before it.
-    One timer a CK2G cycle keeps the loop cheap, since the clocks never move.
+    From the first CK2G cycle that CKW follows, the loop wakes once a CKW,
+    at that cycle's input time, and hands the cycle's word, the squelch
+    decision and the next three words to elbrx_feed, which drives each at
+    the time that one write a cycle would.
     """
 
     def __init__(self, dut, model):
         self.dut = dut
         self.model = model
+        self.feed = cocotb.tops.get("elbrx_feed")
+        if self.feed is None:
+            raise RuntimeError("the simulation has no elbrx_feed top level to drive the logic's inputs")
         self.reports = []              # (time ps, class) of every oob_detect pulse
         self.squelch_toggles = 0       # sq_active changes while cal_sq is set
         self.reports_in_calibration = 0
         self.trained_at = None
+        self._seen = None
+        self._present = None
         cocotb.start_soon(self.run())
 
     async def run(self):
@@ -123,36 +131,63 @@ class Loop:
         edge = h.now_ps()
         await Timer(h.INPUT_PS, "ps")
         present = controls(dut)
-        active = 0
-        hold = 0
-        while True:
+
+        # cycles ahead of the first one that CKW follows, one write each
+        while ((edge - h.CLOCKS_PS) // h.CK2G_PS) % 4:
             msb, lsb, err = model.ck2g(edge * 1e-12, present)
             dut.d_msb.value = msb
             dut.d_lsb.value = lsb
             dut.d_err.value = err
-            if ((edge - h.CLOCKS_PS) // h.CK2G_PS) % 4 == 0:
-                decision = int(model.ckw((edge + h.CKW_LAG_PS) * 1e-12, present))
-                if present.cal_sq and decision != active:
-                    self.squelch_toggles += 1
-                present = controls(dut)
-                self.look(present, hold)
-                hold = 64 if present.cal_sq else max(hold - 1, 0)
-                await Timer(h.CKW_LAG_PS, "ps")
-                dut.sq_active.value = decision
-                active = decision
-                await Timer(h.CK2G_PS - h.CKW_LAG_PS, "ps")
-            else:
-                await Timer(h.CK2G_PS, "ps")
+            await Timer(h.CK2G_PS, "ps")
             edge += h.CK2G_PS
 
-    def look(self, present, hold):
+        # one wake a CKW
+        active = 0
+        hold = 0
+        toggle = 0
+        while True:
+            msb, lsb, err = model.ck2g(edge * 1e-12, present)
+            load = msb | lsb << 8 | err << 16
+            decision = int(model.ckw((edge + h.CKW_LAG_PS) * 1e-12, present))
+            if present.cal_sq and decision != active:
+                self.squelch_toggles += 1
+            present, flags = self.seen()
+            self.look(present, hold, flags)
+            hold = 64 if present.cal_sq else max(hold - 1, 0)
+            for later in (1, 2, 3):
+                msb, lsb, err = model.ck2g((edge + later * h.CK2G_PS) * 1e-12, present)
+                load |= (msb | lsb << 8 | err << 16) << (24 * later)
+            toggle ^= 1
+            self.feed.load.value = load | decision << 96 | toggle << 97
+            active = decision
+            await Timer(h.CKW_PS, "ps")
+            edge += h.CKW_PS
+
+    def cycle_start(self):
+        """Model time (s) of the latest CK2G cycle whose inputs are on the pins by now."""
+        edge = h.CLOCKS_PS + (h.now_ps() - h.INPUT_PS - h.CLOCKS_PS) // h.CK2G_PS * h.CK2G_PS
+        return edge * 1e-12
+
+    def seen(self):
+        """Controls and (oob_detect, oob_class, trained) from elbrx_feed's one wide read."""
+        word = int(self.feed.seen.value)
+        setting = word >> 3
+        if setting != self._seen:
+            self._seen = setting
+            self._present = Controls(thr_code=h.codes(setting >> 19), fe_trim=setting >> 13 & 0x3F,
+                                     sq_trim=setting >> 7 & 0x3F, sq_ref=setting >> 5 & 3,
+                                     cal_slc=bool(setting >> 4 & 1), cal_fe=bool(setting >> 3 & 1),
+                                     cal_sq=bool(setting >> 2 & 1), ctle_peak=setting & 3)
+        return self._present, (word >> 2 & 1, word >> 1 & 1, word & 1)
+
+    def look(self, present, hold, flags):
         """Registered outputs just after a CKW edge."""
-        dut = self.dut
-        if int(dut.oob_detect.value):
-            self.reports.append((h.now_ps(), int(dut.oob_class.value)))
+        detect, klass, trained = flags
+        if detect:
+            self.reports.append((h.now_ps(), klass))
             if present.cal_slc or present.cal_fe or present.cal_sq or hold:
                 self.reports_in_calibration += 1
-        if self.trained_at is None and int(dut.trained.value):
+        if self.trained_at is None and trained:
             self.trained_at = h.now_ps()
 
 

@@ -1,8 +1,6 @@
 # ============================================================================
 # test_training.py   training and OOB on the line, model closed around the logic
 # ============================================================================
-from cocotb.triggers import Timer
-
 import harness as h
 import loop
 from harness import case
@@ -19,7 +17,6 @@ OOB_START_S    = 6e-6
 OFFSET_LIMIT_V = 0.49           # largest input-pair offset that the model takes
 WAIT_STAGE     = 6              # the sequencer waits for data once calibration is done
 CALIBRATE_CKW  = 8000           # every calibration stage's time-out, with room to spare
-SWAP_PS        = 200            # after a CKW edge, where the next part's model takes over
 
 
 # ----------------------------------------------------------------------------
@@ -60,7 +57,7 @@ class Run:
         codes = h.codes(int(dut.thr_code.value))
         word = await h.read(dut, h.STATUS)
         zero = [h.signed(await h.read(dut, h.SLICER + 4 * k) >> 16, 9) for k in range(8)]
-        worst, errors = loop.threshold_error(self.model, codes)
+        worst, errors = loop.threshold_error(self.model, codes, self.loop.cycle_start())
         trained_at = self.loop.trained_at
         return {
             "thr_code": codes,
@@ -85,9 +82,9 @@ def good_training(figures, limit_us=LIMIT_US):
         f"threshold {figures['threshold_error_mv']} mV from its midpoint: {figures['threshold_errors_mv']}"
 
 
-def inner_centre(model):
+def inner_centre(model, until=None):
     """Mean of the two inner levels over both phases, mV: what the front-end trim centres."""
-    return sum(model.levels_mv(phase)[1] + model.levels_mv(phase)[2] for phase in (0, 1)) / 4
+    return sum(model.levels_mv(phase, until)[1] + model.levels_mv(phase, until)[2] for phase in (0, 1)) / 4
 
 
 def front_offset_volts(options, target_mv):
@@ -131,16 +128,26 @@ async def training_run(dut, options, figures):
 
 
 class PartBehindLoop:
-    """The model of the part under calibration, swapped between parts while the loop runs on."""
+    """The model of the part under calibration, swapped between parts while the loop runs on.
+
+    The loop runs the model up to a CKW ahead, so a swap names the CKW edge
+    after which the next part takes over, rather than taking effect when made.
+    """
 
     def __init__(self):
         self.part = None
+        self.following = None          # (model, model time in s after which it takes over)
+
+    def at(self, time):
+        if self.following is not None and time > self.following[1]:
+            self.part, self.following = self.following[0], None
+        return self.part
 
     def ck2g(self, time, controls):
-        return self.part.ck2g(time, controls)
+        return self.at(time).ck2g(time, controls)
 
     def ckw(self, time, controls):
-        return self.part.ckw(time, controls)
+        return self.at(time).ckw(time, controls)
 
 
 @case
@@ -162,18 +169,20 @@ async def calibration_run(dut, options, figures):
     parts, unfinished, flagged = {}, [], []
     for seed in seeds:
         held = 20
+        offsets = loop.part_offsets(seed, drawn.get(str(seed)))
+        part = SliceModel(params, offsets, loop.line({"kind": "idle"}), noise_seed=loop.NOISE_SEED)
         if parts:
             # A part simulated alone is released 19 CKW after the edge at which its reset
-            # starts and sees the model's first call 570 ps after that edge. Asserting
-            # reset a cycle early and swapping just after the loop's call at 70 ps keeps
-            # both, so every part gets the noise that it would get alone.
+            # starts, and its model's first cycle starts 470 ps after that edge. Asserting
+            # reset a cycle early and handing over after the edge keeps both, so every
+            # part gets the noise that it would get alone.
             await h.ckw_cycles(dut, 1)
             dut.rst_n.value = 0
             await h.ckw_cycles(dut, 1)
-            await Timer(SWAP_PS, "ps")
+            model.following = (part, h.now_ps() * 1e-12)
             held = 19
-        offsets = loop.part_offsets(seed, drawn.get(str(seed)))
-        model.part = SliceModel(params, offsets, loop.line({"kind": "idle"}), noise_seed=loop.NOISE_SEED)
+        else:
+            model.part = part
         release = await h.reset(dut, held)
         await h.ckw_cycles(dut, 17)
         await loop.program(dut, settings)
@@ -292,7 +301,7 @@ async def front_end_case(dut, options, figures, target_mv):
     await run.start()
     figures.update(await run.train())
     figures["front_offset_mv"] = target_mv
-    centre = inner_centre(run.model)
+    centre = inner_centre(run.model, run.loop.cycle_start())
     figures["residual_mv"] = round(centre, 2)
     figures["fe_steps"] = h.fe_steps(figures["fe_trim"])
     good_training(figures)

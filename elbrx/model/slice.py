@@ -17,6 +17,7 @@ SLOTS       = 8             # symbols a CK2G cycle, even slots phase 0
 TONE        = 4e9
 NOISE_BLOCK = 4096          # cycles of noise drawn at once
 STATES_KEPT = 4096          # control settings remembered before the memory is cleared
+DRIVES_KEPT = 8             # latest cycles remembered for levels_mv
 GATE_FINE   = 16            # gate waveform samples a symbol
 WEIGHTS     = 1 << np.arange(SLOTS)
 
@@ -126,6 +127,7 @@ class SliceModel:
         self._noise = None
         self._drawn = NOISE_BLOCK
         self._last = (0.0, None)
+        self._driven = deque(maxlen=DRIVES_KEPT)
         self._fast = not line.bursts and line.power_up is None
 
     # ------------------------------------------------------------------------
@@ -263,6 +265,7 @@ class SliceModel:
         state = self._state(controls)
         self._history.append((time, state))
         self._last = (time, state)
+        self._driven.append(self._last)
         if len(self._history) > LATENCY:
             then, then_state = self._history.popleft()
         else:
@@ -339,14 +342,21 @@ class SliceModel:
     # Reference values for the testbench
     # ------------------------------------------------------------------------
 
-    def levels_mv(self, phase):
+    def levels_mv(self, phase, until=None):
         """Noise-free mean of each level at the slicer inputs for a phase, with the controls last driven.
 
-        Both phases see the same pattern, because its period of 127 symbols is odd.
+        until (s) takes the latest cycle that starts no later, for a caller
+        that has run the model a few cycles ahead of its own time. Both phases
+        see the same pattern, because its period of 127 symbols is odd.
         """
         if phase not in (0, 1):
             raise SliceError(f"phase must be 0 or 1, not {phase!r}")
         time, state = self._last
+        if until is not None:
+            earlier = [drive for drive in self._driven if drive[0] <= until]
+            if not earlier:
+                raise SliceError(f"no cycle of the last {len(self._driven)} starts by {until:.4g} s")
+            time, state = earlier[-1]
         state = state or self._state(Controls())
         _, periodic, _, _ = self._linear_symbols(state["peak"], False)
         volts = self._compressed(periodic, state, time)
