@@ -8,14 +8,14 @@
 module elbrx_feed;
 
     localparam int WORD_PS    = 500;    // CK2G period
-    localparam int SQUELCH_PS = 30;     // sq_active 100 ps after CKW, which rises 70 ps before the first word
+    localparam int SQUELCH_PS = 30;     // sq_active 100 ps after CKW, which rises 70 ps before the load
 
-    // {toggle, sq_active, word 3, word 2, word 1, word 0}, each word {d_err, d_lsb, d_msb}
-    logic [97:0] load;
-    logic [97:0] words;
-    logic        taken = 1'b0;
-    logic [7:0]  d_msb, d_lsb, d_err;
-    logic        sq_active;
+    // {toggle, sq_active, words 4 to 0}, each word {d_err, d_lsb, d_msb} and word k
+    // due k CK2G cycles after the load; word 0 is driven on the first load only
+    logic [121:0] load;
+    logic         taken = 1'b0;
+    logic [7:0]   d_msb, d_lsb, d_err;
+    logic         sq_active;
 
     // the logic's controls and flags, read by the loop in one access
     wire [93:0] seen = {elbrx_logic.thr_code, elbrx_logic.fe_trim, elbrx_logic.sq_trim, elbrx_logic.sq_ref,
@@ -25,22 +25,24 @@ module elbrx_feed;
     // ---- one CKW of inputs -------------------------------------------------
     // load is left unknown until the loop's first write, so that write is the
     // first event here. The pins are forced from then on, and sq_active keeps
-    // the value that cocotb last wrote until the first decision.
+    // the value that cocotb last wrote until the first decision. The last word
+    // of a load lands as the next load arrives, so the words are scheduled as
+    // delayed nonblocking updates rather than waited for.
     always @(load) begin
-        words = load;
         if (!taken) begin
-            taken     = 1'b1;
-            sq_active = elbrx_logic.sq_active;
+            taken                 = 1'b1;
+            {d_err, d_lsb, d_msb} = load[23:0];
+            sq_active             = elbrx_logic.sq_active;
             force elbrx_logic.d_msb     = d_msb;
             force elbrx_logic.d_lsb     = d_lsb;
             force elbrx_logic.d_err     = d_err;
             force elbrx_logic.sq_active = sq_active;
         end
-        {d_err, d_lsb, d_msb} = words[23:0];
-        #(SQUELCH_PS) sq_active = words[96];
-        #(WORD_PS - SQUELCH_PS) {d_err, d_lsb, d_msb} = words[47:24];
-        #(WORD_PS) {d_err, d_lsb, d_msb} = words[71:48];
-        #(WORD_PS) {d_err, d_lsb, d_msb} = words[95:72];
+        sq_active             <= #(SQUELCH_PS) load[120];
+        {d_err, d_lsb, d_msb} <= #(WORD_PS)     load[47:24];
+        {d_err, d_lsb, d_msb} <= #(2 * WORD_PS) load[71:48];
+        {d_err, d_lsb, d_msb} <= #(3 * WORD_PS) load[95:72];
+        {d_err, d_lsb, d_msb} <= #(4 * WORD_PS) load[119:96];
     end
 
 endmodule

@@ -106,9 +106,10 @@ class Loop:
     apply from the next CK2G cycle; the cycle that starts 30 ps before a
     CKW edge and that edge's squelch decision see the controls before it.
     From the first CK2G cycle that CKW follows, the loop wakes once a CKW,
-    at that cycle's input time, and hands the cycle's word, the squelch
-    decision and the next three words to elbrx_feed, which drives each at
-    the time that one write a cycle would.
+    at that cycle's input time, and hands the squelch decision and the
+    words of the next four cycles to elbrx_feed, which drives each at the
+    time that one write a cycle would. The model so runs up to four cycles
+    ahead of the simulator, which cycle_start() allows for.
     """
 
     def __init__(self, dut, model):
@@ -141,24 +142,26 @@ class Loop:
             await Timer(h.CK2G_PS, "ps")
             edge += h.CK2G_PS
 
-        # one wake a CKW
+        # one wake a CKW, each deciding the next four cycles
         active = 0
         hold = 0
         toggle = 0
+        msb, lsb, err = model.ck2g(edge * 1e-12, present)
+        now = msb | lsb << 8 | err << 16
         while True:
-            msb, lsb, err = model.ck2g(edge * 1e-12, present)
-            load = msb | lsb << 8 | err << 16
             decision = int(model.ckw((edge + h.CKW_LAG_PS) * 1e-12, present))
             if present.cal_sq and decision != active:
                 self.squelch_toggles += 1
             present, flags = self.seen()
             self.look(present, hold, flags)
             hold = 64 if present.cal_sq else max(hold - 1, 0)
-            for later in (1, 2, 3):
-                msb, lsb, err = model.ck2g((edge + later * h.CK2G_PS) * 1e-12, present)
+            times = [(edge + later * h.CK2G_PS) * 1e-12 for later in (1, 2, 3, 4)]
+            load = now
+            for later, (msb, lsb, err) in enumerate(model.ck2g_cycles(times, present), 1):
                 load |= (msb | lsb << 8 | err << 16) << (24 * later)
             toggle ^= 1
-            self.feed.load.value = load | decision << 96 | toggle << 97
+            self.feed.load.value = load | decision << 120 | toggle << 121
+            now = 0
             active = decision
             await Timer(h.CKW_PS, "ps")
             edge += h.CKW_PS

@@ -146,6 +146,12 @@ class PartBehindLoop:
     def ck2g(self, time, controls):
         return self.at(time).ck2g(time, controls)
 
+    def ck2g_cycles(self, times, controls):
+        part = self.at(times[0])
+        if self.following is not None and times[-1] > self.following[1]:
+            raise RuntimeError("the loop's cycles straddle the hand-over to the next part")
+        return part.ck2g_cycles(times, controls)
+
     def ckw(self, time, controls):
         return self.at(time).ckw(time, controls)
 

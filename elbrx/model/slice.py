@@ -129,6 +129,9 @@ class SliceModel:
         self._last = (0.0, None)
         self._driven = deque(maxlen=DRIVES_KEPT)
         self._fast = not line.bursts and line.power_up is None
+        self._edges = [edge + self.pin_delay for edge in line.edges()]
+        self._burst_start = np.array([start for start, _ in line.bursts], dtype=float)
+        self._burst_stop = np.array([stop for _, stop in line.bursts], dtype=float)
 
     # ------------------------------------------------------------------------
     # Controls
@@ -170,9 +173,9 @@ class SliceModel:
         return self._linear[key]
 
     def _linear_at(self, times, peak, shunted):
-        """Linear output in mV at sampling instants (s)."""
+        """Linear output in mV at sampling instants (s), an array of any shape."""
         line = self.line
-        values = np.zeros(times.size)
+        values = np.zeros(np.shape(times))
         far = times - self.sample
         if line.data_start is not None:
             head, periodic, before, after = self._linear_symbols(peak, shunted)
@@ -186,10 +189,13 @@ class SliceModel:
             amplitude = 1e3 * line.swing_vppd * gain
             if shunted:
                 amplitude *= self.params["pulse"]["leakage"]
-            for slot, when in enumerate(far):
-                burst = line.burst_at(when)
-                if burst is not None:
-                    values[slot] = amplitude * math.sin(2 * math.pi * TONE * (times[slot] - burst[0]) + phase)
+            burst = np.searchsorted(self._burst_start, far, side="right") - 1
+            inside = burst >= 0
+            inside[inside] = far[inside] < self._burst_stop[burst[inside]]
+            if inside.any():
+                # math.sin on each, as numpy's sine need not round alike
+                angles = 2 * math.pi * TONE * (times[inside] - self._burst_start[burst[inside]]) + phase
+                values[inside] = [amplitude * math.sin(angle) for angle in angles.tolist()]
         return values
 
     def _common_mode(self, time):
@@ -197,19 +203,33 @@ class SliceModel:
         return frontend.pin_common_mode(time, self.line.power_up, start, final, tau)
 
     def _compressed(self, linear, state, time=None):
-        """Slicer voltage in mV from linear output: input offset, pins' common mode, compression, trim."""
+        """Slicer voltage in mV from linear output: input offset, pins' common mode, compression, trim.
+
+        time (s) is one instant for the whole of linear, or one for each of its rows.
+        """
         linear = linear + self._input_offset
         added = 0.0
         if self.line.power_up is not None and time is not None:
-            gain, added = frontend.common_mode_effect(self._common_mode(time), *self._cm_table)
+            if np.ndim(time):
+                effects = [frontend.common_mode_effect(self._common_mode(float(instant)), *self._cm_table)
+                           for instant in time]
+                gain = np.array([effect[0] for effect in effects])[:, None]
+                added = np.array([effect[1] for effect in effects])[:, None]
+            else:
+                gain, added = frontend.common_mode_effect(self._common_mode(time), *self._cm_table)
             linear = linear * gain
         return np.interp(linear, self._table_in, self._table_out) + added + state["trim"]
 
     def _slicer_mv(self, times, state):
-        """Noise-free differential voltage in mV at the slicer inputs at each instant."""
+        """Noise-free differential voltage in mV at the slicer inputs at each instant.
+
+        times is one cycle's instants, or one cycle a row; each cycle's pins'
+        common mode is taken at its first instant.
+        """
         if state["cal_slc"]:
-            return np.full(times.size, self._cal_offset)
-        return self._compressed(self._linear_at(times, state["peak"], state["cal_fe"]), state, float(times[0]))
+            return np.full(np.shape(times), self._cal_offset)
+        first = times[:, 0] if np.ndim(times) > 1 else float(times[0])
+        return self._compressed(self._linear_at(times, state["peak"], state["cal_fe"]), state, first)
 
     # ------------------------------------------------------------------------
     # Clocks of the logic
@@ -246,15 +266,34 @@ class SliceModel:
             return periodic[first:first + SLOTS]
         return self._slicer_mv(start + self.ui * np.arange(SLOTS), state)
 
-    def _word(self, start, state):
+    def _words(self, cycles):
+        """(d_msb, d_lsb, d_err) of each (start, state) in cycles, drawing their noise in turn."""
+        count = len(cycles)
+        volts = np.empty((count, SLOTS))
+        noise = [self._draw(state["cal_slc"]) for _, state in cycles]
         if self._fast:
-            volts = self._steady(start, state)
+            for row, (start, state) in enumerate(cycles):
+                volts[row] = self._steady(start, state)
         else:
-            volts = self._slicer_mv(start + self.ui * np.arange(SLOTS), state)
-        above = volts[:, None] + self._draw(state["cal_slc"]) > state["slots"]
-        low, mid, high, error = (WEIGHTS @ above).tolist()
-        # lsb is low and not high, as the decoder forms it; xor would differ only on a bubble
-        return mid, low & ~high, error
+            # a run of cycles with one state in one step
+            row = 0
+            while row < count:
+                state = cycles[row][1]
+                end = row + 1
+                while end < count and cycles[end][1] is state:
+                    end += 1
+                starts = np.array([start for start, _ in cycles[row:end]])
+                volts[row:end] = self._slicer_mv(starts[:, None] + self.ui * np.arange(SLOTS), state)
+                row = end
+        slots = cycles[0][1]["slots"]
+        if any(state["slots"] is not slots for _, state in cycles):
+            slots = np.stack([state["slots"] for _, state in cycles])
+        above = volts[:, :, None] + np.stack(noise) > slots
+        words = []
+        for low, mid, high, error in (WEIGHTS @ above).tolist():
+            # lsb is low and not high, as the decoder forms it; xor would differ only on a bubble
+            words.append((mid, low & ~high, error))
+        return words
 
     def ck2g(self, time, controls):
         """(d_msb, d_lsb, d_err) for the CK2G cycle that starts at time.
@@ -262,15 +301,21 @@ class SliceModel:
         They hold the eight symbols sampled LATENCY cycles earlier, decided with
         the controls that were driven then.
         """
+        return self.ck2g_cycles([time], controls)[0]
+
+    def ck2g_cycles(self, times, controls):
+        """ck2g() for cycles starting at each of times in turn, all driven with the same controls."""
         state = self._state(controls)
-        self._history.append((time, state))
-        self._last = (time, state)
-        self._driven.append(self._last)
-        if len(self._history) > LATENCY:
-            then, then_state = self._history.popleft()
-        else:
-            then, then_state = time - LATENCY * CK2G_PERIOD, state
-        return self._word(then, then_state)
+        cycles = []
+        for time in times:
+            self._history.append((time, state))
+            if len(self._history) > LATENCY:
+                cycles.append(self._history.popleft())
+            else:
+                cycles.append((time - LATENCY * CK2G_PERIOD, state))
+            self._driven.append((time, state))
+        self._last = self._driven[-1]
+        return self._words(cycles)
 
     # ------------------------------------------------------------------------
     # Squelch
@@ -330,8 +375,7 @@ class SliceModel:
             then, value = self._squelch_state
             if time < then:
                 raise SliceError(f"CKW edge at {time:.4g} s comes before the last one at {then:.4g} s")
-            edges = [edge + self.pin_delay for edge in self.line.edges()]
-            points = [then] + [edge for edge in edges if then < edge < time] + [time]
+            points = [then] + [edge for edge in self._edges if then < edge < time] + [time]
             for begin, end in zip(points[:-1], points[1:]):
                 target = self._squelch_target((begin + end) / 2, state)
                 value = squelch.settle(value, target, end - begin, self._tau)
