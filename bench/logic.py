@@ -33,7 +33,8 @@ def main():
         if not Path(arguments.params).is_file():
             raise logic.LogicError(f"model parameter set {arguments.params} is missing")
         names = list(logic.cases())
-        results = logic.run(names, folder, jobs=arguments.jobs, options={"params": arguments.params})
+        results = logic.run(logic.longest_first(names), folder, jobs=arguments.jobs,
+                            options={"params": arguments.params})
     except logic.LogicError as error:
         print(f"logic bench could not run: {error}", file=sys.stderr)
         sys.exit(2)
@@ -56,6 +57,7 @@ def main():
     for name in sorted(set(broken)):
         print(f"# could not run {name}")
     print(f"# run folder {folder}, {time.monotonic() - started:.0f} s with {arguments.jobs} jobs")
+    print(f"# cpu {logic.cpu_seconds():.0f} s (user and system, every process it started)")
     print(f"failures = {len(failed)}")
     print(f"cases = {len(names)}")
     print(f"unknown_outputs = {unknown}")

@@ -5,6 +5,7 @@ import argparse
 import json
 import os
 import re
+import resource
 import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
@@ -89,6 +90,30 @@ def read_result(path):
 # ----------------------------------------------------------------------------
 # Build and run
 # ----------------------------------------------------------------------------
+
+# the cases that run longest, longest first, from a run of every case
+LONGEST = ("top_level_beyond_the_error_slicer_is_flagged", "line_that_never_idles",
+           "power_up_with_early_release_is_flagged", "oob_sequence_then_data_trains", "squelch_offset_positive",
+           "nominal_training_meets_thresholds", "power_up_with_reset_held_1_ms_trains",
+           "front_end_offset_small_negative", "training_run", "slicer_offsets_4_sigma_train",
+           "levels_30_percent_high_train", "oob_run_spacing", "adaptation_without_convergence_is_flagged",
+           "squelch_offset_negative", "front_end_offset_small_positive", "idle_line_then_data_trains",
+           "front_end_offset_4_sigma", "oob_run_timing", "front_end_offset_3_sigma", "levels_30_percent_low_train",
+           "calibration_failure_sets_fail_bit")
+
+
+def longest_first(names):
+    """names with those of LONGEST first in its order, then the rest in their own order."""
+    rank = {name: index for index, name in enumerate(LONGEST)}
+    return sorted(names, key=lambda name: rank.get(name, len(rank)))
+
+
+def cpu_seconds():
+    """User and system CPU seconds of this process and of every child process it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
 
 def build(folder):
     """Compile the RTL for Icarus once into folder/sim_build; returns that folder."""

@@ -96,6 +96,31 @@ def threshold_error(model, codes, until=None):
 
 
 # ----------------------------------------------------------------------------
+# elbrx_feed's buses
+# ----------------------------------------------------------------------------
+
+def feed_load(now, words, decision, toggle):
+    """elbrx_feed's load: the word of the present cycle, those of the next four, the squelch decision."""
+    load = now[0] | now[1] << 8 | now[2] << 16
+    for later, (msb, lsb, err) in enumerate(words, 1):
+        load |= (msb | lsb << 8 | err << 16) << (24 * later)
+    return load | decision << 120 | toggle << 121
+
+
+def seen_controls(word):
+    """Controls from elbrx_feed's seen bus, less its three flag bits."""
+    setting = word >> 3
+    return Controls(thr_code=h.codes(setting >> 19), fe_trim=setting >> 13 & 0x3F, sq_trim=setting >> 7 & 0x3F,
+                    sq_ref=setting >> 5 & 3, cal_slc=bool(setting >> 4 & 1), cal_fe=bool(setting >> 3 & 1),
+                    cal_sq=bool(setting >> 2 & 1), ctle_peak=setting & 3)
+
+
+def seen_flags(word):
+    """(oob_detect, oob_class, trained) from elbrx_feed's seen bus."""
+    return word >> 2 & 1, word >> 1 & 1, word & 1
+
+
+# ----------------------------------------------------------------------------
 # Closed loop
 # ----------------------------------------------------------------------------
 
@@ -146,8 +171,7 @@ class Loop:
         active = 0
         hold = 0
         toggle = 0
-        msb, lsb, err = model.ck2g(edge * 1e-12, present)
-        now = msb | lsb << 8 | err << 16
+        now = model.ck2g(edge * 1e-12, present)
         while True:
             decision = int(model.ckw((edge + h.CKW_LAG_PS) * 1e-12, present))
             if present.cal_sq and decision != active:
@@ -156,12 +180,9 @@ class Loop:
             self.look(present, hold, flags)
             hold = 64 if present.cal_sq else max(hold - 1, 0)
             times = [(edge + later * h.CK2G_PS) * 1e-12 for later in (1, 2, 3, 4)]
-            load = now
-            for later, (msb, lsb, err) in enumerate(model.ck2g_cycles(times, present), 1):
-                load |= (msb | lsb << 8 | err << 16) << (24 * later)
             toggle ^= 1
-            self.feed.load.value = load | decision << 120 | toggle << 121
-            now = 0
+            self.feed.load.value = feed_load(now, model.ck2g_cycles(times, present), decision, toggle)
+            now = (0, 0, 0)
             active = decision
             await Timer(h.CKW_PS, "ps")
             edge += h.CKW_PS
@@ -174,14 +195,10 @@ class Loop:
     def seen(self):
         """Controls and (oob_detect, oob_class, trained) from elbrx_feed's one wide read."""
         word = int(self.feed.seen.value)
-        setting = word >> 3
-        if setting != self._seen:
-            self._seen = setting
-            self._present = Controls(thr_code=h.codes(setting >> 19), fe_trim=setting >> 13 & 0x3F,
-                                     sq_trim=setting >> 7 & 0x3F, sq_ref=setting >> 5 & 3,
-                                     cal_slc=bool(setting >> 4 & 1), cal_fe=bool(setting >> 3 & 1),
-                                     cal_sq=bool(setting >> 2 & 1), ctle_peak=setting & 3)
-        return self._present, (word >> 2 & 1, word >> 1 & 1, word & 1)
+        if word >> 3 != self._seen:
+            self._seen = word >> 3
+            self._present = seen_controls(word)
+        return self._present, seen_flags(word)
 
     def look(self, present, hold, flags):
         """Registered outputs just after a CKW edge."""

@@ -2,6 +2,8 @@
 # test_logic.py   logic runner: results, cases and synthesis log
 # ============================================================================
 import json
+import subprocess
+import sys
 
 import pytest
 
@@ -126,6 +128,24 @@ def test_run_rejects_unknown_case_and_bad_jobs(tmp_path):
         logic.run(["no_such_case"], tmp_path)
     with pytest.raises(logic.LogicError, match="jobs"):
         logic.run(["training_run"], tmp_path, jobs=0)
+
+
+def test_longest_cases_are_sent_first():
+    names = ["registers_reset_write_and_read", "training_run", "outputs_known_in_reset_before_clocks",
+             "top_level_beyond_the_error_slicer_is_flagged", "calibration_run"]
+    assert logic.longest_first(names) == ["top_level_beyond_the_error_slicer_is_flagged", "training_run",
+                                          "registers_reset_write_and_read", "outputs_known_in_reset_before_clocks",
+                                          "calibration_run"]
+    assert logic.longest_first(list(reversed(names)))[:2] == names[3:0:-2]
+    assert set(logic.LONGEST) <= set(logic.cases())
+
+
+def test_cpu_seconds_count_a_finished_child():
+    # the child spins until its own CPU clock reads 0.4 s, then exits and is waited for
+    spin = "import time\nwhile time.process_time() < 0.4:\n    pass\n"
+    before = logic.cpu_seconds()
+    subprocess.run([sys.executable, "-c", spin], check=True)
+    assert 0.4 <= logic.cpu_seconds() - before < 0.8
 
 
 # ---- case discovery ---------------------------------------------------------

@@ -214,6 +214,47 @@ def test_calls_are_fast():
     assert (time.perf_counter() - begin) / 5000 < 100e-6
 
 
+LINES = {
+    "data": lambda: Line.data(start=0.0),
+    "bursts then data": lambda: Line.oob([(10e-9, 30e-9), (60e-9, 75e-9), (1.2e-6, 1.25e-6)], data_from=1.3e-6),
+    "power-up": lambda: Line.data(start=0.0, power_up=0.0),
+}
+
+
+@pytest.mark.parametrize("kind", LINES)
+def test_cycles_at_once_match_one_at_a_time(kind):
+    params = synthetic_params(noise_mv=1.5, fe_noise_mv=2.0)
+    single = SliceModel(params, NOMINAL, LINES[kind]())
+    batched = SliceModel(params, NOMINAL, LINES[kind]())
+    settings = [controls(), controls(codes=[-20, 10, 40, 200]), Controls(thr_code=[5] * 8, cal_slc=True),
+                controls(fe_trim=3, cal_fe=True)]
+
+    # one call first, so that batches of four straddle a noise block's end
+    expected = [single.ck2g(0.0, settings[0])]
+    found = [batched.ck2g(0.0, settings[0])]
+    for batch in range(1100):
+        times = [(1 + 4 * batch + later) * T2G for later in range(4)]
+        setting = settings[batch // 3 % len(settings)]
+        expected += [single.ck2g(time, setting) for time in times]
+        found += batched.ck2g_cycles(times, setting)
+    assert found == expected
+    assert batched.levels_mv(0) == single.levels_mv(0)
+
+
+def test_levels_until_take_the_cycle_then():
+    ahead = SliceModel(synthetic_params(), NOMINAL, Line.data(start=0.0, power_up=0.0))
+    behind = SliceModel(synthetic_params(), NOMINAL, Line.data(start=0.0, power_up=0.0))
+    times = [0.0, 50e-6, 100e-6, 150e-6]
+    ahead.ck2g_cycles(times, controls())
+    behind.ck2g_cycles(times[:2], controls())
+    # the pins charge with a 100 us time constant, so the levels grow from call to call
+    assert ahead.levels_mv(0, until=60e-6) == behind.levels_mv(0)
+    assert ahead.levels_mv(0, until=50e-6) == behind.levels_mv(0)
+    assert ahead.levels_mv(0)[3] > behind.levels_mv(0)[3] + 5.0
+    with pytest.raises(SliceError):
+        ahead.levels_mv(0, until=-1e-9)
+
+
 # ----------------------------------------------------------------------------
 # Squelch
 # ----------------------------------------------------------------------------

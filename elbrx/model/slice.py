@@ -19,7 +19,6 @@ NOISE_BLOCK = 4096          # cycles of noise drawn at once
 STATES_KEPT = 4096          # control settings remembered before the memory is cleared
 DRIVES_KEPT = 8             # latest cycles remembered for levels_mv
 GATE_FINE   = 16            # gate waveform samples a symbol
-WEIGHTS     = 1 << np.arange(SLOTS)
 
 
 class SliceError(ValueError):
@@ -246,6 +245,14 @@ class SliceModel:
         self._drawn += 1
         return noise
 
+    def _draws(self, flags):
+        """_draw() for each calibrating flag in turn, one row a cycle, in one slice where it can."""
+        first = self._drawn
+        if first + len(flags) <= NOISE_BLOCK and all(flag == flags[0] for flag in flags):
+            self._drawn += len(flags)
+            return self._noise[1 if flags[0] else 0][first:first + len(flags)]
+        return np.stack([self._draw(flag) for flag in flags])
+
     def _steady(self, start, state):
         """Slicer voltages of a cycle on a line without bursts or power-up, from arrays made once a state."""
         cached = self._steady_volts.get(state["signal"])
@@ -270,7 +277,7 @@ class SliceModel:
         """(d_msb, d_lsb, d_err) of each (start, state) in cycles, drawing their noise in turn."""
         count = len(cycles)
         volts = np.empty((count, SLOTS))
-        noise = [self._draw(state["cal_slc"]) for _, state in cycles]
+        noise = self._draws([state["cal_slc"] for _, state in cycles])
         if self._fast:
             for row, (start, state) in enumerate(cycles):
                 volts[row] = self._steady(start, state)
@@ -288,9 +295,9 @@ class SliceModel:
         slots = cycles[0][1]["slots"]
         if any(state["slots"] is not slots for _, state in cycles):
             slots = np.stack([state["slots"] for _, state in cycles])
-        above = volts[:, :, None] + np.stack(noise) > slots
+        above = volts[:, :, None] + noise > slots
         words = []
-        for low, mid, high, error in (WEIGHTS @ above).tolist():
+        for low, mid, high, error in np.packbits(above, axis=1, bitorder="little")[:, 0].tolist():
             # lsb is low and not high, as the decoder forms it; xor would differ only on a bubble
             words.append((mid, low & ~high, error))
         return words

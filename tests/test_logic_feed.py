@@ -1,0 +1,72 @@
+# ============================================================================
+# test_logic_feed.py   the closed loop's buses to elbrx_feed
+# ============================================================================
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tb"))
+
+import loop  # noqa: E402
+
+FEED  = (ROOT / "tb" / "elbrx_feed.sv").read_text()
+PORTS = {name: int(top) + 1 if top else 1 for top, name in re.findall(
+    r"^\s*(?:input|output)\s+logic\s+(?:\[(\d+):0\]\s+)?(\w+)", (ROOT / "rtl" / "elbrx_logic.sv").read_text(),
+    re.MULTILINE)}
+
+
+def seen_fields():
+    """(port, width) of the seen bus, most significant first, as elbrx_feed.sv concatenates them."""
+    body = re.search(r"wire\s+\[(\d+):0\]\s+seen\s*=\s*\{(.*?)\};", FEED, re.DOTALL)
+    assert body, "elbrx_feed.sv has no seen bus"
+    names = re.findall(r"elbrx_logic\.(\w+)", body.group(2))
+    assert sum(PORTS[name] for name in names) == int(body.group(1)) + 1
+    return [(name, PORTS[name]) for name in names]
+
+
+def pack(values):
+    word = 0
+    for name, width in seen_fields():
+        word = word << width | values[name] & ((1 << width) - 1)
+    return word
+
+
+def thr_code(codes):
+    return sum((code & 0x1FF) << (9 * index) for index, code in enumerate(codes))
+
+
+@pytest.mark.parametrize("flags", [(1, 0, 1), (0, 1, 0)])
+def test_seen_bus_decodes_every_field(flags):
+    codes = [-256, 255, -1, 0, 1, 100, -100, 37]
+    values = {"thr_code": thr_code(codes), "fe_trim": 37, "sq_trim": 22, "sq_ref": 1, "cal_slc": flags[0],
+              "cal_fe": flags[1], "cal_sq": flags[2], "ctle_peak": 2, "oob_detect": flags[0],
+              "oob_class": flags[1], "trained": flags[2]}
+    word = pack(values)
+    found = loop.seen_controls(word)
+    assert found.thr_code == codes
+    assert (found.fe_trim, found.sq_trim, found.sq_ref, found.ctle_peak) == (37, 22, 1, 2)
+    assert (found.cal_slc, found.cal_fe, found.cal_sq) == tuple(bool(flag) for flag in flags)
+    assert loop.seen_flags(word) == flags
+
+
+def test_seen_bus_keeps_codes_in_slicer_order():
+    forward = loop.seen_controls(pack(dict.fromkeys(PORTS, 0) | {"thr_code": thr_code(range(8))}))
+    backward = loop.seen_controls(pack(dict.fromkeys(PORTS, 0) | {"thr_code": thr_code(range(7, -1, -1))}))
+    assert forward.thr_code == list(range(8)) and backward.thr_code == list(range(7, -1, -1))
+
+
+def test_load_bus_matches_the_slices_that_elbrx_feed_drives():
+    words = [(0x11 * later, 0x22 + later, 0x80 | later) for later in range(1, 5)]
+    load = loop.feed_load((0x01, 0x02, 0x03), words, 1, 0)
+    slices = [(int(high), int(low)) for high, low in re.findall(r"load\[(\d+):(\d+)\]", FEED)]
+    assert slices == [(24 * index + 23, 24 * index) for index in range(5)]
+    for index, (msb, lsb, err) in enumerate([(0x01, 0x02, 0x03)] + words):
+        assert load >> (24 * index) & 0xFFFFFF == msb | lsb << 8 | err << 16
+    bits = [int(bit) for bit in re.findall(r"load\[(\d+)\];", FEED)]
+    assert bits == [120]
+    assert load >> 120 == 1
+    assert loop.feed_load((0, 0, 0), words, 0, 1) >> 120 == 2
+    assert re.search(r"logic\s+\[121:0\]\s+load;", FEED)
