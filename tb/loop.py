@@ -4,6 +4,7 @@
 import os
 
 import cocotb
+from cocotb.handle import Immediate
 from cocotb.triggers import RisingEdge, Timer
 
 import harness as h
@@ -181,7 +182,8 @@ class Loop:
             hold = 64 if present.cal_sq else max(hold - 1, 0)
             times = [(edge + later * h.CK2G_PS) * 1e-12 for later in (1, 2, 3, 4)]
             toggle ^= 1
-            self.feed.load.value = feed_load(now, model.ck2g_cycles(times, present), decision, toggle)
+            # written at once rather than in the ReadWrite phase, which spares a callback
+            self.feed.load.value = Immediate(feed_load(now, model.ck2g_cycles(times, present), decision, toggle))
             now = (0, 0, 0)
             active = decision
             await Timer(h.CKW_PS, "ps")

@@ -216,6 +216,7 @@ def test_calls_are_fast():
 
 LINES = {
     "data": lambda: Line.data(start=0.0),
+    "idle": lambda: Line.idle(),
     "bursts then data": lambda: Line.oob([(10e-9, 30e-9), (60e-9, 75e-9), (1.2e-6, 1.25e-6)], data_from=1.3e-6),
     "power-up": lambda: Line.data(start=0.0, power_up=0.0),
 }
@@ -229,12 +230,13 @@ def test_cycles_at_once_match_one_at_a_time(kind):
     settings = [controls(), controls(codes=[-20, 10, 40, 200]), Controls(thr_code=[5] * 8, cal_slc=True),
                 controls(fe_trim=3, cal_fe=True)]
 
-    # one call first, so that batches of four straddle a noise block's end
+    # one call first, so that batches of four straddle a noise block's end, which
+    # falls in the long stretch of one setting
     expected = [single.ck2g(0.0, settings[0])]
     found = [batched.ck2g(0.0, settings[0])]
     for batch in range(1100):
         times = [(1 + 4 * batch + later) * T2G for later in range(4)]
-        setting = settings[batch // 3 % len(settings)]
+        setting = settings[0] if 300 <= batch < 1050 else settings[batch // 3 % len(settings)]
         expected += [single.ck2g(time, setting) for time in times]
         found += batched.ck2g_cycles(times, setting)
     assert found == expected

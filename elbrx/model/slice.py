@@ -1,6 +1,7 @@
 # ============================================================================
 # slice.py   the slice as the logic's testbench sees it
 # ============================================================================
+import bisect
 import math
 from collections import deque
 from dataclasses import dataclass, field
@@ -18,6 +19,7 @@ TONE        = 4e9
 NOISE_BLOCK = 4096          # cycles of noise drawn at once
 STATES_KEPT = 4096          # control settings remembered before the memory is cleared
 DRIVES_KEPT = 8             # latest cycles remembered for levels_mv
+CHUNK       = 32            # cycles decided at once while the controls hold, on a line without bursts or power-up
 GATE_FINE   = 16            # gate waveform samples a symbol
 
 
@@ -126,6 +128,7 @@ class SliceModel:
         self._noise = None
         self._drawn = NOISE_BLOCK
         self._last = (0.0, None)
+        self._chunk = None
         self._driven = deque(maxlen=DRIVES_KEPT)
         self._fast = not line.bursts and line.power_up is None
         self._edges = [edge + self.pin_delay for edge in line.edges()]
@@ -253,8 +256,12 @@ class SliceModel:
             return self._noise[1 if flags[0] else 0][first:first + len(flags)]
         return np.stack([self._draw(flag) for flag in flags])
 
-    def _steady(self, start, state):
-        """Slicer voltages of a cycle on a line without bursts or power-up, from arrays made once a state."""
+    def _steady_cache(self, state):
+        """(head, periodic, before, after) of slicer voltages on a line without bursts or power-up.
+
+        periodic holds two periods of the pattern; on an idle line or with the
+        slicer inputs shunted it is None and head is the one cycle's voltages.
+        """
         cached = self._steady_volts.get(state["signal"])
         if cached is None:
             if self.line.data_start is None or state["cal_slc"]:
@@ -264,17 +271,89 @@ class SliceModel:
                 volts = [self._compressed(values, state) for values in (head, np.tile(periodic, 2))]
                 cached = (volts[0], volts[1], before, after)
             self._steady_volts[state["signal"]] = cached
-        head, periodic, before, after = cached
+        return cached
+
+    def _first_symbol(self, start):
+        return int(round((start - self.sample - self.line.data_start) / self.ui))
+
+    def _steady(self, start, state):
+        """Slicer voltages of a cycle on a line without bursts or power-up, from arrays made once a state."""
+        head, periodic, before, after = self._steady_cache(state)
         if periodic is None:
             return head
-        first = int(round((start - self.sample - self.line.data_start) / self.ui))
+        first = self._first_symbol(start)
         if first >= after:
             first %= self._symbols.size
             return periodic[first:first + SLOTS]
         return self._slicer_mv(start + self.ui * np.arange(SLOTS), state)
 
+    def _chunked(self, starts, state):
+        """Words of cycles with one state on a line without bursts or power-up, or None where it cannot.
+
+        While the controls hold, the next CHUNK cycles are decided in one step
+        on the assumption that they follow one another, and each is handed out
+        only once its own start and noise row prove that assumption. Noise is
+        consumed only as words are handed out, so the draws are those of one
+        cycle at a time.
+        """
+        head, periodic, before, after = self._steady_cache(state)
+        if periodic is None:
+            firsts = [0] * len(starts)
+        else:
+            firsts = [self._first_symbol(start) for start in starts]
+            if firsts[0] < after:
+                return None
+        stride = 0 if periodic is None else SLOTS
+        chunk = self._chunk
+        if (chunk is None or chunk["state"] is not state or chunk["block"] is not self._noise
+                or chunk["row"] + chunk["used"] != self._drawn
+                or chunk["first"] + stride * chunk["used"] != firsts[0]
+                or chunk["used"] + len(starts) > len(chunk["words"])):
+            if self._drawn >= NOISE_BLOCK:
+                self._draw(state["cal_slc"])
+                self._drawn -= 1
+            count = min(CHUNK, NOISE_BLOCK - self._drawn)
+            if count < len(starts):
+                return None
+            if periodic is None:
+                volts = np.broadcast_to(head, (count, SLOTS))
+            else:
+                index = (firsts[0] + SLOTS * np.arange(count)) % self._symbols.size
+                volts = periodic[index[:, None] + np.arange(SLOTS)]
+            noise = self._noise[1 if state["cal_slc"] else 0][self._drawn:self._drawn + count]
+            above = volts[:, :, None] + noise > state["slots"]
+            words = [(mid, low & ~high, error) for low, mid, high, error
+                     in np.packbits(above, axis=1, bitorder="little")[:, 0].tolist()]
+            chunk = self._chunk = {"state": state, "block": self._noise, "row": self._drawn, "first": firsts[0],
+                                   "used": 0, "words": words}
+        if any(first != firsts[0] + stride * index for index, first in enumerate(firsts)):
+            return None
+        used = chunk["used"]
+        chunk["used"] = used + len(starts)
+        self._drawn += len(starts)
+        return chunk["words"][used:used + len(starts)]
+
     def _words(self, cycles):
         """(d_msb, d_lsb, d_err) of each (start, state) in cycles, drawing their noise in turn."""
+        count = len(cycles)
+        if self._fast:
+            words = []
+            row = 0
+            while row < count:
+                state = cycles[row][1]
+                end = row + 1
+                while end < count and cycles[end][1] is state:
+                    end += 1
+                found = self._chunked([start for start, _ in cycles[row:end]], state)
+                if found is None:
+                    found = self._decided(cycles[row:end])
+                words += found
+                row = end
+            return words
+        return self._decided(cycles)
+
+    def _decided(self, cycles):
+        """_words() one cycle a row, for any line."""
         count = len(cycles)
         volts = np.empty((count, SLOTS))
         noise = self._draws([state["cal_slc"] for _, state in cycles])
@@ -382,7 +461,8 @@ class SliceModel:
             then, value = self._squelch_state
             if time < then:
                 raise SliceError(f"CKW edge at {time:.4g} s comes before the last one at {then:.4g} s")
-            points = [then] + [edge for edge in self._edges if then < edge < time] + [time]
+            inside = self._edges[bisect.bisect_right(self._edges, then):bisect.bisect_left(self._edges, time)]
+            points = [then] + inside + [time]
             for begin, end in zip(points[:-1], points[1:]):
                 target = self._squelch_target((begin + end) / 2, state)
                 value = squelch.settle(value, target, end - begin, self._tau)
