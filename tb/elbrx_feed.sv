@@ -1,21 +1,33 @@
 // ============================================================================
 // elbrx_feed.sv   deserialiser and squelch inputs played out per CKW
 // ============================================================================
-// A second top level beside elbrx_logic. The closed loop writes one CKW's
-// four deserialiser words and its squelch decision here at once, and this
-// module puts them on the logic's pins at the times that one write a cycle
-// would, so the Python model wakes once a CKW instead of five times.
+// A second top level beside elbrx_logic. The closed loop decides DEPTH CKW
+// of deserialiser words and squelch decisions at once, the later ones on the
+// guess that the logic's controls hold, and this module puts them on the
+// logic's pins at the times that one write a CK2G cycle would. It wakes the
+// loop at the first CKW edge where the guess fails, an OOB report or a change
+// of trained is seen, the loop asks for it, or the entries run out.
 module elbrx_feed;
 
+    localparam int DEPTH      = 8;      // CKW decided by one load
+    localparam int ENTRY      = 97;     // {sq_active, words 4 to 1}
     localparam int WORD_PS    = 500;    // CK2G period
-    localparam int SQUELCH_PS = 30;     // sq_active 100 ps after CKW, which rises 70 ps before the load
+    localparam int SQUELCH_PS = 30;     // sq_active 100 ps after CKW, which rises 70 ps before the entry
+    localparam int CHECK_PS   = 70;     // after CKW, where the loop would read the controls
 
-    // {toggle, sq_active, words 4 to 0}, each word {d_err, d_lsb, d_msb} and word k
-    // due k CK2G cycles after the load; word 0 is driven on the first load only
-    logic [121:0] load;
-    logic         taken = 1'b0;
-    logic [7:0]   d_msb, d_lsb, d_err;
-    logic         sq_active;
+    // {word 0, entries DEPTH-1 to 0}: entry i is for the i-th CKW after the load,
+    // and its word k, {d_err, d_lsb, d_msb}, is due k CK2G cycles after it;
+    // word 0 is driven on the first load only
+    logic [DEPTH * ENTRY + 23:0] load;
+    logic [93:0]                 guess;     // seen while the entries hold; oob_detect is clear
+    logic                        flush = 1'b0;
+    logic                        wake  = 1'b0;
+    logic                        taken = 1'b0;
+    logic                        flushed;
+    logic [7:0]                  d_msb, d_lsb, d_err;
+    logic                        sq_active;
+    integer                      next;
+    time                         loaded_at;
 
     // the logic's controls and flags, read by the loop in one access
     wire [93:0] seen = {elbrx_logic.thr_code, elbrx_logic.fe_trim, elbrx_logic.sq_trim, elbrx_logic.sq_ref,
@@ -23,26 +35,48 @@ module elbrx_feed;
                         elbrx_logic.oob_detect, elbrx_logic.oob_class, elbrx_logic.trained};
 
     // ---- one CKW of inputs -------------------------------------------------
+    // The last word of an entry lands as the next entry starts, so the words
+    // are scheduled as delayed nonblocking updates rather than waited for.
+    task play(input integer index);
+        sq_active             <= #(SQUELCH_PS)  load[ENTRY * index + 96];
+        {d_err, d_lsb, d_msb} <= #(WORD_PS)     load[ENTRY * index +: 24];
+        {d_err, d_lsb, d_msb} <= #(2 * WORD_PS) load[ENTRY * index + 24 +: 24];
+        {d_err, d_lsb, d_msb} <= #(3 * WORD_PS) load[ENTRY * index + 48 +: 24];
+        {d_err, d_lsb, d_msb} <= #(4 * WORD_PS) load[ENTRY * index + 72 +: 24];
+    endtask
+
+    // ---- a load from the loop ----------------------------------------------
     // load is left unknown until the loop's first write, so that write is the
     // first event here. The pins are forced from then on, and sq_active keeps
-    // the value that cocotb last wrote until the first decision. The last word
-    // of a load lands as the next load arrives, so the words are scheduled as
-    // delayed nonblocking updates rather than waited for.
+    // the value that cocotb last wrote until the first decision.
     always @(load) begin
         if (!taken) begin
             taken                 = 1'b1;
-            {d_err, d_lsb, d_msb} = load[23:0];
+            {d_err, d_lsb, d_msb} = load[DEPTH * ENTRY +: 24];
             sq_active             = elbrx_logic.sq_active;
             force elbrx_logic.d_msb     = d_msb;
             force elbrx_logic.d_lsb     = d_lsb;
             force elbrx_logic.d_err     = d_err;
             force elbrx_logic.sq_active = sq_active;
         end
-        sq_active             <= #(SQUELCH_PS) load[120];
-        {d_err, d_lsb, d_msb} <= #(WORD_PS)     load[47:24];
-        {d_err, d_lsb, d_msb} <= #(2 * WORD_PS) load[71:48];
-        {d_err, d_lsb, d_msb} <= #(3 * WORD_PS) load[95:72];
-        {d_err, d_lsb, d_msb} <= #(4 * WORD_PS) load[119:96];
+        loaded_at = $time;
+        flushed   = flush;
+        next      = 1;
+        play(0);
+    end
+
+    // ---- later entries -----------------------------------------------------
+    // A load made at this edge, as the loop's first is, has played its entry.
+    always @(posedge elbrx_logic.ckw) begin
+        #(CHECK_PS);
+        if (taken && $time != loaded_at) begin
+            if (next < DEPTH && seen[93:3] == guess[93:3] && !seen[2] && seen[0] == guess[0]
+                    && flush == flushed) begin
+                play(next);
+                next = next + 1;
+            end else
+                wake = ~wake;
+        end
     end
 
 endmodule

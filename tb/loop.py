@@ -5,7 +5,7 @@ import os
 
 import cocotb
 from cocotb.handle import Immediate
-from cocotb.triggers import RisingEdge, Timer
+from cocotb.triggers import RisingEdge, Timer, ValueChange
 
 import harness as h
 from elbrx import mismatch
@@ -100,12 +100,21 @@ def threshold_error(model, codes, until=None):
 # elbrx_feed's buses
 # ----------------------------------------------------------------------------
 
-def feed_load(now, words, decision, toggle):
-    """elbrx_feed's load: the word of the present cycle, those of the next four, the squelch decision."""
-    load = now[0] | now[1] << 8 | now[2] << 16
-    for later, (msb, lsb, err) in enumerate(words, 1):
-        load |= (msb | lsb << 8 | err << 16) << (24 * later)
-    return load | decision << 120 | toggle << 121
+DEPTH = 8                      # CKW that one load decides, as elbrx_feed.sv holds them
+ENTRY = 97                     # bits of one CKW in the load
+
+
+def feed_load(now, entries):
+    """elbrx_feed's load from the present cycle's word and DEPTH entries of (squelch decision, four words)."""
+    if len(entries) != DEPTH:
+        raise ValueError(f"a load holds {DEPTH} entries, not {len(entries)}")
+    load = (now[0] | now[1] << 8 | now[2] << 16) << (DEPTH * ENTRY)
+    for index, (decision, words) in enumerate(entries):
+        entry = decision << 96
+        for later, (msb, lsb, err) in enumerate(words):
+            entry |= (msb | lsb << 8 | err << 16) << (24 * later)
+        load |= entry << (ENTRY * index)
+    return load
 
 
 def seen_controls(word):
@@ -131,11 +140,15 @@ class Loop:
     Controls change at CKW edges, so they are read 100 ps after each one and
     apply from the next CK2G cycle; the cycle that starts 30 ps before a
     CKW edge and that edge's squelch decision see the controls before it.
-    From the first CK2G cycle that CKW follows, the loop wakes once a CKW,
-    at that cycle's input time, and hands the squelch decision and the
-    words of the next four cycles to elbrx_feed, which drives each at the
-    time that one write a cycle would. The model so runs up to four cycles
-    ahead of the simulator, which cycle_start() allows for.
+
+    From the first CK2G cycle that CKW follows, the loop decides DEPTH CKW at
+    a time: the present one as above, and the next ones on the guess that the
+    controls hold, with the model's state kept before each. elbrx_feed drives
+    every entry at the time that one write a cycle would, and at the first
+    edge where the guess fails (or an OOB report or a change of trained is
+    seen, or the entries run out) wakes the loop, which takes the model back
+    to that edge and decides again. The model so runs ahead of the simulator,
+    which cycle_start() allows for.
     """
 
     def __init__(self, dut, model):
@@ -145,12 +158,21 @@ class Loop:
         if self.feed is None:
             raise RuntimeError("the simulation has no elbrx_feed top level to drive the logic's inputs")
         self.reports = []              # (time ps, class) of every oob_detect pulse
-        self.squelch_toggles = 0       # sq_active changes while cal_sq is set
         self.reports_in_calibration = 0
         self.trained_at = None
+        self._toggles = 0
+        self._active = 0
+        self._hold = 0
+        self._ahead = []               # per guessed edge: (edge ps, model state before it, toggled, decision, hold)
         self._seen = None
         self._present = None
         cocotb.start_soon(self.run())
+
+    @property
+    def squelch_toggles(self):
+        """sq_active changes while cal_sq is set, up to the present CKW edge."""
+        played = [entry for entry in self._ahead if entry[0] + h.INPUT_PS <= h.now_ps()]
+        return self._toggles + sum(entry[2] for entry in played)
 
     async def run(self):
         dut, model = self.dut, self.model
@@ -168,26 +190,66 @@ class Loop:
             await Timer(h.CK2G_PS, "ps")
             edge += h.CK2G_PS
 
-        # one wake a CKW, each deciding the next four cycles
-        active = 0
-        hold = 0
-        toggle = 0
         now = model.ck2g(edge * 1e-12, present)
+        wake = ValueChange(self.feed.wake)
         while True:
-            decision = int(model.ckw((edge + h.CKW_LAG_PS) * 1e-12, present))
-            if present.cal_sq and decision != active:
-                self.squelch_toggles += 1
-            present, flags = self.seen()
-            self.look(present, hold, flags)
-            hold = 64 if present.cal_sq else max(hold - 1, 0)
-            times = [(edge + later * h.CK2G_PS) * 1e-12 for later in (1, 2, 3, 4)]
-            toggle ^= 1
-            # written at once rather than in the ReadWrite phase, which spares a callback
-            self.feed.load.value = Immediate(feed_load(now, model.ck2g_cycles(times, present), decision, toggle))
+            present = self.decide(edge, present, now)
             now = (0, 0, 0)
+            await wake
+            woken = h.now_ps() - h.INPUT_PS
+            self.settle((woken - edge) // h.CKW_PS)
+            edge = woken
+
+    def decide(self, edge, present, now):
+        """Load elbrx_feed at the input time of the CK2G cycle at edge (ps), which CKW follows."""
+        model = self.model
+        decision = int(model.ckw((edge + h.CKW_LAG_PS) * 1e-12, present))
+        if present.cal_sq and decision != self._active:
+            self._toggles += 1
+        present, flags = self.seen()
+        self.look(present, self._hold, flags)
+        self._hold = 64 if present.cal_sq else max(self._hold - 1, 0)
+        self._active = decision
+        entries = [(decision, model.ck2g_cycles(self.cycles(edge), present))]
+
+        # the next edges on the guess that the controls hold
+        self._ahead = []
+        active, hold = decision, self._hold
+        for index in range(1, DEPTH):
+            later = edge + index * h.CKW_PS
+            state = model.checkpoint()
+            decision = int(model.ckw((later + h.CKW_LAG_PS) * 1e-12, present))
+            toggled = present.cal_sq and decision != active
+            hold = 64 if present.cal_sq else max(hold - 1, 0)
+            self._ahead.append((later, state, toggled, decision, hold))
+            entries.append((decision, model.ck2g_cycles(self.cycles(later), present)))
             active = decision
-            await Timer(h.CKW_PS, "ps")
-            edge += h.CKW_PS
+
+        # written at once rather than in the ReadWrite phase, which spares a callback
+        self.feed.guess.value = Immediate(self._seen << 3 | flags[2])
+        self.feed.load.value = Immediate(feed_load(now, entries))
+        return present
+
+    def settle(self, edges):
+        """Keep the guessed entries that elbrx_feed drove before waking the loop `edges` CKW after its load."""
+        if not 1 <= edges <= DEPTH:
+            raise RuntimeError(f"elbrx_feed woke the loop {edges} CKW after its load")
+        kept = self._ahead[:edges - 1]
+        self._toggles += sum(entry[2] for entry in kept)
+        if kept:
+            self._active, self._hold = kept[-1][3], kept[-1][4]
+        if edges < DEPTH:
+            self.model.restore(self._ahead[edges - 1][1])
+        self._ahead = []
+
+    def flush(self):
+        """Have elbrx_feed wake the loop at the next CKW edge, as after a change of model behind it."""
+        self.feed.flush.value = Immediate(1 - int(self.feed.flush.value))
+
+    @staticmethod
+    def cycles(edge):
+        """Model times (s) of the four CK2G cycles that an entry at edge (ps) drives."""
+        return [(edge + later * h.CK2G_PS) * 1e-12 for later in (1, 2, 3, 4)]
 
     def cycle_start(self):
         """Model time (s) of the latest CK2G cycle whose inputs are on the pins by now."""

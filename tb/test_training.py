@@ -130,8 +130,9 @@ async def training_run(dut, options, figures):
 class PartBehindLoop:
     """The model of the part under calibration, swapped between parts while the loop runs on.
 
-    The loop runs the model up to a CKW ahead, so a swap names the CKW edge
-    after which the next part takes over, rather than taking effect when made.
+    The loop runs the model ahead of the simulator, so a swap names the CKW
+    edge after which the next part takes over, rather than taking effect when
+    made, and has the loop decide again from that edge.
     """
 
     def __init__(self):
@@ -152,6 +153,16 @@ class PartBehindLoop:
             raise RuntimeError("the loop's cycles straddle the hand-over to the next part")
         return part.ck2g_cycles(times, controls)
 
+    def checkpoint(self):
+        return self.part, self.following, self.part.checkpoint()
+
+    def restore(self, token):
+        # A hand-over made while the loop ran ahead is undone with it; one named since is kept.
+        part, following, state = token
+        if self.part is not part:
+            self.part, self.following = part, following
+        part.restore(state)
+
     def ckw(self, time, controls):
         return self.at(time).ckw(time, controls)
 
@@ -171,7 +182,7 @@ async def calibration_run(dut, options, figures):
     h.idle_inputs(dut)
     dut.rst_n.value = 0
     await h.start_clocks(dut)
-    loop.Loop(dut, model)
+    closed = loop.Loop(dut, model)
     parts, unfinished, flagged = {}, [], []
     for seed in seeds:
         held = 20
@@ -186,6 +197,7 @@ async def calibration_run(dut, options, figures):
             dut.rst_n.value = 0
             await h.ckw_cycles(dut, 1)
             model.following = (part, h.now_ps() * 1e-12)
+            closed.flush()
             held = 19
         else:
             model.part = part

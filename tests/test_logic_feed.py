@@ -58,15 +58,26 @@ def test_seen_bus_keeps_codes_in_slicer_order():
     assert forward.thr_code == list(range(8)) and backward.thr_code == list(range(7, -1, -1))
 
 
+def test_feed_depth_and_entry_match_the_loop():
+    depth = re.search(r"localparam int DEPTH\s*=\s*(\d+);", FEED)
+    entry = re.search(r"localparam int ENTRY\s*=\s*(\d+);", FEED)
+    assert depth and entry
+    assert (int(depth.group(1)), int(entry.group(1))) == (loop.DEPTH, loop.ENTRY)
+    assert re.search(r"logic\s+\[DEPTH \* ENTRY \+ 23:0\]\s+load;", FEED)
+
+
 def test_load_bus_matches_the_slices_that_elbrx_feed_drives():
-    words = [(0x11 * later, 0x22 + later, 0x80 | later) for later in range(1, 5)]
-    load = loop.feed_load((0x01, 0x02, 0x03), words, 1, 0)
-    slices = [(int(high), int(low)) for high, low in re.findall(r"load\[(\d+):(\d+)\]", FEED)]
-    assert slices == [(24 * index + 23, 24 * index) for index in range(5)]
-    for index, (msb, lsb, err) in enumerate([(0x01, 0x02, 0x03)] + words):
-        assert load >> (24 * index) & 0xFFFFFF == msb | lsb << 8 | err << 16
-    bits = [int(bit) for bit in re.findall(r"load\[(\d+)\];", FEED)]
-    assert bits == [120]
-    assert load >> 120 == 1
-    assert loop.feed_load((0, 0, 0), words, 0, 1) >> 120 == 2
-    assert re.search(r"logic\s+\[121:0\]\s+load;", FEED)
+    # entry i's word k at bits 97 i + 24 (k - 1), its squelch decision at bit 97 i + 96
+    assert re.findall(r"load\[ENTRY \* index(?: \+ (\d+))? \+: 24\]", FEED) == ["", "24", "48", "72"]
+    assert "load[ENTRY * index + 96]" in FEED and "load[DEPTH * ENTRY +: 24]" in FEED
+    entries = [(index % 2, [(index, 0x10 + later, 0x80 | later) for later in range(1, 5)])
+               for index in range(loop.DEPTH)]
+    load = loop.feed_load((0x01, 0x02, 0x03), entries)
+    assert load >> (loop.DEPTH * loop.ENTRY) == 0x030201
+    for index, (decision, words) in enumerate(entries):
+        entry = load >> (loop.ENTRY * index) & ((1 << loop.ENTRY) - 1)
+        assert entry >> 96 == decision
+        for later, (msb, lsb, err) in enumerate(words):
+            assert entry >> (24 * later) & 0xFFFFFF == msb | lsb << 8 | err << 16
+    with pytest.raises(ValueError):
+        loop.feed_load((0, 0, 0), entries[:-1])

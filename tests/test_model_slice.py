@@ -243,6 +243,34 @@ def test_cycles_at_once_match_one_at_a_time(kind):
     assert batched.levels_mv(0) == single.levels_mv(0)
 
 
+@pytest.mark.parametrize("kind", LINES)
+def test_restore_returns_to_the_checkpoint(kind):
+    params = synthetic_params(noise_mv=1.5, fe_noise_mv=2.0)
+    straight = SliceModel(params, NOMINAL, LINES[kind]())
+    guessed = SliceModel(params, NOMINAL, LINES[kind]())
+    held, changed = controls(), controls(codes=[-20, 10, 40, 200])
+
+    # run ahead on a guess across a noise block's end, then take the other branch
+    expected, found = [], []
+    for batch in range(1035):
+        times = [(4 * batch + later) * T2G for later in range(4)]
+        expected += straight.ck2g_cycles(times, held if batch < 1027 else changed)
+        expected.append(straight.ckw(times[0] + 30e-12, held))
+        if batch == 1022:
+            state = guessed.checkpoint()
+        if batch < 1030:
+            found += guessed.ck2g_cycles(times, held)
+            found.append(guessed.ckw(times[0] + 30e-12, held))
+    guessed.restore(state)
+    found = found[:5 * 1022]
+    for batch in range(1022, 1035):
+        times = [(4 * batch + later) * T2G for later in range(4)]
+        found += guessed.ck2g_cycles(times, held if batch < 1027 else changed)
+        found.append(guessed.ckw(times[0] + 30e-12, held))
+    assert found == expected
+    assert guessed.levels_mv(0) == straight.levels_mv(0)
+
+
 def test_levels_until_take_the_cycle_then():
     ahead = SliceModel(synthetic_params(), NOMINAL, Line.data(start=0.0, power_up=0.0))
     behind = SliceModel(synthetic_params(), NOMINAL, Line.data(start=0.0, power_up=0.0))

@@ -18,7 +18,7 @@ SLOTS       = 8             # symbols a CK2G cycle, even slots phase 0
 TONE        = 4e9
 NOISE_BLOCK = 4096          # cycles of noise drawn at once
 STATES_KEPT = 4096          # control settings remembered before the memory is cleared
-DRIVES_KEPT = 8             # latest cycles remembered for levels_mv
+DRIVES_KEPT = 48            # latest cycles remembered for levels_mv, more than a caller runs ahead
 CHUNK       = 32            # cycles decided at once while the controls hold, on a line without bursts or power-up
 GATE_FINE   = 16            # gate waveform samples a symbol
 
@@ -127,6 +127,8 @@ class SliceModel:
         self._rng = np.random.default_rng(noise_seed)
         self._noise = None
         self._drawn = NOISE_BLOCK
+        self._blocks = 0                # noise blocks drawn, and the generator's state before the last
+        self._before_block = None
         self._last = (0.0, None)
         self._chunk = None
         self._driven = deque(maxlen=DRIVES_KEPT)
@@ -240,6 +242,8 @@ class SliceModel:
     def _draw(self, calibrating):
         """Decision noise of the eight slots and four slicers; the front end's is shared by a slot's slicers."""
         if self._drawn >= NOISE_BLOCK:
+            self._before_block = self._rng.bit_generator.state
+            self._blocks += 1
             drawn = self._rng.standard_normal((NOISE_BLOCK, SLOTS, 5))
             own = self._slicer_noise * drawn[:, :, 1:]
             self._noise = (own + self._fe_noise * drawn[:, :, :1], own)
@@ -402,6 +406,30 @@ class SliceModel:
             self._driven.append((time, state))
         self._last = self._driven[-1]
         return self._words(cycles)
+
+    def checkpoint(self):
+        """The model's running state, for restore() after a caller has run it ahead on a guess."""
+        chunk = self._chunk
+        return (tuple(self._history), tuple(self._driven), self._last, self._drawn, self._noise, self._blocks,
+                self._before_block, self._squelch_state, chunk, chunk and chunk["used"])
+
+    def restore(self, token):
+        """Back to a checkpoint, as if no call had been made since it.
+
+        Noise blocks are drawn every NOISE_BLOCK cycles, far more than a
+        caller runs ahead, so at most one block has been drawn since.
+        """
+        history, driven, self._last, self._drawn, noise, blocks, before, self._squelch_state, chunk, used = token
+        if blocks != self._blocks:
+            if blocks != self._blocks - 1:
+                raise SliceError("more than one noise block was drawn since the checkpoint")
+            self._rng.bit_generator.state = self._before_block
+            self._noise, self._blocks, self._before_block = noise, blocks, before
+        self._history = deque(history)
+        self._driven = deque(driven, maxlen=DRIVES_KEPT)
+        self._chunk = chunk
+        if chunk:
+            chunk["used"] = used
 
     # ------------------------------------------------------------------------
     # Squelch
