@@ -20,6 +20,7 @@ SOURCES   = ("elbrx_reset.sv", "elbrx_deser.sv", "elbrx_search.sv", "elbrx_train
              "elbrx_oob.sv", "elbrx_prbs.sv", "elbrx_regs.sv", "elbrx_logic.sv")
 MODULES   = ("test_reset", "test_logic", "test_training")
 FEED      = "elbrx_feed"         # second top level, the closed loop's input driver
+SHARED    = ("test_training", "test_logic")   # modules whose cases share a simulation a worker
 SETTINGS  = "ELBRX_CASE_SETTINGS"
 SIGMA     = 0.020          # V, threshold offset of each input pair
 CASE_LINE = re.compile(r"^@case\s*\n\s*async\s+def\s+(\w+)\s*\(", re.MULTILINE)
@@ -174,9 +175,71 @@ def _run_case(name, module, folder, build_dir, options):
     return record
 
 
+def _run_group(names, module, folder, build_dir, options):
+    """Cases of one module one after another in one simulation, in a worker process.
+
+    Each case keeps its own folder under folder for its settings and result,
+    and the simulation's log is in folder. Returns {name: result dict}; if
+    the simulator fails, every case of the group fails with it.
+    """
+    from cocotb_tools.runner import get_runner
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    every = {}
+    for name in names:
+        case_folder = folder.parent / name
+        case_folder.mkdir(parents=True, exist_ok=True)
+        (case_folder / "result.json").unlink(missing_ok=True)
+        every[name] = dict(options, result=str(case_folder / "result.json"))
+        (case_folder / "settings.json").write_text(json.dumps(every[name], indent=1) + "\n")
+    (folder / "settings.json").write_text(json.dumps({"cases": every}, indent=1) + "\n")
+
+    os.environ.pop("PYTEST_CURRENT_TEST", None)
+    for path in (str(TB), str(ROOT)):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+    try:
+        get_runner("icarus").test(test_module=module, hdl_toplevel=TOP, hdl_toplevel_lang="verilog",
+                                  test_filter=rf"^{module}\.({'|'.join(names)})$", build_dir=build_dir,
+                                  test_dir=folder, results_xml=str(folder / "results.xml"),
+                                  extra_env={SETTINGS: str(folder / "settings.json"), **ONE_THREAD, **REWRITE},
+                                  log_file=folder / "sim.log")
+    except (Exception, SystemExit) as error:
+        crash = f"{type(error).__name__}: {error}"
+    else:
+        crash = ""
+    results = {}
+    for name in names:
+        try:
+            record = read_result(every[name]["result"])
+        except LogicError as error:
+            results[name] = {"case": name, "passed": False, "ran": False, "figures": {},
+                             "message": f"{error}{'; ' + crash if crash else ''}"}
+            continue
+        record["ran"] = not crash
+        if crash:
+            record["passed"] = False
+            record["message"] = f"simulator failed after the case wrote its result: {crash}"
+        results[name] = record
+    return results
+
+
+def groups(names, table, jobs):
+    """Units of work for `jobs` workers: the cases of SHARED modules dealt into one group a worker,
+    then every other case alone, each as (names, module), in the order of names."""
+    units = []
+    for module in SHARED:
+        members = [name for name in names if table[name] == module]
+        units += [(members[index::jobs], module) for index in range(min(jobs, len(members)))]
+    return units + [([name], table[name]) for name in names if table[name] not in SHARED]
+
+
 def run(names, folder, jobs=2, options=None):
     """Run the named cases, `jobs` at a time; returns {name: result dict}.
 
+    The cases of SHARED modules run one after another in one simulation a
+    worker, dealt in the order of names, and every other case in its own.
     A case that could not run has ran = False and passed = False.
     """
     table = cases()
@@ -189,7 +252,29 @@ def run(names, folder, jobs=2, options=None):
     options = dict(options or {})
     options["params"] = str(Path(options.get("params", PARAMS)).resolve())
     build_dir = build(folder)
-    return _run_side_by_side({name: (name, table[name], folder / name, options) for name in names}, build_dir, jobs)
+    results = {}
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        futures = []
+        for index, (members, module) in enumerate(groups(names, table, jobs)):
+            if module in SHARED:
+                futures.append((members, pool.submit(_run_group, members, module, folder / f"{module}_{index}",
+                                                     build_dir, options)))
+            else:
+                name = members[0]
+                futures.append((members, pool.submit(_run_single, name, module, folder / name, build_dir,
+                                                     options)))
+        for members, future in futures:
+            try:
+                results.update(future.result())
+            except Exception as error:
+                for name in members:
+                    results[name] = {"case": name, "passed": False, "ran": False, "figures": {},
+                                     "message": f"worker failed: {type(error).__name__}: {error}"}
+    return results
+
+
+def _run_single(name, module, folder, build_dir, options):
+    return {name: _run_case(name, module, folder, build_dir, options)}
 
 
 def _run_side_by_side(runs, build_dir, jobs):

@@ -20,6 +20,7 @@ module elbrx_feed;
     // word 0 is driven on the first load only
     logic [DEPTH * ENTRY + 23:0] load;
     logic [93:0]                 guess;     // seen while the entries hold; oob_detect is clear
+    logic                        restart = 1'b0;
     logic                        flush = 1'b0;
     logic                        wake  = 1'b0;
     logic                        taken = 1'b0;
@@ -63,6 +64,16 @@ module elbrx_feed;
         flushed   = flush;
         next      = 1;
         play(0);
+    end
+
+    // ---- a later case in the same simulation -------------------------------
+    // The pins go back to cocotb, and the next load is a first one again.
+    always @(restart) begin
+        release elbrx_logic.d_msb;
+        release elbrx_logic.d_lsb;
+        release elbrx_logic.d_err;
+        release elbrx_logic.sq_active;
+        taken = 1'b0;
     end
 
     // ---- later entries -----------------------------------------------------

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
+from cocotb.handle import Immediate
 from cocotb.triggers import RisingEdge, Timer
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,6 +22,8 @@ CKW_LAG_PS  = 30           # CKW rises this long after a CK2G rising edge
 INPUT_PS    = 100          # deserialiser outputs and sq_active change this long after their clock
 CLOCKS_PS   = 1000         # first CK2G edge
 SETTINGS    = "ELBRX_CASE_SETTINGS"
+
+ORIGIN      = 0            # simulation time at which the present case started, ps
 
 # ----------------------------------------------------------------------------
 # Register map
@@ -56,23 +59,39 @@ OUTPUTS = ("thr_code", "fe_trim", "sq_trim", "sq_ref", "cal_slc", "cal_fe", "cal
 # Case settings and results
 # ----------------------------------------------------------------------------
 
-def settings():
-    """Settings of this case, from the JSON file that the runner names."""
+def settings(name):
+    """Settings of case name, from the JSON file that the runner names.
+
+    The file holds one case's settings, or under "cases" those of each
+    case that the simulation runs one after another.
+    """
     path = os.environ.get(SETTINGS)
     if not path:
         return {}
-    return json.loads(Path(path).read_text())
+    found = json.loads(Path(path).read_text())
+    if "cases" in found:
+        return found["cases"].get(name, {})
+    return found
 
 
 def case(function):
     """A cocotb test that records its figures and verdict in the case's result file.
 
     The runner reads only that file, so a case that crashes before writing
-    it is counted as failed.
+    it is counted as failed. Time in the case runs from its own start, and
+    elbrx_feed lets go of the pins that an earlier case in the same
+    simulation left it driving, so each case starts as in a simulation of
+    its own: every flop of the logic is reset by rst_n, which each case
+    asserts before its clocks start.
     """
     @functools.wraps(function)
     async def run(dut):
-        options = settings()
+        global ORIGIN
+        ORIGIN = int(round(cocotb.utils.get_sim_time("ps")))
+        feed = cocotb.tops.get("elbrx_feed")
+        if feed is not None and str(feed.taken.value) == "1":
+            feed.restart.value = Immediate(1 - int(feed.restart.value))
+        options = settings(function.__name__)
         record = {"case": function.__name__, "passed": False, "figures": {}, "message": ""}
         try:
             await function(dut, options, record["figures"])
@@ -113,7 +132,8 @@ async def start_clocks(dut):
 
 
 def now_ps():
-    return int(round(cocotb.utils.get_sim_time("ps")))
+    """Time since the start of the present case."""
+    return int(round(cocotb.utils.get_sim_time("ps"))) - ORIGIN
 
 
 async def ckw_cycles(dut, count):

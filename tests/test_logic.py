@@ -4,6 +4,7 @@
 import json
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -96,6 +97,45 @@ def test_case_result_and_settings_pass_through(monkeypatch, tmp_path):
     fake_runner(monkeypatch, write)
     result = logic._run_case("some_case", "test_logic", tmp_path / "case", tmp_path, {"seed": 7})
     assert result["ran"] is True and result["passed"] is False and result["message"] == "off"
+
+
+def test_group_names_each_case_in_one_settings_file(monkeypatch, tmp_path):
+    seen = {}
+
+    def write(arguments):
+        seen.update(json.loads(Path(arguments["extra_env"][logic.SETTINGS]).read_text()))
+        seen["filter"] = arguments["test_filter"]
+        for name, options in seen["cases"].items():
+            Path(options["result"]).write_text(json.dumps(record(case=name)))
+    fake_runner(monkeypatch, write)
+    results = logic._run_group(["first", "second"], "test_training", tmp_path / "group", tmp_path, {"seed": 3})
+    assert seen["filter"] == r"^test_training\.(first|second)$"
+    assert seen["cases"]["first"]["seed"] == 3
+    assert seen["cases"]["first"]["result"] != seen["cases"]["second"]["result"]
+    assert all(results[name]["ran"] and results[name]["passed"] for name in ("first", "second"))
+
+
+def test_group_crash_fails_every_case(monkeypatch, tmp_path):
+    def crash(arguments):
+        cases = json.loads(Path(arguments["extra_env"][logic.SETTINGS]).read_text())["cases"]
+        Path(cases["first"]["result"]).write_text(json.dumps(record(case="first")))
+        raise SystemExit("vvp died")
+    fake_runner(monkeypatch, crash)
+    results = logic._run_group(["first", "second"], "test_training", tmp_path / "group", tmp_path, {})
+    assert not results["first"]["passed"] and not results["first"]["ran"]
+    assert "after the case wrote its result" in results["first"]["message"]
+    assert not results["second"]["passed"] and not results["second"]["ran"]
+    assert "no result file" in results["second"]["message"]
+
+
+def test_groups_deal_shared_cases_and_leave_the_rest_alone():
+    table = {"a": "test_training", "b": "test_reset", "c": "test_training", "d": "test_logic",
+             "e": "test_training", "f": "test_reset"}
+    units = logic.groups(list(table), table, 2)
+    assert units == [(["a", "e"], "test_training"), (["c"], "test_training"), (["d"], "test_logic"),
+                     (["b"], "test_reset"), (["f"], "test_reset")]
+    assert logic.groups(["e", "a"], table, 1) == [(["e", "a"], "test_training")]
+    assert "test_reset" not in logic.SHARED
 
 
 def test_train_raises_when_the_case_could_not_run(monkeypatch, tmp_path):

@@ -10,6 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tb"))
 
+import harness  # noqa: E402
 import loop  # noqa: E402
 
 FEED  = (ROOT / "tb" / "elbrx_feed.sv").read_text()
@@ -81,3 +82,14 @@ def test_load_bus_matches_the_slices_that_elbrx_feed_drives():
             assert entry >> (24 * later) & 0xFFFFFF == msb | lsb << 8 | err << 16
     with pytest.raises(ValueError):
         loop.feed_load((0, 0, 0), entries[:-1])
+
+
+def test_case_settings_from_one_case_or_from_a_group(monkeypatch, tmp_path):
+    path = tmp_path / "settings.json"
+    monkeypatch.setenv(harness.SETTINGS, str(path))
+    path.write_text('{"seed": 4}')
+    assert harness.settings("training_run") == {"seed": 4}
+    path.write_text('{"cases": {"training_run": {"seed": 5}, "calibration_run": {"seed": 6}}}')
+    assert harness.settings("training_run") == {"seed": 5}
+    assert harness.settings("calibration_run") == {"seed": 6}
+    assert harness.settings("other") == {}
