@@ -1,15 +1,15 @@
 // ============================================================================
 // elbrx_feed.sv   deserialiser and squelch inputs played out per CKW
 // ============================================================================
-// A second top level beside elbrx_logic. The closed loop decides DEPTH CKW
-// of deserialiser words and squelch decisions at once, the later ones on the
+// A second top level beside elbrx_logic. The closed loop decides up to DEPTH
+// CKW of deserialiser words and squelch decisions at once, the later ones on the
 // guess that the logic's controls hold, and this module puts them on the
 // logic's pins at the times that one write a CK2G cycle would. It wakes the
 // loop at the first CKW edge where the guess fails, an OOB report or a change
 // of trained is seen, the loop asks for it, or the entries run out.
 module elbrx_feed;
 
-    localparam int DEPTH      = 8;      // CKW decided by one load
+    localparam int DEPTH      = 16;     // CKW that one load can decide
     localparam int ENTRY      = 97;     // {sq_active, words 4 to 1}
     localparam int WORD_PS    = 500;    // CK2G period
     localparam int SQUELCH_PS = 30;     // sq_active 100 ps after CKW, which rises 70 ps before the entry
@@ -20,6 +20,7 @@ module elbrx_feed;
     // word 0 is driven on the first load only
     logic [DEPTH * ENTRY + 23:0] load;
     logic [93:0]                 guess;     // seen while the entries hold; oob_detect is clear
+    logic [4:0]                  count;     // entries in the load
     logic                        restart = 1'b0;
     logic                        flush = 1'b0;
     logic                        wake  = 1'b0;
@@ -81,7 +82,7 @@ module elbrx_feed;
     always @(posedge elbrx_logic.ckw) begin
         #(CHECK_PS);
         if (taken && $time != loaded_at) begin
-            if (next < DEPTH && seen[93:3] == guess[93:3] && !seen[2] && seen[0] == guess[0]
+            if (next < count && seen[93:3] == guess[93:3] && !seen[2] && seen[0] == guess[0]
                     && flush == flushed) begin
                 play(next);
                 next = next + 1;

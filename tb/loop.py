@@ -100,14 +100,15 @@ def threshold_error(model, codes, until=None):
 # elbrx_feed's buses
 # ----------------------------------------------------------------------------
 
-DEPTH = 8                      # CKW that one load decides, as elbrx_feed.sv holds them
+DEPTH = 16                     # CKW that one load can decide, as elbrx_feed.sv holds them
 ENTRY = 97                     # bits of one CKW in the load
+FIRST = 8                      # entries of the first load
 
 
 def feed_load(now, entries):
-    """elbrx_feed's load from the present cycle's word and DEPTH entries of (squelch decision, four words)."""
-    if len(entries) != DEPTH:
-        raise ValueError(f"a load holds {DEPTH} entries, not {len(entries)}")
+    """elbrx_feed's load from the present cycle's word and up to DEPTH entries of (squelch decision, four words)."""
+    if not 1 <= len(entries) <= DEPTH:
+        raise ValueError(f"a load holds 1 to {DEPTH} entries, not {len(entries)}")
     load = (now[0] | now[1] << 8 | now[2] << 16) << (DEPTH * ENTRY)
     for index, (decision, words) in enumerate(entries):
         entry = decision << 96
@@ -141,14 +142,17 @@ class Loop:
     apply from the next CK2G cycle; the cycle that starts 30 ps before a
     CKW edge and that edge's squelch decision see the controls before it.
 
-    From the first CK2G cycle that CKW follows, the loop decides DEPTH CKW at
-    a time: the present one as above, and the next ones on the guess that the
-    controls hold, with the model's state kept before each. elbrx_feed drives
-    every entry at the time that one write a cycle would, and at the first
-    edge where the guess fails (or an OOB report or a change of trained is
-    seen, or the entries run out) wakes the loop, which takes the model back
-    to that edge and decides again. The model so runs ahead of the simulator,
-    which cycle_start() allows for.
+    From the first CK2G cycle that CKW follows, the loop decides several CKW
+    at a time: the present one as above, and the next ones on the guess that
+    the controls hold, with the model's state kept before each. elbrx_feed
+    drives every entry at the time that one write a cycle would, and at the
+    first edge where the guess fails (or an OOB report or a change of trained
+    is seen, or the entries run out) wakes the loop, which takes the model
+    back to that edge and decides again. The model so runs ahead of the
+    simulator, which cycle_start() allows for. While the controls change
+    every few CKW, as the adaptation changes them, a load holds as many
+    entries as the last change took, so little is decided in vain, and it
+    doubles while they hold.
     """
 
     def __init__(self, dut, model):
@@ -164,6 +168,7 @@ class Loop:
         self._active = 0
         self._hold = 0
         self._ahead = []               # per guessed edge: (edge ps, model state before it, toggled, decision, hold)
+        self._count = FIRST
         self._seen = None
         self._present = None
         cocotb.start_soon(self.run())
@@ -192,21 +197,30 @@ class Loop:
 
         now = model.ck2g(edge * 1e-12, present)
         wake = ValueChange(self.feed.wake)
+        edges = None
         while True:
-            present = self.decide(edge, present, now)
+            present = self.decide(edge, present, now, edges)
             now = (0, 0, 0)
             await wake
             woken = h.now_ps() - h.INPUT_PS
-            self.settle((woken - edge) // h.CKW_PS)
+            edges = (woken - edge) // h.CKW_PS
+            self.settle(edges)
             edge = woken
 
-    def decide(self, edge, present, now):
-        """Load elbrx_feed at the input time of the CK2G cycle at edge (ps), which CKW follows."""
+    def decide(self, edge, present, now, edges=None):
+        """Load elbrx_feed at the input time of the CK2G cycle at edge (ps), which CKW follows.
+
+        present holds the controls of the edge before; edges is the count of
+        CKW since the last load, or None for the first.
+        """
         model = self.model
         decision = int(model.ckw((edge + h.CKW_LAG_PS) * 1e-12, present))
         if present.cal_sq and decision != self._active:
             self._toggles += 1
+        guessed = present
         present, flags = self.seen()
+        if edges is not None:
+            self._count = edges if present is not guessed else min(2 * self._count, DEPTH)
         self.look(present, self._hold, flags)
         self._hold = 64 if present.cal_sq else max(self._hold - 1, 0)
         self._active = decision
@@ -215,7 +229,7 @@ class Loop:
         # the next edges on the guess that the controls hold
         self._ahead = []
         active, hold = decision, self._hold
-        for index in range(1, DEPTH):
+        for index in range(1, self._count):
             later = edge + index * h.CKW_PS
             state = model.checkpoint()
             decision = int(model.ckw((later + h.CKW_LAG_PS) * 1e-12, present))
@@ -227,18 +241,19 @@ class Loop:
 
         # written at once rather than in the ReadWrite phase, which spares a callback
         self.feed.guess.value = Immediate(self._seen << 3 | flags[2])
+        self.feed.count.value = Immediate(len(entries))
         self.feed.load.value = Immediate(feed_load(now, entries))
         return present
 
     def settle(self, edges):
         """Keep the guessed entries that elbrx_feed drove before waking the loop `edges` CKW after its load."""
-        if not 1 <= edges <= DEPTH:
-            raise RuntimeError(f"elbrx_feed woke the loop {edges} CKW after its load")
+        if not 1 <= edges <= len(self._ahead) + 1:
+            raise RuntimeError(f"elbrx_feed woke the loop {edges} CKW after a load of {len(self._ahead) + 1}")
         kept = self._ahead[:edges - 1]
         self._toggles += sum(entry[2] for entry in kept)
         if kept:
             self._active, self._hold = kept[-1][3], kept[-1][4]
-        if edges < DEPTH:
+        if edges <= len(self._ahead):
             self.model.restore(self._ahead[edges - 1][1])
         self._ahead = []
 

@@ -80,8 +80,11 @@ def test_load_bus_matches_the_slices_that_elbrx_feed_drives():
         assert entry >> 96 == decision
         for later, (msb, lsb, err) in enumerate(words):
             assert entry >> (24 * later) & 0xFFFFFF == msb | lsb << 8 | err << 16
-    with pytest.raises(ValueError):
-        loop.feed_load((0, 0, 0), entries[:-1])
+    assert loop.feed_load((0, 0, 0), entries[:3]) == load & ((1 << (3 * loop.ENTRY)) - 1)
+    for wrong in ([], entries + entries[:1]):
+        with pytest.raises(ValueError):
+            loop.feed_load((0, 0, 0), wrong)
+    assert re.search(r"next < count", FEED) and re.search(r"logic\s+\[4:0\]\s+count;", FEED)
 
 
 def test_case_settings_from_one_case_or_from_a_group(monkeypatch, tmp_path):

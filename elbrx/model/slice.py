@@ -18,7 +18,7 @@ SLOTS       = 8             # symbols a CK2G cycle, even slots phase 0
 TONE        = 4e9
 NOISE_BLOCK = 4096          # cycles of noise drawn at once
 STATES_KEPT = 4096          # control settings remembered before the memory is cleared
-DRIVES_KEPT = 48            # latest cycles remembered for levels_mv, more than a caller runs ahead
+DRIVES_KEPT = 96            # latest cycles remembered for levels_mv, more than a caller runs ahead
 CHUNK       = 32            # cycles decided at once while the controls hold, on a line without bursts or power-up
 GATE_FINE   = 16            # gate waveform samples a symbol
 
