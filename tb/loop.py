@@ -151,8 +151,8 @@ class Loop:
     back to that edge and decides again. The model so runs ahead of the
     simulator, which cycle_start() allows for. While the controls change
     every few CKW, as the adaptation changes them, a load holds as many
-    entries as the last change took, so little is decided in vain, and it
-    doubles while they hold.
+    entries as the change before last took, so little is decided in vain,
+    and it doubles while they hold.
     """
 
     def __init__(self, dut, model):
@@ -169,6 +169,8 @@ class Loop:
         self._hold = 0
         self._ahead = []               # per guessed edge: (edge ps, model state before it, toggled, decision, hold)
         self._count = FIRST
+        self._since = 0                # CKW since the controls last changed
+        self._spacings = (0, 0)        # CKW between the last two changes and the two before
         self._seen = None
         self._present = None
         cocotb.start_soon(self.run())
@@ -220,7 +222,14 @@ class Loop:
         guessed = present
         present, flags = self.seen()
         if edges is not None:
-            self._count = edges if present is not guessed else min(2 * self._count, DEPTH)
+            self._since += edges
+            if present is not guessed:
+                # the adaptation's changes come in a repeating pattern of two spacings
+                self._spacings = (self._since, self._spacings[0])
+                self._since = 0
+                self._count = min(self._spacings[1] or self._spacings[0], DEPTH)
+            else:
+                self._count = min(2 * self._count, DEPTH)
         self.look(present, self._hold, flags)
         self._hold = 64 if present.cal_sq else max(self._hold - 1, 0)
         self._active = decision
