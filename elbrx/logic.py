@@ -92,21 +92,26 @@ def read_result(path):
 # Build and run
 # ----------------------------------------------------------------------------
 
-# the cases that run longest, longest first, from a run of every case
-LONGEST = ("top_level_beyond_the_error_slicer_is_flagged", "line_that_never_idles",
-           "power_up_with_early_release_is_flagged", "oob_sequence_then_data_trains", "squelch_offset_positive",
-           "nominal_training_meets_thresholds", "power_up_with_reset_held_1_ms_trains",
-           "front_end_offset_small_negative", "training_run", "slicer_offsets_4_sigma_train",
-           "levels_30_percent_high_train", "oob_run_spacing", "adaptation_without_convergence_is_flagged",
-           "squelch_offset_negative", "front_end_offset_small_positive", "idle_line_then_data_trains",
-           "front_end_offset_4_sigma", "oob_run_timing", "front_end_offset_3_sigma", "levels_30_percent_low_train",
-           "calibration_failure_sets_fail_bit")
+# seconds of the cases that run longest, from a run of every case through signoff sim
+LONGEST = {
+    "top_level_beyond_the_error_slicer_is_flagged": 28.2, "line_that_never_idles":                  14.8,
+    "power_up_with_early_release_is_flagged":       10.1, "oob_sequence_then_data_trains":          10.1,
+    "idle_line_then_data_trains":                    9.9, "squelch_offset_negative":                 9.8,
+    "squelch_offset_positive":                       9.7, "power_up_with_reset_held_1_ms_trains":    9.6,
+    "nominal_training_meets_thresholds":             8.7, "training_run":                            8.7,
+    "levels_30_percent_high_train":                  8.4, "front_end_offset_small_negative":         8.3,
+    "slicer_offsets_4_sigma_train":                  8.3, "front_end_offset_small_positive":         7.9,
+    "front_end_offset_3_sigma":                      6.8, "front_end_offset_4_sigma":                6.8,
+    "adaptation_without_convergence_is_flagged":     6.7, "oob_run_timing":                          5.8,
+    "oob_run_spacing":                               5.7, "levels_30_percent_low_train":             5.7,
+    "calibration_failure_sets_fail_bit":             4.8, "oob_timing_mode_windows":                 2.3,
+    "prbs_locks_at_every_alignment":                 2.1, "oob_spacing_mode_windows":                1.5,
+}
 
 
 def longest_first(names):
-    """names with those of LONGEST first in its order, then the rest in their own order."""
-    rank = {name: index for index, name in enumerate(LONGEST)}
-    return sorted(names, key=lambda name: rank.get(name, len(rank)))
+    """names with those of LONGEST first, longest first, then the rest in their own order."""
+    return sorted(names, key=lambda name: -LONGEST.get(name, 0.0))
 
 
 def cpu_seconds():
@@ -226,12 +231,21 @@ def _run_group(names, module, folder, build_dir, options):
 
 
 def groups(names, table, jobs):
-    """Units of work for `jobs` workers: the cases of SHARED modules dealt into one group a worker,
-    then every other case alone, each as (names, module), in the order of names."""
+    """Units of work for `jobs` workers, each as (names, module).
+
+    The cases of each SHARED module are dealt in the order of names into one
+    group a worker, each to the group with the least of LONGEST's seconds so
+    far (a case it does not list counting as none), or of cases on a tie,
+    and every other case is a unit of its own.
+    """
     units = []
     for module in SHARED:
         members = [name for name in names if table[name] == module]
-        units += [(members[index::jobs], module) for index in range(min(jobs, len(members)))]
+        dealt = [[] for _ in range(min(jobs, len(members)))]
+        for name in members:
+            lightest = min(dealt, key=lambda group: (sum(LONGEST.get(member, 0.0) for member in group), len(group)))
+            lightest.append(name)
+        units += [(group, module) for group in dealt]
     return units + [([name], table[name]) for name in names if table[name] not in SHARED]
 
 

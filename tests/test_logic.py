@@ -180,6 +180,14 @@ def test_longest_cases_are_sent_first():
     assert set(logic.LONGEST) <= set(logic.cases())
 
 
+def test_shared_cases_are_dealt_to_the_lighter_group(monkeypatch):
+    monkeypatch.setattr(logic, "LONGEST", {"a": 10.0, "c": 4.0, "e": 3.0, "g": 2.0})
+    table = dict.fromkeys("aceg", "test_training")
+    assert logic.groups(list("aceg"), table, 2) == [(["a"], "test_training"), (["c", "e", "g"], "test_training")]
+    monkeypatch.setattr(logic, "LONGEST", {"a": 1.0, "c": 4.0, "e": 3.0, "g": 2.0})
+    assert logic.groups(list("ceag"), table, 2) == [(["c", "g"], "test_training"), (["e", "a"], "test_training")]
+
+
 def test_cpu_seconds_count_a_finished_child():
     # the child spins until its own CPU clock reads 0.4 s, then exits and is waited for
     spin = "import time\nwhile time.process_time() < 0.4:\n    pass\n"
