@@ -266,9 +266,9 @@ The model's parameters come from block simulations that each bench makes at its 
    The sign-sign update settles where half of a level's samples lie above the error slicer, which is the median of that level's cluster, while the threshold row measures from the mean of each level. The clusters are skewed by the residual interference, and at peaking code 3 the mid threshold sat below the midpoint of the inner levels' means by 1.8 mV at tt and 5.3 mV at ss (model, noise-free PRBS7 clusters of the tt and ss parameter sets of the CI run on commit 2863333), which left the worst threshold 5.75 mV from its midpoint at ss (``model`` bench, four parts), inside the 6 mV row by 0.25 mV. At code 2 (note 3.8) the clusters are less skewed: the same difference is 0.5 mV at tt and 1.4 mV at ss (parameter sets of ``bench/model.py`` at tt and ``signoff sim ... model --corner ss``), and the worst threshold at ss came to 4.85 mV (CI run on commit 4a4709e), a high threshold of phase 180, more than the median's bias explains; the loop's dither and the calibration residues of the data and error slicers are the likely rest, which no run has separated. An estimate of the mean (a dithered error slicer) would remove the rest of the bias; it has not been tried, because by an estimate a dither wide enough to cover a cluster (about ±30 codes) lengthens the loop's time constant to about 2000 updates, 16 µs at one update per four CKW, past what the 20 µs row leaves.
 
 8.10 Logic bench over its CPU budget
-   The ``logic`` bench took 766 CPU seconds on an idle machine (about 950 s in the CI run) against a budget of 480 s. cocotb had pytest rewrite the asserts of every module that a case imported, scipy included, which cost about 5 s at the start of each case. The closed loop woke Python five times a CKW and wrote the three deserialiser inputs on every CK2G cycle, and each case started its own simulator and imported the model again. The asserts are now rewritten in the test modules only. A second top level (``tb/elbrx_feed.sv``) puts the inputs on the pins from one write of several CKW, decided ahead on the guess that the logic's controls hold, and wakes the loop only where the guess fails, an OOB report or a change of ``trained`` comes, or the entries run out. The model is then taken back to its checkpoint at that edge. The cases of the training and register modules run one after another in one simulator a worker, each from its own time origin and reset. Every case's figures are unchanged, and the bench took 222 to 266 CPU seconds in runs of ``bench/logic.py`` with other work on the machine.
+   The ``logic`` bench took 766 CPU seconds on an idle machine (about 950 s in the CI run) against a budget of 480 s. cocotb had pytest rewrite the asserts of every module that a case imported, scipy included, which cost about 5 s at the start of each case. The closed loop woke Python five times a CKW and wrote the three deserialiser inputs on every CK2G cycle, and each case started its own simulator and imported the model again. The asserts are now rewritten in the test modules only. A second top level (``tb/elbrx_feed.sv``) puts the inputs on the pins from one write of several CKW, decided ahead on the guess that the logic's controls hold, and wakes the loop only where the guess fails, an OOB report or a change of ``trained`` comes, or the entries run out. The model is then taken back to its checkpoint at that edge. The cases of the training and register modules run one after another in one simulator a worker, each from its own time origin and reset. Every case's figures are unchanged. The bench took 205 to 266 CPU seconds in runs of ``bench/logic.py`` with other work on the machine, and 0.51 to 0.54 of the CPU time of the earlier testbench when the two ran side by side, one job each, so a CI run as loaded as the one above would take about 490 s.
 
-   What remains is mostly Icarus. The PRBS checker's reference recurrence is written as 64 one-bit assignments, and Icarus converts the whole 71-bit chain for each of its 128 bit selects at every step of the recurrence, which is about a third of the bench while the checker is locked (a copy with the recurrence in one function, measured and not kept, took 322 against 477 CPU seconds at an earlier stage of this work). The RTL is not changed for test speed.
+   What remains is almost all Icarus. The PRBS checker's reference recurrence is written as 64 one-bit assignments, and Icarus converts the whole 71-bit chain for each of its 128 bit selects at every step of the recurrence, which is about a third of the bench while the checker is locked (a copy with the recurrence in one function, measured and not kept, took 322 against 477 CPU seconds at an earlier stage of this work). The RTL is not changed for test speed.
 
 9 Offset bench
 ==============
