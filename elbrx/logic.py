@@ -5,6 +5,7 @@ import argparse
 import json
 import os
 import re
+import resource
 import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
@@ -18,12 +19,18 @@ PARAMS    = TB / "model_tt.toml"
 SOURCES   = ("elbrx_reset.sv", "elbrx_deser.sv", "elbrx_search.sv", "elbrx_train.sv",
              "elbrx_oob.sv", "elbrx_prbs.sv", "elbrx_regs.sv", "elbrx_logic.sv")
 MODULES   = ("test_reset", "test_logic", "test_training")
+FEED      = "elbrx_feed"         # second top level, the closed loop's input driver
+SHARED    = ("test_training", "test_logic")   # modules whose cases share a simulation a worker
 SETTINGS  = "ELBRX_CASE_SETTINGS"
 SIGMA     = 0.020          # V, threshold offset of each input pair
 CASE_LINE = re.compile(r"^@case\s*\n\s*async\s+def\s+(\w+)\s*\(", re.MULTILINE)
 
 # numpy's thread pool would spin on every core of a shared machine for no gain
 ONE_THREAD = {"OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1", "MKL_NUM_THREADS": "1"}
+
+# cocotb's default pattern has pytest rewrite the asserts of every module the
+# case imports, scipy included, which costs seconds at each start
+REWRITE = {"COCOTB_REWRITE_ASSERTION_FILES": "test_*.py"}
 
 # Yosys log lines that fail synthesis whatever its exit code. read_slang turns
 # an incomplete always_comb into a logic loop, not a $dlatch.
@@ -85,6 +92,35 @@ def read_result(path):
 # Build and run
 # ----------------------------------------------------------------------------
 
+# seconds of the cases that run longest, from a run of every case through signoff sim
+LONGEST = {
+    "top_level_beyond_the_error_slicer_is_flagged": 28.2, "line_that_never_idles":                  14.8,
+    "power_up_with_early_release_is_flagged":       10.1, "oob_sequence_then_data_trains":          10.1,
+    "idle_line_then_data_trains":                    9.9, "squelch_offset_negative":                 9.8,
+    "squelch_offset_positive":                       9.7, "power_up_with_reset_held_1_ms_trains":    9.6,
+    "nominal_training_meets_thresholds":             8.7, "training_run":                            8.7,
+    "levels_30_percent_high_train":                  8.4, "front_end_offset_small_negative":         8.3,
+    "slicer_offsets_4_sigma_train":                  8.3, "front_end_offset_small_positive":         7.9,
+    "front_end_offset_3_sigma":                      6.8, "front_end_offset_4_sigma":                6.8,
+    "adaptation_without_convergence_is_flagged":     6.7, "oob_run_timing":                          5.8,
+    "oob_run_spacing":                               5.7, "levels_30_percent_low_train":             5.7,
+    "calibration_failure_sets_fail_bit":             4.8, "oob_timing_mode_windows":                 2.3,
+    "prbs_locks_at_every_alignment":                 2.1, "oob_spacing_mode_windows":                1.5,
+}
+
+
+def longest_first(names):
+    """names with those of LONGEST first, longest first, then the rest in their own order."""
+    return sorted(names, key=lambda name: -LONGEST.get(name, 0.0))
+
+
+def cpu_seconds():
+    """User and system CPU seconds of this process and of every child process it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def build(folder):
     """Compile the RTL for Icarus once into folder/sim_build; returns that folder."""
     from cocotb_tools.runner import get_runner
@@ -94,8 +130,11 @@ def build(folder):
     target = folder / "sim_build"
     log = folder / "build.log"
     try:
-        get_runner("icarus").build(sources=sources(), hdl_toplevel=TOP, build_dir=target, always=True,
-                                   timescale=("1ps", "1ps"), log_file=log)
+        feed = TB / f"{FEED}.sv"
+        if not feed.is_file():
+            raise LogicError(f"testbench source {feed} is missing")
+        get_runner("icarus").build(sources=sources() + [feed], hdl_toplevel=TOP, build_dir=target, always=True,
+                                   build_args=["-s", FEED], timescale=("1ps", "1ps"), log_file=log)
     except (Exception, SystemExit) as error:
         raise LogicError(f"Icarus build failed ({error}); see {log}") from error
     if not (target / "sim.vvp").is_file():
@@ -123,7 +162,7 @@ def _run_case(name, module, folder, build_dir, options):
         get_runner("icarus").test(test_module=module, hdl_toplevel=TOP, hdl_toplevel_lang="verilog",
                                   test_filter=rf"^{module}\.{name}$", build_dir=build_dir, test_dir=folder,
                                   results_xml=str(folder / "results.xml"),
-                                  extra_env={SETTINGS: str(folder / "settings.json"), **ONE_THREAD},
+                                  extra_env={SETTINGS: str(folder / "settings.json"), **ONE_THREAD, **REWRITE},
                                   log_file=folder / "sim.log")
     except (Exception, SystemExit) as error:
         crash = f"{type(error).__name__}: {error}"
@@ -141,9 +180,80 @@ def _run_case(name, module, folder, build_dir, options):
     return record
 
 
+def _run_group(names, module, folder, build_dir, options):
+    """Cases of one module one after another in one simulation, in a worker process.
+
+    Each case keeps its own folder under folder for its settings and result,
+    and the simulation's log is in folder. Returns {name: result dict}; if
+    the simulator fails, every case of the group fails with it.
+    """
+    from cocotb_tools.runner import get_runner
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    every = {}
+    for name in names:
+        case_folder = folder.parent / name
+        case_folder.mkdir(parents=True, exist_ok=True)
+        (case_folder / "result.json").unlink(missing_ok=True)
+        every[name] = dict(options, result=str(case_folder / "result.json"))
+        (case_folder / "settings.json").write_text(json.dumps(every[name], indent=1) + "\n")
+    (folder / "settings.json").write_text(json.dumps({"cases": every}, indent=1) + "\n")
+
+    os.environ.pop("PYTEST_CURRENT_TEST", None)
+    for path in (str(TB), str(ROOT)):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+    try:
+        get_runner("icarus").test(test_module=module, hdl_toplevel=TOP, hdl_toplevel_lang="verilog",
+                                  test_filter=rf"^{module}\.({'|'.join(names)})$", build_dir=build_dir,
+                                  test_dir=folder, results_xml=str(folder / "results.xml"),
+                                  extra_env={SETTINGS: str(folder / "settings.json"), **ONE_THREAD, **REWRITE},
+                                  log_file=folder / "sim.log")
+    except (Exception, SystemExit) as error:
+        crash = f"{type(error).__name__}: {error}"
+    else:
+        crash = ""
+    results = {}
+    for name in names:
+        try:
+            record = read_result(every[name]["result"])
+        except LogicError as error:
+            results[name] = {"case": name, "passed": False, "ran": False, "figures": {},
+                             "message": f"{error}{'; ' + crash if crash else ''}"}
+            continue
+        record["ran"] = not crash
+        if crash:
+            record["passed"] = False
+            record["message"] = f"simulator failed after the case wrote its result: {crash}"
+        results[name] = record
+    return results
+
+
+def groups(names, table, jobs):
+    """Units of work for `jobs` workers, each as (names, module).
+
+    The cases of each SHARED module are dealt in the order of names into one
+    group a worker, each to the group with the least of LONGEST's seconds so
+    far (a case it does not list counting as none), or of cases on a tie,
+    and every other case is a unit of its own.
+    """
+    units = []
+    for module in SHARED:
+        members = [name for name in names if table[name] == module]
+        dealt = [[] for _ in range(min(jobs, len(members)))]
+        for name in members:
+            lightest = min(dealt, key=lambda group: (sum(LONGEST.get(member, 0.0) for member in group), len(group)))
+            lightest.append(name)
+        units += [(group, module) for group in dealt]
+    return units + [([name], table[name]) for name in names if table[name] not in SHARED]
+
+
 def run(names, folder, jobs=2, options=None):
     """Run the named cases, `jobs` at a time; returns {name: result dict}.
 
+    The cases of SHARED modules run one after another in one simulation a
+    worker, dealt in the order of names, and every other case in its own.
     A case that could not run has ran = False and passed = False.
     """
     table = cases()
@@ -156,7 +266,29 @@ def run(names, folder, jobs=2, options=None):
     options = dict(options or {})
     options["params"] = str(Path(options.get("params", PARAMS)).resolve())
     build_dir = build(folder)
-    return _run_side_by_side({name: (name, table[name], folder / name, options) for name in names}, build_dir, jobs)
+    results = {}
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        futures = []
+        for index, (members, module) in enumerate(groups(names, table, jobs)):
+            if module in SHARED:
+                futures.append((members, pool.submit(_run_group, members, module, folder / f"{module}_{index}",
+                                                     build_dir, options)))
+            else:
+                name = members[0]
+                futures.append((members, pool.submit(_run_single, name, module, folder / name, build_dir,
+                                                     options)))
+        for members, future in futures:
+            try:
+                results.update(future.result())
+            except Exception as error:
+                for name in members:
+                    results[name] = {"case": name, "passed": False, "ran": False, "figures": {},
+                                     "message": f"worker failed: {type(error).__name__}: {error}"}
+    return results
+
+
+def _run_single(name, module, folder, build_dir, options):
+    return {name: _run_case(name, module, folder, build_dir, options)}
 
 
 def _run_side_by_side(runs, build_dir, jobs):

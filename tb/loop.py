@@ -4,7 +4,8 @@
 import os
 
 import cocotb
-from cocotb.triggers import RisingEdge, Timer
+from cocotb.handle import Immediate
+from cocotb.triggers import RisingEdge, Timer, ValueChange
 
 import harness as h
 from elbrx import mismatch
@@ -82,17 +83,52 @@ def nominal(params):
             "curve": [int(round(8 * curve[-256 + 16 * index])) for index in range(33)]}
 
 
-def threshold_error(model, codes):
+def threshold_error(model, codes, until=None):
     """Largest distance of a data threshold from its level midpoint, mV, and each one."""
     worst, errors = 0.0, []
     for phase in (0, 1):
-        levels = model.levels_mv(phase)
+        levels = model.levels_mv(phase, until)
         for slicer in range(3):
             middle = (levels[slicer] + levels[slicer + 1]) / 2
             error = model.threshold_mv(4 * phase + slicer, codes[4 * phase + slicer]) - middle
             errors.append(round(error, 3))
             worst = max(worst, abs(error))
     return worst, errors
+
+
+# ----------------------------------------------------------------------------
+# elbrx_feed's buses
+# ----------------------------------------------------------------------------
+
+DEPTH = 16                     # CKW that one load can decide, as elbrx_feed.sv holds them
+ENTRY = 97                     # bits of one CKW in the load
+FIRST = 8                      # entries of the first load
+
+
+def feed_load(now, entries):
+    """elbrx_feed's load from the present cycle's word and up to DEPTH entries of (squelch decision, four words)."""
+    if not 1 <= len(entries) <= DEPTH:
+        raise ValueError(f"a load holds 1 to {DEPTH} entries, not {len(entries)}")
+    load = (now[0] | now[1] << 8 | now[2] << 16) << (DEPTH * ENTRY)
+    for index, (decision, words) in enumerate(entries):
+        entry = decision << 96
+        for later, (msb, lsb, err) in enumerate(words):
+            entry |= (msb | lsb << 8 | err << 16) << (24 * later)
+        load |= entry << (ENTRY * index)
+    return load
+
+
+def seen_controls(word):
+    """Controls from elbrx_feed's seen bus, less its three flag bits."""
+    setting = word >> 3
+    return Controls(thr_code=h.codes(setting >> 19), fe_trim=setting >> 13 & 0x3F, sq_trim=setting >> 7 & 0x3F,
+                    sq_ref=setting >> 5 & 3, cal_slc=bool(setting >> 4 & 1), cal_fe=bool(setting >> 3 & 1),
+                    cal_sq=bool(setting >> 2 & 1), ctle_peak=setting & 3)
+
+
+def seen_flags(word):
+    """(oob_detect, oob_class, trained) from elbrx_feed's seen bus."""
+    return word >> 2 & 1, word >> 1 & 1, word & 1
 
 
 # ----------------------------------------------------------------------------
@@ -105,17 +141,45 @@ class Loop:
     Controls change at CKW edges, so they are read 100 ps after each one and
     apply from the next CK2G cycle; the cycle that starts 30 ps before a
     CKW edge and that edge's squelch decision see the controls before it.
-    One timer a CK2G cycle keeps the loop cheap, since the clocks never move.
+
+    From the first CK2G cycle that CKW follows, the loop decides several CKW
+    at a time: the present one as above, and the next ones on the guess that
+    the controls hold, with the model's state kept before each. elbrx_feed
+    drives every entry at the time that one write a cycle would, and at the
+    first edge where the guess fails (or an OOB report or a change of trained
+    is seen, or the entries run out) wakes the loop, which takes the model
+    back to that edge and decides again. The model so runs ahead of the
+    simulator, which cycle_start() allows for. While the controls change
+    every few CKW, as the adaptation changes them, a load holds as many
+    entries as the change before last took, so little is decided in vain,
+    and it doubles while they hold.
     """
 
     def __init__(self, dut, model):
         self.dut = dut
         self.model = model
+        self.feed = cocotb.tops.get("elbrx_feed")
+        if self.feed is None:
+            raise RuntimeError("the simulation has no elbrx_feed top level to drive the logic's inputs")
         self.reports = []              # (time ps, class) of every oob_detect pulse
-        self.squelch_toggles = 0       # sq_active changes while cal_sq is set
         self.reports_in_calibration = 0
         self.trained_at = None
+        self._toggles = 0
+        self._active = 0
+        self._hold = 0
+        self._ahead = []               # per guessed edge: (edge ps, model state before it, toggled, decision, hold)
+        self._count = FIRST
+        self._since = 0                # CKW since the controls last changed
+        self._spacings = (0, 0)        # CKW between the last two changes and the two before
+        self._seen = None
+        self._present = None
         cocotb.start_soon(self.run())
+
+    @property
+    def squelch_toggles(self):
+        """sq_active changes while cal_sq is set, up to the present CKW edge."""
+        played = [entry for entry in self._ahead if entry[0] + h.INPUT_PS <= h.now_ps()]
+        return self._toggles + sum(entry[2] for entry in played)
 
     async def run(self):
         dut, model = self.dut, self.model
@@ -123,36 +187,115 @@ class Loop:
         edge = h.now_ps()
         await Timer(h.INPUT_PS, "ps")
         present = controls(dut)
-        active = 0
-        hold = 0
-        while True:
+
+        # cycles ahead of the first one that CKW follows, one write each
+        while ((edge - h.CLOCKS_PS) // h.CK2G_PS) % 4:
             msb, lsb, err = model.ck2g(edge * 1e-12, present)
             dut.d_msb.value = msb
             dut.d_lsb.value = lsb
             dut.d_err.value = err
-            if ((edge - h.CLOCKS_PS) // h.CK2G_PS) % 4 == 0:
-                decision = int(model.ckw((edge + h.CKW_LAG_PS) * 1e-12, present))
-                if present.cal_sq and decision != active:
-                    self.squelch_toggles += 1
-                present = controls(dut)
-                self.look(present, hold)
-                hold = 64 if present.cal_sq else max(hold - 1, 0)
-                await Timer(h.CKW_LAG_PS, "ps")
-                dut.sq_active.value = decision
-                active = decision
-                await Timer(h.CK2G_PS - h.CKW_LAG_PS, "ps")
-            else:
-                await Timer(h.CK2G_PS, "ps")
+            await Timer(h.CK2G_PS, "ps")
             edge += h.CK2G_PS
 
-    def look(self, present, hold):
+        now = model.ck2g(edge * 1e-12, present)
+        wake = ValueChange(self.feed.wake)
+        edges = None
+        while True:
+            present = self.decide(edge, present, now, edges)
+            now = (0, 0, 0)
+            await wake
+            woken = h.now_ps() - h.INPUT_PS
+            edges = (woken - edge) // h.CKW_PS
+            self.settle(edges)
+            edge = woken
+
+    def decide(self, edge, present, now, edges=None):
+        """Load elbrx_feed at the input time of the CK2G cycle at edge (ps), which CKW follows.
+
+        present holds the controls of the edge before; edges is the count of
+        CKW since the last load, or None for the first.
+        """
+        model = self.model
+        decision = int(model.ckw((edge + h.CKW_LAG_PS) * 1e-12, present))
+        if present.cal_sq and decision != self._active:
+            self._toggles += 1
+        guessed = present
+        present, flags = self.seen()
+        if edges is not None:
+            self._since += edges
+            if present is not guessed:
+                # the adaptation's changes come in a repeating pattern of two spacings
+                self._spacings = (self._since, self._spacings[0])
+                self._since = 0
+                self._count = min(self._spacings[1] or self._spacings[0], DEPTH)
+            else:
+                self._count = min(2 * self._count, DEPTH)
+        self.look(present, self._hold, flags)
+        self._hold = 64 if present.cal_sq else max(self._hold - 1, 0)
+        self._active = decision
+        entries = [(decision, model.ck2g_cycles(self.cycles(edge), present))]
+
+        # the next edges on the guess that the controls hold
+        self._ahead = []
+        active, hold = decision, self._hold
+        for index in range(1, self._count):
+            later = edge + index * h.CKW_PS
+            state = model.checkpoint()
+            decision = int(model.ckw((later + h.CKW_LAG_PS) * 1e-12, present))
+            toggled = present.cal_sq and decision != active
+            hold = 64 if present.cal_sq else max(hold - 1, 0)
+            self._ahead.append((later, state, toggled, decision, hold))
+            entries.append((decision, model.ck2g_cycles(self.cycles(later), present)))
+            active = decision
+
+        # written at once rather than in the ReadWrite phase, which spares a callback
+        self.feed.guess.value = Immediate(self._seen << 3 | flags[2])
+        self.feed.count.value = Immediate(len(entries))
+        self.feed.load.value = Immediate(feed_load(now, entries))
+        return present
+
+    def settle(self, edges):
+        """Keep the guessed entries that elbrx_feed drove before waking the loop `edges` CKW after its load."""
+        if not 1 <= edges <= len(self._ahead) + 1:
+            raise RuntimeError(f"elbrx_feed woke the loop {edges} CKW after a load of {len(self._ahead) + 1}")
+        kept = self._ahead[:edges - 1]
+        self._toggles += sum(entry[2] for entry in kept)
+        if kept:
+            self._active, self._hold = kept[-1][3], kept[-1][4]
+        if edges <= len(self._ahead):
+            self.model.restore(self._ahead[edges - 1][1])
+        self._ahead = []
+
+    def flush(self):
+        """Have elbrx_feed wake the loop at the next CKW edge, as after a change of model behind it."""
+        self.feed.flush.value = Immediate(1 - int(self.feed.flush.value))
+
+    @staticmethod
+    def cycles(edge):
+        """Model times (s) of the four CK2G cycles that an entry at edge (ps) drives."""
+        return [(edge + later * h.CK2G_PS) * 1e-12 for later in (1, 2, 3, 4)]
+
+    def cycle_start(self):
+        """Model time (s) of the latest CK2G cycle whose inputs are on the pins by now."""
+        edge = h.CLOCKS_PS + (h.now_ps() - h.INPUT_PS - h.CLOCKS_PS) // h.CK2G_PS * h.CK2G_PS
+        return edge * 1e-12
+
+    def seen(self):
+        """Controls and (oob_detect, oob_class, trained) from elbrx_feed's one wide read."""
+        word = int(self.feed.seen.value)
+        if word >> 3 != self._seen:
+            self._seen = word >> 3
+            self._present = seen_controls(word)
+        return self._present, seen_flags(word)
+
+    def look(self, present, hold, flags):
         """Registered outputs just after a CKW edge."""
-        dut = self.dut
-        if int(dut.oob_detect.value):
-            self.reports.append((h.now_ps(), int(dut.oob_class.value)))
+        detect, klass, trained = flags
+        if detect:
+            self.reports.append((h.now_ps(), klass))
             if present.cal_slc or present.cal_fe or present.cal_sq or hold:
                 self.reports_in_calibration += 1
-        if self.trained_at is None and int(dut.trained.value):
+        if self.trained_at is None and trained:
             self.trained_at = h.now_ps()
 
 

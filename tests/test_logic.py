@@ -2,6 +2,9 @@
 # test_logic.py   logic runner: results, cases and synthesis log
 # ============================================================================
 import json
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
@@ -96,6 +99,45 @@ def test_case_result_and_settings_pass_through(monkeypatch, tmp_path):
     assert result["ran"] is True and result["passed"] is False and result["message"] == "off"
 
 
+def test_group_names_each_case_in_one_settings_file(monkeypatch, tmp_path):
+    seen = {}
+
+    def write(arguments):
+        seen.update(json.loads(Path(arguments["extra_env"][logic.SETTINGS]).read_text()))
+        seen["filter"] = arguments["test_filter"]
+        for name, options in seen["cases"].items():
+            Path(options["result"]).write_text(json.dumps(record(case=name)))
+    fake_runner(monkeypatch, write)
+    results = logic._run_group(["first", "second"], "test_training", tmp_path / "group", tmp_path, {"seed": 3})
+    assert seen["filter"] == r"^test_training\.(first|second)$"
+    assert seen["cases"]["first"]["seed"] == 3
+    assert seen["cases"]["first"]["result"] != seen["cases"]["second"]["result"]
+    assert all(results[name]["ran"] and results[name]["passed"] for name in ("first", "second"))
+
+
+def test_group_crash_fails_every_case(monkeypatch, tmp_path):
+    def crash(arguments):
+        cases = json.loads(Path(arguments["extra_env"][logic.SETTINGS]).read_text())["cases"]
+        Path(cases["first"]["result"]).write_text(json.dumps(record(case="first")))
+        raise SystemExit("vvp died")
+    fake_runner(monkeypatch, crash)
+    results = logic._run_group(["first", "second"], "test_training", tmp_path / "group", tmp_path, {})
+    assert not results["first"]["passed"] and not results["first"]["ran"]
+    assert "after the case wrote its result" in results["first"]["message"]
+    assert not results["second"]["passed"] and not results["second"]["ran"]
+    assert "no result file" in results["second"]["message"]
+
+
+def test_groups_deal_shared_cases_and_leave_the_rest_alone():
+    table = {"a": "test_training", "b": "test_reset", "c": "test_training", "d": "test_logic",
+             "e": "test_training", "f": "test_reset"}
+    units = logic.groups(list(table), table, 2)
+    assert units == [(["a", "e"], "test_training"), (["c"], "test_training"), (["d"], "test_logic"),
+                     (["b"], "test_reset"), (["f"], "test_reset")]
+    assert logic.groups(["e", "a"], table, 1) == [(["e", "a"], "test_training")]
+    assert "test_reset" not in logic.SHARED
+
+
 def test_train_raises_when_the_case_could_not_run(monkeypatch, tmp_path):
     broken = {"case": "training_run", "passed": False, "ran": False, "figures": {}, "message": "crash"}
     monkeypatch.setattr(logic, "run", lambda *args, **kwargs: {"training_run": broken})
@@ -126,6 +168,32 @@ def test_run_rejects_unknown_case_and_bad_jobs(tmp_path):
         logic.run(["no_such_case"], tmp_path)
     with pytest.raises(logic.LogicError, match="jobs"):
         logic.run(["training_run"], tmp_path, jobs=0)
+
+
+def test_longest_cases_are_sent_first():
+    names = ["registers_reset_write_and_read", "training_run", "outputs_known_in_reset_before_clocks",
+             "top_level_beyond_the_error_slicer_is_flagged", "calibration_run"]
+    assert logic.longest_first(names) == ["top_level_beyond_the_error_slicer_is_flagged", "training_run",
+                                          "registers_reset_write_and_read", "outputs_known_in_reset_before_clocks",
+                                          "calibration_run"]
+    assert logic.longest_first(list(reversed(names)))[:2] == names[3:0:-2]
+    assert set(logic.LONGEST) <= set(logic.cases())
+
+
+def test_shared_cases_are_dealt_to_the_lighter_group(monkeypatch):
+    monkeypatch.setattr(logic, "LONGEST", {"a": 10.0, "c": 4.0, "e": 3.0, "g": 2.0})
+    table = dict.fromkeys("aceg", "test_training")
+    assert logic.groups(list("aceg"), table, 2) == [(["a"], "test_training"), (["c", "e", "g"], "test_training")]
+    monkeypatch.setattr(logic, "LONGEST", {"a": 1.0, "c": 4.0, "e": 3.0, "g": 2.0})
+    assert logic.groups(list("ceag"), table, 2) == [(["c", "g"], "test_training"), (["e", "a"], "test_training")]
+
+
+def test_cpu_seconds_count_a_finished_child():
+    # the child spins until its own CPU clock reads 0.4 s, then exits and is waited for
+    spin = "import time\nwhile time.process_time() < 0.4:\n    pass\n"
+    before = logic.cpu_seconds()
+    subprocess.run([sys.executable, "-c", spin], check=True)
+    assert 0.4 <= logic.cpu_seconds() - before < 0.8
 
 
 # ---- case discovery ---------------------------------------------------------

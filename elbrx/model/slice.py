@@ -1,6 +1,7 @@
 # ============================================================================
 # slice.py   the slice as the logic's testbench sees it
 # ============================================================================
+import bisect
 import math
 from collections import deque
 from dataclasses import dataclass, field
@@ -17,8 +18,9 @@ SLOTS       = 8             # symbols a CK2G cycle, even slots phase 0
 TONE        = 4e9
 NOISE_BLOCK = 4096          # cycles of noise drawn at once
 STATES_KEPT = 4096          # control settings remembered before the memory is cleared
+DRIVES_KEPT = 96            # latest cycles remembered for levels_mv, more than a caller runs ahead
+CHUNK       = 32            # cycles decided at once while the controls hold, on a line without bursts or power-up
 GATE_FINE   = 16            # gate waveform samples a symbol
-WEIGHTS     = 1 << np.arange(SLOTS)
 
 
 class SliceError(ValueError):
@@ -125,8 +127,15 @@ class SliceModel:
         self._rng = np.random.default_rng(noise_seed)
         self._noise = None
         self._drawn = NOISE_BLOCK
+        self._blocks = 0                # noise blocks drawn, and the generator's state before the last
+        self._before_block = None
         self._last = (0.0, None)
+        self._chunk = None
+        self._driven = deque(maxlen=DRIVES_KEPT)
         self._fast = not line.bursts and line.power_up is None
+        self._edges = [edge + self.pin_delay for edge in line.edges()]
+        self._burst_start = np.array([start for start, _ in line.bursts], dtype=float)
+        self._burst_stop = np.array([stop for _, stop in line.bursts], dtype=float)
 
     # ------------------------------------------------------------------------
     # Controls
@@ -168,9 +177,9 @@ class SliceModel:
         return self._linear[key]
 
     def _linear_at(self, times, peak, shunted):
-        """Linear output in mV at sampling instants (s)."""
+        """Linear output in mV at sampling instants (s), an array of any shape."""
         line = self.line
-        values = np.zeros(times.size)
+        values = np.zeros(np.shape(times))
         far = times - self.sample
         if line.data_start is not None:
             head, periodic, before, after = self._linear_symbols(peak, shunted)
@@ -184,10 +193,13 @@ class SliceModel:
             amplitude = 1e3 * line.swing_vppd * gain
             if shunted:
                 amplitude *= self.params["pulse"]["leakage"]
-            for slot, when in enumerate(far):
-                burst = line.burst_at(when)
-                if burst is not None:
-                    values[slot] = amplitude * math.sin(2 * math.pi * TONE * (times[slot] - burst[0]) + phase)
+            burst = np.searchsorted(self._burst_start, far, side="right") - 1
+            inside = burst >= 0
+            inside[inside] = far[inside] < self._burst_stop[burst[inside]]
+            if inside.any():
+                # math.sin on each, as numpy's sine need not round alike
+                angles = 2 * math.pi * TONE * (times[inside] - self._burst_start[burst[inside]]) + phase
+                values[inside] = [amplitude * math.sin(angle) for angle in angles.tolist()]
         return values
 
     def _common_mode(self, time):
@@ -195,19 +207,33 @@ class SliceModel:
         return frontend.pin_common_mode(time, self.line.power_up, start, final, tau)
 
     def _compressed(self, linear, state, time=None):
-        """Slicer voltage in mV from linear output: input offset, pins' common mode, compression, trim."""
+        """Slicer voltage in mV from linear output: input offset, pins' common mode, compression, trim.
+
+        time (s) is one instant for the whole of linear, or one for each of its rows.
+        """
         linear = linear + self._input_offset
         added = 0.0
         if self.line.power_up is not None and time is not None:
-            gain, added = frontend.common_mode_effect(self._common_mode(time), *self._cm_table)
+            if np.ndim(time):
+                effects = [frontend.common_mode_effect(self._common_mode(float(instant)), *self._cm_table)
+                           for instant in time]
+                gain = np.array([effect[0] for effect in effects])[:, None]
+                added = np.array([effect[1] for effect in effects])[:, None]
+            else:
+                gain, added = frontend.common_mode_effect(self._common_mode(time), *self._cm_table)
             linear = linear * gain
         return np.interp(linear, self._table_in, self._table_out) + added + state["trim"]
 
     def _slicer_mv(self, times, state):
-        """Noise-free differential voltage in mV at the slicer inputs at each instant."""
+        """Noise-free differential voltage in mV at the slicer inputs at each instant.
+
+        times is one cycle's instants, or one cycle a row; each cycle's pins'
+        common mode is taken at its first instant.
+        """
         if state["cal_slc"]:
-            return np.full(times.size, self._cal_offset)
-        return self._compressed(self._linear_at(times, state["peak"], state["cal_fe"]), state, float(times[0]))
+            return np.full(np.shape(times), self._cal_offset)
+        first = times[:, 0] if np.ndim(times) > 1 else float(times[0])
+        return self._compressed(self._linear_at(times, state["peak"], state["cal_fe"]), state, first)
 
     # ------------------------------------------------------------------------
     # Clocks of the logic
@@ -216,6 +242,8 @@ class SliceModel:
     def _draw(self, calibrating):
         """Decision noise of the eight slots and four slicers; the front end's is shared by a slot's slicers."""
         if self._drawn >= NOISE_BLOCK:
+            self._before_block = self._rng.bit_generator.state
+            self._blocks += 1
             drawn = self._rng.standard_normal((NOISE_BLOCK, SLOTS, 5))
             own = self._slicer_noise * drawn[:, :, 1:]
             self._noise = (own + self._fe_noise * drawn[:, :, :1], own)
@@ -224,8 +252,20 @@ class SliceModel:
         self._drawn += 1
         return noise
 
-    def _steady(self, start, state):
-        """Slicer voltages of a cycle on a line without bursts or power-up, from arrays made once a state."""
+    def _draws(self, flags):
+        """_draw() for each calibrating flag in turn, one row a cycle, in one slice where it can."""
+        first = self._drawn
+        if first + len(flags) <= NOISE_BLOCK and all(flag == flags[0] for flag in flags):
+            self._drawn += len(flags)
+            return self._noise[1 if flags[0] else 0][first:first + len(flags)]
+        return np.stack([self._draw(flag) for flag in flags])
+
+    def _steady_cache(self, state):
+        """(head, periodic, before, after) of slicer voltages on a line without bursts or power-up.
+
+        periodic holds two periods of the pattern; on an idle line or with the
+        slicer inputs shunted it is None and head is the one cycle's voltages.
+        """
         cached = self._steady_volts.get(state["signal"])
         if cached is None:
             if self.line.data_start is None or state["cal_slc"]:
@@ -235,24 +275,115 @@ class SliceModel:
                 volts = [self._compressed(values, state) for values in (head, np.tile(periodic, 2))]
                 cached = (volts[0], volts[1], before, after)
             self._steady_volts[state["signal"]] = cached
-        head, periodic, before, after = cached
+        return cached
+
+    def _first_symbol(self, start):
+        return int(round((start - self.sample - self.line.data_start) / self.ui))
+
+    def _steady(self, start, state):
+        """Slicer voltages of a cycle on a line without bursts or power-up, from arrays made once a state."""
+        head, periodic, before, after = self._steady_cache(state)
         if periodic is None:
             return head
-        first = int(round((start - self.sample - self.line.data_start) / self.ui))
+        first = self._first_symbol(start)
         if first >= after:
             first %= self._symbols.size
             return periodic[first:first + SLOTS]
         return self._slicer_mv(start + self.ui * np.arange(SLOTS), state)
 
-    def _word(self, start, state):
-        if self._fast:
-            volts = self._steady(start, state)
+    def _chunked(self, starts, state):
+        """Words of cycles with one state on a line without bursts or power-up, or None where it cannot.
+
+        While the controls hold, the next CHUNK cycles are decided in one step
+        on the assumption that they follow one another, and each is handed out
+        only once its own start and noise row prove that assumption. Noise is
+        consumed only as words are handed out, so the draws are those of one
+        cycle at a time.
+        """
+        head, periodic, before, after = self._steady_cache(state)
+        if periodic is None:
+            firsts = [0] * len(starts)
         else:
-            volts = self._slicer_mv(start + self.ui * np.arange(SLOTS), state)
-        above = volts[:, None] + self._draw(state["cal_slc"]) > state["slots"]
-        low, mid, high, error = (WEIGHTS @ above).tolist()
-        # lsb is low and not high, as the decoder forms it; xor would differ only on a bubble
-        return mid, low & ~high, error
+            firsts = [self._first_symbol(start) for start in starts]
+            if firsts[0] < after:
+                return None
+        stride = 0 if periodic is None else SLOTS
+        chunk = self._chunk
+        if (chunk is None or chunk["state"] is not state or chunk["block"] is not self._noise
+                or chunk["row"] + chunk["used"] != self._drawn
+                or chunk["first"] + stride * chunk["used"] != firsts[0]
+                or chunk["used"] + len(starts) > len(chunk["words"])):
+            if self._drawn >= NOISE_BLOCK:
+                self._draw(state["cal_slc"])
+                self._drawn -= 1
+            count = min(CHUNK, NOISE_BLOCK - self._drawn)
+            if count < len(starts):
+                return None
+            if periodic is None:
+                volts = np.broadcast_to(head, (count, SLOTS))
+            else:
+                index = (firsts[0] + SLOTS * np.arange(count)) % self._symbols.size
+                volts = periodic[index[:, None] + np.arange(SLOTS)]
+            noise = self._noise[1 if state["cal_slc"] else 0][self._drawn:self._drawn + count]
+            above = volts[:, :, None] + noise > state["slots"]
+            words = [(mid, low & ~high, error) for low, mid, high, error
+                     in np.packbits(above, axis=1, bitorder="little")[:, 0].tolist()]
+            chunk = self._chunk = {"state": state, "block": self._noise, "row": self._drawn, "first": firsts[0],
+                                   "used": 0, "words": words}
+        if any(first != firsts[0] + stride * index for index, first in enumerate(firsts)):
+            return None
+        used = chunk["used"]
+        chunk["used"] = used + len(starts)
+        self._drawn += len(starts)
+        return chunk["words"][used:used + len(starts)]
+
+    def _words(self, cycles):
+        """(d_msb, d_lsb, d_err) of each (start, state) in cycles, drawing their noise in turn."""
+        count = len(cycles)
+        if self._fast:
+            words = []
+            row = 0
+            while row < count:
+                state = cycles[row][1]
+                end = row + 1
+                while end < count and cycles[end][1] is state:
+                    end += 1
+                found = self._chunked([start for start, _ in cycles[row:end]], state)
+                if found is None:
+                    found = self._decided(cycles[row:end])
+                words += found
+                row = end
+            return words
+        return self._decided(cycles)
+
+    def _decided(self, cycles):
+        """_words() one cycle a row, for any line."""
+        count = len(cycles)
+        volts = np.empty((count, SLOTS))
+        noise = self._draws([state["cal_slc"] for _, state in cycles])
+        if self._fast:
+            for row, (start, state) in enumerate(cycles):
+                volts[row] = self._steady(start, state)
+        else:
+            # a run of cycles with one state in one step
+            row = 0
+            while row < count:
+                state = cycles[row][1]
+                end = row + 1
+                while end < count and cycles[end][1] is state:
+                    end += 1
+                starts = np.array([start for start, _ in cycles[row:end]])
+                volts[row:end] = self._slicer_mv(starts[:, None] + self.ui * np.arange(SLOTS), state)
+                row = end
+        slots = cycles[0][1]["slots"]
+        if any(state["slots"] is not slots for _, state in cycles):
+            slots = np.stack([state["slots"] for _, state in cycles])
+        above = volts[:, :, None] + noise > slots
+        words = []
+        for low, mid, high, error in np.packbits(above, axis=1, bitorder="little")[:, 0].tolist():
+            # lsb is low and not high, as the decoder forms it; xor would differ only on a bubble
+            words.append((mid, low & ~high, error))
+        return words
 
     def ck2g(self, time, controls):
         """(d_msb, d_lsb, d_err) for the CK2G cycle that starts at time.
@@ -260,14 +391,45 @@ class SliceModel:
         They hold the eight symbols sampled LATENCY cycles earlier, decided with
         the controls that were driven then.
         """
+        return self.ck2g_cycles([time], controls)[0]
+
+    def ck2g_cycles(self, times, controls):
+        """ck2g() for cycles starting at each of times in turn, all driven with the same controls."""
         state = self._state(controls)
-        self._history.append((time, state))
-        self._last = (time, state)
-        if len(self._history) > LATENCY:
-            then, then_state = self._history.popleft()
-        else:
-            then, then_state = time - LATENCY * CK2G_PERIOD, state
-        return self._word(then, then_state)
+        cycles = []
+        for time in times:
+            self._history.append((time, state))
+            if len(self._history) > LATENCY:
+                cycles.append(self._history.popleft())
+            else:
+                cycles.append((time - LATENCY * CK2G_PERIOD, state))
+            self._driven.append((time, state))
+        self._last = self._driven[-1]
+        return self._words(cycles)
+
+    def checkpoint(self):
+        """The model's running state, for restore() after a caller has run it ahead on a guess."""
+        chunk = self._chunk
+        return (tuple(self._history), tuple(self._driven), self._last, self._drawn, self._noise, self._blocks,
+                self._before_block, self._squelch_state, chunk, chunk and chunk["used"])
+
+    def restore(self, token):
+        """Back to a checkpoint, as if no call had been made since it.
+
+        Noise blocks are drawn every NOISE_BLOCK cycles, far more than a
+        caller runs ahead, so at most one block has been drawn since.
+        """
+        history, driven, self._last, self._drawn, noise, blocks, before, self._squelch_state, chunk, used = token
+        if blocks != self._blocks:
+            if blocks != self._blocks - 1:
+                raise SliceError("more than one noise block was drawn since the checkpoint")
+            self._rng.bit_generator.state = self._before_block
+            self._noise, self._blocks, self._before_block = noise, blocks, before
+        self._history = deque(history)
+        self._driven = deque(driven, maxlen=DRIVES_KEPT)
+        self._chunk = chunk
+        if chunk:
+            chunk["used"] = used
 
     # ------------------------------------------------------------------------
     # Squelch
@@ -327,8 +489,8 @@ class SliceModel:
             then, value = self._squelch_state
             if time < then:
                 raise SliceError(f"CKW edge at {time:.4g} s comes before the last one at {then:.4g} s")
-            edges = [edge + self.pin_delay for edge in self.line.edges()]
-            points = [then] + [edge for edge in edges if then < edge < time] + [time]
+            inside = self._edges[bisect.bisect_right(self._edges, then):bisect.bisect_left(self._edges, time)]
+            points = [then] + inside + [time]
             for begin, end in zip(points[:-1], points[1:]):
                 target = self._squelch_target((begin + end) / 2, state)
                 value = squelch.settle(value, target, end - begin, self._tau)
@@ -339,14 +501,21 @@ class SliceModel:
     # Reference values for the testbench
     # ------------------------------------------------------------------------
 
-    def levels_mv(self, phase):
+    def levels_mv(self, phase, until=None):
         """Noise-free mean of each level at the slicer inputs for a phase, with the controls last driven.
 
-        Both phases see the same pattern, because its period of 127 symbols is odd.
+        until (s) takes the latest cycle that starts no later, for a caller
+        that has run the model a few cycles ahead of its own time. Both phases
+        see the same pattern, because its period of 127 symbols is odd.
         """
         if phase not in (0, 1):
             raise SliceError(f"phase must be 0 or 1, not {phase!r}")
         time, state = self._last
+        if until is not None:
+            earlier = [drive for drive in self._driven if drive[0] <= until]
+            if not earlier:
+                raise SliceError(f"no cycle of the last {len(self._driven)} starts by {until:.4g} s")
+            time, state = earlier[-1]
         state = state or self._state(Controls())
         _, periodic, _, _ = self._linear_symbols(state["peak"], False)
         volts = self._compressed(periodic, state, time)
