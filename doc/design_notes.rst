@@ -286,7 +286,7 @@ The model's parameters come from block simulations that each bench makes at its 
 8.10 Logic bench over its CPU budget
    The ``logic`` bench took 766 CPU seconds on an idle machine (about 950 s in the CI run) against a budget of 480 s. cocotb had pytest rewrite the asserts of every module that a case imported, scipy included, which cost about 5 s at the start of each case. The closed loop woke Python five times a CKW and wrote the three deserialiser inputs on every CK2G cycle, and each case started its own simulator and imported the model again. The asserts are now rewritten in the test modules only. A second top level (``tb/elbrx_feed.sv``) puts the inputs on the pins from one write of several CKW, decided ahead on the guess that the logic's controls hold, and wakes the loop only where the guess fails, an OOB report or a change of ``trained`` comes, or the entries run out. The model is then taken back to its checkpoint at that edge. The cases of the training and register modules run one after another in one simulator a worker, each from its own time origin and reset. Every case's figures are unchanged. The bench took 205 to 266 CPU seconds in runs of ``bench/logic.py`` with other work on the machine, and 0.51 to 0.54 of the CPU time of the earlier testbench when the two ran side by side, one job each, so a CI run as loaded as the one above would take about 490 s.
 
-   What remains is almost all Icarus. The PRBS checker's reference recurrence is written as 64 one-bit assignments, and Icarus converts the whole 71-bit chain for each of its 128 bit selects at every step of the recurrence, which is about a third of the bench while the checker is locked (a copy with the recurrence in one function, measured and not kept, took 322 against 477 CPU seconds at an earlier stage of this work). The RTL is not changed for test speed.
+   What remains is almost all Icarus. The PRBS checker's reference recurrence is written as 64 one-bit assignments, and Icarus converts the whole 71-bit chain for each of its 128 bit selects at every step of the recurrence, which is about a third of the bench while the checker is locked. The recurrence is now one function (``rtl/elbrx_prbs.sv``), which gives the same bits, and the bench took 132 CPU seconds with every case's result file identical to the earlier testbench's (``bench/logic.py`` on the merged tree). Synthesis gave 28,201 generic cells against 27,969, the difference lying in how ABC maps the same function.
 
 9 Offset bench
 ==============

@@ -40,15 +40,22 @@ module elbrx_prbs (
     assign normal_clean  = (normal[63:7] ^ normal[57:1] ^ normal[56:0]) == '0 && normal != '0;
     assign swapped_clean = (swapped[63:7] ^ swapped[57:1] ^ swapped[56:0]) == '0 && swapped != '0;
 
-    assign chain[6:0] = state;
-    for (genvar n = 7; n < 71; n++) begin : reference
-        assign chain[n] = chain[n - 6] ^ chain[n - 7];
-    end
+    assign chain = extended(state);
 
     assign received    = order ? swapped : normal;
     assign expected    = chain[70:7];
     assign mismatch    = received ^ expected;
     assign word_errors = ones(symbol_bad);
+
+    // The recurrence is one function, not 64 bit assignments, because Icarus
+    // evaluates the whole chain again for every bit select of those.
+    function automatic logic [70:0] extended(input logic [6:0] seed);
+        logic [70:0] bits;
+        bits[6:0] = seed;
+        for (int n = 7; n < 71; n++)
+            bits[n] = bits[n - 6] ^ bits[n - 7];
+        return bits;
+    endfunction
 
     function automatic logic [5:0] ones(input logic [31:0] bits);
         logic [31:0] count;
