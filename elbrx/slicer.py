@@ -10,9 +10,12 @@ EDGE_PS       = 28.0         # linear ramp with 17 ps from 20 to 80%
 FIRST_EDGE_PS = 100.0
 INPUT_CM      = 0.475        # middle of the cml_gain output range
 LOOK_PS       = 50.0         # decision read this long after clk crosses vdd/2
+TAIL_PS       = 10.0         # run kept going past the last read, for the clock pin's delay
 CODE_MIN      = -256
 CODE_MAX      = 255
 DEFAULT_CODES = (-256, -192, -128, -64, -32, -16, -8, 0, 8, 16, 32, 64, 128, 192, 255)
+SETTLE_CYCLES = 2            # input held low before the sampling trials
+RETURN_PS     = 72.5         # input back to low this long after each trial's edge, in the precharge
 
 
 class SlicerError(ValueError):
@@ -50,6 +53,11 @@ def _staircase(values, settle_ps=5.0):
     return times, volts
 
 
+def stop_ps(cycles):
+    """End of a run of `cycles` clock cycles, just after its last decision is read."""
+    return FIRST_EDGE_PS + EDGE_PS / 2 + (cycles - 1) * PERIOD_PS + LOOK_PS + TAIL_PS
+
+
 def _deck(corner, slicers, cycles, extra="", step_ps=1.0):
     """One deck holding several slicers, each with its own code and input pair of sources.
 
@@ -58,7 +66,7 @@ def _deck(corner, slicers, cycles, extra="", step_ps=1.0):
     Each slicer has its own 50 ohm clock feed and input sources and is loaded
     by an sr_latch. step_ps is the largest time step.
     """
-    stop_ps = FIRST_EDGE_PS + (cycles + 0.5) * PERIOD_PS
+    stop = stop_ps(cycles)
     pulse_width = PERIOD_PS / 2 - EDGE_PS
     lines = ["* slicer measurement", spice.header(corner), spice.netlist(["slicer", "sr_latch"]),
              "Vdd     vdd   0     {vdd}",
@@ -79,7 +87,7 @@ def _deck(corner, slicers, cycles, extra="", step_ps=1.0):
                   f"Xl{index}     outp{index} outn{index} q{index} qb{index} vdd vss sr_latch"]
     vectors = " ".join(f"v(clk{index}) v(outp{index}) v(outn{index})" for index in range(len(slicers)))
     lines += [extra,
-              f".tran 1p {stop_ps:.1f}p" + (f" 0 {step_ps:g}p" if step_ps != 1.0 else ""),
+              f".tran 1p {stop:.1f}p" + (f" 0 {step_ps:g}p" if step_ps != 1.0 else ""),
               ".control",
               "set num_threads=1",
               "run",
@@ -144,20 +152,21 @@ def flip_interval(points, decided):
 # ----------------------------------------------------------------------------
 
 def threshold_curve(folder, codes=DEFAULT_CODES, corner=None, span=0.6, points=12, resolution_mv=0.05,
-                    common_mode=INPUT_CM):
+                    common_mode=INPUT_CM, step_ps=1.0):
     """Threshold of the slicer in mV at its input (inp - inn) for each code.
 
     All codes run side by side in one deck, one slicer each, searched by
     search_thresholds with no offsets. A code whose threshold lies outside
     +-span, a bracket that keeps losing its flip, or a band of unresolved
-    decisions that does not shrink, raises SlicerError.
+    decisions that does not shrink, raises SlicerError. step_ps is the
+    largest time step of the runs.
     """
     codes = [int(code) for code in codes]
     if not codes:
         raise SlicerError("no codes given")
     found = search_thresholds(folder, [(code, 0.0, 0.0) for code in codes], corner=corner, span=span,
                               points=points, resolution_mv=resolution_mv, common_mode=common_mode,
-                              labels=[f"code {code}" for code in codes])
+                              labels=[f"code {code}" for code in codes], step_ps=step_ps)
     return dict(zip(codes, found))
 
 
@@ -340,46 +349,54 @@ def local_steps_mv(curve, within_mv=None):
 # Sampling instant
 # ----------------------------------------------------------------------------
 
-def sample_delay_ps(folder, corner=None, swing=0.05, code=0, span_ps=(-30.0, 50.0), points=12, resolution_ps=0.1):
+def sample_delay_ps(folder, corner=None, swing=0.05, code=0, span_ps=(-30.0, 50.0), points=12, resolution_ps=0.1,
+                    step_ps=1.0):
     """Delay from clk crossing vdd/2 to the instant at which the slicer samples its input.
 
     The input steps from -swing to +swing (differential) in 2 ps at a time
-    offset from the rising clock edge. A step that lands well before the
+    offset from a rising clock edge. A step that lands well before the
     sampling instant is decided high and one that lands after it is decided
-    low. The offset is searched as in threshold_curve, with every trial a
-    separate slicer, and the sampling instant is where the decision turns.
-    The middle of the step is taken as its time.
+    low. The offset is searched as in threshold_curve, and the sampling
+    instant is where the decision turns. The middle of the step is taken as
+    its time. One slicer takes the trials of a run, one a cycle after two
+    cycles held low, and its input falls back to -swing in each precharge.
+    step_ps is the largest time step of the runs.
     """
     vdd = spice.corner(corner or spice.current_corner())["vdd"]
     low, high = span_ps
-    edge_ps = FIRST_EDGE_PS + 2 * PERIOD_PS + EDGE_PS / 2
+    if not RETURN_PS - PERIOD_PS + 3.0 < low < high < RETURN_PS - 1.0:
+        raise SlicerError(f"a span of {span_ps!r} ps runs into the input's return to -swing")
     run = 0
     while high - low > resolution_ps:
         if run >= 8:
             raise SlicerError("sampling-instant search did not narrow in 8 runs")
         offsets = np.linspace(low, high, points + 2)
-        slicers = []
-        for offset in offsets:
-            start = edge_ps + offset - 1.0
-            times = [0.0, start, start + 2.0]
-            volts = np.array([-swing, -swing, swing])
-            slicers.append((code, _pwl(times, INPUT_CM + volts / 2), _pwl(times, INPUT_CM - volts / 2)))
-        spice.run(_deck(corner, slicers, 3), folder, name=f"sample{run}")
+
+        # Latest step first: the cycle before each trial near the turn was then
+        # decided low, as after the two settling cycles.
+        order = offsets[::-1]
+        planned = [FIRST_EDGE_PS + EDGE_PS / 2 + (SETTLE_CYCLES + place) * PERIOD_PS for place in range(order.size)]
+        times, volts = [0.0], [-swing]
+        for edge, offset in zip(planned, order):
+            start, back = edge + offset - 1.0, edge + RETURN_PS
+            times += [start, start + 2.0, back, back + 2.0]
+            volts += [-swing, swing, swing, -swing]
+        volts = np.asarray(volts)
+        pins = (code, _pwl(times, INPUT_CM + volts / 2), _pwl(times, INPUT_CM - volts / 2))
+        cycles = SETTLE_CYCLES + order.size
+        spice.run(_deck(corner, [pins], cycles, step_ps=step_ps), folder, name=f"sample{run}")
         table = spice.read_table(f"{folder}/decisions.txt")
-        decided, edges = [], []
-        for index in range(len(offsets)):
-            found, result = decisions(table["time"], table[f"v(clk{index})"], table[f"v(outp{index})"],
-                                      table[f"v(outn{index})"], vdd)
-            if result.size < 3:
-                raise SlicerError(f"only {result.size} decisions were read in the sampling run")
-            edges.append(found[2])
-            decided.append(result[2])
+        edges, result = decisions(table["time"], table["v(clk0)"], table["v(outp0)"], table["v(outn0)"], vdd)
+        if result.size < cycles:
+            raise SlicerError(f"only {result.size} decisions were read in the sampling run, not {cycles}")
+
         # a late step is decided low, so the decisions fall with the offset
-        decided = np.asarray(decided)
+        decided = result[SETTLE_CYCLES:cycles][::-1]
         flipped = np.where(decided < 0, -1, 1 - decided)
         before, after = flip_interval(offsets, flipped)
+
         # the measured edge at the pin, not the source, is the reference
-        shift = float(np.mean(edges)) * 1e12 - edge_ps
+        shift = float(np.mean(edges[SETTLE_CYCLES:cycles] * 1e12 - np.asarray(planned)))
         low, high = before, after
         run += 1
     return (low + high) / 2 - shift

@@ -3,7 +3,9 @@
 # ============================================================================
 import math
 import os
+import re
 import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -172,6 +174,84 @@ def test_flip_interval_widens_over_doubt():
 def test_flip_interval_without_turn_fails(decided):
     with pytest.raises(SlicerError):
         slicer.flip_interval([0.0, 1.0, 2.0, 3.0], decided)
+
+
+# ---- sampling instant ----------------------------------------------------------
+
+def _source(deck, name):
+    line = next(line for line in deck.splitlines() if line.split()[:1] == [name])
+    pairs = re.findall(r"([-+0-9.eE]+)p ([-+0-9.eE]+)", line)
+    return np.array([float(time) for time, _ in pairs]), np.array([float(volt) for _, volt in pairs])
+
+
+class FakeSampler:
+    """Stands in for ngspice: one slicer that takes its input delay_ps after its clock pin crosses vdd/2.
+
+    The pin crosses pin_ps after the source's own crossing, and with short
+    the run ends before its last decision.
+    """
+
+    def __init__(self, delay_ps, pin_ps=0.0, short=False):
+        self.delay, self.pin, self.short = delay_ps, pin_ps, short
+        self.slicers = []
+
+    def __call__(self, deck, folder, name="run"):
+        self.slicers.append(len(re.findall(r"(?m)^Xs\d+", deck)))
+        stop = float(re.search(r"(?m)^\.tran 1p (\S+?)p", deck).group(1))
+        if self.short:
+            stop -= slicer.PERIOD_PS
+        time = np.arange(0.0, stop, 0.25)
+        edges = slicer.FIRST_EDGE_PS + slicer.EDGE_PS / 2 + self.pin + slicer.PERIOD_PS * np.arange(100)
+        edges = edges[edges < stop]
+        phase = (time - edges[0] + slicer.PERIOD_PS / 4) % slicer.PERIOD_PS - slicer.PERIOD_PS / 4
+        clock = 0.7 * np.clip(np.minimum(phase / 10 + 0.5, (slicer.PERIOD_PS / 2 - phase) / 10 + 0.5), 0.0, 1.0)
+        positive, negative = _source(deck, "Vp0"), _source(deck, "Vn0")
+        sampled = edges + self.delay
+        high = np.interp(sampled, *positive) - np.interp(sampled, *negative) > 0
+        outp, outn = np.full(time.size, 0.7), np.full(time.size, 0.7)
+        for edge, decided in zip(edges, high):
+            window = (time >= edge + 20) & (time < edge + slicer.PERIOD_PS / 2)
+            (outp if decided else outn)[window] = 0.0
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        rows = np.column_stack([time * 1e-12, clock, outp, outn])
+        (folder / "decisions.txt").write_text("time v(clk0) v(outp0) v(outn0)\n"
+                                              + "\n".join(" ".join(f"{value:.6e}" for value in row) for row in rows))
+        return ""
+
+
+def _sample(monkeypatch, tmp_path, stand_in, **settings):
+    monkeypatch.setattr(slicer.spice, "run", stand_in)
+    options = dict(corner="tt", points=8, resolution_ps=0.2) | settings
+    return slicer.sample_delay_ps(tmp_path, **options)
+
+
+@pytest.mark.parametrize("delay", [2.4, -7.3, 31.6])
+def test_sample_delay_finds_a_known_instant(monkeypatch, tmp_path, delay):
+    stand_in = FakeSampler(delay)
+    assert _sample(monkeypatch, tmp_path, stand_in) == pytest.approx(delay, abs=0.11)
+    assert set(stand_in.slicers) == {1} and len(stand_in.slicers) == 3
+
+
+def test_sample_delay_is_taken_from_the_clock_pin(monkeypatch, tmp_path):
+    late = _sample(monkeypatch, tmp_path, FakeSampler(2.4, pin_ps=3.0))
+    assert late == pytest.approx(2.4, abs=0.11)
+
+
+def test_sample_delay_outside_the_span_fails(monkeypatch, tmp_path):
+    with pytest.raises(SlicerError, match="no flip"):
+        _sample(monkeypatch, tmp_path, FakeSampler(55.0))
+
+
+def test_sample_delay_with_a_decision_missing_fails(monkeypatch, tmp_path):
+    with pytest.raises(SlicerError, match="decisions were read"):
+        _sample(monkeypatch, tmp_path, FakeSampler(2.4, short=True))
+
+
+@pytest.mark.parametrize("span", [(-60.0, 50.0), (-30.0, 75.0), (10.0, -10.0)])
+def test_sample_delay_span_clear_of_the_input_return(monkeypatch, tmp_path, span):
+    with pytest.raises(SlicerError, match="span"):
+        _sample(monkeypatch, tmp_path, FakeSampler(2.4), span_ps=span)
 
 
 # ---- on the simulator ------------------------------------------------------------
