@@ -8,6 +8,7 @@ from elbrx import channel as board
 from elbrx import transmitter
 from elbrx.model import blocks, build
 from elbrx.model.build import BuildError
+from test_offset import FakeSlicers
 
 UI = transmitter.UI
 
@@ -107,6 +108,26 @@ def test_comparator_threshold_from_its_offsets(decisions, expected):
 def test_comparator_threshold_needs_one_clean_flip(decisions):
     with pytest.raises(BuildError):
         build.comparator_threshold(0.0, [0, 32, 63], [-0.1, 0.0, 0.1], 32, 33, decisions)
+
+
+# ----------------------------------------------------------------------------
+# Slicer offset sensitivity on a stand-in simulator
+# ----------------------------------------------------------------------------
+
+def test_slicer_offsets_find_each_pair_s_threshold_in_a_deck_of_its_own(monkeypatch, tmp_path):
+    stand_in = FakeSlicers()
+    monkeypatch.setattr(blocks.spice, "run", stand_in)
+    found = blocks.slicer_offsets(tmp_path, "tt", offsets=(0.031, -0.017))
+    # one run of 14 inputs 0.77 mV apart places each within 0.39 mV
+    assert found["os_in"] == {0.031: pytest.approx(31.0, abs=0.39), -0.017: pytest.approx(-17.0, abs=0.39)}
+    assert found["os_aux"] == {0.031: pytest.approx(31.0, abs=0.39), -0.017: pytest.approx(-17.0, abs=0.39)}
+    assert stand_in.runs == [1, 1, 1, 1]
+
+
+def test_slicer_offsets_with_the_flip_outside_the_window_fail(monkeypatch, tmp_path):
+    monkeypatch.setattr(blocks.spice, "run", FakeSlicers(shift=lambda index: 0.006))
+    with pytest.raises(blocks.BlockError, match="no flip"):
+        blocks.slicer_offsets(tmp_path, "tt")
 
 
 # ----------------------------------------------------------------------------

@@ -27,7 +27,25 @@ OUTER_CODES  = (-256, -192, 192, 255)
 SLICER_OS    = (0.04, -0.04)
 SLICER_SPAN  = 0.6          # V, widest input that the threshold search tries
 INNER_SPAN   = 0.25         # V, the same for codes up to 128
+INNER_STEP   = 3.0          # ps, largest time step of the slicer runs up to code 128
+OUTER_STEP   = 2.0          # ps, the same for the outer codes
+SQUELCH_STEP = 3.0          # ps, the same for the squelch decisions
+SOLVER       = ".options klu noopiter gminfactor=100"
+SWEEP_SOLVER = ".options klu noopiter"
+NOISE_SOLVER = ".options noopiter gminfactor=100"
 WORKERS      = 3
+
+# At a largest time step of 3 ps the thresholds up to code 128 stayed within
+# 0.12 mV of 1 ps runs, but those of codes -256 and 255 moved by 0.7 mV, so the
+# outer codes run at 2 ps. The squelch comparator's own threshold moved by
+# less than 0.1 mV from 2 ps to 4 ps, and by 0.4 mV at 5 ps.
+#
+# The operating point of a chain loaded by its slicers and squelch needs gmin
+# stepping. Going straight to it, with gmin cut a hundredfold a step and KLU,
+# gives the same voltages to a microvolt at a quarter of the CPU time. The
+# squelch's DC sweeps take each point by gmin stepping under noopiter, and are
+# slower with the larger factor. ngspice runs no .noise with KLU, so the noise
+# decks keep the default solver.
 
 
 class BlockError(RuntimeError):
@@ -97,8 +115,8 @@ def held_pins(name, node="wcm"):
     return f"R{name}p {name}padp {node} 50\nR{name}n {name}padn {node} 50\n"
 
 
-def deck(title, corner, body, control, cells=FRONT_CELLS):
-    return (f"* {title}\n{spice.header(corner)}{spice.netlist(cells)}{body}"
+def deck(title, corner, body, control, cells=FRONT_CELLS, options=SOLVER):
+    return (f"* {title}\n{spice.header(corner)}{spice.netlist(cells)}{body}{options}\n"
             f".control\nset wr_singlescale\nset wr_vecnames\n{control}.endc\n.end\n")
 
 
@@ -136,7 +154,7 @@ def frontend_noise_deck(corner):
     control = (f"noise v(nop,non) Vnp dec {NOISE_POINTS} {AC_LOW:g} {AC_HIGH:g}\n"
                "setplot noise2\n"
                "print onoise_total\n")
-    return deck("front-end noise", corner, body, control)
+    return deck("front-end noise", corner, body, control, options=NOISE_SOLVER)
 
 
 def frontend_sweep_deck(corner):
@@ -159,7 +177,7 @@ def frontend_sweep_deck(corner):
                f"dc Vwd -0.02 0.02 0.02 Vwcm {low:g} {high:g} {step:g}\n"
                "let xin = v(wpadp)-v(wpadn)\nlet yout = v(wop)-v(won)\nlet pincm = (v(wpadp)+v(wpadn))/2\n"
                "wrdata common.txt xin yout pincm\n")
-    return deck("front-end sweep", corner, body, control)
+    return deck("front-end sweep", corner, body, control, options="")
 
 
 def frontend_dc_deck(corner):
@@ -251,7 +269,7 @@ def _staircase(values, settle_ps=5.0):
     return " ".join(f"{time:.3f}p {volt:.6f}" for time, volt in zip(times, volts))
 
 
-def offset_deck(corner, variants, cycles):
+def offset_deck(corner, variants, cycles, step_ps=INNER_STEP):
     """Slicers at code 0 with their own os_in and input staircase, each clocked through 50 ohm and latched.
 
     variants is a list of (os_in, os_aux, differential input values).
@@ -272,9 +290,8 @@ def offset_deck(corner, variants, cycles):
                   f" slicer os_in={os_in:g} os_aux={os_aux:g}",
                   f"Xl{index} outp{index} outn{index} q{index} qb{index} vdd vss sr_latch"]
     vectors = " ".join(f"v(clk{index}) v(outp{index}) v(outn{index})" for index in range(len(variants)))
-    stop = slicer.FIRST_EDGE_PS + (cycles + 0.5) * period
-    lines += [f".tran 1p {stop:.1f}p", ".control", "run", "set wr_singlescale", "set wr_vecnames",
-              f"wrdata decisions.txt {vectors}", ".endc", ".end"]
+    lines += [f".tran 1p {slicer.stop_ps(cycles):.1f}p 0 {step_ps:g}p", ".control", "run", "set wr_singlescale",
+              "set wr_vecnames", f"wrdata decisions.txt {vectors}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -283,27 +300,30 @@ def slicer_offsets(folder, corner, offsets=SLICER_OS, window=0.005, points=12, r
 
     Returns {"os_in": {value: mV}, "os_aux": {value: mV}}. Code 0 sits within
     a step of zero, so one run of points 0.8 mV apart places each threshold
-    well inside the share of a percent that matters.
+    well inside the share of a percent that matters. Each trial runs in a
+    deck of its own.
     """
     vdd = vdd_of(corner)
     trials = [(pair, value) for pair in ("os_in", "os_aux") for value in offsets]
     low = {trial: trial[1] - window for trial in trials}
     high = {trial: trial[1] + window for trial in trials}
     for run in range(runs):
-        tried = {trial: np.linspace(low[trial], high[trial], points + 2) for trial in trials}
-        variants = [(value if pair == "os_in" else 0.0, value if pair == "os_aux" else 0.0,
-                     np.concatenate([[tried[(pair, value)][0]], tried[(pair, value)]])) for pair, value in trials]
-        spice.run(offset_deck(corner, variants, points + 3), folder, f"offset{run}")
-        table = spice.read_table(Path(folder) / "decisions.txt")
         for index, trial in enumerate(trials):
-            _, decided = slicer.decisions(table["time"], table[f"v(clk{index})"], table[f"v(outp{index})"],
-                                          table[f"v(outn{index})"], vdd, margin=0.1)
+            pair, value = trial
+            tried = np.linspace(low[trial], high[trial], points + 2)
+            variant = (value if pair == "os_in" else 0.0, value if pair == "os_aux" else 0.0,
+                       np.concatenate([[tried[0]], tried]))
+            where = Path(folder) / f"{pair}{index}"
+            spice.run(offset_deck(corner, [variant], points + 3), where, f"offset{run}")
+            table = spice.read_table(where / "decisions.txt")
+            _, decided = slicer.decisions(table["time"], table["v(clk0)"], table["v(outp0)"], table["v(outn0)"],
+                                          vdd, margin=0.1)
             if decided.size < points + 3:
-                raise BlockError(f"only {decided.size} decisions read for {trial[0]} {trial[1]}")
+                raise BlockError(f"only {decided.size} decisions read for {pair} {value}")
             try:
-                low[trial], high[trial] = slicer.flip_interval(tried[trial], decided[1:points + 3])
+                low[trial], high[trial] = slicer.flip_interval(tried, decided[1:points + 3])
             except slicer.SlicerError as error:
-                raise BlockError(f"{trial[0]} {trial[1] * 1e3:+.0f} mV: {error}") from None
+                raise BlockError(f"{pair} {value * 1e3:+.0f} mV: {error}") from None
     return {pair: {value: 1e3 * (low[(pair, value)] + high[(pair, value)]) / 2 for value in offsets}
             for pair in ("os_in", "os_aux")}
 
@@ -345,7 +365,7 @@ def slicer_noise(folder, corner):
 
 CLOCK_EDGE  = 17e-12      # s, the lane's 8 GHz source edges
 CLOCK_FIRST = 100e-12     # s, td of the CK0 source
-CLOCK_STOP  = 0.5e-9
+CLOCK_STOP  = 0.43e-9     # s, after the third edge at the slicers
 CLOCKS      = ("Xclocks ck0 ck180 rst_n ck8_0 ck8_180 ck4_0 ck4b_0 ck2_0 ck2b_0 ck4_180 ck4b_180 ck2_180 ck2b_180"
                " ckw vdd 0 rx_clocks\n")
 
@@ -485,7 +505,8 @@ def squelch_dc_deck(vdd):
                + f"dc Vcm {low:g} {high:g} {step:g}\n" + lets
                + "let pincm = (v(r0padp)+v(r0padn))/2\n"
                + "wrdata common.txt pincm " + " ".join(f"z_{name}" for name in names) + "\n")
-    return squelch_deck.deck("squelch comparator input", [sources] + parts, 0.0, control, clocked=False)
+    return squelch_deck.deck("squelch comparator input", [sources, SWEEP_SOLVER + "\n"] + parts, 0.0, control,
+                             clocked=False)
 
 
 def squelch_ac_deck():
@@ -511,7 +532,7 @@ def squelch_decision_deck(code, offsets, stop):
     """
     parts = [squelch_deck.part(f"d{index}", code, 0, 1, dict(SQUELCH_NOMINAL, squelch_cmp=offset), "")
              for index, offset in enumerate(offsets)]
-    control = (f"tran 2p {stop:.6g}\n"
+    control = (f"tran 2p {stop:.6g} 0 {SQUELCH_STEP:g}p\n"
                + "wrdata decide.txt v(clkw) " + " ".join(f"v(d{index}out)" for index in range(len(offsets))) + "\n")
     return squelch_deck.deck("squelch calibration decisions", parts, SQUELCH_EDGE, control)
 
@@ -577,7 +598,7 @@ def _outer_code(folder, corner, code):
     """Threshold of one outer code, or None where the DAC does not reach it at this corner."""
     try:
         return slicer.threshold_curve(folder, codes=(code,), corner=corner, span=SLICER_SPAN, points=10,
-                                      resolution_mv=1.0)
+                                      resolution_mv=1.0, step_ps=OUTER_STEP)
     except slicer.SlicerError as error:
         return str(error)
 
@@ -589,23 +610,29 @@ def run_all(folder, corner, workers=WORKERS, report=print):
     # Fix the kit's init folder once: each run would otherwise rewrite the file that a
     # neighbouring ngspice may be reading.
     os.environ.setdefault("SPICE_USERINIT_DIR", spice.spiceinit_folder())
+    # Longest first, so that the three workers finish together. Every slicer runs in a
+    # deck of its own: side by side in one deck, each takes the time steps of all.
     tasks = {
-        "slicer_inner": lambda: slicer.threshold_curve(folder / "slicer_curve", codes=CURVE_CODES, corner=corner,
-                                                       span=INNER_SPAN, points=7, resolution_mv=1.0),
-        "slicer_sample_ps": lambda: slicer.sample_delay_ps(folder / "slicer_sample", corner=corner, points=8,
-                                                           resolution_ps=1.0),
-        "frontend_ac": lambda: frontend_ac(folder / "frontend_ac", corner),
-        "frontend_noise_v": lambda: frontend_noise(folder / "frontend_noise", corner),
         "squelch": lambda: squelch_all(folder / "squelch", corner),
         "clock_insertion": lambda: clock_insertion(folder / "clocks", corner),
-        "frontend_sweep": lambda: frontend_sweep(folder / "frontend_sweep", corner),
+        "slicer_sample_ps": lambda: slicer.sample_delay_ps(folder / "slicer_sample", corner=corner, points=8,
+                                                           resolution_ps=0.2),
         "slicer_offsets": lambda: slicer_offsets(folder / "slicer_offsets", corner),
-        "clock_noise": lambda: clock_noise(folder / "clock_noise", corner),
-        "frontend_dc": lambda: frontend_dc(folder / "frontend_dc", corner),
-        "slicer_noise": lambda: slicer_noise(folder / "slicer_noise", corner),
+        "frontend_ac": lambda: frontend_ac(folder / "frontend_ac", corner),
     }
     for code in OUTER_CODES:
         tasks[f"outer{code}"] = lambda code=code: _outer_code(folder / f"slicer_curve{code}", corner, code)
+    for code in CURVE_CODES:
+        tasks[f"inner{code}"] = lambda code=code: slicer.threshold_curve(
+            folder / f"slicer_curve{code}", codes=(code,), corner=corner, span=INNER_SPAN, points=7,
+            resolution_mv=1.0, step_ps=INNER_STEP)
+    tasks |= {
+        "frontend_noise_v": lambda: frontend_noise(folder / "frontend_noise", corner),
+        "clock_noise": lambda: clock_noise(folder / "clock_noise", corner),
+        "frontend_sweep": lambda: frontend_sweep(folder / "frontend_sweep", corner),
+        "frontend_dc": lambda: frontend_dc(folder / "frontend_dc", corner),
+        "slicer_noise": lambda: slicer_noise(folder / "slicer_noise", corner),
+    }
     timed = {}
 
     def timing(name, task):
@@ -620,7 +647,9 @@ def run_all(folder, corner, workers=WORKERS, report=print):
 
     # A code with no flip inside the search span keeps the span as its threshold, a bound
     # that the real threshold lies beyond, so the model's DAC ends where the transistors' does.
-    curve, skipped = dict(results.pop("slicer_inner")), []
+    curve, skipped = {}, []
+    for code in CURVE_CODES:
+        curve |= results.pop(f"inner{code}")
     for code in OUTER_CODES:
         found = results.pop(f"outer{code}")
         if isinstance(found, str):
