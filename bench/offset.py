@@ -24,7 +24,8 @@ from elbrx.model.squelch import SquelchModelError  # noqa: E402
 
 ROOT       = spice.ROOT
 JOBS       = 3
-BUDGET_S   = 600.0
+CAL_JOBS   = 1
+BUDGET_S   = 480.0
 FAILURES   = (spice.SimulationError, blocks.BlockError, build.BuildError, params.ParamsError, logic.LogicError,
               offset.OffsetError, slicer.SlicerError, mismatch.MismatchError, ChannelModelError, EyeError,
               FrontEndError, SlicerModelError, SquelchModelError, SliceError)
@@ -58,8 +59,10 @@ def main():
     # ------------------------------------------------------------------------
     # Calibration by the logic on the model
     # ------------------------------------------------------------------------
+    # One Icarus run takes every part: three side by side cost 23 CPU s more at tt and
+    # saved 8 s of wall time.
     before = cpu_seconds()
-    found = logic.calibrate(params_path, offset.SEEDS, folder / "logic", jobs=JOBS, sigma=sigma)
+    found = logic.calibrate(params_path, offset.SEEDS, folder / "logic", jobs=CAL_JOBS, sigma=sigma)
     spent["logic on the model"] = sum(cpu_seconds()) - sum(before)
     drawn = {seed: mismatch.offsets(seed, sigma) for seed in offset.SEEDS}
 

@@ -11,18 +11,22 @@ from elbrx import mismatch, slicer, spice
 from elbrx.model import blocks
 from elbrx.model.frontend import FrontEndError, trim_value
 
-SEEDS         = tuple(range(1, 21))
-SPAN          = 0.0015      # V, first bracket around the model's threshold of the part at its code
-WIDE          = 0.4         # V, for a slicer whose flip lies outside SPAN, beyond any offset
-POINTS        = (6,)        # inputs a run: 0.43 mV apart, so that one run settles most slicers
-RESOLUTION_MV = 0.45        # a threshold is known to 0.22 mV, against a limit of 10 mV
-STEP_PS       = 3.0
-SEEDS_A_DECK  = 1
-OPTIONS       = ".options klu noopiter"
+SEEDS          = tuple(range(1, 21))
+SPAN           = 0.0015      # V, first bracket around the model's threshold of the part at its code
+WIDE           = 0.4         # V, for a slicer whose flip lies outside SPAN, beyond any offset
+POINTS         = (6,)        # inputs a run: 0.43 mV apart, so that one run settles most slicers
+RESOLUTION_MV  = 0.45        # a threshold is known to 0.22 mV, against a limit of 10 mV
+STEP_PS        = 3.0
+SLICERS_A_DECK = 1
+OPTIONS        = ".options noopiter gminfactor=100"
 
 # A largest time step of 3 ps leaves every threshold within 0.02 mV of a 1 ps
 # run (the eight slicers of seed 1 at tt, ss and ff) at about half the CPU
 # time. From 4 ps on, ngspice has stopped with a time step too small at ff.
+# Slicers that share a deck share its time steps, each taking those of every
+# other's decision, so a deck of one slicer costs about two thirds as much a
+# slicer as a deck of eight, start-up included. KLU slows a deck of one slicer
+# by about a quarter, and its operating point goes straight to gmin stepping.
 
 
 class OffsetError(ValueError):
@@ -90,43 +94,50 @@ def worst(table):
 # Slicer thresholds at the calibrated codes
 # ----------------------------------------------------------------------------
 
-def slicer_residuals(folder, parts, corner, common_mode, jobs=3, seeds_a_deck=SEEDS_A_DECK, expected=None):
+def slicer_residuals(folder, parts, corner, common_mode, jobs=3, slicers_a_deck=SLICERS_A_DECK, expected=None):
     """Threshold in mV of every slicer at its zero code with its own offsets: {seed: eight values}.
 
-    parts is {seed: eight (code, os_in, os_aux)}. Each deck holds the slicers
-    of seeds_a_deck seeds, and `jobs` decks run side by side. expected
-    ({seed: eight values in mV}, for example the model's thresholds of the
-    part) centres each slicer's first bracket; a flip outside it is searched
-    again from the wide bracket, so it moves the time taken, not the result.
+    parts is {seed: eight (code, os_in, os_aux)}. Each deck holds
+    slicers_a_deck slicers, taken in order of seed and slicer, and `jobs`
+    decks run side by side. expected ({seed: eight values in mV}, for example
+    the model's thresholds of the part) centres each slicer's first bracket; a
+    flip outside it is searched again from the wide bracket, so it moves the
+    time taken, not the result.
     """
     seeds = list(parts)
     if not seeds:
         raise OffsetError("no parts to measure")
-    groups = [seeds[start:start + seeds_a_deck] for start in range(0, len(seeds), seeds_a_deck)]
+    size = len(mismatch.SLICERS)
+    every = []
+    for seed in seeds:
+        if len(parts[seed]) != size:
+            raise OffsetError(f"seed {seed} has {len(parts[seed])} slicers, not {size}")
+        guess = [0.0] * size if expected is None else expected.get(seed)
+        if guess is None or len(guess) != size:
+            raise OffsetError(f"seed {seed} needs {size} expected thresholds, not {guess!r}")
+        every += [(seed, index, parts[seed][index], guess[index]) for index in range(size)]
+    groups = [every[start:start + slicers_a_deck] for start in range(0, len(every), slicers_a_deck)]
 
     def measure(group):
-        slicers, labels, centres = [], [], []
-        for seed in group:
-            if len(parts[seed]) != len(mismatch.SLICERS):
-                raise OffsetError(f"seed {seed} has {len(parts[seed])} slicers, not {len(mismatch.SLICERS)}")
-            guess = [0.0] * len(mismatch.SLICERS) if expected is None else expected.get(seed)
-            if guess is None or len(guess) != len(mismatch.SLICERS):
-                raise OffsetError(f"seed {seed} needs {len(mismatch.SLICERS)} expected thresholds, not {guess!r}")
-            slicers += parts[seed]
-            centres += [1e-3 * float(value) for value in guess]
-            labels += [f"seed {seed} {name} at code {code}" for name, (code, _, _) in zip(mismatch.SLICERS, parts[seed])]
-        found = slicer.search_thresholds(Path(folder) / f"seeds{group[0]}", slicers, corner=corner, span=SPAN,
+        seed, index = group[0][:2]
+        labels = [f"seed {seed} {mismatch.SLICERS[index]} at code {part[0]}" for seed, index, part, _ in group]
+        try:
+            centres = [1e-3 * float(guess) for *_, guess in group]
+        except (TypeError, ValueError) as error:
+            raise OffsetError(f"garbled expected threshold near seed {seed}: {error}") from None
+        found = slicer.search_thresholds(Path(folder) / f"seed{seed}" / mismatch.SLICERS[index],
+                                         [part for _, _, part, _ in group], corner=corner, span=SPAN,
                                          points=POINTS, resolution_mv=RESOLUTION_MV, common_mode=common_mode,
                                          wide=WIDE, rerun_done=False, labels=labels, step_ps=STEP_PS,
                                          options=OPTIONS, centres=centres)
-        size = len(mismatch.SLICERS)
-        return {seed: found[size * place:size * (place + 1)] for place, seed in enumerate(group)}
+        return [(seed, index, value) for (seed, index, _, _), value in zip(group, found)]
 
-    result = {}
+    result = {seed: [None] * size for seed in seeds}
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         for found in pool.map(measure, groups):
-            result.update(found)
-    return {seed: result[seed] for seed in seeds}
+            for seed, index, value in found:
+                result[seed][index] = value
+    return result
 
 
 # ----------------------------------------------------------------------------
@@ -140,7 +151,7 @@ def frontend_deck(corner, parts):
     rx_term, ctle and cml_gain loaded by eight slicers and the squelch, with
     its pins behind 50 ohm and the board capacitors, so they sit at rest.
     """
-    body = blocks.supplies() + OPTIONS + "\n"
+    body = blocks.supplies()
     for seed, (trim, os_ctle, os_cml) in parts.items():
         name = f"s{seed}"
         body += blocks.chain(name, trim=trim, os_ctle=os_ctle, os_cml=os_cml) + blocks.ac_pins(name)

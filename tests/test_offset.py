@@ -192,7 +192,7 @@ def test_deck_carries_offsets_only_when_given():
 
 def test_residuals_come_back_under_their_seed_and_slicer(tmp_path, fake):
     parts = {seed: [(0, 1e-4 * (10 * seed + k), 0.0) for k in range(8)] for seed in (7, 2, 5)}
-    found = offset.slicer_residuals(tmp_path, parts, "tt", 0.49, jobs=2, seeds_a_deck=2)
+    found = offset.slicer_residuals(tmp_path, parts, "tt", 0.49, jobs=2, slicers_a_deck=3)
     assert list(found) == [7, 2, 5]
     for seed in parts:
         assert found[seed] == pytest.approx([0.1 * (10 * seed + k) for k in range(8)], abs=HALF_BRACKET)
@@ -204,7 +204,7 @@ def test_residuals_start_around_the_expected_thresholds(tmp_path, fake):
     found = offset.slicer_residuals(tmp_path, parts, "tt", 0.49, jobs=1, expected=expected)
     for seed in parts:
         assert found[seed] == pytest.approx([seed + 2 * k for k in range(8)], abs=HALF_BRACKET)
-    assert fake.runs == [8, 8]
+    assert fake.runs == [1] * 16
 
 
 def test_residuals_without_expected_thresholds_of_a_seed_raise(tmp_path, fake):
