@@ -17,6 +17,7 @@ WIDE           = 0.4         # V, for a slicer whose flip lies outside SPAN, bey
 POINTS         = (6,)        # inputs a run: 0.43 mV apart, so that one run settles most slicers
 RESOLUTION_MV  = 0.45        # a threshold is known to 0.22 mV, against a limit of 10 mV
 STEP_PS        = 3.0
+SETTLE         = 0           # cycles before the first input of a run
 SLICERS_A_DECK = 1
 OPTIONS        = ".options noopiter gminfactor=100"
 
@@ -27,6 +28,9 @@ OPTIONS        = ".options noopiter gminfactor=100"
 # other's decision, so a deck of one slicer costs about two thirds as much a
 # slicer as a deck of eight, start-up included. KLU slows a deck of one slicer
 # by about a quarter, and its operating point goes straight to gmin stepping.
+# Left out, the cycle that a run spends at its first input before its
+# decisions count moved none of the thresholds of seeds 1 to 4 at tt or of
+# seeds 1 to 4 and 19 at ss, so these decks count every decision.
 
 
 class OffsetError(ValueError):
@@ -129,7 +133,7 @@ def slicer_residuals(folder, parts, corner, common_mode, jobs=3, slicers_a_deck=
                                          [part for _, _, part, _ in group], corner=corner, span=SPAN,
                                          points=POINTS, resolution_mv=RESOLUTION_MV, common_mode=common_mode,
                                          wide=WIDE, rerun_done=False, labels=labels, step_ps=STEP_PS,
-                                         options=OPTIONS, centres=centres)
+                                         options=OPTIONS, centres=centres, settle=SETTLE)
         return [(seed, index, value) for (seed, index, _, _), value in zip(group, found)]
 
     result = {seed: [None] * size for seed in seeds}

@@ -172,7 +172,7 @@ def threshold_curve(folder, codes=DEFAULT_CODES, corner=None, span=0.6, points=1
 
 def search_thresholds(folder, parts, corner=None, span=0.6, points=12, resolution_mv=0.05, common_mode=INPUT_CM,
                       wide=None, rerun_done=True, labels=None, name="threshold", step_ps=1.0, options="",
-                      centres=None):
+                      centres=None, settle=1):
     """Threshold in mV at the input (inp - inn) of each slicer of parts, a list of (code, os_in, os_aux).
 
     The slicers run side by side in one deck. Every run holds `points`
@@ -190,7 +190,8 @@ def search_thresholds(folder, parts, corner=None, span=0.6, points=12, resolutio
     step_ps is the largest time step of the runs, and options is added to
     every deck. centres (volts, one a slicer) moves each slicer's brackets,
     the first and the wide one, to be centred on an expected threshold;
-    without it they are centred on zero.
+    without it they are centred on zero. Each run holds its first input for
+    `settle` cycles before the decisions that count.
     """
     parts = [(int(code), float(os_in), float(os_aux)) for code, os_in, os_aux in parts]
     if not parts:
@@ -202,6 +203,8 @@ def search_thresholds(folder, parts, corner=None, span=0.6, points=12, resolutio
     plan = [int(count) for count in np.atleast_1d(points)]
     if not plan or min(plan) < 2:
         raise SlicerError(f"a run needs at least two points, not {points!r}")
+    if not isinstance(settle, (int, np.integer)) or isinstance(settle, bool) or settle < 0:
+        raise SlicerError(f"settle must be a whole number of cycles, not {settle!r}")
     if centres is None:
         centres = [0.0] * len(parts)
     try:
@@ -230,21 +233,21 @@ def search_thresholds(folder, parts, corner=None, span=0.6, points=12, resolutio
         tried = {index: np.linspace(low[index], high[index], count + 2) for index in running}
         slicers = []
         for index in running:
-            values = np.concatenate([[tried[index][0]], tried[index]])
+            values = np.concatenate([[tried[index][0]] * settle, tried[index]])
             times, volts = _staircase(values)
             volts = np.asarray(volts)
             code, os_in, os_aux = parts[index]
             pins = (code, _pwl(times, common_mode + volts / 2), _pwl(times, common_mode - volts / 2))
             slicers.append(pins if os_in == 0.0 and os_aux == 0.0 else pins + (os_in, os_aux))
-        cycles = count + 3
+        cycles = count + 2 + settle
         spice.run(_deck(corner, slicers, cycles, extra=options, step_ps=step_ps), folder, name=f"{name}{run}")
         table = spice.read_table(f"{folder}/decisions.txt")
         for column, index in enumerate(running):
             _, decided = decisions(table["time"], table[f"v(clk{column})"], table[f"v(outp{column})"],
                                    table[f"v(outn{column})"], vdd, margin=0.1)
-            if decided.size < count + 3:
+            if decided.size < cycles:
                 raise SlicerError(f"only {decided.size} decisions were read for {labels[index]}")
-            outcome = decided[1:count + 3]
+            outcome = decided[settle:cycles]
             try:
                 new_low, new_high = flip_interval(tried[index], outcome)
             except SlicerError as error:

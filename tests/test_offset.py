@@ -169,6 +169,29 @@ def test_search_needs_two_points_a_run(tmp_path, fake, points):
         search(tmp_path, [(0, 0.0, 0.0)], points=points)
 
 
+def test_search_without_a_settling_cycle_finds_the_same_thresholds_one_cycle_sooner(tmp_path, monkeypatch):
+    stops = []
+    stand_in = FakeSlicers()
+
+    def recorded(deck, folder, name="run"):
+        stops.append(float(re.search(r"(?m)^\.tran 1p (\S+?)p", deck).group(1)))
+        return stand_in(deck, folder, name)
+
+    monkeypatch.setattr(spice, "run", recorded)
+    parts = [(0, 0.00123, 0.0), (3, 0.0, -0.0021)]
+    settled = search(tmp_path / "settled", parts, settle=1)
+    direct = search(tmp_path / "direct", parts, settle=0)
+    assert direct == pytest.approx(settled, abs=1e-9)
+    assert direct == pytest.approx([1.23, 3 * STEP_MV - 2.1], abs=HALF_BRACKET)
+    assert stops[0] - stops[-1] == pytest.approx(slicer.PERIOD_PS)
+
+
+@pytest.mark.parametrize("settle", [-1, 0.5, True])
+def test_search_needs_a_whole_settling_count(tmp_path, fake, settle):
+    with pytest.raises(slicer.SlicerError, match="settle"):
+        search(tmp_path, [(0, 0.0, 0.0)], settle=settle)
+
+
 def test_search_without_slicers_raises(tmp_path, fake):
     with pytest.raises(slicer.SlicerError, match="no slicers"):
         search(tmp_path, [])

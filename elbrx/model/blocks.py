@@ -29,23 +29,24 @@ SLICER_SPAN  = 0.6          # V, widest input that the threshold search tries
 INNER_SPAN   = 0.25         # V, the same for codes up to 128
 INNER_STEP   = 3.0          # ps, largest time step of the slicer runs up to code 128
 OUTER_STEP   = 2.0          # ps, the same for the outer codes
-SQUELCH_STEP = 3.0          # ps, the same for the squelch decisions
-SOLVER       = ".options klu noopiter gminfactor=100"
+SAMPLE_STEP  = 2.0          # ps, the same for the sampling delay
+SQUELCH_STEP = 4.0          # ps, the same for the squelch decisions
+SOLVER       = ".options klu noopiter gminfactor=3"
 SWEEP_SOLVER = ".options klu noopiter"
-NOISE_SOLVER = ".options noopiter gminfactor=100"
+NOISE_SOLVER = ".options noopiter gminfactor=3"
 WORKERS      = 3
 
 # At a largest time step of 3 ps the thresholds up to code 128 stayed within
 # 0.12 mV of 1 ps runs, but those of codes -256 and 255 moved by 0.7 mV, so the
-# outer codes run at 2 ps. The squelch comparator's own threshold moved by
-# less than 0.1 mV from 2 ps to 4 ps, and by 0.4 mV at 5 ps.
+# outer codes run at 2 ps. The sampling delay moved by 0.06 ps at 2 ps. The
+# squelch comparator's own threshold moved by less than 0.1 mV from 2 ps to
+# 4 ps, and by 0.4 mV at 5 ps.
 #
 # The operating point of a chain loaded by its slicers and squelch needs gmin
-# stepping. Going straight to it, with gmin cut a hundredfold a step and KLU,
-# gives the same voltages to a microvolt at a quarter of the CPU time. The
-# squelch's DC sweeps take each point by gmin stepping under noopiter, and are
-# slower with the larger factor. ngspice runs no .noise with KLU, so the noise
-# decks keep the default solver.
+# stepping. Going straight to it with KLU and gmin cut threefold a step gives
+# the same voltages to a microvolt in about half the CPU time at tt and ff. A
+# factor of 100 was faster still at tt but slower at ss, and the squelch's DC
+# sweeps are fastest with the default factor. ngspice runs no .noise with KLU.
 
 
 class BlockError(RuntimeError):
@@ -616,7 +617,7 @@ def run_all(folder, corner, workers=WORKERS, report=print):
         "squelch": lambda: squelch_all(folder / "squelch", corner),
         "clock_insertion": lambda: clock_insertion(folder / "clocks", corner),
         "slicer_sample_ps": lambda: slicer.sample_delay_ps(folder / "slicer_sample", corner=corner, points=8,
-                                                           resolution_ps=0.2),
+                                                           resolution_ps=0.2, step_ps=SAMPLE_STEP),
         "slicer_offsets": lambda: slicer_offsets(folder / "slicer_offsets", corner),
         "frontend_ac": lambda: frontend_ac(folder / "frontend_ac", corner),
     }
