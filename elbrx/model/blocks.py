@@ -27,20 +27,20 @@ OUTER_CODES  = (-256, -192, 192, 255)
 SLICER_OS    = (0.04, -0.04)
 SLICER_SPAN  = 0.6          # V, widest input that the threshold search tries
 INNER_SPAN   = 0.25         # V, the same for codes up to 128
-INNER_STEP   = 3.0          # ps, largest time step of the slicer runs up to code 128
-OUTER_STEP   = 2.0          # ps, the same for the outer codes
-SAMPLE_STEP  = 2.0          # ps, the same for the sampling delay
+SAMPLE_STEP  = 2.0          # ps, largest time step of the sampling-delay runs
 SQUELCH_STEP = 4.0          # ps, the same for the squelch decisions
 SOLVER       = ".options klu noopiter gminfactor=3"
 SWEEP_SOLVER = ".options klu noopiter"
 NOISE_SOLVER = ".options noopiter gminfactor=3"
 WORKERS      = 3
 
-# At a largest time step of 3 ps the thresholds up to code 128 stayed within
-# 0.12 mV of 1 ps runs, but those of codes -256 and 255 moved by 0.7 mV, so the
-# outer codes run at 2 ps. The sampling delay moved by 0.06 ps at 2 ps. The
-# squelch comparator's own threshold moved by less than 0.1 mV from 2 ps to
-# 4 ps, and by 0.4 mV at 5 ps.
+# The slicer's threshold runs keep a largest time step of 1 ps. At ff the
+# thresholds of codes 64 and 128 moved by 5 to 8 mV at 3 ps and by 2.2 mV at
+# 2 ps, those of the outer codes by 0.7 mV at 1.5 ps, and a reading of os_aux
+# at 40 mV by 0.8 mV at 1.5 ps, although tt and ss held at 3 ps. The sampling
+# delay read 0.1 ps earlier at 2 ps at every corner. The squelch comparator's
+# own threshold moved by less than 0.1 mV from 2 ps to 4 ps at tt, and by
+# 0.4 mV at 5 ps.
 #
 # The operating point of a chain loaded by its slicers and squelch needs gmin
 # stepping. Going straight to it with KLU and gmin cut threefold a step gives
@@ -270,7 +270,7 @@ def _staircase(values, settle_ps=5.0):
     return " ".join(f"{time:.3f}p {volt:.6f}" for time, volt in zip(times, volts))
 
 
-def offset_deck(corner, variants, cycles, step_ps=INNER_STEP):
+def offset_deck(corner, variants, cycles):
     """Slicers at code 0 with their own os_in and input staircase, each clocked through 50 ohm and latched.
 
     variants is a list of (os_in, os_aux, differential input values).
@@ -291,8 +291,8 @@ def offset_deck(corner, variants, cycles, step_ps=INNER_STEP):
                   f" slicer os_in={os_in:g} os_aux={os_aux:g}",
                   f"Xl{index} outp{index} outn{index} q{index} qb{index} vdd vss sr_latch"]
     vectors = " ".join(f"v(clk{index}) v(outp{index}) v(outn{index})" for index in range(len(variants)))
-    lines += [f".tran 1p {slicer.stop_ps(cycles):.1f}p 0 {step_ps:g}p", ".control", "run", "set wr_singlescale",
-              "set wr_vecnames", f"wrdata decisions.txt {vectors}", ".endc", ".end"]
+    lines += [f".tran 1p {slicer.stop_ps(cycles):.1f}p", ".control", "run", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata decisions.txt {vectors}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -599,7 +599,7 @@ def _outer_code(folder, corner, code):
     """Threshold of one outer code, or None where the DAC does not reach it at this corner."""
     try:
         return slicer.threshold_curve(folder, codes=(code,), corner=corner, span=SLICER_SPAN, points=10,
-                                      resolution_mv=1.0, step_ps=OUTER_STEP)
+                                      resolution_mv=1.0)
     except slicer.SlicerError as error:
         return str(error)
 
@@ -616,18 +616,18 @@ def run_all(folder, corner, workers=WORKERS, report=print):
     tasks = {
         "squelch": lambda: squelch_all(folder / "squelch", corner),
         "clock_insertion": lambda: clock_insertion(folder / "clocks", corner),
-        "slicer_sample_ps": lambda: slicer.sample_delay_ps(folder / "slicer_sample", corner=corner, points=8,
-                                                           resolution_ps=0.2, step_ps=SAMPLE_STEP),
         "slicer_offsets": lambda: slicer_offsets(folder / "slicer_offsets", corner),
-        "frontend_ac": lambda: frontend_ac(folder / "frontend_ac", corner),
     }
     for code in OUTER_CODES:
         tasks[f"outer{code}"] = lambda code=code: _outer_code(folder / f"slicer_curve{code}", corner, code)
     for code in CURVE_CODES:
         tasks[f"inner{code}"] = lambda code=code: slicer.threshold_curve(
             folder / f"slicer_curve{code}", codes=(code,), corner=corner, span=INNER_SPAN, points=7,
-            resolution_mv=1.0, step_ps=INNER_STEP)
+            resolution_mv=1.0)
     tasks |= {
+        "slicer_sample_ps": lambda: slicer.sample_delay_ps(folder / "slicer_sample", corner=corner, points=8,
+                                                           resolution_ps=0.2, step_ps=SAMPLE_STEP),
+        "frontend_ac": lambda: frontend_ac(folder / "frontend_ac", corner),
         "frontend_noise_v": lambda: frontend_noise(folder / "frontend_noise", corner),
         "clock_noise": lambda: clock_noise(folder / "clock_noise", corner),
         "frontend_sweep": lambda: frontend_sweep(folder / "frontend_sweep", corner),
