@@ -152,21 +152,21 @@ def flip_interval(points, decided):
 # ----------------------------------------------------------------------------
 
 def threshold_curve(folder, codes=DEFAULT_CODES, corner=None, span=0.6, points=12, resolution_mv=0.05,
-                    common_mode=INPUT_CM, step_ps=1.0):
+                    common_mode=INPUT_CM, step_ps=1.0, settle=1):
     """Threshold of the slicer in mV at its input (inp - inn) for each code.
 
     All codes run side by side in one deck, one slicer each, searched by
     search_thresholds with no offsets. A code whose threshold lies outside
     +-span, a bracket that keeps losing its flip, or a band of unresolved
-    decisions that does not shrink, raises SlicerError. step_ps is the
-    largest time step of the runs.
+    decisions that does not shrink, raises SlicerError. step_ps and settle
+    are passed on to search_thresholds.
     """
     codes = [int(code) for code in codes]
     if not codes:
         raise SlicerError("no codes given")
     found = search_thresholds(folder, [(code, 0.0, 0.0) for code in codes], corner=corner, span=span,
                               points=points, resolution_mv=resolution_mv, common_mode=common_mode,
-                              labels=[f"code {code}" for code in codes], step_ps=step_ps)
+                              labels=[f"code {code}" for code in codes], step_ps=step_ps, settle=settle)
     return dict(zip(codes, found))
 
 

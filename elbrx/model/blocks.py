@@ -28,6 +28,7 @@ SLICER_OS    = (0.04, -0.04)
 SLICER_SPAN  = 0.6          # V, widest input that the threshold search tries
 INNER_SPAN   = 0.25         # V, the same for codes up to 128
 SAMPLE_STEP  = 2.0          # ps, largest time step of the sampling-delay runs
+SETTLE       = 0            # cycles that a threshold run holds its first input before deciding
 SQUELCH_STEP = 4.0          # ps, the same for the squelch decisions
 SOLVER       = ".options klu noopiter gminfactor=3"
 SWEEP_SOLVER = ".options klu noopiter"
@@ -40,7 +41,9 @@ WORKERS      = 3
 # at 40 mV by 0.8 mV at 1.5 ps, although tt and ss held at 3 ps. The sampling
 # delay read 0.1 ps earlier at 2 ps at every corner. The squelch comparator's
 # own threshold moved by less than 0.1 mV from 2 ps to 4 ps at tt, and by
-# 0.4 mV at 5 ps.
+# 0.4 mV at 5 ps. Without the cycle that a threshold run held its first input
+# before deciding, every threshold and offset reading stayed as it was at tt,
+# ss and ff.
 #
 # The operating point of a chain loaded by its slicers and squelch needs gmin
 # stepping. Going straight to it with KLU and gmin cut threefold a step gives
@@ -313,16 +316,17 @@ def slicer_offsets(folder, corner, offsets=SLICER_OS, window=0.005, points=12, r
             pair, value = trial
             tried = np.linspace(low[trial], high[trial], points + 2)
             variant = (value if pair == "os_in" else 0.0, value if pair == "os_aux" else 0.0,
-                       np.concatenate([[tried[0]], tried]))
+                       np.concatenate([[tried[0]] * SETTLE, tried]))
             where = Path(folder) / f"{pair}{index}"
-            spice.run(offset_deck(corner, [variant], points + 3), where, f"offset{run}")
+            cycles = points + 2 + SETTLE
+            spice.run(offset_deck(corner, [variant], cycles), where, f"offset{run}")
             table = spice.read_table(where / "decisions.txt")
             _, decided = slicer.decisions(table["time"], table["v(clk0)"], table["v(outp0)"], table["v(outn0)"],
                                           vdd, margin=0.1)
-            if decided.size < points + 3:
+            if decided.size < cycles:
                 raise BlockError(f"only {decided.size} decisions read for {pair} {value}")
             try:
-                low[trial], high[trial] = slicer.flip_interval(tried, decided[1:points + 3])
+                low[trial], high[trial] = slicer.flip_interval(tried, decided[SETTLE:cycles])
             except slicer.SlicerError as error:
                 raise BlockError(f"{pair} {value * 1e3:+.0f} mV: {error}") from None
     return {pair: {value: 1e3 * (low[(pair, value)] + high[(pair, value)]) / 2 for value in offsets}
@@ -599,7 +603,7 @@ def _outer_code(folder, corner, code):
     """Threshold of one outer code, or None where the DAC does not reach it at this corner."""
     try:
         return slicer.threshold_curve(folder, codes=(code,), corner=corner, span=SLICER_SPAN, points=10,
-                                      resolution_mv=1.0)
+                                      resolution_mv=1.0, settle=SETTLE)
     except slicer.SlicerError as error:
         return str(error)
 
@@ -623,7 +627,7 @@ def run_all(folder, corner, workers=WORKERS, report=print):
     for code in CURVE_CODES:
         tasks[f"inner{code}"] = lambda code=code: slicer.threshold_curve(
             folder / f"slicer_curve{code}", codes=(code,), corner=corner, span=INNER_SPAN, points=7,
-            resolution_mv=1.0)
+            resolution_mv=1.0, settle=SETTLE)
     tasks |= {
         "slicer_sample_ps": lambda: slicer.sample_delay_ps(folder / "slicer_sample", corner=corner, points=8,
                                                            resolution_ps=0.2, step_ps=SAMPLE_STEP),
