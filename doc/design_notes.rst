@@ -235,6 +235,48 @@ The model's parameters come from block simulations that each bench makes at its 
 7.10 Calibration null left out of the model
    The model first held the slicer inputs at exactly zero in slicer calibration, so it could not see a mismatch of the gain stage's calibration sinks, although the block simulation measures the difference that they leave. The measured mean difference is now the slicer input in calibration, so a sink mismatch moves every zero code, and with it every threshold, in the model as on transistors.
 
+7.11 Block simulations over their CPU budget
+   The block simulations took 203 to 284 CPU s a corner in the CI run on commit 5d978e3, against the 240 that the lane's hold leaves them, and the model, lane and offset benches each make them again at every corner. Most of the time went to the slicer decks. Slicers that share a deck share its time steps, so each takes the fine steps around every other's decision, and the sampling delay ran ten slicers for three and a half cycles to place one decision each. The front-end AC deck spent most of its time in the operating point of five chains loaded by their slicers and squelch.
+
+   The changes below were each checked against the parameter set of the run before them.
+
+   * Every slicer of the threshold curve and of the offset sensitivity runs in a deck of its own. Its runs decide from their first cycle, and end 10 ps after their last decision is read instead of running on for another cycle.
+   * The sampling delay is found by one slicer that takes the ten trials of a run one a cycle, latest first, with its input returned low in each precharge. Three runs at a largest step of 2 ps narrow it to 0.11 ps, where two runs of ten slicers at 1 ps narrowed it to 0.99 ps.
+   * The operating points of the loaded chains go straight to gmin stepping, with KLU and gmin cut threefold a step. The squelch's DC sweeps use KLU, its calibration decisions run at a largest step of 4 ps, and the clock insertion run stops at 0.43 ns, after the third edge at the slicers, which is the last one its median uses.
+   * The tasks start longest first on the three workers.
+
+   A largest step of 3 ps for the slicer's threshold runs held every threshold at tt and ss, but at ff it moved codes ±64 and ±128 by 5 to 8 mV and the os_aux gain from 1.019 to 1.067 (``signoff sim signoff/elbrx.toml model --corner ff`` on commit d0f0b13). At ff a step of 2 ps still moved code 64 by 2.2 mV, and 1.5 ps moved the outer codes by 0.7 mV and an os_aux reading by 0.8 mV, so these runs keep the 1 ps step.
+
+   The decks of the two tt runs in the table after this one, run again three side by side with nothing else of the bench, took the CPU seconds below.
+
+   ========================================= ====== =====
+   decks                                     before after
+   ========================================= ====== =====
+   slicer curve, codes −128 to 128             34.2  29.1
+   slicer curve, codes ±192, −256 and 255      32.3  28.0
+   sampling delay                              23.8   4.3
+   front-end AC                                18.6   3.8
+   slicer offset sensitivity                   13.2  10.8
+   squelch calibration decisions               10.7   6.1
+   clock insertion                              8.6   7.3
+   squelch DC sweeps                            7.9   4.7
+   the rest                                     6.9   3.7
+   total                                      156.2  97.8
+   ========================================= ====== =====
+
+   The runs of ``signoff sim signoff/elbrx.toml model --corner C`` in the next table were made one after the other on commit 13226aa (before) and commit 374a372 (after). The block simulations' figure is the line that the bench prints, and the bench's is the user and system time of the whole command.
+
+   ====== ============= ============ ============ ===========
+   corner blocks before blocks after bench before bench after
+   ====== ============= ============ ============ ===========
+   tt               149           99          256         198
+   ss               141           95          237         192
+   ====== ============= ============ ============ ===========
+
+   The same work costs up to 1.8 times as much CPU time when other work fills the machine's eight cores. Earlier runs of commit 13226aa gave 237 to 278 CPU s for the block simulations at tt and ss and 287 at ff, and the model bench of commit d0f0b13, whose slicer runs were cheaper, took 286 CPU s at tt and ss. Under such load the model bench may therefore still exceed its 300 CPU s, most of the excess in the logic's training and OOB runs (96 of the 198 CPU s at tt above).
+
+   Every figure of the model bench, every trained code of its four parts and the parameter set stayed as they were at tt, ss and ff, apart from the following. The sampling delay reads 2.29 ps at tt, 3.63 ps at ss and 1.05 ps at ff, against 1.95, 3.95 and 0.94 ps. The earlier figures were the middles of 0.99 ps brackets. The new search at a largest step of 1 ps gives 2.39 and 3.74 ps at tt and ss, and ten separate slicers searched to 0.1 ps at 1 ps give 2.40 ps at tt, so the 2 ps step reads about 0.1 ps early. The front-end noise moved by 12 nV at ss and the squelch's calibration readings by less than 0.2 µV, from the solver.
+
 8 Logic
 =======
 
@@ -288,6 +330,26 @@ The model's parameters come from block simulations that each bench makes at its 
 
 9.7 Threshold search lost a flip near its first bracket's edge
    In the CI run on commit 6e6a8c3 the offset bench at ss stopped on one slicer of seed 6 ("no flip between 0.05 and 0.91 mV"). Its first run found the flip just inside the ±1.5 mV bracket around the model's threshold, the next run saw it just outside, and the bracket could widen only within the first one. A widened bracket may now reach as far as the wide bracket of ±0.4 V (``tests/test_offset.py`` holds a flip that moves from 1.3 to 2.0 mV between runs).
+
+9.8 Offset bench within its hold of 8 CPU minutes
+   The bench took 596 to 664 CPU s a corner in the CI run on commit 5d978e3, against its hold of 480. Apart from the block simulations (note 7.11), most of the time went to the slicer decks, which held the eight slicers of a seed each. Eight slicers to a deck with KLU cost 1.5 times as much at tt as eight decks of one slicer without it, and 1.2 times at ss (the decks of seeds 1 to 4, run again side by side). At ff, with the settling cycle also left out, the slicer decks of all 20 seeds took 1.4 times as much in two such runs. Calibration ran three Icarus simulations side by side, each with its own start-up.
+
+   Each slicer now runs in a deck of its own, without KLU, which slowed a deck of one slicer by about a quarter. Its run decides from its first cycle. Without the cycle that held the first input, no threshold moved in seeds 1 to 4 at tt and ss or in seed 19 at ss, and none of the 160 moved at any corner in the runs below. Calibration runs every part in one Icarus simulation, which took 27 CPU s at tt against 50 for three simulations, and 26 s of wall time against 18. The bench prints its hold as 480 CPU s.
+
+   The runs of ``signoff sim signoff/elbrx.toml offset --corner C`` below were made one after the other on commit 13226aa (before) and commit 374a372 (after), in the same hour as those of note 7.11. The CPU seconds are the bench's own lines, the process and its waited-for children after each part.
+
+   ====== ====== ============ ============== ========= ============ =====
+   corner run    block sims   logic on model front end slicer decks total
+   ====== ====== ============ ============== ========= ============ =====
+   tt     before          146             27        21          197   392
+   tt     after            97             19        13          124   254
+   ss     before          143             27        11          165   346
+   ss     after            99             19        12          140   271
+   ff     before          149             27        34          173   384
+   ff     after           104             19        33          126   283
+   ====== ====== ============ ============== ========= ============ =====
+
+   Every code, threshold and front-end residual of the 20 seeds is as it was at the three corners, with ``residual_worst_mv`` 2.230, 2.040 and 2.524 mV and ``fe_residual_worst_mv`` 2.863, 2.790 and 3.826 mV at tt, ss and ff. The CPU time of the same work grows with the load of other work on the machine. Earlier runs of commit 13226aa took 686 CPU s at tt and 608 at ss, and the ss run of commit 9d8a4d5, which still held the settling cycle in the model's slicer runs, took 509. The CI run on commit 5d978e3 took 1.6 to 1.7 times as much as the runs of commit 13226aa above, and at that ratio commit 374a372 would take about 400, 465 and 490 CPU s at tt, ss and ff in CI, so ff may still exceed the hold there. No CI run has been made on this commit. Most of what ff takes beyond tt is the front end at rest (33 CPU s against 13 at tt and 12 at ss), whose operating point no solver option tried brought below about 27 CPU s at ff.
 
 10 Parasitics and corners
 =========================
