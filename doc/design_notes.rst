@@ -349,7 +349,7 @@ The model's parameters come from block simulations that each bench makes at its 
    ff     after           104             19        33          126   283
    ====== ====== ============ ============== ========= ============ =====
 
-   Every code, threshold and front-end residual of the 20 seeds is as it was at the three corners, with ``residual_worst_mv`` 2.230, 2.040 and 2.524 mV and ``fe_residual_worst_mv`` 2.863, 2.790 and 3.826 mV at tt, ss and ff. The CPU time of the same work grows with the load of other work on the machine. Earlier runs of commit 13226aa took 686 CPU s at tt and 608 at ss, and the ss run of commit 9d8a4d5, which still held the settling cycle in the model's slicer runs, took 509. The CI run on commit 5d978e3 took 1.6 to 1.7 times as much as the runs of commit 13226aa above, and at that ratio commit 374a372 would take about 400, 465 and 490 CPU s at tt, ss and ff in CI, so ff may still exceed the hold there. No CI run has been made on this commit. Most of what ff takes beyond tt is the front end at rest (33 CPU s against 13 at tt and 12 at ss), whose operating point no solver option tried brought below about 27 CPU s at ff.
+   Every code, threshold and front-end residual of the 20 seeds is as it was at the three corners, with ``residual_worst_mv`` 2.230, 2.040 and 2.524 mV and ``fe_residual_worst_mv`` 2.863, 2.790 and 3.826 mV at tt, ss and ff. In a fine search at ff, the bare slicer at code 0 read 0.12 mV higher at a largest step of 3 ps than at 1 ps, more than the 0.02 mV of note 9.1 but within the 0.22 mV to which each threshold is known, and the step was left at 3 ps. The CPU time of the same work grows with the load of other work on the machine. Earlier runs of commit 13226aa took 686 CPU s at tt and 608 at ss, and the ss run of commit 9d8a4d5, which still held the settling cycle in the model's slicer runs, took 509. The CI run on commit 5d978e3 took 1.6 to 1.7 times as much as the runs of commit 13226aa above, and at that ratio commit 374a372 would take about 400, 465 and 490 CPU s at tt, ss and ff in CI, so ff may still exceed the hold there. No CI run has been made on this commit. Most of what ff takes beyond tt is the front end at rest (33 CPU s against 13 at tt and 12 at ss), whose operating point no solver option tried brought below about 27 CPU s at ff.
 
 10 Parasitics and corners
 =========================

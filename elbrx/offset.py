@@ -17,7 +17,7 @@ WIDE           = 0.4         # V, for a slicer whose flip lies outside SPAN, bey
 POINTS         = (6,)        # inputs a run: 0.43 mV apart, so that one run settles most slicers
 RESOLUTION_MV  = 0.45        # a threshold is known to 0.22 mV, against a limit of 10 mV
 STEP_PS        = 3.0
-SETTLE         = 0           # cycles before the first input of a run
+SETTLE         = 0           # cycles that a run holds its first input before deciding
 SLICERS_A_DECK = 1
 OPTIONS        = ".options noopiter gminfactor=100"
 
@@ -25,12 +25,11 @@ OPTIONS        = ".options noopiter gminfactor=100"
 # run (the eight slicers of seed 1 at tt, ss and ff) at about half the CPU
 # time. From 4 ps on, ngspice has stopped with a time step too small at ff.
 # Slicers that share a deck share its time steps, each taking those of every
-# other's decision, so a deck of one slicer costs about two thirds as much a
-# slicer as a deck of eight, start-up included. KLU slows a deck of one slicer
-# by about a quarter, and its operating point goes straight to gmin stepping.
-# Left out, the cycle that a run spends at its first input before its
-# decisions count moved none of the thresholds of seeds 1 to 4 at tt or of
-# seeds 1 to 4 and 19 at ss, so these decks count every decision.
+# other's decision, so a deck of one slicer costs two thirds as much a slicer
+# at tt as a deck of eight, and about five sixths at ss. KLU slows a deck of
+# one slicer by about a quarter, and its operating point goes straight to gmin
+# stepping. Without a cycle at the first input before the decisions count,
+# none of the 160 thresholds moved at tt, ss or ff.
 
 
 class OffsetError(ValueError):
