@@ -28,8 +28,8 @@ SLICER_OS    = (0.04, -0.04)
 SLICER_SPAN  = 0.6          # V, widest input that the threshold search tries
 INNER_SPAN   = 0.25         # V, the same for codes up to 128
 SAMPLE_STEP  = 2.0          # ps, largest time step of the sampling-delay runs
-SETTLE       = 0            # cycles that a threshold run holds its first input before deciding
 SQUELCH_STEP = 4.0          # ps, the same for the squelch decisions
+SETTLE       = 0            # cycles that a threshold run holds its first input before deciding
 SOLVER       = ".options klu noopiter gminfactor=3"
 SWEEP_SOLVER = ".options klu noopiter"
 NOISE_SOLVER = ".options noopiter gminfactor=3"
@@ -47,9 +47,10 @@ WORKERS      = 3
 #
 # The operating point of a chain loaded by its slicers and squelch needs gmin
 # stepping. Going straight to it with KLU and gmin cut threefold a step gives
-# the same voltages to a microvolt in about half the CPU time at tt and ff. A
-# factor of 100 was faster still at tt but slower at ss, and the squelch's DC
-# sweeps are fastest with the default factor. ngspice runs no .noise with KLU.
+# the same voltages to a microvolt, in half the CPU time at tt, a fifth less at
+# ff and about the same at ss. A factor of 100 was faster at tt but slower at
+# ss, and the squelch's DC sweeps are fastest with the default factor. ngspice
+# runs no .noise with KLU.
 
 
 class BlockError(RuntimeError):
