@@ -169,6 +169,29 @@ def test_search_needs_two_points_a_run(tmp_path, fake, points):
         search(tmp_path, [(0, 0.0, 0.0)], points=points)
 
 
+def test_search_without_a_settling_cycle_finds_the_same_thresholds_one_cycle_sooner(tmp_path, monkeypatch):
+    stops = []
+    stand_in = FakeSlicers()
+
+    def recorded(deck, folder, name="run"):
+        stops.append(float(re.search(r"(?m)^\.tran 1p (\S+?)p", deck).group(1)))
+        return stand_in(deck, folder, name)
+
+    monkeypatch.setattr(spice, "run", recorded)
+    parts = [(0, 0.00123, 0.0), (3, 0.0, -0.0021)]
+    settled = search(tmp_path / "settled", parts, settle=1)
+    direct = search(tmp_path / "direct", parts, settle=0)
+    assert direct == pytest.approx(settled, abs=1e-9)
+    assert direct == pytest.approx([1.23, 3 * STEP_MV - 2.1], abs=HALF_BRACKET)
+    assert stops[0] - stops[-1] == pytest.approx(slicer.PERIOD_PS)
+
+
+@pytest.mark.parametrize("settle", [-1, 0.5, True])
+def test_search_needs_a_whole_settling_count(tmp_path, fake, settle):
+    with pytest.raises(slicer.SlicerError, match="settle"):
+        search(tmp_path, [(0, 0.0, 0.0)], settle=settle)
+
+
 def test_search_without_slicers_raises(tmp_path, fake):
     with pytest.raises(slicer.SlicerError, match="no slicers"):
         search(tmp_path, [])
@@ -192,7 +215,7 @@ def test_deck_carries_offsets_only_when_given():
 
 def test_residuals_come_back_under_their_seed_and_slicer(tmp_path, fake):
     parts = {seed: [(0, 1e-4 * (10 * seed + k), 0.0) for k in range(8)] for seed in (7, 2, 5)}
-    found = offset.slicer_residuals(tmp_path, parts, "tt", 0.49, jobs=2, seeds_a_deck=2)
+    found = offset.slicer_residuals(tmp_path, parts, "tt", 0.49, jobs=2, slicers_a_deck=3)
     assert list(found) == [7, 2, 5]
     for seed in parts:
         assert found[seed] == pytest.approx([0.1 * (10 * seed + k) for k in range(8)], abs=HALF_BRACKET)
@@ -204,7 +227,7 @@ def test_residuals_start_around_the_expected_thresholds(tmp_path, fake):
     found = offset.slicer_residuals(tmp_path, parts, "tt", 0.49, jobs=1, expected=expected)
     for seed in parts:
         assert found[seed] == pytest.approx([seed + 2 * k for k in range(8)], abs=HALF_BRACKET)
-    assert fake.runs == [8, 8]
+    assert fake.runs == [1] * 16
 
 
 def test_residuals_without_expected_thresholds_of_a_seed_raise(tmp_path, fake):
