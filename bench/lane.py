@@ -4,6 +4,7 @@
 import json
 import os
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -19,8 +20,8 @@ from elbrx.model.frontend import bits  # noqa: E402
 ROOT        = spice.ROOT
 UI          = 62.5e-12
 PERIOD_CK   = 2 * UI
-LEAD        = 16           # symbols before the checked window, for the channel's memory
-TRAIL       = 56           # symbols after it, for the channel's 1.8 ns and the deserialiser latency
+LEAD        = 12           # symbols before the checked window, for the channel's memory
+TRAIL       = 52           # symbols after it, for the channel's 1.8 ns, the deserialiser latency and a spare word
 STEP        = 0.5e-12
 CHECKED     = 127
 SEED        = 1            # mismatch seed of the lane's part
@@ -170,6 +171,7 @@ def lane_deck(transmitter_text, codes, trained, offsets, clock_delay, stop, prob
         f"+ sq_active vdd vss rx_lane {front_offsets(offsets)}",
         *phases,
         loads,
+        ".save " + " ".join(probes),
         ".options method=gear reltol=1e-3 klu",
         f".tran 1p {stop:.4e} uic",
         ".control",
@@ -237,6 +239,35 @@ def supply_power(table, start, stop, vdd):
 
 
 # ----------------------------------------------------------------------------
+# CPU time
+# ----------------------------------------------------------------------------
+
+class CpuClock:
+    """CPU seconds of this process and of its finished children, split into named parts.
+
+    The first part starts at the process's own start, so imports count in it.
+    """
+
+    def __init__(self):
+        self.parts = {}
+        self.last = 0.0
+
+    @staticmethod
+    def now():
+        own, children = (resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+        return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+    def lap(self, part):
+        now = self.now()
+        self.parts[part] = self.parts.get(part, 0.0) + now - self.last
+        self.last = now
+
+    def line(self):
+        parts = ", ".join(f"{part} {seconds:.1f}" for part, seconds in self.parts.items())
+        return f"# CPU s: {parts}, total {sum(self.parts.values()):.1f}"
+
+
+# ----------------------------------------------------------------------------
 # Model and logic
 # ----------------------------------------------------------------------------
 
@@ -266,6 +297,7 @@ def slicer_thresholds_mv(model, codes, offsets):
 
 
 def main():
+    cpu = CpuClock()
     corner = spice.current_corner()
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "lane" / corner))
     folder.mkdir(parents=True, exist_ok=True)
@@ -275,12 +307,14 @@ def main():
 
     # block simulations and the model at this corner
     model, params_path = build.corner_model(folder / "model", corner, "bench/lane.py")
+    cpu.lap("block simulations and model")
 
     # training by the logic on the model, for this part
     trained = logic.train(params_path, SEED, folder / "training")
     if not trained["trained"]:
         raise logic.LogicError(f"the logic did not train part {SEED} on the model: status {trained['status']:#x}, "
                                f"{trained['message']}")
+    cpu.lap("logic training")
     codes = [int(code) for code in trained["thr_code"]]
     print(f"# part {SEED}: trained on the model in {trained['training_us']:.2f} us, codes "
           f"{' '.join(str(code) for code in codes)}, fe_trim {trained['fe_trim']}, sq_trim {trained['sq_trim']}, "
@@ -297,13 +331,16 @@ def main():
                                       model["slicer"]["sample_delay_s"])
     print(f"# model: eye {1e3 * predicted['height']:.2f} mV, {predicted['width_ui']:.3f} UI, centre "
           f"{predicted['delay'] * 1e12:.1f} ps after launch; CK0 source td {clock_delay * 1e12:.1f} ps")
+    cpu.lap("block simulations and model")
 
     # the corner's whole transistor deck on the logic's codes
     stop = launch[-1] + UI
     probes = ["v(slp)", "v(sln)", "v(ck0)", "v(ck8_0)", "v(ck2g)", "i(vdd)"] + [f"v({net})" for net in OUTPUTS]
     conditions = quiet_conditions(folder / "lane", transmitter_text, codes, bits(trained["fe_trim"], 6), offsets)
+    cpu.lap("quiet deck")
     spice.run(lane_deck(transmitter_text, codes, trained, offsets, clock_delay, stop, probes, conditions),
               folder / "lane", name="lane")
+    cpu.lap("lane deck")
     table = spice.read_table(folder / "lane" / "lane.txt")
 
     # symbols, eye and power
@@ -327,6 +364,8 @@ def main():
         "corner": corner, "seed": SEED, "codes": codes, "fe_trim": trained["fe_trim"], "sq_trim": trained["sq_trim"],
         "levels_mv": levels_mv, "thresholds_mv": thresholds, "compare": result, "eye": final, "model_eye": predicted,
         "clock_delay_ps": clock_delay * 1e12}, indent=1))
+    cpu.lap("measurement")
+    print(cpu.line())
     print(f"# pairing {result['candidate']}, errors at {result['error_index']}")
     print(f"symbol_errors = {result['errors']}")
     print(f"symbols_checked = {result['checked']}")

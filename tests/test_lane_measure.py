@@ -1,7 +1,9 @@
 # ============================================================================
 # test_lane_measure.py   readings of the lane bench on known waveforms
 # ============================================================================
+import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -123,3 +125,34 @@ def test_transistor_thresholds_add_both_pairs_offsets():
     assert found[0] == pytest.approx(-200.0 + 10.0 + 2.0)
     assert found[6] == pytest.approx(398.4375 * 64 / 255 - 6.0, rel=1e-3)
     assert found[1] == pytest.approx(0.0)
+
+
+def busy(seconds):
+    start = time.process_time()
+    while time.process_time() - start < seconds:
+        pass
+
+
+def test_cpu_clock_splits_own_and_child_time():
+    cpu = lane.CpuClock()
+    cpu.last = cpu.now()
+    busy(0.3)
+    cpu.lap("own")
+    subprocess.run([sys.executable, "-c", "import time\nstart = time.process_time()\n"
+                    "while time.process_time() - start < 0.6:\n    pass"], check=True)
+    cpu.lap("child")
+    busy(0.1)
+    cpu.lap("own")
+    assert list(cpu.parts) == ["own", "child"]
+    assert 0.38 <= cpu.parts["own"] < 0.7
+    assert 0.58 <= cpu.parts["child"] < 1.0
+    line = cpu.line()
+    assert line.startswith("# CPU s: own ") and ", child " in line
+    assert float(line.rsplit("total ", 1)[1]) == pytest.approx(sum(cpu.parts.values()), abs=0.1)
+
+
+def test_cpu_clock_counts_from_the_process_start():
+    cpu = lane.CpuClock()
+    cpu.lap("start")
+    assert cpu.parts["start"] == pytest.approx(lane.CpuClock.now(), abs=0.05)
+    assert cpu.parts["start"] > 0
