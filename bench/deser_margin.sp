@@ -16,12 +16,14 @@
 .include "logic_input.sp"
 
 * ---- timing parameters
-* tclk is the third rising edge of the buffered CK0, measured before the data
-* runs. Each symbol reaches the slicer inputs 40 ps before its clock edge, in
-* the middle of the precharge half.
+* tclk is the third rising edge of the buffered CK0. Each symbol reaches the
+* slicer inputs 40 ps before its clock edge, in the middle of the precharge
+* half. The inputs are drawn for the tclk below and moved to the measured
+* edge while the run is paused.
 .param tclk = 288p
 .param tx   = {tclk-40p}
 .param vcm  = 0.475
+.csparam tclk_drawn = {tclk}
 
 * ---- loads
 * Slicer clock pin: tail and four precharge gates.
@@ -149,19 +151,55 @@ Xd1c    ck4_180  ck4b_180  ck2_180  ck2b_180  vdd 0  deser_clock_load
 Xck2g   ck2_0    vdd 0  ck2g_load
 Xckw    ckw      vdd 0  word_clock_load
 
+.options klu
+
 .control
 set num_threads=1
 
+* ---- kept nets
+* Only the nets that the margins read are kept, which shortens every lookup
+* in the loop below.
+save vdd ck8_0 ck4_0 ck4b_0 ck2_0 ck2b_0
+save xphase.msb xphase.lsb xphase.err
+save xphase.retimed_msb xphase.retimed_lsb xphase.retimed_error
+save xphase.xretime_msb.ckb xphase.xretime_lsb.ckb xphase.xretime_error.ckb
+save xphase.xretime_msb.ma xphase.xretime_lsb.ma xphase.xretime_error.ma
+save xphase.xdeser_msb.xfirst.a1 xphase.xdeser_msb.xfirst.b1 xphase.xdeser_msb.early xphase.xdeser_msb.late
+save xphase.xdeser_msb.xearly.a1 xphase.xdeser_msb.xearly.b1 xphase.xdeser_msb.xlate.a1 xphase.xdeser_msb.xlate.b1
+save xphase.xdeser_lsb.xfirst.a1 xphase.xdeser_lsb.xfirst.b1 xphase.xdeser_lsb.early xphase.xdeser_lsb.late
+save xphase.xdeser_lsb.xearly.a1 xphase.xdeser_lsb.xearly.b1 xphase.xdeser_lsb.xlate.a1 xphase.xdeser_lsb.xlate.b1
+save xphase.xdeser_err.xfirst.a1 xphase.xdeser_err.xfirst.b1 xphase.xdeser_err.early xphase.xdeser_err.late
+save xphase.xdeser_err.xearly.a1 xphase.xdeser_err.xearly.b1 xphase.xdeser_err.xlate.a1 xphase.xdeser_err.xlate.b1
+save msb0 msb1 msb2 msb3 lsb0 lsb1 lsb2 lsb3 err0 err1 err2 err3
+save msb0_logic msb1_logic msb2_logic msb3_logic lsb0_logic lsb1_logic lsb2_logic lsb3_logic
+save err0_logic err1_logic err2_logic err3_logic
+
 * ---- buffered clock edge
-tran 1p 0.45n uic
+* The run pauses at 0.34 ns, after the third rising edge (0.29 to 0.30 ns
+* over the corners) and before the inputs first move at tclk + 81 ps. An
+* edge too early for that stops the deck, as the moved inputs would jump.
+stop when time > 0.34n
+tran 1p 3.9n uic
 meas tran supply find v(vdd) at=10p
 let threshold = supply/2
 let tbuf = 0
 meas tran tbuf when v(ck8_0)=$&threshold rise=3
-let tclk_s = tbuf
-alterparam tclk = $&tclk_s
-reset
-tran 1p 3.9n uic
+if tbuf + 81p lt 0.345n
+  echo "deser_margin: the third buffered clock edge at $&tbuf s is too early for the pause at 0.34 ns"
+  quit 1
+end
+
+* ---- inputs moved to the measured edge
+* Every corner of the two PWL sources but the first, at time zero, moves by
+* the same amount, and the run goes on from the pause.
+let point = vector(length(@vinp[pwl]))
+let moved = (point gt 0) * (floor(point / 2) * 2 eq point) * (tbuf - tclk_drawn)
+let inp = @vinp[pwl] + moved
+let inn = @vinn[pwl] + moved
+alter @vinp[pwl] = [ $&inp ]
+alter @vinn[pwl] = [ $&inn ]
+delete all
+resume
 
 * ---- levels and window
 meas tran supply find v(vdd) at=10p
@@ -379,5 +417,10 @@ echo "output_setup_ps = $&output_setup_ps"
 echo "output_hold_ps = $&output_hold_ps"
 echo "setup_margin_ps = $&setup_margin_ps"
 echo "hold_margin_ps = $&hold_margin_ps"
+
+* ---- CPU time
+* ngspice's own analysis times are wall-clock times in this build, so the
+* CPU seconds of this ngspice process are read from ps.
+shell cut -d " " -f 4 /proc/self/stat | xargs -I @@ cut -d " " -f 4 /proc/@@/stat | xargs -I @@ ps -p @@ -o cputimes= | xargs -I @@ echo ngspice CPU seconds @@
 .endc
 .end
