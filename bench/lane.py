@@ -20,8 +20,8 @@ from elbrx.model.frontend import bits  # noqa: E402
 ROOT        = spice.ROOT
 UI          = 62.5e-12
 PERIOD_CK   = 2 * UI
-LEAD        = 12           # symbols before the checked window, for the channel's memory
-TRAIL       = 52           # symbols after it, for the channel's 1.8 ns, the deserialiser latency and a spare word
+LEAD        = 16           # symbols before the checked window, for the channel's memory
+TRAIL       = 56           # symbols after it, for the channel's 1.8 ns and the deserialiser latency
 STEP        = 0.5e-12
 CHECKED     = 127
 SEED        = 1            # mismatch seed of the lane's part
