@@ -23,6 +23,7 @@ PERIOD_CK   = 2 * UI
 LEAD        = 16           # symbols before the checked window, for the channel's memory
 TRAIL       = 56           # symbols after it, for the channel's 1.8 ns and the deserialiser latency
 STEP        = 0.5e-12
+LARGEST     = 1.25e-12     # s, largest transient step, whose eye lies within 0.35 mV of that at 1 ps
 CHECKED     = 127
 SEED        = 1            # mismatch seed of the lane's part
 SQ_REF      = 2            # reset value of the logic's squelch reference
@@ -173,7 +174,7 @@ def lane_deck(transmitter_text, codes, trained, offsets, clock_delay, stop, prob
         loads,
         ".save " + " ".join(probes),
         ".options method=gear reltol=1e-3 klu",
-        f".tran 1p {stop:.4e} uic",
+        f".tran 1p {stop:.4e} 0 {LARGEST:.3g} uic",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
