@@ -156,3 +156,14 @@ def test_cpu_clock_counts_from_the_process_start():
     cpu.lap("start")
     assert cpu.parts["start"] == pytest.approx(lane.CpuClock.now(), abs=0.05)
     assert cpu.parts["start"] > 0
+
+
+def test_deck_keeps_exactly_its_probes_and_caps_the_step(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    probes = ["v(slp)", "i(vdd)", "v(a_msb0)"]
+    deck = lane.lane_deck("* transmitter", [0] * 8, {"fe_trim": 7, "sq_trim": 28}, mismatch.offsets(1, 0.02),
+                          175e-12, 12e-9, probes, (".ic v(slp)=0.45", 0.45)).splitlines()
+    assert ".save v(slp) i(vdd) v(a_msb0)" in deck
+    assert "wrdata lane.txt v(slp) i(vdd) v(a_msb0)" in deck
+    assert ".tran 1p 1.2000e-08 0 1.25e-12 uic" in deck
+    assert deck.index(".save v(slp) i(vdd) v(a_msb0)") < deck.index(".tran 1p 1.2000e-08 0 1.25e-12 uic")
