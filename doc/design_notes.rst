@@ -155,6 +155,9 @@ Each note records a failure met while the slice was built, its cause and the fix
 4.11 No retimer margin at ss with doubled wire loads (open)
    At ss with every wire load doubled the slowest decisions, 11 mV from a threshold, reach the retimer about at the next slicer clock edge: the retimer's setup margins run from 10 to 25 ps, and one lsb decision was captured late, so ``deser_margin`` prints 0 ps (hold 30.9 ps), while every other stage keeps at least 30.9 ps. With the stated loads the retimer keeps 36 to 53 ps of setup and 23 to 43 ps of hold over the corners. The path is the slicer's 41.3 ps decision, the latch at 73.1 ps and the decoder (``slicer_timing`` at ss, ``wire_scale = 2``). Doubling the decoder's first-stage pull-downs (msb and lsb, 1 to 2 fins) left the figure at 0 ps and took 0.9 ps from the setup at ss with the stated loads, so it was not kept. Retiming half a period later would put the fastest decisions at ff inside the hold window. The finding stays open in ``signoff/pending``.
 
+4.12 deser_margin over its CPU budget
+   The deck took 260 CPU s at tt and 241 at ss against its 240 (``signoff sim ... deser_margin`` on commit 13226aa, user time of the whole command). Almost all of it went into the two transient runs, both held to the 1 ps largest step. In a rerun with ``rusage`` (wall-clock seconds on the shared machine) the run to 0.45 ns that finds the third buffered clock edge took 26 s, the full run 229 s for 4,440 time points at three Newton iterations each (89% of it in evaluating the devices), and the margin loop 19 s. The first run is now the start of the full one. The run pauses at 0.34 ns, measures the edge, moves every corner of the two input sources by its distance from the drawn tclk (the inputs hold still until tclk + 81 ps) and resumes. KLU solves the matrix, and only the 66 nets that the loop reads are kept, which takes the loop to about 1 s. The deck of commit 5832938 then took 215, 229 and 243 CPU s in three runs at tt, 215 at ss and 226 at ff (``signoff sim ... deser_margin``, the deck's own ``ps`` line), the spread at tt coming from the load on the shared machine, so the 240 s hold is met with little to spare. Every margin it prints is unchanged at tt and ss, and at ff it gives the CI run's 52.8 and 23.3 ps. ngspice's own analysis times are wall-clock times in this build, so the deck prints its CPU seconds from ``ps``. A 2 ps largest step took 159 s and was not kept, because the storage node's crossing then fell before the interpolated crossing at the data pin, and the first and second stages read a setup of 0 ps. A vntol of 1e-5 or 1e-4, or a reltol of 1e-2, left the full run at 2.9 to 3.0 iterations a point.
+
 5 Squelch
 =========
 
@@ -199,6 +202,15 @@ The lane was not first closed on behavioural stand-ins. Each block was brought u
 
 6.8 Squelch output too slow with doubled wire loads at ss
    The stretch run at ss with every wire load doubled stopped in the model's block simulations, because the squelch calibration deck read its comparator output at 0.321 V, 0.5 ns after the word-clock edge. The comparator was not the cause: in that deck run alone at ss with doubled loads (commit ccf569b), its outputs and the latch's inner node switched within 0.1 ns of the edge, even at half a trim step of added offset. The NOR latch drove the 50 µm route and the logic's 20 µm input itself, about 33 fF, through a one-fin pull-down and a stacked pull-up, and its output crossed mid-supply 0.42 to 0.54 ns after the edge. With junction areas the same deck failed at ss with the stated loads as well (0.532 V). The latch now drives a 2-fin and then a 10-fin inverter onto the route, and in the same deck the output crosses mid-supply within 0.18 ns at ss with doubled loads, and within 0.12 ns at tt and ff at both wire loads and at the four crossed corners. The model's squelch output lag stays at 100 ps against these 57 to 175 ps, which moves a decision by far less than the 2 ns word clock.
+
+6.9 Lane over its CPU budget (open)
+   The lane bench took about 28 CPU minutes a corner in the CI run against a hold of 15, of which its quiet deck, transistor deck and measurement may take 11. At tt the quiet deck takes about 1 CPU s and the measurement under 1 s, so the time is the transistor deck's. Its deck from the baseline run (``signoff sim ... lane --corner tt`` on commit 13226aa), rerun with ``rusage``, needed 14,995 time points and 45,637 Newton iterations, with 90% of its time in evaluating the 2,027 transistors. 11,387 of the steps are the 1 ps largest step, and most of the 3,605 shorter ones follow the corners of the two clock sources, the transmitter and the channel's lines. The same deck took 732 to 1285 CPU s in the runs made here, as the CPU time of a run grows with the load on the shared machine, so every comparison below is between runs made side by side.
+
+   Two changes were kept. The deck saves only the 30 probes that it writes, which cuts its memory from 670 MB to 53 MB and leaves every figure unchanged, and it took 721 CPU s against 737 for the unchanged deck beside it. Its largest step is 1.25 ps in place of 1 ps, above which the truncation error sets the step where the signals move fast. In a run with 52 trailing symbols the deck needed 12,330 time points and 38,855 iterations. The bench also prints its CPU seconds by part, from ``getrusage`` of itself and its children.
+
+   On commit 319f94f at tt (``signoff sim signoff/elbrx.toml lane --corner tt``) the bench gave no symbol error in 127, an eye of 102.27 mVppd and 0.456 UI, 5.716 mW and a model error of 5.85%, against 102.48 mVppd, 0.456 UI, 5.715 mW and 5.63% on the baseline. It took 818 CPU s, of which the block simulations and model took 151, the logic's training 16, the quiet deck 0.5, the transistor deck 650 and the measurement 0.1, while the unchanged deck took 732 s in a run that overlapped it. At ss on the same commit it gave no symbol error, 57.97 mVppd, 0.408 UI, 4.612 mW and 6.20%, against 58.30 mVppd, 0.408 UI, 4.612 mW and 5.60% for the unchanged deck on the same parameters and codes (the CI run gave 58.3 mVppd and 0.408 UI). It took 984 CPU s there, of which the transistor deck took 789. The longer step makes the eye 0.2 to 0.3 mV smaller, not larger. The lane's own part met its 11 minutes at tt with 9 s to spare and missed them at ss by 20%, and the whole bench met its 15 at tt and missed them at ss, both on a lightly loaded machine. A shorter run would need fewer symbols or fewer devices, both of which would weaken the bench.
+
+   The other ways tried were not kept, each run on the baseline's parameters and codes. With 12 symbols before the checked window in place of 16 and 52 after it in place of 56, the eye at tt moved by 0.01 mV, but at ss it rose from 58.30 to 58.58 mVppd. Its smallest level-3 sample, the 16th checked symbol, then sees a history cut 27 symbols back, so on transistors the channel's memory reaches further than that, although the model's eye moved by only 0.02 mV. The first checked symbols of the 16-symbol lead see a history of 1 ns, shorter than that memory, and a longer lead has not been run. A 1.5 ps largest step with 52 trailing symbols took 562 CPU s beside 604 s at 1.25 ps, with an eye of 102.05 mVppd at tt. At ss it took 726 CPU s beside the 1.25 ps bench's 789 and gave 57.68 mVppd and 0.400 UI, so it was not kept. A 2 ps step took 749 CPU s and gave 101.11 mVppd, and 3 ps took 700 CPU s and gave 100.71 mVppd and 0.448 UI, so the truncation error keeps the steps near 1.4 to 1.5 ps whatever the limit above it. Looser Newton tolerances gave no fewer iterations in the deserialiser deck (note 4.12).
 
 7 Model
 =======
