@@ -156,7 +156,7 @@ Each note records a failure met while the slice was built, its cause and the fix
    At ss with every wire load doubled the slowest decisions, 11 mV from a threshold, reach the retimer about at the next slicer clock edge: the retimer's setup margins run from 10 to 25 ps, and one lsb decision was captured late, so ``deser_margin`` prints 0 ps (hold 30.9 ps), while every other stage keeps at least 30.9 ps. With the stated loads the retimer keeps 36 to 53 ps of setup and 23 to 43 ps of hold over the corners. The path is the slicer's 41.3 ps decision, the latch at 73.1 ps and the decoder (``slicer_timing`` at ss, ``wire_scale = 2``). Doubling the decoder's first-stage pull-downs (msb and lsb, 1 to 2 fins) left the figure at 0 ps and took 0.9 ps from the setup at ss with the stated loads, so it was not kept. Retiming half a period later would put the fastest decisions at ff inside the hold window. The finding stays open in ``signoff/pending``.
 
 4.12 deser_margin over its CPU budget
-   The deck took 260 CPU s at tt and 241 at ss against its 240 (``signoff sim ... deser_margin`` on commit 13226aa, user time of the whole command). Almost all of it went into the two transient runs, both held to the 1 ps largest step. In a rerun with ``rusage`` (wall-clock seconds on the shared machine) the run to 0.45 ns that finds the third buffered clock edge took 26 s, the full run 229 s for 4,440 time points at three Newton iterations each (89% of it in evaluating the devices), and the margin loop 19 s. The first run is now the start of the full one. The run pauses at 0.34 ns, measures the edge, moves every corner of the two input sources by its distance from the drawn tclk (the inputs hold still until tclk + 81 ps) and resumes. KLU solves the matrix, and only the 66 nets that the loop reads are kept, which takes the loop to about 1 s. The deck of commit 5832938 then took 215, 229 and 243 CPU s in three runs at tt, 215 at ss and 226 at ff (``signoff sim ... deser_margin``, the deck's own ``ps`` line), the spread at tt coming from the load on the shared machine, so the 240 s hold is met with little to spare. Every margin it prints is unchanged at tt and ss, and at ff it gives the CI run's 52.8 and 23.3 ps. ngspice's own analysis times are wall-clock times in this build, so the deck prints its CPU seconds from ``ps``. A 2 ps largest step took 159 s and was not kept, because the storage node's crossing then fell before the interpolated crossing at the data pin, and the first and second stages read a setup of 0 ps. A vntol of 1e-5 or 1e-4, or a reltol of 1e-2, left the full run at 2.9 to 3.0 iterations a point.
+   The deck took 260 CPU s at tt and 241 at ss against its 240 (``signoff sim ... deser_margin`` on commit 13226aa, user time of the whole command). Almost all of it went into the two transient runs, both held to the 1 ps largest step. In a rerun with ``rusage`` (wall-clock seconds on the shared machine) the run to 0.45 ns that finds the third buffered clock edge took 26 s, the full run 229 s for 4,440 time points at three Newton iterations each (89% of it in evaluating the devices), and the margin loop 19 s. The first run is now the start of the full one. The run pauses at 0.34 ns, measures the edge, moves every corner of the two input sources by its distance from the drawn tclk (the inputs hold still until tclk + 81 ps) and resumes. KLU solves the matrix, and only the 66 nets that the loop reads are kept, which takes the loop to about 1 s. The deck of commit 5832938 then took 215, 229 and 243 CPU s in three runs at tt, 215 at ss and 226 at ff (``signoff sim ... deser_margin``, the deck's own ``ps`` line), the spread at tt coming from the load on the shared machine, so the 240 s hold is met with little to spare. Every margin it prints is unchanged at tt and ss, and at ff it gives the CI run's 52.8 and 23.3 ps. ngspice's own analysis times are wall-clock times in this build, so the deck prints its CPU seconds from ``ps``. A 2 ps largest step took 159 s and was not kept, because the storage node's crossing was then not found between the data pin's crossing and the edge at 37 edges of the first and second stages, which read a setup of 0 ps. A vntol of 1e-5 or 1e-4, or a reltol of 1e-2, left the full run at 2.9 to 3.0 iterations a point.
 
 5 Squelch
 =========
