@@ -191,6 +191,9 @@ Each note records a failure met while the slice was built, its cause and the fix
    ss     after  2.477         3.971          32, 28, 28                    164
    ====== ====== ============= ============== ============================= ======
 
+5.6 Burst run stopped on the output latch's balance point
+   The first CI run after note 5.5 (fresh clone of commit 2e015fe) stopped the bench at ff: the burst run of seed 2, at its trim code 27, ended at 92.8 ps with "timestep too small", and the squelch rows gave no value there. The changes of note 5.5 had been run at tt and ss only. In the failed deck rerun alone, every node of the output latch started at its balance point, with q and qb both at 0.365 V, and the first steps resolving it swung the output by growing amounts of alternate sign until the step collapsed; with ``method=gear`` the same deck stopped at 303 ps. Before the first word-clock edge the latch holds its power-up state, which the operating point leaves free. Each part now carries ``.nodeset v(q)=0`` on its latch, the quiet state after reset, which the first edge then decides. The failed deck then ran to its end (36 CPU s). With the change, ``signoff sim signoff/elbrx.toml squelch`` gave at ff no missed burst, no false flag, and on and off delays of 2.428 and 2.926 ns in 135 CPU s, and at tt the same trim codes (32, 28, 27) and the same delays as the CI run without it (2.446 and 3.443 ns).
+
 6 Lane
 ======
 

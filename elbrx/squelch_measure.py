@@ -85,7 +85,13 @@ def part(prefix, code, ref, cal, mismatch, drive):
             + f"V{prefix}cal {prefix}cal 0 {level(cal)}\n"
             + f"X{prefix}sq {prefix}padp {prefix}padn clkw chop {code_nets} {prefix}ref0 {prefix}ref1 {prefix}cal "
             + f"{prefix}out isq vsq 0 squelch os_rect={os_rect:.6g} os_rep={os_rep:.6g} os_cmp={os_cmp:.6g}\n"
-            + f"X{prefix}logic {prefix}out {prefix}logic vdd 0 logic_input\n")
+            + f"X{prefix}logic {prefix}out {prefix}logic vdd 0 logic_input\n"
+            # The output latch holds between word-clock edges, so before the first edge
+            # its state is the power-up one. Left free, the operating point can land on
+            # the latch's balance point (q = qb = 0.36 V at ff, code 27, seed 2), and the
+            # transient that resolves it stopped with "timestep too small". The part
+            # starts quiet, as after reset; the first word-clock edge decides it.
+            + f".nodeset v(x{prefix}sq.q)=0\n")
 
 
 def deck(title, parts, first_edge, control, clocked=True):

@@ -113,7 +113,7 @@ The register block is given below. Times are in CKW cycles of 2 ns, and W1C mark
 | 0x64 to 0x80 | LEVEL_j | j = 4·phase + level, sum of the last 64 estimates in 1/64 codes above the error slicer's zero | 0 |
 | 0x84 to 0xC4 | CURVE_j | two curve points a word in [13:0] and [29:16] (0xC4 holds point 32 only), point i the threshold at code −256 + 16i in 1/8 mV | 1.8 mV a code |
 
-The reset values of THRESHOLD, TIMING and CURVE suit a typical part, and the firmware is expected to write them from the part's characterisation. The benches write them from the model's nominal part at their corner. `make synth` synthesises the logic with Yosys to 27,969 generic cells with no latch and no unknown module.
+The reset values of THRESHOLD, TIMING and CURVE suit a typical part, and the firmware is expected to write them from the part's characterisation. The benches write them from the model's nominal part at their corner. `make synth` synthesises the logic with Yosys to 28,201 generic cells with no latch and no unknown module.
 
 ## 4 Model
 
@@ -173,7 +173,7 @@ The benches are listed below with the figures that they print.
 | `offset` (`bench/offset.py`) | command, every cell | the same model, calibration of seeds 1 to 20 by the logic on it, then each slicer's threshold on transistors at the code found, one decision per search step, starting from a ±1.5 mV bracket around the model's threshold of the part (a flip outside it is searched again from ±0.4 V), and the front end's residual at the trim found: `residual_worst_mv`, `seeds`, `fe_residual_worst_mv` |
 | `logic` (`bench/logic.py`) | command, no corner | every cocotb case and the reset test: `failures`, `cases`, `unknown_outputs` |
 | `return_loss` (`bench/return_loss.sp`) | AC deck | `rl_worst_db`, the smallest differential return loss from 100 MHz to 8 GHz |
-| `squelch` (`bench/squelch.py`) | command | `missed_200mv`, `false_50mv`, `on_delay_ns`, `off_delay_ns`, `trim_seeds` |
+| `squelch` (`bench/squelch.py`) | command | the trim of the nominal part and two mismatch seeds with a 4 GHz tone on the pins, then 12 ns bursts of tone with 12 ns of idle after each, 200 mVppd at four start phases across the word-clock period and 50 mVppd at one: `missed_200mv`, `false_50mv`, `on_delay_ns`, `off_delay_ns`, `trim_seeds` |
 | `slicer_timing` (`bench/slicer_timing.sp`) | transient deck | `decision_ps`, `sr_pulse_ps`, `latch_set_ps`, `gray_valid_ps` (design-review run DR9) |
 | `clock_startup` (`bench/clock_startup.sp`) | transient deck | `ckw_first_edge_ns`, `ck4_skew_ps`, `ck2_skew_ps`, `clock_power_mw` (design-review run DR1) |
 | `deser_margin` (`bench/deser_margin.sp`) | transient deck | phase 0 as a whole `rx_phase` on the divided clocks with every clock load, thresholds at −30, 0 and +30 mV and a fixed-seed draw of eight input levels: `setup_margin_ps` and `hold_margin_ps`, the smallest over the retimers, both deserialiser stages and the logic's input stage, with each stage's own margins |
@@ -182,7 +182,7 @@ The lane starts its transient from given conditions, because the operating point
 
 The two design-review benches print figures that no specification row judges, so `signoff run` does not run them. `tests/test_review_runs.py` runs them in CI and holds them to the plan: DR9 asks for a decision within 35 ps on 11 mV at ss and the latch set inside the 62.5 ps evaluation, and the slicer gives 32.4 ps and 54.0 ps there with junction areas and the lane's 5 µm route from latch to decoder (`signoff sim`, design note 10.2). DR1 asks that the dividers start from the chip reset alone, with phase 180 one half period behind phase 0. `bench/frontend_ac.py` prints the CTLE peaking, front-end gain, compression, trim and power, and does not run in CI.
 
-The logic's cocotb cases are listed below. Each is self-checking, runs with fixed seeds and a bounded number of cycles, and is counted in `failures` if it fails.
+The logic's cocotb cases are listed below. Each is self-checking, runs with fixed seeds and a bounded number of cycles, and is counted in `failures` if it fails. The reset cases each start a simulator of their own. The other cases of a module run one after another in one simulator a worker, each from its own reset and time origin, and a second top level (`tb/elbrx_feed.sv`) drives the deserialiser words and squelch decisions that the loop around the model decides several word clocks ahead (design note 8.10).
 
 | case | what it shows |
 |---|---|
@@ -236,4 +236,4 @@ The CTLE peaking code for the project's channel is 2 (pk1 = 1, pk0 = 0), the log
 
 ## 11 Packages
 
-The Python packages are numpy, scipy, scikit-rf, matplotlib, pytest and cocotb, installed from the package registry into `.venv`.
+The Python packages are numpy, scipy, scikit-rf, matplotlib, pytest and cocotb, installed from the package registry into `.venv` at the exact versions of `requirements.txt`, with their dependencies, so that a new release cannot move a figure unseen.
