@@ -8,7 +8,7 @@ import pytest
 
 from elbrx import mismatch, transmitter
 from elbrx.model.line import Line, LineError
-from elbrx.model.slice import LATENCY, Controls, SliceError, SliceModel
+from elbrx.model.slice import LATENCY, Controls, SliceError, SliceModel, runs_of_state
 
 UI   = transmitter.UI
 MAIN = 0.4                  # V a volt of EMF, the only cursor
@@ -355,3 +355,10 @@ def test_line_bursts_and_edges():
 def test_garbled_line_fails(make):
     with pytest.raises(LineError):
         make()
+
+
+def test_runs_of_state_splits_on_each_new_state_object():
+    first, second = {"n": 1}, {"n": 1}      # equal but not the same object: two runs
+    cycles = [(0.0, first), (1.0, first), (2.0, second), (3.0, first)]
+    assert list(runs_of_state(cycles)) == [(0, 2, first), (2, 3, second), (3, 4, first)]
+    assert list(runs_of_state([])) == []

@@ -55,6 +55,18 @@ def _checked_key(key):
     return key
 
 
+def runs_of_state(cycles):
+    """(first, end, state) of each run of consecutive (start, state) cycles that share one state object."""
+    row = 0
+    while row < len(cycles):
+        state = cycles[row][1]
+        end = row + 1
+        while end < len(cycles) and cycles[end][1] is state:
+            end += 1
+        yield row, end, state
+        row = end
+
+
 class SliceModel:
     def __init__(self, params, offsets, line, noise_seed=1):
         parameter_set.check(params)
@@ -339,20 +351,13 @@ class SliceModel:
 
     def _words(self, cycles):
         """(d_msb, d_lsb, d_err) of each (start, state) in cycles, drawing their noise in turn."""
-        count = len(cycles)
         if self._fast:
             words = []
-            row = 0
-            while row < count:
-                state = cycles[row][1]
-                end = row + 1
-                while end < count and cycles[end][1] is state:
-                    end += 1
+            for row, end, state in runs_of_state(cycles):
                 found = self._chunked([start for start, _ in cycles[row:end]], state)
                 if found is None:
                     found = self._decided(cycles[row:end])
                 words += found
-                row = end
             return words
         return self._decided(cycles)
 
@@ -366,15 +371,9 @@ class SliceModel:
                 volts[row] = self._steady(start, state)
         else:
             # a run of cycles with one state in one step
-            row = 0
-            while row < count:
-                state = cycles[row][1]
-                end = row + 1
-                while end < count and cycles[end][1] is state:
-                    end += 1
+            for row, end, state in runs_of_state(cycles):
                 starts = np.array([start for start, _ in cycles[row:end]])
                 volts[row:end] = self._slicer_mv(starts[:, None] + self.ui * np.arange(SLOTS), state)
-                row = end
         slots = cycles[0][1]["slots"]
         if any(state["slots"] is not slots for _, state in cycles):
             slots = np.stack([state["slots"] for _, state in cycles])
