@@ -154,7 +154,7 @@ The plan was read against the specification by reviewers who had no part in it, 
      - The CPU hold did not add up. The lane took 28 and the squelch 23 CPU minutes a corner against 15 and 3 planned, and the whole came to about 256 CPU minutes, 128 minutes on a two-core machine, past CI's 120.
      - medium, high on a two-core CI machine
      - A CPU table whose holds add to 195 CPU minutes with the flow and every fault, and a hold of 200 on the whole of ``.ci/run``, which measures and prints its own CPU minutes. The squelch bench runs bursts and idles of about 12 ns at a 5 ps step with the 50 mVppd case at one start phase, and the lane is held to 15 CPU minutes a corner.
-     - ``.ci/run`` prints its wall time and CPU minutes (user and system time of every process it started) on every exit. The README records them with each bench's CPU seconds, read from the bench's own log in the sign-off run's folder.
+     - ``.ci/run`` prints its wall time and CPU minutes (user and system time of every process it started) on every exit. The README records them with each bench's CPU seconds, read from the bench's own log in the sign-off run's folder: the CI run on commit 45051e5 printed 2013 s and 137.7 CPU minutes. The squelch bench runs its bursts at a 10 ps largest step and its trim at 5 ps (design note 5.5) and took at most 209 CPU s a corner. The lane took 1053 to 1198 CPU s a corner, over its 15 minutes (design note 6.9, open).
    * - DR23
      - At ss with doubled wire loads the slicer decided in 41.3 ps on 11 mV, its latch set at 73.1 ps, after the 62.5 ps precharge edge, and the Gray outputs were valid at 94.8 ps. The retimer kept 10 to 25 ps of setup with one lsb captured late, the slicer's threshold search lost its flip, and the stretch row printed nothing.
      - medium

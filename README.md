@@ -21,12 +21,12 @@ The logic (`rtl/`, top `elbrx_logic`) is synthesisable SystemVerilog. The symbol
 
 ## 2 Results
 
-The table below lists each row of the specification with its figure at every corner where it is judged, on the schematic netlists with junction areas on every device. The figures come from the CI run of `signoff run signoff/elbrx.toml` on a fresh clone of commit 5d978e3 (about 2720 s on 8 cores), and each says whether the schematic or the model made it. The lane runs the part of mismatch seed 1 (an offset of 20 mV sigma on every input pair) on the codes that the logic found on the model for that part.
+The table below lists each row of the specification with its figure at every corner where it is judged, on the schematic netlists with junction areas on every device. The figures come from the CI run of `signoff run signoff/elbrx.toml` on a fresh clone of commit 45051e5 with an empty HOME (section 6), and each says whether the schematic or the model made it. The lane runs the part of mismatch seed 1 (an offset of 20 mV sigma on every input pair) on the codes that the logic found on the model for that part.
 
 | specification row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
 | PRBS7 symbols in error, 127 checked (254 bits) | 0 | 0 | 0 | 0 | schematic, `lane` |
-| smallest eye height at the slicer inputs | ≥ 40 mVppd at ss | 102.5 | 58.3 | 106.8 | schematic, `lane` |
+| smallest eye height at the slicer inputs | ≥ 40 mVppd at ss | 102.3 | 58.0 | 106.9 | schematic, `lane` |
 | eye width at its threshold | ≥ 0.25 UI at ss | 0.456 | 0.408 | 0.512 | schematic, `lane` |
 | differential return loss, 100 MHz to 8 GHz | ≥ 8 dB | 11.2 | 9.8 | 12.1 | schematic, `return_loss` |
 | slicer offset after trim, worst of 20 seeds × 8 slicers | ≤ 10 mV | 2.23 | 2.04 | 2.52 | schematic at the model's codes, `offset` |
@@ -37,22 +37,22 @@ The table below lists each row of the specification with its figure at every cor
 | thresholds from their level midpoints after training, worst of 4 parts | ≤ 6 mV | 2.25 | 2.98 | 2.65 | model with the logic, `model` |
 | training time, worst of 4 parts | ≤ 20 µs | 12.5 | 12.5 | 12.0 | model with the logic, `model` |
 | OOB sequences misclassified, of 8 (both classes, both modes) | 0 | 0 | 0 | 0 | model with the logic, `model` |
-| receiver power | ≤ 19 mW at tt | 5.73 | 4.63 | 7.40 | schematic, `lane` |
-| energy per bit | ≤ 0.6 pJ/bit at tt | 0.179 | 0.145 | 0.231 | schematic, `lane` |
-| model against transistors, smallest eye height | ≤ 20% | 5.63 | 5.59 | 5.48 | model and schematic, `lane` |
+| receiver power | ≤ 19 mW at tt | 5.72 | 4.61 | 7.38 | schematic, `lane` |
+| energy per bit | ≤ 0.6 pJ/bit at tt | 0.179 | 0.144 | 0.231 | schematic, `lane` |
+| model against transistors, smallest eye height | ≤ 20% | 5.84 | 6.20 | 5.40 | model and schematic, `lane` |
 | logic bench failures, of 33 cases | 0 | 0 | | | RTL in Icarus around the model, `logic` |
 | unknown outputs after reset | 0 | 0 | | | RTL in Icarus, `logic` |
 | routed logic: violations, derate, slack at slow and fast corners | | not built | | | |
 | stretch: estimated bit error rate, −log10 | ≥ 12 | 22.4 | 6.4 | 28.1 | model estimate, `model` |
 | stretch: eye width with doubled wire loads | ≥ 0.25 UI at ss | | no value | | schematic, `lane` |
 
-The project's own configuration adds two rows, the deserialiser's smallest setup and hold margin over the retimers, both demux2 stages and the logic's input stage, at least 19 ps (15% of the first stage's 125 ps window). They are 50.4 and 30.9 ps at tt, 37.3 and 38.2 ps at ss and 52.8 and 23.3 ps at ff (schematic, `deser_margin`). The front end's residual offset after its trim, which no row judges, is at most 2.86, 2.79 and 3.83 mV at tt, ss and ff over the same 20 parts. On transistors the lane's thresholds lie within 5.9 mV of the midpoints of the transistor levels beside them at tt (the log of the `lane` bench prints each one).
+The project's own configuration adds two rows, the deserialiser's smallest setup and hold margin over the retimers, both demux2 stages and the logic's input stage, at least 19 ps (15% of the first stage's 125 ps window). They are 50.4 and 30.9 ps at tt, 37.3 and 38.2 ps at ss and 52.8 and 23.3 ps at ff (schematic, `deser_margin`). The front end's residual offset after its trim, which no row judges, is at most 2.86, 2.79 and 3.83 mV at tt, ss and ff over the same 20 parts. On transistors the lane's thresholds lie within 6.0 mV of the midpoints of the transistor levels beside them at tt (the log of the `lane` bench prints each one).
 
 The lane checks 127 PAM4 symbols (254 bits) of PRBS7 in one transistor run at each corner. That proves the lane carries data, not any error rate: ngspice's devices are silent in transient, and 254 bits bound nothing near 1e-12. The error-rate row is the model's estimate with the noise and jitter of section 4, and it misses at ss, where the model's eye is 59.8 mV against 4.9 to 5.4 mV rms of noise. With every wire load doubled the stretch run at ss stopped in the model's block simulations, where the slicer's threshold search lost its flip (design note 10.5), so it prints no value. `doc/margins.rst` gives every margin with the wire loads as stated and doubled, and the crossed corners, where slow transistors with low resistors and capacitors close the model's eye to 28.6 mV (`crossed-ss-passives-low` in `signoff/pending`).
 
-The design goals for the slice, which are not rows of the specification, stand as follows: the smallest eye at ss is 58.3 mVppd and 0.408 UI against 60 mVppd and 0.35 UI, so the height goal is missed by 1.7 mV, and energy at tt is 0.179 pJ/bit against 0.2 pJ/bit.
+The design goals for the slice, which are not rows of the specification, stand as follows: the smallest eye at ss is 58.0 mVppd and 0.408 UI against 60 mVppd and 0.35 UI, so the height goal is missed by 2.0 mV, and energy at tt is 0.179 pJ/bit against 0.2 pJ/bit.
 
-The eyes at the slicer inputs are drawn in `doc/img/eye_tt.png`, `eye_ss.png` and `eye_ff.png` (the lane runs of the CI run on commit 6e6a8c3, whose lane figures are those above, schematic, 127 symbols, made by `bench/plot_eye.py CORNER FOLDER`), and the channel's loss in `doc/img/channel_loss.png` (channel model and its fit, made by `bench/make_channel.py`).
+The eyes at the slicer inputs are drawn in `doc/img/eye_tt.png`, `eye_ss.png` and `eye_ff.png` (the lane runs of the CI run on commit 45051e5 that gave the figures above, schematic, 127 symbols, made by `bench/plot_eye.py CORNER FOLDER`), and the channel's loss in `doc/img/channel_loss.png` (channel model and its fit, made by `bench/make_channel.py`).
 
 ## 3 Logic
 
@@ -146,21 +146,24 @@ The machine needs ngspice 45, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog, Y
 
 `signoff` is a tool that the project needs. It runs the project's benches at the locked corners (tt, ss at 0.665 V and 105 °C, ff at 0.735 V and 0 °C) and holds each figure to the specification's limits in `signoff/elbrx.limits.toml`, a copy of the locked file that the project never edits. Only SIGNOFF PASS on the last line of `signoff run signoff/elbrx.toml` is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every row, cell and planted fault that is not met or not built yet, each with its reason.
 
-CI (`.ci/run`) builds the environment, synthesises the logic, runs `make test`, prints `signoff/pending`, runs `signoff run` on each configuration in `signoff/`, and prints its own run time.
+CI (`.ci/run`) installs what it uses (apt packages where a tool is missing, and the pinned pip packages), synthesises the logic, runs `make test`, prints `signoff/pending`, and runs `signoff run` on each configuration in `signoff/`. On every exit it prints its wall time and its CPU minutes, the user and system time of every process that it started (bash's `times`), beside the hold of 200 CPU minutes, which lets a two-core machine finish within 120 minutes. It prints the hold and does not gate on it.
 
-The CI run behind section 2 took about 2720 s on 8 cores, past the 30-minute aim. It ended in SIGNOFF FAIL: every specification row was met or listed in `signoff/pending`, but the planted fault `circuit-model` could not be applied, because its patch had been made against the slicer netlist before the junction areas. The patch was remade in commit 6cc217b, and `signoff run signoff/elbrx.toml --only faults` on a clone of that commit was started but had not finished when these documents were written. No whole CI run has been made on that commit. The benches' wall times in that run, read from the sign-off run's folder (`build/signoff/elbrx/spec/BENCH/CORNER`, from the command line to the last line of its log), with every bench sharing the 8 cores, are given below.
+The CI run behind section 2 (`.ci/run` on a fresh clone of commit 45051e5 with an empty HOME) ended in SIGNOFF OPEN, with every failed item in `signoff/pending`: lock 2 of 2, spec 25 of 31 in 1339 s, faults 3 of 3 in 269 s. It printed `CI time: 2013 s wall, 137.7 CPU minutes`, past the 30-minute aim on 8 cores and within the hold. The CI run before it, on commit 2e015fe, which lacked the squelch parts' starting state (design note 5.6) and a refactoring of the slice model that leaves its figures unchanged, stopped the squelch bench at ff, ended in SIGNOFF FAIL and printed 1623 s and 115.5 CPU minutes. Each bench took 6% to 44% more CPU seconds in the later run than in that one, as the CPU time of a run grows with the load on the shared machine (design note 6.9). The make test step (442 tests passed, 1 expected failure) took 273 s of wall time.
 
-| bench | tt | ss | ff | note |
-|---|---|---|---|---|
-| `lane` | 1880 s | 1828 s | 1896 s | the ss run with doubled wire loads stopped after 243 s (design note 10.5) |
-| `squelch` | 1164 s | 1162 s | 889 s | 3 ngspice runs side by side |
-| `offset` | 548 s | 550 s | 617 s | 614, 596 and 664 CPU s against a budget of 600, over it at tt and ff (design note 9.6) |
-| `model` | 404 s | 430 s | 363 s | block simulations 203 to 258 CPU s a corner, against a budget of 300 |
-| `deser_margin` | 298 s | 247 s | 274 s | one ngspice run |
-| `logic` | 441 s | | | no corner, 2 jobs |
-| `return_loss` | 7 s | 2 s | 6 s | |
+Each bench's CPU seconds a corner in that run, read from the line that each bench prints in its own log in the sign-off run's folder (`build/signoff/elbrx/spec/BENCH/CORNER/command.log`, and `run.log` for `deser_margin`), are given below beside its hold from the plan's CPU table.
 
-The lanes set the length of the specification's part, and the faults run after it. The planted fault `circuit-model` reruns the `model` bench at every corner.
+| bench | tt | ss | ff | hold a corner | note |
+|---|---|---|---|---|---|
+| `lane` | 1122 | 1053 | 1198 | 900 | over its hold at every corner: block simulations and model 186 to 200, transistor deck 858 to 991 against 660 (design note 6.9); 921, 906 and 1003 in the earlier run |
+| `lane` at ss, doubled wire loads | | stopped | | 900 | stopped in the block simulations (design note 10.5), no CPU line printed |
+| `squelch` | 209 | 208 | 163 | 240 | 145 and 146 at tt and ss in the earlier run |
+| `offset` | 400 | 434 | 454 | 480 | |
+| `model` | 172 | 204 | 216 | 300 | the planted fault `circuit-model` reruns it: 261, 246 and 252 |
+| `deser_margin` | 169 | 168 | 178 | 240 | ngspice alone |
+| `logic` | 192 | | | 480 | no corner; the planted fault `logic` reruns it: 294 |
+| `return_loss` | under 1 | under 1 | under 1 | | AC deck |
+
+The lanes set the length of the specification's part, and the faults run after it.
 
 ## 7 Benches
 
