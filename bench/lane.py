@@ -4,7 +4,6 @@
 import json
 import os
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -253,10 +252,7 @@ class CpuClock:
         self.parts = {}
         self.last = 0.0
 
-    @staticmethod
-    def now():
-        own, children = (resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
-        return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    now = staticmethod(spice.cpu_seconds)
 
     def lap(self, part):
         now = self.now()

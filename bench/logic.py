@@ -10,7 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from elbrx import logic  # noqa: E402
+from elbrx import logic, spice  # noqa: E402
 
 JOBS = 2
 
@@ -57,7 +57,7 @@ def main():
     for name in sorted(set(broken)):
         print(f"# could not run {name}")
     print(f"# run folder {folder}, {time.monotonic() - started:.0f} s with {arguments.jobs} jobs")
-    print(f"# cpu {logic.cpu_seconds():.0f} s (user and system, every process it started)")
+    print(f"# cpu {spice.cpu_seconds():.0f} s (user and system, every process it started)")
     print(f"failures = {len(failed)}")
     print(f"cases = {len(names)}")
     print(f"unknown_outputs = {unknown}")

@@ -4,7 +4,6 @@
 # ============================================================================
 import argparse
 import os
-import resource
 import sys
 import time
 from pathlib import Path
@@ -26,12 +25,6 @@ FAILURES = (spice.SimulationError, blocks.BlockError, build.BuildError, params.P
 
 TRAIN_SEEDS = (1, 2, 3, 4)
 BUDGET_S    = 300.0
-
-
-def cpu_seconds():
-    """User and system time of this process and of every child it has waited for."""
-    return sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
-               for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
 
 
 def report(model):
@@ -108,19 +101,19 @@ def main():
     started, spent = time.monotonic(), {}
 
     # block simulations and parameter set
-    before = cpu_seconds()
+    before = spice.cpu_seconds()
     generator = "bench/model.py" + (f" --save {arguments.save}" if arguments.save else "")
     model, params_path = build.corner_model(folder, corner, generator, workers=arguments.workers)
     if arguments.save:
         params.save(arguments.save, model, params_path.read_text().splitlines()[0])
     report(model)
-    spent["block simulations and model"] = cpu_seconds() - before
+    spent["block simulations and model"] = spice.cpu_seconds() - before
 
     # training by the logic on the model
     # The thresholds of a part that did not train are judged where the logic left them.
-    before = cpu_seconds()
+    before = spice.cpu_seconds()
     error, duration, untrained = train(params_path, folder / "training")
-    spent["training"] = cpu_seconds() - before
+    spent["training"] = spice.cpu_seconds() - before
     print(f"# parts {', '.join(str(seed) for seed in TRAIN_SEEDS)} with mismatch of {sigma * 1e3:.0f} mV sigma")
     if untrained:
         print(f"# seeds {untrained} did not train within {duration:.0f} us, so training_us below is a lower bound")
@@ -128,11 +121,11 @@ def main():
     print(f"training_us = {duration:.3f}")
 
     # OOB sequences through the model's squelch and the logic's qualifier
-    before = cpu_seconds()
+    before = spice.cpu_seconds()
     found = logic.oob(params_path, folder / "oob")
-    spent["OOB sequences"] = cpu_seconds() - before
+    spent["OOB sequences"] = spice.cpu_seconds() - before
     print("# CPU s: " + ", ".join(f"{name} {value:.0f}" for name, value in spent.items())
-          + f"; total {cpu_seconds():.0f} against {BUDGET_S:.0f}; wall {time.monotonic() - started:.0f} s")
+          + f"; total {spice.cpu_seconds():.0f} against {BUDGET_S:.0f}; wall {time.monotonic() - started:.0f} s")
     print(f"oob_sequences = {found['sequences']}")
     print(f"oob_errors = {found['misclassified']}")
     return 0

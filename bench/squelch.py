@@ -5,7 +5,6 @@
 import argparse
 import concurrent.futures
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -144,14 +143,6 @@ def burst_run(plan, stop, code, offsets, gain, folder):
 # Main
 # ----------------------------------------------------------------------------
 
-def cpu_seconds():
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total
-
-
 def main():
     parser = argparse.ArgumentParser(description="squelch trim and burst bench")
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="mismatch seeds after the nominal part")
@@ -206,7 +197,7 @@ def main():
               f"false flags {result['false_flags']} of {result['quiet_decisions']}, "
               f"on {on} ns, off {off} ns, power {power:.3f} mW")
 
-    print(f"# cpu {cpu_seconds():.0f} s in ngspice and the bench, user and system of every process it started")
+    print(f"# cpu {spice.cpu_seconds():.0f} s in ngspice and the bench, user and system of every process it started")
     print(f"missed_200mv = {missed}")
     print(f"false_50mv = {false_flags}")
     failed = False

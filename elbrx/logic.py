@@ -5,7 +5,6 @@ import argparse
 import json
 import os
 import re
-import resource
 import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
@@ -114,13 +113,6 @@ def longest_first(names):
     return sorted(names, key=lambda name: -LONGEST.get(name, 0.0))
 
 
-def cpu_seconds():
-    """User and system CPU seconds of this process and of every child process it has waited for."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def build(folder):
     """Compile the RTL for Icarus once into folder/sim_build; returns that folder."""
     from cocotb_tools.runner import get_runner
@@ -142,16 +134,14 @@ def build(folder):
     return target
 
 
-def _run_case(name, module, folder, build_dir, options):
-    """One case in its own folder, in a worker process."""
-    from cocotb_tools.runner import get_runner
+def _not_run(name, message):
+    """The record of a case that did not run to its result."""
+    return {"case": name, "passed": False, "ran": False, "figures": {}, "message": message}
 
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    result = folder / "result.json"
-    result.unlink(missing_ok=True)
-    settings = dict(options, result=str(result))
-    (folder / "settings.json").write_text(json.dumps(settings, indent=1) + "\n")
+
+def _simulate(module, names, folder, build_dir, settings):
+    """One Icarus simulation of the named cases of module in folder; the crash that ended it, or ""."""
+    from cocotb_tools.runner import get_runner
 
     # The cocotb runner exits on a failing test when it thinks pytest runs it
     os.environ.pop("PYTEST_CURRENT_TEST", None)
@@ -160,24 +150,38 @@ def _run_case(name, module, folder, build_dir, options):
             sys.path.insert(0, path)
     try:
         get_runner("icarus").test(test_module=module, hdl_toplevel=TOP, hdl_toplevel_lang="verilog",
-                                  test_filter=rf"^{module}\.{name}$", build_dir=build_dir, test_dir=folder,
-                                  results_xml=str(folder / "results.xml"),
-                                  extra_env={SETTINGS: str(folder / "settings.json"), **ONE_THREAD, **REWRITE},
+                                  test_filter=rf"^{module}\.({'|'.join(names)})$", build_dir=build_dir,
+                                  test_dir=folder, results_xml=str(folder / "results.xml"),
+                                  extra_env={SETTINGS: str(settings), **ONE_THREAD, **REWRITE},
                                   log_file=folder / "sim.log")
     except (Exception, SystemExit) as error:
-        crash = f"{type(error).__name__}: {error}"
-    else:
-        crash = ""
+        return f"{type(error).__name__}: {error}"
+    return ""
+
+
+def _recorded(name, result, crash):
+    """The case's record from its result file, failed if the simulation crashed."""
     try:
         record = read_result(result)
     except LogicError as error:
-        return {"case": name, "passed": False, "ran": False, "figures": {},
-                "message": f"{error}{'; ' + crash if crash else ''}"}
+        return _not_run(name, f"{error}{'; ' + crash if crash else ''}")
     record["ran"] = not crash
     if crash:
         record["passed"] = False
         record["message"] = f"simulator failed after the case wrote its result: {crash}"
     return record
+
+
+def _run_case(name, module, folder, build_dir, options):
+    """One case in its own folder, in a worker process."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    result = folder / "result.json"
+    result.unlink(missing_ok=True)
+    settings = dict(options, result=str(result))
+    (folder / "settings.json").write_text(json.dumps(settings, indent=1) + "\n")
+    crash = _simulate(module, [name], folder, build_dir, folder / "settings.json")
+    return _recorded(name, result, crash)
 
 
 def _run_group(names, module, folder, build_dir, options):
@@ -187,8 +191,6 @@ def _run_group(names, module, folder, build_dir, options):
     and the simulation's log is in folder. Returns {name: result dict}; if
     the simulator fails, every case of the group fails with it.
     """
-    from cocotb_tools.runner import get_runner
-
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     every = {}
@@ -199,35 +201,8 @@ def _run_group(names, module, folder, build_dir, options):
         every[name] = dict(options, result=str(case_folder / "result.json"))
         (case_folder / "settings.json").write_text(json.dumps(every[name], indent=1) + "\n")
     (folder / "settings.json").write_text(json.dumps({"cases": every}, indent=1) + "\n")
-
-    os.environ.pop("PYTEST_CURRENT_TEST", None)
-    for path in (str(TB), str(ROOT)):
-        if path not in sys.path:
-            sys.path.insert(0, path)
-    try:
-        get_runner("icarus").test(test_module=module, hdl_toplevel=TOP, hdl_toplevel_lang="verilog",
-                                  test_filter=rf"^{module}\.({'|'.join(names)})$", build_dir=build_dir,
-                                  test_dir=folder, results_xml=str(folder / "results.xml"),
-                                  extra_env={SETTINGS: str(folder / "settings.json"), **ONE_THREAD, **REWRITE},
-                                  log_file=folder / "sim.log")
-    except (Exception, SystemExit) as error:
-        crash = f"{type(error).__name__}: {error}"
-    else:
-        crash = ""
-    results = {}
-    for name in names:
-        try:
-            record = read_result(every[name]["result"])
-        except LogicError as error:
-            results[name] = {"case": name, "passed": False, "ran": False, "figures": {},
-                             "message": f"{error}{'; ' + crash if crash else ''}"}
-            continue
-        record["ran"] = not crash
-        if crash:
-            record["passed"] = False
-            record["message"] = f"simulator failed after the case wrote its result: {crash}"
-        results[name] = record
-    return results
+    crash = _simulate(module, names, folder, build_dir, folder / "settings.json")
+    return {name: _recorded(name, every[name]["result"], crash) for name in names}
 
 
 def groups(names, table, jobs):
@@ -282,8 +257,7 @@ def run(names, folder, jobs=2, options=None):
                 results.update(future.result())
             except Exception as error:
                 for name in members:
-                    results[name] = {"case": name, "passed": False, "ran": False, "figures": {},
-                                     "message": f"worker failed: {type(error).__name__}: {error}"}
+                    results[name] = _not_run(name, f"worker failed: {type(error).__name__}: {error}")
     return results
 
 
@@ -301,8 +275,7 @@ def _run_side_by_side(runs, build_dir, jobs):
             try:
                 results[key] = future.result()
             except Exception as error:
-                results[key] = {"case": runs[key][0], "passed": False, "ran": False, "figures": {},
-                                "message": f"worker failed: {type(error).__name__}: {error}"}
+                results[key] = _not_run(runs[key][0], f"worker failed: {type(error).__name__}: {error}")
     return results
 
 

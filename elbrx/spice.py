@@ -3,6 +3,7 @@
 # ============================================================================
 import os
 import re
+import resource
 import subprocess
 import tomllib
 from pathlib import Path
@@ -98,6 +99,13 @@ def spiceinit_folder():
         partial.write_text(text)
         partial.replace(path)
     return str(folder)
+
+
+def cpu_seconds():
+    """User and system CPU seconds of this process and of every child process it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def tolerated(line, may_fail):

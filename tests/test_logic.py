@@ -2,8 +2,6 @@
 # test_logic.py   logic runner: results, cases and synthesis log
 # ============================================================================
 import json
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -186,14 +184,6 @@ def test_shared_cases_are_dealt_to_the_lighter_group(monkeypatch):
     assert logic.groups(list("aceg"), table, 2) == [(["a"], "test_training"), (["c", "e", "g"], "test_training")]
     monkeypatch.setattr(logic, "LONGEST", {"a": 1.0, "c": 4.0, "e": 3.0, "g": 2.0})
     assert logic.groups(list("ceag"), table, 2) == [(["c", "g"], "test_training"), (["e", "a"], "test_training")]
-
-
-def test_cpu_seconds_count_a_finished_child():
-    # the child spins until its own CPU clock reads 0.4 s, then exits and is waited for
-    spin = "import time\nwhile time.process_time() < 0.4:\n    pass\n"
-    before = logic.cpu_seconds()
-    subprocess.run([sys.executable, "-c", spin], check=True)
-    assert 0.4 <= logic.cpu_seconds() - before < 0.8
 
 
 # ---- case discovery ---------------------------------------------------------

@@ -1,6 +1,9 @@
 # ============================================================================
 # test_spice.py   ngspice runs fail loudly
 # ============================================================================
+import subprocess
+import sys
+
 import pytest
 
 from elbrx import deck, spice
@@ -81,3 +84,11 @@ def test_deck_takes_its_benchs_may_fail():
     assert deck.may_fail(spice.ROOT / "bench" / "deser_margin.sp") == ["tedge", "tpin", "tnode", "tnext"]
     assert deck.may_fail(spice.ROOT / "bench" / "return_loss.sp") == []
     assert deck.may_fail(spice.ROOT / "bench" / "junction_cap.sp") == []
+
+
+def test_cpu_seconds_count_a_finished_child():
+    # the child spins until its own CPU clock reads 0.4 s, then exits and is waited for
+    spin = "import time\nwhile time.process_time() < 0.4:\n    pass\n"
+    before = spice.cpu_seconds()
+    subprocess.run([sys.executable, "-c", spin], check=True)
+    assert 0.4 <= spice.cpu_seconds() - before < 0.8

@@ -62,9 +62,10 @@ def test_missing_run_fails(tmp_path):
         sweep.collected(tmp_path)
 
 
-def test_machine_paths_are_cut_to_the_project():
-    assert sweep.relative("ngspice failed on /tmp/w_x/build/decks/a/run.sp") == "ngspice failed on build/decks/a/run.sp"
-    assert sweep.relative("logs in /tmp/tmp.Ab12/build/signoff/elbrx") == "logs in build/signoff/elbrx"
+def test_machine_paths_are_cut_to_the_project(tmp_path):
+    clone = tmp_path / "w_x"      # a clone somewhere on the machine
+    assert sweep.relative(f"ngspice failed on {clone}/build/decks/a/run.sp") == "ngspice failed on build/decks/a/run.sp"
+    assert sweep.relative(f"logs in {clone}/build/signoff/elbrx") == "logs in build/signoff/elbrx"
     assert sweep.relative("eye_height_mv") == "eye_height_mv"
 
 
