@@ -148,7 +148,7 @@ The machine needs ngspice 45, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog, Y
 
 CI (`.ci/run`) installs what it uses (apt packages where a tool is missing, and the pinned pip packages), synthesises the logic, runs `make test`, prints `signoff/pending`, and runs `signoff run` on each configuration in `signoff/`. On every exit it prints its wall time and its CPU minutes, the user and system time of every process that it started (bash's `times`), beside the hold of 200 CPU minutes, which lets a two-core machine finish within 120 minutes. It prints the hold and does not gate on it.
 
-The CI run behind section 2 (`.ci/run` on a fresh clone of commit 45051e5 with an empty HOME) ended in SIGNOFF OPEN, with every failed item in `signoff/pending`: lock 2 of 2, spec 25 of 31 in 1339 s, faults 3 of 3 in 269 s. It printed `CI time: 2013 s wall, 137.7 CPU minutes`, past the 30-minute aim on 8 cores and within the hold. The CI run before it, on commit 2e015fe, which lacked the squelch parts' starting state (design note 5.6) and a refactoring of the slice model that leaves its figures unchanged, stopped the squelch bench at ff, ended in SIGNOFF FAIL and printed 1623 s and 115.5 CPU minutes. Each bench took 6% to 44% more CPU seconds in the later run than in that one, as the CPU time of a run grows with the load on the shared machine (design note 6.9). The make test step (442 tests passed, 1 expected failure) took 273 s of wall time.
+The CI run behind section 2 (`.ci/run` on a fresh clone of commit 45051e5 with an empty HOME) ended in SIGNOFF OPEN, with every failed item in `signoff/pending`: lock 2 of 2, spec 25 of 31 in 1339 s, faults 3 of 3 in 269 s. It printed `CI time: 2013 s wall, 137.7 CPU minutes`, past the 30-minute aim on 8 cores and within the hold. The CI run before it, on commit 2e015fe, which lacked the squelch parts' starting state (design note 5.6) and a refactoring of the slice model that leaves its figures unchanged, stopped the squelch bench at ff, ended in SIGNOFF FAIL and printed 1623 s and 115.5 CPU minutes. Each bench took 6% to 44% more CPU seconds in the later run than in that one, as the CPU time of a run grows with the load on the shared machine (design note 6.9). The make test step (442 tests passed, 1 expected failure) took 273 s of wall time. A later CI run on commit 38ba579, whose changes after 45051e5 are the code that reads CPU time and the logic runner's structure, gave every figure of section 2 unchanged, SIGNOFF OPEN with the same items, and printed 1881 s wall and 135.0 CPU minutes. In it the lane took 1052, 989 and 1114 CPU s at tt, ss and ff, the offset bench 389, 427 and 474 against its 480, and the model bench 204, 253 and 262.
 
 Each bench's CPU seconds a corner in that run, read from the line that each bench prints in its own log in the sign-off run's folder (`build/signoff/elbrx/spec/BENCH/CORNER/command.log`, and `run.log` for `deser_margin`), are given below beside its hold from the plan's CPU table.
 
