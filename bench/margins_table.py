@@ -30,6 +30,7 @@ MARGINS = [
     ("slicer decision on 11 mV",              "slicer_timing", "decision_ps",          "ps",     "≤ 35 at ss"),
     ("latch set after the clock",             "slicer_timing", "latch_set_ps",         "ps",     "< 62.5"),
     ("Gray outputs valid after the clock",    "slicer_timing", "gray_valid_ps",        "ps",     ""),
+    ("slicer precharge short of the supply",  "slicer_timing", "precharge_pct",        "%",      "≤ 5"),
     ("first word-clock edge after reset",     "clock_startup", "ckw_first_edge_ns",    "ns",     "< 2"),
 ]
 

@@ -28,7 +28,7 @@ Rclk    ck    clk   50
 * ---- slicer, latch and decoder -------------------------------------------------
 Xslc    inp inn clk 0 0 0 0 0 0 0 0 0 outp outn vdd 0 slicer
 Xlat    outp outn q qb vdd 0 sr_latch
-Xdec    vdd q 0 0 msb lsb err vdd 0 gray_dec
+Xdec    vdd q vdd 0 msb lsb err vdd 0 gray_dec
 
 * wires between the blocks, as in rx_phase
 Cwoutp  outp  0     {0.15f*cap_scale*wire_scale}
@@ -89,6 +89,33 @@ let gray_valid_ps = val3
 if val4 > val3
   let gray_valid_ps = val4
 end
-print decision_ps sr_pulse_ps latch_set_ps gray_valid_ps
+* precharge, read as the fourth evaluation starts (the clock leaves 0 V at
+* 461 ps): the furthest of the slicer's clocked nodes from the supply, in
+* percent of the supply
+meas tran vxp  find v(xslc.xp)   at=461p
+meas tran vxn  find v(xslc.xn)   at=461p
+meas tran vop  find v(xslc.op)   at=461p
+meas tran von  find v(xslc.on)   at=461p
+meas tran vtl  find v(xslc.tail) at=461p
+meas tran vta  find v(xslc.taux) at=461p
+meas tran vsup find v(vdd)       at=461p
+let lowest = vxp
+if vxn < lowest
+  let lowest = vxn
+end
+if vop < lowest
+  let lowest = vop
+end
+if von < lowest
+  let lowest = von
+end
+if vtl < lowest
+  let lowest = vtl
+end
+if vta < lowest
+  let lowest = vta
+end
+let precharge_pct = 100*(vsup - lowest)/vsup
+print decision_ps sr_pulse_ps latch_set_ps gray_valid_ps precharge_pct
 .endc
 .end

@@ -25,7 +25,7 @@ Xlatch_low   lowp  lown  dl  dlb  vdd vss sr_latch
 Xlatch_mid   midp  midn  dm  dmb  vdd vss sr_latch
 Xlatch_high  highp highn dh  dhb  vdd vss sr_latch
 Xlatch_error errp  errn  de  deb  vdd vss sr_latch
-Xgray        dl dm dh de msb lsb err vdd vss gray_dec
+Xgray        dl dm dhb de msb lsb err vdd vss gray_dec
 
 * ----------------------------------------------------------------------------
 * Retiming on the slicer clock
@@ -61,11 +61,11 @@ Cwerrp  errp  vss {0.15f*cap_scale*wire_scale}
 Cwerrn  errn  vss {0.15f*cap_scale*wire_scale}
 Cwdl    dl    vss {5*0.2f*cap_scale*wire_scale}      $ 5 um, latch to decoder
 Cwdm    dm    vss {5*0.2f*cap_scale*wire_scale}
-Cwdh    dh    vss {5*0.2f*cap_scale*wire_scale}
+Cwdhb   dhb   vss {5*0.2f*cap_scale*wire_scale}      $ 5 um, the high latch's complement to the decoder
 Cwde    de    vss {5*0.2f*cap_scale*wire_scale}      $ 5 um, error latch to the decoder
 Cwdlb   dlb   vss {0.15f*cap_scale*wire_scale}
 Cwdmb   dmb   vss {0.15f*cap_scale*wire_scale}
-Cwdhb   dhb   vss {0.15f*cap_scale*wire_scale}
+Cwdh    dh    vss {0.15f*cap_scale*wire_scale}
 Cwdeb   deb   vss {0.15f*cap_scale*wire_scale}
 Cwmsb   msb   vss {0.15f*cap_scale*wire_scale}
 Cwlsb   lsb   vss {0.15f*cap_scale*wire_scale}

@@ -6,12 +6,12 @@
 * ---- StrongARM core ---------------------------------------------------------
 * The inp device takes -os_in/2 because a positive delvtrand lowers the kit's
 * threshold, so a positive os_in raises the slicer threshold by os_in.
-Ntail   tail  clk   vss   vss  nmos_slvt nfin=10 asej={jarea(10)} psej={jperim(10)} adej={jarea(10)} pdej={jperim(10)}                     $ clocked tail, wide so the x nodes fall fast at ss
+Ntail   tail  clk   vss   vss  nmos_slvt nfin=20 asej={jarea(20)} psej={jperim(20)} adej={jarea(20)} pdej={jperim(20)}                     $ clocked tail, 20 fins for the decision within 35 ps at ss with doubled wire loads
 Ninp    xp    inp   tail  vss  nmos_slvt nfin=2   delvtrand={-os_in/2} asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}   $ input pair, slvt for overdrive at a 0.465 V common mode
 Ninn    xn    inn   tail  vss  nmos_slvt nfin=2   delvtrand={os_in/2} asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}    $ matches Ninp
-Nlatp   op    on    xp    vss  nmos_slvt nfin=3 asej={jarea(3)} psej={jperim(3)} adej={jarea(3)} pdej={jperim(3)}                          $ regenerating pair, slvt for gain near the x node level
-Nlatn   on    op    xn    vss  nmos_slvt nfin=3 asej={jarea(3)} psej={jperim(3)} adej={jarea(3)} pdej={jperim(3)}                          $ matches Nlatp
-Nplatp  op    on    vdd   vdd  pmos_slvt nfin=3 asej={jarea(3)} psej={jperim(3)} adej={jarea(3)} pdej={jperim(3)}                          $ restores the losing side quickly
+Nlatp   op    on    xp    vss  nmos_slvt nfin=5 asej={jarea(5)} psej={jperim(5)} adej={jarea(5)} pdej={jperim(5)}                          $ regenerating pair, slvt; 5 fins outgain the fixed wire and buffer load on op
+Nlatn   on    op    xn    vss  nmos_slvt nfin=5 asej={jarea(5)} psej={jperim(5)} adej={jarea(5)} pdej={jperim(5)}                          $ matches Nlatp
+Nplatp  op    on    vdd   vdd  pmos_slvt nfin=3 asej={jarea(3)} psej={jperim(3)} adej={jarea(3)} pdej={jperim(3)}                          $ 3 fins: with 2 the decisions within 1 mV of the threshold stay unresolved at 50 ps at ss
 Nplatn  on    op    vdd   vdd  pmos_slvt nfin=3 asej={jarea(3)} psej={jperim(3)} adej={jarea(3)} pdej={jperim(3)}                          $ matches Nplatp
 
 * ---- threshold pair -----------------------------------------------------------
@@ -19,31 +19,31 @@ Nplatn  on    op    vdd   vdd  pmos_slvt nfin=3 asej={jarea(3)} psej={jperim(3)}
 * onto the x nodes. The two pairs compress alike, so the slicer flips where
 * inp - inn equals van - vap at any level, not only near zero. This pair has
 * its own offset, os_aux, which also raises the threshold when positive.
-Ntaux   taux  clk   vss   vss  nmos_slvt nfin=10 asej={jarea(10)} psej={jperim(10)} adej={jarea(10)} pdej={jperim(10)}                     $ copy of Ntail
+Ntaux   taux  clk   vss   vss  nmos_slvt nfin=20 asej={jarea(20)} psej={jperim(20)} adej={jarea(20)} pdej={jperim(20)}                     $ copy of Ntail
 Nauxp   xp    vap   taux  vss  nmos_slvt nfin=2   delvtrand={-os_aux/2} asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}  $ copy of Ninp, so both pairs compress alike
 Nauxn   xn    van   taux  vss  nmos_slvt nfin=2   delvtrand={os_aux/2} asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}   $ matches Nauxp
 
 * precharge
 * Both tails are parked at vdd as well, because a floating tail charged by its
 * pair keeps the last input and makes the threshold depend on history.
-Nprop   op    clk   vdd   vdd  pmos_lvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}                          $ restores the output within the precharge half
-Npron   on    clk   vdd   vdd  pmos_lvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}                          $ matches Nprop
-Nprxp   xp    clk   vdd   vdd  pmos_lvt  nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}                          $ x nodes are small, one fin restores them
-Nprxn   xn    clk   vdd   vdd  pmos_lvt  nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}                          $ matches Nprxp
-Nprtl   tail  clk   vdd   vdd  pmos_lvt  nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}                          $ tail node is small, one fin restores it
-Nprta   taux  clk   vdd   vdd  pmos_lvt  nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}                          $ matches Nprtl
+Nprop   op    clk   vdd   vdd  pmos_lvt  nfin=3 asej={jarea(3)} psej={jperim(3)} adej={jarea(3)} pdej={jperim(3)}                          $ 3 fins bring the winning side back to within 1 mV of the supply, or the threshold remembers the last decision
+Npron   on    clk   vdd   vdd  pmos_lvt  nfin=3 asej={jarea(3)} psej={jperim(3)} adej={jarea(3)} pdej={jperim(3)}                          $ matches Nprop
+Nprxp   xp    clk   vdd   vdd  pmos_lvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}                          $ 2 fins restore the x nodes, which carry the 5-fin regenerating pair
+Nprxn   xn    clk   vdd   vdd  pmos_lvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}                          $ matches Nprxp
+Nprtl   tail  clk   vdd   vdd  pmos_lvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}                          $ 2 fins restore the 20-fin tail within the precharge half
+Nprta   taux  clk   vdd   vdd  pmos_lvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}                          $ matches Nprtl
 
 * ---- output buffers ---------------------------------------------------------
 * Two inverters keep the latch's state-dependent input capacitance off the
 * regenerating nodes, so both sides start every evaluation equally loaded.
-Nb1pp   opb   op    vdd   vdd  pmos_slvt nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}                          $ skewed high, the core output falls first
-Nb1np   opb   op    vss   vss  nmos_lvt  nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}                          $ small first stage, light load on the core
+Nb1pp   opb   op    vdd   vdd  pmos_slvt nfin=3 asej={jarea(3)} psej={jperim(3)} adej={jarea(3)} pdej={jperim(3)}                          $ skewed high, the core output falls first; 3 fins drive the 7-fin second stage
+Nb1np   opb   op    vss   vss  nmos_lvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}                          $ 2 fins clear opb within the precharge half, or its rest level kicks op
 Nb2pp   outp  opb   vdd   vdd  pmos_lvt  nfin=3 asej={jarea(3)} psej={jperim(3)} adej={jarea(3)} pdej={jperim(3)}                          $ precharge edge of the latch input
-Nb2np   outp  opb   vss   vss  nmos_slvt nfin=3 asej={jarea(3)} psej={jperim(3)} adej={jarea(3)} pdej={jperim(3)}                          $ falling edge sets the latch, kept strong
-Nb1pn   onb   on    vdd   vdd  pmos_slvt nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}                          $ matches the outp buffer
-Nb1nn   onb   on    vss   vss  nmos_lvt  nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}                          $ matches the outp buffer
+Nb2np   outp  opb   vss   vss  nmos_slvt nfin=7 asej={jarea(7)} psej={jperim(7)} adej={jarea(7)} pdej={jperim(7)}                          $ falling edge sets the latch; 7 fins drive its 6-fin slvt gates and the route
+Nb1pn   onb   on    vdd   vdd  pmos_slvt nfin=3 asej={jarea(3)} psej={jperim(3)} adej={jarea(3)} pdej={jperim(3)}                          $ matches the outp buffer
+Nb1nn   onb   on    vss   vss  nmos_lvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}                          $ matches the outp buffer
 Nb2pn   outn  onb   vdd   vdd  pmos_lvt  nfin=3 asej={jarea(3)} psej={jperim(3)} adej={jarea(3)} pdej={jperim(3)}                          $ matches the outp buffer
-Nb2nn   outn  onb   vss   vss  nmos_slvt nfin=3 asej={jarea(3)} psej={jperim(3)} adej={jarea(3)} pdej={jperim(3)}                          $ matches the outp buffer
+Nb2nn   outn  onb   vss   vss  nmos_slvt nfin=7 asej={jarea(7)} psej={jperim(7)} adej={jarea(7)} pdej={jperim(7)}                          $ matches the outp buffer
 
 * ---- bit drivers ------------------------------------------------------------
 * Each bit drives one leg of each ladder, cd<k> with the bit and cb<k> with its

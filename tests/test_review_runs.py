@@ -17,6 +17,9 @@ def test_slicer_decides_inside_its_evaluation_at_ss(tmp_path):
     figures = run("slicer_timing", "ss", tmp_path)
     assert figures["decision_ps"] <= 35.0
     assert figures["latch_set_ps"] < EVALUATION_PS
+    # DR23's precharge bound, here with the stated wire loads; make margins runs the
+    # deck with doubled loads
+    assert figures["precharge_pct"] <= 5.0
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from elbrx import slicer
+from elbrx import slicer, spice
 from elbrx.slicer import SlicerError
 
 CURVE = {-256: -512.0, -128: -256.0, 0: 0.0, 128: 256.0, 255: 510.0}
@@ -274,3 +274,28 @@ def test_threshold_reaches_the_outer_level_with_offset(tmp_path):
     low, high = slicer.dac_range_mv(curve)
     assert low < -320.0 and high > 320.0
     assert all(1.3 < step < 3.0 for step in slicer.local_steps_mv(curve).values())
+
+
+@needs_spice
+def test_threshold_does_not_remember_the_last_decision(tmp_path):
+    # Three decisions far below or far above the threshold, then three inputs 1.5 mV
+    # to either side of it: each must be decided by its own input. Without the
+    # equalisers the previous decisions moved the threshold by about 2 mV at ss.
+    corner, code = "ss", -128
+    threshold = slicer.threshold_curve(tmp_path / "search", codes=[code], corner=corner, span=0.25, points=7,
+                                       resolution_mv=1.0)[code] * 1e-3
+    trials = [(history, offset) for history in (-0.25, 0.25) for offset in (-1.5e-3, 1.5e-3)]
+    parts = []
+    for history, offset in trials:
+        times, volts = slicer._staircase([history] * 3 + [threshold + offset] * 3)
+        volts = np.asarray(volts)
+        parts.append((code, slicer._pwl(times, slicer.INPUT_CM + volts / 2),
+                      slicer._pwl(times, slicer.INPUT_CM - volts / 2)))
+    spice.run(slicer._deck(corner, parts, 6), tmp_path / "history", name="history")
+    table = spice.read_table(tmp_path / "history" / "decisions.txt")
+    vdd = spice.corner(corner)["vdd"]
+    for column, (history, offset) in enumerate(trials):
+        _, decided = slicer.decisions(table["time"], table[f"v(clk{column})"], table[f"v(outp{column})"],
+                                      table[f"v(outn{column})"], vdd, margin=0.1)
+        assert decided[:3].tolist() == [int(history > 0)] * 3
+        assert decided[3:6].tolist() == [int(offset > 0)] * 3, (history, offset)
