@@ -238,6 +238,7 @@ module elbrx_train (
     logic [17:0]       inner_low;        // level 1 of each phase from the quantiles, absolute codes
     logic [17:0]       inner_high;       // level 2
     logic [1:0]        fe_pass;
+    logic              fe_up, fe_down;   // the last pass moved the trim by one step up, or down
     logic [7:0]        quotient;
     logic [17:0]       remainder;
     logic              centre_negative;
@@ -535,6 +536,8 @@ module elbrx_train (
             inner_low       <= '0;
             inner_high      <= '0;
             fe_pass         <= '0;
+            fe_up           <= 1'b0;
+            fe_down         <= 1'b0;
             quotient        <= '0;
             remainder       <= '0;
             centre_negative <= 1'b0;
@@ -661,6 +664,8 @@ module elbrx_train (
                         if (active_run >= HOLD_DATA) begin
                             quantile  <= Q_LOW;
                             fe_pass   <= '0;
+                            fe_up     <= 1'b0;
+                            fe_down   <= 1'b0;
                             data_fail <= 1'b0;
                             enter(FE_DATA, 1'b1);
                         end
@@ -716,8 +721,11 @@ module elbrx_train (
                                         quantile <= APPLY;
                                     end
                                 APPLY: begin
-                                    if (quotient == '0 || data_fail) begin
-                                        // centred within half a trim step: preset and adapt
+                                    // A one-step move straight back undoes the last one: the centre lies
+                                    // between the two codes, within a step of either, so the trim stays.
+                                    if (quotient == '0 || data_fail ||
+                                        (quotient == 8'd1 && (centre_negative ? fe_down : fe_up))) begin
+                                        // centred within half a trim step, or between two codes: preset and adapt
                                         if (data_fail) begin
                                             front         <= '0;
                                             frontend_fail <= 1'b1;
@@ -744,6 +752,8 @@ module elbrx_train (
                                         front   <= (front_moved > 8'sd31) ? 6'sd31 :
                                                    (front_moved < -8'sd31) ? -6'sd31 : 6'(front_moved);
                                         fe_pass <= fe_pass + 2'd1;
+                                        fe_up   <= quotient == 8'd1 && centre_negative;
+                                        fe_down <= quotient == 8'd1 && !centre_negative;
                                         next_search(Q_LOW);
                                     end
                                 end

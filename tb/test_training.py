@@ -348,6 +348,24 @@ async def front_end_offset_4_sigma(dut, options, figures):
 
 
 @case
+async def front_end_trim_step_set_low(dut, options, figures):
+    # FE_STEP set at 80% of the part's trim step and an offset of 6.9 of its
+    # steps: the data passes move the trim from 0 to -8, -6 and -7, and the next
+    # would move it back up one code. That move undoing the one before ends the
+    # search with the trim kept; without it the passes ran out and the part
+    # failed to train with the trim restored to 0.
+    ctle = front_offset_volts(options, 6.9 * loop.nominal(loop.load(options["params"]))["fe_step_mv"])
+    run = Run(dut, options, {"kind": "data"}, {"ctle": ctle, "cml_gain": 0.0})
+    run.settings["fe_step"] = round(0.8 * run.settings["fe_step"])
+    await run.start()
+    figures.update(await run.train())
+    figures["residual_mv"] = round(inner_centre(run.model, run.loop.cycle_start()), 2)
+    figures["fe_steps"] = h.fe_steps(figures["fe_trim"])
+    good_training(figures)
+    assert figures["fe_steps"] in (-6, -7), f"trim left at {figures['fe_steps']} steps, not next to the offset"
+
+
+@case
 async def slicer_offsets_4_sigma_train(dut, options, figures):
     signs = (1, -1, -1, 1, -1, 1, 1, -1)
     names = ("a_low", "a_mid", "a_high", "a_error", "b_low", "b_mid", "b_high", "b_error")
