@@ -130,12 +130,18 @@ def burst_run(plan, stop, code, offsets, gain, folder):
         points += [f"{start:.6g} 0", f"{start + 10e-12:.6g} {scale:.6g}",
                    f"{start + BURST:.6g} {scale:.6g}", f"{start + BURST + 10e-12:.6g} 0"]
     amplitude = STRONG / (4 * gain)
-    control = (f"tran {BURST_STEP:g} {stop:.6g}\n"
-               "let pins = v(padp)-v(padn)\n"
-               "let supply = -i(vsq)\n"
-               "wrdata bursts.txt pins v(out) v(clkw) supply\n")
-    text = deck("squelch bursts", code, REF_CODE, 0, offsets, (amplitude, " ".join(points)), FIRST_EDGE, control)
-    spice.run(text, folder, "bursts")
+
+    def text(step):
+        control = (f"tran {step:g} {stop:.6g}\n"
+                   "let pins = v(padp)-v(padn)\n"
+                   "let supply = -i(vsq)\n"
+                   "wrdata bursts.txt pins v(out) v(clkw) supply\n")
+        return deck("squelch bursts", code, REF_CODE, 0, offsets, (amplitude, " ".join(points)), FIRST_EDGE, control)
+
+    # A comparator decision close to its threshold can collapse ngspice's time step
+    # (seen at ff at 105 C and 0.665 V, and with high passives, at the first decision
+    # after a burst); the second run takes half the largest step.
+    spice.run_or_again(text(BURST_STEP), text(BURST_STEP / 2), folder, "bursts")
     return spice.read_table(Path(folder) / "bursts.txt")
 
 

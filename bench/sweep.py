@@ -18,20 +18,22 @@ NUMBER = r"[-+]?(?:[0-9.]+(?:[eE][-+]?[0-9]+)?|nan|inf)"
 # A name printed several times in one run shows as a range, low..high, and a
 # measure that found nothing as none.
 FIGURE = re.compile(rf"^(?P<name>[A-Za-z_]\w*)=(?P<value>{NUMBER}(?:\.\.{NUMBER})?|none)$")
+NAMED = re.compile(r"^[A-Za-z_]\w*=")
 
 
 def parse(text, benches):
     """Rows of (bench, where, figure, value) from the lines that signoff sim prints for each run.
 
     A run that printed a reason in place of its figures gives one row named
-    run_failed, whose value is that reason.
+    run_failed, whose value is that reason. A line that starts with a name and
+    an equals sign holds figures, each of which must parse.
     """
     rows = []
     for line in text.splitlines():
         match = LINE.match(line.strip())
         if not match or match["bench"] not in benches:
             continue
-        if "=" not in match["figures"].split(", ")[0]:
+        if not NAMED.match(match["figures"].split(", ")[0].strip()):
             rows.append((match["bench"], match["where"], "run_failed", match["figures"]))
             continue
         for item in match["figures"].split(", "):

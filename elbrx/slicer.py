@@ -240,7 +240,11 @@ def search_thresholds(folder, parts, corner=None, span=0.6, points=12, resolutio
             pins = (code, _pwl(times, common_mode + volts / 2), _pwl(times, common_mode - volts / 2))
             slicers.append(pins if os_in == 0.0 and os_aux == 0.0 else pins + (os_in, os_aux))
         cycles = count + 2 + settle
-        spice.run(_deck(corner, slicers, cycles, extra=options, step_ps=step_ps), folder, name=f"{name}{run}")
+        # A decision at the flip can collapse ngspice's time step at the larger steps
+        # (seen at ff with doubled wire loads); the second run takes 1 ps steps.
+        spice.run_or_again(_deck(corner, slicers, cycles, extra=options, step_ps=step_ps),
+                           _deck(corner, slicers, cycles, extra=options, step_ps=min(step_ps, 1.0)),
+                           folder, name=f"{name}{run}")
         table = spice.read_table(f"{folder}/decisions.txt")
         for column, index in enumerate(running):
             _, decided = decisions(table["time"], table[f"v(clk{column})"], table[f"v(outp{column})"],

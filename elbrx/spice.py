@@ -5,6 +5,7 @@ import os
 import re
 import resource
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -133,6 +134,26 @@ def run(deck, folder, name="run", may_fail=()):
     if done.returncode != 0 or bad:
         raise SimulationError(f"ngspice failed on {path}: {bad[:3] or done.returncode}")
     return log
+
+
+def run_or_again(deck, again, folder, name="run", may_fail=()):
+    """run(deck), and where ngspice's time step collapsed, run(again) once under name_again.
+
+    again is the same circuit with a setting that ngspice integrates more
+    gently. A collapsed step is a failure of the integration, not of the
+    circuit; the second run is said on stderr and its log kept beside the
+    first, and any other failure, or a second one, raises.
+    """
+    try:
+        return run(deck, folder, name, may_fail)
+    except SimulationError as error:
+        if "Timestep too small" not in str(error):
+            raise
+        # The note leaves out ngspice's own words, which a reader of the output
+        # would take for the failure of the bench.
+        print(f"# {Path(folder) / name}: the time step shrank to nothing; {name}_again runs the same circuit "
+              "with gentler integration", file=sys.stderr)
+        return run(again, folder, f"{name}_again", may_fail)
 
 
 def measures(log):

@@ -38,7 +38,7 @@ class FakeSlicers:
         self.runs = []
         self.shift = shift
 
-    def __call__(self, deck, folder, name="run"):
+    def __call__(self, deck, folder, name="run", may_fail=()):
         sources, slicers = {}, {}
         for line in deck.splitlines():
             words = line.split()
@@ -173,7 +173,7 @@ def test_search_without_a_settling_cycle_finds_the_same_thresholds_one_cycle_soo
     stops = []
     stand_in = FakeSlicers()
 
-    def recorded(deck, folder, name="run"):
+    def recorded(deck, folder, name="run", may_fail=()):
         stops.append(float(re.search(r"(?m)^\.tran 1p (\S+?)p", deck).group(1)))
         return stand_in(deck, folder, name)
 

@@ -299,3 +299,17 @@ def test_threshold_does_not_remember_the_last_decision(tmp_path):
                                       table[f"v(outn{column})"], vdd, margin=0.1)
         assert decided[:3].tolist() == [int(history > 0)] * 3
         assert decided[3:6].tolist() == [int(offset > 0)] * 3, (history, offset)
+
+
+def test_threshold_search_offers_a_1_ps_deck(monkeypatch, tmp_path):
+    seen = []
+
+    def fake(deck, again, folder, name="run", may_fail=()):
+        seen.append((deck, again))
+        raise spice.SimulationError("stop after the first run")
+
+    monkeypatch.setattr(spice, "run_or_again", fake)
+    with pytest.raises(spice.SimulationError):
+        slicer.search_thresholds(tmp_path, [(0, 0.0, 0.0)], corner="tt", step_ps=3.0)
+    (deck, again), = seen
+    assert re.search(r"(?m)^\.tran 1p \S+ 0 3p$", deck) and re.search(r"(?m)^\.tran 1p \S+$", again)

@@ -92,3 +92,54 @@ def test_cpu_seconds_count_a_finished_child():
     before = spice.cpu_seconds()
     subprocess.run([sys.executable, "-c", spin], check=True)
     assert 0.4 <= spice.cpu_seconds() - before < 0.8
+
+
+# ---- a second run after a collapsed time step ----------------------------------
+
+COLLAPSE = "ngspice failed on run.sp: ['doAnalyses: TRAN:  Timestep too small; time = 7.6e-10']"
+
+
+def fake_runs(monkeypatch, failures):
+    """spice.run replaced: it raises each of failures in turn, then passes; the (name, deck) pairs it saw."""
+    seen = []
+
+    def fake(text, folder, name="run", may_fail=()):
+        seen.append((name, text))
+        if len(seen) <= len(failures):
+            raise spice.SimulationError(failures[len(seen) - 1])
+        return "done"
+
+    monkeypatch.setattr(spice, "run", fake)
+    return seen
+
+
+def test_collapsed_step_runs_the_gentler_deck(monkeypatch, tmp_path):
+    seen = fake_runs(monkeypatch, [COLLAPSE])
+    assert spice.run_or_again("first", "gentle", tmp_path, "bursts") == "done"
+    assert seen == [("bursts", "first"), ("bursts_again", "gentle")]
+
+
+def test_clean_run_is_not_run_again(monkeypatch, tmp_path):
+    seen = fake_runs(monkeypatch, [])
+    spice.run_or_again("first", "gentle", tmp_path, "bursts")
+    assert seen == [("bursts", "first")]
+
+
+def test_other_failure_is_not_run_again(monkeypatch, tmp_path):
+    seen = fake_runs(monkeypatch, ["ngspice failed on run.sp: ['Error: no such vector out']"])
+    with pytest.raises(spice.SimulationError, match="no such vector"):
+        spice.run_or_again("first", "gentle", tmp_path, "bursts")
+    assert len(seen) == 1
+
+
+def test_second_collapse_fails(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, [COLLAPSE, COLLAPSE])
+    with pytest.raises(spice.SimulationError, match="Timestep too small"):
+        spice.run_or_again("first", "gentle", tmp_path, "bursts")
+
+
+def test_second_run_is_said_without_ngspices_words(monkeypatch, tmp_path, capsys):
+    fake_runs(monkeypatch, [COLLAPSE])
+    spice.run_or_again("first", "gentle", tmp_path, "bursts")
+    said = capsys.readouterr().err
+    assert "bursts_again" in said and "Timestep" not in said and "fail" not in said.lower()

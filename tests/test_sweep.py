@@ -48,6 +48,13 @@ def test_failed_run_keeps_its_reason():
     assert len(rows) == 1 and rows[0][2] == "run_failed" and "tmsb4" in rows[0][3]
 
 
+def test_failed_run_whose_reason_holds_an_equals_sign():
+    printed = ("squelch ff temp=105.0 vdd=0.665: the command of bench squelch exited with 1: ngspice failed on "
+               "bursts.sp: ['doAnalyses: TRAN:  Timestep too small; time = 6.7025e-08, timestep = 1.25e-23']\n")
+    rows = sweep.parse(printed, ["squelch"])
+    assert len(rows) == 1 and rows[0][2] == "run_failed" and "Timestep too small" in rows[0][3]
+
+
 def test_figures_of_a_finished_run(tmp_path):
     (tmp_path / "spec" / "lane" / "ss").mkdir(parents=True)
     (tmp_path / "spec" / "lane" / "ss" / "command.log").write_text("training done\neye_height_mv = 63.70\n")
