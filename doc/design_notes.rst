@@ -75,7 +75,7 @@ Each note records a failure met while the slice was built, its cause and the fix
    At a 0.475 V input common mode and 0.1 mV resolution, codes near the ends lost their flip three times in a row, as in note 2.11. The searches that feed the model run at the corner's 0.70 vdd common mode, where they converge at 0.1 mV.
 
 2.16 Decision noise of the slicer (open)
-   The model's ``.noise`` estimate of the slicer is 6.1 mV rms at tt and 7.0 mV at ss, from 2-fin input pairs that integrate for only 4 to 7 ps on about 0.3 fF. It dominates the model's error-rate estimate, which reaches 1e-11.4 at tt and only 1e-4.3 at ss (model bench, estimate with the noise and jitter that it states). The eye on transistors is not affected, because the kit's devices are silent in transient. Larger input pairs would lower the noise at a cost in input capacitance and decision time, and have not been tried.
+   The model's ``.noise`` estimate of the slicer is 6.1 mV rms at tt and 7.0 mV at ss, from 2-fin input pairs that integrate for only 4 to 7 ps on about 0.3 fF. It dominates the model's error-rate estimate, which reaches 1e-11.4 at tt and only 1e-4.3 at ss (model bench, estimate with the noise and jitter that it states). With the slicer of note 10.6 the estimate is 4.68 mV rms at tt, 5.22 mV at ss and 4.64 mV at ff, and the error-rate estimate 1e-23.0 at tt and 1e-6.4 at ss (CI run on commit c4c12dd, model bench, with the front end's noise and 0.30 ps rms of jitter). The eye on transistors is not affected, because the kit's devices are silent in transient. Larger input pairs would lower the noise at a cost in input capacitance and decision time, and have not been tried.
 
 3 Front end
 ===========
@@ -152,7 +152,7 @@ Each note records a failure met while the slice was built, its cause and the fix
 4.10 Retimer capture read too early at ss with doubled wire loads
    ``deser_margin`` read each retimer output 60 ps after its edge to check the captured level. At ss with doubled wire loads the output is still moving then (clock to output about 70 ps), so a correct capture read as a failure. It is read 100 ps after the edge, before the next edge can move it, and the first stage's own setup margin covers when the level arrives.
 
-4.11 No retimer margin at ss with doubled wire loads (open)
+4.11 No retimer margin at ss with doubled wire loads (mended, note 10.6)
    At ss with every wire load doubled the slowest decisions, 11 mV from a threshold, reach the retimer about at the next slicer clock edge: the retimer's setup margins run from 10 to 25 ps, and one lsb decision was captured late, so ``deser_margin`` prints 0 ps (hold 30.9 ps), while every other stage keeps at least 30.9 ps. With the stated loads the retimer keeps 36 to 53 ps of setup and 23 to 43 ps of hold over the corners. The path is the slicer's 41.3 ps decision, the latch at 73.1 ps and the decoder (``slicer_timing`` at ss, ``wire_scale = 2``). Doubling the decoder's first-stage pull-downs (msb and lsb, 1 to 2 fins) left the figure at 0 ps and took 0.9 ps from the setup at ss with the stated loads, so it was not kept. Retiming half a period later would put the fastest decisions at ff inside the hold window. The finding stays open in ``signoff/pending``.
 
 4.12 deser_margin over its CPU budget
@@ -233,7 +233,7 @@ The lane was not first closed on behavioural stand-ins. Each block was brought u
 
    The other ways tried were not kept, each run on the baseline's parameters and codes. With 12 symbols before the checked window in place of 16 and 52 after it in place of 56, the eye at tt moved by 0.01 mV, but at ss it rose from 58.30 to 58.58 mVppd. Its smallest level-3 sample, the 16th checked symbol, then sees a history cut 27 symbols back, so on transistors the channel's memory reaches further than that, although the model's eye moved by only 0.02 mV. The first checked symbols of the 16-symbol lead see a history of 1 ns, shorter than that memory, and a longer lead has not been run. A 1.5 ps largest step with 52 trailing symbols took 562 CPU s beside 604 s at 1.25 ps, with an eye of 102.05 mVppd at tt. At ss it took 726 CPU s beside the 1.25 ps bench's 789 and gave 57.68 mVppd and 0.400 UI, so it was not kept. A 2 ps step took 749 CPU s and gave 101.11 mVppd, and 3 ps took 700 CPU s and gave 100.71 mVppd and 0.448 UI, so the truncation error keeps the steps near 1.4 to 1.5 ps whatever the limit above it. Looser Newton tolerances gave no fewer iterations in the deserialiser deck (note 4.12).
 
-   In the CI run on commit 2e015fe (fresh clone, every bench sharing the 8 cores) the lane took 921, 906 and 1003 CPU s at tt, ss and ff, of which the transistor deck took 793, 761 and 855 and the block simulations and model 122 to 142. In the CI run on commit 45051e5 it took 1122, 1053 and 1198 CPU s, with the transistor deck at 927, 858 and 991 and the block simulations and model at 186 to 200, on the same lane figures; every other bench also took 6% to 44% more there. The lane stays over its hold of 15 CPU minutes a corner at every corner in CI, by 2% to 33%, and its transistor deck over its 11 minutes by 15% to 50%. The three attempts above, the shorter lead and trail, the 1.5 ps step and the 2 and 3 ps steps, each weakened a figure or saved nothing and were not kept. Not tried: sharing the block simulations, which the lane, model and offset benches each repeat at every corner (120 to 200 CPU s each), between the benches of one corner.
+   In the CI run on commit 2e015fe (fresh clone, every bench sharing the 8 cores) the lane took 921, 906 and 1003 CPU s at tt, ss and ff, of which the transistor deck took 793, 761 and 855 and the block simulations and model 122 to 142. In the CI run on commit 45051e5 it took 1122, 1053 and 1198 CPU s, with the transistor deck at 927, 858 and 991 and the block simulations and model at 186 to 200, on the same lane figures; every other bench also took 6% to 44% more there. The lane stays over its hold of 15 CPU minutes a corner at every corner in CI, by 2% to 33%, and its transistor deck over its 11 minutes by 15% to 50%. The three attempts above, the shorter lead and trail, the 1.5 ps step and the 2 and 3 ps steps, each weakened a figure or saved nothing and were not kept. Not tried: sharing the block simulations, which the lane, model and offset benches each repeat at every corner (120 to 200 CPU s each), between the benches of one corner. In the CI run on commit c4c12dd, with the faster slicer of note 10.6, it took 1050, 955 and 1124 CPU s, with the transistor deck at 884, 790 and 953, and 1034 CPU s at ss with doubled wire loads, whose run now finishes.
 
 7 Model
 =======
@@ -347,6 +347,9 @@ The model's parameters come from block simulations that each bench makes at its 
 
    What remains is almost all Icarus. The PRBS checker's reference recurrence is written as 64 one-bit assignments, and Icarus converts the whole 71-bit chain for each of its 128 bit selects at every step of the recurrence, which is about a third of the bench while the checker is locked. The recurrence is now one function (``rtl/elbrx_prbs.sv``), which gives the same bits, and the bench took 132 CPU seconds with every case's result file identical to the earlier testbench's (``bench/logic.py`` on the merged tree). Synthesis gave 28,201 generic cells against 27,969, the difference lying in how ABC maps the same function.
 
+8.11 Front-end trim stepped back and forth on data
+   With the slicer of note 10.6, the model bench at ss with every wire load doubled trained three of its four parts, but part 1 ended with the front-end fail bit set and ``fe_trim`` restored to its default (status 0x802a). A trace of the training state in Icarus showed the data passes moving the trim from 0 to 7, then to 8, back to 7, and out of passes: the centre of the inner levels read more than half a step away at either code. Each pass takes its quantiles over an eye that the doubled loads close to 45 mV on the model, which likely makes them move by more than the step between passes; that cause was not confirmed by a run. A one-code move that undoes the one before now ends the search with the trim kept, as the centre then lies between the two codes. Part 1 then trained in 12.0 µs with its thresholds within 3.55 mV (the same trace, after the change). The cocotb case ``front_end_trim_step_set_low`` sets ``FE_STEP`` to 80% of the part's step and an offset of 6.9 steps, so the passes go 0, −8, −6, −7 and would go back up: it trains with the trim at −7, and failed to train on the logic before the change.
+
 9 Offset bench
 ==============
 
@@ -406,6 +409,15 @@ The model's parameters come from block simulations that each bench makes at its 
 10.4 Eye closed at ss with low passives (open)
    At the crossing of slow transistors with resistors 15% low and capacitors 10% low (``make crossed``), the model's eye at the slicer inputs is 28.6 mVppd and 0.264 UI against 59.8 mVppd and 0.408 UI at the locked ss corner. The front end's gain falls with its load resistors, and at peaking code 2 the route is no longer equalised. It is not mended: a part at this crossing would need its peaking and gain chosen again, which the logic does not adapt. The lane was not run there.
 
-10.5 Lane's stretch run stopped in the slicer curve at ss with doubled loads (open)
+10.5 Lane's stretch run stopped in the slicer curve at ss with doubled loads (mended, notes 10.6 and 10.7)
    In the CI run on commit 6e6a8c3 the lane at ss with every wire load doubled stopped in the model's block simulations, because the slicer's threshold at code −128 moved between search runs by more than the search widens ("no flip between −194.34 and −193.36 mV"). The decision at ss with doubled loads takes 41.3 ps on 11 mV, so a slicer that has not finished precharging may carry its last decision into the next one. It was not investigated further, and ``eye_width_wires_doubled`` prints no value.
+
+10.6 Slicer, latch and decoder too slow at ss with doubled wire loads
+   At ss with every wire load doubled the slicer decided on 11 mV in 41.3 ps against 35 ps, its latch set at 73.1 ps, after the 62.5 ps precharge edge, and the Gray outputs were valid at 94.8 ps (``slicer_timing``). ``deser_margin`` there read retimer setup margins of 10 to 25 ps and one lsb captured late. The lsb path was the worst at both ends of the window: lsb was a nor of dl's complement and dh, so a rising dh moved lsb one gate after the latch and a rising dl reached it through an inverter and the nor's series pmos. In a trial with a faster slicer and latch, lsb had both the smallest hold of the retimed bits, 19.5 ps at ff against 24 ps for msb and err, and the smallest setup, 27.4 ps at ss with doubled loads against 31 to 34 ps (``deser_margin`` with each edge's margin printed, schematic). Sizes were tried one at a time in the timing deck at ss with doubled loads and at ff (schematic): the regenerating nmos pair 3 to 5 fins, the tails 10 to 20 fins, the output buffers wider, and the latch in slvt at 6 fins, which alone took the latch from 73.1 to 62.4 ps. Five changes are kept. The slicer's tails are 20 fins, its regenerating nmos pair 5 fins, its output buffers 3 and 7 fins; the latch is slvt at 6 fins; and lsb is now a nand of dl and the high latch's complement output followed by an inverter, so every path from a latch to msb, lsb and err is two gates long, and the 5 µm route of the high latch leaves from its complement side. ``slicer_timing`` now also prints ``precharge_pct``, the furthest of the slicer's clocked nodes from the supply as the next evaluation starts. At ss with doubled loads the slicer decides in 33.6 ps on 11 mV, the latch sets at 52.9 ps, the Gray outputs are valid at 72.4 ps and precharge leaves 0.40%; with the stated loads 27.7, 41.5 and 55.9 ps at ss, 20.4, 30.4 and 40.7 ps at tt and 15.6, 23.4 and 31.3 ps at ff (``signoff sim signoff/elbrx.toml slicer_timing --corner C --at wire_scale=S``, schematic). The decoder was not moved behind the first deserialiser stage, as the review's fallback proposed, because the retimer keeps its margin without it (figures in ``doc/margins.rst``). The wider tails and precharge devices load the slicer clock more, and the two timing benches' stand-in loads for the slicers they leave out now match the slicer's clock gates (``bench/clock_loads.sp``, shared by both).
+
+10.7 Slicer threshold remembered the last decision
+   With the faster sizes of note 10.6, the offset bench at ss stopped in its threshold search at code −128 (``signoff sim ... offset --corner ss``: "no flip between −195.31 and −193.36 mV"). Held inputs decided cleanly on either side of −196.5 mV, but after three decisions at +250 mV an input of −195 mV was decided high and after three at −250 mV low, for seven cycles: the threshold moved by about 2 mV with the previous decisions. At the end of precharge the winning side's output node stood 3.3 mV below the losing side's, its x node 1.3 mV below, and the first buffer's output on the winning side still at 52 mV, because the buffer's 1-fin pull-down now drove 9 fins of gate. The ladder was not the cause: 2 pF on each ladder output in place of 100 fF left every decision as it was. Equalisers between the outputs and between the x nodes removed the memory, but they conduct while the tail turns on and so short out the input's first imbalance: within 1 mV of the threshold at code 128 no decision was resolved 50 ps after the clock, and the search at ss did not narrow in 12 runs. They were not kept. The pmos regenerating pair of 2 fins that note 10.6 had tried also widened that band to about 1 mV, and is back at 3 fins. The kept mend makes the precharge complete instead: output precharge 3 fins, x-node precharge 2 fins, the first buffer's pull-down 2 fins and tail precharge 2 fins. The two sides then differ by less than 0.7 mV at the end of precharge. At code −128 at ss held inputs flip between −197.0 and −196.5 mV, and after three decisions at −250 or +250 mV inputs of −197.5 and −196.5 mV are still decided low and high (runs of ``elbrx.slicer``'s deck outside the benches, schematic). ``tests/test_slicer.py`` holds this with inputs 1.5 mV either side of the searched threshold after either history. With the four devices of the mend at their former sizes, that test fails in its own threshold search, which loses its flip.
+
+10.8 Time step collapsed at decisions near a threshold
+   After note 10.6, ngspice stopped some runs with "Timestep too small" at a decision close to a threshold: 8 threshold runs of the offset bench at ff (each at the clock pin, shortly after the clock edge, at the 3 ps largest step of note 9.1), one at ff with doubled loads, and the squelch bench's burst run of seed 2 at ff with 105 °C and 0.665 V and at ff with high passives, each at the first comparator decision after a burst, 67.0 ns into the run. A 180 fF capacitor on the bias reference that ngspice named left the squelch run stopping at the same instant, and a truncation-error tolerance of 1 stopped the second squelch deck earlier instead. Run alone, the two failed threshold decks that were tried ran to their end at a 1 ps largest step (the one at doubled loads also at 2 ps, with ``method=gear`` or without the ``gminfactor`` option), and both squelch decks at a 5 ps step, in 55 CPU s each; ``method=gear`` stopped the squelch decks sooner. ``elbrx.spice.run_or_again`` now runs such a deck once more with the gentler setting, the threshold runs at 1 ps and the burst runs at half their step, keeps both logs and says so in the bench's output. Any other failure, or a second collapse, still stops the bench. The offset bench at ff then gave a residual of 2.06 mV with 8 second runs in 350 CPU s (``signoff sim ... offset --corner ff``). The cause inside ngspice was not found.
 

@@ -114,7 +114,7 @@ The plan was read against the specification by reviewers who had no part in it, 
      - The lane lost every word at ss with doubled wire loads. The first demux2 is centred in its window by a clock buffer delay matched to the data path, which leaves about 8 ps of setup at ss against 19 ps.
      - high
      - Decoded symbols and error bits are retimed on the slicer clock before the first demux2, and every deserialiser stage keeps 15% of its window as setup and hold margin.
-     - The ``deser_margin`` bench and the rows ``deser_margin_setup`` and ``deser_margin_hold`` (at least 19 ps at every corner) in the project's configuration, and ``make margins`` at doubled wire loads (``doc/margins.rst``). Open at ss with doubled wire loads, where the retimer has no setup margin (design note 4.11, ``signoff/pending``).
+     - The ``deser_margin`` bench and the rows ``deser_margin_setup`` and ``deser_margin_hold`` (at least 19 ps at every corner) in the project's configuration, and ``make margins`` at doubled wire loads (``doc/margins.rst``). At ss with doubled wire loads the retimer now keeps 32.8 ps of setup and 31.1 ps of hold (design note 10.6).
    * - DR15
      - ``fe_trim`` is sign-magnitude and ``sq_trim`` offset binary with inverted polarity, so a search written for two's complement ends next to code 0 with a residual of about −100 mV on every part with a positive offset.
      - high
@@ -154,12 +154,12 @@ The plan was read against the specification by reviewers who had no part in it, 
      - The CPU hold did not add up. The lane took 28 and the squelch 23 CPU minutes a corner against 15 and 3 planned, and the whole came to about 256 CPU minutes, 128 minutes on a two-core machine, past CI's 120.
      - medium, high on a two-core CI machine
      - A CPU table whose holds add to 195 CPU minutes with the flow and every fault, and a hold of 200 on the whole of ``.ci/run``, which measures and prints its own CPU minutes. The squelch bench runs bursts and idles of about 12 ns at a 5 ps step with the 50 mVppd case at one start phase, and the lane is held to 15 CPU minutes a corner.
-     - ``.ci/run`` prints its wall time and CPU minutes (user and system time of every process it started) on every exit. The README records them with each bench's CPU seconds, read from the bench's own log in the sign-off run's folder: the CI run on commit 45051e5 printed 2013 s and 137.7 CPU minutes. The squelch bench runs its bursts at a 10 ps largest step and its trim at 5 ps (design note 5.5) and took at most 209 CPU s a corner. The lane took 1053 to 1198 CPU s a corner, over its 15 minutes (design note 6.9, open).
+     - ``.ci/run`` prints its wall time and CPU minutes (user and system time of every process it started) on every exit. The README records them with each bench's CPU seconds, read from the bench's own log in the sign-off run's folder: the CI run on commit c4c12dd printed 2088 s and 153.1 CPU minutes. The squelch bench runs its bursts at a 10 ps largest step and its trim at 5 ps (design note 5.5) and took at most 197 CPU s a corner. The lane took 955 to 1124 CPU s a corner, over its 15 minutes (design note 6.9, open).
    * - DR23
      - At ss with doubled wire loads the slicer decided in 41.3 ps on 11 mV, its latch set at 73.1 ps, after the 62.5 ps precharge edge, and the Gray outputs were valid at 94.8 ps. The retimer kept 10 to 25 ps of setup with one lsb captured late, the slicer's threshold search lost its flip, and the stretch row printed nothing.
      - medium
      - The slicer decides within 35 ps on 11 mV, its latch sets before precharge and its precharge restores its nodes to within 5% of the supply, all at ss with doubled wire loads. If the retimer still lacks 19 ps, the latch outputs and the error bit are retimed straight from the latches and the Gray decoder moves behind the first deserialiser stage.
-     - Not built yet (``slicer_timing`` and ``deser_margin`` at ss with doubled wire loads, and the stretch row ``eye_width_wires_doubled`` printing a value).
+     - ``slicer_timing`` at ss with doubled wire loads: decision 33.6 ps on 11 mV, latch set at 52.9 ps, precharge 0.40% short of the supply; ``deser_margin`` there: 32.8 ps of setup and 31.1 ps of hold, and at least 22.3 ps of each at every corner and wire scale (design note 10.6, ``doc/margins.rst``). The decoder stayed in front of the retimers. The stretch row ``eye_width_wires_doubled`` prints 0.36 UI (lane at ss with doubled loads, 127 symbols without error, eye 42.3 mVppd; ``signoff sim ... lane --corner ss --at wire_scale=2``).
    * - DR24
      - At ss with resistors 15% low and capacitors 10% low, inside the specification's spreads, the model's eye at the slicer inputs at peaking code 2 is 28.6 mVppd and 0.264 UI, and the transistor lane there gave 28.0 mVppd and 0.328 UI, below the 40 mVppd row, while code 3 gives 49.1 mVppd and 0.408 UI on the model.
      - high

@@ -21,38 +21,38 @@ The logic (`rtl/`, top `elbrx_logic`) is synthesisable SystemVerilog. The symbol
 
 ## 2 Results
 
-The table below lists each row of the specification with its figure at every corner where it is judged, on the schematic netlists with junction areas on every device. The figures come from the CI run of `signoff run signoff/elbrx.toml` on a fresh clone of commit 45051e5 with an empty HOME (section 6), and each says whether the schematic or the model made it. The lane runs the part of mismatch seed 1 (an offset of 20 mV sigma on every input pair) on the codes that the logic found on the model for that part.
+The table below lists each row of the specification with its figure at every corner where it is judged, on the schematic netlists with junction areas on every device. The figures come from the CI run of `signoff run signoff/elbrx.toml` on a fresh clone of commit c4c12dd with an empty HOME (section 6), and each says whether the schematic or the model made it. The lane runs the part of mismatch seed 1 (an offset of 20 mV sigma on every input pair) on the codes that the logic found on the model for that part.
 
 | specification row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
 | PRBS7 symbols in error, 127 checked (254 bits) | 0 | 0 | 0 | 0 | schematic, `lane` |
-| smallest eye height at the slicer inputs | ≥ 40 mVppd at ss | 102.3 | 58.0 | 106.9 | schematic, `lane` |
-| eye width at its threshold | ≥ 0.25 UI at ss | 0.456 | 0.408 | 0.512 | schematic, `lane` |
+| smallest eye height at the slicer inputs | ≥ 40 mVppd at ss | 102.4 | 58.0 | 106.9 | schematic, `lane` |
+| eye width at its threshold | ≥ 0.25 UI at ss | 0.448 | 0.400 | 0.512 | schematic, `lane` |
 | differential return loss, 100 MHz to 8 GHz | ≥ 8 dB | 11.2 | 9.8 | 12.1 | schematic, `return_loss` |
-| slicer offset after trim, worst of 20 seeds × 8 slicers | ≤ 10 mV | 2.23 | 2.04 | 2.52 | schematic at the model's codes, `offset` |
+| slicer offset after trim, worst of 20 seeds × 8 slicers | ≤ 10 mV | 2.10 | 1.83 | 2.06 | schematic at the model's codes, `offset` |
 | squelch misses at 200 mVppd (4 phases, nominal and 2 seeds) | 0 | 0 | 0 | 0 | schematic, `squelch` |
 | squelch flags at 50 mVppd and idle | 0 | 0 | 0 | 0 | schematic, `squelch` |
-| squelch on delay, worst | ≤ 8 ns | 2.44 | 2.48 | 2.42 | schematic, `squelch` |
+| squelch on delay, worst | ≤ 8 ns | 2.45 | 2.48 | 2.43 | schematic, `squelch` |
 | squelch off delay, worst | ≤ 8 ns | 3.44 | 3.97 | 2.93 | schematic, `squelch` |
-| thresholds from their level midpoints after training, worst of 4 parts | ≤ 6 mV | 2.25 | 2.98 | 2.65 | model with the logic, `model` |
-| training time, worst of 4 parts | ≤ 20 µs | 12.5 | 12.5 | 12.0 | model with the logic, `model` |
+| thresholds from their level midpoints after training, worst of 4 parts | ≤ 6 mV | 2.85 | 3.03 | 2.65 | model with the logic, `model` |
+| training time, worst of 4 parts | ≤ 20 µs | 12.0 | 12.0 | 12.0 | model with the logic, `model` |
 | OOB sequences misclassified, of 8 (both classes, both modes) | 0 | 0 | 0 | 0 | model with the logic, `model` |
-| receiver power | ≤ 19 mW at tt | 5.72 | 4.61 | 7.38 | schematic, `lane` |
-| energy per bit | ≤ 0.6 pJ/bit at tt | 0.179 | 0.144 | 0.231 | schematic, `lane` |
-| model against transistors, smallest eye height | ≤ 20% | 5.84 | 6.20 | 5.40 | model and schematic, `lane` |
-| logic bench failures, of 33 cases | 0 | 0 | | | RTL in Icarus around the model, `logic` |
+| receiver power | ≤ 19 mW at tt | 5.88 | 4.74 | 7.56 | schematic, `lane` |
+| energy per bit | ≤ 0.6 pJ/bit at tt | 0.184 | 0.148 | 0.236 | schematic, `lane` |
+| model against transistors, smallest eye height | ≤ 20% | 5.75 | 6.10 | 5.45 | model and schematic, `lane` |
+| logic bench failures, of 34 cases | 0 | 0 | | | RTL in Icarus around the model, `logic` |
 | unknown outputs after reset | 0 | 0 | | | RTL in Icarus, `logic` |
 | routed logic: violations, derate, slack at slow and fast corners | | not built | | | |
-| stretch: estimated bit error rate, −log10 | ≥ 12 | 22.4 | 6.4 | 28.1 | model estimate, `model` |
-| stretch: eye width with doubled wire loads | ≥ 0.25 UI at ss | | no value | | schematic, `lane` |
+| stretch: estimated bit error rate, −log10 | ≥ 12 | 23.0 | 6.4 | 29.0 | model estimate, `model` |
+| stretch: eye width with doubled wire loads | ≥ 0.25 UI at ss | | 0.360 | | schematic, `lane` |
 
-The project's own configuration adds two rows, the deserialiser's smallest setup and hold margin over the retimers, both demux2 stages and the logic's input stage, at least 19 ps (15% of the first stage's 125 ps window). They are 50.4 and 30.9 ps at tt, 37.3 and 38.2 ps at ss and 52.8 and 23.3 ps at ff (schematic, `deser_margin`). The front end's residual offset after its trim, which no row judges, is at most 2.86, 2.79 and 3.83 mV at tt, ss and ff over the same 20 parts. On transistors the lane's thresholds lie within 6.0 mV of the midpoints of the transistor levels beside them at tt (the log of the `lane` bench prints each one).
+The project's own configuration adds two rows, the deserialiser's smallest setup and hold margin over the retimers, both demux2 stages and the logic's input stage, at least 19 ps (15% of the first stage's 125 ps window). They are 50.2 and 29.2 ps at tt, 46.7 and 38.9 ps at ss and 52.1 and 22.3 ps at ff (schematic, `deser_margin`). The front end's residual offset after its trim, which no row judges, is at most 2.86, 2.74 and 3.10 mV at tt, ss and ff over the same 20 parts. On transistors the lane's thresholds lie within 6.5 mV of the midpoints of the transistor levels beside them at tt (the log of the `lane` bench prints each one).
 
-The lane checks 127 PAM4 symbols (254 bits) of PRBS7 in one transistor run at each corner. That proves the lane carries data, not any error rate: ngspice's devices are silent in transient, and 254 bits bound nothing near 1e-12. The error-rate row is the model's estimate with the noise and jitter of section 4, and it misses at ss, where the model's eye is 59.8 mV against 4.9 to 5.4 mV rms of noise. With every wire load doubled the stretch run at ss stopped in the model's block simulations, where the slicer's threshold search lost its flip (design note 10.5), so it prints no value. `doc/margins.rst` gives every margin with the wire loads as stated and doubled, and the crossed corners, where slow transistors with low resistors and capacitors close the model's eye to 28.6 mV (`crossed-ss-passives-low` in `signoff/pending`).
+The lane checks 127 PAM4 symbols (254 bits) of PRBS7 in one transistor run at each corner. That proves the lane carries data, not any error rate: ngspice's devices are silent in transient, and 254 bits bound nothing near 1e-12. The error-rate row is the model's estimate with the noise and jitter of section 4, and it misses at ss, where the model's eye is 59.8 mV against 5.3 mV rms of noise. With every wire load doubled the lane at ss carried its 127 symbols with an eye of 42.3 mVppd and 0.360 UI, which the stretch row reports, after the slicer, latch and decoder were made faster (design note 10.6). `doc/margins.rst` gives every margin with the wire loads as stated and doubled, and the crossed corners, where slow transistors with low resistors and capacitors close the model's eye to 28.6 mV (`crossed-ss-passives-low` in `signoff/pending`).
 
-The design goals for the slice, which are not rows of the specification, stand as follows: the smallest eye at ss is 58.0 mVppd and 0.408 UI against 60 mVppd and 0.35 UI, so the height goal is missed by 2.0 mV, and energy at tt is 0.179 pJ/bit against 0.2 pJ/bit.
+The design goals for the slice, which are not rows of the specification, stand as follows: the smallest eye at ss is 58.0 mVppd and 0.400 UI against 60 mVppd and 0.35 UI, so the height goal is missed by 2.0 mV and the width goal is met, and energy at tt is 0.184 pJ/bit against 0.2 pJ/bit.
 
-The eyes at the slicer inputs are drawn in `doc/img/eye_tt.png`, `eye_ss.png` and `eye_ff.png` (the lane runs of the CI run on commit 45051e5 that gave the figures above, schematic, 127 symbols, made by `bench/plot_eye.py CORNER FOLDER`), and the channel's loss in `doc/img/channel_loss.png` (channel model and its fit, made by `bench/make_channel.py`).
+The eyes at the slicer inputs are drawn in `doc/img/eye_tt.png`, `eye_ss.png` and `eye_ff.png` (the lane runs of the CI run on commit c4c12dd that gave the figures above, schematic, 127 symbols, made by `bench/plot_eye.py CORNER FOLDER`), and the channel's loss in `doc/img/channel_loss.png` (channel model and its fit, made by `bench/make_channel.py`).
 
 ## 3 Logic
 
@@ -82,7 +82,7 @@ The logic's ports are listed below. The deserialiser outputs carry symbol k of p
 
 After reset the logic calibrates the slicers with `cal_slc` set (low, mid and error slicers of both phases together with the high slicers parked at +255, then the high slicers with the low ones parked at −256), the squelch comparator with `cal_sq` set and the reference at 0, and on an idle line the front end with `cal_fe` set. Each search is a successive approximation in its own code's encoding with a majority of 64 decisions a step, and ends with a flip check 4 codes either side for slicers and one step either side for the trims. A search that rails or sees no flip sets its fail bit and restores the default code. Every slicer keeps its calibrated zero code, and every later threshold is that zero code plus a relative code.
 
-Once `sq_active` has held for 1 µs, the error slicers find the 5/8 and 3/8 points of the signal's distribution, which land on the inner levels, and `fe_trim` is stepped until their centre lies within half a trim step. The data thresholds are then preset to 0 and ±`thr_default`, and two passes of sign-sign level estimation follow, each level updated at most once every 4 CKW and averaged over its last 64 updates. After each pass the thresholds go to the midpoints of adjacent estimates, formed in voltage through a 33-point curve of threshold against code held in the registers, but only while the estimates are ordered with at least half the nominal spacing and none sits within one code of the error slicer's end codes. A stage that fails or times out sets its status bit, restores the default codes and waits for data again.
+Once `sq_active` has held for 1 µs, the error slicers find the 5/8 and 3/8 points of the signal's distribution, which land on the inner levels, and `fe_trim` is stepped until their centre lies within half a trim step, or until a one-code move would undo the one before, which puts the centre between two codes. The data thresholds are then preset to 0 and ±`thr_default`, and two passes of sign-sign level estimation follow, each level updated at most once every 4 CKW and averaged over its last 64 updates. After each pass the thresholds go to the midpoints of adjacent estimates, formed in voltage through a 33-point curve of threshold against code held in the registers, but only while the estimates are ordered with at least half the nominal spacing and none sits within one code of the error slicer's end codes. A stage that fails or times out sets its status bit, restores the default codes and waits for data again.
 
 ### 3.3 OOB qualifier
 
@@ -117,9 +117,9 @@ The reset values of THRESHOLD, TIMING and CURVE suit a typical part, and the fir
 
 ## 4 Model
 
-The model is a Python package with one module a block: `channel` (the route's pulse response from its S-parameters), `frontend` (the linear response of rx_term, ctle and cml_gain for each peaking code, the compression curve, offsets, the trim curve, the shunt's leakage, and gain and offset against the pins' common mode at power-up), `slicer` (each corner's code-to-threshold curve, offset gains of the input and threshold pairs, decision noise), `clocks` (insertion delay and jitter), `squelch` (threshold, trim, calibration decision and edges), `eye` (the noise-free eye and the statistical eye with the estimated error rate), and `slice` with `line`, the logic-facing model that the cocotb bench drives. `elbrx/model/blocks.py` holds every block simulation, 203 to 284 CPU seconds a corner on three ngspice runs side by side in the CI run of section 2.
+The model is a Python package with one module a block: `channel` (the route's pulse response from its S-parameters), `frontend` (the linear response of rx_term, ctle and cml_gain for each peaking code, the compression curve, offsets, the trim curve, the shunt's leakage, and gain and offset against the pins' common mode at power-up), `slicer` (each corner's code-to-threshold curve, offset gains of the input and threshold pairs, decision noise), `clocks` (insertion delay and jitter), `squelch` (threshold, trim, calibration decision and edges), `eye` (the noise-free eye and the statistical eye with the estimated error rate), and `slice` with `line`, the logic-facing model that the cocotb bench drives. `elbrx/model/blocks.py` holds every block simulation, 141 to 180 CPU seconds a corner on three ngspice runs side by side in the CI run of section 2.
 
-The error-rate estimate assumes Gaussian noise at the slicer inputs of the front end's and the slicer's simulated rms noise together (6.2 mV at tt, 7.1 mV at ss, from `.noise` runs), and 0.30 ps rms of sampling jitter, the clock buffer's 17 to 32 fs rms (from a `.noise` run) with 0.3 ps assumed at the far end because the bench transmitter is ideal. It is an estimate from the model only, with those assumptions, and no run in the project proves an error rate.
+The error-rate estimate assumes Gaussian noise at the slicer inputs of the front end's and the slicer's simulated rms noise together (4.8 mV at tt, 5.3 mV at ss and 4.8 mV at ff in the CI run of section 2, from `.noise` runs), and 0.30 ps rms of sampling jitter, the clock buffer's 17 to 32 fs rms (from a `.noise` run) with 0.3 ps assumed at the far end because the bench transmitter is ideal. It is an estimate from the model only, with those assumptions, and no run in the project proves an error rate.
 
 ## 5 Using it
 
@@ -148,19 +148,19 @@ The machine needs ngspice 45, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog, Y
 
 CI (`.ci/run`) installs what it uses (apt packages where a tool is missing, and the pinned pip packages), synthesises the logic, runs `make test`, prints `signoff/pending`, and runs `signoff run` on each configuration in `signoff/`. On every exit it prints its wall time and its CPU minutes, the user and system time of every process that it started (bash's `times`), beside the hold of 200 CPU minutes, which lets a two-core machine finish within 120 minutes. It prints the hold and does not gate on it.
 
-The CI run behind section 2 (`.ci/run` on a fresh clone of commit 45051e5 with an empty HOME) ended in SIGNOFF OPEN, with every failed item in `signoff/pending`: lock 2 of 2, spec 25 of 31 in 1339 s, faults 3 of 3 in 269 s. It printed `CI time: 2013 s wall, 137.7 CPU minutes`, past the 30-minute aim on 8 cores and within the hold. The CI run before it, on commit 2e015fe, which lacked the squelch parts' starting state (design note 5.6) and a refactoring of the slice model that leaves its figures unchanged, stopped the squelch bench at ff, ended in SIGNOFF FAIL and printed 1623 s and 115.5 CPU minutes. Each bench took 6% to 44% more CPU seconds in the later run than in that one, as the CPU time of a run grows with the load on the shared machine (design note 6.9). The make test step (442 tests passed, 1 expected failure) took 273 s of wall time. A later CI run on commit 38ba579, whose changes after 45051e5 are the code that reads CPU time and the logic runner's structure, gave every figure of section 2 unchanged, SIGNOFF OPEN with the same items, and printed 1881 s wall and 135.0 CPU minutes. In it the lane took 1052, 989 and 1114 CPU s at tt, ss and ff, the offset bench 389, 427 and 474 against its 480, and the model bench 204, 253 and 262.
+The CI run behind section 2 (`.ci/run` on a fresh clone of commit c4c12dd with an empty HOME) ended in SIGNOFF OPEN, with every failed item in `signoff/pending`: spec 25 of 31 in 1350 s and faults 3 of 3 in 330 s; the lock check was not applicable, as a fresh clone has no shared lock folder beside it. The make test step passed 451 tests with 1 expected failure. It printed `CI time: 2088 s wall, 153.1 CPU minutes`, past the 30-minute aim on 8 cores and within the hold. The CI run on commit 38ba579 before the slicer of design note 10.6 printed 1881 s and 135.0 CPU minutes; the 18 minutes more come mostly from the stretch lane at ss with doubled wire loads, which now runs to its end (1034 CPU s), and from the wider slicers in every bench that simulates them. The CPU time of a run also grows with the load on the shared machine, by 6% to 44% a bench between two earlier runs of the same code (design note 6.9).
 
 Each bench's CPU seconds a corner in that run, read from the line that each bench prints in its own log in the sign-off run's folder (`build/signoff/elbrx/spec/BENCH/CORNER/command.log`, and `run.log` for `deser_margin`), are given below beside its hold from the plan's CPU table.
 
 | bench | tt | ss | ff | hold a corner | note |
 |---|---|---|---|---|---|
-| `lane` | 1122 | 1053 | 1198 | 900 | over its hold at every corner: block simulations and model 186 to 200, transistor deck 858 to 991 against 660 (design note 6.9); 921, 906 and 1003 in the earlier run |
-| `lane` at ss, doubled wire loads | | stopped | | 900 | stopped in the block simulations (design note 10.5), no CPU line printed |
-| `squelch` | 209 | 208 | 163 | 240 | 145 and 146 at tt and ss in the earlier run |
-| `offset` | 400 | 434 | 454 | 480 | |
-| `model` | 172 | 204 | 216 | 300 | the planted fault `circuit-model` reruns it: 261, 246 and 252 |
-| `deser_margin` | 169 | 168 | 178 | 240 | ngspice alone |
-| `logic` | 192 | | | 480 | no corner; the planted fault `logic` reruns it: 294 |
+| `lane` | 1050 | 955 | 1124 | 900 | over its hold at every corner: block simulations and model 155 to 162, transistor deck 790 to 953 against 660 (design note 6.9) |
+| `lane` at ss, doubled wire loads | | 1034 | | 900 | the stretch row's run: block simulations and model 176, transistor deck 850 |
+| `squelch` | 172 | 170 | 197 | 240 | |
+| `offset` | 398 | 441 | 472 | 480 | at ff, 8 threshold runs made a second run at a finer step (design note 10.8) |
+| `model` | 224 | 226 | 226 | 300 | |
+| `deser_margin` | 177 | 195 | 191 | 240 | ngspice alone |
+| `logic` | 215 | | | 480 | no corner |
 | `return_loss` | under 1 | under 1 | under 1 | | AC deck |
 
 The lanes set the length of the specification's part, and the faults run after it.
@@ -177,13 +177,13 @@ The benches are listed below with the figures that they print.
 | `logic` (`bench/logic.py`) | command, no corner | every cocotb case and the reset test: `failures`, `cases`, `unknown_outputs` |
 | `return_loss` (`bench/return_loss.sp`) | AC deck | `rl_worst_db`, the smallest differential return loss from 100 MHz to 8 GHz |
 | `squelch` (`bench/squelch.py`) | command | the trim of the nominal part and two mismatch seeds with a 4 GHz tone on the pins, then 12 ns bursts of tone with 12 ns of idle after each, 200 mVppd at four start phases across the word-clock period and 50 mVppd at one: `missed_200mv`, `false_50mv`, `on_delay_ns`, `off_delay_ns`, `trim_seeds` |
-| `slicer_timing` (`bench/slicer_timing.sp`) | transient deck | `decision_ps`, `sr_pulse_ps`, `latch_set_ps`, `gray_valid_ps` (design-review run DR9) |
+| `slicer_timing` (`bench/slicer_timing.sp`) | transient deck | `decision_ps`, `sr_pulse_ps`, `latch_set_ps`, `gray_valid_ps`, `precharge_pct` (design-review runs DR9 and DR23) |
 | `clock_startup` (`bench/clock_startup.sp`) | transient deck | `ckw_first_edge_ns`, `ck4_skew_ps`, `ck2_skew_ps`, `clock_power_mw` (design-review run DR1) |
 | `deser_margin` (`bench/deser_margin.sp`) | transient deck | phase 0 as a whole `rx_phase` on the divided clocks with every clock load, thresholds at −30, 0 and +30 mV and a fixed-seed draw of eight input levels: `setup_margin_ps` and `hold_margin_ps`, the smallest over the retimers, both deserialiser stages and the logic's input stage, with each stage's own margins |
 
 The lane starts its transient from given conditions, because the operating point of the whole slice does not converge in ngspice (design note 6.2). CK0 is placed so that the slicers sample at the model's eye centre, from the model's clock insertion delay and the slicer's sampling delay, so the lane shows the model's timing as well as the logic's codes working on transistors.
 
-The two design-review benches print figures that no specification row judges, so `signoff run` does not run them. `tests/test_review_runs.py` runs them in CI and holds them to the plan: DR9 asks for a decision within 35 ps on 11 mV at ss and the latch set inside the 62.5 ps evaluation, and the slicer gives 32.4 ps and 54.0 ps there with junction areas and the lane's 5 µm route from latch to decoder (`signoff sim`, design note 10.2). DR1 asks that the dividers start from the chip reset alone, with phase 180 one half period behind phase 0. `bench/frontend_ac.py` prints the CTLE peaking, front-end gain, compression, trim and power, and does not run in CI.
+The two design-review benches print figures that no specification row judges, so `signoff run` does not run them. `tests/test_review_runs.py` runs them in CI and holds them to the plan: DR9 asks for a decision within 35 ps on 11 mV at ss and the latch set inside the 62.5 ps evaluation, and the slicer gives 27.7 ps and 41.5 ps there with junction areas and the lane's 5 µm route from latch to decoder, and its precharge leaves its clocked nodes within 0.20% of the supply (`signoff sim`, design note 10.6). DR23 asks the same with every wire load doubled: 33.6 ps, 52.9 ps and 0.40% (`make margins`). DR1 asks that the dividers start from the chip reset alone, with phase 180 one half period behind phase 0. `bench/frontend_ac.py` prints the CTLE peaking, front-end gain, compression, trim and power, and does not run in CI.
 
 The logic's cocotb cases are listed below. Each is self-checking, runs with fixed seeds and a bounded number of cycles, and is counted in `failures` if it fails. The reset cases each start a simulator of their own. The other cases of a module run one after another in one simulator a worker, each from its own reset and time origin, and a second top level (`tb/elbrx_feed.sv`) drives the deserialiser words and squelch decisions that the loop around the model decides several word clocks ahead (design note 8.10).
 
@@ -201,6 +201,7 @@ The logic's cocotb cases are listed below. Each is self-checking, runs with fixe
 | `idle_line_then_data_trains`, `oob_sequence_then_data_trains` | training waits for data |
 | `levels_30_percent_low_train`, `levels_30_percent_high_train` | presets and two passes reach levels 30% off nominal |
 | `front_end_offset_small_positive`, `front_end_offset_small_negative`, `front_end_offset_3_sigma`, `front_end_offset_4_sigma` | the front-end trim on data from reset, in its sign-magnitude encoding |
+| `front_end_trim_step_set_low` | `FE_STEP` at 80% of the part's trim step: the data passes step the trim past the offset and back, and a one-code move that undoes the one before ends the search with the trim kept |
 | `slicer_offsets_4_sigma_train` | slicer offsets at 4 sigma |
 | `squelch_offset_positive`, `squelch_offset_negative` | the squelch trim in its offset-binary encoding |
 | `no_oob_report_during_calibration` | the qualifier is held while the squelch is trimmed |
