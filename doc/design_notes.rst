@@ -233,7 +233,7 @@ The lane was not first closed on behavioural stand-ins. Each block was brought u
 
    The other ways tried were not kept, each run on the baseline's parameters and codes. With 12 symbols before the checked window in place of 16 and 52 after it in place of 56, the eye at tt moved by 0.01 mV, but at ss it rose from 58.30 to 58.58 mVppd. Its smallest level-3 sample, the 16th checked symbol, then sees a history cut 27 symbols back, so on transistors the channel's memory reaches further than that, although the model's eye moved by only 0.02 mV. The first checked symbols of the 16-symbol lead see a history of 1 ns, shorter than that memory, and a longer lead has not been run. A 1.5 ps largest step with 52 trailing symbols took 562 CPU s beside 604 s at 1.25 ps, with an eye of 102.05 mVppd at tt. At ss it took 726 CPU s beside the 1.25 ps bench's 789 and gave 57.68 mVppd and 0.400 UI, so it was not kept. A 2 ps step took 749 CPU s and gave 101.11 mVppd, and 3 ps took 700 CPU s and gave 100.71 mVppd and 0.448 UI, so the truncation error keeps the steps near 1.4 to 1.5 ps whatever the limit above it. Looser Newton tolerances gave no fewer iterations in the deserialiser deck (note 4.12).
 
-   In the CI run on commit 2e015fe (fresh clone, every bench sharing the 8 cores) the lane took 921, 906 and 1003 CPU s at tt, ss and ff, of which the transistor deck took 793, 761 and 855 and the block simulations and model 122 to 142. In the CI run on commit 45051e5 it took 1122, 1053 and 1198 CPU s, with the transistor deck at 927, 858 and 991 and the block simulations and model at 186 to 200, on the same lane figures; every other bench also took 6% to 44% more there. The lane stays over its hold of 15 CPU minutes a corner at every corner in CI, by 2% to 33%, and its transistor deck over its 11 minutes by 15% to 50%. The three attempts above, the shorter lead and trail, the 1.5 ps step and the 2 and 3 ps steps, each weakened a figure or saved nothing and were not kept. Not tried: sharing the block simulations, which the lane, model and offset benches each repeat at every corner (120 to 200 CPU s each), between the benches of one corner. In the CI run on commit c4c12dd, with the faster slicer of note 10.6, it took 1050, 955 and 1124 CPU s, with the transistor deck at 884, 790 and 953, and 1034 CPU s at ss with doubled wire loads, whose run now finishes.
+   In the CI run on commit 2e015fe (fresh clone, every bench sharing the 8 cores) the lane took 921, 906 and 1003 CPU s at tt, ss and ff, of which the transistor deck took 793, 761 and 855 and the block simulations and model 122 to 142. In the CI run on commit 45051e5 it took 1122, 1053 and 1198 CPU s, with the transistor deck at 927, 858 and 991 and the block simulations and model at 186 to 200, on the same lane figures; every other bench also took 6% to 44% more there. The lane stays over its hold of 15 CPU minutes a corner at every corner in CI, by 2% to 33%, and its transistor deck over its 11 minutes by 15% to 50%. The three attempts above, the shorter lead and trail, the 1.5 ps step and the 2 and 3 ps steps, each weakened a figure or saved nothing and were not kept. Not tried: sharing the block simulations, which the lane, model and offset benches each repeat at every corner (120 to 200 CPU s each), between the benches of one corner. In the CI run on commit c4c12dd, with the faster slicer of note 10.6, it took 1050, 955 and 1124 CPU s, with the transistor deck at 884, 790 and 953, and 1034 CPU s at ss with doubled wire loads, whose run now finishes. The next CI run, on commit 348919d with the same netlists and benches, took 853, 793 and 896 CPU s, with the transistor deck at 707, 646 and 739, and 792 at ss with doubled loads, within the hold, on a less loaded machine. The hold is therefore met or missed by the machine's load, and stays open.
 
 7 Model
 =======

@@ -148,7 +148,7 @@ The machine needs ngspice 45, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog, Y
 
 CI (`.ci/run`) installs what it uses (apt packages where a tool is missing, and the pinned pip packages), synthesises the logic, runs `make test`, prints `signoff/pending`, and runs `signoff run` on each configuration in `signoff/`. On every exit it prints its wall time and its CPU minutes, the user and system time of every process that it started (bash's `times`), beside the hold of 200 CPU minutes, which lets a two-core machine finish within 120 minutes. It prints the hold and does not gate on it.
 
-The CI run behind section 2 (`.ci/run` on a fresh clone of commit c4c12dd with an empty HOME) ended in SIGNOFF OPEN, with every failed item in `signoff/pending`: spec 25 of 31 in 1350 s and faults 3 of 3 in 330 s; the lock check was not applicable, as a fresh clone has no shared lock folder beside it. The make test step passed 451 tests with 1 expected failure. It printed `CI time: 2088 s wall, 153.1 CPU minutes`, past the 30-minute aim on 8 cores and within the hold. The CI run on commit 38ba579 before the slicer of design note 10.6 printed 1881 s and 135.0 CPU minutes; the 18 minutes more come mostly from the stretch lane at ss with doubled wire loads, which now runs to its end (1034 CPU s), and from the wider slicers in every bench that simulates them. The CPU time of a run also grows with the load on the shared machine, by 6% to 44% a bench between two earlier runs of the same code (design note 6.9).
+The CI run behind section 2 (`.ci/run` on a fresh clone of commit c4c12dd with an empty HOME) ended in SIGNOFF OPEN, with every failed item in `signoff/pending`: spec 25 of 31 in 1350 s and faults 3 of 3 in 330 s; the lock check was not applicable, as a fresh clone has no shared lock folder beside it. The make test step passed 451 tests with 1 expected failure. It printed `CI time: 2088 s wall, 153.1 CPU minutes`, past the 30-minute aim on 8 cores and within the hold. The CI run on commit 38ba579 before the slicer of design note 10.6 printed 1881 s and 135.0 CPU minutes; the 18 minutes more come mostly from the stretch lane at ss with doubled wire loads, which now runs to its end (1034 CPU s), and from the wider slicers in every bench that simulates them. The CPU time of a run also grows with the load on the shared machine, by 6% to 44% a bench between two earlier runs of the same code (design note 6.9). A later CI run on commit 348919d, whose changes after c4c12dd are documents, results and the pending list, gave every figure of section 2 unchanged and SIGNOFF OPEN with the same items, passed the same tests, and printed 1662 s wall and 119.0 CPU minutes. In it the lane took 853, 793 and 896 CPU s at tt, ss and ff and 792 at ss with doubled wire loads, within its hold, the offset bench 311, 333 and 374, the model bench 157, 154 and 172, the squelch bench 159, 159 and 140, `deser_margin` 140, 144 and 146 and the logic bench 160: the same code took 6% to 32% less CPU time a bench than in the run behind the table below, with less load on the machine.
 
 Each bench's CPU seconds a corner in that run, read from the line that each bench prints in its own log in the sign-off run's folder (`build/signoff/elbrx/spec/BENCH/CORNER/command.log`, and `run.log` for `deser_margin`), are given below beside its hold from the plan's CPU table.
 
