@@ -99,23 +99,8 @@ meas tran von  find v(xslc.on)   at=461p
 meas tran vtl  find v(xslc.tail) at=461p
 meas tran vta  find v(xslc.taux) at=461p
 meas tran vsup find v(vdd)       at=461p
-let lowest = vxp
-if vxn < lowest
-  let lowest = vxn
-end
-if vop < lowest
-  let lowest = vop
-end
-if von < lowest
-  let lowest = von
-end
-if vtl < lowest
-  let lowest = vtl
-end
-if vta < lowest
-  let lowest = vta
-end
-let precharge_pct = 100*(vsup - lowest)/vsup
+compose rested values $&vxp $&vxn $&vop $&von $&vtl $&vta
+let precharge_pct = 100*(vsup - vecmin(rested))/vsup
 print decision_ps sr_pulse_ps latch_set_ps gray_valid_ps precharge_pct
 .endc
 .end

@@ -53,6 +53,13 @@ def _staircase(values, settle_ps=5.0):
     return times, volts
 
 
+def input_pins(code, values, common_mode=INPUT_CM):
+    """(code, inp PWL, inn PWL) holding the differential inputs values (volts), one a clock cycle, for _deck."""
+    times, volts = _staircase(values)
+    volts = np.asarray(volts)
+    return code, _pwl(times, common_mode + volts / 2), _pwl(times, common_mode - volts / 2)
+
+
 def stop_ps(cycles):
     """End of a run of `cycles` clock cycles, just after its last decision is read."""
     return FIRST_EDGE_PS + EDGE_PS / 2 + (cycles - 1) * PERIOD_PS + LOOK_PS + TAIL_PS
@@ -234,10 +241,8 @@ def search_thresholds(folder, parts, corner=None, span=0.6, points=12, resolutio
         slicers = []
         for index in running:
             values = np.concatenate([[tried[index][0]] * settle, tried[index]])
-            times, volts = _staircase(values)
-            volts = np.asarray(volts)
             code, os_in, os_aux = parts[index]
-            pins = (code, _pwl(times, common_mode + volts / 2), _pwl(times, common_mode - volts / 2))
+            pins = input_pins(code, values, common_mode)
             slicers.append(pins if os_in == 0.0 and os_aux == 0.0 else pins + (os_in, os_aux))
         cycles = count + 2 + settle
         # A decision at the flip can collapse ngspice's time step at the larger steps

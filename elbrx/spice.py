@@ -147,7 +147,8 @@ def run_or_again(deck, again, folder, name="run", may_fail=()):
     try:
         return run(deck, folder, name, may_fail)
     except SimulationError as error:
-        if "Timestep too small" not in str(error):
+        # The same deck again would stop the same way.
+        if "Timestep too small" not in str(error) or again == deck:
             raise
         # The note leaves out ngspice's own words, which a reader of the output
         # would take for the failure of the bench.

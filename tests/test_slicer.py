@@ -279,18 +279,14 @@ def test_threshold_reaches_the_outer_level_with_offset(tmp_path):
 @needs_spice
 def test_threshold_does_not_remember_the_last_decision(tmp_path):
     # Three decisions far below or far above the threshold, then three inputs 1.5 mV
-    # to either side of it: each must be decided by its own input. Without the
-    # equalisers the previous decisions moved the threshold by about 2 mV at ss.
+    # to either side of it: each must be decided by its own input. Before the
+    # slicer's precharge was made complete (design note 10.7) the previous
+    # decisions moved the threshold by about 2 mV at ss.
     corner, code = "ss", -128
     threshold = slicer.threshold_curve(tmp_path / "search", codes=[code], corner=corner, span=0.25, points=7,
                                        resolution_mv=1.0)[code] * 1e-3
     trials = [(history, offset) for history in (-0.25, 0.25) for offset in (-1.5e-3, 1.5e-3)]
-    parts = []
-    for history, offset in trials:
-        times, volts = slicer._staircase([history] * 3 + [threshold + offset] * 3)
-        volts = np.asarray(volts)
-        parts.append((code, slicer._pwl(times, slicer.INPUT_CM + volts / 2),
-                      slicer._pwl(times, slicer.INPUT_CM - volts / 2)))
+    parts = [slicer.input_pins(code, [history] * 3 + [threshold + offset] * 3) for history, offset in trials]
     spice.run(slicer._deck(corner, parts, 6), tmp_path / "history", name="history")
     table = spice.read_table(tmp_path / "history" / "decisions.txt")
     vdd = spice.corner(corner)["vdd"]

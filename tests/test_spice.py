@@ -143,3 +143,10 @@ def test_second_run_is_said_without_ngspices_words(monkeypatch, tmp_path, capsys
     spice.run_or_again("first", "gentle", tmp_path, "bursts")
     said = capsys.readouterr().err
     assert "bursts_again" in said and "Timestep" not in said and "fail" not in said.lower()
+
+
+def test_same_deck_is_not_run_again(monkeypatch, tmp_path):
+    seen = fake_runs(monkeypatch, [COLLAPSE])
+    with pytest.raises(spice.SimulationError, match="Timestep too small"):
+        spice.run_or_again("first", "first", tmp_path, "bursts")
+    assert len(seen) == 1
