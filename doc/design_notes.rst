@@ -419,5 +419,5 @@ The model's parameters come from block simulations that each bench makes at its 
    With the faster sizes of note 10.6, the offset bench at ss stopped in its threshold search at code −128 (``signoff sim ... offset --corner ss``: "no flip between −195.31 and −193.36 mV"). Held inputs decided cleanly on either side of −196.5 mV, but after three decisions at +250 mV an input of −195 mV was decided high and after three at −250 mV low, for seven cycles: the threshold moved by about 2 mV with the previous decisions. At the end of precharge the winning side's output node stood 3.3 mV below the losing side's, its x node 1.3 mV below, and the first buffer's output on the winning side still at 52 mV, because the buffer's 1-fin pull-down now drove 9 fins of gate. The ladder was not the cause: 2 pF on each ladder output in place of 100 fF left every decision as it was. Equalisers between the outputs and between the x nodes removed the memory, but they conduct while the tail turns on and so short out the input's first imbalance: within 1 mV of the threshold at code 128 no decision was resolved 50 ps after the clock, and the search at ss did not narrow in 12 runs. They were not kept. The pmos regenerating pair of 2 fins that note 10.6 had tried also widened that band to about 1 mV, and is back at 3 fins. The kept mend makes the precharge complete instead: output precharge 3 fins, x-node precharge 2 fins, the first buffer's pull-down 2 fins and tail precharge 2 fins. The two sides then differ by less than 0.7 mV at the end of precharge. At code −128 at ss held inputs flip between −197.0 and −196.5 mV, and after three decisions at −250 or +250 mV inputs of −197.5 and −196.5 mV are still decided low and high (runs of ``elbrx.slicer``'s deck outside the benches, schematic). ``tests/test_slicer.py`` holds this with inputs 1.5 mV either side of the searched threshold after either history. With the four devices of the mend at their former sizes, that test fails in its own threshold search, which loses its flip.
 
 10.8 Time step collapsed at decisions near a threshold
-   After note 10.6, ngspice stopped some runs with "Timestep too small" at a decision close to a threshold: 8 threshold runs of the offset bench at ff (each at the clock pin, shortly after the clock edge, at the 3 ps largest step of note 9.1), one at ff with doubled loads, and the squelch bench's burst run of seed 2 at ff with 105 °C and 0.665 V and at ff with high passives, each at the first comparator decision after a burst, 67.0 ns into the run. A 180 fF capacitor on the bias reference that ngspice named left the squelch run stopping at the same instant, and a truncation-error tolerance of 1 stopped the second squelch deck earlier instead. Run alone, the two failed threshold decks that were tried ran to their end at a 1 ps largest step (the one at doubled loads also at 2 ps, with ``method=gear`` or without the ``gminfactor`` option), and both squelch decks at a 5 ps step, in 55 CPU s each; ``method=gear`` stopped the squelch decks sooner. ``elbrx.spice.run_or_again`` now runs such a deck once more with the gentler setting, the threshold runs at 1 ps and the burst runs at half their step, keeps both logs and says so in the bench's output. Any other failure, or a second collapse, still stops the bench. The offset bench at ff then gave a residual of 2.06 mV with 8 second runs in 350 CPU s (``signoff sim ... offset --corner ff``). The cause inside ngspice was not found.
+   After note 10.6, ngspice stopped some runs with "Timestep too small" at a decision close to a threshold: 8 threshold runs of the offset bench at ff (each at the clock pin, shortly after the clock edge, at the 3 ps largest step of note 9.1), one at ff with doubled loads, and the squelch bench's burst run of seed 2 at ff with 105 °C and 0.665 V and at ff with high passives, each at the first comparator decision after a burst, 67.0 ns into the run. A 180 fF capacitor on the bias reference that ngspice named left the squelch run stopping at the same instant, and a truncation-error tolerance of 1 stopped the second squelch deck earlier instead. Run alone, the two failed threshold decks that were tried ran to their end at a 1 ps largest step (the one at doubled loads also at 2 ps, with ``method=gear`` or without the ``gminfactor`` option), and both squelch decks at a 5 ps step, in 55 CPU s each; ``method=gear`` stopped the squelch decks sooner. ``elbrx.spice.run_or_again`` now runs such a deck once more with the gentler setting, the threshold runs at 1 ps and the burst runs at half their step, keeps both logs and says so in the bench's output. Any other failure, or a second collapse, still stops the bench. The offset bench at ff then gave a residual of 2.06 mV with 8 second runs in 350 CPU s (``signoff sim ... offset --corner ff``). The cause inside ngspice was not found. The sweep of ``make margins`` stopped on the offset bench's failed line itself, because its reason held an equals sign (ngspice's "time = ...") and was read as figures; a line is now figures only when it starts with a name and an equals sign (``tests/test_sweep.py``).
 
