@@ -11,7 +11,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from elbrx import logic, measure, slicer, spice, squelch_measure  # noqa: E402
-from elbrx.model import blocks, build, params  # noqa: E402
+from elbrx.model import blocks, budget, build, params  # noqa: E402
 from elbrx.model.channel import ChannelModelError  # noqa: E402
 from elbrx.model.eye import EyeError  # noqa: E402
 from elbrx.model.frontend import FrontEndError  # noqa: E402
@@ -21,10 +21,11 @@ from elbrx.model.squelch import SquelchModelError  # noqa: E402
 ROOT = spice.ROOT
 FAILURES = (spice.SimulationError, blocks.BlockError, build.BuildError, params.ParamsError, measure.MeasurementError,
             slicer.SlicerError, squelch_measure.SquelchMeasureError, ChannelModelError, EyeError, FrontEndError,
-            SlicerModelError, SquelchModelError, logic.LogicError)
+            SlicerModelError, SquelchModelError, logic.LogicError, budget.BudgetError)
 
 TRAIN_SEEDS = (1, 2, 3, 4)
 BUDGET_S    = 300.0
+PRINTED     = ("eye_height_mv", "eye_width_ui", "noise_mv", "jitter_ps", "ber_exponent")
 
 
 def report(model):
@@ -62,6 +63,13 @@ def report(model):
     print(f"noise_mv = {found['noise_mv']:.3f}")
     print(f"jitter_ps = {found['jitter_s'] * 1e12:.3f}")
     print(f"ber_exponent = {found['ber_exponent']:.1f}")
+
+    # link budget
+    print(f"# link budget: noise and jitter shares at a bit error rate of {budget.TARGET:.0e}, "
+          f"{budget.q_factor():.2f} sigma each side of a threshold")
+    for name, value in budget.lines(model).items():
+        if name not in PRINTED:
+            print(f"budget_{name} = {value:.3f}")
 
 
 def train(params_path, folder):

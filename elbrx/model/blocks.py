@@ -130,7 +130,7 @@ def deck(title, corner, body, control, cells=FRONT_CELLS, options=SOLVER):
 # ----------------------------------------------------------------------------
 
 def frontend_ac_deck(corner):
-    """AC at every peaking code and with the ctle shunt, input impedance, squelch tap and noise."""
+    """AC at every peaking code and with the ctle shunt, input impedance, rx_term output and squelch tap."""
     names = [f"k{peak}" for peak in range(4)] + ["f"]
     body = supplies()
     for peak in range(4):
@@ -145,8 +145,9 @@ def frontend_ac_deck(corner):
         vectors += [f"{name}_fe", f"{name}_ct"]
     control += (f"let zin = (v({lane}padp)-v({lane}padn))/((v({lane}sp)-v({lane}bp))/50)\n"
                 "let zin_f = (v(fpadp)-v(fpadn))/((v(fsp)-v(fbp))/50)\n"
-                f"let gate = (v(x{lane}q.gatep)-v(x{lane}q.gaten))/(v({lane}padp)-v({lane}padn))\n")
-    vectors += ["zin", "zin_f", "gate"]
+                f"let gate = (v(x{lane}q.gatep)-v(x{lane}q.gaten))/(v({lane}padp)-v({lane}padn))\n"
+                f"let term_out = (v({lane}inp)-v({lane}inn))/(v({lane}padp)-v({lane}padn))\n")
+    vectors += ["zin", "zin_f", "gate", "term_out"]
     for vector in vectors:
         control += f"let {vector}_re = real({vector})\nlet {vector}_im = imag({vector})\n"
     control += "wrdata ac.txt " + " ".join(f"{vector}_re {vector}_im" for vector in vectors) + "\n"

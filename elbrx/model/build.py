@@ -34,6 +34,27 @@ def _complex(table, name):
 # Pulse responses
 # ----------------------------------------------------------------------------
 
+def _carried(ac, name, f):
+    """A measured AC response carried onto the FFT frequencies f, zero above the sweep."""
+    frequency = np.asarray(ac["frequency_hz"], dtype=float)
+    inside = (f <= frequency[-1])
+    values = _complex(ac, name)
+    result = np.zeros(f.size, dtype=complex)
+    result[inside] = frontend.response(frequency, values.real, values.imag, f[inside])
+    return result
+
+
+def _pins(ac, impedance_name, f, route_length):
+    """Pin voltage over the far end's EMF, the pins loaded by the input impedance of the AC results."""
+    frequency = np.asarray(ac["frequency_hz"], dtype=float)
+    inside = (f <= frequency[-1])
+    impedance = _complex(ac, impedance_name)
+    load = frontend.response(frequency, impedance.real, impedance.imag, f[inside])
+    result = np.zeros(f.size, dtype=complex)
+    result[inside] = channel.pin_transfer(f[inside], load, route_length)
+    return result
+
+
 def pulses(ac, route_length, lane_peak):
     """Pulse responses of one launched unit-EMF symbol at the slicer inputs and the squelch gates.
 
@@ -41,25 +62,14 @@ def pulses(ac, route_length, lane_peak):
     shunted chain has its own input impedance; its other codes take the
     lane chain's ratio of shunted to plain response.
     """
-    frequency = np.asarray(ac["frequency_hz"], dtype=float)
     count, f = channel.grid(STEP, WINDOW * STEP)
-    inside = (f <= frequency[-1])
     spectra = {}
 
-    def pins(impedance):
-        load = frontend.response(frequency, impedance.real, impedance.imag, f[inside])
-        result = np.zeros(f.size, dtype=complex)
-        result[inside] = channel.pin_transfer(f[inside], load, route_length)
-        return result
-
     def carried(name):
-        values = _complex(ac, name)
-        result = np.zeros(f.size, dtype=complex)
-        result[inside] = frontend.response(frequency, values.real, values.imag, f[inside])
-        return result
+        return _carried(ac, name, f)
 
-    pin = pins(_complex(ac, "zin"))
-    pin_shunted = pins(_complex(ac, "zin_f"))
+    pin = _pins(ac, "zin", f, route_length)
+    pin_shunted = _pins(ac, "zin_f", f, route_length)
     lane = carried(f"k{lane_peak}_fe")
     shunted = carried("f_fe")
     for peak in range(4):
@@ -87,6 +97,21 @@ def pulses(ac, route_length, lane_peak):
     index = int(np.argmin(np.abs(f - LEAKAGE_AT)))
     result["leakage"] = float(np.abs(spectra[f"shunt{lane_peak}"][index] / spectra[f"peak{lane_peak}"][index]))
     return result
+
+
+def node_pulses(ac, route_length, lane_peak, start, length):
+    """Pulse responses of the lane chain at the pins, after rx_term and after the ctle.
+
+    They share the window of the stored pulses, length samples from start.
+    """
+    count, f = channel.grid(STEP, WINDOW * STEP)
+    first = int(round(start / STEP))
+    if first < 0 or length < 8 or first + length > count:
+        raise BuildError(f"a window of {length} samples from {start * 1e12:.1f} ps does not fit the pulse runs")
+    pin = _pins(ac, "zin", f, route_length)
+    spectra = {"pins": pin, "rx_term": pin * _carried(ac, "term_out", f),
+               "ctle": pin * _carried(ac, f"k{lane_peak}_ct", f)}
+    return {name: channel.pulse(f, spectrum, STEP)[first:first + length] for name, spectrum in spectra.items()}
 
 
 # ----------------------------------------------------------------------------
@@ -234,6 +259,8 @@ def assemble(raw, run, route_length=None, lane_peak=frontend.LANE_PEAK):
     params["frontend"] = frontend_section(raw["frontend_ac"], raw["frontend_sweep"], raw["frontend_dc"],
                                           raw["frontend_noise_v"], route_length, lane_peak)
     params["pulse"] = pulses(raw["frontend_ac"], route_length, lane_peak)
+    params["pulse"] |= node_pulses(raw["frontend_ac"], route_length, lane_peak, params["pulse"]["start_s"],
+                                   len(params["pulse"][f"peak{lane_peak}"]))
     params["clocks"] = clock_section(raw["clock_insertion"], raw["clock_noise"], vdd)
     params["slicer"] = slicer_section(raw["slicer_curve"], raw["slicer_skipped"], raw["slicer_offsets"],
                                       raw["slicer_noise"], raw["slicer_sample_ps"], raw["clock_insertion"], vdd)

@@ -1,0 +1,91 @@
+# ============================================================================
+# test_model_budget.py   link budget lines of the model
+# ============================================================================
+import math
+
+import numpy as np
+import pytest
+
+from elbrx import transmitter
+from elbrx.model import budget
+from elbrx.model.budget import BudgetError
+
+UI   = transmitter.UI
+STEP = UI / 32
+Q    = 7.0344838      # Gaussian tail of 1e-12
+
+
+def triangle(time, peak, centre):
+    return peak * np.clip(1 - np.abs(time - centre) / UI, 0, None)
+
+
+def synthetic(post=0.05):
+    """A set whose slicer pulse has a main cursor of 0.45 and one post-cursor, and nodes of 0.3, 0.29 and 0.2."""
+    time = np.arange(0, 8 * UI, STEP)
+    noise, jitter = math.hypot(1.0, 4.0), math.hypot(0.1e-12, 0.3e-12)
+    return {
+        "channel":  {"outer_emf_v": 0.5, "ui_s": UI},
+        "frontend": {"lane_peak": 2, "noise_mv": 1.0},
+        "slicer":   {"noise_mv": 4.0},
+        "clocks":   {"jitter_s": 0.1e-12, "tx_jitter_s": 0.3e-12},
+        "pulse":    {"step_s": STEP, "start_s": 0.0, "sample_s": 2.5 * UI,
+                     "peak2": triangle(time, 0.45, 2.5 * UI) + triangle(time, post, 3.5 * UI),
+                     "pins": triangle(time, 0.3, 2.0 * UI), "rx_term": triangle(time, 0.29, 2.0 * UI),
+                     "ctle": triangle(time, 0.2, 2.25 * UI)},
+        "eye":      {"height_mv": 100.0, "width_ui": 0.4, "noise_mv": noise, "jitter_s": jitter,
+                     "ber_exponent": 20.0},
+    }
+
+
+def test_q_factor_of_the_target():
+    assert budget.q_factor() == pytest.approx(Q, rel=1e-6)
+    assert budget.q_factor(1e-6) == pytest.approx(4.753424, rel=1e-6)
+
+
+def test_lines_of_a_known_set():
+    found = budget.lines(synthetic())
+    assert found["far_end_swing_mvppd"] == pytest.approx(500.0)
+    assert found["far_end_spacing_mv"] == pytest.approx(500.0 / 3)
+    assert found["pins_spacing_mv"] == pytest.approx(100.0, rel=1e-6)
+    assert found["rx_term_spacing_mv"] == pytest.approx(0.29 * 1000 / 3, rel=1e-6)
+    assert found["ctle_spacing_mv"] == pytest.approx(0.2 * 1000 / 3, rel=1e-6)
+    assert found["slicer_spacing_mv"] == pytest.approx(150.0, rel=1e-6)
+    assert found["isi_worst_mv"] == pytest.approx(50.0, rel=1e-6)
+    assert found["isi_lane_mv"] == pytest.approx(50.0, rel=1e-6)
+    assert found["noise_share_mv"] == pytest.approx(2 * Q * math.hypot(1.0, 4.0), rel=1e-6)
+    assert found["height_after_noise_mv"] == pytest.approx(100.0 - 2 * Q * math.hypot(1.0, 4.0), rel=1e-6)
+    assert found["jitter_ps"] == pytest.approx(math.hypot(0.1, 0.3), rel=1e-6)
+    assert found["jitter_share_ui"] == pytest.approx(2 * Q * math.hypot(0.1, 0.3) / 62.5, rel=1e-6)
+    assert found["width_after_jitter_ui"] == pytest.approx(0.4 - 2 * Q * math.hypot(0.1, 0.3) / 62.5, rel=1e-6)
+    assert found["ber_exponent"] == 20.0
+
+
+def test_interference_of_either_sign_closes_the_eye():
+    assert budget.lines(synthetic(-0.05))["isi_worst_mv"] == pytest.approx(50.0, rel=1e-6)
+    assert budget.lines(synthetic(0.1))["isi_worst_mv"] == pytest.approx(100.0, rel=1e-6)
+
+
+def test_set_without_the_node_pulses_fails():
+    params = synthetic()
+    del params["pulse"]["rx_term"]
+    with pytest.raises(BudgetError, match="rx_term"):
+        budget.lines(params)
+
+
+def test_garbled_or_inconsistent_set_fails():
+    params = synthetic()
+    params["eye"]["height_mv"] = float("nan")
+    with pytest.raises(BudgetError):
+        budget.lines(params)
+    params = synthetic()
+    params["eye"]["noise_mv"] = 4.0
+    with pytest.raises(BudgetError, match="noise"):
+        budget.lines(params)
+    params = synthetic()
+    params["eye"]["jitter_s"] = 0.3e-12
+    with pytest.raises(BudgetError, match="jitter"):
+        budget.lines(params)
+    params = synthetic()
+    del params["clocks"]
+    with pytest.raises(BudgetError, match="clocks"):
+        budget.lines(params)
