@@ -1,0 +1,1018 @@
+.. ===========================================================================
+.. datasheet.rst   datasheet of the receiver slice
+.. ===========================================================================
+
+==================
+elbrx datasheet
+==================
+
+1 Description
+=============
+
+elbrx is a 16 GBd PAM4 receiver slice (32 Gb/s) for a short board link between two accelerators, on the ASAP7 predictive FinFET kit at 0.7 V ±5% from 0 to 105 °C. The signal at its two pins passes a 50 ohm termination, a CTLE and a gain stage to two half-rate phases of StrongARM slicers, three data slicers and one roaming error slicer a phase, each with a 9-bit threshold DAC. Transistor 1:4 deserialisers deliver the decisions at 2 GHz to the slice's logic, which makes a 64-bit word of 32 Gray-coded symbols at 500 MHz. The logic calibrates every offset, trains the slicer thresholds from the error slicers and checks PRBS7. A squelch detector at the pins tells out-of-band bursts from electrical idle, and the logic qualifies them in the manner of SATA and SAS OOB signalling, with no compliance claimed.
+
+The design is pre-layout. Every figure in this datasheet comes from schematic simulation with junction areas and stated wire loads on every device and net, or from the project's symbol-level model, and each says which and names its run.
+
+2 Block diagram
+===============
+
+The slice is shown below. Every block above the logic line is a transistor subcircuit, and the logic below it is synthesisable SystemVerilog.
+
+::
+
+   PADP/PADN ─┬─ rx_term ─ ctle ─ cml_gain ─┬─ phase 0   : 3 data + 1 error slicer ─ sr_latch ─ gray_dec ─ 3 × retime + deser4 ─┐
+              │                             └─ phase 180 : 3 data + 1 error slicer ─ sr_latch ─ gray_dec ─ 3 × retime + deser4 ─┤ d_msb, d_lsb, d_err
+              └─ squelch (rectifier, chopped replica, comparator on CKW) ─────────────────────────────────── sq_active ─────────┤ at 2 GHz
+   CK0/CK180 (8 GHz, 50 ohm) ─ clk_buf ─ slicers │ div2 ─ div2 ─ deser4 (4 GHz, 2 GHz) │ div2 ─ div2 ─ CKW (500 MHz) ───────────┤ CK2G, CKW
+   rst_n ─ rst_sync on CK0 ─ dividers │ iref (20 µA) ─ bias ─ ctle, cml_gain, squelch                                           │
+   ──────────────────────────────────────────────────── logic line ─────────────────────────────────────────────────────────────┤
+   elbrx_logic (CK2G, CKW): 1:4 to a 64-bit word, PRBS7 checker, calibration, threshold adaptation, OOB qualifier, registers ───┘
+        └─ thr_code to the slicers, fe_trim and cal_slc to cml_gain, ctle_peak and cal_fe to ctle, sq_trim, sq_ref and cal_sq to squelch
+
+3 Ports
+=======
+
+3.1 Analog pins
+---------------
+
+The slice's analog pins are listed below. Every block runs from the one supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 74
+
+   * - pin
+     - direction
+     - function
+   * - ``padp``, ``padn``
+     - in
+     - differential data input, AC coupled, 50 ohm a side to a centre tap that sets the pins' common mode, 200 fF of pad and ESD a side
+   * - ``ck0``, ``ck180``
+     - in
+     - 8 GHz sampling clocks, CK180 half a period behind CK0, from a 50 ohm source
+   * - ``rst_n``
+     - in
+     - chip reset, active low, retimed on CK0 in rst_sync and holding the dividers
+   * - ``iref``
+     - in
+     - 20 µA reference current into the bias block
+   * - ``vdd``, ``vss``
+     - supply
+     - 0.7 V supply and ground
+
+3.2 Logic ports
+---------------
+
+The logic's ports are given below. The ports marked internal connect the logic to the slice's own transistor blocks, and the rest face the host. The deserialiser inputs carry symbol k of phase 0 in bit 2k and symbol k of phase 180 in bit 2k+1, bit 0 the earliest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 9 8 11 50
+
+   * - port
+     - direction
+     - width
+     - side
+     - meaning
+   * - ``ck2g``
+     - in
+     - 1
+     - internal
+     - 2 GHz clock from the transistor dividers
+   * - ``ckw``
+     - in
+     - 1
+     - internal
+     - 500 MHz word clock, CK2G divided by four on transistors, also the clock of the register port
+   * - ``rst_n``
+     - in
+     - 1
+     - host
+     - chip reset, asserted asynchronously, the logic released on the 16th CKW edge after it rises
+   * - ``d_msb``, ``d_lsb``, ``d_err``
+     - in
+     - 8 each
+     - internal
+     - Gray bits and error-slicer bits of both phases on CK2G
+   * - ``sq_active``
+     - in
+     - 1
+     - internal
+     - squelch comparator output, one decision per CKW
+   * - ``thr_code``
+     - out
+     - 72
+     - internal
+     - eight 9-bit two's-complement slicer codes, slicer k = 4·phase + (0 low, 1 mid, 2 high, 3 error) in bits 9k+8..9k
+   * - ``fe_trim``
+     - out
+     - 6
+     - internal
+     - front-end trim, sign-magnitude, bit 5 the sign, bit 5 clear moving the offset positive
+   * - ``sq_trim``
+     - out
+     - 6
+     - internal
+     - squelch trim, offset binary, a higher code lowering the threshold
+   * - ``sq_ref``
+     - out
+     - 2
+     - internal
+     - squelch reference level, 0 during squelch calibration
+   * - ``cal_slc``, ``cal_fe``, ``cal_sq``
+     - out
+     - 1 each
+     - internal
+     - calibration switches of the slicer inputs, the CTLE inputs and the squelch inputs
+   * - ``ctle_peak``
+     - out
+     - 2
+     - internal
+     - CTLE peaking code
+   * - ``rx_word``
+     - out
+     - 64
+     - host
+     - 32 symbols on CKW, symbol k in bits 2k+1..2k as {msb, lsb}, symbol 0 the earliest
+   * - ``rx_valid``
+     - out
+     - 1
+     - host
+     - ``rx_word`` valid
+   * - ``trained``
+     - out
+     - 1
+     - host
+     - training done with no slicer, squelch or front-end fail bit
+   * - ``oob_detect``
+     - out
+     - 1
+     - host
+     - one-CKW pulse for each qualified OOB sequence
+   * - ``oob_class``
+     - out
+     - 1
+     - host
+     - class of the sequence, 0 the reset class and 1 the longer class
+   * - ``psel``, ``penable``, ``pwrite``
+     - in
+     - 1 each
+     - host
+     - APB-style register port on CKW
+   * - ``paddr``
+     - in
+     - 8
+     - host
+     - register address
+   * - ``pwdata``
+     - in
+     - 32
+     - host
+     - write data
+   * - ``prdata``
+     - out
+     - 32
+     - host
+     - read data, registered in the setup phase (``psel`` high, ``penable`` low)
+   * - ``pready``
+     - out
+     - 1
+     - host
+     - always 1, no wait states
+
+4 Registers
+===========
+
+The registers are listed below with the register block's own field names. Times are in CKW cycles of 2 ns. A write takes effect on a cycle with ``psel``, ``penable`` and ``pwrite`` high. R marks a field that writes leave alone, W1C bits cleared by writing 1, and W a bit that acts on a write and reads 0. Counters stop at their largest value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 12 10 14 8 8 39
+
+   * - address
+     - register
+     - bits
+     - field
+     - access
+     - reset
+     - meaning
+   * - 0x00
+     - CONTROL
+     - [0]
+     - restart
+     - W
+     - 0
+     - write 1 to restart training from stage 0, which clears the slicer, squelch and front-end fail bits, reads 0
+   * -
+     -
+     - [2:1]
+     - ctle_peak
+     - RW
+     - 2
+     - CTLE peaking code
+   * -
+     -
+     - [4:3]
+     - sq_ref_level
+     - RW
+     - 2
+     - squelch reference level outside calibration
+   * -
+     -
+     - [5]
+     - oob_mode
+     - RW
+     - 0
+     - OOB qualifier mode, 0 spacing and 1 timing
+   * -
+     -
+     - [9:6]
+     - oob_pairs
+     - RW
+     - 4
+     - OOB pair count, a value below 2 acting as 2
+   * - 0x04
+     - STATUS
+     - [0]
+     - trained
+     - R
+     - 0
+     - training done with no slicer, squelch or front-end fail bit
+   * -
+     -
+     - [1]
+     - done
+     - R
+     - 0
+     - stage 10 reached
+   * -
+     -
+     - [5:2]
+     - stage
+     - R
+     - 0
+     - 0 start, 1 low, mid and error slicers, 2 high slicers, 3 squelch, 4 line check, 5 shunt search, 6 wait for data, 7 front end on data, 8 and 9 adaptation passes, 10 done
+   * -
+     -
+     - [13:6]
+     - slicer_fail
+     - R
+     - 0
+     - bit 6+k for slicer k
+   * -
+     -
+     - [14]
+     - squelch_fail
+     - R
+     - 0
+     - squelch calibration failed
+   * -
+     -
+     - [15]
+     - frontend_fail
+     - R
+     - 0
+     - front-end trim failed
+   * -
+     -
+     - [16]
+     - order_fail
+     - W1C
+     - 0
+     - level estimates out of order, too close or at a DAC end code
+   * -
+     -
+     - [17]
+     - line_mismatch
+     - W1C
+     - 0
+     - squelch quiet while the slicers see a signal
+   * -
+     -
+     - [24:18]
+     - timeouts
+     - W1C
+     - 0
+     - one bit a stage, from bit 18: slicers, squelch, line check, shunt search, front end on data, pass 1, pass 2
+   * -
+     -
+     - [31:25]
+     - restarts
+     - R
+     - 0
+     - re-arms after a time-out, a line lost during training or a failed pass
+   * - 0x08
+     - THRESHOLD
+     - [8:0]
+     - thr_default
+     - RW
+     - 74
+     - preset of the outer data thresholds, codes
+   * - 0x0C
+     - TIMING
+     - [3:0]
+     - settle
+     - RW
+     - 4
+     - CKW skipped after a code change
+   * -
+     -
+     - [15:8]
+     - sq_settle
+     - RW
+     - 8
+     - squelch settling, CKW
+   * -
+     -
+     - [23:16]
+     - fe_step
+     - RW
+     - 34
+     - front-end trim step, 1/8 mV
+   * - 0x10
+     - OOB_BURST
+     - [9:0], [25:16]
+     - burst_min, burst_max
+     - RW
+     - 41, 65
+     - burst window, CKW
+   * - 0x14
+     - OOB_IDLE_0
+     - [9:0], [25:16]
+     - idle_min_0, idle_max_0
+     - RW
+     - 147, 172
+     - reset-class idle window, CKW
+   * - 0x18
+     - OOB_IDLE_1
+     - [9:0], [25:16]
+     - idle_min_1, idle_max_1
+     - RW
+     - 467, 492
+     - longer-class idle window, CKW
+   * - 0x1C
+     - OOB_SPACE_0
+     - [9:0], [25:16]
+     - space_min_0, space_max_0
+     - RW
+     - 200, 225
+     - reset-class spacing window, burst start to burst start, CKW
+   * - 0x20
+     - OOB_SPACE_1
+     - [9:0], [25:16]
+     - space_min_1, space_max_1
+     - RW
+     - 520, 545
+     - longer-class spacing window, CKW
+   * - 0x24
+     - OOB_NEGATION
+     - [9:0], [25:16]
+     - negation_0, negation_1
+     - RW
+     - 175, 495
+     - negation minimum of the reset and longer class, CKW
+   * - 0x28
+     - OOB_COUNT
+     - [15:0], [31:16]
+     - oob_count_0, oob_count_1
+     - R, write clears
+     - 0, 0
+     - OOB sequences reported in class 0 and class 1, any write clearing both
+   * - 0x2C
+     - PRBS_STATUS
+     - [0]
+     - prbs_locked
+     - R
+     - 0
+     - PRBS7 checker locked
+   * -
+     -
+     - [1]
+     - prbs_order
+     - R
+     - 0
+     - phases taken in swapped order
+   * -
+     -
+     - [31:16]
+     - prbs_losses
+     - R
+     - 0
+     - losses of lock
+   * - 0x30
+     - PRBS_ERRORS
+     - [31:0]
+     - prbs_errors
+     - R, write clears
+     - 0
+     - PRBS7 symbol errors, any write clearing them
+   * - 0x34
+     - TRAIN_TIME
+     - [15:0]
+     - train_cycles
+     - R
+     - 0
+     - CKW from reset release or restart to done
+   * - 0x40 to 0x5C
+     - SLICER
+     - [8:0]
+     - thr_code
+     - R
+     - 0
+     - present code of slicer k at 0x40 + 4k
+   * -
+     -
+     - [24:16]
+     - zero_codes
+     - R
+     - 0
+     - calibrated zero code of slicer k
+   * - 0x60
+     - TRIMS
+     - [5:0]
+     - fe_trim
+     - R
+     - 0
+     - front-end trim
+   * -
+     -
+     - [13:8]
+     - sq_trim
+     - R
+     - 32
+     - squelch trim
+   * -
+     -
+     - [17:16]
+     - sq_ref
+     - R
+     - 2
+     - squelch reference level in use
+   * -
+     -
+     - [20], [21], [22]
+     - cal_slc, cal_fe, cal_sq
+     - R
+     - 0
+     - calibration switches
+   * -
+     -
+     - [25:24]
+     - ctle_peak
+     - R
+     - 2
+     - peaking code in use
+   * - 0x64 to 0x80
+     - LEVEL
+     - [31:0]
+     - level_sums
+     - R
+     - 0
+     - level j = 4·phase + level at 0x64 + 4j, sum of its last 64 estimates in 1/64 codes above the error slicer's zero, a sign-extended 16-bit value
+   * - 0x84 to 0xC4
+     - CURVE
+     - [13:0], [29:16]
+     - curve
+     - RW
+     - see below
+     - threshold against code, point i the threshold at code −256 + 16i in 1/8 mV, points 2m and 2m+1 at 0x84 + 4m, 0xC4 holding point 32 in [13:0] alone
+
+CURVE resets to point i = (16i − 256)·144/10 in 1/8 mV (integer division), a straight line of 1.8 mV a code. The reset values of THRESHOLD, TIMING and CURVE suit a typical part, and the firmware is expected to write them from the part's characterisation (the benches write them from the model's nominal part at their corner). Every later threshold is the slicer's calibrated zero code plus a relative code.
+
+5 Operating conditions and requirements
+=======================================
+
+5.1 Conditions
+--------------
+
+The slice is specified over the conditions below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 12 10 20
+
+   * - parameter
+     - min
+     - typical
+     - max
+     - unit
+     - note
+   * - supply ``vdd``
+     - 0.665
+     - 0.70
+     - 0.735
+     - V
+     - 0.7 V ±5%, the one supply
+   * - temperature
+     - 0
+     -
+     - 105
+     - °C
+     -
+   * - CK0 and CK180 frequency
+     -
+     - 8
+     -
+     - GHz
+     - two phases, 50 ohm source
+   * - reference current into ``iref``
+     -
+     - 20
+     -
+     - µA
+     -
+   * - chip reset held after supplies and common mode are stable
+     - 1
+     -
+     -
+     - ms
+     - section 5.2
+   * - coupling capacitor, each leg
+     -
+     - 100
+     -
+     - nF
+     - on the board
+   * - channel loss at 8 GHz
+     -
+     - 8
+     -
+     - dB
+     - the project's channel
+
+The corners at which the figures of section 6 are judged are given below. Resistors and capacitors move against the transistors' corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 14 20 20
+
+   * - corner
+     - vdd, V
+     - °C
+     - resistors
+     - capacitors
+   * - tt
+     - 0.70
+     - 25
+     - nominal
+     - nominal
+   * - ss
+     - 0.665
+     - 105
+     - +15%
+     - +10%
+   * - ff
+     - 0.735
+     - 0
+     - −15%
+     - −10%
+
+5.2 Requirements
+----------------
+
+CK0 and CK180 are 8 GHz clocks half a period apart, driven through a 50 ohm source, and the slicers sample on their edges. The slice has no clock recovery, so the chip must place CK0 where the slicers sample at the eye centre. The benches place it from the model's eye centre, its clock insertion delay and the slicer's sampling delay.
+
+The link must be AC coupled with 100 nF in each leg. The slice sets its own input common mode through the termination's centre tap, and the pins hold 0.45 V (design note 6.3).
+
+The chip reset must be held for at least 1 ms after the supplies of both ends and the common mode at the pins are stable. The coupling capacitors charge through the centre tap with a time constant of 123 µs at tt, 140 µs at ss and 105 µs at ff (model bench, design note 7.8), and 1 ms is more than seven time constants at ss. A calibration taken earlier would trim a front end whose inputs have not reached their common mode, and whose gain and offset are then not those of operation (design note 7.6). A release before then is flagged by the logic (line mismatch or a failed stage), not trained silently.
+
+The CTLE peaking code for the project's channel is 2, the reset value of CONTROL. A user with another route sets it there, because the logic does not adapt it.
+
+6 Performance
+=============
+
+The table below gives every row of the specification with its limit, at tt, ss and ff with the wire loads as stated (1x) and with every wire load doubled (2x). The 1x figures come from the CI run of ``signoff run signoff/elbrx.toml`` on a fresh clone of commit c4c12dd (README section 2), and the 2x figures from ``make margins`` on commit dbc5c2d (margins section 3), unless a cell names another run. The source column says whether the schematic or the model made the figure, and which bench. The lane runs mismatch seed 1 (20 mV sigma on every input pair) on the codes that the logic found on the model for that part. "not given" marks a figure that the margins report does not give.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 11 7 7 7 7 7 7 17
+
+   * - row
+     - limit
+     - tt 1x
+     - ss 1x
+     - ff 1x
+     - tt 2x
+     - ss 2x
+     - ff 2x
+     - source
+   * - PRBS7 symbols in error, of 127 checked (254 bits)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic, ``lane``
+   * - smallest eye height at the slicer inputs, mVppd
+     - ≥ 40 at ss
+     - 102.4
+     - 58.0
+     - 106.9
+     - 92.8
+     - 42.27
+     - 103.5
+     - schematic, ``lane``
+   * - eye width at its threshold, UI
+     - ≥ 0.25 at ss
+     - 0.448
+     - 0.400
+     - 0.512
+     - 0.432
+     - 0.36
+     - 0.496
+     - schematic, ``lane``
+   * - differential return loss, 100 MHz to 8 GHz, dB
+     - ≥ 8
+     - 11.2
+     - 9.8
+     - 12.1
+     - 10.75
+     - 9.448
+     - 11.75
+     - schematic, ``return_loss``
+   * - slicer offset after trim, worst of 20 seeds × 8 slicers, mV
+     - ≤ 10
+     - 2.10
+     - 1.83
+     - 2.06
+     - 2.461
+     - 1.799
+     - 2.003
+     - schematic at the model's codes, ``offset``
+   * - squelch misses at 200 mVppd (4 phases, nominal and 2 seeds)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic, ``squelch``
+   * - squelch flags at 50 mVppd and idle
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic, ``squelch``
+   * - squelch on delay, worst, ns
+     - ≤ 8
+     - 2.45
+     - 2.48
+     - 2.43
+     - 2.473
+     - 2.523
+     - 2.444
+     - schematic, ``squelch``
+   * - squelch off delay, worst, ns
+     - ≤ 8
+     - 3.44
+     - 3.97
+     - 2.93
+     - 3.467
+     - 4.009
+     - 2.945
+     - schematic, ``squelch``
+   * - thresholds from their level midpoints after training, worst of 4 parts, mV
+     - ≤ 6
+     - 2.85
+     - 3.03
+     - 2.65
+     - 2.759
+     - 3.899
+     - 2.642
+     - model with the logic, ``model``
+   * - training time, worst of 4 parts, µs
+     - ≤ 20
+     - 12.0
+     - 12.0
+     - 12.0
+     - 12.02
+     - 12.02
+     - 11.52
+     - model with the logic, ``model``
+   * - OOB sequences misclassified, of 8 (both classes, both modes)
+     - 0
+     - 0
+     - 0
+     - 0
+     - not given
+     - not given
+     - not given
+     - model with the logic, ``model``
+   * - receiver power, mW
+     - ≤ 19 at tt
+     - 5.88
+     - 4.74
+     - 7.56
+     - 6.168
+     - 5.028
+     - 7.876
+     - schematic, ``lane``
+   * - energy per bit, pJ/bit
+     - ≤ 0.6 at tt
+     - 0.184
+     - 0.148
+     - 0.236
+     - 0.193
+     - 0.157
+     - 0.246
+     - schematic, ``lane``
+   * - model against transistors, smallest eye height, %
+     - ≤ 20
+     - 5.75
+     - 6.10
+     - 5.45
+     - 8.04
+     - 9.48
+     - 5.93
+     - model and schematic, ``lane``
+   * - logic bench failures, of 34 cases
+     - 0
+     - 0, no corner
+     - no corner
+     - no corner
+     - no corner
+     - no corner
+     - no corner
+     - RTL in Icarus around the model, ``logic``
+   * - unknown outputs after reset
+     - 0
+     - 0, no corner
+     - no corner
+     - no corner
+     - no corner
+     - no corner
+     - no corner
+     - RTL in Icarus, ``logic``
+   * - routed logic: violations, derate, slack at the slow and fast corners
+     - section 8
+     - not built
+     - not built
+     - not built
+     - not built
+     - not built
+     - not built
+     - section 8
+   * - stretch: estimated bit error rate, −log10
+     - ≥ 12
+     - 23.0
+     - 6.4
+     - 29.0
+     - not given
+     - not given
+     - not given
+     - model estimate, ``model``
+   * - stretch: eye width with doubled wire loads, UI
+     - ≥ 0.25 at ss
+     - ss only
+     - ss only
+     - ss only
+     - ss only
+     - 0.360 (CI run on commit c4c12dd)
+     - ss only
+     - schematic, ``lane``
+
+The lane checks 127 PAM4 symbols (254 bits) of PRBS7 in one transistor run at each corner. That shows that the lane carries data, not an error rate, because ngspice's devices are silent in transient and 254 bits bound nothing near 1e-12. The error-rate row is the model's estimate with Gaussian noise of 4.8, 5.3 and 4.8 mV rms at the slicer inputs at tt, ss and ff and 0.30 ps rms of sampling jitter (README section 4, the same CI run), and it misses its stretch limit at ss.
+
+Against the slice's design goals, which are not rows of the specification, the smallest eye at ss is 58.0 mVppd and 0.400 UI against 60 mVppd and 0.35 UI, and energy at tt is 0.184 pJ/bit against 0.2 pJ/bit. The height goal is missed by 2.0 mV.
+
+7 Power
+=======
+
+The receiver power of section 6 is the mean power drawn from ``vdd`` by the whole transistor lane, which includes the 20 µA reference and a stand-in input stage of the logic on each of the 24 deserialiser outputs. It is the only power figure that the project records, and it is repeated below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 10 30
+
+   * - block
+     - tt, mW
+     - ss, mW
+     - ff, mW
+     - source
+   * - every transistor block of the slice together
+     - 5.88
+     - 4.74
+     - 7.56
+     - schematic, ``lane``, CI run on commit c4c12dd
+   * - same, every wire load doubled
+     - 6.168
+     - 5.028
+     - 7.876
+     - schematic, ``lane``, ``make margins`` on commit dbc5c2d
+
+No block is broken out. The termination and its centre-tap divider, the CTLE, the gain stage with its trim, the bias, the eight slicers with their threshold DACs, the SR latches and Gray decoders, the clock buffers, the dividers, the retimers and deserialisers and the squelch are measured only together. The logic's power is not measured (section 8).
+
+8 Routed logic
+==============
+
+The logic is placed and routed by the kit's stock OpenROAD flow through one short script. The flow must constrain CKW as a clock generated from CK2G, with the divider's simulated minimum and maximum delay at each corner (design review R4). The specification asks for no routing violation and no negative slack at the slow and fast corners with a 5% derate. The figures of the flow's run are given below. Synthesis to generic cells gives 28,201 cells with no latch and no unknown module (``make synth``, README section 3.4), which is not a routed figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 16 20
+
+   * - figure
+     - limit
+     - value
+   * - run
+     -
+     - FLOW-FIGURE
+   * - core area, µm²
+     -
+     - FLOW-FIGURE
+   * - standard cells
+     -
+     - FLOW-FIGURE
+   * - power, mW
+     -
+     - FLOW-FIGURE
+   * - worst setup slack, slow corner, ps
+     - ≥ 0
+     - FLOW-FIGURE
+   * - worst hold slack, slow corner, ps
+     - ≥ 0
+     - FLOW-FIGURE
+   * - worst setup slack, fast corner, ps
+     - ≥ 0
+     - FLOW-FIGURE
+   * - worst hold slack, fast corner, ps
+     - ≥ 0
+     - FLOW-FIGURE
+   * - derate
+     - 5%
+     - FLOW-FIGURE
+   * - routing violations
+     - 0
+     - FLOW-FIGURE
+
+9 Further figures
+=================
+
+The figures below are judged by no row of the specification. The deserialiser's margins are held to at least 19 ps (15% of the first stage's 125 ps window) by the project's own configuration. "not recorded" marks a figure that a bench measures at every corner but that no document gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 9 9 9 9 9 9 22
+
+   * - figure
+     - tt 1x
+     - ss 1x
+     - ff 1x
+     - tt 2x
+     - ss 2x
+     - ff 2x
+     - source
+   * - threshold DAC range, mV
+     - −418.7 to 418.6
+     - −397.6 to 397.7
+     - −439.7 to 439.7
+     - not given
+     - not given
+     - not given
+     - schematic, design note 2.12
+   * - threshold DAC step inside ±320 mV, mV a code
+     - 1.64
+     - 1.55
+     - 1.72
+     - not given
+     - not given
+     - not given
+     - schematic, design note 2.12
+   * - slicer decision on 11 mV, ps
+     - 20.36
+     - 27.73
+     - 15.6
+     - 24.15
+     - 33.57
+     - 18.14
+     - schematic, ``slicer_timing``, ``make margins`` on dbc5c2d
+   * - latch set after the clock, ps
+     - 30.35
+     - 41.53
+     - 23.39
+     - 37.85
+     - 52.86
+     - 28.5
+     - schematic, ``slicer_timing``, ``make margins`` on dbc5c2d
+   * - Gray outputs valid after the clock, ps
+     - 40.72
+     - 55.9
+     - 31.31
+     - 51.63
+     - 72.44
+     - 38.64
+     - schematic, ``slicer_timing``, ``make margins`` on dbc5c2d
+   * - slicer precharge short of the supply, %
+     - 0.0139
+     - 0.201
+     - 0.00561
+     - 0.0205
+     - 0.396
+     - 0.00576
+     - schematic, ``slicer_timing``, ``make margins`` on dbc5c2d
+   * - deserialiser setup margin, smallest, ps
+     - 50.18
+     - 46.75
+     - 52.12
+     - 46.76
+     - 32.81
+     - 49.87
+     - schematic, ``deser_margin``, 1x CI run on commit c4c12dd, 2x ``make margins`` on dbc5c2d
+   * - deserialiser hold margin, smallest, ps
+     - 29.2
+     - 38.91
+     - 22.27
+     - 38.47
+     - 31.06
+     - 28.4
+     - schematic, ``deser_margin``, 1x CI run on commit c4c12dd, 2x ``make margins`` on dbc5c2d
+   * - squelch thresholds at the pins
+     - not recorded
+     - not recorded
+     - not recorded
+     - not recorded
+     - not recorded
+     - not recorded
+     - the model bench's block simulations
+   * - front-end residual offset after trim, worst of 20 parts, mV
+     - 2.863
+     - 2.739
+     - 3.104
+     - 2.863
+     - 2.79
+     - 3.832
+     - schematic at the model's codes, ``offset``, 1x CI run on commit c4c12dd, 2x ``make margins`` on dbc5c2d
+   * - clock insertion delay
+     - not recorded
+     - not recorded
+     - not recorded
+     - not recorded
+     - not recorded
+     - not recorded
+     - the model bench's block simulations
+   * - first word-clock edge after reset, ns
+     - 0.798
+     - 0.869
+     - 0.756
+     - 0.857
+     - 1.083
+     - 0.795
+     - schematic, ``clock_startup``, ``make margins`` on dbc5c2d
+
+The DAC figures come from a curve of 19 codes at 0.1 mV resolution on the slicer before the resizing of design note 10.6, and no later figure is recorded. The DAC sets the threshold at the ladders' differential voltage, 0.6·vdd·(2·code+1)/512. The squelch is judged only by the rows of section 6, which show it asserting at 200 mVppd and quiet at 50 mVppd. The retimer's hold at ff is the smallest deserialiser margin. On transistors the lane's thresholds lie within 6.5 mV of the midpoints of the transistor levels beside them at tt (schematic, ``lane``, CI run on commit c4c12dd, README section 2).
+
+10 Known limits and open items
+==============================
+
+The items below are not met or not built, as ``signoff/pending`` lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - item
+     - state and best figure
+   * - routed logic
+     - The logic's OpenROAD flow script does not exist, so the six rows of routing violations, derate and setup and hold slack at the slow and fast corners are not built. The planted layout fault and the CKW clock constraint (design review R4) wait for it.
+   * - front-end compression
+     - The front end, pins to slicer inputs, compresses by 2.71% at tt, 10.83% at ss and 2.95% at ff at 250 mV of output (``bench/frontend_ac.py``, schematic), against the 5% of the level budget. Three designs were tried, and the 5% at ss is out of reach at 0.665 V by the analysis of design note 3.2.
+   * - ss with low passives
+     - At ss with resistors 15% low and capacitors 10% low, inside the specification's spreads, the model's eye at the slicer inputs closes to 28.57 mVppd and 0.264 UI against the 40 mVppd of the eye row, while training still holds its thresholds within 4.518 mV (model, ``make crossed`` on commit dbc5c2d). It is not mended, and the transistor lane has not been run there. The other three crossings hold every figure that was simulated (margins section 2).
+   * - peaking selection
+     - The logic does not choose the CTLE peaking code, which stays at the CONTROL value. Selection after the first level pass, only on data and failing safe to the CONTROL code (design review DR19 to DR21), and its row at the crossing above (DR24) are not built.
+   * - OOB bridging
+     - One missed squelch decision inside a burst loses the whole OOB sequence, and between 50 and 200 mVppd the decisions may flicker. Bridging of short quiet runs inside a burst (design review DR25) is not built.
+   * - decks at the passive crossings
+     - ``signoff sim`` refuses a resistor scale for the return-loss, deserialiser, slicer-timing and clock start-up decks, so at the two passive crossings those decks run through the project's own runner, outside CI (design note 10.3).
+
+Two figures outside ``signoff/pending`` fall short of their targets. The estimated error rate misses the stretch limit of 1e-12 at ss with 1e-6.4, mostly from the slicer's decision noise of 5.22 mV rms there (model estimate, CI run on commit c4c12dd, design note 2.16). The model puts the outer levels a few millivolts off the transistors', so the trained thresholds lie up to 6.5 mV from the midpoints of the transistor levels at tt although they lie within 2.85 mV of the model's own (design note 6.7, section 9).
+
+11 References
+=============
+
+The documents below are cited in this datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 64
+
+   * - document
+     - sections
+   * - elbrx specification
+     - requirement rows, stretch rows, CI check
+   * - elbrx architecture
+     - 3 Blocks and ports, 4 Logic, 6 Budgets
+   * - elbrx (project README)
+     - 2 Results, 3 Logic, 4 Model, 6 Sign-off, 9 Operating requirements
+   * - elbrx margins
+     - 1 Margins at the locked corners, 2 Crossed corners, 3 Runs
+   * - elbrx design notes
+     - 2.12, 2.16, 3.2, 3.8, 6.3, 6.7, 7.6, 7.8, 10.3, 10.4, 10.6
+   * - elbrx design review
+     - 1 Findings, R2, R4, DR19 to DR21, DR24, DR25
