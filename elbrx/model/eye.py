@@ -200,3 +200,56 @@ def log10_error_rate(pulse, instant, thresholds_mv, noise_mv, jitter_s, table_in
                 above = log_ndtr((sample - thresholds_mv[level]) / noise_mv)
                 terms.append(np.log(weight / 4) + logsumexp(logs + above))
     return float((logsumexp(terms) - np.log(2)) / LN10)
+
+
+# ----------------------------------------------------------------------------
+# Bathtub
+# ----------------------------------------------------------------------------
+
+def bathtub(pulse, centre, phases_ui, thresholds_mv, noise_mv, jitter_s, table_in, table_out, offset_mv=0.0,
+            ui=UI):
+    """log10 of the bit error rate at centre + phase * ui for each phase, thresholds held."""
+    phases_ui = np.asarray(phases_ui, dtype=float)
+    if phases_ui.ndim != 1 or phases_ui.size < 1 or not np.all(np.isfinite(phases_ui)):
+        raise EyeError("the phases of a bathtub must be a list of finite numbers")
+    return np.array([log10_error_rate(pulse, centre + phase * ui, thresholds_mv, noise_mv, jitter_s, table_in,
+                                      table_out, offset_mv=offset_mv, ui=ui) for phase in phases_ui])
+
+
+def bathtub_opening(phases, log10_rates, target=-12.0):
+    """Edges and width of the span around the lowest rate where log10 of the rate is at most target.
+
+    Each edge is interpolated on a straight line between the two samples
+    beside it. An opening that never reaches the target is closed: width 0
+    and no edges. One that reaches either end of the scan raises, as its
+    width is not known.
+    """
+    phases = np.asarray(phases, dtype=float)
+    rates = np.asarray(log10_rates, dtype=float)
+    if phases.ndim != 1 or phases.shape != rates.shape or phases.size < 3:
+        raise EyeError("a bathtub needs at least three phases, each with one rate")
+    if not np.all(np.isfinite(phases)) or not np.all(np.isfinite(rates)) or not np.isfinite(target):
+        raise EyeError("a bathtub holds only finite phases and rates")
+    if np.any(np.diff(phases) <= 0):
+        raise EyeError("the phases of a bathtub must rise")
+    lowest = int(np.argmin(rates))
+    floor = float(rates[lowest])
+    if floor > target:
+        return {"left": None, "right": None, "width": 0.0, "floor": floor}
+
+    def edge(inside, outside):
+        return float(phases[inside] + (target - rates[inside]) * (phases[outside] - phases[inside])
+                     / (rates[outside] - rates[inside]))
+
+    left = lowest
+    while rates[left] <= target:
+        if left == 0:
+            raise EyeError(f"the scan starts inside the opening at 10^{target:g}")
+        left -= 1
+    right = lowest
+    while rates[right] <= target:
+        if right == rates.size - 1:
+            raise EyeError(f"the scan ends inside the opening at 10^{target:g}")
+        right += 1
+    start, stop = edge(left + 1, left), edge(right - 1, right)
+    return {"left": start, "right": stop, "width": stop - start, "floor": floor}
