@@ -3,6 +3,7 @@
 # plot_bathtub.py   model error rate against sampling phase, each corner
 # ============================================================================
 import argparse
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -35,6 +36,9 @@ def corner_params(corner, given, workers):
         return parameter_set.load(given[corner]), f"the parameter set {given[corner]}"
     # Kept apart from build/model, so that no bench reads what this writes.
     folder = ROOT / "build" / "plots" / "bathtub" / corner
+    # The squelch decks take their models from the sign-off corner rather than from
+    # the corner asked for, so it is set for each corner in turn.
+    os.environ["SIGNOFF_CORNER"] = corner
     model, _ = build.corner_model(folder, corner, "bench/plot_bathtub.py", workers=workers)
     return model, f"block simulations at {corner}"
 
@@ -96,6 +100,8 @@ def main():
     arguments = parser.parse_args()
     if not 1 <= arguments.workers <= blocks.WORKERS:
         parser.error(f"--workers must be from 1 to {blocks.WORKERS}")
+    if os.environ.get("SIGNOFF_HEADER"):
+        parser.error("a sign-off run's header holds one corner, so this runs outside signoff")
     given = {}
     for entry in arguments.params:
         corner, _, path = entry.partition("=")
