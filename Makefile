@@ -6,7 +6,8 @@ CORNER  ?= tt
 SIGNOFF := signoff
 
 .PHONY: all setup lane model offset test channel return-loss squelch deser-margin junction-cap signoff synth logic clean \
-        margins margins-tables crossed crossed-ss-cold crossed-ff-hot crossed-ss-passives crossed-ff-passives
+        margins margins-tables crossed crossed-ss-cold crossed-ff-hot crossed-ss-passives crossed-ff-passives \
+        plot-bathtub plot-training
 
 all: lane
 
@@ -89,6 +90,13 @@ crossed-ss-passives: setup
 
 crossed-ff-passives: setup
 	$(PYTHON) bench/sweep.py crossed_ff_passives_high $(SHORT) --corner ff --at res_scale=1.15 --at cap_scale=1.10 --own-decks -j 2
+
+# the model's bathtub at tt, ss and ff, and a traced nominal training at tt
+plot-bathtub: setup
+	$(PYTHON) bench/plot_bathtub.py
+
+plot-training: setup
+	$(PYTHON) bench/plot_training.py
 
 # ----------------------------------------------------------------------------
 # Tests

@@ -169,6 +169,42 @@ async def bring_up(dut):
 
 
 # ----------------------------------------------------------------------------
+# Recording
+# ----------------------------------------------------------------------------
+
+class Recorder:
+    """Readings every `every` CKW, halfway between two edges, for a case asked to record.
+
+    readings maps each name to a function of no arguments. Only reads are
+    made, so a recorded case runs as one that is not.
+    """
+
+    def __init__(self, dut, path, every, readings):
+        if not isinstance(every, int) or every < 1:
+            raise ValueError(f"a recording needs a whole number of CKW between rows, not {every!r}")
+        self.dut, self.path, self.every, self.readings = dut, Path(path), every, dict(readings)
+        self.rows = []
+        self._task = None
+
+    def start(self):
+        self._task = cocotb.start_soon(self._run())
+
+    async def _run(self):
+        await RisingEdge(self.dut.ckw)
+        await Timer(CKW_PS // 2, "ps")
+        while True:
+            self.rows.append({"time_ps": now_ps(), **{name: read() for name, read in self.readings.items()}})
+            await Timer(self.every * CKW_PS, "ps")
+
+    def save(self, **facts):
+        if self._task is not None:
+            self._task.cancel()
+        record = {**facts, "every_ckw": self.every, "rows": self.rows}
+        self.path.write_text(json.dumps(record, default=float) + "\n")
+        return self.path
+
+
+# ----------------------------------------------------------------------------
 # APB
 # ----------------------------------------------------------------------------
 

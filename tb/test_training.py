@@ -28,12 +28,14 @@ class Run:
 
     def __init__(self, dut, options, line_spec=None, offsets=None, seed=SEED):
         self.dut = dut
+        self.options = options
         self.params = loop.load(options["params"])
         self.settings = loop.nominal(self.params)
         self.offsets = loop.part_offsets(seed, offsets)
         self.model = SliceModel(self.params, self.offsets, loop.line(line_spec), noise_seed=loop.NOISE_SEED)
         self.release = None
         self.loop = None
+        self.recorder = None
 
     async def start(self, mode=None):
         dut = self.dut
@@ -42,6 +44,10 @@ class Run:
         await h.start_clocks(dut)
         self.loop = loop.Loop(dut, self.model)
         self.release = await h.reset(dut)
+        if self.options.get("record"):
+            self.recorder = h.Recorder(dut, self.options["record"], int(self.options.get("record_every", 8)),
+                                       self.readings())
+            self.recorder.start()
         await h.ckw_cycles(dut, 17)
         await loop.program(self.dut, self.settings)
         if mode is not None:
@@ -50,7 +56,33 @@ class Run:
 
     async def train(self, limit_us=LIMIT_US):
         await loop.until(self.dut, lambda: self.loop.trained_at is not None, int(limit_us * 500))
-        return await self.figures()
+        figures = await self.figures()
+        if self.recorder is not None:
+            self.recorder.save(release_ps=self.release, trained_ps=self.loop.trained_at, figures=figures)
+        return figures
+
+    def readings(self):
+        """Stage, codes, thresholds, level estimates and the model's levels, in mV through the part's own curve."""
+        dut, model = self.dut, self.model
+
+        def thresholds():
+            return [model.threshold_mv(k, code) for k, code in enumerate(h.codes(int(dut.thr_code.value)))]
+
+        def estimates():
+            # each estimate counts from its error slicer's zero code, and that slicer stops at the DAC's ends
+            zero, word, found = h.codes(int(dut.train.zero.value)), int(dut.train.estimate.value), []
+            for level in range(8):
+                error = 4 * (level // 4) + 3
+                code = zero[error] + h.signed(word >> (10 * level), 10)
+                found.append(model.threshold_mv(error, min(max(code, -256), 255)))
+            return found
+
+        def levels():
+            until = self.loop.cycle_start()
+            return model.levels_mv(0, until) + model.levels_mv(1, until)
+
+        return {"stage": lambda: int(dut.train.state.value), "thr_code": lambda: h.codes(int(dut.thr_code.value)),
+                "threshold_mv": thresholds, "estimate_mv": estimates, "levels_mv": levels}
 
     async def figures(self):
         dut = self.dut
