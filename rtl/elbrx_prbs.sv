@@ -26,6 +26,7 @@ module elbrx_prbs (
     logic [63:0] mismatch;
     logic [31:0] symbol_bad;
     logic [5:0]  word_errors;
+    logic [5:0]  counted;                // errors of the last tracked word, added on the next CKW
     logic        normal_clean, swapped_clean;
 
     for (genvar j = 0; j < 32; j++) begin : interleave
@@ -71,11 +72,16 @@ module elbrx_prbs (
             locked <= 1'b0;
             order  <= 1'b0;
             state  <= '0;
-            errors <= '0;
-            losses <= '0;
+            errors  <= '0;
+            counted <= '0;
+            losses  <= '0;
         end else begin
+            // the count is added a CKW after its word, off the path of the popcount
+            counted <= '0;
             if (clear)
                 errors <= '0;
+            else if (errors != '1)
+                errors <= errors + 32'(counted);
             if (valid) begin
                 if (!locked) begin
                     if (normal_clean) begin
@@ -93,8 +99,8 @@ module elbrx_prbs (
                         losses <= losses + 16'd1;
                 end else begin
                     state <= expected[63:57];
-                    if (!clear && errors != '1)
-                        errors <= errors + 32'(word_errors);
+                    if (!clear)
+                        counted <= word_errors;
                 end
             end
         end

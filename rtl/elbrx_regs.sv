@@ -162,11 +162,14 @@ module elbrx_regs (
                     end
                     PRBS_ERRORS:  prbs_clear <= 1'b1;
                     default:
-                        if (paddr >= CURVE && paddr < CURVE + 8'h44 && paddr[1:0] == 2'd0) begin
-                            curve[28*(paddr[7:2] - 6'd33) +: 14] <= pwdata[13:0];
-                            if (paddr != CURVE + 8'h40)
-                                curve[28*(paddr[7:2] - 6'd33) + 14 +: 14] <= pwdata[29:16];
-                        end
+                        // one comparison a word, not an indexed part-select, which
+                        // synthesises to a shifter across the whole curve
+                        for (int i = 0; i < 17; i++)
+                            if (paddr == CURVE + 8'(4 * i)) begin
+                                curve[28*i +: 14] <= pwdata[13:0];
+                                if (i < 16)
+                                    curve[28*i + 14 +: 14] <= pwdata[29:16];
+                            end
                 endcase
             end
         end
@@ -193,17 +196,19 @@ module elbrx_regs (
             TRAIN_TIME:   read_value = {16'd0, train_cycles};
             TRIMS:        read_value = {6'd0, ctle_peak, 1'b0, cal_sq, cal_fe, cal_slc, 2'd0, sq_ref,
                                         2'd0, sq_trim, 2'd0, fe_trim};
-            default:
-                if (paddr >= SLICER && paddr < TRIMS && paddr[1:0] == 2'd0)
-                    read_value = {7'd0, zero_codes[9*paddr[4:2] +: 9], 7'd0, thr_code[9*paddr[4:2] +: 9]};
-                else if (paddr >= LEVEL && paddr < LEVEL + 8'h20 && paddr[1:0] == 2'd0)
-                    read_value = {{16{level_sums[16*(paddr[7:2] - 6'd25) + 15]}},
-                                  level_sums[16*(paddr[7:2] - 6'd25) +: 16]};
-                else if (paddr >= CURVE && paddr < CURVE + 8'h40 && paddr[1:0] == 2'd0)
-                    read_value = {2'd0, curve[28*(paddr[7:2] - 6'd33) + 14 +: 14],
-                                  2'd0, curve[28*(paddr[7:2] - 6'd33) +: 14]};
-                else if (paddr == CURVE + 8'h40)
+            default: begin
+                for (int i = 0; i < 8; i++) begin
+                    if (paddr == SLICER + 8'(4 * i))
+                        read_value = {7'd0, zero_codes[9*i +: 9], 7'd0, thr_code[9*i +: 9]};
+                    if (paddr == LEVEL + 8'(4 * i))
+                        read_value = {{16{level_sums[16*i + 15]}}, level_sums[16*i +: 16]};
+                end
+                for (int i = 0; i < 16; i++)
+                    if (paddr == CURVE + 8'(4 * i))
+                        read_value = {2'd0, curve[28*i + 14 +: 14], 2'd0, curve[28*i +: 14]};
+                if (paddr == CURVE + 8'h40)
                     read_value = {18'd0, curve[448 +: 14]};
+            end
         endcase
     end
 

@@ -332,7 +332,8 @@ module elbrx_train (
     end
 
     // ---- adaptation arithmetic ---------------------------------------------
-    logic [9:0]  level_up, level_count;
+    logic [7:0]  level_seen, level_rises, level_falls;   // 4*phase + level
+    logic [1:0]  visit_seen;
     logic [6:0]  converge;
     logic        pass_done;
     logic [1:0]  ordered;
@@ -341,27 +342,40 @@ module elbrx_train (
     assign converge = (state == ADAPT_1) ? CONVERGE_1 : CONVERGE_2;
 
     logic [13:0]       visit_updates;
+    logic [7:0]        summing;          // level whose update is added to total on this CKW
+    logic [19:0]       sum_moved;
     logic [19:0]       visit_moved;
     logic signed [7:0] front_moved;
 
-    // symbols decided at the visited level: msb and msb ^ lsb are its two bits
+    // symbols decided at each level (msb and msb ^ lsb are its two bits) and the
+    // error votes among them, for every level at once, so that visit only
+    // selects at the end of the path
     for (genvar p = 0; p < 2; p++) begin : level_votes
-        logic [15:0] chosen;
-        assign chosen = ~(msb[16*p +: 16] ^ {16{visit[1]}}) & ~(msb[16*p +: 16] ^ lsb[16*p +: 16] ^ {16{visit[0]}});
-        assign level_count[5*p +: 5] = ones(chosen);
-        assign level_up[5*p +: 5]    = ones(chosen & err[16*p +: 16]);
+        for (genvar l = 0; l < 4; l++) begin : levels
+            logic [15:0] chosen;
+            logic [4:0]  count, up;
+            assign chosen = ~(msb[16*p +: 16] ^ {16{1'(l / 2)}}) & ~(msb[16*p +: 16] ^ lsb[16*p +: 16] ^ {16{1'(l % 2)}});
+            assign count  = ones(chosen);
+            assign up     = ones(chosen & err[16*p +: 16]);
+            assign level_seen[4*p + l]  = count != '0;
+            assign level_rises[4*p + l] = up > count - up;
+            assign level_falls[4*p + l] = up < count - up;
+        end
     end
 
     // sign-sign step of the visited level from the symbols decided there
     always_comb begin
         for (int p = 0; p < 2; p++) begin
-            logic [4:0]         down;
-            logic signed [11:0] moved;
+            logic signed [11:0] current;
             visit_updates[7*p +: 7] = updates[7*(4*p + visit) +: 7];
-            down  = level_count[5*p +: 5] - level_up[5*p +: 5];
-            moved = wide(estimate[10*(4*p + visit) +: 10])
-                  + ((level_up[5*p +: 5] > down) ? 12'sd1 : (level_up[5*p +: 5] < down) ? -12'sd1 : 12'sd0);
-            visit_moved[10*p +: 10] = clamp_relative(moved);
+            visit_seen[p]           = level_seen[4*p + visit];
+            current                 = wide(estimate[10*(4*p + visit) +: 10]);
+            if (level_rises[4*p + visit])
+                visit_moved[10*p +: 10] = clamp_relative(current + 12'sd1);
+            else if (level_falls[4*p + visit])
+                visit_moved[10*p +: 10] = clamp_relative(current - 12'sd1);
+            else
+                visit_moved[10*p +: 10] = clamp_relative(current);
         end
         front_moved = centre_negative ? 8'(front) + 8'(quotient) : 8'(front) - 8'(quotient);
     end
@@ -398,22 +412,49 @@ module elbrx_train (
     // Codes are taken to the curve's units (1/8 mV) by straight lines between
     // the table's points, 16 codes apart, so that midpoints and the front-end
     // centre are formed in voltage. The DAC is not linear enough for codes.
+    // The input, the lookup and the interpolation are registered in turn, so
+    // curve_out follows curve_in by three CKW and each calculation step waits
+    // for it.
     logic signed [15:0] curve_in;        // code in 1/64 codes
+    logic signed [15:0] curve_held;
     logic signed [15:0] curve_out;       // 1/8 mV
+    logic signed [13:0] curve_low;
+    logic signed [14:0] curve_span;
+    logic [9:0]         curve_fraction;
+    logic [1:0]         curve_age;       // CKW since curve_in last changed
+    logic               curve_ready;
 
-    always_comb begin
+    always_ff @(posedge clk or negedge rst_n) begin
         logic signed [15:0] bounded;
         logic [14:0]        place;
         logic [4:0]         segment;
         logic signed [13:0] low, high;
         logic signed [25:0] rise;
-        bounded   = (curve_in < -16'sd16384) ? -16'sd16384 : (curve_in > 16'sd16383) ? 16'sd16383 : curve_in;
-        place     = 15'(bounded + 16'sd16384);
-        segment   = place[14:10];
-        low       = $signed(curve[14*segment +: 14]);
-        high      = $signed(curve[14*(segment + 1) +: 14]);
-        rise      = 26'(15'(high) - 15'(low)) * $signed({16'd0, place[9:0]});
-        curve_out = 16'(low) + 16'(rise >>> 10);
+        if (!rst_n) begin
+            curve_held     <= '0;
+            curve_low      <= '0;
+            curve_span     <= '0;
+            curve_fraction <= '0;
+            curve_out      <= '0;
+        end else begin
+            curve_held     <= curve_in;
+            bounded        = (curve_held < -16'sd16384) ? -16'sd16384 :
+                             (curve_held > 16'sd16383) ? 16'sd16383 : curve_held;
+            place          = 15'(bounded + 16'sd16384);
+            segment        = place[14:10];
+            low            = '0;
+            high           = '0;
+            for (int i = 0; i < 32; i++)
+                if (segment == 5'(i)) begin
+                    low  = $signed(curve[14*i +: 14]);
+                    high = $signed(curve[14*(i + 1) +: 14]);
+                end
+            curve_low      <= low;
+            curve_span     <= 15'(high) - 15'(low);
+            curve_fraction <= place[9:0];
+            rise           = 26'(curve_span) * $signed({16'd0, curve_fraction});
+            curve_out      <= 16'(curve_low) + 16'(rise >>> 10);
+        end
     end
 
     function automatic logic signed [15:0] fine(input logic [8:0] code);
@@ -468,6 +509,20 @@ module elbrx_train (
 
     logic signed [17:0] twice;
     assign twice = 18'(curve_out) <<< 1;
+
+    logic calculating;
+    assign calculating = (state == FE_DATA && quantile == CENTRE) ||
+                         ((state == ADAPT_1 || state == ADAPT_2) && midpoints);
+    assign curve_ready = curve_age == 2'd3;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            curve_age <= '0;
+        else if (!calculating || curve_ready)
+            curve_age <= '0;
+        else
+            curve_age <= curve_age + 2'd1;
+    end
 
     // ---- sequencer ---------------------------------------------------------
     always_comb begin
@@ -529,6 +584,8 @@ module elbrx_train (
             relative        <= '0;
             estimate        <= '0;
             total           <= '0;
+            summing         <= '0;
+            sum_moved       <= '0;
             updates         <= '0;
             visit           <= '0;
             front           <= '0;
@@ -564,6 +621,11 @@ module elbrx_train (
                 stage_time <= stage_time + 13'd1;
             if (state != DONE && train_cycles != '1)
                 train_cycles <= train_cycles + 16'd1;
+            summing <= '0;
+            for (int n = 0; n < 8; n++)
+                if (summing[n])
+                    total[16*n +: 16] <= total[16*n +: 16] + 16'($signed(sum_moved[10*(n / 4) +: 10]));
+
             order_fail    <= order_fail && !clear_flags[0];
             line_mismatch <= line_mismatch && !clear_flags[1];
             timeouts      <= timeouts & ~clear_flags[8:2];
@@ -694,7 +756,7 @@ module elbrx_train (
                                         quantile  <= CENTRE;
                                         calc_step <= '0;
                                     end
-                                CENTRE: begin
+                                CENTRE: if (curve_ready) begin
                                     // four inner levels less twice each error slicer's zero:
                                     // four times the centre of the levels, in 1/8 mV
                                     calc_step <= calc_step + 4'd1;
@@ -763,6 +825,7 @@ module elbrx_train (
 
                     ADAPT_1, ADAPT_2:
                         if (midpoints) begin
+                            if (curve_ready) begin
                             calc_step <= calc_step + 4'd1;
                             case (calc_step)
                                 4'd0: acc <= 18'(curve_out);
@@ -780,8 +843,9 @@ module elbrx_train (
                                     // one rounding, to the code whose threshold lies nearer
                                     code = (found_code != 9'h1ff && twice - acc < gap_low) ?
                                            (found_code + 9'd1) ^ 9'h100 : found_code ^ 9'h100;
-                                    relative[10*(4*calc_phase + calc_slicer) +: 10] <=
-                                        10'($signed(code)) - 10'($signed(zero_data));
+                                    for (int n = 0; n < 8; n++)
+                                        if (n == 4*calc_phase + calc_slicer)
+                                            relative[10*n +: 10] <= 10'($signed(code)) - 10'($signed(zero_data));
                                     calc_step <= '0;
                                     if (calc_index == 3'd5) begin
                                         // the level sums stay readable once training is done
@@ -803,13 +867,16 @@ module elbrx_train (
                                     probe_code <= probe_code >> 1;
                                 end
                             endcase
+                            end
                         end else if (line_lost) begin
                             restore_presets();
                             if (restarts != '1)
                                 restarts <= restarts + 7'd1;
                             enter(WAIT, 1'b0);
                         end else if (pass_done) begin
-                            if (ordered == 2'b11 && !pinned) begin
+                            // the last update's sum lands one CKW after it
+                            if (summing != '0) begin
+                            end else if (ordered == 2'b11 && !pinned) begin
                                 midpoints  <= 1'b1;
                                 calc_step  <= '0;
                                 calc_index <= '0;
@@ -825,15 +892,17 @@ module elbrx_train (
                         end else if (elapsed >= {5'd0, settle}) begin
                             // one word a visit, once the error code of this level has settled
                             for (int p = 0; p < 2; p++)
-                                if (level_count[5*p +: 5] != '0 && visit_updates[7*p +: 7] != converge + AVERAGED) begin
-                                    estimate[10*(4*p + visit) +: 10] <= visit_moved[10*p +: 10];
-                                    updates[7*(4*p + visit) +: 7]    <= visit_updates[7*p +: 7] + 7'd1;
-                                    if (visit_updates[7*p +: 7] >= converge)
-                                        total[16*(4*p + visit) +: 16] <= total[16*(4*p + visit) +: 16]
-                                                                        + 16'($signed(visit_moved[10*p +: 10]));
-                                end
+                                if (visit_seen[p] && visit_updates[7*p +: 7] != converge + AVERAGED)
+                                    for (int l = 0; l < 4; l++)
+                                        if (visit == 2'(l)) begin
+                                            estimate[10*(4*p + l) +: 10] <= visit_moved[10*p +: 10];
+                                            updates[7*(4*p + l) +: 7]    <= visit_updates[7*p +: 7] + 7'd1;
+                                            if (visit_updates[7*p +: 7] >= converge)
+                                                summing[4*p + l] <= 1'b1;
+                                        end
                             visit   <= visit + 2'd1;
                             elapsed <= '0;
+                            sum_moved <= visit_moved;
                         end
 
                     default: ;
