@@ -53,7 +53,9 @@ def header(name=None, changes=None):
     changes replaces the corner's temp, vdd or parameters by name, for the
     crossings of the specification's ranges that no locked corner holds.
     """
-    if os.environ.get("SIGNOFF_HEADER") and not changes:
+    # signoff's header is its own corner's, so a deck of another corner is
+    # built from the locked corner
+    if os.environ.get("SIGNOFF_HEADER") and not changes and name in (None, current_corner()):
         return f'.include "{os.environ["SIGNOFF_HEADER"]}"\n'
     entry = corner(name or current_corner())
     values = {"temp": entry["temp"], "vdd": entry["vdd"], **entry["params"]}

@@ -94,11 +94,11 @@ def part(prefix, code, ref, cal, mismatch, drive):
             + f".nodeset v(x{prefix}sq.q)=0\n")
 
 
-def deck(title, parts, first_edge, control, clocked=True):
+def deck(title, parts, first_edge, control, clocked=True, corner=None):
     """Supplies, bias, clocks and the parts; without clocks the word and chop clocks are held low."""
     held = "Vckw clkw 0 0\nVchop chop 0 0\n"
     return (f"* {title}\n"
-            + spice.header()
+            + spice.header(corner)
             + spice.netlist(cells())
             + f'.include "{ROOT / "bench" / "logic_input.sp"}"\n'
             + "Vdd     vdd   0     {vdd}\n"

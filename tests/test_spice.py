@@ -150,3 +150,15 @@ def test_same_deck_is_not_run_again(monkeypatch, tmp_path):
     with pytest.raises(spice.SimulationError, match="Timestep too small"):
         spice.run_or_again("first", "first", tmp_path, "bursts")
     assert len(seen) == 1
+
+
+def test_header_of_another_corner_under_signoff(monkeypatch, tmp_path):
+    own = tmp_path / "header.sp"
+    own.write_text("* signoff's own header\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(own))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    assert str(own) in spice.header()
+    assert str(own) in spice.header("tt")
+    other = spice.header("ss")
+    assert str(own) not in other
+    assert "7nm_SS.pm" in other and ".temp 105" in other

@@ -58,7 +58,9 @@ class BlockError(RuntimeError):
 
 
 def vdd_of(corner):
-    return float(os.environ.get("SIGNOFF_VDD", spice.corner(corner)["vdd"]))
+    if corner == spice.current_corner() and os.environ.get("SIGNOFF_VDD"):
+        return float(os.environ["SIGNOFF_VDD"])
+    return float(spice.corner(corner)["vdd"])
 
 
 def cpu_seconds():
@@ -498,7 +500,7 @@ def squelch_parts():
     return parts
 
 
-def squelch_dc_deck(vdd):
+def squelch_dc_deck(vdd, corner=None):
     """Comparator input of every part against a DC differential at the pins, then against their common mode."""
     parts = [squelch_deck.part(name, code, ref, cal, SQUELCH_NOMINAL, held_drive(name))
              for name, ref, code, cal in squelch_parts()]
@@ -513,10 +515,10 @@ def squelch_dc_deck(vdd):
                + "let pincm = (v(r0padp)+v(r0padn))/2\n"
                + "wrdata common.txt pincm " + " ".join(f"z_{name}" for name in names) + "\n")
     return squelch_deck.deck("squelch comparator input", [sources, SWEEP_SOLVER + "\n"] + parts, 0.0, control,
-                             clocked=False)
+                             clocked=False, corner=corner)
 
 
-def squelch_ac_deck():
+def squelch_ac_deck(corner=None):
     """Pins to rectifier gates at zero input, and pins to comparator input with a DC differential held."""
     biased = (f"Vbsrcp bsrcp 0 dc {{0.45*vdd/0.7+{SQUELCH_BIAS / 2:g}}} ac 0.5\n"
               f"Vbsrcn bsrcn 0 dc {{0.45*vdd/0.7-{SQUELCH_BIAS / 2:g}}} ac 0.5 180\n"
@@ -528,10 +530,10 @@ def squelch_ac_deck():
                "let filter = (v(xbsq.outr)-v(xbsq.outm))/(v(bpadp)-v(bpadn))\n"
                "let gate_re = real(gate)\nlet gate_im = imag(gate)\nlet filter_mag = mag(filter)\n"
                "wrdata ac.txt gate_re gate_im filter_mag\n")
-    return squelch_deck.deck("squelch small signal", parts, 0.0, control, clocked=False)
+    return squelch_deck.deck("squelch small signal", parts, 0.0, control, clocked=False, corner=corner)
 
 
-def squelch_decision_deck(code, offsets, stop):
+def squelch_decision_deck(code, offsets, stop, corner=None):
     """Parts in calibration at one trim code, each with its own comparator offset, deciding at one word-clock edge.
 
     os_cmp shifts the comparator's threshold by exactly its value, so the
@@ -541,12 +543,12 @@ def squelch_decision_deck(code, offsets, stop):
              for index, offset in enumerate(offsets)]
     control = (f"tran 2p {stop:.6g} 0 {SQUELCH_STEP:g}p\n"
                + "wrdata decide.txt v(clkw) " + " ".join(f"v(d{index}out)" for index in range(len(offsets))) + "\n")
-    return squelch_deck.deck("squelch calibration decisions", parts, SQUELCH_EDGE, control)
+    return squelch_deck.deck("squelch calibration decisions", parts, SQUELCH_EDGE, control, corner=corner)
 
 
 def squelch_dc(folder, corner):
     vdd = vdd_of(corner)
-    spice.run(squelch_dc_deck(vdd), folder, "dc")
+    spice.run(squelch_dc_deck(vdd, corner), folder, "dc")
     sweep = spice.read_table(Path(folder) / "sweep.txt")
     common = spice.read_table(Path(folder) / "common.txt")
     return {"pins_v": sweep["pins"], "cm_v": common["pincm"],
@@ -555,7 +557,7 @@ def squelch_dc(folder, corner):
 
 
 def squelch_ac(folder, corner):
-    spice.run(squelch_ac_deck(), folder, "ac")
+    spice.run(squelch_ac_deck(corner), folder, "ac")
     table = spice.read_table(Path(folder) / "ac.txt")
     return {"frequency_hz": table["frequency"], "gate_re": table["gate_re"], "gate_im": table["gate_im"],
             "filter": table["filter_mag"]}
@@ -564,7 +566,7 @@ def squelch_ac(folder, corner):
 def squelch_decisions(folder, corner, code, offsets):
     """Decisions of the part in calibration at one trim code for each comparator offset (V)."""
     vdd = vdd_of(corner)
-    spice.run(squelch_decision_deck(code, offsets, SQUELCH_EDGE + 0.6e-9), folder, "decide")
+    spice.run(squelch_decision_deck(code, offsets, SQUELCH_EDGE + 0.6e-9, corner), folder, "decide")
     table = spice.read_table(Path(folder) / "decide.txt")
     sample = SQUELCH_EDGE + squelch_deck.CKW_PERIOD / 4
     result = {}
