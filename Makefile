@@ -5,9 +5,9 @@ PYTHON  := .venv/bin/python
 CORNER  ?= tt
 SIGNOFF := signoff
 
-.PHONY: all setup lane model offset test channel return-loss squelch deser-margin junction-cap signoff synth logic clean \
+.PHONY: all setup lane model offset test channel return-loss squelch deser-margin junction-cap signoff synth logic flow clean \
         margins margins-tables crossed crossed-ss-cold crossed-ff-hot crossed-ss-passives crossed-ff-passives \
-        plot-bathtub plot-training
+        plot-bathtub plot-training flow-fault
 
 all: lane
 
@@ -55,6 +55,7 @@ synth: setup
 logic: setup
 	$(PYTHON) bench/logic.py
 
+
 signoff: setup
 	$(SIGNOFF) run signoff/elbrx.toml
 
@@ -75,6 +76,20 @@ RUN ?= build/signoff/elbrx
 margins-tables: setup
 	$(PYTHON) bench/sweep.py wires_stated $(BENCHES) --from-run $(RUN)
 	$(PYTHON) bench/margins_table.py
+
+# the logic through the stock ORFS flow, about two CPU hours, and the planted
+# layout fault on a copy of the last commit through the same flow
+flow: setup
+	$(PYTHON) bench/flow.py --folder build/flow --record doc/results/flow.txt
+
+flow-fault: setup
+	rm -rf build/flow_fault
+	mkdir -p build/flow_fault/project
+	git archive HEAD | tar -x -C build/flow_fault/project
+	patch -d build/flow_fault/project -p1 < tests/faults/derate_cells_only.patch
+	$(CURDIR)/$(PYTHON) build/flow_fault/project/bench/flow.py --folder build/flow_fault/run \
+	    --commit "$$(git rev-parse --short HEAD) with tests/faults/derate_cells_only.patch" \
+	    --record doc/results/flow_fault.txt
 
 # crossings of the specification's ranges that the locked corners leave out
 crossed: crossed-ss-cold crossed-ff-hot crossed-ss-passives crossed-ff-passives

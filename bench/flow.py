@@ -1,0 +1,142 @@
+# ============================================================================
+# flow.py   the logic through ORFS, timed at the slow and fast corners
+# ============================================================================
+import argparse
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from elbrx import deck, flow_reports, pin_timing, spice
+
+ROOT    = spice.ROOT
+DECK    = ROOT / "bench" / "logic_clocks.sp"
+SCRIPT  = ROOT / "flow" / "run.sh"
+CORNERS = {"slow": "ss", "fast": "ff"}     # flow corner: slice corner whose transistors set its delays
+START   = 1e-9                              # dividers running, reset released at 0.375 ns
+RESULTS = Path("results") / "asap7" / "elbrx_logic" / "base"
+LOGS    = Path("logs") / "asap7" / "elbrx_logic" / "base"
+
+
+class FlowError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Transistor delays at the logic's pins
+# ----------------------------------------------------------------------------
+
+def pin_delays(flow_corner, folder):
+    corner = CORNERS[flow_corner]
+    run = Path(folder) / f"clocks_{corner}"
+    spice.run(deck.prepared(DECK, corner), run, name="logic_clocks")
+    delays = pin_timing.pin_timing(spice.read_table(run / "logic_clocks.txt"), START)
+    return flow_corner, delays
+
+
+def write_delays(path, delays):
+    lines = ["# divider and deserialiser output delays at the logic's pins, ps, from bench/logic_clocks.sp"]
+    for flow_corner, values in delays.items():
+        for name, value in values.items():
+            lines.append(f"set {name}({flow_corner}) {value:.2f}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# ----------------------------------------------------------------------------
+# Flow and reports
+# ----------------------------------------------------------------------------
+
+def run_flow(work, delays_file):
+    log = Path(work) / "flow.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(["bash", str(SCRIPT), str(work), str(delays_file)], stdout=stream,
+                              stderr=subprocess.STDOUT, env=dict(os.environ, NUM_CORES=os.environ.get("NUM_CORES", "2")))
+    if done.returncode != 0:
+        tail = log.read_text().splitlines()[-15:]
+        raise FlowError(f"flow/run.sh failed ({done.returncode}); last lines of {log}:\n" + "\n".join(tail))
+
+
+def read_text(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FlowError(f"{path} was not written")
+    return path.read_text()
+
+
+def git_commit():
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True)
+    if done.returncode != 0:
+        return "an unknown commit"
+    return done.stdout.strip() + (" with local changes" if dirty.stdout.strip() else "")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="the logic through ORFS, timed at the slow and fast corners")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "flow")))
+    parser.add_argument("--record", help="also write the figures to this file")
+    parser.add_argument("--commit", help="the commit to name in the record (default: this tree's)")
+    arguments = parser.parse_args()
+    work = Path(arguments.folder).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    figures = []
+
+    def say(line):
+        print(line, flush=True)
+        figures.append(line)
+
+    spent = spice.cpu_seconds()
+
+    # ---- delays at both corners, side by side
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        delays = dict(pool.map(lambda name: pin_delays(name, work), CORNERS))
+    for flow_corner, values in delays.items():
+        say(f"# {flow_corner} ({CORNERS[flow_corner]} transistors): CKW {values['ckw_delay_min']:.1f} to "
+            f"{values['ckw_delay_max']:.1f} ps after CK2G, deserialiser outputs {values['data_delay_min']:.1f} to "
+            f"{values['data_delay_max']:.1f} ps after CK2G, slews {values['clock_slew']:.1f} ps (clocks) and "
+            f"{values['data_slew']:.1f} ps (data)")
+    delays_file = work / "delays.tcl"
+    write_delays(delays_file, delays)
+
+    # ---- flow
+    run_flow(work, delays_file)
+    routed = flow_reports.route_violations(read_text(work / LOGS / "5_2_route.log"))
+    timing = {}
+    for flow_corner in CORNERS:
+        log = read_text(work / LOGS / f"timing_{flow_corner}.log")
+        sdc = read_text(work / f"timing_{flow_corner}.sdc")
+        timing[flow_corner] = dict(flow_reports.timing_figures(log), derate_pct=flow_reports.derate_pct(sdc),
+                                   power_w=flow_reports.total_power(log), area=flow_reports.design_area(log))
+
+    electrical = sum(int(values[name]) for values in timing.values()
+                     for name in ("slew_violations", "capacitance_violations", "fanout_violations"))
+    area, utilisation = timing["slow"]["area"]
+    say(f"# routing and antenna violations {routed}, slew, capacitance and fanout violations {electrical} "
+        f"(both corners)")
+    say(f"# area {area:.1f} um2 at {utilisation:.1f}% utilisation; power (vectorless) "
+        f"{1e3 * timing['slow']['power_w']:.3f} mW slow, {1e3 * timing['fast']['power_w']:.3f} mW fast")
+    say(f"# CPU s {spice.cpu_seconds() - spent:.0f} (this process and every process it waited for)")
+    say(f"violations = {routed + electrical}")
+    say(f"derate_pct = {min(values['derate_pct'] for values in timing.values()):.2f}")
+    for flow_corner in CORNERS:
+        say(f"setup_slack_{flow_corner}_ps = {timing[flow_corner]['setup_slack_ps']:.2f}")
+        say(f"hold_slack_{flow_corner}_ps = {timing[flow_corner]['hold_slack_ps']:.2f}")
+    say(f"area_um2 = {area:.1f}")
+    say(f"power_slow_mw = {1e3 * timing['slow']['power_w']:.4f}")
+    say(f"power_fast_mw = {1e3 * timing['fast']['power_w']:.4f}")
+
+    if arguments.record:
+        lines = [f"# generated by bench/flow.py on commit {arguments.commit or git_commit()}, folder {work}", *figures]
+        Path(arguments.record).write_text("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (FlowError, flow_reports.FlowReportError, pin_timing.PinTimingError, spice.SimulationError) as error:
+        print(f"flow bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,100 @@
+# ============================================================================
+# flow_reports.py   figures read from the logic's flow and timing logs
+# ============================================================================
+import re
+
+FIGURE = re.compile(r"^figure\s+(\w+)\s+(\S+)\s*$", re.MULTILINE)
+ROUTE_VIOLATIONS = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)")
+ANTENNA_VIOLATIONS = re.compile(r"Found (\d+) net violations")
+AREA = re.compile(r"^Design area ([0-9.]+) um\^2 ([0-9.]+)% utilization", re.MULTILINE)
+POWER = re.compile(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+100", re.MULTILINE)
+TIMING_FIGURES = ("setup_slack_ps", "hold_slack_ps", "setup_violations", "hold_violations",
+                  "slew_violations", "capacitance_violations", "fanout_violations")
+DERATE_WORDS = ("early", "late", "cell_delay", "net_delay", "cell_check", "clock", "data", "rise", "fall")
+
+
+class FlowReportError(ValueError):
+    pass
+
+
+def route_violations(log):
+    """Violations left by the detailed router's last iteration and by its antenna check."""
+    routed = ROUTE_VIOLATIONS.findall(log)
+    antennas = ANTENNA_VIOLATIONS.findall(log)
+    if not routed:
+        raise FlowReportError("the detailed route log reports no violation count")
+    if not antennas:
+        raise FlowReportError("the detailed route log reports no antenna check")
+    return int(routed[-1]) + int(antennas[-1])
+
+
+def timing_figures(log):
+    """The timing script's figure lines, each exactly once; slack in ps."""
+    found = {}
+    for name, value in FIGURE.findall(log):
+        if name in found:
+            raise FlowReportError(f"figure {name} printed twice")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise FlowReportError(f"figure {name} is not a number: {value!r}") from None
+    missing = [name for name in TIMING_FIGURES if name not in found]
+    if missing:
+        raise FlowReportError(f"timing log lacks {', '.join(missing)}")
+    return found
+
+
+def design_area(log):
+    areas = AREA.findall(log)
+    if not areas:
+        raise FlowReportError("timing log has no design area")
+    area, utilisation = areas[-1]
+    return float(area), float(utilisation)
+
+
+def total_power(log):
+    """Total power in W of report_power's last table."""
+    totals = POWER.findall(log)
+    if not totals:
+        raise FlowReportError("timing log has no power report")
+    return float(totals[-1][3])
+
+
+def derate_pct(sdc):
+    """Smallest on-chip variation derate in percent over every delay that a derate must cover.
+
+    sdc is what the timing session wrote back with write_sdc, so it holds the
+    derates as applied. Every cell and net delay, early and late, on clock and
+    data paths, rising and falling, must carry one; a combination with none
+    counts 0, and an early factor above 1 or a late one below 1 counts negative.
+    """
+    least = {}
+    for line in sdc.splitlines():
+        words = line.split()
+        if not words or words[0] != "set_timing_derate":
+            continue
+        options, value = words[1:-1], words[-1]
+        try:
+            factor = float(value)
+        except ValueError:
+            raise FlowReportError(f"unparsed derate: {line.strip()}") from None
+        unknown = set(options) - {f"-{word}" for word in DERATE_WORDS}
+        if unknown:
+            raise FlowReportError(f"unparsed derate option {sorted(unknown)[0]}: {line.strip()}")
+        timings = [word for word in ("early", "late") if f"-{word}" in options]
+        if len(timings) != 1:
+            raise FlowReportError(f"derate names neither or both of -early and -late: {line.strip()}")
+        if "-cell_check" in options:
+            continue
+        kinds = [word for word in ("cell_delay", "net_delay") if f"-{word}" in options] or ["cell_delay", "net_delay"]
+        paths = [word for word in ("clock", "data") if f"-{word}" in options] or ["clock", "data"]
+        edges = [word for word in ("rise", "fall") if f"-{word}" in options] or ["rise", "fall"]
+        margin = 1 - factor if timings[0] == "early" else factor - 1
+        for kind in kinds:
+            for path in paths:
+                for edge in edges:
+                    key = (timings[0], kind, path, edge)
+                    least[key] = min(least.get(key, margin), margin)
+    needed = [(timing, kind, path, edge) for timing in ("early", "late") for kind in ("cell_delay", "net_delay")
+              for path in ("clock", "data") for edge in ("rise", "fall")]
+    return 100 * min(least.get(key, 0.0) for key in needed)

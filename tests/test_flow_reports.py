@@ -1,0 +1,105 @@
+# ============================================================================
+# test_flow_reports.py   figures read from the logic's flow logs
+# ============================================================================
+import pytest
+
+from elbrx import flow_reports
+
+ROUTE_LOG = """[INFO DRT-0195] Start 0th optimization iteration.
+[INFO DRT-0199]   Number of violations = 12.
+[INFO DRT-0195] Start 1st optimization iteration.
+[INFO DRT-0199]   Number of violations = {final}.
+[INFO ANT-0002] Found {antennas} net violations.
+"""
+
+TIMING_LOG = """figure setup_slack_ps 41.25
+figure hold_slack_ps 3.5
+figure setup_violations 0
+figure hold_violations 0
+figure slew_violations 0
+figure capacitance_violations 2
+figure fanout_violations 0
+Group                  Internal  Switching    Leakage      Total
+                          Power      Power      Power      Power (Watts)
+----------------------------------------------------------------
+Total                  1.20e-03   3.00e-04   5.00e-06   1.505e-03 100.0%
+Design area 1234.5 um^2 42.0% utilization.
+"""
+
+
+def test_route_violations_take_the_last_iteration_and_antennas():
+    assert flow_reports.route_violations(ROUTE_LOG.format(final=0, antennas=0)) == 0
+    assert flow_reports.route_violations(ROUTE_LOG.format(final=3, antennas=0)) == 3
+    assert flow_reports.route_violations(ROUTE_LOG.format(final=0, antennas=2)) == 2
+
+
+@pytest.mark.parametrize("log", ["", "[INFO ANT-0002] Found 0 net violations.\n",
+                                 "[INFO DRT-0199]   Number of violations = 0.\n"])
+def test_route_log_without_counts_fails(log):
+    with pytest.raises(flow_reports.FlowReportError):
+        flow_reports.route_violations(log)
+
+
+def test_timing_figures():
+    found = flow_reports.timing_figures(TIMING_LOG)
+    assert found["setup_slack_ps"] == 41.25
+    assert found["hold_slack_ps"] == 3.5
+    assert found["capacitance_violations"] == 2
+
+
+def test_timing_figure_missing_twice_or_garbled_fails():
+    with pytest.raises(flow_reports.FlowReportError, match="hold_slack_ps"):
+        flow_reports.timing_figures(TIMING_LOG.replace("figure hold_slack_ps 3.5\n", ""))
+    with pytest.raises(flow_reports.FlowReportError, match="twice"):
+        flow_reports.timing_figures(TIMING_LOG + "figure hold_slack_ps 2.0\n")
+    with pytest.raises(flow_reports.FlowReportError, match="not a number"):
+        flow_reports.timing_figures(TIMING_LOG.replace("3.5", "INF?"))
+
+
+def test_area_and_power():
+    assert flow_reports.design_area(TIMING_LOG) == (1234.5, 42.0)
+    assert flow_reports.total_power(TIMING_LOG) == pytest.approx(1.505e-3)
+    with pytest.raises(flow_reports.FlowReportError):
+        flow_reports.design_area("no area here\n")
+    with pytest.raises(flow_reports.FlowReportError):
+        flow_reports.total_power("no power here\n")
+
+
+def test_derate_of_early_and_late():
+    sdc = "set_timing_derate -early 0.9500\nset_timing_derate -late 1.0500\n"
+    assert flow_reports.derate_pct(sdc) == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("early, late, least", [(0.97, 1.05, 3.0), (0.95, 1.03, 3.0)])
+def test_smaller_derate_wins_in_either_order(early, late, least):
+    sdc = f"set_timing_derate -early {early}\nset_timing_derate -late {late}\n"
+    assert flow_reports.derate_pct(sdc) == pytest.approx(least)
+
+
+def test_derate_on_cells_alone_counts_none():
+    sdc = "set_timing_derate -cell_delay -early 0.9500\nset_timing_derate -cell_delay -late 1.0500\n"
+    assert flow_reports.derate_pct(sdc) == 0.0
+
+
+def test_derate_by_kind_and_path():
+    sdc = """set_timing_derate -cell_delay -early 0.9500
+set_timing_derate -net_delay -early 0.9000
+set_timing_derate -cell_delay -late -clock 1.0800
+set_timing_derate -cell_delay -late -data 1.0600
+set_timing_derate -net_delay -late 1.0500
+set_timing_derate -cell_check -late 1.0100
+"""
+    assert flow_reports.derate_pct(sdc) == pytest.approx(5.0)
+    assert flow_reports.derate_pct(sdc.replace("-late -data 1.0600", "-late -data -rise 1.0600")) == 0.0
+
+
+def test_derate_with_wrong_sense_is_negative():
+    sdc = "set_timing_derate -early 1.0200\nset_timing_derate -late 1.0500\n"
+    assert flow_reports.derate_pct(sdc) == pytest.approx(-2.0)
+
+
+@pytest.mark.parametrize("line", ["set_timing_derate -early x0.95", "set_timing_derate -early -bogus 0.95",
+                                  "set_timing_derate 0.95"])
+def test_garbled_derate_fails(line):
+    with pytest.raises(flow_reports.FlowReportError):
+        flow_reports.derate_pct(line + "\n")
