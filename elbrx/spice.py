@@ -6,6 +6,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 import tomllib
 from pathlib import Path
 
@@ -95,10 +96,11 @@ def spiceinit_folder():
     text = f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n"
     path = folder / ".spiceinit"
 
-    # Runs start side by side, so the file is replaced whole and only when it changes:
-    # a run that read it half-written would start without the kit's model.
+    # Runs start side by side, from processes and threads, so the file is replaced whole
+    # and only when it changes: a run that read it half-written would start without the
+    # kit's model.
     if not path.is_file() or path.read_text() != text:
-        partial = folder / f".spiceinit.{os.getpid()}"
+        partial = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
         partial.write_text(text)
         partial.replace(path)
     return str(folder)

@@ -162,3 +162,16 @@ def test_header_of_another_corner_under_signoff(monkeypatch, tmp_path):
     other = spice.header("ss")
     assert str(own) not in other
     assert "7nm_SS.pm" in other and ".temp 105" in other
+
+
+def test_spiceinit_from_threads_side_by_side(monkeypatch, tmp_path):
+    from concurrent.futures import ThreadPoolExecutor
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    monkeypatch.setattr(spice, "ROOT", tmp_path)
+    made = tmp_path / "build" / "spiceinit" / ".spiceinit"
+    for _ in range(20):
+        made.unlink(missing_ok=True)
+        with ThreadPoolExecutor(max_workers=8) as pool:
+            folders = list(pool.map(lambda _: spice.spiceinit_folder(), range(16)))
+        assert set(folders) == {str(made.parent)}
+        assert "bsimcmg.osdi" in made.read_text()
