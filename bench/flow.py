@@ -37,6 +37,21 @@ def pin_delays(flow_corner, folder):
     return flow_corner, delays
 
 
+def read_delays(path):
+    """The delays that write_delays wrote, as {flow corner: {name: ps}}."""
+    found = {}
+    for line in read_text(path).splitlines():
+        if line.startswith("#") or not line.strip():
+            continue
+        words = line.replace("(", " ").replace(")", " ").split()
+        if len(words) != 4 or words[0] != "set" or words[2] not in CORNERS:
+            raise FlowError(f"unparsed line in {path}: {line}")
+        found.setdefault(words[2], {})[words[1]] = float(words[3])
+    if set(found) != set(CORNERS):
+        raise FlowError(f"{path} lacks a corner")
+    return found
+
+
 def write_delays(path, delays):
     lines = ["# divider and deserialiser output delays at the logic's pins, ps, from bench/logic_clocks.sp"]
     for flow_corner, values in delays.items():
@@ -80,6 +95,8 @@ def main():
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "flow")))
     parser.add_argument("--record", help="also write the figures to this file")
     parser.add_argument("--commit", help="the commit to name in the record (default: this tree's)")
+    parser.add_argument("--reports-only", action="store_true",
+                        help="read the reports of a flow already run in the folder, running nothing")
     arguments = parser.parse_args()
     work = Path(arguments.folder).resolve()
     work.mkdir(parents=True, exist_ok=True)
@@ -92,18 +109,21 @@ def main():
     spent = spice.cpu_seconds()
 
     # ---- delays at both corners, side by side
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        delays = dict(pool.map(lambda name: pin_delays(name, work), CORNERS))
+    delays_file = work / "delays.tcl"
+    if arguments.reports_only:
+        delays = read_delays(delays_file)
+    else:
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            delays = dict(pool.map(lambda name: pin_delays(name, work), CORNERS))
     for flow_corner, values in delays.items():
         say(f"# {flow_corner} ({CORNERS[flow_corner]} transistors): CKW {values['ckw_delay_min']:.1f} to "
             f"{values['ckw_delay_max']:.1f} ps after CK2G, deserialiser outputs {values['data_delay_min']:.1f} to "
             f"{values['data_delay_max']:.1f} ps after CK2G, slews {values['clock_slew']:.1f} ps (clocks) and "
             f"{values['data_slew']:.1f} ps (data)")
-    delays_file = work / "delays.tcl"
-    write_delays(delays_file, delays)
-
     # ---- flow
-    run_flow(work, delays_file)
+    if not arguments.reports_only:
+        write_delays(delays_file, delays)
+        run_flow(work, delays_file)
     routed = flow_reports.route_violations(read_text(work / LOGS / "5_2_route.log"))
     timing = {}
     for flow_corner in CORNERS:
@@ -119,7 +139,10 @@ def main():
         f"(both corners)")
     say(f"# area {area:.1f} um2 at {utilisation:.1f}% utilisation; power (vectorless) "
         f"{1e3 * timing['slow']['power_w']:.3f} mW slow, {1e3 * timing['fast']['power_w']:.3f} mW fast")
-    say(f"# CPU s {spice.cpu_seconds() - spent:.0f} (this process and every process it waited for)")
+    if arguments.reports_only:
+        say("# figures read from the reports of a finished flow, which ran nothing again")
+    else:
+        say(f"# CPU s {spice.cpu_seconds() - spent:.0f} (this process and every process it waited for)")
     say(f"violations = {routed + electrical}")
     say(f"derate_pct = {min(values['derate_pct'] for values in timing.values()):.2f}")
     for flow_corner in CORNERS:

@@ -6,8 +6,8 @@ current_design elbrx_logic
 
 # ---- simulated delays at the logic's pins
 # ELBRX_DELAYS holds each corner's divider delay and deserialiser output
-# delays from the transistor clock deck. ELBRX_CORNER picks one corner for
-# sign-off timing; without it the flow, which loads both libraries in one
+# delays from the transistor clock deck. ELBRX_CORNER picks one corner for a
+# timing session. Without it the flow, which loads both libraries in one
 # session, takes the earliest and latest of both.
 source $::env(ELBRX_DELAYS)
 if {[info exists ::env(ELBRX_CORNER)]} {
@@ -56,7 +56,7 @@ set_input_transition [elbrx_most data_slew] $data_ports
 
 # ---- squelch decision
 # The comparator is clocked by CKW itself, so its output may change at the
-# edge; the decision is taken within half a period.
+# edge, and its decision is taken within half a period.
 set_input_delay -clock CKW -min 0    [get_ports sq_active]
 set_input_delay -clock CKW -max 1000 [get_ports sq_active]
 set_input_transition [elbrx_most data_slew] [get_ports sq_active]

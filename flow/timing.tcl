@@ -29,8 +29,11 @@ report_checks -path_delay max -group_path_count 3 -digits 2 > $::env(ELBRX_REPOR
 report_checks -path_delay min -group_path_count 3 -digits 2 > $::env(ELBRX_REPORTS)/hold_$corner.rpt
 
 # ---- figures
-puts "figure setup_slack_ps [sta::worst_slack_cmd max]"
-puts "figure hold_slack_ps [sta::worst_slack_cmd min]"
+# OpenSTA's slack is in seconds. The fanout count needs the checker that
+# report_check_types sets up, and crashes without it.
+report_check_types -max_slew -max_capacitance -max_fanout -violators > $::env(ELBRX_REPORTS)/checks_$corner.rpt
+puts "figure setup_slack_ps [expr {1e12 * [sta::worst_slack_cmd max]}]"
+puts "figure hold_slack_ps [expr {1e12 * [sta::worst_slack_cmd min]}]"
 puts "figure setup_violations [sta::endpoint_violation_count max]"
 puts "figure hold_violations [sta::endpoint_violation_count min]"
 puts "figure slew_violations [sta::max_slew_violation_count]"
