@@ -235,6 +235,8 @@ The lane was not first closed on behavioural stand-ins. Each block was brought u
 
    In the CI run on commit 2e015fe (fresh clone, every bench sharing the 8 cores) the lane took 921, 906 and 1003 CPU s at tt, ss and ff, of which the transistor deck took 793, 761 and 855 and the block simulations and model 122 to 142. In the CI run on commit 45051e5 it took 1122, 1053 and 1198 CPU s, with the transistor deck at 927, 858 and 991 and the block simulations and model at 186 to 200, on the same lane figures; every other bench also took 6% to 44% more there. The lane stays over its hold of 15 CPU minutes a corner at every corner in CI, by 2% to 33%, and its transistor deck over its 11 minutes by 15% to 50%. The three attempts above, the shorter lead and trail, the 1.5 ps step and the 2 and 3 ps steps, each weakened a figure or saved nothing and were not kept. Not tried: sharing the block simulations, which the lane, model and offset benches each repeat at every corner (120 to 200 CPU s each), between the benches of one corner. In the CI run on commit c4c12dd, with the faster slicer of note 10.6, it took 1050, 955 and 1124 CPU s, with the transistor deck at 884, 790 and 953, and 1034 CPU s at ss with doubled wire loads, whose run now finishes. The next CI run, on commit 348919d with the same netlists and benches, took 853, 793 and 896 CPU s, with the transistor deck at 707, 646 and 739, and 792 at ss with doubled loads, within the hold, on a less loaded machine. The hold is therefore met or missed by the machine's load, and stays open.
 
+   In the CI run on commit d86bb71, with two runs of the logic's flow of four and six threads on the same machine, it took 1138, 1049 and 1211 CPU s at tt, ss and ff, the transistor deck 943, 858 and 1001.
+
 7 Model
 =======
 
@@ -350,6 +352,21 @@ The model's parameters come from block simulations that each bench makes at its 
 8.11 Front-end trim stepped back and forth on data
    With the slicer of note 10.6, the model bench at ss with every wire load doubled trained three of its four parts, but part 1 ended with the front-end fail bit set and ``fe_trim`` restored to its default (status 0x802a). A trace of the training state in Icarus showed the data passes moving the trim from 0 to 7, then to 8, back to 7, and out of passes: the centre of the inner levels read more than half a step away at either code. Each pass takes its quantiles over an eye that the doubled loads close to 45 mV on the model, which likely makes them move by more than the step between passes; that cause was not confirmed by a run. A one-code move that undoes the one before now ends the search with the trim kept, as the centre then lies between the two codes. Part 1 then trained in 12.0 µs with its thresholds within 3.55 mV (the same trace, after the change). The cocotb case ``front_end_trim_step_set_low`` sets ``FE_STEP`` to 80% of the part's step and an offset of 6.9 steps, so the passes go 0, −8, −6, −7 and would go back up: it trains with the trim at −7, and failed to train on the logic before the change.
 
+8.12 Calculation path four periods long at the slow corner
+   The logic's first pass through the stock flow on asap7 (synthesis at the slow corner, 0.63 V and 100 °C, timed at floorplan on the slow libraries) left 968 endpoints failing setup, the worst by 4101 ps against the 2000 ps CKW period. The path ran from the calculation's step and index registers through the level sums, the curve's 33-point lookup, its 15 × 11 bit interpolation and the accumulator's comparison to the relative codes, about 150 cells long. The curve's input, its lookup and its interpolation are now registered in turn, and each calculation step waits three CKW for ``curve_out``, so a training takes about 1.2 µs longer (13.2 µs against 12.0 µs at every corner, worst of four parts, model bench of the CI run on commit d86bb71 against that on c4c12dd). The arithmetic and its results are unchanged, and the 34 cases of the logic bench pass.
+
+8.13 Level update paths past the period
+   The same run failed the level sums by 1054 ps and the estimates by 270 ps on paths from ``visit``: the visited level selected the symbols first, and two popcounts, a comparison, the step and its clamp followed, with the sum's 16-bit addition behind them. The votes are now counted for every level at once, so ``visit`` only selects at the end, and each sum is added one CKW after its estimate, the pass end waiting for the last one. Indexed writes into the estimates, counts and relative codes became one comparison a slot.
+
+8.14 Register block synthesised to shifters
+   The curve's writes and reads used part-selects at an address-derived offset, which Yosys builds as shifters across the whole 462-bit curve: the register block was 9,396 of 28,201 generic cells. One comparison a word took it to 3,057 and the logic to 24,069 cells with the changes of notes 8.12 to 8.15 (``make synth``), and cut the paths from ``paddr`` that failed by 612 ps.
+
+8.15 Hand-off from CK2G to CKW
+   The CK2G flops took their reset from the CKW domain, with 395 ps of negative recovery slack to 170 flops behind a 2,244-pin reset net, and the word's hold register was loaded on the first rising CK2G edge after a change of a CKW toggle. After the clock tree that enable failed setup by 91 to 129 ps, as it crossed from CKW with the divider's 117 ps and the larger CKW tree against it, and the hold register, changing a flop's delay after the CK2G edge that CKW follows, needed about 180 ps of hold buffers on 96 paths. The CK2G side now has no reset: CK2G runs through the logic's reset, so its flops are known long before the release. Four stages shift on rising CK2G and the hold register copies them on every falling edge, so it changes a quarter period either side of the CKW edge that samples it, and nothing crosses from CKW. The word now holds the four CK2G samples before the CKW edge, 1 ns sooner than before; the training loop and the PRBS checker take any alignment. With the changes of notes 8.12 to 8.16 the trained thresholds lie within 1.62, 2.91 and 3.52 mV of their midpoints at tt, ss and ff against 2.85, 3.03 and 2.65 mV before (same runs as note 8.12); which change moved them was not investigated.
+
+8.16 PRBS error count past the period
+   After note 8.15 the error counter failed setup by about 1 ps at the slow corner after the clock tree (the flow's own timing with its 10 ps margin), through the expected-bit recurrence, a 32-bit popcount and the 32-bit addition. The count is added one CKW after its word.
+
 9 Offset bench
 ==============
 
@@ -420,4 +437,16 @@ The model's parameters come from block simulations that each bench makes at its 
 
 10.8 Time step collapsed at decisions near a threshold
    After note 10.6, ngspice stopped some runs with "Timestep too small" at a decision close to a threshold: 8 threshold runs of the offset bench at ff (each at the clock pin, shortly after the clock edge, at the 3 ps largest step of note 9.1), one at ff with doubled loads, and the squelch bench's burst run of seed 2 at ff with 105 °C and 0.665 V and at ff with high passives, each at the first comparator decision after a burst, 67.0 ns into the run. A 180 fF capacitor on the bias reference that ngspice named left the squelch run stopping at the same instant, and a truncation-error tolerance of 1 stopped the second squelch deck earlier instead. Run alone, the two failed threshold decks that were tried ran to their end at a 1 ps largest step (the one at doubled loads also at 2 ps, with ``method=gear`` or without the ``gminfactor`` option), and both squelch decks at a 5 ps step, in 55 CPU s each; ``method=gear`` stopped the squelch decks sooner. ``elbrx.spice.run_or_again`` now runs such a deck once more with the gentler setting, the threshold runs at 1 ps and the burst runs at half their step, keeps both logs and says so in the bench's output. Any other failure, or a second collapse, still stops the bench. The offset bench at ff then gave a residual of 2.06 mV with 8 second runs in 350 CPU s (``signoff sim ... offset --corner ff``). The cause inside ngspice was not found. The sweep of ``make margins`` stopped on the offset bench's failed line itself, because its reason held an equals sign (ngspice's "time = ...") and was read as figures; a line is now figures only when it starts with a name and an equals sign (``tests/test_sweep.py``).
+
+11 Logic flow
+=============
+
+11.1 Stock flow too long for CI
+   The plan's CPU table holds the logic's flow to 15 CPU minutes and its planted fault, which runs it again, to what is left of 38. On this machine the stock ORFS flow on the logic (about 24,000 cells on asap7 after synthesis and repair) took far longer. In a first run on the logic before the indexed writes of note 8.13 and the count of note 8.16, with four threads, synthesis took 105 CPU s, floorplan 87, global and pin placement 277, repair and detailed placement 205, the clock tree and its repair 397, global routing 1279 (of which the router's pin access took 210 s of wall time), and the detailed router's own pin access 939 CPU s, its first pass 3051 CPU s (6,088 violations) and its second 3065 CPU s (840 violations), where the run was stopped. The router's passes cover the whole die until few violations are left. The run of ``make flow`` on commit ec24212 with six threads, on a machine shared with a CI run for its first hour, took 9,664 CPU s (161 minutes) in all: synthesis 163, floorplan 103, placement 692, the clock tree and its repair 281, global routing 1,031 and the detailed router 7,153. Of the router's time its pin access took 587 CPU s, its first three passes 2,072, 2,180 and 1,357 down to 5,566, 668 and 473 violations, and the passes after them under 600 in all down to none. The final report with extraction took 216. With the flow and its fault, CI would need about 320 CPU minutes more than its 159, against its hold of 200. The flow bench therefore runs outside CI as ``make flow``, whose figures are kept in ``doc/results/flow.txt``, and the layout fault as ``make flow-fault``; the six flow rows and the fault stay in ``signoff/pending``. Fewer cells would shorten it most: the logic's flops alone are about 2,200 with their reset inverters.
+
+11.2 Decks of another corner built with signoff's header
+   ``spice.header(corner)`` returned signoff's own header whenever one was set, whatever corner was asked for, so the flow bench's clock decks at ss and ff would have run at the bench's corner under signoff. The squelch block simulations called it with no corner, so outside signoff they ran at tt whatever corner the model was built for (seen as "squelch.on_delay_s is not finite" in the bathtub's generator at ss). A deck of another corner is now built from the locked corner, and the squelch decks take their corner (``tests/test_spice.py``).
+
+11.3 Kit set-up file replaced under a running thread
+   The flow bench starts its two clock decks from two threads of one process, and both wrote the kit's ``.spiceinit`` through a partial file named by the process, so one thread's replace removed the other's partial file and the bench stopped. The partial file is now named by process and thread (``tests/test_spice.py``).
 

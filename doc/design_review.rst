@@ -99,7 +99,7 @@ The plan was read against the specification by reviewers who had no part in it, 
      - CKW is made from CK2G by a transistor divide-by-four and reaches the logic later than CK2G, so a CK2G flip-flop's output can be captured by the wrong CKW edge while a flow that treats the clocks as aligned reports positive hold slack.
      - high
      - CKW is constrained as a clock generated from CK2G, with the divider's simulated minimum and maximum delay at each corner, and the deserialiser's input delays come from the same simulations.
-     - Not built yet (the logic's flow).
+     - ``flow/elbrx_logic.sdc`` creates CKW as a clock generated from CK2G with the divider's delay at the logic's pins as its source latency, and gives the deserialiser outputs their input delays, both from ``bench/logic_clocks.sp`` at ss and ff, which ``bench/flow.py`` runs before the flow. Each corner is timed in a session of its own (``flow/timing.tcl``). The hand-off to CKW is a copy on the falling CK2G edge (design note 8.15). ``make flow`` runs it outside CI (design note 11.1), with the figures in ``doc/results/flow.txt``. In a report from CK2G to CKW made on that routed layout with the set-up of ``flow/timing.tcl``, the paths keep 129.0 ps of hold and 222.1 ps of setup at the slow corner and 163.1 and 249.8 ps at the fast one.
    * - R5
      - The DAC current enters after the slicer's input pair, so the code for a voltage follows the pair's compression. A midpoint taken in codes between levels of 67 and 200 mV with 5% cubic compression lands 2.4 mV from the true midpoint, which breaks the 6 mV budget.
      - high

@@ -35,18 +35,11 @@ The row is met at tt (23.0) and ff (29.0) and missed at ss, where the estimate i
 3 Runs
 ======
 
-The model columns come from the model bench run once at each corner and wire scale on commit 9c0e126, with schematic block simulations:
-
-- ``signoff sim signoff/elbrx.toml model --corner C --out build/budget_C`` for C = tt, ss and ff
-- ``signoff sim signoff/elbrx.toml model --corner C --at wire_scale=2.0 --out build/budget_C_doubled``
-
-Each took 157 to 180 CPU seconds as the bench's own line counts it. Their eye, noise, jitter, error rate and threshold figures are those of the runs behind ``doc/margins.rst`` to the last printed digit.
-
-The lane bench was not run again, because it takes about 15 CPU minutes a corner. Its 1x figures and the offset bench's 1x figures come from the CI run of ``signoff run signoff/elbrx.toml`` on a fresh clone of commit c4c12dd, the run behind the results table of ``README.md`` (``doc/results/wires_stated.csv``). Their 2x figures come from ``make margins`` on commit dbc5c2d (``doc/results/wires_doubled.csv``). Section 3 of ``doc/margins.rst`` describes both files. The table below names the source of each bench's column.
+The 1x columns come from the CI run of ``signoff run signoff/elbrx.toml`` on a fresh clone of commit d86bb71, the run behind the results table of ``README.md``: its model, lane and offset logs were copied to ``build/ci_d86bb71`` for the generator. The 2x model columns come from the model bench run once at each corner with every wire load doubled on commit 9c0e126, with schematic block simulations (``signoff sim signoff/elbrx.toml model --corner C --at wire_scale=2.0 --out build/budget_C_doubled``). Each took 157 to 180 CPU seconds as the bench's own line counts it. Their eye, noise, jitter and error-rate figures do not depend on the logic. Their threshold figures come from the logic before design notes 8.12 to 8.16, which moved the 1x thresholds by up to 1.2 mV. The lane's 2x figure at ss comes from the CI run's stretch row, and the other 2x lane and offset figures from ``make margins`` on commit dbc5c2d (``doc/results/wires_doubled.csv``). Section 3 of ``doc/margins.rst`` describes that file. The table below names the source of each bench's column.
 
 .. include:: link_budget_runs.rst
 
 Both tables are written by ``bench/link_budget.py``, which reads the model, lane and offset logs of every run folder given to it (``spec/BENCH/CORNER/command.log``) and takes a bench's column from ``doc/results`` only where no folder holds its log. A figure that is missing or does not read as a number stops it with the name of the figure and the file. The tables above were made with::
 
-    .venv/bin/python bench/link_budget.py build/budget_tt build/budget_ss build/budget_ff \
+    .venv/bin/python bench/link_budget.py build/ci_d86bb71 \
         build/budget_tt_doubled build/budget_ss_doubled build/budget_ff_doubled

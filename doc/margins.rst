@@ -33,6 +33,6 @@ The decks at the two passive crossings ran through the project's runner (design 
 3 Runs
 ======
 
-The 1x figures of the lane, return loss, squelch, offset, model, deserialiser and logic benches come from the CI run of ``signoff run signoff/elbrx.toml`` on a fresh clone of commit c4c12dd (``doc/results/wires_stated.csv``, collected with ``bench/sweep.py --from-run``). The two timing decks at 1x come from ``make margins`` (``wires_stated_decks.csv``), and every 2x figure from the same ``make margins`` (``wires_doubled.csv``), both on commit dbc5c2d, schematic. The sweep that ran them stopped on reading the offset bench's failed line at ff, which the sweep's parser then mended to keep (commit c4c12dd); its figures were collected from the finished runs' logs with ``bench/sweep.py --from-run``, and the offset bench ran again at every corner with doubled loads with the second run of design note 10.8 (``--merge``, recorded in the file). The "-dirty" in the files' first lines marks the uncommitted edits to the scripts and documents of commit c4c12dd; no netlist or bench deck differed from dbc5c2d.
+The 1x figures of the lane, return loss, squelch, offset, model, deserialiser and logic benches come from the CI run of ``signoff run signoff/elbrx.toml`` on a fresh clone of commit d86bb71 (``doc/results/wires_stated.csv``, collected with ``bench/sweep.py --from-run`` in that clone). Its logic carries the changes of design notes 8.12 to 8.16, which the 2x runs below predate, so the 2x training time and thresholds are those of the logic before them. The two timing decks at 1x come from ``make margins`` (``wires_stated_decks.csv``), and every 2x figure from the same ``make margins`` (``wires_doubled.csv``), both on commit dbc5c2d, schematic. The sweep that ran them stopped on reading the offset bench's failed line at ff, which the sweep's parser then mended to keep (commit c4c12dd); its figures were collected from the finished runs' logs with ``bench/sweep.py --from-run``, and the offset bench ran again at every corner with doubled loads with the second run of design note 10.8 (``--merge``, recorded in the file). The "-dirty" in the first lines of ``wires_doubled.csv`` and ``wires_stated_decks.csv`` marks the uncommitted edits to the scripts and documents of commit c4c12dd; no netlist or bench deck differed from dbc5c2d.
 
 The crossings come from ``make crossed`` on commit dbc5c2d (``crossed_*.csv``), with the same "-dirty" edits, except the squelch rows at the two ff crossings, which were run again once its second run existed.

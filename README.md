@@ -21,7 +21,7 @@ The logic (`rtl/`, top `elbrx_logic`) is synthesisable SystemVerilog. The symbol
 
 ## 2 Results
 
-The table below lists each row of the specification with its figure at every corner where it is judged, on the schematic netlists with junction areas on every device. The figures come from the CI run of `signoff run signoff/elbrx.toml` on a fresh clone of commit c4c12dd with an empty HOME (section 6), and each says whether the schematic or the model made it. The lane runs the part of mismatch seed 1 (an offset of 20 mV sigma on every input pair) on the codes that the logic found on the model for that part.
+The table below lists each row of the specification with its figure at every corner where it is judged, on the schematic netlists with junction areas on every device. The figures come from the CI run of `signoff run signoff/elbrx.toml` on a fresh clone of commit d86bb71 with an empty HOME (section 6), except the routed logic's, which come from `make flow` (section 3.5), and each says whether the schematic or the model made it. The lane runs the part of mismatch seed 1 (an offset of 20 mV sigma on every input pair) on the codes that the logic found on the model for that part.
 
 | specification row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
@@ -29,30 +29,35 @@ The table below lists each row of the specification with its figure at every cor
 | smallest eye height at the slicer inputs | ≥ 40 mVppd at ss | 102.4 | 58.0 | 106.9 | schematic, `lane` |
 | eye width at its threshold | ≥ 0.25 UI at ss | 0.448 | 0.400 | 0.512 | schematic, `lane` |
 | differential return loss, 100 MHz to 8 GHz | ≥ 8 dB | 11.2 | 9.8 | 12.1 | schematic, `return_loss` |
-| slicer offset after trim, worst of 20 seeds × 8 slicers | ≤ 10 mV | 2.10 | 1.83 | 2.06 | schematic at the model's codes, `offset` |
+| slicer offset after trim, worst of 20 seeds × 8 slicers | ≤ 10 mV | 2.10 | 1.81 | 2.03 | schematic at the model's codes, `offset` |
 | squelch misses at 200 mVppd (4 phases, nominal and 2 seeds) | 0 | 0 | 0 | 0 | schematic, `squelch` |
 | squelch flags at 50 mVppd and idle | 0 | 0 | 0 | 0 | schematic, `squelch` |
 | squelch on delay, worst | ≤ 8 ns | 2.45 | 2.48 | 2.43 | schematic, `squelch` |
 | squelch off delay, worst | ≤ 8 ns | 3.44 | 3.97 | 2.93 | schematic, `squelch` |
-| thresholds from their level midpoints after training, worst of 4 parts | ≤ 6 mV | 2.85 | 3.03 | 2.65 | model with the logic, `model` |
-| training time, worst of 4 parts | ≤ 20 µs | 12.0 | 12.0 | 12.0 | model with the logic, `model` |
+| thresholds from their level midpoints after training, worst of 4 parts | ≤ 6 mV | 1.62 | 2.91 | 3.52 | model with the logic, `model` |
+| training time, worst of 4 parts | ≤ 20 µs | 13.2 | 13.2 | 13.2 | model with the logic, `model` |
 | OOB sequences misclassified, of 8 (both classes, both modes) | 0 | 0 | 0 | 0 | model with the logic, `model` |
-| receiver power | ≤ 19 mW at tt | 5.88 | 4.74 | 7.56 | schematic, `lane` |
+| receiver power | ≤ 19 mW at tt | 5.88 | 4.73 | 7.56 | schematic, `lane` |
 | energy per bit | ≤ 0.6 pJ/bit at tt | 0.184 | 0.148 | 0.236 | schematic, `lane` |
-| model against transistors, smallest eye height | ≤ 20% | 5.75 | 6.10 | 5.45 | model and schematic, `lane` |
+| model against transistors, smallest eye height | ≤ 20% | 5.75 | 6.11 | 5.45 | model and schematic, `lane` |
 | logic bench failures, of 34 cases | 0 | 0 | | | RTL in Icarus around the model, `logic` |
 | unknown outputs after reset | 0 | 0 | | | RTL in Icarus, `logic` |
-| routed logic: violations, derate, slack at slow and fast corners | | not built | | | |
+| routed logic: routing and design-rule violations | 0 | 0 | | | routed layout, `make flow` (section 3.5), outside CI |
+| routed logic: on-chip variation derate | ≥ 5% | 5.00 | | | routed layout, `make flow`, outside CI |
+| routed logic: worst setup and hold slack, slow corner | ≥ 0 ps | 112.1, 49.7 | | | routed layout, `make flow`, outside CI |
+| routed logic: worst setup and hold slack, fast corner | ≥ 0 ps | 172.7, 15.4 | | | routed layout, `make flow`, outside CI |
 | stretch: estimated bit error rate, −log10 | ≥ 12 | 23.0 | 6.4 | 29.0 | model estimate, `model` |
 | stretch: eye width with doubled wire loads | ≥ 0.25 UI at ss | | 0.360 | | schematic, `lane` |
 
-The project's own configuration adds two rows, the deserialiser's smallest setup and hold margin over the retimers, both demux2 stages and the logic's input stage, at least 19 ps (15% of the first stage's 125 ps window). They are 50.2 and 29.2 ps at tt, 46.7 and 38.9 ps at ss and 52.1 and 22.3 ps at ff (schematic, `deser_margin`). The front end's residual offset after its trim, which no row judges, is at most 2.86, 2.74 and 3.10 mV at tt, ss and ff over the same 20 parts. On transistors the lane's thresholds lie within 6.5 mV of the midpoints of the transistor levels beside them at tt (the log of the `lane` bench prints each one).
+The project's own configuration adds two rows, the deserialiser's smallest setup and hold margin over the retimers, both demux2 stages and the logic's input stage, at least 19 ps (15% of the first stage's 125 ps window). They are 50.2 and 29.2 ps at tt, 46.7 and 38.9 ps at ss and 52.1 and 22.3 ps at ff (schematic, `deser_margin`). The front end's residual offset after its trim, which no row judges, is at most 2.73, 2.50 and 2.88 mV at tt, ss and ff over the same 20 parts. On transistors the lane's thresholds lie within 6.5 mV of the midpoints of the transistor levels beside them at tt (the log of the `lane` bench prints each one).
 
-The lane checks 127 PAM4 symbols (254 bits) of PRBS7 in one transistor run at each corner. That proves the lane carries data, not any error rate: ngspice's devices are silent in transient, and 254 bits bound nothing near 1e-12. The error-rate row is the model's estimate with the noise and jitter of section 4, and it misses at ss, where the model's eye is 59.8 mV against 5.3 mV rms of noise. With every wire load doubled the lane at ss carried its 127 symbols with an eye of 42.3 mVppd and 0.360 UI, which the stretch row reports, after the slicer, latch and decoder were made faster (design note 10.6). `doc/margins.rst` gives every margin with the wire loads as stated and doubled, and the crossed corners, where slow transistors with low resistors and capacitors close the model's eye to 28.6 mV (`crossed-ss-passives-low` in `signoff/pending`).
+The lane checks 127 PAM4 symbols (254 bits) of PRBS7 in one transistor run at each corner. That proves the lane carries data, not any error rate: ngspice's devices are silent in transient, and 254 bits bound nothing near 1e-12. The error-rate row is the model's estimate with the noise and jitter of section 4, and it misses at ss, where the model's eye is 59.8 mV against 5.3 mV rms of noise. With every wire load doubled the lane at ss carried its 127 symbols with an eye of 42.2 mVppd and 0.360 UI, which the stretch row reports, after the slicer, latch and decoder were made faster (design note 10.6). `doc/margins.rst` gives every margin with the wire loads as stated and doubled, and the crossed corners, where slow transistors with low resistors and capacitors close the model's eye to 28.6 mV (`crossed-ss-passives-low` in `signoff/pending`).
 
 The design goals for the slice, which are not rows of the specification, stand as follows: the smallest eye at ss is 58.0 mVppd and 0.400 UI against 60 mVppd and 0.35 UI, so the height goal is missed by 2.0 mV and the width goal is met, and energy at tt is 0.184 pJ/bit against 0.2 pJ/bit.
 
-The eyes at the slicer inputs are drawn in `doc/img/eye_tt.png`, `eye_ss.png` and `eye_ff.png` (the lane runs of the CI run on commit c4c12dd that gave the figures above, schematic, 127 symbols, made by `bench/plot_eye.py CORNER FOLDER`), and the channel's loss in `doc/img/channel_loss.png` (channel model and its fit, made by `bench/make_channel.py`).
+The eyes at the slicer inputs are drawn in `doc/img/eye_tt.png`, `eye_ss.png` and `eye_ff.png` (the lane runs of the CI run on commit d86bb71 that gave the figures above, schematic, 127 symbols, made by `bench/plot_eye.py CORNER FOLDER`), and the channel's loss in `doc/img/channel_loss.png` (channel model and its fit, made by `bench/make_channel.py`). `doc/img/bathtub_corners.png` is the model's estimated error rate against sampling phase at tt, ss and ff, with the noise and jitter of section 4 (model estimate, `make plot-bathtub` on commit ac27062, whose values at each eye centre equal the `ber_estimate` figures above), and `doc/img/training_tt.png` the thresholds and level estimates of the nominal part against time as the logic trains it on the model at tt (model with the logic, `make plot-training` on the logic of commit d86bb71, 12.69 µs).
+
+The datasheet (`doc/datasheet.rst`) gathers ports, registers, operating conditions and every figure, and the link budget (`doc/link_budget.rst`) follows a level step from the far end to the slicers with noise, jitter, offset and threshold error as lines of their own.
 
 ## 3 Logic
 
@@ -113,11 +118,19 @@ The register block is given below. Times are in CKW cycles of 2 ns, and W1C mark
 | 0x64 to 0x80 | LEVEL_j | j = 4·phase + level, sum of the last 64 estimates in 1/64 codes above the error slicer's zero | 0 |
 | 0x84 to 0xC4 | CURVE_j | two curve points a word in [13:0] and [29:16] (0xC4 holds point 32 only), point i the threshold at code −256 + 16i in 1/8 mV | 1.8 mV a code |
 
-The reset values of THRESHOLD, TIMING and CURVE suit a typical part, and the firmware is expected to write them from the part's characterisation. The benches write them from the model's nominal part at their corner. `make synth` synthesises the logic with Yosys to 28,201 generic cells with no latch and no unknown module.
+The reset values of THRESHOLD, TIMING and CURVE suit a typical part, and the firmware is expected to write them from the part's characterisation. The benches write them from the model's nominal part at their corner. `make synth` synthesises the logic with Yosys to 23,534 generic cells with no latch and no unknown module.
+
+### 3.5 Routed logic
+
+`flow/run.sh` takes the logic through the kit's stock OpenROAD flow (ORFS in `$FLOW_HOME`, platform asap7) with `flow/config.mk`: synthesis at the slow corner (`CORNER = WC`), placement, clock tree and routing repaired at both corners in one session (`CORNERS = slow fast` with the platform's SS and FF libraries), then a timing session for each corner alone (`flow/timing.tcl`) on the extracted parasitics. The constraints (`flow/elbrx_logic.sdc`) make CK2G a 500 ps clock and CKW a clock generated from it by four, whose source latency is the divider's delay from CK2G to CKW at the logic's pins. The deserialiser outputs get their input delays from CK2G at the same pins, and every cell and net delay carries a 5% derate, early and late. Those delays come from `bench/logic_clocks.sp`, the clock dividers with one retimer and deserialiser a phase and every clock load, run at ss and ff by the flow bench before the flow: CKW follows CK2G by 116.7 ps at ss and 64.0 ps at ff, and the deserialiser outputs change 271.2 to 350.0 ps and 260.7 to 332.4 ps after CK2G (schematic, in the `make flow` run below). The CK2G side hands the word to CKW through a copy on the falling CK2G edge, which changes a quarter period either side of the sampling CKW edge (design note 8.15).
+
+The flow bench (`bench/flow.py`, `make flow`) prints `violations` (the detailed router's and antenna violations, and slew, capacitance and fanout violations at both corners), `derate_pct` (the smallest derate that the timing sessions wrote back), and the worst setup and hold slack at each corner. It does not run in CI, because the stock flow on this logic took 161 CPU minutes here, 119 of them in the detailed router (design note 11.1), so the six flow rows stay in `signoff/pending` with the figures of the last `make flow` run.
+
+`make flow` on commit ec24212 routed the logic with no routing, antenna, slew, capacitance or fanout violation. Timed on the extracted layout with the 5% derate, the worst setup and hold slack are 112.1 and 49.7 ps at the slow corner and 172.7 and 15.4 ps at the fast one, on 2,897 µm² of standard cells at 49% utilisation (`doc/results/flow.txt`). Its two timing sessions were run again on the same layout with the timing script of commit f378e56, which prints slack in ps and no longer crashes in its fanout count. In a report from CK2G to CKW made on the same layout with the set-up of `flow/timing.tcl`, those paths keep 129.0 ps of hold and 222.1 ps of setup at the slow corner and 163.1 and 249.8 ps at the fast one. The worst setup path is the half-period one from a shift stage to the falling-edge copy, and the worst hold path at the fast corner runs between two CKW registers. The vectorless power estimate of the timing sessions is 8.38 mW at the slow corner and 14.4 mW at the fast one, with the tool's default switching activity, not a simulated one. OpenSTA warns that no path leads from CK2G to the `ckw` pin, as the divider is outside the logic, and takes CKW's source latency from the constraints.
 
 ## 4 Model
 
-The model is a Python package with one module a block: `channel` (the route's pulse response from its S-parameters), `frontend` (the linear response of rx_term, ctle and cml_gain for each peaking code, the compression curve, offsets, the trim curve, the shunt's leakage, and gain and offset against the pins' common mode at power-up), `slicer` (each corner's code-to-threshold curve, offset gains of the input and threshold pairs, decision noise), `clocks` (insertion delay and jitter), `squelch` (threshold, trim, calibration decision and edges), `eye` (the noise-free eye and the statistical eye with the estimated error rate), and `slice` with `line`, the logic-facing model that the cocotb bench drives. `elbrx/model/blocks.py` holds every block simulation, 141 to 180 CPU seconds a corner on three ngspice runs side by side in the CI run of section 2.
+The model is a Python package with one module a block: `channel` (the route's pulse response from its S-parameters), `frontend` (the linear response of rx_term, ctle and cml_gain for each peaking code, the compression curve, offsets, the trim curve, the shunt's leakage, and gain and offset against the pins' common mode at power-up), `slicer` (each corner's code-to-threshold curve, offset gains of the input and threshold pairs, decision noise), `clocks` (insertion delay and jitter), `squelch` (threshold, trim, calibration decision and edges), `eye` (the noise-free eye and the statistical eye with the estimated error rate), and `slice` with `line`, the logic-facing model that the cocotb bench drives. `elbrx/model/blocks.py` holds every block simulation, 168 to 194 CPU seconds a corner on three ngspice runs side by side in the CI run of section 2.
 
 The error-rate estimate assumes Gaussian noise at the slicer inputs of the front end's and the slicer's simulated rms noise together (4.8 mV at tt, 5.3 mV at ss and 4.8 mV at ff in the CI run of section 2, from `.noise` runs), and 0.30 ps rms of sampling jitter, the clock buffer's 17 to 32 fs rms (from a `.noise` run) with 0.3 ps assumed at the far end because the bench transmitter is ideal. It is an estimate from the model only, with those assumptions, and no run in the project proves an error rate.
 
@@ -138,9 +151,12 @@ Two commands do all the set-up on a fresh machine. `make` runs the main job, the
 | `make margins-tables RUN=FOLDER` | the stated-load figures from a finished `signoff run`, and the tables of `doc/margins.rst` |
 | `make crossed` | the short benches at the four crossings of the specification's ranges, into `doc/results` |
 | `make junction-cap` | one device's drain capacitance with and without junction areas |
+| `make flow` | the logic through the stock ORFS flow and its timing at the slow and fast corners, into `doc/results/flow.txt` (about two CPU hours) |
+| `make flow-fault` | the same on a copy of the last commit with the planted layout fault, into `doc/results/flow_fault.txt` |
+| `make plot-bathtub`, `make plot-training` | the model's bathtub at every corner and the training trace of the nominal case, into `doc/img` |
 | `make signoff` | `signoff run signoff/elbrx.toml`, every bench at every corner |
 
-The machine needs ngspice 45, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog, Yosys with `read_slang`, Python 3.11 with `venv`, and `signoff`. `.ci/run` installs what it can and stops with a message where a tool is missing.
+The machine needs ngspice 45, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog, Yosys with `read_slang`, Python 3.11 with `venv`, and `signoff`, and for `make flow` OpenROAD with ORFS and its asap7 platform under `$FLOW_HOME`. `.ci/run` installs what it can and stops with a message where a tool is missing.
 
 ## 6 Sign-off
 
@@ -148,20 +164,21 @@ The machine needs ngspice 45, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog, Y
 
 CI (`.ci/run`) installs what it uses (apt packages where a tool is missing, and the pinned pip packages), synthesises the logic, runs `make test`, prints `signoff/pending`, and runs `signoff run` on each configuration in `signoff/`. On every exit it prints its wall time and its CPU minutes, the user and system time of every process that it started (bash's `times`), beside the hold of 200 CPU minutes, which lets a two-core machine finish within 120 minutes. It prints the hold and does not gate on it.
 
-The CI run behind section 2 (`.ci/run` on a fresh clone of commit c4c12dd with an empty HOME) ended in SIGNOFF OPEN, with every failed item in `signoff/pending`: spec 25 of 31 in 1350 s and faults 3 of 3 in 330 s; the lock check was not applicable, as a fresh clone has no shared lock folder beside it. The make test step passed 451 tests with 1 expected failure. It printed `CI time: 2088 s wall, 153.1 CPU minutes`, past the 30-minute aim on 8 cores and within the hold. The CI run on commit 38ba579 before the slicer of design note 10.6 printed 1881 s and 135.0 CPU minutes; the 18 minutes more come mostly from the stretch lane at ss with doubled wire loads, which now runs to its end (1034 CPU s), and from the wider slicers in every bench that simulates them. The CPU time of a run also grows with the load on the shared machine, by 6% to 44% a bench between two earlier runs of the same code (design note 6.9). A later CI run on commit 348919d, whose changes after c4c12dd are documents, results and the pending list, gave every figure of section 2 unchanged and SIGNOFF OPEN with the same items, passed the same tests, and printed 1662 s wall and 119.0 CPU minutes. In it the lane took 853, 793 and 896 CPU s at tt, ss and ff and 792 at ss with doubled wire loads, within its hold, the offset bench 311, 333 and 374, the model bench 157, 154 and 172, the squelch bench 159, 159 and 140, `deser_margin` 140, 144 and 146 and the logic bench 160: the same code took 6% to 32% less CPU time a bench than in the run behind the table below, with less load on the machine.
+The CI run behind section 2 (`.ci/run` on a fresh clone of commit d86bb71 with an empty HOME) ended in SIGNOFF OPEN, with every failed item in `signoff/pending`: spec 25 of 31 in 1522 s and faults 3 of 3 in 275 s; the lock check was not applicable, as a fresh clone has no shared lock folder beside it. The make test step passed 516 tests with 1 expected failure. It printed `CI time: 2178 s wall, 159.0 CPU minutes`, past the 30-minute aim on 8 cores and within the hold. Two runs of the logic's flow (section 3.5), of four and six threads, shared the machine with it for most of its length. The CPU time of the same work grows with such load, by 6% to 44% a bench between two earlier runs (design note 6.9): the CI run on commit 348919d, on a quieter machine, printed 119.0 CPU minutes for the benches as they were before the logic changes of design notes 8.12 to 8.16, which left every transistor figure as it was.
 
-Each bench's CPU seconds a corner in that run, read from the line that each bench prints in its own log in the sign-off run's folder (`build/signoff/elbrx/spec/BENCH/CORNER/command.log`, and `run.log` for `deser_margin`), are given below beside its hold from the plan's CPU table.
+Each bench's CPU seconds a corner in the run of section 2, read from the line that each bench prints in its own log in the sign-off run's folder (`build/signoff/elbrx/spec/BENCH/CORNER/command.log`, and `run.log` for `deser_margin`), are given below beside its hold from the plan's CPU table.
 
 | bench | tt | ss | ff | hold a corner | note |
 |---|---|---|---|---|---|
-| `lane` | 1050 | 955 | 1124 | 900 | over its hold at every corner: block simulations and model 155 to 162, transistor deck 790 to 953 against 660 (design note 6.9) |
-| `lane` at ss, doubled wire loads | | 1034 | | 900 | the stretch row's run: block simulations and model 176, transistor deck 850 |
-| `squelch` | 172 | 170 | 197 | 240 | |
-| `offset` | 398 | 441 | 472 | 480 | at ff, 8 threshold runs made a second run at a finer step (design note 10.8) |
-| `model` | 224 | 226 | 226 | 300 | |
-| `deser_margin` | 177 | 195 | 191 | 240 | ngspice alone |
-| `logic` | 215 | | | 480 | no corner |
+| `lane` | 1138 | 1049 | 1211 | 900 | over its hold at every corner: block simulations and model 178 to 197, transistor deck 858 to 1001 against 660 (design note 6.9) |
+| `lane` at ss, doubled wire loads | | 1053 | | 900 | the stretch row's run: block simulations and model 189, transistor deck 852 |
+| `squelch` | 214 | 206 | 212 | 240 | |
+| `offset` | 428 | 478 | 526 | 480 | over its hold at ff |
+| `model` | 258 | 247 | 268 | 300 | |
+| `deser_margin` | 209 | 205 | 204 | 240 | ngspice alone |
+| `logic` | 321 | | | 480 | no corner |
 | `return_loss` | under 1 | under 1 | under 1 | | AC deck |
+| `flow` | | | | 15 min, and its fault | outside CI: 161 CPU minutes in `make flow` on commit ec24212, with six threads (design note 11.1) |
 
 The lanes set the length of the specification's part, and the faults run after it.
 
@@ -179,6 +196,7 @@ The benches are listed below with the figures that they print.
 | `squelch` (`bench/squelch.py`) | command | the trim of the nominal part and two mismatch seeds with a 4 GHz tone on the pins, then 12 ns bursts of tone with 12 ns of idle after each, 200 mVppd at four start phases across the word-clock period and 50 mVppd at one: `missed_200mv`, `false_50mv`, `on_delay_ns`, `off_delay_ns`, `trim_seeds` |
 | `slicer_timing` (`bench/slicer_timing.sp`) | transient deck | `decision_ps`, `sr_pulse_ps`, `latch_set_ps`, `gray_valid_ps`, `precharge_pct` (design-review runs DR9 and DR23) |
 | `clock_startup` (`bench/clock_startup.sp`) | transient deck | `ckw_first_edge_ns`, `ck4_skew_ps`, `ck2_skew_ps`, `clock_power_mw` (design-review run DR1) |
+| `flow` (`bench/flow.py`, `make flow`, outside CI) | command | the clock deck `bench/logic_clocks.sp` at ss and ff, then `flow/run.sh` and the timing at each corner: `violations`, `derate_pct`, `setup_slack_slow_ps`, `hold_slack_slow_ps`, `setup_slack_fast_ps`, `hold_slack_fast_ps`, `area_um2`, `power_slow_mw`, `power_fast_mw` |
 | `deser_margin` (`bench/deser_margin.sp`) | transient deck | phase 0 as a whole `rx_phase` on the divided clocks with every clock load, thresholds at −30, 0 and +30 mV and a fixed-seed draw of eight input levels: `setup_margin_ps` and `hold_margin_ps`, the smallest over the retimers, both deserialiser stages and the logic's input stage, with each stage's own margins |
 
 The lane starts its transient from given conditions, because the operating point of the whole slice does not converge in ngspice (design note 6.2). CK0 is placed so that the slicers sample at the model's eye centre, from the model's clock insertion delay and the slicer's sampling delay, so the lane shows the model's timing as well as the logic's codes working on transistors.
@@ -218,6 +236,7 @@ Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of
 | `circuit` (`pad_esd_twice.patch`) | pad and ESD capacitance entered twice in rx_term | `return_loss` |
 | `circuit-model` (`ladder_pullup.patch`) | the slicer ladders' pull-ups entered as 25 kohm in place of 75 kohm, which cuts the DAC's reach to about 245 mV | `training_time` on the model: parts whose top level lies beyond the error slicer's reach are flagged and never train |
 | `logic` (`fe_trim_twos_complement.patch`) | the front-end trim driven in two's complement | `logic_bench` |
+| `layout` (`derate_cells_only.patch`) | the on-chip variation derate set on cell delays alone, the nets' left out | `derate_pct` of the flow bench (0.00 against 5). The flow runs outside CI (section 3.5), so this is not a `[[fault]]` of the configuration and stays in `signoff/pending`. `make flow-fault` would route a patched copy again, about 161 CPU minutes, and was not run: the patched constraints were timed on the layout of `make flow` instead (`doc/results/flow_fault.txt`), where the slack moved by under 1.2 ps and only the derate figure shows the slip |
 
 ## 9 Operating requirements
 
