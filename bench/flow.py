@@ -17,7 +17,6 @@ DECK    = ROOT / "bench" / "logic_clocks.sp"
 SCRIPT  = ROOT / "flow" / "run.sh"
 CORNERS = {"slow": "ss", "fast": "ff"}     # flow corner: slice corner whose transistors set its delays
 START   = 1e-9                              # dividers running, reset released at 0.375 ns
-RESULTS = Path("results") / "asap7" / "elbrx_logic" / "base"
 LOGS    = Path("logs") / "asap7" / "elbrx_logic" / "base"
 
 
@@ -46,7 +45,10 @@ def read_delays(path):
         words = line.replace("(", " ").replace(")", " ").split()
         if len(words) != 4 or words[0] != "set" or words[2] not in CORNERS:
             raise FlowError(f"unparsed line in {path}: {line}")
-        found.setdefault(words[2], {})[words[1]] = float(words[3])
+        try:
+            found.setdefault(words[2], {})[words[1]] = float(words[3])
+        except ValueError:
+            raise FlowError(f"unparsed value in {path}: {line}") from None
     if set(found) != set(CORNERS):
         raise FlowError(f"{path} lacks a corner")
     return found
