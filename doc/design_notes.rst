@@ -235,7 +235,7 @@ The lane was not first closed on behavioural stand-ins. Each block was brought u
 
    In the CI run on commit 2e015fe (fresh clone, every bench sharing the 8 cores) the lane took 921, 906 and 1003 CPU s at tt, ss and ff, of which the transistor deck took 793, 761 and 855 and the block simulations and model 122 to 142. In the CI run on commit 45051e5 it took 1122, 1053 and 1198 CPU s, with the transistor deck at 927, 858 and 991 and the block simulations and model at 186 to 200, on the same lane figures; every other bench also took 6% to 44% more there. The lane stays over its hold of 15 CPU minutes a corner at every corner in CI, by 2% to 33%, and its transistor deck over its 11 minutes by 15% to 50%. The three attempts above, the shorter lead and trail, the 1.5 ps step and the 2 and 3 ps steps, each weakened a figure or saved nothing and were not kept. Not tried: sharing the block simulations, which the lane, model and offset benches each repeat at every corner (120 to 200 CPU s each), between the benches of one corner. In the CI run on commit c4c12dd, with the faster slicer of note 10.6, it took 1050, 955 and 1124 CPU s, with the transistor deck at 884, 790 and 953, and 1034 CPU s at ss with doubled wire loads, whose run now finishes. The next CI run, on commit 348919d with the same netlists and benches, took 853, 793 and 896 CPU s, with the transistor deck at 707, 646 and 739, and 792 at ss with doubled loads, within the hold, on a less loaded machine. The hold is therefore met or missed by the machine's load, and stays open.
 
-   In the CI run on commit d86bb71, with two runs of the logic's flow of four and six threads on the same machine, it took 1138, 1049 and 1211 CPU s at tt, ss and ff, the transistor deck 943, 858 and 1001.
+   In the CI run on commit d86bb71, with two runs of the logic's flow of four and six threads on the same machine, it took 1138, 1049 and 1211 CPU s at tt, ss and ff, the transistor deck 943, 858 and 1001. In the CI run on commit 017ebd4, alone on the machine, it took 976, 948 and 1067, the transistor deck 817, 794 and 898.
 
 7 Model
 =======

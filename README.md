@@ -164,19 +164,19 @@ The machine needs ngspice 45, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog, Y
 
 CI (`.ci/run`) installs what it uses (apt packages where a tool is missing, and the pinned pip packages), synthesises the logic, runs `make test`, prints `signoff/pending`, and runs `signoff run` on each configuration in `signoff/`. On every exit it prints its wall time and its CPU minutes, the user and system time of every process that it started (bash's `times`), beside the hold of 200 CPU minutes, which lets a two-core machine finish within 120 minutes. It prints the hold and does not gate on it.
 
-The CI run behind section 2 (`.ci/run` on a fresh clone of commit d86bb71 with an empty HOME) ended in SIGNOFF OPEN, with every failed item in `signoff/pending`: spec 25 of 31 in 1522 s and faults 3 of 3 in 275 s; the lock check was not applicable, as a fresh clone has no shared lock folder beside it. The make test step passed 516 tests with 1 expected failure. It printed `CI time: 2178 s wall, 159.0 CPU minutes`, past the 30-minute aim on 8 cores and within the hold. Two runs of the logic's flow (section 3.5), of four and six threads, shared the machine with it for most of its length. The CPU time of the same work grows with such load, by 6% to 44% a bench between two earlier runs (design note 6.9): the CI run on commit 348919d, on a quieter machine, printed 119.0 CPU minutes for the benches as they were before the logic changes of design notes 8.12 to 8.16, which left every transistor figure as it was.
+The CI run behind section 2 (`.ci/run` on a fresh clone of commit d86bb71 with an empty HOME) ended in SIGNOFF OPEN, with every failed item in `signoff/pending`: spec 25 of 31 in 1522 s and faults 3 of 3 in 275 s; the lock check was not applicable, as a fresh clone has no shared lock folder beside it. The make test step passed 516 tests with 1 expected failure. It printed `CI time: 2178 s wall, 159.0 CPU minutes`, past the 30-minute aim on 8 cores and within the hold. Two runs of the logic's flow (section 3.5), of four and six threads, shared the machine with it for most of its length. The last CI run, on a fresh clone of commit 017ebd4 with an empty HOME and nothing else on the machine, gave every figure of section 2 unchanged, SIGNOFF OPEN with the same items (spec 25 of 31 in 1251 s, faults 3 of 3 in 348 s), 522 tests passed with 1 expected failure, exit code 0, and `CI time: 1860 s wall, 143.3 CPU minutes`. Its commits after d86bb71 change the flow's scripts, which CI does not run, the set-up file of the kit written by threads, documents and the pending list.
 
-Each bench's CPU seconds a corner in the run of section 2, read from the line that each bench prints in its own log in the sign-off run's folder (`build/signoff/elbrx/spec/BENCH/CORNER/command.log`, and `run.log` for `deser_margin`), are given below beside its hold from the plan's CPU table.
+Each bench's CPU seconds a corner in that last CI run, read from the line that each bench prints in its own log in the sign-off run's folder (`build/signoff/elbrx/spec/BENCH/CORNER/command.log`, and `run.log` for `deser_margin`), are given below beside its hold from the plan's CPU table.
 
 | bench | tt | ss | ff | hold a corner | note |
 |---|---|---|---|---|---|
-| `lane` | 1138 | 1049 | 1211 | 900 | over its hold at every corner: block simulations and model 178 to 197, transistor deck 858 to 1001 against 660 (design note 6.9) |
-| `lane` at ss, doubled wire loads | | 1053 | | 900 | the stretch row's run: block simulations and model 189, transistor deck 852 |
-| `squelch` | 214 | 206 | 212 | 240 | |
-| `offset` | 428 | 478 | 526 | 480 | over its hold at ff |
-| `model` | 258 | 247 | 268 | 300 | |
-| `deser_margin` | 209 | 205 | 204 | 240 | ngspice alone |
-| `logic` | 321 | | | 480 | no corner |
+| `lane` | 976 | 948 | 1067 | 900 | over its hold at every corner: block simulations and model 141 to 159, transistor deck 794 to 898 against 660 (design note 6.9) |
+| `lane` at ss, doubled wire loads | | 943 | | 900 | the stretch row's run: block simulations and model 145, transistor deck 785 |
+| `squelch` | 168 | 165 | 172 | 240 | |
+| `offset` | 363 | 401 | 417 | 480 | |
+| `model` | 209 | 218 | 217 | 300 | |
+| `deser_margin` | 166 | 162 | 166 | 240 | ngspice alone |
+| `logic` | 256 | | | 480 | no corner |
 | `return_loss` | under 1 | under 1 | under 1 | | AC deck |
 | `flow` | | | | 15 min, and its fault | outside CI: 161 CPU minutes in `make flow` on commit ec24212, with six threads (design note 11.1) |
 
