@@ -995,7 +995,7 @@ The items below are not met or not built, as ``signoff/pending`` lists them.
    * - item
      - state and best figure
    * - routed logic
-     - The flow and its constraints are built, and ``make flow`` meets all six rows (section 8), but the stock flow took 161 CPU minutes on this logic, so it runs outside CI and the rows stay open there (design note 11.1). The planted layout fault is caught by the flow's derate figure (0.00 against 5%) on the routed layout, and is not a fault of the CI configuration for the same reason.
+     - The flow and its constraints are built, and ``make flow`` meets all six rows (section 8), but the stock flow took 161 CPU minutes on this logic, so it runs outside CI and the rows stay open there (design note 11.1). The planted layout fault, routed on a copy by ``make flow-fault``, is caught by the flow's derate figure (0.00 against 5%) with every slack positive, and is not a fault of the CI configuration for the same reason.
    * - front-end compression
      - The front end, pins to slicer inputs, compresses by 2.71% at tt, 10.83% at ss and 2.95% at ff at 250 mV of output (``bench/frontend_ac.py``, schematic), against the 5% of the level budget. Three designs were tried, and the 5% at ss is out of reach at 0.665 V by the analysis of design note 3.2.
    * - ss with low passives

@@ -442,7 +442,7 @@ The model's parameters come from block simulations that each bench makes at its 
 =============
 
 11.1 Stock flow too long for CI
-   The plan's CPU table holds the logic's flow to 15 CPU minutes and its planted fault, which runs it again, to what is left of 38. On this machine the stock ORFS flow on the logic (about 24,000 cells on asap7 after synthesis and repair) took far longer. In a first run on the logic before the indexed writes of note 8.13 and the count of note 8.16, with four threads, synthesis took 105 CPU s, floorplan 87, global and pin placement 277, repair and detailed placement 205, the clock tree and its repair 397, global routing 1279 (of which the router's pin access took 210 s of wall time), and the detailed router's own pin access 939 CPU s, its first pass 3051 CPU s (6,088 violations) and its second 3065 CPU s (840 violations), where the run was stopped. The router's passes cover the whole die until few violations are left. The run of ``make flow`` on commit ec24212 with six threads, on a machine shared with a CI run for its first hour, took 9,664 CPU s (161 minutes) in all: synthesis 163, floorplan 103, placement 692, the clock tree and its repair 281, global routing 1,031 and the detailed router 7,153. Of the router's time its pin access took 587 CPU s, its first three passes 2,072, 2,180 and 1,357 down to 5,566, 668 and 473 violations, and the passes after them under 600 in all down to none. The final report with extraction took 216. With the flow and its fault, CI would need about 320 CPU minutes more than its 159, against its hold of 200. The flow bench therefore runs outside CI as ``make flow``, whose figures are kept in ``doc/results/flow.txt``, and the layout fault as ``make flow-fault``; the six flow rows and the fault stay in ``signoff/pending``. Fewer cells would shorten it most: the logic's flops alone are about 2,200 with their reset inverters.
+   The plan's CPU table holds the logic's flow to 15 CPU minutes and its planted fault, which runs it again, to what is left of 38. On this machine the stock ORFS flow on the logic (about 24,000 cells on asap7 after synthesis and repair) took far longer. In a first run on the logic before the indexed writes of note 8.13 and the count of note 8.16, with four threads, synthesis took 105 CPU s, floorplan 87, global and pin placement 277, repair and detailed placement 205, the clock tree and its repair 397, global routing 1279 (of which the router's pin access took 210 s of wall time), and the detailed router's own pin access 939 CPU s, its first pass 3051 CPU s (6,088 violations) and its second 3065 CPU s (840 violations), where the run was stopped. The router's passes cover the whole die until few violations are left. The run of ``make flow`` on commit ec24212 with six threads, on a machine shared with a CI run for its first hour, took 9,664 CPU s (161 minutes) in all: synthesis 163, floorplan 103, placement 692, the clock tree and its repair 281, global routing 1,031 and the detailed router 7,153. Of the router's time its pin access took 587 CPU s, its first three passes 2,072, 2,180 and 1,357 down to 5,566, 668 and 473 violations, and the passes after them under 600 in all down to none. The final report with extraction took 216. ``make flow-fault`` on commit ad7ace5, with eight threads on an otherwise idle machine, took 9,689 CPU s. With the flow and its fault, CI would need about 320 CPU minutes more than the 143 of its last run, against its hold of 200. The flow bench therefore runs outside CI as ``make flow``, whose figures are kept in ``doc/results/flow.txt``, and the layout fault as ``make flow-fault``; the six flow rows and the fault stay in ``signoff/pending``. Fewer cells would shorten it most: the logic's flops alone are about 2,200 with their reset inverters.
 
 11.2 Decks of another corner built with signoff's header
    ``spice.header(corner)`` returned signoff's own header whenever one was set, whatever corner was asked for, so the flow bench's clock decks at ss and ff would have run at the bench's corner under signoff. The squelch block simulations called it with no corner, so outside signoff they ran at tt whatever corner the model was built for (seen as "squelch.on_delay_s is not finite" in the bathtub's generator at ss). A deck of another corner is now built from the locked corner, and the squelch decks take their corner (``tests/test_spice.py``).

@@ -236,7 +236,7 @@ Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of
 | `circuit` (`pad_esd_twice.patch`) | pad and ESD capacitance entered twice in rx_term | `return_loss` |
 | `circuit-model` (`ladder_pullup.patch`) | the slicer ladders' pull-ups entered as 25 kohm in place of 75 kohm, which cuts the DAC's reach to about 245 mV | `training_time` on the model: parts whose top level lies beyond the error slicer's reach are flagged and never train |
 | `logic` (`fe_trim_twos_complement.patch`) | the front-end trim driven in two's complement | `logic_bench` |
-| `layout` (`derate_cells_only.patch`) | the on-chip variation derate set on cell delays alone, the nets' left out | `derate_pct` of the flow bench (0.00 against 5). The flow runs outside CI (section 3.5), so this is not a `[[fault]]` of the configuration and stays in `signoff/pending`. `make flow-fault` would route a patched copy again, about 161 CPU minutes, and was not run: the patched constraints were timed on the layout of `make flow` instead (`doc/results/flow_fault.txt`), where the slack moved by under 1.2 ps and only the derate figure shows the slip |
+| `layout` (`derate_cells_only.patch`) | the on-chip variation derate set on cell delays alone, the nets' left out | `derate_pct` of the flow bench (0.00 against 5). The flow runs outside CI (section 3.5), so this is not a `[[fault]]` of the configuration and stays in `signoff/pending`. `make flow-fault` on commit ad7ace5 routed a patched copy with no violation and every slack positive (99.5 and 47.8 ps at the slow corner, 160.4 and 16.1 ps at the fast one, `doc/results/flow_fault.txt`, 9,689 CPU s), so only the derate figure shows the slip |
 
 ## 9 Operating requirements
 
