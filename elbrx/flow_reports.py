@@ -10,6 +10,7 @@ AREA = re.compile(r"^Design area ([0-9.]+) um\^2 ([0-9.]+)% utilization", re.MUL
 POWER = re.compile(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+100", re.MULTILINE)
 TIMING_FIGURES = ("setup_slack_ps", "hold_slack_ps", "setup_violations", "hold_violations",
                   "slew_violations", "capacitance_violations", "fanout_violations")
+UNTIMED_PS   = 1e9          # a slack beyond a millisecond is OpenSTA's infinity
 DERATE_WORDS = ("early", "late", "cell_delay", "net_delay", "cell_check", "clock", "data", "rise", "fall")
 
 
@@ -41,6 +42,10 @@ def timing_figures(log):
     missing = [name for name in TIMING_FIGURES if name not in found]
     if missing:
         raise FlowReportError(f"timing log lacks {', '.join(missing)}")
+    # OpenSTA gives an infinite slack where no path is timed
+    for name in ("setup_slack_ps", "hold_slack_ps"):
+        if not abs(found[name]) < UNTIMED_PS:
+            raise FlowReportError(f"figure {name} is {found[name]:g}: no path was timed")
     return found
 
 

@@ -826,47 +826,47 @@ module elbrx_train (
                     ADAPT_1, ADAPT_2:
                         if (midpoints) begin
                             if (curve_ready) begin
-                            calc_step <= calc_step + 4'd1;
-                            case (calc_step)
-                                4'd0: acc <= 18'(curve_out);
-                                4'd1: acc <= acc + 18'(curve_out);
-                                4'd2: acc <= acc - twice;
-                                4'd3: begin
-                                    // target: twice the midpoint voltage, moved to the data slicer's zero
-                                    acc        <= acc + twice;
-                                    found_code <= '0;
-                                    probe_code <= 9'h100;
-                                end
-                                4'd13: gap_low <= acc - twice;
-                                4'd14: begin
-                                    logic [8:0] code;
-                                    // one rounding, to the code whose threshold lies nearer
-                                    code = (found_code != 9'h1ff && twice - acc < gap_low) ?
-                                           (found_code + 9'd1) ^ 9'h100 : found_code ^ 9'h100;
-                                    for (int n = 0; n < 8; n++)
-                                        if (n == 4*calc_phase + calc_slicer)
-                                            relative[10*n +: 10] <= 10'($signed(code)) - 10'($signed(zero_data));
-                                    calc_step <= '0;
-                                    if (calc_index == 3'd5) begin
-                                        // the level sums stay readable once training is done
-                                        if (state == ADAPT_1) begin
-                                            total   <= '0;
-                                            updates <= '0;
-                                            visit   <= '0;
-                                            enter(ADAPT_2, 1'b0);
-                                        end else begin
-                                            enter(DONE, 1'b0);
-                                        end
-                                    end else begin
-                                        calc_index <= calc_index + 3'd1;
+                                calc_step <= calc_step + 4'd1;
+                                case (calc_step)
+                                    4'd0: acc <= 18'(curve_out);
+                                    4'd1: acc <= acc + 18'(curve_out);
+                                    4'd2: acc <= acc - twice;
+                                    4'd3: begin
+                                        // target: twice the midpoint voltage, moved to the data slicer's zero
+                                        acc        <= acc + twice;
+                                        found_code <= '0;
+                                        probe_code <= 9'h100;
                                     end
-                                end
-                                default: begin
-                                    if (twice <= acc)
-                                        found_code <= found_code | probe_code;
-                                    probe_code <= probe_code >> 1;
-                                end
-                            endcase
+                                    4'd13: gap_low <= acc - twice;
+                                    4'd14: begin
+                                        logic [8:0] code;
+                                        // one rounding, to the code whose threshold lies nearer
+                                        code = (found_code != 9'h1ff && twice - acc < gap_low) ?
+                                               (found_code + 9'd1) ^ 9'h100 : found_code ^ 9'h100;
+                                        for (int n = 0; n < 8; n++)
+                                            if (n == 4*calc_phase + calc_slicer)
+                                                relative[10*n +: 10] <= 10'($signed(code)) - 10'($signed(zero_data));
+                                        calc_step <= '0;
+                                        if (calc_index == 3'd5) begin
+                                            // the level sums stay readable once training is done
+                                            if (state == ADAPT_1) begin
+                                                total   <= '0;
+                                                updates <= '0;
+                                                visit   <= '0;
+                                                enter(ADAPT_2, 1'b0);
+                                            end else begin
+                                                enter(DONE, 1'b0);
+                                            end
+                                        end else begin
+                                            calc_index <= calc_index + 3'd1;
+                                        end
+                                    end
+                                    default: begin
+                                        if (twice <= acc)
+                                            found_code <= found_code | probe_code;
+                                        probe_code <= probe_code >> 1;
+                                    end
+                                endcase
                             end
                         end else if (line_lost) begin
                             restore_presets();
@@ -875,19 +875,20 @@ module elbrx_train (
                             enter(WAIT, 1'b0);
                         end else if (pass_done) begin
                             // the last update's sum lands one CKW after it
-                            if (summing != '0) begin
-                            end else if (ordered == 2'b11 && !pinned) begin
-                                midpoints  <= 1'b1;
-                                calc_step  <= '0;
-                                calc_index <= '0;
-                            end else begin
-                                // estimates out of order, too close or at the DAC's end:
-                                // the loop has not converged, so flag it and wait for fresh data
-                                order_fail <= 1'b1;
-                                restore_presets();
-                                if (restarts != '1)
-                                    restarts <= restarts + 7'd1;
-                                enter(WAIT, 1'b0);
+                            if (summing == '0) begin
+                                if (ordered == 2'b11 && !pinned) begin
+                                    midpoints  <= 1'b1;
+                                    calc_step  <= '0;
+                                    calc_index <= '0;
+                                end else begin
+                                    // estimates out of order, too close or at the DAC's end:
+                                    // the loop has not converged, so flag it and wait for fresh data
+                                    order_fail <= 1'b1;
+                                    restore_presets();
+                                    if (restarts != '1)
+                                        restarts <= restarts + 7'd1;
+                                    enter(WAIT, 1'b0);
+                                end
                             end
                         end else if (elapsed >= {5'd0, settle}) begin
                             // one word a visit, once the error code of this level has settled

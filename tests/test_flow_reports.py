@@ -103,3 +103,9 @@ def test_derate_with_wrong_sense_is_negative():
 def test_garbled_derate_fails(line):
     with pytest.raises(flow_reports.FlowReportError):
         flow_reports.derate_pct(line + "\n")
+
+
+@pytest.mark.parametrize("value", ["1e+42", "inf", "-1e+42", "nan"])
+def test_untimed_slack_fails(value):
+    with pytest.raises(flow_reports.FlowReportError, match="no path was timed"):
+        flow_reports.timing_figures(TIMING_LOG.replace("figure setup_slack_ps 41.25", f"figure setup_slack_ps {value}"))
