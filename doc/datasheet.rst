@@ -811,7 +811,7 @@ No block is broken out. The termination and its centre-tap divider, the CTLE, th
 8 Routed logic
 ==============
 
-The logic is placed and routed by the kit's stock OpenROAD flow (ORFS, platform asap7) through one short script, ``flow/run.sh``, and each of the slow and fast corners is then timed alone on the extracted parasitics with a 5% derate on every cell and net delay. CKW is a clock generated from CK2G whose source latency is the divider's delay at the logic's pins, and the deserialiser outputs carry input delays from CK2G, both from the transistor clock deck ``bench/logic_clocks.sp`` at ss and ff (design review R4, README section 3.5). The slow corner is the platform's SS library at 0.63 V and 100 °C and the fast corner its FF library at 0.77 V and 25 °C, the only points at which the kit's libraries exist. Their supplies lie beyond the slice's 0.665 and 0.735 V, and their temperatures inside its 0 to 105 °C. The flow takes several CPU hours here, so it runs as ``make flow`` outside CI (design note 11.1). The figures of that run are given below. Power is the vectorless estimate of the timing session, with the default switching activity, so it is an estimate. Synthesis to generic cells gives 23,534 cells with no latch and no unknown module (``make synth``, README section 3.4), which is not a routed figure.
+The logic is placed and routed by the kit's stock OpenROAD flow (ORFS, platform asap7) through one short script, ``flow/run.sh``, and each of the slow and fast corners is then timed alone on the extracted parasitics with a 5% derate on every cell and net delay. CKW is a clock generated from CK2G whose source latency is the divider's delay at the logic's pins, and the deserialiser outputs carry input delays from CK2G, both from the transistor clock deck ``bench/logic_clocks.sp`` at ss and ff (design review R4, README section 3.5). The slow corner is the platform's SS library at 0.63 V and 100 °C and the fast corner its FF library at 0.77 V and 25 °C, the only points at which the kit's libraries exist. Their supplies lie beyond the slice's 0.665 and 0.735 V, and their temperatures inside its 0 to 105 °C. The flow takes several CPU hours here, so it runs as ``make flow`` outside CI (design note 11.1). The figures of that run are given below. Power is the vectorless estimate of the timing session, with the default switching activity, so it is an estimate. Synthesis to generic cells gives 23,528 cells with no latch and no unknown module (``make synth``, README section 3.4), which is not a routed figure.
 
 .. list-table::
    :header-rows: 1

@@ -359,7 +359,7 @@ The model's parameters come from block simulations that each bench makes at its 
    The same run failed the level sums by 1054 ps and the estimates by 270 ps on paths from ``visit``: the visited level selected the symbols first, and two popcounts, a comparison, the step and its clamp followed, with the sum's 16-bit addition behind them. The votes are now counted for every level at once, so ``visit`` only selects at the end, and each sum is added one CKW after its estimate, the pass end waiting for the last one. Indexed writes into the estimates, counts and relative codes became one comparison a slot.
 
 8.14 Register block synthesised to shifters
-   The curve's writes and reads used part-selects at an address-derived offset, which Yosys builds as shifters across the whole 462-bit curve: the register block was 9,396 of 28,201 generic cells. One comparison a word took it to 3,057 and the logic to 24,069 cells with the changes of notes 8.12 to 8.15 (``make synth``), and cut the paths from ``paddr`` that failed by 612 ps.
+   The curve's writes and reads used part-selects at an address-derived offset, which Yosys builds as shifters across the whole 462-bit curve: the register block was 9,396 of the logic's 28,806 generic cells in a synthesis that kept the hierarchy. One comparison a word took it to 3,057 and cut the paths from ``paddr`` that failed by 612 ps. With the changes of notes 8.12 to 8.16 the logic synthesises to 23,528 generic cells (``make synth``, flattened).
 
 8.15 Hand-off from CK2G to CKW
    The CK2G flops took their reset from the CKW domain, with 395 ps of negative recovery slack to 170 flops behind a 2,244-pin reset net, and the word's hold register was loaded on the first rising CK2G edge after a change of a CKW toggle. After the clock tree that enable failed setup by 91 to 129 ps, as it crossed from CKW with the divider's 117 ps and the larger CKW tree against it, and the hold register, changing a flop's delay after the CK2G edge that CKW follows, needed about 180 ps of hold buffers on 96 paths. The CK2G side now has no reset: CK2G runs through the logic's reset, so its flops are known long before the release. Four stages shift on rising CK2G and the hold register copies them on every falling edge, so it changes a quarter period either side of the CKW edge that samples it, and nothing crosses from CKW. The word now holds the four CK2G samples before the CKW edge, 1 ns sooner than before; the training loop and the PRBS checker take any alignment. With the changes of notes 8.12 to 8.16 the trained thresholds lie within 1.62, 2.91 and 3.52 mV of their midpoints at tt, ss and ff against 2.85, 3.03 and 2.65 mV before (same runs as note 8.12); which change moved them was not investigated.
