@@ -38,9 +38,6 @@ def corner_params(corner, given, workers):
         return parameter_set.load(given[corner]), f"the parameter set {given[corner]}"
     # Kept apart from build/model, so that no bench reads what this writes.
     folder = ROOT / "build" / "plots" / "bathtub" / corner
-    # The squelch decks take their models from the sign-off corner rather than from
-    # the corner asked for, so it is set for each corner in turn.
-    os.environ["SIGNOFF_CORNER"] = corner
     model, _ = build.corner_model(folder, corner, "bench/plot_bathtub.py", workers=workers)
     return model, f"block simulations at {corner}"
 
