@@ -164,7 +164,7 @@ The machine needs ngspice 45, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog, Y
 
 CI (`.ci/run`) installs what it uses (apt packages where a tool is missing, and the pinned pip packages), synthesises the logic, runs `make test`, prints `signoff/pending`, and runs `signoff run` on each configuration in `signoff/`. On every exit it prints its wall time and its CPU minutes, the user and system time of every process that it started (bash's `times`), beside the hold of 200 CPU minutes, which lets a two-core machine finish within 120 minutes. It prints the hold and does not gate on it.
 
-The CI run behind section 2 (`.ci/run` on a fresh clone of commit d86bb71 with an empty HOME) ended in SIGNOFF OPEN, with every failed item in `signoff/pending`: spec 25 of 31 in 1522 s and faults 3 of 3 in 275 s; the lock check was not applicable, as a fresh clone has no shared lock folder beside it. The make test step passed 516 tests with 1 expected failure. It printed `CI time: 2178 s wall, 159.0 CPU minutes`, past the 30-minute aim on 8 cores and within the hold. Two runs of the logic's flow (section 3.5), of four and six threads, shared the machine with it for most of its length. The last CI run, on a fresh clone of commit 017ebd4 with an empty HOME and nothing else on the machine, gave every figure of section 2 unchanged, SIGNOFF OPEN with the same items (spec 25 of 31 in 1251 s, faults 3 of 3 in 348 s), 522 tests passed with 1 expected failure, exit code 0, and `CI time: 1860 s wall, 143.3 CPU minutes`. Its commits after d86bb71 change the flow's scripts, which CI does not run, the set-up file of the kit written by threads, documents and the pending list. A CI run on a fresh clone of commit 9eef9ca, after review mends that left the logic's behaviour as it was (its 34 cases pass), gave every figure unchanged, SIGNOFF OPEN with the same items, 526 tests passed with 1 expected failure, exit code 0, and `CI time: 2159 s wall, 169.7 CPU minutes`; the same benches took 10% to 31% more CPU time than on 017ebd4, the lane 1195 to 1299 CPU s a corner, with nothing else of the project running.
+The CI run behind section 2 (`.ci/run` on a fresh clone of commit d86bb71 with an empty HOME) ended in SIGNOFF OPEN, with every failed item in `signoff/pending`: spec 25 of 31 in 1522 s and faults 3 of 3 in 275 s; the lock check was not applicable, as a fresh clone has no shared lock folder beside it. The make test step passed 516 tests with 1 expected failure. It printed `CI time: 2178 s wall, 159.0 CPU minutes`, past the 30-minute aim on 8 cores and within the hold. Two runs of the logic's flow (section 3.5), of four and six threads, shared the machine with it for most of its length. The last CI run, on a fresh clone of commit 017ebd4 with an empty HOME and nothing else on the machine, gave every figure of section 2 unchanged, SIGNOFF OPEN with the same items (spec 25 of 31 in 1251 s, faults 3 of 3 in 348 s), 522 tests passed with 1 expected failure, exit code 0, and `CI time: 1860 s wall, 143.3 CPU minutes`. Its commits after d86bb71 change the flow's scripts, which CI does not run, the set-up file of the kit written by threads, documents and the pending list. A CI run on a fresh clone of commit 9eef9ca, after review mends that left the logic's behaviour as it was (its 34 cases pass), gave every figure unchanged, SIGNOFF OPEN with the same items, 526 tests passed with 1 expected failure, exit code 0, and `CI time: 2159 s wall, 169.7 CPU minutes`; the same benches took 6% to 34% more CPU time than on 017ebd4 (the lane 1195 to 1299 CPU s a corner, the offset bench 488 at ff against its 480), with nothing else of the project running.
 
 Each bench's CPU seconds a corner in that last CI run, read from the line that each bench prints in its own log in the sign-off run's folder (`build/signoff/elbrx/spec/BENCH/CORNER/command.log`, and `run.log` for `deser_margin`), are given below beside its hold from the plan's CPU table.
 
