@@ -12,6 +12,19 @@ TIMING_FIGURES = ("setup_slack_ps", "hold_slack_ps", "setup_violations", "hold_v
                   "slew_violations", "capacitance_violations", "fanout_violations")
 UNTIMED_PS   = 1e9          # a slack beyond a millisecond is OpenSTA's infinity
 DERATE_WORDS = ("early", "late", "cell_delay", "net_delay", "cell_check", "clock", "data", "rise", "fall")
+CHECK_BEGINS = "constraint check begins"
+CHECK_ENDS   = "constraint check ends"
+CHECK_HEADING = re.compile(r"^Warning: There (?:is|are) (\d+) (.+?)\.$")
+CHECK_KINDS  = {"input port missing set_input_delay": "inputs_without_delay",
+                "input ports missing set_input_delay": "inputs_without_delay",
+                "unclocked register/latch pin": "unclocked_registers",
+                "unclocked register/latch pins": "unclocked_registers",
+                "unconstrained endpoint": "unconstrained_endpoints",
+                "unconstrained endpoints": "unconstrained_endpoints"}
+RESET_INPUT  = "rst_n"      # asserted asynchronously; carries a maximum delay, not an input delay
+STAGES = (("1_", "synthesis"), ("2_", "floorplan"), ("3_", "placement"), ("4_", "clock tree"),
+          ("5_1_", "global route"), ("5_2_", "detailed route"), ("5_3_", "fill"), ("6_", "finish"))
+STAGE_CPU = re.compile(r"Elapsed time: \S+ CPU time: user ([0-9.]+) sys ([0-9.]+)")
 
 
 class FlowReportError(ValueError):
@@ -103,3 +116,74 @@ def derate_pct(sdc):
     needed = [(timing, kind, path, edge) for timing in ("early", "late") for kind in ("cell_delay", "net_delay")
               for path in ("clock", "data") for edge in ("rise", "fall")]
     return 100 * min(least.get(key, 0.0) for key in needed)
+
+
+def constraint_figures(log):
+    """Counts of check_setup -verbose between the constraint script's markers.
+
+    Each heading's count must equal the names listed under it. Inputs without
+    an input delay leave out the chip reset, which carries a maximum delay.
+    """
+    if log.count(CHECK_BEGINS) != 1 or log.count(CHECK_ENDS) != 1:
+        raise FlowReportError("the constraint check did not run to its end once")
+    body = log.split(CHECK_BEGINS, 1)[1].split(CHECK_ENDS, 1)[0]
+    headings, names, kind = {}, {name: [] for name in set(CHECK_KINDS.values())}, None
+    for line in body.splitlines():
+        if not line.strip():
+            continue
+        heading = CHECK_HEADING.match(line.strip())
+        if heading and heading[2] in CHECK_KINDS:
+            kind = CHECK_KINDS[heading[2]]
+            headings[kind] = int(heading[1])
+        elif line.startswith("  ") and kind:
+            names[kind].append(line.strip())
+        else:
+            raise FlowReportError(f"unparsed line in the constraint check: {line.strip()}")
+    for kind, count in headings.items():
+        if len(names[kind]) != count:
+            raise FlowReportError(f"the constraint check counts {count} {kind} and lists {len(names[kind])}")
+    counts = {kind: len(listed) for kind, listed in names.items()}
+    counts["inputs_without_delay"] = len([name for name in names["inputs_without_delay"] if name != RESET_INPUT])
+    return counts
+
+
+def clock_figures(sdc):
+    """Each clock's period and source latencies in ps, {clock: {name: ps}}, from write_sdc's text."""
+    clocks, masters = {}, {}
+    for line in sdc.splitlines():
+        words = re.sub(r"[][{}]", " ", line).split()
+        if not words or words[0] not in ("create_clock", "create_generated_clock", "set_clock_latency"):
+            continue
+        try:
+            if words[0] == "create_clock":
+                name = words[words.index("-name") + 1]
+                clocks[name] = {"period_ps": float(words[words.index("-period") + 1])}
+                masters[words[-1]] = name
+            elif words[0] == "create_generated_clock":
+                name = words[words.index("-name") + 1]
+                master = masters[words[words.index("-source") + 2]]
+                clocks[name] = {"period_ps": clocks[master]["period_ps"] * int(words[words.index("-divide_by") + 1])}
+            elif "-source" in words:
+                if words[-2] != "get_clocks":
+                    raise ValueError
+                sides = [side for side in ("min", "max") if f"-{side}" in words] or ["min", "max"]
+                for side in sides:
+                    clocks[words[-1]][f"latency_{side}_ps"] = float(words[-3])
+        except (ValueError, IndexError, KeyError):
+            raise FlowReportError(f"unparsed clock line: {line.strip()}") from None
+    return clocks
+
+
+def stage_cpu(logs):
+    """CPU seconds of each flow stage, from {log name: text} of the flow's stage logs."""
+    spent = {}
+    for name, text in logs.items():
+        stage = next((stage for prefix, stage in STAGES if name.startswith(prefix)), None)
+        if stage is None:
+            continue
+        times = STAGE_CPU.findall(text)
+        if not times:
+            raise FlowReportError(f"log {name} has no CPU time")
+        user, system = times[-1]
+        spent[stage] = spent.get(stage, 0.0) + float(user) + float(system)
+    return spent

@@ -109,3 +109,99 @@ def test_garbled_derate_fails(line):
 def test_untimed_slack_fails(value):
     with pytest.raises(flow_reports.FlowReportError, match="no path was timed"):
         flow_reports.timing_figures(TIMING_LOG.replace("figure setup_slack_ps 41.25", f"figure setup_slack_ps {value}"))
+
+
+CHECK_LOG = """[INFO ORD-0030] Using 2 thread(s).
+constraint check begins
+{body}constraint check ends
+"""
+
+
+def test_complete_constraints_count_none_but_the_reset():
+    body = "Warning: There is 1 input port missing set_input_delay.\n  rst_n\n"
+    assert flow_reports.constraint_figures(CHECK_LOG.format(body=body)) == {
+        "unclocked_registers": 0, "unconstrained_endpoints": 0, "inputs_without_delay": 0}
+
+
+def test_each_gap_counted_under_its_own_heading():
+    body = """Warning: There are 2 input ports missing set_input_delay.
+  rst_n
+  sq_active
+Warning: There are 3 unclocked register/latch pins.
+  u_regs/r1/CLK
+  u_regs/r2/CLK
+  u_regs/r3/CLK
+Warning: There is 1 unconstrained endpoint.
+  u_regs/r1/D
+"""
+    assert flow_reports.constraint_figures(CHECK_LOG.format(body=body)) == {
+        "unclocked_registers": 3, "unconstrained_endpoints": 1, "inputs_without_delay": 1}
+
+
+def test_reset_alone_is_left_out_of_the_inputs():
+    body = "Warning: There is 1 input port missing set_input_delay.\n  sq_active\n"
+    assert flow_reports.constraint_figures(CHECK_LOG.format(body=body))["inputs_without_delay"] == 1
+
+
+@pytest.mark.parametrize("log", [
+    "constraint check begins\nWarning: There are 2 unclocked register/latch pins.\n  r1/CLK\n",
+    "Warning: There are 2 unclocked register/latch pins.\n",
+    CHECK_LOG.format(body="Warning: There are 2 unclocked register/latch pins.\n  r1/CLK\n"),
+    CHECK_LOG.format(body="Warning: There are 2 generated clocks that are not connected.\n  CKW\n"),
+    CHECK_LOG.format(body="Error: read_sdc failed\n"),
+    CHECK_LOG.format(body="") + CHECK_LOG.format(body=""),
+])
+def test_unfinished_miscounted_or_unparsed_check_fails(log):
+    with pytest.raises(flow_reports.FlowReportError):
+        flow_reports.constraint_figures(log)
+
+
+HELD_SDC = """create_clock -name CK2G -period 500.0000 [get_ports {ck2g}]
+set_clock_transition 84.5000 [get_clocks {CK2G}]
+create_generated_clock -name CKW -source [get_ports {ck2g}] -divide_by 4 [get_ports {ckw}]
+set_clock_latency -source -min 64.0000 [get_clocks {CKW}]
+set_clock_latency -source -max 116.7000 [get_clocks {CKW}]
+"""
+
+
+def test_clock_periods_and_latencies_as_held():
+    clocks = flow_reports.clock_figures(HELD_SDC)
+    assert clocks["CK2G"] == {"period_ps": 500.0}
+    assert clocks["CKW"] == {"period_ps": 2000.0, "latency_min_ps": 64.0, "latency_max_ps": 116.7}
+
+
+def test_min_and_max_latency_not_swapped():
+    swapped = HELD_SDC.replace("-min 64.0000", "-min 116.7000").replace("-max 116.7000", "-max 64.0000")
+    assert flow_reports.clock_figures(swapped)["CKW"]["latency_min_ps"] == 116.7
+
+
+def test_missing_generated_clock_is_absent_not_zero():
+    clocks = flow_reports.clock_figures(HELD_SDC.splitlines()[0] + "\n")
+    assert "CKW" not in clocks
+
+
+@pytest.mark.parametrize("line", ["create_clock -name CK2G -period x500 [get_ports {ck2g}]",
+                                  "create_generated_clock -name CKW -source [get_ports {nowhere}] -divide_by 4 [get_ports {ckw}]",
+                                  "set_clock_latency -source -min 64.0000 [get_ports {ckw}]"])
+def test_garbled_clock_line_fails(line):
+    with pytest.raises(flow_reports.FlowReportError):
+        flow_reports.clock_figures(HELD_SDC.splitlines()[0] + "\n" + line + "\n")
+
+
+STAGE_LOG = "Elapsed time: 1:20.68[h:]min:sec. CPU time: user {user} sys {system} (109%). Peak memory: 420624KB.\n"
+
+
+def test_cpu_added_by_stage():
+    logs = {"1_1_yosys_canonicalize.log": STAGE_LOG.format(user=3.5, system=0.5),
+            "1_2_yosys.log": STAGE_LOG.format(user=136.0, system=2.0),
+            "2_1_floorplan.log": STAGE_LOG.format(user=80.0, system=4.0),
+            "5_1_grt.log": STAGE_LOG.format(user=400.0, system=10.0),
+            "5_2_route.log": STAGE_LOG.format(user=2000.0, system=20.0),
+            "constraints.log": "no stage\n"}
+    spent = flow_reports.stage_cpu(logs)
+    assert spent == {"synthesis": 142.0, "floorplan": 84.0, "global route": 410.0, "detailed route": 2020.0}
+
+
+def test_stage_log_without_cpu_fails():
+    with pytest.raises(flow_reports.FlowReportError):
+        flow_reports.stage_cpu({"3_3_place_gp.log": "placement stopped\n"})
