@@ -32,6 +32,19 @@ PHASES = {"a": "0", "b": "180"}
 SLICER_NAMES = ("low", "mid", "high", "error")
 OUTPUTS = [f"{phase}_{name}{index}" for phase in PHASES for name in ("msb", "lsb", "err") for index in range(4)]
 
+# supply ammeters of each block group, 0 V sources inside rx_lane, rx_clocks and rx_phase
+SUPPLY_GROUPS = {
+    "frontend":      ["v.xlane.vfrontend"],
+    "bias":          ["v.xlane.vbias"],
+    "slicers":       [f"v.xphase_{phase}.vslicers" for phase in PHASES],
+    "latches":       [f"v.xphase_{phase}.vlatches" for phase in PHASES],
+    "clock_buffers": ["v.xlane.xclocks.vbuffers"],
+    "dividers":      ["v.xlane.xclocks.vdividers"],
+    "deserialisers": [f"v.xphase_{phase}.vdeserialisers" for phase in PHASES],
+    "squelch":       ["v.xlane.vsquelch"],
+}
+AMMETERS = [f"i({source})" for sources in SUPPLY_GROUPS.values() for source in sources]
+
 FAILURES = (measure.MeasurementError, slicer.SlicerError, spice.SimulationError, logic.LogicError,
             blocks.BlockError, build.BuildError, mismatch.MismatchError, slicer_model.SlicerModelError,
             frontend.FrontEndError, eye.EyeError, clocks.ClockModelError)
@@ -230,12 +243,43 @@ def received_streams(table, vdd):
     return streams
 
 
-def supply_power(table, start, stop, vdd):
-    time, current = table["time"], -table["i(vdd)"]
+def mean_current(table, name, start, stop):
+    """Mean of one current column from start to stop, by the trapezoid rule."""
+    if name not in table:
+        raise measure.MeasurementError(f"the run holds no {name}")
+    time, current = table["time"], table[name]
+    if current.shape != time.shape or not np.all(np.isfinite(current)):
+        raise measure.MeasurementError(f"{name} is not a finite column beside the time")
     window = (time >= start) & (time <= stop)
     if window.sum() < 10:
         raise measure.MeasurementError("the power window holds too few points")
-    return vdd * np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
+    return np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
+
+
+def supply_power(table, start, stop, vdd):
+    return -vdd * mean_current(table, "i(vdd)", start, stop)
+
+
+def group_power(table, start, stop, vdd):
+    """Power of each block group in W, from its ammeters over the same window as supply_power."""
+    power = {}
+    for group, sources in SUPPLY_GROUPS.items():
+        power[group] = vdd * sum(mean_current(table, f"i({source})", start, stop) for source in sources)
+
+        # every group draws charge on average, so zero or less is a reversed or bypassed ammeter
+        if not power[group] > 0:
+            raise measure.MeasurementError(f"the {group} group draws {power[group]:.3g} W: its ammeter is reversed "
+                                           "or out of its supply")
+    return power
+
+
+def outside_power(total, groups):
+    """The main supply's power less the groups', the reference current and the stand-in logic inputs."""
+    rest = total - sum(groups.values())
+    if rest < -0.01 * total:
+        raise measure.MeasurementError(f"the groups draw {sum(groups.values()):.4g} W, more than the supply's "
+                                       f"{total:.4g} W: a block is counted twice")
+    return rest
 
 
 # ----------------------------------------------------------------------------
@@ -332,7 +376,8 @@ def main():
 
     # the corner's whole transistor deck on the logic's codes
     stop = launch[-1] + UI
-    probes = ["v(slp)", "v(sln)", "v(ck0)", "v(ck8_0)", "v(ck2g)", "i(vdd)"] + [f"v({net})" for net in OUTPUTS]
+    probes = (["v(slp)", "v(sln)", "v(ck0)", "v(ck8_0)", "v(ck2g)", "i(vdd)"] + [f"v({net})" for net in OUTPUTS] +
+              AMMETERS)
     conditions = quiet_conditions(folder / "lane", transmitter_text, codes, bits(trained["fe_trim"], 6), offsets)
     cpu.lap("quiet deck")
     spice.run(lane_deck(transmitter_text, codes, trained, offsets, clock_delay, stop, probes, conditions),
@@ -345,7 +390,10 @@ def main():
     result = measure.best_of(symbols, received_streams(table, vdd), LEAD, CHECKED)
     thresholds = slicer_thresholds_mv(model, codes, offsets)
     final = lane_eye(table["time"], differential, symbols, launch, predicted["delay"])
-    power = supply_power(table, launch[LEAD] + final["delay"], launch[LEAD + CHECKED - 1] + final["delay"], vdd)
+    window = (launch[LEAD] + final["delay"], launch[LEAD + CHECKED - 1] + final["delay"])
+    power = supply_power(table, *window, vdd)
+    groups = group_power(table, *window, vdd)
+    outside = outside_power(power, groups)
     agreement = 100 * abs(predicted["height"] - final["height"]) / final["height"] if final["height"] > 0 else None
 
     levels_mv = [1e3 * value for value in final["levels"]]
@@ -360,7 +408,9 @@ def main():
     (folder / "lane.json").write_text(json.dumps({
         "corner": corner, "seed": SEED, "codes": codes, "fe_trim": trained["fe_trim"], "sq_trim": trained["sq_trim"],
         "levels_mv": levels_mv, "thresholds_mv": thresholds, "compare": result, "eye": final, "model_eye": predicted,
-        "clock_delay_ps": clock_delay * 1e12}, indent=1))
+        "clock_delay_ps": clock_delay * 1e12, "power_mw": 1e3 * power,
+        "group_power_mw": {group: 1e3 * watts for group, watts in groups.items()}, "outside_power_mw": 1e3 * outside},
+        indent=1))
     cpu.lap("measurement")
     print(cpu.line())
     print(f"# pairing {result['candidate']}, errors at {result['error_index']}")
@@ -370,6 +420,10 @@ def main():
     print(f"eye_width_ui = {final['width_ui']:.3f}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"energy_pj_bit = {power / 32e9 * 1e12:.4f}")
+    for group, watts in groups.items():
+        print(f"power_{group}_mw = {watts * 1e3:.3f}")
+    print(f"# outside the groups, the 20 uA reference and the 24 logic input stages: {outside * 1e3:.3f} mW "
+          f"of {power * 1e3:.3f}")
     if agreement is None:
         print("# the transistor eye is closed, so the model's agreement is not measured", file=sys.stderr)
         return 1

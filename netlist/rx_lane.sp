@@ -10,12 +10,21 @@
 * ngspice silently misconnects a subcircuit of more than about 100 ports.
 
 * ----------------------------------------------------------------------------
+* Supply branches
+* ----------------------------------------------------------------------------
+* 0 V ammeters, read by the lane bench as i(v.xlane.vfrontend) and so on.
+* The clocks' branches are inside rx_clocks.
+Vfrontend vdd vdd_frontend 0
+Vbias     vdd vdd_bias     0
+Vsquelch  vdd vdd_squelch  0
+
+* ----------------------------------------------------------------------------
 * Front end
 * ----------------------------------------------------------------------------
-Xterm    padp padn inp inn vdd vss rx_term
-Xctle    inp inn ctp ctn pk0 pk1 cal_fe ictle vdd vss ctle os_in={os_ctle}
-Xgain    ctp ctn slp sln t0 t1 t2 t3 t4 t5 cal_slc icml vdd vss cml_gain os_in={os_gain}
-Xbias    iref ictle icml isq vdd vss bias
+Xterm    padp padn inp inn vdd_frontend vss rx_term
+Xctle    inp inn ctp ctn pk0 pk1 cal_fe ictle vdd_frontend vss ctle os_in={os_ctle}
+Xgain    ctp ctn slp sln t0 t1 t2 t3 t4 t5 cal_slc icml vdd_frontend vss cml_gain os_in={os_gain}
+Xbias    iref ictle icml isq vdd_bias vss bias
 
 * ----------------------------------------------------------------------------
 * Clocks
@@ -26,7 +35,7 @@ Xclocks  ck0 ck180 rst_n ck8_0 ck8_180 ck4_0 ck4b_0 ck2g ck2b_0
 * ----------------------------------------------------------------------------
 * Squelch
 * ----------------------------------------------------------------------------
-Xsquelch padp padn ckw ck2g s0 s1 s2 s3 s4 s5 r0 r1 cal_sq sq_active isq vdd vss squelch
+Xsquelch padp padn ckw ck2g s0 s1 s2 s3 s4 s5 r0 r1 cal_sq sq_active isq vdd_squelch vss squelch
 + os_rect={os_rect} os_rep={os_rep} os_cmp={os_cmp}
 
 * ----------------------------------------------------------------------------

@@ -37,6 +37,102 @@ def test_supply_power():
         lane.supply_power(table, 1e-9, 1.001e-9, VDD)
 
 
+def ammeter_table():
+    """Each ammeter of the lane carries its own steady current, 0.1 mA apart, the main supply their sum and 1 mA."""
+    time = np.linspace(0, 10e-9, 1001)
+    table = {"time": time}
+    for index, name in enumerate(lane.AMMETERS):
+        table[name] = np.full(time.size, (index + 1) * 0.1e-3)
+    table["i(vdd)"] = -np.full(time.size, sum((index + 1) * 0.1e-3 for index in range(len(lane.AMMETERS))) + 1e-3)
+    return table
+
+
+def test_group_power_sums_both_phases():
+    power = lane.group_power(ammeter_table(), 1e-9, 9e-9, VDD)
+    assert list(power) == ["frontend", "bias", "slicers", "latches", "clock_buffers", "dividers", "deserialisers",
+                           "squelch"]
+    assert power["frontend"] == pytest.approx(VDD * 0.1e-3, rel=1e-6)
+    assert power["bias"] == pytest.approx(VDD * 0.2e-3, rel=1e-6)
+    assert power["slicers"] == pytest.approx(VDD * (0.3e-3 + 0.4e-3), rel=1e-6)
+    assert power["latches"] == pytest.approx(VDD * (0.5e-3 + 0.6e-3), rel=1e-6)
+    assert power["clock_buffers"] == pytest.approx(VDD * 0.7e-3, rel=1e-6)
+    assert power["dividers"] == pytest.approx(VDD * 0.8e-3, rel=1e-6)
+    assert power["deserialisers"] == pytest.approx(VDD * (0.9e-3 + 1.0e-3), rel=1e-6)
+    assert power["squelch"] == pytest.approx(VDD * 1.1e-3, rel=1e-6)
+
+
+def test_groups_and_the_rest_make_the_supply():
+    table = ammeter_table()
+    total = lane.supply_power(table, 1e-9, 9e-9, VDD)
+    groups = lane.group_power(table, 1e-9, 9e-9, VDD)
+    assert total == pytest.approx(VDD * 7.6e-3, rel=1e-6)
+    assert lane.outside_power(total, groups) == pytest.approx(VDD * 1e-3, rel=1e-6)
+    with pytest.raises(measure.MeasurementError, match="counted twice"):
+        lane.outside_power(total, groups | {"squelch": groups["squelch"] + VDD * 1.2e-3})
+
+
+def test_group_power_follows_the_window():
+    table = ammeter_table()
+    time = table["time"]
+    table["i(v.xlane.vbias)"] = np.where(time < 5e-9, 1e-3, 3e-3)
+    assert lane.group_power(table, 6e-9, 9e-9, VDD)["bias"] == pytest.approx(VDD * 3e-3, rel=1e-6)
+    assert lane.group_power(table, 0, 10e-9, VDD)["bias"] == pytest.approx(VDD * 2e-3, rel=0.01)
+
+
+@pytest.mark.parametrize("fault", ["missing", "reversed", "zero", "not a number", "short"])
+def test_a_bad_ammeter_fails(fault):
+    table = ammeter_table()
+    name = "i(v.xphase_b.vslicers)"
+    if fault == "missing":
+        del table[name]
+    elif fault == "reversed":
+        table[name] = -table[name] * 10
+    elif fault == "zero":
+        table[name] = -table["i(v.xphase_a.vslicers)"]
+    elif fault == "not a number":
+        table[name][500] = np.nan
+    else:
+        table[name] = table[name][:-1]
+    with pytest.raises(measure.MeasurementError):
+        lane.group_power(table, 1e-9, 9e-9, VDD)
+
+
+def test_supply_power_needs_its_probe():
+    table = ammeter_table()
+    del table["i(vdd)"]
+    with pytest.raises(measure.MeasurementError, match="no i\\(vdd\\)"):
+        lane.supply_power(table, 1e-9, 9e-9, VDD)
+
+
+def supplies_of(level):
+    """Each subcircuit instance of a level file with the net on its supply port, and its 0 V sources."""
+    text = (lane.ROOT / "netlist" / f"{level}.sp").read_text().replace("\n+", " ")
+    instances, sources = {}, {}
+    for line in text.splitlines():
+        words = [word for word in line.split("$")[0].split() if "=" not in word]
+        if words and words[0][0] == "X":
+            instances[words[0].lower()] = words[-3]
+        elif words and words[0][0] == "V":
+            sources["v" + words[0][1:].lower()] = words[1:]
+    return instances, sources
+
+
+def test_every_block_of_the_levels_is_on_an_ammeter():
+    levels = {"xlane": "rx_lane", "xclocks": "rx_clocks", "xphase_a": "rx_phase", "xphase_b": "rx_phase"}
+    metered = {}
+    for sources in lane.SUPPLY_GROUPS.values():
+        for source in sources:
+            *path, name = source.split(".")[1:]
+            _, found = supplies_of(levels[path[-1]])
+            assert found[name][0] == "vdd" and found[name][2] == "0", source
+            metered.setdefault(levels[path[-1]], set()).add(found[name][1])
+    assert len(lane.AMMETERS) == 11
+    for level, nets in metered.items():
+        instances, _ = supplies_of(level)
+        assert {net for name, net in instances.items() if name != "xclocks"} == nets, level
+    assert supplies_of("rx_lane")[0]["xclocks"] == "vdd"
+
+
 def output_table(symbols, lag_b=0.0, start=1.3e-9, words=None):
     """Deserialiser outputs of both phases: word w holds symbols 8w..8w+7, even ones on phase 0."""
     words = words or len(symbols) // 8
