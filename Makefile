@@ -5,7 +5,7 @@ PYTHON  := .venv/bin/python
 CORNER  ?= tt
 SIGNOFF := signoff
 
-.PHONY: all setup lane model offset test channel return-loss squelch deser-margin junction-cap signoff synth logic flow clean \
+.PHONY: all setup lane model offset test channel return-loss squelch deser-margin junction-cap signoff synth synth-modules logic flow clean \
         margins margins-tables crossed crossed-ss-cold crossed-ff-hot crossed-ss-passives crossed-ff-passives \
         plot-bathtub plot-training flow-fault
 
@@ -51,6 +51,9 @@ channel: setup
 
 synth: setup
 	$(PYTHON) -m elbrx.logic synth
+
+synth-modules: setup
+	$(PYTHON) -m elbrx.logic modules
 
 logic: setup
 	$(PYTHON) bench/logic.py

@@ -36,7 +36,7 @@ REWRITE = {"COCOTB_REWRITE_ASSERTION_FILES": "test_*.py"}
 SYNTH_FAULTS = re.compile(r"Latch inferred|\$_?DLATCH|\$_?ADLATCH|\$dlatch|\$adlatch|found logic loop|"
                           r"is not part of the design|referenced in module .* is not|"
                           r"unknown module|Build failed|^ERROR|\berror:", re.MULTILINE | re.IGNORECASE)
-CELL_COUNT = re.compile(r"^=== elbrx_logic ===.*?^\s+(\d+)\s+cells\s*$", re.MULTILINE | re.DOTALL)
+RTL_MODULES = tuple(name.removesuffix(".sv") for name in SOURCES)
 
 
 class LogicError(RuntimeError):
@@ -373,39 +373,39 @@ def oob(params_path, folder, jobs=2):
 # Synthesis
 # ----------------------------------------------------------------------------
 
-def synth_script():
+def synth_script(top=TOP):
     files = " ".join(str(path) for path in sources())
     return "\n".join([
-        f"read_slang {files} --top {TOP}",
-        f"hierarchy -check -top {TOP}",
+        f"read_slang {files} --top {top}",
+        f"hierarchy -check -top {top}",
         "proc",
         "select -assert-none t:$dlatch t:$adlatch t:$dlatchsr",
         "check -assert",
-        f"synth -top {TOP}",
+        f"synth -top {top}",
         "select -assert-none t:$_DLATCH_* t:$_DLATCHSR_*",
         "check -assert",
         "stat",
         ""])
 
 
-def check_synth_log(text):
+def check_synth_log(text, top=TOP):
     """Cell count of the top from a Yosys log; raises on a latch, unknown module or error."""
     fault = SYNTH_FAULTS.search(text)
     if fault:
         line = text[text.rfind("\n", 0, fault.start()) + 1:text.find("\n", fault.end())]
         raise LogicError(f"synthesis log reports: {line.strip()}")
-    count = CELL_COUNT.search(text)
+    count = re.search(rf"^=== {re.escape(top)} ===.*?^\s+(\d+)\s+cells\s*$", text, re.MULTILINE | re.DOTALL)
     if not count:
-        raise LogicError("synthesis log has no cell count for elbrx_logic")
+        raise LogicError(f"synthesis log has no cell count for {top}")
     return int(count.group(1))
 
 
-def synthesise(folder):
+def synthesise(folder, top=TOP):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     script = folder / "synth.ys"
     log = folder / "synth.log"
-    script.write_text(synth_script())
+    script.write_text(synth_script(top))
     log.unlink(missing_ok=True)
     try:
         done = subprocess.run(["yosys", "-q", "-l", str(log), "-s", str(script)],
@@ -414,7 +414,7 @@ def synthesise(folder):
         raise LogicError(f"yosys did not run: {error}") from error
     if not log.is_file():
         raise LogicError(f"yosys wrote no log: {done.stderr.strip()[-400:]}")
-    cells = check_synth_log(log.read_text())
+    cells = check_synth_log(log.read_text(), top)
     if done.returncode != 0:
         raise LogicError(f"yosys exited with {done.returncode}: {done.stderr.strip()[-400:]}")
     return cells
@@ -422,13 +422,17 @@ def synthesise(folder):
 
 def main():
     parser = argparse.ArgumentParser(description="logic synthesis check and testbench cases")
-    parser.add_argument("command", choices=("synth", "cases"))
+    parser.add_argument("command", choices=("synth", "modules", "cases"))
     parser.add_argument("--folder", default=str(ROOT / "build" / "logic"))
     arguments = parser.parse_args()
     try:
         if arguments.command == "synth":
             cells = synthesise(Path(arguments.folder) / "synth")
             print(f"latches = 0\ncells = {cells}")
+        elif arguments.command == "modules":
+            # each module synthesised alone, as its own top
+            for module in RTL_MODULES:
+                print(f"{module:14s} {synthesise(Path(arguments.folder) / 'modules' / module, module):6d} cells", flush=True)
         else:
             for name, module in cases().items():
                 print(f"{module:14s} {name}")

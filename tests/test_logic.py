@@ -246,3 +246,10 @@ def test_synth_log_faults_raise(fault):
 def test_synth_log_without_count_raises():
     with pytest.raises(logic.LogicError, match="no cell count"):
         logic.check_synth_log("3.8. Executing PROC_DLATCH pass (convert process syncs to latches).\n")
+
+
+def test_synth_log_count_of_the_module_asked_for():
+    text = CLEAN_LOG.replace("elbrx_logic", "elbrx_oob").replace("15363", "746")
+    assert logic.check_synth_log(text, "elbrx_oob") == 746
+    with pytest.raises(logic.LogicError, match="no cell count for elbrx_prbs"):
+        logic.check_synth_log(text, "elbrx_prbs")
