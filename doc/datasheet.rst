@@ -751,7 +751,7 @@ The table below gives every row of the specification with its limit, at tt, ss a
      - RTL in Icarus, ``logic``
    * - routed logic: violations, derate, slack at the slow and fast corners
      - section 8
-     - section 8, ``make flow``
+     - section 8, ``flow``
      - section 8
      - section 8
      - not run
@@ -784,7 +784,7 @@ Against the slice's design goals, which are not rows of the specification, the s
 7 Power
 =======
 
-The receiver power of section 6 is the mean power drawn from ``vdd`` by the whole transistor lane, which includes the 20 µA reference and a stand-in input stage of the logic on each of the 24 deserialiser outputs. It is the only power figure that the project records, and it is repeated below.
+The receiver power of section 6 is the mean power drawn from ``vdd`` by the whole transistor lane, which includes the 20 µA reference and a stand-in input stage of the logic on each of the 24 deserialiser outputs. It is repeated below.
 
 .. list-table::
    :header-rows: 1
@@ -806,12 +806,57 @@ The receiver power of section 6 is the mean power drawn from ``vdd`` by the whol
      - 7.876
      - schematic, ``lane``, ``make margins`` on commit dbc5c2d
 
-No block is broken out. The termination and its centre-tap divider, the CTLE, the gain stage with its trim, the bias, the eight slicers with their threshold DACs, the SR latches and Gray decoders, the clock buffers, the dividers, the retimers and deserialisers and the squelch are measured only together. The logic's power is not measured (section 8).
+Each block group draws ``vdd`` through a 0 V source of its own in ``rx_lane``, ``rx_clocks`` and ``rx_phase``, and the ``lane`` bench gives each group's mean power over the same 127 symbols as the receiver power. The table below sets each group's power at tt beside its budget in the architecture plan. The figures are schematic and come from ``signoff sim signoff/elbrx.toml lane --corner tt`` on the work tree after commit f1e25f9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 14 14
+
+   * - block group
+     - budget, mW
+     - tt, mW
+   * - rx_term with its centre-tap divider, ctle and cml_gain with its trim
+     - 6.0
+     - 4.679
+   * - bias
+     - 0.5
+     - 0.056
+   * - eight slicers with their threshold DACs
+     - 2.0
+     - 0.423
+   * - SR latches and Gray decoders
+     - 0.4
+     - 0.030
+   * - clock buffers
+     - 1.5
+     - 0.240
+   * - dividers with rst_sync and the reset alignment
+     - 0.8
+     - 0.210
+   * - retimers and the six deser4
+     - 1.4
+     - 0.116
+   * - squelch
+     - 0.5
+     - 0.106
+   * - every group together
+     - 13.1
+     - 5.861
+   * - the 20 µA reference and the 24 stand-in logic input stages, outside the slice
+     -
+     - 0.017
+   * - drawn from ``vdd``, the receiver power
+     -
+     - 5.878
+
+The plan's budget of 1.4 mW covers the six deser4 alone, and the six retimers are measured with them. Every group is within its budget, and the front end draws four fifths of the lane's power.
+
+The routed logic's vectorless power is given in section 8.
 
 8 Routed logic
 ==============
 
-The logic is placed and routed by the kit's stock OpenROAD flow (ORFS, platform asap7) through one short script, ``flow/run.sh``, and each of the slow and fast corners is then timed alone on the extracted parasitics with a 5% derate on every cell and net delay. CKW is a clock generated from CK2G whose source latency is the divider's delay at the logic's pins, and the deserialiser outputs carry input delays from CK2G, both from the transistor clock deck ``bench/logic_clocks.sp`` at ss and ff (design review R4, README section 3.5). The slow corner is the platform's SS library at 0.63 V and 100 °C and the fast corner its FF library at 0.77 V and 25 °C, the only points at which the kit's libraries exist. Their supplies lie beyond the slice's 0.665 and 0.735 V, and their temperatures inside its 0 to 105 °C. The flow takes several CPU hours here, so it runs as ``make flow`` outside CI (design note 11.1). The figures of that run are given below. Power is the vectorless estimate of the timing session, with the default switching activity, so it is an estimate. Synthesis to generic cells gives 23,528 cells with no latch and no unknown module (``make synth``, README section 3.4), which is not a routed figure.
+The logic is placed and routed by the kit's stock OpenROAD flow (ORFS, platform asap7) through one short script, ``flow/run.sh``, and each of the slow and fast corners is then timed alone on the extracted parasitics with a 5% derate on every cell and net delay. CKW is a clock generated from CK2G whose source latency is the divider's delay at the logic's pins, and the deserialiser outputs carry input delays from CK2G, both from the transistor clock deck ``bench/logic_clocks.sp`` at ss and ff (design review R4, README section 3.5). The slow corner is the platform's SS library at 0.63 V and 100 °C and the fast corner its FF library at 0.77 V and 25 °C, the only points at which the kit's libraries exist. Their supplies lie beyond the slice's 0.665 and 0.735 V, and their temperatures inside its 0 to 105 °C. The flow runs in CI as the ``flow`` bench of ``signoff run``, on two threads, with one site of padding around every cell and M2 and M3 held back in global routing (design note 11.4). Before placing anything it checks the constraints that the flow holds after the floorplan, and it places nothing when a register is unclocked, an endpoint unconstrained or an input other than ``rst_n`` without its delay. The figures of the run named below are given. Power is the vectorless estimate of the timing session, with the default switching activity, so it is an estimate. Synthesis to generic cells gives 23,528 cells with no latch and no unknown module (``make synth``, README section 3.4), which is not a routed figure.
 
 .. list-table::
    :header-rows: 1
@@ -822,34 +867,42 @@ The logic is placed and routed by the kit's stock OpenROAD flow (ORFS, platform 
      - value
    * - run
      -
-     - ``make flow`` on commit ec24212, timing sessions run again with the script of f378e56 (``doc/results/flow.txt``)
+     - ``bench/flow.py`` on a copy of the tree of commit 72bca6f with the padding and layer setting of ``flow/config.mk``, in a folder of its own (design note 11.4)
+   * - constraints after the floorplan
+     - 0 each
+     - 0 unclocked registers, 0 unconstrained endpoints, 0 inputs other than ``rst_n`` without an input delay
    * - core area, µm²
      -
-     - 2,897 of standard cells at 49% utilisation
+     - 2,896 of standard cells at 49% utilisation
    * - standard cells
      -
-     - 20,721 logic cells, 2,372 of them sequential, beside 2,183 tie cells and 997 tap cells (the flow's own final report)
+     - 20,100 instances after synthesis, 2,180 of them flops with an asynchronous reset, beside 2,183 tie cells that the floorplan adds
    * - power, mW
      -
-     - 8.38 at the slow corner, 14.4 at the fast corner (vectorless estimate)
+     - 10.5 at the slow corner, 18.1 at the fast corner (vectorless estimate)
    * - worst setup slack, slow corner, ps
      - ≥ 0
-     - 112.1
+     - 54.36
    * - worst hold slack, slow corner, ps
      - ≥ 0
-     - 49.7
+     - 43.88
    * - worst setup slack, fast corner, ps
      - ≥ 0
-     - 172.7
+     - 171.42
    * - worst hold slack, fast corner, ps
      - ≥ 0
-     - 15.4
+     - 15.07
    * - derate
      - 5%
      - 5.00%
    * - routing violations
      - 0
      - 0, with no antenna, slew, capacitance or fanout violation
+   * - CPU time
+     - 45 CPU minutes (plan)
+     - 3,574 CPU s (60 minutes) on two threads, 2,588 of them in the detailed router
+
+The logic's vectorless power, with the tool's default switching activity, is above the 5.878 mW of the whole analog receiver at tt (section 7). It is an estimate with no simulated activity, and the logic is sized down by a later change of the design (design review DR31).
 
 9 Further figures
 =================
@@ -963,7 +1016,7 @@ The figures below are judged by no row of the specification. The deserialiser's 
      - not run
      - not run
      - not run
-     - schematic, ``bench/logic_clocks.sp`` in ``make flow`` (section 8)
+     - schematic, ``bench/logic_clocks.sp`` in the ``flow`` bench (section 8)
    * - deserialiser outputs after CK2G at the logic's pins, ps
      - not run
      - 271.3 to 350.0
@@ -971,7 +1024,7 @@ The figures below are judged by no row of the specification. The deserialiser's 
      - not run
      - not run
      - not run
-     - schematic, ``bench/logic_clocks.sp`` in ``make flow`` (section 8)
+     - schematic, ``bench/logic_clocks.sp`` in the ``flow`` bench (section 8)
    * - first word-clock edge after reset, ns
      - 0.798
      - 0.869
@@ -994,8 +1047,8 @@ The items below are not met or not built, as ``signoff/pending`` lists them.
 
    * - item
      - state and best figure
-   * - routed logic
-     - The flow and its constraints are built, and ``make flow`` meets all six rows (section 8), but the stock flow took 161 CPU minutes on this logic, so it runs outside CI and the rows stay open there (design note 11.1). The planted layout fault, routed on a copy by ``make flow-fault``, is caught by the flow's derate figure (0.00 against 5%) with every slack positive, and is not a fault of the CI configuration for the same reason.
+   * - size of the logic
+     - The flow takes about 60 CPU minutes on two threads on this logic (design note 11.4), against the 45 that the plan holds it to, and its vectorless power is above the analog receiver's. A smaller logic that keeps the training time is not built (design review DR27, DR29 and DR31).
    * - front-end compression
      - The front end, pins to slicer inputs, compresses by 2.71% at tt, 10.83% at ss and 2.95% at ff at 250 mV of output (``bench/frontend_ac.py``, schematic), against the 5% of the level budget. Three designs were tried, and the 5% at ss is out of reach at 0.665 V by the analysis of design note 3.2.
    * - ss with low passives

@@ -450,3 +450,39 @@ The model's parameters come from block simulations that each bench makes at its 
 11.3 Kit set-up file replaced under a running thread
    The flow bench starts its two clock decks from two threads of one process, and both wrote the kit's ``.spiceinit`` through a partial file named by the process, so one thread's replace removed the other's partial file and the bench stopped. The partial file is now named by process and thread (``tests/test_spice.py``).
 
+
+11.4 Flow in CI: its CPU by stage, and what was tried to cut it
+   The flow bench runs in CI on two threads. ORFS's threads wait asleep (``OMP_WAIT_POLICY=PASSIVE``), because spinning threads count as CPU time. After the floorplan the bench checks the constraints and places nothing when a register is unclocked, an endpoint unconstrained or an input other than ``rst_n`` without its delay (README section 3.5).
+
+   A CI run on commits caa93a0 to 72bca6f, the first with the flow in it, did not finish within CI's 7,200 s. That run's log ends during ``signoff run``, so which bench was still running there is not known. ``.ci/run`` on a fresh clone of commit 72bca6f with an empty HOME on this machine (8 cores, with two or three other flows running beside it) took 3,557 s of wall time and printed 167.8 CPU minutes. It ended in SIGNOFF FAIL only because that commit's pending list still held the six flow rows, which were met ("nothing fails under the pending row"); the faults were caught, 4 of 4 in 184 s. Its flow bench took 5,207 CPU s: synthesis 81, floorplan 44, placement 208, clock tree 163, global route 525, detailed route 3,879, fill 7, finish 121. So on this machine the CI run was within CI's time, and a CI machine that is two or more times slower, or has fewer cores, would not be.
+
+   CPU seconds by stage, as the flow bench prints them (``bench/flow.py`` outside signoff on the tree of commit 72bca6f, in a folder of its own, sharing the machine with one other flow for its whole length and a CI run for its last 20 minutes, schematic clock decks and routed layout):
+
+   =================== ======== ================================
+   stage               CPU s    of which
+   =================== ======== ================================
+   synthesis           69
+   floorplan           42       with the constraint check
+   placement           228
+   clock tree          143
+   global route        438
+   detailed route      4,072    pin access 322; passes 1,190, 1,247, 817, 335, 1 and 103 CPU s, leaving 5,446, 782, 551, 2, 1 and 0 violations
+   fill                4
+   finish              118      extraction and the final report
+   whole bench         5,272    with the two clock decks and both timing sessions; 50 minutes of wall time
+   =================== ======== ================================
+
+   The routed figures equal those of an earlier run on commit caa93a0 (``signoff sim signoff/elbrx.toml flow``, beside two other flows and a lane for most of its length), which took 11,979 CPU s for the same work, 9,014 of them in the detailed router: the same work takes about twice the CPU time on a loaded machine. The detailed router's first two passes, about 1,200 CPU s each, cover the whole die whatever the violations, and take more than half of the whole.
+
+   The logic synthesises to 23,528 generic cells (``make synth``); each module alone (``make synth-modules``): ``elbrx_reset`` 18, ``elbrx_deser`` 292, ``elbrx_search`` 469, ``elbrx_train`` 18,206 with its ten searches, ``elbrx_oob`` 746, ``elbrx_prbs`` 1,237, ``elbrx_regs`` 3,056. On asap7 the flow's synthesis gives 20,100 instances, 2,180 of them ``DFFASRHQNx1`` flops with an asynchronous reset, and the floorplan adds 2,183 tie cells, one on each such flop's unused set pin.
+
+   Attempts to cut the flow's CPU without touching the logic, each a whole run of the flow bench on a copy of the tree in a folder of its own, on this machine with other runs beside it:
+
+   1. One site of padding on each side of every cell in global and detailed placement (``CELL_PAD_IN_SITES_GLOBAL_PLACEMENT`` and ``..._DETAIL_PLACEMENT`` of 1): 4,447 CPU s in all against 5,272. The detailed router's pin access took 23 CPU s against 322, global routing 217 against 438 and the router 3,520 against 4,072, with its first two passes as long as before (5,576 and 710 violations after them). No violation; setup and hold slack 56.07 and 46.09 ps at the slow corner and 169.35 and 16.99 ps at the fast one; 10.6 and 18.2 mW vectorless. Kept, with attempt 4.
+   2. Two sites of padding in place of one: the router's first two passes took 1,124 and 1,196 CPU s and left 5,642 and 818 violations, no fewer than with one site, and the run was stopped there.
+   3. One site of padding, and the global router's capacity on M2 and M3 held back by 0.5 and 0.4 in place of the platform's 0.25 (a project copy of the platform's ``fastroute.tcl``), so that it takes wires up to M4 to M7: 3,780 CPU s in all. The router's first two passes took 992 and 1,105 CPU s and left 4,583 and 435 violations, and the whole router 2,829 CPU s. No violation; setup and hold slack 54.48 and 43.89 ps at the slow corner and 170.53 and 15.46 ps at the fast one; 10.5 and 18.2 mW vectorless.
+   4. One site of padding, and M2 and M3 held back by 0.65 and 0.5 (``flow/fastroute.tcl``): 3,574 CPU s in all (synthesis 66, floorplan 48, placement 215, clock tree 151, global route 189, detailed route 2,588, fill 5, finish 147). The router's pin access took 24 CPU s, and its passes 954, 1,100, 331, 122 and 1 CPU s, leaving 4,317, 356, 137, 1 and 0 violations. No violation; setup and hold slack 54.36 and 43.88 ps at the slow corner and 171.42 and 15.07 ps at the fast one; 10.5 and 18.1 mW vectorless. Kept: the flow now takes about 60 CPU minutes against 88 before.
+
+   Earlier in the same work, and not kept: mapping for area in synthesis (``ABC_AREA = 1``) gave 22,155 instances against 20,100; a global-routing capacity adjustment of 0.45 on every layer in place of the platform's 0.25 left 4,617 violations after the router's first pass against 5,446, for about the same CPU time, and was stopped there; and a synchronous reset in place of the asynchronous one (a copy of the RTL with ``negedge rst_n`` taken out of the sensitivity lists, for measuring only) gave 21,852 instances and no tie cells, but 6,907 violations after the router's first pass against 5,446 in 1,208 CPU s, and was stopped. The layout fault on a copy (``tests/faults/word_clock_left_out.patch``) stops after the floorplan with 2,180 unclocked registers, 2,369 unconstrained endpoints and 1 input without a delay, in 412 CPU s on a loaded machine.
+
+   None of these brings the flow near the 45 CPU minutes that the plan holds it to. The router's two whole-die passes alone take about 41 CPU minutes on this logic, so the hold needs a smaller logic, which is left open (DR31).

@@ -9,7 +9,7 @@ elbrx design review
 1 Findings
 ==========
 
-The plan was read against the specification by reviewers who had no part in it, working by hand arithmetic on concrete cases. A second reading of the plan added cases R1 to R5, and a reading of the first lane against the amended plan added DR13 to DR18. A third reading, of the landed logic, model and parasitics and of runs made outside the project, added DR19 to DR25. The table below gives each failing case, its severity, the fix taken into the design and the test or run that covers it. A run named as "not built yet" does not exist in the project yet, and the finding is open until it does.
+The plan was read against the specification by reviewers who had no part in it, working by hand arithmetic on concrete cases. A second reading of the plan added cases R1 to R5, and a reading of the first lane against the amended plan added DR13 to DR18. A third reading, of the landed logic, model and parasitics and of runs made outside the project, added DR19 to DR25. A fourth reading, of the flow, the link budget and the datasheet, added DR26 to DR32. The table below gives each failing case, its severity, the fix taken into the design and the test or run that covers it. A run named as "not built yet" does not exist in the project yet, and the finding is open until it does.
 
 .. list-table::
    :header-rows: 1
@@ -170,3 +170,39 @@ The plan was read against the specification by reviewers who had no part in it, 
      - medium
      - A quiet run of at most ``oob_gap`` CKW (a register, default 2) inside a burst is bridged, and an active run shorter than ``oob_gap`` + 1 CKW during an idle is ignored.
      - Not built yet (cocotb cases in both modes with one missed decision inside a burst, one false decision inside an idle, and a gap of ``oob_gap`` + 1 that must split the burst).
+   * - DR26
+     - The logic's flow did not run in CI, so its six rows stood in the pending list. The stock flow took 161 CPU minutes on six to eight threads and 91 on two, three quarters of it in the detailed router, against the 15 planned.
+     - high
+     - The flow bench runs in CI on two threads, and the logic is sized by the flow's measured CPU time, at most 45 CPU minutes on two threads.
+     - The ``flow`` bench in ``signoff run`` (rows ``flow_violations``, ``flow_derate``, ``setup_slow``, ``hold_slow``, ``setup_fast`` and ``hold_fast``), which prints the flow's CPU by stage (design note 11.4). The cells by module come from ``make synth-modules`` (design note 11.4). The flow's size against 45 CPU minutes on two threads is DR31's.
+   * - DR27
+     - Counting 8 of each phase's 16 symbols a CKW, to save cells, lengthens every majority of 64 decisions, so training takes 14.4 to 15.0 µs and about 20.2 µs with the peaking selection.
+     - high
+     - Calibration and level estimation keep counting all 16 symbols of each phase every CKW. Counters of stages that never run together are shared, and a complemented bit's count is 16 less the bit's.
+     - Not built yet (the training time row at every corner on the model bench, with the training time recorded for each size change).
+   * - DR28
+     - A layout fault that stops the flow at a constraint check is a crash, which signoff counts as no catch, and the derate slip already planted reruns the whole flow.
+     - high
+     - After the floorplan the flow bench prints the unclocked registers, the unconstrained endpoints and the inputs other than ``rst_n`` without an input delay, with the derate and the clock periods and latencies as written back. When any of the three is above zero it places nothing and ends with exit status 0. The planted layout fault is a constraint slip that these figures show.
+     - Rows ``flow_unclocked``, ``flow_unconstrained`` and ``flow_input_delays`` of the project's configuration, and ``[[fault]] layout`` (``tests/faults/word_clock_left_out.patch``, the word clock's generated clock left out), caught by ``flow_unclocked``. The derate slip stays as ``make flow-fault``.
+   * - DR29
+     - A search controller shared by the searches that keeps only each trial and result runs the majorities one at a time, so the six searches of the first slicer stage would take 702 CKW instead of 117.
+     - medium
+     - Searches in lockstep share their state, probe and step timing, and each keeps its votes, its count at the lower flip code, its trial, result and fail bit.
+     - Not built yet (the training time row at every corner and every calibration case of the logic bench, on the smaller logic).
+   * - DR30
+     - The amended CPU table added to 207 against the hold of 200, and the flow script defaulted to four threads, where its CPU time is higher than on two.
+     - medium
+     - The faults row holds 13 CPU minutes, so the holds add to 200, and the flow runs on two threads.
+     - ``flow/run.sh`` runs ORFS on two threads with sleeping waits. ``.ci/run`` prints its CPU minutes with the flow and four faults, and the README records each bench's CPU from that run.
+   * - DR31
+     - The target of 12,000 cells counted on sharing the curve interpolation, already one pipeline, and on counting fewer symbols, which DR27 rules out, so ``elbrx_train`` would still hold about 13,500 cells.
+     - medium
+     - The logic is sized by the flow's measured CPU, not by a cell count, and each measure is synthesised on its own with its cells and training time recorded.
+     - Not built yet (the flow bench's CPU line in CI and the cells by module of each measure in a design note).
+   * - DR32
+     - The datasheet broke out no block's power, so the power budget was never checked block by block, and the routed logic's vectorless power exceeds the receiver's at tt without comment.
+     - medium
+     - Each block's supply current is measured in the lane deck at tt through its own supply branch and set beside the budget and the logic's routed power.
+     - The lane bench's power of each block at tt (``power_*_mw``), in the datasheet's power table with the routed logic's vectorless power from the ``flow`` bench.
+

@@ -24,6 +24,15 @@ export CORE_UTILIZATION   = 45
 export CORE_ASPECT_RATIO  = 1
 export CORE_MARGIN        = 2
 export PLACE_DENSITY      = 0.60
+# One site either side of every cell leaves room to reach its pins: the
+# detailed router's pin access and global routing took less than half their
+# CPU time, and the router's later passes left fewer violations (design
+# note 11.4).
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# ---- global routing
+export FASTROUTE_TCL      = $(ELBRX_ROOT)/flow/fastroute.tcl
 
 # ---- repair margins, ps
 export SETUP_SLACK_MARGIN = 10

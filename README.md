@@ -42,10 +42,11 @@ The table below lists each row of the specification with its figure at every cor
 | model against transistors, smallest eye height | ≤ 20% | 5.75 | 6.11 | 5.45 | model and schematic, `lane` |
 | logic bench failures, of 34 cases | 0 | 0 | | | RTL in Icarus around the model, `logic` |
 | unknown outputs after reset | 0 | 0 | | | RTL in Icarus, `logic` |
-| routed logic: routing and design-rule violations | 0 | 0 | | | routed layout, `make flow` (section 3.5), outside CI |
-| routed logic: on-chip variation derate | ≥ 5% | 5.00 | | | routed layout, `make flow`, outside CI |
-| routed logic: worst setup and hold slack, slow corner | ≥ 0 ps | 112.1, 49.7 | | | routed layout, `make flow`, outside CI |
-| routed logic: worst setup and hold slack, fast corner | ≥ 0 ps | 172.7, 15.4 | | | routed layout, `make flow`, outside CI |
+| routed logic: routing and design-rule violations | 0 | 0 | | | routed layout, `flow` (section 3.5) |
+| routed logic: on-chip variation derate | ≥ 5% | 5.00 | | | routed layout, `flow` |
+| routed logic: worst setup and hold slack, slow corner | ≥ 0 ps | 58.86, 48.39 | | | routed layout, `flow` |
+| routed logic: worst setup and hold slack, fast corner | ≥ 0 ps | 171.98, 19.55 | | | routed layout, `flow` |
+| logic constraints after the floorplan: unclocked registers, unconstrained endpoints, inputs without an input delay other than `rst_n` | 0 each | 0, 0, 0 | | | constraints as the flow holds them, `flow` |
 | stretch: estimated bit error rate, −log10 | ≥ 12 | 23.0 | 6.4 | 29.0 | model estimate, `model` |
 | stretch: eye width with doubled wire loads | ≥ 0.25 UI at ss | | 0.360 | | schematic, `lane` |
 
@@ -124,9 +125,9 @@ The reset values of THRESHOLD, TIMING and CURVE suit a typical part, and the fir
 
 `flow/run.sh` takes the logic through the kit's stock OpenROAD flow (ORFS in `$FLOW_HOME`, platform asap7) with `flow/config.mk`: synthesis at the slow corner (`CORNER = WC`), placement, clock tree and routing repaired at both corners in one session (`CORNERS = slow fast` with the platform's SS and FF libraries), then a timing session for each corner alone (`flow/timing.tcl`) on the extracted parasitics. The constraints (`flow/elbrx_logic.sdc`) make CK2G a 500 ps clock and CKW a clock generated from it by four, whose source latency is the divider's delay from CK2G to CKW at the logic's pins. The deserialiser outputs get their input delays from CK2G at the same pins, and every cell and net delay carries a 5% derate, early and late. Those delays come from `bench/logic_clocks.sp`, the clock dividers with one retimer and deserialiser a phase and every clock load, run at ss and ff by the flow bench before the flow: CKW follows CK2G by 116.7 ps at ss and 64.0 ps at ff, and the deserialiser outputs change 271.2 to 350.0 ps and 260.7 to 332.4 ps after CK2G (schematic, in the `make flow` run below). The CK2G side hands the word to CKW through a copy on the falling CK2G edge, which changes a quarter period either side of the sampling CKW edge (design note 8.15).
 
-The flow bench (`bench/flow.py`, `make flow`) prints `violations` (the detailed router's and antenna violations, and slew, capacitance and fanout violations at both corners), `derate_pct` (the smallest derate that the timing sessions wrote back), and the worst setup and hold slack at each corner. It does not run in CI, because the stock flow on this logic took 161 CPU minutes here, 119 of them in the detailed router (design note 11.1), so the six flow rows stay in `signoff/pending` with the figures of the last `make flow` run.
+After the floorplan the flow bench reads back the constraints that the flow holds (`flow/constraints.tcl`, with both libraries loaded) and prints the unclocked registers, the unconstrained endpoints and the inputs other than `rst_n` without an input delay, each held to zero by a row of the project's configuration, with the derate and each clock's period and latencies as written back. When any of the three is above zero, the flow places nothing and the bench ends with exit status 0 after printing what it has, so the routed rows then fail for want of a figure. On complete constraints the flow goes on to the routed layout and the bench prints `violations` (the detailed router's and antenna violations, and slew, capacitance and fanout violations at both corners), `derate_pct` (the smallest derate that the timing sessions wrote back), the worst setup and hold slack at each corner and the CPU seconds of each stage. ORFS runs on two threads with sleeping waits (`OMP_WAIT_POLICY=PASSIVE`), where its CPU time is lowest, and its results do not move between runs at that thread count.
 
-`make flow` on commit ec24212 routed the logic with no routing, antenna, slew, capacitance or fanout violation. Timed on the extracted layout with the 5% derate, the worst setup and hold slack are 112.1 and 49.7 ps at the slow corner and 172.7 and 15.4 ps at the fast one, on 2,897 µm² of standard cells at 49% utilisation (`doc/results/flow.txt`). Its two timing sessions were run again on the same layout with the timing script of commit f378e56, which prints slack in ps and no longer crashes in its fanout count. In a report from CK2G to CKW made on the same layout with the set-up of `flow/timing.tcl`, those paths keep 129.0 ps of hold and 222.1 ps of setup at the slow corner and 163.1 and 249.8 ps at the fast one. The worst setup path is the half-period one from a shift stage to the falling-edge copy, and the worst hold path at the fast corner runs between two CKW registers. The vectorless power estimate of the timing sessions is 8.38 mW at the slow corner and 14.4 mW at the fast one, with the tool's default switching activity, not a simulated one. OpenSTA warns that no path leads from CK2G to the `ckw` pin, as the divider is outside the logic, and takes CKW's source latency from the constraints.
+The flow bench is a bench of `signoff run` and runs in CI. Placement pads every cell by one site on each side, and global routing holds back more of M2 and M3 than the platform does (`flow/fastroute.tcl`), which cut the flow's CPU time by about a third (design note 11.4). A run of the bench (`bench/flow.py` in a folder of its own, on a copy of the tree with these settings, beside other runs) routed the logic with no routing, antenna, slew, capacitance or fanout violation, and with complete constraints. Timed on the extracted layout with the 5% derate, the worst setup and hold slack are 54.36 and 43.88 ps at the slow corner and 171.42 and 15.07 ps at the fast one, on 2,896 µm² of standard cells at 49% utilisation. The vectorless power estimate of the timing sessions is 10.5 mW at the slow corner and 18.1 mW at the fast one, with the tool's default switching activity, not a simulated one. The run took 3,574 CPU s, 2,588 of them in the detailed router. Without the padding and the layer setting, `signoff sim signoff/elbrx.toml flow` on the work tree of commit caa93a0 gave 58.86 and 48.39 ps at the slow corner and 171.98 and 19.55 ps at the fast one, and the earlier `make flow` on commit ec24212 with six threads 112.1 and 49.7 ps and 172.7 and 15.4 ps (`doc/results/flow.txt`), so the slack moves with the thread count and the placement. OpenSTA warns that no path leads from CK2G to the `ckw` pin, as the divider is outside the logic, and takes CKW's source latency from the constraints.
 
 ## 4 Model
 
@@ -151,12 +152,12 @@ Two commands do all the set-up on a fresh machine. `make` runs the main job, the
 | `make margins-tables RUN=FOLDER` | the stated-load figures from a finished `signoff run`, and the tables of `doc/margins.rst` |
 | `make crossed` | the short benches at the four crossings of the specification's ranges, into `doc/results` |
 | `make junction-cap` | one device's drain capacitance with and without junction areas |
-| `make flow` | the logic through the stock ORFS flow and its timing at the slow and fast corners, into `doc/results/flow.txt` (about two CPU hours) |
-| `make flow-fault` | the same on a copy of the last commit with the planted layout fault, into `doc/results/flow_fault.txt` |
+| `make flow` | the flow bench outside signoff: the logic through the stock ORFS flow and its timing at the slow and fast corners, into `doc/results/flow.txt` (about an hour of CPU on two threads) |
+| `make flow-fault` | the same on a copy of the last commit with the derate slip (`tests/faults/derate_cells_only.patch`), into `doc/results/flow_fault.txt` |
 | `make plot-bathtub`, `make plot-training` | the model's bathtub at every corner and the training trace of the nominal case, into `doc/img` |
 | `make signoff` | `signoff run signoff/elbrx.toml`, every bench at every corner |
 
-The machine needs ngspice 45, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog, Yosys with `read_slang`, Python 3.11 with `venv`, and `signoff`, and for `make flow` OpenROAD with ORFS and its asap7 platform under `$FLOW_HOME`. `.ci/run` installs what it can and stops with a message where a tool is missing.
+The machine needs ngspice 45, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog, Yosys with `read_slang`, Python 3.11 with `venv`, and `signoff`, and for the flow bench OpenROAD with ORFS and its asap7 platform under `$FLOW_HOME`. `.ci/run` installs what it can and stops with a message where a tool is missing.
 
 ## 6 Sign-off
 
@@ -178,7 +179,7 @@ Each bench's CPU seconds a corner in that last CI run, read from the line that e
 | `deser_margin` | 166 | 162 | 166 | 240 | ngspice alone |
 | `logic` | 256 | | | 480 | no corner |
 | `return_loss` | under 1 | under 1 | under 1 | | AC deck |
-| `flow` | | | | 15 min, and its fault | outside CI: 161 CPU minutes in `make flow` on commit ec24212, with six threads (design note 11.1) |
+| `flow` | 11,979 | | | 45 min | no corner; from `signoff sim` on commit caa93a0 beside two other flows, not from a CI run, and far over its hold (design note 11.4) |
 
 The lanes set the length of the specification's part, and the faults run after it.
 
@@ -189,14 +190,14 @@ The benches are listed below with the figures that they print.
 | bench | kind | what it prints |
 |---|---|---|
 | `model` (`bench/model.py`) | command, every cell | block simulations and the model at the corner, then training of four mismatch seeds by the logic on the model, and OOB sequences of both classes in both modes: `threshold_error_mv`, `training_us`, `oob_sequences`, `oob_errors`, `ber_exponent`, and the model's `eye_height_mv`, `eye_width_ui`, `noise_mv`, `jitter_ps` |
-| `lane` (`bench/lane.py`) | command, every cell | the same model, training of seed 1 by the logic on it, then the whole transistor lane with that part's offsets on every input pair, the logic's codes and the model's sampling phase: `symbol_errors`, `symbols_checked`, `eye_height_mv`, `eye_width_ui`, `power_mw`, `energy_pj_bit`, `model_error_pct`, and each threshold's distance from the midpoint of the transistor levels beside it |
+| `lane` (`bench/lane.py`) | command, every cell | the same model, training of seed 1 by the logic on it, then the whole transistor lane with that part's offsets on every input pair, the logic's codes and the model's sampling phase: `symbol_errors`, `symbols_checked`, `eye_height_mv`, `eye_width_ui`, `power_mw`, `energy_pj_bit`, `model_error_pct`, the power of each block group through its own supply branch (`power_frontend_mw`, `power_bias_mw`, `power_slicers_mw`, `power_latches_mw`, `power_clock_buffers_mw`, `power_dividers_mw`, `power_deserialisers_mw`, `power_squelch_mw`), and each threshold's distance from the midpoint of the transistor levels beside it |
 | `offset` (`bench/offset.py`) | command, every cell | the same model, calibration of seeds 1 to 20 by the logic on it, then each slicer's threshold on transistors at the code found, one decision per search step, starting from a ±1.5 mV bracket around the model's threshold of the part (a flip outside it is searched again from ±0.4 V), and the front end's residual at the trim found: `residual_worst_mv`, `seeds`, `fe_residual_worst_mv` |
 | `logic` (`bench/logic.py`) | command, no corner | every cocotb case and the reset test: `failures`, `cases`, `unknown_outputs` |
 | `return_loss` (`bench/return_loss.sp`) | AC deck | `rl_worst_db`, the smallest differential return loss from 100 MHz to 8 GHz |
 | `squelch` (`bench/squelch.py`) | command | the trim of the nominal part and two mismatch seeds with a 4 GHz tone on the pins, then 12 ns bursts of tone with 12 ns of idle after each, 200 mVppd at four start phases across the word-clock period and 50 mVppd at one: `missed_200mv`, `false_50mv`, `on_delay_ns`, `off_delay_ns`, `trim_seeds` |
 | `slicer_timing` (`bench/slicer_timing.sp`) | transient deck | `decision_ps`, `sr_pulse_ps`, `latch_set_ps`, `gray_valid_ps`, `precharge_pct` (design-review runs DR9 and DR23) |
 | `clock_startup` (`bench/clock_startup.sp`) | transient deck | `ckw_first_edge_ns`, `ck4_skew_ps`, `ck2_skew_ps`, `clock_power_mw` (design-review run DR1) |
-| `flow` (`bench/flow.py`, `make flow`, outside CI) | command | the clock deck `bench/logic_clocks.sp` at ss and ff, then `flow/run.sh` and the timing at each corner: `violations`, `derate_pct`, `setup_slack_slow_ps`, `hold_slack_slow_ps`, `setup_slack_fast_ps`, `hold_slack_fast_ps`, `area_um2`, `power_slow_mw`, `power_fast_mw` |
+| `flow` (`bench/flow.py`) | command, no corner | the clock deck `bench/logic_clocks.sp` at ss and ff, then `flow/run.sh` to the floorplan and the constraints as the flow holds them: `unclocked_registers`, `unconstrained_endpoints`, `inputs_without_delay` (other than `rst_n`), `floorplan_derate_pct`, with each clock's period and latencies; on complete constraints the rest of the flow and the timing at each corner: `violations`, `derate_pct`, `setup_slack_slow_ps`, `hold_slack_slow_ps`, `setup_slack_fast_ps`, `hold_slack_fast_ps`, `area_um2`, `power_slow_mw`, `power_fast_mw`, and the CPU seconds of each stage |
 | `deser_margin` (`bench/deser_margin.sp`) | transient deck | phase 0 as a whole `rx_phase` on the divided clocks with every clock load, thresholds at −30, 0 and +30 mV and a fixed-seed draw of eight input levels: `setup_margin_ps` and `hold_margin_ps`, the smallest over the retimers, both deserialiser stages and the logic's input stage, with each stage's own margins |
 
 The lane starts its transient from given conditions, because the operating point of the whole slice does not converge in ngspice (design note 6.2). CK0 is placed so that the slicers sample at the model's eye centre, from the model's clock insertion delay and the slicer's sampling delay, so the lane shows the model's timing as well as the logic's codes working on transistors.
@@ -236,7 +237,9 @@ Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of
 | `circuit` (`pad_esd_twice.patch`) | pad and ESD capacitance entered twice in rx_term | `return_loss` |
 | `circuit-model` (`ladder_pullup.patch`) | the slicer ladders' pull-ups entered as 25 kohm in place of 75 kohm, which cuts the DAC's reach to about 245 mV | `training_time` on the model: parts whose top level lies beyond the error slicer's reach are flagged and never train |
 | `logic` (`fe_trim_twos_complement.patch`) | the front-end trim driven in two's complement | `logic_bench` |
-| `layout` (`derate_cells_only.patch`) | the on-chip variation derate set on cell delays alone, the nets' left out | `derate_pct` of the flow bench (0.00 against 5). The flow runs outside CI (section 3.5), so this is not a `[[fault]]` of the configuration and stays in `signoff/pending`. `make flow-fault` on commit ad7ace5 routed a patched copy with no violation and every slack positive (99.5 and 47.8 ps at the slow corner, 160.4 and 16.1 ps at the fast one, `doc/results/flow_fault.txt`, 9,689 CPU s), so only the derate figure shows the slip |
+| `layout` (`word_clock_left_out.patch`) | the word clock's generated clock left out of the logic's constraints | `flow_unclocked`: every register on CKW is unclocked after the floorplan, so the flow places nothing and the bench ends after synthesis and floorplan |
+
+The derate slip (`derate_cells_only.patch`, the on-chip variation derate set on cell delays alone) leaves the constraints complete and shows only in the routed derate, so it reruns the whole flow and stays a make target. `make flow-fault` on commit ad7ace5 routed a patched copy with no violation and every slack positive (99.5 and 47.8 ps at the slow corner, 160.4 and 16.1 ps at the fast one, `doc/results/flow_fault.txt`, 9,689 CPU s on six threads), and gave `derate_pct` 0.00 against 5.
 
 ## 9 Operating requirements
 
