@@ -806,7 +806,7 @@ The receiver power of section 6 is the mean power drawn from ``vdd`` by the whol
      - 7.876
      - schematic, ``lane``, ``make margins`` on commit dbc5c2d
 
-Each block group draws ``vdd`` through a 0 V source of its own in ``rx_lane``, ``rx_clocks`` and ``rx_phase``, and the ``lane`` bench gives each group's mean power over the same 127 symbols as the receiver power. The table below sets each group's power at tt beside its budget in the architecture plan. The figures are schematic and come from ``signoff sim signoff/elbrx.toml lane --corner tt`` on the work tree after commit f1e25f9.
+Each block group draws ``vdd`` through a 0 V source of its own in ``rx_lane``, ``rx_clocks`` and ``rx_phase``, and the ``lane`` bench gives each group's mean power over the same 127 symbols as the receiver power. The table below sets each group's power at tt beside its budget in the architecture plan. The figures are schematic and come from the lane bench at tt of the CI run on commit 812bc45 (README section 6). The bench prints the same groups at ss and ff, where they sum to 4.716 and 7.539 mW of 4.734 and 7.556 mW.
 
 .. list-table::
    :header-rows: 1
@@ -867,7 +867,7 @@ The logic is placed and routed by the kit's stock OpenROAD flow (ORFS, platform 
      - value
    * - run
      -
-     - ``bench/flow.py`` on a copy of the tree of commit 72bca6f with the padding and layer setting of ``flow/config.mk``, in a folder of its own (design note 11.4)
+     - the ``flow`` bench of the CI run on commit 812bc45, on two threads (README section 6, ``doc/results/flow.txt``)
    * - constraints after the floorplan
      - 0 each
      - 0 unclocked registers, 0 unconstrained endpoints, 0 inputs other than ``rst_n`` without an input delay
@@ -900,7 +900,7 @@ The logic is placed and routed by the kit's stock OpenROAD flow (ORFS, platform 
      - 0, with no antenna, slew, capacitance or fanout violation
    * - CPU time
      - 45 CPU minutes (plan)
-     - 3,574 CPU s (60 minutes) on two threads, 2,588 of them in the detailed router
+     - 3,248 CPU s (54 minutes) on two threads, 2,433 of them in the detailed router
 
 The logic's vectorless power, with the tool's default switching activity, is above the 5.878 mW of the whole analog receiver at tt (section 7). It is an estimate with no simulated activity, and the logic is sized down by a later change of the design (design review DR31).
 
@@ -1048,7 +1048,7 @@ The items below are not met or not built, as ``signoff/pending`` lists them.
    * - item
      - state and best figure
    * - size of the logic
-     - The flow takes about 60 CPU minutes on two threads on this logic (design note 11.4), against the 45 that the plan holds it to, and its vectorless power is above the analog receiver's. A smaller logic that keeps the training time is not built (design review DR27, DR29 and DR31).
+     - The flow took 54 CPU minutes on two threads on this logic in CI (design note 11.4), against the 45 that the plan holds it to, and its vectorless power is above the analog receiver's. A smaller logic that keeps the training time is not built (design review DR27, DR29 and DR31).
    * - front-end compression
      - The front end, pins to slicer inputs, compresses by 2.71% at tt, 10.83% at ss and 2.95% at ff at 250 mV of output (``bench/frontend_ac.py``, schematic), against the 5% of the level budget. Three designs were tried, and the 5% at ss is out of reach at 0.665 V by the analysis of design note 3.2.
    * - ss with low passives

@@ -482,7 +482,10 @@ The model's parameters come from block simulations that each bench makes at its 
    2. Two sites of padding in place of one: the router's first two passes took 1,124 and 1,196 CPU s and left 5,642 and 818 violations, no fewer than with one site, and the run was stopped there.
    3. One site of padding, and the global router's capacity on M2 and M3 held back by 0.5 and 0.4 in place of the platform's 0.25 (a project copy of the platform's ``fastroute.tcl``), so that it takes wires up to M4 to M7: 3,780 CPU s in all. The router's first two passes took 992 and 1,105 CPU s and left 4,583 and 435 violations, and the whole router 2,829 CPU s. No violation; setup and hold slack 54.48 and 43.89 ps at the slow corner and 170.53 and 15.46 ps at the fast one; 10.5 and 18.2 mW vectorless.
    4. One site of padding, and M2 and M3 held back by 0.65 and 0.5 (``flow/fastroute.tcl``): 3,574 CPU s in all (synthesis 66, floorplan 48, placement 215, clock tree 151, global route 189, detailed route 2,588, fill 5, finish 147). The router's pin access took 24 CPU s, and its passes 954, 1,100, 331, 122 and 1 CPU s, leaving 4,317, 356, 137, 1 and 0 violations. No violation; setup and hold slack 54.36 and 43.88 ps at the slow corner and 171.42 and 15.07 ps at the fast one; 10.5 and 18.1 mW vectorless. Kept: the flow now takes about 60 CPU minutes against 88 before.
+   5. One site of padding, and M2 and M3 held back by 0.8 and 0.6: 3,354 CPU s in all, the router's first two passes 825 and 1,032 CPU s with 3,704 and 329 violations left and the whole router 2,402 CPU s. No violation; setup and hold slack 44.53 and 42.20 ps at the slow corner and 169.16 and 13.31 ps at the fast one. Not taken into ``flow/fastroute.tcl``: it saves 6% of the flow's CPU and takes 10 ps of setup slack at the slow corner, and it was measured while the CI run on the settings of attempt 4 was already running.
 
    Earlier in the same work, and not kept: mapping for area in synthesis (``ABC_AREA = 1``) gave 22,155 instances against 20,100; a global-routing capacity adjustment of 0.45 on every layer in place of the platform's 0.25 left 4,617 violations after the router's first pass against 5,446, for about the same CPU time, and was stopped there; and a synchronous reset in place of the asynchronous one (a copy of the RTL with ``negedge rst_n`` taken out of the sensitivity lists, for measuring only) gave 21,852 instances and no tie cells, but 6,907 violations after the router's first pass against 5,446 in 1,208 CPU s, and was stopped. The layout fault on a copy (``tests/faults/word_clock_left_out.patch``) stops after the floorplan with 2,180 unclocked registers, 2,369 unconstrained endpoints and 1 input without a delay, in 412 CPU s on a loaded machine.
 
-   None of these brings the flow near the 45 CPU minutes that the plan holds it to. The router's two whole-die passes alone take about 41 CPU minutes on this logic, so the hold needs a smaller logic, which is left open (DR31).
+   In the CI run on commit 812bc45, with the settings of attempt 4 (``.ci/run`` on a fresh clone with an empty HOME, held to two of this machine's cores with ``taskset -c 6,7``, README section 6), the flow bench took 3,248 CPU s: synthesis 69, floorplan with the constraint check 39, placement 173, clock tree 94, global route 149, detailed route 2,433 (pin access 23; passes 870, 1,023, 340, 120 and 1 CPU s, leaving 4,317, 356, 137, 1 and 0 violations), fill 4, finish 124. Its routed figures equal those of attempt 4. The layout fault took 197 CPU s there, synthesis 62 and floorplan 34 among them, and was caught by ``flow_unclocked`` (2,180 against 0). The whole run took 3,990 s of wall time and printed 127.4 CPU minutes, and ended in SIGNOFF PASS.
+
+   None of these brings the flow within the 45 CPU minutes that the plan holds it to: 54 in CI. The router's first two passes, which rework the whole die whatever the violations, alone take about 32 CPU minutes on this logic, so the hold needs a smaller logic, which is left open (DR31).

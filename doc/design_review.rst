@@ -99,7 +99,7 @@ The plan was read against the specification by reviewers who had no part in it, 
      - CKW is made from CK2G by a transistor divide-by-four and reaches the logic later than CK2G, so a CK2G flip-flop's output can be captured by the wrong CKW edge while a flow that treats the clocks as aligned reports positive hold slack.
      - high
      - CKW is constrained as a clock generated from CK2G, with the divider's simulated minimum and maximum delay at each corner, and the deserialiser's input delays come from the same simulations.
-     - ``flow/elbrx_logic.sdc`` creates CKW as a clock generated from CK2G with the divider's delay at the logic's pins as its source latency, and gives the deserialiser outputs their input delays, both from ``bench/logic_clocks.sp`` at ss and ff, which ``bench/flow.py`` runs before the flow. Each corner is timed in a session of its own (``flow/timing.tcl``). The hand-off to CKW is a copy on the falling CK2G edge (design note 8.15). ``make flow`` runs it outside CI (design note 11.1), with the figures in ``doc/results/flow.txt``. In a report from CK2G to CKW made on that routed layout with the set-up of ``flow/timing.tcl``, the paths keep 129.0 ps of hold and 222.1 ps of setup at the slow corner and 163.1 and 249.8 ps at the fast one.
+     - ``flow/elbrx_logic.sdc`` creates CKW as a clock generated from CK2G with the divider's delay at the logic's pins as its source latency, and gives the deserialiser outputs their input delays, both from ``bench/logic_clocks.sp`` at ss and ff, which ``bench/flow.py`` runs before the flow. Each corner is timed in a session of its own (``flow/timing.tcl``). The hand-off to CKW is a copy on the falling CK2G edge (design note 8.15). The ``flow`` bench runs it in CI (design note 11.4), with the figures of the CI run on commit 812bc45 in ``doc/results/flow.txt``. In a report from CK2G to CKW made on the layout that ``make flow`` routed on commit ec24212 with the set-up of ``flow/timing.tcl``, the paths keep 129.0 ps of hold and 222.1 ps of setup at the slow corner and 163.1 and 249.8 ps at the fast one.
    * - R5
      - The DAC current enters after the slicer's input pair, so the code for a voltage follows the pair's compression. A midpoint taken in codes between levels of 67 and 200 mV with 5% cubic compression lands 2.4 mV from the true midpoint, which breaks the 6 mV budget.
      - high
@@ -174,7 +174,7 @@ The plan was read against the specification by reviewers who had no part in it, 
      - The logic's flow did not run in CI, so its six rows stood in the pending list. The stock flow took 161 CPU minutes on six to eight threads and 91 on two, three quarters of it in the detailed router, against the 15 planned.
      - high
      - The flow bench runs in CI on two threads, and the logic is sized by the flow's measured CPU time, at most 45 CPU minutes on two threads.
-     - The ``flow`` bench in ``signoff run`` (rows ``flow_violations``, ``flow_derate``, ``setup_slow``, ``hold_slow``, ``setup_fast`` and ``hold_fast``), which prints the flow's CPU by stage (design note 11.4). The cells by module come from ``make synth-modules`` (design note 11.4). The flow's size against 45 CPU minutes on two threads is DR31's.
+     - The ``flow`` bench in ``signoff run`` (rows ``flow_violations``, ``flow_derate``, ``setup_slow``, ``hold_slow``, ``setup_fast`` and ``hold_fast``), which prints the flow's CPU by stage (design note 11.4); all six met in the CI run on commit 812bc45. The cells by module come from ``make synth-modules`` (design note 11.4). The flow's size against 45 CPU minutes on two threads is DR31's.
    * - DR27
      - Counting 8 of each phase's 16 symbols a CKW, to save cells, lengthens every majority of 64 decisions, so training takes 14.4 to 15.0 µs and about 20.2 µs with the peaking selection.
      - high
@@ -194,7 +194,7 @@ The plan was read against the specification by reviewers who had no part in it, 
      - The amended CPU table added to 207 against the hold of 200, and the flow script defaulted to four threads, where its CPU time is higher than on two.
      - medium
      - The faults row holds 13 CPU minutes, so the holds add to 200, and the flow runs on two threads.
-     - ``flow/run.sh`` runs ORFS on two threads with sleeping waits. ``.ci/run`` prints its CPU minutes with the flow and four faults, and the README records each bench's CPU from that run.
+     - ``flow/run.sh`` runs ORFS on two threads with sleeping waits. ``.ci/run`` prints its CPU minutes with the flow and four faults: 127.4 in the CI run on commit 812bc45, held to two cores, whose bench CPU the README records (section 6).
    * - DR31
      - The target of 12,000 cells counted on sharing the curve interpolation, already one pipeline, and on counting fewer symbols, which DR27 rules out, so ``elbrx_train`` would still hold about 13,500 cells.
      - medium

@@ -21,7 +21,7 @@ The logic (`rtl/`, top `elbrx_logic`) is synthesisable SystemVerilog. The symbol
 
 ## 2 Results
 
-The table below lists each row of the specification with its figure at every corner where it is judged, on the schematic netlists with junction areas on every device. The figures come from the CI run of `signoff run signoff/elbrx.toml` on a fresh clone of commit d86bb71 with an empty HOME (section 6), except the routed logic's, which come from `make flow` (section 3.5), and each says whether the schematic or the model made it. The lane runs the part of mismatch seed 1 (an offset of 20 mV sigma on every input pair) on the codes that the logic found on the model for that part.
+The table below lists each row of the specification with its figure at every corner where it is judged, on the schematic netlists with junction areas on every device. The figures come from the CI run of `signoff run signoff/elbrx.toml` on a fresh clone of commit 812bc45 with an empty HOME (section 6), the routed logic's included, and each says whether the schematic, the model or the routed layout made it. The lane runs the part of mismatch seed 1 (an offset of 20 mV sigma on every input pair) on the codes that the logic found on the model for that part.
 
 | specification row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
@@ -44,8 +44,8 @@ The table below lists each row of the specification with its figure at every cor
 | unknown outputs after reset | 0 | 0 | | | RTL in Icarus, `logic` |
 | routed logic: routing and design-rule violations | 0 | 0 | | | routed layout, `flow` (section 3.5) |
 | routed logic: on-chip variation derate | ≥ 5% | 5.00 | | | routed layout, `flow` |
-| routed logic: worst setup and hold slack, slow corner | ≥ 0 ps | 58.86, 48.39 | | | routed layout, `flow` |
-| routed logic: worst setup and hold slack, fast corner | ≥ 0 ps | 171.98, 19.55 | | | routed layout, `flow` |
+| routed logic: worst setup and hold slack, slow corner | ≥ 0 ps | 54.36, 43.88 | | | routed layout, `flow` |
+| routed logic: worst setup and hold slack, fast corner | ≥ 0 ps | 171.42, 15.07 | | | routed layout, `flow` |
 | logic constraints after the floorplan: unclocked registers, unconstrained endpoints, inputs without an input delay other than `rst_n` | 0 each | 0, 0, 0 | | | constraints as the flow holds them, `flow` |
 | stretch: estimated bit error rate, −log10 | ≥ 12 | 23.0 | 6.4 | 29.0 | model estimate, `model` |
 | stretch: eye width with doubled wire loads | ≥ 0.25 UI at ss | | 0.360 | | schematic, `lane` |
@@ -56,7 +56,7 @@ The lane checks 127 PAM4 symbols (254 bits) of PRBS7 in one transistor run at ea
 
 The design goals for the slice, which are not rows of the specification, stand as follows: the smallest eye at ss is 58.0 mVppd and 0.400 UI against 60 mVppd and 0.35 UI, so the height goal is missed by 2.0 mV and the width goal is met, and energy at tt is 0.184 pJ/bit against 0.2 pJ/bit.
 
-The eyes at the slicer inputs are drawn in `doc/img/eye_tt.png`, `eye_ss.png` and `eye_ff.png` (the lane runs of the CI run on commit d86bb71 that gave the figures above, schematic, 127 symbols, made by `bench/plot_eye.py CORNER FOLDER`), and the channel's loss in `doc/img/channel_loss.png` (channel model and its fit, made by `bench/make_channel.py`). `doc/img/bathtub_corners.png` is the model's estimated error rate against sampling phase at tt, ss and ff, with the noise and jitter of section 4 (model estimate, `make plot-bathtub` on commit ac27062, whose values at each eye centre equal the `ber_estimate` figures above), and `doc/img/training_tt.png` the thresholds and level estimates of the nominal part against time as the logic trains it on the model at tt (model with the logic, `make plot-training` on the logic of commit d86bb71, 12.69 µs).
+The eyes at the slicer inputs are drawn in `doc/img/eye_tt.png`, `eye_ss.png` and `eye_ff.png` (the lane runs of the CI run on commit d86bb71, whose eye figures equal those above, schematic, 127 symbols, made by `bench/plot_eye.py CORNER FOLDER`), and the channel's loss in `doc/img/channel_loss.png` (channel model and its fit, made by `bench/make_channel.py`). `doc/img/bathtub_corners.png` is the model's estimated error rate against sampling phase at tt, ss and ff, with the noise and jitter of section 4 (model estimate, `make plot-bathtub` on commit ac27062, whose values at each eye centre equal the `ber_estimate` figures above), and `doc/img/training_tt.png` the thresholds and level estimates of the nominal part against time as the logic trains it on the model at tt (model with the logic, `make plot-training` on the logic of commit d86bb71, 12.69 µs).
 
 The datasheet (`doc/datasheet.rst`) gathers ports, registers, operating conditions and every figure, and the link budget (`doc/link_budget.rst`) follows a level step from the far end to the slicers with noise, jitter, offset and threshold error as lines of their own.
 
@@ -123,11 +123,11 @@ The reset values of THRESHOLD, TIMING and CURVE suit a typical part, and the fir
 
 ### 3.5 Routed logic
 
-`flow/run.sh` takes the logic through the kit's stock OpenROAD flow (ORFS in `$FLOW_HOME`, platform asap7) with `flow/config.mk`: synthesis at the slow corner (`CORNER = WC`), placement, clock tree and routing repaired at both corners in one session (`CORNERS = slow fast` with the platform's SS and FF libraries), then a timing session for each corner alone (`flow/timing.tcl`) on the extracted parasitics. The constraints (`flow/elbrx_logic.sdc`) make CK2G a 500 ps clock and CKW a clock generated from it by four, whose source latency is the divider's delay from CK2G to CKW at the logic's pins. The deserialiser outputs get their input delays from CK2G at the same pins, and every cell and net delay carries a 5% derate, early and late. Those delays come from `bench/logic_clocks.sp`, the clock dividers with one retimer and deserialiser a phase and every clock load, run at ss and ff by the flow bench before the flow: CKW follows CK2G by 116.7 ps at ss and 64.0 ps at ff, and the deserialiser outputs change 271.2 to 350.0 ps and 260.7 to 332.4 ps after CK2G (schematic, in the `make flow` run below). The CK2G side hands the word to CKW through a copy on the falling CK2G edge, which changes a quarter period either side of the sampling CKW edge (design note 8.15).
+`flow/run.sh` takes the logic through the kit's stock OpenROAD flow (ORFS in `$FLOW_HOME`, platform asap7) with `flow/config.mk`: synthesis at the slow corner (`CORNER = WC`), placement, clock tree and routing repaired at both corners in one session (`CORNERS = slow fast` with the platform's SS and FF libraries), then a timing session for each corner alone (`flow/timing.tcl`) on the extracted parasitics. The constraints (`flow/elbrx_logic.sdc`) make CK2G a 500 ps clock and CKW a clock generated from it by four, whose source latency is the divider's delay from CK2G to CKW at the logic's pins. The deserialiser outputs get their input delays from CK2G at the same pins, and every cell and net delay carries a 5% derate, early and late. Those delays come from `bench/logic_clocks.sp`, the clock dividers with one retimer and deserialiser a phase and every clock load, run at ss and ff by the flow bench before the flow: CKW follows CK2G by 116.7 ps at ss and 64.0 ps at ff, and the deserialiser outputs change 271.2 to 350.0 ps and 260.7 to 332.4 ps after CK2G (schematic, in every run of the flow bench). The CK2G side hands the word to CKW through a copy on the falling CK2G edge, which changes a quarter period either side of the sampling CKW edge (design note 8.15).
 
 After the floorplan the flow bench reads back the constraints that the flow holds (`flow/constraints.tcl`, with both libraries loaded) and prints the unclocked registers, the unconstrained endpoints and the inputs other than `rst_n` without an input delay, each held to zero by a row of the project's configuration, with the derate and each clock's period and latencies as written back. When any of the three is above zero, the flow places nothing and the bench ends with exit status 0 after printing what it has, so the routed rows then fail for want of a figure. On complete constraints the flow goes on to the routed layout and the bench prints `violations` (the detailed router's and antenna violations, and slew, capacitance and fanout violations at both corners), `derate_pct` (the smallest derate that the timing sessions wrote back), the worst setup and hold slack at each corner and the CPU seconds of each stage. ORFS runs on two threads with sleeping waits (`OMP_WAIT_POLICY=PASSIVE`), where its CPU time is lowest, and its results do not move between runs at that thread count.
 
-The flow bench is a bench of `signoff run` and runs in CI. Placement pads every cell by one site on each side, and global routing holds back more of M2 and M3 than the platform does (`flow/fastroute.tcl`), which cut the flow's CPU time by about a third (design note 11.4). A run of the bench (`bench/flow.py` in a folder of its own, on a copy of the tree with these settings, beside other runs) routed the logic with no routing, antenna, slew, capacitance or fanout violation, and with complete constraints. Timed on the extracted layout with the 5% derate, the worst setup and hold slack are 54.36 and 43.88 ps at the slow corner and 171.42 and 15.07 ps at the fast one, on 2,896 µm² of standard cells at 49% utilisation. The vectorless power estimate of the timing sessions is 10.5 mW at the slow corner and 18.1 mW at the fast one, with the tool's default switching activity, not a simulated one. The run took 3,574 CPU s, 2,588 of them in the detailed router. Without the padding and the layer setting, `signoff sim signoff/elbrx.toml flow` on the work tree of commit caa93a0 gave 58.86 and 48.39 ps at the slow corner and 171.98 and 19.55 ps at the fast one, and the earlier `make flow` on commit ec24212 with six threads 112.1 and 49.7 ps and 172.7 and 15.4 ps (`doc/results/flow.txt`), so the slack moves with the thread count and the placement. OpenSTA warns that no path leads from CK2G to the `ckw` pin, as the divider is outside the logic, and takes CKW's source latency from the constraints.
+The flow bench is a bench of `signoff run` and runs in CI. Placement pads every cell by one site on each side, and global routing holds back more of M2 and M3 than the platform does (`flow/fastroute.tcl`), which cut the flow's CPU time by about a third (design note 11.4). In the CI run on commit 812bc45 (section 6) the bench routed the logic with no routing, antenna, slew, capacitance or fanout violation, and with complete constraints. Timed on the extracted layout with the 5% derate, the worst setup and hold slack are 54.36 and 43.88 ps at the slow corner and 171.42 and 15.07 ps at the fast one, on 2,896 µm² of standard cells at 49% utilisation. The vectorless power estimate of the timing sessions is 10.5 mW at the slow corner and 18.1 mW at the fast one, with the tool's default switching activity, not a simulated one. The bench took 3,248 CPU s, 2,433 of them in the detailed router (`doc/results/flow.txt`, read back from that run's folder). Without the padding and the layer setting, `signoff sim signoff/elbrx.toml flow` on the work tree of commit caa93a0 gave 58.86 and 48.39 ps at the slow corner and 171.98 and 19.55 ps at the fast one, and the earlier `make flow` on commit ec24212 with six threads 112.1 and 49.7 ps and 172.7 and 15.4 ps, so the slack moves with the thread count and the placement. OpenSTA warns that no path leads from CK2G to the `ckw` pin, as the divider is outside the logic, and takes CKW's source latency from the constraints.
 
 ## 4 Model
 
@@ -165,21 +165,26 @@ The machine needs ngspice 45, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog, Y
 
 CI (`.ci/run`) installs what it uses (apt packages where a tool is missing, and the pinned pip packages), synthesises the logic, runs `make test`, prints `signoff/pending`, and runs `signoff run` on each configuration in `signoff/`. On every exit it prints its wall time and its CPU minutes, the user and system time of every process that it started (bash's `times`), beside the hold of 200 CPU minutes, which lets a two-core machine finish within 120 minutes. It prints the hold and does not gate on it.
 
-The CI run behind section 2 (`.ci/run` on a fresh clone of commit d86bb71 with an empty HOME) ended in SIGNOFF OPEN, with every failed item in `signoff/pending`: spec 25 of 31 in 1522 s and faults 3 of 3 in 275 s; the lock check was not applicable, as a fresh clone has no shared lock folder beside it. The make test step passed 516 tests with 1 expected failure. It printed `CI time: 2178 s wall, 159.0 CPU minutes`, past the 30-minute aim on 8 cores and within the hold. Two runs of the logic's flow (section 3.5), of four and six threads, shared the machine with it for most of its length. The last CI run, on a fresh clone of commit 017ebd4 with an empty HOME and nothing else on the machine, gave every figure of section 2 unchanged, SIGNOFF OPEN with the same items (spec 25 of 31 in 1251 s, faults 3 of 3 in 348 s), 522 tests passed with 1 expected failure, exit code 0, and `CI time: 1860 s wall, 143.3 CPU minutes`. Its commits after d86bb71 change the flow's scripts, which CI does not run, the set-up file of the kit written by threads, documents and the pending list. A CI run on a fresh clone of commit 9eef9ca, after review mends that left the logic's behaviour as it was (its 34 cases pass), gave every figure unchanged, SIGNOFF OPEN with the same items, 526 tests passed with 1 expected failure, exit code 0, and `CI time: 2159 s wall, 169.7 CPU minutes`; the same benches took 6% to 34% more CPU time than on 017ebd4 (the lane 1195 to 1299 CPU s a corner, the offset bench 488 at ff against its 480), with nothing else of the project running.
+The CI run behind section 2 is `.ci/run` on a fresh clone of commit 812bc45 with an empty HOME, held to two of this machine's eight cores (`taskset -c 6,7`), so that every process that it started shared two cores as on a two-core CI machine. It ended in SIGNOFF PASS with exit code 0: spec 34 of 34 in 3490 s and faults 4 of 4 in 356 s; the lock check was not applicable, as a fresh clone has no shared lock folder beside it. The make test step passed 554 tests with 1 expected failure. It printed `CI time: 3990 s wall, 127.4 CPU minutes`, within the hold and within 120 minutes on two cores. Other flow runs used the other cores for its first 30 minutes. Every figure of section 2 other than the routed logic's equals that of the CI runs on commits d86bb71, 017ebd4 and 9eef9ca. SIGNOFF PASS says that every row of the configuration is met; the project's own open items in `signoff/pending` (the front end's compression against the plan's budget, the crossing of ss with low passives, and the review findings not yet built), which signoff does not judge, stay open.
 
-Each bench's CPU seconds a corner in that last CI run, read from the line that each bench prints in its own log in the sign-off run's folder (`build/signoff/elbrx/spec/BENCH/CORNER/command.log`, and `run.log` for `deser_margin`), are given below beside its hold from the plan's CPU table.
+The first CI run with the flow in it, on commits caa93a0 to 72bca6f, did not finish within the CI's 7,200 s, and its log ends inside `signoff run`. `.ci/run` on a fresh clone of commit 72bca6f on this machine with all eight cores took 3,557 s and printed 167.8 CPU minutes, its flow bench 5,207 CPU s; the flow's cell padding and layer setting (section 3.5) then took the flow bench to 3,248 CPU s in the run above (design note 11.4).
+
+Each bench's CPU seconds a corner in the run on 812bc45, read from the line that each bench prints in its own log in the sign-off run's folder (`build/signoff/elbrx/spec/BENCH/CORNER/command.log`, and `run.log` for `deser_margin`), are given below beside its hold from the plan's CPU table.
 
 | bench | tt | ss | ff | hold a corner | note |
 |---|---|---|---|---|---|
-| `lane` | 976 | 948 | 1067 | 900 | over its hold at every corner: block simulations and model 141 to 159, transistor deck 794 to 898 against 660 (design note 6.9) |
-| `lane` at ss, doubled wire loads | | 943 | | 900 | the stretch row's run: block simulations and model 145, transistor deck 785 |
-| `squelch` | 168 | 165 | 172 | 240 | |
-| `offset` | 363 | 401 | 417 | 480 | |
-| `model` | 209 | 218 | 217 | 300 | |
-| `deser_margin` | 166 | 162 | 166 | 240 | ngspice alone |
-| `logic` | 256 | | | 480 | no corner |
+| `lane` | 549 | 510 | 564 | 900 | |
+| `lane` at ss, doubled wire loads | | 481 | | 900 | the stretch row's run |
+| `squelch` | 81 | 82 | 81 | 240 | |
+| `offset` | 167 | 188 | 210 | 480 | |
+| `model` | 98 | 92 | 99 | 300 | |
+| `deser_margin` | 83 | 80 | 79 | 240 | ngspice alone |
+| `logic` | 106 | | | 480 | no corner |
 | `return_loss` | under 1 | under 1 | under 1 | | AC deck |
-| `flow` | 11,979 | | | 45 min | no corner; from `signoff sim` on commit caa93a0 beside two other flows, not from a CI run, and far over its hold (design note 11.4) |
+| `flow` | 3,248 | | | 2,700 (45 min) | no corner, two threads; over its hold: synthesis 69, floorplan with the constraint check 39, placement 173, clock tree 94, global route 149, detailed route 2,433, fill 4, finish 124 (design note 11.4) |
+| `layout` fault | 197 | | | 120 (2 min) | the flow bench on a patched copy, to its constraint check: synthesis 62, floorplan 34, and the two clock decks |
+
+Each bench took less CPU time than in the CI runs on d86bb71 to 9eef9ca (the lane 948 to 1299 CPU s a corner there); the same work takes more CPU time on a more loaded machine (design note 6.9).
 
 The lanes set the length of the specification's part, and the faults run after it.
 
