@@ -876,7 +876,7 @@ The logic is placed and routed by the kit's stock OpenROAD flow (ORFS, platform 
      - 2,896 of standard cells at 49% utilisation
    * - standard cells
      -
-     - 20,100 instances after synthesis, 2,180 of them flops with an asynchronous reset, beside 2,183 tie cells that the floorplan adds
+     - 20,100 instances after synthesis, among them 2,180 flops with an asynchronous reset and 192 without, beside 2,183 tie cells that the floorplan adds (the flow's synthesis and floorplan logs)
    * - power, mW
      -
      - 10.5 at the slow corner, 18.1 at the fast corner (vectorless estimate)
@@ -902,7 +902,7 @@ The logic is placed and routed by the kit's stock OpenROAD flow (ORFS, platform 
      - 45 CPU minutes (plan)
      - 3,248 CPU s (54 minutes) on two threads, 2,433 of them in the detailed router
 
-The logic's vectorless power, with the tool's default switching activity, is above the 5.878 mW of the whole analog receiver at tt (section 7). It is an estimate with no simulated activity, and the logic is sized down by a later change of the design (design review DR31).
+The logic's vectorless power, with the tool's default switching activity, is above the 5.878 mW of the whole analog receiver at tt (section 7). It is an estimate with no simulated activity. A smaller logic is not built yet (design review DR31, section 10).
 
 9 Further figures
 =================

@@ -480,7 +480,7 @@ The model's parameters come from block simulations that each bench makes at its 
 
    1. One site of padding on each side of every cell in global and detailed placement (``CELL_PAD_IN_SITES_GLOBAL_PLACEMENT`` and ``..._DETAIL_PLACEMENT`` of 1): 4,447 CPU s in all against 5,272. The detailed router's pin access took 23 CPU s against 322, global routing 217 against 438 and the router 3,520 against 4,072, with its first two passes as long as before (5,576 and 710 violations after them). No violation; setup and hold slack 56.07 and 46.09 ps at the slow corner and 169.35 and 16.99 ps at the fast one; 10.6 and 18.2 mW vectorless. Kept, with attempt 4.
    2. Two sites of padding in place of one: the router's first two passes took 1,124 and 1,196 CPU s and left 5,642 and 818 violations, no fewer than with one site, and the run was stopped there.
-   3. One site of padding, and the global router's capacity on M2 and M3 held back by 0.5 and 0.4 in place of the platform's 0.25 (a project copy of the platform's ``fastroute.tcl``), so that it takes wires up to M4 to M7: 3,780 CPU s in all. The router's first two passes took 992 and 1,105 CPU s and left 4,583 and 435 violations, and the whole router 2,829 CPU s. No violation; setup and hold slack 54.48 and 43.89 ps at the slow corner and 170.53 and 15.46 ps at the fast one; 10.5 and 18.2 mW vectorless.
+   3. One site of padding, and the global router's capacity on M2 and M3 held back by 0.5 and 0.4 in place of the platform's 0.25 (a project script that sources the platform's ``fastroute.tcl`` and then sets the two layers), so that it takes wires up to M4 to M7: 3,780 CPU s in all. The router's first two passes took 992 and 1,105 CPU s and left 4,583 and 435 violations, and the whole router 2,829 CPU s. No violation; setup and hold slack 54.48 and 43.89 ps at the slow corner and 170.53 and 15.46 ps at the fast one; 10.5 and 18.2 mW vectorless.
    4. One site of padding, and M2 and M3 held back by 0.65 and 0.5 (``flow/fastroute.tcl``): 3,574 CPU s in all (synthesis 66, floorplan 48, placement 215, clock tree 151, global route 189, detailed route 2,588, fill 5, finish 147). The router's pin access took 24 CPU s, and its passes 954, 1,100, 331, 122 and 1 CPU s, leaving 4,317, 356, 137, 1 and 0 violations. No violation; setup and hold slack 54.36 and 43.88 ps at the slow corner and 171.42 and 15.07 ps at the fast one; 10.5 and 18.1 mW vectorless. Kept: the flow now takes about 60 CPU minutes against 88 before.
    5. One site of padding, and M2 and M3 held back by 0.8 and 0.6: 3,354 CPU s in all, the router's first two passes 825 and 1,032 CPU s with 3,704 and 329 violations left and the whole router 2,402 CPU s. No violation; setup and hold slack 44.53 and 42.20 ps at the slow corner and 169.16 and 13.31 ps at the fast one. Not taken into ``flow/fastroute.tcl``: it saves 6% of the flow's CPU and takes 10 ps of setup slack at the slow corner, and it was measured while the CI run on the settings of attempt 4 was already running.
 
