@@ -167,6 +167,8 @@ CI (`.ci/run`) installs what it uses (apt packages where a tool is missing, and 
 
 The CI run behind section 2 is `.ci/run` on a fresh clone of commit 812bc45 with an empty HOME, held to two of this machine's eight cores (`taskset -c 6,7`), so that every process that it started shared two cores as on a two-core CI machine. It ended in SIGNOFF PASS with exit code 0: spec 34 of 34 in 3490 s and faults 4 of 4 in 356 s; the lock check was not applicable, as a fresh clone has no shared lock folder beside it. The make test step passed 554 tests with 1 expected failure. It printed `CI time: 3990 s wall, 127.4 CPU minutes`, within the hold and within 120 minutes on two cores. Other flow runs used the other cores for its first 30 minutes. Every figure of section 2 other than the routed logic's equals that of the CI runs on commits d86bb71, 017ebd4 and 9eef9ca. SIGNOFF PASS says that every row of the configuration is met; the project's own open items in `signoff/pending` (the front end's compression against the plan's budget, the crossing of ss with low passives, and the review findings not yet built), which signoff does not judge, stay open.
 
+A CI run on a fresh clone of commit 6dd0ccd, which changes only how `flow/fastroute.tcl` reaches the same settings (it sources the platform's script, where before it copied it) and the datasheet's wording, on all eight cores with nothing else of the project running, gave every figure of the run above unchanged, SIGNOFF PASS (spec 34 of 34 in 2277 s, faults 4 of 4 in 170 s), 554 tests passed with 1 expected failure, exit code 0, and `CI time: 2604 s wall, 140.5 CPU minutes`; its flow bench took 3,616 CPU s.
+
 The first CI run with the flow in it, on commits caa93a0 to 72bca6f, did not finish within the CI's 7,200 s, and its log ends inside `signoff run`. `.ci/run` on a fresh clone of commit 72bca6f on this machine with all eight cores took 3,557 s and printed 167.8 CPU minutes, its flow bench 5,207 CPU s; the flow's cell padding and layer setting (section 3.5) then took the flow bench to 3,248 CPU s in the run above (design note 11.4).
 
 Each bench's CPU seconds a corner in the run on 812bc45, read from the line that each bench prints in its own log in the sign-off run's folder (`build/signoff/elbrx/spec/BENCH/CORNER/command.log`, and `run.log` for `deser_margin`), are given below beside its hold from the plan's CPU table.
