@@ -7,7 +7,7 @@ SIGNOFF := signoff
 
 .PHONY: all setup lane model offset test channel return-loss squelch deser-margin junction-cap signoff synth synth-modules logic flow clean \
         margins margins-tables crossed crossed-ss-cold crossed-ff-hot crossed-ss-passives crossed-ff-passives \
-        plot-bathtub plot-training flow-fault
+        plot-bathtub plot-training flow-fault tb-params
 
 all: lane
 
@@ -103,11 +103,28 @@ crossed-ss-cold: setup
 crossed-ff-hot: setup
 	$(PYTHON) bench/sweep.py crossed_ff_hot_low_supply $(SHORT) --corner ff --at temp=105 --at vdd=0.665 -j 2
 
+# the eye closes at this crossing on the reset peaking code, so the transistor lane runs there too, about
+# 10 CPU minutes, with the code that the logic keeps
 crossed-ss-passives: setup
-	$(PYTHON) bench/sweep.py crossed_ss_passives_low $(SHORT) --corner ss --at res_scale=0.85 --at cap_scale=0.90 --own-decks -j 2
+	$(PYTHON) bench/sweep.py crossed_ss_passives_low $(SHORT) lane --corner ss --at res_scale=0.85 --at cap_scale=0.90 --own-decks -j 2
 
 crossed-ff-passives: setup
 	$(PYTHON) bench/sweep.py crossed_ff_passives_high $(SHORT) --corner ff --at res_scale=1.15 --at cap_scale=1.10 --own-decks -j 2
+
+# the model's parameter sets for the cocotb cases beside tb/model_tt.toml, about 2 CPU minutes each. Outside
+# signoff the block decks take the locked corner's res_scale and cap_scale, so the crossing of ss with low
+# passives runs the model bench under signoff sim and copies its run's set. The bench writes the set before it
+# trains, so a row that the run misses (signoff sim exits 1) stops no copy; a run that wrote no set does.
+TB_PASSIVES_RUN := build/tb_params/ss_passives_low
+TB_PASSIVES_SIM := $(SIGNOFF) sim signoff/elbrx.toml model --corner ss --at res_scale=0.85 --at cap_scale=0.90 -j 1 --out $(TB_PASSIVES_RUN)
+
+tb-params: setup
+	SIGNOFF_CORNER=ss $(PYTHON) bench/model.py --save tb/model_ss.toml --blocks-only
+	SIGNOFF_CORNER=ff $(PYTHON) bench/model.py --save tb/model_ff.toml --blocks-only
+	rm -rf $(TB_PASSIVES_RUN)
+	-$(TB_PASSIVES_SIM)
+	$(PYTHON) bench/tb_params.py $(TB_PASSIVES_RUN) tb/model_ss_passives_low.toml --corner ss \
+	    --at res_scale=0.85 --at cap_scale=0.90 --command "$(TB_PASSIVES_SIM)" --target tb-params
 
 # the model's bathtub at tt, ss and ff, and a traced nominal training at tt
 plot-bathtub: setup

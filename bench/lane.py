@@ -26,7 +26,6 @@ LARGEST     = 1.25e-12     # s, largest transient step, whose eye lies within 0.
 CHECKED     = 127
 SEED        = 1            # mismatch seed of the lane's part
 SQ_REF      = 2            # reset value of the logic's squelch reference
-PEAK        = frontend.LANE_PEAK  # ctle_peak for the project's channel, the logic's reset value
 
 PHASES = {"a": "0", "b": "180"}
 SLICER_NAMES = ("low", "mid", "high", "error")
@@ -58,9 +57,17 @@ def code_nets(code):
     return slicer.code_pins(code).split()
 
 
+def kept_peak(trained):
+    """The ctle peaking code that the logic kept for the part."""
+    code = trained["ctle_peak"]
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= 3:
+        raise logic.LogicError(f"the logic reported ctle_peak {code!r}, not a code from 0 to 3")
+    return code
+
+
 def controls(trained):
-    """Nets of rx_lane's control pins: fe_trim, ctle_peak, calibration off, sq_trim and sq_ref."""
-    return (bits(trained["fe_trim"], 6) + bits(PEAK, 2) + ["vss"] * 3 + bits(trained["sq_trim"], 6) +
+    """Nets of rx_lane's control pins: fe_trim, the kept ctle_peak, calibration off, sq_trim and sq_ref."""
+    return (bits(trained["fe_trim"], 6) + bits(kept_peak(trained), 2) + ["vss"] * 3 + bits(trained["sq_trim"], 6) +
             bits(SQ_REF, 2))
 
 
@@ -82,7 +89,7 @@ def phase_codes(codes, phase):
     return codes[first:first + 4]
 
 
-def quiet_conditions(folder, transmitter_text, codes, trim, offsets):
+def quiet_conditions(folder, transmitter_text, codes, trim, peak, offsets):
     """Operating point of everything that has one, as initial conditions for the lane.
 
     The whole slice has too many bistable nodes for ngspice's operating point,
@@ -121,7 +128,7 @@ def quiet_conditions(folder, transmitter_text, codes, trim, offsets):
         "Xerror inp inn vss e0 e1 e2 e3 e4 e5 e6 e7 e8 errp errn vdd vss slicer os_in={os_error} os_aux={aux_error}",
         ".ends slicers_only",
         "Xchannel txp txn padp padn channel",
-        f"Xlane padp padn {' '.join(trim)} {' '.join(bits(PEAK, 2))} slp sln iref vdd vss "
+        f"Xlane padp padn {' '.join(trim)} {' '.join(bits(peak, 2))} slp sln iref vdd vss "
         f"front_only os_ctle={offsets['ctle']:.6g} os_gain={offsets['cml_gain']:.6g}",
         *slicers,
         "Vdd vdd 0 {vdd}",
@@ -320,13 +327,17 @@ def lane_eye(time, volts, symbols, launch, around, thresholds=None):
 
 
 def model_eye(model, offsets, trained, symbols, launch, emf):
-    """The model's noise-free eye for this part, with its front-end offset and the trim the logic found."""
+    """The model's noise-free eye for this part, with its front-end offset and the trim and peaking the logic found.
+
+    The centre is searched around that peaking code's own eye centre.
+    """
     table = model["frontend"]
+    peak = kept_peak(trained)
     offset = frontend.input_offset_mv(offsets, table["ctle_offset_gain"], table["cml_offset_gain"])
     trim = frontend.trim_mv(trained["fe_trim"], table["trim_magnitude"], table["trim_positive_mv"],
                             table["trim_negative_mv"])
-    time, volts = eye.model_waveform(model, emf, launch, PEAK, offset_mv=offset, trim_mv=trim)
-    return lane_eye(time, volts, symbols, launch, model["eye"]["delay_s"])
+    time, volts = eye.model_waveform(model, emf, launch, peak, offset_mv=offset, trim_mv=trim)
+    return lane_eye(time, volts, symbols, launch, build.eye_section(model, peak)["delay_s"])
 
 
 def slicer_thresholds_mv(model, codes, offsets):
@@ -357,9 +368,10 @@ def main():
                                f"{trained['message']}")
     cpu.lap("logic training")
     codes = [int(code) for code in trained["thr_code"]]
+    peak = kept_peak(trained)
     print(f"# part {SEED}: trained on the model in {trained['training_us']:.2f} us, codes "
           f"{' '.join(str(code) for code in codes)}, fe_trim {trained['fe_trim']}, sq_trim {trained['sq_trim']}, "
-          f"model threshold error {trained['threshold_error_mv']:.2f} mV")
+          f"ctle_peak {peak} kept, model threshold error {trained['threshold_error_mv']:.2f} mV")
 
     # sampling phase from the model
     transmitter_text, sent = transmitter.far_end(lead=LEAD, trail=TRAIL, tp="txp", tn="txn")
@@ -378,7 +390,8 @@ def main():
     stop = launch[-1] + UI
     probes = (["v(slp)", "v(sln)", "v(ck0)", "v(ck8_0)", "v(ck2g)", "i(vdd)"] + [f"v({net})" for net in OUTPUTS] +
               AMMETERS)
-    conditions = quiet_conditions(folder / "lane", transmitter_text, codes, bits(trained["fe_trim"], 6), offsets)
+    conditions = quiet_conditions(folder / "lane", transmitter_text, codes, bits(trained["fe_trim"], 6), peak,
+                                  offsets)
     cpu.lap("quiet deck")
     spice.run(lane_deck(transmitter_text, codes, trained, offsets, clock_delay, stop, probes, conditions),
               folder / "lane", name="lane")
@@ -407,6 +420,7 @@ def main():
           f"{final['delay'] * 1e12:.1f} ps after launch, model centre {predicted['delay'] * 1e12:.1f} ps")
     (folder / "lane.json").write_text(json.dumps({
         "corner": corner, "seed": SEED, "codes": codes, "fe_trim": trained["fe_trim"], "sq_trim": trained["sq_trim"],
+        "ctle_peak": peak,
         "levels_mv": levels_mv, "thresholds_mv": thresholds, "compare": result, "eye": final, "model_eye": predicted,
         "clock_delay_ps": clock_delay * 1e12, "power_mw": 1e3 * power,
         "group_power_mw": {group: 1e3 * watts for group, watts in groups.items()}, "outside_power_mw": 1e3 * outside},
@@ -416,6 +430,7 @@ def main():
     print(f"# pairing {result['candidate']}, errors at {result['error_index']}")
     print(f"symbol_errors = {result['errors']}")
     print(f"symbols_checked = {result['checked']}")
+    print(f"ctle_peak = {peak}")
     print(f"eye_height_mv = {final['height'] * 1e3:.2f}")
     print(f"eye_width_ui = {final['width_ui']:.3f}")
     print(f"power_mw = {power * 1e3:.3f}")

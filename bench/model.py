@@ -14,7 +14,7 @@ from elbrx import logic, measure, slicer, spice, squelch_measure  # noqa: E402
 from elbrx.model import blocks, budget, build, params  # noqa: E402
 from elbrx.model.channel import ChannelModelError  # noqa: E402
 from elbrx.model.eye import EyeError  # noqa: E402
-from elbrx.model.frontend import FrontEndError  # noqa: E402
+from elbrx.model.frontend import LANE_PEAK, FrontEndError  # noqa: E402
 from elbrx.model.slicer import SlicerModelError  # noqa: E402
 from elbrx.model.squelch import SquelchModelError  # noqa: E402
 
@@ -24,13 +24,15 @@ FAILURES = (spice.SimulationError, blocks.BlockError, build.BuildError, params.P
             SlicerModelError, SquelchModelError, logic.LogicError, budget.BudgetError)
 
 TRAIN_SEEDS = (1, 2, 3, 4)
+LANE_SEED   = 1            # the lane bench's part
+CONTROL     = LANE_PEAK    # CONTROL's reset peaking code, which a part that did not train keeps
 BUDGET_S    = 300.0
 PRINTED     = ("eye_height_mv", "eye_width_ui", "noise_mv", "jitter_ps", "ber_exponent")
 
 
 def report(model):
-    """Comment lines on each block, then the figures of the eye and error rate."""
-    fe, sl, ck, sq, pulse, found = (model[key] for key in ("frontend", "slicer", "clocks", "squelch", "pulse", "eye"))
+    """Comment lines on each block."""
+    fe, sl, ck, sq, pulse = (model[key] for key in ("frontend", "slicer", "clocks", "squelch", "pulse"))
     print(f"# front end: DC gain {fe['dc_gain']:.3f}, compression {fe['compression_pct']:.1f}% at 250 mV, "
           f"shunt leaves {100 * pulse['leakage']:.0f}% of the line, noise {fe['noise_mv']:.2f} mV rms")
     print(f"# front-end offset {fe['ctle_offset_gain']:+.3f} mV/mV of ctle os_in, {fe['cml_offset_gain']:+.3f} of "
@@ -52,9 +54,20 @@ def report(model):
           f"trim step {1e3 * (sq['trim_z_v'][-1] - sq['trim_z_v'][0]) / 63:.2f} mV, filter {sq['tau_s'] * 1e9:.2f} ns, "
           f"on {sq['on_delay_s'] * 1e9:.2f} ns, off {sq['off_delay_s'] * 1e9:.2f} ns at 200 mVppd")
 
+
+def eye_line(peak, found):
+    """One comment line on the model's eye at a peaking code."""
     levels = ", ".join(f"{value:.1f}" for value in found["levels_mv"])
-    print(f"# model eye, lane pattern of 127 symbols, no noise: levels {levels} mV, "
-          f"centre {found['delay_s'] * 1e12:.1f} ps after launch")
+    return (f"# model eye at ctle_peak {peak}, lane pattern of 127 symbols, no noise: {found['height_mv']:.2f} mV, "
+            f"{found['width_ui']:.3f} UI, levels {levels} mV, centre {found['delay_s'] * 1e12:.1f} ps after launch")
+
+
+def report_eye(model, peak, found):
+    """The figures of the eye and error rate at one peaking code, and the link budget there."""
+    ck = model["clocks"]
+    print(eye_line(peak, found))
+    print(f"# the model samples at {model['pulse']['sample_s'] * 1e12:.1f} ps after launch while it trains, where "
+          f"the chip's clock puts it: the eye centre at ctle_peak {model['frontend']['lane_peak']}")
     print(f"# error rate assumes {found['noise_mv']:.2f} mV rms at the slicers (front end and slicer), "
           f"{found['jitter_s'] * 1e12:.2f} ps rms jitter (clock buffer and {ck['tx_jitter_s'] * 1e12:.1f} ps assumed "
           f"at the far end)")
@@ -65,40 +78,59 @@ def report(model):
     print(f"ber_exponent = {found['ber_exponent']:.1f}")
 
     # link budget
-    print(f"# link budget: noise and jitter shares at a bit error rate of {budget.TARGET:.0e}, "
+    print(f"# link budget at ctle_peak {peak}: noise and jitter shares at a bit error rate of {budget.TARGET:.0e}, "
           f"{budget.q_factor():.2f} sigma each side of a threshold")
-    for name, value in budget.lines(model).items():
+    for name, value in budget.lines(model, peak=peak, found=found).items():
         if name not in PRINTED:
             print(f"budget_{name} = {value:.3f}")
+
+
+def kept_code(result):
+    """The peaking code that the logic kept for a trained part."""
+    code = result["ctle_peak"]
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= 3:
+        raise logic.LogicError(f"the logic reported ctle_peak {code!r}, not a code from 0 to 3")
+    return code
 
 
 def train(params_path, folder):
     """Training of each part by the logic on the model.
 
     Returns the worst threshold error over every part, trained or not, the
-    worst training time and the parts that did not train. A part that did not
-    train within its run counts with the run's length, which its training time
-    exceeds.
+    worst training time, the parts that did not train and each part's
+    peaking code. A part that did not train within its run counts with the
+    run's length, which its training time exceeds; it kept no code, so it
+    runs at CONTROL's.
     """
-    worst_error, worst_time, untrained = 0.0, 0.0, []
+    worst_error, worst_time, untrained, peaks = 0.0, 0.0, [], {}
     for seed in TRAIN_SEEDS:
         result = logic.train(params_path, seed, folder / f"seed{seed}")
         codes = " ".join(str(code) for code in result["thr_code"])
         done = result["trained"] and result["training_us"] is not None
+        peaks[seed] = kept_code(result) if done else CONTROL
+        peak = f"ctle_peak {peaks[seed]} kept" if done else f"no ctle_peak kept, so CONTROL's {CONTROL}"
         print(f"# seed {seed}: " + (f"trained in {result['training_us']:.2f} us" if done else "NOT trained") +
               f", threshold error {result['threshold_error_mv']:.2f} mV, codes {codes}, fe_trim {result['fe_trim']}, "
-              f"sq_trim {result['sq_trim']}, status {result['status']:#x}")
+              f"sq_trim {result['sq_trim']}, {peak}, status {result['status']:#x}")
         if not done:
             untrained.append(seed)
         worst_time = max(worst_time, float(result["training_us"] if done else result["run_us"]))
         worst_error = max(worst_error, float(result["threshold_error_mv"]))
-    return worst_error, worst_time, untrained
+    return worst_error, worst_time, untrained, peaks
+
+
+def worst_eye(model, peaks):
+    """The eye at each code that the parts run at, and the code of the smallest eye height."""
+    eyes = {peak: build.eye_section(model, peak) for peak in sorted(set(peaks.values()))}
+    return eyes, min(eyes, key=lambda peak: eyes[peak]["height_mv"])
 
 
 def main():
     parser = argparse.ArgumentParser(description="block simulations, model parameters, training and OOB on the model")
     parser.add_argument("--save", help="also write the parameter set here")
     parser.add_argument("--workers", type=int, default=blocks.WORKERS, help="ngspice runs side by side")
+    parser.add_argument("--blocks-only", action="store_true",
+                        help="stop after the parameter set: no training, eye or OOB sequences, and no figures")
     arguments = parser.parse_args()
     if not 1 <= arguments.workers <= blocks.WORKERS:
         parser.error(f"--workers must be from 1 to {blocks.WORKERS}")
@@ -110,23 +142,42 @@ def main():
 
     # block simulations and parameter set
     before = spice.cpu_seconds()
-    generator = "bench/model.py" + (f" --save {arguments.save}" if arguments.save else "")
+    generator = ("bench/model.py" + (f" --save {arguments.save}" if arguments.save else "") +
+                 (" --blocks-only" if arguments.blocks_only else ""))
     model, params_path = build.corner_model(folder, corner, generator, workers=arguments.workers)
     if arguments.save:
         params.save(arguments.save, model, params_path.read_text().splitlines()[0])
     report(model)
     spent["block simulations and model"] = spice.cpu_seconds() - before
+    if arguments.blocks_only:
+        print(f"# --blocks-only: the parameter set alone, {params_path}; no training, eye or OOB sequences run")
+        return 0
 
     # training by the logic on the model
     # The thresholds of a part that did not train are judged where the logic left them.
     before = spice.cpu_seconds()
-    error, duration, untrained = train(params_path, folder / "training")
+    error, duration, untrained, peaks = train(params_path, folder / "training")
     spent["training"] = spice.cpu_seconds() - before
     print(f"# parts {', '.join(str(seed) for seed in TRAIN_SEEDS)} with mismatch of {sigma * 1e3:.0f} mV sigma")
     if untrained:
         print(f"# seeds {untrained} did not train within {duration:.0f} us, so training_us below is a lower bound")
     print(f"threshold_error_mv = {error:.3f}")
     print(f"training_us = {duration:.3f}")
+    if LANE_SEED in untrained:
+        print(f"# the lane's part, seed {LANE_SEED}, did not train and kept no code: it runs at CONTROL's")
+    print(f"ctle_peak = {peaks[LANE_SEED]}")
+
+    # the eye and error rate at the codes the parts run at
+    before = spice.cpu_seconds()
+    eyes, worst = worst_eye(model, peaks)
+    if len(eyes) > 1:
+        for peak, found in eyes.items():
+            seeds = ", ".join(str(seed) for seed in TRAIN_SEEDS if peaks[seed] == peak)
+            print(eye_line(peak, found) + f"; seeds {seeds}")
+        print(f"# the parts run at ctle_peak {', '.join(str(peak) for peak in eyes)}: the figures below are at "
+              f"{worst}, whose eye is the smallest")
+    report_eye(model, worst, eyes[worst])
+    spent["eye at the kept codes"] = spice.cpu_seconds() - before
 
     # OOB sequences through the model's squelch and the logic's qualifier
     before = spice.cpu_seconds()

@@ -202,14 +202,14 @@ The registers are listed below with the register block's own field names. Times 
      - restart
      - W
      - 0
-     - write 1 to restart training from stage 0, which clears the slicer, squelch and front-end fail bits, reads 0
+     - write 1 to restart training from stage 0, which clears the slicer, squelch and front-end fail bits and the peaking selection's two flags, reads 0
    * -
      -
      - [2:1]
      - ctle_peak
      - RW
      - 2
-     - CTLE peaking code
+     - CTLE peaking code tried first by the peaking selection, and the code used throughout with peak_fixed set; the code in use reads from TRIMS
    * -
      -
      - [4:3]
@@ -231,6 +231,13 @@ The registers are listed below with the register block's own field names. Times 
      - RW
      - 4
      - OOB pair count, a value below 2 acting as 2
+   * -
+     -
+     - [10]
+     - peak_fixed
+     - RW
+     - 0
+     - 1 turns the peaking selection off, so that training uses ctle_peak throughout
    * - 0x04
      - STATUS
      - [0]
@@ -251,7 +258,7 @@ The registers are listed below with the register block's own field names. Times 
      - stage
      - R
      - 0
-     - 0 start, 1 low, mid and error slicers, 2 high slicers, 3 squelch, 4 line check, 5 shunt search, 6 wait for data, 7 front end on data, 8 and 9 adaptation passes, 10 done
+     - 0 start, 1 low, mid and error slicers, 2 high slicers, 3 squelch, 4 line check, 5 shunt search, 6 wait for data, 7 front end on data, 8 and 9 adaptation passes, 10 done, 11 peaking selection (between 8 and 9)
    * -
      -
      - [13:6]
@@ -300,7 +307,7 @@ The registers are listed below with the register block's own field names. Times 
      - restarts
      - R
      - 0
-     - re-arms after a time-out, a line lost during training or a failed pass
+     - re-arms after a time-out, a line lost during training, a failed pass or a failed peaking selection
    * - 0x08
      - THRESHOLD
      - [8:0]
@@ -413,6 +420,13 @@ The registers are listed below with the register block's own field names. Times 
      - R
      - 0
      - CKW from reset release or restart to done
+   * - 0x38
+     - OOB_GAP
+     - [2:0]
+     - oob_gap
+     - RW
+     - 2
+     - longest run of squelch decisions, CKW, that the OOB qualifier bridges: a quiet run of at most oob_gap inside a burst, and an active run of at most oob_gap inside an idle; 0 bridges nothing
    * - 0x40 to 0x5C
      - SLICER
      - [8:0]
@@ -461,7 +475,21 @@ The registers are listed below with the register block's own field names. Times 
      - ctle_peak
      - R
      - 2
-     - peaking code in use
+     - peaking code in use: CONTROL's until a peaking selection keeps a code, the code under trial during the selection, and the code kept once it ends
+   * -
+     -
+     - [26]
+     - peak_fail
+     - W1C
+     - 0
+     - a peaking selection ended on a quiet line or on a trial whose estimates did not converge or whose count carried no information; CONTROL's code was restored and training waits for data again
+   * -
+     -
+     - [27]
+     - peak_timeout
+     - W1C
+     - 0
+     - a peaking selection ran past its time-out of 4,095 CKW, with the same recovery
    * - 0x64 to 0x80
      - LEVEL
      - [31:0]
@@ -576,7 +604,7 @@ The link must be AC coupled with 100 nF in each leg. The slice sets its own inpu
 
 The chip reset must be held for at least 1 ms after the supplies of both ends and the common mode at the pins are stable. The coupling capacitors charge through the centre tap with a time constant of 123 µs at tt, 140 µs at ss and 105 µs at ff (model bench, design note 7.8), and 1 ms is more than seven time constants at ss. A calibration taken earlier would trim a front end whose inputs have not reached their common mode, and whose gain and offset are then not those of operation (design note 7.6). A release before then is flagged by the logic (line mismatch or a failed stage), not trained silently.
 
-The CTLE peaking code for the project's channel is 2, the reset value of CONTROL. A user with another route sets it there, because the logic does not adapt it.
+The logic chooses the CTLE peaking code during training, on data, after the first level pass (section 9, "Peaking selection"). CONTROL's ``ctle_peak`` (reset 2, the widest eye on the model at tt, ss and ff for the project's channel) is the first code tried; with ``peak_fixed`` set the selection does not run and that code is used throughout. The sampling phase is not moved by the selection, so the chip places CK0 at the eye centre for the code kept, which TRIMS reads; the lane bench places it from the model's eye centre at that code.
 
 6 Performance
 =============

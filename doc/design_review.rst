@@ -139,17 +139,17 @@ The plan was read against the specification by reviewers who had no part in it, 
      - Peaking selection placed before the threshold presets ran with every data threshold at its zero code, so the decoder told only levels 0 and 3 apart, the top-level estimate settled between levels 2 and 3, and the first post-cursor count summed to exactly zero at every code, which kept the lowest code.
      - high
      - Selection runs after the first level pass, from that pass's top-level code, and the second pass runs at the code kept.
-     - Not built yet (peaking selection in the logic, and a cocotb case at the crossing's parameter set that must keep code 3 and meet 6 mV).
+     - Cases ``peaking_kept_at_the_crossing`` (keeps code 3 with thresholds within 2.62 mV and training in 15.40 µs), ``peaking_kept_at_tt``, ``peaking_kept_at_ss`` and ``peaking_kept_at_ff`` (the code kept gives at least 95% of the widest code's model eye and 40 mVppd, thresholds within 6 mV, no fail flag) of the ``logic`` bench, on the model's parameter sets of ``tb/`` (design note 8.18).
    * - DR20
      - Selection placed before the wait for data ran on an idle line at reset or across an OOB burst, and a restart after a time-out at the wait for data never ran it on data.
      - high
      - Selection runs only on data after the first pass. A quiet line or a failed trial ends it with its status bit and the CONTROL code, and the next data reruns the first pass and the selection.
-     - Not built yet (cocotb cases with an idle line and an OOB sequence before data, and the line going quiet during the selection).
+     - Cases ``peaking_after_an_idle_line`` and ``peaking_after_an_oob_sequence`` (the selection begins only after data reaches the line, and does not fail), ``line_quiet_during_selection`` (the line goes quiet in the second trial: the fail flag is set, CONTROL's code is on the pin until the selection runs again, and the part trains on the data that follows with the selection run again) and ``peaking_selection_off_keeps_control_code`` of the ``logic`` bench.
    * - DR21
      - A count with a constant error bit (an estimate not yet converged or pinned at a DAC end code) sums to exactly zero over PRBS7 periods and wins a smallest-magnitude rule, so the first code tried always won, and four trials took about 5.4 µs.
      - high
      - A trial counts only after its estimate has converged (error bits 40% to 60% high, off both end codes), an uninformative count fails the trial, estimates start from the last pass's top-level code, and the search walks from the CONTROL code to the sign change in two or three trials.
-     - Not built yet (cocotb case with an error-slicer offset that pins the top-level estimate, which must fail safe with its status bit, and the training time row at every corner).
+     - Case ``pinned_estimate_fails_the_selection`` of the ``logic`` bench (an error-slicer offset that leaves the top level 20 mV beyond the DAC, put on the part in the second trial: the fail flag is set, CONTROL's code is on the pin, and the part is not reported trained), and the ``training_time`` and ``thresholds`` rows at tt, ss and ff on the ``model`` bench with the selection on.
    * - DR22
      - The CPU hold did not add up. The lane took 28 and the squelch 23 CPU minutes a corner against 15 and 3 planned, and the whole came to about 256 CPU minutes, 128 minutes on a two-core machine, past CI's 120.
      - medium, high on a two-core CI machine
@@ -164,12 +164,12 @@ The plan was read against the specification by reviewers who had no part in it, 
      - At ss with resistors 15% low and capacitors 10% low, inside the specification's spreads, the model's eye at the slicer inputs at peaking code 2 is 28.6 mVppd and 0.264 UI, and the transistor lane there gave 28.0 mVppd and 0.328 UI, below the 40 mVppd row, while code 3 gives 49.1 mVppd and 0.408 UI on the model.
      - high
      - The logic chooses the peaking code during training.
-     - Not built yet (a row of the project's own configuration on the model bench at that crossing with the code the logic chose, and the transistor lane there in ``make crossed``).
+     - Rows ``eye_height_ss_passives_low`` and ``eye_width_ss_passives_low`` of ``signoff/elbrx.toml`` on the ``model`` bench at ss with ``res_scale = 0.85`` and ``cap_scale = 0.90``, at the code that the logic kept; the transistor lane at that crossing in ``make crossed-ss-passives``, recorded in ``doc/results/crossed_ss_passives_low.csv``.
    * - DR25
      - One missed squelch decision inside a burst loses the whole OOB sequence. Between 50 and 200 mVppd the squelch's decisions may flicker, so a sequence near the threshold is lost.
      - medium
      - A quiet run of at most ``oob_gap`` CKW (a register, default 2) inside a burst is bridged, and an active run shorter than ``oob_gap`` + 1 CKW during an idle is ignored.
-     - Not built yet (cocotb cases in both modes with one missed decision inside a burst, one false decision inside an idle, and a gap of ``oob_gap`` + 1 that must split the burst).
+     - Cases ``oob_missed_decision_inside_a_burst`` (one and two quiet CKW inside the third of five bursts, both modes, and the same with ``oob_gap`` at 0, which loses the sequence), ``oob_false_decision_inside_an_idle`` (one and two active CKW inside the second idle, both modes and both classes) and ``oob_gap_plus_one_splits_the_burst`` (``oob_gap`` + 1 quiet CKW at ``oob_gap`` 2 and 4, both modes) of the ``logic`` bench.
    * - DR26
      - The logic's flow did not run in CI, so its six rows stood in the pending list. The stock flow took 161 CPU minutes on six to eight threads and 91 on two, three quarters of it in the detailed router, against the 15 planned.
      - high

@@ -91,21 +91,26 @@ def read_result(path):
 # Build and run
 # ----------------------------------------------------------------------------
 
-# seconds of the cases that run longest, from a run of every case through signoff sim
+# seconds of the cases that run longest, from one run of bench/logic.py with two jobs
 LONGEST = {
-    "top_level_beyond_the_error_slicer_is_flagged": 28.2, "line_that_never_idles":                  14.8,
-    "power_up_with_early_release_is_flagged":       10.1, "oob_sequence_then_data_trains":          10.1,
-    "idle_line_then_data_trains":                    9.9, "squelch_offset_negative":                 9.8,
-    "squelch_offset_positive":                       9.7, "power_up_with_reset_held_1_ms_trains":    9.6,
-    "nominal_training_meets_thresholds":             8.7, "training_run":                            8.7,
-    "levels_30_percent_high_train":                  8.4, "front_end_offset_small_negative":         8.3,
-    "slicer_offsets_4_sigma_train":                  8.3, "front_end_offset_small_positive":         7.9,
-    "front_end_trim_step_set_low":                   6.9, "front_end_offset_3_sigma":                6.8,
-    "front_end_offset_4_sigma":                      6.8,
-    "adaptation_without_convergence_is_flagged":     6.7, "oob_run_timing":                          5.8,
-    "oob_run_spacing":                               5.7, "levels_30_percent_low_train":             5.7,
-    "calibration_failure_sets_fail_bit":             4.8, "oob_timing_mode_windows":                 2.3,
-    "prbs_locks_at_every_alignment":                 2.1, "oob_spacing_mode_windows":                1.5,
+    "pinned_estimate_fails_the_selection": 10.0,              "top_level_beyond_the_error_slicer_is_flagged": 8.6,
+    "power_up_with_early_release_is_flagged": 7.4,            "oob_sequence_then_data_trains": 5.5,
+    "peaking_after_an_oob_sequence": 5.5,                     "line_quiet_during_selection": 5.5,
+    "squelch_offset_positive": 5.5,                           "squelch_offset_negative": 5.4,
+    "peaking_kept_at_ss": 5.3,                                "peaking_after_an_idle_line": 5.3,
+    "idle_line_then_data_trains": 5.2,                        "adaptation_without_convergence_is_flagged": 5.2,
+    "line_that_never_idles": 5.1,                             "peaking_kept_at_ff": 5.0,
+    "oob_run_timing": 4.8,                                    "oob_run_spacing": 4.7,
+    "peaking_kept_at_tt": 4.7,                                "peaking_kept_at_the_crossing": 4.5,
+    "power_up_with_reset_held_1_ms_trains": 4.3,              "front_end_trim_step_set_low": 3.8,
+    "front_end_offset_4_sigma": 3.8,                          "slicer_offsets_4_sigma_train": 3.5,
+    "levels_30_percent_high_train": 3.4,                      "front_end_offset_3_sigma": 3.3,
+    "training_run": 3.3,                                      "levels_30_percent_low_train": 3.2,
+    "nominal_training_meets_thresholds": 3.2,                 "front_end_offset_small_positive": 3.1,
+    "front_end_offset_small_negative": 3.0,                   "calibration_failure_sets_fail_bit": 3.0,
+    "peaking_selection_off_keeps_control_code": 3.0,          "oob_timing_mode_windows": 2.7,
+    "oob_false_decision_inside_an_idle": 2.0,                 "oob_gap_plus_one_splits_the_burst": 1.9,
+    "oob_spacing_mode_windows": 1.8,                          "oob_pair_count_change": 1.1,
 }
 
 
@@ -289,7 +294,7 @@ def _figures(result, wanted):
     return result["figures"]
 
 
-TRAIN_FIGURES = ("thr_code", "fe_trim", "sq_trim", "status", "trained", "threshold_error_mv", "training_us", "run_us")
+TRAIN_FIGURES = ("thr_code", "fe_trim", "sq_trim", "ctle_peak", "status", "trained", "threshold_error_mv", "training_us", "run_us")
 
 
 def train(params_path, seed, folder, line=None, offsets=None):

@@ -39,6 +39,9 @@ module elbrx_logic (
     logic         oob_hold;
 
     logic         restart, oob_mode, prbs_clear;
+    logic [1:0]   peak_first, clear_peak;
+    logic         peak_fixed, peak_fail, peak_timeout;
+    logic [2:0]   oob_gap;
     logic [1:0]   sq_ref_level;
     logic [3:0]   oob_pairs, settle, stage;
     logic [8:0]   thr_default;
@@ -93,14 +96,16 @@ module elbrx_logic (
         .word_msb(word_msb), .word_lsb(word_lsb), .word_err(word_err), .sq(sq),
         .thr_default(thr_default), .settle(settle), .sq_settle(sq_settle), .fe_step(fe_step), .curve(curve),
         .sq_ref_level(sq_ref_level), .clear_flags(clear_flags),
+        .peak_first(peak_first), .peak_fixed(peak_fixed), .clear_peak(clear_peak),
         .thr_code(thr_code), .fe_trim(fe_trim), .sq_trim(sq_trim), .sq_ref(sq_ref),
-        .cal_slc(cal_slc), .cal_fe(cal_fe), .cal_sq(cal_sq), .trained(trained), .stage(stage),
+        .cal_slc(cal_slc), .cal_fe(cal_fe), .cal_sq(cal_sq), .ctle_peak(ctle_peak), .trained(trained), .stage(stage),
         .slicer_fail(slicer_fail), .squelch_fail(squelch_fail), .frontend_fail(frontend_fail),
-        .order_fail(order_fail), .line_mismatch(line_mismatch), .timeouts(timeouts),
+        .order_fail(order_fail), .line_mismatch(line_mismatch), .peak_fail(peak_fail),
+        .peak_timeout(peak_timeout), .timeouts(timeouts),
         .restarts(restarts), .train_cycles(train_cycles), .zero_codes(zero_codes), .level_sums(level_sums));
 
     elbrx_oob oob (
-        .clk(ckw), .rst_n(rst_logic_n), .sq(sq), .hold(oob_hold), .mode(oob_mode), .pairs(oob_pairs),
+        .clk(ckw), .rst_n(rst_logic_n), .sq(sq), .hold(oob_hold), .mode(oob_mode), .pairs(oob_pairs), .gap(oob_gap),
         .burst_min(burst_min), .burst_max(burst_max),
         .idle_min_0(idle_min_0), .idle_max_0(idle_max_0), .idle_min_1(idle_min_1), .idle_max_1(idle_max_1),
         .space_min_0(space_min_0), .space_max_0(space_max_0),
@@ -117,7 +122,8 @@ module elbrx_logic (
         .clk(ckw), .rst_n(rst_logic_n),
         .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
         .prdata(prdata), .pready(pready),
-        .restart(restart), .ctle_peak(ctle_peak), .sq_ref_level(sq_ref_level), .oob_mode(oob_mode),
+        .restart(restart), .ctle_peak(peak_first), .peak_fixed(peak_fixed), .clear_peak(clear_peak),
+        .oob_gap(oob_gap), .sq_ref_level(sq_ref_level), .oob_mode(oob_mode),
         .oob_pairs(oob_pairs), .thr_default(thr_default), .settle(settle), .sq_settle(sq_settle),
         .fe_step(fe_step), .curve(curve), .clear_flags(clear_flags),
         .burst_min(burst_min), .burst_max(burst_max),
@@ -132,6 +138,7 @@ module elbrx_logic (
         .prbs_locked(prbs_locked), .prbs_order(prbs_order), .prbs_losses(prbs_losses),
         .prbs_errors(prbs_errors), .thr_code(thr_code), .zero_codes(zero_codes),
         .fe_trim(fe_trim), .sq_trim(sq_trim), .sq_ref(sq_ref),
+        .peak_code(ctle_peak), .peak_fail(peak_fail), .peak_timeout(peak_timeout),
         .cal_slc(cal_slc), .cal_fe(cal_fe), .cal_sq(cal_sq), .level_sums(level_sums));
 
 endmodule

@@ -8,6 +8,7 @@ module elbrx_oob (
     input  logic       hold,         // held in restart, squelch calibration and its settling
     input  logic       mode,         // 0 spacing, 1 timing
     input  logic [3:0] pairs,
+    input  logic [2:0] gap,          // longest run of other decisions that is bridged, CKW
     input  logic [9:0] burst_min,
     input  logic [9:0] burst_max,
     input  logic [9:0] idle_min_0,
@@ -41,6 +42,17 @@ module elbrx_oob (
         return value >= {1'b0, low} && value <= {1'b0, high};
     endfunction
 
+    // ---- bridging -------------------------------------------------------
+    // The squelch may miss or add a decision near its threshold. A run of at
+    // most `gap` decisions that differ from the bridged level (last) is
+    // ignored; the level changes at the gap + 1-th decision of a longer run,
+    // so every burst edge moves by gap CKW alike, and the windows are
+    // measured on the bridged level.
+    logic [2:0]  against;                // decisions in a row that differ from last
+    logic        level;                  // bridged level at this sample
+
+    assign level = (sq != last && against >= gap) ? sq : last;
+
     logic        restart, rise, fall;
     logic [10:0] length;                 // length of the run that includes this sample
     logic        space_0, space_1, idle_0, idle_1, burst_in;
@@ -48,9 +60,9 @@ module elbrx_oob (
     logic [9:0]  negation;
 
     assign restart      = hold || setting != {mode, pairs};
-    assign rise         = sq && !last;
-    assign fall         = !sq && last;
-    assign length       = (sq != last) ? 11'd1 : (run == FULL ? FULL : run + 11'd1);
+    assign rise         = level && !last;
+    assign fall         = !level && last;
+    assign length       = (level != last) ? 11'd1 : (run == FULL ? FULL : run + 11'd1);
     assign space_0      = in_window(since, space_min_0, space_max_0);
     assign space_1      = in_window(since, space_min_1, space_max_1);
     assign idle_0       = in_window(run, idle_min_0, idle_max_0);
@@ -62,6 +74,7 @@ module elbrx_oob (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             last           <= 1'b1;
+            against        <= '0;
             run            <= FULL;
             since          <= FULL;
             started        <= 1'b0;
@@ -73,8 +86,11 @@ module elbrx_oob (
             detect         <= 1'b0;
             detect_class   <= 1'b0;
         end else if (restart) begin
-            // A burst already under way when the hold ends is not taken as a start
-            last           <= 1'b1;
+            // A burst already under way when the hold ends is not taken as a start,
+            // and a quiet line is taken as quiet from the start, without a run
+            // of gap + 1 quiet decisions that a sequence may not leave
+            last           <= sq;
+            against        <= '0;
             run            <= FULL;
             since          <= FULL;
             started        <= 1'b0;
@@ -84,10 +100,11 @@ module elbrx_oob (
             setting        <= {mode, pairs};
             detect         <= 1'b0;
         end else begin
-            last   <= sq;
-            run    <= length;
-            since  <= rise ? 11'd1 : (since == FULL ? FULL : since + 11'd1);
-            detect <= 1'b0;
+            last    <= level;
+            against <= (sq == level) ? '0 : against + 3'd1;
+            run     <= length;
+            since   <= rise ? 11'd1 : (since == FULL ? FULL : since + 11'd1);
+            detect  <= 1'b0;
 
             if (!mode) begin
                 // ---- spacing mode: burst start to burst start only --------
@@ -128,7 +145,7 @@ module elbrx_oob (
                     end else begin
                         good <= '0;
                     end
-                end else if (!sq && burst_ok && good != '0 && length == {1'b0, negation}) begin
+                end else if (!level && burst_ok && good != '0 && length == {1'b0, negation}) begin
                     // negation: the idle after the last burst has reached its minimum
                     if (good + 4'd1 >= pairs_needed) begin
                         detect       <= 1'b1;

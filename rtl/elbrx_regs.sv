@@ -14,7 +14,10 @@ module elbrx_regs (
 
     // control
     output logic         restart,
-    output logic [1:0]   ctle_peak,
+    output logic [1:0]   ctle_peak,      // CONTROL's code: the first tried, or the code used with selection off
+    output logic         peak_fixed,     // selection off
+    output logic [1:0]   clear_peak,     // write-one-to-clear of the selection's fail and time-out flags
+    output logic [2:0]   oob_gap,
     output logic [1:0]   sq_ref_level,
     output logic         oob_mode,
     output logic [3:0]   oob_pairs,
@@ -60,6 +63,9 @@ module elbrx_regs (
     input  logic [71:0]  zero_codes,
     input  logic [5:0]   fe_trim,
     input  logic [5:0]   sq_trim,
+    input  logic [1:0]   peak_code,      // ctle_peak in use
+    input  logic         peak_fail,
+    input  logic         peak_timeout,
     input  logic [1:0]   sq_ref,
     input  logic         cal_slc,
     input  logic         cal_fe,
@@ -82,6 +88,7 @@ module elbrx_regs (
     localparam logic [7:0] PRBS_STATUS  = 8'h2c;
     localparam logic [7:0] PRBS_ERRORS  = 8'h30;
     localparam logic [7:0] TRAIN_TIME   = 8'h34;
+    localparam logic [7:0] OOB_GAP      = 8'h38;
     localparam logic [7:0] SLICER       = 8'h40;    // eight words
     localparam logic [7:0] TRIMS        = 8'h60;
     localparam logic [7:0] LEVEL        = 8'h64;    // eight words
@@ -97,7 +104,10 @@ module elbrx_regs (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             restart      <= 1'b0;
-            ctle_peak    <= 2'd2;      // the project's channel: widest and tallest eye on the model at every corner
+            ctle_peak    <= 2'd2;      // the project's channel: widest and tallest eye on the model at tt, ss and ff
+            peak_fixed   <= 1'b0;
+            clear_peak   <= '0;
+            oob_gap      <= 3'd2;      // bridges a quiet run of up to 2 CKW inside a burst
             sq_ref_level <= 2'd2;
             oob_mode     <= 1'b0;
             oob_pairs    <= 4'd4;
@@ -127,6 +137,7 @@ module elbrx_regs (
         end else begin
             restart     <= 1'b0;
             clear_flags <= '0;
+            clear_peak  <= '0;
             prbs_clear  <= 1'b0;
 
             if (oob_detect && !oob_class && oob_count_0 != '1)
@@ -142,6 +153,7 @@ module elbrx_regs (
                         sq_ref_level <= pwdata[4:3];
                         oob_mode     <= pwdata[5];
                         oob_pairs    <= pwdata[9:6];
+                        peak_fixed   <= pwdata[10];
                     end
                     STATUS:       clear_flags <= pwdata[24:16];
                     THRESHOLD:    thr_default <= pwdata[8:0];
@@ -161,6 +173,8 @@ module elbrx_regs (
                         oob_count_1 <= '0;
                     end
                     PRBS_ERRORS:  prbs_clear <= 1'b1;
+                    TRIMS:        clear_peak <= pwdata[27:26];
+                    OOB_GAP:      oob_gap    <= pwdata[2:0];
                     default:
                         // one comparison a word, not an indexed part-select, which
                         // synthesises to a shifter across the whole curve
@@ -179,7 +193,7 @@ module elbrx_regs (
     always_comb begin
         read_value = '0;
         case (paddr)
-            CONTROL:      read_value = {22'd0, oob_pairs, oob_mode, sq_ref_level, ctle_peak, 1'b0};
+            CONTROL:      read_value = {21'd0, peak_fixed, oob_pairs, oob_mode, sq_ref_level, ctle_peak, 1'b0};
             STATUS:       read_value = {restarts, timeouts, line_mismatch, order_fail, frontend_fail,
                                         squelch_fail, slicer_fail, stage, done, trained};
             THRESHOLD:    read_value = {23'd0, thr_default};
@@ -194,8 +208,9 @@ module elbrx_regs (
             PRBS_STATUS:  read_value = {prbs_losses, 14'd0, prbs_order, prbs_locked};
             PRBS_ERRORS:  read_value = prbs_errors;
             TRAIN_TIME:   read_value = {16'd0, train_cycles};
-            TRIMS:        read_value = {6'd0, ctle_peak, 1'b0, cal_sq, cal_fe, cal_slc, 2'd0, sq_ref,
-                                        2'd0, sq_trim, 2'd0, fe_trim};
+            OOB_GAP:      read_value = {29'd0, oob_gap};
+            TRIMS:        read_value = {4'd0, peak_timeout, peak_fail, peak_code, 1'b0, cal_sq, cal_fe, cal_slc,
+                                        2'd0, sq_ref, 2'd0, sq_trim, 2'd0, fe_trim};
             default: begin
                 for (int i = 0; i < 8; i++) begin
                     if (paddr == SLICER + 8'(4 * i))

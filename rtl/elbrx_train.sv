@@ -17,6 +17,9 @@ module elbrx_train (
     input  logic [461:0] curve,          // threshold at codes -256 + 16*i, 14 bits each, 1/8 mV
     input  logic [1:0]   sq_ref_level,
     input  logic [8:0]   clear_flags,    // write-one-to-clear of the sticky flags
+    input  logic [1:0]   peak_first,     // CONTROL's peaking code: tried first, and used with selection off
+    input  logic         peak_fixed,     // selection off
+    input  logic [1:0]   clear_peak,     // write-one-to-clear of peak_fail and peak_timeout
     output logic [71:0]  thr_code,
     output logic [5:0]   fe_trim,
     output logic [5:0]   sq_trim,
@@ -24,6 +27,7 @@ module elbrx_train (
     output logic         cal_slc,
     output logic         cal_fe,
     output logic         cal_sq,
+    output logic [1:0]   ctle_peak,
     output logic         trained,
     output logic [3:0]   stage,
     output logic [7:0]   slicer_fail,
@@ -31,6 +35,8 @@ module elbrx_train (
     output logic         frontend_fail,
     output logic         order_fail,
     output logic         line_mismatch,  // squelch quiet while the slicers see a signal
+    output logic         peak_fail,      // a peaking selection ended on a quiet line or a failed trial
+    output logic         peak_timeout,   // a peaking selection ran out of time
     output logic [6:0]   timeouts,
     output logic [6:0]   restarts,
     output logic [15:0]  train_cycles,
@@ -50,8 +56,11 @@ module elbrx_train (
         FE_DATA = 4'd7,     // front-end offset from the error slicers on data
         ADAPT_1 = 4'd8,
         ADAPT_2 = 4'd9,
-        DONE    = 4'd10
+        DONE    = 4'd10,
+        PEAK    = 4'd11     // peaking selection, between the two level passes
     } stage_t;
+
+    typedef enum logic [1:0] {P_SETTLE, P_CONVERGE, P_COUNT} trial_t;
 
     typedef enum logic [2:0] {Q_LOW, Q_HIGH, CENTRE, DIVIDE, APPLY} quantile_t;
 
@@ -67,6 +76,12 @@ module elbrx_train (
     localparam logic [1:0] LAST_FE_PASS  = 2'd3;
     localparam logic signed [11:0] RAIL_HIGH = 12'sd254;   // error slicer codes taken as pinned
     localparam logic signed [11:0] RAIL_LOW  = -12'sd255;
+    // peaking selection, per trial: the front end settles, the top-level
+    // estimates converge in blocks of update slots, then the count
+    localparam logic [8:0]  PEAK_SETTLE  = 9'd64;      // CKW after a change of code
+    localparam logic [6:0]  PEAK_SLOTS   = 7'd64;      // update slots a block, one each settle CKW
+    localparam logic [6:0]  PEAK_MOVES   = 7'd32;      // fewest moves a phase makes in a block that converged
+    localparam logic [10:0] PEAK_SYMBOLS = 11'd1024;   // top-level symbols counted, both phases
 
     stage_t      state;
     quantile_t   quantile;
@@ -77,6 +92,29 @@ module elbrx_train (
     logic [7:0]  wait_len;
     logic [12:0] stage_time;
     logic [12:0] stage_limit;
+
+    // ---- peaking selection state -------------------------------------------
+    trial_t             trial_step;
+    logic [1:0]         trial_code;      // code under trial
+    logic [1:0]         last_code;       // code of the trial before
+    logic signed [11:0] last_sum;        // its count
+    logic               walked;          // a trial has ended, so last_code and last_sum hold
+    logic               going_up;
+    logic [1:0]         kept_code;
+    logic               kept;            // the selection kept kept_code since training last waited for data
+    logic               peak_moved;      // the selection tried a code other than the first
+    logic [6:0]         slots;           // update slots of the present block
+    logic [13:0]        block_moves;     // per phase: moves of the top-level estimate in the block
+    logic [13:0]        block_rises;     // per phase: moves up among them
+    logic               second_block;
+    logic [10:0]        peak_symbols;    // top-level symbols counted in the trial
+    logic [10:0]        peak_highs;      // error bits high among them
+    logic signed [11:0] peak_sum;        // agreeing less disagreeing
+    logic               last_msb;        // msb of the last symbol of the word before
+    logic [1:0]         peak_next;
+    logic [1:0]         converged;
+    logic               informative;
+    logic signed [11:0] word_sum;
 
     // ---- decisions ---------------------------------------------------------
     // Bit 16*p + j holds symbol j of phase p.
@@ -259,7 +297,7 @@ module elbrx_train (
             if (k % 4 == 3) begin
                 case (state)
                     ADAPT_1, ADAPT_2: offset = wide(estimate[10*(4*(k / 4) + visit) +: 10]);
-                    DONE:             offset = wide(estimate[10*(4*(k / 4) + 3) +: 10]);
+                    PEAK, DONE:       offset = wide(estimate[10*(4*(k / 4) + 3) +: 10]);
                     default:          offset = '0;
                 endcase
             end
@@ -293,7 +331,9 @@ module elbrx_train (
             cal_slc  <= 1'b0;
             cal_fe   <= 1'b0;
             cal_sq   <= 1'b0;
+            ctle_peak <= 2'd2;
         end else begin
+            ctle_peak <= peak_next;
             thr_code <= code_next;
             fe_trim  <= fe_next;
             sq_trim  <= sq_next;
@@ -333,13 +373,35 @@ module elbrx_train (
 
     // ---- adaptation arithmetic ---------------------------------------------
     logic [7:0]  level_seen, level_rises, level_falls;   // 4*phase + level
+    logic [9:0]  top_count, top_high, top_agree;         // per phase: top-level symbols, error bits high, agreeing
     logic [1:0]  visit_seen;
     logic [6:0]  converge;
     logic        pass_done;
     logic [1:0]  ordered;
     logic        pinned;
 
-    assign converge = (state == ADAPT_1) ? CONVERGE_1 : CONVERGE_2;
+    always_comb begin
+        if (peak_fixed)
+            peak_next = peak_first;
+        else if (state == PEAK)
+            peak_next = trial_code;
+        else if (kept)
+            peak_next = kept_code;
+        else
+            peak_next = peak_first;
+        for (int p = 0; p < 2; p++)
+            converged[p] = block_moves[7*p +: 7] >= PEAK_MOVES &&
+                           5 * {3'd0, block_rises[7*p +: 7]} >= 2 * {3'd0, block_moves[7*p +: 7]} &&
+                           5 * {3'd0, block_rises[7*p +: 7]} <= 3 * {3'd0, block_moves[7*p +: 7]};
+        // error bits between 40% and 60% high over the count, and no estimate at a DAC end code
+        informative = !pinned && 5 * {3'd0, peak_highs} >= 2 * {3'd0, peak_symbols} &&
+                      5 * {3'd0, peak_highs} <= 3 * {3'd0, peak_symbols};
+        word_sum = 12'(2 * {2'd0, top_agree[4:0]}) - 12'(top_count[4:0]) +
+                   12'(2 * {2'd0, top_agree[9:5]}) - 12'(top_count[9:5]);
+    end
+
+    // a second pass after the selection moved the code starts further from its levels
+    assign converge = (state == ADAPT_1 || peak_moved) ? CONVERGE_1 : CONVERGE_2;
 
     logic [13:0]       visit_updates;
     logic [7:0]        summing;          // level whose update is added to total on this CKW
@@ -360,6 +422,17 @@ module elbrx_train (
             assign level_seen[4*p + l]  = count != '0;
             assign level_rises[4*p + l] = up > count - up;
             assign level_falls[4*p + l] = up < count - up;
+            if (l == 3) begin : top
+                // Symbol j of phase 0 follows symbol j - 1 of phase 180, and symbol j
+                // of phase 180 follows symbol j of phase 0, one UI apart. The error
+                // bit agrees with the sign of the symbol before it (levels 2 and 3 high)
+                // when a first post-cursor is left over.
+                logic [15:0] earlier;
+                assign earlier = (p == 0) ? {msb[30:16], last_msb} : msb[15:0];
+                assign top_count[5*p +: 5] = count;
+                assign top_high[5*p +: 5]  = up;
+                assign top_agree[5*p +: 5] = ones(chosen & ~(err[16*p +: 16] ^ earlier));
+            end
         end
     end
 
@@ -534,6 +607,7 @@ module elbrx_train (
             FE_DATA:      stage_limit = 13'd4095;
             ADAPT_1:      stage_limit = 13'd4095;
             ADAPT_2:      stage_limit = 13'd4095;
+            PEAK:         stage_limit = 13'd4095;
             default:      stage_limit = '1;
         endcase
     end
@@ -547,6 +621,9 @@ module elbrx_train (
     assign level_sums = total;
 
     task automatic enter(input stage_t next, input logic searches);
+        // training that waits for data again runs the first pass and the selection again
+        if (next == WAIT)
+            kept <= 1'b0;
         state      <= next;
         stage_time <= '0;
         launch     <= searches;
@@ -563,6 +640,45 @@ module elbrx_train (
             relative[10*(4*p + 2) +: 10] <= preset;
         end
     endtask
+
+    // a trial at trial_code (set beside it): the front end settles, then the
+    // top-level estimates converge from where they are
+    task automatic begin_trial();
+        trial_step   <= P_SETTLE;
+        visit        <= 2'd3;
+        elapsed      <= '0;
+        slots        <= '0;
+        block_moves  <= '0;
+        block_rises  <= '0;
+        second_block <= 1'b0;
+        peak_symbols <= '0;
+        peak_highs   <= '0;
+        peak_sum     <= '0;
+    endtask
+
+    // the selection ends at the code kept, and the second level pass runs there
+    task automatic keep(input logic [1:0] code);
+        kept_code <= code;
+        kept      <= 1'b1;
+        total     <= '0;
+        updates   <= '0;
+        visit     <= '0;
+        enter(ADAPT_2, 1'b0);
+    endtask
+
+    // a quiet line or an uninformative trial: CONTROL's code again, and training
+    // waits for data to run the first pass and the selection again
+    task automatic fail_selection();
+        peak_fail <= 1'b1;
+        restore_presets();
+        if (restarts != '1)
+            restarts <= restarts + 7'd1;
+        enter(WAIT, 1'b0);
+    endtask
+
+    function automatic logic [11:0] magnitude(input logic signed [11:0] value);
+        return (value < 0) ? 12'(-value) : 12'(value);
+    endfunction
 
     task automatic next_search(input quantile_t next);
         quantile <= next;
@@ -614,6 +730,25 @@ module elbrx_train (
             timeouts        <= '0;
             restarts        <= '0;
             train_cycles    <= '0;
+            trial_step      <= P_SETTLE;
+            trial_code      <= '0;
+            last_code       <= '0;
+            last_sum        <= '0;
+            walked          <= 1'b0;
+            going_up        <= 1'b0;
+            kept_code       <= '0;
+            kept            <= 1'b0;
+            peak_moved      <= 1'b0;
+            slots           <= '0;
+            block_moves     <= '0;
+            block_rises     <= '0;
+            second_block    <= 1'b0;
+            peak_symbols    <= '0;
+            peak_highs      <= '0;
+            peak_sum        <= '0;
+            last_msb        <= 1'b0;
+            peak_fail       <= 1'b0;
+            peak_timeout    <= 1'b0;
         end else begin
             launch <= 1'b0;
             step   <= 1'b0;
@@ -626,6 +761,10 @@ module elbrx_train (
                 if (summing[n])
                     total[16*n +: 16] <= total[16*n +: 16] + 16'($signed(sum_moved[10*(n / 4) +: 10]));
 
+            if (word_valid)
+                last_msb <= msb[31];
+            peak_fail     <= peak_fail && !clear_peak[0];
+            peak_timeout  <= peak_timeout && !clear_peak[1];
             order_fail    <= order_fail && !clear_flags[0];
             line_mismatch <= line_mismatch && !clear_flags[1];
             timeouts      <= timeouts & ~clear_flags[8:2];
@@ -640,8 +779,9 @@ module elbrx_train (
                     elapsed <= elapsed + 9'd1;
                 if (elapsed >= {1'b0, wait_len})
                     votes <= votes_next;
-                // not ==, so that a change of settle in mid-step cannot skip it
-                if (elapsed >= {1'b0, wait_len} + {1'b0, window} - 9'd1)
+                // not ==, so that a change of settle in mid-step cannot skip it; the
+                // selection times its trials with elapsed, so it takes no steps
+                if (state != PEAK && elapsed >= {1'b0, wait_len} + {1'b0, window} - 9'd1)
                     step <= 1'b1;
             end
 
@@ -655,6 +795,10 @@ module elbrx_train (
                 front         <= '0;
                 squelch_code  <= 6'd32;
                 train_cycles  <= '0;
+                kept          <= 1'b0;
+                peak_moved    <= 1'b0;
+                peak_fail     <= 1'b0;
+                peak_timeout  <= 1'b0;
             end else if (timed_out) begin
                 case (state)
                     SLC_A, SLC_B: timeouts[0] <= 1'b1;
@@ -663,6 +807,7 @@ module elbrx_train (
                     FE:           timeouts[3] <= 1'b1;
                     FE_DATA:      timeouts[4] <= 1'b1;
                     ADAPT_1:      timeouts[5] <= 1'b1;
+                    PEAK:         peak_timeout <= 1'b1;
                     default:      timeouts[6] <= 1'b1;
                 endcase
                 restore_presets();
@@ -823,6 +968,77 @@ module elbrx_train (
                             endcase
                         end
 
+                    PEAK:
+                        if (line_lost) begin
+                            fail_selection();
+                        end else begin
+                            case (trial_step)
+                                P_SETTLE:
+                                    if (elapsed >= PEAK_SETTLE) begin
+                                        trial_step <= P_CONVERGE;
+                                        elapsed    <= '0;
+                                    end
+                                P_CONVERGE:
+                                    if (slots == PEAK_SLOTS) begin
+                                        // a block's end: both estimates converged, or one more block
+                                        if (pinned || (converged != 2'b11 && second_block)) begin
+                                            fail_selection();
+                                        end else if (converged == 2'b11) begin
+                                            trial_step <= P_COUNT;
+                                            elapsed    <= '0;
+                                        end else begin
+                                            second_block <= 1'b1;
+                                            slots        <= '0;
+                                            block_moves  <= '0;
+                                            block_rises  <= '0;
+                                        end
+                                    end else if (elapsed >= {5'd0, settle}) begin
+                                        // one update slot, a loop's length after the last
+                                        for (int p = 0; p < 2; p++)
+                                            if (level_rises[4*p + 3] || level_falls[4*p + 3]) begin
+                                                estimate[10*(4*p + 3) +: 10] <= visit_moved[10*p +: 10];
+                                                block_moves[7*p +: 7] <= block_moves[7*p +: 7] + 7'd1;
+                                                if (level_rises[4*p + 3])
+                                                    block_rises[7*p +: 7] <= block_rises[7*p +: 7] + 7'd1;
+                                            end
+                                        slots   <= slots + 7'd1;
+                                        elapsed <= '0;
+                                    end
+                                default:
+                                    if (peak_symbols >= PEAK_SYMBOLS) begin
+                                        if (!informative) begin
+                                            fail_selection();
+                                        end else begin
+                                            logic up;
+                                            walked    <= 1'b1;
+                                            last_code <= trial_code;
+                                            last_sum  <= peak_sum;
+                                            up        = walked ? going_up : peak_sum > 0;
+                                            going_up  <= up;
+                                            if (walked && (going_up ? peak_sum <= 0 : peak_sum >= 0))
+                                                // the sign changed: the side with the smaller count
+                                                keep(magnitude(peak_sum) < magnitude(last_sum) ? trial_code : last_code);
+                                            else if (!walked && peak_sum == 0)
+                                                keep(trial_code);
+                                            else if (up ? trial_code == 2'd3 : trial_code == 2'd0)
+                                                // the end of the range, the count unchanged in sign
+                                                keep(trial_code);
+                                            else begin
+                                                // positive: too little peaking, so one code up
+                                                trial_code <= up ? trial_code + 2'd1 : trial_code - 2'd1;
+                                                peak_moved <= 1'b1;
+                                                begin_trial();
+                                            end
+                                        end
+                                    end else if (elapsed >= {5'd0, settle}) begin
+                                        // the last update has reached the error slicers
+                                        peak_symbols <= peak_symbols + 11'(top_count[4:0]) + 11'(top_count[9:5]);
+                                        peak_highs   <= peak_highs + 11'(top_high[4:0]) + 11'(top_high[9:5]);
+                                        peak_sum     <= peak_sum + word_sum;
+                                    end
+                            endcase
+                        end
+
                     ADAPT_1, ADAPT_2:
                         if (midpoints) begin
                             if (curve_ready) begin
@@ -849,7 +1065,16 @@ module elbrx_train (
                                         calc_step <= '0;
                                         if (calc_index == 3'd5) begin
                                             // the level sums stay readable once training is done
-                                            if (state == ADAPT_1) begin
+                                            if (state == ADAPT_1 && !peak_fixed) begin
+                                                // the first trial runs at CONTROL's code from the
+                                                // estimates where the first pass left them
+                                                trial_code <= peak_first;
+                                                walked     <= 1'b0;
+                                                peak_moved <= 1'b0;
+                                                begin_trial();
+                                                enter(PEAK, 1'b0);
+                                            end else if (state == ADAPT_1) begin
+                                                peak_moved <= 1'b0;
                                                 total   <= '0;
                                                 updates <= '0;
                                                 visit   <= '0;

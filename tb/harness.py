@@ -42,6 +42,7 @@ OOB_COUNT    = 0x28
 PRBS_STATUS  = 0x2C
 PRBS_ERRORS  = 0x30
 TRAIN_TIME   = 0x34
+OOB_GAP      = 0x38
 SLICER       = 0x40
 TRIMS        = 0x60
 LEVEL        = 0x64
@@ -49,7 +50,7 @@ CURVE        = 0x84
 
 # stage numbers of the STATUS register
 STAGES = ("start", "slicers_a", "slicers_b", "squelch", "line", "frontend", "wait",
-          "frontend_data", "adapt_1", "adapt_2", "done")
+          "frontend_data", "adapt_1", "adapt_2", "done", "peak")
 
 OUTPUTS = ("thr_code", "fe_trim", "sq_trim", "sq_ref", "cal_slc", "cal_fe", "cal_sq", "ctle_peak",
            "rx_word", "rx_valid", "trained", "oob_detect", "oob_class", "prdata", "pready")
@@ -269,6 +270,18 @@ def status(word):
         "line_mismatch": bool(word >> 17 & 1),
         "timeouts":      word >> 18 & 0x7F,
         "restarts":      word >> 25 & 0x7F,
+    }
+
+
+def trims(word):
+    """Fields of the TRIMS register: the trims, the peaking code in use and the selection's flags."""
+    return {
+        "fe_trim":      word & 0x3F,
+        "sq_trim":      word >> 8 & 0x3F,
+        "sq_ref":       word >> 16 & 3,
+        "ctle_peak":    word >> 24 & 3,
+        "peak_fail":    bool(word >> 26 & 1),
+        "peak_timeout": bool(word >> 27 & 1),
     }
 
 

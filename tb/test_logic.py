@@ -10,7 +10,7 @@ from elbrx import transmitter
 
 # reset values of the writable registers, as (address, mask, value)
 WRITABLE = (
-    (h.CONTROL,      0x000003FE, (4 << 6) | (0 << 5) | (2 << 3) | (2 << 1)),
+    (h.CONTROL,      0x000007FE, (0 << 10) | (4 << 6) | (0 << 5) | (2 << 3) | (2 << 1)),
     (h.THRESHOLD,    0x000001FF, 74),
     (h.TIMING,       0x00FFFF0F, (34 << 16) | (8 << 8) | 4),
     (h.OOB_BURST,    0x03FF03FF, (65 << 16) | 41),
@@ -19,6 +19,7 @@ WRITABLE = (
     (h.OOB_SPACE_0,  0x03FF03FF, (225 << 16) | 200),
     (h.OOB_SPACE_1,  0x03FF03FF, (545 << 16) | 520),
     (h.OOB_NEGATION, 0x03FF03FF, (495 << 16) | 175),
+    (h.OOB_GAP,      0x00000007, 2),
 ) + tuple(
     # threshold curve: a straight line of 1.8 mV a code in 1/8 mV, two points a word
     (h.CURVE + 4 * word, 0x3FFF3FFF if word < 16 else 0x3FFF,
@@ -402,5 +403,79 @@ async def oob_mode_change_mid_sequence(dut, options, figures):
                  at=2 * (BURST + IDLE[1]) + BURST + 20, change=set_oob(dut, 1, 4))
     await expect(dut, detections, sequence(6, idle=IDLE[1], final=NEGATION[1]), [1],
                  "timing mode, next sequence", misses)
+    figures["misses"] = len(misses)
+    assert not misses, "; ".join(misses)
+
+
+# ----------------------------------------------------------------------------
+# OOB bridging of missed and false squelch decisions
+# ----------------------------------------------------------------------------
+
+def flicker(runs, index, length):
+    """runs with a run of the other level, `length` CKW long, in the middle of run `index`."""
+    level, count = runs[index]
+    before = (count - length) // 2
+    return runs[:index] + [(level, before), (1 - level, length), (level, count - length - before)] + runs[index + 1:]
+
+
+async def set_gap(dut, gap):
+    await h.write(dut, h.OOB_GAP, gap)
+
+
+@case
+async def oob_missed_decision_inside_a_burst(dut, options, figures):
+    """Five bursts with one or two quiet CKW inside the third are one sequence in both modes."""
+    await calibrated(dut)
+    detections = Detections(dut)
+    misses = []
+    for mode in (1, 0):
+        name = "timing" if mode else "spacing"
+        await set_oob(dut, mode, 4)
+        for length in (1, 2):
+            await expect(dut, detections, flicker(sequence(5), 4, length), [0],
+                         f"{name}: {length} quiet CKW inside the third burst", misses)
+        # with no bridging the burst splits and the sequence is lost, so the register acts
+        await set_gap(dut, 0)
+        await expect(dut, detections, flicker(sequence(5), 4, 1), [],
+                     f"{name}: 1 quiet CKW inside the third burst, oob_gap 0", misses)
+        await set_gap(dut, 2)
+    figures["misses"] = len(misses)
+    assert not misses, "; ".join(misses)
+
+
+@case
+async def oob_false_decision_inside_an_idle(dut, options, figures):
+    """One or two active CKW inside the second idle neither start a burst nor split the idle."""
+    await calibrated(dut)
+    detections = Detections(dut)
+    misses = []
+    for mode in (1, 0):
+        name = "timing" if mode else "spacing"
+        await set_oob(dut, mode, 4)
+        for klass in (0, 1):
+            runs = sequence(5, idle=IDLE[klass], final=NEGATION[klass])
+            for length in (1, 2):
+                await expect(dut, detections, flicker(runs, 3, length), [klass],
+                             f"{name}: class {klass}, {length} active CKW inside the second idle", misses)
+    figures["misses"] = len(misses)
+    assert not misses, "; ".join(misses)
+
+
+@case
+async def oob_gap_plus_one_splits_the_burst(dut, options, figures):
+    """A quiet run of oob_gap + 1 CKW splits the third burst, so five bursts make no sequence."""
+    await calibrated(dut)
+    detections = Detections(dut)
+    misses = []
+    for mode in (1, 0):
+        name = "timing" if mode else "spacing"
+        await set_oob(dut, mode, 4)
+        for gap in (2, 4):
+            await set_gap(dut, gap)
+            await expect(dut, detections, flicker(sequence(5), 4, gap + 1), [],
+                         f"{name}: {gap + 1} quiet CKW inside the third burst, oob_gap {gap}", misses)
+            await expect(dut, detections, flicker(sequence(5), 4, gap), [0],
+                         f"{name}: {gap} quiet CKW inside the third burst, oob_gap {gap}", misses)
+        await set_gap(dut, 2)
     figures["misses"] = len(misses)
     assert not misses, "; ".join(misses)

@@ -1,9 +1,13 @@
 # ============================================================================
 # test_training.py   training and OOB on the line, model closed around the logic
 # ============================================================================
+import cocotb
+from cocotb.triggers import Timer
+
 import harness as h
 import loop
 from harness import case
+from elbrx.model import build
 from elbrx.model.slice import SliceModel
 
 SEED           = 1              # mismatch seed of the nominal part
@@ -17,6 +21,12 @@ OOB_START_S    = 6e-6
 OFFSET_LIMIT_V = 0.49           # largest input-pair offset that the model takes
 WAIT_STAGE     = 6              # the sequencer waits for data once calibration is done
 CALIBRATE_CKW  = 8000           # every calibration stage's time-out, with room to spare
+PEAK_STAGE     = 11             # the peaking selection, between the two level passes
+CONTROL_PEAK   = 2              # CONTROL's peaking code at reset: the first code tried
+EYE_SHARE      = 0.95           # least share of the widest code's eye that the code kept must give
+EYE_MV         = 40.0           # the specification's eye height at the slicer inputs
+# parameter sets of the model at other corners, written by make tb-params
+CORNER_PARAMS  = {"ss": "model_ss.toml", "ff": "model_ff.toml", "crossing": "model_ss_passives_low.toml"}
 
 
 # ----------------------------------------------------------------------------
@@ -26,16 +36,28 @@ CALIBRATE_CKW  = 8000           # every calibration stage's time-out, with room 
 class Run:
     """One part on one line: the model, the loop and the figures after training."""
 
-    def __init__(self, dut, options, line_spec=None, offsets=None, seed=SEED):
+    def __init__(self, dut, options, line_spec=None, offsets=None, seed=SEED, swappable=False):
         self.dut = dut
         self.options = options
         self.params = loop.load(options["params"])
         self.settings = loop.nominal(self.params)
         self.offsets = loop.part_offsets(seed, offsets)
         self.model = SliceModel(self.params, self.offsets, loop.line(line_spec), noise_seed=loop.NOISE_SEED)
+        if swappable:
+            # a part whose line or offsets a case changes in mid-training
+            behind = PartBehindLoop()
+            behind.part = self.model
+            self.model = behind
         self.release = None
         self.loop = None
         self.recorder = None
+
+    async def swap(self, line_spec=None, offsets=None):
+        """The part behind the loop becomes one with this line and these offsets from the next CKW edge."""
+        await h.ckw_cycles(self.dut, 1)
+        part = SliceModel(self.params, offsets or self.offsets, loop.line(line_spec), noise_seed=loop.NOISE_SEED)
+        self.model.following = (part, h.now_ps() * 1e-12)
+        self.loop.flush()
 
     async def start(self, mode=None):
         dut = self.dut
@@ -88,6 +110,7 @@ class Run:
         dut = self.dut
         codes = h.codes(int(dut.thr_code.value))
         word = await h.read(dut, h.STATUS)
+        trims = h.trims(await h.read(dut, h.TRIMS))
         zero = [h.signed(await h.read(dut, h.SLICER + 4 * k) >> 16, 9) for k in range(8)]
         worst, errors = loop.threshold_error(self.model, codes, self.loop.cycle_start())
         trained_at = self.loop.trained_at
@@ -96,6 +119,9 @@ class Run:
             "zero_code": zero,
             "fe_trim": int(dut.fe_trim.value),
             "sq_trim": int(dut.sq_trim.value),
+            "ctle_peak": trims["ctle_peak"],
+            "peak_fail": trims["peak_fail"],
+            "peak_timeout": trims["peak_timeout"],
             "status": word,
             "state": h.status(word),
             "trained": bool(int(dut.trained.value)),
@@ -197,6 +223,12 @@ class PartBehindLoop:
 
     def ckw(self, time, controls):
         return self.at(time).ckw(time, controls)
+
+    def levels_mv(self, phase, until=None):
+        return self.part.levels_mv(phase, until)
+
+    def threshold_mv(self, index, code):
+        return self.part.threshold_mv(index, code)
 
 
 @case
@@ -520,3 +552,207 @@ async def oob_run_spacing(dut, options, figures):
 @case
 async def oob_run_timing(dut, options, figures):
     await oob_on_the_line(dut, options, figures, 1)
+
+
+# ----------------------------------------------------------------------------
+# Peaking selection
+# ----------------------------------------------------------------------------
+
+class Watch:
+    """Stage, peaking code, its trial and the selection's fail flag, on every change, every `every` CKW.
+
+    Started once reset is released, when every one of them is known.
+    """
+
+    def __init__(self, dut, every=2):
+        self.dut, self.every, self.rows = dut, every, []
+        cocotb.start_soon(self._run())
+
+    def now(self):
+        dut = self.dut
+        return (int(dut.train.state.value), int(dut.ctle_peak.value), int(dut.train.trial_code.value),
+                int(dut.train.peak_fail.value))
+
+    async def _run(self):
+        while True:
+            row = self.now()
+            if not self.rows or self.rows[-1][1:] != row:
+                self.rows.append((h.now_ps(), *row))
+            await Timer(self.every * h.CKW_PS, "ps")
+
+    def first(self, condition):
+        """Time (ps) of the first row that meets condition(stage, code, trial, fail), or None."""
+        return next((row[0] for row in self.rows if condition(*row[1:])), None)
+
+    def trials(self):
+        """Codes tried by each selection, in order, from the rows in the selection's stage."""
+        found, last = [], None
+        for _, stage, _, trial, _ in self.rows:
+            if stage == PEAK_STAGE and (last != PEAK_STAGE or not found):
+                found.append([trial])
+            elif stage == PEAK_STAGE and found[-1][-1] != trial:
+                found[-1].append(trial)
+            last = stage
+        return found
+
+
+def corner_options(options, corner):
+    """The case's options with the parameter set of another corner."""
+    name = CORNER_PARAMS[corner]
+    path = options.get(f"params_{corner}", str(h.ROOT / "tb" / name))
+    return {**options, "params": path}
+
+
+def eyes_mv(params):
+    """The model's noise-free eye height at the slicer inputs, mVppd, at each peaking code."""
+    return [1e3 * build.lane_eye(params, peak)[0]["height"] for peak in range(4)]
+
+
+async def kept_code_case(dut, options, figures, corner, expected=None):
+    """Training at a corner's parameter set keeps a code whose eye is within EYE_SHARE of the widest."""
+    if corner != "tt":
+        options = corner_options(options, corner)
+    run = Run(dut, options, {"kind": "data"})
+    await run.start()
+    watch = Watch(dut)
+    figures.update(await run.train())
+    eyes = eyes_mv(run.params)
+    figures["eyes_mv"] = [round(eye, 1) for eye in eyes]
+    figures["trials"] = watch.trials()
+    good_training(figures)
+    kept = figures["ctle_peak"]
+    assert kept == int(dut.ctle_peak.value), f"TRIMS reads code {kept}, the pin {int(dut.ctle_peak.value)}"
+    assert not figures["peak_fail"] and not figures["peak_timeout"], "the selection failed or timed out"
+    if expected is not None:
+        assert kept == expected, f"kept code {kept}, not {expected}; eyes {figures['eyes_mv']} mVppd"
+    assert eyes[kept] >= EYE_SHARE * max(eyes) and eyes[kept] >= EYE_MV, \
+        f"kept code {kept}: eye {eyes[kept]:.1f} mVppd against the widest {max(eyes):.1f} at code {eyes.index(max(eyes))}"
+
+
+@case
+async def peaking_kept_at_the_crossing(dut, options, figures):
+    # ss with resistors 15% low and capacitors 10% low: code 2 leaves 28.6 mVppd
+    await kept_code_case(dut, options, figures, "crossing", expected=3)
+
+
+@case
+async def peaking_kept_at_tt(dut, options, figures):
+    await kept_code_case(dut, options, figures, "tt")
+
+
+@case
+async def peaking_kept_at_ss(dut, options, figures):
+    await kept_code_case(dut, options, figures, "ss")
+
+
+@case
+async def peaking_kept_at_ff(dut, options, figures):
+    await kept_code_case(dut, options, figures, "ff")
+
+
+@case
+async def peaking_selection_off_keeps_control_code(dut, options, figures):
+    """With the selection off, CONTROL's code is used throughout and the selection never runs."""
+    run = Run(dut, options, {"kind": "data"})
+    await run.start()
+    watch = Watch(dut)
+    # selection off and code 1, with a restart, so that training runs again from calibration
+    control = await h.read(dut, h.CONTROL)
+    await h.write(dut, h.CONTROL, (control & ~0x6) | 1 << 10 | 1 << 1 | 1)
+    written = h.now_ps()
+    figures.update(await run.train())
+    figures["trials"] = watch.trials()
+    good_training(figures)
+    codes = {row[2] for row in watch.rows if row[0] >= written + h.CKW_PS}
+    assert figures["ctle_peak"] == 1 and codes == {1}, f"codes {sorted(codes)} used, TRIMS {figures['ctle_peak']}"
+    assert watch.first(lambda stage, *_: stage == PEAK_STAGE) is None, "the selection ran"
+
+
+async def selection_on_data(figures, watch, data_s):
+    """The selection began only after data reached the line, and kept CONTROL's code at tt."""
+    begun = watch.first(lambda stage, *_: stage == PEAK_STAGE)
+    figures["selection_from_us"] = None if begun is None else round(begun / 1e6, 3)
+    figures["trials"] = watch.trials()
+    assert begun is not None and begun > data_s * 1e12, f"selection began at {figures['selection_from_us']} us"
+    assert not figures["peak_fail"], "the selection failed"
+
+
+@case
+async def peaking_after_an_idle_line(dut, options, figures):
+    start = 8e-6
+    run = Run(dut, options, {"kind": "data", "start": start})
+    await run.start()
+    watch = Watch(dut)
+    figures.update(await run.train(start * 1e6 + LIMIT_US))
+    good_training(figures, start * 1e6 + LIMIT_US)
+    await selection_on_data(figures, watch, start)
+
+
+@case
+async def peaking_after_an_oob_sequence(dut, options, figures):
+    bursts = oob_bursts(OOB_START_S, 0)
+    data = bursts[-1][1] + 1.5e-6
+    run = Run(dut, options, {"kind": "oob", "bursts": bursts, "data_from": data})
+    await run.start()
+    watch = Watch(dut)
+    figures.update(await run.train(data * 1e6 + LIMIT_US))
+    good_training(figures, data * 1e6 + LIMIT_US)
+    assert figures["oob_reports"] == [0], f"OOB reports {figures['oob_reports']}"
+    await selection_on_data(figures, watch, data)
+
+
+def fail_safe(figures, watch):
+    """After the selection failed, CONTROL's code is back on the pin until the next selection."""
+    failed = watch.first(lambda stage, code, trial, fail: fail == 1)
+    figures["failed_at_us"] = None if failed is None else round(failed / 1e6, 3)
+    assert failed is not None, "the selection's fail flag was never set"
+    # the pin is registered, so it follows the flag by one CKW
+    after = [row for row in watch.rows if row[0] >= failed + h.CKW_PS]
+    resumed = next((row[0] for row in after if row[1] == PEAK_STAGE), None)
+    codes = {row[2] for row in after if resumed is None or row[0] < resumed}
+    figures["codes_after_fail"] = sorted(codes)
+    assert codes == {CONTROL_PEAK}, f"codes {sorted(codes)} on the pin after the selection failed"
+
+
+@case
+async def line_quiet_during_selection(dut, options, figures):
+    """The line goes quiet in the second trial: CONTROL's code, the fail flag, and training again on data."""
+    run = Run(dut, options, {"kind": "data"}, swappable=True)
+    await run.start()
+    watch = Watch(dut)
+    second = lambda: int(dut.train.state.value) == PEAK_STAGE and int(dut.train.trial_code.value) != CONTROL_PEAK
+    assert await loop.until(dut, second, int(LIMIT_US * 500), every=2), "no second trial"
+    quiet = h.now_ps()
+    await run.swap({"kind": "idle"})
+    await h.ckw_cycles(dut, 1500)
+    back = h.now_ps()
+    await run.swap({"kind": "data"})
+    figures.update(await run.train(2 * LIMIT_US))
+    figures["quiet_us"] = round(quiet / 1e6, 3)
+    figures["data_again_us"] = round(back / 1e6, 3)
+    fail_safe(figures, watch)
+    good_training(figures, 2 * LIMIT_US)
+    figures["training_after_data_us"] = round((run.loop.trained_at - back) / 1e6, 3)
+    assert len(watch.trials()) >= 2, f"the selection did not run again: trials {watch.trials()}"
+    assert figures["state"]["restarts"] >= 1, "training was not re-armed"
+    assert figures["training_after_data_us"] <= LIMIT_US, \
+        f"trained {figures['training_after_data_us']} us after data came back"
+
+
+@case
+async def pinned_estimate_fails_the_selection(dut, options, figures):
+    """An error-slicer offset that pins the top-level estimate in the second trial fails the selection safe."""
+    run = Run(dut, options, {"kind": "data"}, swappable=True)
+    await run.start()
+    watch = Watch(dut)
+    second = lambda: int(dut.train.state.value) == PEAK_STAGE and int(dut.train.trial_code.value) != CONTROL_PEAK
+    assert await loop.until(dut, second, int(LIMIT_US * 500), every=2), "no second trial"
+    # the top level beyond the error slicers' last code, 20 mV further than its reach
+    top = max(run.model.levels_mv(0)[3], run.model.levels_mv(1)[3])
+    reach = run.model.threshold_mv(3, 255)
+    offset = -(reach - top + 20.0) / 1000
+    figures["error_offset_mv"] = round(1000 * offset, 1)
+    await run.swap({"kind": "data"}, {**run.offsets, "a_error": offset, "b_error": offset})
+    figures.update(await run.train(RUN_US))
+    fail_safe(figures, watch)
+    assert not figures["trained"] and run.loop.trained_at is None, "reported trained"

@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 
 import lane  # noqa: E402
 from elbrx import measure, mismatch  # noqa: E402
+from elbrx.logic import LogicError  # noqa: E402
 from elbrx.model.frontend import FrontEndError  # noqa: E402
 
 VDD = 0.7
@@ -191,16 +192,26 @@ def test_still_outputs_fail():
 
 
 def test_control_pins_follow_the_trained_codes():
-    nets = lane.controls({"fe_trim": 0b100101, "sq_trim": 0b000011})
+    nets = lane.controls({"fe_trim": 0b100101, "sq_trim": 0b000011, "ctle_peak": 2})
     assert len(nets) == 19
     assert nets[:6] == ["vdd", "0", "vdd", "0", "0", "vdd"]
-    # ctle_peak 2, the logic's reset value: pk0 low, pk1 high
-    assert lane.PEAK == 2 and nets[6:8] == ["0", "vdd"]
+    # ctle_peak 2: pk0 low, pk1 high
+    assert nets[6:8] == ["0", "vdd"]
     assert nets[8:11] == ["vss"] * 3
     assert nets[11:17] == ["vdd", "vdd", "0", "0", "0", "0"]
     assert nets[17:] == ["0", "vdd"]
     with pytest.raises(FrontEndError):
-        lane.controls({"fe_trim": 64, "sq_trim": 0})
+        lane.controls({"fe_trim": 64, "sq_trim": 0, "ctle_peak": 2})
+
+
+def test_control_pins_take_the_kept_peaking_code():
+    assert lane.controls({"fe_trim": 0, "sq_trim": 0, "ctle_peak": 3})[6:8] == ["vdd", "vdd"]
+    assert lane.controls({"fe_trim": 0, "sq_trim": 0, "ctle_peak": 1})[6:8] == ["vdd", "0"]
+    for code in (4, -1, True, "3", None):
+        with pytest.raises(LogicError, match="ctle_peak"):
+            lane.controls({"fe_trim": 0, "sq_trim": 0, "ctle_peak": code})
+    with pytest.raises(KeyError):
+        lane.controls({"fe_trim": 0, "sq_trim": 0})
 
 
 def test_each_phase_takes_its_own_codes_and_offsets():
@@ -257,8 +268,10 @@ def test_cpu_clock_counts_from_the_process_start():
 def test_deck_keeps_exactly_its_probes_and_caps_the_step(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/kit")
     probes = ["v(slp)", "i(vdd)", "v(a_msb0)"]
-    deck = lane.lane_deck("* transmitter", [0] * 8, {"fe_trim": 7, "sq_trim": 28}, mismatch.offsets(1, 0.02),
+    trained = {"fe_trim": 7, "sq_trim": 28, "ctle_peak": 3}
+    deck = lane.lane_deck("* transmitter", [0] * 8, trained, mismatch.offsets(1, 0.02),
                           175e-12, 12e-9, probes, (".ic v(slp)=0.45", 0.45)).splitlines()
+    assert deck[deck.index("Xlane padp padn ck0 ck180 rst_n iref") + 1] == "+ " + " ".join(lane.controls(trained))
     assert ".save v(slp) i(vdd) v(a_msb0)" in deck
     assert "wrdata lane.txt v(slp) i(vdd) v(a_msb0)" in deck
     assert ".tran 1p 1.2000e-08 0 1.25e-12 uic" in deck

@@ -89,3 +89,38 @@ def test_garbled_or_inconsistent_set_fails():
     del params["clocks"]
     with pytest.raises(BudgetError, match="clocks"):
         budget.lines(params)
+
+
+def test_lines_at_another_code_read_its_pulses_and_eye():
+    params = synthetic()
+    time = np.arange(0, 8 * UI, STEP)
+    # code 3: main cursor 0.6 a quarter symbol later, no post-cursor; its ctle node peaks at 0.25
+    params["pulse"]["peak3"] = triangle(time, 0.6, 2.75 * UI)
+    params["pulse"]["ctle3"] = triangle(time, 0.25, 2.25 * UI)
+    found = dict(params["eye"], height_mv=180.0, width_ui=0.5, delay_s=2.75 * UI, ber_exponent=30.0)
+    lines = budget.lines(params, peak=3, found=found)
+    assert lines["slicer_spacing_mv"] == pytest.approx(200.0, rel=1e-6)
+    assert lines["ctle_spacing_mv"] == pytest.approx(0.25 * 1000 / 3, rel=1e-6)
+    assert lines["isi_worst_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert lines["isi_lane_mv"] == pytest.approx(20.0, rel=1e-6)
+    assert lines["eye_height_mv"] == 180.0 and lines["eye_width_ui"] == 0.5 and lines["ber_exponent"] == 30.0
+    # the set itself is left as it was
+    assert params["eye"]["height_mv"] == 100.0
+    assert budget.lines(params) == budget.lines(synthetic())
+
+
+def test_lines_at_another_code_need_its_eye_and_pulses():
+    params = synthetic()
+    with pytest.raises(BudgetError, match="code 3"):
+        budget.lines(params, peak=3)
+    found = dict(params["eye"], delay_s=2.5 * UI)
+    with pytest.raises(BudgetError, match="ctle3"):
+        budget.lines(params, peak=3, found=found)
+    params["pulse"]["ctle3"] = params["pulse"]["ctle"]
+    with pytest.raises(BudgetError, match="peak3"):
+        budget.lines(params, peak=3, found=found)
+    for code in (4, -1, 2.0, True):
+        with pytest.raises(BudgetError, match="peaking code"):
+            budget.lines(params, peak=code, found=found)
+    with pytest.raises(BudgetError, match="delay_s"):
+        budget.lines(params, peak=2, found=params["eye"])

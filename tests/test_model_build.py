@@ -1,12 +1,14 @@
 # ============================================================================
 # test_model_build.py   block readings turned into the parameter set
 # ============================================================================
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from elbrx import channel as board
 from elbrx import transmitter
-from elbrx.model import blocks, build
+from elbrx.model import blocks, build, params
 from elbrx.model.build import BuildError
 from test_offset import FakeSlicers
 
@@ -190,3 +192,58 @@ def test_run_all_fails_with_a_failed_run(monkeypatch, tmp_path):
     monkeypatch.setattr(blocks, "clock_noise", broken)
     with pytest.raises(blocks.spice.SimulationError):
         blocks.run_all(tmp_path, "tt", workers=1, report=lambda line: None)
+
+
+# ----------------------------------------------------------------------------
+# Eye at a peaking code
+# ----------------------------------------------------------------------------
+
+TB_PARAMS = Path(__file__).resolve().parent.parent / "tb" / "model_tt.toml"
+
+
+@pytest.fixture(scope="module")
+def tt_set():
+    return params.load(TB_PARAMS)
+
+
+def test_eye_at_the_lane_s_code_is_the_set_s_eye(tt_set):
+    lane_peak = tt_set["frontend"]["lane_peak"]
+    found = build.eye_section(tt_set, lane_peak)
+    stored = tt_set["eye"]
+    assert set(found) == set(stored)
+    # the stored pulses and eye carry seven digits
+    for key in ("height_mv", "width_ui", "delay_s", "noise_mv", "jitter_s", "ber_exponent"):
+        assert found[key] == pytest.approx(stored[key], rel=1e-5), key
+    for key in ("levels_mv", "thresholds_mv"):
+        assert found[key] == pytest.approx(stored[key], rel=1e-5, abs=1e-4), key
+    assert found["delay_s"] == pytest.approx(tt_set["pulse"]["sample_s"], rel=1e-6)
+
+
+def test_eye_at_another_code_is_its_own(tt_set):
+    lane_peak = tt_set["frontend"]["lane_peak"]
+    other = 3 if lane_peak != 3 else 1
+    found = build.eye_section(tt_set, other)
+    stored = tt_set["eye"]
+    assert abs(found["delay_s"] - stored["delay_s"]) >= 0.5e-12
+    assert abs(found["height_mv"] - stored["height_mv"]) > 1.0
+    # noise and jitter are the chain's, whatever the code
+    assert found["noise_mv"] == pytest.approx(stored["noise_mv"], rel=1e-5)
+    _, _, rate = build.error_rate(tt_set, {"delay": found["delay_s"],
+                                           "thresholds": [1e-3 * value for value in found["thresholds_mv"]]}, other)
+    assert -rate == pytest.approx(found["ber_exponent"], rel=1e-9)
+
+
+@pytest.mark.parametrize("code", [4, -1, 2.0, True, "2", None])
+def test_eye_at_a_garbled_code_fails(tt_set, code):
+    with pytest.raises(BuildError, match="peaking code"):
+        build.eye_section(tt_set, code)
+
+
+def test_settings_name_what_differs_from_the_locked_corner(monkeypatch):
+    for name in ("SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_RES_SCALE", "SIGNOFF_CAP_SCALE",
+                 "SIGNOFF_WIRE_SCALE", "SIGNOFF_VTH_SIGMA"):
+        monkeypatch.delenv(name, raising=False)
+    assert build.settings(build.corner_facts("ss")) == "as locked"
+    monkeypatch.setenv("SIGNOFF_RES_SCALE", "0.85")
+    monkeypatch.setenv("SIGNOFF_CAP_SCALE", "0.90")
+    assert build.settings(build.corner_facts("ss")) == "res_scale=0.85 cap_scale=0.9"

@@ -71,23 +71,40 @@ def noise_share(sigma, rate=TARGET):
 # Budget lines
 # ----------------------------------------------------------------------------
 
-def lines(params, rate=TARGET):
+def lines(params, rate=TARGET, peak=None, found=None):
     """The link budget of a parameter set, mV, ps and UI, from the far end to the estimated error rate.
 
     Each level spacing is the main cursor of the pulse response times the
     EMF between adjacent levels. At the slicer inputs it is taken at the
     eye centre, elsewhere at each node's own peak.
+
+    peak is the ctle peaking code of the slicer inputs, the set's lane_peak
+    unless given, and found its eye as build.eye_section gives it. Without
+    found the set's own [eye] is read, which is lane_peak's, centred at
+    [pulse] sample_s.
     """
     outer_emf = _number(params, "channel", "outer_emf_v")
     ui = _number(params, "channel", "ui_s")
     lane_peak = int(_number(params, "frontend", "lane_peak"))
-    instant = _number(params, "pulse", "sample_s")
+    peak = lane_peak if peak is None else peak
+    if isinstance(peak, bool) or not isinstance(peak, (int, np.integer)) or not 0 <= peak <= 3:
+        raise BudgetError(f"a ctle peaking code is a whole number from 0 to 3, not {peak!r}")
+    if found is None:
+        if peak != lane_peak:
+            raise BudgetError(f"the set's eye is at code {lane_peak}; the eye at code {peak} must be given")
+        instant = _number(params, "pulse", "sample_s")
+    else:
+        # the eye at the code, read through the same checks as the set's own
+        params = dict(params, eye=found)
+        instant = _number(params, "eye", "delay_s")
     step = 2 * outer_emf / 3
 
     result = {"far_end_swing_mvppd": 1e3 * outer_emf, "far_end_spacing_mv": 1e3 * step / 2}
     for node in NODES:
-        result[f"{node}_spacing_mv"] = 1e3 * step * peak_cursor(_pulse(params, node))
-    cursors, main = _pulse(params, f"peak{lane_peak}").cursors(instant, ui)
+        # the ctle's own pulse is the lane's code's; a set holds each code's as ctle0..3
+        name = f"ctle{peak}" if node == "ctle" and peak != lane_peak else node
+        result[f"{node}_spacing_mv"] = 1e3 * step * peak_cursor(_pulse(params, name))
+    cursors, main = _pulse(params, f"peak{peak}").cursors(instant, ui)
     result["slicer_spacing_mv"] = 1e3 * step * float(cursors[main])
 
     # ISI
