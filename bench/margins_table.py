@@ -45,6 +45,11 @@ CROSSED = [row for row in MARGINS if row[1] not in ("lane", "offset")] + [
     ("OOB sequences misclassified, of 8",     "model",         "oob_errors",           "",       "0"),
     ("eye height, model",                     "model",         "eye_height_mv",        "mVppd",  ""),
     ("eye width, model",                      "model",         "eye_width_ui",         "UI",     ""),
+    ("peaking code kept, model, seed 1",      "model",         "ctle_peak",            "",       ""),
+    ("PRBS7 symbols in error, of 127",        "lane",          "symbol_errors",        "",       "0"),
+    ("eye height, transistors",               "lane",          "eye_height_mv",        "mVppd",  "≥ 40"),
+    ("eye width, transistors",                "lane",          "eye_width_ui",         "UI",     "≥ 0.25"),
+    ("peaking code kept, lane",               "lane",          "ctle_peak",            "",       ""),
 ]
 
 

@@ -432,8 +432,8 @@ The model's parameters come from block simulations that each bench makes at its 
 10.3 Deck benches refused at the passive crossings
    ``signoff sim`` accepts an ``--at`` setting only where the deck's own text names it, and the decks reach ``res_scale`` and ``cap_scale`` only through the cells they instantiate, so the crossings of resistors and capacitors against the transistor corner stopped with "the deck ... never uses {res_scale}". Those crossings run the deck benches through the project's runner (``python -m elbrx.deck DECK --corner C --set NAME=VALUE``), which writes the same header with the setting replaced, and every result says which runner made it. The command benches take the settings through ``signoff sim``. The runner first stopped on the measures that ``deser_margin`` expects to fail on some edges, which signoff lets through as the bench's ``may_fail``, so the deserialiser's cells read "failed" although the run finished. It now takes the bench's ``may_fail`` from ``signoff/elbrx.toml`` and lets through the error line of a failed measure of those names only (``tests/test_spice.py``). The refusal stays in ``signoff/pending`` as a ``tool:`` row.
 
-10.4 Eye closed at ss with low passives (open)
-   At the crossing of slow transistors with resistors 15% low and capacitors 10% low (``make crossed``), the model's eye at the slicer inputs is 28.6 mVppd and 0.264 UI against 59.8 mVppd and 0.408 UI at the locked ss corner. The front end's gain falls with its load resistors, and at peaking code 2 the route is no longer equalised. It is not mended: a part at this crossing would need its peaking and gain chosen again, which the logic does not adapt. The lane was not run there.
+10.4 Eye closed at ss with low passives (mended by the peaking selection)
+   At the crossing of slow transistors with resistors 15% low and capacitors 10% low (``make crossed``), the model's eye at the slicer inputs was 28.6 mVppd and 0.264 UI at peaking code 2 against 59.8 mVppd and 0.408 UI at the locked ss corner, and the transistor lane there 28.0 mVppd and 0.328 UI (design review DR24). The front end's gain falls with its load resistors, and at code 2 the route is no longer equalised. The logic now chooses the peaking code during training (note 8.18) and keeps code 3 there. The model's eye is then 49.11 mVppd and 0.408 UI, and the transistor lane, on mismatch seed 1 with the logic's codes and code 3 and with CK0 at the model's eye centre for code 3, carried its 127 symbols without error with an eye of 47.64 mVppd and 0.44 UI, and 40.92 mVppd and 0.408 UI with every wire load doubled (``make crossed-ss-passives`` on commit 63bc677, schematic, ``doc/results/crossed_ss_passives_low.csv``). Rows ``eye_height_ss_passives_low`` and ``eye_width_ss_passives_low`` of ``signoff/elbrx.toml`` hold the model's eye there in CI.
 
 10.5 Lane's stretch run stopped in the slicer curve at ss with doubled loads (mended, notes 10.6 and 10.7)
    In the CI run on commit 6e6a8c3 the lane at ss with every wire load doubled stopped in the model's block simulations, because the slicer's threshold at code −128 moved between search runs by more than the search widens ("no flip between −194.34 and −193.36 mV"). The decision at ss with doubled loads takes 41.3 ps on 11 mV, so a slicer that has not finished precharging may carry its last decision into the next one. It was not investigated further, and ``eye_width_wires_doubled`` prints no value.

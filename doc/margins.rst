@@ -26,7 +26,7 @@ The locked corners put slow transistors with the hot, low-supply end and fast on
 
 .. include:: crossed_table.rst
 
-Three of the four crossings hold every figure that was simulated. Slow transistors with resistors 15% low and capacitors 10% low do not: the model's eye at the slicer inputs closes to 28.6 mVppd and 0.264 UI, while training and the thresholds still hold (4.52 mV). The front end's gain falls with its load resistors while its bandwidth does not rise enough to make up, and the peaking code of 2 no longer equalises the route. The lane on transistors was not run at this crossing. The case stays open in ``signoff/pending`` (``crossed-ss-passives-low``). Return loss is lowest with fast transistors and high passives (9.67 dB), still above 8 dB, and the deserialiser's hold there (24.5 ps) is the smallest of the crossings.
+Every crossing holds every figure that was simulated. Slow transistors with resistors 15% low and capacitors 10% low closed the model's eye to 28.6 mVppd and 0.264 UI at peaking code 2 (design note 10.4): the front end's gain falls with its load resistors while its bandwidth does not rise enough to make up. The logic now chooses the peaking code while it trains, and keeps code 3 there: the model's eye is 49.11 mVppd and 0.408 UI, and the transistor lane (mismatch seed 1, the logic's codes and code 3, CK0 at the model's eye centre for code 3) carried its 127 symbols without error with an eye of 47.64 mVppd and 0.44 UI, 40.92 mVppd and 0.408 UI with every wire load doubled. A row of the project's configuration holds the model's eye there in CI. Return loss is lowest with fast transistors and high passives (9.67 dB), still above 8 dB, and the deserialiser's hold there (24.5 ps) is the smallest of the crossings.
 
 The decks at the two passive crossings ran through the project's runner (design note 10.3), which lets through the measures that the bench's ``may_fail`` lists, as signoff does. At ff with 105 °C and 0.665 V and at ff with high passives, the squelch bench's burst run of seed 2 made its second run at half its largest step after ngspice's time step collapsed (design note 10.8), and the crossing's squelch rows come from that bench run (``bench/sweep.py ... squelch --merge``, as a comment line in each file records).
 
@@ -35,4 +35,4 @@ The decks at the two passive crossings ran through the project's runner (design 
 
 The 1x figures of the lane, return loss, squelch, offset, model, deserialiser and logic benches come from the CI run of ``signoff run signoff/elbrx.toml`` on a fresh clone of commit d86bb71 (``doc/results/wires_stated.csv``, collected with ``bench/sweep.py --from-run`` in that clone). Its logic carries the changes of design notes 8.12 to 8.16, which the 2x runs below predate, so the 2x training time and thresholds are those of the logic before them. The two timing decks at 1x come from ``make margins`` (``wires_stated_decks.csv``), and every 2x figure from the same ``make margins`` (``wires_doubled.csv``), both on commit dbc5c2d, schematic. The sweep that ran them stopped on reading the offset bench's failed line at ff, which the sweep's parser then mended to keep (commit c4c12dd); its figures were collected from the finished runs' logs with ``bench/sweep.py --from-run``, and the offset bench ran again at every corner with doubled loads with the second run of design note 10.8 (``--merge``, recorded in the file). The "-dirty" in the first lines of ``wires_doubled.csv`` and ``wires_stated_decks.csv`` marks the uncommitted edits to the scripts and documents of commit c4c12dd; no netlist or bench deck differed from dbc5c2d.
 
-The crossings come from ``make crossed`` on commit dbc5c2d (``crossed_*.csv``), with the same "-dirty" edits, except the squelch rows at the two ff crossings, which were run again once its second run existed.
+The crossings come from ``make crossed`` on commit dbc5c2d (``crossed_*.csv``), with the same "-dirty" edits, except the squelch rows at the two ff crossings, which were run again once its second run existed, and the crossing of ss with low passives, whose every bench, the transistor lane at 1x and 2x included, ran again with the peaking selection (``make crossed-ss-passives`` on commit 63bc677, its "-dirty" edits in documents alone). The other three crossings were not run again with the peaking selection, so their training times are those of the logic before it.

@@ -52,7 +52,7 @@ The table below lists each row of the specification with its figure at every cor
 
 The project's own configuration adds two rows, the deserialiser's smallest setup and hold margin over the retimers, both demux2 stages and the logic's input stage, at least 19 ps (15% of the first stage's 125 ps window). They are 50.2 and 29.2 ps at tt, 46.7 and 38.9 ps at ss and 52.1 and 22.3 ps at ff (schematic, `deser_margin`). The front end's residual offset after its trim, which no row judges, is at most 2.73, 2.50 and 2.88 mV at tt, ss and ff over the same 20 parts. On transistors the lane's thresholds lie within 6.5 mV of the midpoints of the transistor levels beside them at tt (the log of the `lane` bench prints each one).
 
-The lane checks 127 PAM4 symbols (254 bits) of PRBS7 in one transistor run at each corner. That proves the lane carries data, not any error rate: ngspice's devices are silent in transient, and 254 bits bound nothing near 1e-12. The error-rate row is the model's estimate with the noise and jitter of section 4, and it misses at ss, where the model's eye is 59.8 mV against 5.3 mV rms of noise. With every wire load doubled the lane at ss carried its 127 symbols with an eye of 42.2 mVppd and 0.360 UI, which the stretch row reports, after the slicer, latch and decoder were made faster (design note 10.6). `doc/margins.rst` gives every margin with the wire loads as stated and doubled, and the crossed corners, where slow transistors with low resistors and capacitors close the model's eye to 28.6 mV (`crossed-ss-passives-low` in `signoff/pending`).
+The lane checks 127 PAM4 symbols (254 bits) of PRBS7 in one transistor run at each corner. That proves the lane carries data, not any error rate: ngspice's devices are silent in transient, and 254 bits bound nothing near 1e-12. The error-rate row is the model's estimate with the noise and jitter of section 4, and it misses at ss, where the model's eye is 59.8 mV against 5.3 mV rms of noise. With every wire load doubled the lane at ss carried its 127 symbols with an eye of 42.2 mVppd and 0.360 UI, which the stretch row reports, after the slicer, latch and decoder were made faster (design note 10.6). `doc/margins.rst` gives every margin with the wire loads as stated and doubled, and the crossed corners, where slow transistors with low resistors and capacitors closed the eye at peaking code 2 to 28.6 mV on the model and 28.0 mV on transistors; the logic keeps code 3 there, and the transistor lane carried its 127 symbols with an eye of 47.64 mVppd and 0.44 UI (`make crossed-ss-passives` on commit 63bc677, design note 10.4).
 
 The design goals for the slice, which are not rows of the specification, stand as follows: the smallest eye at ss is 58.0 mVppd and 0.400 UI against 60 mVppd and 0.35 UI, so the height goal is missed by 2.0 mV and the width goal is met, and energy at tt is 0.184 pJ/bit against 0.2 pJ/bit.
 
@@ -78,7 +78,7 @@ The logic's ports are listed below. The deserialiser outputs carry symbol k of p
 | `sq_trim` | out | 6 | squelch trim, offset binary, a higher code lowering the threshold |
 | `sq_ref` | out | 2 | squelch reference, 0 during squelch calibration |
 | `cal_slc`, `cal_fe`, `cal_sq` | out | 1 each | calibration switches of the slicer inputs, the CTLE inputs and the squelch inputs |
-| `ctle_peak` | out | 2 | CTLE peaking code |
+| `ctle_peak` | out | 2 | CTLE peaking code: CONTROL's, the code under trial during the peaking selection, then the code kept |
 | `rx_word` | out | 64 | 32 symbols on CKW, symbol k in bits 2k+1..2k as {msb, lsb}, symbol 0 the earliest |
 | `rx_valid`, `trained` | out | 1 each | word valid, and training finished with no fail or time-out bit |
 | `oob_detect`, `oob_class` | out | 1 each | one-CKW pulse per qualified OOB sequence, class 0 the reset class and 1 the longer class |
@@ -90,9 +90,11 @@ After reset the logic calibrates the slicers with `cal_slc` set (low, mid and er
 
 Once `sq_active` has held for 1 µs, the error slicers find the 5/8 and 3/8 points of the signal's distribution, which land on the inner levels, and `fe_trim` is stepped until their centre lies within half a trim step, or until a one-code move would undo the one before, which puts the centre between two codes. The data thresholds are then preset to 0 and ±`thr_default`, and two passes of sign-sign level estimation follow, each level updated at most once every 4 CKW and averaged over its last 64 updates. After each pass the thresholds go to the midpoints of adjacent estimates, formed in voltage through a 33-point curve of threshold against code held in the registers, but only while the estimates are ordered with at least half the nominal spacing and none sits within one code of the error slicer's end codes. A stage that fails or times out sets its status bit, restores the default codes and waits for data again.
 
+Between the two passes the logic chooses the CTLE peaking code on data. From CONTROL's code it tries one code at a time: 64 CKW to settle, the top-level estimates of both phases converged sign-sign (a block of 64 updates with 40% to 60% of them up, at most two blocks), then a count over 1,024 top-level symbols of the error bit against the sign of the symbol before. A positive count is a first post-cursor left over and moves one code up, a negative one moves down, and the walk keeps the side of the first change of sign with the smaller count, or the end of the range. The second pass runs at the code kept. A quiet line, a trial that does not converge, a count with its error bits outside 40% to 60% high or an estimate at a DAC end code ends the selection with `peak_fail` and CONTROL's code, and training waits for data to run the first pass and the selection again. The sampling phase does not move. `peak_fixed` in CONTROL turns the selection off (datasheet section 9.1, design notes 8.17 and 8.18).
+
 ### 3.3 OOB qualifier
 
-The qualifier samples `sq_active` on CKW. A burst is a run of active decisions and an idle a run of quiet ones, and spacing is measured from one burst start to the next. In spacing mode a sequence is reported at the burst start that completes the pair count of consecutive in-window spacings of one class. In timing mode it is reported when the idle after the last burst (the negation) reaches its minimum, with every burst in the burst window and every idle between them in one class's window. A change of mode or pair count restarts the qualifier, and it is held in reset while `cal_sq` is set and for 64 CKW after.
+The qualifier samples `sq_active` on CKW and bridges a run of at most `oob_gap` decisions (reset 2) that differs from the level before it, so one or two missed or false squelch decisions neither split a burst nor start one; every bridged edge moves by `oob_gap` CKW alike. A burst is a run of active decisions and an idle a run of quiet ones, on the bridged level, and spacing is measured from one burst start to the next. In spacing mode a sequence is reported at the burst start that completes the pair count of consecutive in-window spacings of one class. In timing mode it is reported when the idle after the last burst (the negation) reaches its minimum, with every burst in the burst window and every idle between them in one class's window. A change of mode or pair count restarts the qualifier, and it is held in reset while `cal_sq` is set and for 64 CKW after.
 
 ### 3.4 Registers
 
@@ -100,8 +102,8 @@ The register block is given below. Times are in CKW cycles of 2 ns, and W1C mark
 
 | address | name | bits and meaning | reset |
 |---|---|---|---|
-| 0x00 | CONTROL | [0] restart, write 1 to recalibrate, clears the fail bits; [2:1] ctle_peak; [4:3] sq_ref outside calibration; [5] OOB mode (0 spacing, 1 timing); [9:6] OOB pair count (below 2 acts as 2) | 0, 2, 2, 0, 4 |
-| 0x04 | STATUS | [0] trained; [1] done; [5:2] stage (0 start, 1 low, mid and error slicers, 2 high slicers, 3 squelch, 4 line check, 5 shunt search, 6 wait for data, 7 front end on data, 8 and 9 adaptation passes, 10 done); [13:6] slicer fail bits, bit 6+k for slicer k; [14] squelch fail; [15] front-end fail; [16] adaptation fail, W1C; [17] line mismatch (squelch quiet while the slicers see signal), W1C; [24:18] time-outs, W1C (slicers, squelch, line check, shunt, front end on data, pass 1, pass 2); [31:25] re-arm count | 0 |
+| 0x00 | CONTROL | [0] restart, write 1 to recalibrate, clears the fail bits; [2:1] ctle_peak, the first code tried; [4:3] sq_ref outside calibration; [5] OOB mode (0 spacing, 1 timing); [9:6] OOB pair count (below 2 acts as 2); [10] peak_fixed, 1 turns the peaking selection off and uses ctle_peak throughout | 0, 2, 2, 0, 4, 0 |
+| 0x04 | STATUS | [0] trained; [1] done; [5:2] stage (0 start, 1 low, mid and error slicers, 2 high slicers, 3 squelch, 4 line check, 5 shunt search, 6 wait for data, 7 front end on data, 8 and 9 adaptation passes, 10 done, 11 peaking selection); [13:6] slicer fail bits, bit 6+k for slicer k; [14] squelch fail; [15] front-end fail; [16] adaptation fail, W1C; [17] line mismatch (squelch quiet while the slicers see signal), W1C; [24:18] time-outs, W1C (slicers, squelch, line check, shunt, front end on data, pass 1, pass 2); [31:25] re-arm count | 0 |
 | 0x08 | THRESHOLD | [8:0] thr_default, codes | 74 |
 | 0x0C | TIMING | [3:0] CKW skipped after a code change; [15:8] squelch settle, CKW; [23:16] front-end trim step, 1/8 mV | 4, 8, 34 |
 | 0x10 | OOB_BURST | [9:0] minimum, [25:16] maximum | 41, 65 |
@@ -114,8 +116,9 @@ The register block is given below. Times are in CKW cycles of 2 ns, and W1C mark
 | 0x2C | PRBS_STATUS | [0] locked; [1] phase order swapped; [31:16] losses of lock | 0 |
 | 0x30 | PRBS_ERRORS | symbol errors; any write clears | 0 |
 | 0x34 | TRAIN_TIME | CKW from reset release or restart to done | 0 |
+| 0x38 | OOB_GAP | [2:0] longest run of squelch decisions that the OOB qualifier bridges, CKW; 0 bridges nothing | 2 |
 | 0x40 to 0x5C | SLICER_k | [8:0] present code, [24:16] calibrated zero code | 0 |
-| 0x60 | TRIMS | [5:0] fe_trim, [13:8] sq_trim, [17:16] sq_ref, [20] cal_slc, [21] cal_fe, [22] cal_sq, [25:24] ctle_peak | |
+| 0x60 | TRIMS | [5:0] fe_trim, [13:8] sq_trim, [17:16] sq_ref, [20] cal_slc, [21] cal_fe, [22] cal_sq, [25:24] ctle_peak in use; [26] peak_fail, W1C; [27] peak_timeout (4,095 CKW), W1C | |
 | 0x64 to 0x80 | LEVEL_j | j = 4·phase + level, sum of the last 64 estimates in 1/64 codes above the error slicer's zero | 0 |
 | 0x84 to 0xC4 | CURVE_j | two curve points a word in [13:0] and [29:16] (0xC4 holds point 32 only), point i the threshold at code −256 + 16i in 1/8 mV | 1.8 mV a code |
 
@@ -235,6 +238,11 @@ The logic's cocotb cases are listed below. Each is self-checking, runs with fixe
 | `power_up_with_reset_held_1_ms_trains`, `power_up_with_early_release_is_flagged` | discharged coupling capacitors |
 | `line_that_never_idles` | 5000 words of data with no OOB report and no re-arm |
 | `oob_run_spacing`, `oob_run_timing` | OOB sequences through the model's squelch, as the model bench uses them |
+| `oob_missed_decision_inside_a_burst`, `oob_false_decision_inside_an_idle`, `oob_gap_plus_one_splits_the_burst` | one or two missed decisions inside a burst and false ones inside an idle are bridged in both modes; `oob_gap` + 1 splits the burst; `oob_gap` at 0 bridges nothing |
+| `peaking_kept_at_the_crossing`, `peaking_kept_at_tt`, `peaking_kept_at_ss`, `peaking_kept_at_ff` | on the model's parameter sets in `tb/`, the code kept gives at least 95% of the widest code's model eye and 40 mVppd, with thresholds within 6 mV; code 3 at ss with resistors 15% low and capacitors 10% low |
+| `peaking_selection_off_keeps_control_code` | `peak_fixed` set: CONTROL's code throughout, no selection |
+| `peaking_after_an_idle_line`, `peaking_after_an_oob_sequence` | the selection begins only once data is on the line |
+| `line_quiet_during_selection`, `pinned_estimate_fails_the_selection` | a quiet line, or an error-slicer offset that pins the top-level estimate, in the second trial: `peak_fail`, CONTROL's code on the pin, and training again on data |
 
 ## 8 Planted faults
 
@@ -253,7 +261,7 @@ The derate slip (`derate_cells_only.patch`, the on-chip variation derate set on 
 
 The chip reset must be held for at least 1 ms after the supplies of both ends and the common mode at the pins are stable. The 100 nF coupling capacitors charge through the termination's centre tap with a time constant of 123 µs at tt and 140 µs at ss (model bench, from the pins' common-mode resistance and the far end's), and calibration taken earlier would trim a front end whose inputs have not reached their common mode. A release before then is flagged by the logic (line mismatch or a failed stage), not trained silently.
 
-The CTLE peaking code for the project's channel is 2 (pk1 = 1, pk0 = 0), the logic's reset value: the model's eye is taller and wider at 2 than at 3 at every corner (design note 3.8).
+CONTROL's CTLE peaking code resets to 2 (pk1 = 1, pk0 = 0), the widest eye on the model for the project's channel at tt, ss and ff (design note 3.8), and the logic chooses the code kept during training. The slice has no clock recovery, so the chip places CK0 at the eye centre for the code kept, which TRIMS reads; the lane bench places it from the model's eye centre at that code.
 
 ## 10 Layout of the project
 
