@@ -609,7 +609,7 @@ The logic chooses the CTLE peaking code during training, on data, after the firs
 6 Performance
 =============
 
-The table below gives every row of the specification with its limit, at tt, ss and ff with the wire loads as stated (1x) and with every wire load doubled (2x). The 1x figures come from the CI run of ``signoff run signoff/elbrx.toml`` on a fresh clone of commit d86bb71 (README section 2), and the 2x figures from ``make margins`` on commit dbc5c2d (margins section 3), unless a cell names another run. The source column says whether the schematic or the model made the figure, and which bench. The lane runs mismatch seed 1 (20 mV sigma on every input pair) on the codes that the logic found on the model for that part. "not given" marks a figure that the margins report does not give.
+The table below gives every row of the specification with its limit, at tt, ss and ff with the wire loads as stated (1x) and with every wire load doubled (2x). The 1x figures come from the CI run of ``signoff run signoff/elbrx.toml`` on a fresh clone of commit 7a0b0af (README section 2), with the peaking selection, which kept code 3 at ss and code 2 at tt and ff for every part, and the 2x figures from ``make margins`` on commit dbc5c2d (margins section 3), before the peaking selection and at code 2 at every corner, unless a cell names another run. The 2x training times and thresholds are therefore those of a logic without the selection. The source column says whether the schematic or the model made the figure, and which bench. The lane runs mismatch seed 1 (20 mV sigma on every input pair) on the codes that the logic found on the model for that part. "not given" marks a figure that the margins report does not give.
 
 .. list-table::
    :header-rows: 1
@@ -636,7 +636,7 @@ The table below gives every row of the specification with its limit, at tt, ss a
    * - smallest eye height at the slicer inputs, mVppd
      - ≥ 40 at ss
      - 102.4
-     - 58.0
+     - 57.3
      - 106.9
      - 92.8
      - 42.27
@@ -645,7 +645,7 @@ The table below gives every row of the specification with its limit, at tt, ss a
    * - eye width at its threshold, UI
      - ≥ 0.25 at ss
      - 0.448
-     - 0.400
+     - 0.392
      - 0.512
      - 0.432
      - 0.36
@@ -708,7 +708,7 @@ The table below gives every row of the specification with its limit, at tt, ss a
    * - thresholds from their level midpoints after training, worst of 4 parts, mV
      - ≤ 6
      - 1.62
-     - 2.91
+     - 4.49
      - 3.52
      - 2.759
      - 3.899
@@ -716,9 +716,9 @@ The table below gives every row of the specification with its limit, at tt, ss a
      - model with the logic, ``model``
    * - training time, worst of 4 parts, µs
      - ≤ 20
-     - 13.2
-     - 13.2
-     - 13.2
+     - 16.6
+     - 16.6
+     - 16.6
      - 12.02
      - 12.02
      - 11.52
@@ -753,13 +753,13 @@ The table below gives every row of the specification with its limit, at tt, ss a
    * - model against transistors, smallest eye height, %
      - ≤ 20
      - 5.75
-     - 6.11
+     - 7.39
      - 5.45
      - 8.04
      - 9.48
      - 5.93
      - model and schematic, ``lane``
-   * - logic bench failures, of 34 cases
+   * - logic bench failures, of 46 cases
      - 0
      - 0, no corner
      - no corner
@@ -789,7 +789,7 @@ The table below gives every row of the specification with its limit, at tt, ss a
    * - stretch: estimated bit error rate, −log10
      - ≥ 12
      - 23.0
-     - 6.4
+     - 4.6
      - 29.0
      - not given
      - not given
@@ -801,13 +801,15 @@ The table below gives every row of the specification with its limit, at tt, ss a
      - ss only
      - ss only
      - ss only
-     - 0.360 (CI run on commit d86bb71)
+     - 0.360 at code 3 (0.360 at code 2 in the CI run on commit d86bb71)
      - ss only
      - schematic, ``lane``
 
-The lane checks 127 PAM4 symbols (254 bits) of PRBS7 in one transistor run at each corner. That shows that the lane carries data, not an error rate, because ngspice's devices are silent in transient and 254 bits bound nothing near 1e-12. The error-rate row is the model's estimate with Gaussian noise of 4.8, 5.3 and 4.8 mV rms at the slicer inputs at tt, ss and ff and 0.30 ps rms of sampling jitter (README section 4, the same CI run), and it misses its stretch limit at ss.
+The lane checks 127 PAM4 symbols (254 bits) of PRBS7 in one transistor run at each corner. That shows that the lane carries data, not an error rate, because ngspice's devices are silent in transient and 254 bits bound nothing near 1e-12. The error-rate row is the model's estimate with Gaussian noise of 4.8, 5.3 and 4.8 mV rms at the slicer inputs at tt, ss and ff and 0.30 ps rms of sampling jitter (README section 4, the same CI run), and it misses its stretch limit at ss, where the model's eye at the code kept (3) is 59.2 mVppd; at code 2 it was 59.8 mVppd and the estimate 1e-6.4 (CI run on commit d86bb71).
 
-Against the slice's design goals, which are not rows of the specification, the smallest eye at ss is 58.0 mVppd and 0.400 UI against 60 mVppd and 0.35 UI, and energy at tt is 0.184 pJ/bit against 0.2 pJ/bit. The height goal is missed by 2.0 mV.
+Against the slice's design goals, which are not rows of the specification, the smallest eye at ss is 57.3 mVppd and 0.392 UI at the code kept against 60 mVppd and 0.35 UI, and energy at tt is 0.184 pJ/bit against 0.2 pJ/bit. The height goal is missed by 2.7 mV (by 2.0 mV at code 2, 58.0 mVppd and 0.400 UI, before the selection). At ss the selection keeps code 3, whose eye on the model is 99% of code 2's (design note 8.18).
+
+At ss with resistors 15% low and capacitors 10% low, a crossing of the specification's ranges that no locked corner holds, two rows of the project's configuration hold the model's eye at the code kept to the specification's 40 mVppd and 0.25 UI: every part kept code 3, and the eye is 49.11 mVppd and 0.408 UI (model, same CI run). The transistor lane there carried its 127 symbols without error with an eye of 47.64 mVppd and 0.44 UI at code 3 (``make crossed-ss-passives`` on commit 63bc677, schematic), against 28.0 mVppd and 0.328 UI at code 2 before the selection (design note 10.4).
 
 7 Power
 =======
@@ -825,16 +827,16 @@ The receiver power of section 6 is the mean power drawn from ``vdd`` by the whol
      - source
    * - every transistor block of the slice together
      - 5.88
-     - 4.73
-     - 7.56
-     - schematic, ``lane``, CI run on commit d86bb71
+     - 4.72
+     - 7.57
+     - schematic, ``lane``, CI run on commit 7a0b0af
    * - same, every wire load doubled
      - 6.168
      - 5.028
      - 7.876
      - schematic, ``lane``, ``make margins`` on commit dbc5c2d
 
-Each block group draws ``vdd`` through a 0 V source of its own in ``rx_lane``, ``rx_clocks`` and ``rx_phase``, and the ``lane`` bench gives each group's mean power over the same 127 symbols as the receiver power. The table below sets each group's power at tt beside its budget in the architecture plan. The figures are schematic and come from the lane bench at tt of the CI run on commit 812bc45 (README section 6). The bench prints the same groups at ss and ff, where they sum to 4.716 and 7.539 mW of 4.734 and 7.556 mW.
+Each block group draws ``vdd`` through a 0 V source of its own in ``rx_lane``, ``rx_clocks`` and ``rx_phase``, and the ``lane`` bench gives each group's mean power over the same 127 symbols as the receiver power. The table below sets each group's power at tt beside its budget in the architecture plan. The figures are schematic and come from the lane bench at tt of the CI run on commit 7a0b0af (README section 6). The bench prints the same groups at ss and ff, where they sum to 4.707 and 7.553 mW of 4.724 and 7.572 mW.
 
 .. list-table::
    :header-rows: 1
@@ -851,10 +853,10 @@ Each block group draws ``vdd`` through a 0 V source of its own in ``rx_lane``, `
      - 0.056
    * - eight slicers with their threshold DACs
      - 2.0
-     - 0.423
+     - 0.419
    * - SR latches and Gray decoders
      - 0.4
-     - 0.030
+     - 0.032
    * - clock buffers
      - 1.5
      - 0.240
@@ -863,19 +865,19 @@ Each block group draws ``vdd`` through a 0 V source of its own in ``rx_lane``, `
      - 0.210
    * - retimers and the six deser4
      - 1.4
-     - 0.116
+     - 0.124
    * - squelch
      - 0.5
      - 0.106
    * - every group together
      - 13.1
-     - 5.861
+     - 5.866
    * - the 20 µA reference and the 24 stand-in logic input stages, outside the slice
      -
      - 0.017
    * - drawn from ``vdd``, the receiver power
      -
-     - 5.878
+     - 5.884
 
 The plan's budget of 1.4 mW covers the six deser4 alone, and the six retimers are measured with them. Every group is within its budget, and the front end draws four fifths of the lane's power.
 
@@ -884,7 +886,7 @@ The routed logic's vectorless power is given in section 8.
 8 Routed logic
 ==============
 
-The logic is placed and routed by the kit's stock OpenROAD flow (ORFS, platform asap7) through one short script, ``flow/run.sh``, and each of the slow and fast corners is then timed alone on the extracted parasitics with a 5% derate on every cell and net delay. CKW is a clock generated from CK2G whose source latency is the divider's delay at the logic's pins, and the deserialiser outputs carry input delays from CK2G, both from the transistor clock deck ``bench/logic_clocks.sp`` at ss and ff (design review R4, README section 3.5). The slow corner is the platform's SS library at 0.63 V and 100 °C and the fast corner its FF library at 0.77 V and 25 °C, the only points at which the kit's libraries exist. Their supplies lie beyond the slice's 0.665 and 0.735 V, and their temperatures inside its 0 to 105 °C. The flow runs in CI as the ``flow`` bench of ``signoff run``, on two threads, with one site of padding around every cell and M2 and M3 held back in global routing (design note 11.4). Before placing anything it checks the constraints that the flow holds after the floorplan, and it places nothing when a register is unclocked, an endpoint unconstrained or an input other than ``rst_n`` without its delay. The figures of the run named below are given. Power is the vectorless estimate of the timing session, with the default switching activity, so it is an estimate. Synthesis to generic cells gives 23,528 cells with no latch and no unknown module (``make synth``, README section 3.4), which is not a routed figure.
+The logic is placed and routed by the kit's stock OpenROAD flow (ORFS, platform asap7) through one short script, ``flow/run.sh``, and each of the slow and fast corners is then timed alone on the extracted parasitics with a 5% derate on every cell and net delay. CKW is a clock generated from CK2G whose source latency is the divider's delay at the logic's pins, and the deserialiser outputs carry input delays from CK2G, both from the transistor clock deck ``bench/logic_clocks.sp`` at ss and ff (design review R4, README section 3.5). The slow corner is the platform's SS library at 0.63 V and 100 °C and the fast corner its FF library at 0.77 V and 25 °C, the only points at which the kit's libraries exist. Their supplies lie beyond the slice's 0.665 and 0.735 V, and their temperatures inside its 0 to 105 °C. The flow runs in CI as the ``flow`` bench of ``signoff run``, on two threads, with one site of padding around every cell and M2 and M3 held back in global routing (design note 11.4). Before placing anything it checks the constraints that the flow holds after the floorplan, and it places nothing when a register is unclocked, an endpoint unconstrained or an input other than ``rst_n`` without its delay. The figures of the run named below are given. Power is the vectorless estimate of the timing session, with the default switching activity, so it is an estimate. Synthesis to generic cells gives 25,020 cells with no latch and no unknown module (``make synth``, README section 3.4), which is not a routed figure.
 
 .. list-table::
    :header-rows: 1
@@ -895,31 +897,31 @@ The logic is placed and routed by the kit's stock OpenROAD flow (ORFS, platform 
      - value
    * - run
      -
-     - the ``flow`` bench of the CI run on commit 812bc45, on two threads (README section 6, ``doc/results/flow.txt``)
+     - the ``flow`` bench of the CI run on commit 7a0b0af, on two threads, the logic with the peaking selection and OOB bridging (README section 6); ``doc/results/flow.txt`` holds the run on commit 812bc45 before them
    * - constraints after the floorplan
      - 0 each
      - 0 unclocked registers, 0 unconstrained endpoints, 0 inputs other than ``rst_n`` without an input delay
    * - core area, µm²
      -
-     - 2,896 of standard cells at 49% utilisation
+     - 3,105 of standard cells at 49% utilisation (2,896 on commit 812bc45)
    * - standard cells
      -
-     - 20,100 instances after synthesis, among them 2,180 flops with an asynchronous reset and 192 without, beside 2,183 tie cells that the floorplan adds (the flow's synthesis and floorplan logs)
+     - 21,857 instances after synthesis, among them 2,289 flops with an asynchronous reset and 192 without, beside 2,292 tie cells that the floorplan adds (the flow's synthesis and floorplan logs)
    * - power, mW
      -
-     - 10.5 at the slow corner, 18.1 at the fast corner (vectorless estimate)
+     - 10.6 at the slow corner, 18.3 at the fast corner (vectorless estimate)
    * - worst setup slack, slow corner, ps
      - ≥ 0
-     - 54.36
+     - 92.73
    * - worst hold slack, slow corner, ps
      - ≥ 0
-     - 43.88
+     - 44.36
    * - worst setup slack, fast corner, ps
      - ≥ 0
-     - 171.42
+     - 154.51
    * - worst hold slack, fast corner, ps
      - ≥ 0
-     - 15.07
+     - 14.53
    * - derate
      - 5%
      - 5.00%
@@ -928,9 +930,9 @@ The logic is placed and routed by the kit's stock OpenROAD flow (ORFS, platform 
      - 0, with no antenna, slew, capacitance or fanout violation
    * - CPU time
      - 45 CPU minutes (plan)
-     - 3,248 CPU s (54 minutes) on two threads, 2,433 of them in the detailed router
+     - 3,656 CPU s (61 minutes) on two threads, 2,596 of them in the detailed router (3,248 CPU s on commit 812bc45)
 
-The logic's vectorless power, with the tool's default switching activity, is above the 5.878 mW of the whole analog receiver at tt (section 7). It is an estimate with no simulated activity. A smaller logic is not built yet (design review DR31, section 10).
+The logic's vectorless power, with the tool's default switching activity, is above the 5.884 mW of the whole analog receiver at tt (section 7). It is an estimate with no simulated activity. A smaller logic is not built yet (design review DR31, section 10).
 
 9 Further figures
 =================
@@ -1086,7 +1088,7 @@ The items below are not met or not built, as ``signoff/pending`` lists them.
    * - item
      - state and best figure
    * - size of the logic
-     - The flow took 54 CPU minutes on two threads on this logic in CI (design note 11.4), against the 45 that the plan holds it to, and its vectorless power is above the analog receiver's. A smaller logic that keeps the training time is not built (design review DR27, DR29 and DR31).
+     - The flow took 61 CPU minutes on two threads on the logic with the peaking selection in CI (3,656 CPU s, commit 7a0b0af; 54 before it, design note 11.4), against the 45 that the plan holds it to, and its vectorless power is above the analog receiver's. A smaller logic that keeps the training time is not built (design review DR27, DR29 and DR31).
    * - front-end compression
      - The front end, pins to slicer inputs, compresses by 2.71% at tt, 10.83% at ss and 2.95% at ff at 250 mV of output (``bench/frontend_ac.py``, schematic), against the 5% of the level budget. Three designs were tried, and the 5% at ss is out of reach at 0.665 V by the analysis of design note 3.2.
    * - decks at the passive crossings

@@ -498,3 +498,6 @@ The model's parameters come from block simulations that each bench makes at its 
    In the CI run on commit 812bc45, with the settings of attempt 4 (``.ci/run`` on a fresh clone with an empty HOME, held to two of this machine's cores with ``taskset -c 6,7``, README section 6), the flow bench took 3,248 CPU s: synthesis 69, floorplan with the constraint check 39, placement 173, clock tree 94, global route 149, detailed route 2,433 (pin access 23; passes 870, 1,023, 340, 120 and 1 CPU s, leaving 4,317, 356, 137, 1 and 0 violations), fill 4, finish 124. Its routed figures equal those of attempt 4. The layout fault took 197 CPU s there, synthesis 62 and floorplan 34 among them, and was caught by ``flow_unclocked`` (2,180 against 0). The whole run took 3,990 s of wall time and printed 127.4 CPU minutes, and ended in SIGNOFF PASS.
 
    None of these brings the flow within the 45 CPU minutes that the plan holds it to: 54 in CI. The router's first two passes, which rework the whole die whatever the violations, alone take about 32 CPU minutes on this logic, so the hold needs a smaller logic, which is left open (DR31).
+
+11.5 The flow with the peaking selection
+   The peaking selection and the OOB bridging took the logic from 23,528 to 25,020 generic cells (``make synth``; each module alone: ``elbrx_train`` 19,673, ``elbrx_oob`` 779, ``elbrx_regs`` 3,090, the others unchanged) and from 20,100 to 21,857 instances after the flow's synthesis, with 2,289 flops with an asynchronous reset against 2,180. The flow bench on a copy of the work tree with that logic, outside CI with other runs beside it, took 3,529 CPU s; in the CI run on commit 7a0b0af (README section 6, all eight cores) it took 3,656 CPU s: synthesis 92, floorplan with the constraint check 49, placement 276, clock tree 148, global route 193, detailed route 2,596, fill 5, finish 125. Both routed the logic with no violation, with setup and hold slack of 92.73 and 44.36 ps at the slow corner and 154.51 and 14.53 ps at the fast one, on 3,105 µm² at 49% utilisation. The flow is further over its 45 CPU minutes than before (61 against 54 in CI), which the smaller logic of DR31 is to mend.

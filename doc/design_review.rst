@@ -139,7 +139,7 @@ The plan was read against the specification by reviewers who had no part in it, 
      - Peaking selection placed before the threshold presets ran with every data threshold at its zero code, so the decoder told only levels 0 and 3 apart, the top-level estimate settled between levels 2 and 3, and the first post-cursor count summed to exactly zero at every code, which kept the lowest code.
      - high
      - Selection runs after the first level pass, from that pass's top-level code, and the second pass runs at the code kept.
-     - Cases ``peaking_kept_at_the_crossing`` (keeps code 3 with thresholds within 2.62 mV and training in 15.40 µs), ``peaking_kept_at_tt``, ``peaking_kept_at_ss`` and ``peaking_kept_at_ff`` (the code kept gives at least 95% of the widest code's model eye and 40 mVppd, thresholds within 6 mV, no fail flag) of the ``logic`` bench, on the model's parameter sets of ``tb/`` (design note 8.18).
+     - Cases ``peaking_kept_at_the_crossing`` (keeps code 3 with thresholds within 2.62 mV and training in 15.40 µs), ``peaking_kept_at_tt``, ``peaking_kept_at_ss`` and ``peaking_kept_at_ff`` (the code kept gives at least 95% of the widest code's model eye and 40 mVppd, thresholds within 6 mV, no fail flag) of the ``logic`` bench, on the model's parameter sets of ``tb/`` (design note 8.18); all pass in the CI run on commit 7a0b0af, keeping codes 2, 3 and 2 at tt, ss and ff.
    * - DR20
      - Selection placed before the wait for data ran on an idle line at reset or across an OOB burst, and a restart after a time-out at the wait for data never ran it on data.
      - high
@@ -149,7 +149,7 @@ The plan was read against the specification by reviewers who had no part in it, 
      - A count with a constant error bit (an estimate not yet converged or pinned at a DAC end code) sums to exactly zero over PRBS7 periods and wins a smallest-magnitude rule, so the first code tried always won, and four trials took about 5.4 µs.
      - high
      - A trial counts only after its estimate has converged (error bits 40% to 60% high, off both end codes), an uninformative count fails the trial, estimates start from the last pass's top-level code, and the search walks from the CONTROL code to the sign change in two or three trials.
-     - Case ``pinned_estimate_fails_the_selection`` of the ``logic`` bench (an error-slicer offset that leaves the top level 20 mV beyond the DAC, put on the part in the second trial: the fail flag is set, CONTROL's code is on the pin, and the part is not reported trained), and the ``training_time`` and ``thresholds`` rows at tt, ss and ff on the ``model`` bench with the selection on.
+     - Case ``pinned_estimate_fails_the_selection`` of the ``logic`` bench (an error-slicer offset that leaves the top level 20 mV beyond the DAC, put on the part in the second trial: the fail flag is set, CONTROL's code is on the pin, and the part is not reported trained), and the ``training_time`` and ``thresholds`` rows at tt, ss and ff on the ``model`` bench with the selection on: at most 16.6 µs and 4.49 mV over four parts a corner (CI run on commit 7a0b0af).
    * - DR22
      - The CPU hold did not add up. The lane took 28 and the squelch 23 CPU minutes a corner against 15 and 3 planned, and the whole came to about 256 CPU minutes, 128 minutes on a two-core machine, past CI's 120.
      - medium, high on a two-core CI machine
@@ -164,7 +164,7 @@ The plan was read against the specification by reviewers who had no part in it, 
      - At ss with resistors 15% low and capacitors 10% low, inside the specification's spreads, the model's eye at the slicer inputs at peaking code 2 is 28.6 mVppd and 0.264 UI, and the transistor lane there gave 28.0 mVppd and 0.328 UI, below the 40 mVppd row, while code 3 gives 49.1 mVppd and 0.408 UI on the model.
      - high
      - The logic chooses the peaking code during training.
-     - Rows ``eye_height_ss_passives_low`` and ``eye_width_ss_passives_low`` of ``signoff/elbrx.toml`` on the ``model`` bench at ss with ``res_scale = 0.85`` and ``cap_scale = 0.90``, at the code that the logic kept; the transistor lane at that crossing in ``make crossed-ss-passives``, recorded in ``doc/results/crossed_ss_passives_low.csv``.
+     - Rows ``eye_height_ss_passives_low`` and ``eye_width_ss_passives_low`` of ``signoff/elbrx.toml`` on the ``model`` bench at ss with ``res_scale = 0.85`` and ``cap_scale = 0.90``, at the code that the logic kept: code 3 for every part, 49.11 mVppd and 0.408 UI (CI run on commit 7a0b0af); the transistor lane at that crossing in ``make crossed-ss-passives``, recorded in ``doc/results/crossed_ss_passives_low.csv``: 127 symbols without error, 47.64 mVppd and 0.44 UI at code 3 (commit 63bc677, design note 10.4).
    * - DR25
      - One missed squelch decision inside a burst loses the whole OOB sequence. Between 50 and 200 mVppd the squelch's decisions may flicker, so a sequence near the threshold is lost.
      - medium

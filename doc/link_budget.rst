@@ -35,7 +35,7 @@ The row is met at tt (23.0) and ff (29.0) and missed at ss, where the estimate i
 3 Runs
 ======
 
-The 1x columns come from the CI run of ``signoff run signoff/elbrx.toml`` on a fresh clone of commit d86bb71, the run behind the results table of ``README.md``: its model, lane and offset logs were copied to ``build/ci_d86bb71`` for the generator. The 2x model columns come from the model bench run once at each corner with every wire load doubled on commit 9c0e126, with schematic block simulations (``signoff sim signoff/elbrx.toml model --corner C --at wire_scale=2.0 --out build/budget_C_doubled``). Each took 157 to 180 CPU seconds as the bench's own line counts it. Their eye, noise, jitter and error-rate figures do not depend on the logic. Their threshold figures come from the logic before design notes 8.12 to 8.16, which moved the 1x thresholds by up to 1.2 mV. The lane's 2x figure at ss comes from the CI run's stretch row, and the other 2x lane and offset figures from ``make margins`` on commit dbc5c2d (``doc/results/wires_doubled.csv``). Section 3 of ``doc/margins.rst`` describes that file. The table below names the source of each bench's column.
+The budget was made before the logic chose the peaking code, so every column is at code 2. The logic now keeps code 3 at ss, where the model's eye is 59.2 mVppd against 59.8 at code 2, and the lane's 57.3 mVppd against 58.0 (CI run on commit 7a0b0af, README section 2); the budget was not made again at code 3. The 1x columns come from the CI run of ``signoff run signoff/elbrx.toml`` on a fresh clone of commit d86bb71, then the run behind the results table of ``README.md``: its model, lane and offset logs were copied to ``build/ci_d86bb71`` for the generator. The 2x model columns come from the model bench run once at each corner with every wire load doubled on commit 9c0e126, with schematic block simulations (``signoff sim signoff/elbrx.toml model --corner C --at wire_scale=2.0 --out build/budget_C_doubled``). Each took 157 to 180 CPU seconds as the bench's own line counts it. Their eye, noise, jitter and error-rate figures do not depend on the logic. Their threshold figures come from the logic before design notes 8.12 to 8.16, which moved the 1x thresholds by up to 1.2 mV. The lane's 2x figure at ss comes from the CI run's stretch row, and the other 2x lane and offset figures from ``make margins`` on commit dbc5c2d (``doc/results/wires_doubled.csv``). Section 3 of ``doc/margins.rst`` describes that file. The table below names the source of each bench's column.
 
 .. include:: link_budget_runs.rst
 

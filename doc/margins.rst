@@ -15,7 +15,7 @@ The table below gives each margin at tt, ss and ff at both wire scales. The 1x f
 
 .. include:: margins_table.rst
 
-With the stated wire loads every row of the specification that the schematic and the model judge holds at every corner, except the stretch row of the estimated error rate at ss (README section 2), and the lane carries all 127 symbols at each. The smallest eye at ss is 58.0 mVppd and 0.400 UI, against the design goals of 60 mVppd and 0.35 UI, so the height goal is missed by 2.0 mV and the width goal is met. Energy at tt is 0.184 pJ/bit against the goal of 0.2. The deserialiser keeps at least 22.3 ps of setup and hold at every corner (the retimer's hold at ff is the smallest), and the slicer decides on 11 mV within 27.7 ps at ss with its latch set at 41.5 ps.
+With the stated wire loads every row of the specification that the schematic and the model judge holds at every corner, except the stretch row of the estimated error rate at ss (README section 2), and the lane carries all 127 symbols at each. The smallest eye at ss is 58.0 mVppd and 0.400 UI at peaking code 2, against the design goals of 60 mVppd and 0.35 UI, so the height goal is missed by 2.0 mV and the width goal is met. The table's runs predate the peaking selection and ran at code 2 at every corner; the logic now keeps code 3 at ss, where the lane's eye is 57.3 mVppd and 0.392 UI with the stated loads and 40.34 mVppd and 0.360 UI with every load doubled (CI run on commit 7a0b0af, README section 2). Energy at tt is 0.184 pJ/bit against the goal of 0.2. The deserialiser keeps at least 22.3 ps of setup and hold at every corner (the retimer's hold at ff is the smallest), and the slicer decides on 11 mV within 27.7 ps at ss with its latch set at 41.5 ps.
 
 With every wire load doubled every figure of the table holds its limit, and the lane carries all 127 symbols at every corner. At ss its eye is 42.3 mVppd and 0.360 UI, which the stretch row ``eye_width_wires_doubled`` reports, with 9.5% between model and transistors. The slicer decides on 11 mV in 33.6 ps there and its latch sets at 52.9 ps, within the 35 ps and the 62.5 ps precharge edge that the plan asks of the doubled loads, and its precharge leaves its nodes within 0.40% of the supply (design note 10.6). The deserialiser keeps 32.8 ps of setup and 31.1 ps of hold at ss, and at least 28.4 ps of both at every corner. The model's training holds its thresholds within 3.9 mV in 12.0 µs at ss, after the front-end trim's search was mended to stop where a one-code move would undo the one before (design note 8.11). The offset bench at ff made one second threshold run at a finer step after ngspice's time step collapsed (design note 10.8). Section 3 lists the runs behind each column.
 

@@ -21,42 +21,42 @@ The logic (`rtl/`, top `elbrx_logic`) is synthesisable SystemVerilog. The symbol
 
 ## 2 Results
 
-The table below lists each row of the specification with its figure at every corner where it is judged, on the schematic netlists with junction areas on every device. The figures come from the CI run of `signoff run signoff/elbrx.toml` on a fresh clone of commit 812bc45 with an empty HOME (section 6), the routed logic's included, and each says whether the schematic, the model or the routed layout made it. The lane runs the part of mismatch seed 1 (an offset of 20 mV sigma on every input pair) on the codes that the logic found on the model for that part.
+The table below lists each row of the specification with its figure at every corner where it is judged, on the schematic netlists with junction areas on every device. The figures come from the CI run of `signoff run signoff/elbrx.toml` on a fresh clone of commit 7a0b0af with an empty HOME (section 6), the routed logic's included, and each says whether the schematic, the model or the routed layout made it. The lane runs the part of mismatch seed 1 (an offset of 20 mV sigma on every input pair) on the codes that the logic found on the model for that part.
 
 | specification row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
 | PRBS7 symbols in error, 127 checked (254 bits) | 0 | 0 | 0 | 0 | schematic, `lane` |
-| smallest eye height at the slicer inputs | ≥ 40 mVppd at ss | 102.4 | 58.0 | 106.9 | schematic, `lane` |
-| eye width at its threshold | ≥ 0.25 UI at ss | 0.448 | 0.400 | 0.512 | schematic, `lane` |
+| smallest eye height at the slicer inputs | ≥ 40 mVppd at ss | 102.4 | 57.3 | 106.9 | schematic, `lane`, at the peaking code kept (2, 3, 2) |
+| eye width at its threshold | ≥ 0.25 UI at ss | 0.448 | 0.392 | 0.512 | schematic, `lane` |
 | differential return loss, 100 MHz to 8 GHz | ≥ 8 dB | 11.2 | 9.8 | 12.1 | schematic, `return_loss` |
 | slicer offset after trim, worst of 20 seeds × 8 slicers | ≤ 10 mV | 2.10 | 1.81 | 2.03 | schematic at the model's codes, `offset` |
 | squelch misses at 200 mVppd (4 phases, nominal and 2 seeds) | 0 | 0 | 0 | 0 | schematic, `squelch` |
 | squelch flags at 50 mVppd and idle | 0 | 0 | 0 | 0 | schematic, `squelch` |
 | squelch on delay, worst | ≤ 8 ns | 2.45 | 2.48 | 2.43 | schematic, `squelch` |
 | squelch off delay, worst | ≤ 8 ns | 3.44 | 3.97 | 2.93 | schematic, `squelch` |
-| thresholds from their level midpoints after training, worst of 4 parts | ≤ 6 mV | 1.62 | 2.91 | 3.52 | model with the logic, `model` |
-| training time, worst of 4 parts | ≤ 20 µs | 13.2 | 13.2 | 13.2 | model with the logic, `model` |
+| thresholds from their level midpoints after training, worst of 4 parts | ≤ 6 mV | 1.62 | 4.49 | 3.52 | model with the logic, `model` |
+| training time, worst of 4 parts, with the peaking selection | ≤ 20 µs | 16.6 | 16.6 | 16.6 | model with the logic, `model` |
 | OOB sequences misclassified, of 8 (both classes, both modes) | 0 | 0 | 0 | 0 | model with the logic, `model` |
 | receiver power | ≤ 19 mW at tt | 5.88 | 4.73 | 7.56 | schematic, `lane` |
 | energy per bit | ≤ 0.6 pJ/bit at tt | 0.184 | 0.148 | 0.236 | schematic, `lane` |
-| model against transistors, smallest eye height | ≤ 20% | 5.75 | 6.11 | 5.45 | model and schematic, `lane` |
-| logic bench failures, of 34 cases | 0 | 0 | | | RTL in Icarus around the model, `logic` |
+| model against transistors, smallest eye height | ≤ 20% | 5.75 | 7.39 | 5.45 | model and schematic, `lane` |
+| logic bench failures, of 46 cases | 0 | 0 | | | RTL in Icarus around the model, `logic` |
 | unknown outputs after reset | 0 | 0 | | | RTL in Icarus, `logic` |
 | routed logic: routing and design-rule violations | 0 | 0 | | | routed layout, `flow` (section 3.5) |
 | routed logic: on-chip variation derate | ≥ 5% | 5.00 | | | routed layout, `flow` |
-| routed logic: worst setup and hold slack, slow corner | ≥ 0 ps | 54.36, 43.88 | | | routed layout, `flow` |
-| routed logic: worst setup and hold slack, fast corner | ≥ 0 ps | 171.42, 15.07 | | | routed layout, `flow` |
+| routed logic: worst setup and hold slack, slow corner | ≥ 0 ps | 92.73, 44.36 | | | routed layout, `flow` |
+| routed logic: worst setup and hold slack, fast corner | ≥ 0 ps | 154.51, 14.53 | | | routed layout, `flow` |
 | logic constraints after the floorplan: unclocked registers, unconstrained endpoints, inputs without an input delay other than `rst_n` | 0 each | 0, 0, 0 | | | constraints as the flow holds them, `flow` |
-| stretch: estimated bit error rate, −log10 | ≥ 12 | 23.0 | 6.4 | 29.0 | model estimate, `model` |
+| stretch: estimated bit error rate, −log10 | ≥ 12 | 23.0 | 4.6 | 29.0 | model estimate, `model`, at the code kept |
 | stretch: eye width with doubled wire loads | ≥ 0.25 UI at ss | | 0.360 | | schematic, `lane` |
 
-The project's own configuration adds two rows, the deserialiser's smallest setup and hold margin over the retimers, both demux2 stages and the logic's input stage, at least 19 ps (15% of the first stage's 125 ps window). They are 50.2 and 29.2 ps at tt, 46.7 and 38.9 ps at ss and 52.1 and 22.3 ps at ff (schematic, `deser_margin`). The front end's residual offset after its trim, which no row judges, is at most 2.73, 2.50 and 2.88 mV at tt, ss and ff over the same 20 parts. On transistors the lane's thresholds lie within 6.5 mV of the midpoints of the transistor levels beside them at tt (the log of the `lane` bench prints each one).
+The project's own configuration adds four rows. Two hold the model's eye at ss with resistors 15% low and capacitors 10% low, at the code that the logic kept, to the specification's 40 mVppd and 0.25 UI: every part kept code 3 there, and the eye is 49.11 mVppd and 0.408 UI (model, `model` at that setting). Two hold the deserialiser's smallest setup and hold margin over the retimers, both demux2 stages and the logic's input stage, to at least 19 ps (15% of the first stage's 125 ps window). They are 50.2 and 29.2 ps at tt, 46.7 and 38.9 ps at ss and 52.1 and 22.3 ps at ff (schematic, `deser_margin`). The front end's residual offset after its trim, which no row judges, is at most 2.73, 2.50 and 2.88 mV at tt, ss and ff over the same 20 parts. On transistors the lane's thresholds lie within 6.5 mV of the midpoints of the transistor levels beside them at tt (the log of the `lane` bench prints each one).
 
-The lane checks 127 PAM4 symbols (254 bits) of PRBS7 in one transistor run at each corner. That proves the lane carries data, not any error rate: ngspice's devices are silent in transient, and 254 bits bound nothing near 1e-12. The error-rate row is the model's estimate with the noise and jitter of section 4, and it misses at ss, where the model's eye is 59.8 mV against 5.3 mV rms of noise. With every wire load doubled the lane at ss carried its 127 symbols with an eye of 42.2 mVppd and 0.360 UI, which the stretch row reports, after the slicer, latch and decoder were made faster (design note 10.6). `doc/margins.rst` gives every margin with the wire loads as stated and doubled, and the crossed corners, where slow transistors with low resistors and capacitors closed the eye at peaking code 2 to 28.6 mV on the model and 28.0 mV on transistors; the logic keeps code 3 there, and the transistor lane carried its 127 symbols with an eye of 47.64 mVppd and 0.44 UI (`make crossed-ss-passives` on commit 63bc677, design note 10.4).
+The lane checks 127 PAM4 symbols (254 bits) of PRBS7 in one transistor run at each corner. That proves the lane carries data, not any error rate: ngspice's devices are silent in transient, and 254 bits bound nothing near 1e-12. The error-rate row is the model's estimate with the noise and jitter of section 4, and it misses at ss, where the model's eye at the code kept (3) is 59.2 mV against 5.3 mV rms of noise; at code 2 it was 59.8 mV and the estimate 1e-6.4. With every wire load doubled the lane at ss carried its 127 symbols with an eye of 40.34 mVppd and 0.360 UI at the code kept (3), which the stretch row reports (42.2 mVppd at code 2 before the peaking selection), after the slicer, latch and decoder were made faster (design note 10.6). `doc/margins.rst` gives every margin with the wire loads as stated and doubled, and the crossed corners, where slow transistors with low resistors and capacitors closed the eye at peaking code 2 to 28.6 mV on the model and 28.0 mV on transistors; the logic keeps code 3 there, and the transistor lane carried its 127 symbols with an eye of 47.64 mVppd and 0.44 UI (`make crossed-ss-passives` on commit 63bc677, design note 10.4).
 
-The design goals for the slice, which are not rows of the specification, stand as follows: the smallest eye at ss is 58.0 mVppd and 0.400 UI against 60 mVppd and 0.35 UI, so the height goal is missed by 2.0 mV and the width goal is met, and energy at tt is 0.184 pJ/bit against 0.2 pJ/bit.
+The design goals for the slice, which are not rows of the specification, stand as follows: the smallest eye at ss is 57.3 mVppd and 0.392 UI at the code kept (3) against 60 mVppd and 0.35 UI, so the height goal is missed by 2.7 mV and the width goal is met (58.0 mVppd and 0.400 UI at code 2 before the peaking selection), and energy at tt is 0.184 pJ/bit against 0.2 pJ/bit.
 
-The eyes at the slicer inputs are drawn in `doc/img/eye_tt.png`, `eye_ss.png` and `eye_ff.png` (the lane runs of the CI run on commit d86bb71, whose eye figures equal those above, schematic, 127 symbols, made by `bench/plot_eye.py CORNER FOLDER`), and the channel's loss in `doc/img/channel_loss.png` (channel model and its fit, made by `bench/make_channel.py`). `doc/img/bathtub_corners.png` is the model's estimated error rate against sampling phase at tt, ss and ff, with the noise and jitter of section 4 (model estimate, `make plot-bathtub` on commit ac27062, whose values at each eye centre equal the `ber_estimate` figures above), and `doc/img/training_tt.png` the thresholds and level estimates of the nominal part against time as the logic trains it on the model at tt (model with the logic, `make plot-training` on the logic of commit d86bb71, 12.69 µs).
+The eyes at the slicer inputs are drawn in `doc/img/eye_tt.png`, `eye_ss.png` and `eye_ff.png` (the lane runs of the CI run on commit d86bb71, whose eye figures equal those above, schematic, 127 symbols, made by `bench/plot_eye.py CORNER FOLDER`), and the channel's loss in `doc/img/channel_loss.png` (channel model and its fit, made by `bench/make_channel.py`). `doc/img/bathtub_corners.png` is the model's estimated error rate against sampling phase at tt, ss and ff, with the noise and jitter of section 4 (model estimate, `make plot-bathtub` on commit ac27062, whose values at each eye centre equal the `ber_estimate` figures above), and `doc/img/training_tt.png` the thresholds and level estimates of the nominal part against time as the logic trains it on the model at tt (model with the logic, `make plot-training` on the logic of commit 7a0b0af, 16.04 µs; stage 11 is the peaking selection, which tries codes 2 and 1 and keeps 2, and the top level's estimate follows code 1 down and back).
 
 The datasheet (`doc/datasheet.rst`) gathers ports, registers, operating conditions and every figure, and the link budget (`doc/link_budget.rst`) follows a level step from the far end to the slicers with noise, jitter, offset and threshold error as lines of their own.
 
@@ -122,7 +122,7 @@ The register block is given below. Times are in CKW cycles of 2 ns, and W1C mark
 | 0x64 to 0x80 | LEVEL_j | j = 4·phase + level, sum of the last 64 estimates in 1/64 codes above the error slicer's zero | 0 |
 | 0x84 to 0xC4 | CURVE_j | two curve points a word in [13:0] and [29:16] (0xC4 holds point 32 only), point i the threshold at code −256 + 16i in 1/8 mV | 1.8 mV a code |
 
-The reset values of THRESHOLD, TIMING and CURVE suit a typical part, and the firmware is expected to write them from the part's characterisation. The benches write them from the model's nominal part at their corner. `make synth` synthesises the logic with Yosys to 23,528 generic cells with no latch and no unknown module.
+The reset values of THRESHOLD, TIMING and CURVE suit a typical part, and the firmware is expected to write them from the part's characterisation. The benches write them from the model's nominal part at their corner. `make synth` synthesises the logic with Yosys to 25,020 generic cells with no latch and no unknown module (23,528 before the peaking selection and OOB bridging).
 
 ### 3.5 Routed logic
 
@@ -130,7 +130,7 @@ The reset values of THRESHOLD, TIMING and CURVE suit a typical part, and the fir
 
 After the floorplan the flow bench reads back the constraints that the flow holds (`flow/constraints.tcl`, with both libraries loaded) and prints the unclocked registers, the unconstrained endpoints and the inputs other than `rst_n` without an input delay, each held to zero by a row of the project's configuration, with the derate and each clock's period and latencies as written back. When any of the three is above zero, the flow places nothing and the bench ends with exit status 0 after printing what it has, so the routed rows then fail for want of a figure. On complete constraints the flow goes on to the routed layout and the bench prints `violations` (the detailed router's and antenna violations, and slew, capacitance and fanout violations at both corners), `derate_pct` (the smallest derate that the timing sessions wrote back), the worst setup and hold slack at each corner and the CPU seconds of each stage. ORFS runs on two threads with sleeping waits (`OMP_WAIT_POLICY=PASSIVE`), where its CPU time is lowest, and its results do not move between runs at that thread count.
 
-The flow bench is a bench of `signoff run` and runs in CI. Placement pads every cell by one site on each side, and global routing holds back more of M2 and M3 than the platform does (`flow/fastroute.tcl`), which cut the flow's CPU time by about a third (design note 11.4). In the CI run on commit 812bc45 (section 6) the bench routed the logic with no routing, antenna, slew, capacitance or fanout violation, and with complete constraints. Timed on the extracted layout with the 5% derate, the worst setup and hold slack are 54.36 and 43.88 ps at the slow corner and 171.42 and 15.07 ps at the fast one, on 2,896 µm² of standard cells at 49% utilisation. The vectorless power estimate of the timing sessions is 10.5 mW at the slow corner and 18.1 mW at the fast one, with the tool's default switching activity, not a simulated one. The bench took 3,248 CPU s, 2,433 of them in the detailed router (`doc/results/flow.txt`, read back from that run's folder). Without the padding and the layer setting, `signoff sim signoff/elbrx.toml flow` on the work tree of commit caa93a0 gave 58.86 and 48.39 ps at the slow corner and 171.98 and 19.55 ps at the fast one, and the earlier `make flow` on commit ec24212 with six threads 112.1 and 49.7 ps and 172.7 and 15.4 ps, so the slack moves with the thread count and the placement. OpenSTA warns that no path leads from CK2G to the `ckw` pin, as the divider is outside the logic, and takes CKW's source latency from the constraints.
+The flow bench is a bench of `signoff run` and runs in CI. Placement pads every cell by one site on each side, and global routing holds back more of M2 and M3 than the platform does (`flow/fastroute.tcl`), which cut the flow's CPU time by about a third (design note 11.4). In the CI run on commit 7a0b0af (section 6) the bench routed the logic, with the peaking selection and OOB bridging, with no routing, antenna, slew, capacitance or fanout violation, and with complete constraints. Timed on the extracted layout with the 5% derate, the worst setup and hold slack are 92.73 and 44.36 ps at the slow corner and 154.51 and 14.53 ps at the fast one, on 3,105 µm² of standard cells at 49% utilisation. The vectorless power estimate of the timing sessions is 10.6 mW at the slow corner and 18.3 mW at the fast one, with the tool's default switching activity, not a simulated one. The bench took 3,656 CPU s, 2,596 of them in the detailed router. Before the peaking selection, in the CI run on commit 812bc45, it routed 2,896 µm² with 54.36 and 43.88 ps at the slow corner and 171.42 and 15.07 ps at the fast one in 3,248 CPU s (`doc/results/flow.txt`, read back from that run's folder). Without the padding and the layer setting, `signoff sim signoff/elbrx.toml flow` on the work tree of commit caa93a0 gave 58.86 and 48.39 ps at the slow corner and 171.98 and 19.55 ps at the fast one, and the earlier `make flow` on commit ec24212 with six threads 112.1 and 49.7 ps and 172.7 and 15.4 ps, so the slack moves with the thread count and the placement. OpenSTA warns that no path leads from CK2G to the `ckw` pin, as the divider is outside the logic, and takes CKW's source latency from the constraints.
 
 ## 4 Model
 
@@ -169,28 +169,27 @@ The machine needs ngspice 45, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog, Y
 
 CI (`.ci/run`) installs what it uses (apt packages where a tool is missing, and the pinned pip packages), synthesises the logic, runs `make test`, prints `signoff/pending`, and runs `signoff run` on each configuration in `signoff/`. On every exit it prints its wall time and its CPU minutes, the user and system time of every process that it started (bash's `times`), beside the hold of 200 CPU minutes, which lets a two-core machine finish within 120 minutes. It prints the hold and does not gate on it.
 
-The CI run behind section 2 is `.ci/run` on a fresh clone of commit 812bc45 with an empty HOME, held to two of this machine's eight cores (`taskset -c 6,7`), so that every process that it started shared two cores as on a two-core CI machine. It ended in SIGNOFF PASS with exit code 0: spec 34 of 34 in 3490 s and faults 4 of 4 in 356 s; the lock check was not applicable, as a fresh clone has no shared lock folder beside it. The make test step passed 554 tests with 1 expected failure. It printed `CI time: 3990 s wall, 127.4 CPU minutes`, within the hold and within 120 minutes on two cores. Other flow runs used the other cores for its first 30 minutes. Every figure of section 2 other than the routed logic's equals that of the CI runs on commits d86bb71, 017ebd4 and 9eef9ca. SIGNOFF PASS says that every row of the configuration is met; the project's own open items in `signoff/pending` (the front end's compression against the plan's budget, the crossing of ss with low passives, and the review findings not yet built), which signoff does not judge, stay open.
+The CI run behind section 2 is `.ci/run` on a fresh clone of commit 7a0b0af with an empty HOME, on all eight of this machine's cores with nothing else of the project running. It ended in SIGNOFF PASS with exit code 0: spec 36 of 36 in 2361 s (the two rows of the crossing of ss with low passives included) and faults 4 of 4 in 178 s; the lock check was not applicable, as a fresh clone has no shared lock folder beside it. The make test step passed 577 tests with 1 expected failure. It printed `CI time: 2712 s wall, 152.5 CPU minutes`, within the hold. Against the CI run on commit 6dd0ccd (2604 s, 140.5 CPU minutes) the logic now chooses the peaking code, which moved the figures of the model and the lane at ss (code 3 kept there) and every training time, and the logic bench has 46 cases against 34; the return loss, squelch, offset and deserialiser figures are unchanged. SIGNOFF PASS says that every row of the configuration is met; the project's own open items in `signoff/pending` (the front end's compression against the plan's budget and the review findings on the logic's size), which signoff does not judge, stay open.
 
-A CI run on a fresh clone of commit 6dd0ccd, which changes only how `flow/fastroute.tcl` reaches the same settings (it sources the platform's script, where before it copied it) and the datasheet's wording, on all eight cores with nothing else of the project running, gave every figure of the run above unchanged, SIGNOFF PASS (spec 34 of 34 in 2277 s, faults 4 of 4 in 170 s), 554 tests passed with 1 expected failure, exit code 0, and `CI time: 2604 s wall, 140.5 CPU minutes`; its flow bench took 3,616 CPU s.
+The CI run on commit 812bc45, held to two of the eight cores (`taskset -c 6,7`) as on a two-core CI machine, took 3990 s and printed 127.4 CPU minutes, within 120 minutes on two cores; the run on 7a0b0af has not been held to two cores. The first CI run with the flow in it, on commits caa93a0 to 72bca6f, did not finish within the CI's 7,200 s, and its log ends inside `signoff run`. `.ci/run` on a fresh clone of commit 72bca6f on this machine with all eight cores took 3,557 s and printed 167.8 CPU minutes, its flow bench 5,207 CPU s; the flow's cell padding and layer setting (section 3.5) then took the flow bench to 3,248 CPU s (design note 11.4).
 
-The first CI run with the flow in it, on commits caa93a0 to 72bca6f, did not finish within the CI's 7,200 s, and its log ends inside `signoff run`. `.ci/run` on a fresh clone of commit 72bca6f on this machine with all eight cores took 3,557 s and printed 167.8 CPU minutes, its flow bench 5,207 CPU s; the flow's cell padding and layer setting (section 3.5) then took the flow bench to 3,248 CPU s in the run above (design note 11.4).
-
-Each bench's CPU seconds a corner in the run on 812bc45, read from the line that each bench prints in its own log in the sign-off run's folder (`build/signoff/elbrx/spec/BENCH/CORNER/command.log`, and `run.log` for `deser_margin`), are given below beside its hold from the plan's CPU table.
+Each bench's CPU seconds a corner in the run on 7a0b0af, read from the line that each bench prints in its own log in the sign-off run's folder (`build/signoff/elbrx/spec/BENCH/CORNER/command.log`, and `run.log` for `deser_margin`), are given below beside its hold from the plan's CPU table.
 
 | bench | tt | ss | ff | hold a corner | note |
 |---|---|---|---|---|---|
-| `lane` | 549 | 510 | 564 | 900 | |
-| `lane` at ss, doubled wire loads | | 481 | | 900 | the stretch row's run |
-| `squelch` | 81 | 82 | 81 | 240 | |
-| `offset` | 167 | 188 | 210 | 480 | |
-| `model` | 98 | 92 | 99 | 300 | |
-| `deser_margin` | 83 | 80 | 79 | 240 | ngspice alone |
-| `logic` | 106 | | | 480 | no corner |
+| `lane` | 628 | 574 | 643 | 900 | |
+| `lane` at ss, doubled wire loads | | 539 | | 900 | the stretch row's run |
+| `squelch` | 102 | 98 | 107 | 240 | |
+| `offset` | 244 | 256 | 271 | 480 | |
+| `model` | 138 | 132 | 127 | 300 | |
+| `model` at ss, resistors 15% and capacitors 10% low | | 106 | | 300 (5 min) | the crossing's two rows |
+| `deser_margin` | 112 | 103 | 109 | 240 | ngspice alone |
+| `logic` | 198 | | | 480 | no corner, 46 cases |
 | `return_loss` | under 1 | under 1 | under 1 | | AC deck |
-| `flow` | 3,248 | | | 2,700 (45 min) | no corner, two threads; over its hold: synthesis 69, floorplan with the constraint check 39, placement 173, clock tree 94, global route 149, detailed route 2,433, fill 4, finish 124 (design note 11.4) |
-| `layout` fault | 197 | | | 120 (2 min) | the flow bench on a patched copy, to its constraint check: synthesis 62, floorplan 34, and the two clock decks |
+| `flow` | 3,656 | | | 2,700 (45 min) | no corner, two threads; over its hold: synthesis 92, floorplan with the constraint check 49, placement 276, clock tree 148, global route 193, detailed route 2,596, fill 5, finish 125 (design note 11.4) |
+| `layout` fault | 210 | | | 120 (2 min) | the flow bench on a patched copy, to its constraint check: synthesis 75, floorplan 38, and the two clock decks |
 
-Each bench took less CPU time than in the CI runs on d86bb71 to 9eef9ca (the lane 948 to 1299 CPU s a corner there); the same work takes more CPU time on a more loaded machine (design note 6.9).
+Each bench took somewhat more CPU time than in the run on 812bc45 (the squelch 81 to 82, the offset 167 to 210 and the deserialiser 79 to 83 CPU s a corner there, on the same decks), and the same work takes more CPU time on a more loaded machine (design note 6.9), so a part of the difference is the machine's. The model and logic benches also train longer with the peaking selection, and the logic is larger (section 3.5).
 
 The lanes set the length of the specification's part, and the faults run after it.
 
