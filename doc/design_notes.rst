@@ -371,7 +371,7 @@ The model's parameters come from block simulations that each bench makes at its 
    The first build of the peaking selection timed out in its first trial on every part (``peak_timeout`` set, tt parameter set, cocotb case ``nominal_training_meets_thresholds``): a trace of the trial's counters showed it held in its 64-CKW settling wait. The selection times its trials with the same ``elapsed`` counter as the searches, and the search step, which fires every ``settle`` + 4 CKW in every stage, cleared it before it reached 64. The step no longer fires in the selection's stage. The part then trained in 16.04 µs with its thresholds within 1.74 mV, keeping code 2 after trials at 2 and 1.
 
 8.18 A selection by the sign of the first post-cursor
-   The selection counts, over 1,024 symbols decided at the top level in both phases, the error bit against the sign of the symbol before it, once the top-level estimates have converged at the code under trial. On noise-free PRBS7 clusters of the model at the sampling instant of the parameter sets of the CI run on commit 6dd0ccd, the count over one period (32 top-level symbols) reads +26, +20, −2 and −2 at codes 0 to 3 at tt, +24, +22, +16 and +8 at ss, +26, +22, −4 and −16 at ff, and +26, +26, +22 and +24 at ss with resistors 15% low and capacitors 10% low (the crossing of note 10.4). At ss and at the crossing the count stays positive at every code, because the sampling instant, which the selection does not move, leaves a first post-cursor of 0.06 to 0.15 of the main cursor there, so the walk goes up from code 2 and keeps code 3 at the end of the range; a rule of the smallest count would have kept code 2 at the crossing, 28.6 mVppd. The model's eye (noise-free, lane pattern) at codes 1 to 3 is 73.0, 110.6 and 99.8 mVppd at tt, 47.9, 59.8 and 59.2 at ss, 63.0, 113.7 and 102.6 at ff and 3.4, 28.6 and 49.1 at the crossing, so the code kept gives the widest eye at tt, ff and the crossing and 99% of it at ss. Each trial starts from the estimate where the trial before left it (for the first, the first pass's top-level code), not from the first pass's code again as the plan put it: a third trial then starts one code's move away rather than two. In the trace of note 8.17 a trial that started one code's move away (about 14 codes of the error slicer) needed a second block of 64 updates to converge, so one started two away would likely need at least as many; no run compared the two. On the model with the logic, four parts at each of the four parameter sets trained in 15.4 to 16.6 µs with their thresholds within 1.2 to 4.5 mV, keeping code 2 at tt and ff and code 3 at ss and at the crossing (``elbrx.logic.train``, seeds 1 to 4; the model bench's figures are in the datasheet).
+   The selection counts, over 1,024 symbols decided at the top level in both phases, the error bit against the sign of the symbol before it, once the top-level estimates have converged at the code under trial. On noise-free PRBS7 clusters of the model at the sampling instant of the parameter sets of the CI run on commit 6dd0ccd, the count over one period (32 top-level symbols) reads +26, +20, −2 and −2 at codes 0 to 3 at tt, +24, +22, +16 and +8 at ss, +26, +22, −4 and −16 at ff, and +26, +26, +22 and +24 at ss with resistors 15% low and capacitors 10% low (the crossing of note 10.4). At ss and at the crossing the count stays positive at every code, because the sampling instant, which the selection does not move, leaves a first post-cursor of 0.06 to 0.15 of the main cursor there, so the walk goes up from code 2 and keeps code 3 at the end of the range; a rule of the smallest count would have kept code 2 at the crossing, 28.6 mVppd. The model's eye (noise-free, lane pattern) at codes 1 to 3 is 73.0, 110.6 and 99.8 mVppd at tt, 47.9, 59.8 and 59.2 at ss, 63.0, 113.7 and 102.6 at ff and 3.4, 28.6 and 49.1 at the crossing, so the code kept gives the widest eye at tt, ff and the crossing and 99% of it at ss. Each trial starts from the estimate where the trial before left it (for the first, the first pass's top-level code), not from the first pass's code again as the plan put it: a third trial then starts one code's move away rather than two. In the trace of note 8.17 a trial that started one code's move away (about 14 codes of the error slicer) needed a second block of 64 updates to converge, so one started two away would likely need at least as many; no run compared the two. On the model with the logic, four parts at each of the four parameter sets trained in 15.4 to 16.6 µs with their thresholds within 1.2 to 4.5 mV, keeping code 2 at tt and ff and code 3 at ss and at the crossing (``elbrx.logic.train``, seeds 1 to 4; the model bench's figures are in the datasheet). The model's eye at a code other than 2 takes the front end's noise from the noise run at code 2, as the block simulations run no other, so its error-rate estimate there assumes the same noise.
 
 8.19 OOB qualifier lost sequences right after a restart once it bridged
    With the bridging of a quiet run of up to ``oob_gap`` CKW, the case ``oob_pair_count_change`` lost every sequence that followed a change of pair count: the qualifier's restart set its last level high, so that a burst under way is not taken as a start, and the sequence began two CKW later, within the bridged run, so its first burst was never seen to rise. A restart now takes the present squelch decision as the last level, which keeps a burst under way from counting as a start without a quiet run of ``oob_gap`` + 1 decisions.

@@ -56,7 +56,7 @@ The lane checks 127 PAM4 symbols (254 bits) of PRBS7 in one transistor run at ea
 
 The design goals for the slice, which are not rows of the specification, stand as follows: the smallest eye at ss is 57.3 mVppd and 0.392 UI at the code kept (3) against 60 mVppd and 0.35 UI, so the height goal is missed by 2.7 mV and the width goal is met (58.0 mVppd and 0.400 UI at code 2 before the peaking selection), and energy at tt is 0.184 pJ/bit against 0.2 pJ/bit.
 
-The eyes at the slicer inputs are drawn in `doc/img/eye_tt.png`, `eye_ss.png` and `eye_ff.png` (the lane runs of the CI run on commit d86bb71, whose eye figures equal those above, schematic, 127 symbols, made by `bench/plot_eye.py CORNER FOLDER`), and the channel's loss in `doc/img/channel_loss.png` (channel model and its fit, made by `bench/make_channel.py`). `doc/img/bathtub_corners.png` is the model's estimated error rate against sampling phase at tt, ss and ff, with the noise and jitter of section 4 (model estimate, `make plot-bathtub` on commit ac27062, whose values at each eye centre equal the `ber_estimate` figures above), and `doc/img/training_tt.png` the thresholds and level estimates of the nominal part against time as the logic trains it on the model at tt (model with the logic, `make plot-training` on the logic of commit 7a0b0af, 16.04 µs; stage 11 is the peaking selection, which tries codes 2 and 1 and keeps 2, and the top level's estimate follows code 1 down and back).
+The eyes at the slicer inputs are drawn in `doc/img/eye_tt.png`, `eye_ss.png` and `eye_ff.png` (the lane runs of the CI run on commit 7a0b0af, at the codes kept, 2, 3 and 2, schematic, 127 symbols, made by `bench/plot_eye.py CORNER FOLDER`), and the channel's loss in `doc/img/channel_loss.png` (channel model and its fit, made by `bench/make_channel.py`). `doc/img/bathtub_corners.png` is the model's estimated error rate against sampling phase at tt, ss and ff, with the noise and jitter of section 4 (model estimate at peaking code 2, `make plot-bathtub` on commit ac27062, before the peaking selection; its values at each eye centre equal the `ber_estimate` figures of that time, which are those above at tt and ff, while at ss the code kept is now 3 and the estimate 1e-4.6 against 1e-6.4 at code 2), and `doc/img/training_tt.png` the thresholds and level estimates of the nominal part against time as the logic trains it on the model at tt (model with the logic, `make plot-training` on the logic of commit 7a0b0af, 16.04 µs; stage 11 is the peaking selection, which tries codes 2 and 1 and keeps 2, and the top level's estimate follows code 1 down and back).
 
 The datasheet (`doc/datasheet.rst`) gathers ports, registers, operating conditions and every figure, and the link budget (`doc/link_budget.rst`) follows a level step from the far end to the slicers with noise, jitter, offset and threshold error as lines of their own.
 
