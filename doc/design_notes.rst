@@ -500,4 +500,4 @@ The model's parameters come from block simulations that each bench makes at its 
    None of these brings the flow within the 45 CPU minutes that the plan holds it to: 54 in CI. The router's first two passes, which rework the whole die whatever the violations, alone take about 32 CPU minutes on this logic, so the hold needs a smaller logic, which is left open (DR31).
 
 11.5 The flow with the peaking selection
-   The peaking selection and the OOB bridging took the logic from 23,528 to 25,020 generic cells (``make synth``; each module alone: ``elbrx_train`` 19,673, ``elbrx_oob`` 779, ``elbrx_regs`` 3,090, the others unchanged) and from 20,100 to 21,857 instances after the flow's synthesis, with 2,289 flops with an asynchronous reset against 2,180. The flow bench on a copy of the work tree with that logic, outside CI with other runs beside it, took 3,529 CPU s; in the CI run on commit 7a0b0af (README section 6, all eight cores) it took 3,656 CPU s: synthesis 92, floorplan with the constraint check 49, placement 276, clock tree 148, global route 193, detailed route 2,596, fill 5, finish 125. Both routed the logic with no violation, with setup and hold slack of 92.73 and 44.36 ps at the slow corner and 154.51 and 14.53 ps at the fast one, on 3,105 µm² at 49% utilisation. The flow is further over its 45 CPU minutes than before (61 against 54 in CI), which the smaller logic of DR31 is to mend.
+   The peaking selection and the OOB bridging took the logic from 23,528 to 25,020 generic cells (``make synth``; each module alone: ``elbrx_train`` 19,673, ``elbrx_oob`` 779, ``elbrx_regs`` 3,090, the others unchanged) and from 20,100 to 21,857 instances after the flow's synthesis, with 2,289 flops with an asynchronous reset against 2,180. The flow bench on a copy of the work tree with that logic, outside CI with other runs beside it, took 3,529 CPU s; in the CI run on commit 7a0b0af (README section 6, all eight cores) it took 3,656 CPU s: synthesis 92, floorplan with the constraint check 49, placement 276, clock tree 148, global route 193, detailed route 2,596, fill 5, finish 125. Both routed the logic with no violation, with setup and hold slack of 92.73 and 44.36 ps at the slow corner and 154.51 and 14.53 ps at the fast one, on 3,105 µm² at 49% utilisation. In the CI run on commit 5fdf9fd held to two cores it took 4,012 CPU s, 3,033 of them in the detailed router, with the same routed figures. The flow is further over its 45 CPU minutes than before (61 and 67 against 54 in CI), which the smaller logic of DR31 is to mend.
