@@ -604,7 +604,7 @@ The link must be AC coupled with 100 nF in each leg. The slice sets its own inpu
 
 The chip reset must be held for at least 1 ms after the supplies of both ends and the common mode at the pins are stable. The coupling capacitors charge through the centre tap with a time constant of 123 µs at tt, 140 µs at ss and 105 µs at ff (model bench, design note 7.8), and 1 ms is more than seven time constants at ss. A calibration taken earlier would trim a front end whose inputs have not reached their common mode, and whose gain and offset are then not those of operation (design note 7.6). A release before then is flagged by the logic (line mismatch or a failed stage), not trained silently.
 
-The logic chooses the CTLE peaking code during training, on data, after the first level pass (section 9, "Peaking selection"). CONTROL's ``ctle_peak`` (reset 2, the widest eye on the model at tt, ss and ff for the project's channel) is the first code tried; with ``peak_fixed`` set the selection does not run and that code is used throughout. The sampling phase is not moved by the selection, so the chip places CK0 at the eye centre for the code kept, which TRIMS reads; the lane bench places it from the model's eye centre at that code.
+The logic chooses the CTLE peaking code during training, on data, after the first level pass (section 9.1). CONTROL's ``ctle_peak`` (reset 2, the widest eye on the model at tt, ss and ff for the project's channel) is the first code tried; with ``peak_fixed`` set the selection does not run and that code is used throughout. The sampling phase is not moved by the selection, so the chip places CK0 at the eye centre for the code kept, which TRIMS reads; the lane bench places it from the model's eye centre at that code.
 
 6 Performance
 =============
