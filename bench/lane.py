@@ -57,17 +57,9 @@ def code_nets(code):
     return slicer.code_pins(code).split()
 
 
-def kept_peak(trained):
-    """The ctle peaking code that the logic kept for the part."""
-    code = trained["ctle_peak"]
-    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= 3:
-        raise logic.LogicError(f"the logic reported ctle_peak {code!r}, not a code from 0 to 3")
-    return code
-
-
 def controls(trained):
     """Nets of rx_lane's control pins: fe_trim, the kept ctle_peak, calibration off, sq_trim and sq_ref."""
-    return (bits(trained["fe_trim"], 6) + bits(kept_peak(trained), 2) + ["vss"] * 3 + bits(trained["sq_trim"], 6) +
+    return (bits(trained["fe_trim"], 6) + bits(trained["ctle_peak"], 2) + ["vss"] * 3 + bits(trained["sq_trim"], 6) +
             bits(SQ_REF, 2))
 
 
@@ -332,7 +324,7 @@ def model_eye(model, offsets, trained, symbols, launch, emf):
     The centre is searched around that peaking code's own eye centre.
     """
     table = model["frontend"]
-    peak = kept_peak(trained)
+    peak = trained["ctle_peak"]
     offset = frontend.input_offset_mv(offsets, table["ctle_offset_gain"], table["cml_offset_gain"])
     trim = frontend.trim_mv(trained["fe_trim"], table["trim_magnitude"], table["trim_positive_mv"],
                             table["trim_negative_mv"])
@@ -368,7 +360,7 @@ def main():
                                f"{trained['message']}")
     cpu.lap("logic training")
     codes = [int(code) for code in trained["thr_code"]]
-    peak = kept_peak(trained)
+    peak = trained["ctle_peak"]
     print(f"# part {SEED}: trained on the model in {trained['training_us']:.2f} us, codes "
           f"{' '.join(str(code) for code in codes)}, fe_trim {trained['fe_trim']}, sq_trim {trained['sq_trim']}, "
           f"ctle_peak {peak} kept, model threshold error {trained['threshold_error_mv']:.2f} mV")

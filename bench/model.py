@@ -85,14 +85,6 @@ def report_eye(model, peak, found):
             print(f"budget_{name} = {value:.3f}")
 
 
-def kept_code(result):
-    """The peaking code that the logic kept for a trained part."""
-    code = result["ctle_peak"]
-    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= 3:
-        raise logic.LogicError(f"the logic reported ctle_peak {code!r}, not a code from 0 to 3")
-    return code
-
-
 def train(params_path, folder):
     """Training of each part by the logic on the model.
 
@@ -107,7 +99,7 @@ def train(params_path, folder):
         result = logic.train(params_path, seed, folder / f"seed{seed}")
         codes = " ".join(str(code) for code in result["thr_code"])
         done = result["trained"] and result["training_us"] is not None
-        peaks[seed] = kept_code(result) if done else CONTROL
+        peaks[seed] = result["ctle_peak"] if done else CONTROL
         peak = f"ctle_peak {peaks[seed]} kept" if done else f"no ctle_peak kept, so CONTROL's {CONTROL}"
         print(f"# seed {seed}: " + (f"trained in {result['training_us']:.2f} us" if done else "NOT trained") +
               f", threshold error {result['threshold_error_mv']:.2f} mV, codes {codes}, fe_trim {result['fe_trim']}, "

@@ -302,12 +302,18 @@ def train(params_path, seed, folder, line=None, offsets=None):
 
     line is a dict: {"kind": "data"} (the default), "idle" or "oob", with the
     keyword arguments of the model's Line constructor, and power_up. offsets
-    overrides entries of the part's mismatch offsets (volts).
+    overrides entries of the part's mismatch offsets (volts). ctle_peak is the
+    peaking code in use as TRIMS reads it: the code kept by a part that
+    trained, CONTROL's otherwise.
     """
     options = {"params": str(Path(params_path).resolve()), "seed": int(seed),
                "line": dict(line or {"kind": "data"}), "offsets": dict(offsets or {})}
     result = run(["training_run"], folder, jobs=1, options=options)["training_run"]
-    return dict(_figures(result, TRAIN_FIGURES), passed=result["passed"], message=result["message"])
+    figures = _figures(result, TRAIN_FIGURES)
+    code = figures["ctle_peak"]
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= 3:
+        raise LogicError(f"case {result['case']} reported ctle_peak {code!r}, not a code from 0 to 3")
+    return dict(figures, passed=result["passed"], message=result["message"])
 
 
 PART_FIGURES = ("zero_code", "fe_trim", "sq_trim", "status", "state", "finished")

@@ -270,12 +270,12 @@ async def calibration_run(dut, options, figures):
         await loop.program(dut, settings)
         reached = await loop.until(dut, lambda: int(dut.train.state.value) >= WAIT_STAGE, CALIBRATE_CKW)
         word = await h.read(dut, h.STATUS)
-        trims = await h.read(dut, h.TRIMS)
+        trims = h.trims(await h.read(dut, h.TRIMS))
         state = h.status(word)
         parts[str(seed)] = {
             "zero_code": [h.signed(await h.read(dut, h.SLICER + 4 * k) >> 16, 9) for k in range(8)],
-            "fe_trim": trims & 0x3F,
-            "sq_trim": trims >> 8 & 0x3F,
+            "fe_trim": trims["fe_trim"],
+            "sq_trim": trims["sq_trim"],
             "status": word,
             "state": state,
             "finished": reached,
@@ -668,7 +668,7 @@ async def peaking_selection_off_keeps_control_code(dut, options, figures):
     assert watch.first(lambda stage, *_: stage == PEAK_STAGE) is None, "the selection ran"
 
 
-async def selection_on_data(figures, watch, data_s):
+def selection_on_data(figures, watch, data_s):
     """The selection began only after data reached the line, and kept CONTROL's code at tt."""
     begun = watch.first(lambda stage, *_: stage == PEAK_STAGE)
     figures["selection_from_us"] = None if begun is None else round(begun / 1e6, 3)
@@ -685,7 +685,7 @@ async def peaking_after_an_idle_line(dut, options, figures):
     watch = Watch(dut)
     figures.update(await run.train(start * 1e6 + LIMIT_US))
     good_training(figures, start * 1e6 + LIMIT_US)
-    await selection_on_data(figures, watch, start)
+    selection_on_data(figures, watch, start)
 
 
 @case
@@ -698,7 +698,14 @@ async def peaking_after_an_oob_sequence(dut, options, figures):
     figures.update(await run.train(data * 1e6 + LIMIT_US))
     good_training(figures, data * 1e6 + LIMIT_US)
     assert figures["oob_reports"] == [0], f"OOB reports {figures['oob_reports']}"
-    await selection_on_data(figures, watch, data)
+    selection_on_data(figures, watch, data)
+
+
+async def second_trial(dut):
+    """Return once the selection tries its second code, one away from CONTROL's."""
+    def trying():
+        return int(dut.train.state.value) == PEAK_STAGE and int(dut.train.trial_code.value) != CONTROL_PEAK
+    assert await loop.until(dut, trying, int(LIMIT_US * 500), every=2), "no second trial"
 
 
 def fail_safe(figures, watch):
@@ -720,8 +727,7 @@ async def line_quiet_during_selection(dut, options, figures):
     run = Run(dut, options, {"kind": "data"}, swappable=True)
     await run.start()
     watch = Watch(dut)
-    second = lambda: int(dut.train.state.value) == PEAK_STAGE and int(dut.train.trial_code.value) != CONTROL_PEAK
-    assert await loop.until(dut, second, int(LIMIT_US * 500), every=2), "no second trial"
+    await second_trial(dut)
     quiet = h.now_ps()
     await run.swap({"kind": "idle"})
     await h.ckw_cycles(dut, 1500)
@@ -745,8 +751,7 @@ async def pinned_estimate_fails_the_selection(dut, options, figures):
     run = Run(dut, options, {"kind": "data"}, swappable=True)
     await run.start()
     watch = Watch(dut)
-    second = lambda: int(dut.train.state.value) == PEAK_STAGE and int(dut.train.trial_code.value) != CONTROL_PEAK
-    assert await loop.until(dut, second, int(LIMIT_US * 500), every=2), "no second trial"
+    await second_trial(dut)
     # the top level beyond the error slicers' last code, 20 mV further than its reach
     top = max(run.model.levels_mv(0)[3], run.model.levels_mv(1)[3])
     reach = run.model.threshold_mv(3, 255)

@@ -151,6 +151,22 @@ def test_train_raises_on_missing_figures(monkeypatch, tmp_path):
         logic.train(tmp_path / "p.toml", 1, tmp_path)
 
 
+@pytest.mark.parametrize("code", [4, -1, True, "3", None, 2.0])
+def test_train_raises_on_a_garbled_peaking_code(monkeypatch, tmp_path, code):
+    figures = {name: 0 for name in logic.TRAIN_FIGURES} | {"thr_code": [0] * 8, "ctle_peak": code}
+    done = {"case": "training_run", "passed": True, "ran": True, "figures": figures, "message": ""}
+    monkeypatch.setattr(logic, "run", lambda *args, **kwargs: {"training_run": done})
+    with pytest.raises(logic.LogicError, match="ctle_peak"):
+        logic.train(tmp_path / "p.toml", 1, tmp_path)
+
+
+def test_train_returns_the_peaking_code_in_use(monkeypatch, tmp_path):
+    figures = {name: 0 for name in logic.TRAIN_FIGURES} | {"thr_code": [0] * 8, "ctle_peak": 3}
+    done = {"case": "training_run", "passed": True, "ran": True, "figures": figures, "message": ""}
+    monkeypatch.setattr(logic, "run", lambda *args, **kwargs: {"training_run": done})
+    assert logic.train(tmp_path / "p.toml", 1, tmp_path)["ctle_peak"] == 3
+
+
 def test_oob_sums_both_modes(monkeypatch, tmp_path):
     def results(names, folder, jobs, options):
         counts = {"oob_run_spacing": (4, 0), "oob_run_timing": (4, 1)}

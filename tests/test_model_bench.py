@@ -4,12 +4,9 @@
 import sys
 from pathlib import Path
 
-import pytest
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 
 import model as bench  # noqa: E402
-from elbrx.logic import LogicError  # noqa: E402
 
 
 def result(trained=True, peak=3, error=2.5, training=12.0):
@@ -28,12 +25,6 @@ def test_each_seed_prints_its_kept_code_and_an_untrained_one_control_s(monkeypat
     lines = capsys.readouterr().out.splitlines()
     assert lines[0].startswith("# seed 1: trained in 12.00 us") and "ctle_peak 3 kept" in lines[0]
     assert lines[2].startswith("# seed 3: NOT trained") and "no ctle_peak kept, so CONTROL's 2" in lines[2]
-
-
-@pytest.mark.parametrize("code", [4, -1, True, "3", None, 2.0])
-def test_a_garbled_kept_code_fails(code):
-    with pytest.raises(LogicError, match="ctle_peak"):
-        bench.kept_code(result(peak=code))
 
 
 def test_figures_are_at_the_smallest_eye_of_the_kept_codes(monkeypatch):
