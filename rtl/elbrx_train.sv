@@ -107,10 +107,10 @@ module elbrx_train (
     logic [13:0]        block_moves;     // per phase: moves of the top-level estimate in the block
     logic [13:0]        block_rises;     // per phase: moves up among them
     logic               second_block;
+    logic               counting;        // the count's first loop length has passed
     logic [10:0]        peak_symbols;    // top-level symbols counted in the trial
     logic [10:0]        peak_highs;      // error bits high among them
     logic signed [11:0] peak_sum;        // agreeing less disagreeing
-    logic               last_msb;        // msb of the last symbol of the word before
     logic [1:0]         peak_next;
     logic [1:0]         converged;
     logic               informative;
@@ -164,81 +164,135 @@ module elbrx_train (
     endfunction
 
     // ---- searches ----------------------------------------------------------
-    logic [7:0]  search_start, search_step, search_done, search_fail;
+    // One lockstep group of six lanes, as many as the most searches that run
+    // together (the six of SLC_A). Each slicer keeps one lane: the high
+    // slicers share lanes 0 and 1 with the low and mid slicers of phase 0,
+    // whose searches never run with theirs, and the squelch and front-end
+    // trims run narrow on lanes 0 and 1 in stages of their own. search_trial,
+    // search_result and search_fail are the lanes seen slicer by slicer.
+    localparam int LANES = 6;
+    // lane of slicer k in bits 3k + 2 .. 3k: slicers 0 to 7 on lanes 0, 1, 0, 2, 3, 4, 1, 5
+    localparam logic [23:0] LANE_OF = {3'd5, 3'd1, 3'd4, 3'd3, 3'd2, 3'd0, 3'd1, 3'd0};
+
+    logic [9*LANES-1:0] lane_trial, lane_result;
+    logic [LANES-1:0]   lane_fail, lane_active;
     logic [71:0] search_trial, search_result;
-    logic [63:0] votes, votes_next, target;
-    logic [7:0]  active;
-    logic        search_check, squelch_active, front_active;
-    logic        squelch_done, squelch_failed, front_done, front_failed;
+    logic [7:0]  search_fail;
+    logic        search_done;
+    logic [8*LANES-1:0] votes, votes_next, target;   // per lane
+    logic [7:0]  active;                             // per slicer
+    logic        search_check, search_narrow;
     logic [5:0]  squelch_trial, squelch_result, front_trial, front_result;
+    logic        squelch_failed, front_failed;
 
     always_comb begin
-        active         = '0;
-        squelch_active = 1'b0;
-        front_active   = 1'b0;
+        active = '0;
         case (state)
             SLC_A:   active = 8'b1011_1011;
             SLC_B:   active = 8'b0100_0100;
-            SQ:      squelch_active = 1'b1;
-            FE:      front_active = 1'b1;
+            SQ:      active = 8'b0000_0001;
+            FE:      active = 8'b0000_0010;
             FE_DATA: active = (quantile == Q_LOW || quantile == Q_HIGH) ? 8'b1000_1000 : 8'b0;
             default: ;
         endcase
+        lane_active = '0;
+        for (int k = 0; k < 8; k++)
+            if (active[k])
+                lane_active[LANE_OF[3*k +: 3]] = 1'b1;
     end
 
-    assign search_check = state != FE_DATA;
+    for (genvar k = 0; k < 8; k++) begin : slicer_lanes
+        localparam int L = int'(LANE_OF[3*k +: 3]);
+        assign search_trial[9*k +: 9]  = lane_trial[9*L +: 9];
+        assign search_result[9*k +: 9] = lane_result[9*L +: 9];
+        assign search_fail[k]          = lane_fail[L];
+    end
+
+    assign search_check  = state != FE_DATA;
+    assign search_narrow = state == SQ || state == FE;
 
     always_comb begin
-        target = {8{HALF_64}};
+        target = {LANES{HALF_64}};
+        if (state == FE)
+            target[8*1 +: 8] = HALF_128;
         if (state == FE_DATA) begin
-            target[8*3 +: 8] = (quantile == Q_LOW) ? FIVE_EIGHTHS : THREE_EIGHTHS;
-            target[8*7 +: 8] = (quantile == Q_LOW) ? THREE_EIGHTHS : FIVE_EIGHTHS;
+            // the error slicers, 3 and 7, on lanes 2 and 5
+            target[8*2 +: 8] = (quantile == Q_LOW) ? FIVE_EIGHTHS : THREE_EIGHTHS;
+            target[8*5 +: 8] = (quantile == Q_LOW) ? THREE_EIGHTHS : FIVE_EIGHTHS;
         end
     end
 
-    for (genvar k = 0; k < 8; k++) begin : slicer_search
-        assign search_start[k] = launch && active[k];
-        assign search_step[k]  = step && active[k];
-        elbrx_search #(.WIDTH(9), .SPAN(4)) search (
-            .clk(clk), .rst_n(rst_n), .start(search_start[k]), .check(search_check),
-            .step(search_step[k]), .count(votes[8*k +: 8]), .target(target[8*k +: 8]),
-            .trial(search_trial[9*k +: 9]), .done(search_done[k]), .fail(search_fail[k]),
-            .result(search_result[9*k +: 9]));
-    end
+    elbrx_search #(.LANES(LANES), .SPAN(4)) searches (
+        .clk(clk), .rst_n(rst_n), .start(launch && active != '0), .narrow(search_narrow),
+        .check(search_check), .step(step), .active(lane_active), .count(votes), .target(target),
+        .trial(lane_trial), .done(search_done), .fail(lane_fail), .result(lane_result));
 
-    elbrx_search #(.WIDTH(6)) squelch_search (
-        .clk(clk), .rst_n(rst_n), .start(launch && squelch_active), .check(1'b1),
-        .step(step && squelch_active), .count(votes[7:0]), .target(HALF_64),
-        .trial(squelch_trial), .done(squelch_done), .fail(squelch_failed),
-        .result(squelch_result));
-
-    elbrx_search #(.WIDTH(6)) front_search (
-        .clk(clk), .rst_n(rst_n), .start(launch && front_active), .check(1'b1),
-        .step(step && front_active), .count(votes[15:8]), .target(HALF_128),
-        .trial(front_trial), .done(front_done), .fail(front_failed),
-        .result(front_result));
+    assign squelch_trial  = lane_trial[5:0];
+    assign squelch_result = lane_result[5:0];
+    assign squelch_failed = lane_fail[0];
+    assign front_trial    = lane_trial[14:9];
+    assign front_result   = lane_result[14:9];
+    assign front_failed   = lane_fail[1];
 
     logic search_finished;
-    assign search_finished = (search_done & active) == active && !launch;
+    assign search_finished = (active == '0 || search_done) && !launch;
+
+    // ---- symbol counts per CKW ---------------------------------------------
+    // Three counters a phase, each over the phase's 16 symbols of the word, fed
+    // by the stage (stages that never run together share them):
+    //   tally_a  lsb in the slicer and line stages; the symbols at the visited
+    //            level in the level passes and the selection
+    //   tally_b  msb; the visited level's symbols with their error bit high
+    //   tally_c  err; the top level's symbols whose error bit agrees with the
+    //            sign of the symbol before them, in the selection
+    // A count of a complemented bit is 16 less the count of the bit.
+    logic        by_level;                // level passes and the selection
+    logic [31:0] at_level;                // symbols decided at the visited level
+    logic [31:0] agree;                   // error bit equal to the sign of the symbol before
+    logic        last_msb;                // msb of the last symbol of the word before
+    logic [1:0]  visit;                   // level that the error slicers visit
+    logic [9:0]  tally_a, tally_b, tally_c;
+
+    assign by_level = state == ADAPT_1 || state == ADAPT_2 || state == PEAK;
+
+    for (genvar p = 0; p < 2; p++) begin : tallies
+        // Symbol j of phase 0 follows symbol j - 1 of phase 180, and symbol j
+        // of phase 180 follows symbol j of phase 0, one UI apart. The error bit
+        // agrees with the sign of the symbol before it (levels 2 and 3 high)
+        // when a first post-cursor is left over.
+        logic [15:0] earlier;
+        assign earlier = (p == 0) ? {msb[30:16], last_msb} : msb[15:0];
+        // msb and msb ^ lsb are the level's two bits
+        assign at_level[16*p +: 16] = ~(msb[16*p +: 16] ^ {16{visit[1]}}) &
+                                      ~(msb[16*p +: 16] ^ lsb[16*p +: 16] ^ {16{visit[0]}});
+        assign agree[16*p +: 16]    = ~(err[16*p +: 16] ^ earlier);
+        assign tally_a[5*p +: 5] = ones(by_level ? at_level[16*p +: 16] : lsb[16*p +: 16]);
+        assign tally_b[5*p +: 5] = ones(by_level ? at_level[16*p +: 16] & err[16*p +: 16] : msb[16*p +: 16]);
+        assign tally_c[5*p +: 5] = ones(by_level ? at_level[16*p +: 16] & agree[16*p +: 16] : err[16*p +: 16]);
+    end
 
     // ---- votes per CKW -----------------------------------------------------
     // lsb is 0 only beyond the preset low or high threshold
     logic [8:0] beyond;
-    assign beyond = 9'(votes[23:16]) + 9'(ones(~lsb[15:0])) + 9'(ones(~lsb[31:16]));
+    assign beyond = 9'(votes[23:16]) + 9'd32 - 9'(tally_a[4:0]) - 9'(tally_a[9:5]);
 
+    // votes by lane: in SLC_A lanes 3p, 3p + 1 and 3p + 2 hold the low, mid
+    // and error slicers of phase p; in SLC_B lanes 0 and 1 the high slicers;
+    // lane 1 counts the front-end trim's votes and the line's activity, lane 2
+    // the decisions beyond the presets
     always_comb begin
         votes_next = votes;
         case (state)
             SLC_A:
                 for (int p = 0; p < 2; p++) begin
-                    votes_next[8*(4*p)     +: 8] = votes[8*(4*p)     +: 8] + 8'(ones(lsb[16*p +: 16]));
-                    votes_next[8*(4*p + 1) +: 8] = votes[8*(4*p + 1) +: 8] + 8'(ones(msb[16*p +: 16]));
-                    votes_next[8*(4*p + 3) +: 8] = votes[8*(4*p + 3) +: 8] + 8'(ones(err[16*p +: 16]));
+                    votes_next[8*(3*p)     +: 8] = votes[8*(3*p)     +: 8] + 8'(tally_a[5*p +: 5]);
+                    votes_next[8*(3*p + 1) +: 8] = votes[8*(3*p + 1) +: 8] + 8'(tally_b[5*p +: 5]);
+                    votes_next[8*(3*p + 2) +: 8] = votes[8*(3*p + 2) +: 8] + 8'(tally_c[5*p +: 5]);
                 end
             SLC_B:
                 // low parked at its bottom code reads 1, so lsb is the inverse of high
                 for (int p = 0; p < 2; p++)
-                    votes_next[8*(4*p + 2) +: 8] = votes[8*(4*p + 2) +: 8] + 8'(ones(~lsb[16*p +: 16]));
+                    votes_next[8*p +: 8] = votes[8*p +: 8] + 8'd16 - 8'(tally_a[5*p +: 5]);
             SQ:
                 votes_next[7:0] = votes[7:0] + 8'(!sq);
             LINE: begin
@@ -247,10 +301,10 @@ module elbrx_train (
                     votes_next[15:8] = 8'd1;
             end
             FE:
-                votes_next[15:8] = votes[15:8] + 8'(ones(~msb[15:0])) + 8'(ones(~msb[31:16]));
+                votes_next[15:8] = votes[15:8] + 8'd32 - 8'(tally_b[4:0]) - 8'(tally_b[9:5]);
             FE_DATA: begin
-                votes_next[8*3 +: 8] = votes[8*3 +: 8] + 8'(ones(err[15:0]));
-                votes_next[8*7 +: 8] = votes[8*7 +: 8] + 8'(ones(err[31:16]));
+                votes_next[8*2 +: 8] = votes[8*2 +: 8] + 8'(tally_c[4:0]);
+                votes_next[8*5 +: 8] = votes[8*5 +: 8] + 8'(tally_c[9:5]);
             end
             default: ;
         endcase
@@ -270,7 +324,6 @@ module elbrx_train (
     logic [79:0]       estimate;         // level estimates, 4*phase + level
     logic [127:0]      total;            // sums of the averaged updates
     logic [55:0]       updates;
-    logic [1:0]        visit;            // level that the error slicers visit
     logic signed [5:0] front;            // front-end trim as a signed step count
     logic [5:0]        squelch_code;
     logic [17:0]       inner_low;        // level 1 of each phase from the quantiles, absolute codes
@@ -372,12 +425,12 @@ module elbrx_train (
     end
 
     // ---- adaptation arithmetic ---------------------------------------------
-    logic [7:0]  level_seen, level_rises, level_falls;   // 4*phase + level
+    logic [1:0]  visit_seen, visit_rises, visit_falls;   // per phase, at the visited level
     logic [9:0]  top_count, top_high, top_agree;         // per phase: top-level symbols, error bits high, agreeing
-    logic [1:0]  visit_seen;
     logic [6:0]  converge;
     logic        pass_done;
-    logic [1:0]  ordered;
+    logic        ordering;               // the level sums' spacing checked, one pair a CKW
+    logic        spaced;                 // the pair of calc_index at least half the nominal spacing apart
     logic        pinned;
 
     always_comb begin
@@ -409,43 +462,44 @@ module elbrx_train (
     logic [19:0]       visit_moved;
     logic signed [7:0] front_moved;
 
-    // symbols decided at each level (msb and msb ^ lsb are its two bits) and the
-    // error votes among them, for every level at once, so that visit only
-    // selects at the end of the path
-    for (genvar p = 0; p < 2; p++) begin : level_votes
-        for (genvar l = 0; l < 4; l++) begin : levels
-            logic [15:0] chosen;
-            logic [4:0]  count, up;
-            assign chosen = ~(msb[16*p +: 16] ^ {16{1'(l / 2)}}) & ~(msb[16*p +: 16] ^ lsb[16*p +: 16] ^ {16{1'(l % 2)}});
-            assign count  = ones(chosen);
-            assign up     = ones(chosen & err[16*p +: 16]);
-            assign level_seen[4*p + l]  = count != '0;
-            assign level_rises[4*p + l] = up > count - up;
-            assign level_falls[4*p + l] = up < count - up;
-            if (l == 3) begin : top
-                // Symbol j of phase 0 follows symbol j - 1 of phase 180, and symbol j
-                // of phase 180 follows symbol j of phase 0, one UI apart. The error
-                // bit agrees with the sign of the symbol before it (levels 2 and 3 high)
-                // when a first post-cursor is left over.
-                logic [15:0] earlier;
-                assign earlier = (p == 0) ? {msb[30:16], last_msb} : msb[15:0];
-                assign top_count[5*p +: 5] = count;
-                assign top_high[5*p +: 5]  = up;
-                assign top_agree[5*p +: 5] = ones(chosen & ~(err[16*p +: 16] ^ earlier));
-            end
+    // one level a phase sums at a time, so one adder a phase
+    logic [31:0] total_next;
+
+    always_comb begin
+        for (int p = 0; p < 2; p++) begin
+            logic [15:0] summed;
+            summed = '0;
+            for (int l = 0; l < 4; l++)
+                if (summing[4*p + l])
+                    summed = summed | total[16*(4*p + l) +: 16];
+            total_next[16*p +: 16] = summed + 16'($signed(sum_moved[10*p +: 10]));
         end
     end
+
+
+    // the visited level's symbols and the error votes among them; in the
+    // selection the visited level is the top one
+    for (genvar p = 0; p < 2; p++) begin : level_votes
+        logic [4:0] count, up;
+        assign count          = tally_a[5*p +: 5];
+        assign up             = tally_b[5*p +: 5];
+        assign visit_seen[p]  = count != '0;
+        assign visit_rises[p] = up > count - up;
+        assign visit_falls[p] = up < count - up;
+    end
+    assign top_count = tally_a;
+    assign top_high  = tally_b;
+    assign top_agree = tally_c;
 
     // sign-sign step of the visited level from the symbols decided there
     always_comb begin
         for (int p = 0; p < 2; p++) begin
             logic signed [11:0] current;
             visit_updates[7*p +: 7] = updates[7*(4*p + visit) +: 7];
-            visit_seen[p]           = level_seen[4*p + visit];
             current                 = wide(estimate[10*(4*p + visit) +: 10]);
-            if (level_rises[4*p + visit])
+            if (visit_rises[p])
                 visit_moved[10*p +: 10] = clamp_relative(current + 12'sd1);
-            else if (level_falls[4*p + visit])
+            else if (visit_falls[p])
                 visit_moved[10*p +: 10] = clamp_relative(current - 12'sd1);
             else
                 visit_moved[10*p +: 10] = clamp_relative(current);
@@ -453,9 +507,8 @@ module elbrx_train (
         front_moved = centre_negative ? 8'(front) + 8'(quotient) : 8'(front) - 8'(quotient);
     end
 
-    // estimates ordered, each at least half the nominal spacing above the last,
-    // and none held at the error slicer's end codes, where a level beyond the
-    // DAC's reach would leave it
+    // no estimate held at the error slicer's end codes, where a level beyond
+    // the DAC's reach would leave it
     always_comb begin
         pinned = 1'b0;
         for (int n = 0; n < 8; n++) begin
@@ -468,17 +521,6 @@ module elbrx_train (
         for (int n = 0; n < 8; n++)
             if (updates[7*n +: 7] != converge + AVERAGED)
                 pass_done = 1'b0;
-        for (int p = 0; p < 2; p++) begin
-            logic signed [17:0] spacing;
-            logic signed [17:0] least;
-            least      = 18'($signed({1'b0, thr_default})) <<< 5;
-            ordered[p] = 1'b1;
-            for (int l = 0; l < 3; l++) begin
-                spacing = 18'($signed(total[16*(4*p + l + 1) +: 16])) - 18'($signed(total[16*(4*p + l) +: 16]));
-                if (spacing < least)
-                    ordered[p] = 1'b0;
-            end
-        end
     end
 
     // ---- threshold curve ---------------------------------------------------
@@ -486,47 +528,60 @@ module elbrx_train (
     // the table's points, 16 codes apart, so that midpoints and the front-end
     // centre are formed in voltage. The DAC is not linear enough for codes.
     // The input, the lookup and the interpolation are registered in turn, so
-    // curve_out follows curve_in by three CKW and each calculation step waits
-    // for it.
+    // curve_out follows curve_in by three CKW, or four where the interpolation
+    // takes a second partial product, and each calculation step waits for it.
     logic signed [15:0] curve_in;        // code in 1/64 codes
     logic signed [15:0] curve_held;
     logic signed [15:0] curve_out;       // 1/8 mV
     logic signed [13:0] curve_low;
     logic signed [14:0] curve_span;
     logic [9:0]         curve_fraction;
-    logic [1:0]         curve_age;       // CKW since curve_in last changed
+    logic signed [19:0] curve_part;      // the span times the fraction's high five bits
+    logic [2:0]         curve_age;       // CKW since curve_in last changed
     logic               curve_ready;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    logic signed [13:0] curve_even [16];   // points 0, 2, .. 30
+    logic signed [13:0] curve_odd  [16];   // points 1, 3, .. 31
+    logic signed [13:0] curve_next [16];   // points 2, 4, .. 32
+
+    for (genvar j = 0; j < 16; j++) begin : curve_points
+        assign curve_even[j] = curve[28*j +: 14];
+        assign curve_odd[j]  = curve[28*j + 14 +: 14];
+        assign curve_next[j] = curve[28*j + 28 +: 14];
+    end
+
+    // A pipeline with no reset: it refills from curve_in within four CKW, and
+    // curve_out is read only once curve_ready says that it has.
+    always_ff @(posedge clk) begin
         logic signed [15:0] bounded;
         logic [14:0]        place;
         logic [4:0]         segment;
         logic signed [13:0] low, high;
-        logic signed [25:0] rise;
-        if (!rst_n) begin
-            curve_held     <= '0;
-            curve_low      <= '0;
-            curve_span     <= '0;
-            curve_fraction <= '0;
-            curve_out      <= '0;
-        end else begin
+        logic [4:0]         half;
+        logic signed [19:0] product;
+        begin
             curve_held     <= curve_in;
             bounded        = (curve_held < -16'sd16384) ? -16'sd16384 :
                              (curve_held > 16'sd16383) ? 16'sd16383 : curve_held;
             place          = 15'(bounded + 16'sd16384);
             segment        = place[14:10];
-            low            = '0;
-            high           = '0;
-            for (int i = 0; i < 32; i++)
-                if (segment == 5'(i)) begin
-                    low  = $signed(curve[14*i +: 14]);
-                    high = $signed(curve[14*(i + 1) +: 14]);
-                end
+            // an even segment 2j runs from point 2j to 2j + 1, an odd one from
+            // 2j + 1 to 2j + 2, so three trees of 16 points serve both ends
+            low            = segment[0] ? curve_odd[segment[4:1]] : curve_even[segment[4:1]];
+            high           = segment[0] ? curve_next[segment[4:1]] : curve_odd[segment[4:1]];
             curve_low      <= low;
             curve_span     <= 15'(high) - 15'(low);
             curve_fraction <= place[9:0];
-            rise           = 26'(curve_span) * $signed({16'd0, curve_fraction});
-            curve_out      <= 16'(curve_low) + 16'(rise >>> 10);
+            // the span times five bits of the fraction a CKW: the high five,
+            // then the low five where a level sum's 1/64 codes leave any
+            half           = (curve_age == 3'd3) ? curve_fraction[4:0] : curve_fraction[9:5];
+            product        = 20'(curve_span) * $signed({15'd0, half});
+            if (curve_age == 3'd3) begin
+                curve_out  <= 16'(curve_low) + 16'(((26'(curve_part) <<< 5) + 26'(product)) >>> 10);
+            end else begin
+                curve_part <= product;
+                curve_out  <= 16'(curve_low) + 16'((26'(product) <<< 5) >>> 10);
+            end
         end
     end
 
@@ -548,13 +603,17 @@ module elbrx_train (
     logic               midpoints;       // MIDPOINTS running at the end of an adaptation pass
     logic [8:0]         zero_error, zero_data;
     logic signed [15:0] level_here, level_next;
+    logic signed [15:0] total_here, total_above;
 
     assign calc_phase  = calc_index >= 3'd3;
     assign calc_slicer = 2'(calc_index - (calc_phase ? 3'd3 : 3'd0));
     assign zero_error  = zero[9*(calc_phase ? 7 : 3) +: 9];
     assign zero_data   = zero[9*(4*calc_phase + calc_slicer) +: 9];
-    assign level_here  = fine(zero_error) + $signed(total[16*(4*calc_phase + calc_slicer) +: 16]);
-    assign level_next  = fine(zero_error) + $signed(total[16*(4*calc_phase + calc_slicer + 1) +: 16]);
+    assign total_here  = $signed(total[16*(4*calc_phase + calc_slicer) +: 16]);
+    assign total_above = $signed(total[16*(4*calc_phase + calc_slicer + 1) +: 16]);
+    assign level_here  = fine(zero_error) + total_here;
+    assign level_next  = fine(zero_error) + total_above;
+    assign spaced      = 18'(total_above) - 18'(total_here) >= 18'($signed({1'b0, thr_default})) <<< 5;
 
     always_comb begin
         curve_in = '0;
@@ -586,7 +645,7 @@ module elbrx_train (
     logic calculating;
     assign calculating = (state == FE_DATA && quantile == CENTRE) ||
                          ((state == ADAPT_1 || state == ADAPT_2) && midpoints);
-    assign curve_ready = curve_age == 2'd3;
+    assign curve_ready = (curve_age == 3'd3 && curve_fraction[4:0] == '0) || curve_age == 3'd4;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
@@ -594,7 +653,7 @@ module elbrx_train (
         else if (!calculating || curve_ready)
             curve_age <= '0;
         else
-            curve_age <= curve_age + 2'd1;
+            curve_age <= curve_age + 3'd1;
     end
 
     // ---- sequencer ---------------------------------------------------------
@@ -630,6 +689,7 @@ module elbrx_train (
         elapsed    <= '0;
         votes      <= '0;
         midpoints  <= 1'b0;
+        ordering   <= 1'b0;
         calc_step  <= '0;
     endtask
 
@@ -651,6 +711,7 @@ module elbrx_train (
         block_moves  <= '0;
         block_rises  <= '0;
         second_block <= 1'b0;
+        counting     <= 1'b0;
         peak_symbols <= '0;
         peak_highs   <= '0;
         peak_sum     <= '0;
@@ -722,6 +783,7 @@ module elbrx_train (
             found_code      <= '0;
             probe_code      <= '0;
             midpoints       <= 1'b0;
+            ordering        <= 1'b0;
             slicer_fail     <= '0;
             squelch_fail    <= 1'b0;
             frontend_fail   <= 1'b0;
@@ -743,6 +805,7 @@ module elbrx_train (
             block_moves     <= '0;
             block_rises     <= '0;
             second_block    <= 1'b0;
+            counting        <= 1'b0;
             peak_symbols    <= '0;
             peak_highs      <= '0;
             peak_sum        <= '0;
@@ -759,7 +822,7 @@ module elbrx_train (
             summing <= '0;
             for (int n = 0; n < 8; n++)
                 if (summing[n])
-                    total[16*n +: 16] <= total[16*n +: 16] + 16'($signed(sum_moved[10*(n / 4) +: 10]));
+                    total[16*n +: 16] <= total_next[16*(n / 4) +: 16];
 
             if (word_valid)
                 last_msb <= msb[31];
@@ -836,7 +899,7 @@ module elbrx_train (
                         end
 
                     SQ:
-                        if (squelch_done && !launch) begin
+                        if (search_done && !launch) begin
                             squelch_code <= squelch_failed ? 6'd32 : squelch_result;
                             squelch_fail <= squelch_failed;
                             enter(LINE, 1'b0);
@@ -861,7 +924,7 @@ module elbrx_train (
                         if (sq) begin
                             // the line came alive, so the data pass sets the trim
                             enter(WAIT, 1'b0);
-                        end else if (front_done && !launch) begin
+                        end else if (search_done && !launch) begin
                             front         <= front_failed ? 6'sd0 : 6'($signed({1'b0, front_result}) - 7'sd32);
                             frontend_fail <= front_failed;
                             enter(WAIT, 1'b0);
@@ -995,10 +1058,10 @@ module elbrx_train (
                                     end else if (elapsed >= {5'd0, settle}) begin
                                         // one update slot, a loop's length after the last
                                         for (int p = 0; p < 2; p++)
-                                            if (level_rises[4*p + 3] || level_falls[4*p + 3]) begin
+                                            if (visit_rises[p] || visit_falls[p]) begin
                                                 estimate[10*(4*p + 3) +: 10] <= visit_moved[10*p +: 10];
                                                 block_moves[7*p +: 7] <= block_moves[7*p +: 7] + 7'd1;
-                                                if (level_rises[4*p + 3])
+                                                if (visit_rises[p])
                                                     block_rises[7*p +: 7] <= block_rises[7*p +: 7] + 7'd1;
                                             end
                                         slots   <= slots + 7'd1;
@@ -1030,11 +1093,24 @@ module elbrx_train (
                                                 begin_trial();
                                             end
                                         end
-                                    end else if (elapsed >= {5'd0, settle}) begin
-                                        // the last update has reached the error slicers
-                                        peak_symbols <= peak_symbols + 11'(top_count[4:0]) + 11'(top_count[9:5]);
-                                        peak_highs   <= peak_highs + 11'(top_high[4:0]) + 11'(top_high[9:5]);
-                                        peak_sum     <= peak_sum + word_sum;
+                                    end else begin
+                                        // every word counts once the last update of the
+                                        // convergence has reached the error slicers
+                                        if (counting) begin
+                                            peak_symbols <= peak_symbols + 11'(top_count[4:0]) + 11'(top_count[9:5]);
+                                            peak_highs   <= peak_highs + 11'(top_high[4:0]) + 11'(top_high[9:5]);
+                                            peak_sum     <= peak_sum + word_sum;
+                                        end
+                                        // the estimates go on stepping sign-sign, one slot a
+                                        // loop's length, so that they dither about their levels
+                                        // through the count and its error bits stay near half high
+                                        if (elapsed >= {5'd0, settle}) begin
+                                            counting <= 1'b1;
+                                            elapsed  <= '0;
+                                            for (int p = 0; p < 2; p++)
+                                                if (visit_rises[p] || visit_falls[p])
+                                                    estimate[10*(4*p + 3) +: 10] <= visit_moved[10*p +: 10];
+                                        end
                                     end
                             endcase
                         end
@@ -1099,13 +1175,13 @@ module elbrx_train (
                                 restarts <= restarts + 7'd1;
                             enter(WAIT, 1'b0);
                         end else if (pass_done) begin
-                            // the last update's sum lands one CKW after it
+                            // the last update's sum lands one CKW after it; then each
+                            // pair of neighbouring levels is checked, one a CKW
                             if (summing == '0) begin
-                                if (ordered == 2'b11 && !pinned) begin
-                                    midpoints  <= 1'b1;
-                                    calc_step  <= '0;
+                                if (!ordering) begin
+                                    ordering   <= 1'b1;
                                     calc_index <= '0;
-                                end else begin
+                                end else if (!spaced || (calc_index == 3'd5 && pinned)) begin
                                     // estimates out of order, too close or at the DAC's end:
                                     // the loop has not converged, so flag it and wait for fresh data
                                     order_fail <= 1'b1;
@@ -1113,6 +1189,13 @@ module elbrx_train (
                                     if (restarts != '1)
                                         restarts <= restarts + 7'd1;
                                     enter(WAIT, 1'b0);
+                                end else if (calc_index == 3'd5) begin
+                                    ordering   <= 1'b0;
+                                    midpoints  <= 1'b1;
+                                    calc_step  <= '0;
+                                    calc_index <= '0;
+                                end else begin
+                                    calc_index <= calc_index + 3'd1;
                                 end
                             end
                         end else if (elapsed >= {5'd0, settle}) begin
