@@ -1069,7 +1069,7 @@ The DAC figures come from a curve of 19 codes at 0.1 mV resolution on the slicer
 9.1 Peaking selection
 ---------------------
 
-After the first level pass has set the data thresholds to trained midpoints, the logic tries CTLE peaking codes on data, starting from CONTROL's ``ctle_peak``. For each code it waits 64 CKW, lets each phase's error slicer follow the top level sign-sign, one update each ``settle`` CKW, in blocks of 64 update slots until both phases' moves in a block are between 40% and 60% up (at most two blocks), and then counts, over 1,024 symbols decided at the top level in both phases, the error bit against the sign of the symbol before it. A positive count is a first post-cursor left over, too little peaking, and the walk goes one code up; a negative count goes one code down. The walk stops at the first change of sign, keeping the side with the smaller count, or at the end of the range, so it tries two or three codes. The second level pass then runs at the code kept, with the 32 updates of convergence of the first pass where a second code was tried. A trial whose estimate does not converge, whose count has its error bits outside 40% to 60% high, whose estimate sits at a DAC end code, or a line that goes quiet during the selection, ends it with ``peak_fail`` and CONTROL's code restored, and training waits for data to run the first pass and the selection again; a time-out of 4,095 CKW sets ``peak_timeout`` and does the same. The sampling phase is not moved. Design note 8.18 gives the count and the model's eye at each code at tt, ss, ff and at ss with resistors 15% low and capacitors 10% low.
+After the first level pass has set the data thresholds to trained midpoints, the logic tries CTLE peaking codes on data, starting from CONTROL's ``ctle_peak``. For each code it waits 64 CKW, lets each phase's error slicer follow the top level sign-sign, one update each ``settle`` CKW, in blocks of 64 update slots until both phases' moves in a block are between 40% and 60% up (at most two blocks), and then counts, over 1,024 symbols decided at the top level in both phases, the error bit against the sign of the symbol before it, while the estimates go on stepping so that the count's error bits stay near half high (design note 8.20). A positive count is a first post-cursor left over, too little peaking, and the walk goes one code up; a negative count goes one code down. The walk stops at the first change of sign, keeping the side with the smaller count, or at the end of the range, so it tries two or three codes. The second level pass then runs at the code kept, with the 32 updates of convergence of the first pass where a second code was tried. A trial whose estimate does not converge, whose count has its error bits outside 40% to 60% high, whose estimate sits at a DAC end code, or a line that goes quiet during the selection, ends it with ``peak_fail`` and CONTROL's code restored, and training waits for data to run the first pass and the selection again; a time-out of 4,095 CKW sets ``peak_timeout`` and does the same. The sampling phase is not moved. Design note 8.18 gives the count and the model's eye at each code at tt, ss, ff and at ss with resistors 15% low and capacitors 10% low.
 
 9.2 OOB bridging
 ----------------

@@ -15,7 +15,7 @@
 // one code either side; it runs on lanes 0 and 1, which the slicer searches
 // leave free in the stages of the squelch and front-end trims.
 module elbrx_search #(
-    parameter int LANES = 8,
+    parameter int LANES = 6,
     parameter int SPAN  = 4              // distance of a wide search's flip check from its final index
 ) (
     input  logic               clk,

@@ -528,16 +528,15 @@ module elbrx_train (
     // the table's points, 16 codes apart, so that midpoints and the front-end
     // centre are formed in voltage. The DAC is not linear enough for codes.
     // The input, the lookup and the interpolation are registered in turn, so
-    // curve_out follows curve_in by three CKW, or four where the interpolation
-    // takes a second partial product, and each calculation step waits for it.
+    // curve_out follows curve_in by three CKW and each calculation step waits
+    // for it.
     logic signed [15:0] curve_in;        // code in 1/64 codes
     logic signed [15:0] curve_held;
     logic signed [15:0] curve_out;       // 1/8 mV
     logic signed [13:0] curve_low;
     logic signed [14:0] curve_span;
     logic [9:0]         curve_fraction;
-    logic signed [19:0] curve_part;      // the span times the fraction's high five bits
-    logic [2:0]         curve_age;       // CKW since curve_in last changed
+    logic [1:0]         curve_age;       // CKW since curve_in last changed
     logic               curve_ready;
 
     logic signed [13:0] curve_even [16];   // points 0, 2, .. 30
@@ -550,15 +549,14 @@ module elbrx_train (
         assign curve_next[j] = curve[28*j + 28 +: 14];
     end
 
-    // A pipeline with no reset: it refills from curve_in within four CKW, and
+    // A pipeline with no reset: it refills from curve_in within three CKW, and
     // curve_out is read only once curve_ready says that it has.
     always_ff @(posedge clk) begin
         logic signed [15:0] bounded;
         logic [14:0]        place;
         logic [4:0]         segment;
         logic signed [13:0] low, high;
-        logic [4:0]         half;
-        logic signed [19:0] product;
+        logic signed [25:0] rise;
         begin
             curve_held     <= curve_in;
             bounded        = (curve_held < -16'sd16384) ? -16'sd16384 :
@@ -572,16 +570,8 @@ module elbrx_train (
             curve_low      <= low;
             curve_span     <= 15'(high) - 15'(low);
             curve_fraction <= place[9:0];
-            // the span times five bits of the fraction a CKW: the high five,
-            // then the low five where a level sum's 1/64 codes leave any
-            half           = (curve_age == 3'd3) ? curve_fraction[4:0] : curve_fraction[9:5];
-            product        = 20'(curve_span) * $signed({15'd0, half});
-            if (curve_age == 3'd3) begin
-                curve_out  <= 16'(curve_low) + 16'(((26'(curve_part) <<< 5) + 26'(product)) >>> 10);
-            end else begin
-                curve_part <= product;
-                curve_out  <= 16'(curve_low) + 16'((26'(product) <<< 5) >>> 10);
-            end
+            rise           = 26'(curve_span) * $signed({16'd0, curve_fraction});
+            curve_out      <= 16'(curve_low) + 16'(rise >>> 10);
         end
     end
 
@@ -645,7 +635,7 @@ module elbrx_train (
     logic calculating;
     assign calculating = (state == FE_DATA && quantile == CENTRE) ||
                          ((state == ADAPT_1 || state == ADAPT_2) && midpoints);
-    assign curve_ready = (curve_age == 3'd3 && curve_fraction[4:0] == '0) || curve_age == 3'd4;
+    assign curve_ready = curve_age == 2'd3;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
@@ -653,7 +643,7 @@ module elbrx_train (
         else if (!calculating || curve_ready)
             curve_age <= '0;
         else
-            curve_age <= curve_age + 3'd1;
+            curve_age <= curve_age + 2'd1;
     end
 
     // ---- sequencer ---------------------------------------------------------

@@ -86,11 +86,11 @@ The logic's ports are listed below. The deserialiser outputs carry symbol k of p
 
 ### 3.2 Training
 
-After reset the logic calibrates the slicers with `cal_slc` set (low, mid and error slicers of both phases together with the high slicers parked at +255, then the high slicers with the low ones parked at −256), the squelch comparator with `cal_sq` set and the reference at 0, and on an idle line the front end with `cal_fe` set. Each search is a successive approximation in its own code's encoding with a majority of 64 decisions a step, and ends with a flip check 4 codes either side for slicers and one step either side for the trims. A search that rails or sees no flip sets its fail bit and restores the default code. Every slicer keeps its calibrated zero code, and every later threshold is that zero code plus a relative code.
+After reset the logic calibrates the slicers with `cal_slc` set (low, mid and error slicers of both phases together with the high slicers parked at +255, then the high slicers with the low ones parked at −256), the squelch comparator with `cal_sq` set and the reference at 0, and on an idle line the front end with `cal_fe` set. Each search is a successive approximation in its own code's encoding with a majority of 64 decisions a step, and ends with a flip check 4 codes either side for slicers and one step either side for the trims. The searches of a stage run in lockstep on one controller, each with its own votes, trial, result and fail bit, on six lanes that the stages share (design note 11.6). A search that rails or sees no flip sets its fail bit and restores the default code. Every slicer keeps its calibrated zero code, and every later threshold is that zero code plus a relative code.
 
 Once `sq_active` has held for 1 µs, the error slicers find the 5/8 and 3/8 points of the signal's distribution, which land on the inner levels, and `fe_trim` is stepped until their centre lies within half a trim step, or until a one-code move would undo the one before, which puts the centre between two codes. The data thresholds are then preset to 0 and ±`thr_default`, and two passes of sign-sign level estimation follow, each level updated at most once every 4 CKW and averaged over its last 64 updates. After each pass the thresholds go to the midpoints of adjacent estimates, formed in voltage through a 33-point curve of threshold against code held in the registers, but only while the estimates are ordered with at least half the nominal spacing and none sits within one code of the error slicer's end codes. A stage that fails or times out sets its status bit, restores the default codes and waits for data again.
 
-Between the two passes the logic chooses the CTLE peaking code on data. From CONTROL's code it tries one code at a time: 64 CKW to settle, the top-level estimates of both phases converged sign-sign (a block of 64 updates with 40% to 60% of them up, at most two blocks), then a count over 1,024 top-level symbols of the error bit against the sign of the symbol before. A positive count is a first post-cursor left over and moves one code up, a negative one moves down, and the walk keeps the side of the first change of sign with the smaller count, or the end of the range. The second pass runs at the code kept. A quiet line, a trial that does not converge, a count with its error bits outside 40% to 60% high or an estimate at a DAC end code ends the selection with `peak_fail` and CONTROL's code, and training waits for data to run the first pass and the selection again. The sampling phase does not move. `peak_fixed` in CONTROL turns the selection off (datasheet section 9.1, design notes 8.17 and 8.18).
+Between the two passes the logic chooses the CTLE peaking code on data. From CONTROL's code it tries one code at a time: 64 CKW to settle, the top-level estimates of both phases converged sign-sign (a block of 64 updates with 40% to 60% of them up, at most two blocks), then a count over 1,024 top-level symbols of the error bit against the sign of the symbol before, while the estimates go on stepping (design note 8.20). A positive count is a first post-cursor left over and moves one code up, a negative one moves down, and the walk keeps the side of the first change of sign with the smaller count, or the end of the range. The second pass runs at the code kept. A quiet line, a trial that does not converge, a count with its error bits outside 40% to 60% high or an estimate at a DAC end code ends the selection with `peak_fail` and CONTROL's code, and training waits for data to run the first pass and the selection again. The sampling phase does not move. `peak_fixed` in CONTROL turns the selection off (datasheet section 9.1, design notes 8.17 and 8.18).
 
 ### 3.3 OOB qualifier
 
