@@ -179,7 +179,7 @@ The plan was read against the specification by reviewers who had no part in it, 
      - Counting 8 of each phase's 16 symbols a CKW, to save cells, lengthens every majority of 64 decisions, so training takes 14.4 to 15.0 µs and about 20.2 µs with the peaking selection.
      - high
      - Calibration and level estimation keep counting all 16 symbols of each phase every CKW. Counters of stages that never run together are shared, and a complemented bit's count is 16 less the bit's.
-     - Not built yet (the training time row at every corner on the model bench, with the training time recorded for each size change).
+     - The shared counters of ``rtl/elbrx_train.sv`` (three a phase, each over all 16 of the phase's symbols every CKW, fed by the stage, with a complemented bit counted as 16 less the bit); the training time row at every corner on the model bench of the CI run named in README section 6; the training time at tt of each size change alone in design note 11.6.
    * - DR28
      - A layout fault that stops the flow at a constraint check is a crash, which signoff counts as no catch, and the derate slip already planted reruns the whole flow.
      - high
@@ -189,7 +189,7 @@ The plan was read against the specification by reviewers who had no part in it, 
      - A search controller shared by the searches that keeps only each trial and result runs the majorities one at a time, so the six searches of the first slicer stage would take 702 CKW instead of 117.
      - medium
      - Searches in lockstep share their state, probe and step timing, and each keeps its votes, its count at the lower flip code, its trial, result and fail bit.
-     - Not built yet (the training time row at every corner and every calibration case of the logic bench, on the smaller logic).
+     - ``rtl/elbrx_search.sv``: one controller holds the state, probe and step timing, and each of six lanes its votes, its count at the lower flip code, its trial, result and fail bit; the training time row at every corner and every calibration case of the logic bench in the CI run named in README section 6; design note 11.6.
    * - DR30
      - The amended CPU table added to 207 against the hold of 200, and the flow script defaulted to four threads, where its CPU time is higher than on two.
      - medium

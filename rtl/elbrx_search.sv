@@ -93,18 +93,13 @@ module elbrx_search #(
                 endcase
         end
 
-        // votes at the code below the flip, written in LOWER before UPPER
-        // reads them, so with no reset
-        always_ff @(posedge clk)
-            if (!start && step && active[k] && !out && state == LOWER)
-                lower <= votes;
-
         // The flip is confirmed SPAN indices either side of the final one. Next
         // to the flip a majority of noisy decisions is a coin toss, so the
         // slicers, whose noise spans several codes, check four codes out.
         always_ff @(posedge clk or negedge rst_n) begin
             if (!rst_n) begin
                 found  <= '0;
+                lower  <= '0;
                 held   <= '0;
                 failed <= 1'b0;
                 out    <= 1'b0;
@@ -124,6 +119,7 @@ module elbrx_search #(
                         end
                     end
                     LOWER: begin
+                        lower <= votes;
                         if (found == top) begin
                             held   <= found;
                             failed <= 1'b1;

@@ -246,14 +246,12 @@ module elbrx_train (
     //   tally_c  err; the top level's symbols whose error bit agrees with the
     //            sign of the symbol before them, in the selection
     // A count of a complemented bit is 16 less the count of the bit.
-    logic        by_level;                // level passes and the selection
+    logic        by_level;                // level passes and the selection, set with the stage
     logic [31:0] at_level;                // symbols decided at the visited level
     logic [31:0] agree;                   // error bit equal to the sign of the symbol before
     logic        last_msb;                // msb of the last symbol of the word before
     logic [1:0]  visit;                   // level that the error slicers visit
     logic [9:0]  tally_a, tally_b, tally_c;
-
-    assign by_level = state == ADAPT_1 || state == ADAPT_2 || state == PEAK;
 
     for (genvar p = 0; p < 2; p++) begin : tallies
         // Symbol j of phase 0 follows symbol j - 1 of phase 180, and symbol j
@@ -549,15 +547,19 @@ module elbrx_train (
         assign curve_next[j] = curve[28*j + 28 +: 14];
     end
 
-    // A pipeline with no reset: it refills from curve_in within three CKW, and
-    // curve_out is read only once curve_ready says that it has.
-    always_ff @(posedge clk) begin
+    always_ff @(posedge clk or negedge rst_n) begin
         logic signed [15:0] bounded;
         logic [14:0]        place;
         logic [4:0]         segment;
         logic signed [13:0] low, high;
         logic signed [25:0] rise;
-        begin
+        if (!rst_n) begin
+            curve_held     <= '0;
+            curve_low      <= '0;
+            curve_span     <= '0;
+            curve_fraction <= '0;
+            curve_out      <= '0;
+        end else begin
             curve_held     <= curve_in;
             bounded        = (curve_held < -16'sd16384) ? -16'sd16384 :
                              (curve_held > 16'sd16383) ? 16'sd16383 : curve_held;
@@ -674,6 +676,7 @@ module elbrx_train (
         if (next == WAIT)
             kept <= 1'b0;
         state      <= next;
+        by_level   <= next == ADAPT_1 || next == ADAPT_2 || next == PEAK;
         stage_time <= '0;
         launch     <= searches;
         elapsed    <= '0;
@@ -741,6 +744,7 @@ module elbrx_train (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state           <= START;
+            by_level        <= 1'b0;
             quantile        <= Q_LOW;
             launch          <= 1'b0;
             elapsed         <= '0;
