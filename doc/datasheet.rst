@@ -609,7 +609,7 @@ The logic chooses the CTLE peaking code during training, on data, after the firs
 6 Performance
 =============
 
-The table below gives every row of the specification with its limit, at tt, ss and ff with the wire loads as stated (1x) and with every wire load doubled (2x). The 1x figures come from the CI run of ``signoff run signoff/elbrx.toml`` on a fresh clone of commit 7a0b0af (README section 2), with the peaking selection, which kept code 3 at ss and code 2 at tt and ff for every part, and the 2x figures from ``make margins`` on commit dbc5c2d (margins section 3), before the peaking selection and at code 2 at every corner, unless a cell names another run. The 2x training times and thresholds are therefore those of a logic without the selection. The source column says whether the schematic or the model made the figure, and which bench. The lane runs mismatch seed 1 (20 mV sigma on every input pair) on the codes that the logic found on the model for that part. "not given" marks a figure that the margins report does not give.
+The table below gives every row of the specification with its limit, at tt, ss and ff with the wire loads as stated (1x) and with every wire load doubled (2x). The 1x figures come from the CI run of ``signoff run signoff/elbrx.toml`` on a fresh clone of commit 7cfa2d2 (README section 2), with the peaking selection, which kept code 3 at ss and code 2 at tt and ff for every part, and the 2x figures from ``make margins`` on commit dbc5c2d (margins section 3), before the peaking selection and at code 2 at every corner, unless a cell names another run. The 2x training times and thresholds are therefore those of a logic without the selection. The source column says whether the schematic or the model made the figure, and which bench. The lane runs mismatch seed 1 (20 mV sigma on every input pair) on the codes that the logic found on the model for that part. "not given" marks a figure that the margins report does not give.
 
 .. list-table::
    :header-rows: 1
@@ -707,7 +707,7 @@ The table below gives every row of the specification with its limit, at tt, ss a
      - schematic, ``squelch``
    * - thresholds from their level midpoints after training, worst of 4 parts, mV
      - ≤ 6
-     - 1.62
+     - 2.41
      - 4.49
      - 3.52
      - 2.759
@@ -886,7 +886,7 @@ The routed logic's vectorless power is given in section 8.
 8 Routed logic
 ==============
 
-The logic is placed and routed by the kit's stock OpenROAD flow (ORFS, platform asap7) through one short script, ``flow/run.sh``, and each of the slow and fast corners is then timed alone on the extracted parasitics with a 5% derate on every cell and net delay. CKW is a clock generated from CK2G whose source latency is the divider's delay at the logic's pins, and the deserialiser outputs carry input delays from CK2G, both from the transistor clock deck ``bench/logic_clocks.sp`` at ss and ff (design review R4, README section 3.5). The slow corner is the platform's SS library at 0.63 V and 100 °C and the fast corner its FF library at 0.77 V and 25 °C, the only points at which the kit's libraries exist. Their supplies lie beyond the slice's 0.665 and 0.735 V, and their temperatures inside its 0 to 105 °C. The flow runs in CI as the ``flow`` bench of ``signoff run``, on two threads, with one site of padding around every cell and M2 and M3 held back in global routing (design note 11.4). Before placing anything it checks the constraints that the flow holds after the floorplan, and it places nothing when a register is unclocked, an endpoint unconstrained or an input other than ``rst_n`` without its delay. The figures of the run named below are given. Power is the vectorless estimate of the timing session, with the default switching activity, so it is an estimate. Synthesis to generic cells gives 25,020 cells with no latch and no unknown module (``make synth``, README section 3.4), which is not a routed figure.
+The logic is placed and routed by the kit's stock OpenROAD flow (ORFS, platform asap7) through one short script, ``flow/run.sh``, and each of the slow and fast corners is then timed alone on the extracted parasitics with a 5% derate on every cell and net delay. CKW is a clock generated from CK2G whose source latency is the divider's delay at the logic's pins, and the deserialiser outputs carry input delays from CK2G, both from the transistor clock deck ``bench/logic_clocks.sp`` at ss and ff (design review R4, README section 3.5). The slow corner is the platform's SS library at 0.63 V and 100 °C and the fast corner its FF library at 0.77 V and 25 °C, the only points at which the kit's libraries exist. Their supplies lie beyond the slice's 0.665 and 0.735 V, and their temperatures inside its 0 to 105 °C. The flow runs in CI as the ``flow`` bench of ``signoff run``, on two threads, with one site of padding around every cell and M2 and M3 held back in global routing (design note 11.4). Before placing anything it checks the constraints that the flow holds after the floorplan, and it places nothing when a register is unclocked, an endpoint unconstrained or an input other than ``rst_n`` without its delay. The figures of the run named below are given. Power is the vectorless estimate of the timing session, with the default switching activity, so it is an estimate. Synthesis to generic cells gives 20,083 cells with no latch and no unknown module (``make synth``, README section 3.4; 25,020 before the smaller logic of design note 11.6), which is not a routed figure.
 
 .. list-table::
    :header-rows: 1
@@ -897,31 +897,31 @@ The logic is placed and routed by the kit's stock OpenROAD flow (ORFS, platform 
      - value
    * - run
      -
-     - the ``flow`` bench of the CI run on commit 7a0b0af, on two threads, the logic with the peaking selection and OOB bridging (README section 6); ``doc/results/flow.txt`` holds the run on commit 812bc45 before them
+     - the ``flow`` bench of the CI run on commit 7cfa2d2, on two threads, the smaller logic of design note 11.6 (README section 6); the figures in brackets are those of the CI run on commit 7a0b0af before it, and ``doc/results/flow.txt`` holds the run on commit 812bc45 before the peaking selection
    * - constraints after the floorplan
      - 0 each
      - 0 unclocked registers, 0 unconstrained endpoints, 0 inputs other than ``rst_n`` without an input delay
    * - core area, µm²
      -
-     - 3,105 of standard cells at 49% utilisation (2,896 on commit 812bc45)
+     - 2,725 of standard cells at 49% utilisation (3,105)
    * - standard cells
      -
-     - 21,857 instances after synthesis, among them 2,289 flops with an asynchronous reset and 192 without, beside 2,292 tie cells that the floorplan adds (the flow's synthesis and floorplan logs)
+     - 19,397 instances after synthesis, among them 2,058 flops with an asynchronous reset and 192 without, beside 2,061 tie cells that the floorplan adds (the flow's synthesis and floorplan logs; 21,857, 2,289 and 2,292)
    * - power, mW
      -
-     - 10.6 at the slow corner, 18.3 at the fast corner (vectorless estimate)
+     - 10.5 at the slow corner, 19.8 at the fast corner (vectorless estimate; 10.6 and 18.3)
    * - worst setup slack, slow corner, ps
      - ≥ 0
-     - 92.73
+     - 102.83 (92.73)
    * - worst hold slack, slow corner, ps
      - ≥ 0
-     - 44.36
+     - 51.29 (44.36)
    * - worst setup slack, fast corner, ps
      - ≥ 0
-     - 154.51
+     - 165.67 (154.51)
    * - worst hold slack, fast corner, ps
      - ≥ 0
-     - 14.53
+     - 21.96 (14.53)
    * - derate
      - 5%
      - 5.00%
@@ -930,9 +930,9 @@ The logic is placed and routed by the kit's stock OpenROAD flow (ORFS, platform 
      - 0, with no antenna, slew, capacitance or fanout violation
    * - CPU time
      - 45 CPU minutes (plan)
-     - 3,656 CPU s (61 minutes) on two threads, 2,596 of them in the detailed router (3,248 CPU s on commit 812bc45)
+     - 3,786 CPU s (63 minutes) on two threads, 2,781 of them in the detailed router (3,656 and 2,596); run side by side on this machine, 3,622 CPU s against 3,974 for the logic before it, and 3,316 alone (design note 11.6)
 
-The logic's vectorless power, with the tool's default switching activity, is above the 5.884 mW of the whole analog receiver at tt (section 7). It is an estimate with no simulated activity. A smaller logic is not built yet (design review DR31, section 10).
+The logic's vectorless power, with the tool's default switching activity, is above the 5.884 mW of the whole analog receiver at tt (section 7). It is an estimate with no simulated activity. The smaller logic of design note 11.6 still takes the flow above the plan's 45 CPU minutes (design review DR31, section 10).
 
 9 Further figures
 =================
@@ -1088,7 +1088,7 @@ The items below are not met or not built, as ``signoff/pending`` lists them.
    * - item
      - state and best figure
    * - size of the logic
-     - The flow took 61 CPU minutes on two threads on the logic with the peaking selection in CI (3,656 CPU s, commit 7a0b0af; 54 before it, design note 11.4), against the 45 that the plan holds it to, and its vectorless power is above the analog receiver's. A smaller logic that keeps the training time is not built (design review DR27, DR29 and DR31).
+     - The smaller logic (20,083 generic cells against 25,020, training within 16.61 µs at every corner) takes the flow 63 CPU minutes on two threads in CI (3,786 CPU s, commit 7cfa2d2), 55 alone on the machine (3,316 CPU s), against the 45 that the plan holds it to; run side by side, it took 9% less than the logic before it. Five attempts are recorded in design note 11.6. Its vectorless power is above the analog receiver's (design review DR31).
    * - front-end compression
      - The front end, pins to slicer inputs, compresses by 2.71% at tt, 10.83% at ss and 2.95% at ff at 250 mV of output (``bench/frontend_ac.py``, schematic), against the 5% of the level budget. Three designs were tried, and the 5% at ss is out of reach at 0.665 V by the analysis of design note 3.2.
    * - decks at the passive crossings

@@ -563,19 +563,19 @@ The model's parameters come from block simulations that each bench makes at its 
 
    The kept logic synthesises to 20,083 generic cells against 25,020 (``make synth``; each module alone with ``make synth-modules``: ``elbrx_train`` 14,683 with its searches, ``elbrx_search`` 2,618 for its six lanes, the others as in note 11.5). Parts 1 to 4 trained in at most 16.61 µs at tt, ss and ff and 15.97 µs at the crossing of note 10.4, against 16.58 and 15.94 µs before, with the same codes kept, and their worst thresholds were 2.41, 4.49, 3.52 and 3.47 mV off; all 46 cases of the logic bench passed. The counters count every symbol of each phase every CKW, so no majority took longer; the 30 ns more comes from the spacing check and the count of note 8.20.
 
-   In the flow's own synthesis the logic is 19,694 instances against 21,857 (flat, 1,938 flops with an asynchronous reset against 2,289, so 1,941 tie cells against 2,292), or 20,896 against 24,177 with each module synthesised on its own (``SYNTH_HIERARCHICAL``: ``elbrx_train`` 11,970 against 13,254, its searches 2,410 against 4,013 for ten, ``elbrx_regs`` 4,005 against 4,393, ``elbrx_prbs`` 1,259, ``elbrx_oob`` 569, ``elbrx_deser`` 605). The generic count falls further than the flow's, because the flow maps a counter's adders onto its full and half adders and a flop with an enable onto a flop, an inverter and a multiplexer, so about a third of the flow's instances stand with the flops, which no measure removed.
+   In the flow's own synthesis the kept logic is 19,397 instances against 21,857 (flat, 2,058 flops with an asynchronous reset against 2,289, so 2,061 tie cells against 2,292), or 20,896 against 24,177 with each module synthesised on its own (``SYNTH_HIERARCHICAL``: ``elbrx_train`` 11,970 against 13,254, its searches 2,410 against 4,013 for ten, ``elbrx_regs`` 4,005 against 4,393, ``elbrx_prbs`` 1,259, ``elbrx_oob`` 569, ``elbrx_deser`` 605). The generic count falls further than the flow's, because the flow maps a counter's adders onto its full and half adders, and a flop with an enable onto a flop, an inverter on its inverted output and a multiplexer, beside its tie cell: the register block's 701 flops came with 709 inverters and 638 AO21 cells (the hierarchical synthesis above), so the logic's 2,250 flops stand for about 9,000 of the flow's instances, and no measure removed many of them.
 
    Attempts to bring the flow within 45 CPU minutes, each a whole run of ``bench/flow.py`` on a copy of the tree, on two threads, on this machine with the other runs named beside it:
 
    1. Measures 1 and 3 to 7 with note 8.20, with two other flows and the training runs of the table beside it: 4,109 CPU s in all (synthesis 59, floorplan 54, placement 246, clock tree 200, global route 377, detailed route 2,869, fill 5, finish 133). The router's passes left 3,761, 337, 148, 1 and 0 violations, its first two taking 970 and 1,217 CPU s. No violation, but setup slack at the slow corner was −73.39 ps, on the path from ``curve_age`` through the choice of the fraction's half, the product and two adders to ``curve_out``: measure 7 was dropped.
    2. As 1 with measure 8, beside two other flows: the detailed router took 2,735 CPU s (passes down to 3,876, 350, 138, 1 and 0 violations); the run was stopped after it, before fill, as it held measure 7.
    3. As 2 with M2 and M3 held back by 0.8 and 0.6 in global routing (attempt 5 of note 11.4), beside two other flows: the detailed router took 2,447 CPU s (3,867, 229, 82 and 0 violations); stopped after it as well.
-   4. Measures 1 to 6 and 8 with note 8.20, and the same with M2 and M3 held back by 0.8 and 0.6, run side by side with the logic of commit 933e354, the three started within 9 minutes of one another with nothing else running:
+   4. Measures 1 to 6 and 8 with note 8.20, and the same with M2 and M3 held back by 0.8 and 0.6, run side by side with the logic of commit 933e354, the three started within 9 minutes of one another, with the end of attempts 2 and 3 and short runs of the logic bench, the training runs and the flow's synthesis beside them for part of their length:
 
-      ============== ========== ========== ============ ====================
+      ============== ========== ========== ============
       stage, CPU s   933e354    measures   and M2, M3
                                            0.8 and 0.6
-      ============== ========== ========== ============ ====================
+      ============== ========== ========== ============
       synthesis      81         68         70
       floorplan      58         54         53
       placement      285        251        249
@@ -585,10 +585,12 @@ The model's parameters come from block simulations that each bench makes at its 
       fill           5          4          6
       finish         137        104        108
       whole bench    3,974      3,622      3,513
-      ============== ========== ========== ============ ====================
+      ============== ========== ========== ============
 
-      The router's first pass took 1,057, 943 and 875 CPU s and left 4,393, 4,133 and 3,572 violations. All three routed with no violation; the logic of 933e354 gave the figures of its CI run (92.73 and 44.36 ps at the slow corner, 154.51 and 14.53 ps at the fast one, 3,105 µm²), and the smaller logic 2,757 µm² with setup slack of 34.46 ps at the slow corner on the stock setting and 19.68 ps with M2 and M3 held back. The worst path ran from the stage register through the choice of the counters' inputs to the selection's count; the choice is now a register set with the stage. The smaller logic also had no-reset registers (measure 8) mapped to four-drive flops, and its vectorless power was 13.0 and 25.1 mW against 10.6 and 18.3; measure 8 was dropped.
+      The router's first pass took 1,057, 943 and 875 CPU s and left 4,393, 4,133 and 3,572 violations. All three routed with no violation; the logic of 933e354 gave the figures of its CI run (92.73 and 44.36 ps at the slow corner, 154.51 and 14.53 ps at the fast one, 3,105 µm²), and the smaller logic 2,757 µm² with setup slack of 34.46 ps at the slow corner on the stock setting and 19.68 ps with M2 and M3 held back. The worst path ran from the stage register through the choice of the counters' inputs to the selection's count; the choice is now a register set with the stage. The smaller logic's no-reset registers (measure 8) were mapped to four-drive flops, and its vectorless power was 13.0 and 25.1 mW against 10.6 and 18.3; measure 8 was dropped. With it dropped and the feed registered (attempt 5) the power was 10.5 and 19.8 mW; which of the two changes moved it was not isolated.
 
    5. The kept logic, measures 1 to 6 with note 8.20 and the counters' feed registered with the stage, alone on the machine (commit 1f0de2c's logic): 3,316 CPU s in all (synthesis 58, floorplan with the constraint check 48, placement 193, clock tree 134, global route 154, detailed route 2,459, fill 4, finish 120). The flow's synthesis gave 19,397 instances with 2,058 flops with an asynchronous reset and 192 without, and the floorplan 2,061 tie cells. The router's passes took 886, 1,002 and 388 CPU s and left 3,979, 330, 144, 5 and 0 violations. No violation; setup and hold slack 102.83 and 51.29 ps at the slow corner and 165.67 and 21.96 ps at the fast one, the worst path at the slow corner now from ``calc_index`` to a data slicer's code; 2,725 µm² at 49% utilisation; 10.5 and 19.8 mW vectorless.
 
-   So the measures cut the flow by about 9% (attempt 4, side by side) where 45 CPU minutes needs 26 to 32% (from 3,656 CPU s in CI, or from 3,974 in attempt 4), and the flow stays above its 45 CPU minutes. The detailed router's first two passes still take about 2,000 CPU s, and the flow's instances fall with the flops, which stand at the thresholds, estimates, level sums, curve and settings that the design keeps; the flow stays in CI, where ``.ci/run`` keeps within its 200 CPU minutes (README section 6), and the miss stays in ``signoff/pending`` as DR31 with its figure. Not tried: storing the curve with fewer points, fewer bits in the level sums, or a time-shared count of the two phases, each of which changes the training or a register; clock gating of the register block's words, as the platform's flow does not use its gating cells.
+   In the CI run on commit 7cfa2d2, which holds the logic of attempt 5 (``.ci/run`` on a fresh clone with an empty HOME, all eight cores, README section 6), the flow bench took 3,786 CPU s: synthesis 60, floorplan with the constraint check 47, placement 248, clock tree 166, global route 186, detailed route 2,781, fill 5, finish 127, with the routed figures of attempt 5. That is more than the 3,656 CPU s of the CI run on commit 7a0b0af, with the larger logic: the CI figure moves with the benches that run beside the flow, which is why attempt 4 ran the two logics side by side. The layout fault was caught there by ``flow_unclocked`` with 2,058 unclocked registers, in 228 CPU s. ``.ci/run`` printed 149.4 CPU minutes, within its 200.
+
+   So the measures cut the flow by about 9% (attempt 4, side by side) where 45 CPU minutes needs 26 to 32% (from 3,656 CPU s in CI, or from 3,974 in attempt 4), and the flow stays above its 45 CPU minutes. The detailed router's first two passes still take about 1,900 CPU s alone on the machine, and the flops that remain hold the thresholds, estimates, level sums, curve and settings that the design keeps; the flow stays in CI, where ``.ci/run`` keeps within its 200 CPU minutes (README section 6), and the miss stays in ``signoff/pending`` as DR31 with its figure. Not tried: storing the curve with fewer points, fewer bits in the level sums, or a time-shared count of the two phases, each of which changes the training or a register; clock gating of the register block's words, as the platform's flow does not use its gating cells.

@@ -199,7 +199,7 @@ The plan was read against the specification by reviewers who had no part in it, 
      - The target of 12,000 cells counted on sharing the curve interpolation, already one pipeline, and on counting fewer symbols, which DR27 rules out, so ``elbrx_train`` would still hold about 13,500 cells.
      - medium
      - The logic is sized by the flow's measured CPU, not by a cell count, and each measure is synthesised on its own with its cells and training time recorded.
-     - Not built yet (the flow bench's CPU line in CI and the cells by module of each measure in a design note).
+     - Design note 11.6 gives each measure's cells by module and training time at tt and the flow's CPU by stage before and after, and the flow bench prints its CPU by stage in CI (README section 6). The flow stays above its 45 CPU minutes after the attempts of that note, so the finding stays open in ``signoff/pending`` with its figure.
    * - DR32
      - The datasheet broke out no block's power, so the power budget was never checked block by block, and the routed logic's vectorless power exceeds the receiver's at tt without comment.
      - medium

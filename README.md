@@ -21,7 +21,7 @@ The logic (`rtl/`, top `elbrx_logic`) is synthesisable SystemVerilog. The symbol
 
 ## 2 Results
 
-The table below lists each row of the specification with its figure at every corner where it is judged, on the schematic netlists with junction areas on every device. The figures come from the CI run of `signoff run signoff/elbrx.toml` on a fresh clone of commit 7a0b0af with an empty HOME (section 6), the routed logic's included, and each says whether the schematic, the model or the routed layout made it. The lane runs the part of mismatch seed 1 (an offset of 20 mV sigma on every input pair) on the codes that the logic found on the model for that part.
+The table below lists each row of the specification with its figure at every corner where it is judged, on the schematic netlists with junction areas on every device. The figures come from the CI run of `signoff run signoff/elbrx.toml` on a fresh clone of commit 7cfa2d2 with an empty HOME (section 6), the routed logic's included, and each says whether the schematic, the model or the routed layout made it. The lane runs the part of mismatch seed 1 (an offset of 20 mV sigma on every input pair) on the codes that the logic found on the model for that part.
 
 | specification row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
@@ -34,7 +34,7 @@ The table below lists each row of the specification with its figure at every cor
 | squelch flags at 50 mVppd and idle | 0 | 0 | 0 | 0 | schematic, `squelch` |
 | squelch on delay, worst | ≤ 8 ns | 2.45 | 2.48 | 2.43 | schematic, `squelch` |
 | squelch off delay, worst | ≤ 8 ns | 3.44 | 3.97 | 2.93 | schematic, `squelch` |
-| thresholds from their level midpoints after training, worst of 4 parts | ≤ 6 mV | 1.62 | 4.49 | 3.52 | model with the logic, `model` |
+| thresholds from their level midpoints after training, worst of 4 parts | ≤ 6 mV | 2.41 | 4.49 | 3.52 | model with the logic, `model` |
 | training time, worst of 4 parts, with the peaking selection | ≤ 20 µs | 16.6 | 16.6 | 16.6 | model with the logic, `model` |
 | OOB sequences misclassified, of 8 (both classes, both modes) | 0 | 0 | 0 | 0 | model with the logic, `model` |
 | receiver power | ≤ 19 mW at tt | 5.88 | 4.73 | 7.56 | schematic, `lane` |
@@ -44,8 +44,8 @@ The table below lists each row of the specification with its figure at every cor
 | unknown outputs after reset | 0 | 0 | | | RTL in Icarus, `logic` |
 | routed logic: routing and design-rule violations | 0 | 0 | | | routed layout, `flow` (section 3.5) |
 | routed logic: on-chip variation derate | ≥ 5% | 5.00 | | | routed layout, `flow` |
-| routed logic: worst setup and hold slack, slow corner | ≥ 0 ps | 92.73, 44.36 | | | routed layout, `flow` |
-| routed logic: worst setup and hold slack, fast corner | ≥ 0 ps | 154.51, 14.53 | | | routed layout, `flow` |
+| routed logic: worst setup and hold slack, slow corner | ≥ 0 ps | 102.83, 51.29 | | | routed layout, `flow` |
+| routed logic: worst setup and hold slack, fast corner | ≥ 0 ps | 165.67, 21.96 | | | routed layout, `flow` |
 | logic constraints after the floorplan: unclocked registers, unconstrained endpoints, inputs without an input delay other than `rst_n` | 0 each | 0, 0, 0 | | | constraints as the flow holds them, `flow` |
 | stretch: estimated bit error rate, −log10 | ≥ 12 | 23.0 | 4.6 | 29.0 | model estimate, `model`, at the code kept |
 | stretch: eye width with doubled wire loads | ≥ 0.25 UI at ss | | 0.360 | | schematic, `lane` |
@@ -56,7 +56,7 @@ The lane checks 127 PAM4 symbols (254 bits) of PRBS7 in one transistor run at ea
 
 The design goals for the slice, which are not rows of the specification, stand as follows: the smallest eye at ss is 57.3 mVppd and 0.392 UI at the code kept (3) against 60 mVppd and 0.35 UI, so the height goal is missed by 2.7 mV and the width goal is met (58.0 mVppd and 0.400 UI at code 2 before the peaking selection), and energy at tt is 0.184 pJ/bit against 0.2 pJ/bit.
 
-The eyes at the slicer inputs are drawn in `doc/img/eye_tt.png`, `eye_ss.png` and `eye_ff.png` (the lane runs of the CI run on commit 7a0b0af, at the codes kept, 2, 3 and 2, schematic, 127 symbols, made by `bench/plot_eye.py CORNER FOLDER`), and the channel's loss in `doc/img/channel_loss.png` (channel model and its fit, made by `bench/make_channel.py`). `doc/img/bathtub_corners.png` is the model's estimated error rate against sampling phase at tt, ss and ff, with the noise and jitter of section 4 (model estimate at peaking code 2, `make plot-bathtub` on commit ac27062, before the peaking selection; its values at each eye centre equal the `ber_estimate` figures of that time, which are those above at tt and ff, while at ss the code kept is now 3 and the estimate 1e-4.6 against 1e-6.4 at code 2), and `doc/img/training_tt.png` the thresholds and level estimates of the nominal part against time as the logic trains it on the model at tt (model with the logic, `make plot-training` on the logic of commit 7a0b0af, 16.04 µs; stage 11 is the peaking selection, which tries codes 2 and 1 and keeps 2, and the top level's estimate follows code 1 down and back).
+The eyes at the slicer inputs are drawn in `doc/img/eye_tt.png`, `eye_ss.png` and `eye_ff.png` (the lane runs of the CI run on commit 7a0b0af, at the codes kept, 2, 3 and 2, schematic, 127 symbols, made by `bench/plot_eye.py CORNER FOLDER`), and the channel's loss in `doc/img/channel_loss.png` (channel model and its fit, made by `bench/make_channel.py`). `doc/img/bathtub_corners.png` is the model's estimated error rate against sampling phase at tt, ss and ff, with the noise and jitter of section 4 (model estimate at peaking code 2, `make plot-bathtub` on commit ac27062, before the peaking selection; its values at each eye centre equal the `ber_estimate` figures of that time, which are those above at tt and ff, while at ss the code kept is now 3 and the estimate 1e-4.6 against 1e-6.4 at code 2), and `doc/img/training_tt.png` the thresholds and level estimates of the nominal part against time as the logic trains it on the model at tt (model with the logic, `make plot-training` on the logic of commit 1f0de2c, which commit 7cfa2d2 holds, 16.07 µs; stage 11 is the peaking selection, which tries codes 2 and 1 and keeps 2, and the top level's estimate follows code 1 down and back).
 
 The datasheet (`doc/datasheet.rst`) gathers ports, registers, operating conditions and every figure, and the link budget (`doc/link_budget.rst`) follows a level step from the far end to the slicers with noise, jitter, offset and threshold error as lines of their own.
 
@@ -130,7 +130,7 @@ The reset values of THRESHOLD, TIMING and CURVE suit a typical part, and the fir
 
 After the floorplan the flow bench reads back the constraints that the flow holds (`flow/constraints.tcl`, with both libraries loaded) and prints the unclocked registers, the unconstrained endpoints and the inputs other than `rst_n` without an input delay, each held to zero by a row of the project's configuration, with the derate and each clock's period and latencies as written back. When any of the three is above zero, the flow places nothing and the bench ends with exit status 0 after printing what it has, so the routed rows then fail for want of a figure. On complete constraints the flow goes on to the routed layout and the bench prints `violations` (the detailed router's and antenna violations, and slew, capacitance and fanout violations at both corners), `derate_pct` (the smallest derate that the timing sessions wrote back), the worst setup and hold slack at each corner and the CPU seconds of each stage. ORFS runs on two threads with sleeping waits (`OMP_WAIT_POLICY=PASSIVE`), where its CPU time is lowest, and its results do not move between runs at that thread count.
 
-The flow bench is a bench of `signoff run` and runs in CI. Placement pads every cell by one site on each side, and global routing holds back more of M2 and M3 than the platform does (`flow/fastroute.tcl`), which cut the flow's CPU time by about a third (design note 11.4). In the CI run on commit 7a0b0af (section 6) the bench routed the logic, with the peaking selection and OOB bridging, with no routing, antenna, slew, capacitance or fanout violation, and with complete constraints. Timed on the extracted layout with the 5% derate, the worst setup and hold slack are 92.73 and 44.36 ps at the slow corner and 154.51 and 14.53 ps at the fast one, on 3,105 µm² of standard cells at 49% utilisation. The vectorless power estimate of the timing sessions is 10.6 mW at the slow corner and 18.3 mW at the fast one, with the tool's default switching activity, not a simulated one. The bench took 3,656 CPU s, 2,596 of them in the detailed router. Before the peaking selection, in the CI run on commit 812bc45, it routed 2,896 µm² with 54.36 and 43.88 ps at the slow corner and 171.42 and 15.07 ps at the fast one in 3,248 CPU s (`doc/results/flow.txt`, read back from that run's folder). Without the padding and the layer setting, `signoff sim signoff/elbrx.toml flow` on the work tree of commit caa93a0 gave 58.86 and 48.39 ps at the slow corner and 171.98 and 19.55 ps at the fast one, and the earlier `make flow` on commit ec24212 with six threads 112.1 and 49.7 ps and 172.7 and 15.4 ps, so the slack moves with the thread count and the placement. OpenSTA warns that no path leads from CK2G to the `ckw` pin, as the divider is outside the logic, and takes CKW's source latency from the constraints.
+The flow bench is a bench of `signoff run` and runs in CI. Placement pads every cell by one site on each side, and global routing holds back more of M2 and M3 than the platform does (`flow/fastroute.tcl`), which cut the flow's CPU time by about a third (design note 11.4). In the CI run on commit 7cfa2d2 (section 6) the bench routed the smaller logic of design note 11.6 with no routing, antenna, slew, capacitance or fanout violation, and with complete constraints. Timed on the extracted layout with the 5% derate, the worst setup and hold slack are 102.83 and 51.29 ps at the slow corner and 165.67 and 21.96 ps at the fast one, on 2,725 µm² of standard cells at 49% utilisation. The vectorless power estimate of the timing sessions is 10.5 mW at the slow corner and 19.8 mW at the fast one, with the tool's default switching activity, not a simulated one. The bench took 3,786 CPU s, 2,781 of them in the detailed router, above the 45 CPU minutes (2,700 CPU s) that the plan holds it to: the smaller logic took 3,622 CPU s where the logic before it took 3,974 when the two ran side by side, and 3,316 alone on the machine (design note 11.6). With the peaking selection and before the smaller logic, in the CI run on commit 7a0b0af, the bench routed 3,105 µm² with 92.73 and 44.36 ps at the slow corner and 154.51 and 14.53 ps at the fast one in 3,656 CPU s, 2,596 of them in the detailed router, with 10.6 and 18.3 mW vectorless. Before the peaking selection, in the CI run on commit 812bc45, it routed 2,896 µm² with 54.36 and 43.88 ps at the slow corner and 171.42 and 15.07 ps at the fast one in 3,248 CPU s (`doc/results/flow.txt`, read back from that run's folder). Without the padding and the layer setting, `signoff sim signoff/elbrx.toml flow` on the work tree of commit caa93a0 gave 58.86 and 48.39 ps at the slow corner and 171.98 and 19.55 ps at the fast one, and the earlier `make flow` on commit ec24212 with six threads 112.1 and 49.7 ps and 172.7 and 15.4 ps, so the slack moves with the thread count and the placement. OpenSTA warns that no path leads from CK2G to the `ckw` pin, as the divider is outside the logic, and takes CKW's source latency from the constraints.
 
 ## 4 Model
 
@@ -169,27 +169,27 @@ The machine needs ngspice 45, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog, Y
 
 CI (`.ci/run`) installs what it uses (apt packages where a tool is missing, and the pinned pip packages), synthesises the logic, runs `make test`, prints `signoff/pending`, and runs `signoff run` on each configuration in `signoff/`. On every exit it prints its wall time and its CPU minutes, the user and system time of every process that it started (bash's `times`), beside the hold of 200 CPU minutes, which lets a two-core machine finish within 120 minutes. It prints the hold and does not gate on it.
 
-The CI run behind section 2 is `.ci/run` on a fresh clone of commit 7a0b0af with an empty HOME, on all eight of this machine's cores with nothing else of the project running. It ended in SIGNOFF PASS with exit code 0: spec 36 of 36 in 2361 s (the two rows of the crossing of ss with low passives included) and faults 4 of 4 in 178 s; the lock check was not applicable, as a fresh clone has no shared lock folder beside it. The make test step passed 577 tests with 1 expected failure. It printed `CI time: 2712 s wall, 152.5 CPU minutes`, within the hold. Against the CI run on commit 6dd0ccd (2604 s, 140.5 CPU minutes) the logic now chooses the peaking code, which moved the figures of the model and the lane at ss (code 3 kept there) and every training time, and the logic bench has 46 cases against 34; the return loss, squelch, offset and deserialiser figures are unchanged. SIGNOFF PASS says that every row of the configuration is met; the project's own open items in `signoff/pending` (the front end's compression against the plan's budget and the review findings on the logic's size), which signoff does not judge, stay open.
+The CI run behind section 2 is `.ci/run` on a fresh clone of commit 7cfa2d2 with an empty HOME, on all eight of this machine's cores with nothing else of the project running. It ended in SIGNOFF PASS with exit code 0: spec 36 of 36 in 2354 s and faults 4 of 4 in 188 s; the lock check was not applicable, as a fresh clone has no shared lock folder beside it. The make test step passed 578 tests with 1 expected failure. It printed `CI time: 2702 s wall, 149.4 CPU minutes`, within the hold. Against the CI run on commit 83bbdfc the logic is the smaller one of design note 11.6: the model's training took at most 16.61 µs at every corner against 16.58, the worst threshold at tt is 2.41 mV against 1.62 (4.49 and 3.52 mV at ss and ff as before), the routed logic's slack and the layout fault's count of unclocked registers (2,058 against 2,289) changed, and every other figure of the sign-off report is the same but the receiver power at tt, 5.885 mW against 5.884. SIGNOFF PASS says that every row of the configuration is met; the project's own open items in `signoff/pending` (the front end's compression against the plan's budget and the flow's CPU against the plan's 45 minutes), which signoff does not judge, stay open.
 
-`.ci/run` on a fresh clone of commit 5fdf9fd, which changes from 7a0b0af only documents, plots and the training plot's caption, held to two of the eight cores (`taskset -c 6,7`) as on a two-core CI machine, ended in SIGNOFF PASS with exit code 0 (spec 36 of 36 in 4090 s, faults 4 of 4 in 453 s, 577 tests passed with 1 expected failure) and printed `CI time: 4706 s wall, 149.5 CPU minutes`, within 120 minutes on two cores, with every figure of section 2 unchanged; its flow bench took 4,012 CPU s, 3,033 of them in the detailed router, and the layout fault 222 CPU s. The CI run on commit 812bc45, held to two cores in the same way, took 3990 s and printed 127.4 CPU minutes. `.ci/run` on a fresh clone of commit 83bbdfc, which checks the kept peaking code once in `elbrx.logic.train` in place of each bench and shares one helper between two cocotb cases, on all eight cores, ended in SIGNOFF PASS with exit code 0 (spec 36 of 36 in 2405 s, faults 4 of 4 in 198 s, 578 tests passed with 1 expected failure), printed `CI time: 2786 s wall, 149.7 CPU minutes`, and gave every printed figure of the run on 7a0b0af; its flow bench took 3,844 CPU s. The first CI run with the flow in it, on commits caa93a0 to 72bca6f, did not finish within the CI's 7,200 s, and its log ends inside `signoff run`. `.ci/run` on a fresh clone of commit 72bca6f on this machine with all eight cores took 3,557 s and printed 167.8 CPU minutes, its flow bench 5,207 CPU s; the flow's cell padding and layer setting (section 3.5) then took the flow bench to 3,248 CPU s (design note 11.4).
+The CI run on commit 7a0b0af, on all eight cores, ended in SIGNOFF PASS (spec 36 of 36 in 2361 s, faults 4 of 4 in 178 s, 577 tests passed with 1 expected failure) and printed `CI time: 2712 s wall, 152.5 CPU minutes`. `.ci/run` on a fresh clone of commit 5fdf9fd, which changes from 7a0b0af only documents, plots and the training plot's caption, held to two of the eight cores (`taskset -c 6,7`) as on a two-core CI machine, ended in SIGNOFF PASS with exit code 0 (spec 36 of 36 in 4090 s, faults 4 of 4 in 453 s, 577 tests passed with 1 expected failure) and printed `CI time: 4706 s wall, 149.5 CPU minutes`, within 120 minutes on two cores, with every figure of section 2 unchanged; its flow bench took 4,012 CPU s, 3,033 of them in the detailed router, and the layout fault 222 CPU s. The CI run on commit 812bc45, held to two cores in the same way, took 3990 s and printed 127.4 CPU minutes. `.ci/run` on a fresh clone of commit 83bbdfc, which checks the kept peaking code once in `elbrx.logic.train` in place of each bench and shares one helper between two cocotb cases, on all eight cores, ended in SIGNOFF PASS with exit code 0 (spec 36 of 36 in 2405 s, faults 4 of 4 in 198 s, 578 tests passed with 1 expected failure), printed `CI time: 2786 s wall, 149.7 CPU minutes`, and gave every printed figure of the run on 7a0b0af; its flow bench took 3,844 CPU s. The first CI run with the flow in it, on commits caa93a0 to 72bca6f, did not finish within the CI's 7,200 s, and its log ends inside `signoff run`. `.ci/run` on a fresh clone of commit 72bca6f on this machine with all eight cores took 3,557 s and printed 167.8 CPU minutes, its flow bench 5,207 CPU s; the flow's cell padding and layer setting (section 3.5) then took the flow bench to 3,248 CPU s (design note 11.4).
 
-Each bench's CPU seconds a corner in the run on 7a0b0af, read from the line that each bench prints in its own log in the sign-off run's folder (`build/signoff/elbrx/spec/BENCH/CORNER/command.log`, and `run.log` for `deser_margin`), are given below beside its hold from the plan's CPU table.
+Each bench's CPU seconds a corner in the run on 7cfa2d2, read from the line that each bench prints in its own log in the sign-off run's folder (`build/signoff/elbrx/spec/BENCH/CORNER/command.log`, and `run.log` for `deser_margin`), are given below beside its hold from the plan's CPU table.
 
 | bench | tt | ss | ff | hold a corner | note |
 |---|---|---|---|---|---|
-| `lane` | 628 | 574 | 643 | 900 | |
-| `lane` at ss, doubled wire loads | | 539 | | 900 | the stretch row's run |
-| `squelch` | 102 | 98 | 107 | 240 | |
-| `offset` | 244 | 256 | 271 | 480 | |
-| `model` | 138 | 132 | 127 | 300 | |
-| `model` at ss, resistors 15% and capacitors 10% low | | 106 | | 300 (5 min) | the crossing's two rows |
-| `deser_margin` | 112 | 103 | 109 | 240 | ngspice alone |
-| `logic` | 198 | | | 480 | no corner, 46 cases |
+| `lane` | 606 | 562 | 637 | 900 | |
+| `lane` at ss, doubled wire loads | | 556 | | 900 | the stretch row's run |
+| `squelch` | 94 | 91 | 92 | 240 | |
+| `offset` | 196 | 208 | 225 | 480 | |
+| `model` | 110 | 98 | 102 | 300 | |
+| `model` at ss, resistors 15% and capacitors 10% low | | 108 | | 300 (5 min) | the crossing's two rows |
+| `deser_margin` | 94 | 92 | 101 | 240 | ngspice alone |
+| `logic` | 135 | | | 480 | no corner, 46 cases |
 | `return_loss` | under 1 | under 1 | under 1 | | AC deck |
-| `flow` | 3,656 | | | 2,700 (45 min) | no corner, two threads; over its hold: synthesis 92, floorplan with the constraint check 49, placement 276, clock tree 148, global route 193, detailed route 2,596, fill 5, finish 125 (design note 11.4) |
-| `layout` fault | 210 | | | 120 (2 min) | the flow bench on a patched copy, to its constraint check: synthesis 75, floorplan 38, and the two clock decks |
+| `flow` | 3,786 | | | 2,700 (45 min) | no corner, two threads; over its hold: synthesis 60, floorplan with the constraint check 47, placement 248, clock tree 166, global route 186, detailed route 2,781, fill 5, finish 127 (design note 11.6) |
+| `layout` fault | 228 | | | 120 (2 min) | the flow bench on a patched copy, to its constraint check: synthesis 70, floorplan 41, and the two clock decks |
 
-Each bench took somewhat more CPU time than in the run on 812bc45 (the squelch 81 to 82, the offset 167 to 210 and the deserialiser 79 to 83 CPU s a corner there, on the same decks), and the same work takes more CPU time on a more loaded machine (design note 6.9), so a part of the difference is the machine's. The model and logic benches also train longer with the peaking selection, and the logic is larger (section 3.5).
+The flow bench took more CPU time here than in the run on 7a0b0af (3,656 CPU s) although the logic is smaller: run side by side on the same machine, the smaller logic took 3,622 CPU s and the logic before it 3,974 (design note 11.6), and the same work takes more CPU time on a more loaded machine (design note 6.9), so the CI figure moves with what runs beside the flow. The other benches took somewhat less CPU time than in the run on 7a0b0af, on the same decks.
 
 The lanes set the length of the specification's part, and the faults run after it.
 
