@@ -122,7 +122,7 @@ The register block is given below. Times are in CKW cycles of 2 ns, and W1C mark
 | 0x64 to 0x80 | LEVEL_j | j = 4·phase + level, sum of the last 64 estimates in 1/64 codes above the error slicer's zero | 0 |
 | 0x84 to 0xC4 | CURVE_j | two curve points a word in [13:0] and [29:16] (0xC4 holds point 32 only), point i the threshold at code −256 + 16i in 1/8 mV | 1.8 mV a code |
 
-The reset values of THRESHOLD, TIMING and CURVE suit a typical part, and the firmware is expected to write them from the part's characterisation. The benches write them from the model's nominal part at their corner. `make synth` synthesises the logic with Yosys to 20,214 generic cells with no latch and no unknown module (25,020 before the smaller logic of design note 11.6, 23,528 before the peaking selection and OOB bridging).
+The reset values of THRESHOLD, TIMING and CURVE suit a typical part, and the firmware is expected to write them from the part's characterisation. The benches write them from the model's nominal part at their corner. `make synth` synthesises the logic with Yosys to 20,083 generic cells with no latch and no unknown module (25,020 before the smaller logic of design note 11.6, 23,528 before the peaking selection and OOB bridging).
 
 ### 3.5 Routed logic
 
