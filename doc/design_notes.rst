@@ -377,7 +377,7 @@ The model's parameters come from block simulations that each bench makes at its 
    With the bridging of a quiet run of up to ``oob_gap`` CKW, the case ``oob_pair_count_change`` lost every sequence that followed a change of pair count: the qualifier's restart set its last level high, so that a burst under way is not taken as a start, and the sequence began two CKW later, within the bridged run, so its first burst was never seen to rise. A restart now takes the present squelch decision as the last level, which keeps a burst under way from counting as a start without a quiet run of ``oob_gap`` + 1 decisions.
 
 8.20 Peaking selection failed a part whose count was 39.7% high
-   With the spacing check of note 11.6 (measure 5), which starts the selection six CKW later, part 4 of the ff parameter set trained in 22.2 µs against 20 (``elbrx.logic.train``, seeds 1 to 4), and the case ``front_end_offset_4_sigma`` did not train within its 20 µs once the interpolation of measure 6 was added. In both the selection's first trial ended uninformative and training went back to wait for data (``peak_fail`` set, one restart). A trace of the trial's counters (a copy of the RTL with a ``$display`` at the selection's end, outside the benches) showed both estimates converged (53 and 55 moves, 28 of them up, in one block) and a count with 407 of its 1,024 error bits high, under the 40% that the trial holds informative. The estimates stood still through the count, so its error bits measured where the last sign-sign step had left each estimate, a code or so off the level's median: the 33 counts of the sixteen parts (four at each of tt, ss, ff and the crossing of note 10.4) read 39.7 to 59.8% high, 5.6 points from half in root mean square, so parts stood close to both ends of the band, and a shift of a few CKW in the data moved one across it. Now the estimates go on stepping sign-sign through the count, one step a loop's length as they converge, and dither about their levels, while the count of agreeing bits is not biased by the dither, because a step does not depend on the symbol before. The 32 counts of the same sixteen parts then read 43.6 to 55.9% high, 3.3 points from half in root mean square (traces as above, with and without the change, on the logic of measures 1 to 5 and on the logic of this commit). With it, four parts at each of tt, ss, ff and the crossing of note 10.4 trained in 15.5 to 16.7 µs with no restart, keeping the codes of note 8.18, and all 46 cases passed (``bench/logic.py``). On 24 parts at ss (seeds 1 to 24, model with the logic, RTL of the commit that took this fix) the worst threshold of each part was 2.1 to 5.5 mV off, mean 3.72 mV and standard deviation 0.91, against 1.9 to 5.1 mV, mean 3.79 and standard deviation 0.85 with the logic before: the 24 parts do not tell the two apart.
+   With the spacing check of note 11.6 (measure 6), which starts the selection six CKW later, part 4 of the ff parameter set trained in 22.2 µs against 20 (``elbrx.logic.train``, seeds 1 to 4), and the case ``front_end_offset_4_sigma`` did not train within its 20 µs once the interpolation of measure 7 was added. In both the selection's first trial ended uninformative and training went back to wait for data (``peak_fail`` set, one restart). A trace of the trial's counters (a copy of the RTL with a ``$display`` at the selection's end, outside the benches) showed both estimates converged (53 and 55 moves, 28 of them up, in one block) and a count with 407 of its 1,024 error bits high, under the 40% that the trial holds informative. The estimates stood still through the count, so its error bits measured where the last sign-sign step had left each estimate, a code or so off the level's median: the 33 counts of the sixteen parts (four at each of tt, ss, ff and the crossing of note 10.4) read 39.7 to 59.8% high, 5.6 points from half in root mean square, so parts stood close to both ends of the band, and a shift of a few CKW in the data moved one across it. Now the estimates go on stepping sign-sign through the count, one step a loop's length as they converge, and dither about their levels, while the count of agreeing bits is not biased by the dither, because a step does not depend on the symbol before. The 32 counts of the same sixteen parts then read 43.6 to 55.9% high, 3.3 points from half in root mean square (traces as above: without the change on the logic of measures 1 and 3 to 6 of note 11.6, with it on the logic of measures 1 to 8). With it, on the logic of measures 1 and 3 to 7, four parts at each of tt, ss, ff and the crossing of note 10.4 trained in 15.5 to 16.7 µs with no restart, keeping the codes of note 8.18, and all 46 cases passed (``bench/logic.py``). On 24 parts at ss (seeds 1 to 24, model with the logic, the same logic with this fix) the worst threshold of each part was 2.1 to 5.5 mV off, mean 3.72 mV and standard deviation 0.91, against 1.9 to 5.1 mV, mean 3.79 and standard deviation 0.85 with the logic before: the 24 parts do not tell the two apart.
 
 9 Offset bench
 ==============
