@@ -171,7 +171,7 @@ CI (`.ci/run`) installs what it uses (apt packages where a tool is missing, and 
 
 The CI run behind section 2 is `.ci/run` on a fresh clone of commit 7cfa2d2 with an empty HOME, on all eight of this machine's cores with nothing else of the project running. It ended in SIGNOFF PASS with exit code 0: spec 36 of 36 in 2354 s and faults 4 of 4 in 188 s; the lock check was not applicable, as a fresh clone has no shared lock folder beside it. The make test step passed 578 tests with 1 expected failure. It printed `CI time: 2702 s wall, 149.4 CPU minutes`, within the hold. Against the CI run on commit 83bbdfc the logic is the smaller one of design note 11.6: the model's training took at most 16.61 µs at every corner against 16.58, the worst threshold at tt is 2.41 mV against 1.62 (4.49 and 3.52 mV at ss and ff as before), the routed logic's slack and the layout fault's count of unclocked registers (2,058 against 2,289) changed, and every other figure of the sign-off report is the same but the receiver power at tt, 5.885 mW against 5.884. SIGNOFF PASS says that every row of the configuration is met; the project's own open items in `signoff/pending` (the front end's compression against the plan's budget and the flow's CPU against the plan's 45 minutes), which signoff does not judge, stay open.
 
-The CI run on commit 7a0b0af, on all eight cores, ended in SIGNOFF PASS (spec 36 of 36 in 2361 s, faults 4 of 4 in 178 s, 577 tests passed with 1 expected failure) and printed `CI time: 2712 s wall, 152.5 CPU minutes`. `.ci/run` on a fresh clone of commit 5fdf9fd, which changes from 7a0b0af only documents, plots and the training plot's caption, held to two of the eight cores (`taskset -c 6,7`) as on a two-core CI machine, ended in SIGNOFF PASS with exit code 0 (spec 36 of 36 in 4090 s, faults 4 of 4 in 453 s, 577 tests passed with 1 expected failure) and printed `CI time: 4706 s wall, 149.5 CPU minutes`, within 120 minutes on two cores, with every figure of section 2 unchanged; its flow bench took 4,012 CPU s, 3,033 of them in the detailed router, and the layout fault 222 CPU s. The CI run on commit 812bc45, held to two cores in the same way, took 3990 s and printed 127.4 CPU minutes. `.ci/run` on a fresh clone of commit 83bbdfc, which checks the kept peaking code once in `elbrx.logic.train` in place of each bench and shares one helper between two cocotb cases, on all eight cores, ended in SIGNOFF PASS with exit code 0 (spec 36 of 36 in 2405 s, faults 4 of 4 in 198 s, 578 tests passed with 1 expected failure), printed `CI time: 2786 s wall, 149.7 CPU minutes`, and gave every printed figure of the run on 7a0b0af; its flow bench took 3,844 CPU s. The first CI run with the flow in it, on commits caa93a0 to 72bca6f, did not finish within the CI's 7,200 s, and its log ends inside `signoff run`. `.ci/run` on a fresh clone of commit 72bca6f on this machine with all eight cores took 3,557 s and printed 167.8 CPU minutes, its flow bench 5,207 CPU s; the flow's cell padding and layer setting (section 3.5) then took the flow bench to 3,248 CPU s (design note 11.4).
+`.ci/run` on a fresh clone of commit 32e409c, which changes from 7cfa2d2 only documents, on all eight cores, ended in SIGNOFF PASS with exit code 0 (spec 36 of 36 in 2859 s, faults 4 of 4 in 203 s, 578 tests passed with 1 expected failure), printed `CI time: 3298 s wall, 156.4 CPU minutes`, and gave every figure of the sign-off report of the run on 7cfa2d2; its flow bench took 3,769 CPU s, 2,750 of them in the detailed router. The CI run on commit 7a0b0af, on all eight cores, ended in SIGNOFF PASS (spec 36 of 36 in 2361 s, faults 4 of 4 in 178 s, 577 tests passed with 1 expected failure) and printed `CI time: 2712 s wall, 152.5 CPU minutes`. `.ci/run` on a fresh clone of commit 5fdf9fd, which changes from 7a0b0af only documents, plots and the training plot's caption, held to two of the eight cores (`taskset -c 6,7`) as on a two-core CI machine, ended in SIGNOFF PASS with exit code 0 (spec 36 of 36 in 4090 s, faults 4 of 4 in 453 s, 577 tests passed with 1 expected failure) and printed `CI time: 4706 s wall, 149.5 CPU minutes`, within 120 minutes on two cores, with every figure of section 2 unchanged; its flow bench took 4,012 CPU s, 3,033 of them in the detailed router, and the layout fault 222 CPU s. The CI run on commit 812bc45, held to two cores in the same way, took 3990 s and printed 127.4 CPU minutes. `.ci/run` on a fresh clone of commit 83bbdfc, which checks the kept peaking code once in `elbrx.logic.train` in place of each bench and shares one helper between two cocotb cases, on all eight cores, ended in SIGNOFF PASS with exit code 0 (spec 36 of 36 in 2405 s, faults 4 of 4 in 198 s, 578 tests passed with 1 expected failure), printed `CI time: 2786 s wall, 149.7 CPU minutes`, and gave every printed figure of the run on 7a0b0af; its flow bench took 3,844 CPU s. The first CI run with the flow in it, on commits caa93a0 to 72bca6f, did not finish within the CI's 7,200 s, and its log ends inside `signoff run`. `.ci/run` on a fresh clone of commit 72bca6f on this machine with all eight cores took 3,557 s and printed 167.8 CPU minutes, its flow bench 5,207 CPU s; the flow's cell padding and layer setting (section 3.5) then took the flow bench to 3,248 CPU s (design note 11.4).
 
 Each bench's CPU seconds a corner in the run on 7cfa2d2, read from the line that each bench prints in its own log in the sign-off run's folder (`build/signoff/elbrx/spec/BENCH/CORNER/command.log`, and `run.log` for `deser_margin`), are given below beside its hold from the plan's CPU table.
 
