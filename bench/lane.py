@@ -57,10 +57,24 @@ def code_nets(code):
     return slicer.code_pins(code).split()
 
 
+def trim_nets(trained):
+    """Nets of t0..t6 for the raw fe_trim word that the logic found, t6 the sign."""
+    return bits(trained["fe_trim"], frontend.TRIM_BITS)
+
+
+def peak_nets(trained):
+    """Nets of pk0 pk1 pk2_0 pk2_1 for the ctle and ctle2 codes that the logic kept."""
+    return bits(trained["ctle_peak"], 2) + bits(trained["ctle2_peak"], 2)
+
+
+def kept_pair(trained):
+    """The model's code pair of the kept codes, ctle_peak + 4 * ctle2_peak."""
+    return frontend.pair_index(trained["ctle_peak"], trained["ctle2_peak"])
+
+
 def controls(trained):
-    """Nets of rx_lane's control pins: fe_trim, the kept ctle_peak, calibration off, sq_trim and sq_ref."""
-    return (bits(trained["fe_trim"], 6) + bits(trained["ctle_peak"], 2) + ["vss"] * 3 + bits(trained["sq_trim"], 6) +
-            bits(SQ_REF, 2))
+    """Nets of rx_lane's control pins: fe_trim, both kept peaking codes, calibration off, sq_trim and sq_ref."""
+    return trim_nets(trained) + peak_nets(trained) + ["vss"] * 3 + bits(trained["sq_trim"], 6) + bits(SQ_REF, 2)
 
 
 def slicer_offsets(offsets, phase):
@@ -70,9 +84,14 @@ def slicer_offsets(offsets, phase):
                     [f"aux_{name}={offsets[key + '_aux']:.6g}" for name, key in zip(SLICER_NAMES, names)])
 
 
+def stage_offsets(offsets):
+    """os_in of the three front-end pairs as rx_lane's parameters."""
+    return f"os_ctle={offsets['ctle']:.6g} os_ctle2={offsets['ctle2']:.6g} os_gain={offsets['cml_gain']:.6g}"
+
+
 def front_offsets(offsets):
-    return (f"os_ctle={offsets['ctle']:.6g} os_gain={offsets['cml_gain']:.6g} os_rect={offsets['squelch_rect']:.6g} "
-            f"os_rep={offsets['squelch_rep']:.6g} os_cmp={offsets['squelch_cmp']:.6g}")
+    return (f"{stage_offsets(offsets)} os_rect={offsets['squelch_rect']:.6g} os_rep={offsets['squelch_rep']:.6g} "
+            f"os_cmp={offsets['squelch_cmp']:.6g}")
 
 
 def phase_codes(codes, phase):
@@ -81,32 +100,29 @@ def phase_codes(codes, phase):
     return codes[first:first + 4]
 
 
-def quiet_conditions(folder, transmitter_text, codes, trim, peak, offsets):
-    """Operating point of everything that has one, as initial conditions for the lane.
+def quiet_deck(transmitter_text, codes, trained, offsets):
+    """The lane's nodes that have an operating point, under the lane's own instance names, codes and offsets.
 
-    The whole slice has too many bistable nodes for ngspice's operating point,
-    so the lane starts from given conditions (uic). This deck holds the
-    transmitter, the channel, the front end with its bias and the eight
-    slicers with their clocks low, under the same instance names, codes and
-    offsets as the lane, and its operating point sets those nodes. Clocks,
-    latches, dividers and the squelch start from zero and settle while the
-    first symbols cross the route.
+    It holds the transmitter, the channel, the front end with its bias and
+    the eight slicers with their clocks low.
     """
     slicers = []
     for phase in PHASES:
         slicers += [f"Xphase_{phase} slp sln"]
         slicers += ["+ " + " ".join(code_nets(code)) for code in phase_codes(codes, phase)]
         slicers += [f"+ vdd vss slicers_only {slicer_offsets(offsets, phase)}"]
-    deck = "\n".join([
+    return "\n".join([
         "elbrx quiet lane",
         spice.header(),
         spice.netlist(),
         f'.include "{ROOT / "bench" / "channel.sp"}"',
         transmitter_text,
-        ".subckt front_only padp padn t0 t1 t2 t3 t4 t5 pk0 pk1 slp sln iref vdd vss os_ctle=0 os_gain=0",
+        ".subckt front_only padp padn t0 t1 t2 t3 t4 t5 t6 pk0 pk1 pk2_0 pk2_1 slp sln iref vdd vss",
+        "+ os_ctle=0 os_ctle2=0 os_gain=0",
         "Xterm    padp padn inp inn vdd vss rx_term",
         "Xctle    inp inn ctp ctn pk0 pk1 vss ictle vdd vss ctle os_in={os_ctle}",
-        "Xgain    ctp ctn slp sln t0 t1 t2 t3 t4 t5 vss icml vdd vss cml_gain os_in={os_gain}",
+        "Xctle2   ctp ctn c2p c2n pk2_0 pk2_1 ictle vdd vss ctle2 os_in={os_ctle2}",
+        "Xgain    c2p c2n slp sln t0 t1 t2 t3 t4 t5 t6 vss icml vdd vss cml_gain os_in={os_gain}",
         "Xbias    iref ictle icml isq vdd vss bias",
         "Nisq     isq isq vss vss nmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}",
         ".ends front_only",
@@ -120,8 +136,8 @@ def quiet_conditions(folder, transmitter_text, codes, trim, peak, offsets):
         "Xerror inp inn vss e0 e1 e2 e3 e4 e5 e6 e7 e8 errp errn vdd vss slicer os_in={os_error} os_aux={aux_error}",
         ".ends slicers_only",
         "Xchannel txp txn padp padn channel",
-        f"Xlane padp padn {' '.join(trim)} {' '.join(bits(peak, 2))} slp sln iref vdd vss "
-        f"front_only os_ctle={offsets['ctle']:.6g} os_gain={offsets['cml_gain']:.6g}",
+        f"Xlane padp padn {' '.join(trim_nets(trained) + peak_nets(trained))} slp sln iref vdd vss "
+        f"front_only {stage_offsets(offsets)}",
         *slicers,
         "Vdd vdd 0 {vdd}",
         "Vss vss 0 0",
@@ -133,7 +149,17 @@ def quiet_conditions(folder, transmitter_text, codes, trim, peak, offsets):
         ".endc",
         ".end",
     ])
-    spice.run(deck, folder, name="quiet")
+
+
+def quiet_conditions(folder, transmitter_text, codes, trained, offsets):
+    """Operating point of everything that has one, as initial conditions for the lane.
+
+    The whole slice has too many bistable nodes for ngspice's operating point,
+    so the lane starts from given conditions (uic). Clocks, latches, dividers
+    and the squelch start from zero and settle while the first symbols cross
+    the route.
+    """
+    spice.run(quiet_deck(transmitter_text, codes, trained, offsets), folder, name="quiet")
     conditions, line = [], None
     for name, value in re.findall(r"(?m)^\.ic v\(([^)]+)\) = (\S+)", (Path(folder) / "quiet.ic").read_text()):
         if name.startswith(("tx", "xchannel.", "padp", "padn", "slp", "sln", "iref", "xphase_")) or \
@@ -321,15 +347,16 @@ def lane_eye(time, volts, symbols, launch, around, thresholds=None):
 def model_eye(model, offsets, trained, symbols, launch, emf):
     """The model's noise-free eye for this part, with its front-end offset and the trim and peaking the logic found.
 
-    The centre is searched around that peaking code's own eye centre.
+    The centre is searched around the kept pair's own eye centre.
     """
     table = model["frontend"]
-    peak = trained["ctle_peak"]
-    offset = frontend.input_offset_mv(offsets, table["ctle_offset_gain"], table["cml_offset_gain"])
+    pair = kept_pair(trained)
+    offset = frontend.input_offset_mv(offsets, table["ctle_offset_gain"], table["ctle2_offset_gain"],
+                                      table["cml_offset_gain"])
     trim = frontend.trim_mv(trained["fe_trim"], table["trim_magnitude"], table["trim_positive_mv"],
                             table["trim_negative_mv"])
-    time, volts = eye.model_waveform(model, emf, launch, peak, offset_mv=offset, trim_mv=trim)
-    return lane_eye(time, volts, symbols, launch, build.eye_section(model, peak)["delay_s"])
+    time, volts = eye.model_waveform(model, emf, launch, pair, offset_mv=offset, trim_mv=trim)
+    return lane_eye(time, volts, symbols, launch, build.eye_section(model, pair)["delay_s"])
 
 
 def slicer_thresholds_mv(model, codes, offsets):
@@ -360,10 +387,11 @@ def main():
                                f"{trained['message']}")
     cpu.lap("logic training")
     codes = [int(code) for code in trained["thr_code"]]
-    peak = trained["ctle_peak"]
+    peak, peak2, pair = trained["ctle_peak"], trained["ctle2_peak"], kept_pair(trained)
     print(f"# part {SEED}: trained on the model in {trained['training_us']:.2f} us, codes "
           f"{' '.join(str(code) for code in codes)}, fe_trim {trained['fe_trim']}, sq_trim {trained['sq_trim']}, "
-          f"ctle_peak {peak} kept, model threshold error {trained['threshold_error_mv']:.2f} mV")
+          f"ctle_peak {peak} and ctle2_peak {peak2} kept (pair {pair}), model threshold error "
+          f"{trained['threshold_error_mv']:.2f} mV")
 
     # sampling phase from the model
     transmitter_text, sent = transmitter.far_end(lead=LEAD, trail=TRAIL, tp="txp", tn="txn")
@@ -382,8 +410,7 @@ def main():
     stop = launch[-1] + UI
     probes = (["v(slp)", "v(sln)", "v(ck0)", "v(ck8_0)", "v(ck2g)", "i(vdd)"] + [f"v({net})" for net in OUTPUTS] +
               AMMETERS)
-    conditions = quiet_conditions(folder / "lane", transmitter_text, codes, bits(trained["fe_trim"], 6), peak,
-                                  offsets)
+    conditions = quiet_conditions(folder / "lane", transmitter_text, codes, trained, offsets)
     cpu.lap("quiet deck")
     spice.run(lane_deck(transmitter_text, codes, trained, offsets, clock_delay, stop, probes, conditions),
               folder / "lane", name="lane")
@@ -412,7 +439,7 @@ def main():
           f"{final['delay'] * 1e12:.1f} ps after launch, model centre {predicted['delay'] * 1e12:.1f} ps")
     (folder / "lane.json").write_text(json.dumps({
         "corner": corner, "seed": SEED, "codes": codes, "fe_trim": trained["fe_trim"], "sq_trim": trained["sq_trim"],
-        "ctle_peak": peak,
+        "ctle_peak": peak, "ctle2_peak": peak2, "pair": pair,
         "levels_mv": levels_mv, "thresholds_mv": thresholds, "compare": result, "eye": final, "model_eye": predicted,
         "clock_delay_ps": clock_delay * 1e12, "power_mw": 1e3 * power,
         "group_power_mw": {group: 1e3 * watts for group, watts in groups.items()}, "outside_power_mw": 1e3 * outside},
@@ -423,6 +450,7 @@ def main():
     print(f"symbol_errors = {result['errors']}")
     print(f"symbols_checked = {result['checked']}")
     print(f"ctle_peak = {peak}")
+    print(f"ctle2_peak = {peak2}")
     print(f"eye_height_mv = {final['height'] * 1e3:.2f}")
     print(f"eye_width_ui = {final['width_ui']:.3f}")
     print(f"power_mw = {power * 1e3:.3f}")
@@ -431,6 +459,8 @@ def main():
         print(f"power_{group}_mw = {watts * 1e3:.3f}")
     print(f"# outside the groups, the 20 uA reference and the 24 logic input stages: {outside * 1e3:.3f} mW "
           f"of {power * 1e3:.3f}")
+    print(f"# the front end's branch carries rx_term, ctle, ctle2 and cml_gain; ctle2 alone draws "
+          f"{model['frontend']['ctle2_power_mw']:.3f} mW at rest on its own rail in the block simulation")
     if agreement is None:
         print("# the transistor eye is closed, so the model's agreement is not measured", file=sys.stderr)
         return 1

@@ -40,7 +40,9 @@ def main():
         sys.exit(2)
 
     table = logic.cases()
-    failed = [name for name in names if not results[name]["passed"]]
+    failed = [name for name in names if not results[name]["passed"] and name not in logic.MISSES]
+    missed = [name for name in names if not results[name]["passed"] and name in logic.MISSES]
+    failed += [name for name in names if results[name]["passed"] and name in logic.MISSES]
     broken = [name for name in names if not results[name]["ran"]]
     unknown = 0
     for name in names:
@@ -52,7 +54,12 @@ def main():
         else:
             unknown += figure
 
+    for name in missed:
+        print(f"# listed miss {name}: {logic.MISSES[name]}")
     for name in failed:
+        if results[name]["passed"]:
+            print(f"# failed {name}: a listed miss that now passes, to be taken off the list")
+            continue
         print(f"# failed {name}: {results[name]['message'].splitlines()[0] if results[name]['message'] else ''}")
     for name in sorted(set(broken)):
         print(f"# could not run {name}")

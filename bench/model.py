@@ -11,10 +11,11 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from elbrx import logic, measure, slicer, spice, squelch_measure  # noqa: E402
+from elbrx.logic import LADDER  # noqa: E402
 from elbrx.model import blocks, budget, build, params  # noqa: E402
 from elbrx.model.channel import ChannelModelError  # noqa: E402
 from elbrx.model.eye import EyeError  # noqa: E402
-from elbrx.model.frontend import LANE_PEAK, FrontEndError  # noqa: E402
+from elbrx.model.frontend import LANE_PEAK, OUTPUT_LIMIT, PAIRS, FrontEndError, pair_codes, pair_index  # noqa: E402
 from elbrx.model.slicer import SlicerModelError  # noqa: E402
 from elbrx.model.squelch import SquelchModelError  # noqa: E402
 
@@ -25,7 +26,7 @@ FAILURES = (spice.SimulationError, blocks.BlockError, build.BuildError, params.P
 
 TRAIN_SEEDS = (1, 2, 3, 4)
 LANE_SEED   = 1            # the lane bench's part
-CONTROL     = LANE_PEAK    # CONTROL's reset peaking code, which a part that did not train keeps
+CONTROL     = LANE_PEAK    # code pair of CONTROL's reset rung, which a part that did not train keeps
 BUDGET_S    = 300.0
 PRINTED     = ("eye_height_mv", "eye_width_ui", "noise_mv", "jitter_ps", "ber_exponent")
 
@@ -33,11 +34,19 @@ PRINTED     = ("eye_height_mv", "eye_width_ui", "noise_mv", "jitter_ps", "ber_ex
 def report(model):
     """Comment lines on each block."""
     fe, sl, ck, sq, pulse = (model[key] for key in ("frontend", "slicer", "clocks", "squelch", "pulse"))
-    print(f"# front end: DC gain {fe['dc_gain']:.3f}, compression {fe['compression_pct']:.1f}% at 250 mV, "
-          f"shunt leaves {100 * pulse['leakage']:.0f}% of the line, noise {fe['noise_mv']:.2f} mV rms")
-    print(f"# front-end offset {fe['ctle_offset_gain']:+.3f} mV/mV of ctle os_in, {fe['cml_offset_gain']:+.3f} of "
-          f"cml_gain; trim step {fe['trim_positive_mv'][1]:.2f} mV, +31 {fe['trim_positive_mv'][-1]:.1f} mV, "
-          f"-31 {fe['trim_negative_mv'][-1]:.1f} mV")
+    limit = 1e3 * OUTPUT_LIMIT
+    compression = (f"compression {fe['compression_pct']:.1f}% at {limit:.0f} mV" if "compression_pct" in fe else
+                   f"output reaches only {fe['reach_mv']:.1f} mV, so no compression at {limit:.0f} mV")
+    print(f"# front end: DC gain {fe['dc_gain']:.3f}, {compression}, shunt leaves {100 * pulse['leakage']:.0f}% of "
+          f"the line, noise {fe['noise_mv']:.2f} mV rms at the lane's pair")
+    top = fe["trim_magnitude"][-1]
+    steps = [abs(curve[k + 1] - curve[k]) / (fe["trim_magnitude"][k + 1] - fe["trim_magnitude"][k])
+             for curve in (fe["trim_positive_mv"], fe["trim_negative_mv"]) for k in range(len(curve) - 1)]
+    print(f"# front-end offset {fe['ctle_offset_gain']:+.3f} mV/mV of ctle os_in, {fe['ctle2_offset_gain']:+.3f} of "
+          f"ctle2, {fe['cml_offset_gain']:+.3f} of cml_gain; trim step {fe['trim_positive_mv'][1]:.2f} mV, "
+          f"largest {max(steps):.2f} mV a code, +{top} {fe['trim_positive_mv'][-1]:.1f} mV, "
+          f"-{top} {fe['trim_negative_mv'][-1]:.1f} mV")
+    print(f"# ctle2: {fe['ctle2_power_mw']:.2f} mW, output common mode {fe['ctle2_cm_v']:.3f} V")
     print(f"# power-up: pins' common mode from {fe['power_up_start_v']:.3f} V to {fe['power_up_final_v']:.3f} V, "
           f"tau {fe['power_up_tau_s'] * 1e6:.0f} us")
     codes = ", ".join(f"{code} {value:.1f}" for code, value in zip(sl["codes"], sl["threshold_mv"]))
@@ -55,19 +64,24 @@ def report(model):
           f"on {sq['on_delay_s'] * 1e9:.2f} ns, off {sq['off_delay_s'] * 1e9:.2f} ns at 200 mVppd")
 
 
-def eye_line(peak, found):
-    """One comment line on the model's eye at a peaking code."""
+def pair_name(pair):
+    ctle, ctle2 = pair_codes(pair)
+    return f"pair {pair} (ctle_peak {ctle}, ctle2_peak {ctle2})"
+
+
+def eye_line(pair, found):
+    """One comment line on the model's eye at a code pair."""
     levels = ", ".join(f"{value:.1f}" for value in found["levels_mv"])
-    return (f"# model eye at ctle_peak {peak}, lane pattern of 127 symbols, no noise: {found['height_mv']:.2f} mV, "
+    return (f"# model eye at {pair_name(pair)}, lane pattern of 127 symbols, no noise: {found['height_mv']:.2f} mV, "
             f"{found['width_ui']:.3f} UI, levels {levels} mV, centre {found['delay_s'] * 1e12:.1f} ps after launch")
 
 
 def report_eye(model, peak, found):
-    """The figures of the eye and error rate at one peaking code, and the link budget there."""
+    """The figures of the eye and error rate at one code pair, and the link budget there."""
     ck = model["clocks"]
     print(eye_line(peak, found))
     print(f"# the model samples at {model['pulse']['sample_s'] * 1e12:.1f} ps after launch while it trains, where "
-          f"the chip's clock puts it: the eye centre at ctle_peak {model['frontend']['lane_peak']}")
+          f"the chip's clock puts it: the eye centre at {pair_name(model['frontend']['lane_peak'])}")
     print(f"# error rate assumes {found['noise_mv']:.2f} mV rms at the slicers (front end and slicer), "
           f"{found['jitter_s'] * 1e12:.2f} ps rms jitter (clock buffer and {ck['tx_jitter_s'] * 1e12:.1f} ps assumed "
           f"at the far end)")
@@ -78,29 +92,37 @@ def report_eye(model, peak, found):
     print(f"ber_exponent = {found['ber_exponent']:.1f}")
 
     # link budget
-    print(f"# link budget at ctle_peak {peak}: noise and jitter shares at a bit error rate of {budget.TARGET:.0e}, "
+    print(f"# link budget at {pair_name(peak)}: noise and jitter shares at a bit error rate of {budget.TARGET:.0e}, "
           f"{budget.q_factor():.2f} sigma each side of a threshold")
     for name, value in budget.lines(model, peak=peak, found=found).items():
         if name not in PRINTED:
             print(f"budget_{name} = {value:.3f}")
 
 
+def kept_pair(result):
+    """The code pair that a training result reports in use, from its two codes."""
+    try:
+        return pair_index(result["ctle_peak"], result["ctle2_peak"])
+    except KeyError as missing:
+        raise logic.LogicError(f"the training result reports no {missing}") from None
+
+
 def train(params_path, folder):
     """Training of each part by the logic on the model.
 
     Returns the worst threshold error over every part, trained or not, the
-    worst training time, the parts that did not train and each part's
-    peaking code. A part that did not train within its run counts with the
-    run's length, which its training time exceeds; it kept no code, so it
-    runs at CONTROL's.
+    worst training time, the parts that did not train and each part's code
+    pair. A part that did not train within its run counts with the run's
+    length, which its training time exceeds; it kept no rung, so it runs at
+    CONTROL's.
     """
     worst_error, worst_time, untrained, peaks = 0.0, 0.0, [], {}
     for seed in TRAIN_SEEDS:
         result = logic.train(params_path, seed, folder / f"seed{seed}")
         codes = " ".join(str(code) for code in result["thr_code"])
         done = result["trained"] and result["training_us"] is not None
-        peaks[seed] = result["ctle_peak"] if done else CONTROL
-        peak = f"ctle_peak {peaks[seed]} kept" if done else f"no ctle_peak kept, so CONTROL's {CONTROL}"
+        peaks[seed] = kept_pair(result) if done else CONTROL
+        peak = f"{pair_name(peaks[seed])} kept" if done else f"no pair kept, so CONTROL's {pair_name(CONTROL)}"
         print(f"# seed {seed}: " + (f"trained in {result['training_us']:.2f} us" if done else "NOT trained") +
               f", threshold error {result['threshold_error_mv']:.2f} mV, codes {codes}, fe_trim {result['fe_trim']}, "
               f"sq_trim {result['sq_trim']}, {peak}, status {result['status']:#x}")
@@ -111,10 +133,35 @@ def train(params_path, folder):
     return worst_error, worst_time, untrained, peaks
 
 
-def worst_eye(model, peaks):
-    """The eye at each code that the parts run at, and the code of the smallest eye height."""
-    eyes = {peak: build.eye_section(model, peak) for peak in sorted(set(peaks.values()))}
-    return eyes, min(eyes, key=lambda peak: eyes[peak]["height_mv"])
+def worst_eye(eyes, peaks):
+    """The eye at each pair that the parts run at, from the eyes of every pair, and the pair of the smallest height."""
+    kept = {peak: eyes[peak] for peak in sorted(set(peaks.values()))}
+    return kept, min(kept, key=lambda peak: kept[peak]["height_mv"])
+
+
+def pair_table(model):
+    """The eye and row of every code pair, with the table printed."""
+    eyes = {pair: build.eye_section(model, pair) for pair in range(PAIRS)}
+    rows = [build.pair_row(model, pair, eyes[pair]) for pair in range(PAIRS)]
+    print("# code pairs, model, lane pattern: post-cursors as % of the main cursor at each pair's own eye centre;")
+    print("# error-rate exponent -log10; 8 GHz boost over DC and peak frequency of the front end, pins to slicer inputs")
+    print(f"# {'pair':>4} {'ctle':>4} {'ctle2':>5} {'first %':>8} {'second %':>8} {'sum %':>6} {'ber exp':>7} "
+          f"{'eye mV':>7} {'eye UI':>6} {'boost dB':>8} {'peak GHz':>8} {'noise mV':>8}")
+    for row in rows:
+        ctle, ctle2 = row["codes"]
+        print(f"# {row['pair']:>4} {ctle:>4} {ctle2:>5} {100 * row['first']:>+8.2f} {100 * row['second']:>+8.2f} "
+              f"{100 * row['sum']:>6.2f} {row['ber_exponent']:>7.1f} {row['height_mv']:>7.2f} {row['width_ui']:>6.3f} "
+              f"{row['boost_db']:>8.2f} {row['peak_ghz']:>8.2f} {row['noise_mv']:>8.3f}")
+    return eyes, rows
+
+
+def ladder_report(rows, ladder):
+    """The ladder's rungs from the table, and the figures that its rows hold."""
+    rungs = ", ".join(f"{pair_index(ctle, ctle2)}" for ctle, ctle2 in ladder)
+    print(f"# ladder of the logic, as pairs: {rungs}")
+    for name, value in build.ladder_figures(rows, ladder).items():
+        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"frontend_noise_max_mv = {max(row['noise_mv'] for row in rows):.3f}")
 
 
 def main():
@@ -122,7 +169,7 @@ def main():
     parser.add_argument("--save", help="also write the parameter set here")
     parser.add_argument("--workers", type=int, default=blocks.WORKERS, help="ngspice runs side by side")
     parser.add_argument("--blocks-only", action="store_true",
-                        help="stop after the parameter set: no training, eye or OOB sequences, and no figures")
+                        help="stop after the parameter set: no table, training, eye or OOB sequences, and no figures")
     arguments = parser.parse_args()
     if not 1 <= arguments.workers <= blocks.WORKERS:
         parser.error(f"--workers must be from 1 to {blocks.WORKERS}")
@@ -142,8 +189,14 @@ def main():
     report(model)
     spent["block simulations and model"] = spice.cpu_seconds() - before
     if arguments.blocks_only:
-        print(f"# --blocks-only: the parameter set alone, {params_path}; no training, eye or OOB sequences run")
+        print(f"# --blocks-only: the parameter set alone, {params_path}; no table, training, eye or OOB sequences run")
         return 0
+
+    # every code pair and the ladder
+    before = spice.cpu_seconds()
+    eyes, rows = pair_table(model)
+    ladder_report(rows, LADDER)
+    spent["code pairs"] = spice.cpu_seconds() - before
 
     # training by the logic on the model
     # The thresholds of a part that did not train are judged where the logic left them.
@@ -156,20 +209,22 @@ def main():
     print(f"threshold_error_mv = {error:.3f}")
     print(f"training_us = {duration:.3f}")
     if LANE_SEED in untrained:
-        print(f"# the lane's part, seed {LANE_SEED}, did not train and kept no code: it runs at CONTROL's")
-    print(f"ctle_peak = {peaks[LANE_SEED]}")
+        print(f"# the lane's part, seed {LANE_SEED}, did not train and kept no rung: it runs at CONTROL's")
+    ctle, ctle2 = pair_codes(peaks[LANE_SEED])
+    print(f"ctle_peak = {ctle}")
+    print(f"ctle2_peak = {ctle2}")
 
-    # the eye and error rate at the codes the parts run at
+    # the eye and error rate at the pairs the parts run at
     before = spice.cpu_seconds()
-    eyes, worst = worst_eye(model, peaks)
-    if len(eyes) > 1:
-        for peak, found in eyes.items():
+    kept, worst = worst_eye(eyes, peaks)
+    if len(kept) > 1:
+        for peak, found in kept.items():
             seeds = ", ".join(str(seed) for seed in TRAIN_SEEDS if peaks[seed] == peak)
             print(eye_line(peak, found) + f"; seeds {seeds}")
-        print(f"# the parts run at ctle_peak {', '.join(str(peak) for peak in eyes)}: the figures below are at "
-              f"{worst}, whose eye is the smallest")
-    report_eye(model, worst, eyes[worst])
-    spent["eye at the kept codes"] = spice.cpu_seconds() - before
+        print(f"# the parts run at pairs {', '.join(str(peak) for peak in kept)}: the figures below are at "
+              f"{pair_name(worst)}, whose eye is the smallest")
+    report_eye(model, worst, kept[worst])
+    spent["eye at the kept pairs"] = spice.cpu_seconds() - before
 
     # OOB sequences through the model's squelch and the logic's qualifier
     before = spice.cpu_seconds()

@@ -18,7 +18,7 @@ from elbrx.model.line import Line  # noqa: E402
 from elbrx.model.slice import SliceError, SliceModel  # noqa: E402
 from elbrx.model.channel import ChannelModelError  # noqa: E402
 from elbrx.model.eye import EyeError  # noqa: E402
-from elbrx.model.frontend import FrontEndError  # noqa: E402
+from elbrx.model.frontend import LANE_PEAK, FrontEndError, pair_codes  # noqa: E402
 from elbrx.model.slicer import SlicerModelError  # noqa: E402
 from elbrx.model.squelch import SquelchModelError  # noqa: E402
 
@@ -71,7 +71,8 @@ def main():
     # ------------------------------------------------------------------------
     before = cpu_seconds()
     trims = {seed: offset.signed_trim(found[seed]["fe_trim"]) for seed in offset.SEEDS}
-    chains = {seed: (trims[seed], drawn[seed]["ctle"], drawn[seed]["cml_gain"]) for seed in offset.SEEDS}
+    chains = {seed: (trims[seed], drawn[seed]["ctle"], drawn[seed]["ctle2"], drawn[seed]["cml_gain"])
+              for seed in offset.SEEDS}
     frontend, common_mode, null = offset.frontend_residuals(folder / "frontend", corner, chains)
     spent["front end"] = sum(cpu_seconds()) - sum(before)
 
@@ -96,13 +97,16 @@ def main():
     print(f"# corner {corner}, vth_sigma {sigma * 1e3:.1f} mV, schematic netlists, codes from the logic on the model")
     print(f"# slicer inputs at {common_mode:.4f} V, the cml_gain outputs in calibration "
           f"({null:+.3f} mV between them); slicers {' '.join(mismatch.SLICERS)}")
+    ctle, ctle2 = pair_codes(LANE_PEAK)
+    print(f"# front end at rest at ctle_peak {ctle} and ctle2_peak {ctle2}, CONTROL's first rung, which calibration "
+          f"holds")
     failed = []
     for seed in offset.SEEDS:
         part = found[seed]
         codes = " ".join(f"{code:+d}" for code in part["zero_code"])
         values = " ".join(f"{value:+.2f}" for value in residuals[seed])
         print(f"# seed {seed:2d}: codes {codes}; residual mV {values}")
-        print(f"#          fe_trim {part['fe_trim']:2d} ({trims[seed]:+d} steps), front-end residual "
+        print(f"#          fe_trim {part['fe_trim']:3d} ({trims[seed]:+d} steps), front-end residual "
               f"{frontend[seed]:+.2f} mV; sq_trim {part['sq_trim']:2d}; status {part['status']:#010x}")
         bits = offset.fail_bits(part["state"])
         if bits or not part["finished"]:

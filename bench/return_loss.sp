@@ -19,12 +19,15 @@ Cbn     bn    padn  100n
 * ---- receiver front end, lane settings -------------------------------------
 Xterm   padp  padn  inp   inn   vdd 0 rx_term
 Xctle   inp   inn   ctp   ctn   vdd vdd 0 ictle vdd 0 ctle
-Xgain   ctp   ctn   slp   sln   0 0 0 0 0 0 0 icml vdd 0 cml_gain
+Xctle2  ctp   ctn   c2p   c2n   0 0 ictle vdd 0 ctle2
+Xgain   c2p   c2n   slp   sln   0 0 0 0 0 0 0 0 icml vdd 0 cml_gain
 Xsq     padp  padn  0 0 0 0 0 0 0 0 0 0 0 sqout isq vdd 0 squelch
 
 * ---- wires between the blocks, as in rx_lane --------------------------------
-Cwctp   ctp   0     {10*0.2f*cap_scale*wire_scale}    $ 10 um, ctle to gain stage
+Cwctp   ctp   0     {10*0.2f*cap_scale*wire_scale}    $ 10 um, ctle to ctle2
 Cwctn   ctn   0     {10*0.2f*cap_scale*wire_scale}
+Cwc2p   c2p   0     {10*0.2f*cap_scale*wire_scale}    $ 10 um, ctle2 to gain stage
+Cwc2n   c2n   0     {10*0.2f*cap_scale*wire_scale}
 
 * ---- slicer load, clocks held low ------------------------------------------
 Xs0     slp   sln   0 0 0 0 0 0 0 0 0 0 q0 r0 vdd 0 slicer

@@ -594,3 +594,83 @@ The model's parameters come from block simulations that each bench makes at its 
    In the CI run on commit 7cfa2d2, which holds the logic of attempt 5 (``.ci/run`` on a fresh clone with an empty HOME, all eight cores, README section 6), the flow bench took 3,786 CPU s: synthesis 60, floorplan with the constraint check 47, placement 248, clock tree 166, global route 186, detailed route 2,781, fill 5, finish 127, with the routed figures of attempt 5. That is more than the 3,656 CPU s of the CI run on commit 7a0b0af, with the larger logic: the CI figure moves with the benches that run beside the flow, which is why attempt 4 ran the two logics side by side. The layout fault was caught there by ``flow_unclocked`` with 2,058 unclocked registers, in 228 CPU s. ``.ci/run`` printed 149.4 CPU minutes, within its 200.
 
    So the measures cut the flow by about 9% (attempt 4, side by side) where 45 CPU minutes needs 26 to 32% (from 3,656 CPU s in CI, or from 3,974 in attempt 4), and the flow stays above its 45 CPU minutes. The detailed router's first two passes still take about 1,900 CPU s alone on the machine, and the flops that remain hold the thresholds, estimates, level sums, curve and settings that the design keeps; the flow stays in CI, where ``.ci/run`` keeps within its 200 CPU minutes (README section 6), and the miss stays in ``signoff/pending`` as DR31 with its figure. Not tried: storing the curve with fewer points, fewer bits in the level sums, or a time-shared count of the two phases, each of which changes the training or a register; clock gating of the register block's words, as the platform's flow does not use its gating cells.
+
+12 Second CTLE stage
+====================
+
+Figures of this section come from ``bench/frontend_ac.py --corner C`` (schematic, chain from the pins through rx_term, ctle, ctle2 and cml_gain to eight slicers and the squelch tap, with the lane's 10 µm wires between blocks) and ``bench/trim_dc.py --corner C`` (schematic), each run on the netlists as committed with this section, unless a note says otherwise.
+
+12.1 Switch resistance hid ctle2's peaking
+   The first ctle2's grounding switches (80 and 160 lvt fins) had an on resistance close to the reactance of their capacitors at 8 GHz, so the stage's gain levelled off about 5 dB above DC and the whole front end reached only 9.4 dB of boost at 8 GHz at ss on its top pair. An off switch adds only about 0.025 fF a fin, so the switches are 3 fins a fF, which raised ctle2's own code-3 boost at ss from about 5.4 to 6.5 dB.
+
+12.2 Boost, peak frequency and the ctle's load trade against each other
+   ctle2's load drop is held at 0.32 vdd, so its high-frequency gain is set by gm/Id times 0.21 V at ss and the 2.5 mW budget cannot raise it. More input fins give more gm but load the ctle's output. A trial run without the ctle's 60 fF output capacitor raised the ss boost of the top pair from 11.40 to 12.73 dB and every peak by about 1 GHz. That capacitor was left in place because it also holds the ctle's own 8 GHz boost. The final ctle2 has a 1,100-fin rvt pair on 1,400-fin tails at about 1.6 mA a side into 140 Ω, 360 Ω of degeneration and slices of 84 and 92 fF differential.
+
+12.3 An slvt pair in ctle2 compressed at tt
+   With input and output both at 0.68 vdd, the pair's Vds at rest is about its Vgs, and at full swing the low-output device lost its half swing plus the rise of its source, so an slvt pair went into triode and the chain compressed 15.7% at tt. An rvt pair raises Vgs and the sources and brought tt to 2.68%.
+
+12.4 Front-end compression at ss with ctle2 (open)
+   The chain compresses 2.68% at tt, 20.40% at ss and 1.65% at ff at 250 mV of output, against 2.71%, 10.83% and 2.95% before ctle2 (note 3.2). At ss ctle2 has 0.443 to 0.451 V for its stack, and at the 250 mV point the low-output device sits at its saturation voltage and the low-input tail at 0.07 V against 0.10 V. The ctle compresses about 3.6 points, ctle2 about 7.4 and cml_gain 9.4 at ss. Four attempts are recorded, each a ctle2 at the same 12 dB target:
+
+   ======= ================================================================================= ====== ============================================
+   attempt change                                                                            ss %   other effect
+   ======= ================================================================================= ====== ============================================
+   1       lvt input pair                                                                    22.7
+   2       rvt input pair at several sizes                                                   16-20  boost below 12 dB at ss at the smaller sizes
+   3       ctle2 output common mode at 0.72 vdd                                                     cml_gain never reached 250 mV
+   4       ctle2 output common mode at 0.66 vdd                                              17.9   cml_gain tail headroom lost, ctle2 over 2.5 mW at tt
+   ======= ================================================================================= ====== ============================================
+
+   A higher ctle2 DC gain would help and costs the 12 dB at ss. The plan's item of compression no worse than before stays open in ``signoff/pending`` with 20.40% at ss, beside the 5% item of note 3.2. The model carries the measured compression curve at every corner, so the eyes and training figures include it.
+
+12.5 ctle2's servo left its output common mode 10 mV low
+   The wide tails put the tail gate near 0.25 V, where the lvt mirror of the error amplifier balanced near 0.32 V, and the amplifier's gain is only about 4. Rvt mirror loads brought the output to 0.451 V at ss against 0.452 V (0.68 vdd). A step of ±20 mV in the input common mode recovers within a few nanoseconds with no ringing at tt and ss (transient run outside the project).
+
+12.6 The peak window of 7 to 13 GHz cannot hold margin at both ends
+   With binary capacitor weights and a flat code 0, ctle2's code 1 always peaks higher than code 3. The ratio of the peak of pair (2,1) at ff to that of (3,3) at ss came out at 1.85 to 1.86 in every ctle2 tried, against the 1.857 that the window allows. The final ctle2 puts (3,3) at 7.05 GHz at ss and (2,1) at 13.08 GHz at ff. pk1's slice is only a little larger than pk0's on purpose, because a wider spread moved (2,1) further above 13 GHz at ff or (3,3) below 7 GHz at ss.
+
+12.7 The split trim's sourced half fell off at high codes
+   The first 7-bit trim sank half its correction from one cml_gain load and sourced the other half into the other load from a 1:5 pmos mirror (32-fin diode, 160-fin output). With the trim alone its step at ss fell from 3.85 mV at code 1 to 2.18 mV at code 63, and its full scale was 180.9 mV, 3% over the 175 mV target. A run at tt showed the sourced half falling from 11.4 to 8.0 µA a unit while the sunk half held at 10.7 to 10.1 µA, because the mirror output's Vsd drops by half the correction and its diode runs denser at high codes. The mirror ratio was raised.
+
+12.8 A larger trim mirror cost bandwidth
+   A 1:6 mirror with a 192-fin output lowered the front end's gain at 8 GHz at ss at code 0 from 3.68 to 3.56 dB, by the drain and gate-drain capacitance of the output pmos on each cml_gain output. A 128-fin output on a 20-fin diode (1:6.4) keeps the full scale at 188.9 mV at ss and costs 0.09 dB at 8 GHz.
+
+12.9 The output opposite the trim clips for a part near 4 sigma (open)
+   With the full code nulling an offset placed equally on the ctle, ctle2 and cml_gain pairs, the output on the side opposite the correction reaches only −150 mV at ss (−177 mV at tt, −189 mV at ff), and −178 mV at ss for a part of 175 mV. The cml_gain pair is fully steered there, because its range already carries the offset of the pairs ahead of it and its own, and a trim in its loads cannot give that range back. The outer level of about ±200 mV is therefore clipped for parts near 4 sigma, and the logic's cases with ±170 mV of front-end offset on data from reset time out in their first level pass on the model, whose compression follows the transistors (the top level falls below the 153 mV preset). The shunted search at ±170 mV trims to within 0.5 mV. The cases stay in the logic bench as listed misses.
+
+12.10 The front-end trim step falls over its range
+   The 7-bit trim's step at tt falls from about 4.1 mV near code 0 to about 2.7 mV near code 63 (the pmos half loses current as its Vsd falls, note 12.7). With ``FE_STEP`` at 80% of the part's trim step, the logic's data passes take the quantile centre from one step size, so the search ends one step from the code that the case expects (−8 against −6 or −7). The case ``front_end_trim_step_set_low`` stays in the logic bench as a listed miss.
+
+12.11 No ladder holds the best pair of every corner
+   The model bench's table of all 16 pairs (schematic block simulations, ``signoff sim signoff/elbrx.toml model`` at tt, ss, ff and ss with resistors 15% and capacitors 10% low) puts the best estimated error rate at pair 2 (ctle 2, ctle2 0) at tt and ff, at pair 8 (ctle 0, ctle2 2) at ss and at pair 11 (ctle 3, ctle2 2) at the crossing. At ss ctle2's code 1 gives more 8 GHz boost than the ctle's code 2, and at tt and ff less, so pairs 2 and 8 can sit on no ladder whose boost rises at every corner. A search over every ladder of six to eight rungs ending at (3,3) with a rising boost at all four settings and one minimum of the summed post-cursors found none whose minimum lies within 0.5 decades of the best pair everywhere; the best kept 1.6 decades below at tt and 3.9 at ff by the table. Three ladders were tried on the model:
+
+   ======= ============================================================ ===================================================================
+   attempt ladder, (ctle, ctle2) from rung 0                            result
+   ======= ============================================================ ===================================================================
+   1       (0,0) (1,0) (2,0) (2,1) (2,2) (2,3) (3,3), first rung 2       ss kept pair 1 or 2 (estimate 1e-9.1 to 1e-11.2 against 1e-17.0)
+   2       (0,0) (0,1) (0,2) (0,3) (1,3) (2,3) (3,3), by the table only  minimum on pair 12 at ff (1e-18.6 against 1e-22.9), peak 18.97 GHz at ff
+   3       (0,0) (1,0) (0,2) (0,3) (3,1) (3,2) (3,3), first rung 2       kept, below
+   ======= ============================================================ ===================================================================
+
+   Ladder 3 keeps the best pair at ss, which is the corner that the second stage is for. On the logic bench with the regenerated parameter sets, its walk kept pair 8 at tt (1e-16.8 against 1e-19.9 at pair 12), pair 8 at ff (1e-12.7 against 1e-22.6 at pair 2) and pair 12 at the crossing (1e-9.4 against 1e-15.5 at pair 11), where the logic's counts, which are sign correlations and not cursor ratios, stopped the walk short of the sum's minimum. Each of those rungs is a part that carries data with an estimate below 1e-9, but the plan's rule of 0.5 decades is missed, so the three ``peaking_kept_*`` cases stay as listed misses and DR37 stays open. Every rung of ladder 3 except (3,1), (3,2) and (3,3) peaks above 13 GHz at ff, so that row is unmet as well.
+
+12.12 The walk kept a closed eye at tt
+   On a draft tt parameter set the walk went 2, 1, 0 and kept an eye of 26 mV, because at rung 0 the closing eye's decision errors diluted both counts and their sum read lower than rung 1's. The walk now also stops when the first count turns against its direction of travel.
+
+12.13 The line check took a 170 mV offset for a signal
+   On an idle line a ±170 mV front-end offset put every decision beyond one preset, so the line check set ``line_mismatch`` and skipped the shunted search. A signal now needs decisions beyond both presets, counted on alternate CKW with the level counters.
+
+12.14 Later trials needed two convergence blocks
+   Every trial after the first needed two blocks of 64 slots (839 CKW), and a walk of four trials would have reached about 20 µs. The estimates now step sign-sign through the settling wait, and later trials take 519 CKW.
+
+12.15 The walk's arithmetic failed setup
+   A floorplan timing run of the new logic (slow libraries, no wires) failed the second count's path by 71 ps and the decision arithmetic by 378 ps. The agree counts are accumulated, their totals and signs registered, and the walk decides one CKW later, which left +46.6 ps in that run.
+
+12.16 ``trained`` rose before the last threshold
+   ``trained`` was set one CKW before the last midpoint reached ``thr_code``. It is now registered with the codes.
+
+12.17 The ss crossing never reached 250 mV
+   With ctle2 in the chain the front end at ss with resistors 15% and capacitors 10% low reaches only 233.7 mV at the slicer inputs at full input, and the model bench stopped on its compression. The parameter set now records how far the output reaches, and the compression at 250 mV only where it is reached.
+
+12.18 Pulses of sixteen pairs
+   Drawing each pair's pulse window around its own response made the parameter sets about 1.5 times larger, because outside the lane pair's window every pulse sits at the inverse FFT's floor. Every pair shares the lane pair's window.

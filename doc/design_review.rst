@@ -9,7 +9,7 @@ elbrx design review
 1 Findings
 ==========
 
-The plan was read against the specification by reviewers who had no part in it, working by hand arithmetic on concrete cases. A second reading of the plan added cases R1 to R5, and a reading of the first lane against the amended plan added DR13 to DR18. A third reading, of the landed logic, model and parasitics and of runs made outside the project, added DR19 to DR25. A fourth reading, of the flow, the link budget and the datasheet, added DR26 to DR32. The table below gives each failing case, its severity, the fix taken into the design and the test or run that covers it. A run named as "not built yet" does not exist in the project yet, and the finding is open until it does.
+The plan was read against the specification by reviewers who had no part in it, working by hand arithmetic on concrete cases. A second reading of the plan added cases R1 to R5, and a reading of the first lane against the amended plan added DR13 to DR18. A third reading, of the landed logic, model and parasitics and of runs made outside the project, added DR19 to DR25. A fourth reading, of the flow, the link budget and the datasheet, added DR26 to DR32. A fifth reading, of the front end's AC runs and of model runs with an ideal second stage, added DR33 to DR39, with the second CTLE stage and the longer cable. The table below gives each failing case, its severity, the fix taken into the design and the test or run that covers it. A run named as "not built yet" does not exist in the project yet, and the finding is open until it does.
 
 .. list-table::
    :header-rows: 1
@@ -205,4 +205,39 @@ The plan was read against the specification by reviewers who had no part in it, 
      - medium
      - Each block's supply current is measured in the lane deck at tt through its own supply branch and set beside the budget and the logic's routed power.
      - The lane bench's power of each block at tt (``power_*_mw``), in the datasheet's power table with the routed logic's vectorless power from the ``flow`` bench.
+   * - DR33
+     - At ss the front end boosts 8 GHz by only 4.2 to 5.0 dB against a route of 8 dB and peaks at 5.4 GHz, so the error-rate estimate at ss is 1e-4.6 at the code kept.
+     - high
+     - A second CTLE stage (ctle2) with at least 12 dB of combined boost at 8 GHz at ss, and a walk that also counts the second post-cursor.
+     - ``netlist/ctle2.sp``; the model bench's table of all 16 code pairs at every corner; the stretch row ``ber_estimate`` at ss; the transistor lane at ss at the rung kept. The sweep of route loss on the model and the link budget and bathtub at the rungs kept are not built yet, so the finding stays in ``signoff/pending``.
+   * - DR34
+     - The model's eye alignment searched only 2.6 ns after launch, so the model raised at 11 dB of board route.
+     - medium
+     - The alignment searches around each pair's own pulse peak, and the pulse window follows the channel's delay.
+     - ``tests/test_model_eye.py`` (``test_alignment_finds_the_main_cursor_after_the_route_s_own_delay`` at 8 and 11 dB with a known delay, Python only), and the window tests beside it.
+   * - DR35
+     - A ctle2 pair of 20 mV sigma takes the front end's offset to 41 to 42 mV sigma at the slicers, beyond the 6-bit trim's 125 mV at ss, and a trim from one load pulls that output to 0.30 V.
+     - high
+     - ``fe_trim`` of 7 bits, sign-magnitude, its correction sunk from one cml_gain load and sourced into the other.
+     - ``bench/trim_dc.py`` at every corner (±188.9 mV at ss, steps at most 4.56 mV, both outputs within 5 mV of rest at the full code) and ``tests/test_frontend.py``; the logic bench's cases at ±170 mV for the shunted search and for data from reset. The case at +170 mV on data is a listed miss (design note 12.9), so the finding stays open.
+   * - DR36
+     - A cable lane that simulates the twinax's delay costs 16 to 32 CPU minutes more over three corners, past the CI hold.
+     - high
+     - The lane's deck leaves the twinax's T line out and shifts its window by the delay.
+     - Not built yet; it comes with the cable.
+   * - DR37
+     - A ladder that steps the ctle to 3 before ctle2 stops at the ctle's code 2 at ss, and a start above the sum's minimum was kept without trying below it.
+     - high
+     - The ladder is chosen from the 16-pair table with one minimum of the summed counts, a first step that raises the sum is followed by one trial on the other side of the start, and a walk stays within four trials.
+     - The ``ladder_one_minimum`` rows of the project's configuration; the logic bench's ``peaking_kept_*`` cases (the case at ss keeps a rung with ctle2 above its flat code). The cases at tt, ff and the crossing keep rungs more than 0.5 decades below the best pair and are listed misses (design note 12.11), so the finding stays open.
+   * - DR38
+     - A cable fitted with its whole delay taken out puts the near end's reflection before time zero, which a stable fit cannot hold.
+     - high
+     - The cable is a cascade of end sections fitted alone and a T line for the twinax's delay.
+     - Not built yet; it comes with the cable.
+   * - DR39
+     - A combined peak held to 7 to 10 GHz at every corner cannot be met with the passives' spread.
+     - medium
+     - The peak is held to at least 7 GHz at ss and at most 13 GHz at ff, and the 8 GHz boost rises along the ladder.
+     - Rows ``ladder_top_boost``, ``ladder_boost_rise``, ``ladder_peak_slow`` and ``ladder_peak_fast`` of the project's configuration, from the model bench's AC runs. ``ladder_peak_fast`` is unmet at 18.98 GHz and stands in ``signoff/pending`` (design note 12.11).
 

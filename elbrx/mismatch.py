@@ -11,7 +11,8 @@ PAIRS = ("ctle", "cml_gain",
          "b_low", "b_mid", "b_high", "b_error",
          "squelch_rect", "squelch_rep", "squelch_cmp",
          "a_low_aux", "a_mid_aux", "a_high_aux", "a_error_aux",
-         "b_low_aux", "b_mid_aux", "b_high_aux", "b_error_aux")
+         "b_low_aux", "b_mid_aux", "b_high_aux", "b_error_aux",
+         "ctle2")
 
 SLICERS = ("a_low", "a_mid", "a_high", "a_error", "b_low", "b_mid", "b_high", "b_error")
 

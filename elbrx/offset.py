@@ -9,7 +9,7 @@ import numpy as np
 
 from elbrx import mismatch, slicer, spice
 from elbrx.model import blocks
-from elbrx.model.frontend import FrontEndError, trim_value
+from elbrx.model.frontend import LANE_PEAK, FrontEndError, trim_value
 
 SEEDS          = tuple(range(1, 21))
 SPAN           = 0.0015      # V, first bracket around the model's threshold of the part at its code
@@ -55,7 +55,7 @@ def slicer_parts(codes, offsets):
 
 
 def signed_trim(word):
-    """Signed steps of a raw fe_trim word (sign-magnitude, bit 5 the sign)."""
+    """Signed steps of a raw fe_trim word (sign-magnitude, bit 6 the sign)."""
     try:
         return trim_value(word)
     except FrontEndError as error:
@@ -150,14 +150,21 @@ def slicer_residuals(folder, parts, corner, common_mode, jobs=3, slicers_a_deck=
 def frontend_deck(corner, parts):
     """Operating point of the lane's chain for each part, and of one chain in slicer calibration.
 
-    parts is {seed: (signed trim, ctle os_in, cml_gain os_in)}. Each chain is
-    rx_term, ctle and cml_gain loaded by eight slicers and the squelch, with
-    its pins behind 50 ohm and the board capacitors, so they sit at rest.
+    parts is {seed: (signed trim, ctle os_in, ctle2 os_in, cml_gain os_in)}.
+    Each chain is rx_term, ctle, ctle2 and cml_gain loaded by eight slicers
+    and the squelch, with its pins behind 50 ohm and the board capacitors, so
+    they sit at rest. The peaking codes are CONTROL's first rung, which the
+    logic holds while it calibrates.
     """
     body = blocks.supplies()
-    for seed, (trim, os_ctle, os_cml) in parts.items():
+    for seed, part in parts.items():
+        try:
+            trim, os_ctle, os_ctle2, os_cml = part
+        except (TypeError, ValueError):
+            raise OffsetError(f"seed {seed} needs a trim and three os_in values, not {part!r}") from None
         name = f"s{seed}"
-        body += blocks.chain(name, trim=trim, os_ctle=os_ctle, os_cml=os_cml) + blocks.ac_pins(name)
+        body += (blocks.chain(name, peak=LANE_PEAK, trim=trim, os_ctle=os_ctle, os_ctle2=os_ctle2, os_cml=os_cml) +
+                 blocks.ac_pins(name))
     body += blocks.chain("cal", cal_slc=True) + blocks.ac_pins("cal")
     control = "op\n"
     control += "".join(f"let fe_s{seed} = v(s{seed}op)-v(s{seed}on)\n" for seed in parts)

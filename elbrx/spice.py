@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "elbrx.limits.toml"
 JUNCTION = ROOT / "netlist" / "junction.inc"
 
-LEAF_CELLS = ["rx_term", "ctle", "cml_gain", "slicer", "sr_latch", "gray_dec",
+LEAF_CELLS = ["rx_term", "ctle", "ctle2", "cml_gain", "slicer", "sr_latch", "gray_dec",
               "retime", "demux2", "div2", "clk_buf", "rst_sync", "squelch", "bias"]
 
 # ngspice only warns of an initial condition on a missing node and then starts that node from zero,

@@ -81,7 +81,7 @@ set_output_delay -clock CKW -max 600 $word_outputs
 
 # Codes and switches of the analog blocks are static while they are used,
 # and must settle within one CKW period of a change.
-set analog_outputs [get_ports {thr_code[*] fe_trim[*] sq_trim[*] sq_ref[*] cal_slc cal_fe cal_sq ctle_peak[*]}]
+set analog_outputs [get_ports {thr_code[*] fe_trim[*] sq_trim[*] sq_ref[*] cal_slc cal_fe cal_sq ctle_peak[*] ctle2_peak[*]}]
 set_output_delay -clock CKW -min 0 $analog_outputs
 set_output_delay -clock CKW -max 0 $analog_outputs
 

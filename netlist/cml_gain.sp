@@ -1,7 +1,7 @@
 * ============================================================================
 * cml_gain.sp   CML gain stage with front-end offset trim
 * ============================================================================
-.subckt cml_gain inp inn outp outn t0 t1 t2 t3 t4 t5 cal ibias vdd vss os_in=0
+.subckt cml_gain inp inn outp outn t0 t1 t2 t3 t4 t5 t6 cal ibias vdd vss os_in=0
 
 * ---- loads ----------------------------------------------------------------
 Rlp     vdd   outp  {176*res_scale}                  $ 0.21 V drop at 1.2 mA, 0.42 V full steer
@@ -40,25 +40,50 @@ Ngtoff  gt    cal   vss   vss  nmos_lvt   nfin=2 asej={jarea(2)} psej={jperim(2)
 Cgt     gt    vss   {100f*cap_scale}                 $ holds the tail gates against source kick
 
 * ---- trim dac -------------------------------------------------------------
-* Sign-magnitude: t4..t0 set how many 24 uA units are drawn from one load, and t5 picks the load
-* (clear draws from outn and moves the output positive). Code 0 draws nothing, so the trim costs
-* no headroom until it is needed. The units sit on the servoed tail line, so the step follows
-* 0.3 vdd rather than the resistor corner, and calibration turns them off with the tails.
-Nu0     a0    gt    vss   vss  nmos_lvt   nfin=13 asej={jarea(13)} psej={jperim(13)} adej={jarea(13)} pdej={jperim(13)}                             $ 1 unit, 13 fins set the step near 4.3 mV
-Nu1     a1    gt    vss   vss  nmos_lvt   nfin=26 asej={jarea(26)} psej={jperim(26)} adej={jarea(26)} pdej={jperim(26)}                             $ 2 units
-Nu2     a2    gt    vss   vss  nmos_lvt   nfin=52 asej={jarea(52)} psej={jperim(52)} adej={jarea(52)} pdej={jperim(52)}                             $ 4 units
-Nu3     a3    gt    vss   vss  nmos_lvt   nfin=104 asej={jarea(104)} psej={jperim(104)} adej={jarea(104)} pdej={jperim(104)}                        $ 8 units
-Nu4     a4    gt    vss   vss  nmos_lvt   nfin=208 asej={jarea(208)} psej={jperim(208)} adej={jarea(208)} pdej={jperim(208)}                        $ 16 units
+* Sign-magnitude: t5..t0 set how many units are applied and t6 picks the direction (clear sinks
+* from outn and moves the output positive). Each unit sinks about 10 uA from one load and, through
+* a pmos mirror, sources about as much into the other, so the common mode holds at the full code.
+* Code 0 draws nothing. The units sit on the servoed tail line, so the step follows 0.3 vdd rather
+* than the resistor corner, and calibration turns them off with the tails.
+Nsu0    a0    gt    vss   vss  nmos_lvt   nfin=5 asej={jarea(5)} psej={jperim(5)} adej={jarea(5)} pdej={jperim(5)}                                  $ 1 unit, 5 fins set a step of about 3.3 mV at tt
+Nsu1    a1    gt    vss   vss  nmos_lvt   nfin=10 asej={jarea(10)} psej={jperim(10)} adej={jarea(10)} pdej={jperim(10)}                             $ 2 units
+Nsu2    a2    gt    vss   vss  nmos_lvt   nfin=20 asej={jarea(20)} psej={jperim(20)} adej={jarea(20)} pdej={jperim(20)}                             $ 4 units
+Nsu3    a3    gt    vss   vss  nmos_lvt   nfin=40 asej={jarea(40)} psej={jperim(40)} adej={jarea(40)} pdej={jperim(40)}                             $ 8 units
+Nsu4    a4    gt    vss   vss  nmos_lvt   nfin=80 asej={jarea(80)} psej={jperim(80)} adej={jarea(80)} pdej={jperim(80)}                             $ 16 units
+Nsu5    a5    gt    vss   vss  nmos_lvt   nfin=160 asej={jarea(160)} psej={jperim(160)} adej={jarea(160)} pdej={jperim(160)}                        $ 32 units
 
-Nb0     m     t0    a0    vss  nmos_lvt   nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}                                  $ 6 uA a fin, small drop
-Nb1     m     t1    a1    vss  nmos_lvt   nfin=8 asej={jarea(8)} psej={jperim(8)} adej={jarea(8)} pdej={jperim(8)}                                  $ switch fins follow the unit count
-Nb2     m     t2    a2    vss  nmos_lvt   nfin=16 asej={jarea(16)} psej={jperim(16)} adej={jarea(16)} pdej={jperim(16)}                             $ switch fins follow the unit count
-Nb3     m     t3    a3    vss  nmos_lvt   nfin=32 asej={jarea(32)} psej={jperim(32)} adej={jarea(32)} pdej={jperim(32)}                             $ switch fins follow the unit count
-Nb4     m     t4    a4    vss  nmos_lvt   nfin=64 asej={jarea(64)} psej={jperim(64)} adej={jarea(64)} pdej={jperim(64)}                             $ switch fins follow the unit count
-Nsgn    outn  t5b   m     vss  nmos_lvt   nfin=64 asej={jarea(64)} psej={jperim(64)} adej={jarea(64)} pdej={jperim(64)}                             $ carries up to 31 units
-Nsgp    outp  t5    m     vss  nmos_lvt   nfin=64 asej={jarea(64)} psej={jperim(64)} adej={jarea(64)} pdej={jperim(64)}                             $ as Nsgn
-Npt5    t5b   t5    vdd   vdd  pmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}                                  $ minimum inverter
-Nnt5    t5b   t5    vss   vss  nmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}                                  $ minimum
+Nss0    ma    t0    a0    vss  nmos_lvt   nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}                                  $ 5 uA a fin, small drop
+Nss1    ma    t1    a1    vss  nmos_lvt   nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}                                  $ switch fins follow the unit count
+Nss2    ma    t2    a2    vss  nmos_lvt   nfin=8 asej={jarea(8)} psej={jperim(8)} adej={jarea(8)} pdej={jperim(8)}                                  $ switch fins follow the unit count
+Nss3    ma    t3    a3    vss  nmos_lvt   nfin=16 asej={jarea(16)} psej={jperim(16)} adej={jarea(16)} pdej={jperim(16)}                             $ switch fins follow the unit count
+Nss4    ma    t4    a4    vss  nmos_lvt   nfin=32 asej={jarea(32)} psej={jperim(32)} adej={jarea(32)} pdej={jperim(32)}                             $ switch fins follow the unit count
+Nss5    ma    t5    a5    vss  nmos_lvt   nfin=64 asej={jarea(64)} psej={jperim(64)} adej={jarea(64)} pdej={jperim(64)}                             $ switch fins follow the unit count
+Nsgn    outn  t6b   ma    vss  nmos_lvt   nfin=64 asej={jarea(64)} psej={jperim(64)} adej={jarea(64)} pdej={jperim(64)}                             $ carries up to 63 units, 0.8 mA at ff
+Nsgp    outp  t6    ma    vss  nmos_lvt   nfin=64 asej={jarea(64)} psej={jperim(64)} adej={jarea(64)} pdej={jperim(64)}                             $ as Nsgn
+
+* ---- trim source half -----------------------------------------------------
+Nfu0    b0    gt    vss   vss  nmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}                                  $ 1 unit, a fifth of the sink unit before the mirror
+Nfu1    b1    gt    vss   vss  nmos_lvt   nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}                                  $ 2 units
+Nfu2    b2    gt    vss   vss  nmos_lvt   nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}                                  $ 4 units
+Nfu3    b3    gt    vss   vss  nmos_lvt   nfin=8 asej={jarea(8)} psej={jperim(8)} adej={jarea(8)} pdej={jperim(8)}                                  $ 8 units
+Nfu4    b4    gt    vss   vss  nmos_lvt   nfin=16 asej={jarea(16)} psej={jperim(16)} adej={jarea(16)} pdej={jperim(16)}                             $ 16 units
+Nfu5    b5    gt    vss   vss  nmos_lvt   nfin=32 asej={jarea(32)} psej={jperim(32)} adej={jarea(32)} pdej={jperim(32)}                             $ 32 units
+
+Nfs0    mb    t0    b0    vss  nmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}                                  $ 2 uA a fin
+Nfs1    mb    t1    b1    vss  nmos_lvt   nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}                                  $ switch fins follow the unit count
+Nfs2    mb    t2    b2    vss  nmos_lvt   nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}                                  $ switch fins follow the unit count
+Nfs3    mb    t3    b3    vss  nmos_lvt   nfin=8 asej={jarea(8)} psej={jperim(8)} adej={jarea(8)} pdej={jperim(8)}                                  $ switch fins follow the unit count
+Nfs4    mb    t4    b4    vss  nmos_lvt   nfin=16 asej={jarea(16)} psej={jperim(16)} adej={jarea(16)} pdej={jperim(16)}                             $ switch fins follow the unit count
+Nfs5    mb    t5    b5    vss  nmos_lvt   nfin=32 asej={jarea(32)} psej={jperim(32)} adej={jarea(32)} pdej={jperim(32)}                             $ switch fins follow the unit count
+Nfgp    dp    t6b   mb    vss  nmos_lvt   nfin=16 asej={jarea(16)} psej={jperim(16)} adej={jarea(16)} pdej={jperim(16)}                             $ carries up to 63 feed units, 0.13 mA at tt
+Nfgn    dn    t6    mb    vss  nmos_lvt   nfin=16 asej={jarea(16)} psej={jperim(16)} adej={jarea(16)} pdej={jperim(16)}                             $ as Nfgp
+Npdp    dp    dp    vdd   vdd  pmos_lvt   nfin=20 asej={jarea(20)} psej={jperim(20)} adej={jarea(20)} pdej={jperim(20)}                             $ 6.5 uA a fin at the full code
+Npop    outp  dp    vdd   vdd  pmos_lvt   nfin=128 asej={jarea(128)} psej={jperim(128)} adej={jarea(128)} pdej={jperim(128)}                        $ 1:6.4, a little above the sink half, as the lower vsd here costs current
+Npdn    dn    dn    vdd   vdd  pmos_lvt   nfin=20 asej={jarea(20)} psej={jperim(20)} adej={jarea(20)} pdej={jperim(20)}                             $ as Npdp
+Npon    outn  dn    vdd   vdd  pmos_lvt   nfin=128 asej={jarea(128)} psej={jperim(128)} adej={jarea(128)} pdej={jperim(128)}                        $ as Npop
+
+Npt6    t6b   t6    vdd   vdd  pmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}                                  $ minimum inverter
+Nnt6    t6b   t6    vss   vss  nmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}                                  $ minimum
 
 * ---- calibration sinks ----------------------------------------------------
 * In calibration the tails and the trim are off and the servo moves to these sinks, so the slicers
@@ -90,17 +115,28 @@ Cwgc    gc    vss   {0.15f*cap_scale*wire_scale}
 Cwcal   cal   vss   {0.15f*cap_scale*wire_scale}
 Cwcalb  calb  vss   {0.15f*cap_scale*wire_scale}
 Cwibias ibias vss   {0.15f*cap_scale*wire_scale}
-Cwm     m     vss   {0.15f*cap_scale*wire_scale}
+Cwma    ma    vss   {0.15f*cap_scale*wire_scale}
+Cwmb    mb    vss   {0.15f*cap_scale*wire_scale}
+Cwdp    dp    vss   {0.15f*cap_scale*wire_scale}
+Cwdn    dn    vss   {0.15f*cap_scale*wire_scale}
 Cwa0    a0    vss   {0.15f*cap_scale*wire_scale}
 Cwa1    a1    vss   {0.15f*cap_scale*wire_scale}
 Cwa2    a2    vss   {0.15f*cap_scale*wire_scale}
 Cwa3    a3    vss   {0.15f*cap_scale*wire_scale}
 Cwa4    a4    vss   {0.15f*cap_scale*wire_scale}
+Cwa5    a5    vss   {0.15f*cap_scale*wire_scale}
+Cwb0    b0    vss   {0.15f*cap_scale*wire_scale}
+Cwb1    b1    vss   {0.15f*cap_scale*wire_scale}
+Cwb2    b2    vss   {0.15f*cap_scale*wire_scale}
+Cwb3    b3    vss   {0.15f*cap_scale*wire_scale}
+Cwb4    b4    vss   {0.15f*cap_scale*wire_scale}
+Cwb5    b5    vss   {0.15f*cap_scale*wire_scale}
 Cwt0    t0    vss   {0.15f*cap_scale*wire_scale}
 Cwt1    t1    vss   {0.15f*cap_scale*wire_scale}
 Cwt2    t2    vss   {0.15f*cap_scale*wire_scale}
 Cwt3    t3    vss   {0.15f*cap_scale*wire_scale}
 Cwt4    t4    vss   {0.15f*cap_scale*wire_scale}
 Cwt5    t5    vss   {0.15f*cap_scale*wire_scale}
-Cwt5b   t5b   vss   {0.15f*cap_scale*wire_scale}
+Cwt6    t6    vss   {0.15f*cap_scale*wire_scale}
+Cwt6b   t6b   vss   {0.15f*cap_scale*wire_scale}
 .ends cml_gain

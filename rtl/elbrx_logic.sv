@@ -10,13 +10,14 @@ module elbrx_logic (
     input  logic [7:0]  d_err,
     input  logic        sq_active,
     output logic [71:0] thr_code,
-    output logic [5:0]  fe_trim,
+    output logic [6:0]  fe_trim,
     output logic [5:0]  sq_trim,
     output logic [1:0]  sq_ref,
     output logic        cal_slc,
     output logic        cal_fe,
     output logic        cal_sq,
     output logic [1:0]  ctle_peak,
+    output logic [1:0]  ctle2_peak,
     output logic [63:0] rx_word,
     output logic        rx_valid,
     output logic        trained,
@@ -39,7 +40,9 @@ module elbrx_logic (
     logic         oob_hold;
 
     logic         restart, oob_mode, prbs_clear;
-    logic [1:0]   peak_first, clear_peak;
+    logic [1:0]   clear_peak;
+    logic         rung_write;
+    logic [2:0]   rung_value, first_rung, rung;
     logic         peak_fixed, peak_fail, peak_timeout;
     logic [2:0]   oob_gap;
     logic [1:0]   sq_ref_level;
@@ -96,9 +99,10 @@ module elbrx_logic (
         .word_msb(word_msb), .word_lsb(word_lsb), .word_err(word_err), .sq(sq),
         .thr_default(thr_default), .settle(settle), .sq_settle(sq_settle), .fe_step(fe_step), .curve(curve),
         .sq_ref_level(sq_ref_level), .clear_flags(clear_flags),
-        .peak_first(peak_first), .peak_fixed(peak_fixed), .clear_peak(clear_peak),
+        .rung_write(rung_write), .rung_value(rung_value), .peak_fixed(peak_fixed), .clear_peak(clear_peak),
         .thr_code(thr_code), .fe_trim(fe_trim), .sq_trim(sq_trim), .sq_ref(sq_ref),
-        .cal_slc(cal_slc), .cal_fe(cal_fe), .cal_sq(cal_sq), .ctle_peak(ctle_peak), .trained(trained), .stage(stage),
+        .cal_slc(cal_slc), .cal_fe(cal_fe), .cal_sq(cal_sq), .ctle_peak(ctle_peak), .ctle2_peak(ctle2_peak),
+        .rung(rung), .first_rung(first_rung), .trained(trained), .stage(stage),
         .slicer_fail(slicer_fail), .squelch_fail(squelch_fail), .frontend_fail(frontend_fail),
         .order_fail(order_fail), .line_mismatch(line_mismatch), .peak_fail(peak_fail),
         .peak_timeout(peak_timeout), .timeouts(timeouts),
@@ -122,7 +126,8 @@ module elbrx_logic (
         .clk(ckw), .rst_n(rst_logic_n),
         .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
         .prdata(prdata), .pready(pready),
-        .restart(restart), .ctle_peak(peak_first), .peak_fixed(peak_fixed), .clear_peak(clear_peak),
+        .restart(restart), .rung_write(rung_write), .rung_value(rung_value), .peak_fixed(peak_fixed),
+        .clear_peak(clear_peak),
         .oob_gap(oob_gap), .sq_ref_level(sq_ref_level), .oob_mode(oob_mode),
         .oob_pairs(oob_pairs), .thr_default(thr_default), .settle(settle), .sq_settle(sq_settle),
         .fe_step(fe_step), .curve(curve), .clear_flags(clear_flags),
@@ -138,7 +143,8 @@ module elbrx_logic (
         .prbs_locked(prbs_locked), .prbs_order(prbs_order), .prbs_losses(prbs_losses),
         .prbs_errors(prbs_errors), .thr_code(thr_code), .zero_codes(zero_codes),
         .fe_trim(fe_trim), .sq_trim(sq_trim), .sq_ref(sq_ref),
-        .peak_code(ctle_peak), .peak_fail(peak_fail), .peak_timeout(peak_timeout),
+        .first_rung(first_rung), .rung(rung), .ctle_peak(ctle_peak), .ctle2_peak(ctle2_peak),
+        .peak_fail(peak_fail), .peak_timeout(peak_timeout),
         .cal_slc(cal_slc), .cal_fe(cal_fe), .cal_sq(cal_sq), .level_sums(level_sums));
 
 endmodule

@@ -14,7 +14,8 @@ module elbrx_regs (
 
     // control
     output logic         restart,
-    output logic [1:0]   ctle_peak,      // CONTROL's code: the first tried, or the code used with selection off
+    output logic         rung_write,     // CONTROL written, with its first rung in rung_value
+    output logic [2:0]   rung_value,
     output logic         peak_fixed,     // selection off
     output logic [1:0]   clear_peak,     // write-one-to-clear of the selection's fail and time-out flags
     output logic [2:0]   oob_gap,
@@ -61,9 +62,12 @@ module elbrx_regs (
     input  logic [31:0]  prbs_errors,
     input  logic [71:0]  thr_code,
     input  logic [71:0]  zero_codes,
-    input  logic [5:0]   fe_trim,
+    input  logic [6:0]   fe_trim,
     input  logic [5:0]   sq_trim,
-    input  logic [1:0]   peak_code,      // ctle_peak in use
+    input  logic [2:0]   first_rung,     // CONTROL's first rung, held by the training sequencer
+    input  logic [2:0]   rung,           // rung in use
+    input  logic [1:0]   ctle_peak,      // codes in use
+    input  logic [1:0]   ctle2_peak,
     input  logic         peak_fail,
     input  logic         peak_timeout,
     input  logic [1:0]   sq_ref,
@@ -94,17 +98,21 @@ module elbrx_regs (
     localparam logic [7:0] LEVEL        = 8'h64;    // eight words
     localparam logic [7:0] CURVE        = 8'h84;    // seventeen words, two points each
 
+    // ---- reset values --------------------------------------------------------
+    localparam logic [7:0] FE_STEP_RESET = 8'd34;   // front-end trim step, 1/8 mV
+
     logic        write;
     logic [15:0] oob_count_0, oob_count_1;
     logic [31:0] read_value;
 
-    assign write  = psel && penable && pwrite;
-    assign pready = 1'b1;
+    assign write      = psel && penable && pwrite;
+    assign pready     = 1'b1;
+    assign rung_write = write && paddr == CONTROL;
+    assign rung_value = pwdata[13:11];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             restart      <= 1'b0;
-            ctle_peak    <= 2'd2;      // the project's channel: widest and tallest eye on the model at tt, ss and ff
             peak_fixed   <= 1'b0;
             clear_peak   <= '0;
             oob_gap      <= 3'd2;      // bridges a quiet run of up to 2 CKW inside a burst
@@ -114,7 +122,7 @@ module elbrx_regs (
             thr_default  <= 9'd74;
             settle       <= 4'd4;
             sq_settle    <= 8'd8;
-            fe_step      <= 8'd34;
+            fe_step      <= FE_STEP_RESET;
             // a straight line of 1.8 mV a code, in 1/8 mV
             for (int i = 0; i < 33; i++)
                 curve[14*i +: 14] <= 14'(((16 * i - 256) * 144) / 10);
@@ -149,7 +157,6 @@ module elbrx_regs (
                 case (paddr)
                     CONTROL: begin
                         restart      <= pwdata[0];
-                        ctle_peak    <= pwdata[2:1];
                         sq_ref_level <= pwdata[4:3];
                         oob_mode     <= pwdata[5];
                         oob_pairs    <= pwdata[9:6];
@@ -193,7 +200,7 @@ module elbrx_regs (
     always_comb begin
         read_value = '0;
         case (paddr)
-            CONTROL:      read_value = {21'd0, peak_fixed, oob_pairs, oob_mode, sq_ref_level, ctle_peak, 1'b0};
+            CONTROL:      read_value = {18'd0, first_rung, peak_fixed, oob_pairs, oob_mode, sq_ref_level, 3'd0};
             STATUS:       read_value = {restarts, timeouts, line_mismatch, order_fail, frontend_fail,
                                         squelch_fail, slicer_fail, stage, done, trained};
             THRESHOLD:    read_value = {23'd0, thr_default};
@@ -209,8 +216,8 @@ module elbrx_regs (
             PRBS_ERRORS:  read_value = prbs_errors;
             TRAIN_TIME:   read_value = {16'd0, train_cycles};
             OOB_GAP:      read_value = {29'd0, oob_gap};
-            TRIMS:        read_value = {4'd0, peak_timeout, peak_fail, peak_code, 1'b0, cal_sq, cal_fe, cal_slc,
-                                        2'd0, sq_ref, 2'd0, sq_trim, 2'd0, fe_trim};
+            TRIMS:        read_value = {1'b0, rung, peak_timeout, peak_fail, ctle_peak, 1'b0, cal_sq, cal_fe, cal_slc,
+                                        ctle2_peak, sq_ref, 2'd0, sq_trim, 1'b0, fe_trim};
             default: begin
                 for (int i = 0; i < 8; i++) begin
                     if (paddr == SLICER + 8'(4 * i))

@@ -11,9 +11,10 @@
 // as every active lane has ended.
 //
 // Wide searches are 9-bit slicer codes, checked SPAN codes either side of the
-// final one. A narrow search (narrow high at start) is a 6-bit trim, checked
-// one code either side; it runs on lanes 0 and 1, which the slicer searches
-// leave free in the stages of the squelch and front-end trims.
+// final one. A narrow search (narrow high at start) is a trim of 6 bits, or of
+// 7 with seven high, checked one code either side; it runs on lanes 0 and 1,
+// which the slicer searches leave free in the stages of the squelch and
+// front-end trims.
 module elbrx_search #(
     parameter int LANES = 6,
     parameter int SPAN  = 4              // distance of a wide search's flip check from its final index
@@ -21,7 +22,8 @@ module elbrx_search #(
     input  logic               clk,
     input  logic               rst_n,
     input  logic               start,
-    input  logic               narrow,   // at start: 6-bit searches
+    input  logic               narrow,   // at start: trim searches
+    input  logic               seven,    // at start, with narrow: the trims have 7 bits
     input  logic               check,    // end with the flip check around the final index
     input  logic               step,     // votes for the present trial are in count
     input  logic [LANES-1:0]   active,   // lanes whose searches run; the others are left as they are
@@ -39,15 +41,16 @@ module elbrx_search #(
     state_t     state;
     logic [8:0] probe;
     logic       short_range;             // the running searches are narrow
+    logic       long_trim;               // and have 7 bits
     logic [8:0] top;
     logic [9:0] gap;
     logic [8:0] last_inner;              // highest final index with its check inside the range
     logic [LANES-1:0] ended;             // lane ended early, result and fail held
     logic [LANES-1:0] ends;              // lane ends on this step
 
-    assign top  = short_range ? 9'd63 : 9'd511;
-    assign gap  = short_range ? 10'd1 : 10'(SPAN);
-    assign last_inner = short_range ? 9'd62 : 9'(511 - SPAN);
+    assign top        = !short_range ? 9'd511 : long_trim ? 9'd127 : 9'd63;
+    assign gap        = short_range ? 10'd1 : 10'(SPAN);
+    assign last_inner = top - 9'(gap);
     assign done = state == FINISH;
 
     // ---- lanes ---------------------------------------------------------------
@@ -148,10 +151,12 @@ module elbrx_search #(
             state       <= IDLE;
             probe       <= '0;
             short_range <= 1'b0;
+            long_trim   <= 1'b0;
         end else if (start) begin
             state       <= SEARCH;
-            probe       <= narrow ? 9'h020 : 9'h100;
+            probe       <= !narrow ? 9'h100 : seven ? 9'h040 : 9'h020;
             short_range <= narrow;
+            long_trim   <= seven;
         end else if (step) begin
             case (state)
                 SEARCH: begin

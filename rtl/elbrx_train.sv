@@ -17,17 +17,21 @@ module elbrx_train (
     input  logic [461:0] curve,          // threshold at codes -256 + 16*i, 14 bits each, 1/8 mV
     input  logic [1:0]   sq_ref_level,
     input  logic [8:0]   clear_flags,    // write-one-to-clear of the sticky flags
-    input  logic [1:0]   peak_first,     // CONTROL's peaking code: tried first, and used with selection off
+    input  logic         rung_write,     // CONTROL written: its first rung becomes rung_value
+    input  logic [2:0]   rung_value,
     input  logic         peak_fixed,     // selection off
     input  logic [1:0]   clear_peak,     // write-one-to-clear of peak_fail and peak_timeout
     output logic [71:0]  thr_code,
-    output logic [5:0]   fe_trim,
+    output logic [6:0]   fe_trim,
     output logic [5:0]   sq_trim,
     output logic [1:0]   sq_ref,
     output logic         cal_slc,
     output logic         cal_fe,
     output logic         cal_sq,
     output logic [1:0]   ctle_peak,
+    output logic [1:0]   ctle2_peak,
+    output logic [2:0]   rung,           // rung of the ladder in use
+    output logic [2:0]   first_rung,     // CONTROL's first rung: tried first, and used with selection off
     output logic         trained,
     output logic [3:0]   stage,
     output logic [7:0]   slicer_fail,
@@ -69,7 +73,7 @@ module elbrx_train (
     localparam logic [7:0] FIVE_EIGHTHS  = 8'd80;    // high votes of 128 on level 1
     localparam logic [7:0] THREE_EIGHTHS = 8'd48;    // high votes of 128 on level 2
     localparam logic [9:0] HOLD_DATA     = 10'd500;  // 1 us of squelch activity
-    localparam logic [7:0] LIVE_VOTES    = 8'd32;    // of 2048 decisions beyond the presets
+    localparam logic [7:0] LIVE_VOTES    = 8'd32;    // of 1024 decisions, beyond each preset
     localparam logic [6:0] CONVERGE_1    = 7'd32;
     localparam logic [6:0] CONVERGE_2    = 7'd16;
     localparam logic [6:0] AVERAGED      = 7'd64;
@@ -78,10 +82,29 @@ module elbrx_train (
     localparam logic signed [11:0] RAIL_LOW  = -12'sd255;
     // peaking selection, per trial: the front end settles, the top-level
     // estimates converge in blocks of update slots, then the count
-    localparam logic [8:0]  PEAK_SETTLE  = 9'd64;      // CKW after a change of code
+    localparam logic [6:0]  PEAK_SETTLE  = 7'd13;      // update slots after a change of rung, 65 CKW at settle 4
     localparam logic [6:0]  PEAK_SLOTS   = 7'd64;      // update slots a block, one each settle CKW
     localparam logic [6:0]  PEAK_MOVES   = 7'd32;      // fewest moves a phase makes in a block that converged
     localparam logic [10:0] PEAK_SYMBOLS = 11'd1024;   // top-level symbols counted, both phases
+
+    // ---- peaking ladder ----------------------------------------------------
+    // Rung r drives {ctle2_peak, ctle_peak} from bits 4r + 3 .. 4r. Rungs
+    // above LADDER_TOP are never walked to, and a first rung written above it
+    // is taken as LADDER_TOP.
+    localparam int          LADDER_TOP  = 6;
+    localparam logic [2:0]  FIRST_RESET = 3'd2;
+    localparam logic [31:0] LADDER = {
+        //  ctle2  ctle        rung
+            2'd3,  2'd3,    //  7
+            2'd3,  2'd3,    //  6
+            2'd2,  2'd3,    //  5
+            2'd1,  2'd3,    //  4
+            2'd3,  2'd0,    //  3
+            2'd2,  2'd0,    //  2
+            2'd0,  2'd1,    //  1
+            2'd0,  2'd0     //  0
+    };
+    localparam logic [2:0]  TOP_RUNG    = 3'(LADDER_TOP);
 
     stage_t      state;
     quantile_t   quantile;
@@ -95,26 +118,31 @@ module elbrx_train (
 
     // ---- peaking selection state -------------------------------------------
     trial_t             trial_step;
-    logic [1:0]         trial_code;      // code under trial
-    logic [1:0]         last_code;       // code of the trial before
-    logic signed [11:0] last_sum;        // its count
-    logic               walked;          // a trial has ended, so last_code and last_sum hold
+    logic [2:0]         first;           // first rung, within the ladder
+    logic [2:0]         trial_rung;      // rung under trial
+    logic [1:0]         trials;          // trials ended in this walk
     logic               going_up;
-    logic [1:0]         kept_code;
-    logic               kept;            // the selection kept kept_code since training last waited for data
-    logic               peak_moved;      // the selection tried a code other than the first
+    logic               backing;         // the trial on the far side of the first rung
+    logic [2:0]         best_rung;       // smallest sum of the trials so far
+    logic [12:0]        best_total;
+    logic [2:0]         kept_rung;
+    logic               kept;            // the selection kept kept_rung since training last waited for data
+    logic               peak_moved;      // the selection tried a rung other than the first
     logic [6:0]         slots;           // update slots of the present block
     logic [13:0]        block_moves;     // per phase: moves of the top-level estimate in the block
     logic [13:0]        block_rises;     // per phase: moves up among them
     logic               second_block;
     logic               counting;        // the count's first loop length has passed
+    logic               totalled;        // the count ended a CKW ago, and its figures are registered
     logic [10:0]        peak_symbols;    // top-level symbols counted in the trial
     logic [10:0]        peak_highs;      // error bits high among them
-    logic signed [11:0] peak_sum;        // agreeing less disagreeing
-    logic [1:0]         peak_next;
+    logic [10:0]        first_agree;     // error bits among them equal to the sign of the symbol before
+    logic [10:0]        second_agree;    // the same, symbol two before
+    logic signed [11:0] first_sum;       // agreeing less disagreeing, symbol before
+    logic signed [11:0] second_sum;      // the same, symbol two before
+    logic [2:0]         rung_next;
     logic [1:0]         converged;
     logic               informative;
-    logic signed [11:0] word_sum;
 
     // ---- decisions ---------------------------------------------------------
     // Bit 16*p + j holds symbol j of phase p.
@@ -156,11 +184,11 @@ module elbrx_train (
         return 12'($signed(value));
     endfunction
 
-    function automatic logic [5:0] sign_magnitude(input logic signed [5:0] value);
+    function automatic logic [6:0] sign_magnitude(input logic signed [6:0] value);
         if (value < 0)
-            return {1'b1, (value == -6'sd32) ? 5'd31 : 5'(-value)};
+            return {1'b1, (value == -7'sd64) ? 6'd63 : 6'(-value)};
         else
-            return {1'b0, value[4:0]};
+            return {1'b0, value[5:0]};
     endfunction
 
     // ---- searches ----------------------------------------------------------
@@ -181,8 +209,9 @@ module elbrx_train (
     logic        search_done;
     logic [8*LANES-1:0] votes, votes_next, target;   // per lane
     logic [7:0]  active;                             // per slicer
-    logic        search_check, search_narrow;
-    logic [5:0]  squelch_trial, squelch_result, front_trial, front_result;
+    logic        search_check, search_narrow, search_seven;
+    logic [5:0]  squelch_trial, squelch_result;
+    logic [6:0]  front_trial, front_result;
     logic        squelch_failed, front_failed;
 
     always_comb begin
@@ -210,6 +239,7 @@ module elbrx_train (
 
     assign search_check  = state != FE_DATA;
     assign search_narrow = state == SQ || state == FE;
+    assign search_seven  = state == FE;
 
     always_comb begin
         target = {LANES{HALF_64}};
@@ -223,61 +253,70 @@ module elbrx_train (
     end
 
     elbrx_search #(.LANES(LANES), .SPAN(4)) searches (
-        .clk(clk), .rst_n(rst_n), .start(launch && active != '0), .narrow(search_narrow),
+        .clk(clk), .rst_n(rst_n), .start(launch && active != '0), .narrow(search_narrow), .seven(search_seven),
         .check(search_check), .step(step), .active(lane_active), .count(votes), .target(target),
         .trial(lane_trial), .done(search_done), .fail(lane_fail), .result(lane_result));
 
     assign squelch_trial  = lane_trial[5:0];
     assign squelch_result = lane_result[5:0];
     assign squelch_failed = lane_fail[0];
-    assign front_trial    = lane_trial[14:9];
-    assign front_result   = lane_result[14:9];
+    assign front_trial    = lane_trial[15:9];
+    assign front_result   = lane_result[15:9];
     assign front_failed   = lane_fail[1];
 
     logic search_finished;
     assign search_finished = (active == '0 || search_done) && !launch;
 
     // ---- symbol counts per CKW ---------------------------------------------
-    // Three counters a phase, each over the phase's 16 symbols of the word, fed
+    // Four counters a phase, each over the phase's 16 symbols of the word, fed
     // by the stage (stages that never run together share them):
-    //   tally_a  lsb in the slicer and line stages; the symbols at the visited
-    //            level in the level passes and the selection
+    //   tally_a  lsb in the slicer stages; the symbols at the visited level
+    //            in the line stage, the level passes and the selection
     //   tally_b  msb; the visited level's symbols with their error bit high
     //   tally_c  err; the top level's symbols whose error bit agrees with the
     //            sign of the symbol before them, in the selection
+    //   tally_d  the top level's symbols whose error bit agrees with the sign
+    //            of the symbol two before them, in the selection
     // A count of a complemented bit is 16 less the count of the bit.
-    logic        by_level;                // level passes and the selection, set with the stage
+    logic        by_level;                // line stage, level passes and the selection, set with the stage
     logic [31:0] at_level;                // symbols decided at the visited level
     logic [31:0] agree;                   // error bit equal to the sign of the symbol before
+    logic [31:0] agree_second;            // error bit equal to the sign of the symbol two before
     logic        last_msb;                // msb of the last symbol of the word before
+    logic        last_msb_phase0;         // msb of that word's last symbol of phase 0
     logic [1:0]  visit;                   // level that the error slicers visit
-    logic [9:0]  tally_a, tally_b, tally_c;
+    logic [9:0]  tally_a, tally_b, tally_c, tally_d;
 
     for (genvar p = 0; p < 2; p++) begin : tallies
         // Symbol j of phase 0 follows symbol j - 1 of phase 180, and symbol j
-        // of phase 180 follows symbol j of phase 0, one UI apart. The error bit
-        // agrees with the sign of the symbol before it (levels 2 and 3 high)
-        // when a first post-cursor is left over.
-        logic [15:0] earlier;
-        assign earlier = (p == 0) ? {msb[30:16], last_msb} : msb[15:0];
+        // of phase 180 follows symbol j of phase 0, one UI apart, so the symbol
+        // two before is the phase's own symbol j - 1. The error bit agrees with
+        // the sign of the symbol before it (levels 2 and 3 high) when a first
+        // post-cursor is left over, and likewise two before for the second.
+        logic [15:0] earlier, earlier_second;
+        assign earlier        = (p == 0) ? {msb[30:16], last_msb} : msb[15:0];
+        assign earlier_second = (p == 0) ? {msb[14:0], last_msb_phase0} : {msb[30:16], last_msb};
         // msb and msb ^ lsb are the level's two bits
         assign at_level[16*p +: 16] = ~(msb[16*p +: 16] ^ {16{visit[1]}}) &
                                       ~(msb[16*p +: 16] ^ lsb[16*p +: 16] ^ {16{visit[0]}});
         assign agree[16*p +: 16]    = ~(err[16*p +: 16] ^ earlier);
+        assign agree_second[16*p +: 16] = ~(err[16*p +: 16] ^ earlier_second);
         assign tally_a[5*p +: 5] = ones(by_level ? at_level[16*p +: 16] : lsb[16*p +: 16]);
         assign tally_b[5*p +: 5] = ones(by_level ? at_level[16*p +: 16] & err[16*p +: 16] : msb[16*p +: 16]);
         assign tally_c[5*p +: 5] = ones(by_level ? at_level[16*p +: 16] & agree[16*p +: 16] : err[16*p +: 16]);
+        assign tally_d[5*p +: 5] = ones(at_level[16*p +: 16] & agree_second[16*p +: 16]);
     end
 
     // ---- votes per CKW -----------------------------------------------------
-    // lsb is 0 only beyond the preset low or high threshold
+    // With the thresholds at their presets, level 3 lies beyond the high one and
+    // level 0 beyond the low one. The line stage visits each on alternate CKW.
     logic [8:0] beyond;
-    assign beyond = 9'(votes[23:16]) + 9'd32 - 9'(tally_a[4:0]) - 9'(tally_a[9:5]);
+    assign beyond = 9'(visit[0] ? votes[23:16] : votes[31:24]) + 9'(tally_a[4:0]) + 9'(tally_a[9:5]);
 
     // votes by lane: in SLC_A lanes 3p, 3p + 1 and 3p + 2 hold the low, mid
     // and error slicers of phase p; in SLC_B lanes 0 and 1 the high slicers;
-    // lane 1 counts the front-end trim's votes and the line's activity, lane 2
-    // the decisions beyond the presets
+    // lane 1 counts the front-end trim's votes and the line's activity, lanes
+    // 2 and 3 the decisions beyond the high and the low preset
     always_comb begin
         votes_next = votes;
         case (state)
@@ -294,7 +333,10 @@ module elbrx_train (
             SQ:
                 votes_next[7:0] = votes[7:0] + 8'(!sq);
             LINE: begin
-                votes_next[23:16] = beyond[8] ? 8'hff : beyond[7:0];
+                if (visit[0])
+                    votes_next[23:16] = beyond[8] ? 8'hff : beyond[7:0];
+                else
+                    votes_next[31:24] = beyond[8] ? 8'hff : beyond[7:0];
                 if (sq)
                     votes_next[15:8] = 8'd1;
             end
@@ -322,7 +364,7 @@ module elbrx_train (
     logic [79:0]       estimate;         // level estimates, 4*phase + level
     logic [127:0]      total;            // sums of the averaged updates
     logic [55:0]       updates;
-    logic signed [5:0] front;            // front-end trim as a signed step count
+    logic signed [6:0] front;            // front-end trim as a signed step count
     logic [5:0]        squelch_code;
     logic [17:0]       inner_low;        // level 1 of each phase from the quantiles, absolute codes
     logic [17:0]       inner_high;       // level 2
@@ -337,7 +379,8 @@ module elbrx_train (
     assign preset = {1'b0, thr_default};
 
     logic [71:0] code_next;
-    logic [5:0]  fe_next, sq_next;
+    logic [6:0]  fe_next;
+    logic [5:0]  sq_next;
 
     always_comb begin
         for (int k = 0; k < 8; k++) begin
@@ -369,7 +412,7 @@ module elbrx_train (
                 default: ;
             endcase
         end
-        fe_next = sign_magnitude((state == FE) ? 6'($signed({1'b0, front_trial}) - 7'sd32) : front);
+        fe_next = sign_magnitude((state == FE) ? 7'($signed({1'b0, front_trial}) - 8'sd64) : front);
         sq_next = (state == SQ) ? squelch_trial : squelch_code;
     end
 
@@ -382,16 +425,35 @@ module elbrx_train (
             cal_slc  <= 1'b0;
             cal_fe   <= 1'b0;
             cal_sq   <= 1'b0;
-            ctle_peak <= 2'd2;
+            trained  <= 1'b0;
         end else begin
-            ctle_peak <= peak_next;
             thr_code <= code_next;
+            // registered with the codes, because the last midpoint reaches thr_code
+            // a CKW after the sequencer enters DONE
+            trained  <= state == DONE && slicer_fail == '0 && !squelch_fail && !frontend_fail;
             fe_trim  <= fe_next;
             sq_trim  <= sq_next;
             sq_ref   <= (state == SQ) ? 2'd0 : sq_ref_level;
             cal_slc  <= state == SLC_A || state == SLC_B;
             cal_fe   <= state == FE;
             cal_sq   <= state == SQ;
+        end
+    end
+
+    // ---- peaking codes -----------------------------------------------------
+    // CONTROL's first rung is held here rather than in the register block, so
+    // that its reset value and the pins' are set by FIRST_RESET beside the
+    // ladder alone.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            first_rung              <= FIRST_RESET;
+            rung                    <= FIRST_RESET;
+            {ctle2_peak, ctle_peak} <= LADDER[4*FIRST_RESET +: 4];
+        end else begin
+            if (rung_write)
+                first_rung <= rung_value;
+            rung                    <= rung_next;
+            {ctle2_peak, ctle_peak} <= LADDER[4*rung_next +: 4];
         end
     end
 
@@ -431,15 +493,19 @@ module elbrx_train (
     logic        spaced;                 // the pair of calc_index at least half the nominal spacing apart
     logic        pinned;
 
+    assign first      = (first_rung > TOP_RUNG) ? TOP_RUNG : first_rung;
+    assign first_sum  = 12'({first_agree, 1'b0}) - 12'(peak_symbols);
+    assign second_sum = 12'({second_agree, 1'b0}) - 12'(peak_symbols);
+
     always_comb begin
         if (peak_fixed)
-            peak_next = peak_first;
+            rung_next = first;
         else if (state == PEAK)
-            peak_next = trial_code;
+            rung_next = trial_rung;
         else if (kept)
-            peak_next = kept_code;
+            rung_next = kept_rung;
         else
-            peak_next = peak_first;
+            rung_next = first;
         for (int p = 0; p < 2; p++)
             converged[p] = block_moves[7*p +: 7] >= PEAK_MOVES &&
                            5 * {3'd0, block_rises[7*p +: 7]} >= 2 * {3'd0, block_moves[7*p +: 7]} &&
@@ -447,11 +513,9 @@ module elbrx_train (
         // error bits between 40% and 60% high over the count, and no estimate at a DAC end code
         informative = !pinned && 5 * {3'd0, peak_highs} >= 2 * {3'd0, peak_symbols} &&
                       5 * {3'd0, peak_highs} <= 3 * {3'd0, peak_symbols};
-        word_sum = 12'(2 * {2'd0, top_agree[4:0]}) - 12'(top_count[4:0]) +
-                   12'(2 * {2'd0, top_agree[9:5]}) - 12'(top_count[9:5]);
     end
 
-    // a second pass after the selection moved the code starts further from its levels
+    // a second pass after the selection moved the rung starts further from its levels
     assign converge = (state == ADAPT_1 || peak_moved) ? CONVERGE_1 : CONVERGE_2;
 
     logic [13:0]       visit_updates;
@@ -666,7 +730,6 @@ module elbrx_train (
     logic timed_out;
     assign timed_out = stage_time == stage_limit && state != START && state != WAIT && state != DONE;
 
-    assign trained    = state == DONE && slicer_fail == '0 && !squelch_fail && !frontend_fail;
     assign stage      = state;
     assign zero_codes = zero;
     assign level_sums = total;
@@ -676,7 +739,7 @@ module elbrx_train (
         if (next == WAIT)
             kept <= 1'b0;
         state      <= next;
-        by_level   <= next == ADAPT_1 || next == ADAPT_2 || next == PEAK;
+        by_level   <= next == LINE || next == ADAPT_1 || next == ADAPT_2 || next == PEAK;
         stage_time <= '0;
         launch     <= searches;
         elapsed    <= '0;
@@ -694,7 +757,7 @@ module elbrx_train (
         end
     endtask
 
-    // a trial at trial_code (set beside it): the front end settles, then the
+    // a trial at trial_rung (set beside it): the front end settles, then the
     // top-level estimates converge from where they are
     task automatic begin_trial();
         trial_step   <= P_SETTLE;
@@ -707,12 +770,21 @@ module elbrx_train (
         counting     <= 1'b0;
         peak_symbols <= '0;
         peak_highs   <= '0;
-        peak_sum     <= '0;
+        first_agree  <= '0;
+        second_agree <= '0;
+        totalled     <= 1'b0;
     endtask
 
-    // the selection ends at the code kept, and the second level pass runs there
-    task automatic keep(input logic [1:0] code);
-        kept_code <= code;
+    task automatic next_trial(input logic [2:0] next);
+        trial_rung <= next;
+        trials     <= trials + 2'd1;
+        peak_moved <= 1'b1;
+        begin_trial();
+    endtask
+
+    // the selection ends at the rung kept, and the second level pass runs there
+    task automatic keep(input logic [2:0] chosen);
+        kept_rung <= chosen;
         kept      <= 1'b1;
         total     <= '0;
         updates   <= '0;
@@ -720,7 +792,7 @@ module elbrx_train (
         enter(ADAPT_2, 1'b0);
     endtask
 
-    // a quiet line or an uninformative trial: CONTROL's code again, and training
+    // a quiet line or an uninformative trial: CONTROL's rung again, and training
     // waits for data to run the first pass and the selection again
     task automatic fail_selection();
         peak_fail <= 1'b1;
@@ -733,6 +805,41 @@ module elbrx_train (
     function automatic logic [11:0] magnitude(input logic signed [11:0] value);
         return (value < 0) ? 12'(-value) : 12'(value);
     endfunction
+
+    // an update slot of the top-level estimates, a loop's length after the last
+    logic peak_slot;
+
+    assign peak_slot = elapsed >= {5'd0, settle} &&
+                       !(trial_step == P_SETTLE && slots == PEAK_SETTLE) &&
+                       !(trial_step == P_CONVERGE && slots == PEAK_SLOTS) &&
+                       !(trial_step == P_COUNT && peak_symbols >= PEAK_SYMBOLS);
+
+    // ---- a trial's figures for the walk ------------------------------------
+    // They are registered, and the walk reads them a CKW after the count ends,
+    // because the arithmetic from the counts to the rung in one CKW failed setup.
+    logic [12:0] trial_total;            // sum of the two counts' magnitudes
+    logic        first_up, first_down;   // sign of the first count
+    logic        trial_informative;
+    logic [13:0] trial_change;
+    logic        trial_lower, trial_higher;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            trial_total       <= '0;
+            first_up          <= 1'b0;
+            first_down        <= 1'b0;
+            trial_informative <= 1'b0;
+        end else begin
+            trial_total       <= 13'(magnitude(first_sum)) + 13'(magnitude(second_sum));
+            first_up          <= first_sum > 0;
+            first_down        <= first_sum < 0;
+            trial_informative <= informative;
+        end
+    end
+
+    assign trial_change = {1'b0, trial_total} - {1'b0, best_total};
+    assign trial_lower  = trial_change[13];
+    assign trial_higher = !trial_change[13] && trial_change != '0;
 
     task automatic next_search(input quantile_t next);
         quantile <= next;
@@ -787,12 +894,13 @@ module elbrx_train (
             restarts        <= '0;
             train_cycles    <= '0;
             trial_step      <= P_SETTLE;
-            trial_code      <= '0;
-            last_code       <= '0;
-            last_sum        <= '0;
-            walked          <= 1'b0;
+            trial_rung      <= '0;
+            trials          <= '0;
             going_up        <= 1'b0;
-            kept_code       <= '0;
+            backing         <= 1'b0;
+            best_rung       <= '0;
+            best_total      <= '0;
+            kept_rung       <= '0;
             kept            <= 1'b0;
             peak_moved      <= 1'b0;
             slots           <= '0;
@@ -802,8 +910,11 @@ module elbrx_train (
             counting        <= 1'b0;
             peak_symbols    <= '0;
             peak_highs      <= '0;
-            peak_sum        <= '0;
+            first_agree     <= '0;
+            second_agree    <= '0;
+            totalled        <= 1'b0;
             last_msb        <= 1'b0;
+            last_msb_phase0 <= 1'b0;
             peak_fail       <= 1'b0;
             peak_timeout    <= 1'b0;
         end else begin
@@ -818,8 +929,10 @@ module elbrx_train (
                 if (summing[n])
                     total[16*n +: 16] <= total_next[16*(n / 4) +: 16];
 
-            if (word_valid)
-                last_msb <= msb[31];
+            if (word_valid) begin
+                last_msb        <= msb[31];
+                last_msb_phase0 <= msb[15];
+            end
             peak_fail     <= peak_fail && !clear_peak[0];
             peak_timeout  <= peak_timeout && !clear_peak[1];
             order_fail    <= order_fail && !clear_flags[0];
@@ -896,30 +1009,35 @@ module elbrx_train (
                         if (search_done && !launch) begin
                             squelch_code <= squelch_failed ? 6'd32 : squelch_result;
                             squelch_fail <= squelch_failed;
+                            visit        <= 2'd3;
                             enter(LINE, 1'b0);
                         end
 
-                    LINE:
+                    LINE: begin
                         // A live line skips the shunt search. Signal at the slicers
                         // while the squelch stays quiet is flagged: the pins have not
-                        // reached their common mode, or the squelch is wrong.
+                        // reached their common mode, or the squelch is wrong. Signal
+                        // needs decisions beyond both presets, because a front-end
+                        // offset beyond one of them puts every decision past it.
+                        visit <= ~visit;
                         if (step) begin
                             if (votes[15:8] != '0) begin
                                 enter(WAIT, 1'b0);
-                            end else if (votes[23:16] >= LIVE_VOTES) begin
+                            end else if (votes[23:16] >= LIVE_VOTES && votes[31:24] >= LIVE_VOTES) begin
                                 line_mismatch <= 1'b1;
                                 enter(WAIT, 1'b0);
                             end else begin
                                 enter(FE, 1'b1);
                             end
                         end
+                    end
 
                     FE:
                         if (sq) begin
                             // the line came alive, so the data pass sets the trim
                             enter(WAIT, 1'b0);
                         end else if (search_done && !launch) begin
-                            front         <= front_failed ? 6'sd0 : 6'($signed({1'b0, front_result}) - 7'sd32);
+                            front         <= front_failed ? 7'sd0 : 7'($signed({1'b0, front_result}) - 8'sd64);
                             frontend_fail <= front_failed;
                             enter(WAIT, 1'b0);
                         end
@@ -1009,12 +1127,12 @@ module elbrx_train (
                                         visit   <= '0;
                                         enter(ADAPT_1, 1'b0);
                                     end else if (fe_pass == LAST_FE_PASS ||
-                                                 (front_moved > 8'sd31 && front == 6'sd31) ||
-                                                 (front_moved < -8'sd31 && front == -6'sd31)) begin
+                                                 (front_moved > 8'sd63 && front == 7'sd63) ||
+                                                 (front_moved < -8'sd63 && front == -7'sd63)) begin
                                         data_fail <= 1'b1;
                                     end else begin
-                                        front   <= (front_moved > 8'sd31) ? 6'sd31 :
-                                                   (front_moved < -8'sd31) ? -6'sd31 : 6'(front_moved);
+                                        front   <= (front_moved > 8'sd63) ? 7'sd63 :
+                                                   (front_moved < -8'sd63) ? -7'sd63 : 7'(front_moved);
                                         fe_pass <= fe_pass + 2'd1;
                                         fe_up   <= quotient == 8'd1 && centre_negative;
                                         fe_down <= quotient == 8'd1 && !centre_negative;
@@ -1029,11 +1147,24 @@ module elbrx_train (
                         if (line_lost) begin
                             fail_selection();
                         end else begin
+                            // The estimates step sign-sign in every slot of the trial. Through
+                            // the settling wait they move toward the new top level, so that
+                            // the first block finds them near it, and through the count they
+                            // dither about it, so that its error bits stay near half high.
+                            if (peak_slot) begin
+                                elapsed <= '0;
+                                for (int p = 0; p < 2; p++)
+                                    if (visit_rises[p] || visit_falls[p])
+                                        estimate[10*(4*p + 3) +: 10] <= visit_moved[10*p +: 10];
+                            end
+
                             case (trial_step)
                                 P_SETTLE:
-                                    if (elapsed >= PEAK_SETTLE) begin
+                                    if (slots == PEAK_SETTLE) begin
                                         trial_step <= P_CONVERGE;
-                                        elapsed    <= '0;
+                                        slots      <= '0;
+                                    end else if (peak_slot) begin
+                                        slots <= slots + 7'd1;
                                     end
                                 P_CONVERGE:
                                     if (slots == PEAK_SLOTS) begin
@@ -1049,43 +1180,55 @@ module elbrx_train (
                                             block_moves  <= '0;
                                             block_rises  <= '0;
                                         end
-                                    end else if (elapsed >= {5'd0, settle}) begin
-                                        // one update slot, a loop's length after the last
+                                    end else if (peak_slot) begin
                                         for (int p = 0; p < 2; p++)
                                             if (visit_rises[p] || visit_falls[p]) begin
-                                                estimate[10*(4*p + 3) +: 10] <= visit_moved[10*p +: 10];
                                                 block_moves[7*p +: 7] <= block_moves[7*p +: 7] + 7'd1;
                                                 if (visit_rises[p])
                                                     block_rises[7*p +: 7] <= block_rises[7*p +: 7] + 7'd1;
                                             end
-                                        slots   <= slots + 7'd1;
-                                        elapsed <= '0;
+                                        slots <= slots + 7'd1;
                                     end
                                 default:
-                                    if (peak_symbols >= PEAK_SYMBOLS) begin
-                                        if (!informative) begin
+                                    if (peak_symbols >= PEAK_SYMBOLS && !totalled) begin
+                                        totalled <= 1'b1;
+                                    end else if (peak_symbols >= PEAK_SYMBOLS) begin
+                                        if (!trial_informative) begin
                                             fail_selection();
-                                        end else begin
-                                            logic up;
-                                            walked    <= 1'b1;
-                                            last_code <= trial_code;
-                                            last_sum  <= peak_sum;
-                                            up        = walked ? going_up : peak_sum > 0;
-                                            going_up  <= up;
-                                            if (walked && (going_up ? peak_sum <= 0 : peak_sum >= 0))
-                                                // the sign changed: the side with the smaller count
-                                                keep(magnitude(peak_sum) < magnitude(last_sum) ? trial_code : last_code);
-                                            else if (!walked && peak_sum == 0)
-                                                keep(trial_code);
-                                            else if (up ? trial_code == 2'd3 : trial_code == 2'd0)
-                                                // the end of the range, the count unchanged in sign
-                                                keep(trial_code);
-                                            else begin
-                                                // positive: too little peaking, so one code up
-                                                trial_code <= up ? trial_code + 2'd1 : trial_code - 2'd1;
-                                                peak_moved <= 1'b1;
-                                                begin_trial();
+                                        end else if (trials == 2'd0) begin
+                                            // first rung: a positive first count asks for more peaking
+                                            best_rung  <= trial_rung;
+                                            best_total <= trial_total;
+                                            going_up   <= first_up;
+                                            if (!first_up && !first_down || (first_up ? trial_rung == TOP_RUNG : trial_rung == '0))
+                                                keep(trial_rung);
+                                            else
+                                                next_trial(first_up ? trial_rung + 3'd1 : trial_rung - 3'd1);
+                                        end else if (backing) begin
+                                            keep(trial_lower ? trial_rung : best_rung);
+                                        end else if (trial_higher && trials == 2'd1) begin
+                                            // The first step raised the sum, so the minimum may lie
+                                            // beyond the first rung: that side is tried once.
+                                            if (going_up ? trial_rung == 3'd1 : trial_rung == TOP_RUNG - 3'd1) begin
+                                                keep(best_rung);
+                                            end else begin
+                                                backing <= 1'b1;
+                                                next_trial(going_up ? trial_rung - 3'd2 : trial_rung + 3'd2);
                                             end
+                                        end else if (!trial_lower) begin
+                                            keep(best_rung);
+                                        end else begin
+                                            // A first count that turned against the walk stops it,
+                                            // because a rung further on only adds to that post-cursor,
+                                            // and its count, diluted by the decision errors of a closing
+                                            // eye, can read lower although the eye is worse.
+                                            best_rung  <= trial_rung;
+                                            best_total <= trial_total;
+                                            if (trials == 2'd3 || (going_up ? trial_rung == TOP_RUNG : trial_rung == '0) ||
+                                                (going_up ? first_down : first_up))
+                                                keep(trial_rung);
+                                            else
+                                                next_trial(going_up ? trial_rung + 3'd1 : trial_rung - 3'd1);
                                         end
                                     end else begin
                                         // every word counts once the last update of the
@@ -1093,18 +1236,11 @@ module elbrx_train (
                                         if (counting) begin
                                             peak_symbols <= peak_symbols + 11'(top_count[4:0]) + 11'(top_count[9:5]);
                                             peak_highs   <= peak_highs + 11'(top_high[4:0]) + 11'(top_high[9:5]);
-                                            peak_sum     <= peak_sum + word_sum;
+                                            first_agree  <= first_agree + 11'(top_agree[4:0]) + 11'(top_agree[9:5]);
+                                            second_agree <= second_agree + 11'(tally_d[4:0]) + 11'(tally_d[9:5]);
                                         end
-                                        // the estimates go on stepping sign-sign, one slot a
-                                        // loop's length, so that they dither about their levels
-                                        // through the count and its error bits stay near half high
-                                        if (elapsed >= {5'd0, settle}) begin
+                                        if (peak_slot)
                                             counting <= 1'b1;
-                                            elapsed  <= '0;
-                                            for (int p = 0; p < 2; p++)
-                                                if (visit_rises[p] || visit_falls[p])
-                                                    estimate[10*(4*p + 3) +: 10] <= visit_moved[10*p +: 10];
-                                        end
                                     end
                             endcase
                         end
@@ -1136,10 +1272,11 @@ module elbrx_train (
                                         if (calc_index == 3'd5) begin
                                             // the level sums stay readable once training is done
                                             if (state == ADAPT_1 && !peak_fixed) begin
-                                                // the first trial runs at CONTROL's code from the
+                                                // the first trial runs at CONTROL's rung from the
                                                 // estimates where the first pass left them
-                                                trial_code <= peak_first;
-                                                walked     <= 1'b0;
+                                                trial_rung <= first;
+                                                trials     <= '0;
+                                                backing    <= 1'b0;
                                                 peak_moved <= 1'b0;
                                                 begin_trial();
                                                 enter(PEAK, 1'b0);

@@ -19,7 +19,7 @@ module elbrx_feed;
     // and its word k, {d_err, d_lsb, d_msb}, is due k CK2G cycles after it;
     // word 0 is driven on the first load only
     logic [DEPTH * ENTRY + 23:0] load;
-    logic [93:0]                 guess;     // seen while the entries hold; oob_detect is clear
+    logic [96:0]                 guess;     // seen while the entries hold; oob_detect is clear
     logic [4:0]                  count;     // entries in the load
     logic                        restart = 1'b0;
     logic                        flush = 1'b0;
@@ -32,9 +32,9 @@ module elbrx_feed;
     time                         loaded_at;
 
     // the logic's controls and flags, read by the loop in one access
-    wire [93:0] seen = {elbrx_logic.thr_code, elbrx_logic.fe_trim, elbrx_logic.sq_trim, elbrx_logic.sq_ref,
+    wire [96:0] seen = {elbrx_logic.thr_code, elbrx_logic.fe_trim, elbrx_logic.sq_trim, elbrx_logic.sq_ref,
                         elbrx_logic.cal_slc, elbrx_logic.cal_fe, elbrx_logic.cal_sq, elbrx_logic.ctle_peak,
-                        elbrx_logic.oob_detect, elbrx_logic.oob_class, elbrx_logic.trained};
+                        elbrx_logic.ctle2_peak, elbrx_logic.oob_detect, elbrx_logic.oob_class, elbrx_logic.trained};
 
     // ---- one CKW of inputs -------------------------------------------------
     // The last word of an entry lands as the next entry starts, so the words
@@ -82,7 +82,7 @@ module elbrx_feed;
     always @(posedge elbrx_logic.ckw) begin
         #(CHECK_PS);
         if (taken && $time != loaded_at) begin
-            if (next < count && seen[93:3] == guess[93:3] && !seen[2] && seen[0] == guess[0]
+            if (next < count && seen[96:3] == guess[96:3] && !seen[2] && seen[0] == guess[0]
                     && flush == flushed) begin
                 play(next);
                 next = next + 1;

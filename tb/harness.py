@@ -16,6 +16,8 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from elbrx import logic  # noqa: E402
+
 CK2G_PS     = 500
 CKW_PS      = 2000
 CKW_LAG_PS  = 30           # CKW rises this long after a CK2G rising edge
@@ -48,11 +50,17 @@ TRIMS        = 0x60
 LEVEL        = 0x64
 CURVE        = 0x84
 
+# peaking ladder and reset values that the RTL states
+LADDER        = logic.LADDER
+FIRST_RUNG    = logic.FIRST_RUNG
+FE_STEP_RESET = logic.localparam(logic.RTL / "elbrx_regs.sv", "FE_STEP_RESET")
+RUNG_SHIFT    = 11                 # CONTROL's first rung in bits 13..11
+
 # stage numbers of the STATUS register
 STAGES = ("start", "slicers_a", "slicers_b", "squelch", "line", "frontend", "wait",
           "frontend_data", "adapt_1", "adapt_2", "done", "peak")
 
-OUTPUTS = ("thr_code", "fe_trim", "sq_trim", "sq_ref", "cal_slc", "cal_fe", "cal_sq", "ctle_peak",
+OUTPUTS = ("thr_code", "fe_trim", "sq_trim", "sq_ref", "cal_slc", "cal_fe", "cal_sq", "ctle_peak", "ctle2_peak",
            "rx_word", "rx_valid", "trained", "oob_detect", "oob_class", "prdata", "pready")
 
 
@@ -274,17 +282,19 @@ def status(word):
 
 
 def trims(word):
-    """Fields of the TRIMS register: the trims, the peaking code in use and the selection's flags."""
+    """Fields of the TRIMS register: the trims, the peaking rung and codes in use and the selection's flags."""
     return {
-        "fe_trim":      word & 0x3F,
+        "fe_trim":      word & 0x7F,
         "sq_trim":      word >> 8 & 0x3F,
         "sq_ref":       word >> 16 & 3,
+        "ctle2_peak":   word >> 18 & 3,
         "ctle_peak":    word >> 24 & 3,
         "peak_fail":    bool(word >> 26 & 1),
         "peak_timeout": bool(word >> 27 & 1),
+        "rung":         word >> 28 & 7,
     }
 
 
 def fe_steps(trim):
-    """Signed trim steps of the sign-magnitude fe_trim word (bit 5 set moves negative)."""
-    return -(trim & 31) if trim & 32 else trim & 31
+    """Signed trim steps of the sign-magnitude fe_trim word (bit 6 set moves negative)."""
+    return -(trim & 63) if trim & 64 else trim & 63

@@ -1,6 +1,7 @@
 # ============================================================================
 # loop.py   the slice model closed around the logic
 # ============================================================================
+import dataclasses
 import os
 
 import cocotb
@@ -15,6 +16,9 @@ from elbrx.model.slice import Controls, Line, SliceModel
 # threshold offset of each input pair, the corner's under sign-off
 SIGMA      = float(os.environ.get("SIGNOFF_VTH_SIGMA", "0.020"))
 NOISE_SEED = 1
+
+# A model without the second stage's code runs on ctle_peak alone.
+SECOND_STAGE = "ctle2_peak" in {field.name for field in dataclasses.fields(Controls)}
 
 
 # ----------------------------------------------------------------------------
@@ -51,11 +55,24 @@ def line(spec):
     return made
 
 
+def peaking(ctle_peak, ctle2_peak):
+    """The Controls fields of a pair of peaking codes."""
+    if SECOND_STAGE:
+        return {"ctle_peak": ctle_peak, "ctle2_peak": ctle2_peak}
+    return {"ctle_peak": ctle_peak}
+
+
+def pair_peaking(pair):
+    """The Controls fields of a combined pair index, ctle_peak + 4 * ctle2_peak."""
+    return peaking(pair % 4, pair // 4)
+
+
 def controls(dut):
     return Controls(thr_code=h.codes(int(dut.thr_code.value)), fe_trim=int(dut.fe_trim.value),
                     sq_trim=int(dut.sq_trim.value), sq_ref=int(dut.sq_ref.value),
                     cal_slc=bool(int(dut.cal_slc.value)), cal_fe=bool(int(dut.cal_fe.value)),
-                    cal_sq=bool(int(dut.cal_sq.value)), ctle_peak=int(dut.ctle_peak.value))
+                    cal_sq=bool(int(dut.cal_sq.value)),
+                    **peaking(int(dut.ctle_peak.value), int(dut.ctle2_peak.value)))
 
 
 def nominal(params):
@@ -69,7 +86,7 @@ def nominal(params):
     curve = {code: model.threshold_mv(1, code) for code in range(-256, 256)}
     curve[256] = 2 * curve[255] - curve[254]
     base = Controls(thr_code=[0] * 8, fe_trim=0, sq_trim=32, sq_ref=2, cal_slc=False, cal_fe=False,
-                    cal_sq=False, ctle_peak=params["frontend"]["lane_peak"])
+                    cal_sq=False, **pair_peaking(params["frontend"]["lane_peak"]))
     model.ck2g(0.0, base)
     levels = model.levels_mv(0)
     model.ck2g(0.5e-9, Controls(**{**base.__dict__, "fe_trim": 8}))
@@ -121,9 +138,10 @@ def feed_load(now, entries):
 def seen_controls(word):
     """Controls from elbrx_feed's seen bus, less its three flag bits."""
     setting = word >> 3
-    return Controls(thr_code=h.codes(setting >> 19), fe_trim=setting >> 13 & 0x3F, sq_trim=setting >> 7 & 0x3F,
-                    sq_ref=setting >> 5 & 3, cal_slc=bool(setting >> 4 & 1), cal_fe=bool(setting >> 3 & 1),
-                    cal_sq=bool(setting >> 2 & 1), ctle_peak=setting & 3)
+    return Controls(thr_code=h.codes(setting >> 22), fe_trim=setting >> 15 & 0x7F,
+                    sq_trim=setting >> 9 & 0x3F, sq_ref=setting >> 7 & 3, cal_slc=bool(setting >> 6 & 1),
+                    cal_fe=bool(setting >> 5 & 1), cal_sq=bool(setting >> 4 & 1),
+                    **peaking(setting >> 2 & 3, setting & 3))
 
 
 def seen_flags(word):

@@ -10,9 +10,9 @@ from elbrx import transmitter
 
 # reset values of the writable registers, as (address, mask, value)
 WRITABLE = (
-    (h.CONTROL,      0x000007FE, (0 << 10) | (4 << 6) | (0 << 5) | (2 << 3) | (2 << 1)),
+    (h.CONTROL,      0x00003FF8, (h.FIRST_RUNG << h.RUNG_SHIFT) | (0 << 10) | (4 << 6) | (0 << 5) | (2 << 3)),
     (h.THRESHOLD,    0x000001FF, 74),
-    (h.TIMING,       0x00FFFF0F, (34 << 16) | (8 << 8) | 4),
+    (h.TIMING,       0x00FFFF0F, (h.FE_STEP_RESET << 16) | (8 << 8) | 4),
     (h.OOB_BURST,    0x03FF03FF, (65 << 16) | 41),
     (h.OOB_IDLE_0,   0x03FF03FF, (172 << 16) | 147),
     (h.OOB_IDLE_1,   0x03FF03FF, (492 << 16) | 467),
@@ -89,7 +89,7 @@ def sequence(count, burst=BURST, idle=IDLE[0], final=NEGATION[0]):
 
 
 async def set_oob(dut, mode, pairs):
-    await h.write(dut, h.CONTROL, (pairs << 6) | (mode << 5) | (2 << 3) | (3 << 1))
+    await h.write(dut, h.CONTROL, (h.FIRST_RUNG << h.RUNG_SHIFT) | (pairs << 6) | (mode << 5) | (2 << 3))
 
 
 async def expect(dut, detections, runs, wanted, label, misses, at=None, change=None):
@@ -111,6 +111,9 @@ async def expect(dut, detections, runs, wanted, label, misses, at=None, change=N
 @case
 async def registers_reset_write_and_read(dut, options, figures):
     await h.bring_up(dut)
+    # Half the symbols above the high preset and half below the low one read as a
+    # signal while the squelch is quiet, which sets the sticky line_mismatch.
+    dut.d_msb.value = 0x33
     await h.ckw_cycles(dut, 20)
     misses = []
 
@@ -128,11 +131,18 @@ async def registers_reset_write_and_read(dut, options, figures):
                 misses.append(f"{address:#04x}: wrote {pattern & mask:#x}, read {seen:#x}")
         await h.write(dut, address, value)
 
-    # controls reach their pins
-    await h.write(dut, h.CONTROL, (4 << 6) | (1 << 3) | (1 << 1))
-    await h.ckw_cycles(dut, 2)
-    if int(dut.ctle_peak.value) != 1:
-        misses.append(f"ctle_peak pin {int(dut.ctle_peak.value)} after writing 1")
+    # controls reach their pins; a first rung beyond the ladder's top acts as the top
+    for rung in (1, len(h.LADDER) - 2, 7):
+        await h.write(dut, h.CONTROL, (rung << h.RUNG_SHIFT) | (4 << 6) | (1 << 3))
+        await h.ckw_cycles(dut, 2)
+        used = min(rung, len(h.LADDER) - 1)
+        pins = (int(dut.ctle_peak.value), int(dut.ctle2_peak.value))
+        if pins != h.LADDER[used]:
+            misses.append(f"peaking pins {pins} after writing rung {rung}, not {h.LADDER[used]}")
+        in_use = h.trims(await h.read(dut, h.TRIMS))
+        if (in_use["rung"], in_use["ctle_peak"], in_use["ctle2_peak"]) != (used, *h.LADDER[used]):
+            misses.append(f"TRIMS reads rung {in_use['rung']} and codes {in_use['ctle_peak']}, "
+                          f"{in_use['ctle2_peak']} after writing rung {rung}")
     await h.write(dut, h.CONTROL, WRITABLE[0][2])
 
     # read-back of codes and trims matches the pins
@@ -147,14 +157,13 @@ async def registers_reset_write_and_read(dut, options, figures):
             misses.append(f"slicer {index} reads {h.signed(word, 9)}, pin {pins[index]}")
     trims = await h.read(dut, h.TRIMS)
     expected = (int(dut.fe_trim.value) | int(dut.sq_trim.value) << 8 | int(dut.sq_ref.value) << 16
-                | int(dut.ctle_peak.value) << 24)
-    if trims & 0x033F3F3F != expected:
+                | int(dut.ctle2_peak.value) << 18 | int(dut.ctle_peak.value) << 24 | h.FIRST_RUNG << 28)
+    if trims & 0x730F3F7F != expected:
         misses.append(f"TRIMS reads {trims:#x}, pins give {expected:#x}")
     if int(dut.sq_ref.value) != 2:
         misses.append(f"sq_ref pin {int(dut.sq_ref.value)} outside calibration, register 2")
 
-    # zero deserialiser outputs read as a signal beyond both presets while the
-    # squelch is quiet, which sets the sticky line_mismatch; a write of one clears it
+    # a write of one clears line_mismatch
     flags = h.status(await h.read(dut, h.STATUS))
     await h.write(dut, h.STATUS, 1 << 17)
     cleared = h.status(await h.read(dut, h.STATUS))

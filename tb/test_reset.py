@@ -5,12 +5,12 @@ import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from cocotb.types import Logic, LogicArray
 
-from harness import (CKW_PS, OUTPUTS, case, ckw_cycles, start_clocks)
-from elbrx.model.frontend import LANE_PEAK
+from harness import (CKW_PS, FIRST_RUNG, LADDER, OUTPUTS, case, ckw_cycles, start_clocks)
 
 RESET_VALUES = {"thr_code": 0, "fe_trim": 0, "sq_trim": 32, "sq_ref": 2, "cal_slc": 0, "cal_fe": 0,
-                "cal_sq": 0, "ctle_peak": LANE_PEAK, "rx_word": 0, "rx_valid": 0, "trained": 0,
-                "oob_detect": 0, "oob_class": 0, "prdata": 0, "pready": 1}
+                "cal_sq": 0, "ctle_peak": LADDER[FIRST_RUNG][0], "ctle2_peak": LADDER[FIRST_RUNG][1],
+                "rx_word": 0, "rx_valid": 0, "trained": 0, "oob_detect": 0, "oob_class": 0, "prdata": 0,
+                "pready": 1}
 
 INPUTS = ("d_msb", "d_lsb", "d_err", "sq_active", "psel", "penable", "pwrite", "paddr", "pwdata")
 

@@ -2,11 +2,12 @@
 # test_training.py   training and OOB on the line, model closed around the logic
 # ============================================================================
 import cocotb
-from cocotb.triggers import Timer
+from cocotb.triggers import FallingEdge, Timer, ValueChange
 
 import harness as h
 import loop
 from harness import case
+from elbrx import logic
 from elbrx.model import build
 from elbrx.model.slice import SliceModel
 
@@ -22,9 +23,13 @@ OFFSET_LIMIT_V = 0.49           # largest input-pair offset that the model takes
 WAIT_STAGE     = 6              # the sequencer waits for data once calibration is done
 CALIBRATE_CKW  = 8000           # every calibration stage's time-out, with room to spare
 PEAK_STAGE     = 11             # the peaking selection, between the two level passes
-CONTROL_PEAK   = 2              # CONTROL's peaking code at reset: the first code tried
-EYE_SHARE      = 0.95           # least share of the widest code's eye that the code kept must give
+EYE_SHARE      = 0.95           # least share of the widest pair's eye that the rung kept must give
 EYE_MV         = 40.0           # the specification's eye height at the slicer inputs
+DECADES        = 0.5            # error-rate estimate of the rung kept, at most this far above the best pair's
+PAIRS          = 16             # ctle_peak + 4 * ctle2_peak
+COUNTING       = 2              # the selection's trial step that counts
+PEAK_SYMBOLS   = 1024           # top-level symbols that a trial counts
+FRONT_LARGE_MV = 170.0          # front-end offset at the slicer inputs beyond the 6-bit trim's reach
 # parameter sets of the model at other corners, written by make tb-params
 CORNER_PARAMS  = {"ss": "model_ss.toml", "ff": "model_ff.toml", "crossing": "model_ss_passives_low.toml"}
 
@@ -120,6 +125,8 @@ class Run:
             "fe_trim": int(dut.fe_trim.value),
             "sq_trim": int(dut.sq_trim.value),
             "ctle_peak": trims["ctle_peak"],
+            "ctle2_peak": trims["ctle2_peak"],
+            "rung": trims["rung"],
             "peak_fail": trims["peak_fail"],
             "peak_timeout": trims["peak_timeout"],
             "status": word,
@@ -154,7 +161,7 @@ def front_offset_volts(options, target_mv):
         model = SliceModel(params, offsets, loop.line({"kind": "data"}), noise_seed=loop.NOISE_SEED)
         model.ck2g(0.0, loop.Controls(thr_code=[0] * 8, fe_trim=0, sq_trim=32, sq_ref=2, cal_slc=False,
                                       cal_fe=False, cal_sq=False,
-                                      ctle_peak=params["frontend"]["lane_peak"]))
+                                      **loop.pair_peaking(params["frontend"]["lane_peak"])))
         shifts.append(inner_centre(model))
     return target_mv * 0.02 / (shifts[1] - shifts[0])
 
@@ -309,7 +316,7 @@ async def top_level_beyond_the_error_slicer_is_flagged(dut, options, figures):
     params = loop.load(options["params"])
     model = SliceModel(params, loop.part_offsets(0), loop.line({"kind": "data"}))
     model.ck2g(0.0, loop.Controls(thr_code=[0] * 8, fe_trim=0, sq_trim=32, sq_ref=2, cal_slc=False, cal_fe=False,
-                                  cal_sq=False, ctle_peak=params["frontend"]["lane_peak"]))
+                                  cal_sq=False, **loop.pair_peaking(params["frontend"]["lane_peak"])))
     top = max(model.levels_mv(0)[3], model.levels_mv(1)[3])
     reach = model.threshold_mv(3, 255)
     offset = -(reach - top + 20.0) / 1000
@@ -377,28 +384,55 @@ async def levels_30_percent_high_train(dut, options, figures):
     good_training(figures)
 
 
+def idle_offset_mv(run, word):
+    """The part's offset at the slicer inputs with no signal at trim word, mV: what the shunted search nulls.
+
+    On data the inner levels' centre differs from it by the front end's
+    compression, which an offset ahead of it makes lopsided.
+    """
+    model = SliceModel(run.params, run.offsets, loop.line({"kind": "data", "levels": [0, 0, 0, 0]}),
+                       noise_seed=loop.NOISE_SEED)
+    model.ck2g(0.0, loop.Controls(thr_code=[0] * 8, fe_trim=word))
+    return model.levels_mv(0)[0]
+
+
+def centred(run, figures, target_mv, centre):
+    """A centre within 1.5 trim steps of zero, with a trim of the sign that opposes the offset."""
+    figures["front_offset_mv"] = target_mv
+    figures["residual_mv"] = round(centre, 2)
+    figures["fe_steps"] = h.fe_steps(figures["fe_trim"])
+    bound = 1.5 * run.settings["fe_step_mv"]
+    assert abs(centre) <= bound, f"left {centre:.1f} mV off centre, more than {bound:.1f} mV"
+    assert (figures["fe_steps"] < 0) == (target_mv > 0), \
+        f"fe_trim {figures['fe_trim']:#04x} ({figures['fe_steps']} steps) against an offset of {target_mv} mV"
+
+
 async def front_end_case(dut, options, figures, target_mv):
     ctle = front_offset_volts(options, target_mv)
     run = Run(dut, options, {"kind": "data"}, {"ctle": ctle, "cml_gain": 0.0})
     await run.start()
     figures.update(await run.train())
-    figures["front_offset_mv"] = target_mv
     centre = inner_centre(run.model, run.loop.cycle_start())
     figures["residual_mv"] = round(centre, 2)
-    figures["fe_steps"] = h.fe_steps(figures["fe_trim"])
     good_training(figures)
-    bound = 1.5 * run.settings["fe_step_mv"]
-    assert abs(centre) <= bound, f"inner levels left {centre:.1f} mV off centre, more than {bound:.1f} mV"
+    centred(run, figures, target_mv, centre)
+
+
+async def small_front_end_case(dut, options, figures, target_mv):
+    """A few steps of trim: the 7-bit word holds its sign in bit 6 and leaves bit 5 clear."""
+    await front_end_case(dut, options, figures, target_mv)
+    word = figures["fe_trim"]
+    assert word >> 6 == (target_mv > 0) and 0 < word & 63 < 32, f"fe_trim {word:#04x} for {target_mv} mV"
 
 
 @case
 async def front_end_offset_small_positive(dut, options, figures):
-    await front_end_case(dut, options, figures, 12.0)
+    await small_front_end_case(dut, options, figures, 12.0)
 
 
 @case
 async def front_end_offset_small_negative(dut, options, figures):
-    await front_end_case(dut, options, figures, -12.0)
+    await small_front_end_case(dut, options, figures, -12.0)
 
 
 @case
@@ -409,6 +443,41 @@ async def front_end_offset_3_sigma(dut, options, figures):
 @case
 async def front_end_offset_4_sigma(dut, options, figures):
     await front_end_case(dut, options, figures, -4 * FE_SIGMA_MV)
+
+
+@case
+async def front_end_offset_plus_170_mv(dut, options, figures):
+    await front_end_case(dut, options, figures, FRONT_LARGE_MV)
+
+
+@case
+async def front_end_offset_minus_170_mv(dut, options, figures):
+    await front_end_case(dut, options, figures, -FRONT_LARGE_MV)
+
+
+async def shunted_search_case(dut, options, figures, target_mv):
+    """Calibration on an idle line: the shunted search alone sets the trim."""
+    ctle = front_offset_volts(options, target_mv)
+    run = Run(dut, options, {"kind": "idle"}, {"ctle": ctle, "cml_gain": 0.0})
+    await run.start()
+    reached = await loop.until(dut, lambda: int(dut.train.state.value) >= WAIT_STAGE, CALIBRATE_CKW)
+    trims = h.trims(await h.read(dut, h.TRIMS))
+    state = h.status(await h.read(dut, h.STATUS))
+    figures.update({"fe_trim": trims["fe_trim"], "state": state, "finished": reached})
+    assert reached, f"calibration not done after {CALIBRATE_CKW} CKW, stage {state['stage']}"
+    assert not state["frontend_fail"] and not state["timeouts"] and not state["line_mismatch"], \
+        f"calibration flagged a failure: {state}"
+    centred(run, figures, target_mv, idle_offset_mv(run, trims["fe_trim"]))
+
+
+@case
+async def shunted_search_plus_170_mv(dut, options, figures):
+    await shunted_search_case(dut, options, figures, FRONT_LARGE_MV)
+
+
+@case
+async def shunted_search_minus_170_mv(dut, options, figures):
+    await shunted_search_case(dut, options, figures, -FRONT_LARGE_MV)
 
 
 @case
@@ -559,33 +628,37 @@ async def oob_run_timing(dut, options, figures):
 # ----------------------------------------------------------------------------
 
 class Watch:
-    """Stage, peaking code, its trial and the selection's fail flag, on every change, every `every` CKW.
+    """Stage, rung in use, rung under trial and the selection's fail flag, on every change, every `every` CKW.
 
-    Started once reset is released, when every one of them is known.
+    Started once reset is released, when every one of them is known. Each
+    row also checks that the peaking pins carry the rung's codes.
     """
 
     def __init__(self, dut, every=2):
-        self.dut, self.every, self.rows = dut, every, []
+        self.dut, self.every, self.rows, self.mismatches = dut, every, [], []
         cocotb.start_soon(self._run())
 
     def now(self):
         dut = self.dut
-        return (int(dut.train.state.value), int(dut.ctle_peak.value), int(dut.train.trial_code.value),
+        return (int(dut.train.state.value), int(dut.train.rung.value), int(dut.train.trial_rung.value),
                 int(dut.train.peak_fail.value))
 
     async def _run(self):
         while True:
             row = self.now()
+            pins = (int(self.dut.ctle_peak.value), int(self.dut.ctle2_peak.value))
+            if pins != h.LADDER[min(row[1], len(h.LADDER) - 1)]:
+                self.mismatches.append((h.now_ps(), row[1], pins))
             if not self.rows or self.rows[-1][1:] != row:
                 self.rows.append((h.now_ps(), *row))
             await Timer(self.every * h.CKW_PS, "ps")
 
     def first(self, condition):
-        """Time (ps) of the first row that meets condition(stage, code, trial, fail), or None."""
+        """Time (ps) of the first row that meets condition(stage, rung, trial, fail), or None."""
         return next((row[0] for row in self.rows if condition(*row[1:])), None)
 
     def trials(self):
-        """Codes tried by each selection, in order, from the rows in the selection's stage."""
+        """Rungs tried by each selection, in order, from the rows in the selection's stage."""
         found, last = [], None
         for _, stage, _, trial, _ in self.rows:
             if stage == PEAK_STAGE and (last != PEAK_STAGE or not found):
@@ -596,6 +669,28 @@ class Watch:
         return found
 
 
+class Counts:
+    """Rung and the two post-cursor counts of each trial, read mid-cycle once its count is complete.
+
+    It looks every CKW only while a trial counts, to spare the simulation.
+    """
+
+    def __init__(self, dut):
+        self.dut, self.trials = dut, []
+        cocotb.start_soon(self._run())
+
+    async def _run(self):
+        train = self.dut.train
+        while True:
+            await ValueChange(train.trial_step)
+            while int(train.state.value) == PEAK_STAGE and int(train.trial_step.value) == COUNTING:
+                await FallingEdge(self.dut.ckw)
+                if int(train.peak_symbols.value) >= PEAK_SYMBOLS:
+                    self.trials.append((int(train.trial_rung.value), h.signed(int(train.first_sum.value), 12),
+                                        h.signed(int(train.second_sum.value), 12)))
+                    break
+
+
 def corner_options(options, corner):
     """The case's options with the parameter set of another corner."""
     name = CORNER_PARAMS[corner]
@@ -603,73 +698,96 @@ def corner_options(options, corner):
     return {**options, "params": path}
 
 
-def eyes_mv(params):
-    """The model's noise-free eye height at the slicer inputs, mVppd, at each peaking code."""
-    return [1e3 * build.lane_eye(params, peak)[0]["height"] for peak in range(4)]
+def pair_of(rung):
+    ctle, ctle2 = h.LADDER[rung]
+    return ctle + 4 * ctle2
 
 
-async def kept_code_case(dut, options, figures, corner, expected=None):
-    """Training at a corner's parameter set keeps a code whose eye is within EYE_SHARE of the widest."""
+async def kept_rung_case(dut, options, figures, corner, ctle2_on=False):
+    """Training at a corner's parameter set keeps a rung near the best of all 16 pairs on the model.
+
+    Its error-rate estimate lies within DECADES of the best pair's, and its
+    eye within EYE_SHARE of the widest pair's and at least EYE_MV.
+    """
     if corner != "tt":
         options = corner_options(options, corner)
     run = Run(dut, options, {"kind": "data"})
     await run.start()
     watch = Watch(dut)
+    counts = Counts(dut)
     figures.update(await run.train())
-    eyes = eyes_mv(run.params)
-    figures["eyes_mv"] = [round(eye, 1) for eye in eyes]
     figures["trials"] = watch.trials()
+    figures["counts"] = counts.trials
+    rung = figures["rung"]
+    pair = pair_of(rung)
+    sections = [build.eye_section(run.params, index) for index in range(PAIRS)]
+    heights = [section["height_mv"] for section in sections]
+    exponents = [section["ber_exponent"] for section in sections]
+    figures["pair"] = pair
+    figures["eyes_mv"] = [round(height, 1) for height in heights]
+    figures["ber_exponents"] = [round(exponent, 2) for exponent in exponents]
+
     good_training(figures)
-    kept = figures["ctle_peak"]
-    assert kept == int(dut.ctle_peak.value), f"TRIMS reads code {kept}, the pin {int(dut.ctle_peak.value)}"
+    tried, kept = logic.walk(h.FIRST_RUNG, {trial[0]: trial[1:] for trial in counts.trials})
+    assert [trial[0] for trial in counts.trials] == tried and rung == kept, \
+        f"walk over {counts.trials} kept rung {rung}; its rules try {tried} and keep {kept}"
+    codes = (figures["ctle_peak"], figures["ctle2_peak"])
+    assert codes == h.LADDER[rung], f"TRIMS reads codes {codes} on rung {rung}"
+    assert not watch.mismatches, f"pins off their rung's codes: {watch.mismatches[:3]}"
     assert not figures["peak_fail"] and not figures["peak_timeout"], "the selection failed or timed out"
-    if expected is not None:
-        assert kept == expected, f"kept code {kept}, not {expected}; eyes {figures['eyes_mv']} mVppd"
-    assert eyes[kept] >= EYE_SHARE * max(eyes) and eyes[kept] >= EYE_MV, \
-        f"kept code {kept}: eye {eyes[kept]:.1f} mVppd against the widest {max(eyes):.1f} at code {eyes.index(max(eyes))}"
+    if ctle2_on:
+        assert codes[1] > 0, f"kept rung {rung}, ctle2 at its flat code"
+    best, widest = max(range(PAIRS), key=exponents.__getitem__), max(range(PAIRS), key=heights.__getitem__)
+    assert exponents[pair] >= exponents[best] - DECADES, \
+        f"rung {rung} (pair {pair}): error rate 1e-{exponents[pair]:.2f} against 1e-{exponents[best]:.2f} at pair {best}"
+    assert heights[pair] >= EYE_SHARE * heights[widest] and heights[pair] >= EYE_MV, \
+        f"rung {rung} (pair {pair}): eye {heights[pair]:.1f} mVppd against the widest {heights[widest]:.1f} at pair {widest}"
 
 
 @case
 async def peaking_kept_at_the_crossing(dut, options, figures):
-    # ss with resistors 15% low and capacitors 10% low: code 2 leaves 28.6 mVppd
-    await kept_code_case(dut, options, figures, "crossing", expected=3)
+    # ss with resistors 15% low and capacitors 10% low
+    await kept_rung_case(dut, options, figures, "crossing")
 
 
 @case
 async def peaking_kept_at_tt(dut, options, figures):
-    await kept_code_case(dut, options, figures, "tt")
+    await kept_rung_case(dut, options, figures, "tt")
 
 
 @case
 async def peaking_kept_at_ss(dut, options, figures):
-    await kept_code_case(dut, options, figures, "ss")
+    # the board route at ss needs more boost near 8 GHz than the ctle alone gives
+    await kept_rung_case(dut, options, figures, "ss", ctle2_on=True)
 
 
 @case
 async def peaking_kept_at_ff(dut, options, figures):
-    await kept_code_case(dut, options, figures, "ff")
+    await kept_rung_case(dut, options, figures, "ff")
 
 
 @case
 async def peaking_selection_off_keeps_control_code(dut, options, figures):
-    """With the selection off, CONTROL's code is used throughout and the selection never runs."""
+    """With the selection off, CONTROL's rung is used throughout and the selection never runs."""
     run = Run(dut, options, {"kind": "data"})
     await run.start()
     watch = Watch(dut)
-    # selection off and code 1, with a restart, so that training runs again from calibration
+    # selection off and rung 1, with a restart, so that training runs again from calibration
     control = await h.read(dut, h.CONTROL)
-    await h.write(dut, h.CONTROL, (control & ~0x6) | 1 << 10 | 1 << 1 | 1)
+    await h.write(dut, h.CONTROL, (control & ~(7 << h.RUNG_SHIFT)) | 1 << 10 | 1 << h.RUNG_SHIFT | 1)
     written = h.now_ps()
     figures.update(await run.train())
     figures["trials"] = watch.trials()
     good_training(figures)
-    codes = {row[2] for row in watch.rows if row[0] >= written + h.CKW_PS}
-    assert figures["ctle_peak"] == 1 and codes == {1}, f"codes {sorted(codes)} used, TRIMS {figures['ctle_peak']}"
+    rungs = {row[2] for row in watch.rows if row[0] >= written + h.CKW_PS}
+    assert figures["rung"] == 1 and rungs == {1}, f"rungs {sorted(rungs)} used, TRIMS {figures['rung']}"
+    assert (figures["ctle_peak"], figures["ctle2_peak"]) == h.LADDER[1], "TRIMS reads other codes than rung 1's"
+    assert not watch.mismatches, f"pins off their rung's codes: {watch.mismatches[:3]}"
     assert watch.first(lambda stage, *_: stage == PEAK_STAGE) is None, "the selection ran"
 
 
 def selection_on_data(figures, watch, data_s):
-    """The selection began only after data reached the line, and kept CONTROL's code at tt."""
+    """The selection began only after data reached the line, and did not fail."""
     begun = watch.first(lambda stage, *_: stage == PEAK_STAGE)
     figures["selection_from_us"] = None if begun is None else round(begun / 1e6, 3)
     figures["trials"] = watch.trials()
@@ -702,28 +820,29 @@ async def peaking_after_an_oob_sequence(dut, options, figures):
 
 
 async def second_trial(dut):
-    """Return once the selection tries its second code, one away from CONTROL's."""
+    """Return once the selection tries its second rung, one away from CONTROL's."""
     def trying():
-        return int(dut.train.state.value) == PEAK_STAGE and int(dut.train.trial_code.value) != CONTROL_PEAK
+        return int(dut.train.state.value) == PEAK_STAGE and int(dut.train.trial_rung.value) != h.FIRST_RUNG
     assert await loop.until(dut, trying, int(LIMIT_US * 500), every=2), "no second trial"
 
 
 def fail_safe(figures, watch):
-    """After the selection failed, CONTROL's code is back on the pin until the next selection."""
-    failed = watch.first(lambda stage, code, trial, fail: fail == 1)
+    """After the selection failed, CONTROL's rung is back on the pins until the next selection."""
+    failed = watch.first(lambda stage, rung, trial, fail: fail == 1)
     figures["failed_at_us"] = None if failed is None else round(failed / 1e6, 3)
     assert failed is not None, "the selection's fail flag was never set"
-    # the pin is registered, so it follows the flag by one CKW
+    # the pins are registered, so they follow the flag by one CKW
     after = [row for row in watch.rows if row[0] >= failed + h.CKW_PS]
     resumed = next((row[0] for row in after if row[1] == PEAK_STAGE), None)
-    codes = {row[2] for row in after if resumed is None or row[0] < resumed}
-    figures["codes_after_fail"] = sorted(codes)
-    assert codes == {CONTROL_PEAK}, f"codes {sorted(codes)} on the pin after the selection failed"
+    rungs = {row[2] for row in after if resumed is None or row[0] < resumed}
+    figures["rungs_after_fail"] = sorted(rungs)
+    assert rungs == {h.FIRST_RUNG}, f"rungs {sorted(rungs)} on the pins after the selection failed"
+    assert not watch.mismatches, f"pins off their rung's codes: {watch.mismatches[:3]}"
 
 
 @case
 async def line_quiet_during_selection(dut, options, figures):
-    """The line goes quiet in the second trial: CONTROL's code, the fail flag, and training again on data."""
+    """The line goes quiet in the second trial: CONTROL's rung, the fail flag, and training again on data."""
     run = Run(dut, options, {"kind": "data"}, swappable=True)
     await run.start()
     watch = Watch(dut)

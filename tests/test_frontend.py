@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT))
 
 import frontend_ac  # noqa: E402
+import trim_dc  # noqa: E402
 from elbrx import spice  # noqa: E402
 from elbrx.model import blocks  # noqa: E402
 
@@ -88,37 +89,158 @@ def test_compression_rejects_bad_curves():
 # ----------------------------------------------------------------------------
 
 def test_trim_bits_sign_magnitude():
-    assert frontend_ac.trim_bits(5) == ["vdd", "0", "vdd", "0", "0", "0"]
-    assert frontend_ac.trim_bits(-5) == ["vdd", "0", "vdd", "0", "0", "vdd"]
-    assert frontend_ac.trim_bits(-31) == ["vdd"] * 6
+    assert frontend_ac.trim_bits(5) == ["vdd", "0", "vdd", "0", "0", "0", "0"]
+    assert frontend_ac.trim_bits(-5) == ["vdd", "0", "vdd", "0", "0", "0", "vdd"]
+    assert frontend_ac.trim_bits(-63) == ["vdd"] * 7
     with pytest.raises(ValueError):
-        frontend_ac.trim_bits(32)
+        frontend_ac.trim_bits(64)
+
+
+def test_trim_words():
+    assert trim_dc.trim_nets(trim_dc.word_of(5)) == ["vdd", "0", "vdd", "0", "0", "0", "0"]
+    assert trim_dc.trim_nets(trim_dc.word_of(-5)) == ["vdd", "0", "vdd", "0", "0", "0", "vdd"]
+    assert trim_dc.trim_nets(64) == ["0"] * 6 + ["vdd"]
+    assert trim_dc.word_of(-63) == 127
+    for word in (-1, 128, True, 3.0, "5"):
+        with pytest.raises(ValueError):
+            trim_dc.trim_nets(word)
+    for value in (64, -64, 1.0):
+        with pytest.raises(ValueError):
+            trim_dc.word_of(value)
+
+
+# ----------------------------------------------------------------------------
+# Trim bench measurements
+# ----------------------------------------------------------------------------
+
+CODES = list(range(-63, 64))
+
+
+@pytest.mark.parametrize("carry", [32, -32])
+def test_trim_steps_known_staircase(carry):
+    # the step across one carry falls from 3.5 to -0.5 mV
+    outputs = [3.5 * code + 4.0 * ((carry < 0 and code <= carry) - (carry > 0 and code >= carry)) for code in CODES]
+    steps = trim_dc.trim_steps(CODES[::-1], outputs[::-1])
+    key = carry if carry > 0 else carry + 1
+    assert steps[key] == pytest.approx(-0.5)
+    assert min(steps, key=steps.get) == key
+    assert [value for value, step in steps.items() if step != pytest.approx(3.5)] == [key]
+    carries = trim_dc.carry_steps(steps)
+    assert carries[carry] == pytest.approx(-0.5)
+    assert carries[-carry] == pytest.approx(3.5)
+
+
+def test_trim_steps_rejects_garbled_tables():
+    outputs = [3.5 * code for code in CODES]
+    with pytest.raises(ValueError):
+        trim_dc.trim_steps(CODES[:-1], outputs[:-1])
+    with pytest.raises(ValueError):
+        trim_dc.trim_steps(CODES, outputs[:-1])
+    with pytest.raises(ValueError):
+        trim_dc.trim_steps(CODES, outputs[:-1] + [float("nan")])
+    with pytest.raises(ValueError):
+        trim_dc.trim_steps([0] + CODES[1:], outputs)
+
+
+@pytest.mark.parametrize("outputs, code", [([-2.0, 0.6, 3.1], 11), ([2.0, -0.6, 3.1], 11), ([-0.4, 1.0, 0.5], 10)])
+def test_nearest_code(outputs, code):
+    assert trim_dc.nearest_code([10, 11, 12], outputs)[0] == code
+    with pytest.raises(ValueError):
+        trim_dc.nearest_code([10, 11], outputs)
+
+
+def test_local_trim_step():
+    found = {trim_dc.word_of(code): (1e-3 * 3.2 * code,) for code in (61, 62, 63)}
+    assert trim_dc.local_trim_step(found, 62) == pytest.approx(3.2)
+    assert trim_dc.local_trim_step(found, 63) == pytest.approx(3.2)
+    with pytest.raises(ValueError):
+        trim_dc.local_trim_step(found, 10)
+
+
+def test_side_compression_of_a_clipped_curve():
+    x = np.linspace(-0.5, 0.5, 1001)
+    y = np.where(x > 0, x - 0.8 * x ** 3, np.maximum(x, -0.2)) + 0.01
+    high = trim_dc.side_compression(x, y, 0.25)
+    crossing = brentq(lambda value: value - 0.8 * value ** 3 + 0.01 - 0.25, 0, 0.5)
+    assert high == pytest.approx(100 * (1 - 0.25 / (crossing + 0.01)), abs=0.1)
+    with pytest.raises(ValueError, match="never reaches -250"):
+        trim_dc.side_compression(x, y, -0.25)
+    with pytest.raises(ValueError):
+        trim_dc.side_compression(x, -y, 0.25)
+    with pytest.raises(ValueError):
+        trim_dc.side_compression(x[:3], y[:3], 0.25)
+
+
+def test_offset_search_finds_both_signs():
+    def chain(offset):
+        return -3500.0 * np.tanh(offset / 0.1)
+
+    for target in (175.0, -175.0):
+        offset = trim_dc.offset_search(chain, target, second=0.02 * np.sign(-target))
+        assert chain(offset) == pytest.approx(target, abs=trim_dc.TOLERANCE_MV)
+    with pytest.raises(ValueError):
+        trim_dc.offset_search(lambda offset: 5.0, 175.0)
 
 
 # ----------------------------------------------------------------------------
 # Polarities on transistors
 # ----------------------------------------------------------------------------
 
-def test_offset_and_trim_polarity(tmp_path):
+def cml_gain_deck(instances, control):
     body = ("Vdd vdd 0 {vdd}\nIref vdd iref 20u\nXbias iref ictle icml isq vdd 0 bias\n"
-            "Vc ci 0 {0.45*vdd/0.7}\nVg gi 0 0.48\n"
-            "Xc ci ci cp cn 0 0 0 ictle vdd 0 ctle os_in=0.02\n"
-            "Xg gi gi gp gn 0 0 0 0 0 0 0 icml vdd 0 cml_gain os_in=0.02\n"
-            f"Xu gi gi up un {' '.join(frontend_ac.trim_bits(16))} 0 icml vdd 0 cml_gain\n"
-            f"Xd gi gi dp dn {' '.join(frontend_ac.trim_bits(-16))} 0 icml vdd 0 cml_gain\n"
-            f"Xk gi gi kp kn {' '.join(frontend_ac.trim_bits(16))} vdd icml vdd 0 cml_gain os_in=0.02\n")
+            "Vc ci 0 {0.45*vdd/0.7}\nVg gi 0 0.48\n" + instances)
+    return (f"* cml_gain\n{spice.header('tt')}{spice.netlist(['ctle', 'cml_gain', 'bias'])}{body}"
+            f".control\n{control}.endc\n.end\n")
+
+
+def trim_of(value):
+    return " ".join(trim_dc.trim_nets(trim_dc.word_of(value)))
+
+
+def test_offset_and_trim_polarity(tmp_path):
+    instances = ("Xc ci ci cp cn 0 0 0 ictle vdd 0 ctle os_in=0.02\n"
+                 f"Xg gi gi gp gn {trim_of(0)} 0 icml vdd 0 cml_gain os_in=0.02\n"
+                 f"Xu gi gi up un {trim_of(16)} 0 icml vdd 0 cml_gain\n"
+                 f"Xd gi gi dp dn {trim_of(-16)} 0 icml vdd 0 cml_gain\n"
+                 f"Xk gi gi kp kn {trim_of(63)} vdd icml vdd 0 cml_gain os_in=0.02\n")
     control = ("op\nlet ctle_out = v(cp)-v(cn)\nlet gain_out = v(gp)-v(gn)\nlet up_out = v(up)-v(un)\n"
                "let down_out = v(dp)-v(dn)\nlet cal_out = v(kp)-v(kn)\n"
                "print ctle_out gain_out up_out down_out cal_out\n")
-    deck = (f"* polarity\n{spice.header('tt')}{spice.netlist(['ctle', 'cml_gain', 'bias'])}{body}"
-            f".control\n{control}.endc\n.end\n")
-    found = spice.measures(spice.run(deck, tmp_path))
+    found = spice.measures(spice.run(cml_gain_deck(instances, control), tmp_path))
     # a positive input-referred offset shows as a negative output at zero input
     assert found["ctle_out"] < -5e-3
     assert found["gain_out"] < -10e-3
-    assert 50e-3 < found["up_out"] < 90e-3
+    assert 40e-3 < found["up_out"] < 75e-3
     assert found["down_out"] == pytest.approx(-found["up_out"], rel=0.02)
     assert abs(found["cal_out"]) < 1e-4
+
+
+def test_trim_split_between_loads(tmp_path):
+    values = {"zero": 0, "p31": 31, "p32": 32, "n32": -32}
+    instances = "".join(f"V{name} vdd v{name} 0\n"
+                        f"X{name} gi gi {name}p {name}n {trim_of(value)} 0 icml v{name} 0 cml_gain\n"
+                        for name, value in values.items())
+    instances += "Vsecond vdd vsecond 0\nXsecond gi gi secondp secondn 0 0 0 0 0 0 vdd 0 icml vsecond 0 cml_gain\n"
+    names = list(values) + ["second"]
+    control = "op\n" + "".join(f"let p_{name} = v({name}p)\nlet n_{name} = v({name}n)\nlet i_{name} = i(v{name})\n"
+                               f"print p_{name} n_{name} i_{name}\n" for name in names)
+    found = spice.measures(spice.run(cml_gain_deck(instances, control), tmp_path))
+
+    def level(kind, name):
+        return found[f"{kind}_{name}"] - found[f"{kind}_zero"]
+
+    # each load takes a share of the correction and the common mode stays
+    for name, sign in (("p32", 1), ("n32", -1)):
+        rise, fall = sign * level("p", name), -sign * level("n", name)
+        assert 90e-3 < rise + fall < 140e-3
+        assert 0.35 < rise / (rise + fall) < 0.65
+        assert abs(rise - fall) / 2 < 5e-3
+
+    # the carry into bit 5 and the second zero
+    step = (found["p_p32"] - found["n_p32"]) - (found["p_p31"] - found["n_p31"])
+    assert 2.0e-3 < step < 5.0e-3
+    assert abs(found["p_second"] - found["n_second"]) < 1e-4
+    assert found["i_second"] == pytest.approx(found["i_zero"], abs=1e-7)
 
 
 # ----------------------------------------------------------------------------

@@ -190,26 +190,113 @@ def test_still_outputs_fail():
         lane.received_streams(table, VDD)
 
 
+def trained(**changes):
+    return {"fe_trim": 0, "sq_trim": 0, "ctle_peak": 2, "ctle2_peak": 0} | changes
+
+
 def test_control_pins_follow_the_trained_codes():
-    nets = lane.controls({"fe_trim": 0b100101, "sq_trim": 0b000011, "ctle_peak": 2})
-    assert len(nets) == 19
-    assert nets[:6] == ["vdd", "0", "vdd", "0", "0", "vdd"]
-    # ctle_peak 2: pk0 low, pk1 high
-    assert nets[6:8] == ["0", "vdd"]
-    assert nets[8:11] == ["vss"] * 3
-    assert nets[11:17] == ["vdd", "vdd", "0", "0", "0", "0"]
-    assert nets[17:] == ["0", "vdd"]
+    nets = lane.controls(trained(fe_trim=0b1100101, sq_trim=0b000011, ctle_peak=2, ctle2_peak=1))
+    assert len(nets) == 22
+    # t6 is the sign, set here
+    assert nets[:7] == ["vdd", "0", "vdd", "0", "0", "vdd", "vdd"]
+    assert nets[7:9] == ["0", "vdd"]
+    assert nets[9:11] == ["vdd", "0"]
+    assert nets[11:14] == ["vss"] * 3
+    assert nets[14:20] == ["vdd", "vdd", "0", "0", "0", "0"]
+    assert nets[20:] == ["0", "vdd"]
+    assert lane.controls(trained(fe_trim=0b0100000))[:7] == ["0"] * 5 + ["vdd", "0"]
     with pytest.raises(FrontEndError):
-        lane.controls({"fe_trim": 64, "sq_trim": 0, "ctle_peak": 2})
+        lane.controls(trained(fe_trim=128))
 
 
-def test_control_pins_take_the_kept_peaking_code():
-    assert lane.controls({"fe_trim": 0, "sq_trim": 0, "ctle_peak": 3})[6:8] == ["vdd", "vdd"]
-    assert lane.controls({"fe_trim": 0, "sq_trim": 0, "ctle_peak": 1})[6:8] == ["vdd", "0"]
+def test_control_pins_take_both_kept_peaking_codes_in_place():
+    assert lane.controls(trained(ctle_peak=3, ctle2_peak=1))[7:11] == ["vdd", "vdd", "vdd", "0"]
+    assert lane.controls(trained(ctle_peak=1, ctle2_peak=3))[7:11] == ["vdd", "0", "vdd", "vdd"]
     with pytest.raises(FrontEndError):
-        lane.controls({"fe_trim": 0, "sq_trim": 0, "ctle_peak": 4})
+        lane.controls(trained(ctle2_peak=4))
     with pytest.raises(KeyError):
-        lane.controls({"fe_trim": 0, "sq_trim": 0})
+        lane.controls({"fe_trim": 0, "sq_trim": 0, "ctle_peak": 2})
+
+
+def lane_ports():
+    """Ports and parameters of rx_lane's subcircuit line."""
+    text = (lane.ROOT / "netlist" / "rx_lane.sp").read_text().replace("\n+", " ")
+    words = next(line for line in text.splitlines() if line.lower().startswith(".subckt rx_lane")).split()[2:]
+    return [word for word in words if "=" not in word], {word.split("=")[0] for word in words if "=" in word}
+
+
+def test_control_pins_fill_the_ports_of_rx_lane():
+    ports, _ = lane_ports()
+    controls = ports[ports.index("iref") + 1:ports.index("slp")]
+    assert controls == ([f"t{bit}" for bit in range(7)] + ["pk0", "pk1", "pk2_0", "pk2_1", "cal_slc", "cal_fe",
+                                                           "cal_sq"] + [f"s{bit}" for bit in range(6)] + ["r0", "r1"])
+    assert len(lane.controls(trained())) == len(controls)
+
+
+def test_front_offsets_reach_each_pair_of_rx_lane():
+    offsets = mismatch.offsets(0, 0.02) | {"ctle": 0.011, "ctle2": -0.004, "cml_gain": 0.007, "squelch_cmp": 0.002}
+    text = lane.front_offsets(offsets)
+    assert "os_ctle=0.011 os_ctle2=-0.004 os_gain=0.007" in text and "os_cmp=0.002" in text
+    assert {word.split("=")[0] for word in text.split()} == lane_ports()[1]
+    del offsets["ctle2"]
+    with pytest.raises(KeyError):
+        lane.front_offsets(offsets)
+
+
+@pytest.mark.parametrize("ctle, ctle2, pair", [(2, 1, 6), (1, 2, 9), (0, 0, 0), (3, 3, 15), (3, 0, 3), (0, 3, 12)])
+def test_kept_pair_numbers_the_pulses_as_the_model(ctle, ctle2, pair):
+    assert lane.kept_pair(trained(ctle_peak=ctle, ctle2_peak=ctle2)) == pair
+
+
+@pytest.mark.parametrize("code", [4, -1, True, 1.0, "2", None])
+def test_kept_pair_of_a_garbled_code_fails(code):
+    with pytest.raises(FrontEndError):
+        lane.kept_pair(trained(ctle2_peak=code))
+    with pytest.raises(FrontEndError):
+        lane.kept_pair(trained(ctle_peak=code))
+
+
+def test_model_eye_is_taken_at_the_kept_pair(monkeypatch):
+    asked = []
+
+    def waveform(params, emf, launch, pair, offset_mv, trim_mv):
+        asked.append((pair, offset_mv, trim_mv))
+        return None, None
+
+    def section(params, pair):
+        asked.append((pair,))
+        return {"delay_s": 1e-12}
+
+    monkeypatch.setattr(lane.eye, "model_waveform", waveform)
+    monkeypatch.setattr(lane.build, "eye_section", section)
+    monkeypatch.setattr(lane, "lane_eye", lambda time, volts, symbols, launch, around: {"delay": around})
+    model = {"frontend": {"ctle_offset_gain": -1.0, "ctle2_offset_gain": -1.4, "cml_offset_gain": -1.3,
+                          "trim_magnitude": [0, 63], "trim_positive_mv": [0.0, 220.0],
+                          "trim_negative_mv": [0.0, -220.0]}}
+    offsets = mismatch.offsets(0, 0.02) | {"ctle": 0.010, "ctle2": 0.005}
+    lane.model_eye(model, offsets, trained(ctle_peak=1, ctle2_peak=2, fe_trim=0b1111111), [], [], [])
+    lane.model_eye(model, offsets, trained(ctle_peak=2, ctle2_peak=1), [], [], [])
+    assert [entry[0] for entry in asked] == [9, 9, 6, 6]
+    assert asked[0][1:] == (pytest.approx(-10.0 - 7.0), pytest.approx(-220.0))
+    assert asked[2][2] == pytest.approx(0.0)
+
+
+def test_quiet_deck_builds_the_front_end_of_rx_lane(monkeypatch):
+    """Every front-end instance of the quiet deck as rx_lane has it, on one supply with calibration off."""
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    offsets = mismatch.offsets(1, 0.02)
+    deck = lane.quiet_deck("* transmitter", [0] * 8, trained(fe_trim=0b1000011, ctle2_peak=3), offsets)
+    body = deck[deck.index(".subckt front_only"):deck.index(".ends front_only")].replace("\n+", " ")
+    quiet = {line.split()[0]: line.split() for line in body.splitlines()[1:] if line.startswith("X")}
+    text = (lane.ROOT / "netlist" / "rx_lane.sp").read_text().replace("\n+", " ")
+    mapped = {"vdd_frontend": "vdd", "vdd_bias": "vdd", "cal_fe": "vss", "cal_slc": "vss"}
+    lines = [line.split("$")[0].split() for line in text.splitlines()]
+    built = {words[0]: [mapped.get(word, word) for word in words] for words in lines if words and words[0] in quiet}
+    assert set(quiet) == {"Xterm", "Xctle", "Xctle2", "Xgain", "Xbias"}
+    assert built == quiet
+    instance = next(line for line in deck.splitlines() if line.startswith("Xlane "))
+    assert instance.split()[3:14] == ["vdd", "vdd", "0", "0", "0", "0", "vdd", "0", "vdd", "vdd", "vdd"]
+    assert f"os_ctle2={offsets['ctle2']:.6g}" in instance
 
 
 def test_each_phase_takes_its_own_codes_and_offsets():
@@ -266,10 +353,10 @@ def test_cpu_clock_counts_from_the_process_start():
 def test_deck_keeps_exactly_its_probes_and_caps_the_step(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/kit")
     probes = ["v(slp)", "i(vdd)", "v(a_msb0)"]
-    trained = {"fe_trim": 7, "sq_trim": 28, "ctle_peak": 3}
-    deck = lane.lane_deck("* transmitter", [0] * 8, trained, mismatch.offsets(1, 0.02),
+    codes = trained(fe_trim=7, sq_trim=28, ctle_peak=3, ctle2_peak=2)
+    deck = lane.lane_deck("* transmitter", [0] * 8, codes, mismatch.offsets(1, 0.02),
                           175e-12, 12e-9, probes, (".ic v(slp)=0.45", 0.45)).splitlines()
-    assert deck[deck.index("Xlane padp padn ck0 ck180 rst_n iref") + 1] == "+ " + " ".join(lane.controls(trained))
+    assert deck[deck.index("Xlane padp padn ck0 ck180 rst_n iref") + 1] == "+ " + " ".join(lane.controls(codes))
     assert ".save v(slp) i(vdd) v(a_msb0)" in deck
     assert "wrdata lane.txt v(slp) i(vdd) v(a_msb0)" in deck
     assert ".tran 1p 1.2000e-08 0 1.25e-12 uic" in deck

@@ -151,20 +151,22 @@ def test_train_raises_on_missing_figures(monkeypatch, tmp_path):
         logic.train(tmp_path / "p.toml", 1, tmp_path)
 
 
+@pytest.mark.parametrize("name", ["ctle_peak", "ctle2_peak"])
 @pytest.mark.parametrize("code", [4, -1, True, "3", None, 2.0])
-def test_train_raises_on_a_garbled_peaking_code(monkeypatch, tmp_path, code):
-    figures = {name: 0 for name in logic.TRAIN_FIGURES} | {"thr_code": [0] * 8, "ctle_peak": code}
+def test_train_raises_on_a_garbled_peaking_code(monkeypatch, tmp_path, name, code):
+    figures = {key: 0 for key in logic.TRAIN_FIGURES} | {"thr_code": [0] * 8, name: code}
     done = {"case": "training_run", "passed": True, "ran": True, "figures": figures, "message": ""}
     monkeypatch.setattr(logic, "run", lambda *args, **kwargs: {"training_run": done})
-    with pytest.raises(logic.LogicError, match="ctle_peak"):
+    with pytest.raises(logic.LogicError, match=name):
         logic.train(tmp_path / "p.toml", 1, tmp_path)
 
 
-def test_train_returns_the_peaking_code_in_use(monkeypatch, tmp_path):
-    figures = {name: 0 for name in logic.TRAIN_FIGURES} | {"thr_code": [0] * 8, "ctle_peak": 3}
+def test_train_returns_both_peaking_codes_in_use(monkeypatch, tmp_path):
+    figures = {name: 0 for name in logic.TRAIN_FIGURES} | {"thr_code": [0] * 8, "ctle_peak": 3, "ctle2_peak": 1}
     done = {"case": "training_run", "passed": True, "ran": True, "figures": figures, "message": ""}
     monkeypatch.setattr(logic, "run", lambda *args, **kwargs: {"training_run": done})
-    assert logic.train(tmp_path / "p.toml", 1, tmp_path)["ctle_peak"] == 3
+    found = logic.train(tmp_path / "p.toml", 1, tmp_path)
+    assert (found["ctle_peak"], found["ctle2_peak"]) == (3, 1)
 
 
 def test_oob_sums_both_modes(monkeypatch, tmp_path):
@@ -269,3 +271,153 @@ def test_synth_log_count_of_the_module_asked_for():
     assert logic.check_synth_log(text, "elbrx_oob") == 746
     with pytest.raises(logic.LogicError, match="no cell count for elbrx_prbs"):
         logic.check_synth_log(text, "elbrx_prbs")
+
+
+# ---- peaking ladder and reset values in the RTL ------------------------------
+
+def test_ladder_matches_the_rtl():
+    ladder, first = logic.rtl_ladder()
+    assert ladder == logic.LADDER, f"elbrx_train.sv walks {ladder}, elbrx/logic.py holds {logic.LADDER}"
+    assert first == logic.FIRST_RUNG
+
+
+def test_reset_rung_is_the_models_lane_pair():
+    from elbrx.model import frontend
+    ctle, ctle2 = logic.LADDER[logic.FIRST_RUNG]
+    assert frontend.LANE_PEAK == ctle + 4 * ctle2
+
+
+LADDER_TEXT = """
+    localparam int          LADDER_TOP  = 3;
+    localparam logic [2:0]  FIRST_RESET = 3'd1;
+    localparam logic [31:0] LADDER = {
+            2'd0,  2'd3,    //  7
+            2'd0,  2'd3,    //  6
+            2'd0,  2'd3,    //  5
+            2'd0,  2'd3,    //  4
+            2'd0,  2'd3,    //  3
+            2'd1,  2'd2,    //  2
+            2'd0,  2'd1,    //  1, ctle 1
+            2'd3,  2'd0     //  0, ctle2 3
+    };
+"""
+
+
+def test_ladder_read_from_a_known_table(tmp_path):
+    path = tmp_path / "train.sv"
+    path.write_text(LADDER_TEXT)
+    assert logic.rtl_ladder(path) == ([(0, 3), (1, 0), (2, 1), (3, 0)], 1)
+
+
+def test_ladder_of_one_rung_changed_differs(tmp_path):
+    path = tmp_path / "train.sv"
+    path.write_text(LADDER_TEXT.replace("2'd1,  2'd2,    //  2", "2'd2,  2'd1,    //  2"))
+    assert logic.rtl_ladder(path)[0] == [(0, 3), (1, 0), (1, 2), (3, 0)]
+
+
+@pytest.mark.parametrize("change", [
+    ("2'd3,  2'd0     //  0, ctle2 3\n", ""),                  # seven rungs
+    ("2'd0,  2'd1,", "2'd0,"),                                 # a rung of one code
+    ("LADDER_TOP  = 3", "LADDER_TOP  = 0"),
+    ("FIRST_RESET = 3'd1", "FIRST_RESET = 3'd5"),
+    ("localparam int          LADDER_TOP  = 3;", ""),
+    ("[31:0] LADDER", "[27:0] LADDER"),
+])
+def test_garbled_ladder_raises(tmp_path, change):
+    path = tmp_path / "train.sv"
+    path.write_text(LADDER_TEXT.replace(*change))
+    with pytest.raises(logic.LogicError):
+        logic.rtl_ladder(path)
+
+
+def test_missing_rtl_raises(tmp_path):
+    with pytest.raises(logic.LogicError, match="missing"):
+        logic.rtl_ladder(tmp_path / "absent.sv")
+    with pytest.raises(logic.LogicError, match="missing"):
+        logic.localparam(tmp_path / "absent.sv", "FE_STEP_RESET")
+
+
+def test_localparam_values(tmp_path):
+    path = tmp_path / "regs.sv"
+    path.write_text("    localparam logic [7:0] FE_STEP_RESET = 8'd27;   // 1/8 mV\n"
+                    "    localparam int SPAN = 4;\n    localparam logic [7:0] TWICE = 8'd1;\n"
+                    "    localparam logic [7:0] TWICE = 8'd2;\n")
+    assert logic.localparam(path, "FE_STEP_RESET") == 27
+    assert logic.localparam(path, "SPAN") == 4
+    for name in ("TWICE", "ABSENT", "FE_STEP"):
+        with pytest.raises(logic.LogicError, match=name):
+            logic.localparam(path, name)
+
+
+def test_trim_step_reset_is_read_from_the_register_block():
+    assert 0 < logic.localparam(logic.RTL / "elbrx_regs.sv", "FE_STEP_RESET") < 256
+
+
+# ---- peaking walk -----------------------------------------------------------
+
+def valley(bottom, first=40):
+    """Counts whose sum of magnitudes falls to a minimum at rung bottom, the first count's sign pointing there."""
+    return {rung: (first if rung < bottom else -first if rung > bottom else 5, 10 * abs(rung - bottom))
+            for rung in range(len(logic.LADDER))}
+
+
+@pytest.mark.parametrize("bottom, tried, kept", [
+    (2, [2, 3, 1], 2),               # a first count of 5 points up, and the step raises the sum
+    (3, [2, 3, 4], 3),
+    (4, [2, 3, 4, 5], 4),
+    (6, [2, 3, 4, 5], 5),            # four trials at most
+    (1, [2, 1], 1),                  # the first count turned positive on the way down
+    (0, [2, 1, 0], 0),               # end of the ladder
+])
+def test_walk_to_the_minimum(bottom, tried, kept):
+    assert logic.walk(2, valley(bottom)) == (tried, kept)
+
+
+def test_first_step_that_raises_the_sum_tries_the_other_side_once():
+    counts = {2: (30, 40), 3: (20, 60), 1: (-10, 30), 0: (-5, 1)}
+    assert logic.walk(2, counts) == ([2, 3, 1], 1)
+    counts[1] = (-10, 70)
+    assert logic.walk(2, counts) == ([2, 3, 1], 2)
+    down = {2: (-30, 40), 1: (20, 60), 3: (10, 30)}
+    assert logic.walk(2, down) == ([2, 1, 3], 3)
+
+
+def test_first_step_of_equal_sum_stops_at_the_first_rung():
+    assert logic.walk(2, {2: (30, 40), 3: (40, 30)}) == ([2, 3], 2)
+
+
+def test_walk_at_an_end_of_the_ladder():
+    top = len(logic.LADDER) - 1
+    assert logic.walk(top, {top: (50, 0)}) == ([top], top)
+    assert logic.walk(0, {0: (-50, 0)}) == ([0], 0)
+    assert logic.walk(0, {0: (50, 10), 1: (60, 10)}) == ([0, 1], 0)
+    assert logic.walk(7, {top: (-50, 0), top - 1: (-20, 0), top - 2: (-10, 0), top - 3: (30, 0)}) == \
+        ([top, top - 1, top - 2, top - 3], top - 2)
+
+
+def test_first_count_turned_against_the_walk_stops_it():
+    # the sums still fall beyond the turn, as they do when a closing eye dilutes the counts
+    down = {2: (-216, -532), 1: (532, 100), 0: (326, 268)}
+    assert logic.walk(2, down) == ([2, 1], 1)
+    up = {2: (300, 100), 3: (-100, 50), 4: (-50, 20)}
+    assert logic.walk(2, up) == ([2, 3], 3)
+    assert logic.walk(2, {2: (300, 100), 3: (100, 50), 4: (60, 20), 5: (-10, 20)}) == ([2, 3, 4, 5], 5)
+
+
+def test_walk_with_a_first_count_of_zero_keeps_the_first_rung():
+    assert logic.walk(2, {2: (0, 90)}) == ([2], 2)
+
+
+def test_walk_follows_the_first_count_not_the_second():
+    assert logic.walk(2, {2: (30, -90), 3: (10, -40), 4: (5, -60)}) == ([2, 3, 4], 3)
+    assert logic.walk(2, {2: (-30, 90), 1: (-10, 40), 0: (-5, 60)}) == ([2, 1, 0], 1)
+
+
+def test_walk_on_a_rung_without_counts_raises():
+    with pytest.raises(KeyError):
+        logic.walk(2, {2: (30, 40)})
+
+
+def test_every_listed_miss_is_a_case_with_a_reason():
+    table = logic.cases()
+    assert logic.MISSES and all(name in table and reason.strip() for name, reason in logic.MISSES.items())

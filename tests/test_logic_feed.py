@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT / "tb"))
 
 import harness  # noqa: E402
 import loop  # noqa: E402
+from elbrx.model import frontend  # noqa: E402
 
 FEED  = (ROOT / "tb" / "elbrx_feed.sv").read_text()
 PORTS = {name: int(top) + 1 if top else 1 for top, name in re.findall(
@@ -42,15 +43,21 @@ def thr_code(codes):
 @pytest.mark.parametrize("flags", [(1, 0, 1), (0, 1, 0)])
 def test_seen_bus_decodes_every_field(flags):
     codes = [-256, 255, -1, 0, 1, 100, -100, 37]
-    values = {"thr_code": thr_code(codes), "fe_trim": 37, "sq_trim": 22, "sq_ref": 1, "cal_slc": flags[0],
-              "cal_fe": flags[1], "cal_sq": flags[2], "ctle_peak": 2, "oob_detect": flags[0],
+    values = {"thr_code": thr_code(codes), "fe_trim": 64 | 23, "sq_trim": 22, "sq_ref": 1, "cal_slc": flags[0],
+              "cal_fe": flags[1], "cal_sq": flags[2], "ctle_peak": 2, "ctle2_peak": 3, "oob_detect": flags[0],
               "oob_class": flags[1], "trained": flags[2]}
     word = pack(values)
     found = loop.seen_controls(word)
     assert found.thr_code == codes
-    assert (found.fe_trim, found.sq_trim, found.sq_ref, found.ctle_peak) == (37, 22, 1, 2)
+    assert (frontend.trim_value(found.fe_trim), found.sq_trim, found.sq_ref, found.ctle_peak) == (-23, 22, 1, 2)
+    assert getattr(found, "ctle2_peak", None) == (3 if loop.SECOND_STAGE else None)
     assert (found.cal_slc, found.cal_fe, found.cal_sq) == tuple(bool(flag) for flag in flags)
     assert loop.seen_flags(word) == flags
+
+
+def test_seen_bus_keeps_the_two_peaking_codes_apart():
+    found = loop.seen_controls(pack(dict.fromkeys(PORTS, 0) | {"ctle_peak": 1, "ctle2_peak": 2}))
+    assert found.ctle_peak == 1 and getattr(found, "ctle2_peak", 2) == 2
 
 
 def test_seen_bus_keeps_codes_in_slicer_order():

@@ -42,6 +42,14 @@ def test_pairs_added_at_the_end_keep_the_earlier_draws():
     assert [drawn[pair] for pair in mismatch.PAIRS[:13]] == pytest.approx(first.tolist())
 
 
+def test_second_ctle_stage_is_drawn_last():
+    assert mismatch.PAIRS[-1] == "ctle2" and mismatch.PAIRS.count("ctle2") == 1
+    before = np.random.default_rng(9).normal(0.0, 0.02, len(mismatch.PAIRS) - 1)
+    drawn = mismatch.offsets(9, 0.02)
+    assert [drawn[pair] for pair in mismatch.PAIRS[:-1]] == pytest.approx(before.tolist())
+    assert drawn["ctle2"] != 0.0
+
+
 @pytest.mark.parametrize("seed", [-1, 1.5, "3", True, None])
 def test_bad_seed_raises(seed):
     with pytest.raises(MismatchError):

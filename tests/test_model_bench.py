@@ -1,36 +1,73 @@
 # ============================================================================
-# test_model_bench.py   the model bench's kept peaking codes and the eye it prints
+# test_model_bench.py   the model bench's kept pairs, its table and the eye it prints
 # ============================================================================
 import sys
 from pathlib import Path
+
+import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 
 import model as bench  # noqa: E402
 
 
-def result(trained=True, peak=3, error=2.5, training=12.0):
-    return {"thr_code": [0] * 8, "fe_trim": 5, "sq_trim": 30, "ctle_peak": peak, "status": 0x2B,
-            "trained": trained, "threshold_error_mv": error, "training_us": training if trained else None,
-            "run_us": 40.0, "passed": trained, "message": ""}
+def result(trained=True, peak=3, peak2=0, error=2.5, training=12.0):
+    return {"thr_code": [0] * 8, "fe_trim": 5, "sq_trim": 30, "ctle_peak": peak, "ctle2_peak": peak2,
+            "status": 0x2B, "trained": trained, "threshold_error_mv": error,
+            "training_us": training if trained else None, "run_us": 40.0, "passed": trained, "message": ""}
 
 
-def test_each_seed_prints_its_kept_code_and_an_untrained_one_control_s(monkeypatch, capsys, tmp_path):
-    results = {1: result(peak=3), 2: result(peak=2, error=4.0), 3: result(trained=False, peak=1), 4: result(peak=3)}
+def test_each_seed_prints_its_kept_pair_and_an_untrained_one_control_s(monkeypatch, capsys, tmp_path):
+    results = {1: result(peak=3, peak2=1), 2: result(peak=2, error=4.0), 3: result(trained=False, peak=1),
+               4: result(peak=1, peak2=3)}
     monkeypatch.setattr(bench.logic, "train", lambda path, seed, folder: results[seed])
     error, duration, untrained, peaks = bench.train(tmp_path / "model_params.toml", tmp_path)
     assert (error, duration, untrained) == (4.0, 40.0, [3])
-    # the part that did not train kept no code and runs at CONTROL's
-    assert peaks == {1: 3, 2: 2, 3: bench.CONTROL, 4: 3} and bench.CONTROL == 2
+    # the part that did not train kept no rung and runs at CONTROL's
+    assert peaks == {1: 7, 2: 2, 3: bench.CONTROL, 4: 13} and bench.CONTROL == 8
     lines = capsys.readouterr().out.splitlines()
-    assert lines[0].startswith("# seed 1: trained in 12.00 us") and "ctle_peak 3 kept" in lines[0]
-    assert lines[2].startswith("# seed 3: NOT trained") and "no ctle_peak kept, so CONTROL's 2" in lines[2]
+    assert lines[0].startswith("# seed 1: trained in 12.00 us")
+    assert "pair 7 (ctle_peak 3, ctle2_peak 1) kept" in lines[0]
+    assert lines[2].startswith("# seed 3: NOT trained") and "no pair kept, so CONTROL's pair 8" in lines[2]
 
 
-def test_figures_are_at_the_smallest_eye_of_the_kept_codes(monkeypatch):
-    heights = {0: 1.0, 1: 80.0, 2: 60.0, 3: 70.0}
-    monkeypatch.setattr(bench.build, "eye_section", lambda model, peak: {"height_mv": heights[peak]})
-    eyes, worst = bench.worst_eye({}, {1: 3, 2: 2, 3: 3, 4: 1})
-    assert list(eyes) == [1, 2, 3] and worst == 2
-    eyes, worst = bench.worst_eye({}, {1: 3, 2: 3, 3: 3, 4: 3})
-    assert list(eyes) == [3] and worst == 3
+def test_a_result_without_the_second_code_fails(monkeypatch, tmp_path):
+    broken = result()
+    del broken["ctle2_peak"]
+    monkeypatch.setattr(bench.logic, "train", lambda path, seed, folder: broken)
+    with pytest.raises(bench.logic.LogicError, match="ctle2_peak"):
+        bench.train(tmp_path / "model_params.toml", tmp_path)
+
+
+def test_figures_are_at_the_smallest_eye_of_the_kept_pairs():
+    eyes = {pair: {"height_mv": 90.0 + pair} for pair in range(16)}
+    eyes |= {9: {"height_mv": 60.0}, 6: {"height_mv": 70.0}, 0: {"height_mv": 1.0}}
+    kept, worst = bench.worst_eye(eyes, {1: 6, 2: 9, 3: 6, 4: 14})
+    assert list(kept) == [6, 9, 14] and worst == 9
+    kept, worst = bench.worst_eye(eyes, {1: 14, 2: 6, 3: 6, 4: 14})
+    assert list(kept) == [6, 14] and worst == 6
+
+
+def row(pair, first, second, boost):
+    return {"pair": pair, "codes": (pair % 4, pair // 4), "first": first, "second": second,
+            "sum": abs(first) + abs(second), "ber_exponent": 20.0, "height_mv": 100.0, "width_ui": 0.5,
+            "boost_db": boost, "peak_ghz": 8.0 + pair / 4, "noise_mv": 1.0 + pair / 100}
+
+
+def test_table_prints_every_pair_as_percent(monkeypatch, capsys):
+    monkeypatch.setattr(bench.build, "eye_section", lambda model, pair: {"height_mv": 100.0})
+    monkeypatch.setattr(bench.build, "pair_row", lambda model, pair, found: row(pair, 0.05 - 0.01 * pair, -0.02, pair))
+    eyes, rows = bench.pair_table({})
+    assert len(eyes) == 16 and [found["pair"] for found in rows] == list(range(16))
+    lines = [line for line in capsys.readouterr().out.splitlines() if line[2:].split()[0].isdigit()]
+    assert len(lines) == 16
+    assert lines[9].split()[1:7] == ["9", "1", "2", "-4.00", "-2.00", "6.00"]
+
+
+def test_ladder_figures_are_printed_by_name(capsys):
+    rows = [row(pair, 0.05 - 0.01 * pair, -0.02, 0.5 * pair) for pair in range(16)]
+    bench.ladder_report(rows, [(0, 0), (1, 0), (2, 0), (2, 1)])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert printed == {"ladder_top_boost_db": "3.000", "ladder_boost_rise_min_db": "0.500",
+                       "ladder_peak_min_ghz": "8.000", "ladder_peak_max_ghz": "9.500", "ladder_sum_minima": "1",
+                       "frontend_noise_max_mv": "1.150"}

@@ -25,7 +25,7 @@ def synthetic(post=0.05):
     noise, jitter = math.hypot(1.0, 4.0), math.hypot(0.1e-12, 0.3e-12)
     return {
         "channel":  {"outer_emf_v": 0.5, "ui_s": UI},
-        "frontend": {"lane_peak": 2, "noise_mv": 1.0},
+        "frontend": {"lane_peak": 2, "noise_mv": 1.0, "pair_noise_mv": [1.0] * 7 + [2.0] + [1.0] * 8},
         "slicer":   {"noise_mv": 4.0},
         "clocks":   {"jitter_s": 0.1e-12, "tx_jitter_s": 0.3e-12},
         "pulse":    {"step_s": STEP, "start_s": 0.0, "sample_s": 2.5 * UI,
@@ -91,16 +91,19 @@ def test_garbled_or_inconsistent_set_fails():
         budget.lines(params)
 
 
-def test_lines_at_another_code_read_its_pulses_and_eye():
+def test_lines_at_another_pair_read_its_pulses_and_eye():
     params = synthetic()
     time = np.arange(0, 8 * UI, STEP)
-    # code 3: main cursor 0.6 a quarter symbol later, no post-cursor; its ctle node peaks at 0.25
-    params["pulse"]["peak3"] = triangle(time, 0.6, 2.75 * UI)
+    # pair 7 (ctle 3, ctle2 1): main cursor 0.6 a quarter symbol later, no post-cursor, front-end
+    # noise 2 mV; the ctle node of its ctle code 3 peaks at 0.25
+    params["pulse"]["peak7"] = triangle(time, 0.6, 2.75 * UI)
     params["pulse"]["ctle3"] = triangle(time, 0.25, 2.25 * UI)
-    found = dict(params["eye"], height_mv=180.0, width_ui=0.5, delay_s=2.75 * UI, ber_exponent=30.0)
-    lines = budget.lines(params, peak=3, found=found)
+    found = dict(params["eye"], height_mv=180.0, width_ui=0.5, delay_s=2.75 * UI, ber_exponent=30.0,
+                 noise_mv=math.hypot(2.0, 4.0))
+    lines = budget.lines(params, peak=7, found=found)
     assert lines["slicer_spacing_mv"] == pytest.approx(200.0, rel=1e-6)
     assert lines["ctle_spacing_mv"] == pytest.approx(0.25 * 1000 / 3, rel=1e-6)
+    assert lines["frontend_noise_mv"] == 2.0
     assert lines["isi_worst_mv"] == pytest.approx(0.0, abs=1e-9)
     assert lines["isi_lane_mv"] == pytest.approx(20.0, rel=1e-6)
     assert lines["eye_height_mv"] == 180.0 and lines["eye_width_ui"] == 0.5 and lines["ber_exponent"] == 30.0
@@ -109,9 +112,9 @@ def test_lines_at_another_code_read_its_pulses_and_eye():
     assert budget.lines(params) == budget.lines(synthetic())
 
 
-def test_lines_at_another_code_need_its_eye_and_pulses():
+def test_lines_at_another_pair_need_its_eye_pulses_and_noise():
     params = synthetic()
-    with pytest.raises(BudgetError, match="code 3"):
+    with pytest.raises(BudgetError, match="pair 3"):
         budget.lines(params, peak=3)
     found = dict(params["eye"], delay_s=2.5 * UI)
     with pytest.raises(BudgetError, match="ctle3"):
@@ -119,8 +122,11 @@ def test_lines_at_another_code_need_its_eye_and_pulses():
     params["pulse"]["ctle3"] = params["pulse"]["ctle"]
     with pytest.raises(BudgetError, match="peak3"):
         budget.lines(params, peak=3, found=found)
-    for code in (4, -1, 2.0, True):
-        with pytest.raises(BudgetError, match="peaking code"):
-            budget.lines(params, peak=code, found=found)
+    params["pulse"]["peak7"] = params["pulse"]["peak2"]
+    with pytest.raises(BudgetError, match="noise"):
+        budget.lines(params, peak=7, found=found)
+    for pair in (16, -1, 2.0, True):
+        with pytest.raises(BudgetError, match="code pair"):
+            budget.lines(params, peak=pair, found=found)
     with pytest.raises(BudgetError, match="delay_s"):
         budget.lines(params, peak=2, found=params["eye"])

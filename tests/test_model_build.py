@@ -6,10 +6,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from elbrx.model.frontend import LANE_PEAK
+
 from elbrx import channel as board
 from elbrx import transmitter
-from elbrx.model import blocks, build, params
+from elbrx.model import blocks, build, channel, eye, params
 from elbrx.model.build import BuildError
+from elbrx.model.frontend import PAIRS
 from test_offset import FakeSlicers
 
 UI = transmitter.UI
@@ -19,15 +22,26 @@ UI = transmitter.UI
 # Pulse responses
 # ----------------------------------------------------------------------------
 
-def flat_ac(frequency):
-    """A front end of unit gain whose pins load the route with 50 ohm and the pad on each side."""
+def flat_ac(frequency, gain=lambda pair: 1.0):
+    """A front end of a flat gain at each pair whose pins load the route with 50 ohm and the pad on each side."""
     pad = 1 / (2j * np.pi * frequency * transmitter.PAD)
     load = 2 / (1 / 50.0 + 1 / pad)
     ac = {"frequency_hz": frequency, "zin_re": load.real, "zin_im": load.imag,
           "zin_f_re": load.real, "zin_f_im": load.imag}
-    for name, gain in [(f"k{peak}_fe", 1.0) for peak in range(4)] + [("f_fe", 0.8), ("gate", 0.5)]:
-        ac[f"{name}_re"] = np.full(frequency.size, gain)
+    for name, value in [(f"k{pair}_fe", gain(pair)) for pair in range(PAIRS)] + [("f_fe", 0.8), ("gate", 0.5)]:
+        ac[f"{name}_re"] = np.full(frequency.size, value)
         ac[f"{name}_im"] = np.zeros(frequency.size)
+    return ac
+
+
+def peaking_ac(frequency):
+    """flat_ac with a zero and two poles at each pair, the zero falling as the pair rises."""
+    ac = flat_ac(frequency)
+    s = 2j * np.pi * frequency
+    for pair in range(PAIRS):
+        zero = 2 * np.pi * 3e9 / (1 + pair / 4)
+        response = (1 + s / zero) / ((1 + s / (2 * np.pi * 12e9)) * (1 + s / (2 * np.pi * 20e9)))
+        ac[f"k{pair}_fe_re"], ac[f"k{pair}_fe_im"] = response.real, response.imag
     return ac
 
 
@@ -48,11 +62,51 @@ def test_pulse_of_a_flat_front_end_is_the_route_s():
     assert found["leakage"] == pytest.approx(0.8, rel=1e-3)
 
 
-def test_pulses_need_every_response():
+def test_every_pair_has_its_own_pulse():
+    found = build.pulses(flat_ac(np.geomspace(1e7, 1e11, 61), gain=lambda pair: 1 + pair / 10), board.route_size(), 2)
+    tops = [np.max(found[f"peak{pair}"]) for pair in range(PAIRS)]
+    assert tops == pytest.approx([(1 + pair / 10) * tops[0] for pair in range(PAIRS)], rel=1e-6)
+    # every pair takes the lane pair's ratio of shunted to plain response, 0.8 to 1.2
+    assert [np.max(found[f"shunt{pair}"]) for pair in range(PAIRS)] == pytest.approx([top * 0.8 / 1.2 for top in tops])
+
+
+@pytest.mark.parametrize("missing", ["zin_f_re", "k15_fe_im", "k0_fe_re"])
+def test_pulses_need_every_response(missing):
     ac = flat_ac(np.geomspace(1e7, 1e11, 41))
-    del ac["zin_f_re"]
+    del ac[missing]
     with pytest.raises(BuildError):
         build.pulses(ac, board.route_size(), 3)
+
+
+# ----------------------------------------------------------------------------
+# Windows that follow the channel's delay
+# ----------------------------------------------------------------------------
+
+def test_pulse_window_follows_the_channel_s_delay():
+    route = board.route_size()
+    assert build.window(route) == 8192
+    assert build.window(route) * build.STEP >= channel.route_delay(route) + build.TAIL
+    longer = 4.0
+    assert channel.route_delay(longer) > 20e-9
+    assert build.window(longer) * build.STEP >= channel.route_delay(longer) + build.TAIL
+    assert build.window(longer) == 2 * build.window(route)
+
+
+@pytest.mark.parametrize("loss_db", [8.0, 11.0])
+def test_alignment_finds_the_main_cursor_after_the_route_s_own_delay(loss_db):
+    route = board.route_size(target=loss_db)
+    delay = channel.route_delay(route)
+    pulses = build.pulses(peaking_ac(np.geomspace(1e7, 1e11, 61)), route, 2)
+    model = {"frontend": {"lane_peak": 2, "compression_in_mv": [-2000.0, 2000.0],
+                          "compression_out_mv": [-2000.0, 2000.0]},
+             "pulse": pulses}
+    found, _, _ = build.lane_eye(model)
+    # the main cursor of a pulse launched over one symbol sits half a symbol after the route's delay
+    assert found["delay"] == pytest.approx(delay + UI / 2, abs=UI / 2)
+    assert found["height"] > 0.05 and found["width_ui"] > 0.3
+    if loss_db > 8:
+        # the search of the board route's 2.6 ns ended before this cursor
+        assert found["delay"] > 2.6e-9
 
 
 # ----------------------------------------------------------------------------
@@ -67,28 +121,53 @@ def synthetic_sweeps():
     offset = np.repeat(0.002 * (0.45 - cms) / 0.1, 3)
     sweep = {"pin_v": pins, "out_v": 0.3 * np.tanh(0.97 * pins / 0.3), "null_v": np.full(81, 2e-5),
              "cm_pin_v": cm_pin, "cm_out_v": gain * cm_pin + offset, "cm_v": np.repeat(cms, 3)}
-    dc = {"trim_values": [-31, -1, 0, 1, 31], "trim_mv": [-130.0, -4.6, 0.0, 4.7, 133.0],
-          "os_values": [0.02, -0.06], "ctle_os_mv": [-19.4, 58.2], "cml_os_mv": [-26.7, 79.9],
-          "cm_open_v": 0.45, "cm_resistance": 587.5}
+    dc = {"trim_values": [-63, -1, 0, 1, 63], "trim_mv": [-190.0, -3.6, 0.0, 3.7, 194.0],
+          "os_values": [0.02, -0.06], "ctle_os_mv": [-19.4, 58.2], "ctle2_os_mv": [-23.3, 69.8],
+          "cml_os_mv": [-26.7, 79.9], "cm_open_v": 0.45, "cm_resistance": 587.5,
+          "power_mw": {"ctle2_mw": 2.4}, "ctle2_cm_v": 0.476}
     return sweep, dc
 
 
 def test_front_end_section_from_known_sweeps():
     sweep, dc = synthetic_sweeps()
-    ac = {"frequency_hz": np.geomspace(1e7, 1e11, 41)}
-    section = build.frontend_section(ac, sweep, dc, 1.1e-3, 0.3, 3)
+    ac = flat_ac(np.geomspace(1e7, 1e11, 41), gain=lambda pair: 1 + pair / 10)
+    noise = [1e-3 + 1e-5 * pair for pair in range(PAIRS)]
+    section = build.frontend_section(ac, sweep, dc, noise, 0.3, 3)
     assert section["dc_gain"] == pytest.approx(0.97, rel=1e-3)
     assert np.interp(0.35, section["cm_v"], section["cm_gain"]) == pytest.approx(0.35 / 0.45, rel=1e-6)
     assert np.interp(0.45, section["cm_v"], section["cm_offset_mv"]) == pytest.approx(0.0, abs=1e-9)
     assert np.interp(0.35, section["cm_v"], section["cm_offset_mv"]) == pytest.approx(2.0, rel=1e-6)
     assert section["ctle_offset_gain"] == pytest.approx(-0.97, abs=0.02)
+    assert section["ctle2_offset_gain"] == pytest.approx(-1.165, abs=0.03)
     assert section["cml_offset_gain"] == pytest.approx(-1.34, abs=0.03)
-    assert section["trim_positive_mv"] == [0.0, 4.7, 133.0]
-    assert section["trim_negative_mv"] == [0.0, -4.6, -130.0]
-    assert section["noise_mv"] == pytest.approx(1.1)
+    assert section["trim_magnitude"] == [0, 1, 63]
+    assert section["trim_positive_mv"] == [0.0, 3.7, 194.0]
+    assert section["trim_negative_mv"] == [0.0, -3.6, -190.0]
+    assert section["noise_mv"] == pytest.approx(1.03)
+    assert section["pair_noise_mv"] == pytest.approx([1.0 + 0.01 * pair for pair in range(PAIRS)])
+    # a flat front end boosts nothing and peaks at its first point
+    assert section["pair_boost_db"] == pytest.approx([0.0] * PAIRS, abs=1e-9)
+    assert section["pair_peak_ghz"] == pytest.approx([0.01] * PAIRS)
     assert section["cal_null_mv"] == pytest.approx(0.02)
     assert section["power_up_final_v"] == pytest.approx(0.45)
     assert section["power_up_start_v"] < 0.45
+
+
+def test_front_end_that_never_reaches_250_mv_has_no_compression():
+    sweep, dc = synthetic_sweeps()
+    sweep["out_v"] = 0.24 * np.tanh(0.97 * sweep["pin_v"] / 0.24)
+    section = build.frontend_section(flat_ac(np.geomspace(1e7, 1e11, 41)), sweep, dc, [1e-3] * PAIRS, 0.3, 3)
+    assert "compression_pct" not in section
+    assert section["reach_mv"] == pytest.approx(240 * np.tanh(0.97 * 0.4 / 0.24), rel=1e-6)
+    sweep, dc = synthetic_sweeps()
+    section = build.frontend_section(flat_ac(np.geomspace(1e7, 1e11, 41)), sweep, dc, [1e-3] * PAIRS, 0.3, 3)
+    assert section["compression_pct"] > 0 and section["reach_mv"] > 250
+
+
+def test_front_end_section_needs_noise_at_every_pair():
+    sweep, dc = synthetic_sweeps()
+    with pytest.raises(BuildError):
+        build.frontend_section(flat_ac(np.geomspace(1e7, 1e11, 41)), sweep, dc, [1e-3] * (PAIRS - 1), 0.3, 3)
 
 
 @pytest.mark.parametrize("decisions, expected", [
@@ -139,10 +218,12 @@ def test_slicer_offsets_with_the_flip_outside_the_window_fail(monkeypatch, tmp_p
 def test_front_end_operating_points_have_their_signs(tmp_path):
     found = blocks.frontend_dc(tmp_path, "tt")
     trims = dict(zip(found["trim_values"], found["trim_mv"]))
-    assert 4.0 < trims[1] < 5.5 and -5.5 < trims[-1] < -4.0
-    assert trims[31] > 100 and trims[-31] < -100
+    assert 2.5 < trims[1] < 5.0 and -5.0 < trims[-1] < -2.5
+    assert trims[63] > 150 and trims[-63] < -150
     assert found["ctle_os_mv"][0] < -10 and found["ctle_os_mv"][1] > 30
+    assert found["ctle2_os_mv"][0] < -15 and found["ctle2_os_mv"][1] > 50
     assert found["cml_os_mv"][0] < -15 and found["cml_os_mv"][1] > 50
+    assert 1.0 < found["power_mw"]["ctle2_mw"] < 3.5 and 0.4 < found["ctle2_cm_v"] < 0.6
     assert 500 < found["cm_resistance"] < 700
     assert found["cm_open_v"] == pytest.approx(0.45, abs=0.01)
 
@@ -166,11 +247,18 @@ def test_run_all_bounds_codes_beyond_the_dac(monkeypatch, tmp_path):
 
     monkeypatch.setattr(blocks.slicer, "threshold_curve", curve)
     monkeypatch.setattr(blocks.slicer, "sample_delay_ps", lambda folder, corner=None, **settings: 1.4)
-    for name in ("frontend_ac", "frontend_noise", "frontend_sweep", "frontend_dc", "slicer_offsets", "slicer_noise",
-                 "clock_insertion", "clock_noise", "squelch_all"):
+    for name in ("frontend_sweep", "frontend_dc", "slicer_offsets", "slicer_noise", "clock_insertion", "clock_noise",
+                 "squelch_all"):
         monkeypatch.setattr(blocks, name, lambda folder, corner, name=name: {"from": name})
+    monkeypatch.setattr(blocks, "frontend_ac", lambda folder, corner, pairs: {
+        "frequency_hz": [1.0, 2.0], **{f"k{pair}_fe_re": [float(pair)] * 2 for pair in pairs}})
+    monkeypatch.setattr(blocks, "frontend_noise", lambda folder, corner, pair: 1e-3 + 1e-6 * pair)
     lines = []
     raw = blocks.run_all(tmp_path, "tt", workers=1, report=lines.append)
+    merged = raw["frontend_ac"]
+    assert list(merged.pop("frequency_hz")) == [1.0, 2.0]
+    assert merged == {f"k{pair}_fe_re": [float(pair)] * 2 for pair in range(PAIRS)}
+    assert raw["frontend_noise_v"] == pytest.approx([1e-3 + 1e-6 * pair for pair in range(PAIRS)])
     assert raw["slicer_skipped"] == [-256, 255]
     assert raw["slicer_curve"][-256] == -600.0 and raw["slicer_curve"][255] == 600.0
     assert raw["slicer_curve"][192] == pytest.approx(1.3 * 192)
@@ -178,6 +266,38 @@ def test_run_all_bounds_codes_beyond_the_dac(monkeypatch, tmp_path):
     assert raw["slicer_sample_ps"] == 1.4
     assert raw["frontend_dc"] == {"from": "frontend_dc"}
     assert len(lines) == 2 and "beyond" in lines[0]
+
+
+def test_ac_decks_must_share_their_frequencies():
+    with pytest.raises(blocks.BlockError):
+        blocks.merged_ac([{"frequency_hz": [1.0, 2.0], "a": [0, 0]}, {"frequency_hz": [1.0, 3.0], "b": [0, 0]}])
+
+
+def test_ac_decks_cover_every_pair_once():
+    groups = blocks.ac_groups()
+    assert sorted(pair for group in groups for pair in group) == list(range(PAIRS))
+    decks = [blocks.frontend_ac_deck("tt", group) for group in groups]
+    # only the deck of the lane's pair carries the shunted chain and the lane's own vectors
+    lane = [LANE_PEAK in group for group in groups]
+    assert sum(lane) == 1
+    assert [("zin_f" in deck, " ctle2 os_in" in deck) for deck in decks] == [(own, True) for own in lane]
+
+
+def test_chain_sets_both_codes_and_seven_trim_bits():
+    text = blocks.chain("x", peak=9, trim=-37, os_ctle2=0.01, loads=False)
+    ctle = next(line for line in text.splitlines() if line.startswith("Xxc "))
+    ctle2 = next(line for line in text.splitlines() if line.startswith("Xxc2 "))
+    gain = next(line for line in text.splitlines() if line.startswith("Xxg "))
+    # pair 9 is ctle_peak 1 and ctle2_peak 2; trim -37 is magnitude 100101 with t6 set
+    assert ctle.split()[5:7] == ["vdd", "0"]
+    assert ctle2.split()[1:8] == ["xcp", "xcn", "xc2p", "xc2n", "0", "vdd", "ictle"]
+    assert ctle2.endswith("ctle2 os_in=0.01")
+    assert gain.split()[1:3] == ["xc2p", "xc2n"]
+    assert gain.split()[5:12] == ["vdd", "0", "vdd", "0", "0", "vdd", "vdd"]
+    with pytest.raises(ValueError):
+        blocks.chain("x", peak=16)
+    with pytest.raises(ValueError):
+        blocks.chain("x", trim=64)
 
 
 def test_run_all_fails_with_a_failed_run(monkeypatch, tmp_path):
@@ -188,7 +308,7 @@ def test_run_all_fails_with_a_failed_run(monkeypatch, tmp_path):
     monkeypatch.setattr(blocks.slicer, "sample_delay_ps", lambda *args, **kwargs: 1.4)
     for name in ("frontend_ac", "frontend_noise", "frontend_sweep", "frontend_dc", "slicer_offsets", "slicer_noise",
                  "clock_insertion", "clock_noise", "squelch_all"):
-        monkeypatch.setattr(blocks, name, lambda folder, corner: {})
+        monkeypatch.setattr(blocks, name, lambda folder, corner, *pair: {"frequency_hz": [1.0]})
     monkeypatch.setattr(blocks, "clock_noise", broken)
     with pytest.raises(blocks.spice.SimulationError):
         blocks.run_all(tmp_path, "tt", workers=1, report=lambda line: None)
@@ -219,24 +339,95 @@ def test_eye_at_the_lane_s_code_is_the_set_s_eye(tt_set):
     assert found["delay_s"] == pytest.approx(tt_set["pulse"]["sample_s"], rel=1e-6)
 
 
-def test_eye_at_another_code_is_its_own(tt_set):
+def test_eye_at_another_pair_is_its_own(tt_set):
     lane_peak = tt_set["frontend"]["lane_peak"]
-    other = 3 if lane_peak != 3 else 1
+    other = 9 if lane_peak != 9 else 6
     found = build.eye_section(tt_set, other)
     stored = tt_set["eye"]
     assert abs(found["delay_s"] - stored["delay_s"]) >= 0.5e-12
     assert abs(found["height_mv"] - stored["height_mv"]) > 1.0
-    # noise and jitter are the chain's, whatever the code
-    assert found["noise_mv"] == pytest.approx(stored["noise_mv"], rel=1e-5)
+    # the front end's noise is the pair's own, the slicer's and the jitter the chain's
+    assert found["noise_mv"] == pytest.approx(np.hypot(tt_set["frontend"]["pair_noise_mv"][other],
+                                                       tt_set["slicer"]["noise_mv"]), rel=1e-9)
+    assert found["jitter_s"] == pytest.approx(stored["jitter_s"], rel=1e-5)
     _, _, rate = build.error_rate(tt_set, {"delay": found["delay_s"],
                                            "thresholds": [1e-3 * value for value in found["thresholds_mv"]]}, other)
     assert -rate == pytest.approx(found["ber_exponent"], rel=1e-9)
 
 
-@pytest.mark.parametrize("code", [4, -1, 2.0, True, "2", None])
-def test_eye_at_a_garbled_code_fails(tt_set, code):
-    with pytest.raises(BuildError, match="peaking code"):
-        build.eye_section(tt_set, code)
+@pytest.mark.parametrize("pair", [16, -1, 2.0, True, "2", None])
+def test_eye_at_a_garbled_pair_fails(tt_set, pair):
+    with pytest.raises(BuildError, match="code pair"):
+        build.eye_section(tt_set, pair)
+
+
+def test_row_of_a_pair_reads_its_own_eye_and_curves(tt_set):
+    lane_peak = tt_set["frontend"]["lane_peak"]
+    row = build.pair_row(tt_set, lane_peak)
+    first, second = eye.post_cursors(eye.stored_pulse(tt_set, f"peak{lane_peak}"), tt_set["eye"]["delay_s"])
+    assert (row["first"], row["second"]) == pytest.approx((first, second), rel=1e-4)
+    assert row["sum"] == pytest.approx(abs(first) + abs(second))
+    assert row["height_mv"] == pytest.approx(tt_set["eye"]["height_mv"], rel=1e-5)
+    assert row["boost_db"] == tt_set["frontend"]["pair_boost_db"][lane_peak]
+    assert row["codes"] == (lane_peak % 4, lane_peak // 4)
+
+
+# ----------------------------------------------------------------------------
+# The ladder
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("values, minima", [
+    ([5.0, 3.0, 1.0, 2.0, 4.0], 1),
+    ([1.0, 2.0, 3.0], 1),
+    ([3.0, 2.0, 1.0], 1),
+    ([3.0, 2.0, 2.0, 4.0], 1),
+    ([1.0, 2.0, 1.0], 2),
+    ([4.0, 1.0, 3.0, 2.0, 5.0], 2),
+    ([2.0, 5.0, 1.0, 4.0, 3.0], 3),
+    ([2.0, 2.0], 1),
+])
+def test_minima_along_a_ladder(values, minima):
+    assert build.valleys(values) == minima
+
+
+def rows_of(boost, peak, sums):
+    return [{"pair": pair, "boost_db": boost(pair), "peak_ghz": peak(pair), "sum": sums(pair)} for pair in range(PAIRS)]
+
+
+def test_ladder_figures_of_known_rows():
+    rows = rows_of(lambda pair: 0.7 * pair, lambda pair: 16.0 - 0.5 * pair, lambda pair: abs(pair - 6) / 100)
+    found = build.ladder_figures(rows, [(0, 0), (1, 0), (2, 0), (2, 1), (2, 2), (2, 3), (3, 3)])
+    assert found["ladder_top_boost_db"] == pytest.approx(0.7 * 15)
+    # the smallest step is pair 1 to 2, the largest 2 to 6
+    assert found["ladder_boost_rise_min_db"] == pytest.approx(0.7)
+    assert (found["ladder_peak_min_ghz"], found["ladder_peak_max_ghz"]) == pytest.approx((8.5, 16.0))
+    assert found["ladder_sum_minima"] == 1
+
+
+def test_ladder_figures_read_a_fall_and_a_second_minimum():
+    rows = rows_of(lambda pair: [0.0, 3.0, 2.0, 4.0][pair % 4] + pair // 4, lambda pair: 9.0,
+                   lambda pair: [0.1, 0.05, 0.2, 0.01][pair % 4])
+    found = build.ladder_figures(rows, [(0, 0), (1, 0), (2, 0), (3, 0)])
+    assert found["ladder_boost_rise_min_db"] == pytest.approx(-1.0)
+    assert found["ladder_sum_minima"] == 2
+    reversed_rungs = build.ladder_figures(rows, [(3, 0), (2, 0), (1, 0), (0, 0)])
+    assert reversed_rungs["ladder_boost_rise_min_db"] == pytest.approx(-3.0)
+    assert reversed_rungs["ladder_top_boost_db"] == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("ladder", [[(0, 0)], [(0, 0), (4, 0)], [(0, 0), (1,)], "ab"])
+def test_garbled_ladder_fails(ladder):
+    rows = rows_of(lambda pair: pair, lambda pair: 9.0, lambda pair: 0.1)
+    with pytest.raises(BuildError):
+        build.ladder_figures(rows, ladder)
+
+
+def test_ladder_needs_every_row():
+    rows = rows_of(lambda pair: pair, lambda pair: 9.0, lambda pair: 0.1)
+    with pytest.raises(BuildError):
+        build.ladder_figures(rows[:-1], [(0, 0), (1, 0)])
+    with pytest.raises(BuildError):
+        build.ladder_figures(rows[::-1], [(0, 0), (1, 0)])
 
 
 def test_settings_name_what_differs_from_the_locked_corner(monkeypatch):

@@ -16,7 +16,7 @@ LINEAR = ([-2000.0, 2000.0], [-2000.0, 2000.0])
 
 def triangle(peak=0.4, centre=2.5 * UI):
     """A pulse with no interference at the symbol centres: a triangle of base two symbols."""
-    time = np.arange(0, 6 * UI, STEP)
+    time = np.arange(0, centre + 3.5 * UI, STEP)
     return eye.Pulse(np.clip(peak * (1 - np.abs(time - centre) / UI), 0, None), STEP, 0.0)
 
 
@@ -44,6 +44,49 @@ def test_garbled_pulse_fails():
         eye.Pulse(np.ones(16), -STEP, 0.0)
 
 
+def cursor_pulse(cursors, main=2, centre=2.5 * UI):
+    """A pulse whose samples at centre + j*UI are the given cursors, cursors[main] at centre."""
+    time = np.arange(0, (len(cursors) + 3) * UI, STEP)
+    instants = centre + UI * (np.arange(len(cursors)) - main)
+    return eye.Pulse(np.interp(time, instants, cursors, left=0.0, right=0.0), STEP, 0.0)
+
+
+@pytest.mark.parametrize("first, second", [(0.05, -0.02), (-0.02, 0.05), (-0.03, -0.08)])
+def test_post_cursors_are_shares_of_the_main_one(first, second):
+    pulse = cursor_pulse([0.01, 0.04, 0.4, 0.4 * first, 0.4 * second, 0.003])
+    assert eye.post_cursors(pulse, 2.5 * UI) == pytest.approx((first, second), abs=1e-9)
+    # a symbol early the pre-cursor is taken for the main one
+    assert eye.post_cursors(pulse, 1.5 * UI) == pytest.approx((10.0, 10 * first), abs=1e-9)
+
+
+def test_post_cursors_need_a_main_cursor_and_two_after_it():
+    with pytest.raises(EyeError):
+        eye.post_cursors(cursor_pulse([0.01, 0.04, -0.4, 0.02, 0.01, 0.0]), 2.5 * UI)
+    with pytest.raises(EyeError):
+        eye.post_cursors(cursor_pulse([0.01, 0.04, 0.4, 0.02, 0.01]), 5.5 * UI)
+
+
+@pytest.mark.parametrize("centre", [2.5 * UI, 60.5 * UI])
+def test_alignment_search_follows_the_pulse_s_own_peak(centre):
+    pulse = triangle(centre=centre)
+    assert pulse.peak_time() == pytest.approx(centre)
+    symbols, launch, emf = eye.lane_pattern()
+    time, volts = eye.linear_waveform(pulse, emf, launch, stop=launch[-1] + centre + UI)
+    assert eye.lane_eye(time, volts, symbols, launch, pulse.peak_time())["delay"] == pytest.approx(centre, abs=1e-12)
+    # a search centred a symbol early or late still lands on the main cursor
+    for shift in (-UI, UI):
+        found = eye.lane_eye(time, volts, symbols, launch, pulse.peak_time() + shift)
+        assert found["delay"] == pytest.approx(centre, abs=1e-12)
+
+
+def test_alignment_search_that_misses_the_cursor_fails():
+    pulse = triangle(centre=60.5 * UI)
+    symbols, launch, emf = eye.lane_pattern()
+    time, volts = eye.linear_waveform(pulse, emf, launch, stop=launch[-1] + 61 * UI)
+    with pytest.raises(eye.measure.MeasurementError):
+        eye.lane_eye(time, volts, symbols, launch, 30 * UI)
+
+
 def test_waveform_holds_each_level_at_its_centre():
     emf = np.array([0.5, -0.5, 1 / 6, -1 / 6, 0.5])
     launch = 100e-12 + UI * np.arange(emf.size)
@@ -58,7 +101,7 @@ def test_lane_eye_of_a_clean_pattern():
     symbols, launch, emf = eye.lane_pattern()
     time, volts = eye.linear_waveform(triangle(), emf, launch, stop=launch[-1] + UI)
     # An expanding curve makes the middle eye the smallest; it keeps the zero crossings.
-    found = eye.lane_eye(time, volts + 3 * volts ** 3, symbols, launch)
+    found = eye.lane_eye(time, volts + 3 * volts ** 3, symbols, launch, triangle().peak_time())
     # Levels sit at 0.4 V a volt of EMF with an outer EMF of 0.5 V, and the middle eye
     # closes at 1/4 UI either side. The eye is read on a 0.5 ps grid of delays, 0.25 ps off the apex.
     inner = 0.2 / 3

@@ -17,9 +17,10 @@ def test_round_trip_keeps_every_value(tmp_path):
     path = params.save(tmp_path / "set.toml", written, FIRST)
     assert path.read_text().splitlines()[0] == FIRST
     read = params.load(path)
-    assert read["pulse"]["peak3"] == pytest.approx(written["pulse"]["peak3"])
+    assert read["pulse"]["peak15"] == pytest.approx(written["pulse"]["peak15"])
     assert read["squelch"]["z_ref2"] == pytest.approx(written["squelch"]["z_ref2"])
-    assert read["frontend"]["trim_magnitude"] == [0, 31]
+    assert read["frontend"]["trim_magnitude"] == [0, 63]
+    assert read["frontend"]["pair_boost_db"] == pytest.approx(written["frontend"]["pair_boost_db"])
     assert read["extra"] == {"count": 3, "flag": True, "name": "tt", "array": pytest.approx(list(np.arange(10) * 0.5))}
 
 
@@ -32,6 +33,12 @@ def test_first_line_must_be_one_comment(tmp_path, line):
 @pytest.mark.parametrize("change", [
     lambda table: table["slicer"].update(noise_mv=float("nan")),
     lambda table: table["pulse"].update(peak0=[1.0, "a"]),
+    lambda table: table["pulse"].pop("peak15"),
+    lambda table: table["pulse"].pop("shunt9"),
+    lambda table: table["frontend"].pop("ctle2_offset_gain"),
+    lambda table: table["frontend"].update(pair_noise_mv=[1.0] * 15),
+    lambda table: table["frontend"].update(pair_peak_ghz=9.0),
+    lambda table: table["frontend"].update(lane_peak=16),
     lambda table: table.update(extra={"nested": {"a": 1}}),
     lambda table: table["squelch"].pop("tau_s"),
     lambda table: table.pop("frontend"),

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from elbrx import mismatch, transmitter
+from elbrx.model.frontend import PAIRS
 from elbrx.model.line import Line, LineError
 from elbrx.model.slice import LATENCY, Controls, SliceError, SliceModel, runs_of_state
 
@@ -16,7 +17,7 @@ T2G  = 500e-12
 
 
 def synthetic_params(noise_mv=0.0, fe_noise_mv=0.0, leakage=0.8):
-    """A parameter set with one cursor, no compression, a 1 mV step and a square-law squelch."""
+    """A parameter set with one cursor at every code pair, no compression, a 1 mV step and a square-law squelch."""
     step = UI / 32
     pulse = np.zeros(32 * 8)
     pulse[64:96] = MAIN
@@ -26,14 +27,16 @@ def synthetic_params(noise_mv=0.0, fe_noise_mv=0.0, leakage=0.8):
         "channel": {"ui_s": UI, "outer_emf_v": 0.5},
         "frontend": {
             "lane_peak": 3, "compression_in_mv": [-2000.0, 2000.0], "compression_out_mv": [-2000.0, 2000.0],
-            "ctle_offset_gain": -1.0, "cml_offset_gain": -1.5,
-            "trim_magnitude": [0, 31], "trim_positive_mv": [0.0, 124.0], "trim_negative_mv": [0.0, -124.0],
-            "noise_mv": fe_noise_mv, "cm_v": [0.35, 0.45], "cm_gain": [0.5, 1.0], "cm_offset_mv": [0.0, 0.0],
+            "ctle_offset_gain": -1.0, "ctle2_offset_gain": -1.2, "cml_offset_gain": -1.5,
+            "trim_magnitude": [0, 63], "trim_positive_mv": [0.0, 252.0], "trim_negative_mv": [0.0, -252.0],
+            "noise_mv": fe_noise_mv, "pair_noise_mv": [fe_noise_mv] * PAIRS,
+            "pair_boost_db": [0.5 * pair for pair in range(PAIRS)], "pair_peak_ghz": [8.0] * PAIRS,
+            "cm_v": [0.35, 0.45], "cm_gain": [0.5, 1.0], "cm_offset_mv": [0.0, 0.0],
             "power_up_start_v": 0.35, "power_up_final_v": 0.45, "power_up_tau_s": 100e-6, "cal_offset_mv": 0.0},
         "pulse": {
             "step_s": step, "start_s": 0.0, "sample_s": 2.5 * UI, "pin_delay_s": 2 * UI,
-            **{f"peak{peak}": pulse.tolist() for peak in range(4)},
-            **{f"shunt{peak}": (leakage * pulse).tolist() for peak in range(4)},
+            **{f"peak{pair}": pulse.tolist() for pair in range(PAIRS)},
+            **{f"shunt{pair}": (leakage * pulse).tolist() for pair in range(PAIRS)},
             "gate": pulse.tolist(), "tone_gain": MAIN, "tone_phase": 0.0, "gate_tone_gain": 1.0,
             "pin_tone_gain": 0.5, "leakage": leakage},
         "slicer": {"codes": [-256, 255], "threshold_mv": [-256.0, 255.0], "offset_gain": 1.0, "aux_offset_gain": 1.0,
@@ -127,11 +130,43 @@ def test_trim_moves_levels_with_its_sign():
     base = model.levels_mv(0)
     model.ck2g(0.0, controls(fe_trim=5))
     assert np.subtract(model.levels_mv(0), base) == pytest.approx([20.0] * 4)
-    model.ck2g(T2G, controls(fe_trim=32 + 5))
+    model.ck2g(T2G, controls(fe_trim=64 + 5))
     assert np.subtract(model.levels_mv(0), base) == pytest.approx([-20.0] * 4)
+    model.ck2g(2 * T2G, controls(fe_trim=63))
+    assert np.subtract(model.levels_mv(0), base) == pytest.approx([252.0] * 4)
+    model.ck2g(3 * T2G, controls(fe_trim=64))
+    assert np.subtract(model.levels_mv(0), base) == pytest.approx([0.0] * 4)
 
 
-@pytest.mark.parametrize("pair, shift", [("ctle", -10.0), ("cml_gain", -15.0)])
+@pytest.mark.parametrize("ctle_peak, ctle2_peak, main", [(1, 2, 0.2), (2, 1, 0.4), (3, 3, 0.3)])
+def test_each_code_pair_takes_its_own_pulse(ctle_peak, ctle2_peak, main):
+    params = synthetic_params()
+    params["pulse"]["peak9"] = (0.5 * np.asarray(params["pulse"]["peak9"])).tolist()
+    params["pulse"]["peak15"] = (0.75 * np.asarray(params["pulse"]["peak15"])).tolist()
+    model = SliceModel(params, NOMINAL, Line.data(start=0.0))
+    model.ck2g(0.0, controls(ctle_peak=ctle_peak, ctle2_peak=ctle2_peak))
+    assert model.levels_mv(0)[3] == pytest.approx(500 * main)
+
+
+def test_front_end_noise_is_the_code_pair_s_own():
+    params = synthetic_params()
+    params["frontend"]["pair_noise_mv"][9] = 50.0
+    model = SliceModel(params, NOMINAL, Line.idle())
+
+    def share_high(ctle_peak, ctle2_peak):
+        ones = 0
+        for n in range(200):
+            msb, _, _ = model.ck2g(n * T2G, Controls(thr_code=[0, -1, 0, 0] * 2, ctle_peak=ctle_peak,
+                                                     ctle2_peak=ctle2_peak))
+            ones += bin(msb & 0x55).count("1") if n >= LATENCY else 0
+        return ones / (4 * (200 - LATENCY))
+
+    # the idle line sits 1 mV above the threshold, so only pair 9's 50 mV of noise turns decisions
+    assert share_high(2, 1) == 1.0
+    assert share_high(1, 2) == pytest.approx(0.5, abs=0.08)
+
+
+@pytest.mark.parametrize("pair, shift", [("ctle", -10.0), ("ctle2", -12.0), ("cml_gain", -15.0)])
 def test_front_end_offsets_shift_levels(pair, shift):
     base = SliceModel(synthetic_params(), NOMINAL, Line.data(start=0.0)).levels_mv(0)
     moved = SliceModel(synthetic_params(), dict(NOMINAL, **{pair: 0.01}), Line.data(start=0.0)).levels_mv(0)
@@ -195,7 +230,11 @@ def test_garbled_controls_and_inputs_fail():
     with pytest.raises(SliceError):
         model.ck2g(0.0, Controls(thr_code=[300] + [0] * 7))
     with pytest.raises(SliceError):
-        model.ck2g(0.0, Controls(fe_trim=64))
+        model.ck2g(0.0, Controls(fe_trim=128))
+    with pytest.raises(SliceError):
+        model.ck2g(0.0, Controls(ctle2_peak=4))
+    with pytest.raises(SliceError):
+        model.ck2g(0.0, Controls(ctle_peak=-1))
     with pytest.raises(SliceError):
         SliceModel(synthetic_params(), {"ctle": 0.0}, Line.idle())
     with pytest.raises(SliceError):
@@ -225,10 +264,11 @@ LINES = {
 @pytest.mark.parametrize("kind", LINES)
 def test_cycles_at_once_match_one_at_a_time(kind):
     params = synthetic_params(noise_mv=1.5, fe_noise_mv=2.0)
+    params["frontend"]["pair_noise_mv"][13] = 3.0
     single = SliceModel(params, NOMINAL, LINES[kind]())
     batched = SliceModel(params, NOMINAL, LINES[kind]())
     settings = [controls(), controls(codes=[-20, 10, 40, 200]), Controls(thr_code=[5] * 8, cal_slc=True),
-                controls(fe_trim=3, cal_fe=True)]
+                controls(fe_trim=3, cal_fe=True), controls(ctle_peak=1, ctle2_peak=3)]
 
     # one call first, so that batches of four straddle a noise block's end, which
     # falls in the long stretch of one setting

@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from elbrx import logic, mismatch, offset, slicer, spice
+from elbrx.model import frontend
 from elbrx.model import params as model_params
 from elbrx.model.slice import SliceModel
 from elbrx.model.line import Line
@@ -272,12 +273,13 @@ def test_parts_reject_missing_offsets():
         offset.slicer_parts([0] * 8, drawn)
 
 
-@pytest.mark.parametrize("word, steps", [(0, 0), (6, 6), (31, 31), (32, 0), (34, -2), (63, -31)])
+@pytest.mark.parametrize("word, steps", [(0, 0), (6, 6), (32, 32), (63, 63), (64, 0), (66, -2), (96, -32),
+                                         (127, -63)])
 def test_trim_word_is_sign_magnitude(word, steps):
     assert offset.signed_trim(word) == steps
 
 
-@pytest.mark.parametrize("word", [64, -1, "6", None])
+@pytest.mark.parametrize("word", [128, -1, "6", None, True])
 def test_trim_word_out_of_range_raises(word):
     with pytest.raises(offset.OffsetError):
         offset.signed_trim(word)
@@ -348,13 +350,26 @@ def test_frontend_log_missing_or_garbled_raises(log):
 
 
 def test_frontend_deck_sets_trim_and_offsets_of_each_seed():
-    deck = offset.frontend_deck("tt", {4: (-2, 0.011, -0.007)})
-    gain = next(line for line in deck.splitlines() if line.startswith("Xs4g"))
-    ctle = next(line for line in deck.splitlines() if line.startswith("Xs4c"))
-    assert "os_in=-0.007" in gain and "os_in=0.011" in ctle
-    # -2 steps: t1 set and the sign t5 set, sign-magnitude
-    assert gain.split()[5:11] == ["0", "vdd", "0", "0", "0", "vdd"]
+    deck = offset.frontend_deck("tt", {4: (-2, 0.011, -0.003, -0.007), 5: (33, 0.0, 0.004, 0.0)})
+    lines = {line.split()[0]: line for line in deck.splitlines() if line.startswith("X")}
+    gain, ctle, ctle2 = lines["Xs4g"], lines["Xs4c"], lines["Xs4c2"]
+    assert "os_in=-0.007" in gain and "os_in=0.011" in ctle and "os_in=-0.003" in ctle2
+    assert "os_in=0.004" in lines["Xs5c2"] and "os_in=0.004" not in lines["Xs5c"] + lines["Xs5g"]
+    assert ctle.split()[3:5] == ctle2.split()[1:3] and ctle2.split()[3:5] == gain.split()[1:3]
+
+    # both stages at CONTROL's first rung
+    ctle_code, ctle2_code = frontend.pair_codes(frontend.LANE_PEAK)
+    assert ctle.split()[5:7] == frontend.bits(ctle_code, 2) and ctle2.split()[5:7] == frontend.bits(ctle2_code, 2)
+    # -2 steps: t1 set and the sign t6 set, sign-magnitude
+    assert gain.split()[5:12] == ["0", "vdd", "0", "0", "0", "0", "vdd"]
+    assert lines["Xs5g"].split()[5:12] == ["vdd"] + ["0"] * 4 + ["vdd", "0"]
     assert "let fe_s4 = v(s4op)-v(s4on)" in deck and "Xcalg" in deck
+
+
+@pytest.mark.parametrize("part", [(0, 0.0, 0.0), (0, 0.0, 0.0, 0.0, 0.0), None])
+def test_frontend_deck_of_a_garbled_part_raises(part):
+    with pytest.raises(offset.OffsetError, match="seed 4"):
+        offset.frontend_deck("tt", {4: part})
 
 
 # ----------------------------------------------------------------------------
@@ -448,13 +463,22 @@ def test_slicer_threshold_follows_os_in_on_transistors(tmp_path):
 
 
 def test_frontend_at_rest_follows_trim_and_offset(tmp_path):
-    residual, common_mode, null = offset.frontend_residuals(
-        tmp_path, "tt", {1: (0, 0.0, 0.0), 2: (8, 0.0, 0.0), 3: (-8, 0.0, 0.0), 4: (0, 0.0, 0.02), 5: (0, 0.0, -0.02)})
+    parts = {1: (0, 0.0, 0.0, 0.0), 2: (16, 0.0, 0.0, 0.0), 3: (-16, 0.0, 0.0, 0.0), 4: (63, 0.0, 0.0, 0.0),
+             5: (0, 0.0, 0.0, 0.02), 6: (0, 0.0, 0.0, -0.02), 7: (0, 0.0, 0.02, 0.0), 8: (0, 0.0, -0.02, 0.0),
+             9: (0, 0.02, 0.0, 0.0)}
+    residual, common_mode, null = offset.frontend_residuals(tmp_path, "tt", parts)
     assert abs(residual[1]) < 0.5 and abs(null) < 0.1
-    # t5 clear moves the output positive, about 4.7 mV a step
-    assert 25.0 < residual[2] < 50.0
+
+    # t6 clear moves the output positive, 3 to 4 mV a step, and the full code reaches past 175 mV
+    assert 40.0 < residual[2] < 80.0
     assert residual[3] == pytest.approx(-residual[2], rel=0.1)
-    # a positive os_in on the cml_gain pair moves its output down, about 1.3 mV a mV
-    assert -40.0 < residual[4] < -15.0
-    assert residual[5] == pytest.approx(-residual[4], rel=0.1)
+    assert 175.0 < residual[4] < 320.0
+
+    # a positive os_in on any pair moves the output down by its DC gain to the slicers: about 1.5 mV a mV
+    # on cml_gain, 1.3 on ctle2 and 0.8 on the ctle
+    assert -45.0 < residual[5] < -20.0
+    assert residual[6] == pytest.approx(-residual[5], rel=0.1)
+    assert -45.0 < residual[7] < -18.0
+    assert residual[8] == pytest.approx(-residual[7], rel=0.1)
+    assert -30.0 < residual[9] < -10.0
     assert 0.6 * VDD < common_mode < 0.8 * VDD

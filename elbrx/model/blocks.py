@@ -11,15 +11,17 @@ import numpy as np
 
 from elbrx import slicer, spice, transmitter
 from elbrx import squelch_measure as squelch_deck
-from elbrx.model.frontend import LANE_PEAK, bits, trim_bits
+from elbrx.model.frontend import CODES, LANE_PEAK, PAIRS, bits, pair_codes, trim_bits
 
-FRONT_CELLS  = ["rx_term", "ctle", "cml_gain", "bias", "slicer", "squelch"]
+FRONT_CELLS  = ["rx_term", "ctle", "ctle2", "cml_gain", "bias", "slicer", "squelch"]
 AC_POINTS    = 15           # a decade
 AC_LOW       = 10e6
 AC_HIGH      = 100e9
 NOISE_POINTS = 10           # a decade
-TRIM_VALUES  = [-31, -16, -8, -4, -2, -1, 0, 1, 2, 4, 8, 16, 31]
+TRIM_VALUES  = [-63, -48, -32, -16, -8, -4, -2, -1, 0, 1, 2, 4, 8, 16, 32, 48, 63]
 OS_VALUES    = [0.02, -0.06]
+OS_PAIRS     = {"c": "os_ctle", "d": "os_ctle2", "g": "os_cml"}     # chain prefix of each pair's offset runs
+POWER_NAMES  = ("term_mw", "ctle_mw", "ctle2_mw", "cml_mw", "bias_mw")
 CM_SOURCE    = (0.20, 0.50, 0.02)      # V, far-end common-mode sweep of the power-up run
 INJECT       = 10e-6        # A, into each pin for the common-mode resistance
 CURVE_CODES  = (-128, -64, 0, 64, 128)
@@ -90,10 +92,16 @@ def squelch_load(name):
     return f"X{name}q {name}padp {name}padn 0 0 0 0 0 0 0 0 0 0 0 {name}sq isq vdd 0 squelch\n"
 
 
-def chain(name, peak=LANE_PEAK, trim=0, cal_fe=False, cal_slc=False, os_ctle=0.0, os_cml=0.0, loads=True,
-          rails=("vdd", "vdd", "vdd"), lines=("ictle", "icml")):
-    """Pins to slicers as in the lane: rx_term, ctle, cml_gain, and with loads its eight slicers and the squelch."""
-    pk0, pk1 = bits(peak, 2)
+def chain(name, peak=LANE_PEAK, trim=0, cal_fe=False, cal_slc=False, os_ctle=0.0, os_ctle2=0.0, os_cml=0.0,
+          loads=True, rails=("vdd", "vdd", "vdd"), lines=("ictle", "icml"), ctle2_rail=None):
+    """Pins to slicers as in the lane: rx_term, ctle, ctle2, cml_gain, and with loads its eight slicers and the squelch.
+
+    peak is the code pair, ctle_peak + 4 * ctle2_peak. ctle2 sits on the
+    ctle's rail and bias line, as in the lane, unless ctle2_rail is given.
+    """
+    ctle_peak, ctle2_peak = pair_codes(peak)
+    pk0, pk1 = bits(ctle_peak, 2)
+    pk2_0, pk2_1 = bits(ctle2_peak, 2)
     trim_nets = " ".join(trim_bits(trim))
     fe = "vdd" if cal_fe else "0"
     slc = "vdd" if cal_slc else "0"
@@ -101,7 +109,9 @@ def chain(name, peak=LANE_PEAK, trim=0, cal_fe=False, cal_slc=False, os_ctle=0.0
     text = (f"X{name}t {name}padp {name}padn {name}inp {name}inn {term} 0 rx_term\n"
             f"X{name}c {name}inp {name}inn {name}cp {name}cn {pk0} {pk1} {fe} {lines[0]} {ctle} 0 ctle"
             f" os_in={os_ctle:g}\n"
-            f"X{name}g {name}cp {name}cn {name}op {name}on {trim_nets} {slc} {lines[1]} {gain} 0 cml_gain"
+            f"X{name}c2 {name}cp {name}cn {name}c2p {name}c2n {pk2_0} {pk2_1} {lines[0]} {ctle2_rail or ctle} 0 ctle2"
+            f" os_in={os_ctle2:g}\n"
+            f"X{name}g {name}c2p {name}c2n {name}op {name}on {trim_nets} {slc} {lines[1]} {gain} 0 cml_gain"
             f" os_in={os_cml:g}\n")
     if loads:
         text += slicer_load(name, f"{name}op", f"{name}on") + squelch_load(name)
@@ -131,13 +141,23 @@ def deck(title, corner, body, control, cells=FRONT_CELLS, options=SOLVER):
 # Front-end decks
 # ----------------------------------------------------------------------------
 
-def frontend_ac_deck(corner):
-    """AC at every peaking code and with the ctle shunt, input impedance, rx_term output and squelch tap."""
-    names = [f"k{peak}" for peak in range(4)] + ["f"]
+def ac_groups():
+    """The code pairs of each AC deck, one deck a ctle2 code."""
+    return [list(range(CODES * code, CODES * (code + 1))) for code in range(CODES)]
+
+
+def frontend_ac_deck(corner, pairs):
+    """AC of the chain at each of pairs, and in the lane pair's deck its shunt, input impedance and taps.
+
+    The taps are the rx_term output and the squelch's rectifier gates.
+    """
+    lane_deck = LANE_PEAK in pairs
+    names = [f"k{pair}" for pair in pairs] + (["f"] if lane_deck else [])
     body = supplies()
-    for peak in range(4):
-        body += chain(f"k{peak}", peak) + ac_pins(f"k{peak}")
-    body += chain("f", LANE_PEAK, cal_fe=True) + ac_pins("f")
+    for pair in pairs:
+        body += chain(f"k{pair}", pair) + ac_pins(f"k{pair}")
+    if lane_deck:
+        body += chain("f", LANE_PEAK, cal_fe=True) + ac_pins("f")
     lane = f"k{LANE_PEAK}"
     control = f"ac dec {AC_POINTS} {AC_LOW:g} {AC_HIGH:g}\n"
     vectors = []
@@ -145,20 +165,21 @@ def frontend_ac_deck(corner):
         control += (f"let {name}_fe = (v({name}op)-v({name}on))/(v({name}padp)-v({name}padn))\n"
                     f"let {name}_ct = (v({name}cp)-v({name}cn))/(v({name}padp)-v({name}padn))\n")
         vectors += [f"{name}_fe", f"{name}_ct"]
-    control += (f"let zin = (v({lane}padp)-v({lane}padn))/((v({lane}sp)-v({lane}bp))/50)\n"
-                "let zin_f = (v(fpadp)-v(fpadn))/((v(fsp)-v(fbp))/50)\n"
-                f"let gate = (v(x{lane}q.gatep)-v(x{lane}q.gaten))/(v({lane}padp)-v({lane}padn))\n"
-                f"let term_out = (v({lane}inp)-v({lane}inn))/(v({lane}padp)-v({lane}padn))\n")
-    vectors += ["zin", "zin_f", "gate", "term_out"]
+    if lane_deck:
+        control += (f"let zin = (v({lane}padp)-v({lane}padn))/((v({lane}sp)-v({lane}bp))/50)\n"
+                    "let zin_f = (v(fpadp)-v(fpadn))/((v(fsp)-v(fbp))/50)\n"
+                    f"let gate = (v(x{lane}q.gatep)-v(x{lane}q.gaten))/(v({lane}padp)-v({lane}padn))\n"
+                    f"let term_out = (v({lane}inp)-v({lane}inn))/(v({lane}padp)-v({lane}padn))\n")
+        vectors += ["zin", "zin_f", "gate", "term_out"]
     for vector in vectors:
         control += f"let {vector}_re = real({vector})\nlet {vector}_im = imag({vector})\n"
     control += "wrdata ac.txt " + " ".join(f"{vector}_re {vector}_im" for vector in vectors) + "\n"
     return deck("front-end ac", corner, body, control)
 
 
-def frontend_noise_deck(corner):
-    """Noise at the slicer inputs of the lane chain, integrated over the AC band."""
-    body = supplies() + chain("n") + ac_pins("n")
+def frontend_noise_deck(corner, pair=LANE_PEAK):
+    """Noise at the slicer inputs of the chain at one code pair, integrated over the AC band."""
+    body = supplies() + chain("n", pair) + ac_pins("n")
     control = (f"noise v(nop,non) Vnp dec {NOISE_POINTS} {AC_LOW:g} {AC_HIGH:g}\n"
                "setplot noise2\n"
                "print onoise_total\n")
@@ -194,33 +215,36 @@ def frontend_dc_deck(corner):
     for index, value in enumerate(TRIM_VALUES):
         body += chain(f"t{index}", trim=value, loads=False) + held_pins(f"t{index}")
     for index, value in enumerate(OS_VALUES):
-        body += chain(f"c{index}", os_ctle=value, loads=False) + held_pins(f"c{index}")
-        body += chain(f"g{index}", os_cml=value, loads=False) + held_pins(f"g{index}")
+        for kind, pair in OS_PAIRS.items():
+            body += chain(f"{kind}{index}", loads=False, **{pair: value}) + held_pins(f"{kind}{index}")
     body += chain("o", loads=False)
     body += chain("i", loads=False) + f"Iip 0 ipadp {INJECT:g}\nIin 0 ipadn {INJECT:g}\n"
-    body += ("Vpt vddt 0 {vdd}\nVpc vddc 0 {vdd}\nVpg vddg 0 {vdd}\nVpb vddb 0 {vdd}\n"
+    body += ("Vpt vddt 0 {vdd}\nVpc vddc 0 {vdd}\nVpd vddd 0 {vdd}\nVpg vddg 0 {vdd}\nVpb vddb 0 {vdd}\n"
              "Ipref vddb piref 20u\n"
              "Xpbias piref pictle picml pisq vddb 0 bias\n"
-             + held_pins("p") + chain("p", rails=("vddt", "vddc", "vddg"), lines=("pictle", "picml"), loads=False))
+             + held_pins("p") + chain("p", rails=("vddt", "vddc", "vddg"), lines=("pictle", "picml"), loads=False,
+                                      ctle2_rail="vddd"))
     names = [f"t{index}" for index in range(len(TRIM_VALUES))]
-    names += [f"{kind}{index}" for index in range(len(OS_VALUES)) for kind in "cg"]
+    names += [f"{kind}{index}" for index in range(len(OS_VALUES)) for kind in OS_PAIRS]
     control = "op\n"
     control += "".join(f"let out_{name} = v({name}op)-v({name}on)\n" for name in names)
     control += ("let cm_open = (v(opadp)+v(opadn))/2\nlet cm_inject = (v(ipadp)+v(ipadn))/2\n"
                 "let term_mw = -1e3*i(Vpt)*v(vddt)\nlet ctle_mw = -1e3*i(Vpc)*v(vddc)\n"
+                "let ctle2_mw = -1e3*i(Vpd)*v(vddd)\n"
                 "let cml_mw = -1e3*i(Vpg)*v(vddg)\nlet bias_mw = -1e3*i(Vpb)*v(vddb)\n"
-                "let ctle_cm = (v(pcp)+v(pcn))/2\nlet cml_cm = (v(pop)+v(pon))/2\n"
+                "let ctle_cm = (v(pcp)+v(pcn))/2\nlet ctle2_cm = (v(pc2p)+v(pc2n))/2\nlet cml_cm = (v(pop)+v(pon))/2\n"
                 "print " + " ".join(f"out_{name}" for name in names)
-                + " cm_open cm_inject term_mw ctle_mw cml_mw bias_mw ctle_cm cml_cm\n")
-    return deck("front-end operating points", corner, body, control, cells=["rx_term", "ctle", "cml_gain", "bias"])
+                + " cm_open cm_inject " + " ".join(POWER_NAMES) + " ctle_cm ctle2_cm cml_cm\n")
+    return deck("front-end operating points", corner, body, control,
+                cells=["rx_term", "ctle", "ctle2", "cml_gain", "bias"])
 
 
 # ----------------------------------------------------------------------------
 # Front-end runs
 # ----------------------------------------------------------------------------
 
-def frontend_ac(folder, corner):
-    spice.run(frontend_ac_deck(corner), folder, "ac")
+def frontend_ac(folder, corner, pairs=tuple(range(PAIRS))):
+    spice.run(frontend_ac_deck(corner, pairs), folder, "ac")
     table = spice.read_table(Path(folder) / "ac.txt")
     result = {"frequency_hz": table["frequency"]}
     for key, column in table.items():
@@ -229,8 +253,18 @@ def frontend_ac(folder, corner):
     return result
 
 
-def frontend_noise(folder, corner):
-    noise = spice.measures(spice.run(frontend_noise_deck(corner), folder, "noise")).get("onoise_total")
+def merged_ac(parts):
+    """The AC results of several decks as one, which must share their frequencies."""
+    result = {"frequency_hz": np.asarray(parts[0]["frequency_hz"])}
+    for part in parts:
+        if not np.array_equal(np.asarray(part["frequency_hz"]), result["frequency_hz"]):
+            raise BlockError("the AC decks swept different frequencies")
+        result |= {key: column for key, column in part.items() if key != "frequency_hz"}
+    return result
+
+
+def frontend_noise(folder, corner, pair=LANE_PEAK):
+    noise = spice.measures(spice.run(frontend_noise_deck(corner, pair), folder, "noise")).get("onoise_total")
     if noise is None or not 0 < noise < 0.1:
         raise BlockError(f"front-end noise {noise} V is missing or not plausible")
     return noise
@@ -247,8 +281,8 @@ def frontend_sweep(folder, corner):
 def frontend_dc(folder, corner):
     found = spice.measures(spice.run(frontend_dc_deck(corner), folder, "dc"))
     names = ([f"out_t{index}" for index in range(len(TRIM_VALUES))]
-             + [f"out_{kind}{index}" for index in range(len(OS_VALUES)) for kind in "cg"]
-             + ["cm_open", "cm_inject", "term_mw", "ctle_mw", "cml_mw", "bias_mw", "ctle_cm", "cml_cm"])
+             + [f"out_{kind}{index}" for index in range(len(OS_VALUES)) for kind in OS_PAIRS]
+             + ["cm_open", "cm_inject", *POWER_NAMES, "ctle_cm", "ctle2_cm", "cml_cm"])
     missing = [name for name in names if name not in found]
     if missing:
         raise BlockError(f"the operating-point run printed no {', '.join(missing[:3])}")
@@ -256,11 +290,12 @@ def frontend_dc(folder, corner):
             "trim_mv": [1e3 * found[f"out_t{index}"] for index in range(len(TRIM_VALUES))],
             "os_values": list(OS_VALUES),
             "ctle_os_mv": [1e3 * found[f"out_c{index}"] for index in range(len(OS_VALUES))],
+            "ctle2_os_mv": [1e3 * found[f"out_d{index}"] for index in range(len(OS_VALUES))],
             "cml_os_mv": [1e3 * found[f"out_g{index}"] for index in range(len(OS_VALUES))],
             "cm_open_v": found["cm_open"],
             "cm_resistance": (found["cm_inject"] - found["cm_open"]) / (2 * INJECT),
-            "power_mw": {name: found[name] for name in ("term_mw", "ctle_mw", "cml_mw", "bias_mw")},
-            "ctle_cm_v": found["ctle_cm"], "cml_cm_v": found["cml_cm"]}
+            "power_mw": {name: found[name] for name in POWER_NAMES},
+            "ctle_cm_v": found["ctle_cm"], "ctle2_cm_v": found["ctle2_cm"], "cml_cm_v": found["cml_cm"]}
 
 
 # ----------------------------------------------------------------------------
@@ -632,16 +667,19 @@ def run_all(folder, corner, workers=WORKERS, report=print):
         tasks[f"inner{code}"] = lambda code=code: slicer.threshold_curve(
             folder / f"slicer_curve{code}", codes=(code,), corner=corner, span=INNER_SPAN, points=7,
             resolution_mv=1.0, settle=SETTLE)
+    tasks["slicer_sample_ps"] = lambda: slicer.sample_delay_ps(folder / "slicer_sample", corner=corner, points=8,
+                                                                resolution_ps=0.2, step_ps=SAMPLE_STEP)
+    for index, pairs in enumerate(ac_groups()):
+        tasks[f"ac{index}"] = lambda index=index, pairs=pairs: frontend_ac(folder / f"frontend_ac{index}", corner,
+                                                                          pairs)
     tasks |= {
-        "slicer_sample_ps": lambda: slicer.sample_delay_ps(folder / "slicer_sample", corner=corner, points=8,
-                                                           resolution_ps=0.2, step_ps=SAMPLE_STEP),
-        "frontend_ac": lambda: frontend_ac(folder / "frontend_ac", corner),
-        "frontend_noise_v": lambda: frontend_noise(folder / "frontend_noise", corner),
+        "frontend_dc": lambda: frontend_dc(folder / "frontend_dc", corner),
         "clock_noise": lambda: clock_noise(folder / "clock_noise", corner),
         "frontend_sweep": lambda: frontend_sweep(folder / "frontend_sweep", corner),
-        "frontend_dc": lambda: frontend_dc(folder / "frontend_dc", corner),
         "slicer_noise": lambda: slicer_noise(folder / "slicer_noise", corner),
     }
+    for pair in range(PAIRS):
+        tasks[f"noise{pair}"] = lambda pair=pair: frontend_noise(folder / f"frontend_noise{pair}", corner, pair)
     timed = {}
 
     def timing(name, task):
@@ -668,6 +706,8 @@ def run_all(folder, corner, workers=WORKERS, report=print):
         else:
             curve |= found
     raw = dict(results.pop("squelch"))
+    raw["frontend_ac"] = merged_ac([results.pop(f"ac{index}") for index in range(len(ac_groups()))])
+    raw["frontend_noise_v"] = [results.pop(f"noise{pair}") for pair in range(PAIRS)]
     raw.update(results)
     raw["slicer_curve"] = {int(code): float(value) for code, value in sorted(curve.items())}
     raw["slicer_skipped"] = skipped

@@ -6,7 +6,7 @@ import math
 import numpy as np
 from scipy.special import ndtri
 
-from elbrx.model import eye
+from elbrx.model import eye, frontend
 
 TARGET   = 1e-12            # bit error rate at which noise and jitter take their share
 NODES    = ("pins", "rx_term", "ctle")
@@ -78,20 +78,20 @@ def lines(params, rate=TARGET, peak=None, found=None):
     EMF between adjacent levels. At the slicer inputs it is taken at the
     eye centre, elsewhere at each node's own peak.
 
-    peak is the ctle peaking code of the slicer inputs, the set's lane_peak
-    unless given, and found its eye as build.eye_section gives it. Without
-    found the set's own [eye] is read, which is lane_peak's, centred at
-    [pulse] sample_s.
+    peak is the code pair of the slicer inputs, the set's lane_peak unless
+    given, and found its eye as build.eye_section gives it. Without found
+    the set's own [eye] is read, which is lane_peak's, centred at [pulse]
+    sample_s.
     """
     outer_emf = _number(params, "channel", "outer_emf_v")
     ui = _number(params, "channel", "ui_s")
     lane_peak = int(_number(params, "frontend", "lane_peak"))
     peak = lane_peak if peak is None else peak
-    if isinstance(peak, bool) or not isinstance(peak, (int, np.integer)) or not 0 <= peak <= 3:
-        raise BudgetError(f"a ctle peaking code is a whole number from 0 to 3, not {peak!r}")
+    if isinstance(peak, bool) or not isinstance(peak, (int, np.integer)) or not 0 <= peak < frontend.PAIRS:
+        raise BudgetError(f"a code pair is a whole number from 0 to {frontend.PAIRS - 1}, not {peak!r}")
     if found is None:
         if peak != lane_peak:
-            raise BudgetError(f"the set's eye is at code {lane_peak}; the eye at code {peak} must be given")
+            raise BudgetError(f"the set's eye is at pair {lane_peak}; the eye at pair {peak} must be given")
         instant = _number(params, "pulse", "sample_s")
     else:
         # the eye at the code, read through the same checks as the set's own
@@ -101,8 +101,8 @@ def lines(params, rate=TARGET, peak=None, found=None):
 
     result = {"far_end_swing_mvppd": 1e3 * outer_emf, "far_end_spacing_mv": 1e3 * step / 2}
     for node in NODES:
-        # the ctle's own pulse is the lane's code's; a set holds each code's as ctle0..3
-        name = f"ctle{peak}" if node == "ctle" and peak != lane_peak else node
+        # the ctle's own pulse is the lane's pair's; a set holds each ctle code's as ctle0..3
+        name = f"ctle{frontend.pair_codes(peak)[0]}" if node == "ctle" and peak != lane_peak else node
         result[f"{node}_spacing_mv"] = 1e3 * step * peak_cursor(_pulse(params, name))
     cursors, main = _pulse(params, f"peak{peak}").cursors(instant, ui)
     result["slicer_spacing_mv"] = 1e3 * step * float(cursors[main])
@@ -114,7 +114,10 @@ def lines(params, rate=TARGET, peak=None, found=None):
     result["eye_height_mv"] = height
 
     # noise
-    frontend_noise = _number(params, "frontend", "noise_mv")
+    try:
+        frontend_noise = float(params["frontend"]["pair_noise_mv"][peak])
+    except (KeyError, IndexError, TypeError, ValueError):
+        raise BudgetError(f"the parameter set's [frontend] pair_noise_mv holds no noise at pair {peak}") from None
     slicer_noise = _number(params, "slicer", "noise_mv")
     noise = _number(params, "eye", "noise_mv")
     if abs(noise - math.hypot(frontend_noise, slicer_noise)) > AGREE * noise:

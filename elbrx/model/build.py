@@ -12,11 +12,16 @@ from elbrx.model import blocks, channel, clocks, eye, frontend, params as parame
 
 UI          = transmitter.UI
 STEP        = UI / 16       # s, pulse samples; the spline between them moves no eye by a microvolt
-WINDOW      = 8192          # FFT points of the pulse runs, 16 ns
-KEEP        = 1e-4          # a pulse is kept where it exceeds this share of its peak
+TAIL        = 16e-9         # s, the shortest span of the pulse runs after the channel's delay
+KEEP        = 1e-4          # the lane pair's pulse is kept where it exceeds this share of its peak
 TONE        = 4e9           # Hz, OOB burst tone
 TX_JITTER   = 0.3e-12       # s rms, assumed for the far end, whose bench source is ideal
 LEAKAGE_AT  = 1e9           # Hz
+
+# Every pair's pulse shares the lane pair's window. Outside it each pair's
+# pulse lies at the inverse FFT's floor of about 1e-4 of its peak, so a
+# window drawn round all sixteen at that level follows the floor, not the
+# pulses, and makes the parameter file half as large again.
 
 
 class BuildError(ValueError):
@@ -33,6 +38,12 @@ def _complex(table, name):
 # ----------------------------------------------------------------------------
 # Pulse responses
 # ----------------------------------------------------------------------------
+
+def window(route_length):
+    """FFT points of the pulse runs: the channel's delay and TAIL after it, to a power of two."""
+    span = channel.route_delay(route_length) + TAIL
+    return 1 << int(np.ceil(np.log2(span / STEP)))
+
 
 def _carried(ac, name, f):
     """A measured AC response carried onto the FFT frequencies f, zero above the sweep."""
@@ -58,11 +69,11 @@ def _pins(ac, impedance_name, f, route_length):
 def pulses(ac, route_length, lane_peak):
     """Pulse responses of one launched unit-EMF symbol at the slicer inputs and the squelch gates.
 
-    Each peaking code has its own, with and without the ctle shunt. The
-    shunted chain has its own input impedance; its other codes take the
+    Each code pair has its own, with and without the ctle shunt. The
+    shunted chain has its own input impedance; its other pairs take the
     lane chain's ratio of shunted to plain response.
     """
-    count, f = channel.grid(STEP, WINDOW * STEP)
+    count, f = channel.grid(STEP, window(route_length) * STEP)
     spectra = {}
 
     def carried(name):
@@ -72,11 +83,11 @@ def pulses(ac, route_length, lane_peak):
     pin_shunted = _pins(ac, "zin_f", f, route_length)
     lane = carried(f"k{lane_peak}_fe")
     shunted = carried("f_fe")
-    for peak in range(4):
-        plain = carried(f"k{peak}_fe")
-        spectra[f"peak{peak}"] = pin * plain
-        ratio = np.divide(shunted, lane, out=np.zeros_like(lane), where=np.abs(lane) > 0)
-        spectra[f"shunt{peak}"] = pin_shunted * plain * ratio
+    ratio = np.divide(shunted, lane, out=np.zeros_like(lane), where=np.abs(lane) > 0)
+    for pair in range(frontend.PAIRS):
+        plain = carried(f"k{pair}_fe")
+        spectra[f"peak{pair}"] = pin * plain
+        spectra[f"shunt{pair}"] = pin_shunted * plain * ratio
     spectra["gate"] = pin * carried("gate")
     spectra["pins"] = pin
 
@@ -92,7 +103,8 @@ def pulses(ac, route_length, lane_peak):
               "tone_gain": float(np.abs(lane_tone)), "tone_phase": float(np.angle(lane_tone)),
               "pin_tone_gain": float(np.abs(pin[tone_index])),
               "gate_tone_gain": float(np.abs(carried("gate")[tone_index]))}
-    for name in [f"peak{peak}" for peak in range(4)] + [f"shunt{peak}" for peak in range(4)] + ["gate"]:
+    for name in ([f"peak{pair}" for pair in range(frontend.PAIRS)] + [f"shunt{pair}" for pair in range(frontend.PAIRS)]
+                 + ["gate"]):
         result[name] = responses[name][first:last]
     index = int(np.argmin(np.abs(f - LEAKAGE_AT)))
     result["leakage"] = float(np.abs(spectra[f"shunt{lane_peak}"][index] / spectra[f"peak{lane_peak}"][index]))
@@ -103,17 +115,18 @@ def node_pulses(ac, route_length, lane_peak, start, length):
     """Pulse responses of the lane chain at the pins, after rx_term and after the ctle.
 
     They share the window of the stored pulses, length samples from start.
-    ctle is the lane's code; ctle0..3 are each peaking code's.
+    ctle is the lane's pair's; ctle0..3 are each ctle code's, with ctle2 at
+    its flat code.
     """
-    count, f = channel.grid(STEP, WINDOW * STEP)
+    count, f = channel.grid(STEP, window(route_length) * STEP)
     first = int(round(start / STEP))
     if first < 0 or length < 8 or first + length > count:
         raise BuildError(f"a window of {length} samples from {start * 1e12:.1f} ps does not fit the pulse runs")
     pin = _pins(ac, "zin", f, route_length)
     spectra = {"pins": pin, "rx_term": pin * _carried(ac, "term_out", f),
                "ctle": pin * _carried(ac, f"k{lane_peak}_ct", f)}
-    for peak in range(4):
-        spectra[f"ctle{peak}"] = pin * _carried(ac, f"k{peak}_ct", f)
+    for code in range(frontend.CODES):
+        spectra[f"ctle{code}"] = pin * _carried(ac, f"k{code}_ct", f)
     return {name: channel.pulse(f, spectrum, STEP)[first:first + length] for name, spectrum in spectra.items()}
 
 
@@ -121,7 +134,21 @@ def node_pulses(ac, route_length, lane_peak, start, length):
 # Sections
 # ----------------------------------------------------------------------------
 
+def pair_curves(ac):
+    """8 GHz boost over DC in dB and peak frequency in GHz of the front end, pins to slicer inputs, at each pair."""
+    frequency = np.asarray(ac["frequency_hz"], dtype=float)
+    boost, peak = [], []
+    for pair in range(frontend.PAIRS):
+        gain = np.abs(_complex(ac, f"k{pair}_fe"))
+        boost.append(frontend.boost_db(frequency, gain))
+        peak.append(frontend.peak_ghz(frequency, gain))
+    return boost, peak
+
+
 def frontend_section(ac, sweep, dc, noise_v, route_length, lane_peak):
+    """The front end's tables; noise_v holds the noise at the slicer inputs at each code pair."""
+    if len(noise_v) != frontend.PAIRS:
+        raise BuildError(f"{len(noise_v)} noise readings for {frontend.PAIRS} code pairs")
     slope, table_in, table_out = frontend.compression_table(sweep["pin_v"], sweep["out_v"])
     magnitudes, positive, negative = frontend.trim_table(dc["trim_values"], dc["trim_mv"])
 
@@ -138,19 +165,30 @@ def frontend_section(ac, sweep, dc, noise_v, route_length, lane_peak):
 
     line_resistance = board.STRIPLINE.r_dc * (board.BREAKOUT_LENGTH + route_length)
     start, final, tau = frontend.charging(settled, dc["cm_resistance"], line_resistance, board.COUPLING_CAP)
+    boost, peak = pair_curves(ac)
+    # A chain that never reaches the output where compression is judged has no such figure.
+    reach = frontend.reach(sweep["pin_v"], sweep["out_v"])
+    judged = {}
+    if reach >= frontend.OUTPUT_LIMIT:
+        judged["compression_pct"] = frontend.compression(sweep["pin_v"], sweep["out_v"])
     return {
         "lane_peak": lane_peak,
         "frequency_hz": ac["frequency_hz"],
         "dc_gain": slope,
-        "compression_pct": frontend.compression(sweep["pin_v"], sweep["out_v"]),
+        "reach_mv": 1e3 * reach,
+        **judged,
         "compression_in_mv": table_in, "compression_out_mv": table_out,
         "ctle_offset_gain": frontend.offset_gain(dc["os_values"], dc["ctle_os_mv"], table_in, table_out),
+        "ctle2_offset_gain": frontend.offset_gain(dc["os_values"], dc["ctle2_os_mv"], table_in, table_out),
         "cml_offset_gain": frontend.offset_gain(dc["os_values"], dc["cml_os_mv"], table_in, table_out),
         "trim_magnitude": magnitudes, "trim_positive_mv": positive, "trim_negative_mv": negative,
         "cal_null_mv": 1e3 * float(np.max(np.abs(sweep["null_v"]))),
         "cal_offset_mv": 1e3 * float(np.mean(sweep["null_v"])),
-        "noise_mv": 1e3 * noise_v,
+        "noise_mv": 1e3 * noise_v[lane_peak],
+        "pair_noise_mv": [1e3 * value for value in noise_v],
+        "pair_boost_db": boost, "pair_peak_ghz": peak,
         "cm_v": cm, "cm_gain": gain, "cm_offset_mv": offset,
+        "ctle2_power_mw": dc["power_mw"]["ctle2_mw"], "ctle2_cm_v": dc["ctle2_cm_v"],
         "cm_resistance_ohm": dc["cm_resistance"], "line_resistance_ohm": line_resistance,
         "power_up_start_v": start, "power_up_final_v": final, "power_up_tau_s": tau,
     }
@@ -223,42 +261,112 @@ def squelch_section(dc, ac, code, decisions, gate_gain, middle):
 # Eye and error rate
 # ----------------------------------------------------------------------------
 
-def lane_eye(params, peak=None):
-    """Noise-free eye of the model at the slicer inputs for the lane's pattern, measured as the lane does."""
+def lane_eye(params, pair=None):
+    """Noise-free eye of the model at the slicer inputs for the lane's pattern, measured as the lane does.
+
+    pair is the code pair, lane_peak unless given. The alignment search is
+    centred on the pair's own pulse peak, so it follows the channel's delay.
+    """
+    pair = params["frontend"]["lane_peak"] if pair is None else pair
     symbols, launch, emf = eye.lane_pattern()
-    time, volts = eye.model_waveform(params, emf, launch, peak)
-    return eye.lane_eye(time, volts, symbols, launch), time, volts
+    time, volts = eye.model_waveform(params, emf, launch, pair)
+    peak_time = eye.stored_pulse(params, f"peak{pair}").peak_time()
+    return eye.lane_eye(time, volts, symbols, launch, peak_time), time, volts
 
 
-def error_rate(params, found, peak=None):
+def pair_noise_mv(params, pair):
+    """Noise at the slicer inputs at a code pair: the front end's at that pair and the slicer's, in mV rms."""
+    return float(np.hypot(params["frontend"]["pair_noise_mv"][pair], params["slicer"]["noise_mv"]))
+
+
+def error_rate(params, found, pair=None):
     """Stated noise and jitter, and log10 of the bit error rate at the midpoint thresholds of the eye.
 
-    found is the eye at peaking code peak, lane_peak unless given.
+    found is the eye at code pair pair, lane_peak unless given.
     """
-    noise = float(np.hypot(params["frontend"]["noise_mv"], params["slicer"]["noise_mv"]))
-    jitter = float(np.hypot(params["clocks"]["jitter_s"], params["clocks"]["tx_jitter_s"]))
     table = params["frontend"]
-    peak = table["lane_peak"] if peak is None else peak
-    rate = eye.log10_error_rate(eye.stored_pulse(params, f"peak{peak}"), found["delay"],
+    pair = table["lane_peak"] if pair is None else pair
+    noise = pair_noise_mv(params, pair)
+    jitter = float(np.hypot(params["clocks"]["jitter_s"], params["clocks"]["tx_jitter_s"]))
+    rate = eye.log10_error_rate(eye.stored_pulse(params, f"peak{pair}"), found["delay"],
                                 [1e3 * value for value in found["thresholds"]], noise, jitter,
                                 table["compression_in_mv"], table["compression_out_mv"])
     return noise, jitter, rate
 
 
-def eye_section(params, peak):
-    """The model's eye and error rate at one ctle peaking code, as the parameter set's [eye] holds them at lane_peak.
+def checked_pair(pair):
+    if isinstance(pair, bool) or not isinstance(pair, (int, np.integer)) or not 0 <= pair < frontend.PAIRS:
+        raise BuildError(f"a code pair is a whole number from 0 to {frontend.PAIRS - 1}, not {pair!r}")
+    return int(pair)
 
-    The eye centre is that code's own, found as the lane finds it.
+
+def eye_section(params, pair):
+    """The model's eye and error rate at one code pair (ctle_peak + 4 * ctle2_peak), as [eye] holds them at lane_peak.
+
+    The eye centre is that pair's own, found as the lane finds it.
     """
-    if isinstance(peak, bool) or not isinstance(peak, (int, np.integer)) or not 0 <= peak <= 3:
-        raise BuildError(f"a ctle peaking code is a whole number from 0 to 3, not {peak!r}")
-    peak = int(peak)
-    found, _, _ = lane_eye(params, peak)
-    noise, jitter, rate = error_rate(params, found, peak)
+    pair = checked_pair(pair)
+    found, _, _ = lane_eye(params, pair)
+    noise, jitter, rate = error_rate(params, found, pair)
     return {"height_mv": 1e3 * found["height"], "width_ui": found["width_ui"], "delay_s": found["delay"],
             "levels_mv": [1e3 * value for value in found["levels"]],
             "thresholds_mv": [1e3 * value for value in found["thresholds"]],
             "noise_mv": noise, "jitter_s": jitter, "ber_exponent": -rate}
+
+
+# ----------------------------------------------------------------------------
+# Code pairs and the ladder
+# ----------------------------------------------------------------------------
+
+def pair_row(params, pair, found=None):
+    """The figures of one code pair that the ladder is chosen from.
+
+    The post-cursors are shares of the main cursor at the pair's own eye
+    centre, the quantities that the walk's two counts follow. found is the
+    pair's eye_section, made here unless given.
+    """
+    pair = checked_pair(pair)
+    found = eye_section(params, pair) if found is None else found
+    first, second = eye.post_cursors(eye.stored_pulse(params, f"peak{pair}"), found["delay_s"])
+    table = params["frontend"]
+    return {"pair": pair, "codes": frontend.pair_codes(pair), "first": first, "second": second,
+            "sum": abs(first) + abs(second), "ber_exponent": found["ber_exponent"],
+            "height_mv": found["height_mv"], "width_ui": found["width_ui"],
+            "boost_db": float(table["pair_boost_db"][pair]), "peak_ghz": float(table["pair_peak_ghz"][pair]),
+            "noise_mv": float(table["pair_noise_mv"][pair])}
+
+
+def valleys(values):
+    """Local minima along a sequence: runs of equal values lower than every neighbour, the ends included."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 1 or not np.all(np.isfinite(values)):
+        raise BuildError("a sequence of finite values is needed")
+    runs = values[np.concatenate([[True], np.diff(values) != 0])]
+    lower_left = np.concatenate([[True], runs[1:] < runs[:-1]])
+    lower_right = np.concatenate([runs[:-1] < runs[1:], [True]])
+    return int(np.sum(lower_left & lower_right))
+
+
+def ladder_figures(rows, ladder):
+    """The figures of a ladder of (ctle_peak, ctle2_peak) rungs, from the rows of every pair.
+
+    The top rung's 8 GHz boost, the smallest rise of that boost from rung to
+    rung, the lowest and highest peak frequency over the rungs, and the local
+    minima of the summed post-cursor magnitudes along the ladder.
+    """
+    if len(ladder) < 2:
+        raise BuildError(f"a ladder of {len(ladder)} rungs has no step")
+    if [row.get("pair") for row in rows] != list(range(frontend.PAIRS)):
+        raise BuildError(f"the ladder needs the rows of all {frontend.PAIRS} code pairs in order")
+    try:
+        rungs = [rows[frontend.pair_index(ctle, ctle2)] for ctle, ctle2 in ladder]
+    except (TypeError, ValueError) as error:
+        raise BuildError(f"the ladder {ladder!r} is not a list of (ctle_peak, ctle2_peak): {error}") from None
+    boost = np.array([row["boost_db"] for row in rungs])
+    peak = [row["peak_ghz"] for row in rungs]
+    return {"ladder_top_boost_db": float(boost[-1]), "ladder_boost_rise_min_db": float(np.min(np.diff(boost))),
+            "ladder_peak_min_ghz": float(min(peak)), "ladder_peak_max_ghz": float(max(peak)),
+            "ladder_sum_minima": valleys([row["sum"] for row in rungs])}
 
 
 def corner_facts(corner):

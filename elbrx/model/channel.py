@@ -51,6 +51,15 @@ def route_abcd(f, route_length=None):
     return result
 
 
+def route_delay(route_length=None):
+    """Propagation delay in s of breakout, connector and route, each at its stated permittivity."""
+    route_length = route_length or board.route_size()
+    if not route_length > 0:
+        raise ChannelModelError(f"a route of {route_length!r} m has no delay")
+    stripline = (board.BREAKOUT_LENGTH + route_length) * np.sqrt(board.STRIPLINE.dk)
+    return float((stripline + board.CONNECTOR_LENGTH * np.sqrt(board.CONNECTOR.dk)) / board.LIGHT)
+
+
 def source_abcd(f, resistance=2 * transmitter.SOURCE, pad=transmitter.PAD):
     """Far-end source: series resistance of both legs, then the pads (in series, differentially)."""
     f = np.asarray(f, dtype=float)

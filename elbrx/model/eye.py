@@ -15,7 +15,7 @@ TRAIL       = 56
 FIRST_PASS  = 64
 CHECKED     = 127
 STEP        = 0.5e-12
-LONGEST     = 2.6e-9
+SEARCH_SPAN = 8 * UI        # s, how far either side of the pulse's own peak the alignment search runs
 JITTER_TAPS = 9             # points of the sampling-instant distribution
 HISTOGRAM   = 0.05          # mV, bin of the inter-symbol interference distribution
 LN10        = np.log(10.0)
@@ -53,6 +53,18 @@ class Pulse:
         after = int(np.floor((self.stop - instant) / ui))
         return self(instant + ui * np.arange(-before, after + 1)), before
 
+    def peak_time(self):
+        """Time of the largest sample after the launch, which carries the channel's delay."""
+        return self.start + self.step * int(np.argmax(self.samples))
+
+
+def post_cursors(pulse, instant, ui=UI):
+    """First and second post-cursor as shares of the main cursor at instant."""
+    cursors, main = pulse.cursors(instant, ui)
+    if main + 2 >= cursors.size or not cursors[main] > 0:
+        raise EyeError(f"the pulse has no positive main cursor with two after it at {instant * 1e12:.1f} ps")
+    return float(cursors[main + 1] / cursors[main]), float(cursors[main + 2] / cursors[main])
+
 
 def linear_waveform(pulse, emf, launch, ui=UI, fine=FINE, stop=None):
     """Superposed pulse responses of symbols with EMF emf[k] launched at launch[k], on a grid of ui/fine.
@@ -87,18 +99,24 @@ def slicer_volts(linear_v, table_in, table_out, offset_mv=0.0, trim_mv=0.0):
 
 
 def stored_pulse(params, name):
-    """A pulse response of the parameter set: peak0..3, shunt0..3 or gate."""
+    """A pulse response of the parameter set: peak0..15 and shunt0..15 by code pair, or gate."""
     table = params["pulse"]
     return Pulse(table[name], table["step_s"], table["start_s"])
 
 
-def model_waveform(params, emf, launch, peak=None, offset_mv=0.0, trim_mv=0.0, stop=None):
-    """Noise-free differential voltage (V) at the slicer inputs for symbols of EMF emf (V) launched at launch (s)."""
+def model_waveform(params, emf, launch, pair=None, offset_mv=0.0, trim_mv=0.0, stop=None):
+    """Noise-free differential voltage (V) at the slicer inputs for symbols of EMF emf (V) launched at launch (s).
+
+    pair is the code pair, lane_peak unless given. The waveform runs past the
+    pulse's own peak after the last launch by the alignment search's span,
+    so it covers the last symbol on a channel of any delay.
+    """
     table = params["frontend"]
-    peak = table["lane_peak"] if peak is None else peak
+    pair = table["lane_peak"] if pair is None else pair
     launch = np.asarray(launch, dtype=float)
-    time, linear = linear_waveform(stored_pulse(params, f"peak{peak}"), emf, launch,
-                                   stop=stop if stop is not None else launch[-1] + UI)
+    pulse = stored_pulse(params, f"peak{pair}")
+    time, linear = linear_waveform(pulse, emf, launch,
+                                   stop=stop if stop is not None else launch[-1] + pulse.peak_time() + SEARCH_SPAN)
     return time, slicer_volts(linear, table["compression_in_mv"], table["compression_out_mv"], offset_mv, trim_mv)
 
 
@@ -115,15 +133,21 @@ def lane_pattern(lead=LEAD, trail=TRAIL):
 # Eye as the lane measures it
 # ----------------------------------------------------------------------------
 
-def lane_eye(time, volts, symbols, launch, first=LEAD, ui=UI):
+def lane_eye(time, volts, symbols, launch, peak_time, first=LEAD, ui=UI):
     """The lane bench's two eye measurements on a waveform at the slicer inputs.
 
-    The first 64 checked symbols give the levels and the eye centre, the
-    thresholds go to the midpoints of those levels, and all 127 are measured
-    against them.
+    The main cursor is searched within SEARCH_SPAN of peak_time, the time
+    from launch to the peak of the pulse response, which carries the
+    channel's delay. The first 64 checked symbols give the levels and the
+    eye centre, the thresholds go to the midpoints of those levels, and all
+    127 are measured against them.
     """
     window = slice(first, first + FIRST_PASS)
-    cursor = measure.alignment(time, volts, symbols[window], launch[window], ui, longest=LONGEST)
+    # The search starts on the STEP grid from the launch, so its delays and the
+    # eye's are those of a search from the launch itself.
+    earliest = STEP * max(0, int(np.floor((peak_time - SEARCH_SPAN) / STEP)))
+    cursor = earliest + measure.alignment(time, volts, symbols[window], launch[window] + earliest, ui,
+                                          longest=peak_time + SEARCH_SPAN - earliest, step=STEP)
     found = measure.eye(time, volts, symbols[window], launch[window], ui,
                         delays=np.arange(cursor - ui, cursor + ui, STEP))
     levels = found["levels"]

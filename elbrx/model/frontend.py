@@ -1,14 +1,19 @@
 # ============================================================================
-# frontend.py   rx_term, ctle and cml_gain as equations
+# frontend.py   rx_term, ctle, ctle2 and cml_gain as equations
 # ============================================================================
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 from elbrx import transmitter
 
-LANE_PEAK      = 2          # ctle_peak for the project's channel, the logic's reset value (design note 3.8)
-TRIM_MAGNITUDE = 31
-TRIM_SIGN      = 1 << 5
+CODES          = 4          # peaking codes of each stage
+PAIRS          = CODES * CODES
+LANE_PEAK      = 8          # code pair of CONTROL's reset rung: ctle 0, ctle2 2
+TRIM_BITS      = 7
+TRIM_MAGNITUDE = (1 << (TRIM_BITS - 1)) - 1
+TRIM_SIGN      = 1 << (TRIM_BITS - 1)
 OUTPUT_LIMIT   = 0.25       # V, output at which the plan's compression is judged
+BOOST_AT       = 8e9        # Hz
 
 
 class FrontEndError(ValueError):
@@ -27,18 +32,34 @@ def bits(code, width):
 
 
 def trim_bits(value):
-    """Supply nets of a signed front-end trim as its sign-magnitude word, t0 first and the sign in t5."""
-    if not isinstance(value, (int, np.integer)) or not -TRIM_MAGNITUDE <= value <= TRIM_MAGNITUDE:
-        raise FrontEndError(f"trim {value!r} is outside -31..31")
-    return bits(abs(int(value)), 5) + ["vdd" if value < 0 else "0"]
+    """Supply nets of a signed front-end trim as its sign-magnitude word, t0 first and the sign in t6."""
+    if (not isinstance(value, (int, np.integer)) or isinstance(value, bool)
+            or not -TRIM_MAGNITUDE <= value <= TRIM_MAGNITUDE):
+        raise FrontEndError(f"trim {value!r} is outside -{TRIM_MAGNITUDE}..{TRIM_MAGNITUDE}")
+    return bits(abs(int(value)), TRIM_BITS - 1) + ["vdd" if value < 0 else "0"]
 
 
 def trim_value(word):
-    """Signed trim of a raw fe_trim word: bit 5 set is negative, so 32 is a second zero."""
-    if not isinstance(word, (int, np.integer)) or isinstance(word, bool) or not 0 <= word < 64:
-        raise FrontEndError(f"fe_trim word {word!r} is not an integer from 0 to 63")
+    """Signed trim of a raw fe_trim word: the sign bit set is negative, so 64 is a second zero."""
+    if not isinstance(word, (int, np.integer)) or isinstance(word, bool) or not 0 <= word < 2 * TRIM_SIGN:
+        raise FrontEndError(f"fe_trim word {word!r} is not an integer from 0 to {2 * TRIM_SIGN - 1}")
     magnitude = int(word) & TRIM_MAGNITUDE
     return -magnitude if word & TRIM_SIGN else magnitude
+
+
+def pair_index(ctle_peak, ctle2_peak):
+    """The combined code pair of the two stages' peaking codes."""
+    for name, code in (("ctle_peak", ctle_peak), ("ctle2_peak", ctle2_peak)):
+        if not isinstance(code, (int, np.integer)) or isinstance(code, bool) or not 0 <= code < CODES:
+            raise FrontEndError(f"{name} {code!r} is not a code from 0 to {CODES - 1}")
+    return int(ctle_peak) + CODES * int(ctle2_peak)
+
+
+def pair_codes(pair):
+    """ctle_peak and ctle2_peak of a combined code pair."""
+    if not isinstance(pair, (int, np.integer)) or isinstance(pair, bool) or not 0 <= pair < PAIRS:
+        raise FrontEndError(f"a code pair is a whole number from 0 to {PAIRS - 1}, not {pair!r}")
+    return int(pair) % CODES, int(pair) // CODES
 
 
 # ----------------------------------------------------------------------------
@@ -57,15 +78,43 @@ def _checked_curve(frequency, values, label):
     return frequency, values
 
 
-def peaking(frequency, gain):
-    """Low-frequency gain and peak gain in dB, and the peak frequency in GHz, of one magnitude curve."""
+def _gain_db(frequency, gain):
     frequency, gain = _checked_curve(frequency, gain, "gain curve")
     gain = np.asarray(gain, dtype=float)
     if np.any(gain <= 0):
         raise FrontEndError("gain curve holds a value that is not a positive number")
-    db = 20 * np.log10(gain)
+    return frequency, 20 * np.log10(gain)
+
+
+def peaking(frequency, gain):
+    """Low-frequency gain and peak gain in dB, and the peak frequency in GHz, of one magnitude curve."""
+    frequency, db = _gain_db(frequency, gain)
     top = int(np.argmax(db))
     return float(db[0]), float(db[top]), float(frequency[top] / 1e9)
+
+
+def boost_db(frequency, gain, at=BOOST_AT):
+    """Gain at one frequency over the gain at the lowest, in dB, on a cubic spline in log frequency."""
+    frequency, db = _gain_db(frequency, gain)
+    if not frequency[0] < at <= frequency[-1]:
+        raise FrontEndError(f"the curve does not reach {at / 1e9:g} GHz")
+    return float(CubicSpline(np.log(frequency), db)(np.log(at)) - db[0])
+
+
+def peak_ghz(frequency, gain, points=401):
+    """Frequency of the largest gain, in GHz.
+
+    The peak is placed between the sweep's points on a cubic spline in log
+    frequency through the highest point and its neighbours. A curve whose
+    largest gain is at either end of the sweep peaks there.
+    """
+    frequency, db = _gain_db(frequency, gain)
+    top = int(np.argmax(db))
+    if top in (0, frequency.size - 1):
+        return float(frequency[top] / 1e9)
+    x = np.log(frequency)
+    near = np.linspace(x[top - 1], x[top + 1], points)
+    return float(np.exp(near[np.argmax(CubicSpline(x, db)(near))]) / 1e9)
 
 
 def response(frequency, real, imag, f):
@@ -119,6 +168,12 @@ def _transfer_curve(x, y):
     if not np.all(np.diff(y) > 0):
         raise FrontEndError("transfer curve is not monotonic")
     return x, y, slope, zero
+
+
+def reach(x, y):
+    """The smaller of the largest positive and largest negative output of a transfer curve, V."""
+    x, y, _, _ = _transfer_curve(x, y)
+    return float(min(y[-1], -y[0]))
 
 
 def compression(x, y, limit=OUTPUT_LIMIT):
@@ -199,12 +254,13 @@ def trim_mv(word, magnitudes, positive, negative):
     return float(np.interp(abs(value), magnitudes, curve))
 
 
-def input_offset_mv(offsets, ctle_gain, cml_gain):
-    """Linear output offset in mV from the os_in of the ctle and cml_gain pairs (V)."""
+def input_offset_mv(offsets, ctle_gain, ctle2_gain, cml_gain):
+    """Linear output offset in mV from the os_in of the ctle, ctle2 and cml_gain pairs (V)."""
     try:
-        return 1e3 * (ctle_gain * float(offsets["ctle"]) + cml_gain * float(offsets["cml_gain"]))
+        return 1e3 * (ctle_gain * float(offsets["ctle"]) + ctle2_gain * float(offsets["ctle2"])
+                      + cml_gain * float(offsets["cml_gain"]))
     except (KeyError, TypeError, ValueError) as error:
-        raise FrontEndError(f"offsets lack a usable ctle or cml_gain entry: {error}") from None
+        raise FrontEndError(f"offsets lack a usable ctle, ctle2 or cml_gain entry: {error}") from None
 
 
 # ----------------------------------------------------------------------------

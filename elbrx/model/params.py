@@ -9,19 +9,23 @@ from pathlib import Path
 
 import numpy as np
 
+from elbrx.model.frontend import PAIRS
+
 PER_LINE = 8
 DIGITS   = 7                # significant digits of every number written
+PAIR_KEYS = ("pair_noise_mv", "pair_boost_db", "pair_peak_ghz")      # [frontend] lists with one value a code pair
 
 # Every key that the model reads, by section. A set may carry more.
 REQUIRED = {
     "run":      ["corner", "vdd", "temp"],
     "channel":  ["ui_s", "outer_emf_v"],
-    "frontend": ["lane_peak", "compression_in_mv", "compression_out_mv", "ctle_offset_gain", "cml_offset_gain",
-                 "trim_magnitude", "trim_positive_mv", "trim_negative_mv", "noise_mv", "cm_v", "cm_gain",
-                 "cm_offset_mv", "power_up_start_v", "power_up_final_v", "power_up_tau_s", "cal_offset_mv"],
-    "pulse":    ["step_s", "start_s", "sample_s", "peak0", "peak1", "peak2", "peak3", "shunt0", "shunt1", "shunt2",
-                 "shunt3", "gate", "tone_gain", "tone_phase", "gate_tone_gain", "pin_tone_gain", "pin_delay_s",
-                 "leakage"],
+    "frontend": ["lane_peak", "compression_in_mv", "compression_out_mv", "ctle_offset_gain", "ctle2_offset_gain",
+                 "cml_offset_gain", "trim_magnitude", "trim_positive_mv", "trim_negative_mv", "noise_mv", *PAIR_KEYS,
+                 "cm_v", "cm_gain", "cm_offset_mv", "power_up_start_v", "power_up_final_v", "power_up_tau_s",
+                 "cal_offset_mv"],
+    "pulse":    ["step_s", "start_s", "sample_s", *(f"peak{pair}" for pair in range(PAIRS)),
+                 *(f"shunt{pair}" for pair in range(PAIRS)), "gate", "tone_gain", "tone_phase", "gate_tone_gain",
+                 "pin_tone_gain", "pin_delay_s", "leakage"],
     "slicer":   ["codes", "threshold_mv", "offset_gain", "aux_offset_gain", "noise_mv"],
     "squelch":  ["gate_v", "z_ref0", "z_ref1", "z_ref2", "z_ref3", "trim_codes", "trim_z_v", "middle_code",
                  "cal_z_v", "comparator_v", "tau_s", "cm_v", "cm_z_ref0", "cm_z_ref1", "cm_z_ref2", "cm_z_ref3"],
@@ -114,6 +118,12 @@ def check(params):
             if not values or not all(isinstance(item, (int, float)) and not isinstance(item, bool)
                                      and math.isfinite(item) for item in values):
                 raise ParamsError(f"[{section}] {key} is not a finite number or list of numbers")
+    for key in PAIR_KEYS:
+        if not isinstance(params["frontend"][key], list) or len(params["frontend"][key]) != PAIRS:
+            raise ParamsError(f"[frontend] {key} does not hold one value for each of the {PAIRS} code pairs")
+    lane_peak = params["frontend"]["lane_peak"]
+    if not isinstance(lane_peak, int) or not 0 <= lane_peak < PAIRS:
+        raise ParamsError(f"[frontend] lane_peak {lane_peak!r} is not a code pair")
     return params
 
 

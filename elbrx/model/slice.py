@@ -29,27 +29,29 @@ class SliceError(ValueError):
 
 @dataclass
 class Controls:
-    thr_code:  list = field(default_factory=lambda: [0] * 8)
-    fe_trim:   int = 0
-    sq_trim:   int = 32
-    sq_ref:    int = 2
-    cal_slc:   bool = False
-    cal_fe:    bool = False
-    cal_sq:    bool = False
-    ctle_peak: int = frontend.LANE_PEAK
+    thr_code:   list = field(default_factory=lambda: [0] * 8)
+    fe_trim:    int = 0
+    sq_trim:    int = 32
+    sq_ref:     int = 2
+    cal_slc:    bool = False
+    cal_fe:     bool = False
+    cal_sq:     bool = False
+    ctle_peak:  int = frontend.pair_codes(frontend.LANE_PEAK)[0]
+    ctle2_peak: int = frontend.pair_codes(frontend.LANE_PEAK)[1]
 
     def key(self):
         return (tuple(self.thr_code), self.fe_trim, self.sq_trim, self.sq_ref,
-                bool(self.cal_slc), bool(self.cal_fe), bool(self.cal_sq), self.ctle_peak)
+                bool(self.cal_slc), bool(self.cal_fe), bool(self.cal_sq), self.ctle_peak, self.ctle2_peak)
 
 
 def _checked_key(key):
-    codes, fe_trim, sq_trim, sq_ref, _, _, _, peak = key
+    codes, fe_trim, sq_trim, sq_ref, _, _, _, peak, peak2 = key
     if len(codes) != 8 or not all(isinstance(code, (int, np.integer)) and slicer.CODE_MIN <= code <= slicer.CODE_MAX
                                    for code in codes):
         raise SliceError(f"thr_code must be eight integers from -256 to 255, not {codes!r}")
-    for name, value, top in (("fe_trim", fe_trim, 63), ("sq_trim", sq_trim, 63), ("sq_ref", sq_ref, 3),
-                             ("ctle_peak", peak, 3)):
+    for name, value, top in (("fe_trim", fe_trim, 2 * frontend.TRIM_SIGN - 1), ("sq_trim", sq_trim, 63),
+                             ("sq_ref", sq_ref, 3), ("ctle_peak", peak, frontend.CODES - 1),
+                             ("ctle2_peak", peak2, frontend.CODES - 1)):
         if not isinstance(value, (int, np.integer)) or isinstance(value, bool) or not 0 <= value <= top:
             raise SliceError(f"{name} must be an integer from 0 to {top}, not {value!r}")
     return key
@@ -86,10 +88,11 @@ class SliceModel:
         table = params["frontend"]
         self._table_in = np.asarray(table["compression_in_mv"], dtype=float)
         self._table_out = np.asarray(table["compression_out_mv"], dtype=float)
-        self._input_offset = frontend.input_offset_mv(self.offsets, table["ctle_offset_gain"], table["cml_offset_gain"])
+        self._input_offset = frontend.input_offset_mv(self.offsets, table["ctle_offset_gain"],
+                                                      table["ctle2_offset_gain"], table["cml_offset_gain"])
         self._trim = [frontend.trim_mv(word, table["trim_magnitude"], table["trim_positive_mv"],
-                                       table["trim_negative_mv"]) for word in range(64)]
-        self._fe_noise = float(table["noise_mv"])
+                                       table["trim_negative_mv"]) for word in range(2 * frontend.TRIM_SIGN)]
+        self._fe_noise = [float(value) for value in table["pair_noise_mv"]]
         self._cal_offset = float(table["cal_offset_mv"])
         self._cm = (table["power_up_start_v"], table["power_up_final_v"], table["power_up_tau_s"])
         self._cm_table = tuple(np.asarray(table[key], dtype=float) for key in ("cm_v", "cm_gain", "cm_offset_mv"))
@@ -98,8 +101,8 @@ class SliceModel:
         pulses = params["pulse"]
         self.sample = float(pulses["sample_s"])
         self.pin_delay = float(pulses["pin_delay_s"])
-        self._pulses = {(peak, shunted): eye.stored_pulse(params, f"{'shunt' if shunted else 'peak'}{peak}")
-                        for peak in range(4) for shunted in (False, True)}
+        self._pulses = {(pair, shunted): eye.stored_pulse(params, f"{'shunt' if shunted else 'peak'}{pair}")
+                        for pair in range(frontend.PAIRS) for shunted in (False, True)}
         self._tone = (pulses["tone_gain"], pulses["tone_phase"])
         self._emf = np.asarray(self.line.levels) * params["channel"]["outer_emf_v"] * self.line.gain
         self._symbols = transmitter.pattern(self.line.seed)
@@ -159,10 +162,12 @@ class SliceModel:
         if state is None:
             if len(self._states) >= STATES_KEPT:
                 self._states.clear()
-            codes, fe_trim, sq_trim, sq_ref, cal_slc, cal_fe, cal_sq, peak = _checked_key(key)
+            codes, fe_trim, sq_trim, sq_ref, cal_slc, cal_fe, cal_sq, ctle_peak, ctle2_peak = _checked_key(key)
+            peak = frontend.pair_index(ctle_peak, ctle2_peak)
             thresholds = self._code_mv[np.asarray(codes) - slicer.CODE_MIN] + self._slicer_offset
             slots = np.vstack([thresholds[4 * (slot % 2):4 * (slot % 2) + 4] for slot in range(SLOTS)])
-            state = {"key": key, "slots": slots, "trim": self._trim[fe_trim], "peak": peak, "cal_slc": cal_slc,
+            state = {"key": key, "slots": slots, "trim": self._trim[fe_trim], "peak": peak,
+                     "noise": None if cal_slc else peak, "cal_slc": cal_slc,
                      "cal_fe": cal_fe, "cal_sq": cal_sq, "sq_ref": sq_ref, "signal": (peak, cal_fe, fe_trim, cal_slc),
                      "sq_trim": squelch.trim_shift(sq_trim, self._trim_codes, self._trim_z, self._middle)}
             self._states[key] = state
@@ -251,26 +256,33 @@ class SliceModel:
     # Clocks of the logic
     # ------------------------------------------------------------------------
 
-    def _draw(self, calibrating):
+    def _block(self, key):
+        """The drawn block's noise for a state's noise key: the slicers' alone (None) or with a pair's front end."""
+        scaled = self._noise["scaled"]
+        if key not in scaled:
+            scaled[key] = self._noise["own"] + self._fe_noise[key] * self._noise["unit"]
+        return scaled[key]
+
+    def _draw(self, key):
         """Decision noise of the eight slots and four slicers; the front end's is shared by a slot's slicers."""
         if self._drawn >= NOISE_BLOCK:
             self._before_block = self._rng.bit_generator.state
             self._blocks += 1
             drawn = self._rng.standard_normal((NOISE_BLOCK, SLOTS, 5))
             own = self._slicer_noise * drawn[:, :, 1:]
-            self._noise = (own + self._fe_noise * drawn[:, :, :1], own)
+            self._noise = {"own": own, "unit": drawn[:, :, :1], "scaled": {None: own}}
             self._drawn = 0
-        noise = self._noise[1 if calibrating else 0][self._drawn]
+        noise = self._block(key)[self._drawn]
         self._drawn += 1
         return noise
 
-    def _draws(self, flags):
-        """_draw() for each calibrating flag in turn, one row a cycle, in one slice where it can."""
+    def _draws(self, keys):
+        """_draw() for each noise key in turn, one row a cycle, in one slice where it can."""
         first = self._drawn
-        if first + len(flags) <= NOISE_BLOCK and all(flag == flags[0] for flag in flags):
-            self._drawn += len(flags)
-            return self._noise[1 if flags[0] else 0][first:first + len(flags)]
-        return np.stack([self._draw(flag) for flag in flags])
+        if first + len(keys) <= NOISE_BLOCK and all(key == keys[0] for key in keys):
+            self._drawn += len(keys)
+            return self._block(keys[0])[first:first + len(keys)]
+        return np.stack([self._draw(key) for key in keys])
 
     def _steady_cache(self, state):
         """(head, periodic, before, after) of slicer voltages on a line without bursts or power-up.
@@ -326,7 +338,7 @@ class SliceModel:
                 or chunk["first"] + stride * chunk["used"] != firsts[0]
                 or chunk["used"] + len(starts) > len(chunk["words"])):
             if self._drawn >= NOISE_BLOCK:
-                self._draw(state["cal_slc"])
+                self._draw(state["noise"])
                 self._drawn -= 1
             count = min(CHUNK, NOISE_BLOCK - self._drawn)
             if count < len(starts):
@@ -336,7 +348,7 @@ class SliceModel:
             else:
                 index = (firsts[0] + SLOTS * np.arange(count)) % self._symbols.size
                 volts = periodic[index[:, None] + np.arange(SLOTS)]
-            noise = self._noise[1 if state["cal_slc"] else 0][self._drawn:self._drawn + count]
+            noise = self._block(state["noise"])[self._drawn:self._drawn + count]
             above = volts[:, :, None] + noise > state["slots"]
             words = [(mid, low & ~high, error) for low, mid, high, error
                      in np.packbits(above, axis=1, bitorder="little")[:, 0].tolist()]
@@ -365,7 +377,7 @@ class SliceModel:
         """_words() one cycle a row, for any line."""
         count = len(cycles)
         volts = np.empty((count, SLOTS))
-        noise = self._draws([state["cal_slc"] for _, state in cycles])
+        noise = self._draws([state["noise"] for _, state in cycles])
         if self._fast:
             for row, (start, state) in enumerate(cycles):
                 volts[row] = self._steady(start, state)

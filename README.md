@@ -5,7 +5,7 @@ elbrx is a 16 GBd PAM4 receiver slice (32 Gb/s) for a short board link between t
 ## 1 Block diagram
 
 ```
- far-end TX ─ channel (8 dB at 8 GHz, 100 nF AC coupling) ─┬─ PADP/PADN ─ rx_term ─ ctle ─ cml_gain ─┬─ phase 0   : 3 data + 1 error slicer ─ sr_latch ─ gray_dec ─ 3 × retime+deser4 ─┐
+ far-end TX ─ channel (8 dB at 8 GHz, 100 nF AC coupling) ─┬─ PADP/PADN ─ rx_term ─ ctle ─ ctle2 ─ cml_gain ─┬─ phase 0   : 3 data + 1 error slicer ─ sr_latch ─ gray_dec ─ 3 × retime+deser4 ─┐
                                                           │                                       └─ phase 180 : 3 data + 1 error slicer ─ sr_latch ─ gray_dec ─ 3 × retime+deser4 ─┤ 24 outputs
                                                           └─ squelch (rectifier, chopped replica, comparator at CKW) ──────────────────────── sq_active ──────────────────┤ at 2 GHz
  CK0/CK180 (8 GHz, 50 ohm) ─ clk_buf ─ slicers │ div2 ─ div2 ─ deser4 (4 GHz, 2 GHz) │ div2 ─ div2 ─ CKW (500 MHz) │ rst_n ─ rst_sync ─ dividers ──────────────┤
@@ -60,6 +60,23 @@ The eyes at the slicer inputs are drawn in `doc/img/eye_tt.png`, `eye_ss.png` an
 
 The datasheet (`doc/datasheet.rst`) gathers ports, registers, operating conditions and every figure, and the link budget (`doc/link_budget.rst`) follows a level step from the far end to the slicers with noise, jitter, offset and threshold error as lines of their own.
 
+### 2.1 Second CTLE stage
+
+A second source-degenerated stage, `ctle2` (`netlist/ctle2.sp`), sits between the ctle and cml_gain with its own 2-bit peaking code, and the front-end trim `fe_trim` is 7 bits, sign-magnitude, its correction sunk from one cml_gain load and sourced into the other. The logic walks a ladder of seven combined codes, (ctle, ctle2) = (0,0), (1,0), (0,2), (0,3), (3,1), (3,2), (3,3), from CONTROL's first rung 2, by the sum of the magnitudes of its first and second post-cursor counts. The figures below come from `signoff sim signoff/elbrx.toml BENCH --corner C` on the work tree of the commit that added the stage, before its CI run (section 6), schematic block simulations and the model with the logic unless marked.
+
+| figure | tt | ss | ff | source |
+|---|---|---|---|---|
+| 8 GHz boost over DC at the top rung, pins to slicer inputs | 14.75 dB | 12.52 dB | 14.54 dB | model bench, AC of the schematic |
+| lowest and highest peak frequency over the ladder | 9.11, 15.41 GHz | 7.12, 11.66 GHz | 11.49, 18.98 GHz | model bench, AC of the schematic |
+| front-end noise at the slicer inputs, worst of 16 pairs | 1.62 mV | 1.50 mV | 1.71 mV | model bench, `.noise` of the schematic |
+| ctle2 power at rest | 2.35 mW | 1.84 mW | 3.13 mW | `bench/frontend_ac.py`, schematic |
+| front-end compression at 250 mV | 2.68% | 20.40% | 1.65% | `bench/frontend_ac.py`, schematic |
+| trim full scale and largest step | ±204.5, 4.27 mV | ±188.9, 4.39 mV | ±222.1, 4.56 mV | `bench/trim_dc.py`, schematic |
+| estimated error rate at the kept rung, −log10 | 16.8 | 17.0 | | model estimate, `model` |
+| training time, worst of 4 parts | 17.64 µs | 17.01 µs | | model with the logic, `model` |
+
+At ss the transistor lane (mismatch seed 1, the logic's codes, rung (0,2)) carried its 127 symbols with no error and an eye of 94.42 mVppd and 0.496 UI at 6.49 mW, 1.06% from the model (`lane --corner ss`), which meets the design goals of 60 mVppd and 0.35 UI, and the error-rate estimate at ss reaches the stretch row. Three items are missed and stand in `signoff/pending`: the peak at ff reaches 18.98 GHz on the flat rung against the plan's 13 GHz (row `ladder_peak_fast`), the rung kept at tt, ff and the crossing is more than 0.5 decades below the best of the 16 pairs (DR37, design note 12.11), and a part with +170 mV of front-end offset on data from reset does not train (DR35, design note 12.9). The sweep of route loss on the model and the link budget and bathtub at the new rungs are not built yet, and the figures of section 2's table above predate the stage until they are taken again from the CI run.
+
 ## 3 Logic
 
 ### 3.1 Ports
@@ -74,11 +91,12 @@ The logic's ports are listed below. The deserialiser outputs carry symbol k of p
 | `d_msb`, `d_lsb`, `d_err` | in | 8 each | Gray bits and error-slicer bits of both phases on CK2G |
 | `sq_active` | in | 1 | squelch comparator output, one decision per CKW |
 | `thr_code` | out | 72 | eight 9-bit two's-complement slicer codes, slicer k = 4·phase + (0 low, 1 mid, 2 high, 3 error) in bits 9k+8..9k |
-| `fe_trim` | out | 6 | front-end trim, sign-magnitude, bit 5 the sign, bit 5 clear moving the offset positive |
+| `fe_trim` | out | 7 | front-end trim, sign-magnitude, bit 6 the sign, bit 6 clear moving the offset positive |
 | `sq_trim` | out | 6 | squelch trim, offset binary, a higher code lowering the threshold |
 | `sq_ref` | out | 2 | squelch reference, 0 during squelch calibration |
 | `cal_slc`, `cal_fe`, `cal_sq` | out | 1 each | calibration switches of the slicer inputs, the CTLE inputs and the squelch inputs |
-| `ctle_peak` | out | 2 | CTLE peaking code: CONTROL's, the code under trial during the peaking selection, then the code kept |
+| `ctle_peak` | out | 2 | CTLE peaking code of the rung in use: CONTROL's first rung, the rung under trial during the peaking selection, then the rung kept |
+| `ctle2_peak` | out | 2 | second CTLE stage's peaking code of the same rung |
 | `rx_word` | out | 64 | 32 symbols on CKW, symbol k in bits 2k+1..2k as {msb, lsb}, symbol 0 the earliest |
 | `rx_valid`, `trained` | out | 1 each | word valid, and training finished with no fail or time-out bit |
 | `oob_detect`, `oob_class` | out | 1 each | one-CKW pulse per qualified OOB sequence, class 0 the reset class and 1 the longer class |
@@ -90,7 +108,14 @@ After reset the logic calibrates the slicers with `cal_slc` set (low, mid and er
 
 Once `sq_active` has held for 1 µs, the error slicers find the 5/8 and 3/8 points of the signal's distribution, which land on the inner levels, and `fe_trim` is stepped until their centre lies within half a trim step, or until a one-code move would undo the one before, which puts the centre between two codes. The data thresholds are then preset to 0 and ±`thr_default`, and two passes of sign-sign level estimation follow, each level updated at most once every 4 CKW and averaged over its last 64 updates. After each pass the thresholds go to the midpoints of adjacent estimates, formed in voltage through a 33-point curve of threshold against code held in the registers, but only while the estimates are ordered with at least half the nominal spacing and none sits within one code of the error slicer's end codes. A stage that fails or times out sets its status bit, restores the default codes and waits for data again.
 
-Between the two passes the logic chooses the CTLE peaking code on data. From CONTROL's code it tries one code at a time: 64 CKW to settle, the top-level estimates of both phases converged sign-sign (a block of 64 updates with 40% to 60% of them up, at most two blocks), then a count over 1,024 top-level symbols of the error bit against the sign of the symbol before, while the estimates go on stepping (design note 8.20). A positive count is a first post-cursor left over and moves one code up, a negative one moves down, and the walk keeps the side of the first change of sign with the smaller count, or the end of the range. The second pass runs at the code kept. A quiet line, a trial that does not converge, a count with its error bits outside 40% to 60% high or an estimate at a DAC end code ends the selection with `peak_fail` and CONTROL's code, and training waits for data to run the first pass and the selection again. The sampling phase does not move. `peak_fixed` in CONTROL turns the selection off (datasheet section 9.1, design notes 8.17 and 8.18).
+Between the two passes the logic chooses the peaking codes of both CTLE stages on data. It walks a ladder of combined codes (`ctle_peak`, `ctle2_peak`) that the logic holds, one rung a trial: 64 CKW to settle, the top-level estimates of both phases converged sign-sign (a block of 64 updates with 40% to 60% of them up, at most two blocks), then two counts over the same 1,024 top-level symbols while the estimates go on stepping (design note 8.20). The first count is the error bit against the sign of the symbol before (the first post-cursor), the second against the sign of the symbol two before (the second post-cursor). The walk starts at CONTROL's first rung and moves up the ladder when the first count is positive and down when it is negative. It keeps the rung with the smallest sum of the two counts' magnitudes among those tried, and stops at the first trial whose sum is not below the best, except that a first step which raises the sum is followed by one trial of the rung on the other side of the first rung. It also stops at a rung whose first count has turned against the walk, because a rung further on only adds to that post-cursor while its count can read lower, diluted by the decision errors of a closing eye. A walk that reaches an end of the ladder keeps the best rung tried, and no walk takes more than four trials. The second pass runs at the rung kept. A quiet line, a trial that does not converge, a count with its error bits outside 40% to 60% high or an estimate at a DAC end code ends the selection with `peak_fail` and CONTROL's rung, and training waits for data to run the first pass and the selection again. The sampling phase does not move. `peak_fixed` in CONTROL turns the selection off (datasheet section 9.1, design notes 8.17 and 8.18).
+
+The ladder is given below. It was written before the model's table of all 16 code pairs was run, so no run has yet checked it against that table. Rung 7 is never walked to, and a first rung above 6 acts as rung 6.
+
+| rung | 0 | 1 | 2 | 3 | 4 | 5 | 6 |
+|---|---|---|---|---|---|---|---|
+| `ctle_peak` | 0 | 1 | 2 | 2 | 2 | 2 | 3 |
+| `ctle2_peak` | 0 | 0 | 0 | 1 | 2 | 3 | 3 |
 
 ### 3.3 OOB qualifier
 
@@ -102,7 +127,7 @@ The register block is given below. Times are in CKW cycles of 2 ns, and W1C mark
 
 | address | name | bits and meaning | reset |
 |---|---|---|---|
-| 0x00 | CONTROL | [0] restart, write 1 to recalibrate, clears the fail bits; [2:1] ctle_peak, the first code tried; [4:3] sq_ref outside calibration; [5] OOB mode (0 spacing, 1 timing); [9:6] OOB pair count (below 2 acts as 2); [10] peak_fixed, 1 turns the peaking selection off and uses ctle_peak throughout | 0, 2, 2, 0, 4, 0 |
+| 0x00 | CONTROL | [0] restart, write 1 to recalibrate, clears the fail bits; [4:3] sq_ref outside calibration; [5] OOB mode (0 spacing, 1 timing); [9:6] OOB pair count (below 2 acts as 2); [10] peak_fixed, 1 turns the peaking selection off and uses the first rung throughout; [13:11] first rung, the rung of the peaking ladder tried first (above 6 acts as 6) | 0, 2, 0, 4, 0, 2 |
 | 0x04 | STATUS | [0] trained; [1] done; [5:2] stage (0 start, 1 low, mid and error slicers, 2 high slicers, 3 squelch, 4 line check, 5 shunt search, 6 wait for data, 7 front end on data, 8 and 9 adaptation passes, 10 done, 11 peaking selection); [13:6] slicer fail bits, bit 6+k for slicer k; [14] squelch fail; [15] front-end fail; [16] adaptation fail, W1C; [17] line mismatch (squelch quiet while the slicers see signal), W1C; [24:18] time-outs, W1C (slicers, squelch, line check, shunt, front end on data, pass 1, pass 2); [31:25] re-arm count | 0 |
 | 0x08 | THRESHOLD | [8:0] thr_default, codes | 74 |
 | 0x0C | TIMING | [3:0] CKW skipped after a code change; [15:8] squelch settle, CKW; [23:16] front-end trim step, 1/8 mV | 4, 8, 34 |
@@ -118,7 +143,7 @@ The register block is given below. Times are in CKW cycles of 2 ns, and W1C mark
 | 0x34 | TRAIN_TIME | CKW from reset release or restart to done | 0 |
 | 0x38 | OOB_GAP | [2:0] longest run of squelch decisions that the OOB qualifier bridges, CKW; 0 bridges nothing | 2 |
 | 0x40 to 0x5C | SLICER_k | [8:0] present code, [24:16] calibrated zero code | 0 |
-| 0x60 | TRIMS | [5:0] fe_trim, [13:8] sq_trim, [17:16] sq_ref, [20] cal_slc, [21] cal_fe, [22] cal_sq, [25:24] ctle_peak in use; [26] peak_fail, W1C; [27] peak_timeout (4,095 CKW), W1C | |
+| 0x60 | TRIMS | [6:0] fe_trim, [13:8] sq_trim, [17:16] sq_ref, [19:18] ctle2_peak in use, [20] cal_slc, [21] cal_fe, [22] cal_sq, [25:24] ctle_peak in use; [26] peak_fail, W1C; [27] peak_timeout (4,095 CKW), W1C; [30:28] rung in use | |
 | 0x64 to 0x80 | LEVEL_j | j = 4·phase + level, sum of the last 64 estimates in 1/64 codes above the error slicer's zero | 0 |
 | 0x84 to 0xC4 | CURVE_j | two curve points a word in [13:0] and [29:16] (0xC4 holds point 32 only), point i the threshold at code −256 + 16i in 1/8 mV | 1.8 mV a code |
 
