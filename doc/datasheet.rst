@@ -9,7 +9,7 @@ elbrx datasheet
 1 Description
 =============
 
-elbrx is a 16 GBd PAM4 receiver slice (32 Gb/s) for a short board link between two accelerators, on the ASAP7 predictive FinFET kit at 0.7 V ±5% from 0 to 105 °C. The signal at its two pins passes a 50 ohm termination, a CTLE and a gain stage to two half-rate phases of StrongARM slicers, three data slicers and one roaming error slicer a phase, each with a 9-bit threshold DAC. Transistor 1:4 deserialisers deliver the decisions at 2 GHz to the slice's logic, which makes a 64-bit word of 32 Gray-coded symbols at 500 MHz. The logic calibrates every offset, trains the slicer thresholds from the error slicers and checks PRBS7. A squelch detector at the pins tells out-of-band bursts from electrical idle, and the logic qualifies them in the manner of SATA and SAS OOB signalling, with no compliance claimed.
+elbrx is a 16 GBd PAM4 receiver slice (32 Gb/s) for a short board link between two accelerators, on the ASAP7 predictive FinFET kit at 0.7 V ±5% from 0 to 105 °C. The signal at its two pins passes a 50 ohm termination, two CTLE stages and a gain stage to two half-rate phases of StrongARM slicers, three data slicers and one roaming error slicer a phase, each with a 9-bit threshold DAC. Transistor 1:4 deserialisers deliver the decisions at 2 GHz to the slice's logic, which makes a 64-bit word of 32 Gray-coded symbols at 500 MHz. The logic calibrates every offset, chooses the peaking codes of both CTLE stages, trains the slicer thresholds from the error slicers and checks PRBS7. A squelch detector at the pins tells out-of-band bursts from electrical idle, and the logic qualifies them in the manner of SATA and SAS OOB signalling, with no compliance claimed.
 
 The design is pre-layout. Every figure in this datasheet comes from schematic simulation with junction areas and stated wire loads on every device and net, or from the project's symbol-level model, and each says which and names its run.
 
@@ -20,14 +20,14 @@ The slice is shown below. Every block above the logic line is a transistor subci
 
 ::
 
-   PADP/PADN ─┬─ rx_term ─ ctle ─ cml_gain ─┬─ phase 0   : 3 data + 1 error slicer ─ sr_latch ─ gray_dec ─ 3 × retime + deser4 ─┐
-              │                             └─ phase 180 : 3 data + 1 error slicer ─ sr_latch ─ gray_dec ─ 3 × retime + deser4 ─┤ d_msb, d_lsb, d_err
-              └─ squelch (rectifier, chopped replica, comparator on CKW) ─────────────────────────────────── sq_active ─────────┤ at 2 GHz
-   CK0/CK180 (8 GHz, 50 ohm) ─ clk_buf ─ slicers │ div2 ─ div2 ─ deser4 (4 GHz, 2 GHz) │ div2 ─ div2 ─ CKW (500 MHz) ───────────┤ CK2G, CKW
-   rst_n ─ rst_sync on CK0 ─ dividers │ iref (20 µA) ─ bias ─ ctle, cml_gain, squelch                                           │
-   ──────────────────────────────────────────────────── logic line ─────────────────────────────────────────────────────────────┤
-   elbrx_logic (CK2G, CKW): 1:4 to a 64-bit word, PRBS7 checker, calibration, threshold adaptation, OOB qualifier, registers ───┘
-        └─ thr_code to the slicers, fe_trim and cal_slc to cml_gain, ctle_peak and cal_fe to ctle, sq_trim, sq_ref and cal_sq to squelch
+   PADP/PADN ─┬─ rx_term ─ ctle ─ ctle2 ─ cml_gain ─┬─ phase 0   : 3 data + 1 error slicer ─ sr_latch ─ gray_dec ─ 3 × retime + deser4 ─┐
+              │                                     └─ phase 180 : 3 data + 1 error slicer ─ sr_latch ─ gray_dec ─ 3 × retime + deser4 ─┤ d_msb, d_lsb, d_err
+              └─ squelch (rectifier, chopped replica, comparator on CKW) ─────────────────────────────────── sq_active ─────────────────┤ at 2 GHz
+   CK0/CK180 (8 GHz, 50 ohm) ─ clk_buf ─ slicers │ div2 ─ div2 ─ deser4 (4 GHz, 2 GHz) │ div2 ─ div2 ─ CKW (500 MHz) ───────────────────┤ CK2G, CKW
+   rst_n ─ rst_sync on CK0 ─ dividers │ iref (20 µA) ─ bias ─ ctle, ctle2, cml_gain, squelch                                            │
+   ──────────────────────────────────────────────────── logic line ─────────────────────────────────────────────────────────────────────┤
+   elbrx_logic (CK2G, CKW): 1:4 to a 64-bit word, PRBS7 checker, calibration, threshold adaptation, OOB qualifier, registers ───────────┘
+        └─ thr_code to the slicers, fe_trim and cal_slc to cml_gain, ctle_peak and cal_fe to ctle, ctle2_peak to ctle2, sq_trim, sq_ref and cal_sq to squelch
 
 3 Ports
 =======
@@ -106,9 +106,9 @@ The logic's ports are given below. The ports marked internal connect the logic t
      - eight 9-bit two's-complement slicer codes, slicer k = 4·phase + (0 low, 1 mid, 2 high, 3 error) in bits 9k+8..9k
    * - ``fe_trim``
      - out
-     - 6
+     - 7
      - internal
-     - front-end trim, sign-magnitude, bit 5 the sign, bit 5 clear moving the offset positive
+     - front-end trim into the cml_gain loads, sign-magnitude, bit 6 the sign, bit 6 clear moving the offset positive
    * - ``sq_trim``
      - out
      - 6
@@ -128,7 +128,12 @@ The logic's ports are given below. The ports marked internal connect the logic t
      - out
      - 2
      - internal
-     - CTLE peaking code
+     - peaking code of the ctle on the rung in use: CONTROL's first rung, the rung under trial during the peaking selection, then the rung kept
+   * - ``ctle2_peak``
+     - out
+     - 2
+     - internal
+     - peaking code of the second CTLE stage, ctle2, on the same rung
    * - ``rx_word``
      - out
      - 64
@@ -206,10 +211,10 @@ The registers are listed below with the register block's own field names. Times 
    * -
      -
      - [2:1]
-     - ctle_peak
-     - RW
-     - 2
-     - CTLE peaking code tried first by the peaking selection, and the code used throughout with peak_fixed set; the code in use reads from TRIMS
+     - unused
+     - R
+     - 0
+     - reads 0. Before the second stage these bits held the first peaking code tried, which the first rung in [13:11] replaces.
    * -
      -
      - [4:3]
@@ -237,7 +242,14 @@ The registers are listed below with the register block's own field names. Times 
      - peak_fixed
      - RW
      - 0
-     - 1 turns the peaking selection off, so that training uses ctle_peak throughout
+     - 1 turns the peaking selection off, so that training uses the first rung throughout
+   * -
+     -
+     - [13:11]
+     - first_rung
+     - RW
+     - 2
+     - rung of the peaking ladder tried first by the peaking selection, and the rung used throughout with peak_fixed set, a value above 6 acting as 6 (section 9.1). The rung in use reads from TRIMS.
    * - 0x04
      - STATUS
      - [0]
@@ -443,11 +455,11 @@ The registers are listed below with the register block's own field names. Times 
      - calibrated zero code of slicer k
    * - 0x60
      - TRIMS
-     - [5:0]
+     - [6:0]
      - fe_trim
      - R
      - 0
-     - front-end trim
+     - front-end trim, bit 6 the sign
    * -
      -
      - [13:8]
@@ -464,6 +476,13 @@ The registers are listed below with the register block's own field names. Times 
      - squelch reference level in use
    * -
      -
+     - [19:18]
+     - ctle2_peak
+     - R
+     - 2
+     - ctle2 peaking code of the rung in use
+   * -
+     -
      - [20], [21], [22]
      - cal_slc, cal_fe, cal_sq
      - R
@@ -474,15 +493,15 @@ The registers are listed below with the register block's own field names. Times 
      - [25:24]
      - ctle_peak
      - R
-     - 2
-     - peaking code in use: CONTROL's until a peaking selection keeps a code, the code under trial during the selection, and the code kept once it ends
+     - 0
+     - ctle peaking code of the rung in use
    * -
      -
      - [26]
      - peak_fail
      - W1C
      - 0
-     - a peaking selection ended on a quiet line or on a trial whose estimates did not converge or whose count carried no information; CONTROL's code was restored and training waits for data again
+     - a peaking selection ended on a quiet line or on a trial whose estimates did not converge or whose counts carried no information. CONTROL's first rung was restored, and training waits for data again.
    * -
      -
      - [27]
@@ -490,6 +509,13 @@ The registers are listed below with the register block's own field names. Times 
      - W1C
      - 0
      - a peaking selection ran past its time-out of 4,095 CKW, with the same recovery
+   * -
+     -
+     - [30:28]
+     - rung
+     - R
+     - 2
+     - rung in use: CONTROL's first rung until a peaking selection keeps a rung, the rung under trial during the selection, and the rung kept once it ends
    * - 0x64 to 0x80
      - LEVEL
      - [31:0]
@@ -604,12 +630,12 @@ The link must be AC coupled with 100 nF in each leg. The slice sets its own inpu
 
 The chip reset must be held for at least 1 ms after the supplies of both ends and the common mode at the pins are stable. The coupling capacitors charge through the centre tap with a time constant of 123 µs at tt, 140 µs at ss and 105 µs at ff (model bench, design note 7.8), and 1 ms is more than seven time constants at ss. A calibration taken earlier would trim a front end whose inputs have not reached their common mode, and whose gain and offset are then not those of operation (design note 7.6). A release before then is flagged by the logic (line mismatch or a failed stage), not trained silently.
 
-The logic chooses the CTLE peaking code during training, on data, after the first level pass (section 9.1). CONTROL's ``ctle_peak`` (reset 2, the widest eye on the model at tt, ss and ff for the project's channel) is the first code tried; with ``peak_fixed`` set the selection does not run and that code is used throughout. The sampling phase is not moved by the selection, so the chip places CK0 at the eye centre for the code kept, which TRIMS reads; the lane bench places it from the model's eye centre at that code.
+The logic chooses the peaking codes of the ctle and ctle2 together during training, on data, after the first level pass. It walks a ladder of seven combined codes (section 9.1), and CONTROL's ``first_rung`` (reset 2, ctle code 0 with ctle2 code 2) is the first rung tried. With ``peak_fixed`` set the selection does not run and that rung is used throughout. The selection does not move the sampling phase, so the chip places CK0 at the eye centre for the rung kept, which TRIMS reads. The lane bench places it from the model's eye centre at that rung's pair of codes.
 
 6 Performance
 =============
 
-The table below gives every row of the specification with its limit, at tt, ss and ff with the wire loads as stated (1x) and with every wire load doubled (2x). The 1x figures come from the CI run of ``signoff run signoff/elbrx.toml`` on a fresh clone of commit 7cfa2d2 (README section 2), with the peaking selection, which kept code 3 at ss and code 2 at tt and ff for every part, and the 2x figures from ``make margins`` on commit dbc5c2d (margins section 3), before the peaking selection and at code 2 at every corner, unless a cell names another run. The 2x training times and thresholds are therefore those of a logic without the selection. The source column says whether the schematic or the model made the figure, and which bench. The lane runs mismatch seed 1 (20 mV sigma on every input pair) on the codes that the logic found on the model for that part. "not given" marks a figure that the margins report does not give.
+The table below gives every row of the specification with its limit, at tt, ss and ff with the wire loads as stated (1x) and with every wire load doubled (2x). Every figure in it was measured before the second CTLE stage, with the ctle alone and its four peaking codes, and the figures measured with the second stage are given in section 9.3. The 1x figures come from the CI run of ``signoff run signoff/elbrx.toml`` on a fresh clone of commit 7cfa2d2 (README section 2), with the peaking selection, which kept code 3 at ss and code 2 at tt and ff for every part, and the 2x figures from ``make margins`` on commit dbc5c2d (margins section 3), before the peaking selection and at code 2 at every corner, unless a cell names another run. The 2x training times and thresholds are therefore those of a logic without the selection. The source column says whether the schematic or the model made the figure, and which bench. The lane runs mismatch seed 1 (20 mV sigma on every input pair) on the codes that the logic found on the model for that part. "not given" marks a figure that the margins report does not give.
 
 .. list-table::
    :header-rows: 1
@@ -807,14 +833,14 @@ The table below gives every row of the specification with its limit, at tt, ss a
 
 The lane checks 127 PAM4 symbols (254 bits) of PRBS7 in one transistor run at each corner. That shows that the lane carries data, not an error rate, because ngspice's devices are silent in transient and 254 bits bound nothing near 1e-12. The error-rate row is the model's estimate with Gaussian noise of 4.8, 5.3 and 4.8 mV rms at the slicer inputs at tt, ss and ff and 0.30 ps rms of sampling jitter (README section 4, the same CI run), and it misses its stretch limit at ss, where the model's eye at the code kept (3) is 59.2 mVppd; at code 2 it was 59.8 mVppd and the estimate 1e-6.4 (CI run on commit d86bb71).
 
-Against the slice's design goals, which are not rows of the specification, the smallest eye at ss is 57.3 mVppd and 0.392 UI at the code kept against 60 mVppd and 0.35 UI, and energy at tt is 0.184 pJ/bit against 0.2 pJ/bit. The height goal is missed by 2.7 mV (by 2.0 mV at code 2, 58.0 mVppd and 0.400 UI, before the selection). At ss the selection keeps code 3, whose eye on the model is 99% of code 2's (design note 8.18).
+Against the slice's design goals, which are not rows of the specification, the smallest eye at ss is 57.3 mVppd and 0.392 UI at the code kept against 60 mVppd and 0.35 UI, and energy at tt is 0.184 pJ/bit against 0.2 pJ/bit. The height goal is missed by 2.7 mV (by 2.0 mV at code 2, 58.0 mVppd and 0.400 UI, before the selection). At ss the selection keeps code 3, whose eye on the model is 99% of code 2's (design note 8.18). With the second stage the transistor lane at ss meets both goals (section 9.3).
 
 At ss with resistors 15% low and capacitors 10% low, a crossing of the specification's ranges that no locked corner holds, two rows of the project's configuration hold the model's eye at the code kept to the specification's 40 mVppd and 0.25 UI: every part kept code 3, and the eye is 49.11 mVppd and 0.408 UI (model, same CI run). The transistor lane there carried its 127 symbols without error with an eye of 47.64 mVppd and 0.44 UI at code 3 (``make crossed-ss-passives`` on commit 63bc677, schematic), against 28.0 mVppd and 0.328 UI at code 2 before the selection (design note 10.4).
 
 7 Power
 =======
 
-The receiver power of section 6 is the mean power drawn from ``vdd`` by the whole transistor lane, which includes the 20 µA reference and a stand-in input stage of the logic on each of the 24 deserialiser outputs. It is repeated below.
+The receiver power of section 6 is the mean power drawn from ``vdd`` by the whole transistor lane, which includes the 20 µA reference and a stand-in input stage of the logic on each of the 24 deserialiser outputs. It is repeated below. The first two rows were measured before the second CTLE stage. The lane with the second stage has been run at ss alone, and the last row gives the second stage's own power at rest from its block simulation.
 
 .. list-table::
    :header-rows: 1
@@ -835,8 +861,18 @@ The receiver power of section 6 is the mean power drawn from ``vdd`` by the whol
      - 5.028
      - 7.876
      - schematic, ``lane``, ``make margins`` on commit dbc5c2d
+   * - every transistor block of the slice together, with ctle2
+     - not run
+     - 6.49
+     - not run
+     - schematic, ``lane`` at ss through ``signoff sim`` on the work tree of the commit that added the stage, before its CI run (README section 2.1)
+   * - ctle2 alone, at rest
+     - 2.35
+     - 1.84
+     - 3.13
+     - schematic, ``bench/frontend_ac.py`` on the netlists of design note 12 (README section 2.1)
 
-Each block group draws ``vdd`` through a 0 V source of its own in ``rx_lane``, ``rx_clocks`` and ``rx_phase``, and the ``lane`` bench gives each group's mean power over the same 127 symbols as the receiver power. The table below sets each group's power at tt beside its budget in the architecture plan. The figures are schematic and come from the lane bench at tt of the CI run on commit 7a0b0af (README section 6). The bench prints the same groups at ss and ff, where they sum to 4.707 and 7.553 mW of 4.724 and 7.572 mW.
+Each block group draws ``vdd`` through a 0 V source of its own in ``rx_lane``, ``rx_clocks`` and ``rx_phase``, and the ``lane`` bench gives each group's mean power over the same 127 symbols as the receiver power. The table below sets each group's power at tt beside its budget in the architecture plan. The figures are schematic and come from the lane bench at tt of the CI run on commit 7a0b0af (README section 6), before the second CTLE stage. The bench prints the same groups at ss and ff, where they sum to 4.707 and 7.553 mW of 4.724 and 7.572 mW.
 
 .. list-table::
    :header-rows: 1
@@ -879,14 +915,14 @@ Each block group draws ``vdd`` through a 0 V source of its own in ``rx_lane``, `
      -
      - 5.884
 
-The plan's budget of 1.4 mW covers the six deser4 alone, and the six retimers are measured with them. Every group is within its budget, and the front end draws four fifths of the lane's power.
+The plan's budget of 1.4 mW covers the six deser4 alone, and the six retimers are measured with them. Before the second stage every group was within its budget, and the front end drew four fifths of the lane's power. In the lane ctle2 draws from the front end's supply branch, and no lane run at tt has measured that group with it yet. At rest ctle2 alone draws 2.35 mW at tt (schematic, ``bench/frontend_ac.py``), within the 2.5 mW that design note 12.2 holds it to.
 
 The routed logic's vectorless power is given in section 8.
 
 8 Routed logic
 ==============
 
-The logic is placed and routed by the kit's stock OpenROAD flow (ORFS, platform asap7) through one short script, ``flow/run.sh``, and each of the slow and fast corners is then timed alone on the extracted parasitics with a 5% derate on every cell and net delay. CKW is a clock generated from CK2G whose source latency is the divider's delay at the logic's pins, and the deserialiser outputs carry input delays from CK2G, both from the transistor clock deck ``bench/logic_clocks.sp`` at ss and ff (design review R4, README section 3.5). The slow corner is the platform's SS library at 0.63 V and 100 °C and the fast corner its FF library at 0.77 V and 25 °C, the only points at which the kit's libraries exist. Their supplies lie beyond the slice's 0.665 and 0.735 V, and their temperatures inside its 0 to 105 °C. The flow runs in CI as the ``flow`` bench of ``signoff run``, on two threads, with one site of padding around every cell and M2 and M3 held back in global routing (design note 11.4). Before placing anything it checks the constraints that the flow holds after the floorplan, and it places nothing when a register is unclocked, an endpoint unconstrained or an input other than ``rst_n`` without its delay. The figures of the run named below are given. Power is the vectorless estimate of the timing session, with the default switching activity, so it is an estimate. Synthesis to generic cells gives 20,083 cells with no latch and no unknown module (``make synth``, README section 3.4; 25,020 before the smaller logic of design note 11.6), which is not a routed figure.
+The logic is placed and routed by the kit's stock OpenROAD flow (ORFS, platform asap7) through one short script, ``flow/run.sh``, and each of the slow and fast corners is then timed alone on the extracted parasitics with a 5% derate on every cell and net delay. CKW is a clock generated from CK2G whose source latency is the divider's delay at the logic's pins, and the deserialiser outputs carry input delays from CK2G, both from the transistor clock deck ``bench/logic_clocks.sp`` at ss and ff (design review R4, README section 3.5). The slow corner is the platform's SS library at 0.63 V and 100 °C and the fast corner its FF library at 0.77 V and 25 °C, the only points at which the kit's libraries exist. Their supplies lie beyond the slice's 0.665 and 0.735 V, and their temperatures inside its 0 to 105 °C. The flow runs in CI as the ``flow`` bench of ``signoff run``, on two threads, with one site of padding around every cell and M2 and M3 held back in global routing (design note 11.4). Before placing anything it checks the constraints that the flow holds after the floorplan, and it places nothing when a register is unclocked, an endpoint unconstrained or an input other than ``rst_n`` without its delay. The figures of the run named below are given. Power is the vectorless estimate of the timing session, with the default switching activity, so it is an estimate. Synthesis to generic cells gives 20,083 cells with no latch and no unknown module (``make synth``, README section 3.4; 25,020 before the smaller logic of design note 11.6), which is not a routed figure. Every figure of this section was measured on the logic before the second CTLE stage, whose walk over the ladder has not yet been through the flow. A floorplan timing run of the new logic (slow libraries, no wires) left +46.6 ps once the walk's decision was moved one CKW after its counts (design note 12.15).
 
 .. list-table::
    :header-rows: 1
@@ -1064,17 +1100,123 @@ The figures below are judged by no row of the specification. The deserialiser's 
      - 0.795
      - schematic, ``clock_startup``, ``make margins`` on dbc5c2d
 
-The DAC figures come from a curve of 19 codes at 0.1 mV resolution on the slicer before the resizing of design note 10.6, and no later figure is recorded. The DAC sets the threshold at the ladders' differential voltage, 0.6·vdd·(2·code+1)/512. The squelch is judged only by the rows of section 6, which show it asserting at 200 mVppd and quiet at 50 mVppd. The retimer's hold at ff is the smallest deserialiser margin. On transistors the lane's thresholds lie within 6.5 mV of the midpoints of the transistor levels beside them at tt (schematic, ``lane``, CI run on commit d86bb71, README section 2).
+Every figure of the table was measured before the second CTLE stage. The DAC figures come from a curve of 19 codes at 0.1 mV resolution on the slicer before the resizing of design note 10.6, and no later figure is recorded. The DAC sets the threshold at the ladders' differential voltage, 0.6·vdd·(2·code+1)/512. The squelch is judged only by the rows of section 6, which show it asserting at 200 mVppd and quiet at 50 mVppd. The retimer's hold at ff is the smallest deserialiser margin. On transistors the lane's thresholds lie within 6.5 mV of the midpoints of the transistor levels beside them at tt (schematic, ``lane``, CI run on commit d86bb71, README section 2).
 
 9.1 Peaking selection
 ---------------------
 
-After the first level pass has set the data thresholds to trained midpoints, the logic tries CTLE peaking codes on data, starting from CONTROL's ``ctle_peak``. For each code it waits 64 CKW, lets each phase's error slicer follow the top level sign-sign, one update each ``settle`` CKW, in blocks of 64 update slots until both phases' moves in a block are between 40% and 60% up (at most two blocks), and then counts, over 1,024 symbols decided at the top level in both phases, the error bit against the sign of the symbol before it, while the estimates go on stepping so that the count's error bits stay near half high (design note 8.20). A positive count is a first post-cursor left over, too little peaking, and the walk goes one code up; a negative count goes one code down. The walk stops at the first change of sign, keeping the side with the smaller count, or at the end of the range, so it tries two or three codes. The second level pass then runs at the code kept, with the 32 updates of convergence of the first pass where a second code was tried. A trial whose estimate does not converge, whose count has its error bits outside 40% to 60% high, whose estimate sits at a DAC end code, or a line that goes quiet during the selection, ends it with ``peak_fail`` and CONTROL's code restored, and training waits for data to run the first pass and the selection again; a time-out of 4,095 CKW sets ``peak_timeout`` and does the same. The sampling phase is not moved. Design note 8.18 gives the count and the model's eye at each code at tt, ss, ff and at ss with resistors 15% low and capacitors 10% low.
+After the first level pass has set the data thresholds to trained midpoints, the logic chooses the peaking codes of the ctle and ctle2 together on data. It walks a ladder of seven combined codes, one rung a trial, starting from CONTROL's ``first_rung``. The ladder is given below with each rung's pair on the model, numbered ctle code + 4 × ctle2 code as in design note 12.11. A first rung written above 6 acts as rung 6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - rung
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+   * - ``ctle_peak``
+     - 0
+     - 1
+     - 0
+     - 0
+     - 3
+     - 3
+     - 3
+   * - ``ctle2_peak``
+     - 0
+     - 0
+     - 2
+     - 3
+     - 1
+     - 2
+     - 3
+   * - pair on the model
+     - 0
+     - 1
+     - 8
+     - 12
+     - 7
+     - 11
+     - 15
+
+For each rung the logic first waits 13 update slots (65 CKW at the reset ``settle`` of 4) for the front end to settle, while the error slicers go on stepping sign-sign (design note 12.14). Each phase's error slicer then follows the top level sign-sign, one update each ``settle`` CKW, in blocks of 64 update slots until both phases' moves in a block are between 40% and 60% up, at most two blocks. Over the next 1,024 symbols decided at the top level in both phases the logic makes two counts, while the estimates go on stepping so that the error bits stay near half high (design note 8.20). The first count takes the error bit against the sign of the symbol before, which measures the first post-cursor. The second takes it against the sign of the symbol two before, which measures the second post-cursor.
+
+A positive first count at the first rung is a first post-cursor left over, too little peaking, and the walk goes one rung up. A negative one sends it one rung down, and a count of zero keeps the first rung. The walk keeps the rung with the smallest sum of the two counts' magnitudes among those tried, and it stops at the first trial whose sum is not below the best. When the first step raises the sum, the rung on the other side of the first rung is tried once, and the rung with the lower sum is kept. The walk also stops at a rung whose first count has turned against its direction, because a rung further on only adds to that post-cursor while its count can read lower, diluted by the decision errors of a closing eye (design note 12.12). A walk that reaches an end of the ladder keeps the best rung tried, and no walk takes more than four trials. The second level pass then runs at the rung kept, with the 32 updates of convergence of the first pass where the rung moved.
+
+A trial whose estimate does not converge, whose counts have their error bits outside 40% to 60% high or whose estimate sits at a DAC end code ends the selection with ``peak_fail``, as does a line that goes quiet during the selection. CONTROL's first rung is then restored, and training waits for data to run the first pass and the selection again. A time-out of 4,095 CKW sets ``peak_timeout`` and does the same. The sampling phase is not moved.
+
+The ladder was chosen from the model bench's table of all 16 pairs at tt, ss, ff and at ss with resistors 15% low and capacitors 10% low (schematic block simulations and the model, design note 12.11). Rows of the project's configuration hold the front end's 8 GHz boost to rise from rung to rung, its peak to 7 GHz or above at ss and 13 GHz or below at ff, and the summed post-cursors to one minimum along the ladder. Of these rows only the peak at ff is missed in the runs of README section 2.1, at 18.98 GHz on rung 0 (design review DR39). No ladder with a rising boost holds the best pair of every corner, because ctle2's code 1 gives more boost at 8 GHz than the ctle's code 2 at ss and less at tt and ff. At ss the walk keeps pair 8, the best pair there by the model's estimated error rate. On the logic bench it kept pair 8 at tt (1e-16.8 against 1e-19.9 at pair 12), pair 8 at ff (1e-12.7 against 1e-22.6 at pair 2) and pair 12 at the crossing (1e-9.4 against 1e-15.5 at pair 11), which misses the plan's rule of 0.5 decades from the best pair (model estimate, design note 12.11, design review DR37). Design note 8.18 gives the count and the model's eye at each code of the ctle alone, before the second stage.
 
 9.2 OOB bridging
 ----------------
 
 The OOB qualifier measures its bursts, idles and spacings on the squelch decision with short runs bridged: a run of at most ``oob_gap`` CKW (reset 2) that differs from the level before it is ignored, so one or two missed decisions inside a burst neither split it nor end the sequence, and one or two false decisions inside an idle start no burst. The bridged level changes at the ``oob_gap`` + 1-th decision of a longer run, so every edge moves by ``oob_gap`` CKW alike and no window moves. With ``oob_gap`` at 0 the qualifier takes every decision as it comes.
+
+9.3 Front end with the second CTLE stage
+----------------------------------------
+
+A second source-degenerated stage, ctle2, sits between the ctle and cml_gain with its own 2-bit peaking code, ``ctle2_peak``. It has a 1,100-fin rvt input pair on 1,400-fin tails at about 1.6 mA a side into 140 ohm loads, 360 ohm of degeneration and peaking slices of 84 and 92 fF differential, each switched to ground by ``ctle2_peak`` (design notes 12.1 and 12.2). A replica servo holds its output common mode at 0.68 vdd, the input common mode that cml_gain had behind the ctle alone, and the stage takes its bias from the ctle's bias line (design note 12.5). The front-end trim ``fe_trim`` is 7 bits, sign-magnitude with bit 6 the sign. Each unit of its magnitude sinks about 10 µA from one cml_gain load and sources about as much into the other through a pmos mirror, so that the common mode holds at the full code (design notes 12.7 and 12.8).
+
+The front end's figures with the second stage are given below. They come from ``signoff sim signoff/elbrx.toml BENCH --corner C`` on the work tree of the commit that added the stage, before its CI run, unless the source names another run (README section 2.1). A blank cell marks a figure that README section 2.1 does not give.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 13 13 13 29
+
+   * - figure
+     - tt
+     - ss
+     - ff
+     - source
+   * - 8 GHz boost over DC at the top rung, pins to slicer inputs, dB
+     - 14.75
+     - 12.52
+     - 14.54
+     - model bench, AC of the schematic
+   * - lowest and highest peak frequency over the ladder, GHz
+     - 9.11, 15.41
+     - 7.12, 11.66
+     - 11.49, 18.98
+     - model bench, AC of the schematic
+   * - front-end noise at the slicer inputs, worst of 16 pairs, mV rms
+     - 1.62
+     - 1.50
+     - 1.71
+     - model bench, ``.noise`` of the schematic
+   * - ctle2 power at rest, mW
+     - 2.35
+     - 1.84
+     - 3.13
+     - schematic, ``bench/frontend_ac.py`` on the netlists of design note 12
+   * - front-end compression at 250 mV of output, %
+     - 2.68
+     - 20.40
+     - 1.65
+     - schematic, ``bench/frontend_ac.py`` on the netlists of design note 12
+   * - trim full scale and largest step, mV
+     - ±204.5, 4.27
+     - ±188.9, 4.39
+     - ±222.1, 4.56
+     - schematic, ``bench/trim_dc.py`` on the netlists of design note 12
+   * - estimated error rate at the rung kept, −log10
+     - 16.8
+     - 17.0
+     -
+     - model estimate, ``model``
+   * - training time, worst of 4 parts, µs
+     - 17.64
+     - 17.01
+     -
+     - model with the logic, ``model``
+
+At ss the transistor lane, with mismatch seed 1 on the logic's codes and rung 2 (ctle code 0, ctle2 code 2), carried its 127 symbols without error with an eye of 94.42 mVppd and 0.496 UI at 6.49 mW, 1.06% from the model (schematic, ``lane`` at ss in the same runs). That meets the design goals of 60 mVppd and 0.35 UI, and the estimated error rate at ss reaches the stretch row's 1e-12.
+
+The front end compresses by 20.40% at ss against 10.83% with the ctle alone, and four attempts at a ctle2 with the same 12 dB target are recorded in design note 12.4. The trim's step at tt falls from about 4.1 mV near code 0 to about 2.7 mV near code 63, so the logic bench's case with ``fe_step`` set to 80% of the part's step ends one step from the code that it expects (design note 12.10). With the full code nulling an offset spread over the three front-end pairs, the output opposite the correction reaches only −150 mV at ss, so the outer levels of a part near 4 sigma of front-end offset are clipped (design note 12.9). On the logic bench a part with +170 mV of front-end offset on data from reset therefore does not train, while the shunted search at ±170 mV trims to within 0.5 mV and the part at −170 mV on data trains (design review DR35).
 
 10 Known limits and open items
 ==============================
@@ -1090,11 +1232,21 @@ The items below are not met or not built, as ``signoff/pending`` lists them.
    * - size of the logic
      - The smaller logic (20,083 generic cells against 25,020, training within 16.61 µs at every corner) takes the flow 63 CPU minutes on two threads in CI (3,786 CPU s, commit 7cfa2d2), 55 alone on the machine (3,316 CPU s), against the 45 that the plan holds it to; run side by side, it took 9% less than the logic before it. Five attempts are recorded in design note 11.6. Its vectorless power is above the analog receiver's (design review DR31).
    * - front-end compression
-     - The front end, pins to slicer inputs, compresses by 2.71% at tt, 10.83% at ss and 2.95% at ff at 250 mV of output (``bench/frontend_ac.py``, schematic), against the 5% of the level budget. Three designs were tried, and the 5% at ss is out of reach at 0.665 V by the analysis of design note 3.2.
+     - With ctle2 in the chain the front end, pins to slicer inputs, compresses by 2.68% at tt, 20.40% at ss and 1.65% at ff at 250 mV of output (``bench/frontend_ac.py``, schematic), against the 5% of the level budget and the 2.71%, 10.83% and 2.95% before the second stage. Three designs of the single-stage front end and four of ctle2 were tried (design notes 3.2 and 12.4).
+   * - peak frequency at ff
+     - The front end peaks at 18.98 GHz at ff on rung 0 and at 14.6 to 16.0 GHz on rungs 1 to 3, which the slow corner needs, against the 13 GHz of the project's configuration (model bench, AC of the schematic, design notes 12.6 and 12.11).
+   * - rung kept against the best pair
+     - On the logic bench the rung kept is 3.1 decades of estimated error rate below the best of the 16 pairs at tt, 9.9 at ff and 6.1 at the crossing, against the plan's 0.5 (design note 12.11, design review DR37). At ss it keeps the best pair.
+   * - front-end offset of +170 mV
+     - A part with +170 mV of front-end offset on data from reset does not train on the model, because the cml_gain pair is fully steered and the top level falls below its preset (design note 12.9, design review DR35).
+   * - second stage, not built
+     - The sweep of route loss from 8 to 14 dB on the model at the rung kept, and the link budget and bathtub at the rungs kept, are not built yet (design review DR33).
+   * - longer cable, not built
+     - The longer cable of 14 dB at 8 GHz has no channel model and no bench runs it, so its rows of the specification are not built, with the cable lane and the cable's fit (design review DR36 and DR38).
    * - decks at the passive crossings
      - ``signoff sim`` refuses a resistor scale for the return-loss, deserialiser, slicer-timing and clock start-up decks, so at the two passive crossings those decks run through the project's own runner, outside CI (design note 10.3).
 
-Two figures outside ``signoff/pending`` fall short of their targets. The estimated error rate misses the stretch limit of 1e-12 at ss with 1e-6.4, mostly from the slicer's decision noise of 5.22 mV rms there (model estimate, CI run on commit d86bb71, design note 2.16). The model puts the outer levels a few millivolts off the transistors', so the trained thresholds lie up to 6.5 mV from the midpoints of the transistor levels at tt although they lie within 1.62 mV of the model's own there (design note 6.7, section 9).
+Two figures outside ``signoff/pending`` fell short of their targets before the second CTLE stage. The estimated error rate missed the stretch limit of 1e-12 at ss with 1e-6.4, mostly from the slicer's decision noise of 5.22 mV rms there (model estimate, CI run on commit d86bb71, design note 2.16). With the second stage the estimate at ss is 1e-17.0 at the rung kept (section 9.3). The model puts the outer levels a few millivolts off the transistors', so the trained thresholds lie up to 6.5 mV from the midpoints of the transistor levels at tt although they lie within 1.62 mV of the model's own there (design note 6.7, section 9), a figure measured before the second stage.
 
 11 References
 =============
@@ -1112,10 +1264,10 @@ The documents below are cited in this datasheet.
    * - elbrx architecture
      - 3 Blocks and ports, 4 Logic, 6 Budgets
    * - elbrx (project README)
-     - 2 Results, 3 Logic, 4 Model, 6 Sign-off, 9 Operating requirements
+     - 2 Results, 2.1 Second CTLE stage, 3 Logic, 4 Model, 6 Sign-off, 9 Operating requirements
    * - elbrx margins
      - 1 Margins at the locked corners, 2 Crossed corners, 3 Runs
    * - elbrx design notes
-     - 2.12, 2.16, 3.2, 3.8, 6.3, 6.7, 7.6, 7.8, 8.12 to 8.16, 10.3, 10.4, 10.6, 11.1
+     - 2.12, 2.16, 3.2, 3.8, 6.3, 6.7, 7.6, 7.8, 8.12 to 8.20, 10.3, 10.4, 10.6, 11.1, 11.4, 11.6, 12.1 to 12.15
    * - elbrx design review
-     - 1 Findings, R2, R4, DR19 to DR21, DR24, DR25
+     - 1 Findings, R2, R4, DR19 to DR21, DR24, DR25, DR31, DR33 to DR39

@@ -636,7 +636,7 @@ Figures of this section come from ``bench/frontend_ac.py --corner C`` (schematic
    A 1:6 mirror with a 192-fin output lowered the front end's gain at 8 GHz at ss at code 0 from 3.68 to 3.56 dB, by the drain and gate-drain capacitance of the output pmos on each cml_gain output. A 128-fin output on a 20-fin diode (1:6.4) keeps the full scale at 188.9 mV at ss and costs 0.09 dB at 8 GHz.
 
 12.9 The output opposite the trim clips for a part near 4 sigma (open)
-   With the full code nulling an offset placed equally on the ctle, ctle2 and cml_gain pairs, the output on the side opposite the correction reaches only −150 mV at ss (−177 mV at tt, −189 mV at ff), and −178 mV at ss for a part of 175 mV. The cml_gain pair is fully steered there, because its range already carries the offset of the pairs ahead of it and its own, and a trim in its loads cannot give that range back. The outer level of about ±200 mV is therefore clipped for parts near 4 sigma, and the logic's cases with ±170 mV of front-end offset on data from reset time out in their first level pass on the model, whose compression follows the transistors (the top level falls below the 153 mV preset). The shunted search at ±170 mV trims to within 0.5 mV. The cases stay in the logic bench as listed misses.
+   With the full code nulling an offset placed equally on the ctle, ctle2 and cml_gain pairs, the output on the side opposite the correction reaches only −150 mV at ss (−177 mV at tt, −189 mV at ff), and −178 mV at ss for a part of 175 mV. The cml_gain pair is fully steered there, because its range already carries the offset of the pairs ahead of it and its own, and a trim in its loads cannot give that range back. The outer level of about ±200 mV is therefore clipped for parts near 4 sigma, and the logic's case with +170 mV of front-end offset on data from reset times out in its first level pass on the model, whose compression follows the transistors (the top level falls below the 153 mV preset). The case at −170 mV trains, and the shunted search at ±170 mV trims to within 0.5 mV. The case at +170 mV stays in the logic bench as a listed miss.
 
 12.10 The front-end trim step falls over its range
    The 7-bit trim's step at tt falls from about 4.1 mV near code 0 to about 2.7 mV near code 63 (the pmos half loses current as its Vsd falls, note 12.7). With ``FE_STEP`` at 80% of the part's trim step, the logic's data passes take the quantile centre from one step size, so the search ends one step from the code that the case expects (−8 against −6 or −7). The case ``front_end_trim_step_set_low`` stays in the logic bench as a listed miss.

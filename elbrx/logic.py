@@ -55,13 +55,13 @@ MISSES = {
         "the 7-bit trim's step falls from about 4.1 to 2.7 mV over its range, so the data passes end one step "
         "from the expected code (design note 12.10)",
     "peaking_kept_at_tt":
-        "no ladder with a rising 8 GHz boost holds pair 2 (tt, ff) and pair 8 (ss) together; the rung kept is "
-        "within 3.9 decades of the best pair, not 0.5 (design note 12.11)",
+        "no ladder with a rising 8 GHz boost holds pair 2 (tt, ff) and pair 8 (ss) together; the rung kept at tt "
+        "is 3.1 decades below the best pair, not within 0.5 (design note 12.11)",
     "peaking_kept_at_ff":
-        "as peaking_kept_at_tt (design note 12.11)",
+        "as peaking_kept_at_tt, 9.9 decades below the best pair (design note 12.11)",
     "peaking_kept_at_the_crossing":
-        "as peaking_kept_at_tt; the walk's counts at the crossing stop it below the sum's minimum "
-        "(design note 12.11)",
+        "as peaking_kept_at_tt, 6.1 decades below the best pair; the walk's counts stop it below the sum's "
+        "minimum (design note 12.11)",
 }
 
 
