@@ -40,9 +40,7 @@ def main():
         sys.exit(2)
 
     table = logic.cases()
-    failed = [name for name in names if not results[name]["passed"] and name not in logic.MISSES]
-    missed = [name for name in names if not results[name]["passed"] and name in logic.MISSES]
-    failed += [name for name in names if results[name]["passed"] and name in logic.MISSES]
+    failed, missed, stale = logic.tally(results, names)
     broken = [name for name in names if not results[name]["ran"]]
     unknown = 0
     for name in names:
@@ -56,16 +54,15 @@ def main():
 
     for name in missed:
         print(f"# listed miss {name}: {logic.MISSES[name]}")
+    for name in stale:
+        print(f"# failed {name}: a listed miss that now passes, to be taken off the list")
     for name in failed:
-        if results[name]["passed"]:
-            print(f"# failed {name}: a listed miss that now passes, to be taken off the list")
-            continue
         print(f"# failed {name}: {results[name]['message'].splitlines()[0] if results[name]['message'] else ''}")
     for name in sorted(set(broken)):
         print(f"# could not run {name}")
     print(f"# run folder {folder}, {time.monotonic() - started:.0f} s with {arguments.jobs} jobs")
     print(f"# cpu {spice.cpu_seconds():.0f} s (user and system, every process it started)")
-    print(f"failures = {len(failed)}")
+    print(f"failures = {len(failed) + len(stale)}")
     print(f"cases = {len(names)}")
     print(f"unknown_outputs = {unknown}")
     if broken:

@@ -65,6 +65,15 @@ MISSES = {
 }
 
 
+def tally(results, names, misses=None):
+    """Failed cases, listed misses that failed, and listed misses that now pass, in that order."""
+    misses = MISSES if misses is None else misses
+    failed = [name for name in names if not results[name]["passed"] and name not in misses]
+    missed = [name for name in names if not results[name]["passed"] and name in misses]
+    stale = [name for name in names if results[name]["passed"] and name in misses]
+    return failed, missed, stale
+
+
 class LogicError(RuntimeError):
     pass
 

@@ -421,3 +421,12 @@ def test_walk_on_a_rung_without_counts_raises():
 def test_every_listed_miss_is_a_case_with_a_reason():
     table = logic.cases()
     assert logic.MISSES and all(name in table and reason.strip() for name, reason in logic.MISSES.items())
+
+
+def test_tally_keeps_listed_misses_out_of_failures_and_fails_a_stale_one():
+    results = {"a": {"passed": False}, "b": {"passed": False}, "c": {"passed": True}, "d": {"passed": True}}
+    misses = {"b": "reason", "d": "reason"}
+    assert logic.tally(results, ["a", "b", "c", "d"], misses) == (["a"], ["b"], ["d"])
+    assert logic.tally(results, ["d", "c", "b", "a"], misses) == (["a"], ["b"], ["d"])
+    with pytest.raises(KeyError):
+        logic.tally(results, ["e"], misses)
