@@ -1,6 +1,7 @@
 # ============================================================================
-# channel.py   coupled stripline board channel and its vector fit
+# channel.py   board route and cable models and their vector fits
 # ============================================================================
+import functools
 import re
 import warnings
 from dataclasses import dataclass
@@ -60,6 +61,12 @@ FIT_TOP         = 60e9
 FIT_STEP        = 40e6
 FIT_POLES_REAL  = 4
 FIT_POLES_PAIRS = 18
+
+# Real poles and complex pairs of the cable's parts, in cascade order.  The
+# twinax's fit did not converge with 18 pairs.
+CABLE_POLES = {"cable_transmit_fit": (4, 18),
+               "twinax_fit":         (4, 10),
+               "cable_receive_fit":  (4, 18)}
 
 
 # ----------------------------------------------------------------------------
@@ -192,6 +199,14 @@ def mixed_mode(s):
     return sdd11, sdd21
 
 
+def receive_reflection(s):
+    """SDD22 of a 4-port S array ordered (tp, tn, rp, rn), looking into the receive pins."""
+    s = np.asarray(s)
+    if s.ndim != 3 or s.shape[1:] != (4, 4):
+        raise ChannelError(f"expected S of shape (n, 4, 4), got {s.shape}")
+    return 0.5 * (s[:, 2, 2] - s[:, 2, 3] - s[:, 3, 2] + s[:, 3, 3])
+
+
 def insertion_loss(f, route_length=None):
     """SDD21 loss in dB, positive."""
     _, sdd21 = mixed_mode(channel_network(np.atleast_1d(f), route_length).s)
@@ -205,19 +220,27 @@ def route_size(target=TARGET_LOSS, frequency=TARGET_FREQUENCY):
     return round(brentq(error, 0.01, 2.0, xtol=1e-7), 4)
 
 
-def transfer(f, route_length=None, pad=0.0):
+def transfer(f, route_length=None, pad=0.0, cable=False, delay=True):
     """Differential gain from source EMF to receive pins, 50 ohm at both ends and pad capacitance on every pin.
 
     With no pad this is SDD21/2.  The DC bin is taken with the coupling caps
     shorted, because their 10 us time constant lies far outside any window
-    that this is used on."""
+    that this is used on.  With cable set, the length is the twinax's and the
+    whole cable is taken, with the twinax's delay unless delay is cleared."""
     f = np.asarray(f, dtype=float)
+    if cable:
+        def network(f, length, coupling=True):
+            return cable_network(f, length, coupling, delay)
+    elif not delay:
+        raise ChannelError("only the cable's delay can be left out")
+    else:
+        network = channel_network
     s = np.zeros((len(f), 4, 4), dtype=complex)
     positive = f > 0
     if np.any(positive):
-        s[positive] = channel_network(f[positive], route_length).s
+        s[positive] = network(f[positive], route_length).s
     if np.any(~positive):
-        s[~positive] = channel_network(f[~positive], route_length, coupling=False).s
+        s[~positive] = network(f[~positive], route_length, coupling=False).s
 
     # Each pin sees 50 ohm in parallel with the pad, and the sources sit behind it
     pad_impedance = 1 / (2j * np.pi * np.where(positive, f, 1.0) * pad) if pad > 0 else np.full(f.shape, np.inf)
@@ -240,21 +263,130 @@ def transfer(f, route_length=None, pad=0.0):
 # Delay line
 # ----------------------------------------------------------------------------
 
-def delay_line():
-    """Lossless coupled line that carries the route's delay in the subcircuit.
+def delay_line(line=STRIPLINE):
+    """Lossless coupled line that carries a line's delay in the subcircuit.
 
-    It takes the route's permittivity at the top of the fitted band, its fastest,
+    It takes the line's permittivity at the top of the fitted band, its fastest,
     so that no fitted response is left ahead of time zero.  Its impedances follow
-    the route's even and odd modes, because a 50 ohm line in the even mode would
+    the line's even and odd modes, because a 50 ohm line in the even mode would
     move the receive-pin reflection ahead of time zero and spoil the fit."""
-    epsilon = permittivity([FIT_TOP], STRIPLINE)[0].real
-    scale = np.sqrt(STRIPLINE.dk / epsilon)
-    return CoupledLine(z_odd=STRIPLINE.z_odd * scale, z_even=STRIPLINE.z_even * scale, dk=epsilon)
+    epsilon = permittivity([FIT_TOP], line)[0].real
+    scale = np.sqrt(line.dk / epsilon)
+    return CoupledLine(z_odd=line.z_odd * scale, z_even=line.z_even * scale, dk=epsilon)
 
 
 def route_delay(route_length):
     """Delay taken out of the fit, in s."""
     return route_length * np.sqrt(delay_line().dk) / LIGHT
+
+
+# ----------------------------------------------------------------------------
+# Cable
+# ----------------------------------------------------------------------------
+
+# Shielded twinax of 28 AWG silver-plated copper (0.321 mm) in foamed
+# polyethylene.  A lone wire's skin resistance at 1 GHz is 7.9 ohm/m; r_skin
+# raises it 25% for proximity to its partner and 10% for the foil shield's
+# share.  The pair sits close to its shield, so the common mode sees 32 ohm.
+TWINAX = CoupledLine(z_odd=50.0, z_even=64.0, dk=1.50, df=2.0e-4, r_dc=0.213, r_skin=10.9)
+
+CABLE_LOSS       = 14.0       # dB of SDD21 at TARGET_FREQUENCY
+CABLE_END_LENGTH = 0.010      # m of stripline at each end
+
+# The twinax's own impedance rises without bound toward DC.  The junction
+# takes it with the line capacitance leaking at this corner, so that the
+# junction stays finite at DC and exact above a few hundred kHz.
+JUNCTION_CORNER  = 100e3      # Hz
+
+
+def checked_twinax(twinax_length):
+    if twinax_length is None:
+        return cable_size()
+    length = float(twinax_length)
+    if not np.isfinite(length) or length <= 0:
+        raise ChannelError(f"a twinax of {twinax_length!r} m is not a cable")
+    return length
+
+
+def cable_end_abcd(f, receive=False):
+    """Stripline and connector between a pin pair and the twinax; receive turns the section round."""
+    stripline = line_abcd(f, STRIPLINE, CABLE_END_LENGTH)
+    connector = line_abcd(f, CONNECTOR, CONNECTOR_LENGTH)
+    return connector @ stripline if receive else stripline @ connector
+
+
+def junction_abcd(f, inverse=False):
+    """Modal transformer from the twinax's delay line to the twinax's own impedance; inverse turns it round."""
+    f = np.asarray(f, dtype=float)
+    series, shunt = modal_rlgc(f, TWINAX)
+    capacitance = TWINAX.dk / (LIGHT ** 2 * modal_inductance(TWINAX))
+    own = np.sqrt(series / (shunt + 2 * np.pi * JUNCTION_CORNER * capacitance[None, :]))
+    line = delay_line(TWINAX)
+    ratio = np.sqrt(np.array([line.z_even, line.z_odd])[None, :] / own)
+    if inverse:
+        ratio = 1 / ratio
+    zero = np.zeros((len(f), 2, 2))
+    return np.block([[_from_modes(ratio), zero], [zero, _from_modes(1 / ratio)]])
+
+
+def twinax_abcd(f, twinax_length, delay=True):
+    """The twinax alone; without delay its lossless line is taken out of its propagation.
+
+    The line is taken off between the junctions to the twinax's own impedance,
+    so what is left keeps the twinax's impedance and loss with no delay."""
+    chain = line_abcd(f, TWINAX, twinax_length)
+    if not delay:
+        chain = (chain @ junction_abcd(f, inverse=True) @ line_abcd(f, delay_line(TWINAX), -twinax_length)
+                 @ junction_abcd(f))
+    return chain
+
+
+def cable_abcd(f, twinax_length=None, coupling=True, delay=True):
+    """Stripline, connector, twinax, connector, stripline and coupling caps in cascade."""
+    f = np.asarray(f, dtype=float)
+    twinax_length = checked_twinax(twinax_length)
+    chain = cable_end_abcd(f) @ twinax_abcd(f, twinax_length, delay) @ cable_end_abcd(f, receive=True)
+    if coupling:
+        if np.any(f <= 0):
+            raise ChannelError("the coupling capacitors block DC: leave f = 0 out or set coupling=False")
+        chain = chain @ series_abcd(1 / (2j * np.pi * f * COUPLING_CAP))
+    return chain
+
+
+def cable_network(f, twinax_length=None, coupling=True, delay=True):
+    """4-port S-parameters of the cable, ports (tp, tn, rp, rn), 50 ohm each."""
+    return abcd_to_network(f, cable_abcd(f, twinax_length, coupling, delay))
+
+
+def cable_insertion_loss(f, twinax_length=None):
+    """SDD21 loss of the whole cable in dB, positive."""
+    _, sdd21 = mixed_mode(cable_network(np.atleast_1d(f), twinax_length).s)
+    return -20 * np.log10(np.abs(sdd21))
+
+
+@functools.lru_cache(maxsize=8)
+def cable_size(target=CABLE_LOSS, frequency=TARGET_FREQUENCY):
+    """Twinax length in m, rounded to 0.1 mm, that makes the whole cable lose the target at the frequency."""
+    def error(length):
+        return cable_insertion_loss([frequency], length)[0] - target
+    return round(brentq(error, 0.1, 50.0, xtol=1e-7), 4)
+
+
+def twinax_delay(twinax_length=None):
+    """Delay of the twinax's lossless line in s, the part that cable_no_delay leaves out."""
+    return checked_twinax(twinax_length) * np.sqrt(delay_line(TWINAX).dk) / LIGHT
+
+
+def cable_delay(twinax_length=None):
+    """Propagation delay in s from pin to pin, each section at its stated permittivity."""
+    twinax = checked_twinax(twinax_length) * np.sqrt(TWINAX.dk)
+    ends = 2 * (CABLE_END_LENGTH * np.sqrt(STRIPLINE.dk) + CONNECTOR_LENGTH * np.sqrt(CONNECTOR.dk))
+    return float((twinax + ends) / LIGHT)
+
+
+def cable_resistance(twinax_length=None):
+    """DC resistance of one leg from pin to pin in ohm."""
+    return float(checked_twinax(twinax_length) * TWINAX.r_dc + 2 * CABLE_END_LENGTH * STRIPLINE.r_dc)
 
 
 # ----------------------------------------------------------------------------
@@ -272,6 +404,65 @@ def fit_network(route_length=None):
     f = fit_frequencies()
     chain = channel_abcd(f, route_length, coupling=False) @ line_abcd(f, delay_line(), -route_length)
     return abcd_to_network(f, chain), route_delay(route_length)
+
+
+def cable_fit_frequencies():
+    """As fit_frequencies, with the log part from 1 kHz for the junction's corner."""
+    return np.concatenate([[0.0], np.geomspace(1e3, 100e6, 41)[:-1], np.arange(100e6, FIT_TOP + 1, FIT_STEP)])
+
+
+def cable_fit_networks(twinax_length=None):
+    """The cable's fitted parts in cascade order, and the delay of the line between the twinax and the receive end.
+
+    The lossy twinax departs from its delay line's impedance below about
+    30 MHz.  Left in the twinax's part, that step would reflect twice the
+    line's delay ahead of time zero, so the junction goes to the receive end's
+    part.  Neither part is passive alone, only the two together."""
+    twinax_length = checked_twinax(twinax_length)
+    f = cable_fit_frequencies()
+    twinax = (line_abcd(f, TWINAX, twinax_length) @ junction_abcd(f, inverse=True)
+              @ line_abcd(f, delay_line(TWINAX), -twinax_length))
+    parts = {"cable_transmit_fit": abcd_to_network(f, cable_end_abcd(f)),
+             "twinax_fit":         abcd_to_network(f, twinax),
+             "cable_receive_fit":  abcd_to_network(f, junction_abcd(f) @ cable_end_abcd(f, receive=True))}
+    return parts, twinax_delay(twinax_length)
+
+
+def fit_cable(twinax_length=None):
+    """Vector fits of the cable's parts by name, each with its network, and the twinax line's delay."""
+    networks, delay = cable_fit_networks(twinax_length)
+    parts = {}
+    for name, network in networks.items():
+        poles_real, poles_pairs = CABLE_POLES[name]
+        vf, _ = fit(network, poles_real, poles_pairs, passive=False)
+        parts[name] = (vf, network)
+    return parts, delay
+
+
+def fitted_s(vf, f):
+    """S array (n, 4, 4) of a fit at the given frequencies."""
+    return np.array([[vf.get_model_response(i, j, f) for j in range(4)] for i in range(4)]).transpose(2, 0, 1)
+
+
+def cable_passivity_frequencies():
+    """Where the joined cable is checked for gain: 10 Hz to twice the fitted band."""
+    return np.concatenate([np.geomspace(10.0, 100e6, 71)[:-1], np.linspace(100e6, 2 * FIT_TOP, 3001)])
+
+
+def cable_cascade(parts, f, twinax_length=None, delay=True):
+    """The fitted parts joined as the cable subcircuits join them, with the delay line or without."""
+    twinax_length = checked_twinax(twinax_length)
+    missing = [name for name in CABLE_POLES if name not in parts]
+    if missing:
+        raise ChannelError(f"the cable's fit has no {', '.join(missing)}")
+    frequency = skrf.Frequency.from_f(f, unit="hz")
+    networks = [skrf.Network(frequency=frequency, s=fitted_s(parts[name][0], f), z0=Z0) for name in CABLE_POLES]
+    if delay:
+        networks.insert(2, abcd_to_network(f, line_abcd(f, delay_line(TWINAX), twinax_length)))
+    whole = networks[0]
+    for network in networks[1:]:
+        whole = whole ** network
+    return whole
 
 
 def check_network(network):
@@ -298,11 +489,12 @@ def read_network(path):
     return network
 
 
-def fit(network, poles_real=FIT_POLES_REAL, poles_pairs=FIT_POLES_PAIRS):
+def fit(network, poles_real=FIT_POLES_REAL, poles_pairs=FIT_POLES_PAIRS, passive=True):
     """Vector fit of the 4-port, made passive where it is not; returns it and whether enforcement ran.
 
     The DC point is fitted, not enforced, because enforcing it on the constant
-    term left a flat 0.05 error on S33."""
+    term left a flat 0.05 error on S33.  A part that is passive only in
+    cascade is fitted with passive cleared and checked in its cascade."""
     check_network(network)
     vf = VectorFitting(network)
     with warnings.catch_warnings(record=True) as caught:
@@ -312,7 +504,7 @@ def fit(network, poles_real=FIT_POLES_REAL, poles_pairs=FIT_POLES_PAIRS):
     if unsettled:
         raise ChannelError(f"the vector fit did not settle: {unsettled[0]}")
     enforced = False
-    if not vf.is_passive():
+    if passive and not vf.is_passive():
         vf.passivity_enforce(n_samples=400, f_max=2 * network.f[-1])
         enforced = True
         if not vf.is_passive():
@@ -335,9 +527,6 @@ def fit_errors(vf, network):
 # ----------------------------------------------------------------------------
 # Subcircuit
 # ----------------------------------------------------------------------------
-
-SUBCIRCUIT = re.compile(r"(?im)^\.subckt\s+channel\s+tp\s+tn\s+rp\s+rn(\s+line_cm=\S+)?\s*$")
-
 
 def subcircuit_text(vf, delay, folder, generator):
     """The whole channel file: coupling caps, the fitted 4-port and the delay line."""
@@ -392,16 +581,99 @@ def subcircuit_text(vf, delay, folder, generator):
     return "\n".join(lines)
 
 
-def read_subcircuit(path):
-    """Text of a channel subcircuit file, checked for its ports and its fitted part."""
+def fitted_text(vf, name, folder):
+    """The fitted subcircuit as scikit-rf writes it, without its comment lines."""
+    raw = Path(folder) / f"{name}.sp"
+    vf.write_spice_subcircuit_s(str(raw), fitted_model_name=name)
+    return [line for line in raw.read_text().splitlines() if not line.startswith("* ")]
+
+
+def cable_subcircuit_text(parts, delay, folder, generator):
+    """The whole cable file: both cascades and the three fitted parts."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    line = delay_line(TWINAX)
+    common = 0.5 * (line.z_even - line.z_odd)
+    td = f"td={delay * 1e12:.4f}p"
+    rule = "* " + "=" * 76
+    caps = [f"Ccp    pp   rp   {COUPLING_CAP:g}",
+            f"Ccn    pn   rn   {COUPLING_CAP:g}"]
+    titles = {"cable_transmit_fit": "transmit end, stripline and connector",
+              "twinax_fit":         "twinax, its delay removed",
+              "cable_receive_fit":  "junction, connector and stripline"}
+    lines = [
+        f"* generated by {generator} from the elbrx channel model, do not edit",
+        rule,
+        "* cable.sp   vector-fitted twinax cable with AC coupling",
+        rule,
+        "",
+        ".subckt cable tp tn rp rn line_cm=0",
+        "",
+        "* transmit end and twinax loss",
+        "Xtx    tp   tn   np   nn   cable_transmit_fit",
+        "Xtwin  np   nn   bp   bn   twinax_fit",
+        "",
+        "* twinax delay",
+        "* Odd-mode lines return through a shared line of (Zeven - Zodd)/2, as in",
+        "* the board channel, and a uic start takes their stored level from line_cm.",
+        f"Tdp    bp   rtx  ap   rrx  z0={line.z_odd:.4f}  {td}  rel=10  ic={{line_cm}}, 0, {{line_cm}}, 0",
+        f"Tdn    bn   rtx  an   rrx  z0={line.z_odd:.4f}  {td}  rel=10  ic={{line_cm}}, 0, {{line_cm}}, 0",
+        f"Tdc    rtx  0    rrx  0    z0={common:.4f}   {td}  rel=10",
+        "* The shared return floats at DC without these leaks.",
+        "Rrtx   rtx  0    1meg",
+        "Rrrx   rrx  0    1meg",
+        "",
+        "* receive end",
+        "* It holds the step from the delay line to the twinax's own impedance,",
+        "* so the twinax's part and this one are passive only when joined.",
+        "Xrx    ap   an   pp   pn   cable_receive_fit",
+        "",
+        "* coupling caps",
+        *caps,
+        "",
+        ".ends cable",
+        "",
+        "",
+        ".subckt cable_no_delay tp tn rp rn line_cm=0",
+        "",
+        "* The twinax's delay line is left out, so a deck that places this",
+        f"* subcircuit must shift its window by {delay * 1e9:.4f} ns.  Only the echo between",
+        "* the two ends is lost.  No line stores a level here, so line_cm is unused",
+        "* and kept for the ports of channel.",
+        "Xtx    tp   tn   np   nn   cable_transmit_fit",
+        "Xtwin  np   nn   bp   bn   twinax_fit",
+        "Xrx    bp   bn   pp   pn   cable_receive_fit",
+        "",
+        "* coupling caps",
+        *caps,
+        "",
+        ".ends cable_no_delay",
+    ]
+    for name, title in titles.items():
+        lines += ["", "* " + "-" * 4 + f" fitted {title} " + "-" * (64 - len(title)),
+                  *fitted_text(parts[name][0], name, folder)]
+    return "\n".join(lines + [""])
+
+
+FITTED_PARTS = {"channel":        ("channel_fit",),
+                "cable":          tuple(CABLE_POLES),
+                "cable_no_delay": tuple(CABLE_POLES)}
+
+
+def read_subcircuit(path, name="channel"):
+    """Text of a channel subcircuit file, checked for the named subcircuit's ports and its fitted parts."""
     path = Path(path)
+    if name not in FITTED_PARTS:
+        raise ChannelError(f"no channel subcircuit is named {name!r}; the names are {', '.join(FITTED_PARTS)}")
     if not path.is_file():
         raise ChannelError(f"no channel subcircuit at {path}; run bench/make_channel.py")
     text = path.read_text()
-    if not SUBCIRCUIT.search(text):
-        raise ChannelError(f"{path} holds no '.subckt channel tp tn rp rn'")
-    if not re.search(r"(?im)^\.subckt\s+channel_fit\s", text) or not re.search(r"(?im)^\.ends\s+channel_fit", text):
-        raise ChannelError(f"{path} holds no complete fitted part (channel_fit)")
+    ports = re.compile(rf"(?im)^\.subckt\s+{name}\s+tp\s+tn\s+rp\s+rn(\s+line_cm=\S+)?\s*$")
+    if not ports.search(text):
+        raise ChannelError(f"{path} holds no '.subckt {name} tp tn rp rn'")
+    for part in FITTED_PARTS[name]:
+        if not re.search(rf"(?im)^\.subckt\s+{part}\s", text) or not re.search(rf"(?im)^\.ends\s+{part}\b", text):
+            raise ChannelError(f"{path} holds no complete fitted part ({part})")
     if len(re.findall(r"(?im)^\.subckt", text)) != len(re.findall(r"(?im)^\.ends", text)):
         raise ChannelError(f"{path} is truncated: its .subckt and .ends lines do not pair")
     return text
@@ -420,8 +692,10 @@ def pulse_points(amplitude, width, edge, start):
             (start + width - ramp / 2, amplitude), (start + width + ramp / 2, 0.0)]
 
 
-def model_response(points, step, stop, route_length=None, pad=0.0):
-    """Receive differential voltage for a differential source EMF, by inverse FFT of the model."""
+def model_response(points, step, stop, route_length=None, pad=0.0, cable=False, delay=True):
+    """Receive differential voltage for a differential source EMF, by inverse FFT of the model.
+
+    With cable set, the length is the twinax's, and the twinax's delay is included unless delay is cleared."""
     window = 4 * stop
     n = int(round(window / step))
     t = np.arange(n) * step
@@ -432,16 +706,16 @@ def model_response(points, step, stop, route_length=None, pad=0.0):
 
     # Leave out what lies above 100 GHz, where the loss is past 70 dB and the chain matrix loses precision
     inside = f <= 100e9
-    gain[inside] = transfer(f[inside], route_length, pad)
+    gain[inside] = transfer(f[inside], route_length, pad, cable, delay)
 
     received = np.fft.irfft(np.fft.rfft(source) * gain, n)
     keep = t <= stop + step / 2
     return t[keep], received[keep]
 
 
-def spice_response(points, step, stop, folder, channel_file, pad=0.0):
-    """Same measurement in ngspice on the channel subcircuit."""
-    read_subcircuit(channel_file)
+def spice_response(points, step, stop, folder, channel_file, pad=0.0, subcircuit="channel"):
+    """Same measurement in ngspice on the named channel subcircuit."""
+    read_subcircuit(channel_file, subcircuit)
 
     def pwl(sign):
         return " ".join(f"{time:.6e} {sign * value / 2:.6e}" for time, value in points)
@@ -454,7 +728,7 @@ def spice_response(points, step, stop, folder, channel_file, pad=0.0):
         f"Vsn   sn  0   pwl({pwl(-1)})",
         "Rsp   sp  tp  50",
         "Rsn   sn  tn  50",
-        "Xch   tp  tn  rp  rn  channel",
+        f"Xch   tp  tn  rp  rn  {subcircuit}",
         "Rlp   rp  0   50",
         "Rln   rn  0   50",
         *pads,
@@ -508,3 +782,37 @@ def spice_loss(folder, channel_file, points=8, top=8e9):
     if "loss" not in table:
         raise ChannelError("the loss run wrote no loss column")
     return table["frequency"], table["loss"]
+
+
+def spice_reflection(folder, channel_file, subcircuit="channel", points=20, low=10e6, high=20e9):
+    """SDD22 of the named subcircuit from an ngspice AC run, looking into the receive pins with 50 ohm at tp and tn."""
+    read_subcircuit(channel_file, subcircuit)
+    deck = "\n".join([
+        "* channel receive reflection",
+        f'.include "{Path(channel_file).resolve()}"',
+        "Vsp   sp  0   dc 0 ac 0.5",
+        "Vsn   sn  0   dc 0 ac 0.5 180",
+        "Rsp   sp  rp  50",
+        "Rsn   sn  rn  50",
+        f"Xch   tp  tn  rp  rn  {subcircuit}",
+        "Rtp   tp  0   50",
+        "Rtn   tn  0   50",
+        f".ac dec {points} {low:.6e} {high:.6e}",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        "let reflection = 2 * (v(rp) - v(rn)) - 1",
+        "let reflection_re = real(reflection)",
+        "let reflection_im = imag(reflection)",
+        "wrdata reflection.txt reflection_re reflection_im",
+        ".endc",
+        ".end",
+        "",
+    ])
+    spice.run(deck, folder, name="reflection")
+    table = spice.read_table(Path(folder) / "reflection.txt")
+    if "reflection_re" not in table or "reflection_im" not in table:
+        raise ChannelError("the reflection run wrote no reflection columns")
+    return table["frequency"], table["reflection_re"] + 1j * table["reflection_im"]
