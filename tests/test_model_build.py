@@ -49,25 +49,26 @@ def test_pulse_of_a_flat_front_end_is_the_route_s():
     frequency = np.geomspace(1e7, 1e11, 161)
     route = board.route_size()
     found = build.pulses(flat_ac(frequency), route, 3)
-    step, start = found["step_s"], found["start_s"]
     ramp = transmitter.EDGE / 0.6
     points = board.pulse_points(1.0, UI, transmitter.EDGE, ramp)
-    time, expected = board.model_response(points, step, 6e-9, route, pad=transmitter.PAD)
-    ours = np.asarray(found["peak3"])
-    mine = np.interp(time - ramp, start + step * np.arange(ours.size), ours, left=0.0, right=0.0)
-    keep = (time - ramp >= start) & (time - ramp <= start + step * (ours.size - 1))
-    assert np.max(np.abs(mine[keep] - expected[keep])) < 0.01 * np.max(expected)
-    assert np.max(found["shunt3"]) == pytest.approx(0.8 * np.max(ours), rel=1e-6)
-    assert np.max(found["gate"]) == pytest.approx(0.5 * np.max(ours), rel=1e-6)
+    time, expected = board.model_response(points, found["step_s"], 6e-9, route, pad=transmitter.PAD)
+    ours = eye.stored_pulse({"pulse": found}, "peak3")
+    keep = (time - ramp >= ours.start) & (time - ramp <= ours.stop)
+    assert np.max(np.abs(ours(time[keep] - ramp) - expected[keep])) < 0.01 * np.max(expected)
+    assert found["fine_count"] <= len(found["peak3"]) and found["tail_step_s"] == 4 * found["step_s"]
+    assert np.max(found["shunt3"]) == pytest.approx(0.8 * np.max(found["peak3"]), rel=1e-4)
+    assert np.max(found["gate"]) == pytest.approx(0.5 * np.max(found["peak3"]), rel=1e-4)
     assert found["leakage"] == pytest.approx(0.8, rel=1e-3)
 
 
 def test_every_pair_has_its_own_pulse():
     found = build.pulses(flat_ac(np.geomspace(1e7, 1e11, 61), gain=lambda pair: 1 + pair / 10), board.route_size(), 2)
     tops = [np.max(found[f"peak{pair}"]) for pair in range(PAIRS)]
-    assert tops == pytest.approx([(1 + pair / 10) * tops[0] for pair in range(PAIRS)], rel=1e-6)
+    # each sample is stored to five digits
+    assert tops == pytest.approx([(1 + pair / 10) * tops[0] for pair in range(PAIRS)], rel=1e-4)
     # every pair takes the lane pair's ratio of shunted to plain response, 0.8 to 1.2
-    assert [np.max(found[f"shunt{pair}"]) for pair in range(PAIRS)] == pytest.approx([top * 0.8 / 1.2 for top in tops])
+    assert [np.max(found[f"shunt{pair}"]) for pair in range(PAIRS)] == pytest.approx([top * 0.8 / 1.2 for top in tops],
+                                                                                      rel=1e-4)
 
 
 @pytest.mark.parametrize("missing", ["zin_f_re", "k15_fe_im", "k0_fe_re"])
@@ -82,14 +83,81 @@ def test_pulses_need_every_response(missing):
 # Windows that follow the channel's delay
 # ----------------------------------------------------------------------------
 
-def test_pulse_window_follows_the_channel_s_delay():
+def test_pulse_window_follows_the_channel_s_delay_and_echo():
     route = board.route_size()
     assert build.window(route) == 8192
-    assert build.window(route) * build.STEP >= channel.route_delay(route) + build.TAIL
-    longer = 4.0
-    assert channel.route_delay(longer) > 20e-9
-    assert build.window(longer) * build.STEP >= channel.route_delay(longer) + build.TAIL
-    assert build.window(longer) == 2 * build.window(route)
+    assert build.window(channel.board()) == 8192
+    longer = channel.board(4.0)
+    assert longer.delay_s() > 20e-9
+    span = longer.delay_s() + longer.echo_s() + build.TAIL
+    assert span <= build.window(longer) * build.STEP < 2 * span
+    assert build.window(4.0) == build.window(longer)
+
+
+class LateCable:
+    """A cable of the board route at 8 dB with a lossless twinax of 15 ns between its connector and the route."""
+
+    TWINAX = board.CoupledLine(z_odd=board.STRIPLINE.z_odd, z_even=board.STRIPLINE.z_even, dk=1.5)
+    DELAY = 15e-9
+
+    def __init__(self, monkeypatch):
+        self.route = board.route_size()
+        for name in ("cable_abcd", "twinax_delay", "cable_delay", "cable_resistance", "cable_size"):
+            monkeypatch.setattr(board, name, getattr(self, name), raising=False)
+
+    def cable_size(self):
+        return self.DELAY * board.LIGHT / np.sqrt(self.TWINAX.dk)
+
+    def cable_abcd(self, f, twinax_length, coupling=True, delay=True):
+        chain = board.channel_abcd(f, self.route, coupling=False)
+        if delay:
+            chain = chain @ board.line_abcd(f, self.TWINAX, twinax_length)
+        if coupling:
+            chain = chain @ board.series_abcd(1 / (2j * np.pi * f * board.COUPLING_CAP))
+        return chain
+
+    def twinax_delay(self, twinax_length):
+        return twinax_length * np.sqrt(self.TWINAX.dk) / board.LIGHT
+
+    def cable_delay(self, twinax_length):
+        return channel.route_delay(self.route) + self.twinax_delay(twinax_length)
+
+    def cable_resistance(self, twinax_length):
+        return 2.5
+
+
+def test_window_doubles_until_the_pulse_has_settled():
+    frequency = np.geomspace(1e7, 1e11, 61)
+    ac = flat_ac(frequency)
+    route = channel.board()
+    assert build.fft_points(ac, route, 3) == build.window(route)
+    # a pole at 4 ns leaves 1e-4 of the peak some 20 ns on, so the window doubles past 32 ns
+    slow = flat_ac(frequency)
+    tail = 1 / (1 + 2j * np.pi * frequency * 4e-9)
+    slow["k3_fe_re"], slow["k3_fe_im"] = (0.2 + 0.8 * tail).real, (0.2 + 0.8 * tail).imag
+    points = build.fft_points(slow, route, 3)
+    assert 2 * build.window(route) <= points <= build.LONGEST
+
+
+def test_a_pulse_that_never_settles_fails(monkeypatch):
+    monkeypatch.setattr(build, "LONGEST", 8192)
+    frequency = np.geomspace(1e7, 1e11, 61)
+    slow = flat_ac(frequency)
+    tail = 1 / (1 + 2j * np.pi * frequency * 20e-9)
+    slow["k3_fe_re"], slow["k3_fe_im"] = tail.real, tail.imag
+    with pytest.raises(BuildError, match="not settled"):
+        build.fft_points(slow, channel.board(), 3)
+
+
+def test_settled_reads_the_quarter_after_the_peak():
+    samples = np.zeros(1024)
+    samples[100] = 1.0
+    assert build.settled(samples)
+    samples[100 + 300] = 1e-4
+    assert not build.settled(samples)
+    samples[400] = 0.0
+    samples[100 + 700] = 1e-4           # in the last quarter, where the folded precursors lie
+    assert build.settled(samples)
 
 
 @pytest.mark.parametrize("loss_db", [8.0, 11.0])
@@ -107,6 +175,60 @@ def test_alignment_finds_the_main_cursor_after_the_route_s_own_delay(loss_db):
     if loss_db > 8:
         # the search of the board route's 2.6 ns ended before this cursor
         assert found["delay"] > 2.6e-9
+
+
+def test_alignment_finds_the_main_cursor_of_a_pulse_15_ns_late(monkeypatch):
+    late = LateCable(monkeypatch)
+    ac = peaking_ac(np.geomspace(1e7, 1e11, 61))
+    found = {}
+    for delay in (True, False):
+        link = channel.cable(delay=delay)
+        model = {"frontend": {"lane_peak": 2, "compression_in_mv": [-2000.0, 2000.0],
+                              "compression_out_mv": [-2000.0, 2000.0]},
+                 "pulse": build.pulses(ac, link, 2)}
+        found[delay], _, _ = build.lane_eye(model)
+        assert model["pulse"]["start_s"] > link.delay_s() - 2e-9
+    assert found[True]["delay"] == pytest.approx(late.cable_delay(late.cable_size()) + UI / 2, abs=UI / 2)
+    assert found[True]["delay"] - found[False]["delay"] == pytest.approx(15e-9, abs=2e-12)
+    # the echo between the pins and the twinax's far end arrives 30 ns later, after the lane's pattern
+    assert found[True]["height"] > 0.05 and found[True]["height"] == pytest.approx(found[False]["height"], rel=0.05)
+
+
+def test_kept_span_ends_at_a_quiet_gap_round_the_peak():
+    samples = np.zeros(4000)
+    samples[1000:1100] = np.hanning(100)
+    samples[1100:1200] = 2e-3
+    samples[3000:3010] = 5e-4           # a late echo more than gap after the pulse
+    samples[400:410] = -3e-4            # and an early one
+    first, last = build.kept_span(samples, margin=10, gap=512 * build.STEP)
+    assert (first, last) == (991, 1209)
+    # an echo inside the gap joins the pulse
+    samples[1300:1305] = 4e-4
+    assert build.kept_span(samples, margin=10, gap=512 * build.STEP) == (991, 1314)
+    # the board route's own echoes lie within GAP of each other
+    assert build.GAP > 2 * channel.route_delay(board.route_size(target=14.0))
+
+
+def test_stored_pulse_keeps_its_head_and_every_fourth_tail_sample_to_five_digits():
+    samples = 1.0 + np.arange(20) / 3
+    found = build.stored(samples, 9)
+    assert found.tolist() == pytest.approx([1.0 + index / 3 for index in [0, 1, 2, 3, 4, 5, 6, 7, 8, 12, 16]],
+                                           rel=3e-5)
+    assert found[1] == 1.3333 and found[-1] == 6.3333
+    assert build.stored(samples, 30).size == 20
+    assert build.significant([123456.7, -0.000123456, 0.0]).tolist() == [123460.0, -0.00012346, 0.0]
+
+
+@pytest.mark.parametrize("samples", [np.zeros(100), np.full(100, np.nan), np.ones(1)])
+def test_kept_span_of_an_empty_pulse_fails(samples):
+    with pytest.raises(BuildError):
+        build.kept_span(samples)
+
+
+@pytest.mark.parametrize("link", ["board", -0.2, True, None])
+def test_garbled_link_of_a_build_fails(link):
+    with pytest.raises(BuildError):
+        build.link_of(link) if link is not None else build.link_of(channel.board(), route_length=0.2)
 
 
 # ----------------------------------------------------------------------------
@@ -370,6 +492,68 @@ def test_row_of_a_pair_reads_its_own_eye_and_curves(tt_set):
     assert row["height_mv"] == pytest.approx(tt_set["eye"]["height_mv"], rel=1e-5)
     assert row["boost_db"] == tt_set["frontend"]["pair_boost_db"][lane_peak]
     assert row["codes"] == (lane_peak % 4, lane_peak // 4)
+
+
+# ----------------------------------------------------------------------------
+# Parameter sets of both channels
+# ----------------------------------------------------------------------------
+
+@pytest.fixture
+def one_block_run(monkeypatch, tt_set):
+    """Block results of a peaking front end, counted, with every section but the pulses and eye from the tt set."""
+    ac = peaking_ac(np.geomspace(1e7, 1e11, 61))
+    for name in [f"k{pair}_ct" for pair in range(PAIRS)] + ["term_out"]:
+        ac[f"{name}_re"], ac[f"{name}_im"] = np.ones(ac["frequency_hz"].size), np.zeros(ac["frequency_hz"].size)
+    runs = []
+
+    def run_all(folder, corner, workers, report):
+        runs.append((corner, workers))
+        return {"frontend_ac": ac, "frontend_sweep": None, "frontend_dc": None, "frontend_noise_v": None,
+                "clock_insertion": None, "clock_noise": None, "slicer_curve": None, "slicer_skipped": None,
+                "slicer_offsets": None, "slicer_noise": None, "slicer_sample_ps": None, "squelch_dc": None,
+                "squelch_ac": None, "squelch_code": None, "squelch_decisions": None, "squelch_middle": None,
+                "cpu_s": 12.0, "task_s": {"frontend_ac": 3.0}}
+
+    monkeypatch.setattr(build.blocks, "run_all", run_all)
+    monkeypatch.setattr(build, "frontend_section", lambda ac, sweep, dc, noise, link, lane_peak: dict(
+        tt_set["frontend"], lane_peak=lane_peak, line_resistance_ohm=build.link_of(link).line_resistance()))
+    monkeypatch.setattr(build, "clock_section", lambda *args: dict(tt_set["clocks"]))
+    monkeypatch.setattr(build, "slicer_section", lambda *args: dict(tt_set["slicer"]))
+    monkeypatch.setattr(build, "squelch_section", lambda *args: dict(tt_set["squelch"]))
+    return runs
+
+
+def test_corner_models_build_both_channels_from_one_block_run(monkeypatch, tmp_path, one_block_run):
+    late = LateCable(monkeypatch)
+    lines = []
+    found = build.corner_models(tmp_path, "tt", "tests", workers=1, report=lines.append)
+    assert one_block_run == [("tt", 1)] and len(lines) == 2
+    assert sorted(found) == ["board", "cable"]
+    board_set, cable_set = (params.load(found[name][1]) for name in ("board", "cable"))
+    assert [found[name][1].name for name in ("board", "cable")] == ["model_params.toml", "model_params_cable.toml"]
+    assert found["cable"][1].read_text().startswith("# generated by tests from the block simulations in ")
+    assert ", channel cable, " in found["cable"][1].read_text().splitlines()[0]
+    assert board_set["channel"]["name"] == "board" and "twinax_delay_s" not in board_set["channel"]
+    assert board_set["channel"]["length_m"] == board.route_size()
+    table = cable_set["channel"]
+    assert (table["name"], table["delay_included"]) == ("cable", True)
+    assert table["twinax_delay_s"] == pytest.approx(15e-9)
+    assert table["delay_s"] == pytest.approx(channel.route_delay(late.route) + 15e-9)
+    # the cable's pulses, eye and sampling instant sit 15 ns after the board route's
+    assert cable_set["pulse"]["pin_delay_s"] - board_set["pulse"]["pin_delay_s"] == pytest.approx(15e-9, abs=4e-12)
+    assert cable_set["pulse"]["sample_s"] - board_set["pulse"]["sample_s"] == pytest.approx(15e-9, abs=4e-12)
+    assert cable_set["frontend"]["line_resistance_ohm"] == 2.5
+    assert board_set["run"]["block_cpu_s"] == cable_set["run"]["block_cpu_s"] == 12.0
+
+
+def test_corner_model_keeps_to_the_board_route(monkeypatch, tmp_path, one_block_run):
+    model, path = build.corner_model(tmp_path, "tt", "tests", workers=1, report=lambda line: None)
+    assert path == tmp_path / "model_params.toml" and model["channel"]["name"] == "board"
+    assert not (tmp_path / "model_params_cable.toml").exists()
+    with pytest.raises(BuildError, match="wire"):
+        build.corner_models(tmp_path, "tt", "tests", workers=1, report=lambda line: None,
+                            links={"wire": channel.board()})
+    assert len(one_block_run) == 1
 
 
 # ----------------------------------------------------------------------------

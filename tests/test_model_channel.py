@@ -110,3 +110,114 @@ def test_pulse_refuses_a_foreign_grid():
         channel.pulse(np.linspace(0, 1e11, 100), np.ones(100), 1e-12)
     with pytest.raises(ChannelModelError):
         channel.grid(1e-12, 15e-12)
+
+
+# ----------------------------------------------------------------------------
+# Links
+# ----------------------------------------------------------------------------
+
+FAST = board.CoupledLine(z_odd=49.0, z_even=56.0, dk=3.7)
+
+
+class FakeCable:
+    """A cable of a board route of the twinax's length, whose delay line is a lossless copy of the route."""
+
+    def __init__(self):
+        self.calls = []
+
+    def install(self, monkeypatch):
+        for name in ("cable_abcd", "twinax_delay", "cable_delay", "cable_resistance", "cable_size"):
+            monkeypatch.setattr(board, name, getattr(self, name), raising=False)
+
+    def cable_size(self):
+        return 0.5
+
+    def cable_abcd(self, f, twinax_length, coupling=True, delay=True):
+        self.calls.append((twinax_length, coupling, delay))
+        chain = board.channel_abcd(f, twinax_length, coupling=coupling)
+        return chain if delay else chain @ board.line_abcd(f, FAST, -twinax_length)
+
+    def twinax_delay(self, twinax_length):
+        return twinax_length * np.sqrt(FAST.dk) / board.LIGHT
+
+    def cable_delay(self, twinax_length):
+        return channel.route_delay(twinax_length)
+
+    def cable_resistance(self, twinax_length):
+        return 3.0 * twinax_length
+
+
+def test_board_link_is_the_route_s_chain():
+    f = np.array([0.0, 1e9, 8e9])
+    link = channel.board(0.2)
+    assert (link.name, link.kind, link.length_m, link.delay) == ("board", "board", 0.2, True)
+    assert link.abcd(f) == pytest.approx(channel.route_abcd(f, 0.2))
+    assert link.abcd(f[1:]) == pytest.approx(channel.differential_abcd(board.channel_abcd(f[1:], 0.2)))
+    assert link.delay_s() == channel.route_delay(0.2)
+    assert link.twinax_delay_s() == 0.0
+    assert link.line_resistance() == pytest.approx(board.STRIPLINE.r_dc * (board.BREAKOUT_LENGTH + 0.2))
+    assert channel.board().length_m == board.route_size()
+
+
+def test_cable_link_reads_the_cable_s_functions(monkeypatch):
+    fake = FakeCable()
+    fake.install(monkeypatch)
+    f = np.array([0.0, 2e9])
+    link = channel.cable()
+    assert (link.name, link.length, link.length_m) == ("cable", None, 0.5)
+    assert link.abcd(f)[1] == pytest.approx(channel.differential_abcd(board.channel_abcd(f[1:], 0.5))[0])
+    # the DC bin is taken with the coupling caps shorted
+    assert fake.calls == [(0.5, True, True), (0.5, False, True)]
+    assert link.delay_s() == pytest.approx(channel.route_delay(0.5))
+    assert channel.cable(delay=False).delay_s() == pytest.approx(channel.route_delay(0.5) - fake.twinax_delay(0.5))
+    assert channel.cable(0.7).line_resistance() == pytest.approx(2.1)
+    assert channel.cable(0.7, delay=False).echo_s() == 0.0
+    assert channel.cable(0.7).echo_s() == pytest.approx(2 * fake.twinax_delay(0.7))
+
+
+def test_leaving_the_delay_out_moves_the_pulse_earlier_by_the_twinax_s_delay(monkeypatch):
+    FakeCable().install(monkeypatch)
+    step = UI / 16
+    count, f = channel.grid(step, 8192 * step)
+    load = np.full(f.size, 100.0, dtype=complex)
+    peaks = {}
+    for delay in (True, False):
+        chain = channel.cable(0.6, delay=delay).abcd(f)
+        peaks[delay] = step * np.argmax(channel.pulse(f, channel.pin_transfer(f, load, chain=chain), step))
+    assert peaks[True] - peaks[False] == pytest.approx(FakeCable().twinax_delay(0.6), abs=step)
+    assert peaks[True] > 3e-9 and peaks[False] < 1e-9
+
+
+@pytest.mark.parametrize("kind, length, delay", [
+    ("twinax", None, True), ("Board", None, True), ("board", 0.0, True), ("cable", -1.0, True),
+    ("cable", float("nan"), True), ("cable", "2", True), ("cable", True, True), ("cable", None, 1),
+    ("board", None, False),
+])
+def test_garbled_link_fails(kind, length, delay):
+    with pytest.raises(ChannelModelError):
+        channel.Link(kind, length, delay)
+
+
+def test_cable_without_its_functions_fails_plainly(monkeypatch):
+    for name in ("cable_abcd", "cable_size"):
+        monkeypatch.delattr(board, name, raising=False)
+    with pytest.raises(ChannelModelError, match="cable_size"):
+        channel.cable().delay_s()
+    with pytest.raises(ChannelModelError, match="cable_abcd"):
+        channel.cable(1.0).abcd([1e9])
+
+
+def test_the_cable_s_own_link_leaves_exactly_the_twinax_delay_out():
+    step = UI / 16
+    count, f = channel.grid(step, 16384 * step)
+    load = np.full(f.size, 100.0, dtype=complex)
+    link = channel.cable()
+    assert link.length_m == board.cable_size()
+    assert 10e-9 < link.twinax_delay_s() < link.delay_s() < 20e-9
+    peaks = {}
+    for delay in (True, False):
+        chain = channel.cable(delay=delay).abcd(f)
+        peaks[delay] = step * np.argmax(channel.pulse(f, channel.pin_transfer(f, load, chain=chain), step))
+    assert peaks[True] - peaks[False] == pytest.approx(link.twinax_delay_s(), abs=2 * step)
+    assert channel.cable(delay=False).delay_s() == pytest.approx(link.delay_s() - link.twinax_delay_s())
+    assert link.line_resistance() == pytest.approx(board.cable_resistance())

@@ -141,3 +141,21 @@ def test_error_rate_refuses_garbled_input():
         eye.log10_error_rate(triangle(), 2.5 * UI, [-100.0, 0.0, 100.0], 0.0, 0.0, *LINEAR)
     with pytest.raises(EyeError):
         eye.log10_error_rate(triangle(), 2.5 * UI, [100.0, 0.0, -100.0], 10.0, 0.0, *LINEAR)
+
+
+def test_pulse_with_a_coarse_tail_lies_on_its_samples():
+    fine = np.arange(10) * STEP
+    tail = fine[-1] + 4 * STEP * np.arange(1, 6)
+    times = np.concatenate([fine, tail])
+    pulse = eye.Pulse(np.sin(times / (40 * STEP)), STEP, 0.0, fine=10, tail_step=4 * STEP)
+    assert pulse.stop == pytest.approx(29 * STEP)
+    assert pulse(times) == pytest.approx(np.sin(times / (40 * STEP)), abs=1e-12)
+    # between the tail's samples it follows the smooth curve
+    assert pulse(21 * STEP) == pytest.approx(np.sin(21 / 40), abs=1e-4)
+    assert pulse(30 * STEP) == 0.0
+
+
+@pytest.mark.parametrize("fine, tail_step", [(10, None), (10, 0.5 * STEP), (4, 4 * STEP), (True, 4 * STEP)])
+def test_pulse_with_a_garbled_tail_fails(fine, tail_step):
+    with pytest.raises(eye.EyeError):
+        eye.Pulse(np.ones(15), STEP, 0.0, fine=fine, tail_step=tail_step)

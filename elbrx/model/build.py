@@ -2,18 +2,26 @@
 # build.py   parameter set from the block simulations
 # ============================================================================
 import os
+from numbers import Real
 from pathlib import Path
 
 import numpy as np
 
-from elbrx import channel as board
-from elbrx import spice, transmitter
+from elbrx import logic, spice, transmitter
+from elbrx.channel import COUPLING_CAP
 from elbrx.model import blocks, channel, clocks, eye, frontend, params as parameter_set, slicer, squelch
 
 UI          = transmitter.UI
 STEP        = UI / 16       # s, pulse samples; the spline between them moves no eye by a microvolt
-TAIL        = 16e-9         # s, the shortest span of the pulse runs after the channel's delay
+TAIL        = 16e-9         # s, the shortest span of the pulse runs after the channel's delay and first echo
 KEEP        = 1e-4          # the lane pair's pulse is kept where it exceeds this share of its peak
+GAP         = 8e-9          # s, a quiet span that ends the kept pulse, so a twinax's echo is not stored
+FLOOR       = KEEP / 2      # share of its peak that the pulse must settle to within its FFT window
+LONGEST     = 1 << 17       # FFT points, 512 ns
+LEAD        = 512           # FFT points ahead of the launch, 2 ns
+FINE_SPAN   = 6e-9          # s after the lane pair's peak that the pulses keep every STEP
+TAIL_RATIO  = 4             # STEPs between stored samples of the tail beyond it
+DIGITS      = 5             # significant digits of a stored pulse sample
 TONE        = 4e9           # Hz, OOB burst tone
 TX_JITTER   = 0.3e-12       # s rms, assumed for the far end, whose bench source is ideal
 LEAKAGE_AT  = 1e9           # Hz
@@ -22,6 +30,30 @@ LEAKAGE_AT  = 1e9           # Hz
 # pulse lies at the inverse FFT's floor of about 1e-4 of its peak, so a
 # window drawn round all sixteen at that level follows the floor, not the
 # pulses, and makes the parameter file half as large again.
+
+# The FFT window spans the channel's first echo, so the echo is not folded
+# back ahead of the main cursor, and it doubles until the pulse has settled
+# to FLOOR over the second quarter of the window after its peak. On the
+# model the twinax's skin loss leaves a tail still at 1e-4 of the peak 20 ns
+# after it, which folded back would lie on the pulse's first samples. The
+# echo of a twinax arrives 20 to 40 ns after the signal at about 1e-3 of
+# the pulse's peak, and a stored window that reached it would make the
+# cable's file several times larger, so the kept window ends at the first
+# quiet span of GAP. GAP is longer than the board route's round trip, so
+# the board route keeps its second echo, which lies 2.9 ns after a quiet
+# span at ss and moved one pair's eye by 0.8 mV when it was left out. assemble(..., whole=True) keeps the whole FFT window
+# for a check of the echo's effect.
+
+# Beyond FINE_SPAN after the peak only every TAIL_RATIO-th sample is stored,
+# at DIGITS. On the model (one block run of the model bench at each corner)
+# that moved no pair's eye by more than 0.003 mV on either channel and cut
+# the cable's file to 0.52 of its size and the board route's to 0.86. The
+# board route's echo arrives 3.9 ns after its peak, and a FINE_SPAN of 4 ns
+# moved one pair's eye at ff by 0.012 mV.
+
+# Each run is turned round by LEAD points, so its first sample lies 2 ns
+# ahead of the launch. A cable without its twinax delay reaches the pins
+# within 0.3 ns, and its precursors would otherwise fold to the window's end.
 
 
 class BuildError(ValueError):
@@ -39,10 +71,66 @@ def _complex(table, name):
 # Pulse responses
 # ----------------------------------------------------------------------------
 
-def window(route_length):
-    """FFT points of the pulse runs: the channel's delay and TAIL after it, to a power of two."""
-    span = channel.route_delay(route_length) + TAIL
+def link_of(link=None, route_length=None):
+    """The link of a build: a Link, a board route of the length given, or the board route."""
+    if link is not None and route_length is not None:
+        raise BuildError("give a link or a route length, not both")
+    if isinstance(link, channel.Link):
+        return link
+    if link is None or (isinstance(link, Real) and not isinstance(link, bool)):
+        try:
+            return channel.board(route_length if link is None else link)
+        except channel.ChannelModelError as error:
+            raise BuildError(str(error)) from None
+    raise BuildError(f"a link is an elbrx.model.channel.Link or a route length in m, not {link!r}")
+
+
+def window(link):
+    """FFT points of the pulse runs: the channel's delay, its first echo and TAIL after it, to a power of two."""
+    link = link_of(link)
+    span = link.delay_s() + link.echo_s() + TAIL
     return 1 << int(np.ceil(np.log2(span / STEP)))
+
+
+def settled(main):
+    """Whether a pulse on its FFT window stays within FLOOR of its peak over the second quarter window after it."""
+    main = np.abs(np.asarray(main, dtype=float))
+    peak = int(np.argmax(main))
+    later = np.take(main, np.arange(peak + main.size // 4, peak + main.size // 2), mode="wrap")
+    return bool(np.max(later) <= FLOOR * main[peak])
+
+
+def fft_points(ac, link, lane_peak):
+    """FFT points of the pulse runs: window(link), doubled until the lane pair's pulse has settled."""
+    link = link_of(link)
+    points = window(link)
+    while True:
+        count, f = channel.grid(STEP, points * STEP)
+        main = channel.pulse(f, _pins(ac, "zin", f, link) * _carried(ac, f"k{lane_peak}_fe", f), STEP)
+        if settled(main):
+            return points
+        if points >= LONGEST:
+            raise BuildError(f"the pulse on the {link.name} has not settled to {FLOOR:.1e} of its peak "
+                             f"in {LONGEST * STEP * 1e9:.0f} ns")
+        points *= 2
+
+
+def kept_span(main, keep=KEEP, margin=64, gap=GAP):
+    """First and last index of the stored window: where main exceeds keep of its peak, round the peak.
+
+    The span ends at the first run of more than gap below that level on
+    either side of the peak, and margin samples are added at each end.
+    """
+    main = np.abs(np.asarray(main, dtype=float))
+    if main.ndim != 1 or main.size < 2 or not np.all(np.isfinite(main)) or not main.max() > 0:
+        raise BuildError("the lane pair's pulse is empty or not finite")
+    above = np.flatnonzero(main > keep * main.max())
+    peak = int(np.argmax(main))
+    breaks = np.flatnonzero(np.diff(above) * STEP > gap)
+    starts = np.concatenate([[0], breaks + 1])
+    stops = np.concatenate([breaks, [above.size - 1]])
+    run = int(np.searchsorted(above[starts], peak, side="right")) - 1
+    return max(0, int(above[starts[run]]) - margin), min(main.size, int(above[stops[run]]) + margin)
 
 
 def _carried(ac, name, f):
@@ -55,32 +143,52 @@ def _carried(ac, name, f):
     return result
 
 
-def _pins(ac, impedance_name, f, route_length):
+def _pins(ac, impedance_name, f, link):
     """Pin voltage over the far end's EMF, the pins loaded by the input impedance of the AC results."""
     frequency = np.asarray(ac["frequency_hz"], dtype=float)
     inside = (f <= frequency[-1])
     impedance = _complex(ac, impedance_name)
     load = frontend.response(frequency, impedance.real, impedance.imag, f[inside])
     result = np.zeros(f.size, dtype=complex)
-    result[inside] = channel.pin_transfer(f[inside], load, route_length)
+    result[inside] = channel.pin_transfer(f[inside], load, chain=link.abcd(f[inside]))
     return result
 
 
-def pulses(ac, route_length, lane_peak):
+def significant(values, digits=DIGITS):
+    """values rounded to digits significant digits."""
+    values = np.asarray(values, dtype=float)
+    magnitude = np.floor(np.log10(np.abs(np.where(values == 0, 1.0, values))))
+    scale = 10.0 ** (digits - 1 - magnitude)
+    return np.round(values * scale) / scale
+
+
+def stored(samples, fine):
+    """A pulse run as stored: its first fine samples, then every TAIL_RATIO-th, at DIGITS."""
+    samples = np.asarray(samples, dtype=float)
+    fine = min(int(fine), samples.size)
+    tail = np.arange(fine - 1 + TAIL_RATIO, samples.size, TAIL_RATIO)
+    return significant(np.concatenate([samples[:fine], samples[tail]]))
+
+
+def pulses(ac, link, lane_peak, whole=False, points=None):
     """Pulse responses of one launched unit-EMF symbol at the slicer inputs and the squelch gates.
 
     Each code pair has its own, with and without the ctle shunt. The
     shunted chain has its own input impedance; its other pairs take the
-    lane chain's ratio of shunted to plain response.
+    lane chain's ratio of shunted to plain response. whole keeps the whole
+    FFT window in place of the lane pair's kept span. points is the FFT
+    window's, fft_points' unless given.
     """
-    count, f = channel.grid(STEP, window(route_length) * STEP)
+    link = link_of(link)
+    points = fft_points(ac, link, lane_peak) if points is None else points
+    count, f = channel.grid(STEP, points * STEP)
     spectra = {}
 
     def carried(name):
         return _carried(ac, name, f)
 
-    pin = _pins(ac, "zin", f, route_length)
-    pin_shunted = _pins(ac, "zin_f", f, route_length)
+    pin = _pins(ac, "zin", f, link)
+    pin_shunted = _pins(ac, "zin_f", f, link)
     lane = carried(f"k{lane_peak}_fe")
     shunted = carried("f_fe")
     ratio = np.divide(shunted, lane, out=np.zeros_like(lane), where=np.abs(lane) > 0)
@@ -91,43 +199,49 @@ def pulses(ac, route_length, lane_peak):
     spectra["gate"] = pin * carried("gate")
     spectra["pins"] = pin
 
-    responses = {name: channel.pulse(f, spectrum, STEP) for name, spectrum in spectra.items()}
+    responses = {name: np.roll(channel.pulse(f, spectrum, STEP), LEAD) for name, spectrum in spectra.items()}
     main = responses[f"peak{lane_peak}"]
-    keep = np.flatnonzero(np.abs(main) > KEEP * np.max(np.abs(main)))
-    first = max(0, keep[0] - 64)
-    last = min(count, keep[-1] + 64)
+    first, last = (0, count) if whole else kept_span(main)
     tone_index = int(np.argmin(np.abs(f - TONE)))
     lane_tone = spectra[f"peak{lane_peak}"][tone_index]
-    result = {"step_s": STEP, "start_s": first * STEP,
-              "pin_delay_s": float(np.argmax(responses["pins"]) * STEP),
+    result = {"step_s": STEP, "start_s": (first - LEAD) * STEP,
+              "pin_delay_s": float((np.argmax(responses["pins"]) - LEAD) * STEP),
               "tone_gain": float(np.abs(lane_tone)), "tone_phase": float(np.angle(lane_tone)),
               "pin_tone_gain": float(np.abs(pin[tone_index])),
               "gate_tone_gain": float(np.abs(carried("gate")[tone_index]))}
+    fine = min(last - first, int(np.argmax(np.abs(main[first:last]))) + int(round(FINE_SPAN / STEP)))
+    result["fine_count"] = fine
+    result["tail_step_s"] = TAIL_RATIO * STEP
     for name in ([f"peak{pair}" for pair in range(frontend.PAIRS)] + [f"shunt{pair}" for pair in range(frontend.PAIRS)]
                  + ["gate"]):
-        result[name] = responses[name][first:last]
+        result[name] = stored(responses[name][first:last], fine)
     index = int(np.argmin(np.abs(f - LEAKAGE_AT)))
     result["leakage"] = float(np.abs(spectra[f"shunt{lane_peak}"][index] / spectra[f"peak{lane_peak}"][index]))
     return result
 
 
-def node_pulses(ac, route_length, lane_peak, start, length):
+def node_pulses(ac, link, lane_peak, table, points=None):
     """Pulse responses of the lane chain at the pins, after rx_term and after the ctle.
 
-    They share the window of the stored pulses, length samples from start.
-    ctle is the lane's pair's; ctle0..3 are each ctle code's, with ctle2 at
-    its flat code.
+    They share the window and sampling of the stored pulses in table, as
+    pulses made them. ctle is the lane's pair's; ctle0..3 are each ctle
+    code's, with ctle2 at its flat code.
     """
-    count, f = channel.grid(STEP, window(route_length) * STEP)
-    first = int(round(start / STEP))
+    link = link_of(link)
+    points = fft_points(ac, link, lane_peak) if points is None else points
+    count, f = channel.grid(STEP, points * STEP)
+    start, fine = table["start_s"], table.get("fine_count", len(table[f"peak{lane_peak}"]))
+    length = fine + (len(table[f"peak{lane_peak}"]) - fine) * TAIL_RATIO
+    first = int(round(start / STEP)) + LEAD
     if first < 0 or length < 8 or first + length > count:
         raise BuildError(f"a window of {length} samples from {start * 1e12:.1f} ps does not fit the pulse runs")
-    pin = _pins(ac, "zin", f, route_length)
+    pin = _pins(ac, "zin", f, link)
     spectra = {"pins": pin, "rx_term": pin * _carried(ac, "term_out", f),
                "ctle": pin * _carried(ac, f"k{lane_peak}_ct", f)}
     for code in range(frontend.CODES):
         spectra[f"ctle{code}"] = pin * _carried(ac, f"k{code}_ct", f)
-    return {name: channel.pulse(f, spectrum, STEP)[first:first + length] for name, spectrum in spectra.items()}
+    return {name: stored(np.roll(channel.pulse(f, spectrum, STEP), LEAD)[first:first + length], fine)
+            for name, spectrum in spectra.items()}
 
 
 # ----------------------------------------------------------------------------
@@ -145,7 +259,7 @@ def pair_curves(ac):
     return boost, peak
 
 
-def frontend_section(ac, sweep, dc, noise_v, route_length, lane_peak):
+def frontend_section(ac, sweep, dc, noise_v, link, lane_peak):
     """The front end's tables; noise_v holds the noise at the slicer inputs at each code pair."""
     if len(noise_v) != frontend.PAIRS:
         raise BuildError(f"{len(noise_v)} noise readings for {frontend.PAIRS} code pairs")
@@ -163,8 +277,8 @@ def frontend_section(ac, sweep, dc, noise_v, route_length, lane_peak):
     gain = gain / np.interp(settled, cm, gain)
     offset = offset - np.interp(settled, cm, offset)
 
-    line_resistance = board.STRIPLINE.r_dc * (board.BREAKOUT_LENGTH + route_length)
-    start, final, tau = frontend.charging(settled, dc["cm_resistance"], line_resistance, board.COUPLING_CAP)
+    line_resistance = link_of(link).line_resistance()
+    start, final, tau = frontend.charging(settled, dc["cm_resistance"], line_resistance, COUPLING_CAP)
     boost, peak = pair_curves(ac)
     # A chain that never reaches the output where compression is judged has no such figure.
     reach = frontend.reach(sweep["pin_v"], sweep["out_v"])
@@ -380,18 +494,32 @@ def corner_facts(corner):
     return result
 
 
-def assemble(raw, run, route_length=None, lane_peak=frontend.LANE_PEAK):
-    """The whole parameter set from the raw block results; run holds the corner's facts."""
-    route_length = route_length or board.route_size()
+def channel_section(link):
+    """[channel]: the far end's symbol and the link's name, length and delays."""
+    section = {"ui_s": UI, "outer_emf_v": 2 * transmitter.OUTER, "edge_s": transmitter.EDGE,
+               "tx_pad_f": transmitter.PAD, "name": link.name, "length_m": link.length_m, "delay_s": link.delay_s()}
+    if link.kind == "cable":
+        section["twinax_delay_s"] = link.twinax_delay_s()
+        section["delay_included"] = link.delay
+    return section
+
+
+def assemble(raw, run, link=None, lane_peak=frontend.LANE_PEAK, route_length=None, whole=False):
+    """The whole parameter set from the raw block results; run holds the corner's facts.
+
+    link is an elbrx.model.channel.Link, the board route at its own length
+    when None; route_length gives the board route another length. whole
+    keeps the pulses' whole FFT window, for a check of the channel's echo.
+    """
+    link = link_of(link, route_length)
     vdd = run["vdd"]
     params = {"run": dict(run)}
-    params["channel"] = {"ui_s": UI, "outer_emf_v": 2 * transmitter.OUTER, "edge_s": transmitter.EDGE,
-                         "tx_pad_f": transmitter.PAD, "route_length_m": route_length}
+    params["channel"] = channel_section(link)
     params["frontend"] = frontend_section(raw["frontend_ac"], raw["frontend_sweep"], raw["frontend_dc"],
-                                          raw["frontend_noise_v"], route_length, lane_peak)
-    params["pulse"] = pulses(raw["frontend_ac"], route_length, lane_peak)
-    params["pulse"] |= node_pulses(raw["frontend_ac"], route_length, lane_peak, params["pulse"]["start_s"],
-                                   len(params["pulse"][f"peak{lane_peak}"]))
+                                          raw["frontend_noise_v"], link, lane_peak)
+    points = fft_points(raw["frontend_ac"], link, lane_peak)
+    params["pulse"] = pulses(raw["frontend_ac"], link, lane_peak, whole=whole, points=points)
+    params["pulse"] |= node_pulses(raw["frontend_ac"], link, lane_peak, params["pulse"], points=points)
     params["clocks"] = clock_section(raw["clock_insertion"], raw["clock_noise"], vdd)
     params["slicer"] = slicer_section(raw["slicer_curve"], raw["slicer_skipped"], raw["slicer_offsets"],
                                       raw["slicer_noise"], raw["slicer_sample_ps"], raw["clock_insertion"], vdd)
@@ -404,25 +532,80 @@ def assemble(raw, run, route_length=None, lane_peak=frontend.LANE_PEAK):
     return params
 
 
-def corner_model(folder, corner, generator, workers=blocks.WORKERS, report=print):
-    """Block simulations of the corner, the parameter set built from them and its file in folder.
+# ----------------------------------------------------------------------------
+# Corner runs
+# ----------------------------------------------------------------------------
 
-    Returns the parameter set and the path of model_params.toml.
+FILES = {"board": "model_params.toml", "cable": "model_params_cable.toml"}
+
+
+def first_pairs():
+    """The code pair that each channel's parts start from: CONTROL's reset rung, and the cable's that firmware writes."""
+    return {"board": frontend.LANE_PEAK, "cable": frontend.pair_index(*logic.LADDER[logic.CABLE_FIRST_RUNG])}
+
+
+def default_links():
+    return {"board": channel.board(), "cable": channel.cable()}
+
+
+def corner_models(folder, corner, generator, workers=blocks.WORKERS, report=print, links=None):
+    """Block simulations of the corner, run once, and the parameter set of each channel built from them.
+
+    links maps a name of FILES to its Link, the board route and the cable
+    at their own lengths unless given. Each set's lane_peak is its
+    channel's first pair. Returns {name: (model, path)}, each set written
+    to its file in folder.
     """
+    links = default_links() if links is None else dict(links)
+    checked_links(links)
+    return models_from(corner_raw(folder, corner, workers, report), folder, corner, generator, links)
+
+
+def checked_links(links):
+    unknown = [name for name in links if name not in FILES]
+    if unknown or not links:
+        raise BuildError(f"parameter sets are made for {', '.join(FILES)}, not {unknown or 'none'}")
+    for name, link in links.items():
+        if not isinstance(link, channel.Link) or link.kind != name:
+            raise BuildError(f"the {name} parameter set needs a {name} Link, not {link!r}")
+
+
+def corner_raw(folder, corner, workers=blocks.WORKERS, report=print):
+    """The block simulations of the corner in folder/blocks, with their CPU and wall times reported."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     raw = blocks.run_all(folder / "blocks", corner, workers=workers, report=report)
     report(f"# block simulations: {raw['cpu_s']:.0f} CPU s on {workers} ngspice runs side by side")
     report("# wall s a task: " + ", ".join(f"{name} {value:.0f}" for name, value in sorted(raw["task_s"].items())))
-    facts = corner_facts(corner)
-    model = assemble(raw, facts | {"block_cpu_s": round(raw["cpu_s"], 1)})
-    path = folder / "model_params.toml"
+    return raw
+
+
+def models_from(raw, folder, corner, generator, links=None):
+    """The parameter set of each link from one set of block results, each saved in folder."""
+    folder = Path(folder)
+    links = default_links() if links is None else dict(links)
+    checked_links(links)
+    folder.mkdir(parents=True, exist_ok=True)
+    facts = corner_facts(corner) | {"block_cpu_s": round(raw["cpu_s"], 1)}
     root = spice.ROOT.resolve()
     where = folder.resolve()
     shown = where.relative_to(root) if where.is_relative_to(root) else where
-    parameter_set.save(path, model, f"# generated by {generator} from the block simulations in {shown}, "
-                                    f"corner {corner}, settings {settings(facts)}")
-    return model, path
+    found = {}
+    for name, link in links.items():
+        model = assemble(raw, facts, link, lane_peak=first_pairs()[name])
+        path = folder / FILES[name]
+        parameter_set.save(path, model, f"# generated by {generator} from the block simulations in {shown}, "
+                                        f"corner {corner}, channel {link.name}, settings {settings(facts)}")
+        found[name] = (model, path)
+    return found
+
+
+def corner_model(folder, corner, generator, workers=blocks.WORKERS, report=print):
+    """Block simulations of the corner, the board route's parameter set built from them and its file in folder.
+
+    Returns the parameter set and the path of model_params.toml.
+    """
+    return corner_models(folder, corner, generator, workers, report, links={"board": channel.board()})["board"]
 
 
 def settings(facts):

@@ -30,17 +30,29 @@ class EyeError(ValueError):
 # ----------------------------------------------------------------------------
 
 class Pulse:
-    """A stored pulse response: samples every `step` from `start` after the launch of the symbol."""
+    """A stored pulse response: samples every `step` from `start` after the launch of the symbol.
 
-    def __init__(self, samples, step, start):
+    When fine is given, only the first fine samples are `step` apart and
+    the rest, the pulse's tail, are `tail_step` apart.
+    """
+
+    def __init__(self, samples, step, start, fine=None, tail_step=None):
         samples = np.asarray(samples, dtype=float)
         if samples.ndim != 1 or samples.size < 8 or not np.all(np.isfinite(samples)):
             raise EyeError("a pulse response needs at least 8 finite samples")
         if not step > 0:
             raise EyeError(f"pulse step {step!r} is not positive")
         self.samples, self.step, self.start = samples, float(step), float(start)
-        self.stop = self.start + (samples.size - 1) * self.step
-        self._spline = CubicSpline(self.start + self.step * np.arange(samples.size), samples)
+        times = self.start + self.step * np.arange(samples.size)
+        if fine is not None and fine < samples.size:
+            if isinstance(fine, bool) or not isinstance(fine, (int, np.integer)) or fine < 8:
+                raise EyeError(f"a pulse needs at least 8 fine samples, not {fine!r}")
+            if tail_step is None or not tail_step >= step:
+                raise EyeError(f"the tail's step {tail_step!r} is not at least the pulse's {step!r}")
+            times[fine:] = times[fine - 1] + float(tail_step) * np.arange(1, samples.size - fine + 1)
+        self.times = times
+        self.stop = float(times[-1])
+        self._spline = CubicSpline(times, samples)
 
     def __call__(self, time):
         time = np.asarray(time, dtype=float)
@@ -55,7 +67,7 @@ class Pulse:
 
     def peak_time(self):
         """Time of the largest sample after the launch, which carries the channel's delay."""
-        return self.start + self.step * int(np.argmax(self.samples))
+        return float(self.times[int(np.argmax(self.samples))])
 
 
 def post_cursors(pulse, instant, ui=UI):
@@ -101,7 +113,7 @@ def slicer_volts(linear_v, table_in, table_out, offset_mv=0.0, trim_mv=0.0):
 def stored_pulse(params, name):
     """A pulse response of the parameter set: peak0..15 and shunt0..15 by code pair, or gate."""
     table = params["pulse"]
-    return Pulse(table[name], table["step_s"], table["start_s"])
+    return Pulse(table[name], table["step_s"], table["start_s"], table.get("fine_count"), table.get("tail_step_s"))
 
 
 def model_waveform(params, emf, launch, pair=None, offset_mv=0.0, trim_mv=0.0, stop=None):
