@@ -1,9 +1,19 @@
 # ============================================================================
 # blocks.py   block simulations that parameterise the model
 # ============================================================================
+import ast
 import concurrent.futures
+import fcntl
+import hashlib
+import json
 import os
+import pickle
+import re
 import resource
+import shutil
+import subprocess
+import sys
+import threading
 import time
 from pathlib import Path
 
@@ -647,7 +657,7 @@ def _outer_code(folder, corner, code):
         return str(error)
 
 
-def run_all(folder, corner, workers=WORKERS, report=print):
+def simulate_all(folder, corner, workers=WORKERS, report=print):
     """Every block simulation of the corner, side by side on `workers` ngspice runs; raw results and CPU seconds."""
     folder = Path(folder)
     start = cpu_seconds()
@@ -714,3 +724,230 @@ def run_all(folder, corner, workers=WORKERS, report=print):
     raw["cpu_s"] = cpu_seconds() - start
     raw["task_s"] = timed
     return raw
+
+
+def run_all(folder, corner, workers=WORKERS, report=print):
+    """Every block simulation of the corner, read from the tree's cache under signoff or else run here."""
+    # Only runs under signoff use the cache. Elsewhere the tests call run_all with stand-ins
+    # for the decks, and a result made by a stand-in must never be kept under a real key.
+    if not os.environ.get("SIGNOFF_HEADER"):
+        return simulate_all(folder, corner, workers, report)
+    return cached_run(folder, corner, lambda noted: simulate_all(folder, corner, workers, noted), report)
+
+
+# ----------------------------------------------------------------------------
+# Cache of the block results
+# ----------------------------------------------------------------------------
+
+TREE          = spice.ROOT
+CACHE_FORMAT  = 1
+KEY_LENGTH    = 32          # hex digits of the key in the file names
+PATH_SETTINGS = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+INCLUDE       = re.compile(r"(?i)^(\s*(?:\.include|\.inc|\.lib|osdi)\s+)(['\"]?)([^'\"\s]+)\2(.*)$")
+
+
+def _hash(data):
+    return hashlib.sha256(data if isinstance(data, bytes) else data.encode()).hexdigest()
+
+
+def shown(path):
+    path = Path(path).resolve()
+    tree = Path(TREE).resolve()
+    return str(path.relative_to(tree)) if path.is_relative_to(tree) else str(path)
+
+
+def spice_text(text, base, seen=()):
+    """Spice text as ngspice reads it, comment lines dropped and each included file replaced by its digest."""
+    lines = []
+    for line in text.splitlines():
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        match = INCLUDE.match(line)
+        if match:
+            line = f"{match[1].strip()} {file_digest(Path(base) / match[3], seen)}{match[4]}"
+        lines.append(line.rstrip())
+    return "\n".join(lines) + "\n"
+
+
+def file_digest(path, seen=()):
+    """Digest of a file: Python and binary files as bytes, spice text with its includes followed."""
+    path = Path(path).resolve()
+    if path in seen:
+        raise BlockError(f"{path} includes itself")
+    try:
+        data = path.read_bytes()
+    except OSError as error:
+        raise BlockError(f"the key of the block results needs {path}: {error.strerror}") from None
+    if path.suffix == ".py":
+        return _hash(data)
+    try:
+        text = data.decode()
+    except UnicodeDecodeError:
+        return _hash(data)
+    return _hash(spice_text(text, path.parent, (*seen, path)))
+
+
+def python_sources(tree):
+    """The project's modules that blocks.py reaches through its imports, itself included."""
+    tree = Path(tree)
+    found, queue = set(), [tree / "elbrx" / "model" / "blocks.py"]
+    while queue:
+        path = queue.pop()
+        if path in found:
+            continue
+        found.add(path)
+        try:
+            parsed = ast.parse(path.read_text(), str(path))
+        except (OSError, SyntaxError) as error:
+            raise BlockError(f"the key of the block results can't read the imports of {path}: {error}") from None
+        for node in ast.walk(parsed):
+            if isinstance(node, ast.ImportFrom) and node.level:
+                raise BlockError(f"{path} imports relatively, which the key of the block results does not follow")
+            if isinstance(node, ast.Import):
+                names = [alias.name for alias in node.names]
+            elif isinstance(node, ast.ImportFrom):
+                names = [node.module] + [f"{node.module}.{alias.name}" for alias in node.names]
+            else:
+                continue
+            for parts in (name.split(".") for name in names):
+                if parts[0] != "elbrx":
+                    continue
+                for depth in range(1, len(parts) + 1):
+                    base = tree.joinpath(*parts[:depth])
+                    queue += [path for path in (base / "__init__.py", base.with_suffix(".py")) if path.is_file()]
+    return sorted(found)
+
+
+def ngspice_version():
+    """Version and digest of the ngspice program that the runs start."""
+    program = shutil.which("ngspice")
+    if not program:
+        raise BlockError("no ngspice on the PATH for the key of the block results")
+    done = subprocess.run([program, "-v"], capture_output=True, text=True)
+    found = re.search(r"ngspice-\S+", done.stdout + done.stderr)
+    if done.returncode != 0 or not found:
+        raise BlockError("ngspice -v printed no version for the key of the block results")
+    return f"{found[0]} {_hash(Path(program).read_bytes())}"
+
+
+def key_sources(corner):
+    """Every input that can change the block results of the corner, as (name, value or digest) pairs.
+
+    Paths are left out and the content of each file is taken in, so the run
+    folder does not change the key and a copy of the tree with other
+    netlists never shares it.
+    """
+    tree = Path(TREE)
+    netlists = sorted(path for path in (tree / "netlist").rglob("*") if path.is_file())
+    if not netlists:
+        raise BlockError(f"no netlists under {tree / 'netlist'} for the key of the block results")
+    sources = [("format", str(CACHE_FORMAT)), ("corner", corner), ("vdd", repr(vdd_of(corner)))]
+    sources += [(name, value) for name, value in sorted(os.environ.items())
+                if name.startswith("SIGNOFF_") and name not in PATH_SETTINGS]
+    sources += [("header", _hash(spice_text(spice.header(corner), tree))),
+                ("cells", _hash(spice_text(spice.netlist(), tree))),
+                ("spiceinit", file_digest(Path(spice.spiceinit_folder()) / ".spiceinit"))]
+    sources += [(path.relative_to(tree).as_posix(), file_digest(path)) for path in netlists]
+    sources += [(path.relative_to(tree).as_posix(), file_digest(path)) for path in python_sources(tree)]
+    sources += [("ngspice", ngspice_version()), ("python", sys.version.split()[0]), ("numpy", np.__version__)]
+    return sources
+
+
+def cache_key(sources):
+    return _hash(json.dumps(sources))[:KEY_LENGTH]
+
+
+def _write(path, data):
+    """Write a file whole or not at all, so that a reader never sees part of it."""
+    partial = path.with_name(f"{path.name}.{os.getpid()}.{threading.get_ident()}.part")
+    try:
+        partial.write_bytes(data)
+        partial.replace(path)
+    finally:
+        partial.unlink(missing_ok=True)
+
+
+def write_entry(cache, key, raw, folder, notes, sources):
+    payload = pickle.dumps(raw, protocol=5)
+    meta = {"format": CACHE_FORMAT, "key": key, "sha256": _hash(payload), "names": sorted(raw),
+            "folder": shown(folder), "notes": notes}
+    _write(cache / f"{key}.json", json.dumps({"key": key, "sources": dict(sources)}, indent=1).encode() + b"\n")
+    _write(cache / f"{key}.entry", json.dumps(meta).encode() + b"\n" + payload)
+
+
+def read_entry(path, key):
+    """The raw results and the facts of their run from one entry, checked against its key and checksum."""
+    def garbled(reason):
+        return BlockError(f"the cached block results {shown(path)} are garbled ({reason}); "
+                          "delete the file to run the block simulations again")
+
+    line, _, payload = Path(path).read_bytes().partition(b"\n")
+    try:
+        meta = json.loads(line)
+    except ValueError:
+        raise garbled("no readable header line") from None
+    if not isinstance(meta, dict) or meta.get("format") != CACHE_FORMAT or meta.get("key") != key:
+        raise garbled("the header line names another format or key")
+    if _hash(payload) != meta.get("sha256"):
+        raise garbled("the results do not match their checksum")
+    try:
+        raw = pickle.loads(payload)
+    except Exception as error:      # any unpickling failure, whatever its type
+        raise garbled(f"the results do not load: {error}") from None
+    if (not isinstance(raw, dict) or sorted(raw) != meta.get("names")
+            or not isinstance(raw.get("cpu_s"), (int, float)) or not isinstance(meta.get("folder"), str)
+            or not isinstance(meta.get("notes"), list)):
+        raise garbled("the results do not hold the names that their header lists")
+    return raw, meta
+
+
+def cached_run(folder, corner, simulate, report=print):
+    """The block results of the corner from the cache, or from simulate(report) once and then kept.
+
+    Callers of one key queue on an flock of its lock file, and the first
+    computes. A caller that waited and then finds no entry fails, because
+    the run that it waited for failed and kept nothing.
+    """
+    sources = key_sources(corner)
+    key = cache_key(sources)
+    cache = Path(TREE) / "build" / "cache" / "blocks"
+    cache.mkdir(parents=True, exist_ok=True)
+    entry = cache / f"{key}.entry"
+    with open(cache / f"{key}.lock", "a+") as lock:
+        try:
+            fcntl.flock(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            waited = False
+        except BlockingIOError:
+            report(f"# block simulations of key {key}: another bench holds them, waiting for it")
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            waited = True
+        try:
+            if entry.exists():
+                raw, meta = read_entry(entry, key)
+                for note in meta["notes"]:
+                    report(note)
+                report(f"# block simulations read from the cache as {key}, computed in {meta['folder']}"
+                       f" with {raw['cpu_s']:.0f} CPU s")
+                return raw
+            lock.seek(0)
+            holder = lock.read().strip()
+            if waited:
+                raise BlockError(f"the block simulations of key {key} failed in {holder or 'another bench'}"
+                                 " while this bench waited for them, and kept no result")
+            lock.seek(0)
+            lock.truncate()
+            lock.write(shown(folder) + "\n")
+            lock.flush()
+            notes = []
+
+            def noted(line):
+                notes.append(line)
+                report(line)
+
+            raw = simulate(noted)
+            write_entry(cache, key, raw, folder, notes, sources)
+            report(f"# block simulations computed in {shown(folder)} with {raw['cpu_s']:.0f} CPU s,"
+                   f" kept in the cache as {key}")
+            return raw
+        finally:
+            fcntl.flock(lock, fcntl.LOCK_UN)
