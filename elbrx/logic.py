@@ -44,6 +44,11 @@ LADDER     = [(0, 0), (1, 0), (0, 2), (0, 3), (3, 1), (3, 2), (3, 3)]
 FIRST_RUNG = 2
 LADDER_RTL = RTL / "elbrx_train.sv"
 
+# CONTROL's first rung and squelch reference code that firmware writes for the cable
+CABLE_FIRST_RUNG = 4
+CABLE_SQ_REF     = 1
+SQ_REF_BITS      = 2
+
 # Cases that fail on the design as built, each kept in the bench with its
 # reason. The bench prints them and leaves them out of its failures, and a
 # listed case that passes counts as a failure, so the list cannot go stale.
@@ -76,6 +81,30 @@ def tally(results, names, misses=None):
 
 class LogicError(RuntimeError):
     pass
+
+
+def first_rung_code(value):
+    """value as CONTROL's first rung: a whole number that indexes LADDER."""
+    if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < len(LADDER):
+        raise LogicError(f"first rung {value!r} is not a rung of the ladder, 0 to {len(LADDER) - 1}")
+    return value
+
+
+def sq_ref_code(value):
+    """value as CONTROL's squelch reference code."""
+    if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < 1 << SQ_REF_BITS:
+        raise LogicError(f"squelch reference {value!r} is not a code from 0 to {(1 << SQ_REF_BITS) - 1}")
+    return value
+
+
+def register_options(first_rung=None, sq_ref=None):
+    """Case options for the registers that firmware writes, each left out when None."""
+    found = {}
+    if first_rung is not None:
+        found["first_rung"] = first_rung_code(first_rung)
+    if sq_ref is not None:
+        found["sq_ref"] = sq_ref_code(sq_ref)
+    return found
 
 
 # ----------------------------------------------------------------------------
@@ -203,22 +232,25 @@ def rtl_ladder(path=LADDER_RTL):
 # ----------------------------------------------------------------------------
 
 # seconds of the cases that run longest, from one run of the cases with two
-# jobs (the peaking cases at ss, ff and the crossing taken as the one at tt)
+# jobs (the peaking cases at ss, ff and the crossing taken as the one at tt),
+# and of the cable cases from one run of those four alone
 LONGEST = {
-    "pinned_estimate_fails_the_selection": 19.6,              "top_level_beyond_the_error_slicer_is_flagged": 13.7,
-    "power_up_with_early_release_is_flagged": 12.4,           "peaking_kept_at_tt": 11.9,
-    "peaking_kept_at_ss": 11.9,                               "peaking_kept_at_ff": 11.9,
-    "peaking_kept_at_the_crossing": 11.9,                     "line_quiet_during_selection": 11.2,
-    "peaking_after_an_oob_sequence": 9.8,                     "squelch_offset_positive": 9.5,
-    "oob_sequence_then_data_trains": 9.4,                     "peaking_after_an_idle_line": 9.4,
-    "idle_line_then_data_trains": 9.4,                        "squelch_offset_negative": 9.2,
-    "adaptation_without_convergence_is_flagged": 8.2,         "line_that_never_idles": 8.0,
-    "oob_run_timing": 8.0,                                    "oob_run_spacing": 7.4,
-    "power_up_with_reset_held_1_ms_trains": 7.4,              "front_end_trim_step_set_low": 7.0,
-    "slicer_offsets_4_sigma_train": 6.9,                      "front_end_offset_4_sigma": 6.6,
-    "front_end_offset_minus_170_mv": 6.4,                     "front_end_offset_small_positive": 6.3,
-    "front_end_offset_3_sigma": 6.3,                          "front_end_offset_small_negative": 6.2,
-    "levels_30_percent_high_train": 6.2,                      "calibration_failure_sets_fail_bit": 5.6,
+    "pinned_estimate_fails_the_selection": 19.6,              "cable_trains_at_ss": 18.0,
+    "cable_trains_at_ff": 16.8,                               "cable_trains_at_tt": 16.4,
+    "top_level_beyond_the_error_slicer_is_flagged": 13.7,     "power_up_with_early_release_is_flagged": 12.4,
+    "peaking_kept_at_tt": 11.9,                               "peaking_kept_at_ss": 11.9,
+    "peaking_kept_at_ff": 11.9,                               "peaking_kept_at_the_crossing": 11.9,
+    "line_quiet_during_selection": 11.2,                      "peaking_after_an_oob_sequence": 9.8,
+    "squelch_offset_positive": 9.5,                           "oob_sequence_then_data_trains": 9.4,
+    "peaking_after_an_idle_line": 9.4,                        "idle_line_then_data_trains": 9.4,
+    "squelch_offset_negative": 9.2,                           "adaptation_without_convergence_is_flagged": 8.2,
+    "line_that_never_idles": 8.0,                             "oob_run_timing": 8.0,
+    "oob_run_spacing": 7.4,                                   "power_up_with_reset_held_1_ms_trains": 7.4,
+    "front_end_trim_step_set_low": 7.0,                       "slicer_offsets_4_sigma_train": 6.9,
+    "front_end_offset_4_sigma": 6.6,                          "front_end_offset_minus_170_mv": 6.4,
+    "front_end_offset_small_positive": 6.3,                   "front_end_offset_3_sigma": 6.3,
+    "front_end_offset_small_negative": 6.2,                   "levels_30_percent_high_train": 6.2,
+    "cable_trains_from_the_reset_rung": 6.0,                  "calibration_failure_sets_fail_bit": 5.6,
     "nominal_training_meets_thresholds": 5.5,                 "training_run": 5.5,
     "front_end_offset_plus_170_mv": 5.3,                      "levels_30_percent_low_train": 5.2,
     "peaking_selection_off_keeps_control_code": 4.7,          "oob_timing_mode_windows": 4.2,
@@ -344,6 +376,19 @@ def groups(names, table, jobs):
     return units + [([name], table[name]) for name in names if table[name] not in SHARED]
 
 
+def case_options(options):
+    """options with the tt parameter set by default and every parameter file as an absolute path.
+
+    The cases run in their own folders, so a relative path would name
+    another file there.
+    """
+    found = {"params": PARAMS, **(options or {})}
+    for key in found:
+        if key == "params" or key.startswith("params_"):
+            found[key] = str(Path(found[key]).resolve())
+    return found
+
+
 def run(names, folder, jobs=2, options=None):
     """Run the named cases, `jobs` at a time; returns {name: result dict}.
 
@@ -358,8 +403,7 @@ def run(names, folder, jobs=2, options=None):
     if not isinstance(jobs, int) or jobs < 1:
         raise LogicError(f"jobs must be a whole number from 1, not {jobs!r}")
     folder = Path(folder).resolve()
-    options = dict(options or {})
-    options["params"] = str(Path(options.get("params", PARAMS)).resolve())
+    options = case_options(options)
     build_dir = build(folder)
     results = {}
     with ProcessPoolExecutor(max_workers=jobs) as pool:
@@ -408,28 +452,34 @@ def _figures(result, wanted):
     return result["figures"]
 
 
-TRAIN_FIGURES = ("thr_code", "fe_trim", "sq_trim", "ctle_peak", "ctle2_peak", "status", "trained",
+TRAIN_FIGURES = ("thr_code", "fe_trim", "sq_trim", "ctle_peak", "ctle2_peak", "first_rung", "status", "trained",
                  "threshold_error_mv", "training_us", "run_us")
 
 
-def train(params_path, seed, folder, line=None, offsets=None):
+def train(params_path, seed, folder, line=None, offsets=None, first_rung=None):
     """Training of one part through the model and the logic.
 
     line is a dict: {"kind": "data"} (the default), "idle" or "oob", with the
     keyword arguments of the model's Line constructor, and power_up. offsets
-    overrides entries of the part's mismatch offsets (volts). ctle_peak and
-    ctle2_peak are the peaking codes in use as TRIMS reads them: the rung kept
-    by a part that trained, CONTROL's otherwise. fe_trim is the 7-bit
-    sign-magnitude word, bit 6 the sign.
+    overrides entries of the part's mismatch offsets (volts). first_rung, if
+    given, is written to CONTROL before training starts, as firmware would;
+    None keeps the reset value. ctle_peak and ctle2_peak are the peaking codes
+    in use as TRIMS reads them: the rung kept by a part that trained,
+    CONTROL's otherwise, and first_rung is CONTROL's as read after training.
+    fe_trim is the 7-bit sign-magnitude word, bit 6 the sign.
     """
     options = {"params": str(Path(params_path).resolve()), "seed": int(seed),
-               "line": dict(line or {"kind": "data"}), "offsets": dict(offsets or {})}
+               "line": dict(line or {"kind": "data"}), "offsets": dict(offsets or {}),
+               **register_options(first_rung=first_rung)}
     result = run(["training_run"], folder, jobs=1, options=options)["training_run"]
     figures = _figures(result, TRAIN_FIGURES)
     for name in ("ctle_peak", "ctle2_peak"):
         code = figures[name]
         if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= 3:
             raise LogicError(f"case {result['case']} reported {name} {code!r}, not a code from 0 to 3")
+    rung = figures["first_rung"]
+    if isinstance(rung, bool) or not isinstance(rung, int) or not 0 <= rung <= 7:
+        raise LogicError(f"case {result['case']} reported first_rung {rung!r}, not a 3-bit field")
     return dict(figures, passed=result["passed"], message=result["message"])
 
 
@@ -484,9 +534,13 @@ def calibrate(params_path, seeds, folder, jobs=2, sigma=SIGMA):
     return found
 
 
-def oob(params_path, folder, jobs=2):
-    """OOB sequences of both classes in both modes through the model and the logic."""
-    options = {"params": str(Path(params_path).resolve())}
+def oob(params_path, folder, jobs=2, sq_ref=None):
+    """OOB sequences of both classes in both modes through the model and the logic.
+
+    sq_ref, if given, is written to CONTROL before the sequences, as firmware
+    would; None keeps the reset value.
+    """
+    options = {"params": str(Path(params_path).resolve()), **register_options(sq_ref=sq_ref)}
     names = ["oob_run_spacing", "oob_run_timing"]
     results = run(names, folder, jobs=jobs, options=options)
     sequences = misclassified = 0

@@ -55,6 +55,7 @@ LADDER        = logic.LADDER
 FIRST_RUNG    = logic.FIRST_RUNG
 FE_STEP_RESET = logic.localparam(logic.RTL / "elbrx_regs.sv", "FE_STEP_RESET")
 RUNG_SHIFT    = 11                 # CONTROL's first rung in bits 13..11
+SQ_REF_SHIFT  = 3                  # CONTROL's squelch reference in bits 4..3
 
 # stage numbers of the STATUS register
 STAGES = ("start", "slicers_a", "slicers_b", "squelch", "line", "frontend", "wait",
@@ -250,6 +251,30 @@ async def read(dut, address):
     dut.psel.value = 0
     dut.penable.value = 0
     return value
+
+
+async def write_firmware_registers(dut, options):
+    """CONTROL's first rung and squelch reference from the case's options, as firmware writes them.
+
+    A key that the options leave out keeps its register's value. A value out
+    of the field's range raises before anything is written.
+    """
+    fields = logic.register_options(options.get("first_rung"), options.get("sq_ref"))
+    if not fields:
+        return {}
+    control = await read(dut, CONTROL)
+    if "first_rung" in fields:
+        control = control & ~(7 << RUNG_SHIFT) | fields["first_rung"] << RUNG_SHIFT
+    if "sq_ref" in fields:
+        control = control & ~(3 << SQ_REF_SHIFT) | fields["sq_ref"] << SQ_REF_SHIFT
+    await write(dut, CONTROL, control & ~1)
+    return fields
+
+
+def control(word):
+    """Fields of the CONTROL register that the cases read back."""
+    return {"sq_ref": word >> SQ_REF_SHIFT & 3, "oob_mode": word >> 5 & 1, "peak_fixed": bool(word >> 10 & 1),
+            "first_rung": word >> RUNG_SHIFT & 7}
 
 
 # ----------------------------------------------------------------------------

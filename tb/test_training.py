@@ -30,8 +30,10 @@ PAIRS          = 16             # ctle_peak + 4 * ctle2_peak
 COUNTING       = 2              # the selection's trial step that counts
 PEAK_SYMBOLS   = 1024           # top-level symbols that a trial counts
 FRONT_LARGE_MV = 170.0          # front-end offset at the slicer inputs beyond the 6-bit trim's reach
-# parameter sets of the model at other corners, written by make tb-params
-CORNER_PARAMS  = {"ss": "model_ss.toml", "ff": "model_ff.toml", "crossing": "model_ss_passives_low.toml"}
+# parameter sets of the model at other corners and on the cable, written by make tb-params
+CORNER_PARAMS  = {"ss": "model_ss.toml", "ff": "model_ff.toml", "crossing": "model_ss_passives_low.toml",
+                  "tt_cable": "model_tt_cable.toml", "ss_cable": "model_ss_cable.toml",
+                  "ff_cable": "model_ff_cable.toml"}
 
 
 # ----------------------------------------------------------------------------
@@ -76,6 +78,7 @@ class Run:
                                        self.readings())
             self.recorder.start()
         await h.ckw_cycles(dut, 17)
+        await h.write_firmware_registers(dut, self.options)
         await loop.program(self.dut, self.settings)
         if mode is not None:
             control = await h.read(dut, h.CONTROL)
@@ -116,6 +119,7 @@ class Run:
         codes = h.codes(int(dut.thr_code.value))
         word = await h.read(dut, h.STATUS)
         trims = h.trims(await h.read(dut, h.TRIMS))
+        control = h.control(await h.read(dut, h.CONTROL))
         zero = [h.signed(await h.read(dut, h.SLICER + 4 * k) >> 16, 9) for k in range(8)]
         worst, errors = loop.threshold_error(self.model, codes, self.loop.cycle_start())
         trained_at = self.loop.trained_at
@@ -127,6 +131,7 @@ class Run:
             "ctle_peak": trims["ctle_peak"],
             "ctle2_peak": trims["ctle2_peak"],
             "rung": trims["rung"],
+            "first_rung": control["first_rung"],
             "peak_fail": trims["peak_fail"],
             "peak_timeout": trims["peak_timeout"],
             "status": word,
@@ -607,6 +612,7 @@ async def oob_on_the_line(dut, options, figures, mode):
         seen = [report for time, report in run.loop.reports if begin * 1e12 <= time < end * 1e12]
         if seen != [klass]:
             misclassified.append(f"class {klass} at {begin * 1e6:.1f} us: reported {seen}")
+    figures["sq_ref"] = h.control(await h.read(dut, h.CONTROL))["sq_ref"]
     figures["sequences"] = len(schedule)
     figures["misclassified"] = len(misclassified)
     figures["reports"] = run.loop.reports
@@ -692,7 +698,10 @@ class Counts:
 
 
 def corner_options(options, corner):
-    """The case's options with the parameter set of another corner."""
+    """The case's options with the parameter set of another corner, or of the cable at a corner (tt_cable).
+
+    An option params_CORNER names another file for that set.
+    """
     name = CORNER_PARAMS[corner]
     path = options.get(f"params_{corner}", str(h.ROOT / "tb" / name))
     return {**options, "params": path}
@@ -703,14 +712,18 @@ def pair_of(rung):
     return ctle + 4 * ctle2
 
 
-async def kept_rung_case(dut, options, figures, corner, ctle2_on=False):
+async def kept_rung_case(dut, options, figures, corner, ctle2_on=False, first_rung=None):
     """Training at a corner's parameter set keeps a rung near the best of all 16 pairs on the model.
 
     Its error-rate estimate lies within DECADES of the best pair's, and its
-    eye within EYE_SHARE of the widest pair's and at least EYE_MV.
+    eye within EYE_SHARE of the widest pair's and at least EYE_MV. The walk
+    starts at first_rung, written to CONTROL as firmware would, or at the
+    reset rung if None.
     """
     if corner != "tt":
         options = corner_options(options, corner)
+    if first_rung is not None:
+        options = {**options, "first_rung": first_rung}
     run = Run(dut, options, {"kind": "data"})
     await run.start()
     watch = Watch(dut)
@@ -728,7 +741,9 @@ async def kept_rung_case(dut, options, figures, corner, ctle2_on=False):
     figures["ber_exponents"] = [round(exponent, 2) for exponent in exponents]
 
     good_training(figures)
-    tried, kept = logic.walk(h.FIRST_RUNG, {trial[0]: trial[1:] for trial in counts.trials})
+    expected = h.FIRST_RUNG if first_rung is None else first_rung
+    assert figures["first_rung"] == expected, f"CONTROL's first rung {figures['first_rung']}, not {expected}"
+    tried, kept = logic.walk(figures["first_rung"], {trial[0]: trial[1:] for trial in counts.trials})
     assert [trial[0] for trial in counts.trials] == tried and rung == kept, \
         f"walk over {counts.trials} kept rung {rung}; its rules try {tried} and keep {kept}"
     codes = (figures["ctle_peak"], figures["ctle2_peak"])
@@ -880,3 +895,35 @@ async def pinned_estimate_fails_the_selection(dut, options, figures):
     figures.update(await run.train(RUN_US))
     fail_safe(figures, watch)
     assert not figures["trained"] and run.loop.trained_at is None, "reported trained"
+
+
+# ----------------------------------------------------------------------------
+# Training on the cable
+# ----------------------------------------------------------------------------
+
+@case
+async def cable_trains_at_tt(dut, options, figures):
+    await kept_rung_case(dut, options, figures, "tt_cable", first_rung=logic.CABLE_FIRST_RUNG)
+
+
+@case
+async def cable_trains_at_ss(dut, options, figures):
+    await kept_rung_case(dut, options, figures, "ss_cable", first_rung=logic.CABLE_FIRST_RUNG)
+
+
+@case
+async def cable_trains_at_ff(dut, options, figures):
+    await kept_rung_case(dut, options, figures, "ff_cable", first_rung=logic.CABLE_FIRST_RUNG)
+
+
+@case
+async def cable_trains_from_the_reset_rung(dut, options, figures):
+    """Firmware that leaves CONTROL's first rung at its reset value, for the board route, on the cable."""
+    run = Run(dut, corner_options(options, "tt_cable"), {"kind": "data"})
+    await run.start()
+    counts = Counts(dut)
+    figures.update(await run.train())
+    figures["counts"] = counts.trials
+    figures["pair"] = pair_of(figures["rung"])
+    good_training(figures)
+    assert figures["first_rung"] == h.FIRST_RUNG, f"CONTROL's first rung {figures['first_rung']}, not the reset value"

@@ -169,6 +169,78 @@ def test_train_returns_both_peaking_codes_in_use(monkeypatch, tmp_path):
     assert (found["ctle_peak"], found["ctle2_peak"]) == (3, 1)
 
 
+def captured_options(monkeypatch, figures=None):
+    """The options that train() and oob() hand to the runner, with results that pass."""
+    seen = {}
+
+    def results(names, folder, jobs, options):
+        seen.update(options)
+        found = figures or {"sequences": 4, "misclassified": 0}
+        return {name: {"case": name, "passed": True, "ran": True, "message": "", "figures": found} for name in names}
+    monkeypatch.setattr(logic, "run", results)
+    return seen
+
+
+def trained_figures(**changes):
+    return {name: 0 for name in logic.TRAIN_FIGURES} | {"thr_code": [0] * 8} | changes
+
+
+def test_train_writes_the_first_rung_given(monkeypatch, tmp_path):
+    seen = captured_options(monkeypatch, trained_figures(first_rung=5))
+    found = logic.train(tmp_path / "p.toml", 1, tmp_path, first_rung=5)
+    assert seen["first_rung"] == 5 and found["first_rung"] == 5
+
+
+def test_train_without_a_first_rung_leaves_the_key_out(monkeypatch, tmp_path):
+    seen = captured_options(monkeypatch, trained_figures(first_rung=logic.FIRST_RUNG))
+    logic.train(tmp_path / "p.toml", 1, tmp_path)
+    assert "first_rung" not in seen and "sq_ref" not in seen
+
+
+@pytest.mark.parametrize("rung", [-1, len(logic.LADDER), 7, True, 2.0, "4"])
+def test_train_refuses_a_first_rung_off_the_ladder(monkeypatch, tmp_path, rung):
+    seen = captured_options(monkeypatch, trained_figures())
+    with pytest.raises(logic.LogicError, match="first rung"):
+        logic.train(tmp_path / "p.toml", 1, tmp_path, first_rung=rung)
+    assert not seen
+
+
+@pytest.mark.parametrize("rung", [8, -1, None, False, "2"])
+def test_train_raises_on_a_garbled_first_rung_figure(monkeypatch, tmp_path, rung):
+    captured_options(monkeypatch, trained_figures(first_rung=rung))
+    with pytest.raises(logic.LogicError, match="first_rung"):
+        logic.train(tmp_path / "p.toml", 1, tmp_path)
+
+
+def test_oob_writes_the_squelch_reference_given(monkeypatch, tmp_path):
+    seen = captured_options(monkeypatch)
+    logic.oob(tmp_path / "p.toml", tmp_path, sq_ref=1)
+    assert seen["sq_ref"] == 1
+    seen.clear()
+    logic.oob(tmp_path / "p.toml", tmp_path, sq_ref=0)
+    assert seen["sq_ref"] == 0
+
+
+def test_oob_without_a_squelch_reference_leaves_the_key_out(monkeypatch, tmp_path):
+    seen = captured_options(monkeypatch)
+    logic.oob(tmp_path / "p.toml", tmp_path)
+    assert seen and "sq_ref" not in seen and "first_rung" not in seen
+
+
+@pytest.mark.parametrize("code", [4, -1, True, 1.0, "0"])
+def test_oob_refuses_a_squelch_reference_out_of_range(monkeypatch, tmp_path, code):
+    seen = captured_options(monkeypatch)
+    with pytest.raises(logic.LogicError, match="squelch reference"):
+        logic.oob(tmp_path / "p.toml", tmp_path, sq_ref=code)
+    assert not seen
+
+
+def test_cable_register_values_are_in_range():
+    assert logic.first_rung_code(logic.CABLE_FIRST_RUNG) == logic.CABLE_FIRST_RUNG
+    assert logic.sq_ref_code(logic.CABLE_SQ_REF) == logic.CABLE_SQ_REF
+    assert logic.register_options(0, 3) == {"first_rung": 0, "sq_ref": 3}
+
+
 def test_oob_sums_both_modes(monkeypatch, tmp_path):
     def results(names, folder, jobs, options):
         counts = {"oob_run_spacing": (4, 0), "oob_run_timing": (4, 1)}
@@ -177,6 +249,15 @@ def test_oob_sums_both_modes(monkeypatch, tmp_path):
                 for name in names}
     monkeypatch.setattr(logic, "run", results)
     assert logic.oob(tmp_path / "p.toml", tmp_path) == {"sequences": 8, "misclassified": 1}
+
+
+def test_case_options_make_every_parameter_file_absolute(monkeypatch, tmp_path):
+    monkeypatch.chdir(tmp_path)
+    found = logic.case_options({"params_tt_cable": "sets/tt.toml", "seed": 3, "line": {"kind": "data"}})
+    assert found["params"] == str(logic.PARAMS.resolve())
+    assert found["params_tt_cable"] == str(tmp_path / "sets" / "tt.toml")
+    assert found["seed"] == 3 and found["line"] == {"kind": "data"}
+    assert logic.case_options({"params": "p.toml"})["params"] == str(tmp_path / "p.toml")
 
 
 def test_run_rejects_unknown_case_and_bad_jobs(tmp_path):

@@ -103,3 +103,54 @@ def test_case_settings_from_one_case_or_from_a_group(monkeypatch, tmp_path):
     assert harness.settings("training_run") == {"seed": 5}
     assert harness.settings("calibration_run") == {"seed": 6}
     assert harness.settings("other") == {}
+
+
+# ---- registers that firmware writes ------------------------------------------
+
+def firmware_writes(monkeypatch, options, control, writes=None):
+    """CONTROL writes that write_firmware_registers makes from options, CONTROL reading control."""
+    import asyncio
+    writes = [] if writes is None else writes
+
+    async def read(dut, address):
+        assert address == harness.CONTROL
+        return control
+
+    async def write(dut, address, value):
+        writes.append((address, value))
+    monkeypatch.setattr(harness, "read", read)
+    monkeypatch.setattr(harness, "write", write)
+    fields = asyncio.run(harness.write_firmware_registers(None, options))
+    return fields, writes
+
+
+# reset value with a restart pending: sq_ref 2, OOB mode 1, pair count 4, first rung 2
+CONTROL_WORD = 1 | 2 << 3 | 1 << 5 | 4 << 6 | 2 << 11
+
+
+def test_first_rung_goes_to_bits_13_to_11_alone(monkeypatch):
+    fields, writes = firmware_writes(monkeypatch, {"first_rung": 5, "params": "p.toml"}, CONTROL_WORD)
+    assert fields == {"first_rung": 5}
+    assert writes == [(harness.CONTROL, CONTROL_WORD & ~1 & ~(7 << 11) | 5 << 11)]
+    assert harness.control(writes[0][1]) == {"sq_ref": 2, "oob_mode": 1, "peak_fixed": False, "first_rung": 5}
+
+
+def test_squelch_reference_goes_to_bits_4_to_3_alone(monkeypatch):
+    _, writes = firmware_writes(monkeypatch, {"sq_ref": 1}, CONTROL_WORD)
+    assert harness.control(writes[0][1]) == {"sq_ref": 1, "oob_mode": 1, "peak_fixed": False, "first_rung": 2}
+    assert writes[0][1] >> 6 & 15 == 4 and not writes[0][1] & 1
+    _, writes = firmware_writes(monkeypatch, {"sq_ref": 0, "first_rung": 0}, CONTROL_WORD)
+    assert harness.control(writes[0][1])["sq_ref"] == 0 and harness.control(writes[0][1])["first_rung"] == 0
+
+
+def test_no_register_option_writes_nothing(monkeypatch):
+    assert firmware_writes(monkeypatch, {"params": "p.toml"}, CONTROL_WORD) == ({}, [])
+
+
+@pytest.mark.parametrize("options", [{"first_rung": 7}, {"first_rung": -1}, {"sq_ref": 4}, {"sq_ref": "1"},
+                                     {"first_rung": 3, "sq_ref": 9}])
+def test_register_option_out_of_range_fails_before_a_write(monkeypatch, options):
+    writes = []
+    with pytest.raises(harness.logic.LogicError):
+        firmware_writes(monkeypatch, options, CONTROL_WORD, writes)
+    assert not writes
