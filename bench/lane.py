@@ -2,30 +2,38 @@
 # lane.py   whole receiver lane on transistors, PRBS7 through the channel
 # ============================================================================
 import json
+import math
 import os
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from elbrx import channel as physical  # noqa: E402
 from elbrx import logic, measure, mismatch, slicer, spice, transmitter  # noqa: E402
 from elbrx.model import blocks, build, clocks, eye, frontend  # noqa: E402
 from elbrx.model import slicer as slicer_model  # noqa: E402
+from elbrx.model.channel import ChannelModelError  # noqa: E402
 from elbrx.model.frontend import bits  # noqa: E402
 
-ROOT        = spice.ROOT
-UI          = 62.5e-12
-PERIOD_CK   = 2 * UI
-LEAD        = 16           # symbols before the checked window, for the channel's memory
-TRAIL       = 56           # symbols after it, for the channel's 1.8 ns and the deserialiser latency
-STEP        = 0.5e-12
-LARGEST     = 1.25e-12     # s, largest transient step, whose eye lies within 0.35 mV of that at 1 ps
-CHECKED     = 127
-SEED        = 1            # mismatch seed of the lane's part
-SQ_REF      = 2            # reset value of the logic's squelch reference
+ROOT         = spice.ROOT
+UI           = 62.5e-12
+PERIOD_CK    = 2 * UI
+START        = 100e-12      # s, launch of the first symbol sent
+LEAD         = 16           # fewest symbols before the checked window, for the channel's memory
+# The front end drifts for about 3 ns after the uic start, hidden on the board route by its delay,
+# so the checked window starts no earlier on a channel of shorter delay.
+POWER_UP     = 3.0e-9       # s, earliest sampling of the first checked symbol
+READ_LATENCY = 1.29e-9      # s, from a symbol's sampling to the read of its output word, 1.28 ns at ss wires doubled
+STEP         = 0.5e-12
+LARGEST      = 1.25e-12     # s, largest transient step, whose eye lies within 0.35 mV of that at 1 ps
+CHECKED      = 127
+SEED         = 1            # mismatch seed of the lane's part
+SQ_REF       = 2            # reset value of the logic's squelch reference
 
 PHASES = {"a": "0", "b": "180"}
 SLICER_NAMES = ("low", "mid", "high", "error")
@@ -46,7 +54,108 @@ AMMETERS = [f"i({source})" for sources in SUPPLY_GROUPS.values() for source in s
 
 FAILURES = (measure.MeasurementError, slicer.SlicerError, spice.SimulationError, logic.LogicError,
             blocks.BlockError, build.BuildError, mismatch.MismatchError, slicer_model.SlicerModelError,
-            frontend.FrontEndError, eye.EyeError, clocks.ClockModelError)
+            frontend.FrontEndError, eye.EyeError, clocks.ClockModelError, physical.ChannelError,
+            ChannelModelError)
+
+
+# ----------------------------------------------------------------------------
+# Channels
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Channel:
+    """A channel as the lane's decks place it, and the registers that firmware writes for it."""
+    name:       str
+    include:    Path
+    subcircuit: str
+    shift:      float = 0.0         # s of the model's eye centre that the subcircuit does not carry
+    sq_ref:     int = SQ_REF
+    first_rung: int | None = None   # None keeps CONTROL's reset value
+
+    @property
+    def prefix(self):
+        return "" if self.name == "board" else f"{self.name}_"
+
+    @property
+    def suffix(self):
+        return "" if self.name == "board" else f"_{self.name}"
+
+
+BOARD = Channel("board", ROOT / "bench" / "channel.sp", "channel")
+
+
+def cable_channel(model):
+    return Channel("cable", ROOT / "bench" / "cable.sp", "cable_no_delay", twinax_shift(model), logic.CABLE_SQ_REF,
+                   logic.CABLE_FIRST_RUNG)
+
+
+def twinax_shift(model):
+    """The twinax's delay in s, which the cable's deck leaves out, where the parameter set's pulses carry it."""
+    table = model.get("channel")
+    if not isinstance(table, dict) or table.get("name") != "cable":
+        raise measure.MeasurementError("the parameter set holds no [channel] table of the cable")
+    missing = [key for key in ("length_m", "twinax_delay_s", "delay_included") if key not in table]
+    if missing:
+        raise measure.MeasurementError(f"the cable's [channel] table lacks {', '.join(missing)}")
+    if not isinstance(table["delay_included"], bool):
+        raise measure.MeasurementError(f"delay_included is {table['delay_included']!r}, not true or false")
+    if not table["delay_included"]:
+        return 0.0
+    delay = physical.twinax_delay(table["length_m"])
+    if not abs(delay - table["twinax_delay_s"]) < 0.1e-12:
+        raise measure.MeasurementError(f"the parameter set's twinax delay of {table['twinax_delay_s']!r} s is not "
+                                       f"the channel's {delay * 1e12:.2f} ps for {table['length_m']} m")
+    return delay
+
+
+def subcircuit_lines(text, subcircuit):
+    """The element lines of one subcircuit of a channel file, its own .subckt line first."""
+    body = re.search(rf"(?ims)^\.subckt\s+{re.escape(subcircuit)}\s.*?^\.ends", text)
+    if body is None:
+        raise spice.SimulationError(f"the channel file holds no subcircuit {subcircuit}")
+    return [line for line in body[0].replace("\n+", " ").splitlines() if line.strip() and line.lstrip()[0] not in "*"]
+
+
+def line_node(text, subcircuit):
+    """The node whose level sets line_cm in a uic start (the near port of a line that stores it), or None."""
+    for line in subcircuit_lines(text, subcircuit)[1:]:
+        words = line.split()
+        if words and words[0][0] in "Tt" and "{line_cm}" in line:
+            return words[1].lower()
+    return None
+
+
+def joined_nodes(text, subcircuit):
+    """Inner nodes of a channel subcircuit that only join the ports of its fitted parts.
+
+    Such a node takes no initial condition. A fitted port holds only a
+    voltage source and the inputs of controlled sources, so KLU finds no
+    diagonal element there for the .ic and the run stops out of memory.
+    """
+    lines = subcircuit_lines(text, subcircuit)
+    ports = {word.lower() for word in lines[0].split()[2:] if "=" not in word}
+    joined, stamped = set(), set()
+    for line in lines[1:]:
+        words = [word.lower() for word in line.split() if "=" not in word]
+        if words[0].startswith("x"):
+            joined.update(words[1:-1])
+        elif not words[0].startswith("."):
+            stamped.update(words[1:])
+    return joined - stamped - ports - {"0"}
+
+
+def windows(centre):
+    """Symbols sent before and after the checked window, for a deck whose eye centre lies centre after launch.
+
+    The lead holds the channel's memory and lets the slice power up before
+    its first checked symbol. The trail lets the output word that holds the
+    last checked symbol be read, with the centre up to one symbol late.
+    """
+    if isinstance(centre, bool) or not isinstance(centre, (int, float)) or not math.isfinite(centre) or centre <= 0:
+        raise measure.MeasurementError(f"an eye centre of {centre!r} s after launch places no window")
+    lead = max(LEAD, math.ceil((POWER_UP - START - centre) / UI - 1e-6))
+    trail = math.ceil((centre + UI + READ_LATENCY) / UI - 1e-6) - 1
+    return lead, trail
 
 
 # ----------------------------------------------------------------------------
@@ -72,9 +181,9 @@ def kept_pair(trained):
     return frontend.pair_index(trained["ctle_peak"], trained["ctle2_peak"])
 
 
-def controls(trained):
+def controls(trained, sq_ref=SQ_REF):
     """Nets of rx_lane's control pins: fe_trim, both kept peaking codes, calibration off, sq_trim and sq_ref."""
-    return trim_nets(trained) + peak_nets(trained) + ["vss"] * 3 + bits(trained["sq_trim"], 6) + bits(SQ_REF, 2)
+    return trim_nets(trained) + peak_nets(trained) + ["vss"] * 3 + bits(trained["sq_trim"], 6) + bits(sq_ref, 2)
 
 
 def slicer_offsets(offsets, phase):
@@ -100,7 +209,7 @@ def phase_codes(codes, phase):
     return codes[first:first + 4]
 
 
-def quiet_deck(transmitter_text, codes, trained, offsets):
+def quiet_deck(transmitter_text, codes, trained, offsets, channel=BOARD):
     """The lane's nodes that have an operating point, under the lane's own instance names, codes and offsets.
 
     It holds the transmitter, the channel, the front end with its bias and
@@ -115,7 +224,7 @@ def quiet_deck(transmitter_text, codes, trained, offsets):
         "elbrx quiet lane",
         spice.header(),
         spice.netlist(),
-        f'.include "{ROOT / "bench" / "channel.sp"}"',
+        f'.include "{channel.include}"',
         transmitter_text,
         ".subckt front_only padp padn t0 t1 t2 t3 t4 t5 t6 pk0 pk1 pk2_0 pk2_1 slp sln iref vdd vss",
         "+ os_ctle=0 os_ctle2=0 os_gain=0",
@@ -135,7 +244,7 @@ def quiet_deck(transmitter_text, codes, trained, offsets):
         "Xhigh  inp inn vss h0 h1 h2 h3 h4 h5 h6 h7 h8 highp highn vdd vss slicer os_in={os_high} os_aux={aux_high}",
         "Xerror inp inn vss e0 e1 e2 e3 e4 e5 e6 e7 e8 errp errn vdd vss slicer os_in={os_error} os_aux={aux_error}",
         ".ends slicers_only",
-        "Xchannel txp txn padp padn channel",
+        f"Xchannel txp txn padp padn {channel.subcircuit}",
         f"Xlane padp padn {' '.join(trim_nets(trained) + peak_nets(trained))} slp sln iref vdd vss "
         f"front_only {stage_offsets(offsets)}",
         *slicers,
@@ -151,7 +260,7 @@ def quiet_deck(transmitter_text, codes, trained, offsets):
     ])
 
 
-def quiet_conditions(folder, transmitter_text, codes, trained, offsets):
+def quiet_conditions(folder, transmitter_text, codes, trained, offsets, channel=BOARD):
     """Operating point of everything that has one, as initial conditions for the lane.
 
     The whole slice has too many bistable nodes for ngspice's operating point,
@@ -159,20 +268,26 @@ def quiet_conditions(folder, transmitter_text, codes, trained, offsets):
     and the squelch start from zero and settle while the first symbols cross
     the route.
     """
-    spice.run(quiet_deck(transmitter_text, codes, trained, offsets), folder, name="quiet")
-    conditions, line = [], None
+    spice.run(quiet_deck(transmitter_text, codes, trained, offsets, channel), folder, name="quiet")
+    text = channel.include.read_text()
+    node = line_node(text, channel.subcircuit)
+    skipped = {f"xchannel.{name}" for name in joined_nodes(text, channel.subcircuit)}
+    conditions, levels = [], {}
     for name, value in re.findall(r"(?m)^\.ic v\(([^)]+)\) = (\S+)", (Path(folder) / "quiet.ic").read_text()):
-        if name.startswith(("tx", "xchannel.", "padp", "padn", "slp", "sln", "iref", "xphase_")) or \
-                name.startswith("xlane.") and not name.startswith(("xlane.isq", "xlane.nisq")):
+        if (name.startswith(("tx", "xchannel.", "padp", "padn", "slp", "sln", "iref", "xphase_")) or
+                name.startswith("xlane.") and not name.startswith(("xlane.isq", "xlane.nisq"))) and \
+                name not in skipped:
             conditions.append(f".ic v({name})={value}")
-        if name == "xchannel.bp":
-            line = float(value)
-    if line is None or len(conditions) < 100:
+        levels[name] = float(value)
+
+    # a channel without a line that stores its level leaves line_cm unused
+    line = 0.0 if node is None else levels.get(f"xchannel.{node}")
+    if line is None or not any(name.startswith("xchannel.") for name in levels) or len(conditions) < 100:
         raise spice.SimulationError("the quiet operating point lacks the channel's or the slicers' nodes")
     return "\n".join(conditions), line
 
 
-def lane_deck(transmitter_text, codes, trained, offsets, clock_delay, stop, probes, conditions):
+def lane_deck(transmitter_text, codes, trained, offsets, clock_delay, stop, probes, conditions, channel=BOARD):
     """The corner's whole transistor deck: transmitter, channel, pins, slice and its loads."""
     phases = []
     for phase, clock in PHASES.items():
@@ -189,10 +304,10 @@ def lane_deck(transmitter_text, codes, trained, offsets, clock_delay, stop, prob
         spice.header(),
         spice.netlist(),
         spice.level("deser4", "rx_phase", "rx_clocks", "rx_lane"),
-        f'.include "{ROOT / "bench" / "channel.sp"}"',
+        f'.include "{channel.include}"',
         f'.include "{ROOT / "bench" / "logic_input.sp"}"',
         transmitter_text,
-        f"Xchannel txp txn padp padn channel line_cm={conditions[1]:.6f}",
+        f"Xchannel txp txn padp padn {channel.subcircuit} line_cm={conditions[1]:.6f}",
         conditions[0],
         "Vdd vdd 0 {vdd}",
         "Vss vss 0 0",
@@ -204,7 +319,7 @@ def lane_deck(transmitter_text, codes, trained, offsets, clock_delay, stop, prob
         "Vrst rst_source 0 pwl(0 0 600p 0 640p {vdd})",
         "Rrst rst_source rst_n 50",
         "Xlane padp padn ck0 ck180 rst_n iref",
-        "+ " + " ".join(controls(trained)),
+        "+ " + " ".join(controls(trained, channel.sq_ref)),
         "+ slp sln ck8_0 ck8_180 ck4_0 ck4b_0 ck2g ck2b_0 ck4_180 ck4b_180 ck2_180 ck2b_180 ckw",
         f"+ sq_active vdd vss rx_lane {front_offsets(offsets)}",
         *phases,
@@ -337,17 +452,17 @@ class CpuClock:
 # Model and logic
 # ----------------------------------------------------------------------------
 
-def lane_eye(time, volts, symbols, launch, around, thresholds=None):
+def lane_eye(time, volts, symbols, launch, around, lead=LEAD, thresholds=None):
     """The eye over the checked window, as both the transistor and the model waveform are measured."""
-    window = slice(LEAD, LEAD + CHECKED)
+    window = slice(lead, lead + CHECKED)
     return measure.eye(time, volts, symbols[window], launch[window], UI,
                        delays=np.arange(around - UI, around + UI, STEP), thresholds=thresholds)
 
 
-def model_eye(model, offsets, trained, symbols, launch, emf):
+def model_eye(model, offsets, trained, symbols, launch, emf, around, lead=LEAD):
     """The model's noise-free eye for this part, with its front-end offset and the trim and peaking the logic found.
 
-    The centre is searched around the kept pair's own eye centre.
+    The centre is searched around the kept pair's own eye centre, around.
     """
     table = model["frontend"]
     pair = kept_pair(trained)
@@ -356,7 +471,15 @@ def model_eye(model, offsets, trained, symbols, launch, emf):
     trim = frontend.trim_mv(trained["fe_trim"], table["trim_magnitude"], table["trim_positive_mv"],
                             table["trim_negative_mv"])
     time, volts = eye.model_waveform(model, emf, launch, pair, offset_mv=offset, trim_mv=trim)
-    return lane_eye(time, volts, symbols, launch, build.eye_section(model, pair)["delay_s"])
+    return lane_eye(time, volts, symbols, launch, around, lead)
+
+
+def placement(model, predicted, launch, lead, channel):
+    """The deck's eye centre after launch, the first checked symbol's sampling instant and CK0's source td."""
+    centre = predicted["delay"] - channel.shift
+    sampling = launch[lead] + centre
+    return centre, sampling, clocks.source_delay(sampling, model["clocks"]["source_to_slicer_s"],
+                                                 model["slicer"]["sample_delay_s"])
 
 
 def slicer_thresholds_mv(model, codes, offsets):
@@ -365,6 +488,119 @@ def slicer_thresholds_mv(model, codes, offsets):
     return [float(slicer_model.threshold_mv(code, table["codes"], table["threshold_mv"])) +
             slicer_model.offset_mv(offsets, index, table["offset_gain"], table["aux_offset_gain"])
             for index, code in enumerate(codes)]
+
+
+def cable_wanted(corner):
+    """The cable runs at the corner as locked. No cable row is judged at other settings, such as doubled wires."""
+    return build.settings(build.corner_facts(corner)) == "as locked"
+
+
+def lane_run(channel, model, params_path, folder, offsets, vdd, cpu):
+    """Training, the model's eye and the transistor deck of one channel, with its figures printed.
+
+    Returns the model's agreement in %, None where the transistor eye is closed.
+    """
+    def say(line):
+        print(f"# {line}" if channel.name == "board" else f"# {channel.name}: {line}")
+
+    def lap(part):
+        cpu.lap(part if channel.name == "board" else f"{channel.name} {part}")
+
+    # training by the logic on the model, for this part
+    trained = logic.train(params_path, SEED, folder / f"training{channel.suffix}", first_rung=channel.first_rung)
+    if not trained["trained"]:
+        raise logic.LogicError(f"the logic did not train part {SEED} on the {channel.name}'s model: status "
+                               f"{trained['status']:#x}, {trained['message']}")
+    lap("logic training")
+    codes = [int(code) for code in trained["thr_code"]]
+    peak, peak2, pair = trained["ctle_peak"], trained["ctle2_peak"], kept_pair(trained)
+    say(f"part {SEED}: trained on the model in {trained['training_us']:.2f} us, codes "
+        f"{' '.join(str(code) for code in codes)}, fe_trim {trained['fe_trim']}, sq_trim {trained['sq_trim']}, "
+        f"ctle_peak {peak} and ctle2_peak {peak2} kept (pair {pair}, first rung {trained['first_rung']}), "
+        f"model threshold error {trained['threshold_error_mv']:.2f} mV")
+
+    # windows and sampling phase from the model
+    around = build.eye_section(model, pair)["delay_s"]
+    lead, trail = windows(around - channel.shift)
+    transmitter_text, sent = transmitter.far_end(lead=lead, trail=trail, start=START, tp="txp", tn="txn")
+    symbols = np.array([symbol.level for symbol in sent])
+    launch = np.array([symbol.time for symbol in sent])
+    emf = 2 * transmitter.level_voltage(symbols)
+    predicted = model_eye(model, offsets, trained, symbols, launch, emf, around, lead)
+    centre, sampling, clock_delay = placement(model, predicted, launch, lead, channel)
+    stop = launch[-1] + UI
+    shifted = f" ({centre * 1e12:.1f} ps in the deck, which leaves out the twinax's {channel.shift * 1e12:.1f} ps)" \
+        if channel.shift else ""
+    say(f"model: eye {1e3 * predicted['height']:.2f} mV, {predicted['width_ui']:.3f} UI, centre "
+        f"{predicted['delay'] * 1e12:.1f} ps after launch{shifted}; CK0 source td {clock_delay * 1e12:.1f} ps")
+    say(f"{lead} symbols before the checked window and {trail} after it, the first checked one sampled at "
+        f"{sampling * 1e9:.3f} ns, the deck run to {stop * 1e9:.3f} ns")
+    lap("block simulations and model" if channel.name == "board" else "model")
+
+    # the corner's whole transistor deck on the logic's codes
+    probes = (["v(slp)", "v(sln)", "v(ck0)", "v(ck8_0)", "v(ck2g)", "i(vdd)"] + [f"v({net})" for net in OUTPUTS] +
+              AMMETERS)
+    run_folder = folder / f"lane{channel.suffix}"
+    conditions = quiet_conditions(run_folder, transmitter_text, codes, trained, offsets, channel)
+    lap("quiet deck")
+    spice.run(lane_deck(transmitter_text, codes, trained, offsets, clock_delay, stop, probes, conditions, channel),
+              run_folder, name="lane")
+    lap("lane deck")
+    table = spice.read_table(run_folder / "lane.txt")
+
+    # symbols, eye and power
+    differential = table["v(slp)"] - table["v(sln)"]
+    result = measure.best_of(symbols, received_streams(table, vdd), lead, CHECKED)
+    thresholds = slicer_thresholds_mv(model, codes, offsets)
+    final = lane_eye(table["time"], differential, symbols, launch, centre, lead)
+    window = (launch[lead] + final["delay"], launch[lead + CHECKED - 1] + final["delay"])
+    power = supply_power(table, *window, vdd)
+    groups = group_power(table, *window, vdd)
+    outside = outside_power(power, groups)
+    agreement = 100 * abs(predicted["height"] - final["height"]) / final["height"] if final["height"] > 0 else None
+
+    levels_mv = [1e3 * value for value in final["levels"]]
+    for phase in PHASES:
+        first = 4 * list(PHASES).index(phase)
+        distances = [thresholds[first + index] - (levels_mv[index] + levels_mv[index + 1]) / 2 for index in range(3)]
+        say(f"phase {PHASES[phase]}: thresholds {', '.join(f'{value:.1f}' for value in thresholds[first:first + 3])}"
+            f" mV, from the midpoints of the transistor levels by {', '.join(f'{value:+.1f}' for value in distances)}"
+            f" mV")
+    say(f"transistor levels {', '.join(f'{value:.1f}' for value in levels_mv)} mV at "
+        f"{final['delay'] * 1e12:.1f} ps after launch, model centre {centre * 1e12:.1f} ps")
+    (folder / f"lane{channel.suffix}.json").write_text(json.dumps({
+        "corner": spice.current_corner(), "channel": channel.name, "seed": SEED, "codes": codes,
+        "fe_trim": trained["fe_trim"], "sq_trim": trained["sq_trim"], "sq_ref": channel.sq_ref,
+        "first_rung": trained["first_rung"], "ctle_peak": peak, "ctle2_peak": peak2, "pair": pair,
+        "lead": lead, "trail": trail, "shift_s": channel.shift,
+        "levels_mv": levels_mv, "thresholds_mv": thresholds, "compare": result, "eye": final, "model_eye": predicted,
+        "clock_delay_ps": clock_delay * 1e12, "power_mw": 1e3 * power,
+        "group_power_mw": {group: 1e3 * watts for group, watts in groups.items()}, "outside_power_mw": 1e3 * outside},
+        indent=1))
+    lap("measurement")
+
+    name = channel.prefix
+    say(f"pairing {result['candidate']}, errors at {result['error_index']}")
+    print(f"{name}symbol_errors = {result['errors']}")
+    print(f"{name}symbols_checked = {result['checked']}")
+    print(f"{name}ctle_peak = {peak}")
+    print(f"{name}ctle2_peak = {peak2}")
+    print(f"{name}eye_height_mv = {final['height'] * 1e3:.2f}")
+    print(f"{name}eye_width_ui = {final['width_ui']:.3f}")
+    print(f"{name}power_mw = {power * 1e3:.3f}")
+    print(f"{name}energy_pj_bit = {power / 32e9 * 1e12:.4f}")
+    for group, watts in groups.items():
+        print(f"{name}power_{group}_mw = {watts * 1e3:.3f}")
+    say(f"outside the groups, the 20 uA reference and the 24 logic input stages: {outside * 1e3:.3f} mW "
+        f"of {power * 1e3:.3f}")
+    say(f"the front end's branch carries rx_term, ctle, ctle2 and cml_gain; ctle2 alone draws "
+        f"{model['frontend']['ctle2_power_mw']:.3f} mW at rest on its own rail in the block simulation")
+    if agreement is None:
+        print(f"# the transistor eye on the {channel.name} is closed, so the model's agreement is not measured",
+              file=sys.stderr)
+    else:
+        print(f"{name}model_error_pct = {agreement:.2f}")
+    return agreement
 
 
 def main():
@@ -376,96 +612,21 @@ def main():
     sigma = float(os.environ.get("SIGNOFF_VTH_SIGMA", spice.corner(corner)["params"]["vth_sigma"]))
     offsets = mismatch.offsets(SEED, sigma)
 
-    # block simulations and the model at this corner
-    model, params_path = build.corner_model(folder / "model", corner, "bench/lane.py")
+    # block simulations once, and the model of each channel
+    if cable_wanted(corner):
+        models = build.corner_models(folder / "model", corner, "bench/lane.py")
+    else:
+        models = {"board": build.corner_model(folder / "model", corner, "bench/lane.py")}
+        print(f"# cable: not run at {build.settings(build.corner_facts(corner))}, where no cable row is judged")
     cpu.lap("block simulations and model")
 
-    # training by the logic on the model, for this part
-    trained = logic.train(params_path, SEED, folder / "training")
-    if not trained["trained"]:
-        raise logic.LogicError(f"the logic did not train part {SEED} on the model: status {trained['status']:#x}, "
-                               f"{trained['message']}")
-    cpu.lap("logic training")
-    codes = [int(code) for code in trained["thr_code"]]
-    peak, peak2, pair = trained["ctle_peak"], trained["ctle2_peak"], kept_pair(trained)
-    print(f"# part {SEED}: trained on the model in {trained['training_us']:.2f} us, codes "
-          f"{' '.join(str(code) for code in codes)}, fe_trim {trained['fe_trim']}, sq_trim {trained['sq_trim']}, "
-          f"ctle_peak {peak} and ctle2_peak {peak2} kept (pair {pair}), model threshold error "
-          f"{trained['threshold_error_mv']:.2f} mV")
-
-    # sampling phase from the model
-    transmitter_text, sent = transmitter.far_end(lead=LEAD, trail=TRAIL, tp="txp", tn="txn")
-    symbols = np.array([symbol.level for symbol in sent])
-    launch = np.array([symbol.time for symbol in sent])
-    emf = 2 * transmitter.level_voltage(symbols)
-    predicted = model_eye(model, offsets, trained, symbols, launch, emf)
-    sampling = launch[LEAD] + predicted["delay"]
-    clock_delay = clocks.source_delay(sampling, model["clocks"]["source_to_slicer_s"],
-                                      model["slicer"]["sample_delay_s"])
-    print(f"# model: eye {1e3 * predicted['height']:.2f} mV, {predicted['width_ui']:.3f} UI, centre "
-          f"{predicted['delay'] * 1e12:.1f} ps after launch; CK0 source td {clock_delay * 1e12:.1f} ps")
-    cpu.lap("block simulations and model")
-
-    # the corner's whole transistor deck on the logic's codes
-    stop = launch[-1] + UI
-    probes = (["v(slp)", "v(sln)", "v(ck0)", "v(ck8_0)", "v(ck2g)", "i(vdd)"] + [f"v({net})" for net in OUTPUTS] +
-              AMMETERS)
-    conditions = quiet_conditions(folder / "lane", transmitter_text, codes, trained, offsets)
-    cpu.lap("quiet deck")
-    spice.run(lane_deck(transmitter_text, codes, trained, offsets, clock_delay, stop, probes, conditions),
-              folder / "lane", name="lane")
-    cpu.lap("lane deck")
-    table = spice.read_table(folder / "lane" / "lane.txt")
-
-    # symbols, eye and power
-    differential = table["v(slp)"] - table["v(sln)"]
-    result = measure.best_of(symbols, received_streams(table, vdd), LEAD, CHECKED)
-    thresholds = slicer_thresholds_mv(model, codes, offsets)
-    final = lane_eye(table["time"], differential, symbols, launch, predicted["delay"])
-    window = (launch[LEAD] + final["delay"], launch[LEAD + CHECKED - 1] + final["delay"])
-    power = supply_power(table, *window, vdd)
-    groups = group_power(table, *window, vdd)
-    outside = outside_power(power, groups)
-    agreement = 100 * abs(predicted["height"] - final["height"]) / final["height"] if final["height"] > 0 else None
-
-    levels_mv = [1e3 * value for value in final["levels"]]
-    for phase in PHASES:
-        first = 4 * list(PHASES).index(phase)
-        distances = [thresholds[first + index] - (levels_mv[index] + levels_mv[index + 1]) / 2 for index in range(3)]
-        print(f"# phase {PHASES[phase]}: thresholds {', '.join(f'{value:.1f}' for value in thresholds[first:first + 3])}"
-              f" mV, from the midpoints of the transistor levels by "
-              f"{', '.join(f'{value:+.1f}' for value in distances)} mV")
-    print(f"# transistor levels {', '.join(f'{value:.1f}' for value in levels_mv)} mV at "
-          f"{final['delay'] * 1e12:.1f} ps after launch, model centre {predicted['delay'] * 1e12:.1f} ps")
-    (folder / "lane.json").write_text(json.dumps({
-        "corner": corner, "seed": SEED, "codes": codes, "fe_trim": trained["fe_trim"], "sq_trim": trained["sq_trim"],
-        "ctle_peak": peak, "ctle2_peak": peak2, "pair": pair,
-        "levels_mv": levels_mv, "thresholds_mv": thresholds, "compare": result, "eye": final, "model_eye": predicted,
-        "clock_delay_ps": clock_delay * 1e12, "power_mw": 1e3 * power,
-        "group_power_mw": {group: 1e3 * watts for group, watts in groups.items()}, "outside_power_mw": 1e3 * outside},
-        indent=1))
-    cpu.lap("measurement")
+    # the board route, then the cable
+    agreements = [lane_run(BOARD, *models["board"], folder, offsets, vdd, cpu)]
+    if "cable" in models:
+        model, params_path = models["cable"]
+        agreements.append(lane_run(cable_channel(model), model, params_path, folder, offsets, vdd, cpu))
     print(cpu.line())
-    print(f"# pairing {result['candidate']}, errors at {result['error_index']}")
-    print(f"symbol_errors = {result['errors']}")
-    print(f"symbols_checked = {result['checked']}")
-    print(f"ctle_peak = {peak}")
-    print(f"ctle2_peak = {peak2}")
-    print(f"eye_height_mv = {final['height'] * 1e3:.2f}")
-    print(f"eye_width_ui = {final['width_ui']:.3f}")
-    print(f"power_mw = {power * 1e3:.3f}")
-    print(f"energy_pj_bit = {power / 32e9 * 1e12:.4f}")
-    for group, watts in groups.items():
-        print(f"power_{group}_mw = {watts * 1e3:.3f}")
-    print(f"# outside the groups, the 20 uA reference and the 24 logic input stages: {outside * 1e3:.3f} mW "
-          f"of {power * 1e3:.3f}")
-    print(f"# the front end's branch carries rx_term, ctle, ctle2 and cml_gain; ctle2 alone draws "
-          f"{model['frontend']['ctle2_power_mw']:.3f} mW at rest on its own rail in the block simulation")
-    if agreement is None:
-        print("# the transistor eye is closed, so the model's agreement is not measured", file=sys.stderr)
-        return 1
-    print(f"model_error_pct = {agreement:.2f}")
-    return 0
+    return 1 if None in agreements else 0
 
 
 if __name__ == "__main__":

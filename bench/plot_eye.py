@@ -26,9 +26,10 @@ def main():
     folder = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "build" / "lane" / corner
     result = json.loads((folder / "lane.json").read_text())
     table = spice.read_table(folder / "lane" / "lane.txt")
-    _, sent = transmitter.far_end(lead=lane.LEAD, trail=lane.TRAIL, tp="txp", tn="txn")
+    lead, trail = result["lead"], result["trail"]
+    _, sent = transmitter.far_end(lead=lead, trail=trail, tp="txp", tn="txn")
     launch = np.array([symbol.time for symbol in sent])
-    window = slice(lane.LEAD, lane.LEAD + lane.CHECKED)
+    window = slice(lead, lead + lane.CHECKED)
     centre = result["eye"]["delay"]
 
     time, volts = table["time"], 1e3 * (table["v(slp)"] - table["v(sln)"])

@@ -12,7 +12,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 
 import lane  # noqa: E402
-from elbrx import measure, mismatch  # noqa: E402
+from elbrx import channel, logic, measure, mismatch, spice, transmitter  # noqa: E402
 from elbrx.model.frontend import FrontEndError  # noqa: E402
 
 VDD = 0.7
@@ -263,22 +263,20 @@ def test_model_eye_is_taken_at_the_kept_pair(monkeypatch):
         asked.append((pair, offset_mv, trim_mv))
         return None, None
 
-    def section(params, pair):
-        asked.append((pair,))
-        return {"delay_s": 1e-12}
-
     monkeypatch.setattr(lane.eye, "model_waveform", waveform)
-    monkeypatch.setattr(lane.build, "eye_section", section)
-    monkeypatch.setattr(lane, "lane_eye", lambda time, volts, symbols, launch, around: {"delay": around})
+    monkeypatch.setattr(lane, "lane_eye", lambda time, volts, symbols, launch, around, lead: {"delay": around,
+                                                                                               "lead": lead})
     model = {"frontend": {"ctle_offset_gain": -1.0, "ctle2_offset_gain": -1.4, "cml_offset_gain": -1.3,
                           "trim_magnitude": [0, 63], "trim_positive_mv": [0.0, 220.0],
                           "trim_negative_mv": [0.0, -220.0]}}
     offsets = mismatch.offsets(0, 0.02) | {"ctle": 0.010, "ctle2": 0.005}
-    lane.model_eye(model, offsets, trained(ctle_peak=1, ctle2_peak=2, fe_trim=0b1111111), [], [], [])
-    lane.model_eye(model, offsets, trained(ctle_peak=2, ctle2_peak=1), [], [], [])
-    assert [entry[0] for entry in asked] == [9, 9, 6, 6]
+    found = lane.model_eye(model, offsets, trained(ctle_peak=1, ctle2_peak=2, fe_trim=0b1111111), [], [], [],
+                           1.9e-9, 42)
+    lane.model_eye(model, offsets, trained(ctle_peak=2, ctle2_peak=1), [], [], [], 2e-9)
+    assert [entry[0] for entry in asked] == [9, 6]
     assert asked[0][1:] == (pytest.approx(-10.0 - 7.0), pytest.approx(-220.0))
-    assert asked[2][2] == pytest.approx(0.0)
+    assert asked[1][2] == pytest.approx(0.0)
+    assert found == {"delay": 1.9e-9, "lead": 42}
 
 
 def test_quiet_deck_builds_the_front_end_of_rx_lane(monkeypatch):
@@ -361,3 +359,211 @@ def test_deck_keeps_exactly_its_probes_and_caps_the_step(monkeypatch):
     assert "wrdata lane.txt v(slp) i(vdd) v(a_msb0)" in deck
     assert ".tran 1p 1.2000e-08 0 1.25e-12 uic" in deck
     assert deck.index(".save v(slp) i(vdd) v(a_msb0)") < deck.index(".tran 1p 1.2000e-08 0 1.25e-12 uic")
+
+
+# ----------------------------------------------------------------------------
+# Channels and windows
+# ----------------------------------------------------------------------------
+
+def test_windows_on_the_board_route():
+    # the model's centre at tt, 1972.5 ps after launch
+    assert lane.windows(1.9725e-9) == (16, 53)
+    lead, trail = lane.windows(1.9725e-9)
+    assert (trail + 1) * lane.UI >= 1.9725e-9 + lane.UI + lane.READ_LATENCY > trail * lane.UI
+    assert lane.START + lead * lane.UI + 1.9725e-9 >= lane.POWER_UP
+
+
+def test_windows_on_the_cable_without_its_delay():
+    # the model's centre on the whole cable less the twinax, 279.3 ps
+    lead, trail = lane.windows(0.2793e-9)
+    assert (lead, trail) == (42, 26)
+    assert lane.START + lead * lane.UI + 0.2793e-9 >= lane.POWER_UP > lane.START + (lead - 1) * lane.UI + 0.2793e-9
+    assert (trail + 1) * lane.UI >= 0.2793e-9 + lane.UI + lane.READ_LATENCY > trail * lane.UI
+
+
+def test_windows_move_with_the_centre_either_way():
+    early, late = lane.windows(0.5e-9), lane.windows(1.5e-9)
+    assert early[0] - late[0] == 16 and late[1] - early[1] == 16
+    assert lane.windows(4e-9)[0] == lane.LEAD
+
+
+@pytest.mark.parametrize("centre", [0.0, -1e-9, float("nan"), float("inf"), None, True, "2e-9"])
+def test_windows_of_a_garbled_centre_fail(centre):
+    with pytest.raises(measure.MeasurementError):
+        lane.windows(centre)
+
+
+def cable_model(**changes):
+    length = 4.6588
+    table = {"name": "cable", "length_m": length, "delay_s": 1.92354e-08,
+             "twinax_delay_s": channel.twinax_delay(length), "delay_included": True}
+    return {"channel": table | changes, "clocks": {"source_to_slicer_s": 41e-12},
+            "slicer": {"sample_delay_s": 12e-12}}
+
+
+def test_cable_shift_is_the_twinax_delay():
+    shift = lane.twinax_shift(cable_model())
+    assert shift == pytest.approx(channel.twinax_delay(4.6588), abs=1e-15)
+    assert 10e-9 < shift < 20e-9
+    assert lane.twinax_shift(cable_model(delay_included=False)) == 0.0
+    found = lane.cable_channel(cable_model())
+    assert (found.subcircuit, found.shift, found.sq_ref, found.first_rung) == \
+        ("cable_no_delay", shift, logic.CABLE_SQ_REF, logic.CABLE_FIRST_RUNG)
+    assert found.include.name == "cable.sp" and found.prefix == "cable_" and found.suffix == "_cable"
+    assert (lane.BOARD.prefix, lane.BOARD.suffix, lane.BOARD.shift, lane.BOARD.first_rung) == ("", "", 0.0, None)
+
+
+@pytest.mark.parametrize("fault", ["no table", "board", "no length", "no delay", "no flag", "flag a number",
+                                   "delay doubled", "length halved"])
+def test_a_missing_or_garbled_cable_table_fails(fault):
+    model = cable_model()
+    table = model["channel"]
+    if fault == "no table":
+        del model["channel"]
+    elif fault == "board":
+        table["name"] = "board"
+    elif fault == "no length":
+        del table["length_m"]
+    elif fault == "no delay":
+        del table["twinax_delay_s"]
+    elif fault == "no flag":
+        del table["delay_included"]
+    elif fault == "flag a number":
+        table["delay_included"] = 1
+    elif fault == "delay doubled":
+        table["twinax_delay_s"] *= 2
+    else:
+        table["length_m"] /= 2
+    with pytest.raises(measure.MeasurementError):
+        lane.twinax_shift(model)
+
+
+def staircase(symbols, launch, delay, step=1e-12):
+    """The PAM4 levels of each symbol held for one UI from launch + delay, with 10 ps edges."""
+    time = np.arange(0, launch[-1] + delay + 2 * lane.UI, step)
+    index = np.clip(np.floor((time - launch[0] - delay) / lane.UI).astype(int), 0, len(symbols) - 1)
+    level = np.where(time < launch[0] + delay, 1.5, np.asarray(symbols)[index])
+    kernel = np.ones(10) / 10
+    return time, 0.1 * (np.convolve(level, kernel, mode="same") - 1.5)
+
+
+def test_the_cable_window_is_shifted_by_the_twinax_delay():
+    model = cable_model()
+    cable = lane.cable_channel(model)
+    arrival = 250e-12
+    predicted = {"delay": arrival + lane.UI / 2 + cable.shift}
+    lead, trail = lane.windows(predicted["delay"] - cable.shift)
+    _, sent = transmitter.far_end(lead=lead, trail=trail, start=lane.START, tp="txp", tn="txn")
+    symbols = np.array([symbol.level for symbol in sent])
+    launch = np.array([symbol.time for symbol in sent])
+    centre, sampling, clock_delay = lane.placement(model, predicted, launch, lead, cable)
+    assert centre == pytest.approx(arrival + lane.UI / 2, abs=1e-15)
+    assert sampling == pytest.approx(lane.START + lead * lane.UI + centre, abs=1e-15)
+    assert 150e-12 <= clock_delay < 275e-12
+    periods = (sampling - 41e-12 - 12e-12 - clock_delay) / (2 * lane.UI)
+    assert periods == pytest.approx(round(periods), abs=1e-6)
+
+    time, volts = staircase(symbols, launch, arrival)
+    found = lane.lane_eye(time, volts, symbols, launch, centre, lead)
+    assert found["delay"] == pytest.approx(arrival + lane.UI / 2, abs=3e-12)
+    assert found["height"] == pytest.approx(0.1, abs=0.005)
+    with pytest.raises(measure.MeasurementError):
+        lane.lane_eye(time, volts, symbols, launch, predicted["delay"], lead)
+
+
+def test_the_board_window_is_not_shifted():
+    model = cable_model()
+    predicted = {"delay": 1.9725e-9}
+    launch = lane.START + lane.UI * np.arange(200)
+    centre, sampling, _ = lane.placement(model, predicted, launch, 16, lane.BOARD)
+    assert centre == predicted["delay"]
+    assert sampling == pytest.approx(lane.START + 16 * lane.UI + 1.9725e-9, abs=1e-15)
+
+
+def test_line_node_of_each_channel_file():
+    board = (lane.ROOT / "bench" / "channel.sp").read_text()
+    cable = (lane.ROOT / "bench" / "cable.sp").read_text()
+    assert lane.line_node(board, "channel") == "bp"
+    assert lane.line_node(cable, "cable") == "bp"
+    assert lane.line_node(cable, "cable_no_delay") is None
+    with pytest.raises(spice.SimulationError, match="no subcircuit cable"):
+        lane.line_node(board, "cable")
+
+
+def test_nodes_between_fitted_ports_take_no_initial_condition():
+    board = (lane.ROOT / "bench" / "channel.sp").read_text()
+    cable = (lane.ROOT / "bench" / "cable.sp").read_text()
+    assert lane.joined_nodes(board, "channel") == set()
+    assert lane.joined_nodes(cable, "cable") == {"np", "nn"}
+    assert lane.joined_nodes(cable, "cable_no_delay") == {"np", "nn", "bp", "bn"}
+    text = """.subckt link tp tn rp rn line_cm=0
+* the far end's ports
+Xa   tp tn mp mn
++    fit
+Xb   mp mn qp qn fit
+Rq   qp 0 1meg
+Cq   qn rn 1n
+Xc   qp qn rp rn fit
+.ends link"""
+    assert lane.joined_nodes(text, "link") == {"mp", "mn"}
+
+
+def fake_quiet(monkeypatch, nodes):
+    def run(deck, folder, name):
+        (Path(folder) / "quiet.ic").write_text("".join(f".ic v({node}) = {value}\n" for node, value in nodes.items()))
+    monkeypatch.setattr(lane.spice, "run", run)
+    monkeypatch.setattr(lane, "quiet_deck", lambda *arguments: "")
+
+
+def quiet_nodes(*channel_nodes):
+    nodes = {f"xphase_a.n{index}": 0.1 for index in range(120)} | {"padp": 0.45, "xlane.isq": 0.3}
+    return nodes | {node: 0.43 + 0.001 * index for index, node in enumerate(channel_nodes)}
+
+
+def test_quiet_conditions_take_each_channel_line_level(monkeypatch, tmp_path):
+    fake_quiet(monkeypatch, quiet_nodes("xchannel.ap", "xchannel.bp"))
+    conditions, line = lane.quiet_conditions(tmp_path, "", [], {}, {}, lane.BOARD)
+    assert line == pytest.approx(0.431)
+    assert ".ic v(xchannel.bp)=0.431" in conditions and "xlane.isq" not in conditions
+    cable = lane.cable_channel(cable_model())
+    fake_quiet(monkeypatch, quiet_nodes("xchannel.xnear.x1_re_a1", "xchannel.bp", "xchannel.pp"))
+    conditions, line = lane.quiet_conditions(tmp_path, "", [], {}, {}, cable)
+    assert line == 0.0 and ".ic v(xchannel.xnear.x1_re_a1)=0.43" in conditions
+    assert "v(xchannel.bp)" not in conditions and ".ic v(xchannel.pp)=0.432" in conditions
+
+
+@pytest.mark.parametrize("nodes", [("xchannel.ap",), ()])
+def test_quiet_conditions_without_the_channel_fail(monkeypatch, tmp_path, nodes):
+    fake_quiet(monkeypatch, quiet_nodes(*nodes))
+    with pytest.raises(spice.SimulationError, match="channel"):
+        lane.quiet_conditions(tmp_path, "", [], {}, {}, lane.BOARD)
+    if not nodes:
+        with pytest.raises(spice.SimulationError, match="channel"):
+            lane.quiet_conditions(tmp_path, "", [], {}, {}, lane.cable_channel(cable_model()))
+
+
+def test_decks_place_the_cable_without_its_delay(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    cable = lane.cable_channel(cable_model())
+    codes = trained(fe_trim=7, sq_trim=28, ctle_peak=3, ctle2_peak=2)
+    offsets = mismatch.offsets(1, 0.02)
+    quiet = lane.quiet_deck("* transmitter", [0] * 8, codes, offsets, cable).splitlines()
+    deck = lane.lane_deck("* transmitter", [0] * 8, codes, offsets, 175e-12, 12e-9, ["v(slp)"],
+                          (".ic v(slp)=0.45", 0.0), cable).splitlines()
+    for text in (quiet, deck):
+        assert f'.include "{lane.ROOT / "bench" / "cable.sp"}"' in text
+        assert not any("channel.sp" in line for line in text)
+    assert "Xchannel txp txn padp padn cable_no_delay" in quiet
+    assert "Xchannel txp txn padp padn cable_no_delay line_cm=0.000000" in deck
+    pins = deck[deck.index("Xlane padp padn ck0 ck180 rst_n iref") + 1].split()
+    assert pins[-2:] == lane.bits(logic.CABLE_SQ_REF, 2)
+    assert lane.controls(codes, 3)[-2:] == ["vdd", "vdd"] and lane.controls(codes)[-2:] == ["0", "vdd"]
+
+
+def test_the_cable_runs_at_the_locked_corner_only(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_WIRE_SCALE", raising=False)
+    assert lane.cable_wanted("ss")
+    monkeypatch.setenv("SIGNOFF_WIRE_SCALE", "2.0")
+    assert not lane.cable_wanted("ss")
+    monkeypatch.setenv("SIGNOFF_WIRE_SCALE", "1.0")
+    assert lane.cable_wanted("ss")
