@@ -7,7 +7,7 @@ SIGNOFF := signoff
 
 .PHONY: all setup lane model offset test channel return-loss squelch deser-margin junction-cap signoff synth synth-modules logic flow clean \
         margins margins-tables crossed crossed-ss-cold crossed-ff-hot crossed-ss-passives crossed-ff-passives \
-        plot-bathtub plot-training flow-fault tb-params
+        plot-bathtub plot-training flow-fault tb-params loss-sweep
 
 all: lane
 
@@ -79,6 +79,7 @@ RUN ?= build/signoff/elbrx
 margins-tables: setup
 	$(PYTHON) bench/sweep.py wires_stated $(BENCHES) --from-run $(RUN)
 	$(PYTHON) bench/margins_table.py
+	$(PYTHON) bench/loss_sweep.py --table-only
 
 # the logic through the stock ORFS flow, about two CPU hours, and the planted
 # layout fault on a copy of the last commit through the same flow
@@ -119,16 +120,23 @@ TB_PASSIVES_RUN := build/tb_params/ss_passives_low
 TB_PASSIVES_SIM := $(SIGNOFF) sim signoff/elbrx.toml model --corner ss --at res_scale=0.85 --at cap_scale=0.90 -j 1 --out $(TB_PASSIVES_RUN)
 
 tb-params: setup
-	SIGNOFF_CORNER=ss $(PYTHON) bench/model.py --save tb/model_ss.toml --blocks-only
-	SIGNOFF_CORNER=ff $(PYTHON) bench/model.py --save tb/model_ff.toml --blocks-only
+	SIGNOFF_CORNER=tt $(PYTHON) bench/model.py --save tb/model_tt.toml --save-cable tb/model_tt_cable.toml --blocks-only
+	SIGNOFF_CORNER=ss $(PYTHON) bench/model.py --save tb/model_ss.toml --save-cable tb/model_ss_cable.toml --blocks-only
+	SIGNOFF_CORNER=ff $(PYTHON) bench/model.py --save tb/model_ff.toml --save-cable tb/model_ff_cable.toml --blocks-only
 	rm -rf $(TB_PASSIVES_RUN)
 	-$(TB_PASSIVES_SIM)
 	$(PYTHON) bench/tb_params.py $(TB_PASSIVES_RUN) tb/model_ss_passives_low.toml --corner ss \
 	    --at res_scale=0.85 --at cap_scale=0.90 --command "$(TB_PASSIVES_SIM)" --target tb-params
 
-# the model's bathtub at tt, ss and ff, and a traced nominal training at tt
+# the model's eye against route loss at the rung that the logic keeps, block simulations once a corner, about
+# 5 CPU minutes a corner
+CHANNEL ?= board
+loss-sweep: setup
+	$(PYTHON) bench/loss_sweep.py --channel $(CHANNEL) --workers 2
+
+# the model's bathtub at tt, ss and ff at the rung kept, and a traced nominal training at tt
 plot-bathtub: setup
-	$(PYTHON) bench/plot_bathtub.py
+	$(PYTHON) bench/plot_bathtub.py --workers 2
 
 plot-training: setup
 	$(PYTHON) bench/plot_training.py

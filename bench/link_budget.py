@@ -18,9 +18,15 @@ CORNERS = ("tt", "ss", "ff")
 COLUMNS = [(corner, scale) for scale in (1, 2) for corner in CORNERS]
 WHERE   = re.compile(r"^(?P<corner>tt|ss|ff)(?:[_ ]wire_scale[_=](?P<scale>[0-9.]+))?$")
 FIGURE  = re.compile(r"^(?P<name>[A-Za-z_]\w*) =(?P<value>.*)$")
+AT_PAIR = re.compile(r"^# link budget at pair (?P<pair>\d+) \(ctle_peak (?P<ctle>\d), ctle2_peak (?P<ctle2>\d)\)")
+BUDGET_CODES = ("budget_ctle_peak", "budget_ctle2_peak")
 
 # label, bench, figure, unit, limit, source, decimals
 LINES = [
+    ("ctle_peak of the model lines",                   "model",  "budget_ctle_peak",             "",      "",                 "model with the logic", 0),
+    ("ctle2_peak of the model lines",                  "model",  "budget_ctle2_peak",            "",      "",                 "model with the logic", 0),
+    ("ctle_peak on transistors",                       "lane",   "ctle_peak",                    "",      "",                 "model with the logic", 0),
+    ("ctle2_peak on transistors",                      "lane",   "ctle2_peak",                   "",      "",                 "model with the logic", 0),
     ("far-end swing, outer levels",                    "model",  "budget_far_end_swing_mvppd",   "mVppd", "",                 "transmitter",          0),
     ("level spacing launched",                         "model",  "budget_far_end_spacing_mv",    "mV",    "",                 "transmitter",          1),
     ("level spacing at the pins, main cursor",         "model",  "budget_pins_spacing_mv",       "mV",    "",                 "model",                1),
@@ -88,7 +94,11 @@ def shown(path):
 # ----------------------------------------------------------------------------
 
 def log_figures(path, names):
-    """The named figures of one bench log, each printed exactly once as 'name = number'."""
+    """The named figures of one bench log, each printed exactly once as 'name = number'.
+
+    The codes of the pair that the model bench's budget lines are taken at
+    come from its comment line, as budget_ctle_peak and budget_ctle2_peak.
+    """
     path = Path(path)
     if not path.is_file():
         raise BudgetTableError(f"no bench log {path}")
@@ -96,6 +106,15 @@ def log_figures(path, names):
     for line in path.read_text(errors="replace").splitlines():
         if "bench failed" in line:
             failure = line.strip()
+        at = AT_PAIR.match(line.strip())
+        if at and BUDGET_CODES[0] in names:
+            if BUDGET_CODES[0] in found:
+                raise BudgetTableError(f"{shown(path)} gives the budget's pair twice")
+            if int(at["pair"]) != int(at["ctle"]) + 4 * int(at["ctle2"]):
+                raise BudgetTableError(f"{shown(path)}: pair {at['pair']} is not ctle_peak {at['ctle']}, "
+                                       f"ctle2_peak {at['ctle2']}")
+            found[BUDGET_CODES[0]], found[BUDGET_CODES[1]] = float(at["ctle"]), float(at["ctle2"])
+            continue
         match = FIGURE.match(line.strip())
         if not match or match["name"] not in names:
             continue
@@ -172,7 +191,7 @@ def origin(first):
 # Budget
 # ----------------------------------------------------------------------------
 
-def gather(folders, results_folder=RESULTS):
+def gather(folders, results_folder=RESULTS, columns=COLUMNS):
     """Every figure of the budget by (bench, column, figure), and the source of each (bench, column).
 
     A bench's column comes from a run folder that holds its log, else from
@@ -182,7 +201,7 @@ def gather(folders, results_folder=RESULTS):
     files, values, sources = {}, {}, {}
     for bench in BENCHES:
         names = wanted(bench)
-        for column in COLUMNS:
+        for column in columns:
             corner, scale = column
             if (bench, column) in logs:
                 path = logs[bench, column]
@@ -219,18 +238,18 @@ def heading(corner, scale):
     return f"{corner} {scale}x"
 
 
-def table(values):
-    header = ["line", "unit", "limit", *(heading(*column) for column in COLUMNS), "source"]
+def table(values, columns=COLUMNS):
+    header = ["line", "unit", "limit", *(heading(*column) for column in columns), "source"]
     rows = []
     for label, bench, figure, unit, limit, source, decimals in LINES:
-        cells = [f"{values[bench, column, figure]:.{decimals}f}".replace("-", "−") for column in COLUMNS]
+        cells = [f"{values[bench, column, figure]:.{decimals}f}".replace("-", "−") for column in columns]
         rows.append([label, unit or "–", limit or "–", *cells, f"{source}, ``{bench}``"])
     return grid(header, rows)
 
 
-def runs(sources):
-    header = ["bench", *(heading(*column) for column in COLUMNS)]
-    return grid(header, [[f"``{bench}``", *(sources[bench, column] for column in COLUMNS)] for bench in BENCHES])
+def runs(sources, columns=COLUMNS):
+    header = ["bench", *(heading(*column) for column in columns)]
+    return grid(header, [[f"``{bench}``", *(sources[bench, column] for column in columns)] for bench in BENCHES])
 
 
 def banner(folders, sources):
@@ -243,15 +262,19 @@ def banner(folders, sources):
 def main():
     parser = argparse.ArgumentParser(description="link budget tables from sign-off run folders and doc/results")
     parser.add_argument("runs", nargs="+", metavar="RUN", help="a finished signoff run or sim folder")
+    parser.add_argument("--wire-scales", choices=("1", "2", "1,2"), default="1,2",
+                        help="the wire scales whose columns the tables hold")
     arguments = parser.parse_args()
+    scales = [int(scale) for scale in arguments.wire_scales.split(",")]
+    columns = [column for column in COLUMNS if column[1] in scales]
     try:
-        values, sources = gather(arguments.runs)
+        values, sources = gather(arguments.runs, columns=columns)
     except BudgetTableError as error:
         print(f"link budget: {error}", file=sys.stderr)
         return 1
     first = banner(arguments.runs, sources)
-    TABLE.write_text(first + table(values) + "\n")
-    RUNS.write_text(first + runs(sources) + "\n")
+    TABLE.write_text(first + table(values, columns) + "\n")
+    RUNS.write_text(first + runs(sources, columns) + "\n")
     print(f"written {shown(TABLE)} and {shown(RUNS)}")
     return 0
 

@@ -117,3 +117,47 @@ def test_opening_refuses_garbled_input():
         eye.bathtub_opening(PHASES, -20 + 10 * np.abs(PHASES), -12.0)
     with pytest.raises(EyeError):
         eye.bathtub_opening(PHASES, -20 + 40 * PHASES.clip(0), -12.0)
+
+
+# ----------------------------------------------------------------------------
+# Scan at the pair kept
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def bathtub_script():
+    import sys
+    from pathlib import Path
+
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+    import plot_bathtub
+
+    return plot_bathtub
+
+
+@pytest.fixture(scope="module")
+def tt_params():
+    from pathlib import Path
+
+    from elbrx.model import params
+
+    return params.load(Path(__file__).resolve().parent.parent / "tb" / "model_tt.toml")
+
+
+def test_scan_follows_the_pair_given(bathtub_script, tt_params):
+    from elbrx.model import build
+
+    phases = np.linspace(-0.5, 0.5, 11)
+    for pair in (8, 2):
+        found = bathtub_script.scan(tt_params, pair, phases)
+        assert found["pair"] == pair
+        assert -found["centre_rate"] == pytest.approx(build.eye_section(tt_params, pair)["ber_exponent"], abs=1e-9)
+        assert found["rates"][5] == pytest.approx(found["centre_rate"], abs=1e-9)
+    assert bathtub_script.scan(tt_params, 8, phases)["centre_rate"] != bathtub_script.scan(tt_params, 2, phases)["centre_rate"]
+
+
+def test_scan_refuses_a_pair_off_the_table(bathtub_script, tt_params):
+    from elbrx.model.build import BuildError
+
+    for pair in (16, -1, True, 2.0):
+        with pytest.raises(BuildError):
+            bathtub_script.scan(tt_params, pair)
