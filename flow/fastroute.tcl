@@ -7,5 +7,5 @@
 # router is kept further off those layers and moves wires up to M4 to M7, of
 # which M6 and M7 held almost no wire before (design note 11.4).
 source $::env(PLATFORM_DIR)/fastroute.tcl
-set_global_routing_layer_adjustment M2 0.65
-set_global_routing_layer_adjustment M3 0.5
+set_global_routing_layer_adjustment M2 0.8
+set_global_routing_layer_adjustment M3 0.6
