@@ -632,6 +632,25 @@ The chip reset must be held for at least 1 ms after the supplies of both ends an
 
 The logic chooses the peaking codes of the ctle and ctle2 together during training, on data, after the first level pass. It walks a ladder of seven combined codes (section 9.1), and CONTROL's ``first_rung`` (reset 2, ctle code 0 with ctle2 code 2) is the first rung tried. With ``peak_fixed`` set the selection does not run and that rung is used throughout. The selection does not move the sampling phase, so the chip places CK0 at the eye centre for the rung kept, which TRIMS reads. The lane bench places it from the model's eye centre at that rung's pair of codes.
 
+Firmware writes CONTROL for the channel in use before it releases training, as it writes THRESHOLD and TIMING. The values for the project's two channels are given below. The cable's first rung on the board route leaves the thresholds 12.8 mV from the level midpoints at tt, so the first rung must follow the channel (design note 13.10).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - channel
+     - ``first_rung``
+     - ``sq_ref``
+     - reason
+   * - board route, 8 dB at 8 GHz
+     - 2 (reset)
+     - 2 (reset)
+     - design note 12.11
+   * - cable, 14 dB at 8 GHz
+     - 4 (ctle 3, ctle2 1)
+     - 1
+     - design notes 13.10 and 13.11
+
 6 Performance
 =============
 
@@ -1218,10 +1237,84 @@ At ss the transistor lane, with mismatch seed 1 on the logic's codes and rung 2 
 
 The front end compresses by 20.40% at ss against 10.83% with the ctle alone, and four attempts at a ctle2 with the same 12 dB target are recorded in design note 12.4. The trim's step at tt falls from about 4.1 mV near code 0 to about 2.7 mV near code 63, so the logic bench's case with ``fe_step`` set to 80% of the part's step ends one step from the code that it expects (design note 12.10). With the full code nulling an offset spread over the three front-end pairs, the output opposite the correction reaches only −150 mV at ss, so the outer levels of a part near 4 sigma of front-end offset are clipped (design note 12.9). On the logic bench a part with +170 mV of front-end offset on data from reset therefore does not train, while the shunted search at ±170 mV trims to within 0.5 mV and the part at −170 mV on data trains (design review DR35).
 
+9.4 Longer cable
+----------------
+
+The slice also takes a cable of 14 dB at 8 GHz, the project's own model of 4.66 m of 100 ohm twinax between 10 mm of stripline and a connector at each end, with the board's coupling capacitors at the receive pins. It loses 4.6, 9.7 and 14.0 dB at 1, 4 and 8 GHz and delays the signal by 19.24 ns pin to pin. The lane's transistor deck leaves the twinax's 19.03 ns line out and shifts its checked window by that delay, and the model's eye with the line left out is within 0.8 mV of its eye on the whole cable (design note 13.8). Firmware writes the first rung 4 and the squelch reference 1 for the cable (section 5.2).
+
+The cable's figures are given below. They come from the CI run on commit ebee7ce (README section 6), with mismatch seed 1 on the lane and four parts on the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 12 12 12 28
+
+   * - figure
+     - tt
+     - ss
+     - ff
+     - source
+   * - PRBS7 symbols in error, of 127
+     - 0
+     - 0
+     - 0
+     - schematic, ``lane``
+   * - smallest eye height, mVppd
+     - 61.97
+     - 62.73
+     - 56.02
+     - schematic, ``lane``
+   * - eye width, UI
+     - 0.440
+     - 0.408
+     - 0.584
+     - schematic, ``lane``
+   * - model against transistors, %
+     - 5.32
+     - 2.90
+     - 1.03
+     - model and schematic, ``lane``
+   * - receiver power, mW
+     - 8.145
+     - 6.528
+     - 10.612
+     - schematic, ``lane``
+   * - energy per bit, pJ/bit
+     - 0.2545
+     - 0.2040
+     - 0.3316
+     - schematic, ``lane``
+   * - thresholds from the level midpoints, worst of 4 parts, mV
+     - 3.44
+     - 2.79
+     - 2.99
+     - model with the logic, ``model``
+   * - training time, worst of 4 parts, µs
+     - 18.33
+     - 17.02
+     - 17.13
+     - model with the logic, ``model``
+   * - OOB sequences misclassified, of 8
+     - 0
+     - 0
+     - 0
+     - model with the logic, ``model``
+   * - 4 GHz burst of 400 mVppd at the pins, board route and cable, mVppd
+     - 231.6, 130.7
+     - 247.7, 140.5
+     - 212.5, 119.3
+     - model, ``model``
+   * - estimated error rate at pair 7, −log10
+     - 8.4
+     - 7.1
+     - 6.8
+     - model estimate, ``model``
+
+Every part kept rung 4 (ctle code 3, ctle2 code 1) on the model, and the transistor lane ran at that rung. The estimated error rate misses the stretch row's 1e-12 on the cable at every corner.
+
 10 Known limits and open items
 ==============================
 
-The items below are not met or not built, as ``signoff/pending`` lists them.
+The items below are not met or not built, as ``signoff/pending`` lists them, beside one limit of the cable that no row judges.
 
 .. list-table::
    :header-rows: 1
@@ -1239,10 +1332,10 @@ The items below are not met or not built, as ``signoff/pending`` lists them.
      - On the logic bench the rung kept is 3.1 decades of estimated error rate below the best of the 16 pairs at tt, 9.9 at ff and 6.1 at the crossing, against the plan's 0.5 (design note 12.11, design review DR37). At ss it keeps the best pair.
    * - front-end offset of +170 mV
      - A part with +170 mV of front-end offset on data from reset does not train on the model, because the cml_gain pair is fully steered and the top level falls below its preset (design note 12.9, design review DR35).
-   * - second stage, not built
-     - The sweep of route loss from 8 to 14 dB on the model at the rung kept, and the link budget and bathtub at the rungs kept, are not built yet (design review DR33).
-   * - longer cable, not built
-     - The longer cable of 14 dB at 8 GHz has no channel model and no bench runs it, so its rows of the specification are not built, with the cable lane and the cable's fit (design review DR36 and DR38).
+   * - CPU of CI
+     - ``.ci/run`` with both channels printed 307.4 CPU minutes on commit ebee7ce against its hold of 200. The flow took 104 CPU minutes against 45, the lanes of both channels 94 against 70 and the faults about 30 against 10 (README section 6, design note 13.17).
+   * - cable at ss with low passives
+     - At ss with resistors 15% and capacitors 10% low the front end's top rung boosts 8 GHz by 8.5 dB, and on the cable three of four parts keep a rung whose eye is closed, with thresholds 8.32 mV from the midpoints (model, design note 13.12). No row of the specification judges the cable there.
    * - decks at the passive crossings
      - ``signoff sim`` refuses a resistor scale for the return-loss, deserialiser, slicer-timing and clock start-up decks, so at the two passive crossings those decks run through the project's own runner, outside CI (design note 10.3).
 

@@ -674,3 +674,59 @@ Figures of this section come from ``bench/frontend_ac.py --corner C`` (schematic
 
 12.18 Pulses of sixteen pairs
    Drawing each pair's pulse window around its own response made the parameter sets about 1.5 times larger, because outside the lane pair's window every pulse sits at the inverse FFT's floor. Every pair shares the lane pair's window.
+
+13 The longer cable
+===================
+
+Figures of this section come from ``bench/make_channel.py`` and ``tests/test_channel.py`` (channel model, its fits and ngspice runs of ``bench/cable.sp``), ``signoff sim signoff/elbrx.toml model --corner C`` (model with the logic, schematic block simulations) and ``signoff sim signoff/elbrx.toml lane --corner C`` (schematic), each on the work tree of the commit that added the cable, unless a note says otherwise.
+
+13.1 The twinax's fit did not converge with 18 pole pairs
+   With the board route's order the pole relocation of the twinax's loss ran 100 iterations without settling. The twinax part is fitted with 4 real poles and 10 pairs, which converges and holds its errors below the board route's.
+
+13.2 The step into the twinax reflected ahead of time zero
+   Fitted with only its lossless delay taken out, the twinax part was worse than the board route in all four error groups (receive reflection 0.044 against 0.026), and the cascade's SDD22 was 0.049 off at 11 MHz. Below about 30 MHz the copper's resistance is no longer small beside the line's reactance, so the lossy twinax's impedance leaves that of the lossless line, and that step reflects 38 ns ahead of time zero, where no stable fit holds it. Cutting the twinax into 4 to 12 segments left the SDD22 error near 0.05. The step, a transformer from the delay line's modal impedances to the twinax's own, is now fitted with the receive end, and the two ends are separate fits. Neither end is passive alone (largest singular value 1.02 and 1.03 near 1 MHz), so each is fitted without enforcement and passivity is checked on the joined cable (0.99995 from 10 Hz to 120 GHz).
+
+13.3 The junction was infinite at DC
+   The twinax's impedance keeps rising towards DC, so the junction between the lines is held finite by letting the line capacitance leak below a 100 kHz corner. With the fit grid starting at 1 MHz the joined cable reached a gain of 1.0001 at 40 kHz, so the cable's grid starts its logarithmic part at 1 kHz. A 30 kHz corner gave a gain of 1.00005 and a 300 kHz corner 1.086.
+
+13.4 The whole cable takes 40 ns to settle its common mode from a uic start
+   In a uic transient of ``cable`` the fitted parts start empty while the 19 ns line holds its level, so the pins' common mode settles over about 40 ns. The lane's deck uses ``cable_no_delay``, which settles like the board route's channel. A deck that runs the whole ``cable`` from given conditions needs that lead.
+
+13.5 KLU refused initial conditions on nodes between fitted parts
+   The first cable deck stopped with "The needed element doesn't exist in the matrix, but KLU mode cannot create a new element" on its ``.ic`` lines. In ``cable_no_delay`` the nodes that join two fitted ports hold only a voltage source and the inputs of controlled sources, so KLU has no diagonal element for an initial condition. The bench leaves out the conditions of every node that only joins fitted ports, as those follow their fitted parts. The board route's deck is unchanged.
+
+13.6 The cable's window fell inside the lane's power-up
+   After the uic start the slicer inputs' common mode moves from 449 to 483 mV by 3 ns and the front end's current from 11.3 to 9.9 mA. The board route's 1.8 ns hides this, but the cable without its twinax reaches the pins in 0.3 ns, and with the board's lead of 16 symbols its first checked symbol was sampled at 1.38 ns (48.52 mVppd and 0.98% from the model, against 47.43 mVppd and 4.16% with the window moved). The first checked symbol is now never sampled before 3.0 ns on either channel, which gives the cable a lead of 42 symbols. Why the quiet deck's conditions leave this drift was not looked into.
+
+13.7 The cable's pulse wrapped round its window
+   The twinax's skin-loss tail is still 1e-4 of the pulse's peak 20 ns on, so a window of the delay and 16 ns folded it onto the first samples. The FFT window now doubles until the pulse has settled to 5e-5 of its peak (65,536 points on the cable), and every run is rotated to start 2 ns ahead of the launch, because the cable without its twinax reaches the pins in 0.3 ns and its precursors would otherwise fold to the window's end.
+
+13.8 The echo between the connectors is larger than the plan's
+   The echo between the cable's two ends is about 1.9e-3 of the pulse's peak, 38 ns after it, against the plan's 1e-4. With the whole cable it falls after the lane's pattern, and without the twinax's delay it falls on the next symbols, so the model's eye without the delay is 0.80, 0.61 and −0.18 mV off the eye with it at tt, ss and ff (64.98 against 64.19 mV at tt). The lane's deck, which leaves the line out, is compared with the model without the delay. The stored pulse window ends at the first quiet span longer than 8 ns, so that the echo does not grow the parameter files. A first span of 2 ns cut the board route's second echo at ss and moved one pair's eye by 0.83 mV.
+
+13.9 Parameter files grew past 2 MB
+   The cable's pulses, stored as the board route's are, made files of about 2.5 MB. Beyond 6 ns after the lane pair's peak every fourth sample is stored, and every sample to five significant digits. No pair's eye moved by more than 0.0022 mV on either channel at any corner, and the board's files fell from 0.86 to 1.39 MB to 0.74 to 1.02 MB. A 4 ns fine span moved one ff pair by 0.012 mV.
+
+13.10 One first rung does not serve both channels
+   With the cable's first rung (4) written, the tt part on the board route kept rung 5 and its thresholds lay 12.8 mV from the midpoints. Firmware writes CONTROL's first rung for each channel: the reset value 2 serves the board route, and 4 the cable, where pair 7 (ctle 3, ctle2 1) has the smallest summed post-cursor at tt and ss and is within 0.5 decades of the best pair at every corner (model: 1e-8.4 at tt, the best; 1e-7.1 against 1e-7.2 at ss; 1e-6.8 against 1e-7.1 at ff).
+
+13.11 The cable's burst at the lowest squelch reference
+   The far end's 400 mVppd burst of 4 GHz tone reaches the pins at 131, 141 and 119 mVppd on the cable at tt, ss and ff, against 232, 248 and 213 on the board route (model). ``sq_ref`` 0 puts the squelch threshold at 20 to 28 mVppd, below the 50 mVppd that must read as idle, and ``sq_ref`` 2 leaves the ff burst only 1.03 times its threshold (all 8 sequences misclassified on the model). Firmware writes ``sq_ref`` 1 for the cable: the burst is 1.36 to 1.63 times its threshold and the threshold 1.7 times 50 mVppd, and the 8 sequences were classified with no error at every corner.
+
+13.12 The cable at ss with low passives (open)
+   At ss with resistors 15% low and capacitors 10% low the front end's top rung boosts 8 GHz by only 8.5 dB, the best cable pair (15) has an eye of 41.8 mV and an estimate of 1e-3.6, and three of four parts kept pair 12, whose eye is closed, so the thresholds lay 8.32 mV from the midpoints (model). The specification's cable rows are judged at the locked corners, where they hold, and no row judges the cable at this crossing. It stays a limit of the slice as built.
+
+13.13 Block simulations run three times a corner
+   The model, lane and offset benches each ran the same block simulations at a corner, about 1,000 CPU s of CI. They now share one run through a cache in the tree's build folder, behind a lock (README section 4). Signoff's cell file starts with a comment naming the bench, so the key drops comment lines and takes each included file by a hash of its content, or no two benches would have shared a key. The key also hashes the ngspice program, as its version string alone would not see a rebuilt program. Outside sign-off the cache is not used, because the tests of ``run_all`` replace its decks with stand-ins whose results must never be stored under a real key.
+
+13.14 Cable cases could not find their parameter sets
+   The cable's cocotb cases took relative paths to their parameter sets and failed with "no parameter file", because each case runs in a folder of its own and only ``params`` was made absolute. Every ``params`` entry of the options is now made absolute before a case starts.
+
+13.15 The lane's deck with ctle2
+   The board route's lane deck took 660 to 710 CPU s at tt alone on the machine (``signoff sim signoff/elbrx.toml lane --corner tt``, the corner and its doubled-wire twin side by side), where the whole lane bench took 562 to 637 CPU s a corner before ctle2 (CI run on commit 7cfa2d2), at about 57 CPU s and 1,000 time points a simulated nanosecond. Its trail now ends when the word holding the last checked symbol has been read (53 symbols against 56), which saved 2.4% with the same 127 symbols, eye and power to 1e-11. The lead cannot be cut: below 16 symbols the channel's memory moves the ss eye (note 6.9). The cable's deck, without its twinax's 19 ns, costs about what the board route's does.
+
+13.16 The flow with more room
+   On the logic with the ladder walk (20,914 generic cells), a copy of the tree with the core utilisation at 40% and M2 and M3 held back by 0.8 and 0.6 in global routing took 5,780 CPU s on a machine loaded to about 9 (detailed route 4,162, passes leaving 3,736, 193, 64 and 0 violations), against 6,110 CPU s (detailed route 4,597) in the CI run on commit 6d9a9b0, whose router's first pass took the same 1,669 CPU s. Setup and hold slack were 91.64 and 40.70 ps at the slow corner and 151.29 and 10.76 ps at the fast one, with no violation. Both settings are kept.
+
+13.17 CI over its CPU hold with the cable (open)
+   ``.ci/run`` on a fresh clone of commit ebee7ce, with both channels, printed 307.4 CPU minutes against its hold of 200 (README section 6), and 246.6 on commit 6d9a9b0 before the cable. Three measures were taken before that run: the block simulations shared by the benches of a corner (note 13.13, about 1,000 CPU s), the lane's trail cut to what the deserialiser's latency needs (note 13.15, 2.4% of a deck) and the flow's utilisation and layer setting (note 13.16, about 5% of the flow). The flow (104 CPU minutes against 45), the two lanes of each corner (94 against 70) and the faults (about 30 against 10) are furthest over. Not tried: the circuit-model fault on the board route's model alone, since it is caught by ``training_time``; a cable deck that starts from conditions of a running lane rather than the quiet deck's, which would give back the 26 symbols of its lead; and the smaller logic of DR31.

@@ -209,12 +209,12 @@ The plan was read against the specification by reviewers who had no part in it, 
      - At ss the front end boosts 8 GHz by only 4.2 to 5.0 dB against a route of 8 dB and peaks at 5.4 GHz, so the error-rate estimate at ss is 1e-4.6 at the code kept.
      - high
      - A second CTLE stage (ctle2) with at least 12 dB of combined boost at 8 GHz at ss, and a walk that also counts the second post-cursor.
-     - ``netlist/ctle2.sp``; the model bench's table of all 16 code pairs at every corner; the stretch row ``ber_estimate`` at ss; the transistor lane at ss at the rung kept. The sweep of route loss on the model and the link budget and bathtub at the rungs kept are not built yet, so the finding stays in ``signoff/pending``.
+     - ``netlist/ctle2.sp``; the model bench's table of all 16 code pairs at every corner; the stretch row ``ber_estimate`` at ss; the transistor lane at ss at the rung kept; ``make loss-sweep`` (route loss from 8 to 14 dB on the model at the rung kept, the ss eye 82.7 mVppd at 11 dB and 53.3 mVppd at 14 dB, ``doc/margins.rst`` section 3); the link budget and ``doc/img/bathtub_corners.png`` at the rungs kept. The rungs kept in the sweep fall more than 0.5 decades short of the best pair at most losses, which stays open under DR37.
    * - DR34
      - The model's eye alignment searched only 2.6 ns after launch, so the model raised at 11 dB of board route.
      - medium
      - The alignment searches around each pair's own pulse peak, and the pulse window follows the channel's delay.
-     - ``tests/test_model_eye.py`` (``test_alignment_finds_the_main_cursor_after_the_route_s_own_delay`` at 8 and 11 dB with a known delay, Python only), and the window tests beside it.
+     - ``tests/test_model_build.py``: ``test_alignment_finds_the_main_cursor_after_the_route_s_own_delay`` at 8 and 11 dB of board route with a known delay, ``test_alignment_finds_the_main_cursor_of_a_pulse_15_ns_late`` for the cable's delay, and ``test_pulse_window_follows_the_channel_s_delay_and_echo``; ``tests/test_model_channel.py`` (``test_leaving_the_delay_out_moves_the_pulse_earlier_by_the_twinax_s_delay``); the model bench's cable rows at every corner.
    * - DR35
      - A ctle2 pair of 20 mV sigma takes the front end's offset to 41 to 42 mV sigma at the slicers, beyond the 6-bit trim's 125 mV at ss, and a trim from one load pulls that output to 0.30 V.
      - high
@@ -224,17 +224,17 @@ The plan was read against the specification by reviewers who had no part in it, 
      - A cable lane that simulates the twinax's delay costs 16 to 32 CPU minutes more over three corners, past the CI hold.
      - high
      - The lane's deck leaves the twinax's T line out and shifts its window by the delay.
-     - Not built yet; it comes with the cable.
+     - ``tests/test_lane_measure.py`` (``test_the_cable_window_is_shifted_by_the_twinax_delay``, ``test_cable_shift_is_the_twinax_delay``, ``test_decks_place_the_cable_without_its_delay``, ``test_windows_on_the_cable_without_its_delay``); the lane bench's cable rows at tt, ss and ff; the model's eye on the cable with and without the twinax's delay (``cable_delay_effect_mv``, 0.80, 0.61 and −0.18 mV at tt, ss and ff, design note 13.8); the CI run's CPU (README section 6).
    * - DR37
      - A ladder that steps the ctle to 3 before ctle2 stops at the ctle's code 2 at ss, and a start above the sum's minimum was kept without trying below it.
      - high
      - The ladder is chosen from the 16-pair table with one minimum of the summed counts, a first step that raises the sum is followed by one trial on the other side of the start, and a walk stays within four trials.
-     - The ``ladder_one_minimum`` rows of the project's configuration; the logic bench's ``peaking_kept_*`` cases (the case at ss keeps a rung with ctle2 above its flat code). The cases at tt, ff and the crossing keep rungs more than 0.5 decades below the best pair and are listed misses (design note 12.11), so the finding stays open.
+     - The ``ladder_one_minimum`` rows of the project's configuration; the logic bench's ``peaking_kept_*`` cases (the case at ss keeps a rung with ctle2 above its flat code). The cases at tt, ff and the crossing keep rungs more than 0.5 decades below the best pair and are listed misses (design note 12.11), so the finding stays open. On the cable the row ``cable_ladder_one_minimum`` holds at tt, ss and ff, and the cases ``cable_trains_at_tt``, ``cable_trains_at_ss`` and ``cable_trains_at_ff`` keep pair 7, 0.00, 0.05 and 0.28 decades below the best pair.
    * - DR38
      - A cable fitted with its whole delay taken out puts the near end's reflection before time zero, which a stable fit cannot hold.
      - high
      - The cable is a cascade of end sections fitted alone and a T line for the twinax's delay.
-     - Not built yet; it comes with the cable.
+     - ``tests/test_channel.py``: ``test_cable_part_fits_as_well_as_the_board_route`` for each fitted part, ``test_cable_part_spans_under_1_ns``, ``test_joined_cable_fit_is_passive``, ``test_joined_cable_fit_matches_the_whole_chain``, ``test_cable_pulse_matches_inverse_fft`` (ngspice pulse against the whole chain, 0.19% of the peak), ``test_cable_receive_reflection_held_to_the_board_route`` (ngspice SDD22 against the whole chain, 0.0054 at most) and ``test_cable_without_delay_is_the_cable_advanced``.
    * - DR39
      - A combined peak held to 7 to 10 GHz at every corner cannot be met with the passives' spread.
      - medium

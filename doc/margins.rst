@@ -43,11 +43,13 @@ The walk climbs the ladder as the loss grows. It keeps rung 2 (ctle 0, ctle2 2) 
 
 At 17 of the 21 points the rung kept is more than 0.5 decades short of the best pair. At tt and 10 dB it gives 1e-9.1 against 1e-20.6 at (0, 3), the next rung up, and at ff and 9 dB 1e-7.7 against 1e-21.2 at (2, 0), which is no rung of the ladder. This is the shortfall of the walk that design note 12.11 lists at tt and ff on the board route's 8 dB, and the sweep shows that it holds over the whole range of loss and at ss above 8 dB as well.
 
+The cable was swept in the same way from 10 to 20 dB at 8 GHz in steps of 1 dB (``make loss-sweep CHANNEL=cable``), its twinax length set for each loss, with the parts starting from the cable's first rung 4 as firmware writes it. The ss eye at the rung kept falls to 40 mVppd at 16.76 dB of cable (51.66 mVppd at 16 dB, 36.24 mVppd at 17 dB), short of the goal of 40 mVppd up to 18 dB. At 14 dB the rung kept is pair 7 at every corner, 64.98, 65.23 and 56.16 mVppd at tt, ss and ff, within 0.5 decades of the best pair. From 17 dB at ss the walk keeps a rung below the best pair (pair 7 at 17 dB with 36.24 mVppd against 46.39 at pair 14), and at tt below 13 dB it keeps pair 12 where pairs 2 and 3, which are no rungs of the ladder, are estimated 3 to 4 decades better.
+
 4 Runs
 ======
 
 The 1x figures of the lane, return loss, squelch, offset, model, deserialiser and logic benches come from the CI run of ``signoff run signoff/elbrx.toml`` on a fresh clone of commit d86bb71 (``doc/results/wires_stated.csv``, collected with ``bench/sweep.py --from-run`` in that clone). Its logic carries the changes of design notes 8.12 to 8.16, which the 2x runs below predate, so the 2x training time and thresholds are those of the logic before them. The two timing decks at 1x come from ``make margins`` (``wires_stated_decks.csv``), and every 2x figure from the same ``make margins`` (``wires_doubled.csv``), both on commit dbc5c2d, schematic. The sweep that ran them stopped on reading the offset bench's failed line at ff, which the sweep's parser then mended to keep (commit c4c12dd); its figures were collected from the finished runs' logs with ``bench/sweep.py --from-run``, and the offset bench ran again at every corner with doubled loads with the second run of design note 10.8 (``--merge``, recorded in the file). The "-dirty" in the first lines of ``wires_doubled.csv`` and ``wires_stated_decks.csv`` marks the uncommitted edits to the scripts and documents of commit c4c12dd; no netlist or bench deck differed from dbc5c2d.
 
-The route-loss sweep of section 3 comes from ``bench/loss_sweep.py --channel board`` on the work tree of commit a9d26c7 with uncommitted changes for the cable, model with the logic. Its block simulations ran once a corner through ``elbrx.model.blocks.run_all`` on that tree, 149, 136 and 176 CPU s at tt, ss and ff on one ngspice run, and the sweep took them with ``--reuse-blocks``, as the first line of ``doc/results/loss_sweep.csv`` records. The 21 trainings and the eyes of every pair took 99 to 114 CPU s a corner.
+The route-loss sweep of section 3 comes from ``bench/loss_sweep.py --channel board`` on the work tree of commit a9d26c7 with uncommitted changes for the cable, model with the logic. Its block simulations ran once a corner through ``elbrx.model.blocks.run_all`` on that tree, 149, 136 and 176 CPU s at tt, ss and ff on one ngspice run, and the sweep took them with ``--reuse-blocks``, as the first line of ``doc/results/loss_sweep.csv`` records. The 21 trainings and the eyes of every pair took 99 to 114 CPU s a corner. The cable's sweep came from ``bench/loss_sweep.py --channel cable --reuse-blocks --workers 1`` on the work tree of commit ebee7ce with uncommitted documents, on the same block results copied to its folders (as the first line of ``doc/results/loss_sweep_cable.csv`` records), model with the logic, about 260 CPU s a corner.
 
 The crossings come from ``make crossed`` on commit dbc5c2d (``crossed_*.csv``), with the same "-dirty" edits, except the squelch rows at the two ff crossings, which were run again once its second run existed, and the crossing of ss with low passives, whose every bench, the transistor lane at 1x and 2x included, ran again with the peaking selection (``make crossed-ss-passives`` on commit 63bc677, its "-dirty" edits in documents alone). The other three crossings were not run again with the peaking selection, so their training times are those of the logic before it.

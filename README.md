@@ -21,42 +21,42 @@ The logic (`rtl/`, top `elbrx_logic`) is synthesisable SystemVerilog. The symbol
 
 ## 2 Results
 
-The table below lists each row of the specification with its figure at every corner where it is judged, on the schematic netlists with junction areas on every device. The figures come from the CI run of `signoff run signoff/elbrx.toml` on a fresh clone of commit 7cfa2d2 with an empty HOME (section 6), the routed logic's included, and each says whether the schematic, the model or the routed layout made it. The lane runs the part of mismatch seed 1 (an offset of 20 mV sigma on every input pair) on the codes that the logic found on the model for that part.
+The table below lists each row of the specification with its figure at every corner where it is judged, on the schematic netlists with junction areas on every device, on the board route. The figures come from the CI run of `signoff run signoff/elbrx.toml` on a fresh clone of commit ebee7ce with an empty HOME (section 6), the routed logic's included, and each says whether the schematic, the model or the routed layout made it. The lane runs the part of mismatch seed 1 (an offset of 20 mV sigma on every input pair) on the codes and rung that the logic found on the model for that part, rung 2 (ctle 0, ctle2 2) at every corner. Section 2.2 gives the cable's rows.
 
 | specification row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
 | PRBS7 symbols in error, 127 checked (254 bits) | 0 | 0 | 0 | 0 | schematic, `lane` |
-| smallest eye height at the slicer inputs | ≥ 40 mVppd at ss | 102.4 | 57.3 | 106.9 | schematic, `lane`, at the peaking code kept (2, 3, 2) |
-| eye width at its threshold | ≥ 0.25 UI at ss | 0.448 | 0.392 | 0.512 | schematic, `lane` |
+| smallest eye height at the slicer inputs | ≥ 40 mVppd at ss | 89.12 | 94.42 | 74.57 | schematic, `lane` |
+| eye width at its threshold | ≥ 0.25 UI at ss | 0.528 | 0.496 | 0.504 | schematic, `lane` |
 | differential return loss, 100 MHz to 8 GHz | ≥ 8 dB | 11.2 | 9.8 | 12.1 | schematic, `return_loss` |
-| slicer offset after trim, worst of 20 seeds × 8 slicers | ≤ 10 mV | 2.10 | 1.81 | 2.03 | schematic at the model's codes, `offset` |
+| slicer offset after trim, worst of 20 seeds × 8 slicers | ≤ 10 mV | 2.10 | 1.83 | 2.03 | schematic at the model's codes, `offset` |
 | squelch misses at 200 mVppd (4 phases, nominal and 2 seeds) | 0 | 0 | 0 | 0 | schematic, `squelch` |
 | squelch flags at 50 mVppd and idle | 0 | 0 | 0 | 0 | schematic, `squelch` |
 | squelch on delay, worst | ≤ 8 ns | 2.45 | 2.48 | 2.43 | schematic, `squelch` |
 | squelch off delay, worst | ≤ 8 ns | 3.44 | 3.97 | 2.93 | schematic, `squelch` |
-| thresholds from their level midpoints after training, worst of 4 parts | ≤ 6 mV | 2.41 | 4.49 | 3.52 | model with the logic, `model` |
-| training time, worst of 4 parts, with the peaking selection | ≤ 20 µs | 16.6 | 16.6 | 16.6 | model with the logic, `model` |
+| thresholds from their level midpoints after training, worst of 4 parts | ≤ 6 mV | 2.89 | 2.62 | 4.89 | model with the logic, `model` |
+| training time, worst of 4 parts, with the peaking selection | ≤ 20 µs | 17.64 | 17.01 | 17.02 | model with the logic, `model` |
 | OOB sequences misclassified, of 8 (both classes, both modes) | 0 | 0 | 0 | 0 | model with the logic, `model` |
-| receiver power | ≤ 19 mW at tt | 5.88 | 4.73 | 7.56 | schematic, `lane` |
-| energy per bit | ≤ 0.6 pJ/bit at tt | 0.184 | 0.148 | 0.236 | schematic, `lane` |
-| model against transistors, smallest eye height | ≤ 20% | 5.75 | 7.39 | 5.45 | model and schematic, `lane` |
-| logic bench failures, of 46 cases | 0 | 0 | | | RTL in Icarus around the model, `logic` |
+| receiver power | ≤ 19 mW at tt | 8.133 | 6.491 | 10.600 | schematic, `lane` |
+| energy per bit | ≤ 0.6 pJ/bit at tt | 0.2542 | 0.2028 | 0.3313 | schematic, `lane` |
+| model against transistors, smallest eye height | ≤ 20% | 2.24 | 1.06 | 4.77 | model and schematic, `lane` |
+| logic bench failures, of 54 cases | 0 | 0 | | | RTL in Icarus around the model, `logic` |
 | unknown outputs after reset | 0 | 0 | | | RTL in Icarus, `logic` |
 | routed logic: routing and design-rule violations | 0 | 0 | | | routed layout, `flow` (section 3.5) |
 | routed logic: on-chip variation derate | ≥ 5% | 5.00 | | | routed layout, `flow` |
-| routed logic: worst setup and hold slack, slow corner | ≥ 0 ps | 102.83, 51.29 | | | routed layout, `flow` |
-| routed logic: worst setup and hold slack, fast corner | ≥ 0 ps | 165.67, 21.96 | | | routed layout, `flow` |
+| routed logic: worst setup and hold slack, slow corner | ≥ 0 ps | 91.64, 40.70 | | | routed layout, `flow` |
+| routed logic: worst setup and hold slack, fast corner | ≥ 0 ps | 151.29, 10.76 | | | routed layout, `flow` |
 | logic constraints after the floorplan: unclocked registers, unconstrained endpoints, inputs without an input delay other than `rst_n` | 0 each | 0, 0, 0 | | | constraints as the flow holds them, `flow` |
-| stretch: estimated bit error rate, −log10 | ≥ 12 | 23.0 | 4.6 | 29.0 | model estimate, `model`, at the code kept |
-| stretch: eye width with doubled wire loads | ≥ 0.25 UI at ss | | 0.360 | | schematic, `lane` |
+| stretch: estimated bit error rate, −log10 | ≥ 12 | 16.8 | 17.0 | 12.7 | model estimate, `model`, at the rung kept |
+| stretch: eye width with doubled wire loads | ≥ 0.25 UI at ss | | 0.536 | | schematic, `lane` |
 
-The project's own configuration adds four rows. Two hold the model's eye at ss with resistors 15% low and capacitors 10% low, at the code that the logic kept, to the specification's 40 mVppd and 0.25 UI: every part kept code 3 there, and the eye is 49.11 mVppd and 0.408 UI (model, `model` at that setting). Two hold the deserialiser's smallest setup and hold margin over the retimers, both demux2 stages and the logic's input stage, to at least 19 ps (15% of the first stage's 125 ps window). They are 50.2 and 29.2 ps at tt, 46.7 and 38.9 ps at ss and 52.1 and 22.3 ps at ff (schematic, `deser_margin`). The front end's residual offset after its trim, which no row judges, is at most 2.73, 2.50 and 2.88 mV at tt, ss and ff over the same 20 parts. On transistors the lane's thresholds lie within 6.5 mV of the midpoints of the transistor levels beside them at tt (the log of the `lane` bench prints each one).
+The project's own configuration adds rows of its own. Two hold the model's eye at ss with resistors 15% low and capacitors 10% low, at the rung that the logic kept, to the specification's 40 mVppd and 0.25 UI: the eye is 73.74 mVppd and 0.480 UI there (model, `model` at that setting). Two hold the deserialiser's smallest setup and hold margin over the retimers, both demux2 stages and the logic's input stage, to at least 19 ps (15% of the first stage's 125 ps window). They are 50.2 and 29.2 ps at tt, 46.7 and 38.9 ps at ss and 52.1 and 22.3 ps at ff (schematic, `deser_margin`). The ladder's rows are given in section 2.1. The front end's residual offset after its trim, which no row judges, is at most 3.44, 2.59 and 3.50 mV at tt, ss and ff over the same 20 parts.
 
-The lane checks 127 PAM4 symbols (254 bits) of PRBS7 in one transistor run at each corner. That proves the lane carries data, not any error rate: ngspice's devices are silent in transient, and 254 bits bound nothing near 1e-12. The error-rate row is the model's estimate with the noise and jitter of section 4, and it misses at ss, where the model's eye at the code kept (3) is 59.2 mV against 5.3 mV rms of noise; at code 2 it was 59.8 mV and the estimate 1e-6.4. With every wire load doubled the lane at ss carried its 127 symbols with an eye of 40.34 mVppd and 0.360 UI at the code kept (3), which the stretch row reports (42.2 mVppd at code 2 before the peaking selection), after the slicer, latch and decoder were made faster (design note 10.6). `doc/margins.rst` gives every margin with the wire loads as stated and doubled, and the crossed corners, where slow transistors with low resistors and capacitors closed the eye at peaking code 2 to 28.6 mV on the model and 28.0 mV on transistors; the logic keeps code 3 there, and the transistor lane carried its 127 symbols with an eye of 47.64 mVppd and 0.44 UI (`make crossed-ss-passives` on commit 63bc677, design note 10.4).
+The lane checks 127 PAM4 symbols (254 bits) of PRBS7 in one transistor run at each corner. That proves the lane carries data, not any error rate: ngspice's devices are silent in transient, and 254 bits bound nothing near 1e-12. The error-rate row is the model's estimate with the noise and jitter of section 4, 1e-16.8, 1e-17.0 and 1e-12.7 at tt, ss and ff at the rung kept. With every wire load doubled the lane at ss carried its 127 symbols with an eye of 84.55 mVppd and 0.536 UI at rung 2, which the stretch row reports. `doc/margins.rst` gives the margins with the wire loads as stated and doubled (measured before the second stage), the crossed corners, and the model's eye against route and cable loss.
 
-The design goals for the slice, which are not rows of the specification, stand as follows: the smallest eye at ss is 57.3 mVppd and 0.392 UI at the code kept (3) against 60 mVppd and 0.35 UI, so the height goal is missed by 2.7 mV and the width goal is met (58.0 mVppd and 0.400 UI at code 2 before the peaking selection), and energy at tt is 0.184 pJ/bit against 0.2 pJ/bit.
+The design goals for the slice, which are not rows of the specification, stand as follows: the smallest eye at ss is 94.42 mVppd and 0.496 UI against 60 mVppd and 0.35 UI, and energy at tt is 0.254 pJ/bit on either channel, within the 0.30 pJ/bit that the plan sets with the second stage and above the 0.2 pJ/bit of the single-stage design.
 
-The eyes at the slicer inputs are drawn in `doc/img/eye_tt.png`, `eye_ss.png` and `eye_ff.png` (the lane runs of the CI run on commit 7a0b0af, at the codes kept, 2, 3 and 2, schematic, 127 symbols, made by `bench/plot_eye.py CORNER FOLDER`), and the channel's loss in `doc/img/channel_loss.png` (channel model and its fit, made by `bench/make_channel.py`). `doc/img/bathtub_corners.png` is the model's estimated error rate against sampling phase at tt, ss and ff, with the noise and jitter of section 4 (model estimate at peaking code 2, `make plot-bathtub` on commit ac27062, before the peaking selection; its values at each eye centre equal the `ber_estimate` figures of that time, which are those above at tt and ff, while at ss the code kept is now 3 and the estimate 1e-4.6 against 1e-6.4 at code 2), and `doc/img/training_tt.png` the thresholds and level estimates of the nominal part against time as the logic trains it on the model at tt (model with the logic, `make plot-training` on the logic of commit 1f0de2c, which commit 7cfa2d2 holds, 16.07 µs; stage 11 is the peaking selection, which tries codes 2 and 1 and keeps 2, and the top level's estimate follows code 1 down and back).
+The eyes at the slicer inputs are drawn in `doc/img/eye_tt.png`, `eye_ss.png` and `eye_ff.png` (the lane runs of the CI run on commit 7a0b0af, before the second stage, at the codes then kept, 2, 3 and 2, schematic, 127 symbols, made by `bench/plot_eye.py CORNER FOLDER`), and the loss of both channels in `doc/img/channel_loss.png` (channel models and their fits, made by `bench/make_channel.py`). `doc/img/bathtub_corners.png` is the model's estimated error rate against sampling phase at tt, ss and ff at the rung that the logic keeps, with the noise and jitter of section 4 (model estimate, `make plot-bathtub` on the route-loss sweep's 8 dB parameter sets, its caption naming the run), and `doc/img/training_tt.png` the thresholds and level estimates of the nominal part against time as the logic trains it on the model at tt (model with the logic, `make plot-training` on the logic of commit 1f0de2c, before the second stage, 16.07 µs).
 
 The datasheet (`doc/datasheet.rst`) gathers ports, registers, operating conditions and every figure, and the link budget (`doc/link_budget.rst`) follows a level step from the far end to the slicers with noise, jitter, offset and threshold error as lines of their own.
 
@@ -75,7 +75,30 @@ A second source-degenerated stage, `ctle2` (`netlist/ctle2.sp`), sits between th
 | estimated error rate at the kept rung, −log10 | 16.8 | 17.0 | | model estimate, `model` |
 | training time, worst of 4 parts | 17.64 µs | 17.01 µs | | model with the logic, `model` |
 
-At ss the transistor lane (mismatch seed 1, the logic's codes, rung (0,2)) carried its 127 symbols with no error and an eye of 94.42 mVppd and 0.496 UI at 6.49 mW, 1.06% from the model (`lane --corner ss`), which meets the design goals of 60 mVppd and 0.35 UI, and the error-rate estimate at ss reaches the stretch row. Three items are missed and stand in `signoff/pending`: the peak at ff reaches 18.98 GHz on the flat rung against the plan's 13 GHz (row `ladder_peak_fast`), the rung kept at tt, ff and the crossing is more than 0.5 decades below the best of the 16 pairs (DR37, design note 12.11), and a part with +170 mV of front-end offset on data from reset does not train (DR35, design note 12.9). The sweep of route loss on the model and the link budget and bathtub at the new rungs are not built yet, and the figures of section 2's table above predate the stage until they are taken again from the CI run.
+At ss the transistor lane (mismatch seed 1, the logic's codes, rung (0,2)) carried its 127 symbols with no error and an eye of 94.42 mVppd and 0.496 UI at 6.49 mW, 1.06% from the model (`lane --corner ss`), which meets the design goals of 60 mVppd and 0.35 UI, and the error-rate estimate at ss reaches the stretch row. Three items are missed and stand in `signoff/pending`: the peak at ff reaches 18.98 GHz on the flat rung against the plan's 13 GHz (row `ladder_peak_fast`), the rung kept at tt, ff and the crossing is more than 0.5 decades below the best of the 16 pairs (DR37, design note 12.11), and a part with +170 mV of front-end offset on data from reset does not train (DR35, design note 12.9). The sweep of route loss on the model, and the link budget and bathtub at the rungs kept, are in `doc/margins.rst` section 3 and `doc/link_budget.rst`.
+
+### 2.2 Longer cable
+
+The cable is the project's own channel model: from the far end's pins 10 mm of the board's stripline, a connector, 4.66 m of 100 ohm twinax (foamed polyethylene, 28 AWG silver-plated copper), a second connector and 10 mm of stripline to the receiver's pins, with the board's 100 nF coupling capacitors. It loses 14.0 dB at 8 GHz pin to pin (4.6 dB at 1 GHz, 9.7 dB at 4 GHz) and delays the signal by 19.24 ns. Its subcircuit (`bench/cable.sp`) is a cascade of the two ends, each fitted alone, and the twinax's loss fitted with its delay taken out, with a coupled T line carrying the twinax's 19.03 ns between them (design notes 13.1 to 13.3). Every fitted part holds the board route's fit errors, and the cascade's ngspice pulse lies within 0.19% of the peak of the whole chain's and its SDD22 within 0.0054 (`tests/test_channel.py`). `doc/img/channel_loss.png` shows both channels.
+
+The lane's cable deck instantiates `cable_no_delay`, the cascade without the twinax's line, and shifts its checked window by 19.03 ns, because the 8 GHz clocks would otherwise run for 19 ns more at about 57 CPU s a nanosecond. That moves the echo between the two connectors, 1.9e-3 of the pulse's peak and 38 ns after it, onto the next symbols. The model's eye without the delay differs from its eye on the whole cable by 0.80, 0.61 and −0.18 mV at tt, ss and ff (`cable_delay_effect_mv`), more than the plan's 1e-4 of the signal (design note 13.8), and the lane is compared with the model on the whole cable. Firmware writes CONTROL's first rung 4 (ctle 3, ctle2 1) and the squelch reference 1 for the cable (section 9).
+
+The table below gives the cable's rows of the specification from the CI run on commit ebee7ce (section 6). The lane runs mismatch seed 1 on the codes and rung that the logic found on the cable's parameter set.
+
+| cable row | limit | tt | ss | ff | source |
+|---|---|---|---|---|---|
+| PRBS7 symbols in error, 127 checked | 0 | 0 | 0 | 0 | schematic, `lane` |
+| smallest eye height at the slicer inputs | ≥ 40 mVppd at ss | 61.97 | 62.73 | 56.02 | schematic, `lane` |
+| eye width at its threshold | ≥ 0.25 UI at ss | 0.440 | 0.408 | 0.584 | schematic, `lane` |
+| model against transistors, smallest eye height | ≤ 20% | 5.32 | 2.90 | 1.03 | model and schematic, `lane` |
+| receiver power | ≤ 19 mW at tt | 8.145 | 6.528 | 10.612 | schematic, `lane` |
+| energy per bit | ≤ 0.6 pJ/bit at tt | 0.2545 | 0.2040 | 0.3316 | schematic, `lane` |
+| thresholds from their level midpoints after training, worst of 4 parts | ≤ 6 mV | 3.44 | 2.79 | 2.99 | model with the logic, `model` |
+| training time, worst of 4 parts | ≤ 20 µs | 18.33 | 17.02 | 17.13 | model with the logic, `model` |
+| OOB sequences misclassified, of 8 (both classes, both modes) | 0 | 0 | 0 | 0 | model with the logic, `model`, `sq_ref` 1 |
+| stretch: estimated bit error rate, −log10 | ≥ 12 | 8.4 | 7.1 | 6.8 | model estimate, `model`, at pair 7 |
+
+Every part kept rung 4 (pair 7) on the model at every corner, and the transistor lane ran at that rung. The far end's 400 mVppd burst of 4 GHz tone reaches the pins at 130.7, 140.5 and 119.3 mVppd on the cable against 231.6, 247.7 and 212.5 on the board route (model). The stretch error-rate row is missed on the cable: the model's eye at pair 7 is 64.98, 65.23 and 56.16 mV against 4.9 to 5.4 mV rms of noise, with the noise and jitter of section 4. At ss with resistors 15% and capacitors 10% low the cable does not train on the model (design note 13.12), and no row judges it there. On the model the ss eye at the rung kept falls to 40 mVppd at 16.76 dB of cable, short of the goal of 18 dB (`make loss-sweep CHANNEL=cable`, `doc/margins.rst` section 3), and the board route's ss eye stays above 40 mVppd up to 14 dB (53.3 mVppd there, 82.7 at 11 dB).
 
 ## 3 Logic
 
@@ -155,11 +178,13 @@ The reset values of THRESHOLD, TIMING and CURVE suit a typical part, and the fir
 
 After the floorplan the flow bench reads back the constraints that the flow holds (`flow/constraints.tcl`, with both libraries loaded) and prints the unclocked registers, the unconstrained endpoints and the inputs other than `rst_n` without an input delay, each held to zero by a row of the project's configuration, with the derate and each clock's period and latencies as written back. When any of the three is above zero, the flow places nothing and the bench ends with exit status 0 after printing what it has, so the routed rows then fail for want of a figure. On complete constraints the flow goes on to the routed layout and the bench prints `violations` (the detailed router's and antenna violations, and slew, capacitance and fanout violations at both corners), `derate_pct` (the smallest derate that the timing sessions wrote back), the worst setup and hold slack at each corner and the CPU seconds of each stage. ORFS runs on two threads with sleeping waits (`OMP_WAIT_POLICY=PASSIVE`), where its CPU time is lowest, and its results do not move between runs at that thread count.
 
-The flow bench is a bench of `signoff run` and runs in CI. Placement pads every cell by one site on each side, and global routing holds back more of M2 and M3 than the platform does (`flow/fastroute.tcl`), which cut the flow's CPU time by about a third (design note 11.4). In the CI run on commit 7cfa2d2 (section 6) the bench routed the smaller logic of design note 11.6 with no routing, antenna, slew, capacitance or fanout violation, and with complete constraints. Timed on the extracted layout with the 5% derate, the worst setup and hold slack are 102.83 and 51.29 ps at the slow corner and 165.67 and 21.96 ps at the fast one, on 2,725 µm² of standard cells at 49% utilisation. The vectorless power estimate of the timing sessions is 10.5 mW at the slow corner and 19.8 mW at the fast one, with the tool's default switching activity, not a simulated one. The bench took 3,786 CPU s, 2,781 of them in the detailed router, above the 45 CPU minutes (2,700 CPU s) that the plan holds it to: the smaller logic took 3,622 CPU s where the logic before it took 3,974 when the two ran side by side, and 3,316 alone on the machine (design note 11.6). With the peaking selection and before the smaller logic, in the CI run on commit 7a0b0af, the bench routed 3,105 µm² with 92.73 and 44.36 ps at the slow corner and 154.51 and 14.53 ps at the fast one in 3,656 CPU s, 2,596 of them in the detailed router, with 10.6 and 18.3 mW vectorless. Before the peaking selection, in the CI run on commit 812bc45, it routed 2,896 µm² with 54.36 and 43.88 ps at the slow corner and 171.42 and 15.07 ps at the fast one in 3,248 CPU s (`doc/results/flow.txt`, read back from that run's folder). Without the padding and the layer setting, `signoff sim signoff/elbrx.toml flow` on the work tree of commit caa93a0 gave 58.86 and 48.39 ps at the slow corner and 171.98 and 19.55 ps at the fast one, and the earlier `make flow` on commit ec24212 with six threads 112.1 and 49.7 ps and 172.7 and 15.4 ps, so the slack moves with the thread count and the placement. OpenSTA warns that no path leads from CK2G to the `ckw` pin, as the divider is outside the logic, and takes CKW's source latency from the constraints.
+The flow bench is a bench of `signoff run` and runs in CI. Placement pads every cell by one site on each side, and global routing holds back more of M2 and M3 than the platform does (`flow/fastroute.tcl`), which cut the flow's CPU time by about a third (design note 11.4). In the CI run on commit ebee7ce (section 6), on the logic with the ladder walk and with the core utilisation at 40% and M2 and M3 held back by 0.8 and 0.6 (design note 13.16), the bench routed 2,821 µm² of standard cells at 44% with no violation and complete constraints, with 91.64 and 40.70 ps of setup and hold slack at the slow corner and 151.29 and 10.76 ps at the fast one and 9.94 and 18.40 mW vectorless, in 6,250 CPU s, 4,377 of them in the detailed router. In the CI run on commit 7cfa2d2 the bench routed the smaller logic of design note 11.6 with no routing, antenna, slew, capacitance or fanout violation, and with complete constraints. Timed on the extracted layout with the 5% derate, the worst setup and hold slack are 102.83 and 51.29 ps at the slow corner and 165.67 and 21.96 ps at the fast one, on 2,725 µm² of standard cells at 49% utilisation. The vectorless power estimate of the timing sessions is 10.5 mW at the slow corner and 19.8 mW at the fast one, with the tool's default switching activity, not a simulated one. The bench took 3,786 CPU s, 2,781 of them in the detailed router, above the 45 CPU minutes (2,700 CPU s) that the plan holds it to: the smaller logic took 3,622 CPU s where the logic before it took 3,974 when the two ran side by side, and 3,316 alone on the machine (design note 11.6). With the peaking selection and before the smaller logic, in the CI run on commit 7a0b0af, the bench routed 3,105 µm² with 92.73 and 44.36 ps at the slow corner and 154.51 and 14.53 ps at the fast one in 3,656 CPU s, 2,596 of them in the detailed router, with 10.6 and 18.3 mW vectorless. Before the peaking selection, in the CI run on commit 812bc45, it routed 2,896 µm² with 54.36 and 43.88 ps at the slow corner and 171.42 and 15.07 ps at the fast one in 3,248 CPU s (`doc/results/flow.txt`, read back from that run's folder). Without the padding and the layer setting, `signoff sim signoff/elbrx.toml flow` on the work tree of commit caa93a0 gave 58.86 and 48.39 ps at the slow corner and 171.98 and 19.55 ps at the fast one, and the earlier `make flow` on commit ec24212 with six threads 112.1 and 49.7 ps and 172.7 and 15.4 ps, so the slack moves with the thread count and the placement. OpenSTA warns that no path leads from CK2G to the `ckw` pin, as the divider is outside the logic, and takes CKW's source latency from the constraints.
 
 ## 4 Model
 
-The model is a Python package with one module a block: `channel` (the route's pulse response from its S-parameters), `frontend` (the linear response of rx_term, ctle and cml_gain for each peaking code, the compression curve, offsets, the trim curve, the shunt's leakage, and gain and offset against the pins' common mode at power-up), `slicer` (each corner's code-to-threshold curve, offset gains of the input and threshold pairs, decision noise), `clocks` (insertion delay and jitter), `squelch` (threshold, trim, calibration decision and edges), `eye` (the noise-free eye and the statistical eye with the estimated error rate), and `slice` with `line`, the logic-facing model that the cocotb bench drives. `elbrx/model/blocks.py` holds every block simulation, 168 to 194 CPU seconds a corner on three ngspice runs side by side in the CI run of section 2.
+The model is a Python package with one module a block: `channel` (the route's pulse response from its S-parameters), `frontend` (the linear response of rx_term, ctle and cml_gain for each peaking code, the compression curve, offsets, the trim curve, the shunt's leakage, and gain and offset against the pins' common mode at power-up), `slicer` (each corner's code-to-threshold curve, offset gains of the input and threshold pairs, decision noise), `clocks` (insertion delay and jitter), `squelch` (threshold, trim, calibration decision and edges), `eye` (the noise-free eye and the statistical eye with the estimated error rate), and `slice` with `line`, the logic-facing model that the cocotb bench drives. `elbrx/model/blocks.py` holds every block simulation, 167 to 219 CPU seconds a corner on three ngspice runs side by side in the CI run of section 6. Under `signoff` the model, lane and offset benches of a corner share one run of them through a cache in `build/cache/blocks/`, keyed by the corner, its settings and the content of every deck input (the kit header, cell netlists, project netlists and the Python that writes and reads the decks), behind a lock, so the first bench computes and the others read its results (design note 13.13). Deleting that folder forces a fresh run, and outside `signoff` nothing is cached.
+
+The channel is a `Link`: the board route (8 dB at 8 GHz) or the cable (14 dB at 8 GHz, 4.66 m of twinax between 10 mm of stripline and a connector at each end, 19.24 ns pin to pin), each as its analytic chain from `elbrx/channel.py`. One block run at a corner gives the parameter sets of both channels, and every window of the pulse and the eye follows the channel's own delay.
 
 The error-rate estimate assumes Gaussian noise at the slicer inputs of the front end's and the slicer's simulated rms noise together (4.8 mV at tt, 5.3 mV at ss and 4.8 mV at ff in the CI run of section 2, from `.noise` runs), and 0.30 ps rms of sampling jitter, the clock buffer's 17 to 32 fs rms (from a `.noise` run) with 0.3 ps assumed at the far end because the bench transmitter is ideal. It is an estimate from the model only, with those assumptions, and no run in the project proves an error rate.
 
@@ -174,12 +199,13 @@ Two commands do all the set-up on a fresh machine. `make` runs the main job, the
 | `make model`, `make offset`, `make return-loss`, `make squelch` | one bench at `CORNER` |
 | `make logic` | the logic's cocotb bench and reset test in Icarus |
 | `make synth` | Yosys synthesis of the logic, failing on a latch or unknown module |
-| `make channel` | regenerates `bench/channel.sp` and `doc/img/channel_loss.png` from the channel model |
+| `make channel` | regenerates `bench/channel.sp`, `bench/cable.sp` and `doc/img/channel_loss.png` from the channel models and their fits |
+| `make loss-sweep` | the model's eye, error-rate estimate and kept rung against route loss from 8 to 14 dB at tt, ss and ff (`CHANNEL=cable`: the cable from 10 to 20 dB), into `doc/results/loss_sweep*.csv` and `doc/margins.rst` |
 | `make deser-margin` | the deserialiser margins at every corner, with the wire loads as stated and doubled |
 | `make margins` | every bench at every corner with every wire load doubled, and the two timing decks at the stated loads, into `doc/results` (about 3 hours of CPU) |
 | `make margins-tables RUN=FOLDER` | the stated-load figures from a finished `signoff run`, and the tables of `doc/margins.rst` |
 | `make crossed` | the short benches at the four crossings of the specification's ranges, and the lane at ss with low passives, into `doc/results` |
-| `make tb-params` | the model's parameter sets at ss, ff and ss with low passives for the cocotb cases, beside `tb/model_tt.toml` |
+| `make tb-params` | the model's parameter sets of both channels at tt, ss and ff and of the board route at ss with low passives, for the cocotb cases |
 | `make junction-cap` | one device's drain capacitance with and without junction areas |
 | `make flow` | the flow bench outside signoff: the logic through the stock ORFS flow and its timing at the slow and fast corners, into `doc/results/flow.txt` (about an hour of CPU on two threads) |
 | `make flow-fault` | the same on a copy of the last commit with the derate slip (`tests/faults/derate_cells_only.patch`), into `doc/results/flow_fault.txt` |
@@ -194,27 +220,27 @@ The machine needs ngspice 45, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog, Y
 
 CI (`.ci/run`) installs what it uses (apt packages where a tool is missing, and the pinned pip packages), synthesises the logic, runs `make test`, prints `signoff/pending`, and runs `signoff run` on each configuration in `signoff/`. On every exit it prints its wall time and its CPU minutes, the user and system time of every process that it started (bash's `times`), beside the hold of 200 CPU minutes, which lets a two-core machine finish within 120 minutes. It prints the hold and does not gate on it.
 
-The CI run behind section 2 is `.ci/run` on a fresh clone of commit 7cfa2d2 with an empty HOME, on all eight of this machine's cores with nothing else of the project running. It ended in SIGNOFF PASS with exit code 0: spec 36 of 36 in 2354 s and faults 4 of 4 in 188 s; the lock check was not applicable, as a fresh clone has no shared lock folder beside it. The make test step passed 578 tests with 1 expected failure. It printed `CI time: 2702 s wall, 149.4 CPU minutes`, within the hold. Against the CI run on commit 83bbdfc the logic is the smaller one of design note 11.6: the model's training took at most 16.61 µs at every corner against 16.58, the worst threshold at tt is 2.41 mV against 1.62 (4.49 and 3.52 mV at ss and ff as before), the routed logic's slack and the layout fault's count of unclocked registers (2,058 against 2,289) changed, and every other figure of the sign-off report is the same but the receiver power at tt, 5.885 mW against 5.884. SIGNOFF PASS says that every row of the configuration is met; the project's own open items in `signoff/pending` (the front end's compression against the plan's budget and the flow's CPU against the plan's 45 minutes), which signoff does not judge, stay open.
+The CI run behind sections 2 and 2.2 is `.ci/run` on a fresh clone of commit ebee7ce with an empty HOME, on all eight of this machine's cores with nothing else of the project running for most of it (the cable's loss sweep of `doc/margins.rst` ran beside its flow bench for about 12 minutes near the flow's end, on one core at the lowest priority). It ended in SIGNOFF OPEN with exit code 0: spec 53 of 54 in 3,984 s, its one failure the row `ladder_peak_fast`, which `signoff/pending` lists (18.98 GHz at ff against 13), and faults 4 of 4 in 402 s; the lock check was not applicable, as a fresh clone has no shared lock folder beside it. The make test step passed 934 tests with 1 expected failure. It printed `CI time: 4758 s wall, 307.4 CPU minutes`, OVER the hold of 200, so a two-core machine would not finish within 120 minutes. The miss stands in `signoff/pending` as `review-DR36-cpu`.
 
-`.ci/run` on a fresh clone of commit 32e409c, which changes from 7cfa2d2 only documents, on all eight cores, ended in SIGNOFF PASS with exit code 0 (spec 36 of 36 in 2859 s, faults 4 of 4 in 203 s, 578 tests passed with 1 expected failure), printed `CI time: 3298 s wall, 156.4 CPU minutes`, and gave every figure of the sign-off report of the run on 7cfa2d2; its flow bench took 3,769 CPU s, 2,750 of them in the detailed router. The CI run on commit 7a0b0af, on all eight cores, ended in SIGNOFF PASS (spec 36 of 36 in 2361 s, faults 4 of 4 in 178 s, 577 tests passed with 1 expected failure) and printed `CI time: 2712 s wall, 152.5 CPU minutes`. `.ci/run` on a fresh clone of commit 5fdf9fd, which changes from 7a0b0af only documents, plots and the training plot's caption, held to two of the eight cores (`taskset -c 6,7`) as on a two-core CI machine, ended in SIGNOFF PASS with exit code 0 (spec 36 of 36 in 4090 s, faults 4 of 4 in 453 s, 577 tests passed with 1 expected failure) and printed `CI time: 4706 s wall, 149.5 CPU minutes`, within 120 minutes on two cores, with every figure of section 2 unchanged; its flow bench took 4,012 CPU s, 3,033 of them in the detailed router, and the layout fault 222 CPU s. The CI run on commit 812bc45, held to two cores in the same way, took 3990 s and printed 127.4 CPU minutes. `.ci/run` on a fresh clone of commit 83bbdfc, which checks the kept peaking code once in `elbrx.logic.train` in place of each bench and shares one helper between two cocotb cases, on all eight cores, ended in SIGNOFF PASS with exit code 0 (spec 36 of 36 in 2405 s, faults 4 of 4 in 198 s, 578 tests passed with 1 expected failure), printed `CI time: 2786 s wall, 149.7 CPU minutes`, and gave every printed figure of the run on 7a0b0af; its flow bench took 3,844 CPU s. The first CI run with the flow in it, on commits caa93a0 to 72bca6f, did not finish within the CI's 7,200 s, and its log ends inside `signoff run`. `.ci/run` on a fresh clone of commit 72bca6f on this machine with all eight cores took 3,557 s and printed 167.8 CPU minutes, its flow bench 5,207 CPU s; the flow's cell padding and layer setting (section 3.5) then took the flow bench to 3,248 CPU s (design note 11.4).
+Each bench's CPU in that run, read from the line that each bench prints in its own log in the sign-off run's folder (`build/signoff/elbrx/spec/BENCH/CORNER/command.log`, `run.log` for `deser_margin`, and `build/signoff/elbrx/faults/` for the faults), is given below beside its hold from the plan's CPU table, in CPU minutes for all corners together.
 
-Each bench's CPU seconds a corner in the run on 7cfa2d2, read from the line that each bench prints in its own log in the sign-off run's folder (`build/signoff/elbrx/spec/BENCH/CORNER/command.log`, and `run.log` for `deser_margin`), are given below beside its hold from the plan's CPU table.
-
-| bench | tt | ss | ff | hold a corner | note |
+| run | tt | ss | ff | CPU minutes | hold |
 |---|---|---|---|---|---|
-| `lane` | 606 | 562 | 637 | 900 | |
-| `lane` at ss, doubled wire loads | | 556 | | 900 | the stretch row's run |
-| `squelch` | 94 | 91 | 92 | 240 | |
-| `offset` | 196 | 208 | 225 | 480 | |
-| `model` | 110 | 98 | 102 | 300 | |
-| `model` at ss, resistors 15% and capacitors 10% low | | 108 | | 300 (5 min) | the crossing's two rows |
-| `deser_margin` | 94 | 92 | 101 | 240 | ngspice alone |
-| `logic` | 135 | | | 480 | no corner, 46 cases |
-| `return_loss` | under 1 | under 1 | under 1 | | AC deck |
-| `flow` | 3,786 | | | 2,700 (45 min) | no corner, two threads; over its hold: synthesis 60, floorplan with the constraint check 47, placement 248, clock tree 166, global route 186, detailed route 2,781, fill 5, finish 127 (design note 11.6) |
-| `layout` fault | 228 | | | 120 (2 min) | the flow bench on a patched copy, to its constraint check: synthesis 70, floorplan 41, and the two clock decks |
+| `lane` on the board route (block simulations, training, deck; s) | 1,112 | 1,000 | 1,136 | 54.1 | 40 |
+| `lane` on the cable (training, deck without the twinax's line; s) | 823 | 748 | 831 | 40.0 | 30 |
+| `lane` at ss with doubled wire loads (s) | | 980 | | 16.3 | 12 |
+| `model`, both channels (s) | 157 | 154 | 154 | 7.8 | 10 |
+| `model` at ss, resistors 15% and capacitors 10% low (s) | | 351 | | 5.9 | 3 |
+| `offset` (s) | 221 | 251 | 249 | 12.0 | 15 |
+| `squelch` (s) | 162 | 166 | 173 | 8.4 | 6 |
+| `deser_margin` (ngspice, s) | 187 | 185 | 205 | 9.6 | 5 |
+| `logic`, 54 cases (s) | 495 | | | 8.3 | 4 |
+| `flow`, two threads (s) | 6,250 | | | 104.2 | 45 |
+| faults: `circuit-model` (the model bench at three corners), `logic`, `layout`, `circuit` | | | | about 30 | 10 |
 
-The flow bench took more CPU time here than in the run on 7a0b0af (3,656 CPU s) although the logic is smaller: run side by side on the same machine, the smaller logic took 3,622 CPU s and the logic before it 3,974 (design note 11.6), and the same work takes more CPU time on a more loaded machine (design note 6.9), so the CI figure moves with what runs beside the flow. The other benches took somewhat less CPU time than in the run on 7a0b0af, on the same decks.
+The block simulations of a corner ran once, in the lane bench, and the model and offset benches of that corner read them (README section 4): the model bench's own block part took 5 to 6 CPU s against 144 to 196 in the CI run on commit 6d9a9b0. The flow's stages took synthesis 142, floorplan with the constraint check 106, placement 454, clock tree 284, global route 362, detailed route 4,377, fill 8 and finish 223 CPU s, and its router's first pass took as long as in the CI run on commit 6d9a9b0. The lane's transistor decks took 815 to 905 CPU s a corner on the board route and 739 to 819 on the cable, against 634 and 665 at ss in a run of the lane bench beside one other (design note 13.15), so the same deck took a tenth to a quarter more CPU time with CI's other benches beside it. The CI run on commit 6d9a9b0, the second stage without the cable, printed 246.6 CPU minutes (4,347 s wall), and ended in SIGNOFF FAIL only on a pending row of the cable's stretch row, since removed.
+
+Earlier CI runs, before the second stage, printed 121.1 to 167.8 CPU minutes: `.ci/run` on a fresh clone of commit 7cfa2d2 ended in SIGNOFF PASS (spec 36 of 36, faults 4 of 4, 578 tests) and printed `CI time: 2702 s wall, 149.4 CPU minutes`, its flow bench 3,786 CPU s; the run on commit 5fdf9fd held to two of the eight cores (`taskset -c 6,7`) printed `CI time: 4706 s wall, 149.5 CPU minutes`, within 120 minutes on two cores.
 
 The lanes set the length of the specification's part, and the faults run after it.
 
@@ -224,8 +250,8 @@ The benches are listed below with the figures that they print.
 
 | bench | kind | what it prints |
 |---|---|---|
-| `model` (`bench/model.py`) | command, every cell | block simulations and the model at the corner, the model at all 16 code pairs with the ladder's figures from their AC and noise runs, then training of four mismatch seeds by the logic on the model, and OOB sequences of both classes in both modes: the 8 GHz boost of the ladder's top rung `ladder_top_boost_db`, its smallest rise from rung to rung `ladder_boost_rise_min_db`, the lowest and highest peak over the rungs `ladder_peak_min_ghz` and `ladder_peak_max_ghz`, the minima of the summed post-cursors along the ladder `ladder_sum_minima`, the front end's largest noise over the 16 pairs `frontend_noise_max_mv`, `threshold_error_mv`, `training_us`, the peaking codes kept for the lane's part `ctle_peak` and `ctle2_peak`, `oob_sequences`, `oob_errors`, `ber_exponent`, and the model's `eye_height_mv`, `eye_width_ui`, `noise_mv`, `jitter_ps` at the kept pair |
-| `lane` (`bench/lane.py`) | command, every cell | the same model, training of seed 1 by the logic on it, then the whole transistor lane with that part's offsets on every input pair, the logic's codes and both peaking codes and the model's sampling phase at that code pair: `symbol_errors`, `symbols_checked`, `ctle_peak`, `ctle2_peak`, `eye_height_mv`, `eye_width_ui`, `power_mw`, `energy_pj_bit`, `model_error_pct`, the power of each block group through its own supply branch (`power_frontend_mw`, `power_bias_mw`, `power_slicers_mw`, `power_latches_mw`, `power_clock_buffers_mw`, `power_dividers_mw`, `power_deserialisers_mw`, `power_squelch_mw`), and each threshold's distance from the midpoint of the transistor levels beside it |
+| `model` (`bench/model.py`) | command, every cell | block simulations and the model at the corner, the model at all 16 code pairs with the ladder's figures from their AC and noise runs, then training of four mismatch seeds by the logic on the model, and OOB sequences of both classes in both modes: the 8 GHz boost of the ladder's top rung `ladder_top_boost_db`, its smallest rise from rung to rung `ladder_boost_rise_min_db`, the lowest and highest peak over the rungs `ladder_peak_min_ghz` and `ladder_peak_max_ghz`, the minima of the summed post-cursors along the ladder `ladder_sum_minima`, the front end's largest noise over the 16 pairs `frontend_noise_max_mv`, `threshold_error_mv`, `training_us`, the peaking codes kept for the lane's part `ctle_peak` and `ctle2_peak`, `oob_sequences`, `oob_errors`, `ber_exponent`, and the model's `eye_height_mv`, `eye_width_ui`, `noise_mv`, `jitter_ps` at the kept pair, the burst of the OOB sequences at the pins `oob_burst_pins_mvppd`; then the same on the cable's parameter set from the same block run, with the cable's first rung and squelch reference written as firmware writes them, under `cable_` names (`cable_ladder_*`, `cable_threshold_error_mv`, `cable_training_us`, `cable_ctle_peak`, `cable_ctle2_peak`, `cable_eye_height_mv`, `cable_eye_width_ui`, `cable_noise_mv`, `cable_jitter_ps`, `cable_ber_exponent`, `cable_oob_sequences`, `cable_oob_errors`, `cable_oob_burst_pins_mvppd`), and `cable_delay_effect_mv`, the model's eye on the whole cable less its eye with the twinax's delay left out |
+| `lane` (`bench/lane.py`) | command, every cell | the same model, training of seed 1 by the logic on it, then the whole transistor lane with that part's offsets on every input pair, the logic's codes and both peaking codes and the model's sampling phase at that code pair: `symbol_errors`, `symbols_checked`, `ctle_peak`, `ctle2_peak`, `eye_height_mv`, `eye_width_ui`, `power_mw`, `energy_pj_bit`, `model_error_pct`, the power of each block group through its own supply branch (`power_frontend_mw`, `power_bias_mw`, `power_slicers_mw`, `power_latches_mw`, `power_clock_buffers_mw`, `power_dividers_mw`, `power_deserialisers_mw`, `power_squelch_mw`), and each threshold's distance from the midpoint of the transistor levels beside it; then, at the locked corner settings, the cable's deck with `cable_no_delay` (the twinax's 19.03 ns line left out and the checked window shifted by it) on the rung that the logic kept on the cable, under `cable_` names (`cable_symbol_errors`, `cable_symbols_checked`, `cable_eye_height_mv`, `cable_eye_width_ui`, `cable_power_mw`, `cable_energy_pj_bit`, `cable_model_error_pct`, the rung and each group's power) |
 | `offset` (`bench/offset.py`) | command, every cell | the same model, calibration of seeds 1 to 20 by the logic on it, then each slicer's threshold on transistors at the code found, one decision per search step, starting from a ±1.5 mV bracket around the model's threshold of the part (a flip outside it is searched again from ±0.4 V), and the front end's residual at the trim found: `residual_worst_mv`, `seeds`, `fe_residual_worst_mv` |
 | `logic` (`bench/logic.py`) | command, no corner | every cocotb case and the reset test: `failures`, `cases`, `unknown_outputs`, and each listed miss with its reason |
 | `return_loss` (`bench/return_loss.sp`) | AC deck | `rl_worst_db`, the smallest differential return loss from 100 MHz to 8 GHz |
@@ -266,6 +292,8 @@ The logic's cocotb cases are listed below. Each is self-checking, runs with fixe
 | `oob_run_spacing`, `oob_run_timing` | OOB sequences through the model's squelch, as the model bench uses them |
 | `oob_missed_decision_inside_a_burst`, `oob_false_decision_inside_an_idle`, `oob_gap_plus_one_splits_the_burst` | one or two missed decisions inside a burst and false ones inside an idle are bridged in both modes; `oob_gap` + 1 splits the burst; `oob_gap` at 0 bridges nothing |
 | `peaking_kept_at_the_crossing`, `peaking_kept_at_tt`, `peaking_kept_at_ss`, `peaking_kept_at_ff` | on the model's parameter sets in `tb/` (the crossing is ss with resistors 15% low and capacitors 10% low), the walk follows its rules from its own counts and the rung kept is within 0.5 decades of the best of all 16 pairs by the model's error-rate estimate, with at least 95% of the widest pair's eye and 40 mVppd and thresholds within 6 mV. At ss the rung kept has ctle2 above its flat code. |
+| `cable_trains_at_tt`, `cable_trains_at_ss`, `cable_trains_at_ff` | on the cable's parameter sets with the cable's first rung written as firmware writes it: training within 20 µs, thresholds within 6 mV, and the rung kept within 0.5 decades of the best pair with at least 95% of the widest eye |
+| `cable_trains_from_the_reset_rung` | the cable at tt from CONTROL's reset rung: training within 20 µs and thresholds within 6 mV, with its time and rung recorded |
 | `peaking_selection_off_keeps_control_code` | `peak_fixed` set with first rung 1: that rung's codes throughout, no selection |
 | `peaking_after_an_idle_line`, `peaking_after_an_oob_sequence` | the selection begins only once data is on the line |
 | `line_quiet_during_selection`, `pinned_estimate_fails_the_selection` | a quiet line, or an error-slicer offset that pins the top-level estimate, in the second trial: `peak_fail`, CONTROL's first rung on the pins, and training again on data |
@@ -289,16 +317,16 @@ The derate slip (`derate_cells_only.patch`, the on-chip variation derate set on 
 
 The chip reset must be held for at least 1 ms after the supplies of both ends and the common mode at the pins are stable. The 100 nF coupling capacitors charge through the termination's centre tap with a time constant of 123 µs at tt and 140 µs at ss (model bench, from the pins' common-mode resistance and the far end's), and calibration taken earlier would trim a front end whose inputs have not reached their common mode. A release before then is flagged by the logic (line mismatch or a failed stage), not trained silently.
 
-CONTROL's first rung resets to 2, ctle at code 0 and ctle2 at code 2, the widest eye and lowest error-rate estimate on the model for the project's channel at ss (design note 12.11), and the logic chooses the rung kept during training. The slice has no clock recovery, so the chip places CK0 at the eye centre for the code kept, which TRIMS reads; the lane bench places it from the model's eye centre at that code.
+CONTROL's first rung resets to 2, ctle at code 0 and ctle2 at code 2, the widest eye and lowest error-rate estimate on the model for the board route at ss (design note 12.11), and the logic chooses the rung kept during training. On the cable firmware writes the first rung 4 (ctle 3, ctle2 1) and the squelch reference 1 before it releases training, as it writes THRESHOLD and TIMING (design notes 13.10 and 13.11). The slice has no clock recovery, so the chip places CK0 at the eye centre for the code kept, which TRIMS reads; the lane bench places it from the model's eye centre at that code.
 
 ## 10 Layout of the project
 
 | folder | contents |
 |---|---|
 | `netlist/` | one subcircuit a file, the leaf cells and the levels above them |
-| `bench/` | ngspice decks and command benches, the generated channel subcircuit |
+| `bench/` | ngspice decks and command benches, the generated channel subcircuits of the board route (`channel.sp`) and the cable (`cable.sp`) |
 | `rtl/` | the logic, one module a file |
-| `tb/` | the cocotb bench and reset test, and the model's parameter sets at tt (`model_tt.toml`, generated by `bench/model.py --save`), ss, ff and ss with low passives (`model_ss.toml`, `model_ff.toml`, `model_ss_passives_low.toml`, generated by `make tb-params`) |
+| `tb/` | the cocotb bench and reset test, and the model's parameter sets at tt (`model_tt.toml`, generated by `bench/model.py --save`), ss, ff and ss with low passives (`model_ss.toml`, `model_ff.toml`, `model_ss_passives_low.toml`), and the cable's at tt, ss and ff (`model_tt_cable.toml`, `model_ss_cable.toml`, `model_ff_cable.toml`), all generated by `make tb-params` |
 | `elbrx/` | Python: ngspice runs, channel model, transmitter, mismatch seeds, measurements, the logic's runner, and the model in `elbrx/model/` |
 | `tests/` | pytest, with the project's own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
