@@ -147,8 +147,8 @@ def joined_nodes(text, subcircuit):
 def windows(centre):
     """Symbols sent before and after the checked window, for a deck whose eye centre lies centre after launch.
 
-    The lead holds the channel's memory and lets the slice power up before
-    its first checked symbol. The trail lets the output word that holds the
+    The symbols before the window hold the channel's memory and let the
+    slice power up before its first checked symbol. The trail lets the output word that holds the
     last checked symbol be read, with the centre up to one symbol late.
     """
     if isinstance(centre, bool) or not isinstance(centre, (int, float)) or not math.isfinite(centre) or centre <= 0:

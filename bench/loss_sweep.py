@@ -23,6 +23,7 @@ from elbrx.model import channel as model_channel  # noqa: E402
 from elbrx.model.channel import ChannelModelError  # noqa: E402
 from elbrx.model.eye import EyeError  # noqa: E402
 from elbrx.model.frontend import PAIRS, FrontEndError, pair_codes, pair_index  # noqa: E402
+from link_budget import grid  # noqa: E402
 
 CORNERS   = ("tt", "ss", "ff")
 LOSSES    = {"board": tuple(range(8, 15)), "cable": tuple(range(10, 21))}     # dB at 8 GHz
@@ -62,8 +63,8 @@ class SweepError(ValueError):
     pass
 
 
-FAILURES = (SweepError, build.BuildError, parameter_set.ParamsError, logic.LogicError, spice.SimulationError,
-            blocks.BlockError, ChannelModelError, EyeError, FrontEndError)
+FAILURES = (SweepError, build.BuildError, parameter_set.ParamsError, logic.LogicError,
+            spice.SimulationError, blocks.BlockError, ChannelModelError, EyeError, FrontEndError)
 
 
 def shown(path):
@@ -280,14 +281,6 @@ def corner_crossing(rows, corner, channel="board", level=GOAL_MV):
 # Table
 # ----------------------------------------------------------------------------
 
-def grid(header, rows):
-    widths = [max(len(str(line[k])) for line in [header, *rows]) for k in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    text = ["  ".join(str(value).ljust(width) for value, width in zip(line, widths)).rstrip()
-            for line in [header, *rows]]
-    return "\n".join([rule, text[0], rule, *text[1:], rule])
-
-
 def table(rows):
     header = ["channel", "corner", "loss dB", "rung kept", "ctle, ctle2", "training µs", "eye mVppd", "eye UI",
               "BER −log10", "best pair", "best ctle, ctle2", "best eye mVppd", "best BER −log10"]
@@ -322,6 +315,7 @@ def write_table(paths=None, out=TABLE):
 # ----------------------------------------------------------------------------
 
 def revision():
+    """Short commit of the tree, marked -dirty where a tracked file differs from it."""
     done = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
     if done.returncode != 0:
         raise SweepError(f"git gave no commit: {done.stderr.strip()}")

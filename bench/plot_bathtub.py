@@ -4,7 +4,6 @@
 # ============================================================================
 import argparse
 import os
-import subprocess
 import sys
 import textwrap
 from pathlib import Path
@@ -20,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 from elbrx import logic, spice  # noqa: E402
 from elbrx.model import blocks, build, eye, params as parameter_set  # noqa: E402
 from elbrx.model.frontend import pair_codes  # noqa: E402
-from loss_sweep import SEED, kept_rung  # noqa: E402
+from loss_sweep import SEED, kept_rung, revision  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
 COLOURS = {"tt": "tab:blue", "ss": "tab:red", "ff": "tab:green"}
@@ -99,16 +98,6 @@ def draw(scans, source, out=OUT, target=TARGET):
     return out
 
 
-def commit():
-    """Short commit of the tree, marked -dirty where a tracked file differs from it."""
-    done = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    if done.returncode != 0:
-        raise RuntimeError(f"git gave no commit: {done.stderr.strip()}")
-    dirty = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--untracked-files=no"],
-                           capture_output=True, text=True).stdout.strip()
-    return done.stdout.strip() + ("-dirty" if dirty else "")
-
-
 def main():
     parser = argparse.ArgumentParser(description="the model's bathtub at tt, ss and ff at the rung that the logic keeps")
     parser.add_argument("--params", action="append", default=[], metavar="CORNER=FILE",
@@ -127,7 +116,7 @@ def main():
             parser.error(f"--params takes CORNER=FILE with a corner of {', '.join(CORNERS)}, not {entry!r}")
         given[corner] = path
 
-    revision = commit()
+    commit = revision()
     folder = Path(arguments.folder)
     scans, sources = {}, []
     for corner in CORNERS:
@@ -152,7 +141,7 @@ def main():
         print(f"{corner} width_ui_at_1e{TARGET:g} = {opening['width']:.3f} ({edges})")
 
     source = "block simulations at each corner" if not given else "; ".join(sources)
-    out = draw(scans, f"{source} on commit {revision}")
+    out = draw(scans, f"{source} on commit {commit}")
     print(f"# {out.relative_to(ROOT)}, {out.stat().st_size / 1024:.0f} kB; total {spice.cpu_seconds():.0f} CPU s")
     return 0
 

@@ -696,7 +696,7 @@ Figures of this section come from ``bench/make_channel.py`` and ``tests/test_cha
    The first cable deck stopped with "The needed element doesn't exist in the matrix, but KLU mode cannot create a new element" on its ``.ic`` lines. In ``cable_no_delay`` the nodes that join two fitted ports hold only a voltage source and the inputs of controlled sources, so KLU has no diagonal element for an initial condition. The bench leaves out the conditions of every node that only joins fitted ports, as those follow their fitted parts. The board route's deck is unchanged.
 
 13.6 The cable's window fell inside the lane's power-up
-   After the uic start the slicer inputs' common mode moves from 449 to 483 mV by 3 ns and the front end's current from 11.3 to 9.9 mA. The board route's 1.8 ns hides this, but the cable without its twinax reaches the pins in 0.3 ns, and with the board's lead of 16 symbols its first checked symbol was sampled at 1.38 ns (48.52 mVppd and 0.98% from the model, against 47.43 mVppd and 4.16% with the window moved). The first checked symbol is now never sampled before 3.0 ns on either channel, which gives the cable a lead of 42 symbols. Why the quiet deck's conditions leave this drift was not looked into.
+   After the uic start the slicer inputs' common mode moves from 449 to 483 mV by 3 ns and the front end's current from 11.3 to 9.9 mA. The board route's 1.8 ns hides this, but the cable without its twinax reaches the pins in 0.3 ns, and with the board's 16 symbols ahead of the window its first checked symbol was sampled at 1.38 ns (48.52 mVppd and 0.98% from the model, against 47.43 mVppd and 4.16% with the window moved). The first checked symbol is now never sampled before 3.0 ns on either channel, which puts 42 symbols ahead of the cable's checked window. Why the quiet deck's conditions leave this drift was not looked into.
 
 13.7 The cable's pulse wrapped round its window
    The twinax's skin-loss tail is still 1e-4 of the pulse's peak 20 ns on, so a window of the delay and 16 ns folded it onto the first samples. The FFT window now doubles until the pulse has settled to 5e-5 of its peak (65,536 points on the cable), and every run is rotated to start 2 ns ahead of the launch, because the cable without its twinax reaches the pins in 0.3 ns and its precursors would otherwise fold to the window's end.
@@ -723,10 +723,10 @@ Figures of this section come from ``bench/make_channel.py`` and ``tests/test_cha
    The cable's cocotb cases took relative paths to their parameter sets and failed with "no parameter file", because each case runs in a folder of its own and only ``params`` was made absolute. Every ``params`` entry of the options is now made absolute before a case starts.
 
 13.15 The lane's deck with ctle2
-   The board route's lane deck took 660 to 710 CPU s at tt alone on the machine (``signoff sim signoff/elbrx.toml lane --corner tt``, the corner and its doubled-wire twin side by side), where the whole lane bench took 562 to 637 CPU s a corner before ctle2 (CI run on commit 7cfa2d2), at about 57 CPU s and 1,000 time points a simulated nanosecond. Its trail now ends when the word holding the last checked symbol has been read (53 symbols against 56), which saved 2.4% with the same 127 symbols, eye and power to 1e-11. The lead cannot be cut: below 16 symbols the channel's memory moves the ss eye (note 6.9). The cable's deck, without its twinax's 19 ns, costs about what the board route's does.
+   The board route's lane deck took 660 to 710 CPU s at tt alone on the machine (``signoff sim signoff/elbrx.toml lane --corner tt``, the corner and its doubled-wire twin side by side), where the whole lane bench took 562 to 637 CPU s a corner before ctle2 (CI run on commit 7cfa2d2), at about 57 CPU s and 1,000 time points a simulated nanosecond. Its trail now ends when the word holding the last checked symbol has been read (53 symbols against 56), which saved 2.4% with the same 127 symbols, eye and power to 1e-11. The 16 symbols ahead of the window cannot be cut: below 16 the channel's memory moves the ss eye (note 6.9). The cable's deck, without its twinax's 19 ns, costs about what the board route's does.
 
 13.16 The flow with more room
    On the logic with the ladder walk (20,914 generic cells), a copy of the tree with the core utilisation at 40% and M2 and M3 held back by 0.8 and 0.6 in global routing took 5,780 CPU s on a machine loaded to about 9 (detailed route 4,162, passes leaving 3,736, 193, 64 and 0 violations), against 6,110 CPU s (detailed route 4,597) in the CI run on commit 6d9a9b0, whose router's first pass took the same 1,669 CPU s. Setup and hold slack were 91.64 and 40.70 ps at the slow corner and 151.29 and 10.76 ps at the fast one, with no violation. Both settings are kept.
 
 13.17 CI over its CPU hold with the cable (open)
-   ``.ci/run`` on a fresh clone of commit ebee7ce, with both channels, printed 307.4 CPU minutes against its hold of 200 (README section 6), and 246.6 on commit 6d9a9b0 before the cable. Three measures were taken before that run: the block simulations shared by the benches of a corner (note 13.13, about 1,000 CPU s), the lane's trail cut to what the deserialiser's latency needs (note 13.15, 2.4% of a deck) and the flow's utilisation and layer setting (note 13.16, about 5% of the flow). The flow (104 CPU minutes against 45), the two lanes of each corner (94 against 70) and the faults (about 30 against 10) are furthest over. Not tried: the circuit-model fault on the board route's model alone, since it is caught by ``training_time``; a cable deck that starts from conditions of a running lane rather than the quiet deck's, which would give back the 26 symbols of its lead; and the smaller logic of DR31.
+   ``.ci/run`` on a fresh clone of commit ebee7ce, with both channels, printed 307.4 CPU minutes against its hold of 200 (README section 6), and 246.6 on commit 6d9a9b0 before the cable. Three measures were taken before that run: the block simulations shared by the benches of a corner (note 13.13, about 1,000 CPU s), the lane's trail cut to what the deserialiser's latency needs (note 13.15, 2.4% of a deck) and the flow's utilisation and layer setting (note 13.16, about 5% of the flow). The flow (104 CPU minutes against 45), the two lanes of each corner (94 against 70) and the faults (about 30 against 10) are furthest over. Not tried: the circuit-model fault on the board route's model alone, since it is caught by ``training_time``; a cable deck that starts from conditions of a running lane rather than the quiet deck's, which would give back 26 of the 42 symbols ahead of its window; and the smaller logic of DR31.

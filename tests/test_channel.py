@@ -95,6 +95,19 @@ def test_subcircuit_loses_8_db_at_8_ghz(tmp_path):
 # it was generated, so 1% of the peak passes that with margin and still fails a
 # lost connector, a wrong delay step or a scale error.
 
+def assert_pulse_agrees(t, model, simulated, low, high):
+    """ngspice's pulse against the inverse FFT's: peak height, place, cursors and every sample within 1%."""
+    peak = int(np.argmax(model))
+    assert low < model[peak] < high
+    assert np.max(simulated) == pytest.approx(model[peak], rel=0.01)
+    assert abs(t[np.argmax(simulated)] - t[peak]) <= 2e-12
+
+    cursors = t[peak] + UI * np.arange(-2, 8)
+    error = np.interp(cursors, t, simulated) - np.interp(cursors, t, model)
+    assert np.max(np.abs(error)) < 0.01 * model[peak]
+    assert np.max(np.abs(simulated - model)) < 0.01 * model[peak]
+
+
 @pytest.mark.parametrize("pad", [0.0, 200e-15])
 def test_pulse_matches_inverse_fft(tmp_path, route, pad):
     points = channel.pulse_points(1.0, UI, 15e-12, 50e-12)
@@ -103,15 +116,7 @@ def test_pulse_matches_inverse_fft(tmp_path, route, pad):
     spice_t, spice_v = channel.spice_response(points, STEP, stop, tmp_path, SUBCIRCUIT, pad)
     simulated = np.interp(t, spice_t, spice_v)
 
-    peak = int(np.argmax(model))
-    assert 0.25 < model[peak] < 0.35
-    assert np.max(simulated) == pytest.approx(model[peak], rel=0.01)
-    assert abs(t[np.argmax(simulated)] - t[peak]) <= 2e-12
-
-    cursors = t[peak] + UI * np.arange(-2, 8)
-    error = np.interp(cursors, t, simulated) - np.interp(cursors, t, model)
-    assert np.max(np.abs(error)) < 0.01 * model[peak]
-    assert np.max(np.abs(simulated - model)) < 0.01 * model[peak]
+    assert_pulse_agrees(t, model, simulated, 0.25, 0.35)
 
 
 def test_pulse_response_keeps_its_sign(route):
@@ -253,15 +258,7 @@ def test_cable_pulse_matches_inverse_fft(cable_pulses):
     spice_t, spice_v = cable_pulses["whole"]
     simulated = np.interp(t, spice_t, spice_v)
 
-    peak = int(np.argmax(model))
-    assert 0.15 < model[peak] < 0.22
-    assert np.max(simulated) == pytest.approx(model[peak], rel=0.01)
-    assert abs(t[np.argmax(simulated)] - t[peak]) <= 2e-12
-
-    cursors = t[peak] + UI * np.arange(-2, 8)
-    error = np.interp(cursors, t, simulated) - np.interp(cursors, t, model)
-    assert np.max(np.abs(error)) < 0.01 * model[peak]
-    assert np.max(np.abs(simulated - model)) < 0.01 * model[peak]
+    assert_pulse_agrees(t, model, simulated, 0.15, 0.22)
 
 
 def test_cable_without_delay_is_the_cable_advanced(cable_pulses, twinax):
