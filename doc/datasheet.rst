@@ -1242,7 +1242,7 @@ The front end compresses by 20.40% at ss against 10.83% with the ctle alone, and
 
 The slice also takes a cable of 14 dB at 8 GHz, the project's own model of 4.66 m of 100 ohm twinax between 10 mm of stripline and a connector at each end, with the board's coupling capacitors at the receive pins. It loses 4.6, 9.7 and 14.0 dB at 1, 4 and 8 GHz and delays the signal by 19.24 ns pin to pin. The lane's transistor deck leaves the twinax's 19.03 ns line out and shifts its checked window by that delay, and the model's eye with the line left out is within 0.8 mV of its eye on the whole cable (design note 13.8). Firmware writes the first rung 4 and the squelch reference 1 for the cable (section 5.2).
 
-The cable's figures are given below. They come from the CI run on commit ebee7ce (README section 6), with mismatch seed 1 on the lane and four parts on the model.
+The cable's figures are given below. They come from the CI run on commit adfe34d (README section 6), with mismatch seed 1 on the lane and four parts on the model.
 
 .. list-table::
    :header-rows: 1
@@ -1323,7 +1323,7 @@ The items below are not met or not built, as ``signoff/pending`` lists them, bes
    * - item
      - state and best figure
    * - size of the logic
-     - The smaller logic (20,083 generic cells against 25,020, training within 16.61 µs at every corner) takes the flow 63 CPU minutes on two threads in CI (3,786 CPU s, commit 7cfa2d2), 55 alone on the machine (3,316 CPU s), against the 45 that the plan holds it to; run side by side, it took 9% less than the logic before it. Five attempts are recorded in design note 11.6. Its vectorless power is above the analog receiver's (design review DR31).
+     - The smaller logic (20,083 generic cells against 25,020, training within 16.61 µs at every corner) takes the flow 63 CPU minutes on two threads in CI (3,786 CPU s, commit 7cfa2d2), 55 alone on the machine (3,316 CPU s), against the 45 that the plan holds it to; run side by side, it took 9% less than the logic before it. The logic with the ladder walk (20,914 generic cells) took the flow 57.4 CPU minutes in the CI run on commit adfe34d (3,441 CPU s). Five attempts are recorded in design note 11.6 and three flow settings in design note 13.18. Its vectorless power is above the analog receiver's (design review DR31).
    * - front-end compression
      - With ctle2 in the chain the front end, pins to slicer inputs, compresses by 2.68% at tt, 20.40% at ss and 1.65% at ff at 250 mV of output (``bench/frontend_ac.py``, schematic), against the 5% of the level budget and the 2.71%, 10.83% and 2.95% before the second stage. Three designs of the single-stage front end and four of ctle2 were tried (design notes 3.2 and 12.4).
    * - peak frequency at ff
@@ -1333,7 +1333,7 @@ The items below are not met or not built, as ``signoff/pending`` lists them, bes
    * - front-end offset of +170 mV
      - A part with +170 mV of front-end offset on data from reset does not train on the model, because the cml_gain pair is fully steered and the top level falls below its preset (design note 12.9, design review DR35).
    * - CPU of CI
-     - ``.ci/run`` with both channels printed 307.4 CPU minutes on commit ebee7ce against its hold of 200. The flow took 104 CPU minutes against 45, the lanes of both channels 94 against 70 and the faults about 30 against 10 (README section 6, design note 13.17).
+     - ``.ci/run`` with both channels printed 161.6 CPU minutes on commit adfe34d, within its hold of 200, but the flow took 57.4 CPU minutes against its 45 and the faults about 15.5 against their 10. On a machine about 1.8 to 2 times slower the same work printed 307.4 on commit ebee7ce (README section 6, design notes 13.17 and 13.18).
    * - cable at ss with low passives
      - At ss with resistors 15% and capacitors 10% low the front end's top rung boosts 8 GHz by 8.5 dB, and on the cable three of four parts keep a rung whose eye is closed, with thresholds 8.32 mV from the midpoints (model, design note 13.12). No row of the specification judges the cable there.
    * - decks at the passive crossings

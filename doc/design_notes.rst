@@ -728,5 +728,11 @@ Figures of this section come from ``bench/make_channel.py`` and ``tests/test_cha
 13.16 The flow with more room
    On the logic with the ladder walk (20,914 generic cells), a copy of the tree with the core utilisation at 40% and M2 and M3 held back by 0.8 and 0.6 in global routing took 5,780 CPU s on a machine loaded to about 9 (detailed route 4,162, passes leaving 3,736, 193, 64 and 0 violations), against 6,110 CPU s (detailed route 4,597) in the CI run on commit 6d9a9b0, whose router's first pass took the same 1,669 CPU s. Setup and hold slack were 91.64 and 40.70 ps at the slow corner and 151.29 and 10.76 ps at the fast one, with no violation. Both settings are kept.
 
-13.17 CI over its CPU hold with the cable (open)
+13.17 CI over its CPU hold with the cable
    ``.ci/run`` on a fresh clone of commit ebee7ce, with both channels, printed 307.4 CPU minutes against its hold of 200 (README section 6), and 246.6 on commit 6d9a9b0 before the cable. Three measures were taken before that run: the block simulations shared by the benches of a corner (note 13.13, about 1,000 CPU s), the lane's trail cut to what the deserialiser's latency needs (note 13.15, 2.4% of a deck) and the flow's utilisation and layer setting (note 13.16, about 5% of the flow). The flow (104 CPU minutes against 45), the two lanes of each corner (94 against 70) and the faults (about 30 against 10) are furthest over. Not tried: the circuit-model fault on the board route's model alone, since it is caught by ``training_time``; a cable deck that starts from conditions of a running lane rather than the quiet deck's, which would give back 26 of the 42 symbols ahead of its window; and the smaller logic of DR31.
+
+   On this session's machine ``.ci/run`` on a fresh clone of commit adfe34d, the same design and benches as ebee7ce with changes to documents, tests and record scripts only, printed 161.6 CPU minutes (2,556 s wall), and every figure of the specification's rows came out as on ebee7ce. The same work took about half the CPU seconds there: the board route's lane decks 410 to 456 CPU s a corner against 815 to 905, the flow 3,441 against 6,250, and the detailed router's first pass 951 against 1,669, leaving 3,736 violations. ``signoff sim signoff/elbrx.toml lane --corner tt`` on this machine, with three flows beside it, gave the deck at 438 CPU s and the cable's at 461. So the hold of 200 is met here, and none of the measures listed as not tried was needed for it. The whole would be over the hold again on a machine as slow as the last session's: the flow (57.4 CPU minutes against 45) and the faults (about 15.5 against 10) are still over their own holds (README section 6).
+
+13.18 Three flow settings side by side (DR31)
+   Three copies of the tree at commit adfe34d ran the flow bench side by side on this machine, each with one setting changed: the placement density at 0.45 against 0.60, so that placement spreads the cells over the 40% core; synthesis mapped for area (ORFS ``ABC_AREA``); and two sites of padding on each side of every cell against one. They took 3,182, 3,250 and 3,057 CPU s (detailed route 2,374, 2,472 and 2,228), each with no violation and positive slack at both corners, against 3,441 CPU s for the kept settings in the CI run above, which ran beside the other benches. The router's first pass left 3,461, 3,391 and 3,492 violations after about 900 CPU s in each, against 3,736: none of the settings changes the first pass, which sets most of the detailed router's time. Mapping for area gave more cells (21,429 against 20,148) of larger routed area (2,865 against 2,821 µm²) with more setup slack (110.44 ps at the slow corner against 91.64). None was kept. The logic's size (20,914 generic cells, 20,148 mapped cells, 2,291 of them flip-flops) remains what sets the flow's CPU, as DR31 states.
+

@@ -21,7 +21,7 @@ The logic (`rtl/`, top `elbrx_logic`) is synthesisable SystemVerilog. The symbol
 
 ## 2 Results
 
-The table below lists each row of the specification with its figure at every corner where it is judged, on the schematic netlists with junction areas on every device, on the board route. The figures come from the CI run of `signoff run signoff/elbrx.toml` on a fresh clone of commit ebee7ce with an empty HOME (section 6), the routed logic's included, and each says whether the schematic, the model or the routed layout made it. The lane runs the part of mismatch seed 1 (an offset of 20 mV sigma on every input pair) on the codes and rung that the logic found on the model for that part, rung 2 (ctle 0, ctle2 2) at every corner. Section 2.2 gives the cable's rows.
+The table below lists each row of the specification with its figure at every corner where it is judged, on the schematic netlists with junction areas on every device, on the board route. The figures come from the CI run of `signoff run signoff/elbrx.toml` on a fresh clone of commit adfe34d with an empty HOME (section 6), the routed logic's included, and each says whether the schematic, the model or the routed layout made it. The lane runs the part of mismatch seed 1 (an offset of 20 mV sigma on every input pair) on the codes and rung that the logic found on the model for that part, rung 2 (ctle 0, ctle2 2) at every corner. Section 2.2 gives the cable's rows.
 
 | specification row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
@@ -81,9 +81,9 @@ At ss the transistor lane (mismatch seed 1, the logic's codes, rung (0,2)) carri
 
 The cable is the project's own channel model: from the far end's pins 10 mm of the board's stripline, a connector, 4.66 m of 100 ohm twinax (foamed polyethylene, 28 AWG silver-plated copper), a second connector and 10 mm of stripline to the receiver's pins, with the board's 100 nF coupling capacitors. It loses 14.0 dB at 8 GHz pin to pin (4.6 dB at 1 GHz, 9.7 dB at 4 GHz) and delays the signal by 19.24 ns. Its subcircuit (`bench/cable.sp`) is a cascade of the two ends, each fitted alone, and the twinax's loss fitted with its delay taken out, with a coupled T line carrying the twinax's 19.03 ns between them (design notes 13.1 to 13.3). Every fitted part holds the board route's fit errors, and the cascade's ngspice pulse lies within 0.19% of the peak of the whole chain's and its SDD22 within 0.0054 (`tests/test_channel.py`). `doc/img/channel_loss.png` shows both channels.
 
-The lane's cable deck instantiates `cable_no_delay`, the cascade without the twinax's line, and shifts its checked window by 19.03 ns, because the 8 GHz clocks would otherwise run for 19 ns more at about 57 CPU s a nanosecond. That moves the echo between the two connectors, 1.9e-3 of the pulse's peak and 38 ns after it, onto the next symbols. The model's eye without the delay differs from its eye on the whole cable by 0.80, 0.61 and −0.18 mV at tt, ss and ff (`cable_delay_effect_mv`), more than the plan's 1e-4 of the signal (design note 13.8), and the lane is compared with the model on the whole cable. Firmware writes CONTROL's first rung 4 (ctle 3, ctle2 1) and the squelch reference 1 for the cable (section 9).
+The lane's cable deck instantiates `cable_no_delay`, the cascade without the twinax's line, and shifts its checked window by 19.03 ns, because the 8 GHz clocks would otherwise run for 19 ns more at about 57 CPU s a nanosecond on the machine of design note 13.15 (about half that on the machine of section 6's run). That moves the echo between the two connectors, 1.9e-3 of the pulse's peak and 38 ns after it, onto the next symbols. The model's eye without the delay differs from its eye on the whole cable by 0.80, 0.61 and −0.18 mV at tt, ss and ff (`cable_delay_effect_mv`), more than the plan's 1e-4 of the signal (design note 13.8), and the lane is compared with the model on the whole cable. Firmware writes CONTROL's first rung 4 (ctle 3, ctle2 1) and the squelch reference 1 for the cable (section 9).
 
-The table below gives the cable's rows of the specification from the CI run on commit ebee7ce (section 6). The lane runs mismatch seed 1 on the codes and rung that the logic found on the cable's parameter set.
+The table below gives the cable's rows of the specification from the CI run on commit adfe34d (section 6). The lane runs mismatch seed 1 on the codes and rung that the logic found on the cable's parameter set.
 
 | cable row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
@@ -178,11 +178,11 @@ The reset values of THRESHOLD, TIMING and CURVE suit a typical part, and the fir
 
 After the floorplan the flow bench reads back the constraints that the flow holds (`flow/constraints.tcl`, with both libraries loaded) and prints the unclocked registers, the unconstrained endpoints and the inputs other than `rst_n` without an input delay, each held to zero by a row of the project's configuration, with the derate and each clock's period and latencies as written back. When any of the three is above zero, the flow places nothing and the bench ends with exit status 0 after printing what it has, so the routed rows then fail for want of a figure. On complete constraints the flow goes on to the routed layout and the bench prints `violations` (the detailed router's and antenna violations, and slew, capacitance and fanout violations at both corners), `derate_pct` (the smallest derate that the timing sessions wrote back), the worst setup and hold slack at each corner and the CPU seconds of each stage. ORFS runs on two threads with sleeping waits (`OMP_WAIT_POLICY=PASSIVE`), where its CPU time is lowest, and its results do not move between runs at that thread count.
 
-The flow bench is a bench of `signoff run` and runs in CI. Placement pads every cell by one site on each side, and global routing holds back more of M2 and M3 than the platform does (`flow/fastroute.tcl`), which cut the flow's CPU time by about a third (design note 11.4). In the CI run on commit ebee7ce (section 6), on the logic with the ladder walk and with the core utilisation at 40% and M2 and M3 held back by 0.8 and 0.6 (design note 13.16), the bench routed 2,821 µm² of standard cells at 44% with no violation and complete constraints, with 91.64 and 40.70 ps of setup and hold slack at the slow corner and 151.29 and 10.76 ps at the fast one and 9.94 and 18.40 mW vectorless, in 6,250 CPU s, 4,377 of them in the detailed router. In the CI run on commit 7cfa2d2 the bench routed the smaller logic of design note 11.6 with no routing, antenna, slew, capacitance or fanout violation, and with complete constraints. Timed on the extracted layout with the 5% derate, the worst setup and hold slack are 102.83 and 51.29 ps at the slow corner and 165.67 and 21.96 ps at the fast one, on 2,725 µm² of standard cells at 49% utilisation. The vectorless power estimate of the timing sessions is 10.5 mW at the slow corner and 19.8 mW at the fast one, with the tool's default switching activity, not a simulated one. The bench took 3,786 CPU s, 2,781 of them in the detailed router, above the 45 CPU minutes (2,700 CPU s) that the plan holds it to: the smaller logic took 3,622 CPU s where the logic before it took 3,974 when the two ran side by side, and 3,316 alone on the machine (design note 11.6). With the peaking selection and before the smaller logic, in the CI run on commit 7a0b0af, the bench routed 3,105 µm² with 92.73 and 44.36 ps at the slow corner and 154.51 and 14.53 ps at the fast one in 3,656 CPU s, 2,596 of them in the detailed router, with 10.6 and 18.3 mW vectorless. Before the peaking selection, in the CI run on commit 812bc45, it routed 2,896 µm² with 54.36 and 43.88 ps at the slow corner and 171.42 and 15.07 ps at the fast one in 3,248 CPU s (`doc/results/flow.txt`, read back from that run's folder). Without the padding and the layer setting, `signoff sim signoff/elbrx.toml flow` on the work tree of commit caa93a0 gave 58.86 and 48.39 ps at the slow corner and 171.98 and 19.55 ps at the fast one, and the earlier `make flow` on commit ec24212 with six threads 112.1 and 49.7 ps and 172.7 and 15.4 ps, so the slack moves with the thread count and the placement. OpenSTA warns that no path leads from CK2G to the `ckw` pin, as the divider is outside the logic, and takes CKW's source latency from the constraints.
+The flow bench is a bench of `signoff run` and runs in CI. Placement pads every cell by one site on each side, and global routing holds back more of M2 and M3 than the platform does (`flow/fastroute.tcl`), which cut the flow's CPU time by about a third (design note 11.4). In the CI run on commit adfe34d (section 6), on the logic with the ladder walk and with the core utilisation at 40% and M2 and M3 held back by 0.8 and 0.6 (design note 13.16), the bench routed 2,821 µm² of standard cells at 44% with no violation and complete constraints, with 91.64 and 40.70 ps of setup and hold slack at the slow corner and 151.29 and 10.76 ps at the fast one and 9.94 and 18.40 mW vectorless, in 3,441 CPU s, 2,595 of them in the detailed router, above the 2,700 CPU s that the plan holds it to; the same layout took 6,250 CPU s in the CI run on commit ebee7ce on a slower machine (section 6). Three settings tried side by side on this machine (placement density 0.45, synthesis mapped for area, two sites of padding) took 3,057 to 3,250 CPU s each and were not kept (design note 13.18). In the CI run on commit 7cfa2d2 the bench routed the smaller logic of design note 11.6 with no routing, antenna, slew, capacitance or fanout violation, and with complete constraints. Timed on the extracted layout with the 5% derate, the worst setup and hold slack are 102.83 and 51.29 ps at the slow corner and 165.67 and 21.96 ps at the fast one, on 2,725 µm² of standard cells at 49% utilisation. The vectorless power estimate of the timing sessions is 10.5 mW at the slow corner and 19.8 mW at the fast one, with the tool's default switching activity, not a simulated one. The bench took 3,786 CPU s, 2,781 of them in the detailed router, above the 45 CPU minutes (2,700 CPU s) that the plan holds it to: the smaller logic took 3,622 CPU s where the logic before it took 3,974 when the two ran side by side, and 3,316 alone on the machine (design note 11.6). With the peaking selection and before the smaller logic, in the CI run on commit 7a0b0af, the bench routed 3,105 µm² with 92.73 and 44.36 ps at the slow corner and 154.51 and 14.53 ps at the fast one in 3,656 CPU s, 2,596 of them in the detailed router, with 10.6 and 18.3 mW vectorless. Before the peaking selection, in the CI run on commit 812bc45, it routed 2,896 µm² with 54.36 and 43.88 ps at the slow corner and 171.42 and 15.07 ps at the fast one in 3,248 CPU s (`doc/results/flow.txt`, read back from that run's folder). Without the padding and the layer setting, `signoff sim signoff/elbrx.toml flow` on the work tree of commit caa93a0 gave 58.86 and 48.39 ps at the slow corner and 171.98 and 19.55 ps at the fast one, and the earlier `make flow` on commit ec24212 with six threads 112.1 and 49.7 ps and 172.7 and 15.4 ps, so the slack moves with the thread count and the placement. OpenSTA warns that no path leads from CK2G to the `ckw` pin, as the divider is outside the logic, and takes CKW's source latency from the constraints.
 
 ## 4 Model
 
-The model is a Python package with one module a block: `channel` (the route's pulse response from its S-parameters), `frontend` (the linear response of rx_term, ctle and cml_gain for each peaking code, the compression curve, offsets, the trim curve, the shunt's leakage, and gain and offset against the pins' common mode at power-up), `slicer` (each corner's code-to-threshold curve, offset gains of the input and threshold pairs, decision noise), `clocks` (insertion delay and jitter), `squelch` (threshold, trim, calibration decision and edges), `eye` (the noise-free eye and the statistical eye with the estimated error rate), and `slice` with `line`, the logic-facing model that the cocotb bench drives. `elbrx/model/blocks.py` holds every block simulation, 167 to 219 CPU seconds a corner on three ngspice runs side by side in the CI run of section 6. Under `signoff` the model, lane and offset benches of a corner share one run of them through a cache in `build/cache/blocks/`, keyed by the corner, its settings and the content of every deck input (the kit header, cell netlists, project netlists and the Python that writes and reads the decks), behind a lock, so the first bench computes and the others read its results (design note 13.13). Deleting that folder forces a fresh run, and outside `signoff` nothing is cached.
+The model is a Python package with one module a block: `channel` (the route's pulse response from its S-parameters), `frontend` (the linear response of rx_term, ctle and cml_gain for each peaking code, the compression curve, offsets, the trim curve, the shunt's leakage, and gain and offset against the pins' common mode at power-up), `slicer` (each corner's code-to-threshold curve, offset gains of the input and threshold pairs, decision noise), `clocks` (insertion delay and jitter), `squelch` (threshold, trim, calibration decision and edges), `eye` (the noise-free eye and the statistical eye with the estimated error rate), and `slice` with `line`, the logic-facing model that the cocotb bench drives. `elbrx/model/blocks.py` holds every block simulation, 76 to 100 CPU seconds a corner on three ngspice runs side by side in the CI run of section 6. Under `signoff` the model, lane and offset benches of a corner share one run of them through a cache in `build/cache/blocks/`, keyed by the corner, its settings and the content of every deck input (the kit header, cell netlists, project netlists and the Python that writes and reads the decks), behind a lock, so the first bench computes and the others read its results (design note 13.13). Deleting that folder forces a fresh run, and outside `signoff` nothing is cached.
 
 The channel is a `Link`: the board route (8 dB at 8 GHz) or the cable (14 dB at 8 GHz, 4.66 m of twinax between 10 mm of stripline and a connector at each end, 19.24 ns pin to pin), each as its analytic chain from `elbrx/channel.py`. One block run at a corner gives the parameter sets of both channels, and every window of the pulse and the eye follows the channel's own delay.
 
@@ -220,25 +220,28 @@ The machine needs ngspice 45, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog, Y
 
 CI (`.ci/run`) installs what it uses (apt packages where a tool is missing, and the pinned pip packages), synthesises the logic, runs `make test`, prints `signoff/pending`, and runs `signoff run` on each configuration in `signoff/`. On every exit it prints its wall time and its CPU minutes, the user and system time of every process that it started (bash's `times`), beside the hold of 200 CPU minutes, which lets a two-core machine finish within 120 minutes. It prints the hold and does not gate on it.
 
-The CI run behind sections 2 and 2.2 is `.ci/run` on a fresh clone of commit ebee7ce with an empty HOME, on all eight of this machine's cores with nothing else of the project running for most of it (the cable's loss sweep of `doc/margins.rst` ran beside its flow bench for about 12 minutes near the flow's end, on one core at the lowest priority). It ended in SIGNOFF OPEN with exit code 0: spec 53 of 54 in 3,984 s, its one failure the row `ladder_peak_fast`, which `signoff/pending` lists (18.98 GHz at ff against 13), and faults 4 of 4 in 402 s; the lock check was not applicable, as a fresh clone has no shared lock folder beside it. The make test step passed 934 tests with 1 expected failure. It printed `CI time: 4758 s wall, 307.4 CPU minutes`, OVER the hold of 200, so a two-core machine would not finish within 120 minutes. The miss stands in `signoff/pending` as `review-DR36-cpu`.
+The CI run behind sections 2 and 2.2 is `.ci/run` on a fresh clone of commit adfe34d with an empty HOME, on all eight of this machine's cores with nothing else running. It ended in SIGNOFF OPEN with exit code 0: spec 53 of 54 in 2,137 s, its one failure the row `ladder_peak_fast`, which `signoff/pending` lists (18.98 GHz at ff against 13), and faults 4 of 4 in 225 s; the lock check was not applicable, as a fresh clone has no shared lock folder beside it. The make test step passed 934 tests with 1 expected failure. It printed `CI time: 2556 s wall, 161.6 CPU minutes`, within the hold of 200.
 
-Each bench's CPU in that run, read from the line that each bench prints in its own log in the sign-off run's folder (`build/signoff/elbrx/spec/BENCH/CORNER/command.log`, `run.log` for `deser_margin`, and `build/signoff/elbrx/faults/` for the faults), is given below beside its hold from the plan's CPU table, in CPU minutes for all corners together.
+Each bench's CPU in that run, read from the line that each bench prints in its own log in the sign-off run's folder (`build/signoff/elbrx/spec/BENCH/CORNER/command.log`, `run.log` for `deser_margin`, and `build/signoff/elbrx/faults/NAME/run/` for the faults), is given below beside its hold from the plan's CPU table, in CPU minutes for all corners together. The first line is the printed whole less the benches below it.
 
 | run | tt | ss | ff | CPU minutes | hold |
 |---|---|---|---|---|---|
-| `lane` on the board route (block simulations, training, deck; s) | 1,112 | 1,000 | 1,136 | 54.1 | 40 |
-| `lane` on the cable (training, deck without the twinax's line; s) | 823 | 748 | 831 | 40.0 | 30 |
-| `lane` at ss with doubled wire loads (s) | | 980 | | 16.3 | 12 |
-| `model`, both channels (s) | 157 | 154 | 154 | 7.8 | 10 |
-| `model` at ss, resistors 15% and capacitors 10% low (s) | | 351 | | 5.9 | 3 |
-| `offset` (s) | 221 | 251 | 249 | 12.0 | 15 |
-| `squelch` (s) | 162 | 166 | 173 | 8.4 | 6 |
-| `deser_margin` (ngspice, s) | 187 | 185 | 205 | 9.6 | 5 |
-| `logic`, 54 cases (s) | 495 | | | 8.3 | 4 |
-| `flow`, two threads (s) | 6,250 | | | 104.2 | 45 |
-| faults: `circuit-model` (the model bench at three corners), `logic`, `layout`, `circuit` | | | | about 30 | 10 |
+| setup, synthesis and `make test` (the whole less the rows below) | | | | about 6.4 | 6 |
+| `lane` on the board route (block simulations, training, deck; s) | 463 | 418 | 564 | 24.1 | 40 |
+| `lane` on the cable (training, deck without the twinax's line; s) | 506 | 441 | 518 | 24.4 | 30 |
+| `lane` at ss with doubled wire loads (s) | | 472 | | 7.9 | 12 |
+| `model`, both channels (s) | 66 | 62 | 61 | 3.2 | 10 |
+| `model` at ss, resistors 15% and capacitors 10% low (s) | | 166 | | 2.8 | 3 |
+| `offset` (s) | 191 | 197 | 125 | 8.6 | 15 |
+| `squelch` (s) | 74 | 73 | 79 | 3.8 | 6 |
+| `deser_margin` (ngspice, s) | 82 | 91 | 97 | 4.5 | 5 |
+| `logic`, 54 cases (s) | 193 | | | 3.2 | 4 |
+| `flow`, two threads (s) | 3,441 | | | 57.4 | 45 |
+| faults: `circuit-model` (the model bench at three corners, 179, 169 and 192 s at tt, ss and ff), `logic` (197 s), `layout` (194 s), `circuit` (one AC deck a corner, its CPU not printed) | | | | about 15.5 | 10 |
 
-The block simulations of a corner ran once, in the lane bench, and the model and offset benches of that corner read them (README section 4): the model bench's own block part took 5 to 6 CPU s against 144 to 196 in the CI run on commit 6d9a9b0. The flow's stages took synthesis 142, floorplan with the constraint check 106, placement 454, clock tree 284, global route 362, detailed route 4,377, fill 8 and finish 223 CPU s, and its router's first pass took as long as in the CI run on commit 6d9a9b0. The lane's transistor decks took 815 to 905 CPU s a corner on the board route and 739 to 819 on the cable, against 634 and 665 at ss in a run of the lane bench beside one other (design note 13.15), so the same deck took a tenth to a quarter more CPU time with CI's other benches beside it. The CI run on commit 6d9a9b0, the second stage without the cable, printed 246.6 CPU minutes (4,347 s wall), and ended in SIGNOFF FAIL only on a pending row of the cable's stretch row, since removed.
+Three runs are over their own holds: the flow, by 12.4 CPU minutes (`review-DR31` in `signoff/pending`), the faults, by about 5.5 (`plan-cpu-faults`), and setup with synthesis and `make test`, by about 0.4 on a figure taken by difference (pytest reported 152 s of wall time for `make test`). The circuit-model fault changes a slicer netlist, so the block simulations of all three corners run again under it (83 to 104 CPU s a corner), and its parts that fail to train run to their time-out (training 23 to 30 CPU s a corner against 16 to 17). The block simulations of a corner ran once, in the lane or offset bench that reached them first, and the other benches of that corner read them (section 4). The flow's stages took synthesis 59, floorplan with the constraint check 52, placement 190, clock tree 119, global route 153, detailed route 2,595, fill 7 and finish 120 CPU s, with the same routed layout, slack and area as on commit ebee7ce.
+
+The run before it, on a fresh clone of commit ebee7ce with the same design and benches, printed `CI time: 4758 s wall, 307.4 CPU minutes` on the machine of that session, over the hold (spec 53 of 54 in 3,984 s, faults 4 of 4 in 402 s, every figure of sections 2 and 2.2 the same as in the run on adfe34d). The same work took about 1.8 to 2 times the CPU seconds there: the board route's lane decks took 815 to 905 CPU s a corner against 410 to 456 here, the flow 6,250 against 3,441, and the detailed router's first pass 1,669 against 951. CPU time therefore follows the machine as well as the work, and a CI machine as slow as that one would still print over 200 CPU minutes (design note 13.17). The CI run on commit 6d9a9b0, the second stage without the cable, printed 246.6 CPU minutes (4,347 s wall) on that slower machine.
 
 Earlier CI runs, before the second stage, printed 121.1 to 167.8 CPU minutes: `.ci/run` on a fresh clone of commit 7cfa2d2 ended in SIGNOFF PASS (spec 36 of 36, faults 4 of 4, 578 tests) and printed `CI time: 2702 s wall, 149.4 CPU minutes`, its flow bench 3,786 CPU s; the run on commit 5fdf9fd held to two of the eight cores (`taskset -c 6,7`) printed `CI time: 4706 s wall, 149.5 CPU minutes`, within 120 minutes on two cores.
 
