@@ -736,3 +736,8 @@ Figures of this section come from ``bench/make_channel.py`` and ``tests/test_cha
 13.18 Three flow settings side by side (DR31)
    Three copies of the tree at commit adfe34d ran the flow bench side by side on this machine, each with one setting changed: the placement density at 0.45 against 0.60, so that placement spreads the cells over the 40% core; synthesis mapped for area (ORFS ``ABC_AREA``); and two sites of padding on each side of every cell against one. They took 3,182, 3,250 and 3,057 CPU s (detailed route 2,374, 2,472 and 2,228), each with no violation and positive slack at both corners, against 3,441 CPU s for the kept settings in the CI run above, which ran beside the other benches. The router's first pass left 3,461, 3,391 and 3,492 violations after about 900 CPU s in each, against 3,736: none of the settings changes the first pass, which sets most of the detailed router's time. Mapping for area gave more cells (21,429 against 20,148) of larger routed area (2,865 against 2,821 µm²) with more setup slack (110.44 ps at the slow corner against 91.64). None was kept. The logic's size (20,914 generic cells, 20,148 mapped cells, 2,291 of them flip-flops) remains what sets the flow's CPU, as DR31 states.
 
+13.19 The faults over their own hold (open)
+   In the CI run on commit adfe34d the four planted faults took about 15.5 CPU minutes against the plan's 10. The circuit-model fault took 540 CPU s: its patch changes a slicer netlist, and every block deck includes signoff's one netlist of all cells, so the key of every corner's block simulations changes and all of them run again (91, 83 and 104 CPU s at tt, ss and ff); the model bench's own part then took 88, 86 and 88 CPU s, against 66, 62 and 61 unpatched, because the parts whose ladder no longer reaches the top level run their training to its time-out (23 to 30 CPU s against 16 to 17). The logic fault reruns the logic bench's 54 cases (197 CPU s), and the layout fault the flow's two clock decks (74 CPU s), synthesis (59) and floorplan with the constraint check (35), 194 CPU s in all. The circuit fault is one AC deck a corner.
+
+   By its parts the hold cannot be met as the faults stand: the circuit-model fault alone needs the block simulations and the model bench at three corners with both channels, about 9 CPU minutes, where the plan's "about 8" for all four faults was measured on the model bench of the board route alone. Three measures were weighed and not taken. Keying each block simulation by its own deck gives nothing, since every deck includes the one netlist of all cells. Aiming the fault at a row judged at one corner, such as the ss crossing's eye, would cut about 4.7 CPU minutes if that row caught it, which was not tried, and would show the fault on a weaker row than the training time at the three locked corners. Keeping the flow's clock decks in the cache of the block simulations would save the layout fault 74 CPU s, about a quarter of what is over. In the second CI run, on commit cec5c0b, the faults took about 16.3 CPU minutes (circuit-model 570, logic 208, layout 199 CPU s).
+
