@@ -1333,7 +1333,7 @@ The items below are not met or not built, as ``signoff/pending`` lists them, bes
    * - front-end offset of +170 mV
      - A part with +170 mV of front-end offset on data from reset does not train on the model, because the cml_gain pair is fully steered and the top level falls below its preset (design note 12.9, design review DR35).
    * - CPU of CI
-     - ``.ci/run`` with both channels printed 161.6 CPU minutes on commit adfe34d, within its hold of 200, but the flow took 57.4 CPU minutes against its 45 and the faults about 15.5 against their 10. On a machine about 1.8 to 2 times slower the same work printed 307.4 on commit ebee7ce (README section 6, design notes 13.17 and 13.18).
+     - ``.ci/run`` with both channels printed 161.6 CPU minutes on commit adfe34d, within its hold of 200, but the flow took 57.4 CPU minutes against its 45 and the faults about 15.5 against their 10. On a machine about 1.8 to 2 times slower the same work printed 307.4 on commit ebee7ce (README section 6, design notes 13.17 to 13.19).
    * - cable at ss with low passives
      - At ss with resistors 15% and capacitors 10% low the front end's top rung boosts 8 GHz by 8.5 dB, and on the cable three of four parts keep a rung whose eye is closed, with thresholds 8.32 mV from the midpoints (model, design note 13.12). No row of the specification judges the cable there.
    * - decks at the passive crossings

@@ -741,3 +741,5 @@ Figures of this section come from ``bench/make_channel.py`` and ``tests/test_cha
 
    By its parts the hold cannot be met as the faults stand: the circuit-model fault alone needs the block simulations and the model bench at three corners with both channels, about 9 CPU minutes, where the plan's "about 8" for all four faults was measured on the model bench of the board route alone. Three measures were weighed and not taken. Keying each block simulation by its own deck gives nothing, since every deck includes the one netlist of all cells. Aiming the fault at a row judged at one corner, such as the ss crossing's eye, would cut about 4.7 CPU minutes if that row caught it, which was not tried, and would show the fault on a weaker row than the training time at the three locked corners. Keeping the flow's clock decks in the cache of the block simulations would save the layout fault 74 CPU s, about a quarter of what is over. In the second CI run, on commit cec5c0b, the faults took about 16.3 CPU minutes (circuit-model 570, logic 208, layout 199 CPU s).
 
+13.20 The cable's parameter files past 1 MB
+   After note 13.9 the cable's parameter files still held 1.27 to 1.32 MB, past the 1 MB that a tracked file may reach, because each of the 40 pulse runs was written to five significant digits, ten characters or so for every sample of the long tail at 1e-6 of the EMF. Each sample is now a whole number of 1e-8 of the EMF, which the table's ``sample_quantum`` names and ``eye.stored_pulse`` multiplies back; a sample is off by at most 5e-9 of the EMF, against up to 5e-6 on a main cursor at five digits. ``make tb-params`` on the work tree of commit f3a2773 with this change wrote the seven sets at 0.44 to 0.79 MB, the cable's at 0.76 to 0.79 MB. Against the sets before it, no pair's eye height at any corner, on either channel or at the ss crossing, moved by more than 0.0023 mV (model, all 16 pairs of each set, ``build.eye_section``), no eye width moved, the stored eye of each set by at most 0.0025 mV in its levels and thresholds, and the error-rate exponent by at most 0.004. The logic bench on the new sets passed its 54 cases.

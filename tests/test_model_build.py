@@ -209,14 +209,16 @@ def test_kept_span_ends_at_a_quiet_gap_round_the_peak():
     assert build.GAP > 2 * channel.route_delay(board.route_size(target=14.0))
 
 
-def test_stored_pulse_keeps_its_head_and_every_fourth_tail_sample_to_five_digits():
-    samples = 1.0 + np.arange(20) / 3
+def test_stored_pulse_keeps_its_head_and_every_fourth_tail_sample_in_whole_quanta():
+    samples = 0.1 + np.arange(20) / 3
     found = build.stored(samples, 9)
-    assert found.tolist() == pytest.approx([1.0 + index / 3 for index in [0, 1, 2, 3, 4, 5, 6, 7, 8, 12, 16]],
-                                           rel=3e-5)
-    assert found[1] == 1.3333 and found[-1] == 6.3333
+    assert found.dtype.kind == "i"
+    assert (found * build.QUANTUM).tolist() == pytest.approx(
+        [0.1 + index / 3 for index in [0, 1, 2, 3, 4, 5, 6, 7, 8, 12, 16]], abs=build.QUANTUM / 2)
+    assert found[1] == 43333333 and found[-1] == 543333333
     assert build.stored(samples, 30).size == 20
-    assert build.significant([123456.7, -0.000123456, 0.0]).tolist() == [123460.0, -0.00012346, 0.0]
+    # small and negative samples round to the nearest quantum, not to a share of themselves
+    assert build.stored([2.4e-8, -2.6e-8, -4e-9, 0.0] * 2, 8).tolist() == [2, -3, 0, 0] * 2
 
 
 @pytest.mark.parametrize("samples", [np.zeros(100), np.full(100, np.nan), np.ones(1)])

@@ -159,3 +159,23 @@ def test_pulse_with_a_coarse_tail_lies_on_its_samples():
 def test_pulse_with_a_garbled_tail_fails(fine, tail_step):
     with pytest.raises(eye.EyeError):
         eye.Pulse(np.ones(15), STEP, 0.0, fine=fine, tail_step=tail_step)
+
+
+def quantised_table(quantum, **more):
+    samples = [0, 10, 40, 100, 40, 10, 0, -5, -2, 0]
+    return {"pulse": {"peak0": samples, "step_s": STEP, "start_s": 0.0, "sample_quantum": quantum, **more}}
+
+
+def test_stored_pulse_in_whole_quanta_is_scaled_by_its_quantum():
+    pulse = eye.stored_pulse(quantised_table(1e-3), "peak0")
+    assert pulse.samples.tolist() == pytest.approx([0.0, 0.01, 0.04, 0.1, 0.04, 0.01, 0.0, -0.005, -0.002, 0.0])
+    assert pulse(3 * STEP) == pytest.approx(0.1)
+    # a table without a quantum holds plain values
+    plain = {"pulse": {"peak0": [0.0, 0.5, 1.0, 0.5, 0.0, 0.0, 0.0, 0.0], "step_s": STEP, "start_s": 0.0}}
+    assert eye.stored_pulse(plain, "peak0")(2 * STEP) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("quantum", [0.0, -1e-8, float("nan"), float("inf"), True, "1e-8", None])
+def test_stored_pulse_with_a_garbled_quantum_fails(quantum):
+    with pytest.raises(EyeError):
+        eye.stored_pulse(quantised_table(quantum), "peak0")

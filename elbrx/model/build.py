@@ -21,7 +21,7 @@ LONGEST     = 1 << 17       # FFT points, 512 ns
 LEAD        = 512           # FFT points ahead of the launch, 2 ns
 FINE_SPAN   = 6e-9          # s after the lane pair's peak that the pulses keep every STEP
 TAIL_RATIO  = 4             # STEPs between stored samples of the tail beyond it
-DIGITS      = 5             # significant digits of a stored pulse sample
+QUANTUM     = 1e-8          # V a volt of EMF, the step of a stored pulse sample
 TONE        = 4e9           # Hz, OOB burst tone
 TX_JITTER   = 0.3e-12       # s rms, assumed for the far end, whose bench source is ideal
 LEAKAGE_AT  = 1e9           # Hz
@@ -44,12 +44,19 @@ LEAKAGE_AT  = 1e9           # Hz
 # span at ss and moved one pair's eye by 0.8 mV when it was left out. assemble(..., whole=True) keeps the whole FFT window
 # for a check of the echo's effect.
 
-# Beyond FINE_SPAN after the peak only every TAIL_RATIO-th sample is stored,
-# at DIGITS. On the model (one block run of the model bench at each corner)
-# that moved no pair's eye by more than 0.003 mV on either channel and cut
-# the cable's file to 0.52 of its size and the board route's to 0.86. The
-# board route's echo arrives 3.9 ns after its peak, and a FINE_SPAN of 4 ns
-# moved one pair's eye at ff by 0.012 mV.
+# Beyond FINE_SPAN after the peak only every TAIL_RATIO-th sample is stored.
+# On the model (one block run of the model bench at each corner) that moved
+# no pair's eye by more than 0.003 mV on either channel and cut the cable's
+# file to 0.52 of its size and the board route's to 0.86. The board route's
+# echo arrives 3.9 ns after its peak, and a FINE_SPAN of 4 ns moved one
+# pair's eye at ff by 0.012 mV.
+
+# Each sample is stored as a whole number of QUANTUM, which the table's
+# sample_quantum names. A sample is then off by at most QUANTUM / 2 of the
+# EMF, 2.5 nV at the outer level's 0.5 V, so the few thousand samples of a
+# pulse move an eye by less than 0.01 mV even when every error adds. Five
+# significant digits, as stored before, left up to 5e-6 of the EMF on a
+# peak of 0.4 and wrote every small tail sample in ten characters.
 
 # Each run is turned round by LEAD points, so its first sample lies 2 ns
 # ahead of the launch. A cable without its twinax delay reaches the pins
@@ -154,20 +161,12 @@ def _pins(ac, impedance_name, f, link):
     return result
 
 
-def significant(values, digits=DIGITS):
-    """values rounded to digits significant digits."""
-    values = np.asarray(values, dtype=float)
-    magnitude = np.floor(np.log10(np.abs(np.where(values == 0, 1.0, values))))
-    scale = 10.0 ** (digits - 1 - magnitude)
-    return np.round(values * scale) / scale
-
-
 def stored(samples, fine):
-    """A pulse run as stored: its first fine samples, then every TAIL_RATIO-th, at DIGITS."""
+    """A pulse run as stored: its first fine samples, then every TAIL_RATIO-th, in whole QUANTUM."""
     samples = np.asarray(samples, dtype=float)
     fine = min(int(fine), samples.size)
     tail = np.arange(fine - 1 + TAIL_RATIO, samples.size, TAIL_RATIO)
-    return significant(np.concatenate([samples[:fine], samples[tail]]))
+    return np.round(np.concatenate([samples[:fine], samples[tail]]) / QUANTUM).astype(np.int64)
 
 
 def pulses(ac, link, lane_peak, whole=False, points=None):
@@ -212,6 +211,7 @@ def pulses(ac, link, lane_peak, whole=False, points=None):
     fine = min(last - first, int(np.argmax(np.abs(main[first:last]))) + int(round(FINE_SPAN / STEP)))
     result["fine_count"] = fine
     result["tail_step_s"] = TAIL_RATIO * STEP
+    result["sample_quantum"] = QUANTUM
     for name in ([f"peak{pair}" for pair in range(frontend.PAIRS)] + [f"shunt{pair}" for pair in range(frontend.PAIRS)]
                  + ["gate"]):
         result[name] = stored(responses[name][first:last], fine)

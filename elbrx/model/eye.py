@@ -111,9 +111,17 @@ def slicer_volts(linear_v, table_in, table_out, offset_mv=0.0, trim_mv=0.0):
 
 
 def stored_pulse(params, name):
-    """A pulse response of the parameter set: peak0..15 and shunt0..15 by code pair, or gate."""
+    """A pulse response of the parameter set: peak0..15 and shunt0..15 by code pair, or gate.
+
+    Samples are whole numbers of sample_quantum where the table names one,
+    as the model's build stores them, and plain values otherwise.
+    """
     table = params["pulse"]
-    return Pulse(table[name], table["step_s"], table["start_s"], table.get("fine_count"), table.get("tail_step_s"))
+    quantum = table.get("sample_quantum", 1.0)
+    if isinstance(quantum, bool) or not isinstance(quantum, (int, float)) or not 0 < quantum < float("inf"):
+        raise EyeError(f"the pulse's sample_quantum {quantum!r} is not a positive number")
+    samples = np.asarray(table[name], dtype=float) * quantum
+    return Pulse(samples, table["step_s"], table["start_s"], table.get("fine_count"), table.get("tail_step_s"))
 
 
 def model_waveform(params, emf, launch, pair=None, offset_mv=0.0, trim_mv=0.0, stop=None):
