@@ -239,11 +239,13 @@ Each bench's CPU in that run, read from the line that each bench prints in its o
 | `flow`, two threads (s) | 3,441 | | | 57.4 | 45 |
 | faults: `circuit-model` (the model bench at three corners, 179, 169 and 192 s at tt, ss and ff), `logic` (197 s), `layout` (194 s), `circuit` (one AC deck a corner, its CPU not printed) | | | | about 15.5 | 10 |
 
-Three runs are over their own holds: the flow, by 12.4 CPU minutes (`review-DR31` in `signoff/pending`), the faults, by about 5.5 (`plan-cpu-faults`, design note 13.19), and setup with synthesis and `make test`, by about 0.4 on a figure taken by difference (pytest reported 152 s of wall time for `make test`). The circuit-model fault changes a slicer netlist, so the block simulations of all three corners run again under it (83 to 104 CPU s a corner), and its parts that fail to train run to their time-out (training 23 to 30 CPU s a corner against 16 to 17). The block simulations of a corner ran once, in the lane or offset bench that reached them first, and the other benches of that corner read them (section 4). The flow's stages took synthesis 59, floorplan with the constraint check 52, placement 190, clock tree 119, global route 153, detailed route 2,595, fill 7 and finish 120 CPU s, with the same routed layout, slack and area as on commit ebee7ce.
+Three runs are over their own holds: the flow, by 12.4 CPU minutes (`review-DR31` in `signoff/pending`), the faults, by about 5.5 (`plan-cpu-faults`, design note 13.19), and setup with synthesis and `make test`, by about 0.4 on a figure taken by difference (pytest reported 152 s of wall time for `make test`; `plan-cpu-setup`). The circuit-model fault changes a slicer netlist, so the block simulations of all three corners run again under it (83 to 104 CPU s a corner), and its parts that fail to train run to their time-out (training 23 to 30 CPU s a corner against 16 to 17). The block simulations of a corner ran once, in the lane or offset bench that reached them first, and the other benches of that corner read them (section 4). The flow's stages took synthesis 59, floorplan with the constraint check 52, placement 190, clock tree 119, global route 153, detailed route 2,595, fill 7 and finish 120 CPU s, with the same routed layout, slack and area as on commit ebee7ce.
 
 The run before it, on a fresh clone of commit ebee7ce with the same design and benches, printed `CI time: 4758 s wall, 307.4 CPU minutes` on the machine of that session, over the hold (spec 53 of 54 in 3,984 s, faults 4 of 4 in 402 s, every figure of sections 2 and 2.2 the same as in the run on adfe34d). The same work took about 1.8 to 2 times the CPU seconds there: the board route's lane decks took 815 to 905 CPU s a corner against 410 to 456 here, the flow 6,250 against 3,441, and the detailed router's first pass 1,669 against 951. CPU time therefore follows the machine as well as the work, and a CI machine as slow as that one would still print over 200 CPU minutes (design note 13.17). The CI run on commit 6d9a9b0, the second stage without the cable, printed 246.6 CPU minutes (4,347 s wall) on that slower machine.
 
 A second run, `.ci/run` on a fresh clone of commit cec5c0b (documents and `signoff/pending` changed since adfe34d) with an empty HOME on the same eight cores, ended in SIGNOFF OPEN with the same one failure, spec 53 of 54 in 2,091 s and faults 4 of 4 in 222 s, passed 934 tests with 1 expected failure, and printed `CI time: 2510 s wall, 165.3 CPU minutes`; its flow took 3,287 CPU s and its faults about 16.3 CPU minutes (design note 13.19).
+
+The latest run, `.ci/run` on a fresh clone of commit 7989452 (the pulse samples stored in whole quanta, design note 13.20) with an empty HOME on the same eight cores, ended in SIGNOFF OPEN with the same one failure, spec 53 of 54 in 1,951 s and faults 4 of 4 in 209 s, passed 942 tests with 1 expected failure, and printed `CI time: 2360 s wall, 157.2 CPU minutes`. Every figure of the tables of sections 2 and 2.2 came out as in the run on adfe34d. Its flow took 3,091 CPU s (51.5 minutes), its faults 876 CPU s (14.6 minutes: circuit-model 507, logic 189, layout 180), and the whole less the benches and faults, setup with synthesis and `make test`, about 6.7 minutes against 6.
 
 Earlier CI runs, before the second stage, printed 121.1 to 167.8 CPU minutes: `.ci/run` on a fresh clone of commit 7cfa2d2 ended in SIGNOFF PASS (spec 36 of 36, faults 4 of 4, 578 tests) and printed `CI time: 2702 s wall, 149.4 CPU minutes`, its flow bench 3,786 CPU s; the run on commit 5fdf9fd held to two of the eight cores (`taskset -c 6,7`) printed `CI time: 4706 s wall, 149.5 CPU minutes`, within 120 minutes on two cores.
 
