@@ -48,26 +48,32 @@ TRIM_BITS     = measure.TRIM_BITS
 SEEDS         = [1, 2]
 WORKERS       = 3          # parts run side by side, one ngspice thread each
 
+# ---- trimmed at one end of the temperature range, used at the other ----------
+# About 1.6 sigma of replica offset with an ordinary comparator offset, V
+MOVED_PART    = {"squelch_rect": 2.1e-3, "squelch_rep": -32.6e-3, "squelch_cmp": 26.4e-3}
+MOVES         = [(0, 105), (105, 0)]                    # trim and use temperatures, C
+MOVED_SEQUENCE = [(PHASES[0], STRONG), (PHASES[0], WEAK)]
+
 
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
 
-def deck(title, code, ref, cal, offsets, drive, first_edge, control):
+def deck(title, code, ref, cal, offsets, drive, first_edge, control, changes=None):
     return measure.deck(title, [measure.part("", code, ref, cal, offsets, measure.pin_drive("", *drive))],
-                        first_edge, control)
+                        first_edge, control, changes=changes)
 
 
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
 
-def pin_gain(folder):
+def pin_gain(folder, changes=None):
     """Differential gain from the open-circuit source to the pins at the tone frequency."""
     control = (f"ac lin 1 {TONE:g} {TONE:g}\n"
                "let gain = mag(v(padp)-v(padn))\n"
                "print gain\n")
-    log = spice.run(deck("squelch pin gain", 32, REF_CODE, 0, NOMINAL, (), FIRST_EDGE, control),
+    log = spice.run(deck("squelch pin gain", 32, REF_CODE, 0, NOMINAL, (), FIRST_EDGE, control, changes),
                     folder, "gain")
     gain = spice.measures(log).get("gain")
     if gain is None or not 0.2 < gain < 1.0:
@@ -79,7 +85,7 @@ def tone_envelope(stop):
     return f"0 1 {stop:.6g} 1"
 
 
-def decide(code, offsets, gain, vdd, folder, name):
+def decide(code, offsets, gain, vdd, folder, name, changes=None):
     """One comparator decision with cal set, reference zero and a tone on the pins."""
     sample = TRIM_EDGE + CKW_PERIOD / 4
     stop = sample + 0.1e-9
@@ -87,7 +93,8 @@ def decide(code, offsets, gain, vdd, folder, name):
                f"meas tran decision find v(out) at={sample:.6g}\n"
                "print decision\n")
     amplitude = TRIM_TONE / (4 * gain)
-    text = deck("squelch trim step", code, 0, 1, offsets, (amplitude, tone_envelope(stop)), TRIM_EDGE, control)
+    text = deck("squelch trim step", code, 0, 1, offsets, (amplitude, tone_envelope(stop)), TRIM_EDGE, control,
+                changes)
     value = spice.measures(spice.run(text, folder, name)).get("decision")
     if value is None:
         raise spice.SimulationError(f"{folder}/{name}: no decision read")
@@ -96,13 +103,13 @@ def decide(code, offsets, gain, vdd, folder, name):
     return value > 0.5 * vdd
 
 
-def trim(offsets, gain, vdd, folder):
+def trim(offsets, gain, vdd, folder, changes=None):
     """Successive approximation over the offset-binary trim, then the flip check."""
     seen = {}
 
     def decision(code):
         if code not in seen:
-            seen[code] = decide(code, offsets, gain, vdd, folder, f"trim{code:02d}")
+            seen[code] = decide(code, offsets, gain, vdd, folder, f"trim{code:02d}", changes)
         return seen[code]
 
     code = 0
@@ -115,15 +122,15 @@ def trim(offsets, gain, vdd, folder):
     return code, flips, len(seen)
 
 
-def burst_plan():
-    """Start time, swing and flag of every burst, one a slot in the order of SEQUENCE."""
+def burst_plan(sequence=SEQUENCE):
+    """Start time, swing and flag of every burst, one a slot in the order of sequence."""
     plan = []
-    for index, (phase, swing) in enumerate(SEQUENCE):
+    for index, (phase, swing) in enumerate(sequence):
         plan.append((FIRST_SLOT + index * SLOT + phase, swing, swing == STRONG))
     return plan
 
 
-def burst_run(plan, stop, code, offsets, gain, folder):
+def burst_run(plan, stop, code, offsets, gain, folder, changes=None):
     points = ["0 0"]
     for start, swing, _ in plan:
         scale = swing / STRONG
@@ -136,7 +143,8 @@ def burst_run(plan, stop, code, offsets, gain, folder):
                    "let pins = v(padp)-v(padn)\n"
                    "let supply = -i(vsq)\n"
                    "wrdata bursts.txt pins v(out) v(clkw) supply\n")
-        return deck("squelch bursts", code, REF_CODE, 0, offsets, (amplitude, " ".join(points)), FIRST_EDGE, control)
+        return deck("squelch bursts", code, REF_CODE, 0, offsets, (amplitude, " ".join(points)), FIRST_EDGE, control,
+                    changes)
 
     # A comparator decision close to its threshold can collapse ngspice's time step
     # (seen at ff at 105 C and 0.665 V, and with high passives, at the first decision
@@ -161,42 +169,55 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "squelch" / corner_name))
     folder.mkdir(parents=True, exist_ok=True)
 
-    plan = burst_plan()
-    stop = plan[-1][0] + SLOT
-    measure.check_plan(plan, BURST, stop, FIRST_EDGE, ALLOWANCE, phases=len(PHASES))
+    plans = {}
+    for name, sequence, phases in (("native", SEQUENCE, len(PHASES)), ("moved", MOVED_SEQUENCE, 1)):
+        plan = burst_plan(sequence)
+        stop = plan[-1][0] + SLOT
+        measure.check_plan(plan, BURST, stop, FIRST_EDGE, ALLOWANCE, phases=phases)
+        plans[name] = (plan, stop)
 
+    # The pins' gain comes from ideal resistors and capacitors and read the same to
+    # four digits at 0 and 105 C, so the moved parts take the corner's own.
     gain = pin_gain(folder)
     print(f"# corner {corner_name}, pin gain {gain:.4f} at {TONE / 1e9:g} GHz, "
           f"bursts {BURST * 1e9:g} ns with {(SLOT - BURST) * 1e9:g} ns idle, reference code {REF_CODE}, "
           f"largest step {BURST_STEP * 1e12:g} ps in bursts and {TRIM_STEP * 1e12:g} ps in the trim")
 
-    def part_of(seed):
-        part = folder / ("nominal" if seed == 0 else f"seed{seed}")
-        offsets = mismatch.offsets(seed, sigma)
-        code, flips, steps = trim(offsets, gain, vdd, part)
-        table = burst_run(plan, stop, code, offsets, gain, part)
+    def changed(temp):
+        return None if temp is None else {"temp": temp}
+
+    def run_part(job):
+        name, offsets, trim_temp, use_temp, kind = job
+        part = folder / name
+        code, flips, steps = trim(offsets, gain, vdd, part, changed(trim_temp))
+        plan, stop = plans[kind]
+        table = burst_run(plan, stop, code, offsets, gain, part, changed(use_temp))
         result = measure.score(table["time"], table["pins"], table["v(out)"], table["v(clkw)"], vdd,
                                [swing for _, swing, _ in plan], [flag for _, _, flag in plan],
                                ALLOWANCE, BURST_LEVEL)
         power = 1e3 * vdd * float(np.mean(table["supply"]))
-        return part, offsets, code, flips, steps, result, power
+        return code, flips, steps, result, power
 
     seeds = [0] + SEEDS[:arguments.seeds]
+    jobs = [("nominal" if seed == 0 else f"seed{seed}", mismatch.offsets(seed, sigma), None, None, "native")
+            for seed in seeds]
+    jobs += [(f"moved{trim_temp}to{use_temp}", MOVED_PART, trim_temp, use_temp, "moved")
+             for trim_temp, use_temp in MOVES]
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        parts = list(pool.map(part_of, seeds))
+        outcomes = list(pool.map(run_part, jobs))
 
-    missed, false_flags, on_delays, off_delays, unreleased, trimmed = 0, 0, [], [], 0, 0
-    for seed, (part, offsets, code, flips, steps, result, power) in zip(seeds, parts):
-        if seed != 0 and flips:
+    totals = {kind: {"missed": 0, "false_flags": 0, "on_delays": [], "off_delays": [], "unreleased": 0}
+              for kind in plans}
+    trimmed = 0
+    for (name, offsets, trim_temp, use_temp, kind), (code, flips, steps, result, power) in zip(jobs, outcomes):
+        if name.startswith("seed") and flips:
             trimmed += 1
-        missed += result["missed"]
-        false_flags += result["false_flags"]
-        on_delays += result["on_delays"]
-        off_delays += result["off_delays"]
-        unreleased += result["unreleased"]
+        for key, value in totals[kind].items():
+            totals[kind][key] = value + result[key]
         on = f"{max(result['on_delays']) * 1e9:.2f}" if result["on_delays"] else "none"
         off = f"{max(result['off_delays']) * 1e9:.2f}" if result["off_delays"] else "none"
-        print(f"# {part.name}: os_rect {offsets['squelch_rect'] * 1e3:+.1f} mV, "
+        moved = "" if trim_temp is None else f"trimmed at {trim_temp} C and used at {use_temp} C, "
+        print(f"# {name}: {moved}os_rect {offsets['squelch_rect'] * 1e3:+.1f} mV, "
               f"os_rep {offsets['squelch_rep'] * 1e3:+.1f} mV, "
               f"os_cmp {offsets['squelch_cmp'] * 1e3:+.1f} mV, trim code {code} after {steps} decisions, "
               f"flip {'seen' if flips else 'NOT seen'}, missed {result['missed']}, "
@@ -204,19 +225,22 @@ def main():
               f"on {on} ns, off {off} ns, power {power:.3f} mW")
 
     print(f"# cpu {spice.cpu_seconds():.0f} s in ngspice and the bench, user and system of every process it started")
-    print(f"missed_200mv = {missed}")
-    print(f"false_50mv = {false_flags}")
     failed = False
-    if on_delays:
-        print(f"on_delay_ns = {max(on_delays) * 1e9:.3f}")
-    else:
-        print("# on_delay_ns not measured: no burst was flagged", file=sys.stderr)
-        failed = True
-    if off_delays and not unreleased:
-        print(f"off_delay_ns = {max(off_delays) * 1e9:.3f}")
-    else:
-        print(f"# off_delay_ns not measured: {unreleased} flagged bursts never released", file=sys.stderr)
-        failed = True
+    for kind, prefix in (("native", ""), ("moved", "moved_")):
+        total = totals[kind]
+        print(f"{prefix}missed_200mv = {total['missed']}")
+        print(f"{prefix}false_50mv = {total['false_flags']}")
+        if total["on_delays"]:
+            print(f"{prefix}on_delay_ns = {max(total['on_delays']) * 1e9:.3f}")
+        else:
+            print(f"# {prefix}on_delay_ns not measured: no burst was flagged", file=sys.stderr)
+            failed = failed or kind == "native"
+        if total["off_delays"] and not total["unreleased"]:
+            print(f"{prefix}off_delay_ns = {max(total['off_delays']) * 1e9:.3f}")
+        else:
+            print(f"# {prefix}off_delay_ns not measured: {total['unreleased']} flagged bursts never released",
+                  file=sys.stderr)
+            failed = failed or kind == "native"
     print(f"trim_seeds = {trimmed}")
     return 1 if failed else 0
 

@@ -94,11 +94,15 @@ def part(prefix, code, ref, cal, mismatch, drive):
             + f".nodeset v(x{prefix}sq.q)=0\n")
 
 
-def deck(title, parts, first_edge, control, clocked=True, corner=None):
-    """Supplies, bias, clocks and the parts; without clocks the word and chop clocks are held low."""
+def deck(title, parts, first_edge, control, clocked=True, corner=None, changes=None):
+    """Supplies, bias, clocks and the parts; without clocks the word and chop clocks are held low.
+
+    changes replaces the corner's temperature or other settings by name, as
+    spice.header does.
+    """
     held = "Vckw clkw 0 0\nVchop chop 0 0\n"
     return (f"* {title}\n"
-            + spice.header(corner)
+            + spice.header(corner, changes)
             + spice.netlist(cells())
             + f'.include "{ROOT / "bench" / "logic_input.sp"}"\n'
             + "Vdd     vdd   0     {vdd}\n"
