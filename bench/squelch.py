@@ -29,7 +29,7 @@ SEQUENCE      = [(PHASES[0], STRONG), (PHASES[0], WEAK), (PHASES[1], STRONG),
                  (PHASES[2], STRONG), (PHASES[3], STRONG)]
 BURST         = 12e-9
 SLOT          = 24e-9      # burst plus idle, a whole number of word-clock periods
-FIRST_SLOT    = 5e-9       # first word-clock edge that a burst is placed after
+FIRST_SLOT    = 13e-9      # first word-clock edge that a burst is placed after, past SETTLE
 ALLOWANCE     = 8e-9       # the specification's switching time
 BURST_LEVEL   = 0.0075     # V, pin level that marks a burst edge
 
@@ -42,7 +42,11 @@ BURST_STEP    = 10e-12
 # ---- clocks and codes --------------------------------------------------------
 CKW_PERIOD    = measure.CKW_PERIOD
 FIRST_EDGE    = 1e-9       # mid-swing of the first word-clock edge in a burst run
-TRIM_EDGE     = 2e-9       # the one word-clock edge of a trim step
+TRIM_EDGE     = 10e-9      # the one word-clock edge of a trim step, at SETTLE
+# Every deck starts from an operating point with the pairs unswapped, which
+# carries their offsets' whole shift. The swapped average settles to within
+# 0.2 mV of its end value by 10 ns (tt, 40 mV of replica offset).
+SETTLE        = 10e-9      # s, decisions before it are not scored
 REF_CODE      = 2          # ref1:ref0 = 10, threshold near 100 mVppd
 TRIM_BITS     = measure.TRIM_BITS
 SEEDS         = [1, 2]
@@ -194,7 +198,7 @@ def main():
         table = burst_run(plan, stop, code, offsets, gain, part, changed(use_temp))
         result = measure.score(table["time"], table["pins"], table["v(out)"], table["v(clkw)"], vdd,
                                [swing for _, swing, _ in plan], [flag for _, _, flag in plan],
-                               ALLOWANCE, BURST_LEVEL)
+                               ALLOWANCE, BURST_LEVEL, scored_from=SETTLE)
         power = 1e3 * vdd * float(np.mean(table["supply"]))
         return code, flips, steps, result, power
 

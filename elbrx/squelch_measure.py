@@ -90,8 +90,9 @@ def part(prefix, code, ref, cal, mismatch, drive):
             # its state is the power-up one. Left free, the operating point can land on
             # the latch's balance point (q = qb = 0.36 V at ff, code 27, seed 2), and the
             # transient that resolves it stopped with "timestep too small". The part
-            # starts quiet, as after reset; the first word-clock edge decides it.
-            + f".nodeset v(x{prefix}sq.q)=0\n")
+            # starts quiet, as after reset; the first word-clock edge decides it. The
+            # polarity divider's start state is free too and either one serves.
+            + f".nodeset v(x{prefix}sq.q)=0 v(x{prefix}sq.sa)=0\n")
 
 
 def deck(title, parts, first_edge, control, clocked=True, corner=None, changes=None):
@@ -251,7 +252,8 @@ def check_plan(plan, length, stop, first_edge, allowance, phases=4, tolerance=1e
 # Squelch scoring
 # ----------------------------------------------------------------------------
 
-def score(time, pins, out, clock, vdd, amplitudes, should_assert, allowance, level, gap=1e-9, tolerance=0.1):
+def score(time, pins, out, clock, vdd, amplitudes, should_assert, allowance, level, gap=1e-9, tolerance=0.1,
+          scored_from=0.0):
     """Delays and flag counts of one burst run.
 
     amplitudes holds the intended peak-to-peak pin voltage of each burst in
@@ -259,13 +261,20 @@ def score(time, pins, out, clock, vdd, amplitudes, should_assert, allowance, lev
     flagged is missed unless out rises inside it and stays high to its end.
     Word-clock decisions that read high are false flags unless they fall
     between the start of a flagged burst and allowance after its end.
+    Decisions before scored_from, while the part settles from its operating
+    point, are not scored, and no burst may begin before it.
     """
     time, (pins, out, clock) = _check(time, pins, out, clock)
     if len(amplitudes) != len(should_assert):
         raise SquelchMeasureError("amplitudes and should_assert differ in length")
+    if not np.isfinite(scored_from) or not time[0] <= scored_from < time[-1]:
+        raise SquelchMeasureError(f"scoring start {scored_from!r} s lies outside the run")
     bursts = find_bursts(time, pins, level, gap)
     if len(bursts) != len(amplitudes):
         raise SquelchMeasureError(f"found {len(bursts)} bursts on the pins, expected {len(amplitudes)}")
+    if bursts and bursts[0][0] < scored_from:
+        raise SquelchMeasureError(f"a burst begins at {bursts[0][0] * 1e9:.2f} ns, before scoring starts "
+                                  f"at {scored_from * 1e9:.2f} ns")
 
     measured = []
     for (start, end), wanted in zip(bursts, amplitudes):
@@ -299,7 +308,7 @@ def score(time, pins, out, clock, vdd, amplitudes, should_assert, allowance, lev
             off_delays.append(float(down[0] - end))
 
     samples, high = decisions(time, clock, out, half)
-    quiet = np.ones(samples.size, dtype=bool)
+    quiet = samples >= scored_from
     for start, stop in busy:
         quiet &= ~((samples >= start) & (samples <= stop))
     return {

@@ -1,5 +1,5 @@
 * ============================================================================
-* squelch.sp   square-law burst detector with chopped replica
+* squelch.sp   square-law burst detector with swapped pairs
 * ============================================================================
 .subckt squelch padp padn clkw chop c0 c1 c2 c3 c4 c5 ref0 ref1 cal out ibias
 + vdd vss os_rect=0 os_rep=0 os_cmp=0
@@ -9,17 +9,56 @@ Npref0  ref0b    ref0     vdd      vdd  pmos_lvt   nfin=1 asej={jarea(1)} psej={
 Nref0   ref0b    ref0     vss      vss  nmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
 Npref1  ref1b    ref1     vdd      vdd  pmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
 Nref1   ref1b    ref1     vss      vss  nmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
-Npchb   chopb    chop     vdd      vdd  pmos_lvt   nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}                               $ drives two chopper gates at 2 GHz
+Npchb   chopb    chop     vdd      vdd  pmos_lvt   nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}                               $ light load on the 2 GHz line
 Nchb    chopb    chop     vss      vss  nmos_lvt   nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}
+Npsw    swap     chopb    vdd      vdd  pmos_lvt   nfin=6 asej={jarea(6)} psej={jperim(6)} adej={jarea(6)} pdej={jperim(6)}                               $ four 16-fin switches, a driver and the divider, 15 ps edges at ss
+Nsw     swap     chopb    vss      vss  nmos_lvt   nfin=6 asej={jarea(6)} psej={jperim(6)} adej={jarea(6)} pdej={jperim(6)}
+Npswb   swapb    swap     vdd      vdd  pmos_lvt   nfin=6 asej={jarea(6)} psej={jperim(6)} adej={jarea(6)} pdej={jperim(6)}
+Nswb    swapb    swap     vss      vss  nmos_lvt   nfin=6 asej={jarea(6)} psej={jperim(6)} adej={jarea(6)} pdej={jperim(6)}
+
+
+* ---- drain switch drivers ---------------------------------------------------
+* A drain switch turns on slower than it turns off, so a pair's drain never
+* joins outm and outr together. The overlap shorted the filter nodes at every
+* swap and cost a tenth of the comparator input's gain.
+Npdsw   dsw      swapb    vdd      vdd  pmos_lvt   nfin=6 asej={jarea(6)} psej={jperim(6)} adej={jarea(6)} pdej={jperim(6)}                               $ fast rise turns a drain switch off
+Ndsw    dsw      swapb    vss      vss  nmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}                               $ slow fall turns it on
+Npdswb  dswb     swap     vdd      vdd  pmos_lvt   nfin=6 asej={jarea(6)} psej={jperim(6)} adej={jarea(6)} pdej={jperim(6)}
+Ndswb   dswb     swap     vss      vss  nmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
+
+* ---- polarity divider --------------------------------------------------------
+* Static toggle on the swap clock. The reference polarity runs at 1 GHz, so each
+* pair takes both polarities while it holds the reference. Its start state is
+* free and either one serves.
+Nmtn    sa       swapb    ma       vss  nmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}                               $ master open while swap is low
+Nmtp    sa       swap     ma       vdd  pmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
+Npmi    mb       ma       vdd      vdd  pmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
+Nmi     mb       ma       vss      vss  nmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
+Npmk    mf       mb       vdd      vdd  pmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}                               $ keeper, minimum
+Nmk     mf       mb       vss      vss  nmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
+Nmkn    mf       swap     ma       vss  nmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
+Nmkp    mf       swapb    ma       vdd  pmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
+Nstn    mb       swap     sa       vss  nmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}                               $ slave open while swap is high
+Nstp    mb       swapb    sa       vdd  pmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
+Npsi    sb       sa       vdd      vdd  pmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
+Nsi     sb       sa       vss      vss  nmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
+Npsk    sf       sb       vdd      vdd  pmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}                               $ keeper, minimum
+Nsk     sf       sb       vss      vss  nmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
+Nskn    sf       swapb    sa       vss  nmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
+Nskp    sf       swap     sa       vdd  pmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}
+Nppol   pol      sa       vdd      vdd  pmos_lvt   nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}                               $ four chopper gates each
+Npol    pol      sa       vss      vss  nmos_lvt   nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}
+Nppolb  polb     sb       vdd      vdd  pmos_lvt   nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}
+Npolb   polb     sb       vss      vss  nmos_lvt   nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}
 
 * ---- input switches --------------------------------------------------------
-* The pads reach the rectifier through series switches. During calibration the
-* rectifier gates sit on the local common-mode tap instead, so data on the line
+* The pads reach the pairs through series switches. During calibration the
+* pin side sits on the local common-mode tap instead, so data on the line
 * cannot leak into the trim.
-Nppadp  gatep    cal      padp     vdd  pmos_slvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}                               $ small, so the pad sees under 1 fF
-Nppadn  gaten    cal      padn     vdd  pmos_slvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}
-Ncmp    gatep    cal      common   vss  nmos_slvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}                               $ weak at 0.45 V but carries no current
-Ncmn    gaten    cal      common   vss  nmos_slvt  nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}
+Nppadp  gatep    cal      padp     vdd  pmos_slvt  nfin=16 asej={jarea(16)} psej={jperim(16)} adej={jarea(16)} pdej={jperim(16)}                              $ in series with the swap switches, 0.1 dB of return loss at ss
+Nppadn  gaten    cal      padn     vdd  pmos_slvt  nfin=16 asej={jarea(16)} psej={jperim(16)} adej={jarea(16)} pdej={jperim(16)}
+Ncmp    gatep    cal      common   vss  nmos_slvt  nfin=16 asej={jarea(16)} psej={jperim(16)} adej={jarea(16)} pdej={jperim(16)}                              $ weak at 0.45 V, so as wide as the pad switch
+Ncmn    gaten    cal      common   vss  nmos_slvt  nfin=16 asej={jarea(16)} psej={jperim(16)} adej={jarea(16)} pdej={jperim(16)}
 
 * ---- reference ladder --------------------------------------------------------
 * Split 875:1575 as in rx_term, so common sits exactly on the pad centre tap at
@@ -32,7 +71,7 @@ Rlo1    common   reflo1   {245*res_scale}
 Rlo2    reflo1   reflo2   {78.75*res_scale}
 Rlo3    reflo2   reflo3   {96.25*res_scale}
 Rbot    reflo3   vss      {7455*res_scale}
-Ccom    common   vss      {200f*cap_scale}                     $ holds the tap through the chop edges
+Ccom    common   vss      {200f*cap_scale}                     $ holds the tap through the swap edges
 
 * ---- reference select --------------------------------------------------------
 Nphia0  selhia   ref0     common   vdd  pmos_slvt  nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}                               $ static select, carries chop charge only
@@ -47,28 +86,53 @@ Nplob0  selob    ref0     reflo2   vdd  pmos_slvt  nfin=4 asej={jarea(4)} psej={
 Nplob1  selob    ref0b    reflo3   vdd  pmos_slvt  nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}
 Nplos0  refn     ref1     seloa    vdd  pmos_slvt  nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}
 Nplos1  refn     ref1b    selob    vdd  pmos_slvt  nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}
-Crefp   refp     vss      {100f*cap_scale}                     $ absorbs the replica gate charge at each chop edge
+Crefp   refp     vss      {100f*cap_scale}                     $ absorbs the pairs' gate charge at each swap edge
 Crefn   refn     vss      {100f*cap_scale}
 
-* ---- chopper -----------------------------------------------------------------
-Npchpp  repp     chopb    refp     vdd  pmos_slvt  nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}                               $ settles the replica gates within a few ps
-Npchnp  repp     chop     refn     vdd  pmos_slvt  nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}
-Npchnn  repn     chopb    refn     vdd  pmos_slvt  nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}
-Npchpn  repn     chop     refp     vdd  pmos_slvt  nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}
+* ---- reference polarity ------------------------------------------------------
+Npchpp  repp     polb     refp     vdd  pmos_slvt  nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}                               $ settles the replica gates within a few ps
+Npchnp  repp     pol      refn     vdd  pmos_slvt  nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}
+Npchnn  repn     polb     refn     vdd  pmos_slvt  nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}
+Npchpn  repn     pol      refp     vdd  pmos_slvt  nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}
 
-* ---- rectifier and replica ---------------------------------------------------
+* ---- swapped pairs -----------------------------------------------------------
+* The pairs trade places at every chop edge. While swap is low pair a takes the
+* pins into outm and pair b the reference into outr, and while it is high the
+* other way round. A threshold offset multiplies its pair's current by the
+* cosh of the offset over 2nVt, which shrinks as the die warms. Each load sees
+* both pairs for equal times, so that factor is the same on both sides and the
+* trim, a fixed current, is left with the comparator's offset alone.
+Nsap    gatep    swap     ap       vdd  pmos_slvt  nfin=16 asej={jarea(16)} psej={jperim(16)} adej={jarea(16)} pdej={jperim(16)}                              $ settles a pair's gates within 0.1 ns of a swap edge at ss
+Nsan    gaten    swap     an       vdd  pmos_slvt  nfin=16 asej={jarea(16)} psej={jperim(16)} adej={jarea(16)} pdej={jperim(16)}
+Nsbp    gatep    swapb    bp       vdd  pmos_slvt  nfin=16 asej={jarea(16)} psej={jperim(16)} adej={jarea(16)} pdej={jperim(16)}
+Nsbn    gaten    swapb    bn       vdd  pmos_slvt  nfin=16 asej={jarea(16)} psej={jperim(16)} adej={jarea(16)} pdej={jperim(16)}
+Nrbp    repp     swap     bp       vdd  pmos_slvt  nfin=16 asej={jarea(16)} psej={jperim(16)} adej={jarea(16)} pdej={jperim(16)}                              $ reference side, as the pin side
+Nrbn    repn     swap     bn       vdd  pmos_slvt  nfin=16 asej={jarea(16)} psej={jperim(16)} adej={jarea(16)} pdej={jperim(16)}
+Nrap    repp     swapb    ap       vdd  pmos_slvt  nfin=16 asej={jarea(16)} psej={jperim(16)} adej={jarea(16)} pdej={jperim(16)}
+Nran    repn     swapb    an       vdd  pmos_slvt  nfin=16 asej={jarea(16)} psej={jperim(16)} adej={jarea(16)} pdej={jperim(16)}
+Ndam    outm     dsw      da       vdd  pmos_slvt  nfin=16 asej={jarea(16)} psej={jperim(16)} adej={jarea(16)} pdej={jperim(16)}                              $ 40 mV at ss leaves the pair 0.14 V
+Ndar    outr     dswb     da       vdd  pmos_slvt  nfin=16 asej={jarea(16)} psej={jperim(16)} adej={jarea(16)} pdej={jperim(16)}
+Ndbr    outr     dsw      db       vdd  pmos_slvt  nfin=16 asej={jarea(16)} psej={jperim(16)} adej={jarea(16)} pdej={jperim(16)}
+Ndbm    outm     dswb     db       vdd  pmos_slvt  nfin=16 asej={jarea(16)} psej={jperim(16)} adej={jarea(16)} pdej={jperim(16)}
+
+* ---- square-law pairs ----------------------------------------------------------
 * Both pairs share one tail, so the split of its current between outm and outr
 * compares the mean square of the pad signal with that of the reference.
-* Positive os_rect and os_rep mean each pair balances with its p gate higher.
-Nrecp   outm     gatep    tail     vss  nmos_slvt  nfin=64  delvtrand={-os_rect/2} asej={jarea(64)} psej={jperim(64)} adej={jarea(64)} pdej={jperim(64)}  $ 0.4 uA a fin, deep weak inversion for the steepest cosh law
-Nrecn   outm     gaten    tail     vss  nmos_slvt  nfin=64  delvtrand={os_rect/2} asej={jarea(64)} psej={jperim(64)} adej={jarea(64)} pdej={jperim(64)}
-Nrepp   outr     repp     tail     vss  nmos_slvt  nfin=64  delvtrand={-os_rep/2} asej={jarea(64)} psej={jperim(64)} adej={jarea(64)} pdej={jperim(64)}   $ matches the rectifier pair
-Nrepn   outr     repn     tail     vss  nmos_slvt  nfin=64  delvtrand={os_rep/2} asej={jarea(64)} psej={jperim(64)} adej={jarea(64)} pdej={jperim(64)}
+* Positive os_rect (pair a) and os_rep (pair b) mean each pair balances with
+* its p gate higher.
+Nrecp   da       ap       tail     vss  nmos_slvt  nfin=64  delvtrand={-os_rect/2} asej={jarea(64)} psej={jperim(64)} adej={jarea(64)} pdej={jperim(64)}  $ 0.4 uA a fin, deep weak inversion for the steepest cosh law
+Nrecn   da       an       tail     vss  nmos_slvt  nfin=64  delvtrand={os_rect/2} asej={jarea(64)} psej={jperim(64)} adej={jarea(64)} pdej={jperim(64)}
+Nrepp   db       bp       tail     vss  nmos_slvt  nfin=64  delvtrand={-os_rep/2} asej={jarea(64)} psej={jperim(64)} adej={jarea(64)} pdej={jperim(64)}   $ as pair a
+Nrepn   db       bn       tail     vss  nmos_slvt  nfin=64  delvtrand={os_rep/2} asej={jarea(64)} psej={jperim(64)} adej={jarea(64)} pdej={jperim(64)}
 Ntail   tail     ibias    vss      vss  nmos_lvt   nfin=10 asej={jarea(10)} psej={jperim(10)} adej={jarea(10)} pdej={jperim(10)}                          $ 100 uA, 10 uA a fin off the bias line
 Rloadm  vdd      outm     {5k*res_scale}                       $ 250 mV drop at the 50 uA balance, less the trim
 Rloadr  vdd      outr     {5k*res_scale}
-Cfiltm  outm     vss      {320f*cap_scale}                     $ 1.6 ns with the load, well below the chop rate
-Cfiltr  outr     vss      {320f*cap_scale}
+Cfiltm  outm     vss      {160f*cap_scale}                     $ first pole, 0.8 ns with the load
+Cfiltr  outr     vss      {160f*cap_scale}
+Rsmoothm outm    cmpm     {5k*res_scale}                       $ second pole takes the 2 GHz swap ripple down tenfold
+Rsmoothr outr    cmpr     {5k*res_scale}
+Csmoothm cmpm    vss      {160f*cap_scale}
+Csmoothr cmpr    vss      {160f*cap_scale}
 
 * ---- trim current DAC --------------------------------------------------------
 * Offset binary: each bit steers its unit to outr when set and to outm when
@@ -110,8 +174,8 @@ Npsm5   outm     c5       t5       vdd  pmos_slvt  nfin=4 asej={jarea(4)} psej={
 * ---- clocked comparator --------------------------------------------------------
 * Positive os_cmp raises the threshold.
 Nctail  ctail    clkw     vss      vss  nmos_lvt   nfin=4 asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}                               $ evaluates on the rising word clock
-Ncinr   xr       outr     ctail    vss  nmos_slvt  nfin=4   delvtrand={-os_cmp/2} asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}       $ small kick into the 320 fF filter nodes
-Ncinm   xm       outm     ctail    vss  nmos_slvt  nfin=4   delvtrand={os_cmp/2} asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}
+Ncinr   xr       cmpr     ctail    vss  nmos_slvt  nfin=4   delvtrand={-os_cmp/2} asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}       $ small kick into the 320 fF filter nodes
+Ncinm   xm       cmpm     ctail    vss  nmos_slvt  nfin=4   delvtrand={os_cmp/2} asej={jarea(4)} psej={jperim(4)} adej={jarea(4)} pdej={jperim(4)}
 Nclr    setb     resetb   xr       vss  nmos_lvt   nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}                               $ regenerative pair
 Nclm    resetb   setb     xm       vss  nmos_lvt   nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}
 Npclr   setb     resetb   vdd      vdd  pmos_lvt   nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}
@@ -210,4 +274,24 @@ Cwqmid  qmid     vss      {0.15f*cap_scale*wire_scale}
 Cwqbmid qbmid    vss      {0.15f*cap_scale*wire_scale}
 Cwq     q        vss      {0.15f*cap_scale*wire_scale}
 Cwdrive drive    vss      {0.15f*cap_scale*wire_scale}
+Cwswap   swap     vss      {0.15f*cap_scale*wire_scale}
+Cwswapb  swapb    vss      {0.15f*cap_scale*wire_scale}
+Cwma     ma       vss      {0.15f*cap_scale*wire_scale}
+Cwmb     mb       vss      {0.15f*cap_scale*wire_scale}
+Cwmf     mf       vss      {0.15f*cap_scale*wire_scale}
+Cwsa     sa       vss      {0.15f*cap_scale*wire_scale}
+Cwsb     sb       vss      {0.15f*cap_scale*wire_scale}
+Cwsf     sf       vss      {0.15f*cap_scale*wire_scale}
+Cwpol    pol      vss      {0.15f*cap_scale*wire_scale}
+Cwpolb   polb     vss      {0.15f*cap_scale*wire_scale}
+Cwap     ap       vss      {0.15f*cap_scale*wire_scale}
+Cwan     an       vss      {0.15f*cap_scale*wire_scale}
+Cwbp     bp       vss      {0.15f*cap_scale*wire_scale}
+Cwbn     bn       vss      {0.15f*cap_scale*wire_scale}
+Cwda     da       vss      {0.15f*cap_scale*wire_scale}
+Cwdb     db       vss      {0.15f*cap_scale*wire_scale}
+Cwdsw   dsw      vss      {0.15f*cap_scale*wire_scale}
+Cwdswb  dswb     vss      {0.15f*cap_scale*wire_scale}
+Cwcmpm  cmpm     vss      {0.15f*cap_scale*wire_scale}
+Cwcmpr  cmpr     vss      {0.15f*cap_scale*wire_scale}
 .ends squelch

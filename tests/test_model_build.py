@@ -315,6 +315,22 @@ def test_comparator_threshold_needs_one_clean_flip(decisions):
         build.comparator_threshold(0.0, [0, 32, 63], [-0.1, 0.0, 0.1], 32, 33, decisions)
 
 
+TRIM_DC = {"t16": np.array([-0.060, -0.054, -0.060]), "t48": np.array([0.045, 0.054, 0.045])}
+
+
+@pytest.mark.parametrize("swapped", [{16: -0.0405, 48: 0.0405}, {48: 0.0405, 16: -0.0405}])
+def test_swap_gain_over_the_dc_runs(swapped):
+    # 81 mV between the two codes with the pairs swapping against 108 mV at rest
+    assert build.swap_gain(TRIM_DC, 1, swapped) == pytest.approx(0.75)
+
+
+@pytest.mark.parametrize("swapped", [{16: 0.0405, 48: -0.0405}, {16: -0.01, 48: 0.01}, {16: -0.08, 48: 0.08},
+                                     {16: -0.0405}, {16: -0.0405, 32: 0.0, 48: 0.0405}, {16: -0.04, 40: 0.04}])
+def test_implausible_or_garbled_swap_gain_fails(swapped):
+    with pytest.raises(BuildError):
+        build.swap_gain(TRIM_DC, 1, swapped)
+
+
 # ----------------------------------------------------------------------------
 # Slicer offset sensitivity on a stand-in simulator
 # ----------------------------------------------------------------------------
@@ -513,7 +529,8 @@ def one_block_run(monkeypatch, tt_set):
         return {"frontend_ac": ac, "frontend_sweep": None, "frontend_dc": None, "frontend_noise_v": None,
                 "clock_insertion": None, "clock_noise": None, "slicer_curve": None, "slicer_skipped": None,
                 "slicer_offsets": None, "slicer_noise": None, "slicer_sample_ps": None, "squelch_dc": None,
-                "squelch_ac": None, "squelch_code": None, "squelch_decisions": None, "squelch_middle": None,
+                "squelch_ac": None, "squelch_code": None, "squelch_decisions": None, "squelch_swapped_z": None,
+                "squelch_middle": None,
                 "cpu_s": 12.0, "task_s": {"frontend_ac": 3.0}}
 
     monkeypatch.setattr(build.blocks, "run_all", run_all)

@@ -25,6 +25,29 @@ def test_offsets_of_the_two_pairs_pull_apart():
     assert squelch.rectifier_shift(GATE, lopsided, -0.02) == pytest.approx(4e-4, rel=1e-3)
 
 
+def test_swapped_pairs_cancel_their_offsets():
+    lopsided = np.where(GATE > 0, GATE ** 2, 0.5 * GATE ** 2)
+    for curve in (SQUARE, lopsided):
+        for offsets in ((0.03, -0.02), (-0.04, 0.0)):
+            assert squelch.swapped(GATE, curve, curve, [0.0], offsets) == pytest.approx(0.0, abs=1e-12)
+    burst = squelch.tone_samples(0.2, 0.5)
+    assert squelch.swapped(GATE, SQUARE, SQUARE, burst, (0.03, -0.02)) == pytest.approx(
+        squelch.tone(GATE, SQUARE, 0.2, 0.5), rel=1e-3)
+
+
+def test_swapped_pairs_average_each_pair_on_both_sides():
+    # pair 0.02 on a lopsided rectifier curve against a square replica: (0.5 - 1) * 4e-4 / 2 for the one pair
+    lopsided = np.where(GATE > 0, GATE ** 2, 0.5 * GATE ** 2)
+    assert squelch.swapped(GATE, lopsided, SQUARE, [0.0], (0.02, 0.0)) == pytest.approx(-1e-4, rel=1e-3)
+    assert squelch.swapped(GATE, lopsided, SQUARE, [0.0], (0.0, 0.02)) == pytest.approx(-1e-4, rel=1e-3)
+
+
+@pytest.mark.parametrize("offsets", [(0.01,), (0.01, float("nan")), (0.01, 0.02, 0.03)])
+def test_swapped_pairs_need_two_offsets(offsets):
+    with pytest.raises(SquelchModelError):
+        squelch.swapped(GATE, SQUARE, SQUARE, [0.0], offsets)
+
+
 def test_threshold_of_a_square_law():
     # g^2 A^2 / 8 = 0.0012 at g = 0.9
     assert squelch.threshold_ppd(GATE, SQUARE - 0.0012, 0.9) == pytest.approx(np.sqrt(8 * 0.0012) / 0.9, rel=1e-3)

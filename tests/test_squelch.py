@@ -43,12 +43,12 @@ def output(time, windows):
     return np.clip(out, 0, VDD)
 
 
-def run(bursts, windows, amplitudes=None, flags=None, stop=120e-9):
+def run(bursts, windows, amplitudes=None, flags=None, stop=120e-9, start=0.0):
     time = axis(stop)
     amplitudes = amplitudes or [swing for _, _, swing in bursts]
     flags = flags or [swing > 0.1 for _, _, swing in bursts]
     return measure.score(time, tone(time, bursts), output(time, windows), word_clock(time), VDD,
-                         amplitudes, flags, ALLOW, LEVEL)
+                         amplitudes, flags, ALLOW, LEVEL, scored_from=start)
 
 
 # ---- primitives ------------------------------------------------------------
@@ -128,6 +128,27 @@ def test_late_release_inside_allowance_is_no_false_flag():
     result = run([(10e-9, 30e-9, 0.2)], [(12e-9, 37e-9)])
     assert result["false_flags"] == 0
     assert result["off_delays"][0] == pytest.approx(7e-9, abs=150e-12)
+
+
+def test_flags_before_the_start_are_not_scored():
+    bursts = [(20e-9, 40e-9, 0.2)]
+    settling = [(1e-9, 8.5e-9), (22e-9, 43e-9)]
+    assert run(bursts, settling)["false_flags"] == 4
+    counted = run(bursts, settling, start=6e-9)
+    assert counted["false_flags"] == 1
+    assert counted["quiet_decisions"] == run(bursts, settling)["quiet_decisions"] - 3
+    assert run(bursts, settling, start=10e-9)["false_flags"] == 0
+
+
+def test_burst_before_the_start_fails():
+    with pytest.raises(measure.SquelchMeasureError, match="before scoring starts"):
+        run([(10e-9, 30e-9, 0.2)], [(12e-9, 33e-9)], start=15e-9)
+
+
+@pytest.mark.parametrize("start", [-1e-9, 130e-9, float("nan")])
+def test_start_outside_the_run_fails(start):
+    with pytest.raises(measure.SquelchMeasureError, match="outside the run"):
+        run([(10e-9, 30e-9, 0.2)], [(12e-9, 33e-9)], start=start)
 
 
 def test_stuck_output_is_unreleased():

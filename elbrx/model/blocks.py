@@ -524,9 +524,11 @@ SQUELCH_SWEEP   = 0.6          # V, far-end differential at the ends of the DC s
 SQUELCH_BIAS    = 0.1          # V, far-end differential under the AC run of the filter
 SQUELCH_CM      = (0.25, 0.55, 0.02)
 SQUELCH_OFFSETS = 5            # comparator offsets tried, half a trim step apart
-# The chop edges settle into the filter nodes for over a nanosecond, so the decision
-# comes 2 ns after the start, as in the squelch bench's trim.
-SQUELCH_EDGE    = 2e-9         # s, the word-clock edge of the decisions
+# The pairs start unswapped from the operating point and settle into their swapped
+# average within about 10 ns, so the decision comes then, as in the squelch bench's trim.
+SQUELCH_EDGE    = 10e-9        # s, the word-clock edge of the decisions
+SQUELCH_GAIN    = (16, 48)     # trim codes of the swapped parts whose comparator inputs give the swap gain
+SQUELCH_AVERAGE = 4e-9         # s, averaged before the word-clock edge
 
 
 def held_drive(prefix):
@@ -572,7 +574,7 @@ def squelch_ac_deck(corner=None):
              squelch_deck.part("b", SQUELCH_MID, 2, 0, SQUELCH_NOMINAL, biased)]
     control = (f"ac dec {AC_POINTS} {AC_LOW:g} {AC_HIGH:g}\n"
                "let gate = (v(xasq.gatep)-v(xasq.gaten))/(v(apadp)-v(apadn))\n"
-               "let filter = (v(xbsq.outr)-v(xbsq.outm))/(v(bpadp)-v(bpadn))\n"
+               "let filter = (v(xbsq.cmpr)-v(xbsq.cmpm))/(v(bpadp)-v(bpadn))\n"
                "let gate_re = real(gate)\nlet gate_im = imag(gate)\nlet filter_mag = mag(filter)\n"
                "wrdata ac.txt gate_re gate_im filter_mag\n")
     return squelch_deck.deck("squelch small signal", parts, 0.0, control, clocked=False, corner=corner)
@@ -582,12 +584,17 @@ def squelch_decision_deck(code, offsets, stop, corner=None):
     """Parts in calibration at one trim code, each with its own comparator offset, deciding at one word-clock edge.
 
     os_cmp shifts the comparator's threshold by exactly its value, so the
-    parts step through the threshold much finer than a trim code.
+    parts step through the threshold much finer than a trim code. Two more
+    parts at the SQUELCH_GAIN codes give the comparator input with the pairs
+    swapping, averaged before the edge.
     """
     parts = [squelch_deck.part(f"d{index}", code, 0, 1, dict(SQUELCH_NOMINAL, squelch_cmp=offset), "")
              for index, offset in enumerate(offsets)]
-    control = (f"tran 2p {stop:.6g} 0 {SQUELCH_STEP:g}p\n"
-               + "wrdata decide.txt v(clkw) " + " ".join(f"v(d{index}out)" for index in range(len(offsets))) + "\n")
+    parts += [squelch_deck.part(f"g{trim}", trim, 0, 1, SQUELCH_NOMINAL, "") for trim in SQUELCH_GAIN]
+    lets = "".join(f"let z_g{trim} = v(xg{trim}sq.cmpr)-v(xg{trim}sq.cmpm)\n" for trim in SQUELCH_GAIN)
+    control = (f"tran 2p {stop:.6g} 0 {SQUELCH_STEP:g}p\n" + lets
+               + "wrdata decide.txt v(clkw) " + " ".join(f"v(d{index}out)" for index in range(len(offsets)))
+               + " " + " ".join(f"z_g{trim}" for trim in SQUELCH_GAIN) + "\n")
     return squelch_deck.deck("squelch calibration decisions", parts, SQUELCH_EDGE, control, corner=corner)
 
 
@@ -609,7 +616,8 @@ def squelch_ac(folder, corner):
 
 
 def squelch_decisions(folder, corner, code, offsets):
-    """Decisions of the part in calibration at one trim code for each comparator offset (V)."""
+    """Decisions of the part in calibration at one trim code for each comparator offset (V), and the swapped
+    comparator input (V) at each SQUELCH_GAIN code."""
     vdd = vdd_of(corner)
     spice.run(squelch_decision_deck(code, offsets, SQUELCH_EDGE + 0.6e-9, corner), folder, "decide")
     table = spice.read_table(Path(folder) / "decide.txt")
@@ -620,7 +628,13 @@ def squelch_decisions(folder, corner, code, offsets):
         if 0.2 * vdd < value < 0.8 * vdd:
             raise BlockError(f"squelch output with os_cmp {offset * 1e3:+.2f} mV reads {value:.3f} V, no logic level")
         result[float(offset)] = value > 0.5 * vdd
-    return result
+    window = (table["time"] >= SQUELCH_EDGE - SQUELCH_AVERAGE) & (table["time"] <= SQUELCH_EDGE)
+    if np.count_nonzero(window) < 2:
+        raise BlockError("the squelch decision run holds no samples before its word-clock edge")
+    time = table["time"][window]
+    swapped = {trim: float(np.trapezoid(table[f"z_g{trim}"][window], time) / (time[-1] - time[0]))
+               for trim in SQUELCH_GAIN}
+    return result, swapped
 
 
 def squelch_all(folder, corner):
@@ -638,9 +652,9 @@ def squelch_all(folder, corner):
     code = int(np.clip(np.ceil(np.interp(0.0, inputs, codes)), 0, 63))
     step = (inputs[-1] - inputs[0]) / (codes[-1] - codes[0])
     offsets = step * np.linspace(-1.0, 1.0, SQUELCH_OFFSETS)
+    decisions, swapped = squelch_decisions(Path(folder) / "decide", corner, code, offsets)
     return {"squelch_dc": dc, "squelch_ac": squelch_ac(Path(folder) / "ac", corner),
-            "squelch_code": code,
-            "squelch_decisions": squelch_decisions(Path(folder) / "decide", corner, code, offsets),
+            "squelch_code": code, "squelch_decisions": decisions, "squelch_swapped_z": swapped,
             "squelch_middle": SQUELCH_MID}
 
 

@@ -344,10 +344,31 @@ def comparator_threshold(cal_z, codes, trim_z, middle, code, decisions):
     return cal_z + squelch.trim_shift(code, codes, trim_z, middle) - crossing
 
 
-def squelch_section(dc, ac, code, decisions, gate_gain, middle):
+def swap_gain(z, zero, swapped):
+    """Comparator input with the pairs swapping over that of the DC runs, from two trim codes in calibration.
+
+    swapped maps each trim code to its comparator input (V) averaged over a
+    settled stretch of a transient run. A pair's drain swings between outm and
+    outr at every swap edge and kicks its gates, which loads the two filter
+    nodes against each other, so every differential input reads smaller than
+    in the DC runs, where the pairs hold still.
+    """
+    if len(swapped) != 2 or any(f"t{code}" not in z for code in swapped):
+        raise BuildError(f"the swapped squelch runs {sorted(swapped)} are not two trim codes of the DC runs")
+    low, high = sorted(swapped)
+    static = float(z[f"t{high}"][zero] - z[f"t{low}"][zero])
+    gain = (swapped[high] - swapped[low]) / static if static > 0 else float("nan")
+    if not 0.3 < gain <= 1.2:
+        raise BuildError(f"the swapped squelch's gain over its DC runs, {gain:.3f}, is not plausible")
+    return float(gain)
+
+
+def squelch_section(dc, ac, code, decisions, swapped, gate_gain, middle):
     gate = np.asarray(dc["pins_v"], dtype=float)
     zero = int(np.argmin(np.abs(gate)))
     z = {name: np.asarray(values, dtype=float) for name, values in dc["z_v"].items()}
+    gain = swap_gain(z, zero, swapped)
+    z = {name: gain * values for name, values in z.items()}
     codes = sorted([middle] + [int(name[1:]) for name in z if name.startswith("t")])
     trim_z = [float(z["r0"][zero]) if code == middle else float(z[f"t{code}"][zero]) for code in codes]
     cal_z = float(np.mean(z["cal"]))
@@ -355,10 +376,10 @@ def squelch_section(dc, ac, code, decisions, gate_gain, middle):
     tau = squelch.time_constant(ac["frequency_hz"], ac["filter"])
     section = {"gate_v": gate, "middle_code": middle, "trim_codes": codes, "trim_z_v": trim_z,
                "cal_z_v": cal_z, "cal_isolation_v": float(np.ptp(z["cal"])), "comparator_v": comparator,
-               "tau_s": tau, "cm_v": dc["cm_v"]}
+               "tau_s": tau, "cm_v": dc["cm_v"], "swap_gain": gain}
     for ref in range(4):
         section[f"z_ref{ref}"] = z[f"r{ref}"]
-        section[f"cm_z_ref{ref}"] = dc["cm_z_v"][f"r{ref}"]
+        section[f"cm_z_ref{ref}"] = gain * np.asarray(dc["cm_z_v"][f"r{ref}"], dtype=float)
 
     calibrated = max(code for code in range(64)
                      if cal_z + squelch.trim_shift(code, codes, trim_z, middle) - comparator <= 0)
@@ -524,8 +545,8 @@ def assemble(raw, run, link=None, lane_peak=frontend.LANE_PEAK, route_length=Non
     params["slicer"] = slicer_section(raw["slicer_curve"], raw["slicer_skipped"], raw["slicer_offsets"],
                                       raw["slicer_noise"], raw["slicer_sample_ps"], raw["clock_insertion"], vdd)
     params["squelch"] = squelch_section(raw["squelch_dc"], raw["squelch_ac"], raw["squelch_code"],
-                                        raw["squelch_decisions"], params["pulse"]["gate_tone_gain"],
-                                        raw["squelch_middle"])
+                                        raw["squelch_decisions"], raw["squelch_swapped_z"],
+                                        params["pulse"]["gate_tone_gain"], raw["squelch_middle"])
 
     params["eye"] = eye_section(params, lane_peak)
     params["pulse"]["sample_s"] = params["eye"]["delay_s"]

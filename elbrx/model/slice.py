@@ -128,7 +128,7 @@ class SliceModel:
         self._middle = table["middle_code"]
         self._cal_lift = table["cal_z_v"] - float(np.interp(0.0, self._gate, self._z[0]))
         self._comparator = table["comparator_v"] + self.offsets["squelch_cmp"]
-        self._replica = squelch.replica_shift(self._gate, self._z[0], self.offsets["squelch_rep"])
+        self._pair_offsets = (self.offsets["squelch_rect"], self.offsets["squelch_rep"])
         self._tau = float(table["tau_s"])
         self._burst_ppd = 2 * self.line.swing_vppd * pulses["pin_tone_gain"]
         self._gate_gain = float(pulses["gate_tone_gain"])
@@ -460,16 +460,14 @@ class SliceModel:
     def _input(self, ref, kind, cal):
         key = (ref, kind, cal)
         if key not in self._inputs:
-            offset = self.offsets["squelch_rect"]
-            curve = (self._gate, self._z[ref])
             if cal or kind == "quiet":
-                value = squelch.average(*curve, [-offset])
-                value += self._cal_lift if cal else 0.0
+                samples = [0.0]
             elif kind == "tone":
-                value = squelch.tone(*curve, self._burst_ppd, self._gate_gain, offset)
+                samples = squelch.tone_samples(self._burst_ppd, self._gate_gain)
             else:
-                value = squelch.average(*curve, self._gate_samples() - offset)
-            self._inputs[key] = value + self._replica
+                samples = self._gate_samples()
+            value = squelch.swapped(self._gate, self._z[ref], self._z[0], samples, self._pair_offsets)
+            self._inputs[key] = value + (self._cal_lift if cal else 0.0)
         return self._inputs[key]
 
     def _squelch_target(self, time, state):

@@ -38,15 +38,18 @@ def average(gate_v, z_v, samples):
     return float(np.mean(np.interp(np.asarray(samples, dtype=float), gate_v, z_v)))
 
 
-def tone(gate_v, z_v, amplitude_ppd, gate_gain, offset=0.0):
-    """Mean comparator input for a tone of amplitude_ppd (V peak to peak at the pins).
+def tone_samples(amplitude_ppd, gate_gain):
+    """Gate voltages over one period of a tone of amplitude_ppd (V peak to peak at the pins).
 
-    gate_gain carries the pins to the rectifier gates at the tone frequency,
-    and offset is the rectifier pair's own offset (it balances with its p
-    gate that much higher).
+    gate_gain carries the pins to the rectifier gates at the tone frequency.
     """
     phase = 2 * np.pi * (np.arange(TONE_PHASES) + 0.5) / TONE_PHASES
-    return average(gate_v, z_v, gate_gain * amplitude_ppd / 2 * np.sin(phase) - offset)
+    return gate_gain * amplitude_ppd / 2 * np.sin(phase)
+
+
+def tone(gate_v, z_v, amplitude_ppd, gate_gain):
+    """Mean comparator input for a tone of amplitude_ppd (V peak to peak at the pins), pairs without offset."""
+    return average(gate_v, z_v, tone_samples(amplitude_ppd, gate_gain))
 
 
 def rectifier_shift(gate_v, z_v, offset):
@@ -61,6 +64,22 @@ def replica_shift(gate_v, z_v, offset):
     drive as the rectifier's adds to the signal's, and pulls the other way.
     """
     return -rectifier_shift(gate_v, z_v, offset)
+
+
+def swapped(gate_v, z_v, replica_z_v, samples, offsets):
+    """Mean comparator input of the two pairs, which trade the pins and the reference at every chop edge.
+
+    Each pair spends half its time on each side, so the input is the mean
+    over the pairs of its rectifier average on samples (gate voltages) and its
+    replica shift, taken on replica_z_v. offsets holds each pair's own
+    offset; on a quiet line they cancel.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.shape != (2,) or not np.all(np.isfinite(offsets)):
+        raise SquelchModelError(f"the swapped pairs need two finite offsets, not {offsets!r}")
+    samples = np.asarray(samples, dtype=float)
+    return float(np.mean([average(gate_v, z_v, samples - offset) + replica_shift(gate_v, replica_z_v, offset)
+                          for offset in offsets]))
 
 
 def trim_shift(code, codes, z_v, middle):
