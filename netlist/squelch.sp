@@ -16,11 +16,10 @@ Nsw     swap     chopb    vss      vss  nmos_lvt   nfin=6 asej={jarea(6)} psej={
 Npswb   swapb    swap     vdd      vdd  pmos_lvt   nfin=6 asej={jarea(6)} psej={jperim(6)} adej={jarea(6)} pdej={jperim(6)}
 Nswb    swapb    swap     vss      vss  nmos_lvt   nfin=6 asej={jarea(6)} psej={jperim(6)} adej={jarea(6)} pdej={jperim(6)}
 
-
 * ---- drain switch drivers ---------------------------------------------------
 * A drain switch turns on slower than it turns off, so a pair's drain never
 * joins outm and outr together. The overlap shorted the filter nodes at every
-* swap and cost a tenth of the comparator input's gain.
+* swap and took 7% off the trim's step at the comparator.
 Npdsw   dsw      swapb    vdd      vdd  pmos_lvt   nfin=6 asej={jarea(6)} psej={jperim(6)} adej={jarea(6)} pdej={jperim(6)}                               $ fast rise turns a drain switch off
 Ndsw    dsw      swapb    vss      vss  nmos_lvt   nfin=1 asej={jarea(1)} psej={jperim(1)} adej={jarea(1)} pdej={jperim(1)}                               $ slow fall turns it on
 Npdswb  dswb     swap     vdd      vdd  pmos_lvt   nfin=6 asej={jarea(6)} psej={jperim(6)} adej={jarea(6)} pdej={jperim(6)}
@@ -52,11 +51,13 @@ Nppolb  polb     sb       vdd      vdd  pmos_lvt   nfin=2 asej={jarea(2)} psej={
 Npolb   polb     sb       vss      vss  nmos_lvt   nfin=2 asej={jarea(2)} psej={jperim(2)} adej={jarea(2)} pdej={jperim(2)}
 
 * ---- input switches --------------------------------------------------------
-* The pads reach the pairs through series switches. During calibration the
-* pin side sits on the local common-mode tap instead, so data on the line
-* cannot leak into the trim.
-Nppadp  gatep    cal      padp     vdd  pmos_slvt  nfin=16 asej={jarea(16)} psej={jperim(16)} adej={jarea(16)} pdej={jperim(16)}                              $ in series with the swap switches, 0.1 dB of return loss at ss
-Nppadn  gaten    cal      padn     vdd  pmos_slvt  nfin=16 asej={jarea(16)} psej={jperim(16)} adej={jarea(16)} pdej={jperim(16)}
+* The pads reach the pairs through a resistor and series switches. During
+* calibration the pin side sits on the local common-mode tap instead, so data
+* on the line cannot leak into the trim.
+Rtapp   padp     tapp     {1k*res_scale}                       $ keeps the swap edges' currents off the pad, a 16 GHz pole with the tap
+Rtapn   padn     tapn     {1k*res_scale}
+Nppadp  gatep    cal      tapp     vdd  pmos_slvt  nfin=16 asej={jarea(16)} psej={jperim(16)} adej={jarea(16)} pdej={jperim(16)}                              $ in series with the swap switches, 0.1 dB of return loss at ss
+Nppadn  gaten    cal      tapn     vdd  pmos_slvt  nfin=16 asej={jarea(16)} psej={jperim(16)} adej={jarea(16)} pdej={jperim(16)}
 Ncmp    gatep    cal      common   vss  nmos_slvt  nfin=16 asej={jarea(16)} psej={jperim(16)} adej={jarea(16)} pdej={jperim(16)}                              $ weak at 0.45 V, so as wide as the pad switch
 Ncmn    gaten    cal      common   vss  nmos_slvt  nfin=16 asej={jarea(16)} psej={jperim(16)} adej={jarea(16)} pdej={jperim(16)}
 
@@ -294,4 +295,6 @@ Cwdsw   dsw      vss      {0.15f*cap_scale*wire_scale}
 Cwdswb  dswb     vss      {0.15f*cap_scale*wire_scale}
 Cwcmpm  cmpm     vss      {0.15f*cap_scale*wire_scale}
 Cwcmpr  cmpr     vss      {0.15f*cap_scale*wire_scale}
+Cwtapp  tapp     vss      {0.15f*cap_scale*wire_scale}
+Cwtapn  tapn     vss      {0.15f*cap_scale*wire_scale}
 .ends squelch
