@@ -295,12 +295,18 @@ def test_front_end_section_needs_noise_at_every_pair():
 
 
 @pytest.mark.parametrize("decisions, expected", [
-    ({-0.002: True, -0.001: True, 0.0: True, 0.001: False, 0.002: False}, 0.001 + 0.1 / 31 - 0.0005),
-    ({0.002: False, -0.002: True}, 0.001 + 0.1 / 31),
-    ({-0.003: True, -0.002: False}, 0.001 + 0.1 / 31 + 0.0025),
+    ({-0.002: True, -0.001: True, 0.0: True, 0.001: False, 0.002: False}, 0.0042 - 0.0005),
+    ({0.002: False, -0.002: True}, 0.0042),
+    ({-0.003: True, -0.002: False}, 0.0042 + 0.0025),
+    ({-0.002: False, -0.003: True}, 0.0042 + 0.0025),
 ])
 def test_comparator_threshold_from_its_offsets(decisions, expected):
-    assert build.comparator_threshold(0.001, [0, 32, 63], [-0.1, 0.0, 0.1], 32, 33, decisions) == pytest.approx(expected)
+    assert build.comparator_threshold(0.0042, decisions) == pytest.approx(expected)
+
+
+def test_comparator_threshold_needs_a_read_input():
+    with pytest.raises(BuildError):
+        build.comparator_threshold(float("nan"), {-0.001: True, 0.001: False})
 
 
 @pytest.mark.parametrize("decisions", [
@@ -312,7 +318,20 @@ def test_comparator_threshold_from_its_offsets(decisions, expected):
 ])
 def test_comparator_threshold_needs_one_clean_flip(decisions):
     with pytest.raises(BuildError):
-        build.comparator_threshold(0.0, [0, 32, 63], [-0.1, 0.0, 0.1], 32, 33, decisions)
+        build.comparator_threshold(0.0, decisions)
+
+
+def test_window_mean_of_a_ramp_on_uneven_steps():
+    time = np.array([0.0, 1e-9, 1.5e-9, 4e-9, 6e-9, 7e-9, 10e-9])
+    ramp = 2e6 * time - 0.005
+    assert blocks.window_mean(time, ramp, 4e-9, 10e-9) == pytest.approx(2e6 * 7e-9 - 0.005)
+    assert blocks.window_mean(time, -ramp, 0.0, 6e-9) == pytest.approx(-(2e6 * 3e-9 - 0.005))
+
+
+def test_window_mean_without_samples_fails():
+    time = np.linspace(0.0, 2e-9, 5)
+    with pytest.raises(blocks.BlockError):
+        blocks.window_mean(time, time, 2.1e-9, 3e-9)
 
 
 TRIM_DC = {"t16": np.array([-0.060, -0.054, -0.060]), "t48": np.array([0.045, 0.054, 0.045])}
@@ -529,7 +548,8 @@ def one_block_run(monkeypatch, tt_set):
         return {"frontend_ac": ac, "frontend_sweep": None, "frontend_dc": None, "frontend_noise_v": None,
                 "clock_insertion": None, "clock_noise": None, "slicer_curve": None, "slicer_skipped": None,
                 "slicer_offsets": None, "slicer_noise": None, "slicer_sample_ps": None, "squelch_dc": None,
-                "squelch_ac": None, "squelch_code": None, "squelch_decisions": None, "squelch_swapped_z": None,
+                "squelch_ac": None, "squelch_code": None, "squelch_decisions": None, "squelch_decision_z": None,
+                "squelch_swapped_z": None,
                 "squelch_middle": None,
                 "cpu_s": 12.0, "task_s": {"frontend_ac": 3.0}}
 

@@ -40,7 +40,7 @@ SLICER_OS    = (0.04, -0.04)
 SLICER_SPAN  = 0.6          # V, widest input that the threshold search tries
 INNER_SPAN   = 0.25         # V, the same for codes up to 128
 SAMPLE_STEP  = 2.0          # ps, largest time step of the sampling-delay runs
-SQUELCH_STEP = 4.0          # ps, the same for the squelch decisions
+SQUELCH_STEP = 4.0          # ps, the same for the squelch decisions and swap gain
 SETTLE       = 0            # cycles that a threshold run holds its first input before deciding
 SOLVER       = ".options klu noopiter gminfactor=3"
 SWEEP_SOLVER = ".options klu noopiter"
@@ -524,11 +524,14 @@ SQUELCH_SWEEP   = 0.6          # V, far-end differential at the ends of the DC s
 SQUELCH_BIAS    = 0.1          # V, far-end differential under the AC run of the filter
 SQUELCH_CM      = (0.25, 0.55, 0.02)
 SQUELCH_OFFSETS = 5            # comparator offsets tried, half a trim step apart
-# The pairs start unswapped from the operating point and settle into their swapped
-# average within about 10 ns, so the decision comes then, as in the squelch bench's trim.
-SQUELCH_EDGE    = 10e-9        # s, the word-clock edge of the decisions
+# The chop edges settle into the filter nodes for over a nanosecond, so the decision
+# comes 2 ns after the start. The comparator input is read beside it, so an input
+# still settling towards its swapped average moves no threshold.
+SQUELCH_EDGE    = 2e-9         # s, the word-clock edge of the decisions
+SQUELCH_READ    = 0.5e-9       # s, the comparator input averaged before the edge
+# The swapped average settles from the unswapped operating point within about 10 ns.
 SQUELCH_GAIN    = (16, 48)     # trim codes of the swapped parts whose comparator inputs give the swap gain
-SQUELCH_AVERAGE = 4e-9         # s, averaged before the word-clock edge
+SQUELCH_SETTLE  = (6e-9, 10e-9)  # s, stretch of the unclocked gain run that is averaged
 
 
 def held_drive(prefix):
@@ -584,18 +587,36 @@ def squelch_decision_deck(code, offsets, stop, corner=None):
     """Parts in calibration at one trim code, each with its own comparator offset, deciding at one word-clock edge.
 
     os_cmp shifts the comparator's threshold by exactly its value, so the
-    parts step through the threshold much finer than a trim code. Two more
-    parts at the SQUELCH_GAIN codes give the comparator input with the pairs
-    swapping, averaged before the edge.
+    parts step through the threshold much finer than a trim code.
     """
     parts = [squelch_deck.part(f"d{index}", code, 0, 1, dict(SQUELCH_NOMINAL, squelch_cmp=offset), "")
              for index, offset in enumerate(offsets)]
-    parts += [squelch_deck.part(f"g{trim}", trim, 0, 1, SQUELCH_NOMINAL, "") for trim in SQUELCH_GAIN]
-    lets = "".join(f"let z_g{trim} = v(xg{trim}sq.cmpr)-v(xg{trim}sq.cmpm)\n" for trim in SQUELCH_GAIN)
+    lets = "".join(f"let z_d{index} = v(xd{index}sq.cmpr)-v(xd{index}sq.cmpm)\n" for index in range(len(offsets)))
     control = (f"tran 2p {stop:.6g} 0 {SQUELCH_STEP:g}p\n" + lets
                + "wrdata decide.txt v(clkw) " + " ".join(f"v(d{index}out)" for index in range(len(offsets)))
-               + " " + " ".join(f"z_g{trim}" for trim in SQUELCH_GAIN) + "\n")
+               + " " + " ".join(f"z_d{index}" for index in range(len(offsets))) + "\n")
     return squelch_deck.deck("squelch calibration decisions", parts, SQUELCH_EDGE, control, corner=corner)
+
+
+def squelch_gain_deck(corner=None):
+    """Parts in calibration at the SQUELCH_GAIN codes with the pairs swapping and the word clock held low."""
+    stop = SQUELCH_SETTLE[1]
+    parts = [squelch_deck.part(f"g{trim}", trim, 0, 1, SQUELCH_NOMINAL, "") for trim in SQUELCH_GAIN]
+    lets = "".join(f"let z_g{trim} = v(xg{trim}sq.cmpr)-v(xg{trim}sq.cmpm)\n" for trim in SQUELCH_GAIN)
+    control = (f"tran 2p {stop:.6g} 0 {SQUELCH_STEP:g}p\n" + lets
+               + "wrdata gain.txt " + " ".join(f"z_g{trim}" for trim in SQUELCH_GAIN) + "\n")
+    # the first word-clock edge falls after the run's end
+    return squelch_deck.deck("squelch swap gain", parts, stop + 1e-9, control, corner=corner)
+
+
+def window_mean(time, value, start, stop):
+    """Time average of value from start to stop, by the trapezoid rule on the run's own steps."""
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise BlockError(f"a squelch run holds fewer than two samples from {start * 1e9:g} to {stop * 1e9:g} ns")
+    time, value = time[inside], value[inside]
+    return float(np.trapezoid(value, time) / (time[-1] - time[0]))
 
 
 def squelch_dc(folder, corner):
@@ -616,8 +637,8 @@ def squelch_ac(folder, corner):
 
 
 def squelch_decisions(folder, corner, code, offsets):
-    """Decisions of the part in calibration at one trim code for each comparator offset (V), and the swapped
-    comparator input (V) at each SQUELCH_GAIN code."""
+    """Decisions of the part in calibration at one trim code for each comparator offset (V), and the comparator
+    input (V) beside them."""
     vdd = vdd_of(corner)
     spice.run(squelch_decision_deck(code, offsets, SQUELCH_EDGE + 0.6e-9, corner), folder, "decide")
     table = spice.read_table(Path(folder) / "decide.txt")
@@ -628,13 +649,16 @@ def squelch_decisions(folder, corner, code, offsets):
         if 0.2 * vdd < value < 0.8 * vdd:
             raise BlockError(f"squelch output with os_cmp {offset * 1e3:+.2f} mV reads {value:.3f} V, no logic level")
         result[float(offset)] = value > 0.5 * vdd
-    window = (table["time"] >= SQUELCH_EDGE - SQUELCH_AVERAGE) & (table["time"] <= SQUELCH_EDGE)
-    if np.count_nonzero(window) < 2:
-        raise BlockError("the squelch decision run holds no samples before its word-clock edge")
-    time = table["time"][window]
-    swapped = {trim: float(np.trapezoid(table[f"z_g{trim}"][window], time) / (time[-1] - time[0]))
-               for trim in SQUELCH_GAIN}
-    return result, swapped
+    read = float(np.mean([window_mean(table["time"], table[f"z_d{index}"], SQUELCH_EDGE - SQUELCH_READ,
+                                      SQUELCH_EDGE) for index in range(len(offsets))]))
+    return result, read
+
+
+def squelch_gain(folder, corner):
+    """Comparator input (V) of each SQUELCH_GAIN code with the pairs swapping, averaged once settled."""
+    spice.run(squelch_gain_deck(corner), folder, "gain")
+    table = spice.read_table(Path(folder) / "gain.txt")
+    return {trim: window_mean(table["time"], table[f"z_g{trim}"], *SQUELCH_SETTLE) for trim in SQUELCH_GAIN}
 
 
 def squelch_all(folder, corner):
@@ -652,10 +676,10 @@ def squelch_all(folder, corner):
     code = int(np.clip(np.ceil(np.interp(0.0, inputs, codes)), 0, 63))
     step = (inputs[-1] - inputs[0]) / (codes[-1] - codes[0])
     offsets = step * np.linspace(-1.0, 1.0, SQUELCH_OFFSETS)
-    decisions, swapped = squelch_decisions(Path(folder) / "decide", corner, code, offsets)
+    decisions, read = squelch_decisions(Path(folder) / "decide", corner, code, offsets)
     return {"squelch_dc": dc, "squelch_ac": squelch_ac(Path(folder) / "ac", corner),
-            "squelch_code": code, "squelch_decisions": decisions, "squelch_swapped_z": swapped,
-            "squelch_middle": SQUELCH_MID}
+            "squelch_code": code, "squelch_decisions": decisions, "squelch_decision_z": read,
+            "squelch_swapped_z": squelch_gain(Path(folder) / "gain", corner), "squelch_middle": SQUELCH_MID}
 
 
 # ----------------------------------------------------------------------------

@@ -329,19 +329,22 @@ def clock_section(insertion, noise, vdd):
             "tx_jitter_s": TX_JITTER}
 
 
-def comparator_threshold(cal_z, codes, trim_z, middle, code, decisions):
-    """The comparator's own threshold on its input, from decisions at one trim code with added offsets.
+def comparator_threshold(read, decisions):
+    """The comparator's own threshold on its input, from decisions beside a read input with added offsets.
 
+    read is the comparator input (V) that the deciding parts shared, and
     decisions maps each os_cmp (V) to whether the part read active. Active
     parts must all have smaller offsets than quiet ones; the threshold lies
-    midway between the two nearest.
+    read less the offset midway between the two nearest.
     """
     active = [offset for offset, high in decisions.items() if high]
     quiet = [offset for offset, high in decisions.items() if not high]
     if not active or not quiet or max(active) >= min(quiet):
         raise BuildError(f"the calibration decisions {decisions} show no single flip")
+    if not np.isfinite(read):
+        raise BuildError(f"the comparator input beside the calibration decisions, {read!r}, is not finite")
     crossing = (max(active) + min(quiet)) / 2
-    return cal_z + squelch.trim_shift(code, codes, trim_z, middle) - crossing
+    return float(read - crossing)
 
 
 def swap_gain(z, zero, swapped):
@@ -363,7 +366,7 @@ def swap_gain(z, zero, swapped):
     return float(gain)
 
 
-def squelch_section(dc, ac, code, decisions, swapped, gate_gain, middle):
+def squelch_section(dc, ac, decisions, read, swapped, gate_gain, middle):
     gate = np.asarray(dc["pins_v"], dtype=float)
     zero = int(np.argmin(np.abs(gate)))
     z = {name: np.asarray(values, dtype=float) for name, values in dc["z_v"].items()}
@@ -372,7 +375,7 @@ def squelch_section(dc, ac, code, decisions, swapped, gate_gain, middle):
     codes = sorted([middle] + [int(name[1:]) for name in z if name.startswith("t")])
     trim_z = [float(z["r0"][zero]) if code == middle else float(z[f"t{code}"][zero]) for code in codes]
     cal_z = float(np.mean(z["cal"]))
-    comparator = comparator_threshold(cal_z, codes, trim_z, middle, code, decisions)
+    comparator = comparator_threshold(read, decisions)
     tau = squelch.time_constant(ac["frequency_hz"], ac["filter"])
     section = {"gate_v": gate, "middle_code": middle, "trim_codes": codes, "trim_z_v": trim_z,
                "cal_z_v": cal_z, "cal_isolation_v": float(np.ptp(z["cal"])), "comparator_v": comparator,
@@ -544,8 +547,8 @@ def assemble(raw, run, link=None, lane_peak=frontend.LANE_PEAK, route_length=Non
     params["clocks"] = clock_section(raw["clock_insertion"], raw["clock_noise"], vdd)
     params["slicer"] = slicer_section(raw["slicer_curve"], raw["slicer_skipped"], raw["slicer_offsets"],
                                       raw["slicer_noise"], raw["slicer_sample_ps"], raw["clock_insertion"], vdd)
-    params["squelch"] = squelch_section(raw["squelch_dc"], raw["squelch_ac"], raw["squelch_code"],
-                                        raw["squelch_decisions"], raw["squelch_swapped_z"],
+    params["squelch"] = squelch_section(raw["squelch_dc"], raw["squelch_ac"], raw["squelch_decisions"],
+                                        raw["squelch_decision_z"], raw["squelch_swapped_z"],
                                         params["pulse"]["gate_tone_gain"], raw["squelch_middle"])
 
     params["eye"] = eye_section(params, lane_peak)
