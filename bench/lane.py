@@ -181,14 +181,9 @@ def kept_pair(trained):
     return frontend.pair_index(trained["ctle_peak"], trained["ctle2_peak"])
 
 
-def squelch_nets(trained, sq_ref=SQ_REF):
-    """Nets of s0..s5 and r0 r1 for the sq_trim that the logic found and the squelch reference."""
-    return bits(trained["sq_trim"], 6) + bits(sq_ref, 2)
-
-
 def controls(trained, sq_ref=SQ_REF):
     """Nets of rx_lane's control pins: fe_trim, both kept peaking codes, calibration off, sq_trim and sq_ref."""
-    return trim_nets(trained) + peak_nets(trained) + ["vss"] * 3 + squelch_nets(trained, sq_ref)
+    return trim_nets(trained) + peak_nets(trained) + ["vss"] * 3 + bits(trained["sq_trim"], 6) + bits(sq_ref, 2)
 
 
 def slicer_offsets(offsets, phase):
@@ -217,8 +212,8 @@ def phase_codes(codes, phase):
 def quiet_deck(transmitter_text, codes, trained, offsets, channel=BOARD):
     """The lane's nodes that have an operating point, under the lane's own instance names, codes and offsets.
 
-    It holds the transmitter, the channel, the front end with its bias, the
-    squelch and the eight slicers with their clocks low.
+    It holds the transmitter, the channel, the front end with its bias and
+    the eight slicers with their clocks low.
     """
     slicers = []
     for phase in PHASES:
@@ -231,20 +226,14 @@ def quiet_deck(transmitter_text, codes, trained, offsets, channel=BOARD):
         spice.netlist(),
         f'.include "{channel.include}"',
         transmitter_text,
-        ".subckt front_only padp padn t0 t1 t2 t3 t4 t5 t6 pk0 pk1 pk2_0 pk2_1 s0 s1 s2 s3 s4 s5 r0 r1",
-        "+ slp sln sq_active iref vdd vss os_ctle=0 os_ctle2=0 os_gain=0 os_rect=0 os_rep=0 os_cmp=0",
+        ".subckt front_only padp padn t0 t1 t2 t3 t4 t5 t6 pk0 pk1 pk2_0 pk2_1 slp sln iref vdd vss",
+        "+ os_ctle=0 os_ctle2=0 os_gain=0",
         "Xterm    padp padn inp inn vdd vss rx_term",
         "Xctle    inp inn ctp ctn pk0 pk1 vss ictle vdd vss ctle os_in={os_ctle}",
         "Xctle2   ctp ctn c2p c2n pk2_0 pk2_1 ictle vdd vss ctle2 os_in={os_ctle2}",
         "Xgain    c2p c2n slp sln t0 t1 t2 t3 t4 t5 t6 vss icml vdd vss cml_gain os_in={os_gain}",
         "Xbias    iref ictle icml isq vdd vss bias",
-        # The squelch starts from its own operating point, as the front end does. From
-        # zero its 68 nodes, with the 16-fin switches on the pins, collapsed ngspice's
-        # first time step in the cable's deck at tt. Its latch and divider settle on
-        # the first clock edges.
-        "Xsquelch padp padn vss vss s0 s1 s2 s3 s4 s5 r0 r1 vss sq_active isq vdd vss squelch",
-        "+ os_rect={os_rect} os_rep={os_rep} os_cmp={os_cmp}",
-        ".nodeset v(xsquelch.q)=0 v(xsquelch.sa)=0",
+        "Nisq     isq isq vss vss nmos_lvt nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}",
         ".ends front_only",
         ".subckt slicers_only inp inn",
         "+ l0 l1 l2 l3 l4 l5 l6 l7 l8 m0 m1 m2 m3 m4 m5 m6 m7 m8",
@@ -256,8 +245,8 @@ def quiet_deck(transmitter_text, codes, trained, offsets, channel=BOARD):
         "Xerror inp inn vss e0 e1 e2 e3 e4 e5 e6 e7 e8 errp errn vdd vss slicer os_in={os_error} os_aux={aux_error}",
         ".ends slicers_only",
         f"Xchannel txp txn padp padn {channel.subcircuit}",
-        f"Xlane padp padn {' '.join(trim_nets(trained) + peak_nets(trained) + squelch_nets(trained, channel.sq_ref))}",
-        f"+ slp sln sq_active iref vdd vss front_only {front_offsets(offsets)}",
+        f"Xlane padp padn {' '.join(trim_nets(trained) + peak_nets(trained))} slp sln iref vdd vss "
+        f"front_only {stage_offsets(offsets)}",
         *slicers,
         "Vdd vdd 0 {vdd}",
         "Vss vss 0 0",
@@ -275,9 +264,9 @@ def quiet_conditions(folder, transmitter_text, codes, trained, offsets, channel=
     """Operating point of everything that has one, as initial conditions for the lane.
 
     The whole slice has too many bistable nodes for ngspice's operating point,
-    so the lane starts from given conditions (uic). Clocks, latches and
-    dividers start from zero and settle while the first symbols cross the
-    route.
+    so the lane starts from given conditions (uic). Clocks, latches, dividers
+    and the squelch start from zero and settle while the first symbols cross
+    the route.
     """
     spice.run(quiet_deck(transmitter_text, codes, trained, offsets, channel), folder, name="quiet")
     text = channel.include.read_text()
@@ -285,7 +274,8 @@ def quiet_conditions(folder, transmitter_text, codes, trained, offsets, channel=
     skipped = {f"xchannel.{name}" for name in joined_nodes(text, channel.subcircuit)}
     conditions, levels = [], {}
     for name, value in re.findall(r"(?m)^\.ic v\(([^)]+)\) = (\S+)", (Path(folder) / "quiet.ic").read_text()):
-        if name.startswith(("tx", "xchannel.", "padp", "padn", "slp", "sln", "iref", "xphase_", "xlane.")) and \
+        if (name.startswith(("tx", "xchannel.", "padp", "padn", "slp", "sln", "iref", "xphase_")) or
+                name.startswith("xlane.") and not name.startswith(("xlane.isq", "xlane.nisq"))) and \
                 name not in skipped:
             conditions.append(f".ic v({name})={value}")
         levels[name] = float(value)

@@ -280,25 +280,21 @@ def test_model_eye_is_taken_at_the_kept_pair(monkeypatch):
 
 
 def test_quiet_deck_builds_the_front_end_of_rx_lane(monkeypatch):
-    """Every front-end instance of the quiet deck and the squelch as rx_lane has them, on one supply with
-    calibration off and the clocks low."""
+    """Every front-end instance of the quiet deck as rx_lane has it, on one supply with calibration off."""
     monkeypatch.setenv("PDK_ROOT", "/kit")
     offsets = mismatch.offsets(1, 0.02)
     deck = lane.quiet_deck("* transmitter", [0] * 8, trained(fe_trim=0b1000011, ctle2_peak=3), offsets)
     body = deck[deck.index(".subckt front_only"):deck.index(".ends front_only")].replace("\n+", " ")
     quiet = {line.split()[0]: line.split() for line in body.splitlines()[1:] if line.startswith("X")}
     text = (lane.ROOT / "netlist" / "rx_lane.sp").read_text().replace("\n+", " ")
-    mapped = {"vdd_frontend": "vdd", "vdd_bias": "vdd", "vdd_squelch": "vdd", "cal_fe": "vss", "cal_slc": "vss",
-              "cal_sq": "vss", "ckw": "vss", "ck2g": "vss"}
+    mapped = {"vdd_frontend": "vdd", "vdd_bias": "vdd", "cal_fe": "vss", "cal_slc": "vss"}
     lines = [line.split("$")[0].split() for line in text.splitlines()]
     built = {words[0]: [mapped.get(word, word) for word in words] for words in lines if words and words[0] in quiet}
-    assert set(quiet) == {"Xterm", "Xctle", "Xctle2", "Xgain", "Xbias", "Xsquelch"}
+    assert set(quiet) == {"Xterm", "Xctle", "Xctle2", "Xgain", "Xbias"}
     assert built == quiet
-    instance = next(line for line in deck.replace("\n+", " ").splitlines() if line.startswith("Xlane "))
+    instance = next(line for line in deck.splitlines() if line.startswith("Xlane "))
     assert instance.split()[3:14] == ["vdd", "vdd", "0", "0", "0", "0", "vdd", "0", "vdd", "vdd", "vdd"]
-    assert instance.split()[14:22] == lane.squelch_nets(trained(fe_trim=0b1000011, ctle2_peak=3))
     assert f"os_ctle2={offsets['ctle2']:.6g}" in instance
-    assert f"os_rep={offsets['squelch_rep']:.6g}" in instance
 
 
 def test_each_phase_takes_its_own_codes_and_offsets():
@@ -528,7 +524,7 @@ def test_quiet_conditions_take_each_channel_line_level(monkeypatch, tmp_path):
     fake_quiet(monkeypatch, quiet_nodes("xchannel.ap", "xchannel.bp"))
     conditions, line = lane.quiet_conditions(tmp_path, "", [], {}, {}, lane.BOARD)
     assert line == pytest.approx(0.431)
-    assert ".ic v(xchannel.bp)=0.431" in conditions and ".ic v(xlane.isq)=0.3" in conditions
+    assert ".ic v(xchannel.bp)=0.431" in conditions and "xlane.isq" not in conditions
     cable = lane.cable_channel(cable_model())
     fake_quiet(monkeypatch, quiet_nodes("xchannel.xnear.x1_re_a1", "xchannel.bp", "xchannel.pp"))
     conditions, line = lane.quiet_conditions(tmp_path, "", [], {}, {}, cable)
