@@ -22,7 +22,7 @@ The slice is shown below. Every block above the logic line is a transistor subci
 
    PADP/PADN ─┬─ rx_term ─ ctle ─ ctle2 ─ cml_gain ─┬─ phase 0   : 3 data + 1 error slicer ─ sr_latch ─ gray_dec ─ 3 × retime + deser4 ─┐
               │                                     └─ phase 180 : 3 data + 1 error slicer ─ sr_latch ─ gray_dec ─ 3 × retime + deser4 ─┤ d_msb, d_lsb, d_err
-              └─ squelch (rectifier, chopped replica, comparator on CKW) ─────────────────────────────────── sq_active ─────────────────┤ at 2 GHz
+              └─ squelch (swapped square-law pairs, comparator on CKW) ───────────────────────────────────── sq_active ─────────────────┤ at 2 GHz
    CK0/CK180 (8 GHz, 50 ohm) ─ clk_buf ─ slicers │ div2 ─ div2 ─ deser4 (4 GHz, 2 GHz) │ div2 ─ div2 ─ CKW (500 MHz) ───────────────────┤ CK2G, CKW
    rst_n ─ rst_sync on CK0 ─ dividers │ iref (20 µA) ─ bias ─ ctle, ctle2, cml_gain, squelch                                            │
    ──────────────────────────────────────────────────── logic line ─────────────────────────────────────────────────────────────────────┤
@@ -630,6 +630,8 @@ The link must be AC coupled with 100 nF in each leg. The slice sets its own inpu
 
 The chip reset must be held for at least 1 ms after the supplies of both ends and the common mode at the pins are stable. The coupling capacitors charge through the centre tap with a time constant of 123 µs at tt, 140 µs at ss and 105 µs at ff (model bench, design note 7.8), and 1 ms is more than seven time constants at ss. A calibration taken earlier would trim a front end whose inputs have not reached their common mode, and whose gain and offset are then not those of operation (design note 7.6). A release before then is flagged by the logic (line mismatch or a failed stage), not trained silently.
 
+The logic trims the squelch once, in training after reset, and the die may then warm or cool across the whole temperature range. A part with +2.1, −32.6 and +26.4 mV of threshold offset on its rectifier, replica and comparator pairs (1.6 sigma on the replica pair) was trimmed at 0 °C and burst at 105 °C, and trimmed at 105 °C and burst at 0 °C, at the process, supply and passives of tt, ss and ff. It kept trim codes 41, 41 and 42 when trimmed cold and 40, 41 and 40 when trimmed hot, missed no 200 mVppd burst, raised no flag in 32 quiet decisions a corner, and switched on within 1.99 ns and off within 3.98 ns of a burst edge, against the specification's 8 ns (schematic, ``squelch`` bench, rows ``squelch_moved_*`` of the project's configuration, CI run on commit 7e3fd5e).
+
 The logic chooses the peaking codes of the ctle and ctle2 together during training, on data, after the first level pass. It walks a ladder of seven combined codes (section 9.1), and CONTROL's ``first_rung`` (reset 2, ctle code 0 with ctle2 code 2) is the first rung tried. With ``peak_fixed`` set the selection does not run and that rung is used throughout. The selection does not move the sampling phase, so the chip places CK0 at the eye centre for the rung kept, which TRIMS reads. The lane bench places it from the model's eye centre at that rung's pair of codes.
 
 Firmware writes CONTROL for the channel in use before it releases training, as it writes THRESHOLD and TIMING. The values for the project's two channels are given below. The cable's first rung on the board route leaves the thresholds 12.8 mV from the level midpoints at tt, so the first rung must follow the channel (design note 13.10).
@@ -719,37 +721,37 @@ The table below gives every row of the specification with its limit, at tt, ss a
      - 0
      - 0
      - 0
-     - 0
-     - 0
-     - 0
-     - schematic, ``squelch``
+     - not run
+     - not run
+     - not run
+     - schematic, ``squelch``, 1x CI run on commit 7e3fd5e
    * - squelch flags at 50 mVppd and idle
      - 0
      - 0
      - 0
      - 0
-     - 0
-     - 0
-     - 0
-     - schematic, ``squelch``
+     - not run
+     - not run
+     - not run
+     - schematic, ``squelch``, 1x CI run on commit 7e3fd5e
    * - squelch on delay, worst, ns
      - ≤ 8
      - 2.45
      - 2.48
      - 2.43
-     - 2.473
-     - 2.523
-     - 2.444
-     - schematic, ``squelch``
+     - not run
+     - not run
+     - not run
+     - schematic, ``squelch``, 1x CI run on commit 7e3fd5e
    * - squelch off delay, worst, ns
      - ≤ 8
-     - 3.44
-     - 3.97
-     - 2.93
-     - 3.467
-     - 4.009
-     - 2.945
-     - schematic, ``squelch``
+     - 4.45
+     - 4.97
+     - 3.43
+     - not run
+     - not run
+     - not run
+     - schematic, ``squelch``, 1x CI run on commit 7e3fd5e
    * - thresholds from their level midpoints after training, worst of 4 parts, mV
      - ≤ 6
      - 2.41
@@ -1070,14 +1072,14 @@ The figures below are judged by no row of the specification. The deserialiser's 
      - 31.06
      - 28.4
      - schematic, ``deser_margin``, 1x CI run on commit d86bb71, 2x ``make margins`` on dbc5c2d
-   * - squelch thresholds at the pins
-     - not recorded
-     - not recorded
-     - not recorded
-     - not recorded
-     - not recorded
-     - not recorded
-     - the model bench's block simulations
+   * - squelch thresholds at the pins at ``sq_ref`` 0 to 3, mVppd
+     - 27, 87, 113, 146
+     - 50, 94, 117, 147
+     - 26, 90, 118, 153
+     - not run
+     - not run
+     - not run
+     - the model bench's block simulations, 1x CI run on commit 7e3fd5e
    * - front-end residual offset after trim, worst of 20 parts, mV
      - 2.863
      - 2.732
@@ -1119,7 +1121,7 @@ The figures below are judged by no row of the specification. The deserialiser's 
      - 0.795
      - schematic, ``clock_startup``, ``make margins`` on dbc5c2d
 
-Every figure of the table was measured before the second CTLE stage. The DAC figures come from a curve of 19 codes at 0.1 mV resolution on the slicer before the resizing of design note 10.6, and no later figure is recorded. The DAC sets the threshold at the ladders' differential voltage, 0.6·vdd·(2·code+1)/512. The squelch is judged only by the rows of section 6, which show it asserting at 200 mVppd and quiet at 50 mVppd. The retimer's hold at ff is the smallest deserialiser margin. On transistors the lane's thresholds lie within 6.5 mV of the midpoints of the transistor levels beside them at tt (schematic, ``lane``, CI run on commit d86bb71, README section 2).
+Every figure of the table was measured before the second CTLE stage. The DAC figures come from a curve of 19 codes at 0.1 mV resolution on the slicer before the resizing of design note 10.6, and no later figure is recorded. The DAC sets the threshold at the ladders' differential voltage, 0.6·vdd·(2·code+1)/512. The squelch is judged by the rows of section 6, which show it asserting at 200 mVppd and quiet at 50 mVppd, and, trimmed at one end of the temperature range and used at the other, by the project's rows of section 5.2. The retimer's hold at ff is the smallest deserialiser margin. On transistors the lane's thresholds lie within 6.5 mV of the midpoints of the transistor levels beside them at tt (schematic, ``lane``, CI run on commit d86bb71, README section 2).
 
 9.1 Peaking selection
 ---------------------
@@ -1240,9 +1242,9 @@ The front end compresses by 20.40% at ss against 10.83% with the ctle alone, and
 9.4 Longer cable
 ----------------
 
-The slice also takes a cable of 14 dB at 8 GHz, the project's own model of 4.66 m of 100 ohm twinax between 10 mm of stripline and a connector at each end, with the board's coupling capacitors at the receive pins. It loses 4.6, 9.7 and 14.0 dB at 1, 4 and 8 GHz and delays the signal by 19.24 ns pin to pin. The lane's transistor deck leaves the twinax's 19.03 ns line out and shifts its checked window by that delay, and the model's eye with the line left out is within 0.8 mV of its eye on the whole cable (design note 13.8). Firmware writes the first rung 4 and the squelch reference 1 for the cable (section 5.2).
+The slice also takes a cable of 14 dB at 8 GHz, the project's own model of 4.66 m of 100 ohm twinax between 10 mm of stripline and a connector at each end, with the board's coupling capacitors at the receive pins. It loses 4.6, 9.7 and 14.0 dB at 1, 4 and 8 GHz and delays the signal by 19.24 ns pin to pin. The lane's transistor deck leaves the twinax's 19.03 ns line out and shifts its checked window by that delay, and the model's eye with the line left out is within 0.92 mV of its eye on the whole cable (model bench, CI run on commit 7e3fd5e, design note 13.8). Firmware writes the first rung 4 and the squelch reference 1 for the cable (section 5.2).
 
-The cable's figures are given below. They come from the CI run on commit adfe34d (README section 6), with mismatch seed 1 on the lane and four parts on the model.
+The cable's figures are given below. They come from the CI run on commit 7e3fd5e (README section 6), with mismatch seed 1 on the lane and four parts on the model.
 
 .. list-table::
    :header-rows: 1
@@ -1259,39 +1261,39 @@ The cable's figures are given below. They come from the CI run on commit adfe34d
      - 0
      - schematic, ``lane``
    * - smallest eye height, mVppd
-     - 61.97
-     - 62.73
-     - 56.02
+     - 62.10
+     - 62.43
+     - 55.38
      - schematic, ``lane``
    * - eye width, UI
      - 0.440
      - 0.408
-     - 0.584
+     - 0.576
      - schematic, ``lane``
    * - model against transistors, %
-     - 5.32
-     - 2.90
-     - 1.03
+     - 4.39
+     - 3.04
+     - 2.51
      - model and schematic, ``lane``
    * - receiver power, mW
-     - 8.145
-     - 6.528
-     - 10.612
+     - 8.149
+     - 6.539
+     - 10.626
      - schematic, ``lane``
    * - energy per bit, pJ/bit
-     - 0.2545
-     - 0.2040
-     - 0.3316
+     - 0.2546
+     - 0.2043
+     - 0.3321
      - schematic, ``lane``
    * - thresholds from the level midpoints, worst of 4 parts, mV
-     - 3.44
-     - 2.79
-     - 2.99
+     - 3.12
+     - 2.42
+     - 3.87
      - model with the logic, ``model``
    * - training time, worst of 4 parts, µs
-     - 18.33
-     - 17.02
+     - 18.34
      - 17.13
+     - 16.60
      - model with the logic, ``model``
    * - OOB sequences misclassified, of 8
      - 0
@@ -1299,14 +1301,14 @@ The cable's figures are given below. They come from the CI run on commit adfe34d
      - 0
      - model with the logic, ``model``
    * - 4 GHz burst of 400 mVppd at the pins, board route and cable, mVppd
-     - 231.6, 130.7
-     - 247.7, 140.5
-     - 212.5, 119.3
+     - 231.3, 130.6
+     - 247.4, 140.3
+     - 212.3, 119.2
      - model, ``model``
    * - estimated error rate at pair 7, −log10
-     - 8.4
+     - 8.3
      - 7.1
-     - 6.8
+     - 6.9
      - model estimate, ``model``
 
 Every part kept rung 4 (ctle code 3, ctle2 code 1) on the model, and the transistor lane ran at that rung. The estimated error rate misses the stretch row's 1e-12 on the cable at every corner.
@@ -1333,7 +1335,7 @@ The items below are not met or not built, as ``signoff/pending`` lists them, bes
    * - front-end offset of +170 mV
      - A part with +170 mV of front-end offset on data from reset does not train on the model, because the cml_gain pair is fully steered and the top level falls below its preset (design note 12.9, design review DR35).
    * - CPU of CI
-     - ``.ci/run`` with both channels printed 161.6 CPU minutes on commit adfe34d, within its hold of 200, but the flow took 57.4 CPU minutes against its 45 and the faults about 15.5 against their 10. On a machine about 1.8 to 2 times slower the same work printed 307.4 on commit ebee7ce (README section 6, design notes 13.17 to 13.19).
+     - ``.ci/run`` printed 374.6 CPU minutes and 5,786 s of wall time on commit 7e3fd5e, against its hold of 200 and its aim of 30 minutes, on a machine that took about 2 to 2.6 times the CPU seconds of the run on commit adfe34d for the same work; there every run but the model bench's was over its own hold. The squelch bench took 33.9 CPU minutes against its 6, and 3.8 before the swapped pairs, since each trim decision settles 10 ns from the operating point and two parts are moved across the temperature range (design note 5.12). On the faster machine ``.ci/run`` printed 161.6 CPU minutes on commit adfe34d, within 200, with the flow at 57.4 CPU minutes against its 45 and the faults at about 15.5 against their 10 (README section 6, design notes 13.17 to 13.19).
    * - cable at ss with low passives
      - At ss with resistors 15% and capacitors 10% low the front end's top rung boosts 8 GHz by 8.5 dB, and on the cable three of four parts keep a rung whose eye is closed, with thresholds 8.32 mV from the midpoints (model, design note 13.12). No row of the specification judges the cable there.
    * - decks at the passive crossings

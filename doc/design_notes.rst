@@ -194,6 +194,30 @@ Each note records a failure met while the slice was built, its cause and the fix
 5.6 Burst run stopped on the output latch's balance point
    The first CI run after note 5.5 (fresh clone of commit 2e015fe) stopped the bench at ff: the burst run of seed 2, at its trim code 27, ended at 92.8 ps with "timestep too small", and the squelch rows gave no value there. The changes of note 5.5 had been run at tt and ss only. In the failed deck rerun alone, every node of the output latch started at its balance point, with q and qb both at 0.365 V, and the first steps resolving it swung the output by growing amounts of alternate sign until the step collapsed; with ``method=gear`` the same deck stopped at 303 ps. Before the first word-clock edge the latch holds its power-up state, which the operating point leaves free. Each part now carries ``.nodeset v(q)=0`` on its latch, the quiet state after reset, which the first edge then decides. The failed deck then ran to its end (36 CPU s). With the change, ``signoff sim signoff/elbrx.toml squelch`` gave at ff no missed burst, no false flag, and on and off delays of 2.428 and 2.926 ns in 135 CPU s, and at tt the same trim codes (32, 28, 27) and the same delays as the CI run without it (2.446 and 3.443 ns).
 
+5.7 Trimmed cold, active hot
+   A part of +2.1, −32.6 and +26.4 mV on the rectifier, replica and comparator pairs, trimmed by the bench's search at 0 °C, kept codes 47, 46 and 48 at tt, ss and ff, and at 105 °C read active on all 16 scored word clocks and missed its 200 mVppd burst. Trimmed at 105 °C it kept 43, 42 and 43 (``signoff sim signoff/elbrx.toml squelch --corner tt,ss,ff`` on commit 2df502c). Both pairs run in deep weak inversion, where a threshold offset multiplies its pair's current by cosh(ΔV/2nV_T) whatever its sign. In DC runs at tt the −32.6 mV replica offset moved the comparator input by 25.0 mV at 0 °C and by 14.3 mV at 105 °C, at 3.4 mV a code, while +26.4 mV on the comparator moved the trim by 7 codes at both. The trim DAC corrects with a fixed current, so a trim taken cold over-corrects hot. The bench had trimmed and burst each part at one temperature only.
+
+5.8 Swapped pairs
+   The two pairs now trade the pins and the reference at every chop edge, with their drains steered between outm and outr, and a static divider on the swap clock turns the reference polarity at 1 GHz, so each pair takes both polarities. Each load sees both pairs for equal times, so the cosh factor is the same on both sides, and the trim is left with the comparator's offset, a fixed voltage at the filter nodes that a fixed current cancels at any temperature. Three problems came up on the way, each in scratch decks at tt unless named.
+
+   * Drain switches of 4 lvt fins dropped 145 mV and left the pairs 76 mV of drain-source voltage, so the pairs' currents followed their drains and the trim moved the comparator input 2.5 mV a code against 3.4 before. Switches of 16 slvt fins drop 40 mV at ss and leave the pairs 0.14 V.
+   * With the pairs swapping, the comparator input moved 2.0 mV a code at 0 °C and 2.2 mV at 105 °C (averaged over 4 ns) against 3.37 mV with the chop clock held. At each swap edge a pair's drain jumps by the difference of the filter nodes and kicks its gates through the gate-drain capacitance. Behind 2-fin switches the gates took about 100 ps to settle, and the pair whose drain rose drew more current from the higher node, which loads the two nodes against each other by an amount that falls as the die warms. A comparator offset of 26.4 mV then took 12 codes at 0 °C and 11 at 105 °C. Pin, reference and calibration switches of 16 fins and drain drivers that turn on slower than they turn off bring the step to 2.54 and 2.65 mV, and with the second pole below the same offset takes 11 codes at 0 °C and 10 at 105 °C. The slow drivers alone are worth 0.18 mV a code at 0 °C.
+   * With one filter pole the 2 GHz ripple of the swap reached the comparator. At its decision a part with −40 mV on the replica pair read 4.25 mV below zero against 1.05 mV without offsets, though both averaged 0.08 mV. A second pole of 5 kΩ and 160 fF brings the difference at the decision to 0.14 mV at 0 °C and 0.34 mV at 105 °C and adds about 0.5 ns to the off delay.
+
+   With the circuit as committed, ``signoff sim signoff/elbrx.toml squelch --corner tt,ss,ff`` on commit 9ae8100 kept the moved part at codes 41, 41 and 42 when trimmed at 0 °C and 40, 41 and 40 when trimmed at 105 °C, with no miss and no flag either way at any corner. Scratch trims at tt of parts with 2.5 sigma on every pair (+45, −55 and +45 mV, and −50, +50 and −45 mV) kept the same code at 0 and 105 °C. The squelch draws 0.134 mW at tt in the bench against 0.118 mW before.
+
+5.9 The bench's decks start unswapped
+   Every deck starts from an operating point with the chop clock still, where the pairs' offsets carry their whole shift. A part with −40 mV on its replica pair read −18.8 mV at 2 ns and came within 0.2 mV of its end value of +0.8 mV by 10 ns (tt), and its trim with decisions at 2 ns kept code 36, against 30 with decisions at 10 ns. The trim decisions now come at 10 ns, the burst runs score their decisions from 10 ns and start their first burst at 13 ns, and the model's calibration deck decides at 10 ns as well. The bench's trim steps at a 10 ps largest step, tried to save CPU, collapsed ngspice's time step at ff (seed 2, code 32) and saved under 10%, so they stay at 5 ps.
+
+5.10 The model's swap gain
+   The model takes its squelch curves from DC runs with the chop clock held, where the pairs do not swap and every differential input reads larger than in use. A transient run with the word clock held low puts two parts in calibration at trim codes 16 and 48 and averages their comparator inputs from 6 to 10 ns. The ratio of their difference to the DC runs' difference, 0.756 at tt, 0.722 at ss and 0.786 at ff (``make tb-params`` on commit 1c22feb with the decks of this note), scales every DC curve. The calibration decisions, still at 2 ns, read their own comparator input beside the word-clock edge, so the comparator's threshold comes from that input and not from the DC curves; placed at 10 ns with the gain parts in the same deck, the squelch runs had taken about 90 CPU s a corner against about 40 now (tt). The model averages the two pairs' offsets on both sides, so they cancel on a quiet line. Its thresholds at ``sq_ref`` 0 to 3 are 27, 87, 113 and 146 mVppd at tt, 50, 94, 117 and 147 at ss and 26, 90, 118 and 153 at ff, against 23, 86, 112 and 145 at tt before the change. The cable's burst reaches the pins at 1.32 times the ``sq_ref`` 1 threshold at ff.
+
+5.11 The cable's lane stopped at its transmitter
+   In the CI run on commit 9ae8100 the cable's lane deck at tt stopped at its first time step with "Timestep too small" on the dividers' supply branch, and every lane row at tt had no figure; the board route's deck at tt and both decks at ss and ff ran. The same deck with the squelch of commit 2df502c ran through its first 0.3 ns, the stretch that was tried. With the squelch started from its own operating point the deck stopped at 0.97 ns instead, on the transmitter's node, and at 1.22 ns with a 1 ps largest step or with trapezoidal integration, so the failure moved with the squelch and not with the integration. The swap switches' edges reached the pads through the calibration switch, about 0.8 mV of common mode and 0.4 mV differential at the pins in the squelch bench's deck at tt, and the cable's fitted sections carried them on to the transmitter. A 1 kΩ resistor in each tap, between the pad and the calibration switch, let the deck run past 2.5 ns, with the squelch started from its operating point and from zero alike. The resistor and the tap form a pole near 16 GHz, the gates' tone gain falls from 0.994 to 0.967 at tt, and the return loss at ss reads 9.79 dB against 9.85 dB before the swapped pairs. Holding the squelch in the lane's quiet deck as well, so that its nodes started from their operating point, made that deck's operating point fail at ss on the pads in the CI run on commit e824d78, so the squelch starts from zero in the lane as before.
+
+5.12 The squelch bench over its CPU hold (open)
+   In the CI run on commit 7e3fd5e the squelch bench took 679, 671 and 682 CPU s at tt, ss and ff, 33.9 CPU minutes against the plan's hold of 6, where it had taken 74, 73 and 79 CPU s in the run on commit adfe34d. That run's machine did the rest of the work in about 0.4 to 0.5 of this one's CPU seconds (README section 6), so the bench's own work grew about fourfold. Three changes make it up. Each of the six decisions of a trim is a deck of 10.35 ns, against 2.6 ns before, because the swapped pairs settle for 10 ns from their operating point (note 5.9); one such deck took 12.5 CPU s at tt when run alone on this machine. The bench trims and bursts five parts a corner against three, the two moved parts with trims of their own at their own temperature. The swap switches, their drivers and the polarity divider add devices that switch at every chop edge, every 250 ps, where ngspice shortens its steps. Two measures were weighed and not tried: one trim deck a part, its code changed while the run is paused, would pay the 10 ns from the operating point once, but each later code step must settle through both filter poles, which the logic gives 8 word clocks (16 ns), longer than the 10.35 ns that a fresh deck takes; and bursts of 10 ns with 10 ns of idle would save about 15% of the burst runs' length but leave 2 ns between the specification's 8 ns and the slot's end. The miss stands in ``signoff/pending`` as ``plan-cpu-squelch``.
+
 6 Lane
 ======
 

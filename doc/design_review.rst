@@ -241,3 +241,8 @@ The plan was read against the specification by reviewers who had no part in it, 
      - The peak is held to at least 7 GHz at ss and at most 13 GHz at ff, and the 8 GHz boost rises along the ladder.
      - Rows ``ladder_top_boost``, ``ladder_boost_rise``, ``ladder_peak_slow`` and ``ladder_peak_fast`` of the project's configuration, from the model bench's AC runs. ``ladder_peak_fast`` is unmet at 18.98 GHz and stands in ``signoff/pending`` (design note 12.11).
 
+   * - DR40
+     - Trimmed at 0 °C and used at 105 °C, a squelch with 1.6 sigma of replica offset flags 50 mVppd and idle.
+     - high
+     - The pairs swap places at every chop edge (design notes 5.7 to 5.10).
+     - Rows ``squelch_moved_*``, ``squelch`` bench.

@@ -7,7 +7,7 @@ elbrx is a 16 GBd PAM4 receiver slice (32 Gb/s) for a short board link between t
 ```
  far-end TX ─ channel (8 dB at 8 GHz, 100 nF AC coupling) ─┬─ PADP/PADN ─ rx_term ─ ctle ─ ctle2 ─ cml_gain ─┬─ phase 0   : 3 data + 1 error slicer ─ sr_latch ─ gray_dec ─ 3 × retime+deser4 ─┐
                                                           │                                       └─ phase 180 : 3 data + 1 error slicer ─ sr_latch ─ gray_dec ─ 3 × retime+deser4 ─┤ 24 outputs
-                                                          └─ squelch (rectifier, chopped replica, comparator at CKW) ──────────────────────── sq_active ──────────────────┤ at 2 GHz
+                                                          └─ squelch (swapped square-law pairs, comparator at CKW) ────────────────────────── sq_active ──────────────────┤ at 2 GHz
  CK0/CK180 (8 GHz, 50 ohm) ─ clk_buf ─ slicers │ div2 ─ div2 ─ deser4 (4 GHz, 2 GHz) │ div2 ─ div2 ─ CKW (500 MHz) │ rst_n ─ rst_sync ─ dividers ──────────────┤
  ─────────────────────────────────────────────────────────────────────────────────── logic line ─────────────────────────────────────────────────────────────────────────────┤
  elbrx_logic (CK2G, CKW): 1:4 to a 64-bit word, PRBS7 checker, offset calibration, threshold adaptation, OOB qualifier, training sequencer, registers ─ codes back ───────┘
@@ -21,25 +21,25 @@ The logic (`rtl/`, top `elbrx_logic`) is synthesisable SystemVerilog. The symbol
 
 ## 2 Results
 
-The table below lists each row of the specification with its figure at every corner where it is judged, on the schematic netlists with junction areas on every device, on the board route. The figures come from the CI run of `signoff run signoff/elbrx.toml` on a fresh clone of commit adfe34d with an empty HOME (section 6), the routed logic's included, and each says whether the schematic, the model or the routed layout made it. The lane runs the part of mismatch seed 1 (an offset of 20 mV sigma on every input pair) on the codes and rung that the logic found on the model for that part, rung 2 (ctle 0, ctle2 2) at every corner. Section 2.2 gives the cable's rows.
+The table below lists each row of the specification with its figure at every corner where it is judged, on the schematic netlists with junction areas on every device, on the board route. The figures come from the CI run of `signoff run signoff/elbrx.toml` on a fresh clone of commit 7e3fd5e with an empty HOME (section 6), the routed logic's included, and each says whether the schematic, the model or the routed layout made it. The lane runs the part of mismatch seed 1 (an offset of 20 mV sigma on every input pair) on the codes and rung that the logic found on the model for that part, rung 2 (ctle 0, ctle2 2) at every corner. Section 2.2 gives the cable's rows.
 
 | specification row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
 | PRBS7 symbols in error, 127 checked (254 bits) | 0 | 0 | 0 | 0 | schematic, `lane` |
-| smallest eye height at the slicer inputs | ≥ 40 mVppd at ss | 89.12 | 94.42 | 74.57 | schematic, `lane` |
+| smallest eye height at the slicer inputs | ≥ 40 mVppd at ss | 89.30 | 94.45 | 74.38 | schematic, `lane` |
 | eye width at its threshold | ≥ 0.25 UI at ss | 0.528 | 0.496 | 0.504 | schematic, `lane` |
-| differential return loss, 100 MHz to 8 GHz | ≥ 8 dB | 11.2 | 9.8 | 12.1 | schematic, `return_loss` |
+| differential return loss, 100 MHz to 8 GHz | ≥ 8 dB | 11.1 | 9.8 | 12.0 | schematic, `return_loss` |
 | slicer offset after trim, worst of 20 seeds × 8 slicers | ≤ 10 mV | 2.10 | 1.83 | 2.03 | schematic at the model's codes, `offset` |
 | squelch misses at 200 mVppd (4 phases, nominal and 2 seeds) | 0 | 0 | 0 | 0 | schematic, `squelch` |
 | squelch flags at 50 mVppd and idle | 0 | 0 | 0 | 0 | schematic, `squelch` |
 | squelch on delay, worst | ≤ 8 ns | 2.45 | 2.48 | 2.43 | schematic, `squelch` |
-| squelch off delay, worst | ≤ 8 ns | 3.44 | 3.97 | 2.93 | schematic, `squelch` |
-| thresholds from their level midpoints after training, worst of 4 parts | ≤ 6 mV | 2.89 | 2.62 | 4.89 | model with the logic, `model` |
-| training time, worst of 4 parts, with the peaking selection | ≤ 20 µs | 17.64 | 17.01 | 17.02 | model with the logic, `model` |
+| squelch off delay, worst | ≤ 8 ns | 4.45 | 4.97 | 3.43 | schematic, `squelch` |
+| thresholds from their level midpoints after training, worst of 4 parts | ≤ 6 mV | 2.90 | 2.01 | 4.80 | model with the logic, `model` |
+| training time, worst of 4 parts, with the peaking selection | ≤ 20 µs | 17.65 | 17.11 | 17.02 | model with the logic, `model` |
 | OOB sequences misclassified, of 8 (both classes, both modes) | 0 | 0 | 0 | 0 | model with the logic, `model` |
-| receiver power | ≤ 19 mW at tt | 8.133 | 6.491 | 10.600 | schematic, `lane` |
-| energy per bit | ≤ 0.6 pJ/bit at tt | 0.2542 | 0.2028 | 0.3313 | schematic, `lane` |
-| model against transistors, smallest eye height | ≤ 20% | 2.24 | 1.06 | 4.77 | model and schematic, `lane` |
+| receiver power | ≤ 19 mW at tt | 8.149 | 6.506 | 10.619 | schematic, `lane` |
+| energy per bit | ≤ 0.6 pJ/bit at tt | 0.2547 | 0.2033 | 0.3318 | schematic, `lane` |
+| model against transistors, smallest eye height | ≤ 20% | 2.42 | 1.17 | 4.97 | model and schematic, `lane` |
 | logic bench failures, of 54 cases | 0 | 0 | | | RTL in Icarus around the model, `logic` |
 | unknown outputs after reset | 0 | 0 | | | RTL in Icarus, `logic` |
 | routed logic: routing and design-rule violations | 0 | 0 | | | routed layout, `flow` (section 3.5) |
@@ -47,14 +47,24 @@ The table below lists each row of the specification with its figure at every cor
 | routed logic: worst setup and hold slack, slow corner | ≥ 0 ps | 91.64, 40.70 | | | routed layout, `flow` |
 | routed logic: worst setup and hold slack, fast corner | ≥ 0 ps | 151.29, 10.76 | | | routed layout, `flow` |
 | logic constraints after the floorplan: unclocked registers, unconstrained endpoints, inputs without an input delay other than `rst_n` | 0 each | 0, 0, 0 | | | constraints as the flow holds them, `flow` |
-| stretch: estimated bit error rate, −log10 | ≥ 12 | 16.8 | 17.0 | 12.7 | model estimate, `model`, at the rung kept |
+| stretch: estimated bit error rate, −log10 | ≥ 12 | 17.0 | 16.6 | 12.7 | model estimate, `model`, at the rung kept |
 | stretch: eye width with doubled wire loads | ≥ 0.25 UI at ss | | 0.536 | | schematic, `lane` |
 
-The project's own configuration adds rows of its own. Two hold the model's eye at ss with resistors 15% low and capacitors 10% low, at the rung that the logic kept, to the specification's 40 mVppd and 0.25 UI: the eye is 73.74 mVppd and 0.480 UI there (model, `model` at that setting). Two hold the deserialiser's smallest setup and hold margin over the retimers, both demux2 stages and the logic's input stage, to at least 19 ps (15% of the first stage's 125 ps window). They are 50.2 and 29.2 ps at tt, 46.7 and 38.9 ps at ss and 52.1 and 22.3 ps at ff (schematic, `deser_margin`). The ladder's rows are given in section 2.1. The front end's residual offset after its trim, which no row judges, is at most 3.44, 2.59 and 3.50 mV at tt, ss and ff over the same 20 parts.
+The project's own configuration adds rows of its own. Two hold the model's eye at ss with resistors 15% low and capacitors 10% low, at the rung that the logic kept, to the specification's 40 mVppd and 0.25 UI: the eye is 73.39 mVppd and 0.480 UI there (model, `model` at that setting). Two hold the deserialiser's smallest setup and hold margin over the retimers, both demux2 stages and the logic's input stage, to at least 19 ps (15% of the first stage's 125 ps window). They are 50.2 and 29.2 ps at tt, 46.7 and 38.9 ps at ss and 52.1 and 22.3 ps at ff (schematic, `deser_margin`). The ladder's rows are given in section 2.1. Four more hold the squelch to the specification's limits after a move across the temperature range: a part of +2.1, −32.6 and +26.4 mV on its rectifier, replica and comparator pairs (1.6 sigma on the replica pair) is trimmed by the bench's successive approximation to the highest quiet code, the code that the logic's search keeps, at 0 °C and burst at 105 °C, and trimmed at 105 °C and burst at 0 °C, at the corner's process, supply and passives, with one 200 mVppd and one 50 mVppd burst (schematic, `squelch`):
 
-The lane checks 127 PAM4 symbols (254 bits) of PRBS7 in one transistor run at each corner. That proves the lane carries data, not any error rate: ngspice's devices are silent in transient, and 254 bits bound nothing near 1e-12. The error-rate row is the model's estimate with the noise and jitter of section 4, 1e-16.8, 1e-17.0 and 1e-12.7 at tt, ss and ff at the rung kept. With every wire load doubled the lane at ss carried its 127 symbols with an eye of 84.55 mVppd and 0.536 UI at rung 2, which the stretch row reports. `doc/margins.rst` gives the margins with the wire loads as stated and doubled (measured before the second stage), the crossed corners, and the model's eye against route and cable loss.
+| moved squelch row | limit | tt | ss | ff |
+|---|---|---|---|---|
+| trim code, trimmed at 0 °C, at 105 °C | | 41, 40 | 41, 41 | 42, 40 |
+| misses at 200 mVppd, both moves | 0 | 0 | 0 | 0 |
+| flags at 50 mVppd and idle, of 32 quiet decisions | 0 | 0 | 0 | 0 |
+| on delay, worst | ≤ 8 ns | 1.95 | 1.98 | 1.93 |
+| off delay, worst | ≤ 8 ns | 3.95 | 3.97 | 3.94 |
 
-The design goals for the slice, which are not rows of the specification, stand as follows: the smallest eye at ss is 94.42 mVppd and 0.496 UI against 60 mVppd and 0.35 UI, and energy at tt is 0.254 pJ/bit on either channel, within the 0.30 pJ/bit that the plan sets with the second stage and above the 0.2 pJ/bit of the single-stage design.
+The front end's residual offset after its trim, which no row judges, is at most 3.44, 2.59 and 3.50 mV at tt, ss and ff over the same 20 parts.
+
+The lane checks 127 PAM4 symbols (254 bits) of PRBS7 in one transistor run at each corner. That proves the lane carries data, not any error rate: ngspice's devices are silent in transient, and 254 bits bound nothing near 1e-12. The error-rate row is the model's estimate with the noise and jitter of section 4, 1e-17.0, 1e-16.6 and 1e-12.7 at tt, ss and ff at the rung kept. With every wire load doubled the lane at ss carried its 127 symbols with an eye of 83.64 mVppd and 0.536 UI at rung 2, which the stretch row reports. `doc/margins.rst` gives the margins with the wire loads as stated and doubled (measured before the second stage), the crossed corners, and the model's eye against route and cable loss.
+
+The design goals for the slice, which are not rows of the specification, stand as follows: the smallest eye at ss is 94.45 mVppd and 0.496 UI against 60 mVppd and 0.35 UI, and energy at tt is 0.255 pJ/bit on either channel, within the 0.30 pJ/bit that the plan sets with the second stage and above the 0.2 pJ/bit of the single-stage design.
 
 The eyes at the slicer inputs are drawn in `doc/img/eye_tt.png`, `eye_ss.png` and `eye_ff.png` (the lane runs of the CI run on commit 7a0b0af, before the second stage, at the codes then kept, 2, 3 and 2, schematic, 127 symbols, made by `bench/plot_eye.py CORNER FOLDER`), and the loss of both channels in `doc/img/channel_loss.png` (channel models and their fits, made by `bench/make_channel.py`). `doc/img/bathtub_corners.png` is the model's estimated error rate against sampling phase at tt, ss and ff at the rung that the logic keeps, with the noise and jitter of section 4 (model estimate, `make plot-bathtub` on the route-loss sweep's 8 dB parameter sets, its caption naming the run), and `doc/img/training_tt.png` the thresholds and level estimates of the nominal part against time as the logic trains it on the model at tt (model with the logic, `make plot-training` on the logic of commit 1f0de2c, before the second stage, 16.07 µs).
 
@@ -81,24 +91,24 @@ At ss the transistor lane (mismatch seed 1, the logic's codes, rung (0,2)) carri
 
 The cable is the project's own channel model: from the far end's pins 10 mm of the board's stripline, a connector, 4.66 m of 100 ohm twinax (foamed polyethylene, 28 AWG silver-plated copper), a second connector and 10 mm of stripline to the receiver's pins, with the board's 100 nF coupling capacitors. It loses 14.0 dB at 8 GHz pin to pin (4.6 dB at 1 GHz, 9.7 dB at 4 GHz) and delays the signal by 19.24 ns. Its subcircuit (`bench/cable.sp`) is a cascade of the two ends, each fitted alone, and the twinax's loss fitted with its delay taken out, with a coupled T line carrying the twinax's 19.03 ns between them (design notes 13.1 to 13.3). Every fitted part holds the board route's fit errors, and the cascade's ngspice pulse lies within 0.19% of the peak of the whole chain's and its SDD22 within 0.0054 (`tests/test_channel.py`). `doc/img/channel_loss.png` shows both channels.
 
-The lane's cable deck instantiates `cable_no_delay`, the cascade without the twinax's line, and shifts its checked window by 19.03 ns, because the 8 GHz clocks would otherwise run for 19 ns more at about 57 CPU s a nanosecond on the machine of design note 13.15 (about half that on the machine of section 6's run). That moves the echo between the two connectors, 1.9e-3 of the pulse's peak and 38 ns after it, onto the next symbols. The model's eye without the delay differs from its eye on the whole cable by 0.80, 0.61 and −0.18 mV at tt, ss and ff (`cable_delay_effect_mv`), more than the plan's 1e-4 of the signal (design note 13.8), and the lane is compared with the model on the whole cable. Firmware writes CONTROL's first rung 4 (ctle 3, ctle2 1) and the squelch reference 1 for the cable (section 9).
+The lane's cable deck instantiates `cable_no_delay`, the cascade without the twinax's line, and shifts its checked window by 19.03 ns, because the 8 GHz clocks would otherwise run for 19 ns more at about 57 CPU s a nanosecond on the machine of design note 13.15 (about half that on the machine of the CI run on commit adfe34d, section 6). That moves the echo between the two connectors, 1.9e-3 of the pulse's peak and 38 ns after it, onto the next symbols. The model's eye without the delay differs from its eye on the whole cable by 0.56, 0.62 and 0.92 mV at tt, ss and ff (`cable_delay_effect_mv`, CI run on commit 7e3fd5e), more than the plan's 1e-4 of the signal (design note 13.8), and the lane is compared with the model on the whole cable. Firmware writes CONTROL's first rung 4 (ctle 3, ctle2 1) and the squelch reference 1 for the cable (section 9).
 
-The table below gives the cable's rows of the specification from the CI run on commit adfe34d (section 6). The lane runs mismatch seed 1 on the codes and rung that the logic found on the cable's parameter set.
+The table below gives the cable's rows of the specification from the CI run on commit 7e3fd5e (section 6). The lane runs mismatch seed 1 on the codes and rung that the logic found on the cable's parameter set.
 
 | cable row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
 | PRBS7 symbols in error, 127 checked | 0 | 0 | 0 | 0 | schematic, `lane` |
-| smallest eye height at the slicer inputs | ≥ 40 mVppd at ss | 61.97 | 62.73 | 56.02 | schematic, `lane` |
-| eye width at its threshold | ≥ 0.25 UI at ss | 0.440 | 0.408 | 0.584 | schematic, `lane` |
-| model against transistors, smallest eye height | ≤ 20% | 5.32 | 2.90 | 1.03 | model and schematic, `lane` |
-| receiver power | ≤ 19 mW at tt | 8.145 | 6.528 | 10.612 | schematic, `lane` |
-| energy per bit | ≤ 0.6 pJ/bit at tt | 0.2545 | 0.2040 | 0.3316 | schematic, `lane` |
-| thresholds from their level midpoints after training, worst of 4 parts | ≤ 6 mV | 3.44 | 2.79 | 2.99 | model with the logic, `model` |
-| training time, worst of 4 parts | ≤ 20 µs | 18.33 | 17.02 | 17.13 | model with the logic, `model` |
+| smallest eye height at the slicer inputs | ≥ 40 mVppd at ss | 62.10 | 62.43 | 55.38 | schematic, `lane` |
+| eye width at its threshold | ≥ 0.25 UI at ss | 0.440 | 0.408 | 0.576 | schematic, `lane` |
+| model against transistors, smallest eye height | ≤ 20% | 4.39 | 3.04 | 2.51 | model and schematic, `lane` |
+| receiver power | ≤ 19 mW at tt | 8.149 | 6.539 | 10.626 | schematic, `lane` |
+| energy per bit | ≤ 0.6 pJ/bit at tt | 0.2546 | 0.2043 | 0.3321 | schematic, `lane` |
+| thresholds from their level midpoints after training, worst of 4 parts | ≤ 6 mV | 3.12 | 2.42 | 3.87 | model with the logic, `model` |
+| training time, worst of 4 parts | ≤ 20 µs | 18.34 | 17.13 | 16.60 | model with the logic, `model` |
 | OOB sequences misclassified, of 8 (both classes, both modes) | 0 | 0 | 0 | 0 | model with the logic, `model`, `sq_ref` 1 |
-| stretch: estimated bit error rate, −log10 | ≥ 12 | 8.4 | 7.1 | 6.8 | model estimate, `model`, at pair 7 |
+| stretch: estimated bit error rate, −log10 | ≥ 12 | 8.3 | 7.1 | 6.9 | model estimate, `model`, at pair 7 |
 
-Every part kept rung 4 (pair 7) on the model at every corner, and the transistor lane ran at that rung. The far end's 400 mVppd burst of 4 GHz tone reaches the pins at 130.7, 140.5 and 119.3 mVppd on the cable against 231.6, 247.7 and 212.5 on the board route (model). The stretch error-rate row is missed on the cable: the model's eye at pair 7 is 64.98, 65.23 and 56.16 mV against 4.9 to 5.4 mV rms of noise, with the noise and jitter of section 4. At ss with resistors 15% and capacitors 10% low the cable does not train on the model (design note 13.12), and no row judges it there. On the model the ss eye at the rung kept falls to 40 mVppd at 16.76 dB of cable, short of the goal of 18 dB (`make loss-sweep CHANNEL=cable`, `doc/margins.rst` section 3), and the board route's ss eye stays above 40 mVppd up to 14 dB (53.3 mVppd there, 82.7 at 11 dB).
+Every part kept rung 4 (pair 7) on the model at every corner, and the transistor lane ran at that rung. The far end's 400 mVppd burst of 4 GHz tone reaches the pins at 130.6, 140.3 and 119.2 mVppd on the cable against 231.3, 247.4 and 212.3 on the board route (model). The stretch error-rate row is missed on the cable: the model's eye at pair 7 is 64.75, 64.58 and 56.73 mV against 4.9 to 5.4 mV rms of noise, with the noise and jitter of section 4. At ss with resistors 15% and capacitors 10% low the cable does not train on the model (design note 13.12), and no row judges it there. On the model the ss eye at the rung kept falls to 40 mVppd at 16.76 dB of cable, short of the goal of 18 dB (`make loss-sweep CHANNEL=cable`, `doc/margins.rst` section 3), and the board route's ss eye stays above 40 mVppd up to 14 dB (53.3 mVppd there, 82.7 at 11 dB).
 
 ## 3 Logic
 
@@ -182,7 +192,7 @@ The flow bench is a bench of `signoff run` and runs in CI. Placement pads every 
 
 ## 4 Model
 
-The model is a Python package with one module a block: `channel` (the route's pulse response from its S-parameters), `frontend` (the linear response of rx_term, ctle and cml_gain for each peaking code, the compression curve, offsets, the trim curve, the shunt's leakage, and gain and offset against the pins' common mode at power-up), `slicer` (each corner's code-to-threshold curve, offset gains of the input and threshold pairs, decision noise), `clocks` (insertion delay and jitter), `squelch` (threshold, trim, calibration decision and edges), `eye` (the noise-free eye and the statistical eye with the estimated error rate), and `slice` with `line`, the logic-facing model that the cocotb bench drives. `elbrx/model/blocks.py` holds every block simulation, 76 to 100 CPU seconds a corner on three ngspice runs side by side in the CI run of section 6. Under `signoff` the model, lane and offset benches of a corner share one run of them through a cache in `build/cache/blocks/`, keyed by the corner, its settings and the content of every deck input (the kit header, cell netlists, project netlists and the Python that writes and reads the decks), behind a lock, so the first bench computes and the others read its results (design note 13.13). Deleting that folder forces a fresh run, and outside `signoff` nothing is cached.
+The model is a Python package with one module a block: `channel` (the route's pulse response from its S-parameters), `frontend` (the linear response of rx_term, ctle and cml_gain for each peaking code, the compression curve, offsets, the trim curve, the shunt's leakage, and gain and offset against the pins' common mode at power-up), `slicer` (each corner's code-to-threshold curve, offset gains of the input and threshold pairs, decision noise), `clocks` (insertion delay and jitter), `squelch` (threshold, trim, calibration decision, the two swapped pairs and edges), `eye` (the noise-free eye and the statistical eye with the estimated error rate), and `slice` with `line`, the logic-facing model that the cocotb bench drives. `elbrx/model/blocks.py` holds every block simulation, 260 to 345 CPU seconds a corner on three ngspice runs side by side in the CI run of section 6, of which the squelch's runs took 132 s of wall time at tt. Under `signoff` the model, lane and offset benches of a corner share one run of them through a cache in `build/cache/blocks/`, keyed by the corner, its settings and the content of every deck input (the kit header, cell netlists, project netlists and the Python that writes and reads the decks), behind a lock, so the first bench computes and the others read its results (design note 13.13). Deleting that folder forces a fresh run, and outside `signoff` nothing is cached.
 
 The channel is a `Link`: the board route (8 dB at 8 GHz) or the cable (14 dB at 8 GHz, 4.66 m of twinax between 10 mm of stripline and a connector at each end, 19.24 ns pin to pin), each as its analytic chain from `elbrx/channel.py`. One block run at a corner gives the parameter sets of both channels, and every window of the pulse and the eye follows the channel's own delay.
 
@@ -220,32 +230,34 @@ The machine needs ngspice 45, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog, Y
 
 CI (`.ci/run`) installs what it uses (apt packages where a tool is missing, and the pinned pip packages), synthesises the logic, runs `make test`, prints `signoff/pending`, and runs `signoff run` on each configuration in `signoff/`. On every exit it prints its wall time and its CPU minutes, the user and system time of every process that it started (bash's `times`), beside the hold of 200 CPU minutes, which lets a two-core machine finish within 120 minutes. It prints the hold and does not gate on it.
 
-The CI run behind sections 2 and 2.2 is `.ci/run` on a fresh clone of commit adfe34d with an empty HOME, on all eight of this machine's cores with nothing else running. It ended in SIGNOFF OPEN with exit code 0: spec 53 of 54 in 2,137 s, its one failure the row `ladder_peak_fast`, which `signoff/pending` lists (18.98 GHz at ff against 13), and faults 4 of 4 in 225 s; the lock check was not applicable, as a fresh clone has no shared lock folder beside it. The make test step passed 934 tests with 1 expected failure. It printed `CI time: 2556 s wall, 161.6 CPU minutes`, within the hold of 200.
+The CI run behind sections 2 and 2.2 is `.ci/run` on a fresh clone of commit 7e3fd5e, with the document changes of the commit after it and nothing else applied, with an empty HOME, on all eight of this machine's cores with nothing else running beside it but one ngspice run of 12 CPU s. It ended in SIGNOFF OPEN: spec 57 of 72 in 4,913 s, its failures the row `ladder_peak_fast` (18.98 GHz at ff against 13) and the 14 rows of the sampling phase, the tracking mode and the cable's tail, which are not built, every one listed in `signoff/pending`, and faults 4 of 4 in 455 s; the lock check was not applicable, as a fresh clone has no shared lock folder beside it. The make test step passed 964 tests with 1 expected failure in 339.5 s of wall time. It printed `CI time: 5786 s wall, 374.6 CPU minutes`, over the hold of 200 and over the aim of 30 minutes (`plan-cpu-whole` in `signoff/pending`).
 
-Each bench's CPU in that run, read from the line that each bench prints in its own log in the sign-off run's folder (`build/signoff/elbrx/spec/BENCH/CORNER/command.log`, `run.log` for `deser_margin`, and `build/signoff/elbrx/faults/NAME/run/` for the faults), is given below beside its hold from the plan's CPU table, in CPU minutes for all corners together. The first line is the printed whole less the benches below it.
+Each bench's CPU in that run, read from the line that each bench prints in its own log in the sign-off run's folder (`build/signoff/elbrx/spec/BENCH/CORNER/command.log`, `run.log` for `deser_margin`, and `build/signoff/elbrx/faults/NAME/run/` for the faults), is given below beside its hold from the plan's CPU table and its figure in the CI run on commit adfe34d, in CPU minutes for all corners together. The first line is the printed whole less the benches below it.
 
-| run | tt | ss | ff | CPU minutes | hold |
-|---|---|---|---|---|---|
-| setup, synthesis and `make test` (the whole less the rows below) | | | | about 6.4 | 6 |
-| `lane` on the board route (block simulations, training, deck; s) | 463 | 418 | 564 | 24.1 | 40 |
-| `lane` on the cable (training, deck without the twinax's line; s) | 506 | 441 | 518 | 24.4 | 30 |
-| `lane` at ss with doubled wire loads (s) | | 472 | | 7.9 | 12 |
-| `model`, both channels (s) | 66 | 62 | 61 | 3.2 | 10 |
-| `model` at ss, resistors 15% and capacitors 10% low (s) | | 166 | | 2.8 | 3 |
-| `offset` (s) | 191 | 197 | 125 | 8.6 | 15 |
-| `squelch` (s) | 74 | 73 | 79 | 3.8 | 6 |
-| `deser_margin` (ngspice, s) | 82 | 91 | 97 | 4.5 | 5 |
-| `logic`, 54 cases (s) | 193 | | | 3.2 | 4 |
-| `flow`, two threads (s) | 3,441 | | | 57.4 | 45 |
-| faults: `circuit-model` (the model bench at three corners, 179, 169 and 192 s at tt, ss and ff), `logic` (197 s), `layout` (194 s), `circuit` (one AC deck a corner, its CPU not printed) | | | | about 15.5 | 10 |
+| run | tt | ss | ff | CPU minutes | hold | run on adfe34d |
+|---|---|---|---|---|---|---|
+| setup, synthesis and `make test` (the whole less the rows below) | | | | about 11.8 | 6 | about 6.4 |
+| `lane` on the board route (block simulations, training, deck; s) | 1,002 | 903 | 1,286 | 53.2 | 40 | 24.1 |
+| `lane` on the cable (training, deck without the twinax's line; s) | 863 | 766 | 910 | 42.3 | 30 | 24.4 |
+| `lane` at ss with doubled wire loads (s) | | 1,168 | | 19.5 | 12 | 7.9 |
+| `model`, both channels (s) | 164 | 166 | 161 | 8.2 | 10 | 3.2 |
+| `model` at ss, resistors 15% and capacitors 10% low (s) | | 429 | | 7.2 | 3 | 2.8 |
+| `offset` (s) | 515 | 627 | 281 | 23.7 | 15 | 8.6 |
+| `squelch` (s) | 679 | 671 | 682 | 33.9 | 6 | 3.8 |
+| `deser_margin` (ngspice, s) | 206 | 198 | 185 | 9.8 | 5 | 4.5 |
+| `logic`, 54 cases (s) | 507 | | | 8.5 | 4 | 3.2 |
+| `flow`, two threads (s) | 7,385 | | | 123.1 | 45 | 57.4 |
+| faults: `circuit-model` (the model bench at three corners, 443, 429 and 345 s at tt, ss and ff), `logic` (430 s), `layout` (369 s), `circuit` (one AC deck a corner, its CPU not printed) | | | | about 33.6 | 10 | about 15.5 |
 
-Three runs are over their own holds: the flow, by 12.4 CPU minutes (`review-DR31` in `signoff/pending`), the faults, by about 5.5 (`plan-cpu-faults`, design note 13.19), and setup with synthesis and `make test`, by about 0.4 on a figure taken by difference (pytest reported 152 s of wall time for `make test`; `plan-cpu-setup`). The circuit-model fault changes a slicer netlist, so the block simulations of all three corners run again under it (83 to 104 CPU s a corner), and its parts that fail to train run to their time-out (training 23 to 30 CPU s a corner against 16 to 17). The block simulations of a corner ran once, in the lane or offset bench that reached them first, and the other benches of that corner read them (section 4). The flow's stages took synthesis 59, floorplan with the constraint check 52, placement 190, clock tree 119, global route 153, detailed route 2,595, fill 7 and finish 120 CPU s, with the same routed layout, slack and area as on commit ebee7ce.
+The same work took about 2 to 2.6 times the CPU seconds of the run on adfe34d: the board route's lane decks took 882 to 981 CPU s a corner against 410 to 456, the flow 7,385 against 3,441 with the same routed layout, slack and area, and the logic bench 507 against 193. Every run but the model bench's is over its own hold on this machine. The squelch bench took about 9 times its CPU of that run, about 4 times beyond the machine's factor, because its swapped pairs settle for 10 ns from their operating point before each decision and it trims and bursts two more parts for the move across the temperature range (`plan-cpu-squelch`, design note 5.12). The flow (`review-DR31`), the faults (`plan-cpu-faults`, design note 13.19) and setup with synthesis and `make test` (`plan-cpu-setup`) were over their holds in the run on adfe34d as well. The block simulations of a corner ran once, in the lane or offset bench that reached them first, and the other benches of that corner read them (section 4). The flow's stages took synthesis 165, floorplan with the constraint check 106, placement 479, clock tree 319, global route 454, detailed route 5,291, fill 8 and finish 240 CPU s.
 
-The run before it, on a fresh clone of commit ebee7ce with the same design and benches, printed `CI time: 4758 s wall, 307.4 CPU minutes` on the machine of that session, over the hold (spec 53 of 54 in 3,984 s, faults 4 of 4 in 402 s, every figure of sections 2 and 2.2 the same as in the run on adfe34d). The same work took about 1.8 to 2 times the CPU seconds there: the board route's lane decks took 815 to 905 CPU s a corner against 410 to 456 here, the flow 6,250 against 3,441, and the detailed router's first pass 1,669 against 951. CPU time therefore follows the machine as well as the work, and a CI machine as slow as that one would still print over 200 CPU minutes (design note 13.17). The CI run on commit 6d9a9b0, the second stage without the cable, printed 246.6 CPU minutes (4,347 s wall) on that slower machine.
+The CI run on commit adfe34d, before the swapped squelch, on a machine that did the same work in about half the CPU seconds, ended in SIGNOFF OPEN with its one failure `ladder_peak_fast` (spec 53 of 54 in 2,137 s, faults 4 of 4 in 225 s, 934 tests) and printed `CI time: 2556 s wall, 161.6 CPU minutes`, within the hold of 200.
 
-A second run, `.ci/run` on a fresh clone of commit cec5c0b (documents and `signoff/pending` changed since adfe34d) with an empty HOME on the same eight cores, ended in SIGNOFF OPEN with the same one failure, spec 53 of 54 in 2,091 s and faults 4 of 4 in 222 s, passed 934 tests with 1 expected failure, and printed `CI time: 2510 s wall, 165.3 CPU minutes`; its flow took 3,287 CPU s and its faults about 16.3 CPU minutes (design note 13.19).
+The run before that one, on a fresh clone of commit ebee7ce with the same design and benches as adfe34d, printed `CI time: 4758 s wall, 307.4 CPU minutes` on the machine of that session, over the hold (spec 53 of 54 in 3,984 s, faults 4 of 4 in 402 s, every figure of sections 2 and 2.2 the same as in the run on adfe34d). The same work took about 1.8 to 2 times the CPU seconds there: the board route's lane decks took 815 to 905 CPU s a corner against 410 to 456 in the run on adfe34d, the flow 6,250 against 3,441, and the detailed router's first pass 1,669 against 951. CPU time therefore follows the machine as well as the work, and a CI machine as slow as that one would still print over 200 CPU minutes (design note 13.17). The CI run on commit 6d9a9b0, the second stage without the cable, printed 246.6 CPU minutes (4,347 s wall) on that slower machine.
 
-The latest run, `.ci/run` on a fresh clone of commit 7989452 (the pulse samples stored in whole quanta, design note 13.20) with an empty HOME on the same eight cores, ended in SIGNOFF OPEN with the same one failure, spec 53 of 54 in 1,951 s and faults 4 of 4 in 209 s, passed 942 tests with 1 expected failure, and printed `CI time: 2360 s wall, 157.2 CPU minutes`. Every figure of the tables of sections 2 and 2.2 came out as in the run on adfe34d. Its flow took 3,091 CPU s (51.5 minutes), its faults 876 CPU s (14.6 minutes: circuit-model 507, logic 189, layout 180), and the whole less the benches and faults, setup with synthesis and `make test`, about 6.7 minutes against 6.
+A second run, `.ci/run` on a fresh clone of commit cec5c0b (documents and `signoff/pending` changed since adfe34d) with an empty HOME on the eight cores of the run on adfe34d, ended in SIGNOFF OPEN with the same one failure, spec 53 of 54 in 2,091 s and faults 4 of 4 in 222 s, passed 934 tests with 1 expected failure, and printed `CI time: 2510 s wall, 165.3 CPU minutes`; its flow took 3,287 CPU s and its faults about 16.3 CPU minutes (design note 13.19).
+
+A later run, `.ci/run` on a fresh clone of commit 7989452 (the pulse samples stored in whole quanta, design note 13.20) with an empty HOME on those eight cores, ended in SIGNOFF OPEN with the same one failure, spec 53 of 54 in 1,951 s and faults 4 of 4 in 209 s, passed 942 tests with 1 expected failure, and printed `CI time: 2360 s wall, 157.2 CPU minutes`. Every figure of the tables of sections 2 and 2.2 came out as in the run on adfe34d. Its flow took 3,091 CPU s (51.5 minutes), its faults 876 CPU s (14.6 minutes: circuit-model 507, logic 189, layout 180), and the whole less the benches and faults, setup with synthesis and `make test`, about 6.7 minutes against 6.
 
 Earlier CI runs, before the second stage, printed 121.1 to 167.8 CPU minutes: `.ci/run` on a fresh clone of commit 7cfa2d2 ended in SIGNOFF PASS (spec 36 of 36, faults 4 of 4, 578 tests) and printed `CI time: 2702 s wall, 149.4 CPU minutes`, its flow bench 3,786 CPU s; the run on commit 5fdf9fd held to two of the eight cores (`taskset -c 6,7`) printed `CI time: 4706 s wall, 149.5 CPU minutes`, within 120 minutes on two cores.
 
@@ -262,7 +274,7 @@ The benches are listed below with the figures that they print.
 | `offset` (`bench/offset.py`) | command, every cell | the same model, calibration of seeds 1 to 20 by the logic on it, then each slicer's threshold on transistors at the code found, one decision per search step, starting from a ±1.5 mV bracket around the model's threshold of the part (a flip outside it is searched again from ±0.4 V), and the front end's residual at the trim found: `residual_worst_mv`, `seeds`, `fe_residual_worst_mv` |
 | `logic` (`bench/logic.py`) | command, no corner | every cocotb case and the reset test: `failures`, `cases`, `unknown_outputs`, and each listed miss with its reason |
 | `return_loss` (`bench/return_loss.sp`) | AC deck | `rl_worst_db`, the smallest differential return loss from 100 MHz to 8 GHz |
-| `squelch` (`bench/squelch.py`) | command | the trim of the nominal part and two mismatch seeds with a 4 GHz tone on the pins, then 12 ns bursts of tone with 12 ns of idle after each, 200 mVppd at four start phases across the word-clock period and 50 mVppd at one: `missed_200mv`, `false_50mv`, `on_delay_ns`, `off_delay_ns`, `trim_seeds` |
+| `squelch` (`bench/squelch.py`) | command | the trim of the nominal part and two mismatch seeds with a 4 GHz tone on the pins, then 12 ns bursts of tone with 12 ns of idle after each, 200 mVppd at four start phases across the word-clock period and 50 mVppd at one: `missed_200mv`, `false_50mv`, `on_delay_ns`, `off_delay_ns`, `trim_seeds`; then a part of +2.1, −32.6 and +26.4 mV on the rectifier, replica and comparator pairs trimmed at 0 °C and burst at 105 °C, and trimmed at 105 °C and burst at 0 °C, at the corner's process, supply and passives, with one 200 mVppd and one 50 mVppd burst: `moved_missed_200mv`, `moved_false_50mv`, `moved_on_delay_ns`, `moved_off_delay_ns`. Trim decisions come at 10 ns and burst decisions are scored from 10 ns, once the swapped pairs have settled from their operating point |
 | `slicer_timing` (`bench/slicer_timing.sp`) | transient deck | `decision_ps`, `sr_pulse_ps`, `latch_set_ps`, `gray_valid_ps`, `precharge_pct` (design-review runs DR9 and DR23) |
 | `clock_startup` (`bench/clock_startup.sp`) | transient deck | `ckw_first_edge_ns`, `ck4_skew_ps`, `ck2_skew_ps`, `clock_power_mw` (design-review run DR1) |
 | `flow` (`bench/flow.py`) | command, no corner | the clock deck `bench/logic_clocks.sp` at ss and ff, then `flow/run.sh` to the floorplan and the constraints as the flow holds them: `unclocked_registers`, `unconstrained_endpoints`, `inputs_without_delay` (other than `rst_n`), `floorplan_derate_pct`, with each clock's period and latencies; on complete constraints the rest of the flow and the timing at each corner: `violations`, `derate_pct`, `setup_slack_slow_ps`, `hold_slack_slow_ps`, `setup_slack_fast_ps`, `hold_slack_fast_ps`, `area_um2`, `power_slow_mw`, `power_fast_mw`, and the CPU seconds of each stage |
