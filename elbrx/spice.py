@@ -52,12 +52,16 @@ def header(name=None, changes=None):
     """Models, temperature and parameters: the sign-off header when run under signoff, else the locked corner.
 
     changes replaces the corner's temp, vdd or parameters by name, for the
-    crossings of the specification's ranges that no locked corner holds.
+    crossings of the specification's ranges that no locked corner holds;
+    under signoff, in signoff's own header, whose other settings stay.
     """
     # signoff's header is its own corner's, so a deck of another corner is
     # built from the locked corner
-    if os.environ.get("SIGNOFF_HEADER") and not changes and name in (None, current_corner()):
-        return f'.include "{os.environ["SIGNOFF_HEADER"]}"\n'
+    own = os.environ.get("SIGNOFF_HEADER")
+    if own and name in (None, current_corner()):
+        if not changes:
+            return f'.include "{own}"\n'
+        return changed_header(Path(own).read_text(), changes)
     entry = corner(name or current_corner())
     values = {"temp": entry["temp"], "vdd": entry["vdd"], **entry["params"]}
     for key, value in (changes or {}).items():
@@ -67,6 +71,30 @@ def header(name=None, changes=None):
     model = Path(os.environ["PDK_ROOT"]) / "asap7" / "models" / "ngspice" / f"7nm_{entry['process'].upper()}.pm"
     lines = [f'.include "{model}"', f'.include "{JUNCTION}"', f".temp {values.pop('temp')}"]
     lines += [f".param {key}={value}" for key, value in values.items()]
+    return "\n".join(lines) + "\n"
+
+
+def changed_header(text, changes):
+    """signoff's header text with the named settings replaced and every other line kept.
+
+    A run under signoff may carry settings of its own (a crossing's supply or
+    passives, doubled wires), which the locked corner lacks; a deck that moves
+    only the temperature keeps them all.
+    """
+    lines, found = [], set()
+    for line in text.splitlines():
+        temp = re.match(r"\s*\.temp\s+\S+\s*$", line, re.IGNORECASE)
+        param = re.match(r"\s*\.param\s+(\w+)\s*=\s*\S+\s*$", line, re.IGNORECASE)
+        if temp and "temp" in changes:
+            line = f".temp {changes['temp']}"
+            found.add("temp")
+        elif param and param[1] in changes:
+            line = f".param {param[1]}={changes[param[1]]}"
+            found.add(param[1])
+        lines.append(line)
+    unknown = set(changes) - found
+    if unknown:
+        raise SimulationError(f"signoff's header sets no {', '.join(sorted(unknown))}")
     return "\n".join(lines) + "\n"
 
 

@@ -164,6 +164,47 @@ def test_header_of_another_corner_under_signoff(monkeypatch, tmp_path):
     assert "7nm_SS.pm" in other and ".temp 105" in other
 
 
+SIGNOFF_HEADER_TEXT = """* ss cap_scale=0.9 res_scale=0.85
+.include /kit/7nm_SS.pm
+.option seed=1
+.temp 105
+.param vdd=0.665
+.param res_scale=0.85
+.param cap_scale=0.9
+.param wire_scale=2.0
+"""
+
+
+def test_moved_temperature_keeps_the_runs_settings(monkeypatch, tmp_path):
+    own = tmp_path / "header.spice"
+    own.write_text(SIGNOFF_HEADER_TEXT)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(own))
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    for temp, other in ((0, 105), (105, 0)):
+        text = spice.header(changes={"temp": temp})
+        assert f".temp {temp}\n" in text and f".temp {other}\n" not in text
+        for kept in (".param res_scale=0.85", ".param cap_scale=0.9", ".param wire_scale=2.0",
+                     ".param vdd=0.665", ".option seed=1", "/kit/7nm_SS.pm"):
+            assert kept in text
+    text = spice.header(changes={"vdd": 0.7})
+    assert ".param vdd=0.7\n" in text and "vdd=0.665" not in text and ".temp 105" in text
+
+
+def test_moved_setting_missing_from_the_header_fails(monkeypatch, tmp_path):
+    own = tmp_path / "header.spice"
+    monkeypatch.setenv("SIGNOFF_HEADER", str(own))
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    own.write_text(SIGNOFF_HEADER_TEXT.replace(".temp 105\n", ""))
+    with pytest.raises(spice.SimulationError, match="temp"):
+        spice.header(changes={"temp": 0})
+    own.write_text(SIGNOFF_HEADER_TEXT)
+    with pytest.raises(spice.SimulationError, match="res_slope"):
+        spice.header(changes={"res_slope": 1})
+    own.unlink()
+    with pytest.raises(FileNotFoundError):
+        spice.header(changes={"temp": 0})
+
+
 def test_spiceinit_from_threads_side_by_side(monkeypatch, tmp_path):
     from concurrent.futures import ThreadPoolExecutor
     monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
