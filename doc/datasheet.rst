@@ -721,37 +721,37 @@ The table below gives every row of the specification with its limit, at tt, ss a
      - 0
      - 0
      - 0
-     - not run
-     - not run
-     - not run
-     - schematic, ``squelch``, 1x CI run on commit 7e3fd5e
+     - 0
+     - 0
+     - 0
+     - schematic, ``squelch``, 1x CI run on commit 7e3fd5e, 2x ``bench/sweep.py wires_doubled squelch`` on commit faf465a
    * - squelch flags at 50 mVppd and idle
      - 0
      - 0
      - 0
      - 0
-     - not run
-     - not run
-     - not run
-     - schematic, ``squelch``, 1x CI run on commit 7e3fd5e
+     - 0
+     - 0
+     - 0
+     - schematic, ``squelch``, 1x CI run on commit 7e3fd5e, 2x ``bench/sweep.py wires_doubled squelch`` on commit faf465a
    * - squelch on delay, worst, ns
      - ≤ 8
      - 2.45
      - 2.48
      - 2.43
-     - not run
-     - not run
-     - not run
-     - schematic, ``squelch``, 1x CI run on commit 7e3fd5e
+     - 2.47
+     - 2.53
+     - 2.45
+     - schematic, ``squelch``, 1x CI run on commit 7e3fd5e, 2x ``bench/sweep.py wires_doubled squelch`` on commit faf465a
    * - squelch off delay, worst, ns
      - ≤ 8
      - 4.45
      - 4.97
      - 3.43
-     - not run
-     - not run
-     - not run
-     - schematic, ``squelch``, 1x CI run on commit 7e3fd5e
+     - 4.47
+     - 5.01
+     - 3.45
+     - schematic, ``squelch``, 1x CI run on commit 7e3fd5e, 2x ``bench/sweep.py wires_doubled squelch`` on commit faf465a
    * - thresholds from their level midpoints after training, worst of 4 parts, mV
      - ≤ 6
      - 2.41

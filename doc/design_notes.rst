@@ -218,6 +218,9 @@ Each note records a failure met while the slice was built, its cause and the fix
 5.12 The squelch bench over its CPU hold (open)
    In the CI run on commit 7e3fd5e the squelch bench took 679, 671 and 682 CPU s at tt, ss and ff, 33.9 CPU minutes against the plan's hold of 6, where it had taken 74, 73 and 79 CPU s in the run on commit adfe34d. That run's machine did the rest of the work in about 0.4 to 0.5 of this one's CPU seconds (README section 6), so the bench's own work grew about fourfold. Three changes make it up. Each of the six decisions of a trim is a deck of 10.35 ns, against 2.6 ns before, because the swapped pairs settle for 10 ns from their operating point (note 5.9); one such deck took 12.5 CPU s at tt when run alone on this machine. The bench trims and bursts five parts a corner against three, the two moved parts with trims of their own at their own temperature. The swap switches, their drivers and the polarity divider add devices that switch at every chop edge, every 250 ps, where ngspice shortens its steps. Two measures were weighed and not tried: one trim deck a part, its code changed while the run is paused, would pay the 10 ns from the operating point once, but each later code step must settle through both filter poles, which the logic gives 8 word clocks (16 ns), longer than the 10.35 ns that a fresh deck takes; and bursts of 10 ns with 10 ns of idle would save about 15% of the burst runs' length but leave 2 ns between the specification's 8 ns and the slot's end. The miss stands in ``signoff/pending`` as ``plan-cpu-squelch``.
 
+5.13 Moved parts at the locked corner's settings
+   The squelch bench's moved parts build their decks with the temperature changed, and ``spice.header`` built every deck with a change from the locked corner, so under ``signoff sim --at`` those parts lost the run's own settings. Run on commit 39607cb through ``bench/sweep.py``, they ran at 0.735 V at the crossing of ff with 105 °C and 0.665 V and at the stated wire loads with every load doubled, and at the two passive crossings the bench stopped: the burst at the pins swung 230.4 and 173.1 mVppd against the 200 that the crossing's own pin gain set. The runs at the locked corners, CI's among them, were not affected, since there the locked corner is signoff's. Under signoff the header now replaces the changed lines of signoff's own header and keeps every other line, which two tests in ``tests/test_spice.py`` hold, and the squelch rows of the margin tables were run again on commit faf465a: no miss and no flag at any crossing or at doubled loads, moved or not, with the longest on and off delays 2.93 and 5.01 ns.
+
 6 Lane
 ======
 

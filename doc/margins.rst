@@ -11,7 +11,7 @@ On ASAP7 no analog block is drawn, so the schematic stands in for the layout. Ev
 1 Margins at the locked corners
 ===============================
 
-The table below gives each margin at tt, ss and ff at both wire scales. The 1x figures of the lane, return loss, squelch, offset, model and deserialiser benches come from the CI run of ``signoff run signoff/elbrx.toml`` named in section 4, and those of the two timing decks, which ``signoff run`` does not run, from ``make margins``. Every 2x figure comes from ``make margins``. All are schematic simulations except the rows marked "model", which come from the model with the logic. "failed" marks a run that printed no figure, and "not run" a figure that no run made. The files behind the table are ``doc/results/wires_stated*.csv`` and ``doc/results/wires_doubled*.csv``, and ``bench/margins_table.py`` writes the table from them.
+The table below gives each margin at tt, ss and ff at both wire scales. The 1x figures of the lane, return loss, offset, model and deserialiser benches come from the CI run of ``signoff run signoff/elbrx.toml`` named in section 4, and those of the two timing decks, which ``signoff run`` does not run, from ``make margins``. Every 2x figure comes from ``make margins``. The squelch rows at both wire scales come from runs of the squelch bench alone on the swapped pairs (section 4); the four rows marked "moved" hold a part trimmed at 0 °C and burst at 105 °C, and trimmed at 105 °C and burst at 0 °C, at the column's process, supply, passives and wire loads. All are schematic simulations except the rows marked "model", which come from the model with the logic. "failed" marks a run that printed no figure, and "not run" a figure that no run made. The files behind the table are ``doc/results/wires_stated*.csv`` and ``doc/results/wires_doubled*.csv``, and ``bench/margins_table.py`` writes the table from them.
 
 .. include:: margins_table.rst
 
@@ -28,7 +28,7 @@ The locked corners put slow transistors with the hot, low-supply end and fast on
 
 Every crossing holds every figure that was simulated. Slow transistors with resistors 15% low and capacitors 10% low closed the model's eye to 28.6 mVppd and 0.264 UI at peaking code 2 (design note 10.4): the front end's gain falls with its load resistors while its bandwidth does not rise enough to make up. The logic now chooses the peaking code while it trains, and keeps code 3 there: the model's eye is 49.11 mVppd and 0.408 UI, and the transistor lane (mismatch seed 1, the logic's codes and code 3, CK0 at the model's eye centre for code 3) carried its 127 symbols without error with an eye of 47.64 mVppd and 0.44 UI, 40.92 mVppd and 0.408 UI with every wire load doubled. A row of the project's configuration holds the model's eye there in CI. Return loss is lowest with fast transistors and high passives (9.67 dB), still above 8 dB, and the deserialiser's hold there (24.5 ps) is the smallest of the crossings.
 
-The decks at the two passive crossings ran through the project's runner (design note 10.3), which lets through the measures that the bench's ``may_fail`` lists, as signoff does. At ff with 105 °C and 0.665 V and at ff with high passives, the squelch bench's burst run of seed 2 made its second run at half its largest step after ngspice's time step collapsed (design note 10.8), and the crossing's squelch rows come from that bench run (``bench/sweep.py ... squelch --merge``, as a comment line in each file records).
+The decks at the two passive crossings ran through the project's runner (design note 10.3), which lets through the measures that the bench's ``may_fail`` lists, as signoff does. The squelch rows of every crossing come from the squelch bench alone on the swapped pairs (section 4). At ff with high passives its worst on and off delays, 2.93 and 4.43 ns, are the longest of the crossings, within the 8 ns of the specification.
 
 3 Route loss
 ============
@@ -48,8 +48,10 @@ The cable was swept in the same way from 10 to 20 dB at 8 GHz in steps of 1 dB (
 4 Runs
 ======
 
-The 1x figures of the lane, return loss, squelch, offset, model, deserialiser and logic benches come from the CI run of ``signoff run signoff/elbrx.toml`` on a fresh clone of commit d86bb71 (``doc/results/wires_stated.csv``, collected with ``bench/sweep.py --from-run`` in that clone). Its logic carries the changes of design notes 8.12 to 8.16, which the 2x runs below predate, so the 2x training time and thresholds are those of the logic before them. The two timing decks at 1x come from ``make margins`` (``wires_stated_decks.csv``), and every 2x figure from the same ``make margins`` (``wires_doubled.csv``), both on commit dbc5c2d, schematic. The sweep that ran them stopped on reading the offset bench's failed line at ff, which the sweep's parser then mended to keep (commit c4c12dd); its figures were collected from the finished runs' logs with ``bench/sweep.py --from-run``, and the offset bench ran again at every corner with doubled loads with the second run of design note 10.8 (``--merge``, recorded in the file). The "-dirty" in the first lines of ``wires_doubled.csv`` and ``wires_stated_decks.csv`` marks the uncommitted edits to the scripts and documents of commit c4c12dd; no netlist or bench deck differed from dbc5c2d.
+The 1x figures of the lane, return loss, offset, model, deserialiser and logic benches come from the CI run of ``signoff run signoff/elbrx.toml`` on a fresh clone of commit d86bb71 (``doc/results/wires_stated.csv``, collected with ``bench/sweep.py --from-run`` in that clone). Its logic carries the changes of design notes 8.12 to 8.16, which the 2x runs below predate, so the 2x training time and thresholds are those of the logic before them. The two timing decks at 1x come from ``make margins`` (``wires_stated_decks.csv``), and every 2x figure from the same ``make margins`` (``wires_doubled.csv``), both on commit dbc5c2d, schematic. The sweep that ran them stopped on reading the offset bench's failed line at ff, which the sweep's parser then mended to keep (commit c4c12dd); its figures were collected from the finished runs' logs with ``bench/sweep.py --from-run``, and the offset bench ran again at every corner with doubled loads with the second run of design note 10.8 (``--merge``, recorded in the file). The "-dirty" in the first lines of ``wires_doubled.csv`` and ``wires_stated_decks.csv`` marks the uncommitted edits to the scripts and documents of commit c4c12dd; no netlist or bench deck differed from dbc5c2d.
 
 The route-loss sweep of section 3 comes from ``bench/loss_sweep.py --channel board`` on the work tree of commit a9d26c7 with uncommitted changes for the cable, model with the logic. Its block simulations ran once a corner through ``elbrx.model.blocks.run_all`` on that tree, 149, 136 and 176 CPU s at tt, ss and ff on one ngspice run, and the sweep took them with ``--reuse-blocks``, as the first line of ``doc/results/loss_sweep.csv`` records. The 21 trainings and the eyes of every pair took 99 to 114 CPU s a corner. The cable's sweep came from ``bench/loss_sweep.py --channel cable --reuse-blocks --workers 1`` on the work tree of commit ebee7ce with uncommitted documents, on the same block results copied to its folders (as the first line of ``doc/results/loss_sweep_cable.csv`` records), model with the logic, about 260 CPU s a corner.
 
 The crossings come from ``make crossed`` on commit dbc5c2d (``crossed_*.csv``), with the same "-dirty" edits, except the squelch rows at the two ff crossings, which were run again once its second run existed, and the crossing of ss with low passives, whose every bench, the transistor lane at 1x and 2x included, ran again with the peaking selection (``make crossed-ss-passives`` on commit 63bc677, its "-dirty" edits in documents alone). The other three crossings were not run again with the peaking selection, so their training times are those of the logic before it.
+
+The squelch rows of every column of both tables, at both wire scales and at the four crossings, come from ``bench/sweep.py NAME squelch ... --merge`` on commit faf465a, each in a clone of its own, as the comment line in each results file records (schematic). They replace the rows of the squelch before its pairs swapped (design notes 5.7 and 5.8).
